@@ -1,0 +1,330 @@
+"""Closed-loop benches: the transistor loop run"""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import ROOT, SimError, say  # noqa: E402
+
+F_REF = 500e6
+T_REF = 1 / F_REF
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+COSIM = ROOT / "benches" / "cosim"
+
+# channel of the loop run
+CHANNEL = 21
+N_DIV, K_FRAC = divmod(CHANNEL, 4)
+START_ERROR = 50e-12
+TIMER = 32
+INTEGER_CYCLES = 16
+
+CONTROL_BITS = ["band3", "band2", "band1", "band0", "nsel1", "nsel0", "mc", "offset5", "offset4",
+                "offset3", "offset2", "offset1", "offset0", "int_mode", "start_n", "preset",
+                "pfd_en", "gate_en"]
+
+
+def strip_subckt(netlist, cell):
+    pattern = rf"^\.subckt\s+{cell}\b.*?^\.ends[^\n]*\n?"
+    text, count = re.subn(pattern, "", netlist, flags=re.M | re.S | re.I)
+    if count > 1:
+        raise SimError(f"cell {cell} defined {count} times in the netlist")
+    return text
+
+
+class Loop:
+    """The loop deck at one corner, with any blocks swapped for their stand-ins"""
+
+    def __init__(self, corner, behavioural=()):
+        self.corner = corner
+        self.behavioural = list(behavioural)
+        self.work = corner.workdir
+        self.tvco = 1 / (CHANNEL * F_REF / 4)
+        self._compile()
+
+    def _compile(self):
+        sources = [ROOT / "rtl/annex_tile_ctrl.sv", COSIM / "loop_ctrl.sv"]
+        proc = subprocess.run(["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(self.work / "loop_ctrl.vvp")]
+                              + [str(s) for s in sources], capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise SimError(f"iverilog failed on the logic: {proc.stderr.strip()}")
+
+        # Icarus runs once in a process and Verilator models share their state, so the divider is
+        # the one Verilator stand-in and the others use XSPICE gates.
+        if "tspc_divider" in self.behavioural:
+            module = "divider_model"
+            (self.work / f"{module}.v").write_text((BEHAVIOURAL / f"{module}.v").read_text())
+            proc = subprocess.run(["ngspice", "vlnggen", f"{module}.v"], cwd=self.work,
+                                  capture_output=True, text=True)
+            if not (self.work / f"{module}.so").exists():
+                raise SimError(f"vlnggen failed on {module}: {proc.stdout[-500:]}")
+
+    def netlist(self):
+        text = self.corner.netlist if self.corner.under_signoff else ngrun.own_netlist("pll_core")
+        for cell in self.behavioural:
+            text = strip_subckt(text, cell) + "\n" + (BEHAVIOURAL / f"{cell}.sp").read_text()
+        return text
+
+    def run(self, name, body):
+        return ngrun.run(body, self.corner, name, netlist=self.netlist())
+
+    # lock point of the ring
+    def lock_point(self):
+        """Band and vctrl that put the loaded ring on the channel, and Kvco there"""
+        target = CHANNEL * F_REF / 4
+        say("loop", f"ring frequency of every band at vctrl = 0.325 V, {self.corner.name}")
+        f_mid = self._ring_sweep([(band, 0.325) for band in range(16)])
+        band = int(np.argmin([abs(math.log(f / target)) for f in f_mid]))
+        say("loop", f"band {band} nearest, {f_mid[band] / 1e9:.3f} GHz at 0.325 V")
+        points = [0.275, 0.325, 0.375]
+        f_band = self._ring_sweep([(band, v) for v in points])
+        slope = np.polyfit(points, f_band, 2)
+        roots = np.roots(slope - np.array([0, 0, target]))
+        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
+        if not roots:
+            raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
+        vlock = min(roots, key=lambda r: abs(r - 0.325))
+        kvco = float(np.polyval(np.polyder(slope), vlock))
+        return band, vlock, kvco
+
+    def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9):
+        """Frequency at each (band, vctrl) point, stepped in one transient run"""
+        vdd = self.corner.vdd
+        segment = settle + span
+        edge = 10e-12
+
+        def pwl(levels):
+            text, previous = [f"0 {levels[0]}"], levels[0]
+            for index, level in enumerate(levels[1:], start=1):
+                if level != previous:
+                    text += [f"{index * segment:.4e} {previous}", f"{index * segment + edge:.4e} {level}"]
+                previous = level
+            return "pwl(" + " ".join(text) + ")"
+
+        lines = ["Ring lock point",
+                 "Vdd vdd 0 {vdd}",
+                 f"Vctrl vctrl 0 {pwl([v for _, v in points])}"]
+        for bit in range(4):
+            lines.append(f"Vb{bit} band{bit} 0 {pwl([vdd if (b >> bit) & 1 else 0 for b, _ in points])}")
+        lines += ["Vn1 nsel1 0 0", "Vn0 nsel0 0 0", "Vmc mc 0 0", "Vgate gate_en 0 {vdd}",
+                  "Xring vctrl band3 band2 band1 band0 outp outn vdd 0 ring_vco",
+                  "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
+                  "Xspine outp outn gate_en spine vdd 0 spine_driver",
+                  "Cspine spine 0 200f", "Cw1 outp 0 2f", "Cw2 outn 0 2f", "Cw3 div_out 0 2f",
+                  ".ic v(outp)=0 v(outn)={vdd}",
+                  ".options method=trap",
+                  f".tran 1p {len(points) * segment:.4e} 0 2p",
+                  ".control", "set wr_singlescale", "run", "wrdata ring_sweep.txt v(outp)", ".endc",
+                  ".end"]
+        self.run("ring_lock", "\n".join(lines))
+        data = np.loadtxt(self.work / "ring_sweep.txt")
+        edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
+        freqs = []
+        for index, (band, vctrl) in enumerate(points):
+            start = index * segment + settle
+            inside = edges[(edges > start) & (edges < start + span)]
+            if inside.size < 4:
+                raise SimError(f"ring did not oscillate at band {band}, vctrl {vctrl}")
+            freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
+        return np.array(freqs)
+
+    # loop deck
+    def deck(self, band, vlock, ref_first, tstop, plusargs):
+        vdd = self.corner.vdd
+        lines = [f"Loop run, channel {CHANNEL}",
+                 f".include {ROOT / 'circuits/pll_core.sp'}",
+                 "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+        if ref_first is None:
+            lines.append("Vrefsrc refsrc 0 0")
+        else:
+            lines.append(f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first - 15e-12:.6e} 30p 30p "
+                         f"{T_REF / 2 - 30e-12:.6e} {T_REF:.6e})")
+
+        # reference through kit inverters
+        lines += ["Xr1 0 vdd refsrc refb INVx1_ASAP7_75t_R",
+                  "Xr2 0 vdd refb ref INVx1_ASAP7_75t_R",
+                  "Cref1 refb 0 0.15f", "Cref2 ref 0 2f"]
+
+        # logic, co-simulated, and its kit inverters
+        bits = " ".join(f"d_{name}" for name in CONTROL_BITS)
+        args = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
+        lines += ["Xclkb 0 vdd ref clk_ref_b INVx1_ASAP7_75t_R",
+                  "Xfbb 0 vdd div_out clk_fb_b INVx1_ASAP7_75t_R",
+                  "Vrst rst 0 {vdd}",
+                  f"Vload load_clock 0 {load_burst()}",
+                  "aclocks [rst load_clock clk_fb_b clk_ref_b] [d_rst d_load d_fb d_ref] to_digital",
+                  f"actrl [d_rst d_load d_fb d_ref] [{bits}] ctrl",
+                  f"adrive [{bits}] [{' '.join(f'a_{n}' for n in CONTROL_BITS)}] to_analog"]
+        for name in CONTROL_BITS:
+            lines += [f"Xdrv_{name} 0 vdd a_{name} {name} INVx1_ASAP7_75t_R", f"Cw_{name} {name} 0 2f"]
+        lines += [f'.model ctrl d_cosim simulation="ivlng" delay=1e-12 sim_args=["loop_ctrl.vvp" {args}]',
+                  ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+                  f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
+
+        # core and spine load
+        lines += [f"Xcore ref en {' '.join(CONTROL_BITS)} div_out spine vctrl vdd 0 pll_core",
+                  "Cspine spine 0 200f",
+                  f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
+
+        # The kit inverter netlist needs a step of 5 ps or less, finer than 50 steps a cycle here.
+        step = min(self.tvco / 50, 5e-12)
+        saves = "v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
+        lines += [".options method=trap",
+                  f".save {saves}",
+                  f".tran 1p {tstop:.6e} 0 {step:.4e}",
+                  ".control", "set wr_singlescale", "set wr_vecnames", "run",
+                  f"wrdata loop.txt {saves}", ".endc", ".end"]
+        return "\n".join(lines)
+
+    def waveforms(self):
+        path = self.work / "loop.txt"
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1)
+        if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
+            raise SimError(f"{path}: unreadable waveform table")
+        return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def load_burst(pulses=12, period=4e-12):
+    """Clock burst on which the logic writes its registers before the first reference edge"""
+    points = ["0 0"]
+    for index in range(pulses):
+        start = 2e-12 + index * period
+        points += [f"{start:.3e} 0", f"{start + 0.5e-12:.3e} {{vdd}}",
+                   f"{start + period / 2:.3e} {{vdd}}", f"{start + period / 2 + 0.5e-12:.3e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def plusargs(band, acc):
+    return {"band": band, "nsel": N_DIV - 5, "k": K_FRAC, "acc": acc, "timer": TIMER, "gate": 1}
+
+
+def loop_entry(corner, behavioural, plot):
+    loop = Loop(corner, behavioural)
+    vdd = corner.vdd
+    band, vlock, kvco = loop.lock_point()
+    say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+
+    # The run starts with the reference-side copy of the accumulator at -k, so that it returns to
+    # zero on the third reference edge, the first that the detector compares.
+    acc = (-K_FRAC) % 4
+    say("loop", "open-loop start to place the reference on the divider's pattern")
+    loop.run("loop_start", loop.deck(band, vlock, None, 14e-9, plusargs(band, acc)))
+    wave = loop.waveforms()
+    div_edges = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
+    period = 4 // math.gcd(K_FRAC, 4) if K_FRAC else 1
+    candidates = [t for n, t in enumerate(div_edges, start=1)
+                  if (n - 1) % period == 0 and t > 4.5e-9]
+    if not candidates:
+        raise SimError("the divider gave no usable edge in the open-loop start")
+    ref_third = candidates[0] + START_ERROR
+    ref_first = ref_third - 2 * T_REF
+    say("loop", f"divider edge {candidates[0] * 1e9:.3f} ns, first reference edge {ref_first * 1e9:.3f} ns")
+
+    tstop = ref_first + (TIMER + 6) * T_REF + INTEGER_CYCLES * 4 * T_REF + 1e-9
+    say("loop", f"closed loop for {tstop * 1e9:.0f} ns, {corner.name}")
+    loop.run("loop", loop.deck(band, vlock, ref_first, tstop, plusargs(band, acc)))
+    wave = loop.waveforms()
+    figures = loop_figures(wave, vdd, loop.tvco)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if plot:
+        blocks = "stand-ins for " + ", ".join(behavioural) if behavioural else "every block as transistors"
+        plot_lock(wave, vdd, plot, f"Loop run, channel {CHANNEL}, {corner.name}: {blocks}, co-simulated logic")
+    return figures
+
+
+def loop_figures(wave, vdd, tvco):
+    """Lock, count, switch and pulse figures of one loop run"""
+    t = wave["time"]
+    switch_edges = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
+    if switch_edges.size != 1:
+        raise SimError(f"int_mode rose {switch_edges.size} times, once expected")
+    switch = switch_edges[0]
+    ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+    frac_ref = ref[ref < switch]
+    int_ref = ref[ref > switch]
+    # The integer detector compares only the zero-accumulator edges, one every PERIOD fractional
+    # cycles, so the pre-switch peak is taken on those edges in the last 16 fractional cycles.
+    period = 4 // math.gcd(K_FRAC, 4) if K_FRAC else 1
+    _, frac_err = measure.phase_errors(frac_ref[-period::-period][:16 // period], fb, T_REF / 2)
+    _, int_err = measure.phase_errors(int_ref, fb, 2 * T_REF)
+    if int_err.size < INTEGER_CYCLES:
+        raise SimError(f"only {int_err.size} integer comparisons, {INTEGER_CYCLES} expected")
+    figures = {}
+    figures["lock_error_ps"] = measure.worst(int_err[-8:]) * 1e12
+    figures["switch_excess_ps"] = (measure.worst(int_err[:8]) - measure.worst(frac_err)) * 1e12
+    counts = measure.counts_between(measure.crossings(t, wave["v(xcore.outp)"], vdd / 2), int_ref[-9:])
+    figures["count_error"] = float(np.sum(np.abs(counts - CHANNEL)))
+    high, low = measure.pulse_widths(t, wave["v(spine)"], vdd / 2,
+                                     frac_ref[-8], int_ref[min(8, int_ref.size - 1)])
+    if high.size == 0 or low.size == 0:
+        raise SimError("no spine pulse around the switch")
+    figures["min_pulse_pct"] = 100 * min(high.min(), low.min()) / tvco
+    figures["pre_switch_peak_ps"] = measure.worst(frac_err) * 1e12
+    return figures
+
+
+def plot_lock(wave, vdd, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+    times, errors = [], []
+    for edge in ref:
+        nearest = fb[np.argmin(np.abs(fb - edge))]
+        if abs(nearest - edge) < T_REF:
+            times.append(edge)
+            errors.append(nearest - edge)
+    switch = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    top.plot(t * 1e9, wave["v(vctrl)"], lw=0.8)
+    top.set_ylabel("vctrl (V)")
+    bottom.plot(np.array(times) * 1e9, np.array(errors) * 1e12, ".-", ms=3, lw=0.8)
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time (ns)")
+    for axis in (top, bottom):
+        for edge in switch:
+            axis.axvline(edge * 1e9, color="gray", ls="--", lw=0.8)
+        axis.grid(alpha=0.3)
+    top.set_title(title, fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("entry", choices=["loop"])
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
+    parser.add_argument("--plot", default=None, help="PNG of the lock transient")
+    args = parser.parse_args()
+    corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+    swap = ngrun.CELLS if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
+    unknown = set(swap) - set(ngrun.CELLS)
+    if unknown:
+        parser.error(f"unknown blocks {sorted(unknown)}")
+    plot = args.plot or (str(corner.workdir / "lock_transient.png") if corner.under_signoff else None)
+    try:
+        loop_entry(corner, swap, plot)
+    except (SimError, measure.MeasureError, OSError) as exc:
+        print(f"loop: failed: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+* PLL core wiring
+
+.subckt pll_core ref en band3 band2 band1 band0 nsel1 nsel0 mc offset5 offset4 offset3 offset2
++ offset1 offset0 int_mode start_n preset pfd_en gate_en div_out spine vctrl vdd vss
+* bias
+Xbias en icp_ref vpreset vdd vss constant_gm_bias
+
+* detector path
+Xmode ref div_out int_mode start_n pfd_ref pfd_fb vdd vss mode_divider
+Xpfd pfd_ref pfd_fb pfd_en up upb dn dnb vdd vss pfd
+
+* pump and filter
+Xfrac vss vdd int_mode frac INVx1_ASAP7_75t_R
+Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd vss
++ charge_pump
+Xfilter vctrl frac preset vpreset vdd vss loop_filter
+
+* oscillator, divider and spine
+Xring vctrl band3 band2 band1 band0 outp outn vdd vss ring_vco
+Xdiv outp nsel1 nsel0 mc div_out vdd vss tspc_divider
+Xspine outp outn gate_en spine vdd vss spine_driver
+
+* wire loads between blocks
+Cw1 icp_ref vss 2f
+Cw2 vpreset vss 2f
+Cw3 pfd_ref vss 2f
+Cw4 pfd_fb vss 2f
+Cw5 up vss 2f
+Cw6 upb vss 2f
+Cw7 dn vss 2f
+Cw8 dnb vss 2f
+Cw9 frac vss 2f
+Cw10 vctrl vss 2f
+Cw11 outp vss 2f
+Cw12 outn vss 2f
+Cw13 div_out vss 2f
+.ends
