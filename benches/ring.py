@@ -1,0 +1,182 @@
+#!/usr/bin/env python3
+"""Ring tuning curves"""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import ngrun
+
+BENCH = "ring"
+BANDS = 16
+POINTS = [0.20, 0.2625, 0.325, 0.3875, 0.45]
+CENTRE = 0.325
+CHANNELS_GHZ = [0.125 * ratio for ratio in range(20, 33)]
+FIRST_CHANNEL_GHZ = 2.625
+CYCLES = 4
+SETTLE = 0.4e-9
+START = 1.5e-9
+
+
+def frequency_ghz(period_s, cycles):
+    """Frequency from the time that CYCLES whole periods take"""
+    if period_s <= 0:
+        raise ValueError(f"period {period_s} is not positive")
+    return cycles / period_s / 1e9
+
+
+def kvco_over_f(v, f):
+    """Kvco/f in 1/V for each pair of adjacent points, taken at the pair's mean frequency"""
+    if len(v) != len(f) or len(v) < 2:
+        raise ValueError("need two or more points of equal count")
+    return [(f[i + 1] - f[i]) / (v[i + 1] - v[i]) / ((f[i] + f[i + 1]) / 2)
+            for i in range(len(v) - 1)]
+
+
+def overlap_pct(curves):
+    """Least overlap of adjacent bands in % of the lower band's span; each curve runs from the window's low to its high edge"""
+    if len(curves) < 2:
+        raise ValueError("need two or more bands")
+    worst = math.inf
+    for low, high in zip(curves, curves[1:]):
+        span = low[-1] - low[0]
+        if span <= 0:
+            raise ValueError("band span is not positive")
+        worst = min(worst, 100 * (low[-1] - high[0]) / span)
+    return worst
+
+
+def lock_vctrl(v, f, target):
+    """vctrl at which a band reaches TARGET, by linear interpolation, or None outside the curve"""
+    for i in range(len(v) - 1):
+        low, high = sorted((f[i], f[i + 1]))
+        if low <= target <= high and f[i] != f[i + 1]:
+            return v[i] + (target - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i])
+    return None
+
+
+def nearest_band(v, curves, target, centre=CENTRE):
+    """Band whose lock point for TARGET lies nearest CENTRE, with that vctrl, or (None, None)"""
+    best = (None, None)
+    for band, f in enumerate(curves):
+        point = lock_vctrl(v, f, target)
+        if point is not None and (best[1] is None or abs(point - centre) < abs(best[1] - centre)):
+            best = (band, point)
+    return best
+
+
+def deck(corner, band, plateau):
+    vdd = corner.vdd
+    bits = ["vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0)]
+
+    # build the vctrl staircase
+    steps = [f"0 {POINTS[0]}"]
+    time = START + plateau
+    for before, after in zip(POINTS, POINTS[1:]):
+        steps.append(f"{time * 1e12:.0f}p {before} {time * 1e12 + 20:.0f}p {after}")
+        time += plateau
+
+    # time a few periods on each step
+    lines = []
+    for k in range(len(POINTS)):
+        begin = START + k * plateau + SETTLE
+        lines.append(f".meas tran period{k} trig v(outp) val={vdd / 2} td={begin * 1e12:.0f}p rise=1 "
+                     f"targ v(outp) val={vdd / 2} td={begin * 1e12:.0f}p rise={CYCLES + 1}")
+
+    return f"""Ring tuning curve, band {band}
+.options method=trap
+Vdd vdd 0 {{vdd}}
+Vctrl vctrl 0 pwl {' '.join(steps)}
+Xring vctrl {' '.join(bits)} outp outn vdd 0 ring_vco
+Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R
+Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R
+Cwp outp 0 2f
+Cwn outn 0 2f
+Cyp yp 0 0.5f
+Cyn yn 0 0.5f
+.ic v(xring.p1)=0 v(xring.n1)={vdd}
+.tran 2p {time * 1e12:.0f}p
+{chr(10).join(lines)}
+.end
+"""
+
+
+def measure_band(corner, band, guess_ghz):
+    """Frequencies of one band at every control point; retries once with longer steps"""
+    for stretch in (1.0, 1.5):
+        plateau = round(SETTLE + stretch * (CYCLES + 1.5) / (guess_ghz * 1e9), 12)
+        try:
+            log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+            found = ngrun.measures(log, [f"period{k}" for k in range(len(POINTS))])
+            longest = max(found.values())
+            if longest * (CYCLES + 1) / CYCLES > plateau - SETTLE:
+                ngrun.say(BENCH, f"band {band}: steps too short for its periods, measuring again")
+                guess_ghz = CYCLES / longest / 1e9
+                continue
+            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))]
+        except ngrun.SimError as error:
+            ngrun.say(BENCH, f"band {band}: {error}")
+    raise ngrun.SimError(f"band {band} did not give every period")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+
+    # sweep the bands from the fastest down
+    curves = [None] * BANDS
+    guess = 3.5
+    for band in reversed(range(BANDS)):
+        ngrun.say(BENCH, f"band {band} of {BANDS} at {corner.name}")
+        curves[band] = measure_band(corner, band, guess)
+        ngrun.say(BENCH, f"band {band}: " + " ".join(f"{f:.3f}" for f in curves[band]) + " GHz")
+        guess = min(curves[band]) / 1.2
+
+    # report range and overlap
+    print(f"fmin_ghz = {min(curves[0]):.4f}")
+    print(f"fmax_ghz = {max(curves[-1]):.4f}")
+    print(f"overlap_pct = {overlap_pct(curves):.2f}")
+
+    # report gain per band
+    gains = []
+    for band, f in enumerate(curves):
+        gain = kvco_over_f(POINTS, f)
+        gains += gain
+        print(f"kvco_f_min_band{band} = {min(gain):.4f}")
+        print(f"kvco_f_max_band{band} = {max(gain):.4f}")
+    print(f"kvco_f_min = {min(gains):.4f}")
+    print(f"kvco_f_max = {max(gains):.4f}")
+
+    # find each channel's lock point
+    offsets = []
+    for channel in CHANNELS_GHZ:
+        band, point = nearest_band(POINTS, curves, channel)
+        if band is None:
+            ngrun.say(BENCH, f"no band reaches {channel:.3f} GHz inside the window")
+        else:
+            offsets.append(abs(point - CENTRE))
+    if len(offsets) == len(CHANNELS_GHZ):
+        print(f"lock_offset_mv = {1000 * max(offsets):.1f}")
+
+    # report the first channel's lock point
+    band, point = nearest_band(POINTS, curves, FIRST_CHANNEL_GHZ)
+    if band is None:
+        ngrun.say(BENCH, f"channel 21 ({FIRST_CHANNEL_GHZ} GHz) has no lock point")
+        return 1
+    segment = next(i for i in range(len(POINTS) - 1) if POINTS[i] <= point <= POINTS[i + 1])
+    print(f"ch21_band = {band}")
+    print(f"ch21_vctrl = {point:.4f}")
+    print(f"ch21_kvco_f = {kvco_over_f(POINTS, curves[band])[segment]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except ngrun.SimError as error:
+        ngrun.say(BENCH, f"failed: {error}")
+        sys.exit(1)

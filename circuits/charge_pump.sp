@@ -1,0 +1,155 @@
+* Charge pump
+
+.subckt charge_pump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd vss
+* reference diode
+* 50 fins put I_ref at 0.2 uA a fin, the density of the offset cells.
+Nref1 icp_ref icp_ref ref_mid vss nmos_lvt l=40n nfin=50
+Nref2 ref_mid icp_ref vss vss nmos_lvt l=40n nfin=50
+
+* up source bias
+* The ratios give 1.92 I_ref on paper. The mirror drain and the up source sit higher than the diodes they copy, which brings Icp to 2 I_ref.
+Nbias_mirror1 bias_p icp_ref bias_mirror_mid vss nmos_lvt l=40n nfin=12
+Nbias_mirror2 bias_mirror_mid icp_ref vss vss nmos_lvt l=40n nfin=12
+Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=40n nfin=5
+Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=40n nfin=5
+
+* frac inverter
+Nfrac_n frac_n frac vss vss nmos_lvt l=20n nfin=1
+Nfrac_p frac_n frac vdd vdd pmos_lvt l=20n nfin=1
+
+* extra segment gates
+* The 3x segments are switched at their gates, so bias_p, bias_n and the replica keep one density in both modes and the matching loop does not move at the mode switch.
+Ngate_p_on pgate_extra frac_n bias_p vdd pmos_lvt l=20n nfin=2
+Ngate_p_off pgate_extra frac vdd vdd pmos_lvt l=20n nfin=2
+Ngate_n_on ngate_extra frac bias_n vss nmos_lvt l=20n nfin=2
+Ngate_n_off ngate_extra frac_n vss vss nmos_lvt l=20n nfin=2
+
+* up source, 20 uA base and 60 uA extra
+* 0.5 uA a fin keeps the stack near weak inversion, so it still runs with 0.145 V across it at 0.52 V.
+Nup1 up_drain bias_p up_mid vdd pmos_lvt l=40n nfin=40
+Nup2 up_mid bias_p vdd vdd pmos_lvt l=40n nfin=40
+Nup_extra1 up_drain pgate_extra up_mid_extra vdd pmos_lvt l=40n nfin=120
+Nup_extra2 up_mid_extra pgate_extra vdd vdd pmos_lvt l=40n nfin=120
+
+* down sink, 20 uA base and 60 uA extra
+* slvt at 0.25 uA a fin holds bias_n at 0.17 to 0.20 V, which the matching amplifier can still drive when vctrl is at 0.14 V.
+Ndown1 down_drain bias_n down_mid vss nmos_slvt l=40n nfin=80
+Ndown2 down_mid bias_n vss vss nmos_slvt l=40n nfin=80
+Ndown_extra1 down_drain ngate_extra down_mid_extra vss nmos_slvt l=40n nfin=240
+Ndown_extra2 down_mid_extra ngate_extra vss vss nmos_slvt l=40n nfin=240
+
+* steering switches
+* rvt up and slvt down switches balance the charge of equal up and down pulses at ss.
+Nsw_up vctrl upb up_drain vdd pmos_rvt l=20n nfin=24
+Nsw_up_dump dump up up_drain vdd pmos_rvt l=20n nfin=24
+Nsw_down vctrl dn down_drain vss nmos_slvt l=20n nfin=24
+Nsw_down_dump dump dnb down_drain vss nmos_slvt l=20n nfin=24
+
+* replica branch at a quarter scale
+* Every device is a quarter of its main twin, so the switch drops match in both modes.
+Nrep_up1 rep_up_drain bias_p rep_up_mid vdd pmos_lvt l=40n nfin=10
+Nrep_up2 rep_up_mid bias_p vdd vdd pmos_lvt l=40n nfin=10
+Nrep_up_extra1 rep_up_drain pgate_extra rep_up_mid_extra vdd pmos_lvt l=40n nfin=30
+Nrep_up_extra2 rep_up_mid_extra pgate_extra vdd vdd pmos_lvt l=40n nfin=30
+Nrep_sw_up rep_mid vss rep_up_drain vdd pmos_rvt l=20n nfin=6
+Nrep_sw_down rep_mid vdd rep_down_drain vss nmos_slvt l=20n nfin=6
+Nrep_down1 rep_down_drain bias_n rep_down_mid vss nmos_slvt l=40n nfin=20
+Nrep_down2 rep_down_mid bias_n vss vss nmos_slvt l=40n nfin=20
+Nrep_down_extra1 rep_down_drain ngate_extra rep_down_mid_extra vss nmos_slvt l=40n nfin=60
+Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=40n nfin=60
+
+* matching amplifier
+* It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
+Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=40n nfin=4
+Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=20n nfin=8
+Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=20n nfin=8
+Namp_load1 amp_diode amp_diode vss vss nmos_slvt l=40n nfin=4
+Namp_load2 bias_n amp_diode vss vss nmos_slvt l=40n nfin=4
+Ccomp bias_n rep_mid {0.1p*cscale}
+
+* dump buffer
+* The second stage lets both input devices see about the same drain voltage, which keeps the dump offset under 0.5 mV. Its 25 uA output stage refills the dump node between pulses.
+Nbuf_tail buf_tail bias_p vdd vdd pmos_lvt l=40n nfin=8
+Nbuf_in_dump buf_diode dump buf_tail vdd pmos_slvt l=20n nfin=16
+Nbuf_in_ctrl buf_stage vctrl buf_tail vdd pmos_slvt l=20n nfin=16
+Nbuf_load1 buf_diode buf_diode vss vss nmos_slvt l=40n nfin=8
+Nbuf_load2 buf_stage buf_diode vss vss nmos_slvt l=40n nfin=8
+Nbuf_sink dump buf_stage vss vss nmos_slvt l=40n nfin=48
+Nbuf_source dump bias_p vdd vdd pmos_lvt l=40n nfin=24
+Cbuf buf_stage dump {0.1p*cscale}
+Cdump dump vss {0.4p*cscale}
+
+* offset cells, 0.2 uA a fin
+* Each cell copies the reference stack. rvt switches keep the leakage of unused cells low at 105 C.
+Ncell0a cell0 icp_ref cell0_mid vss nmos_lvt l=40n nfin=1
+Ncell0b cell0_mid icp_ref vss vss nmos_lvt l=40n nfin=1
+Ncell0s offset_sum offset0 cell0 vss nmos_rvt l=20n nfin=1
+Ncell1a cell1 icp_ref cell1_mid vss nmos_lvt l=40n nfin=2
+Ncell1b cell1_mid icp_ref vss vss nmos_lvt l=40n nfin=2
+Ncell1s offset_sum offset1 cell1 vss nmos_rvt l=20n nfin=1
+Ncell2a cell2 icp_ref cell2_mid vss nmos_lvt l=40n nfin=4
+Ncell2b cell2_mid icp_ref vss vss nmos_lvt l=40n nfin=4
+Ncell2s offset_sum offset2 cell2 vss nmos_rvt l=20n nfin=2
+Ncell3a cell3 icp_ref cell3_mid vss nmos_lvt l=40n nfin=8
+Ncell3b cell3_mid icp_ref vss vss nmos_lvt l=40n nfin=8
+Ncell3s offset_sum offset3 cell3 vss nmos_rvt l=20n nfin=4
+Ncell4a cell4 icp_ref cell4_mid vss nmos_lvt l=40n nfin=16
+Ncell4b cell4_mid icp_ref vss vss nmos_lvt l=40n nfin=16
+Ncell4s offset_sum offset4 cell4 vss nmos_rvt l=20n nfin=8
+
+* offset enable and sign
+* The rvt mirror and its series switch hold the leakage into vctrl under 1 nA at ss in integer mode.
+Noffset_on offset_on frac offset_sum vss nmos_rvt l=20n nfin=8
+Noffset_pull vctrl offset5 offset_on vss nmos_rvt l=20n nfin=8
+Noffset_push push_gate offset5 offset_on vdd pmos_lvt l=20n nfin=2
+Npush_diode1 push_gate push_gate push_mid vdd pmos_rvt l=40n nfin=32
+Npush_diode2 push_mid push_gate vdd vdd pmos_rvt l=40n nfin=32
+Npush_out1 push_drain push_gate push_out_mid vdd pmos_rvt l=40n nfin=32
+Npush_out2 push_out_mid push_gate vdd vdd pmos_rvt l=40n nfin=32
+Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=4
+
+* wire loads
+Cw1 ref_mid vss 0.15f
+Cw2 bias_p vss 0.15f
+Cw3 bias_p_mid vss 0.15f
+Cw4 frac_n vss 0.15f
+Cw5 pgate_extra vss 0.15f
+Cw6 ngate_extra vss 0.15f
+Cw7 bias_n vss 0.15f
+Cw8 up_drain vss 0.15f
+Cw9 up_mid vss 0.15f
+Cw10 up_mid_extra vss 0.15f
+Cw11 down_drain vss 0.15f
+Cw12 down_mid vss 0.15f
+Cw13 down_mid_extra vss 0.15f
+Cw14 dump vss 0.15f
+Cw15 rep_up_drain vss 0.15f
+Cw16 rep_up_mid vss 0.15f
+Cw17 rep_up_mid_extra vss 0.15f
+Cw18 rep_mid vss 0.15f
+Cw19 rep_down_drain vss 0.15f
+Cw20 rep_down_mid vss 0.15f
+Cw21 rep_down_mid_extra vss 0.15f
+Cw22 amp_tail vss 0.15f
+Cw23 amp_diode vss 0.15f
+Cw24 buf_tail vss 0.15f
+Cw25 buf_diode vss 0.15f
+Cw26 cell0 vss 0.15f
+Cw27 cell0_mid vss 0.15f
+Cw28 cell1 vss 0.15f
+Cw29 cell1_mid vss 0.15f
+Cw30 cell2 vss 0.15f
+Cw31 cell2_mid vss 0.15f
+Cw32 cell3 vss 0.15f
+Cw33 cell3_mid vss 0.15f
+Cw34 cell4 vss 0.15f
+Cw35 cell4_mid vss 0.15f
+Cw36 offset_sum vss 0.15f
+Cw37 offset_on vss 0.15f
+Cw38 push_gate vss 0.15f
+Cw39 push_mid vss 0.15f
+Cw40 push_out_mid vss 0.15f
+Cw41 bias_mirror_mid vss 0.15f
+Cw42 buf_stage vss 0.15f
+Cw43 push_drain vss 0.15f
+.ends
