@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,9 @@ CORNERS = {
 
 FATAL = re.compile(r"^\s*error\b|\berror:|aborted|interrupted|timestep too small|"
                    r"no convergence|cannot|could not|not found", re.I)
+
+
+last_cpu_seconds = 0.0
 
 
 class SimError(RuntimeError):
@@ -111,11 +115,15 @@ def run(deck, corner, name, timeout=3600, netlist=None):
     text = (f"{title}\n{corner.header}\n.include cells.spice\n{body}\n")
     path = work / f"{name}.sp"
     path.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True,
                               text=True, timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimError(f"{name}: ngspice timed out after {timeout} s") from exc
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    global last_cpu_seconds
+    last_cpu_seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = proc.stdout + proc.stderr
     (work / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines() if FATAL.search(line)]

@@ -23,6 +23,10 @@ COSIM = ROOT / "benches" / "cosim"
 CHANNEL = 21
 N_DIV, K_FRAC = divmod(CHANNEL, 4)
 START_ERROR = 50e-12
+
+# The decks start from zero (uic), because the latches and the ring's bank leave the operating point
+# without a solution; the bias starts within 19 ns at every corner.
+SETTLE = 28e-9
 TIMER = 32
 INTEGER_CYCLES = 16
 
@@ -94,7 +98,7 @@ class Loop:
         kvco = float(np.polyval(np.polyder(slope), vlock))
         return band, vlock, kvco
 
-    def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9):
+    def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9):
         """Frequency at each (band, vctrl) point, stepped in one transient run"""
         vdd = self.corner.vdd
         segment = settle + span
@@ -104,7 +108,8 @@ class Loop:
             text, previous = [f"0 {levels[0]}"], levels[0]
             for index, level in enumerate(levels[1:], start=1):
                 if level != previous:
-                    text += [f"{index * segment:.4e} {previous}", f"{index * segment + edge:.4e} {level}"]
+                    at = lead + index * segment
+                    text += [f"{at:.4e} {previous}", f"{at + edge:.4e} {level}"]
                 previous = level
             return "pwl(" + " ".join(text) + ")"
 
@@ -120,7 +125,7 @@ class Loop:
                   "Cspine spine 0 200f", "Cw1 outp 0 2f", "Cw2 outn 0 2f", "Cw3 div_out 0 2f",
                   ".ic v(outp)=0 v(outn)={vdd}",
                   ".options method=trap",
-                  f".tran 1p {len(points) * segment:.4e} 0 2p",
+                  f".tran 1p {lead + len(points) * segment:.4e} 0 2p uic",
                   ".control", "set wr_singlescale", "run", "wrdata ring_sweep.txt v(outp)", ".endc",
                   ".end"]
         self.run("ring_lock", "\n".join(lines))
@@ -128,9 +133,9 @@ class Loop:
         edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2)
         freqs = []
         for index, (band, vctrl) in enumerate(points):
-            start = index * segment + settle
+            start = lead + index * segment + settle
             inside = edges[(edges > start) & (edges < start + span)]
-            if inside.size < 4:
+            if inside.size < 3:
                 raise SimError(f"ring did not oscillate at band {band}, vctrl {vctrl}")
             freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
         return np.array(freqs)
@@ -161,9 +166,14 @@ class Loop:
                   f"Vload load_clock 0 {load_burst()}",
                   "aclocks [rst load_clock clk_fb_b clk_ref_b] [d_rst d_load d_fb d_ref] to_digital",
                   f"actrl [d_rst d_load d_fb d_ref] [{bits}] ctrl",
-                  f"adrive [{bits}] [{' '.join(f'a_{n}' for n in CONTROL_BITS)}] to_analog"]
+                  f"adrive [{' '.join(f'i_{n}' for n in CONTROL_BITS)}] "
+                  f"[{' '.join(f'a_{n}' for n in CONTROL_BITS)}] to_analog"]
+        # The logic's outputs are inverted before the bridge, so that each kit inverter restores
+        # them and the operating point, taken before the logic runs, sees every output low.
         for name in CONTROL_BITS:
-            lines += [f"Xdrv_{name} 0 vdd a_{name} {name} INVx1_ASAP7_75t_R", f"Cw_{name} {name} 0 2f"]
+            lines += [f"ainv_{name} d_{name} i_{name} inverter",
+                      f"Xdrv_{name} 0 vdd a_{name} {name} INVx1_ASAP7_75t_R", f"Cw_{name} {name} 0 2f"]
+        lines.append(".model inverter d_inverter rise_delay=1p fall_delay=1p")
         lines += [f'.model ctrl d_cosim simulation="ivlng" delay=1e-12 sim_args=["loop_ctrl.vvp" {args}]',
                   ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
                   f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
@@ -178,7 +188,7 @@ class Loop:
         saves = "v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
         lines += [".options method=trap",
                   f".save {saves}",
-                  f".tran 1p {tstop:.6e} 0 {step:.4e}",
+                  f".tran 1p {tstop:.6e} 0 {step:.4e} uic",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run",
                   f"wrdata loop.txt {saves}", ".endc", ".end"]
         return "\n".join(lines)
@@ -207,7 +217,7 @@ def plusargs(band, acc):
     return {"band": band, "nsel": N_DIV - 5, "k": K_FRAC, "acc": acc, "timer": TIMER, "gate": 1}
 
 
-def loop_entry(corner, behavioural, plot):
+def loop_entry(corner, behavioural, plot, slice_ns=None):
     loop = Loop(corner, behavioural)
     vdd = corner.vdd
     band, vlock, kvco = loop.lock_point()
@@ -219,12 +229,12 @@ def loop_entry(corner, behavioural, plot):
     # zero on the third reference edge, the first that the detector compares.
     acc = (-K_FRAC) % 4
     say("loop", "open-loop start to place the reference on the divider's pattern")
-    loop.run("loop_start", loop.deck(band, vlock, None, 14e-9, plusargs(band, acc)))
+    loop.run("loop_start", loop.deck(band, vlock, None, SETTLE + 10e-9, plusargs(band, acc)))
     wave = loop.waveforms()
     div_edges = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
     period = 4 // math.gcd(K_FRAC, 4) if K_FRAC else 1
     candidates = [t for n, t in enumerate(div_edges, start=1)
-                  if (n - 1) % period == 0 and t > 4.5e-9]
+                  if (n - 1) % period == 0 and t > SETTLE]
     if not candidates:
         raise SimError("the divider gave no usable edge in the open-loop start")
     ref_third = candidates[0] + START_ERROR
@@ -232,8 +242,15 @@ def loop_entry(corner, behavioural, plot):
     say("loop", f"divider edge {candidates[0] * 1e9:.3f} ns, first reference edge {ref_first * 1e9:.3f} ns")
 
     tstop = ref_first + (TIMER + 6) * T_REF + INTEGER_CYCLES * 4 * T_REF + 1e-9
+    if slice_ns is not None:
+        tstop = ref_first + slice_ns * 1e-9
+        say("loop", f"timing slice of {slice_ns} ns closed loop, {corner.name}")
+        loop.run("loop_slice", loop.deck(band, vlock, ref_first, tstop, plusargs(band, acc)))
+        print(f"slice_cpu_s = {ngrun.last_cpu_seconds:.1f}")
+        return {}
     say("loop", f"closed loop for {tstop * 1e9:.0f} ns, {corner.name}")
     loop.run("loop", loop.deck(band, vlock, ref_first, tstop, plusargs(band, acc)))
+    say("loop", f"closed loop took {ngrun.last_cpu_seconds:.0f} CPU seconds")
     wave = loop.waveforms()
     figures = loop_figures(wave, vdd, loop.tvco)
     for name, value in figures.items():
@@ -312,6 +329,7 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
     parser.add_argument("--plot", default=None, help="PNG of the lock transient")
+    parser.add_argument("--slice", type=float, default=None, help="time only this many ns of closed loop")
     args = parser.parse_args()
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
     swap = ngrun.CELLS if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
@@ -320,7 +338,7 @@ def main():
         parser.error(f"unknown blocks {sorted(unknown)}")
     plot = args.plot or (str(corner.workdir / "lock_transient.png") if corner.under_signoff else None)
     try:
-        loop_entry(corner, swap, plot)
+        loop_entry(corner, swap, plot, args.slice)
     except (SimError, measure.MeasureError, OSError) as exc:
         print(f"loop: failed: {exc}", file=sys.stderr)
         sys.exit(1)

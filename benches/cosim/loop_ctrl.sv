@@ -88,7 +88,6 @@ module loop_ctrl (
       .band, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
       .locked, .cal_fail, .lor, .lol);
 
-  // outputs, inverted for the kit inverters that drive the analog blocks
-  assign out = ~{band, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en};
+  assign out = {band, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en};
 
 endmodule

@@ -1,0 +1,34 @@
+Run time of the loop bench
+==========================
+
+The loop bench runs three simulations at a corner: a lock-point sweep of the loaded ring over the
+16 bands and three control voltages (72 ns of ring, divider and spine driver), an open-loop start of
+the whole deck (38 ns), and the closed loop (about 234 ns). Every simulation is one ngspice thread
+with the step held at 5 ps or less. The figures below were taken on this machine with other
+simulations running on the remaining cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated time
+     - Time
+   * - Whole loop entry at tt (every block as transistors)
+     - 72 + 38 + 234 ns
+     - 930 s wall clock
+   * - Slice at ss: lock-point sweep
+     - 72 ns
+     - about 150 s wall clock
+   * - Slice at ss: open-loop start
+     - 38 ns
+     - about 125 s wall clock
+   * - Slice at ss: closed loop from zero to 20 ns after the first reference edge
+     - 48.6 ns
+     - 179.5 s of ngspice CPU (3.7 s a simulated ns)
+
+At 3.7 s a simulated nanosecond, the whole loop entry at ss comes to about 2.5 + 2 + 14.5 = 19 CPU
+minutes. The bench's limit is set to 30 minutes, half as much again as that estimate. The run stays
+under the specification's 30 minutes a corner, so the two-run substitute (a settling run on
+behavioural oscillator and dividers plus ten reference cycles on transistors) is not needed. The
+figures were measured with ``python3 benches/pll.py loop --corner tt`` and
+``python3 benches/pll.py loop --corner ss --slice 20``.
