@@ -24,6 +24,9 @@ CHANNEL = 21
 N_DIV, K_FRAC = divmod(CHANNEL, 4)
 START_ERROR = 50e-12
 
+# step limits tried in turn when ngspice stops with a time-step failure
+STEPS = [5e-12, 3e-12, 2e-12]
+
 # The decks start from zero (uic), because the latches and the ring's bank leave the operating point
 # without a solution; the bias starts within 19 ns at every corner.
 SETTLE = 28e-9
@@ -51,6 +54,8 @@ class Loop:
         self.behavioural = list(behavioural)
         self.work = corner.workdir
         self.tvco = 1 / (CHANNEL * F_REF / 4)
+        # The kit inverter netlist needs a step of 5 ps or less, finer than 50 steps a cycle here.
+        self.step_limit = STEPS[0]
         self._compile()
 
     def _compile(self):
@@ -78,6 +83,19 @@ class Loop:
 
     def run(self, name, body):
         return ngrun.run(body, self.corner, name, netlist=self.netlist())
+
+    def run_loop(self, name, *deck_args):
+        """Run the loop deck, with a finer step limit after a time-step failure"""
+        while True:
+            try:
+                return self.run(name, self.deck(*deck_args))
+            except SimError as exc:
+                finer = [step for step in STEPS if step < self.step_limit]
+                if "Timestep too small" not in str(exc) or not finer:
+                    raise
+                self.step_limit = finer[0]
+                say("loop", f"{name}: time step too small, again with the step held to "
+                            f"{self.step_limit * 1e12:.0f} ps")
 
     # lock point of the ring
     def lock_point(self):
@@ -183,8 +201,7 @@ class Loop:
                   "Cspine spine 0 200f",
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
 
-        # The kit inverter netlist needs a step of 5 ps or less, finer than 50 steps a cycle here.
-        step = min(self.tvco / 50, 5e-12)
+        step = min(self.tvco / 50, self.step_limit)
         saves = "v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
         lines += [".options method=trap",
                   f".save {saves}",
@@ -229,7 +246,7 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
     # zero on the third reference edge, the first that the detector compares.
     acc = (-K_FRAC) % 4
     say("loop", "open-loop start to place the reference on the divider's pattern")
-    loop.run("loop_start", loop.deck(band, vlock, None, SETTLE + 10e-9, plusargs(band, acc)))
+    loop.run_loop("loop_start", band, vlock, None, SETTLE + 10e-9, plusargs(band, acc))
     wave = loop.waveforms()
     div_edges = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
     period = 4 // math.gcd(K_FRAC, 4) if K_FRAC else 1
@@ -245,11 +262,11 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
     if slice_ns is not None:
         tstop = ref_first + slice_ns * 1e-9
         say("loop", f"timing slice of {slice_ns} ns closed loop, {corner.name}")
-        loop.run("loop_slice", loop.deck(band, vlock, ref_first, tstop, plusargs(band, acc)))
+        loop.run_loop("loop_slice", band, vlock, ref_first, tstop, plusargs(band, acc))
         print(f"slice_cpu_s = {ngrun.last_cpu_seconds:.1f}")
         return {}
     say("loop", f"closed loop for {tstop * 1e9:.0f} ns, {corner.name}")
-    loop.run("loop", loop.deck(band, vlock, ref_first, tstop, plusargs(band, acc)))
+    loop.run_loop("loop", band, vlock, ref_first, tstop, plusargs(band, acc))
     say("loop", f"closed loop took {ngrun.last_cpu_seconds:.0f} CPU seconds")
     wave = loop.waveforms()
     figures = loop_figures(wave, vdd, loop.tvco)

@@ -223,33 +223,46 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
 3. runs again with the reference placed 50 ps after that edge: 32 fractional reference cycles, the
    wait for the zero-accumulator edge, the switch, and 16 integer cycles.
 
-.. list-table:: Loop run at tt, channel 21 (transistors and co-simulated logic)
+.. list-table:: Loop run, channel 21 (transistors and co-simulated logic)
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
      - Limit
    * - Band and vctrl at the lock point
      - band 7, 0.374 V
+     - band 11, 0.326 V
      -
    * - Kvco at the lock point
-     - 2.11 GHz/V (Kvco/f 0.80 /V)
+     - 2.11 GHz/V
+     - 1.88 GHz/V
      -
    * - Largest phase error in the last 8 integer cycles (lock_error_ps)
      - 5.0 ps
+     - 16.1 ps
      - at most 50 ps
    * - Oscillator cycles per integer period that differ from 21, last 8 (count_error)
      - 0
      - 0
+     - 0
    * - Error at the zero-accumulator edges before the switch (pre_switch_peak_ps)
      - 11.6 ps
+     - 12.5 ps
      -
    * - Peak error in the 8 integer cycles after the switch less that (switch_excess_ps)
      - 11.5 ps
-     - at most 10 ps, not met
+     - 8.3 ps
+     - at most 10 ps, not met at tt
    * - Shortest spine pulse through the switch, share of the period (min_pulse_pct)
      - 41.1 %
+     - 41.9 %
      - at least 40 %
+
+The tt column comes from ``python3 benches/pll.py loop --corner tt`` and agrees with the first whole
+sign-off run, which made the ss column. At ff the start-up from zero needs a 3 ps step, and the run
+then takes longer than the 30 minutes a corner that the specification allows, so ff has no figures
+yet (doc/notes/loop.md).
 
 The pre-switch peak is taken on the zero-accumulator edges of the last 16 fractional cycles, the
 edges that the integer detector compares after the switch; the other edges of the fractional

@@ -27,7 +27,8 @@ simulations running on the remaining cores.
      - 179.5 s of ngspice CPU (3.7 s a simulated ns)
 
 At 3.7 s a simulated nanosecond, the whole loop entry at ss comes to about 2.5 + 2 + 14.5 = 19 CPU
-minutes. The bench's limit is set to 30 minutes, half as much again as that estimate. The run stays
+minutes. In the first whole sign-off run the closed loop took 890 CPU seconds at tt and 792 at ss, and
+the spec stage, with the three corners of the loop and ring benches side by side, took 19 minutes. The bench's limit is set to 30 minutes, half as much again as that estimate. The run stays
 under the specification's 30 minutes a corner, so the two-run substitute (a settling run on
 behavioural oscillator and dividers plus ten reference cycles on transistors) is not needed. The
 figures were measured with ``python3 benches/pll.py loop --corner tt`` and

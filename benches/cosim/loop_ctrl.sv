@@ -16,6 +16,7 @@ module loop_ctrl (
 
   // run settings
   integer band_value, nsel_value, k_value, acc_value, timer_value, gate_value, mode_value;
+  logic [15:0] timer_word, direct_word, start_word;
   initial begin
     if (!$value$plusargs("band=%d", band_value))   band_value = 0;
     if (!$value$plusargs("nsel=%d", nsel_value))   nsel_value = 0;
@@ -24,6 +25,9 @@ module loop_ctrl (
     if (!$value$plusargs("timer=%d", timer_value)) timer_value = 32;
     if (!$value$plusargs("gate=%d", gate_value))   gate_value = 1;
     if (!$value$plusargs("mode=%d", mode_value))   mode_value = 0;
+    timer_word  = timer_value[15:0];
+    direct_word = {6'd0, acc_value[1:0], k_value[1:0], nsel_value[1:0], band_value[3:0]};
+    start_word  = {9'd0, gate_value[0], 1'b0, 1'b1, 2'd0, mode_value[1:0]};
   end
 
   // register load before the reference starts
@@ -58,15 +62,15 @@ module loop_ctrl (
     if (loading && step == 4'd4) begin
       reg_we = 1'b1;
       reg_addr = 4'h2;
-      reg_wdata = timer_value[15:0];
+      reg_wdata = timer_word;
     end else if (loading && step == 4'd5) begin
       reg_we = 1'b1;
       reg_addr = 4'h3;
-      reg_wdata = {6'd0, acc_value[1:0], k_value[1:0], nsel_value[1:0], band_value[3:0]};
+      reg_wdata = direct_word;
     end else if (start_pending) begin
       reg_we = 1'b1;
       reg_addr = 4'h0;
-      reg_wdata = {9'd0, gate_value[0], 1'b0, 1'b1, 2'd0, mode_value[1:0]};
+      reg_wdata = start_word;
     end
   end
 

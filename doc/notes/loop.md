@@ -42,3 +42,20 @@ ramp would, and the reference starts 28 ns later, after the bias has come up (19
 ## Stand-in divider with the transistor mode divider
 
 With the Verilator divider stand-in next to the transistor mode divider, the run stopped at 9.5 ns with "timestep too small" after the divider stand-in reported "XSPICE time is behind vtime". The stand-in step was skipped, and the next step put the transistor divider in directly.
+
+## Time step at ff
+
+At ff the open-loop start stopped with "timestep too small" at 1.48 ns, during the start-up from zero,
+with the step held to 5 ps. With 3 ps it runs through, and with dense forced time points up to 3 ns it
+stopped again at 3.0 ns, so the start-up at ff needs the finer step for longer than its first edges.
+The loop bench now retries a deck with a 3 ps and then a 2 ps limit after such a stop. At 3 ps the
+closed loop at ff takes about 25 CPU minutes, and the whole entry passes the 30 minutes a corner that
+the specification allows, so the ff rows stay open until the start-up is mended or the two-run
+substitute serves at ff.
+
+## Messages from the co-simulation
+
+The logic's d_cosim instance prints "XSPICE time is behind vtime" a few times a run, when ngspice
+takes back a time step after Icarus has moved on. The runs at tt and ss switch on the expected
+reference edge and count 21 oscillator cycles in every integer period, so no logic step was lost
+there, but the message is not otherwise checked.
