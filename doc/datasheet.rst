@@ -229,46 +229,54 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
    * - Figure
      - tt
      - ss
+     - ff
      - Limit
    * - Band and vctrl at the lock point
      - band 7, 0.374 V
      - band 11, 0.326 V
+     - band 0, 0.323 V
      -
    * - Kvco at the lock point
      - 2.11 GHz/V
      - 1.88 GHz/V
+     - 2.08 GHz/V
      -
    * - Largest phase error in the last 8 integer cycles (lock_error_ps)
      - 5.0 ps
      - 16.1 ps
+     - 2.4 ps
      - at most 50 ps
    * - Oscillator cycles per integer period that differ from 21, last 8 (count_error)
+     - 0
      - 0
      - 0
      - 0
    * - Error at the zero-accumulator edges before the switch (pre_switch_peak_ps)
      - 11.6 ps
      - 12.5 ps
+     - 11.7 ps
      -
    * - Peak error in the 8 integer cycles after the switch less that (switch_excess_ps)
      - 11.5 ps
      - 8.3 ps
-     - at most 10 ps, not met at tt
+     - 16.4 ps
+     - at most 10 ps, not met at tt and ff
    * - Shortest spine pulse through the switch, share of the period (min_pulse_pct)
      - 41.1 %
      - 41.9 %
-     - at least 40 %
+     - 39.2 %
+     - at least 40 %, not met at ff
 
-The tt column comes from ``python3 benches/pll.py loop --corner tt`` and agrees with the first whole
-sign-off run, which made the ss column. At ff the start-up from zero needs a 3 ps step, and the run
-then takes longer than the 30 minutes a corner that the specification allows, so ff has no figures
-yet (doc/notes/loop.md).
+The tt and ff columns come from ``python3 benches/pll.py loop --corner tt`` (and ``--corner ff``);
+the tt figures agree with the first whole sign-off run, which made the ss column. At ff the start-up
+from zero needs a 3 ps step, which the bench falls back to, and the run took 27.4 minutes.
 
 The pre-switch peak is taken on the zero-accumulator edges of the last 16 fractional cycles, the
 edges that the integer detector compares after the switch; the other edges of the fractional
-pattern lie up to 340 ps away by design. The switch excess misses its row by 1.5 ps: the offset
-current leaves the zero-accumulator edge 11.6 ps late, and the first integer cycles add the charge
-of the last fractional pulse and the change of pump current. The run is noiseless, so its errors are
+pattern lie up to 340 ps away by design. The switch excess misses its row at tt and ff: the offset
+current leaves the zero-accumulator edge about 12 ps late, and the first integer cycles add the
+charge of the last fractional pulse and the change of pump current. The shortest spine pulse at ff
+follows from the spine's 42 % duty with the transistor ring (see the known limits below). The run is noiseless, so its errors are
 deterministic and say nothing of random jitter.
 
 .. image:: plots/lock_transient_tt.png

@@ -16,6 +16,9 @@ simulations running on the remaining cores.
    * - Whole loop entry at tt (every block as transistors)
      - 72 + 38 + 234 ns
      - 930 s wall clock
+   * - Whole loop entry at ff, with the 3 ps fallback
+     - 72 + 38 + 234 ns
+     - 27.4 min wall clock, 1631 CPU s
    * - Slice at ss: lock-point sweep
      - 72 ns
      - about 150 s wall clock
@@ -28,8 +31,10 @@ simulations running on the remaining cores.
 
 At 3.7 s a simulated nanosecond, the whole loop entry at ss comes to about 2.5 + 2 + 14.5 = 19 CPU
 minutes. In the first whole sign-off run the closed loop took 890 CPU seconds at tt and 792 at ss, and
-the spec stage, with the three corners of the loop and ring benches side by side, took 19 minutes. The bench's limit is set to 30 minutes, half as much again as that estimate. The run stays
-under the specification's 30 minutes a corner, so the two-run substitute (a settling run on
-behavioural oscillator and dividers plus ten reference cycles on transistors) is not needed. The
+the spec stage, with the three corners of the loop and ring benches side by side, took 19 minutes. At ff the start-up needs a 3 ps step, which the bench falls back to after a 5 ps attempt stops,
+and the whole entry took 27.4 minutes (1631 CPU seconds, 1297 of them in the closed loop). That is
+the slowest corner, so the bench's limit is 42 minutes, half as much again. Every corner stays under
+the specification's 30 minutes, so the two-run substitute (a settling run on behavioural oscillator
+and dividers plus ten reference cycles on transistors) is not needed, though ff has little margin. The
 figures were measured with ``python3 benches/pll.py loop --corner tt`` and
-``python3 benches/pll.py loop --corner ss --slice 20``.
+``python3 benches/pll.py loop --corner ss --slice 20`` and ``python3 benches/pll.py loop --corner ff``.

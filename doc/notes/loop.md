@@ -49,9 +49,8 @@ At ff the open-loop start stopped with "timestep too small" at 1.48 ns, during t
 with the step held to 5 ps. With 3 ps it runs through, and with dense forced time points up to 3 ns it
 stopped again at 3.0 ns, so the start-up at ff needs the finer step for longer than its first edges.
 The loop bench now retries a deck with a 3 ps and then a 2 ps limit after such a stop. At 3 ps the
-closed loop at ff takes about 25 CPU minutes, and the whole entry passes the 30 minutes a corner that
-the specification allows, so the ff rows stay open until the start-up is mended or the two-run
-substitute serves at ff.
+closed loop at ff took 1297 CPU seconds and the whole entry 27.4 minutes, just under the 30 minutes a
+corner that the specification allows. A start-up that runs at 5 ps would give back the margin.
 
 ## Messages from the co-simulation
 
