@@ -6,7 +6,8 @@ annex-tile makes a 2.500 to 4.000 GHz clock in 125 MHz steps from a 500 MHz refe
 20 MHz loop and holds lock in integer-N mode with a 5 MHz loop. This release is a first cut: every
 block is a transistor-level schematic with estimated wire loads (0.15 fF on each local net, 2 fF on
 each net between blocks), and the closed loop has been run at the typical corner. Every figure below
-names its run and says whether it comes from transistors or from the model; no layout exists yet.
+names its run. Every figure here comes from the schematic (transistor netlists in ngspice); none
+comes from the model, which is not built yet, and no layout exists yet.
 
 Channels
 --------
@@ -116,7 +117,7 @@ Block figures
 -------------
 
 Each block has its own testbench deck in benches/, run with ``python3 benches/ngrun.py DECK CORNER``.
-All figures in this section are from transistors, at the three corners of the specification (tt:
+All figures in this section are from the schematic, at the three corners of the specification (tt:
 0.70 V, 25 C; ss: 0.665 V, 105 C, passives 1.2 times; ff: 0.735 V, 0 C, passives 0.8 times). The
 notes in doc/notes/ give more figures of each block and the design failures met on the way.
 
@@ -223,7 +224,7 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
 3. runs again with the reference placed 50 ps after that edge: 32 fractional reference cycles, the
    wait for the zero-accumulator edge, the switch, and 16 integer cycles.
 
-.. list-table:: Loop run, channel 21 (transistors and co-simulated logic)
+.. list-table:: Loop run, channel 21 (schematic, co-simulated logic)
    :header-rows: 1
 
    * - Figure

@@ -37,7 +37,7 @@ row says so and signoff/pending carries it.
      - blocks lock_corners
      - The run enters through the direct start with the accumulator preloaded, and the reference is
        placed 50 ps from the divider's zero-accumulator edge, found in a short open-loop start.
-     - Loop bench (benches/pll.py loop), at tt in this release.
+     - Loop bench (benches/pll.py loop), at tt, ss and ff.
    * - DR4
      - A binary 4-bit bank cannot span the 3.2:1 range that the corners need.
      - blocks range or overlap
@@ -106,8 +106,9 @@ row says so and signoff/pending carries it.
      - risks settling
      - int_mode falls only on a falling reference edge while both divide-by-4 outputs are high, so
        the multiplexers can only make falling edges.
-     - Not built yet: the channel request in the logic and a transistor bench of the return
-       (pending: logic-return).
+     - The mode divider passes each path through a clock gate whose enable changes only while the
+       input is low, and its bench drops int_mode with fb high without a false edge. The channel
+       request in the logic and a loop run of the return are not built yet (pending: logic-return).
    * - R4
      - A count window of ±1 over 64 reference cycles hides a lasting frequency error up to 1.56 %.
      - risks lock detection

@@ -18,17 +18,17 @@ In fractional mode a first-order accumulator adds k each divider cycle and its c
 
 ## Results
 
-This release is a first cut. Every analog block is a transistor-level schematic with estimated wire loads, and the closed loop locks on transistors at the typical corner. Figures come from the named runs; "transistors" means ngspice on the BSIM-CMG schematic netlists, with no layout.
+This release is a first cut. Every analog block is a transistor-level schematic with estimated wire loads, and the closed loop locks on transistors at tt, ss and ff. Figures come from the named runs. "Schematic" means ngspice on the hand-written transistor netlists with BSIM-CMG devices and estimated wire loads; no layout or extraction exists yet, and no figure here comes from the model.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Lowest frequency of band 0, tt / ss / ff | 1.59 / 1.10 / 2.39 GHz | at most 2.5 GHz | ring bench | transistors |
-| Highest frequency of band 15, tt / ss / ff | 5.69 / 4.66 / 6.56 GHz | at least 4.0 GHz | ring bench | transistors |
-| Least overlap of adjacent bands, tt / ss / ff | 37.5 / 14.6 / 50.7 % | at least 10 % | ring bench | transistors |
-| Phase error in the last 8 integer cycles, tt / ss / ff | 5.0 / 16.1 / 2.4 ps | at most 50 ps | loop run, channel 21 | transistors and co-simulated logic |
-| Count error in the last 8 integer cycles, tt / ss / ff | 0 / 0 / 0 | 0 | loop run, channel 21 | transistors and co-simulated logic |
-| Peak error after the switch less the pre-switch peak, tt / ss / ff | 11.5 / 8.3 / 16.4 ps (not met at tt and ff) | at most 10 ps | loop run, channel 21 | transistors and co-simulated logic |
-| Shortest spine pulse through the switch, tt / ss / ff | 41.1 / 41.9 / 39.2 % (not met at ff) | at least 40 % | loop run, channel 21 | transistors and co-simulated logic |
+| Lowest frequency of band 0, tt / ss / ff | 1.59 / 1.10 / 2.39 GHz | at most 2.5 GHz | ring bench | schematic |
+| Highest frequency of band 15, tt / ss / ff | 5.69 / 4.66 / 6.56 GHz | at least 4.0 GHz | ring bench | schematic |
+| Least overlap of adjacent bands, tt / ss / ff | 37.5 / 14.6 / 50.7 % | at least 10 % | ring bench | schematic |
+| Phase error in the last 8 integer cycles, tt / ss / ff | 5.0 / 16.1 / 2.4 ps | at most 50 ps | loop run, channel 21 | schematic, co-simulated logic |
+| Count error in the last 8 integer cycles, tt / ss / ff | 0 / 0 / 0 | 0 | loop run, channel 21 | schematic, co-simulated logic |
+| Peak error after the switch less the pre-switch peak, tt / ss / ff | 11.5 / 8.3 / 16.4 ps (not met at tt and ff) | at most 10 ps | loop run, channel 21 | schematic, co-simulated logic |
+| Shortest spine pulse through the switch, tt / ss / ff | 41.1 / 41.9 / 39.2 % (not met at ff) | at least 40 % | loop run, channel 21 | schematic, co-simulated logic |
 
 The ring figures were made by `python3 benches/ring.py --corner X` and the loop figures by the loop run at tt (`python3 benches/pll.py loop --corner tt`, which `make` runs, and the same at ff; the ss figures are from the same bench under `signoff run`), with every block as transistors and the logic co-simulated in Icarus; its lock transient is doc/plots/lock_transient_tt.png. doc/datasheet.rst gives the rest of the block figures with their runs. Jitter, power, phase margin, settling, static phase error, duty cycle and the gate bench are not built yet and stand in signoff/pending with every other open item.
 
