@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all loop ring test check swaps timing clean
+.PHONY: all loop ring tuning test check swaps clean
 
 # main job: the loop run at the typical corner, its figures and its plot
 all: loop
@@ -17,6 +17,14 @@ loop:
 ring:
 	@mkdir -p $(BUILD)
 	ANNEX_RUN=$(BUILD)/ring-$(CORNER) $(PYTHON) benches/ring.py --corner $(CORNER) | tee $(BUILD)/ring_$(CORNER).txt
+
+# tuning-curve plot from the ring bench at the three corners
+tuning:
+	$(MAKE) ring CORNER=tt
+	$(MAKE) ring CORNER=ss
+	$(MAKE) ring CORNER=ff
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png tt=$(BUILD)/ring_tt.txt \
+	  ss=$(BUILD)/ring_ss.txt ff=$(BUILD)/ring_ff.txt
 
 test:
 	$(PYTHON) -m pytest -q tests

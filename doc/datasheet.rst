@@ -150,6 +150,11 @@ notes in doc/notes/ give more figures of each block and the design failures met 
      - 0.56 to 0.80 /V
      - plan 0.6 /V ±15 %
 
+.. image:: plots/tuning_curves.png
+
+The tuning curves come from the ring bench of the first whole sign-off run; ``make tuning`` runs the
+bench at the three corners again and redraws them with benches/plot_tuning.py.
+
 .. list-table:: Charge pump (benches/charge_pump_tb.sp, vctrl held by a source)
    :header-rows: 1
 
