@@ -107,13 +107,13 @@ class Loop:
         say("loop", f"band {band} nearest, {f_mid[band] / 1e9:.3f} GHz at 0.325 V")
         points = [0.275, 0.325, 0.375]
         f_band = self._ring_sweep([(band, v) for v in points])
-        slope = np.polyfit(points, f_band, 2)
-        roots = np.roots(slope - np.array([0, 0, target]))
+        fit = np.polyfit(points, f_band, 2)
+        roots = np.roots(fit - np.array([0, 0, target]))
         roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
         if not roots:
             raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
         vlock = min(roots, key=lambda r: abs(r - 0.325))
-        kvco = float(np.polyval(np.polyder(slope), vlock))
+        kvco = float(np.polyval(np.polyder(fit), vlock))
         return band, vlock, kvco
 
     def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9):
