@@ -38,3 +38,9 @@ the specification's 30 minutes, so the two-run substitute (a settling run on beh
 and dividers plus ten reference cycles on transistors) is not needed, though ff has little margin. The
 figures were measured with ``python3 benches/pll.py loop --corner tt`` and
 ``python3 benches/pll.py loop --corner ss --slice 20`` and ``python3 benches/pll.py loop --corner ff``.
+
+A whole ``.ci/run`` on a clean clone, on 8 cores, took about 33 minutes: the known-answer tests 28 s,
+the spec stage 1612 s (the three corners of the loop and ring benches side by side, bound by the ff
+loop run), and the planted ring fault 234 s. That is over the 30 minutes that CI aims at, because of
+the ff loop run.
+
