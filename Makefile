@@ -1,5 +1,9 @@
 # annex-tile
 
+# A bench piped into tee must still fail the target when it fails.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 CORNER ?= tt
 BUILD := build

@@ -8,8 +8,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-ORDER = ["loop_filter", "constant_gm_bias", "pfd", "charge_pump", "mode_divider", "spine_driver",
-         "tspc_divider", "ring_vco"]
+ORDER = ["loop_filter", "constant_gm_bias", "pfd", "charge_pump", "spine_driver", "ring_vco",
+         "mode_divider", "tspc_divider"]
 
 
 def main():
