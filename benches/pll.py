@@ -33,7 +33,8 @@ SETTLE = 28e-9
 TIMER = 32
 INTEGER_CYCLES = 16
 
-CONTROL_BITS = ["band3", "band2", "band1", "band0", "nsel1", "nsel0", "mc", "offset5", "offset4",
+SEGMENTS = [f"seg{k}" for k in reversed(range(15))]
+CONTROL_BITS = SEGMENTS + ["nsel1", "nsel0", "mc", "offset5", "offset4",
                 "offset3", "offset2", "offset1", "offset0", "int_mode", "start_n", "preset",
                 "pfd_en", "gate_en"]
 
@@ -134,10 +135,10 @@ class Loop:
         lines = ["Ring lock point",
                  "Vdd vdd 0 {vdd}",
                  f"Vctrl vctrl 0 {pwl([v for _, v in points])}"]
-        for bit in range(4):
-            lines.append(f"Vb{bit} band{bit} 0 {pwl([vdd if (b >> bit) & 1 else 0 for b, _ in points])}")
+        for k in range(15):
+            lines.append(f"Vs{k} seg{k} 0 {pwl([vdd if b > k else 0 for b, _ in points])}")
         lines += ["Vn1 nsel1 0 0", "Vn0 nsel0 0 0", "Vmc mc 0 0", "Vgate gate_en 0 {vdd}",
-                  "Xring vctrl band3 band2 band1 band0 outp outn vdd 0 ring_vco",
+                  f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
                   "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
                   "Xspine outp outn gate_en spine vdd 0 spine_driver",
                   "Cspine spine 0 200f", "Cw1 outp 0 2f", "Cw2 outn 0 2f", "Cw3 div_out 0 2f",

@@ -11,6 +11,7 @@ import ngrun
 
 BENCH = "ring"
 BANDS = 16
+SEGMENTS = BANDS - 1
 POINTS = [0.20, 0.2625, 0.325, 0.3875, 0.45]
 CENTRE = 0.325
 CHANNELS_GHZ = [0.125 * ratio for ratio in range(20, 33)]
@@ -69,7 +70,7 @@ def nearest_band(v, curves, target, centre=CENTRE):
 
 def deck(corner, band, plateau):
     vdd = corner.vdd
-    bits = ["vdd" if (band >> bit) & 1 else "0" for bit in (3, 2, 1, 0)]
+    lines_high = ["vdd" if band > segment else "0" for segment in reversed(range(SEGMENTS))]
 
     # build the vctrl staircase
     steps = [f"0 {POINTS[0]}"]
@@ -89,7 +90,7 @@ def deck(corner, band, plateau):
 .options method=trap
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 pwl {' '.join(steps)}
-Xring vctrl {' '.join(bits)} outp outn vdd 0 ring_vco
+Xring vctrl {' '.join(lines_high)} outp outn vdd 0 ring_vco
 Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R
 Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R
 Cwp outp 0 2f

@@ -4,12 +4,11 @@ Ring oscillator start-up, range ends and power
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 
-* band code 10 from kit inverters
+* band 10 from kit inverters
+* Lines 0 to 9 are high and switch their segments out.
 Vhigh high 0 {vdd}
-Xbit3 0 aux 0 band3 INVx1_ASAP7_75t_R
-Xbit2 0 aux high band2 INVx1_ASAP7_75t_R
-Xbit1 0 aux 0 band1 INVx1_ASAP7_75t_R
-Xbit0 0 aux high band0 INVx1_ASAP7_75t_R
+Xout 0 aux 0 seg_out INVx1_ASAP7_75t_R
+Xin 0 aux high seg_in INVx1_ASAP7_75t_R
 
 * control steps through the loop filter's C1
 * vctrl holds 0, then 0.325 V, then vdd, each for 6 ns.
@@ -17,7 +16,8 @@ Vset set 0 pwl 0 0 6n 0 6.02n 0.325 12n 0.325 12.02n {vdd}
 Rset set vctrl 1k
 Cset vctrl 0 0.26p
 
-Xring vctrl band3 band2 band1 band0 outp outn vdd 0 ring_vco
+Xring vctrl seg_in seg_in seg_in seg_in seg_in seg_out seg_out seg_out seg_out seg_out
++ seg_out seg_out seg_out seg_out seg_out outp outn vdd 0 ring_vco
 
 * next-stage stand-ins
 Xloadp 0 aux outp yp INVx1_ASAP7_75t_R

@@ -1,6 +1,7 @@
 * PLL core wiring
 
-.subckt pll_core ref en band3 band2 band1 band0 nsel1 nsel0 mc offset5 offset4 offset3 offset2
+.subckt pll_core ref en seg14 seg13 seg12 seg11 seg10 seg9 seg8
++ seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 nsel1 nsel0 mc offset5 offset4 offset3 offset2
 + offset1 offset0 int_mode start_n preset pfd_en gate_en div_out spine vctrl vdd vss
 * bias
 Xbias en icp_ref vpreset vdd vss constant_gm_bias
@@ -16,7 +17,8 @@ Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref
 Xfilter vctrl frac preset vpreset vdd vss loop_filter
 
 * oscillator, divider and spine
-Xring vctrl band3 band2 band1 band0 outp outn vdd vss ring_vco
+Xring vctrl seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0
++ outp outn vdd vss ring_vco
 Xdiv outp nsel1 nsel0 mc div_out vdd vss tspc_divider
 Xspine outp outn gate_en spine vdd vss spine_driver
 

@@ -1,6 +1,58 @@
 * Ring oscillator
 
-.subckt ring_vco vctrl band3 band2 band1 band0 outp outn vdd vss
+.subckt ring_bank node seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss
+* Segment k is switched in while seg<k> is low, so band b (seg<k> high for k < b) carries the
+* segments b to 14. The sizes keep the binary bank's code-to-capacitance curve.
+Cs0 node x0 {1.65f*cscale}
+Ns0 x0 seg0 vdd vdd pmos_lvt l=20n nfin=2
+Cs1 node x1 {1.75f*cscale}
+Ns1 x1 seg1 vdd vdd pmos_lvt l=20n nfin=2
+Cs2 node x2 {1.65f*cscale}
+Ns2 x2 seg2 vdd vdd pmos_lvt l=20n nfin=2
+Cs3 node x3 {1.95f*cscale}
+Ns3 x3 seg3 vdd vdd pmos_lvt l=20n nfin=2
+Cs4 node x4 {1.65f*cscale}
+Ns4 x4 seg4 vdd vdd pmos_lvt l=20n nfin=2
+Cs5 node x5 {1.75f*cscale}
+Ns5 x5 seg5 vdd vdd pmos_lvt l=20n nfin=2
+Cs6 node x6 {1.65f*cscale}
+Ns6 x6 seg6 vdd vdd pmos_lvt l=20n nfin=2
+Cs7 node x7 {2.55f*cscale}
+Ns7 x7 seg7 vdd vdd pmos_lvt l=20n nfin=3
+Cs8 node x8 {1.65f*cscale}
+Ns8 x8 seg8 vdd vdd pmos_lvt l=20n nfin=2
+Cs9 node x9 {1.75f*cscale}
+Ns9 x9 seg9 vdd vdd pmos_lvt l=20n nfin=2
+Cs10 node x10 {1.65f*cscale}
+Ns10 x10 seg10 vdd vdd pmos_lvt l=20n nfin=2
+Cs11 node x11 {1.95f*cscale}
+Ns11 x11 seg11 vdd vdd pmos_lvt l=20n nfin=2
+Cs12 node x12 {1.65f*cscale}
+Ns12 x12 seg12 vdd vdd pmos_lvt l=20n nfin=2
+Cs13 node x13 {1.75f*cscale}
+Ns13 x13 seg13 vdd vdd pmos_lvt l=20n nfin=2
+Cs14 node x14 {1.65f*cscale}
+Ns14 x14 seg14 vdd vdd pmos_lvt l=20n nfin=2
+
+* wire loads
+Cw0 x0 vss 0.15f
+Cw1 x1 vss 0.15f
+Cw2 x2 vss 0.15f
+Cw3 x3 vss 0.15f
+Cw4 x4 vss 0.15f
+Cw5 x5 vss 0.15f
+Cw6 x6 vss 0.15f
+Cw7 x7 vss 0.15f
+Cw8 x8 vss 0.15f
+Cw9 x9 vss 0.15f
+Cw10 x10 vss 0.15f
+Cw11 x11 vss 0.15f
+Cw12 x12 vss 0.15f
+Cw13 x13 vss 0.15f
+Cw14 x14 vss 0.15f
+.ends
+
+.subckt ring_vco vctrl seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 outp outn vdd vss
 * control transconductor
 * The source resistor sets the gain and divides the device's own flicker, so the device can stay at minimum length.
 Nc1 mirror vctrl degen vss nmos_slvt l=20n nfin=6
@@ -48,55 +100,14 @@ Nln3n n3 p3 vss vss nmos_lvt l=80n nfin=16
 Nlp3n n3 p3 vring vdd pmos_lvt l=80n nfin=16
 
 * band bank
-* Weights give equal frequency ratios between adjacent codes, not binary steps. A low band bit turns its PMOS on and adds the capacitor.
-Cbp1_0 p1 xp1_0 {1.65f*cscale}
-Nsp1_0 xp1_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbp1_1 p1 xp1_1 {3.4f*cscale}
-Nsp1_1 xp1_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbp1_2 p1 xp1_2 {7f*cscale}
-Nsp1_2 xp1_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbp1_3 p1 xp1_3 {14.6f*cscale}
-Nsp1_3 xp1_3 band3 vdd vdd pmos_lvt l=20n nfin=18
-Cbn1_0 n1 xn1_0 {1.65f*cscale}
-Nsn1_0 xn1_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbn1_1 n1 xn1_1 {3.4f*cscale}
-Nsn1_1 xn1_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbn1_2 n1 xn1_2 {7f*cscale}
-Nsn1_2 xn1_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbn1_3 n1 xn1_3 {14.6f*cscale}
-Nsn1_3 xn1_3 band3 vdd vdd pmos_lvt l=20n nfin=18
-Cbp2_0 p2 xp2_0 {1.65f*cscale}
-Nsp2_0 xp2_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbp2_1 p2 xp2_1 {3.4f*cscale}
-Nsp2_1 xp2_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbp2_2 p2 xp2_2 {7f*cscale}
-Nsp2_2 xp2_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbp2_3 p2 xp2_3 {14.6f*cscale}
-Nsp2_3 xp2_3 band3 vdd vdd pmos_lvt l=20n nfin=18
-Cbn2_0 n2 xn2_0 {1.65f*cscale}
-Nsn2_0 xn2_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbn2_1 n2 xn2_1 {3.4f*cscale}
-Nsn2_1 xn2_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbn2_2 n2 xn2_2 {7f*cscale}
-Nsn2_2 xn2_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbn2_3 n2 xn2_3 {14.6f*cscale}
-Nsn2_3 xn2_3 band3 vdd vdd pmos_lvt l=20n nfin=18
-Cbp3_0 p3 xp3_0 {1.65f*cscale}
-Nsp3_0 xp3_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbp3_1 p3 xp3_1 {3.4f*cscale}
-Nsp3_1 xp3_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbp3_2 p3 xp3_2 {7f*cscale}
-Nsp3_2 xp3_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbp3_3 p3 xp3_3 {14.6f*cscale}
-Nsp3_3 xp3_3 band3 vdd vdd pmos_lvt l=20n nfin=18
-Cbn3_0 n3 xn3_0 {1.65f*cscale}
-Nsn3_0 xn3_0 band0 vdd vdd pmos_lvt l=20n nfin=2
-Cbn3_1 n3 xn3_1 {3.4f*cscale}
-Nsn3_1 xn3_1 band1 vdd vdd pmos_lvt l=20n nfin=4
-Cbn3_2 n3 xn3_2 {7f*cscale}
-Nsn3_2 xn3_2 band2 vdd vdd pmos_lvt l=20n nfin=9
-Cbn3_3 n3 xn3_3 {14.6f*cscale}
-Nsn3_3 xn3_3 band3 vdd vdd pmos_lvt l=20n nfin=18
+* One thermometer bank on each ring node. A band step toggles one segment, so no large uncharged
+* capacitor meets a running node.
+Xbank_p1 p1 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
+Xbank_n1 n1 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
+Xbank_p2 p2 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
+Xbank_n2 n2 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
+Xbank_p3 p3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
+Xbank_n3 n3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
 
 * output buffers
 Nbn1 outp n3 vss vss nmos_lvt l=20n nfin=4
@@ -114,28 +125,4 @@ Cw6 p2 vss 0.15f
 Cw7 n2 vss 0.15f
 Cw8 p3 vss 0.15f
 Cw9 n3 vss 0.15f
-Cw10 xp1_0 vss 0.15f
-Cw11 xp1_1 vss 0.15f
-Cw12 xp1_2 vss 0.15f
-Cw13 xp1_3 vss 0.15f
-Cw14 xn1_0 vss 0.15f
-Cw15 xn1_1 vss 0.15f
-Cw16 xn1_2 vss 0.15f
-Cw17 xn1_3 vss 0.15f
-Cw18 xp2_0 vss 0.15f
-Cw19 xp2_1 vss 0.15f
-Cw20 xp2_2 vss 0.15f
-Cw21 xp2_3 vss 0.15f
-Cw22 xn2_0 vss 0.15f
-Cw23 xn2_1 vss 0.15f
-Cw24 xn2_2 vss 0.15f
-Cw25 xn2_3 vss 0.15f
-Cw26 xp3_0 vss 0.15f
-Cw27 xp3_1 vss 0.15f
-Cw28 xp3_2 vss 0.15f
-Cw29 xp3_3 vss 0.15f
-Cw30 xn3_0 vss 0.15f
-Cw31 xn3_1 vss 0.15f
-Cw32 xn3_2 vss 0.15f
-Cw33 xn3_3 vss 0.15f
 .ends

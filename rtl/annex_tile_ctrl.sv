@@ -13,6 +13,7 @@ module annex_tile_ctrl (
     input  logic        reg_we,
     output logic [15:0] reg_rdata,
     output logic [3:0]  band,
+    output logic [14:0] segment,
     output logic [1:0]  nsel,
     output logic        mc,
     output logic [5:0]  offset,
@@ -188,6 +189,11 @@ module annex_tile_ctrl (
         if (timer_count + 16'd1 >= timer_limit) timer_done <= (mode != MODE_FRACTIONAL);
       end
     end
+
+  // band bank lines
+  // Line k switches segment k out of the ring's bank while band > k, so a one-band step toggles one line.
+  always_comb
+    for (int k = 0; k < 15; k++) segment[k] = (band > 4'(k));
 
   // falling-edge outputs
   // The detector, the mode and the divide-by-4 release change on the falling reference edge, while

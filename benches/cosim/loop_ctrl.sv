@@ -4,7 +4,7 @@
 
 module loop_ctrl (
     input  logic [3:0]  in,
-    output logic [17:0] out
+    output logic [28:0] out
 );
 
   // inputs from the analog side, clocks through kit inverters
@@ -80,6 +80,7 @@ module loop_ctrl (
 
   logic [15:0] reg_rdata;
   logic [3:0]  band;
+  logic [14:0] segment;
   logic [1:0]  nsel;
   logic        mc, int_mode, start_n, preset, pfd_en, gate_en;
   logic [5:0]  offset;
@@ -89,9 +90,9 @@ module loop_ctrl (
       .clk_ref, .clk_fb, .rst_n,
       .chan_req(1'b0), .chan(4'd0),
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-      .band, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
+      .band, .segment, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
       .locked, .cal_fail, .lor, .lol);
 
-  assign out = {band, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en};
+  assign out = {segment, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en};
 
 endmodule
