@@ -28,17 +28,32 @@ module annex_tile_ctrl (
     output logic        lol
 );
 
-  localparam logic [3:0] ADDR_CONTROL = 4'h0;
-  localparam logic [3:0] ADDR_CHANNEL = 4'h1;
-  localparam logic [3:0] ADDR_TIMER   = 4'h2;
-  localparam logic [3:0] ADDR_DIRECT  = 4'h3;
-  localparam logic [3:0] ADDR_STATUS  = 4'h8;
+  localparam logic [3:0] ADDR_CONTROL      = 4'h0;
+  localparam logic [3:0] ADDR_CHANNEL      = 4'h1;
+  localparam logic [3:0] ADDR_TIMER        = 4'h2;
+  localparam logic [3:0] ADDR_DIRECT       = 4'h3;
+  localparam logic [3:0] ADDR_OVERRIDE     = 4'h4;
+  localparam logic [3:0] ADDR_TABLE_SELECT = 4'h5;
+  localparam logic [3:0] ADDR_TABLE        = 4'h6;
+  localparam logic [3:0] ADDR_STATUS       = 4'h8;
 
   localparam logic [1:0] MODE_HYBRID     = 2'd0;
   localparam logic [1:0] MODE_INTEGER    = 2'd1;
   localparam logic [1:0] MODE_FRACTIONAL = 2'd2;
 
   localparam logic [15:0] TIMER_DEFAULT = 16'd110;
+
+  localparam logic [3:0]  LAST_CHANNEL  = 4'd12;
+  localparam logic [8:0]  BIAS_CYCLES   = 9'd32;
+  localparam logic [8:0]  PRESET_CYCLES = 9'd32;
+  localparam logic [8:0]  SETTLE_CYCLES = 9'd8;
+  localparam logic [8:0]  COUNT_CYCLES  = 9'd256;
+  localparam logic [8:0]  LOCK_CYCLES   = 9'd64;
+  localparam logic signed [12:0] COUNT_TARGET = 13'sd256;
+
+  // A count within 18 of the target is 7 % off at vpreset. A band with 0.6 per volt of Kvco/f
+  // reaches that within 0.117 V, inside the 0.125 V from vpreset to either edge of the window.
+  localparam logic signed [12:0] COUNT_REACH = 13'sd18;
 
   // reset synchronisers
   logic [1:0] ref_reset_sync, fb_reset_sync;
@@ -55,28 +70,49 @@ module annex_tile_ctrl (
   assign rst_ref_n = ref_reset_sync[1];
   assign rst_fb_n  = fb_reset_sync[1];
 
+  // channel requests
+  // chan_req and chan come from the voltage and frequency controller on the reference clock.
+  logic       request_seen, request_accepted, request_refused;
+  logic [3:0] request_channel;
+
+  assign request_seen     = chan_req || (reg_we && reg_addr == ADDR_CHANNEL);
+  assign request_channel  = chan_req ? chan : reg_wdata[3:0];
+  assign request_accepted = request_seen && request_channel <= LAST_CHANNEL;
+  assign request_refused  = request_seen && request_channel > LAST_CHANNEL;
+
   // registers
   logic [1:0]  mode;
   logic        preset_force, gate_force;
   logic [3:0]  channel;
+  logic        refused, request_pending;
   logic [15:0] timer_limit;
   logic [3:0]  direct_band;
   logic [1:0]  direct_nsel, direct_k, direct_acc;
-  logic        start_pulse, direct_toggle;
+  logic        start_pulse, direct_write;
+  logic [3:0]  override_band;
+  logic        override_enable;
+  logic [3:0]  table_select;
+  logic        request_taken;
+
+  assign direct_write = reg_we && reg_addr == ADDR_DIRECT;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      mode          <= MODE_HYBRID;
-      preset_force  <= 1'b0;
-      gate_force    <= 1'b0;
-      channel       <= 4'd0;
-      timer_limit   <= TIMER_DEFAULT;
-      direct_band   <= 4'd0;
-      direct_nsel   <= 2'd0;
-      direct_k      <= 2'd0;
-      direct_acc    <= 2'd0;
-      start_pulse   <= 1'b0;
-      direct_toggle <= 1'b0;
+      mode            <= MODE_HYBRID;
+      preset_force    <= 1'b0;
+      gate_force      <= 1'b0;
+      channel         <= 4'd0;
+      refused         <= 1'b0;
+      request_pending <= 1'b0;
+      timer_limit     <= TIMER_DEFAULT;
+      direct_band     <= 4'd0;
+      direct_nsel     <= 2'd0;
+      direct_k        <= 2'd0;
+      direct_acc      <= 2'd0;
+      start_pulse     <= 1'b0;
+      override_band   <= 4'd0;
+      override_enable <= 1'b0;
+      table_select    <= 4'd0;
     end else begin
       start_pulse <= 1'b0;
       if (reg_we)
@@ -87,15 +123,413 @@ module annex_tile_ctrl (
             preset_force <= reg_wdata[5];
             gate_force   <= reg_wdata[6];
           end
-          ADDR_CHANNEL: channel <= reg_wdata[3:0];
           ADDR_TIMER:   timer_limit <= reg_wdata;
           ADDR_DIRECT: begin
-            direct_band   <= reg_wdata[3:0];
-            direct_nsel   <= reg_wdata[5:4];
-            direct_k      <= reg_wdata[7:6];
-            direct_acc    <= reg_wdata[9:8];
-            direct_toggle <= ~direct_toggle;
+            direct_band <= reg_wdata[3:0];
+            direct_nsel <= reg_wdata[5:4];
+            direct_k    <= reg_wdata[7:6];
+            direct_acc  <= reg_wdata[9:8];
           end
+          ADDR_OVERRIDE: begin
+            override_band   <= reg_wdata[3:0];
+            override_enable <= reg_wdata[4];
+          end
+          ADDR_TABLE_SELECT: table_select <= reg_wdata[3:0];
+          default: ;
+        endcase
+
+      // Keep the running channel on a refused request, so only the flag changes.
+      if (request_accepted) begin
+        channel         <= request_channel;
+        refused         <= 1'b0;
+        request_pending <= 1'b1;
+      end else begin
+        if (request_refused) refused <= 1'b1;
+        if (request_taken) request_pending <= 1'b0;
+      end
+    end
+
+  // crossings from the feedback domain
+  logic [11:0] fb_gray, fb_gray_meta, fb_gray_seen, fb_count;
+  logic        lor_fb, lor_meta, lor_seen;
+  logic [1:0]  accumulator;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      fb_gray_meta <= 12'd0;
+      fb_gray_seen <= 12'd0;
+      lor_meta     <= 1'b0;
+      lor_seen     <= 1'b0;
+    end else begin
+      fb_gray_meta <= fb_gray;
+      fb_gray_seen <= fb_gray_meta;
+      lor_meta     <= lor_fb;
+      lor_seen     <= lor_meta;
+    end
+
+  always_comb
+    for (int i = 0; i < 12; i++) fb_count[i] = ^(fb_gray_seen >> i);
+
+  // reference edge count
+  logic [11:0] ref_edges;
+  logic [2:0]  ref_gray;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      ref_edges <= 12'd0;
+      ref_gray  <= 3'd0;
+    end else begin
+      ref_edges <= ref_edges + 12'd1;
+      ref_gray  <= (ref_edges[2:0] + 3'd1) ^ ((ref_edges[2:0] + 3'd1) >> 1);
+    end
+
+  // edge difference for lock and loss of lock
+  // The divider count crosses on two flops and can read one edge either side, so a difference
+  // that moves by one is noise and only a move of two or more counts.
+  logic [11:0] edge_difference, lock_base, lock_deviation;
+  logic        deviation_small;
+
+  assign edge_difference = ref_edges - fb_count;
+  assign lock_deviation  = edge_difference - lock_base;
+  assign deviation_small = (lock_deviation == 12'd0) || (lock_deviation == 12'd1)
+                           || (lock_deviation == 12'hfff);
+
+  // sequencer
+  typedef enum logic [3:0] {
+    SEQ_BIAS, SEQ_PRESET, SEQ_SEARCH_LOAD, SEQ_SEARCH_SETTLE, SEQ_SEARCH_COUNT, SEQ_SEARCH_DECIDE,
+    SEQ_ACQUIRE, SEQ_TRACK, SEQ_LOCKING, SEQ_LOCKED, SEQ_RETURN, SEQ_FAIL, SEQ_DIRECT
+  } seq_state_t;
+
+  typedef enum logic [1:0] {AFTER_ACQUIRE, AFTER_SEARCH_ALL, AFTER_SEARCH_ONE} after_t;
+
+  seq_state_t  state;
+  after_t      after_return, after_preset;
+  logic [8:0]  wait_count;
+  logic [11:0] count_start, measured;
+  logic [3:0]  search_channel, search_result, search_bit;
+  logic        search_all, kept_any, rejected_any;
+  logic [11:0] count_below, count_above;
+  logic signed [12:0] error_below, error_above, chosen_error;
+  logic [3:0]  chosen_band;
+  logic        chosen_fail;
+  logic [7:0]  chosen_residue;
+  logic [3:0]  table_band [13];
+  logic [7:0]  table_residue [13];
+  logic        table_fail [13];
+  logic        table_any_fail;
+  logic [3:0]  band_target;
+  logic [1:0]  k_code;
+  logic [1:0]  load_k, load_acc;
+  logic        load_toggle;
+  logic        running, seq_start, direct_run, align_to_divider;
+  logic        preset_seq, gate_seq, return_request;
+  logic        timer_expired;
+  logic        slip_seen;
+
+  logic        trial_slow;
+  logic [3:0]  result_next;
+
+  assign measured       = fb_count - count_start;
+  assign trial_slow     = $signed({1'b0, measured}) < COUNT_TARGET;
+  assign result_next    = trial_slow ? (search_result | search_bit) : search_result;
+  assign error_below    = $signed({1'b0, count_below}) - COUNT_TARGET;
+  assign error_above    = $signed({1'b0, count_above}) - COUNT_TARGET;
+  assign return_request = (state == SEQ_RETURN);
+  assign request_taken  = request_pending && (state == SEQ_TRACK || state == SEQ_LOCKING
+                          || state == SEQ_LOCKED) && !direct_run && !lor_seen;
+
+  // choose the nearer of the two neighbouring bands
+  function automatic logic [12:0] magnitude(input logic signed [12:0] value);
+    return value < 0 ? 13'(-value) : 13'(value);
+  endfunction
+
+  always_comb begin
+    if (!rejected_any) begin
+      chosen_band  = search_result;
+      chosen_error = error_below;
+    end else if (magnitude(error_above) < magnitude(error_below)) begin
+      chosen_band  = search_result + 4'd1;
+      chosen_error = error_above;
+    end else begin
+      chosen_band  = search_result;
+      chosen_error = error_below;
+    end
+    chosen_fail = magnitude(chosen_error) > 13'(COUNT_REACH);
+    if (chosen_error > 13'sd127)       chosen_residue = 8'sd127;
+    else if (chosen_error < -13'sd127) chosen_residue = -8'sd127;
+    else                               chosen_residue = chosen_error[7:0];
+  end
+
+  always_comb begin
+    table_any_fail = 1'b0;
+    for (int c = 0; c < 13; c++) table_any_fail |= table_fail[c];
+  end
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      state            <= SEQ_BIAS;
+      after_return     <= AFTER_ACQUIRE;
+      after_preset     <= AFTER_SEARCH_ALL;
+      wait_count       <= 9'd0;
+      count_start      <= 12'd0;
+      search_channel   <= 4'd0;
+      search_result    <= 4'd0;
+      search_bit       <= 4'd0;
+      search_all       <= 1'b1;
+      kept_any         <= 1'b0;
+      rejected_any     <= 1'b0;
+      count_below      <= 12'd0;
+      count_above      <= 12'd0;
+      for (int c = 0; c < 13; c++) begin
+        table_band[c]    <= 4'd0;
+        table_residue[c] <= 8'd0;
+        table_fail[c]    <= 1'b0;
+      end
+      band             <= 4'd0;
+      band_target      <= 4'd0;
+      nsel             <= 2'd0;
+      k_code           <= 2'd0;
+      load_k           <= 2'd0;
+      load_acc         <= 2'd0;
+      load_toggle      <= 1'b0;
+      running          <= 1'b0;
+      seq_start        <= 1'b0;
+      direct_run       <= 1'b0;
+      align_to_divider <= 1'b0;
+      preset_seq       <= 1'b0;
+      gate_seq         <= 1'b0;
+      locked           <= 1'b0;
+      lol              <= 1'b0;
+      cal_fail         <= 1'b0;
+      lock_base        <= 12'd0;
+      slip_seen        <= 1'b0;
+    end else begin
+      seq_start <= 1'b0;
+      slip_seen <= (state == SEQ_LOCKED) && !deviation_small;
+
+      // step the band one segment a cycle
+      if (band < band_target)      band <= band + 4'd1;
+      else if (band > band_target) band <= band - 4'd1;
+
+      if (direct_write) begin
+        // load the direct codes at once
+        band             <= reg_wdata[3:0];
+        band_target      <= reg_wdata[3:0];
+        nsel             <= reg_wdata[5:4];
+        k_code           <= reg_wdata[7:6];
+        load_k           <= reg_wdata[7:6];
+        load_acc         <= reg_wdata[9:8];
+        load_toggle      <= ~load_toggle;
+        direct_run       <= 1'b1;
+        align_to_divider <= 1'b0;
+        preset_seq       <= 1'b0;
+        gate_seq         <= 1'b0;
+        locked           <= 1'b0;
+        state            <= SEQ_DIRECT;
+      end else if (start_pulse) begin
+        // start the lock timer on the loaded codes
+        running          <= 1'b1;
+        direct_run       <= 1'b1;
+        align_to_divider <= 1'b0;
+        preset_seq       <= 1'b0;
+        locked           <= 1'b0;
+        state            <= SEQ_TRACK;
+      end else if (lor_seen && running) begin
+        // Stop the pump and preset the filter as soon as the reference is back.
+        running      <= 1'b0;
+        preset_seq   <= 1'b1;
+        gate_seq     <= 1'b0;
+        locked       <= 1'b0;
+        after_return <= AFTER_ACQUIRE;
+        state        <= SEQ_RETURN;
+      end else
+        case (state)
+          SEQ_BIAS: begin
+            wait_count <= wait_count + 9'd1;
+            if (wait_count == BIAS_CYCLES - 9'd1) begin
+              wait_count   <= 9'd0;
+              preset_seq   <= 1'b1;
+              after_preset <= AFTER_SEARCH_ALL;
+              state        <= SEQ_PRESET;
+            end
+          end
+
+          SEQ_PRESET: begin
+            wait_count <= wait_count + 9'd1;
+            if (wait_count == PRESET_CYCLES - 9'd1) begin
+              wait_count <= 9'd0;
+              case (after_preset)
+                AFTER_SEARCH_ALL: begin
+                  search_all     <= 1'b1;
+                  search_channel <= 4'd0;
+                  state          <= SEQ_SEARCH_LOAD;
+                end
+                AFTER_SEARCH_ONE: begin
+                  search_all     <= 1'b0;
+                  search_channel <= channel;
+                  state          <= SEQ_SEARCH_LOAD;
+                end
+                default: state <= SEQ_ACQUIRE;
+              endcase
+            end
+          end
+
+          // search one channel
+          SEQ_SEARCH_LOAD: begin
+            nsel          <= search_channel[3:2];
+            k_code        <= search_channel[1:0];
+            load_k        <= search_channel[1:0];
+            load_acc      <= 2'd0;
+            load_toggle   <= ~load_toggle;
+            search_result <= 4'd0;
+            search_bit    <= 4'b1000;
+            kept_any      <= 1'b0;
+            rejected_any  <= 1'b0;
+            band          <= 4'b1000;
+            band_target   <= 4'b1000;
+            wait_count    <= 9'd0;
+            state         <= SEQ_SEARCH_SETTLE;
+          end
+
+          SEQ_SEARCH_SETTLE: begin
+            wait_count <= wait_count + 9'd1;
+            if (wait_count == SETTLE_CYCLES - 9'd1) begin
+              wait_count  <= 9'd0;
+              count_start <= fb_count;
+              state       <= SEQ_SEARCH_COUNT;
+            end
+          end
+
+          // Count divider edges over 256 reference cycles. The successive approximation keeps a
+          // bit while the ring is still slow, and its last kept and last refused trials are the
+          // two neighbouring bands. Band 0 is counted after the loop when no bit was kept.
+          SEQ_SEARCH_COUNT: begin
+            wait_count <= wait_count + 9'd1;
+            if (wait_count == COUNT_CYCLES - 9'd1) begin
+              wait_count <= 9'd0;
+              if (search_bit == 4'd0) begin
+                kept_any    <= 1'b1;
+                count_below <= measured;
+                state       <= SEQ_SEARCH_DECIDE;
+              end else begin
+                if (trial_slow) begin
+                  kept_any    <= 1'b1;
+                  count_below <= measured;
+                end else begin
+                  rejected_any <= 1'b1;
+                  count_above  <= measured;
+                end
+                search_result <= result_next;
+                search_bit    <= search_bit >> 1;
+                if (search_bit != 4'b0001) begin
+                  band        <= result_next | (search_bit >> 1);
+                  band_target <= result_next | (search_bit >> 1);
+                  state       <= SEQ_SEARCH_SETTLE;
+                end else if (!kept_any && result_next == 4'd0) begin
+                  band        <= 4'd0;
+                  band_target <= 4'd0;
+                  state       <= SEQ_SEARCH_SETTLE;
+                end else
+                  state <= SEQ_SEARCH_DECIDE;
+              end
+            end
+          end
+
+          SEQ_SEARCH_DECIDE: begin
+            table_band[search_channel]    <= chosen_band;
+            table_residue[search_channel] <= chosen_residue;
+            table_fail[search_channel]    <= chosen_fail;
+            if (search_all && search_channel != LAST_CHANNEL) begin
+              search_channel <= search_channel + 4'd1;
+              state          <= SEQ_SEARCH_LOAD;
+            end else if (chosen_fail || (search_all && table_any_fail)) begin
+              cal_fail <= 1'b1;
+              state    <= SEQ_FAIL;
+            end else
+              state <= SEQ_ACQUIRE;
+          end
+
+          // acquire the channel in fractional mode
+          SEQ_ACQUIRE: begin
+            if (!direct_run) begin
+              nsel        <= channel[3:2];
+              k_code      <= channel[1:0];
+              band_target <= override_enable ? override_band : table_band[channel];
+              load_k      <= channel[1:0];
+            end else
+              load_k <= k_code;
+            load_acc         <= 2'd0;
+            load_toggle      <= ~load_toggle;
+            align_to_divider <= 1'b1;
+            preset_seq       <= 1'b0;
+            running          <= 1'b1;
+            seq_start        <= 1'b1;
+            lol              <= 1'b0;
+            state            <= SEQ_TRACK;
+          end
+
+          SEQ_TRACK: begin
+            if (request_taken)
+              state <= SEQ_RETURN;
+            else if (int_mode || (mode == MODE_FRACTIONAL && timer_expired)) begin
+              lock_base  <= edge_difference;
+              wait_count <= 9'd0;
+              state      <= SEQ_LOCKING;
+            end
+            after_return <= AFTER_ACQUIRE;
+          end
+
+          // lock after 64 cycles without a slip
+          SEQ_LOCKING: begin
+            after_return <= AFTER_ACQUIRE;
+            if (request_taken)
+              state <= SEQ_RETURN;
+            else if (!deviation_small) begin
+              lock_base  <= edge_difference;
+              wait_count <= 9'd0;
+            end else if (wait_count == LOCK_CYCLES - 9'd1) begin
+              lock_base <= edge_difference;
+              locked    <= 1'b1;
+              lol       <= 1'b0;
+              if (!direct_run) gate_seq <= 1'b1;
+              state     <= SEQ_LOCKED;
+            end else
+              wait_count <= wait_count + 9'd1;
+          end
+
+          // Loss of lock never clears its difference, so a slow steady slip still adds up. A slip
+          // must stand for two cycles, because the count that returns with a stopped reference
+          // reaches this state one cycle ahead of lor.
+          SEQ_LOCKED: begin
+            if (request_taken) begin
+              locked       <= 1'b0;
+              after_return <= AFTER_ACQUIRE;
+              state        <= SEQ_RETURN;
+            end else if (!deviation_small && slip_seen && !lol) begin
+              lol    <= 1'b1;
+              locked <= 1'b0;
+              if (!direct_run) begin
+                gate_seq     <= 1'b0;
+                after_return <= AFTER_SEARCH_ONE;
+                state        <= SEQ_RETURN;
+              end
+            end
+          end
+
+          // back to fractional mode
+          SEQ_RETURN: begin
+            if (!int_mode && !start_n) begin
+              wait_count <= 9'd0;
+              if (after_return == AFTER_ACQUIRE && running) state <= SEQ_ACQUIRE;
+              else begin
+                running      <= 1'b0;
+                preset_seq   <= 1'b1;
+                after_preset <= after_return;
+                state        <= SEQ_PRESET;
+              end
+            end
+          end
+
           default: ;
         endcase
     end
@@ -104,20 +538,8 @@ module annex_tile_ctrl (
   // Writing DIRECT loads the band, the divider setting and the pump offset at once, and asks the
   // feedback domain to load its accumulator. The offset is I_off = 4 Icp c / (4N+k) in steps of
   // Icp/100, with c = 1.5, 1 and -0.5 for k = 1, 2 and 3 (positive c sinks current).
-  logic [1:0] k_code;
   logic [4:0] offset_magnitude;
   logic       offset_sink;
-
-  always_ff @(posedge clk_ref or negedge rst_ref_n)
-    if (!rst_ref_n) begin
-      band   <= 4'd0;
-      nsel   <= 2'd0;
-      k_code <= 2'd0;
-    end else if (reg_we && reg_addr == ADDR_DIRECT) begin
-      band   <= reg_wdata[3:0];
-      nsel   <= reg_wdata[5:4];
-      k_code <= reg_wdata[7:6];
-    end
 
   always_comb begin
     offset_sink = (k_code == 2'd1) || (k_code == 2'd2);
@@ -143,52 +565,121 @@ module annex_tile_ctrl (
 
   // feedback-domain accumulator
   // A carry makes the divider cycle that starts at this edge N+1 long; the divider samples mc
-  // on a fixed oscillator count inside that cycle.
-  logic [2:0] direct_sync;
-  logic [1:0] k_fb, accumulator;
+  // on a fixed oscillator count inside that cycle. The accumulator holds while the reference is lost.
+  logic [2:0] load_sync;
+  logic [1:0] k_fb;
 
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
-      direct_sync <= 3'b000;
+      load_sync   <= 3'b000;
       k_fb        <= 2'd0;
       accumulator <= 2'd0;
       mc          <= 1'b0;
     end else begin
-      direct_sync <= {direct_sync[1:0], direct_toggle};
-      if (direct_sync[2] != direct_sync[1]) begin
-        k_fb        <= direct_k;
-        accumulator <= direct_acc;
+      load_sync <= {load_sync[1:0], load_toggle};
+      if (load_sync[2] != load_sync[1]) begin
+        k_fb        <= load_k;
+        accumulator <= load_acc;
         mc          <= 1'b0;
-      end else begin
+      end else if (!lor_fb) begin
         {mc, accumulator} <= {1'b0, accumulator} + {1'b0, k_fb};
       end
     end
 
+  // divider edge count
+  logic [11:0] fb_edges;
+
+  always_ff @(posedge clk_fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      fb_edges <= 12'd0;
+      fb_gray  <= 12'd0;
+    end else begin
+      fb_edges <= fb_edges + 12'd1;
+      fb_gray  <= (fb_edges + 12'd1) ^ ((fb_edges + 12'd1) >> 1);
+    end
+
+  // loss of reference
+  // Three divider edges in a row that see no new reference count set lor. The watch is armed
+  // only while the pump runs, because the open-loop ring in the band search can outrun the
+  // reference, and a reference count that moves on eight edges in a row clears it.
+  logic       pump_enable;
+  logic [1:0] watch_sync;
+  logic [2:0] ref_gray_meta, ref_gray_seen, ref_gray_last;
+  logic [1:0] quiet_edges;
+  logic [2:0] active_edges;
+  logic       ref_moved;
+
+  assign ref_moved = ref_gray_seen != ref_gray_last;
+
+  always_ff @(posedge clk_fb or negedge rst_fb_n)
+    if (!rst_fb_n) begin
+      watch_sync    <= 2'b00;
+      ref_gray_meta <= 3'd0;
+      ref_gray_seen <= 3'd0;
+      ref_gray_last <= 3'd0;
+      quiet_edges   <= 2'd0;
+      active_edges  <= 3'd0;
+      lor_fb        <= 1'b0;
+    end else begin
+      watch_sync    <= {watch_sync[0], pump_enable};
+      ref_gray_meta <= ref_gray;
+      ref_gray_seen <= ref_gray_meta;
+      ref_gray_last <= ref_gray_seen;
+
+      if (ref_moved)                quiet_edges <= 2'd0;
+      else if (quiet_edges != 2'd3) quiet_edges <= quiet_edges + 2'd1;
+
+      if (!lor_fb) begin
+        active_edges <= 3'd0;
+        if (watch_sync[1] && !ref_moved && quiet_edges == 2'd2) lor_fb <= 1'b1;
+      end else if (!ref_moved)
+        active_edges <= 3'd0;
+      else if (active_edges == 3'd7)
+        lor_fb <= 1'b0;
+      else
+        active_edges <= active_edges + 3'd1;
+    end
+
+  assign lor = lor_fb;
+
   // lock timer
-  // The reference-side copy of the accumulator starts from the same value at the start pulse,
+  // The reference-side copy of the accumulator starts from the same value at the direct start,
   // so it returns to zero on the reference edge that meets the divider's zero-accumulator edge.
-  logic        running, timer_done;
+  logic        timer_done;
   logic [15:0] timer_count;
   logic [1:0]  reference_acc;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      running       <= 1'b0;
       timer_done    <= 1'b0;
+      timer_expired <= 1'b0;
       timer_count   <= 16'd0;
       reference_acc <= 2'd0;
-    end else if (start_pulse) begin
-      running       <= 1'b1;
+    end else if (start_pulse || seq_start) begin
       timer_done    <= (mode == MODE_INTEGER);
+      timer_expired <= (mode == MODE_INTEGER);
       timer_count   <= 16'd0;
       reference_acc <= direct_acc;
     end else if (running) begin
       reference_acc <= reference_acc + k_code;
-      if (!timer_done) begin
+      if (!timer_expired) begin
         timer_count <= timer_count + 16'd1;
-        if (timer_count + 16'd1 >= timer_limit) timer_done <= (mode != MODE_FRACTIONAL);
+        if (timer_count + 16'd1 >= timer_limit) begin
+          timer_expired <= 1'b1;
+          timer_done    <= (mode != MODE_FRACTIONAL);
+        end
       end
     end
+
+  // divide-by-4 phase
+  // Both counters pass the first edge after start_n rises and every fourth after it, so the
+  // falling edge of that reference cycle lies inside the high phase of both outputs.
+  logic [1:0] divider_phase;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n)   divider_phase <= 2'd0;
+    else if (!start_n) divider_phase <= 2'd0;
+    else              divider_phase <= divider_phase + 2'd1;
 
   // band bank lines
   // Line k switches segment k out of the ring's bank while band > k, so a one-band step toggles one line.
@@ -197,44 +688,62 @@ module annex_tile_ctrl (
 
   // falling-edge outputs
   // The detector, the mode and the divide-by-4 release change on the falling reference edge, while
-  // the reference input of the detector is low and the detector is idle.
-  logic zero_next;
-  assign zero_next = (k_code == 2'd0) || ((reference_acc + k_code) == 2'd0);
+  // the reference input of the detector is low and the detector is idle. Runs that the sequencer
+  // starts take the divider's accumulator, sampled half a cycle from its edges once the fractional
+  // loop has locked, because cycle slips in acquisition leave the reference-side copy out of step.
+  logic [1:0] acc_meta, acc_seen;
+  logic       zero_from_copy, zero_from_divider, zero_next;
+
+  assign zero_from_copy    = (reference_acc + k_code) == 2'd0;
+  assign zero_from_divider = (acc_seen + 2'(3 * k_code)) == 2'd0;
+  assign zero_next = (k_code == 2'd0) || (align_to_divider ? zero_from_divider : zero_from_copy);
 
   always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      pfd_en   <= 1'b0;
-      int_mode <= 1'b0;
-      start_n  <= 1'b0;
+      pump_enable <= 1'b0;
+      int_mode    <= 1'b0;
+      start_n     <= 1'b0;
+      acc_meta    <= 2'd0;
+      acc_seen    <= 2'd0;
     end else begin
-      pfd_en <= running;
-      if (running && timer_done && zero_next && !int_mode) begin
+      pump_enable <= running;
+      acc_meta    <= accumulator;
+      acc_seen    <= acc_meta;
+
+      // Leave integer mode inside the high phase of both divide-by-4 outputs, then hold the counters.
+      if (return_request) begin
+        if (int_mode) begin
+          if (divider_phase == 2'd1) int_mode <= 1'b0;
+        end else
+          start_n <= 1'b0;
+      end else if (running && timer_done && zero_next && !int_mode) begin
         int_mode <= 1'b1;
         start_n  <= 1'b1;
       end
     end
 
-  assign preset  = preset_force;
-  assign gate_en = gate_force;
-
-  // status not built yet
-  assign locked   = 1'b0;
-  assign cal_fail = 1'b0;
-  assign lor      = 1'b0;
-  assign lol      = 1'b0;
+  // outputs gated by the lost reference
+  assign pfd_en  = pump_enable & ~lor_fb;
+  assign preset  = preset_force | preset_seq;
+  assign gate_en = (gate_force | gate_seq) & ~lor_fb & ~cal_fail;
 
   // register read
+  logic [3:0] table_channel;
+  assign table_channel = table_select > LAST_CHANNEL ? LAST_CHANNEL : table_select;
+
   always_comb
     case (reg_addr)
-      ADDR_CONTROL: reg_rdata = {9'd0, gate_force, preset_force, 1'b0, 2'd0, mode};
-      ADDR_CHANNEL: reg_rdata = {12'd0, channel};
-      ADDR_TIMER:   reg_rdata = timer_limit;
-      ADDR_DIRECT:  reg_rdata = {6'd0, direct_acc, direct_k, direct_nsel, direct_band};
-      ADDR_STATUS:  reg_rdata = {9'd0, timer_done, running, int_mode, lol, lor, cal_fail, locked};
-      default:      reg_rdata = 16'd0;
+      ADDR_CONTROL:      reg_rdata = {9'd0, gate_force, preset_force, 1'b0, 2'd0, mode};
+      ADDR_CHANNEL:      reg_rdata = {12'd0, channel};
+      ADDR_TIMER:        reg_rdata = timer_limit;
+      ADDR_DIRECT:       reg_rdata = {6'd0, direct_acc, direct_k, direct_nsel, direct_band};
+      ADDR_OVERRIDE:     reg_rdata = {11'd0, override_enable, override_band};
+      ADDR_TABLE_SELECT: reg_rdata = {12'd0, table_select};
+      ADDR_TABLE:        reg_rdata = {table_residue[table_channel], 3'd0,
+                                      table_fail[table_channel], table_band[table_channel]};
+      ADDR_STATUS:       reg_rdata = {4'(state), 2'd0, preset, gate_en, refused, timer_done,
+                                      running, int_mode, lol, lor_seen, cal_fail, locked};
+      default:           reg_rdata = 16'd0;
     endcase
-
-  logic unused;
-  assign unused = chan_req ^ (^chan);
 
 endmodule
