@@ -48,7 +48,7 @@ module annex_tile_ctrl (
   localparam logic [8:0]  PRESET_CYCLES = 9'd32;
   localparam logic [8:0]  SETTLE_CYCLES = 9'd8;
   localparam logic [8:0]  COUNT_CYCLES  = 9'd256;
-  localparam logic [8:0]  LOCK_CYCLES   = 9'd64;
+  localparam logic [8:0]  LOCK_CYCLES   = 9'd128;
   localparam logic signed [12:0] COUNT_TARGET = 13'sd256;
 
   // A count within 18 of the target is 7 % off at vpreset. A band with 0.6 per volt of Kvco/f
@@ -221,10 +221,10 @@ module annex_tile_ctrl (
   logic [1:0]  k_code;
   logic [1:0]  load_k, load_acc;
   logic        load_toggle;
-  logic        running, seq_start, direct_run, align_to_divider;
+  logic        running, direct_run, align_to_divider;
   logic        preset_seq, gate_seq, return_request;
   logic        timer_expired;
-  logic        slip_seen;
+  logic        slip_seen, seq_start;
 
   logic        trial_slow;
   logic [3:0]  result_next;
@@ -235,6 +235,7 @@ module annex_tile_ctrl (
   assign error_below    = $signed({1'b0, count_below}) - COUNT_TARGET;
   assign error_above    = $signed({1'b0, count_above}) - COUNT_TARGET;
   assign return_request = (state == SEQ_RETURN);
+  assign seq_start      = (state == SEQ_ACQUIRE);
   assign request_taken  = request_pending && (state == SEQ_TRACK || state == SEQ_LOCKING
                           || state == SEQ_LOCKED) && !direct_run && !lor_seen;
 
@@ -293,7 +294,6 @@ module annex_tile_ctrl (
       load_acc         <= 2'd0;
       load_toggle      <= 1'b0;
       running          <= 1'b0;
-      seq_start        <= 1'b0;
       direct_run       <= 1'b0;
       align_to_divider <= 1'b0;
       preset_seq       <= 1'b0;
@@ -304,7 +304,6 @@ module annex_tile_ctrl (
       lock_base        <= 12'd0;
       slip_seen        <= 1'b0;
     end else begin
-      seq_start <= 1'b0;
       slip_seen <= (state == SEQ_LOCKED) && !deviation_small;
 
       // step the band one segment a cycle
@@ -463,7 +462,6 @@ module annex_tile_ctrl (
             align_to_divider <= 1'b1;
             preset_seq       <= 1'b0;
             running          <= 1'b1;
-            seq_start        <= 1'b1;
             lol              <= 1'b0;
             state            <= SEQ_TRACK;
           end
@@ -479,7 +477,7 @@ module annex_tile_ctrl (
             after_return <= AFTER_ACQUIRE;
           end
 
-          // lock after 64 cycles without a slip
+          // lock after 128 cycles without a slip
           SEQ_LOCKING: begin
             after_return <= AFTER_ACQUIRE;
             if (request_taken)
@@ -655,6 +653,11 @@ module annex_tile_ctrl (
       timer_expired <= 1'b0;
       timer_count   <= 16'd0;
       reference_acc <= 2'd0;
+    end else if (return_request) begin
+      // Drop the switch permission before the return ends, so the old timer cannot switch again.
+      timer_done    <= 1'b0;
+      timer_expired <= 1'b0;
+      timer_count   <= 16'd0;
     end else if (start_pulse || seq_start) begin
       timer_done    <= (mode == MODE_INTEGER);
       timer_expired <= (mode == MODE_INTEGER);

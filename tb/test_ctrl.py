@@ -1,0 +1,537 @@
+"""Self-checking cases of the control logic around the behavioural loop"""
+
+import json
+import os
+from bisect import bisect_left
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+from loop_model import F_REF, T_REF, VPRESET, WINDOW, Loop, RingTable
+
+CASES = Path(os.environ["LOGIC_CASES"])
+CHECKS = Path(os.environ["LOGIC_CHECKS"])
+
+ADDR_CONTROL = 0
+ADDR_CHANNEL = 1
+ADDR_TIMER = 2
+ADDR_DIRECT = 3
+ADDR_TABLE_SELECT = 5
+ADDR_TABLE = 6
+ADDR_STATUS = 8
+
+STATUS_LOCKED = 1 << 0
+STATUS_CAL_FAIL = 1 << 1
+STATUS_REFUSED = 1 << 7
+
+# control word of the harness
+BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
+BIT_PFD_EN, BIT_PRESET, BIT_START_N, BIT_INT_MODE = 5, 6, 7, 8
+
+
+def channel_frequency(channel):
+    return (20 + channel) * F_REF / 4
+
+
+def now():
+    return get_sim_time("ps") * 1e-12
+
+
+class Checks:
+    """Named checks of one case, written as they happen"""
+
+    def __init__(self, case):
+        self.case = case
+        self.misses = []
+
+    def check(self, name, ok, detail=""):
+        with open(CHECKS, "a") as handle:
+            handle.write(json.dumps({"case": self.case, "check": name, "ok": bool(ok), "detail": detail}) + "\n")
+        print(f"logic: {'pass' if ok else 'MISS'} {self.case}: {name}" + (f" ({detail})" if detail else ""),
+              flush=True)
+        if not ok:
+            self.misses.append(name)
+        return ok
+
+    def finish(self):
+        assert not self.misses, f"{len(self.misses)} checks missed: {', '.join(self.misses)}"
+
+
+class Bench:
+    """Clocks and loop around the logic, with records of its edges"""
+
+    def __init__(self, dut, ring, checks):
+        self.dut = dut
+        self.loop = Loop(ring)
+        self.checks = checks
+        self.word = 0
+
+        # reference
+        self.ref_level = 0
+        self.ref_next = 20e-9
+        self.ref_stopping = False
+        self.last_ref_fall_ps = None
+        self.ref_rises = []
+
+        # divider
+        self.fb_level = 0
+        self.cycle_start = 0.0
+        self.fb_target = 5.0
+        self.fb_next = None
+        self.fb_rises = []
+        self.fb_acc = []
+
+        # records of the logic
+        self.switches = []
+        self.returns = []
+        self.pump_stops = []
+        self.phase_marks = []
+
+    # drive
+    def read_word(self):
+        self.word = int(self.dut.controls.value)
+        self.loop.set_controls(self.word)
+
+    def bit(self, position):
+        return (int(self.dut.controls.value) >> position) & 1
+
+    def predict_fb(self):
+        self.fb_next = self.loop.time_at_phase(self.fb_target)
+
+    async def drive(self):
+        self.dut.clk_ref.value = 0
+        self.dut.clk_fb.value = 0
+        self.predict_fb()
+        while True:
+            ref_time = self.ref_next if self.ref_next is not None else float("inf")
+            t = min(ref_time, self.fb_next)
+            step = round(t * 1e12) - get_sim_time("ps")
+            if step > 0:
+                await Timer(step, "ps")
+            self.loop.advance(t)
+            if ref_time <= self.fb_next:
+                self.ref_edge(t)
+            else:
+                self.fb_edge(t)
+            self.predict_fb()
+
+    def ref_edge(self, t):
+        self.read_word()
+        loop = self.loop
+        if not self.ref_level:
+            self.dut.clk_ref.value = 1
+            self.ref_level = 1
+            self.ref_rises.append(t)
+            self.phase_marks.append((t, loop.phase))
+            passed, loop.ref_count = loop.divide_by_4(loop.ref_count)
+            if passed:
+                loop.detector_ref()
+        else:
+            self.dut.clk_ref.value = 0
+            self.ref_level = 0
+            self.last_ref_fall_ps = round(t * 1e12)
+        self.ref_next = t + T_REF / 2
+        if self.ref_stopping and not self.ref_level:
+            self.ref_next = None
+
+    def fb_edge(self, t):
+        self.read_word()
+        loop = self.loop
+        loop.phase = self.fb_target
+        if not self.fb_level:
+            self.dut.clk_fb.value = 1
+            self.fb_level = 1
+            self.fb_rises.append(t)
+            self.cycle_start = self.fb_target
+            self.fb_target = self.cycle_start + 2
+            passed, loop.fb_count = loop.divide_by_4(loop.fb_count)
+            if passed:
+                loop.detector_fb()
+        else:
+            # The divider takes N or N+1 on the third oscillator edge of the cycle.
+            self.dut.clk_fb.value = 0
+            self.fb_level = 0
+            self.fb_acc.append((self.word >> 22) & 3)
+            self.fb_target = self.cycle_start + 5 + loop.nsel + loop.mc
+
+    # records
+    async def watch(self):
+        ctrl = self.dut.ctrl
+        previous = 0
+        while True:
+            await ctrl.int_mode.value_change
+            await ReadOnly()
+            if str(ctrl.int_mode.value) not in ("0", "1") or int(ctrl.int_mode.value) == previous:
+                continue
+            previous = int(ctrl.int_mode.value)
+            t_ps = get_sim_time("ps")
+            on_fall = t_ps == self.last_ref_fall_ps
+            record = dict(time=t_ps * 1e-12, on_fall=on_fall, k=int(ctrl.k_code.value))
+            if int(ctrl.int_mode.value):
+                self.switches.append(record)
+            else:
+                loop = self.loop
+                record["ref_high"] = bool(loop.start_n) and loop.divider_high(loop.ref_count)
+                record["fb_high"] = bool(loop.start_n) and loop.divider_high(loop.fb_count)
+                self.returns.append(record)
+
+    async def watch_pump(self):
+        ctrl = self.dut.ctrl
+        while True:
+            await FallingEdge(ctrl.pfd_en)
+            t = get_sim_time("ps") * 1e-12
+            last_ref = self.ref_rises[-1] if self.ref_rises else 0.0
+            edges = len(self.fb_rises) - bisect_left(self.fb_rises, last_ref)
+            self.pump_stops.append(dict(time=t, fb_edges=edges, since_ref=t - last_ref))
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.chan_req.value = 0
+        dut.chan.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.reg_we.value = 0
+        cocotb.start_soon(self.drive())
+        cocotb.start_soon(self.watch())
+        cocotb.start_soon(self.watch_pump())
+        await Timer(10, "ns")
+        dut.rst_n.value = 1
+
+        # wait for the reset synchronisers
+        await self.cycles(8)
+
+    # register access on the reference clock
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        dut.reg_we.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.reg_addr.value = address
+        await Timer(100, "ps")
+        return int(dut.reg_rdata.value)
+
+    async def request(self, channel):
+        dut = self.dut
+        await FallingEdge(dut.clk_ref)
+        dut.chan.value = channel
+        dut.chan_req.value = 1
+        await FallingEdge(dut.clk_ref)
+        dut.chan_req.value = 0
+
+    async def cycles(self, count):
+        await Timer(round(count * T_REF * 1e12), "ps")
+
+    async def wait_for(self, position, level, limit_cycles):
+        """Wait for a control bit, polling every 8 reference cycles; False on time-out"""
+        for _ in range(0, limit_cycles, 8):
+            if self.bit(position) == level:
+                return True
+            await self.cycles(8)
+        return self.bit(position) == level
+
+    def frequency(self, span):
+        """Mean oscillator frequency over the last SPAN reference edges"""
+        (t0, p0), (t1, p1) = self.phase_marks[-1 - span], self.phase_marks[-1]
+        return (p1 - p0) / (t1 - t0)
+
+    def stop_reference(self):
+        self.ref_stopping = True
+
+    def restart_reference(self, delay):
+        self.ref_stopping = False
+        self.ref_next = now() + delay
+
+    # checks on the recorded edges
+    def check_switch_edges(self, label):
+        checks = self.checks
+        on_fall = [s for s in self.switches if not s["on_fall"]]
+        checks.check(f"{label}: int_mode rises only on a falling reference edge", not on_fall and self.switches,
+                     f"{len(self.switches)} switches, {len(on_fall)} off the falling edge")
+        misses = 0
+        for s in self.switches:
+            edge = s["time"] + T_REF / 2
+            index = min(range(max(0, bisect_left(self.fb_rises, edge) - 1),
+                              min(len(self.fb_acc), bisect_left(self.fb_rises, edge) + 1)),
+                        key=lambda i: abs(self.fb_rises[i] - edge), default=None)
+            if index is None or self.fb_acc[index] != 0 or abs(self.fb_rises[index] - edge) > T_REF / 4:
+                misses += 1
+        checks.check(f"{label}: the next reference edge meets the zero-accumulator divider edge",
+                     self.switches and misses == 0, f"{misses} of {len(self.switches)} switches off it")
+        bad = [r for r in self.returns if not (r["on_fall"] and r["ref_high"] and r["fb_high"])]
+        if self.returns:
+            checks.check(f"{label}: int_mode falls only on a falling reference edge with both "
+                         "divide-by-4 outputs high", not bad, f"{len(self.returns)} returns, {len(bad)} outside")
+
+
+def ring(name):
+    return RingTable.load(CASES / f"ring_{name}.txt")
+
+
+async def lock_channel(bench, channel, label, timeout_cycles=3000, settle_cycles=256):
+    """Request CHANNEL, wait for lock, and check frequency, gate and lock point"""
+    checks = bench.checks
+    if channel is not None:
+        bench.channel = channel
+        await bench.request(channel)
+        await bench.cycles(4)
+    ok = await bench.wait_for(BIT_LOCKED, 1, timeout_cycles)
+    if not checks.check(f"{label}: locked", ok, f"within {timeout_cycles} reference cycles"):
+        return False
+    await bench.cycles(settle_cycles)
+    target = channel_frequency(bench.channel)
+    error_ppm = (bench.frequency(128) / target - 1) * 1e6
+    vctrl = bench.loop.v1
+    checks.check(f"{label}: frequency within 100 ppm", abs(error_ppm) <= 100, f"{error_ppm:+.1f} ppm")
+    checks.check(f"{label}: lock point inside the window", WINDOW[0] <= vctrl <= WINDOW[1],
+                 f"vctrl {vctrl:.3f} V")
+    checks.check(f"{label}: gate open", bench.bit(BIT_GATE) == 1)
+    return True
+
+
+async def cold_start(bench, label, channel=0):
+    bench.channel = channel
+    await bench.start()
+    print(f"logic: {label}: cold start, searching the bands of 13 channels", flush=True)
+    return await lock_channel(bench, None, f"{label} cold start on channel {channel}", timeout_cycles=25000)
+
+
+async def check_table(bench, label):
+    """Band table against the nearest band of the ring at vpreset"""
+    table = bench.loop.ring
+    misses = []
+    for channel in range(13):
+        await bench.write(ADDR_TABLE_SELECT, channel)
+        word = await bench.read(ADDR_TABLE)
+        band, fail = word & 0xf, (word >> 4) & 1
+        residue = ((word >> 8) ^ 0x80) - 0x80
+        target = channel_frequency(channel)
+        expected = table.nearest_band(target)
+        count = 256 * table.frequency(band, VPRESET) / target - 256
+        best = 256 * table.frequency(expected, VPRESET) / target - 256
+        # A band whose count is within one of the nearest is an equal choice.
+        if fail or (band != expected and abs(count) > abs(best) + 1) or abs(residue - count) > 1.5:
+            misses.append(f"channel {channel} band {band} residue {residue} (nearest {expected}, "
+                          f"{count:+.1f} counts)")
+    bench.checks.check(f"{label}: band table holds the nearest band and its residue for every channel",
+                       not misses, "; ".join(misses))
+
+
+async def sweep(bench, label):
+    """One-channel steps up from 0 to 12 and down again, each locked with the gate open"""
+    table = bench.loop.ring
+    gate_closed = 0
+    crossings = []
+    channels = list(range(1, 13)) + list(range(11, -1, -1))
+    for channel in channels:
+        before = bench.bit(BIT_GATE)
+        previous = bench.channel
+        bench.channel = channel
+        print(f"logic: {label}: step to channel {channel}", flush=True)
+        band_before = (bench.word >> 18) & 0xf
+        await bench.request(channel)
+        closed = False
+        for _ in range(40):
+            await bench.cycles(8)
+            closed |= bench.bit(BIT_GATE) == 0
+            if bench.bit(BIT_LOCKED):
+                break
+        await lock_channel(bench, None, f"{label} step {previous} to {channel}")
+        if before and closed:
+            gate_closed += 1
+        band_after = (bench.word >> 18) & 0xf
+        if band_after != band_before:
+            crossings.append(f"{previous} to {channel} (band {band_before} to {band_after})")
+    bench.checks.check(f"{label}: gate stays open through every step", gate_closed == 0,
+                       f"closed in {gate_closed} steps")
+    bench.checks.check(f"{label}: steps across a band boundary lock", bool(crossings),
+                       f"{len(crossings)} crossings, first {crossings[0] if crossings else 'none'}")
+    bench.checks.check(f"{label}: no loss of lock in the steps", bench.bit(BIT_LOL) == 0)
+    del table
+
+
+@cocotb.test()
+async def ss_channels(dut):
+    """Cold start at ss, both end channels, every one-channel step, and requests"""
+    checks = Checks("ss_channels")
+    bench = Bench(dut, ring("ss"), checks)
+    if await cold_start(bench, "ss"):
+        await check_table(bench, "ss")
+        await sweep(bench, "ss")
+        await lock_channel(bench, 12, "ss channel 12 (DR5)")
+        await lock_channel(bench, 0, "ss channel 0 (DR5)", timeout_cycles=6000)
+
+        # request during acquisition
+        print("logic: ss: a request during acquisition", flush=True)
+        await bench.request(5)
+        await bench.cycles(40)
+        checks.check("ss request during acquisition: still in fractional mode", bench.bit(BIT_INT_MODE) == 0)
+        bench.channel = 6
+        await lock_channel(bench, 6, "ss request during acquisition, 5 then 6")
+
+        # refused channel
+        print("logic: ss: a request for channel 13", flush=True)
+        band_before = (bench.word >> 16) & 0x3f
+        await bench.request(13)
+        lost = 0
+        for _ in range(32):
+            await bench.cycles(4)
+            lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_GATE) == 0
+        status = await bench.read(ADDR_STATUS)
+        channel_word = await bench.read(ADDR_CHANNEL)
+        checks.check("ss channel 13: refused and flagged", status & STATUS_REFUSED, f"status {status:#06x}")
+        checks.check("ss channel 13: lock, gate and channel kept",
+                     lost == 0 and channel_word == 6 and (bench.word >> 16) & 0x3f == band_before,
+                     f"{lost} samples without lock or gate, channel {channel_word}")
+        error_ppm = (bench.frequency(128) / channel_frequency(6) - 1) * 1e6
+        checks.check("ss channel 13: frequency kept within 100 ppm", abs(error_ppm) <= 100, f"{error_ppm:+.1f} ppm")
+    bench.check_switch_edges("ss")
+    checks.finish()
+
+
+async def stop_and_restore(bench, label):
+    checks = bench.checks
+    dut = bench.dut
+    int_mode = bench.bit(BIT_INT_MODE)
+    codes_before = int(dut.controls.value) & 0x3f0000
+    stops_before = len(bench.pump_stops)
+    bench.stop_reference()
+    await Timer(40, "ns")
+    stop = bench.pump_stops[stops_before] if len(bench.pump_stops) > stops_before else None
+    codes_stopped = int(dut.controls.value) & 0x3f8000
+    checks.check(f"{label}: lor set", bench.bit(BIT_LOR) == 1)
+    checks.check(f"{label}: pfd_en dropped within five divider edges of the last reference edge",
+                 stop is not None and 3 <= stop["fb_edges"] <= 5,
+                 f"{stop['fb_edges']} divider edges, {stop['since_ref'] * 1e9:.1f} ns" if stop else "never")
+    checks.check(f"{label}: gate closed", bench.bit(BIT_GATE) == 0)
+    vctrl = bench.loop.v1
+    await Timer(200, "ns")
+    codes_after = int(dut.controls.value) & 0x3f8000
+    frozen = codes_after == codes_stopped and codes_stopped & 0x3f0000 == codes_before
+    checks.check(f"{label}: band, divider setting and mc frozen", frozen,
+                 f"{codes_before:#08x} before, {codes_stopped:#08x} and {codes_after:#08x} while stopped")
+    checks.check(f"{label}: vctrl held with the pump off", abs(bench.loop.v1 - vctrl) < 1e-6,
+                 f"{(bench.loop.v1 - vctrl) * 1e3:+.3f} mV over 200 ns")
+    print(f"logic: {label}: reference restored", flush=True)
+    bench.restart_reference(0.77e-9)
+    preset = await bench.wait_for(BIT_PRESET, 1, 64)
+    checks.check(f"{label}: preset on the returning reference", preset)
+    await lock_channel(bench, None, f"{label} reacquired", timeout_cycles=4000)
+    checks.check(f"{label}: lor cleared", bench.bit(BIT_LOR) == 0)
+    return int_mode
+
+
+@cocotb.test()
+async def ff_events(dut):
+    """Cold start at ff, every step, a stopped reference in both modes and a steady 1 % error"""
+    checks = Checks("ff_events")
+    bench = Bench(dut, ring("ff"), checks)
+    if await cold_start(bench, "ff"):
+        await check_table(bench, "ff")
+        await sweep(bench, "ff")
+        await lock_channel(bench, 12, "ff channel 12 (DR5)")
+        await lock_channel(bench, 0, "ff channel 0 (DR5)", timeout_cycles=6000)
+
+        # reference stopped in integer mode
+        print("logic: ff: reference stopped in integer mode", flush=True)
+        bench.channel = 5
+        await lock_channel(bench, 5, "ff channel 5")
+        mode = await stop_and_restore(bench, "ff reference stopped in integer mode")
+        checks.check("ff reference stopped in integer mode: stopped in integer mode", mode == 1)
+
+        # reference stopped in fractional mode
+        print("logic: ff: reference stopped in fractional mode", flush=True)
+        bench.channel = 6
+        await bench.request(6)
+        await bench.cycles(40)
+        mode = await stop_and_restore(bench, "ff reference stopped in fractional mode")
+        checks.check("ff reference stopped in fractional mode: stopped in fractional mode", mode == 0)
+
+        # steady 1 % error
+        print("logic: ff: a steady 1 % frequency error after lock", flush=True)
+        start = now()
+        bench.loop.pump_stuck = True
+        bench.loop.frequency_scale = 1.01
+        seen = await bench.wait_for(BIT_LOL, 1, 800)
+        cycles = (now() - start) / T_REF
+        checks.check("ff 1 % error: lol within 100 integer cycles", seen and cycles <= 400,
+                     f"after {cycles:.0f} reference cycles")
+        await bench.cycles(4)
+        checks.check("ff 1 % error: gate closed", bench.bit(BIT_GATE) == 0)
+        bench.loop.pump_stuck = False
+        preset = await bench.wait_for(BIT_PRESET, 1, 64)
+        checks.check("ff 1 % error: band searched again with the filter preset", preset)
+        await lock_channel(bench, None, "ff 1 % error: relocked", timeout_cycles=4000)
+        checks.check("ff 1 % error: lol cleared after relock", bench.bit(BIT_LOL) == 0)
+    bench.check_switch_edges("ff")
+    checks.finish()
+
+
+@cocotb.test()
+async def cal_fail(dut):
+    """A ring that tops out at 3.95 GHz cannot reach channel 12"""
+    checks = Checks("cal_fail")
+    slow = ring("ss")
+    slow = slow.scaled(3.95e9 / slow.frequency(15, WINDOW[1]), "ring_top_3g95")
+    bench = Bench(dut, slow, checks)
+    bench.channel = 0
+    await bench.start()
+    print("logic: cal_fail: cold start on a ring that tops out at 3.95 GHz", flush=True)
+    seen = await bench.wait_for(BIT_CAL_FAIL, 1, 25000)
+    checks.check("cal_fail set", seen)
+    gate_open = 0
+    for _ in range(64):
+        await bench.cycles(16)
+        gate_open += bench.bit(BIT_GATE)
+    checks.check("gate stays closed for 1000 cycles", gate_open == 0, f"open in {gate_open} of 64 samples")
+    await bench.write(ADDR_TABLE_SELECT, 12)
+    word = await bench.read(ADDR_TABLE)
+    checks.check("channel 12 marked failed on band 15", (word >> 4) & 1 and word & 0xf == 15, f"table {word:#06x}")
+    await bench.write(ADDR_TABLE_SELECT, 0)
+    word = await bench.read(ADDR_TABLE)
+    checks.check("channel 0 searched and accepted", not (word >> 4) & 1, f"table {word:#06x}")
+    timer = await bench.read(ADDR_TIMER)
+    await bench.write(ADDR_TIMER, 77)
+    written = await bench.read(ADDR_TIMER)
+    status = await bench.read(ADDR_STATUS)
+    checks.check("registers still answer", timer == 110 and written == 77 and status & STATUS_CAL_FAIL,
+                 f"TIMER {timer} then {written}, status {status:#06x}")
+    checks.finish()
+
+
+@cocotb.test()
+async def direct_start(dut):
+    """Direct start as the transistor loop run uses it, with the lock timer at 32"""
+    checks = Checks("direct_start")
+    table = ring("ss")
+    bench = Bench(dut, table, checks)
+    channel = 1
+    bench.channel = channel
+    band = table.nearest_band(channel_frequency(channel))
+    await bench.start()
+    await bench.write(ADDR_TIMER, 32)
+    await bench.write(ADDR_DIRECT, band | (0 << 4) | (1 << 6))
+    await bench.cycles(8)
+    await bench.write(ADDR_CONTROL, (1 << 4) | (1 << 6))
+    start = now()
+    pump = await bench.wait_for(BIT_PFD_EN, 1, 8)
+    checks.check("pfd_en rises after the start", pump)
+    dut_int = await bench.wait_for(BIT_INT_MODE, 1, 64)
+    waited = (bench.switches[0]["time"] - start) / T_REF if bench.switches else 0
+    checks.check("int_mode rises after the 32-cycle timer", dut_int and 32 <= waited <= 40,
+                 f"{waited:.1f} cycles after the start")
+    checks.check("int_mode rises on a falling reference edge", bench.switches and bench.switches[0]["on_fall"])
+    await lock_channel(bench, None, "direct start", timeout_cycles=2000)
+    segment = int(dut.ctrl.segment.value)
+    checks.check("segment lines are the thermometer code of the band",
+                 segment == (1 << band) - 1, f"band {band}, segment {segment:#06x}")
+    checks.finish()
