@@ -507,6 +507,8 @@ module annex_tile_ctrl (
               lol    <= 1'b1;
               locked <= 1'b0;
               if (!direct_run) begin
+                // Stop the pump first, because after a slip the divider's divide-by-4 phase is unknown.
+                running      <= 1'b0;
                 gate_seq     <= 1'b0;
                 after_return <= AFTER_SEARCH_ONE;
                 state        <= SEQ_RETURN;

@@ -139,6 +139,10 @@ class Loop:
         v2 = (total - C1 * difference) / (C1 + C2)
         return min(max(v1, 0.0), VDD), min(max(v2, 0.0), VDD)
 
+    def settled_vctrl(self):
+        """Voltage that the two capacitors share once they have equalised"""
+        return (C1 * self.v1 + C2 * self.v2) / (C1 + C2)
+
     def oscillator(self, v):
         return self.ring.frequency(self.band, v) * self.frequency_scale
 

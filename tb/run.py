@@ -68,8 +68,10 @@ def run_cases(work, only=None):
     cases = ElementTree.parse(results).getroot().iter("testcase")
     outcome = {}
     for case in cases:
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcome[case.get("name")] = failed
+        fault = case.find("failure")
+        if fault is None:
+            fault = case.find("error")
+        outcome[case.get("name")] = None if fault is None else (fault.get("message") or fault.text or "")
     if not outcome:
         raise BenchError("no case ran")
     checks = []
@@ -80,14 +82,13 @@ def run_cases(work, only=None):
             except json.JSONDecodeError:
                 raise BenchError(f"{checks_path}:{number}: unreadable check record") from None
 
-    # A case that stopped without a missed check of its own still counts once.
+    # A case that stopped for any reason but its own missed checks counts once more.
     misses = [f"{c['case']}: {c['check']}" for c in checks if not c["ok"]]
-    for name, failed in outcome.items():
-        if failed and not any(c["case"] == name and not c["ok"] for c in checks):
-            misses.append(f"{name}: stopped before its checks finished")
-        if not any(c["case"] == name for c in checks):
-            if not failed:
-                misses.append(f"{name}: made no check")
+    for name, message in outcome.items():
+        if message is not None and "checks missed" not in message:
+            misses.append(f"{name}: stopped before its checks finished ({message.strip()[:200]})")
+        elif not any(c["case"] == name for c in checks):
+            misses.append(f"{name}: made no check")
     say(f"{len(outcome)} cases, {len(checks)} checks")
     return misses
 
