@@ -18,6 +18,7 @@ ADDR_CONTROL = 0
 ADDR_CHANNEL = 1
 ADDR_TIMER = 2
 ADDR_DIRECT = 3
+ADDR_OVERRIDE = 4
 ADDR_TABLE_SELECT = 5
 ADDR_TABLE = 6
 ADDR_STATUS = 8
@@ -90,6 +91,7 @@ class Bench:
         self.switches = []
         self.returns = []
         self.pump_stops = []
+        self.band_steps = []
         self.phase_marks = []
 
     # drive
@@ -177,7 +179,8 @@ class Bench:
             previous = int(ctrl.int_mode.value)
             t_ps = get_sim_time("ps")
             on_fall = t_ps == self.last_ref_fall_ps
-            record = dict(time=t_ps * 1e-12, on_fall=on_fall, k=int(ctrl.k_code.value))
+            record = dict(time=t_ps * 1e-12, on_fall=on_fall, k=int(ctrl.k_code.value),
+                          hybrid=int(ctrl.mode.value) == 0)
             if int(ctrl.int_mode.value):
                 self.switches.append(record)
             else:
@@ -186,6 +189,19 @@ class Bench:
                 record["fb_high"] = bool(loop.start_n) and loop.divider_high(loop.fb_count)
                 record["pump"] = int(ctrl.pfd_en.value)
                 self.returns.append(record)
+
+    async def watch_band(self):
+        ctrl = self.dut.ctrl
+        previous = None
+        while True:
+            await ctrl.band.value_change
+            await ReadOnly()
+            if not ctrl.band.value.is_resolvable:
+                continue
+            band = int(ctrl.band.value)
+            if previous is not None:
+                self.band_steps.append(dict(time=now(), step=band - previous, gate=int(ctrl.gate_en.value)))
+            previous = band
 
     async def watch_pump(self):
         ctrl = self.dut.ctrl
@@ -208,6 +224,7 @@ class Bench:
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_pump())
+        cocotb.start_soon(self.watch_band())
         await Timer(10, "ns")
         dut.rst_n.value = 1
 
@@ -271,7 +288,8 @@ class Bench:
         checks.check(f"{label}: int_mode rises only on a falling reference edge", not on_fall and self.switches,
                      f"{len(self.switches)} switches, {len(on_fall)} off the falling edge")
         misses = 0
-        for s in self.switches:
+        hybrid = [s for s in self.switches if s["hybrid"]]
+        for s in hybrid:
             edge = s["time"] + T_REF / 2
             index = min(range(max(0, bisect_left(self.fb_rises, edge) - 1),
                               min(len(self.fb_acc), bisect_left(self.fb_rises, edge) + 1)),
@@ -279,7 +297,16 @@ class Bench:
             if index is None or self.fb_acc[index] != 0 or abs(self.fb_rises[index] - edge) > T_REF / 4:
                 misses += 1
         checks.check(f"{label}: the next reference edge meets the zero-accumulator divider edge",
-                     self.switches and misses == 0, f"{misses} of {len(self.switches)} switches off it")
+                     hybrid and misses == 0, f"{misses} of {len(hybrid)} hybrid switches off it")
+
+        # band steps with the gate open
+        open_steps = [b for b in self.band_steps if b["gate"]]
+        jumps = [b for b in open_steps if abs(b["step"]) != 1]
+        times = [b["time"] for b in open_steps]
+        close = sum(1 for a, b in zip(times, times[1:]) if b - a < T_REF * 0.99)
+        checks.check(f"{label}: with the gate open the band moves one segment a reference cycle",
+                     open_steps and not jumps and not close,
+                     f"{len(open_steps)} steps, {len(jumps)} larger than one, {close} closer than a cycle")
         # With the pump off the detector ignores its inputs, and after a slip or a stopped
         # reference the divider's divide-by-4 phase is not known to the logic.
         running = [r for r in self.returns if r["pump"]]
@@ -395,6 +422,24 @@ async def ss_channels(dut):
         await lock_channel(bench, 12, "ss channel 12 (DR5)")
         await lock_channel(bench, 0, "ss channel 0 (DR5)", timeout_cycles=6000)
 
+        # three bands in one request
+        print("logic: ss: a request three bands away", flush=True)
+        first = len(bench.band_steps)
+        await lock_channel(bench, 8, "ss request from channel 0 to 8")
+        moves = [b["step"] for b in bench.band_steps[first:]]
+        checks.check("ss request from channel 0 to 8: band stepped one segment at a time",
+                     moves and all(m == 1 for m in moves) and len(moves) >= 2, f"steps {moves}")
+
+        # band override
+        print("logic: ss: band override", flush=True)
+        await bench.write(ADDR_OVERRIDE, 15 | 1 << 4)
+        override = await bench.read(ADDR_OVERRIDE)
+        await lock_channel(bench, 9, "ss channel 9 on the override band 15")
+        checks.check("ss override: band 15 used for channel 9",
+                     override == 0x1f and (bench.word >> 18) & 0xf == 15, f"OVERRIDE reads {override:#x}")
+        await bench.write(ADDR_OVERRIDE, 0)
+        await lock_channel(bench, 8, "ss channel 8 with the override cleared")
+
         # request during acquisition
         print("logic: ss: a request during acquisition", flush=True)
         await bench.request(5)
@@ -500,6 +545,22 @@ async def ff_events(dut):
         checks.check("ff 1 % error: band searched again with the filter preset", preset)
         await lock_channel(bench, None, "ff 1 % error: relocked", timeout_cycles=4000)
         checks.check("ff 1 % error: lol cleared after relock", bench.bit(BIT_LOL) == 0)
+
+        # fractional only and integer only
+        print("logic: ff: fractional-only and integer-only modes", flush=True)
+        await bench.write(ADDR_CONTROL, 2)
+        switches = len(bench.switches)
+        await lock_channel(bench, 7, "ff fractional only, channel 7")
+        checks.check("ff fractional only: no switch to integer mode",
+                     len(bench.switches) == switches and bench.bit(BIT_INT_MODE) == 0)
+        await bench.write(ADDR_CONTROL, 1)
+        await bench.request(8)
+        await bench.cycles(24)
+        checks.check("ff integer only: integer mode within 24 cycles of the request", bench.bit(BIT_INT_MODE) == 1)
+        bench.channel = 8
+        await lock_channel(bench, None, "ff integer only, channel 8", timeout_cycles=6000)
+        await bench.write(ADDR_CONTROL, 0)
+        await lock_channel(bench, 9, "ff hybrid again, channel 9")
     bench.check_switch_edges("ff")
     checks.finish()
 
