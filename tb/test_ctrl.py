@@ -360,11 +360,13 @@ async def check_table(bench, label):
     """Band table against the nearest band of the ring at vpreset"""
     table = bench.loop.ring
     misses = []
+    entries = []
     for channel in range(13):
         await bench.write(ADDR_TABLE_SELECT, channel)
         word = await bench.read(ADDR_TABLE)
         band, fail = word & 0xf, (word >> 4) & 1
         residue = ((word >> 8) ^ 0x80) - 0x80
+        entries.append(f"{channel}:{band}/{residue:+d}")
         target = channel_frequency(channel)
         expected = table.nearest_band(target)
         count = 256 * table.frequency(band, VPRESET) / target - 256
@@ -374,6 +376,7 @@ async def check_table(bench, label):
         if fail or (band != expected and abs(count) > abs(best) + 2) or abs(residue - count) > 1.5:
             misses.append(f"channel {channel} band {band} residue {residue} (nearest {expected}, "
                           f"{count:+.1f} counts)")
+    print(f"logic: {label} band table, channel:band/residue: {' '.join(entries)}", flush=True)
     bench.checks.check(f"{label}: band table holds the nearest band and its residue for every channel",
                        not misses, "; ".join(misses))
 

@@ -1,0 +1,128 @@
+"""Known-answer tests of the logic bench's loop model and reset test"""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+from loop_model import C1, C2, VPRESET, Loop, RingTable  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def table(rows):
+    return RingTable([0.2, 0.3], {band: row for band, row in enumerate(rows)}, "test")
+
+
+def test_ring_table_reads_the_ss_case():
+    ring = RingTable.load(CASES / "ring_ss.txt")
+    assert ring.frequency(15, 0.325) == pytest.approx(3.865e9)
+    assert ring.frequency(0, 0.23125) == pytest.approx((1.096e9 + 1.149e9) / 2)
+    assert ring.frequency(15, 0.45) == pytest.approx(4.152e9)
+
+
+def test_ring_table_extrapolates_with_a_floor():
+    ring = table([[1e9, 2e9]] * 16)
+    assert ring.frequency(0, 0.4) == pytest.approx(3e9)
+    assert ring.frequency(0, 0.15) == pytest.approx(0.5e9)
+    assert ring.frequency(0, -1.0) == pytest.approx(0.3e9)
+
+
+def test_nearest_band_in_both_orders():
+    rows = [[1e9 + 0.1e9 * b, 1.2e9 + 0.1e9 * b] for b in range(16)]
+    ring = table(rows)
+    # At vpreset (0.325 V) band b runs at 1.25 + 0.1 b GHz.
+    assert ring.nearest_band(1.66e9) == 4
+    assert ring.nearest_band(1.54e9) == 3
+    assert ring.nearest_band(9e9) == 15
+    assert ring.nearest_band(0.1e9) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "vctrl 0.2 0.3\nband0 1.0 1.1\n",
+    "band0 1.0 1.1\n" + "".join(f"band{b} 1.0 1.1\n" for b in range(1, 16)),
+    "vctrl 0.2 0.3\n" + "".join(f"band{b} 1.0 x\n" for b in range(16)),
+    "vctrl 0.2 0.3\n" + "".join(f"band{b} 1.1 1.0\n" for b in range(16)),
+    "vctrl 0.2 0.3\n" + "".join(f"band{b} 1.0\n" for b in range(16)),
+])
+def test_garbled_ring_table_fails(tmp_path, text):
+    path = tmp_path / "ring.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        RingTable.load(path)
+
+
+def test_filter_step_keeps_charge_and_settles():
+    current, r, dt = 10e-6, 5.4e3, 3e-9
+    v1, v2 = Loop.filter_step(0.3, 0.3, current, r, dt)
+    assert C1 * v1 + C2 * v2 == pytest.approx((C1 + C2) * 0.3 + current * dt, rel=1e-12)
+    tau = r * C1 * C2 / (C1 + C2)
+    v1, v2 = Loop.filter_step(0.3, 0.3, current, r, 50 * tau)
+    assert v1 - v2 == pytest.approx(current * tau / C1, rel=1e-6)
+    v1, v2 = Loop.filter_step(0.35, 0.30, 0.0, r, tau)
+    assert v1 - v2 == pytest.approx(0.05 / math.e, rel=1e-9)
+    assert v1 > v2
+
+
+def test_pump_sign_and_modes():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.pfd_en = 1
+    loop.up = True
+    assert loop.current() == pytest.approx(80e-6)
+    loop.int_mode = 1
+    assert loop.current() == pytest.approx(20e-6)
+    loop.up, loop.dn = False, True
+    assert loop.current() == pytest.approx(-20e-6)
+    loop.int_mode, loop.dn, loop.offset = 0, False, 0x20 | 29
+    assert loop.current() == pytest.approx(-29 * 0.2e-6)
+    loop.pfd_en = 0
+    assert loop.current() == 0.0
+
+
+def test_divide_by_4_passes_every_fourth_edge():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.int_mode, loop.start_n = 1, 1
+    count, passed = 0, []
+    for _ in range(9):
+        edge, count = loop.divide_by_4(count)
+        passed.append(edge)
+    assert passed == [True, False, False, False, True, False, False, False, True]
+    assert [Loop.divider_high(c) for c in range(1, 7)] == [True, True, False, False, True, True]
+    loop.start_n = 0
+    assert loop.divide_by_4(5) == (False, 0)
+    loop.int_mode = 0
+    assert loop.divide_by_4(3) == (True, 0)
+
+
+def test_phase_of_a_held_oscillator():
+    loop = Loop(table([[2e9, 4e9]] * 16))
+    loop.preset = 1
+    f = loop.ring.frequency(0, VPRESET)
+    assert f == pytest.approx(4.5e9)
+    assert loop.time_at_phase(9.0) == pytest.approx(2e-9)
+    loop.advance(1e-9)
+    assert loop.phase == pytest.approx(4.5)
+
+
+def run_reset_test(tmp_path, replace):
+    source = (ROOT / "rtl" / "annex_tile_ctrl.sv").read_text()
+    assert replace[0] in source
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text(source.replace(*replace))
+    image = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), str(rtl),
+                    str(ROOT / "tb" / "reset_test.sv")], check=True, capture_output=True)
+    out = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    return int(re.search(r"^unknown_outputs = (\d+)$", out, re.M).group(1))
+
+
+def test_reset_test_counts_unknown_and_floating_bits(tmp_path):
+    assert run_reset_test(tmp_path, ("assign lor = lor_fb;", "assign lor = 1'bx;")) == 1
+    assert run_reset_test(tmp_path, ("assign lor = lor_fb;", "assign lor = 1'bz;")) == 1
+    # band reaches the output, the segment lines and the TABLE read path
+    assert run_reset_test(tmp_path, ("band             <= 4'd0;\n      band_target", "band             <= 4'bx;\n      band_target")) > 4
