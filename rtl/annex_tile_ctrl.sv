@@ -184,8 +184,8 @@ module annex_tile_ctrl (
     end
 
   // edge difference for lock and loss of lock
-  // The divider count crosses on two flops and can read one edge either side, so a difference
-  // that moves by one is noise and only a move of two or more counts.
+  // The divider count crosses on two flops and can read one edge either side, so a move of one
+  // is taken as noise and a move of two or more as a slip.
   logic [11:0] edge_difference, lock_base, lock_deviation;
   logic        deviation_small;
 

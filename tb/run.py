@@ -61,6 +61,7 @@ def run_cases(work, only=None):
     runner.test(test_module="test_ctrl", hdl_toplevel="ctrl_harness", build_dir=build,
                 test_dir=work, results_xml=str(results), testcase=only,
                 extra_env={"PYTHONPATH": str(TB), "LOGIC_CASES": str(ROOT / "tests" / "cases"),
+                           "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
                            "LOGIC_CHECKS": str(checks_path)})
 
     if not results.exists():

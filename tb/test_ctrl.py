@@ -353,7 +353,10 @@ async def cold_start(bench, label, channel=0):
     bench.channel = channel
     await bench.start()
     print(f"logic: {label}: cold start, searching the bands of 13 channels", flush=True)
-    return await lock_channel(bench, None, f"{label} cold start on channel {channel}", timeout_cycles=25000)
+    start = now()
+    ok = await bench.wait_for(BIT_LOCKED, 1, 25000)
+    print(f"logic: {label}: first lock {(now() - start) * 1e6:.1f} us after reset", flush=True)
+    return ok and await lock_channel(bench, None, f"{label} cold start on channel {channel}")
 
 
 async def check_table(bench, label):
