@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "annex_tile_ctrl.sv"
+CASES = ["ss_channels", "ff_events", "cal_fail", "direct_start"]
 
 
 class BenchError(RuntimeError):
@@ -85,6 +86,9 @@ def run_cases(work, only=None):
 
     # A case that stopped for any reason but its own missed checks counts once more.
     misses = [f"{c['case']}: {c['check']}" for c in checks if not c["ok"]]
+    for name in only or CASES:
+        if name not in outcome:
+            misses.append(f"{name}: did not run")
     for name, message in outcome.items():
         if message is not None and "checks missed" not in message:
             misses.append(f"{name}: stopped before its checks finished ({message.strip()[:200]})")
