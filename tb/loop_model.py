@@ -74,16 +74,6 @@ class RingTable:
         errors = [abs(self.frequency(b, VPRESET) / target - 1) for b in range(16)]
         return min(range(16), key=lambda b: errors[b])
 
-    def lock_vctrl(self, band, target):
-        lo, hi = -0.5, VDD + 0.5
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            if self.frequency(band, mid) < target:
-                lo = mid
-            else:
-                hi = mid
-        return (lo + hi) / 2
-
 
 class Loop:
     """Ring, divider, mode divider, detector, pump and filter as events in time"""

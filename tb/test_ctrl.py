@@ -25,13 +25,12 @@ ADDR_STATUS = 8
 
 POLL = 0.5e-9
 
-STATUS_LOCKED = 1 << 0
 STATUS_CAL_FAIL = 1 << 1
 STATUS_REFUSED = 1 << 7
 
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
-BIT_PFD_EN, BIT_PRESET, BIT_START_N, BIT_INT_MODE = 5, 6, 7, 8
+BIT_PFD_EN, BIT_PRESET, BIT_INT_MODE = 5, 6, 8
 
 
 def channel_frequency(channel):
@@ -386,7 +385,6 @@ async def check_table(bench, label):
 
 async def sweep(bench, label):
     """One-channel steps up from 0 to 12 and down again, each locked with the gate open"""
-    table = bench.loop.ring
     gate_closed = 0
     crossings = []
     channels = list(range(1, 13)) + list(range(11, -1, -1))
@@ -414,7 +412,6 @@ async def sweep(bench, label):
     bench.checks.check(f"{label}: steps across a band boundary lock", bool(crossings),
                        f"{len(crossings)} crossings, first {crossings[0] if crossings else 'none'}")
     bench.checks.check(f"{label}: no loss of lock in the steps", bench.bit(BIT_LOL) == 0)
-    del table
 
 
 @cocotb.test()
