@@ -467,6 +467,16 @@ async def ss_channels(dut):
                      f"{lost} samples without lock or gate, channel {channel_word}")
         error_ppm = (bench.frequency(128) / channel_frequency(6) - 1) * 1e6
         checks.check("ss channel 13: frequency kept within 100 ppm", abs(error_ppm) <= 100, f"{error_ppm:+.1f} ppm")
+
+        # request through the CHANNEL register
+        print("logic: ss: a request through the CHANNEL register", flush=True)
+        bench.channel = 7
+        await bench.write(ADDR_CHANNEL, 7)
+        await bench.cycles(4)
+        await lock_channel(bench, None, "ss CHANNEL register write, channel 7")
+        status = await bench.read(ADDR_STATUS)
+        checks.check("ss CHANNEL register write: refused flag cleared", not status & STATUS_REFUSED,
+                     f"status {status:#06x}")
     bench.check_switch_edges("ss")
     checks.finish()
 

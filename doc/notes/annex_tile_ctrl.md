@@ -118,7 +118,7 @@ Run `python3 tb/run.py` for the whole bench. It runs the reset test and the coco
 
 | Case | What it drives | What it checks |
 |---|---|---|
-| ss_channels | cold start on the ss ring, steps 0 to 12 and back one channel at a time, channels 12 and 0, a three-band request, the band override, a request during acquisition, a request for channel 13 | band table against the nearest band at vpreset, lock, frequency within 100 ppm, lock point in the window, gate open through every step, band steps of one segment a cycle, every switch and return edge, refusal with nothing lost |
+| ss_channels | cold start on the ss ring, steps 0 to 12 and back one channel at a time, channels 12 and 0, a three-band request, the band override, a request during acquisition, a request for channel 13, a request through CHANNEL | band table against the nearest band at vpreset, lock, frequency within 100 ppm, lock point in the window, gate open through every step, band steps of one segment a cycle, every switch and return edge, refusal with nothing lost |
 | ff_events | cold start on the ff ring, the same steps, the reference stopped in integer and in fractional mode, a steady 1 % error, fractional-only and integer-only modes | lor, pfd_en edge count, gate closed, codes frozen, filter charge held, preset on return, relock, lol within 100 integer cycles, search again and relock |
 | cal_fail | cold start on the 3.95 GHz ring | cal_fail, gate closed, channel 12 marked failed, registers answer |
 | direct_start | direct start with TIMER at 32, as the transistor loop run uses it | pfd_en, switch after 32 cycles on a falling edge, lock, segment lines |
@@ -141,9 +141,9 @@ The figures below come from `python3 tb/run.py` on the behavioural loop, with ri
 
 | Bench figure | Value |
 |---|---|
-| failures | 0 of 318 checks in 4 cases |
+| failures | 0 of 323 checks in 4 cases |
 | unknown_outputs | 0 of 293 bits |
-| CPU time | 79 s for the cases, under 1 s for the reset test |
+| CPU time | 85 s for the cases (65 to 85 s over five runs on a shared machine), under 1 s for the reset test |
 
 The band tables that the search left are these (channel:band/residue in counts).
 
