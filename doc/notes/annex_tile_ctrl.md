@@ -9,7 +9,7 @@ Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, th
 | Port | Direction | Meaning |
 |---|---|---|
 | clk_ref, clk_fb, rst_n | in | reference, divider output and reset |
-| chan_req, chan[3:0] | in | channel request, taken on a rising clk_ref edge; ratio 4N+k = 20 + chan |
+| chan_req, chan[3:0] | in | channel request, taken on a rising clk_ref edge, for the ratio 4N+k = 20 + chan |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write on a rising clk_ref edge |
 | reg_rdata[15:0] | out | register read, combinational from reg_addr |
 | band[3:0], segment[14:0] | out | ring band and its thermometer lines, segment[k] high while band > k |
@@ -26,7 +26,7 @@ The bias has no enable here, because the core ties the bias cell's enable high. 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
 | 0 | CONTROL | mode[1:0] (0 hybrid, 1 integer only, 2 fractional only), start[4], preset[5], gate[6] | 0 |
-| 1 | CHANNEL | channel[3:0]; a write is a channel request, a read gives the running channel | 0 |
+| 1 | CHANNEL | channel[3:0], written as a channel request and read as the running channel | 0 |
 | 2 | TIMER | lock timer in reference cycles [15:0] | 110 |
 | 3 | DIRECT | band[3:0], nsel[5:4], k[7:6], acc[9:8] | 0 |
 | 4 | OVERRIDE | band[3:0], enable[4] | 0 |
@@ -45,7 +45,7 @@ The start bit is a strobe and reads back as zero. The preset and gate bits force
 | 4 | int_mode |
 | 5 | pump enabled by the sequencer (before the loss-of-reference gate) |
 | 6 | lock timer done, switch allowed |
-| 7 | last request refused (channel above 12); cleared by the next accepted request |
+| 7 | last request refused (channel above 12), cleared by the next accepted request |
 | 8 | gate_en |
 | 9 | preset |
 | 15:12 | sequencer state (0 bias, 1 preset, 2 to 5 band search, 6 acquire, 7 acquiring, 8 lock detection, 9 locked, 10 return to fractional mode, 11 calibration failed, 12 direct start loaded) |
