@@ -601,7 +601,8 @@ module annex_tile_ctrl (
   // loss of reference
   // Three divider edges in a row that see no new reference count set lor. The watch is armed
   // only while the pump runs, because the open-loop ring in the band search can outrun the
-  // reference, and a reference count that moves on eight edges in a row clears it.
+  // reference, and a reference count that moves on eight edges in a row clears it. The count
+  // crosses on two flops, so pfd_en falls six or seven divider edges after the last reference edge.
   logic       pump_enable;
   logic [1:0] watch_sync;
   logic [2:0] ref_gray_meta, ref_gray_seen, ref_gray_last;
