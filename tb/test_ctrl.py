@@ -70,9 +70,12 @@ class Bench:
         self.checks = checks
         self.word = 0
 
+        # Cases share one simulation, so each starts its loop at the current time.
+        self.loop.t = now()
+
         # reference
         self.ref_level = 0
-        self.ref_next = 20e-9
+        self.ref_next = now() + 20e-9
         self.ref_stopping = False
         self.last_ref_fall_ps = None
         self.ref_rises = []

@@ -93,7 +93,7 @@ The pump is stopped before the return because after a slip the logic no longer k
 
 The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples through two flops. The watch is armed only while the sequencer runs the pump, because the open-loop ring in the band search can run faster than the reference. When three divider edges in a row see no new reference count, lor rises, pfd_en and gate_en fall at once, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped.
 
-Note that the three quiet edges are counted after the synchroniser. pfd_en falls on the sixth or seventh divider edge after the last reference edge, 11 to 15 ns later.
+Note that the three quiet edges are counted after the synchroniser. pfd_en falls on the sixth or seventh divider edge after the last reference edge, 11 to 15 ns later, depending on where the divider edges lie against the reference.
 
 When the reference returns, the reference domain sees lor after two edges, stops the pump, presets the filter, returns to fractional mode and acquires the same channel from vpreset after 32 preset cycles. lor clears after eight divider edges in a row that see the reference count move.
 
@@ -134,23 +134,23 @@ The figures below come from `python3 tb/run.py` on the behavioural loop, with ri
 | Time from reset to first lock, channel 0 | 28.1 µs | 29.2 µs |
 | Lock points over every locked channel, vctrl | 0.223 to 0.415 V | 0.261 to 0.358 V |
 | Loss of lock after a steady 1 % error | | 112 reference cycles (28 integer cycles) |
-| pfd_en after the reference stops, integer mode | | 7 divider edges, 12.6 ns |
-| pfd_en after the reference stops, fractional mode | | 6 divider edges, 12.3 ns |
-| Settled vctrl drift before pfd_en falls, integer mode | | -10.5 mV |
-| Settled vctrl drift before pfd_en falls, fractional mode | | -70.8 mV |
+| pfd_en after the reference stops, integer mode | | 6 divider edges, 11.4 ns |
+| pfd_en after the reference stops, fractional mode | | 6 divider edges, 14.8 ns |
+| Settled vctrl drift before pfd_en falls, integer mode | | -21.4 mV |
+| Settled vctrl drift before pfd_en falls, fractional mode | | -89.2 mV |
 
 | Bench figure | Value |
 |---|---|
 | failures | 0 of 323 checks in 4 cases |
 | unknown_outputs | 0 of 293 bits |
-| CPU time | 85 s for the cases (65 to 85 s over five runs on a shared machine), under 1 s for the reset test |
+| CPU time | 33 s for the cases, under 1 s for the reset test |
 
 The band tables that the search left are these (channel:band/residue in counts).
 
 | Ring | Table |
 |---|---|
 | ss | 0:11/-1 1:11/-14 2:12/+2 3:12/-9 4:13/+6 5:13/-5 6:13/-15 7:14/+4 8:14/-5 9:14/-14 10:15/+7 11:15/+0 12:15/-9 |
-| ff | 0:0/+13 1:0/+1 2:1/-3 3:2/-4 4:4/+5 5:5/+4 6:5/-6 7:6/-4 8:7/-3 9:8/+7 10:8/-2 11:9/+2 12:9/-6 |
+| ff | 0:0/+13 1:0/+1 2:1/-3 3:3/+4 4:3/-6 5:4/-5 6:5/-5 7:6/-4 8:7/-3 9:8/+7 10:8/-2 11:9/+2 12:9/-6 |
 
 The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 44, among them every switch-edge check.
 
@@ -164,12 +164,16 @@ In the first bench run most steps were 300 to 800 ppm off when measured 256 cycl
 
 In the 1 % error case one return out of thirty fell while the feedback divide-by-4 output was low. After a slip the feedback counter is no longer in step with the reference count that the logic keeps, so the rule for the return cannot be kept with the pump running. The sequencer now stops the pump as soon as it sets lol, before the return.
 
+### Cases that started with the previous case's time
+
+Each cocotb case started its loop model at time zero while the simulation had already run the earlier cases, so the model first replayed that whole span of edges in one simulator time step. The RTL saw none of those edges, but the phase at which each case began depended on how long the earlier cases ran, and the figures of a case moved when another case changed. The loop model now starts at the current simulation time, the figures repeat from run to run, and the cases take half the CPU time.
+
 ### A tie in the band table
 
-At ff, channel 4 lies between band 3 (249.7 counts) and band 4 (261.1 counts). The counts read 250 and 262, a tie, and the search kept band 3, which is 1.2 counts farther from the target than band 4. Each count can read one edge either way, so the search cannot separate bands whose errors differ by less than two counts, and the testbench accepts either band there.
+At ff, channel 4 lies between band 3 (249.7 counts) and band 4 (261.1 counts). In one run the counts read 250 and 262, a tie, and the search kept band 3, which is 1.2 counts farther from the target than band 4. Each count can read one edge either way, so the search cannot separate bands whose errors differ by less than two counts, and the testbench accepts either band there.
 
 ## Open points
 
-The loss-of-reference detector drops pfd_en six or seven divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by about 71 mV in that time (behavioural loop at ff), against the 40 mV that the design review's DR9 allows. Even three edges at 80 µA give about 55 mV, so that budget holds only in integer mode.
+The loss-of-reference detector drops pfd_en six or seven divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 89 mV in that time (behavioural loop at ff, 14.8 ns), against the 40 mV that the design review's DR9 allows. Even three edges at 80 µA give about 55 mV, so that budget holds only in integer mode.
 
 The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The window monitor, the drift correction of the band table and the frequency pre-step are not built. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
