@@ -152,7 +152,7 @@ The band tables that the search left are these (channel:band/residue in counts).
 | ss | 0:11/-1 1:11/-14 2:12/+2 3:12/-9 4:13/+6 5:13/-5 6:13/-15 7:14/+4 8:14/-5 9:14/-14 10:15/+7 11:15/+0 12:15/-9 |
 | ff | 0:0/+13 1:0/+1 2:1/-3 3:3/+4 4:3/-6 5:4/-5 6:5/-5 7:6/-4 8:7/-3 9:8/+7 10:8/-2 11:9/+2 12:9/-6 |
 
-The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 44, among them every switch-edge check.
+The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 45, among them every switch-edge check.
 
 ## Design failures
 
