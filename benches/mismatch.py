@@ -7,6 +7,7 @@ import numpy as np
 
 SIGMA_V = 0.030
 DEVICE = re.compile(r"^(N\S*)\s+(\S+\s+\S+\s+\S+\s+\S+)\s+([np]mos_\w+)\b(.*)$", re.I)
+BLOCK = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", re.I | re.M | re.S)
 
 
 class MismatchError(ValueError):
@@ -28,10 +29,46 @@ def _size(params, key):
     return float(match.group(1)) * scale
 
 
+def _instance_target(line):
+    """Subcircuit that an X line calls: the last word before any name=value"""
+    words = [w for w in line.split() if "=" not in w]
+    return words[-1].lower() if words and words[0][0] in "Xx" else None
+
+
+def _split_instances(netlist, wanted):
+    """Give every instance of a chosen subcircuit inside another chosen one a copy of its own.
+
+    A delvtrand written into a subcircuit's body is shared by all of its instances, so each
+    instance of, say, the ring's bank must call its own copy to draw its own offsets."""
+    blocks = {m.group(1).lower(): m.group(0) for m in BLOCK.finditer(netlist)}
+    copies = []
+    for parent in wanted:
+        if parent not in blocks:
+            continue
+        lines = blocks[parent].splitlines()
+        changed = False
+        for index, line in enumerate(lines):
+            child = _instance_target(line)
+            if child in wanted and child in blocks and child != parent:
+                name = f"{child}__{line.split()[0].lower()}"
+                header, rest = blocks[child].split("\n", 1)
+                copies.append(re.sub(r"^(\.subckt\s+)\S+", rf"\g<1>{name}", header, flags=re.I)
+                              + "\n" + rest)
+                words = line.split()
+                position = max(i for i, w in enumerate(words) if w.lower() == child)
+                words[position] = name
+                lines[index] = " ".join(words)
+                changed = True
+        if changed:
+            netlist = netlist.replace(blocks[parent], "\n".join(lines))
+    return netlist + ("\n" + "\n".join(copies) if copies else "")
+
+
 def apply(netlist, cells, seed):
     """NETLIST with delvtrand on every transistor of CELLS, drawn from SEED; returns (text, count)"""
     rng = np.random.default_rng(seed)
     wanted = {cell.lower() for cell in cells}
+    netlist = _split_instances(netlist, wanted)
     found = set()
     inside = None
     count = 0
@@ -39,7 +76,8 @@ def apply(netlist, cells, seed):
     for line in netlist.splitlines():
         head = line.split()[:2]
         if head and head[0].lower() == ".subckt":
-            inside = head[1].lower() if len(head) > 1 else None
+            name = head[1].lower() if len(head) > 1 else None
+            inside = name.split("__")[0] if name else None
             if inside in wanted:
                 found.add(inside)
         elif head and head[0].lower() == ".ends":
