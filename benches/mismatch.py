@@ -38,6 +38,8 @@ def _instance_target(line):
 def _split_instances(netlist, wanted):
     """Give every instance of a chosen subcircuit inside another chosen one a copy of its own.
 
+    Returns the netlist and the names of the subcircuits that were split.
+
     A delvtrand written into a subcircuit's body is shared by all of its instances, so each
     instance of, say, the ring's bank must call its own copy to draw its own offsets."""
     blocks = {m.group(1).lower(): m.group(0) for m in BLOCK.finditer(netlist)}
@@ -61,14 +63,15 @@ def _split_instances(netlist, wanted):
                 changed = True
         if changed:
             netlist = netlist.replace(blocks[parent], "\n".join(lines))
-    return netlist + ("\n" + "\n".join(copies) if copies else "")
+    return netlist + ("\n" + "\n".join(copies) if copies else ""), {c.split("__")[0] for c in
+                                                                    re.findall(r"^\.subckt\s+(\S+__\S+)", "\n".join(copies), re.I | re.M)}
 
 
 def apply(netlist, cells, seed):
     """NETLIST with delvtrand on every transistor of CELLS, drawn from SEED; returns (text, count)"""
     rng = np.random.default_rng(seed)
     wanted = {cell.lower() for cell in cells}
-    netlist = _split_instances(netlist, wanted)
+    netlist, split = _split_instances(netlist, wanted)
     found = set()
     inside = None
     count = 0
@@ -80,6 +83,9 @@ def apply(netlist, cells, seed):
             inside = name.split("__")[0] if name else None
             if inside in wanted:
                 found.add(inside)
+            # The original of a split subcircuit is no longer called from the chosen cells.
+            if name in split:
+                inside = None
         elif head and head[0].lower() == ".ends":
             inside = None
         elif inside in wanted:
