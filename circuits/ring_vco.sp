@@ -1,37 +1,37 @@
 * Ring oscillator
 
 .subckt ring_bank node seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss
-* Segment k is switched in while seg<k> is low, so band b (seg<k> high for k < b) carries the
-* segments b to 14. The sizes keep the binary bank's code-to-capacitance curve.
-Cs0 node x0 {1.65f*cscale}
-Ns0 x0 seg0 vdd vdd pmos_lvt l=20n nfin=2
-Cs1 node x1 {1.75f*cscale}
-Ns1 x1 seg1 vdd vdd pmos_lvt l=20n nfin=2
-Cs2 node x2 {1.65f*cscale}
-Ns2 x2 seg2 vdd vdd pmos_lvt l=20n nfin=2
-Cs3 node x3 {1.95f*cscale}
-Ns3 x3 seg3 vdd vdd pmos_lvt l=20n nfin=2
-Cs4 node x4 {1.65f*cscale}
-Ns4 x4 seg4 vdd vdd pmos_lvt l=20n nfin=2
-Cs5 node x5 {1.75f*cscale}
+* Segment k is switched in while seg<k> is low, so band b carries segments b to 14. The sizes
+* give equal frequency ratios of about 6.8 % a band at tt, counting the switches that are off.
+Cs0 node x0 {2.57f*cscale}
+Ns0 x0 seg0 vdd vdd pmos_lvt l=20n nfin=3
+Cs1 node x1 {2.42f*cscale}
+Ns1 x1 seg1 vdd vdd pmos_lvt l=20n nfin=3
+Cs2 node x2 {2.28f*cscale}
+Ns2 x2 seg2 vdd vdd pmos_lvt l=20n nfin=3
+Cs3 node x3 {2.15f*cscale}
+Ns3 x3 seg3 vdd vdd pmos_lvt l=20n nfin=3
+Cs4 node x4 {2.03f*cscale}
+Ns4 x4 seg4 vdd vdd pmos_lvt l=20n nfin=3
+Cs5 node x5 {1.92f*cscale}
 Ns5 x5 seg5 vdd vdd pmos_lvt l=20n nfin=2
-Cs6 node x6 {1.65f*cscale}
+Cs6 node x6 {1.81f*cscale}
 Ns6 x6 seg6 vdd vdd pmos_lvt l=20n nfin=2
-Cs7 node x7 {2.55f*cscale}
-Ns7 x7 seg7 vdd vdd pmos_lvt l=20n nfin=3
-Cs8 node x8 {1.65f*cscale}
+Cs7 node x7 {1.71f*cscale}
+Ns7 x7 seg7 vdd vdd pmos_lvt l=20n nfin=2
+Cs8 node x8 {1.62f*cscale}
 Ns8 x8 seg8 vdd vdd pmos_lvt l=20n nfin=2
-Cs9 node x9 {1.75f*cscale}
+Cs9 node x9 {1.53f*cscale}
 Ns9 x9 seg9 vdd vdd pmos_lvt l=20n nfin=2
-Cs10 node x10 {1.65f*cscale}
+Cs10 node x10 {1.45f*cscale}
 Ns10 x10 seg10 vdd vdd pmos_lvt l=20n nfin=2
-Cs11 node x11 {1.95f*cscale}
+Cs11 node x11 {1.38f*cscale}
 Ns11 x11 seg11 vdd vdd pmos_lvt l=20n nfin=2
-Cs12 node x12 {1.65f*cscale}
+Cs12 node x12 {1.30f*cscale}
 Ns12 x12 seg12 vdd vdd pmos_lvt l=20n nfin=2
-Cs13 node x13 {1.75f*cscale}
+Cs13 node x13 {1.24f*cscale}
 Ns13 x13 seg13 vdd vdd pmos_lvt l=20n nfin=2
-Cs14 node x14 {1.65f*cscale}
+Cs14 node x14 {1.18f*cscale}
 Ns14 x14 seg14 vdd vdd pmos_lvt l=20n nfin=2
 
 * wire loads
@@ -109,11 +109,30 @@ Xbank_n2 n2 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg
 Xbank_p3 p3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
 Xbank_n3 n3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss ring_bank
 
+* restoring stage
+* Each side compares p3 with n3 through a mirror, so it switches where the two phases cross
+* whatever vring is. Inverters on vdd switched at their own threshold and gave 62 % duty.
+Nra1 mirror_p n3 vss vss nmos_slvt l=40n nfin=4
+Nra2 mirror_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
+Nra3 restore_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
+Nra4 restore_p p3 vss vss nmos_slvt l=40n nfin=4
+Nrb1 mirror_n p3 vss vss nmos_slvt l=40n nfin=4
+Nrb2 mirror_n mirror_n vdd vdd pmos_lvt l=40n nfin=4
+Nrb3 restore_n mirror_n vdd vdd pmos_lvt l=40n nfin=4
+Nrb4 restore_n n3 vss vss nmos_slvt l=40n nfin=4
+
+* align the restored phases
+* The one-fin pair evens out the slower edge through the mirror against the direct one.
+Nrl1 restore_p restore_n vss vss nmos_lvt l=20n nfin=1
+Nrl2 restore_p restore_n vdd vdd pmos_lvt l=20n nfin=1
+Nrl3 restore_n restore_p vss vss nmos_lvt l=20n nfin=1
+Nrl4 restore_n restore_p vdd vdd pmos_lvt l=20n nfin=1
+
 * output buffers
-Nbn1 outp n3 vss vss nmos_lvt l=20n nfin=4
-Nbp1 outp n3 vdd vdd pmos_lvt l=20n nfin=4
-Nbn2 outn p3 vss vss nmos_lvt l=20n nfin=4
-Nbp2 outn p3 vdd vdd pmos_lvt l=20n nfin=4
+Nbn1 outp restore_p vss vss nmos_lvt l=20n nfin=4
+Nbp1 outp restore_p vdd vdd pmos_lvt l=20n nfin=4
+Nbn2 outn restore_n vss vss nmos_lvt l=20n nfin=4
+Nbp2 outn restore_n vdd vdd pmos_lvt l=20n nfin=4
 
 * wire loads
 Cw1 mirror vss 0.15f
@@ -125,4 +144,8 @@ Cw6 p2 vss 0.15f
 Cw7 n2 vss 0.15f
 Cw8 p3 vss 0.15f
 Cw9 n3 vss 0.15f
+Cw10 mirror_p vss 0.15f
+Cw11 restore_p vss 0.15f
+Cw12 mirror_n vss 0.15f
+Cw13 restore_n vss 0.15f
 .ends
