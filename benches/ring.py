@@ -73,6 +73,9 @@ def deck(corner, band, plateau):
     lines_high = ["vdd" if band > segment else "0" for segment in reversed(range(SEGMENTS))]
 
     # build the vctrl staircase
+    # The staircase reaches vctrl through 100 ohms and the filter's C1, as the pump's output would.
+    # A source straight on the transconductor's gate stopped band 11 with a time step too small on
+    # its branch current.
     steps = [f"0 {POINTS[0]}"]
     time = START + plateau
     for before, after in zip(POINTS, POINTS[1:]):
@@ -89,7 +92,10 @@ def deck(corner, band, plateau):
     return f"""Ring tuning curve, band {band}
 .options method=trap
 Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 pwl {' '.join(steps)}
+Vctrl vset 0 pwl {' '.join(steps)}
+Rctrl vset vctrl 100
+Cctrl vctrl 0 {{0.26p*cscale}}
+Cwc vctrl 0 2f
 Xring vctrl {' '.join(lines_high)} outp outn vdd 0 ring_vco
 Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R
 Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R

@@ -39,13 +39,17 @@ Cyn yn 0 0.5f
 .meas tran f_mid_ghz param='5/period_mid/1e9'
 .meas tran f_top_ghz param='5/period_top/1e9'
 
-* supply power and crossing duty at the middle
+* supply power and output duty at the middle
 .meas tran idd_mid avg i(Vdd) from=9n to=12n
 .meas tran power_mw param='-idd_mid*vdd*1000'
-.meas tran cross_rise when v(outp)=v(outn) td=9n rise=2
-.meas tran cross_fall when v(outp)=v(outn) td=9n fall=2
-.meas tran cross_next when v(outp)=v(outn) td=9n fall=3
-.meas tran cross_again when v(outp)=v(outn) td=9n rise=3
-.meas tran cross_period param='cross_again-cross_rise'
-.meas tran duty_pct param='cross_fall > cross_rise ? 100*(cross_fall-cross_rise)/cross_period : 100*(cross_next-cross_rise)/cross_period'
+.meas tran outp_rise when v(outp)={vdd/2} td=9n rise=2
+.meas tran outp_next when v(outp)={vdd/2} td=9n rise=3
+.meas tran outp_fall when v(outp)={vdd/2} td=9n fall=2
+.meas tran outp_fall_next when v(outp)={vdd/2} td=9n fall=3
+.meas tran outp_duty_pct param='100*((outp_fall > outp_rise ? outp_fall : outp_fall_next)-outp_rise)/(outp_next-outp_rise)'
+.meas tran outn_rise when v(outn)={vdd/2} td=9n rise=2
+.meas tran outn_next when v(outn)={vdd/2} td=9n rise=3
+.meas tran outn_fall when v(outn)={vdd/2} td=9n fall=2
+.meas tran outn_fall_next when v(outn)={vdd/2} td=9n fall=3
+.meas tran outn_duty_pct param='100*((outn_fall > outn_rise ? outn_fall : outn_fall_next)-outn_rise)/(outn_next-outn_rise)'
 .end
