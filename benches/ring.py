@@ -111,18 +111,22 @@ Cyn yn 0 0.5f
 
 
 def measure_band(corner, band, guess_ghz):
-    """Frequencies of one band at every control point; retries once with longer steps"""
+    """Frequencies of one band at every control point, and the CPU seconds spent; retries once with longer steps"""
+    seconds = 0.0
     for stretch in (1.0, 1.5):
         plateau = round(SETTLE + stretch * (CYCLES + 1.5) / (guess_ghz * 1e9), 12)
         try:
-            log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+            try:
+                log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+            finally:
+                seconds += ngrun.last_cpu_seconds
             found = ngrun.measures(log, [f"period{k}" for k in range(len(POINTS))])
             longest = max(found.values())
             if longest * (CYCLES + 1) / CYCLES > plateau - SETTLE:
                 ngrun.say(BENCH, f"band {band}: steps too short for its periods, measuring again")
                 guess_ghz = CYCLES / longest / 1e9
                 continue
-            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))]
+            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))], seconds
         except ngrun.SimError as error:
             ngrun.say(BENCH, f"band {band}: {error}")
     raise ngrun.SimError(f"band {band} did not give every period")
@@ -137,9 +141,11 @@ def main():
     # sweep the bands from the fastest down
     curves = [None] * BANDS
     guess = 3.5
+    cpu = 0.0
     for band in reversed(range(BANDS)):
         ngrun.say(BENCH, f"band {band} of {BANDS} at {corner.name}")
-        curves[band] = measure_band(corner, band, guess)
+        curves[band], seconds = measure_band(corner, band, guess)
+        cpu += seconds
         ngrun.say(BENCH, f"band {band}: " + " ".join(f"{f:.3f}" for f in curves[band]) + " GHz")
         guess = min(curves[band]) / 1.2
 
@@ -168,6 +174,8 @@ def main():
             offsets.append(abs(point - CENTRE))
     if len(offsets) == len(CHANNELS_GHZ):
         print(f"lock_offset_mv = {1000 * max(offsets):.1f}")
+
+    ngrun.say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
 
     # report the first channel's lock point
     band, point = nearest_band(POINTS, curves, FIRST_CHANNEL_GHZ)
