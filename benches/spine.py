@@ -193,8 +193,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     parser.add_argument("--ghz", type=float, default=TARGET_GHZ, help="ring frequency to set")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds to run, 0 for the nominal cell only")
     args = parser.parse_args()
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+    if corner.under_signoff and args.seeds != len(SEEDS):
+        parser.error(f"sign-off runs all {len(SEEDS)} seeds")
     cpu = 0.0
 
     # set the ring near the target
@@ -211,13 +214,14 @@ def main():
 
     # run the mismatch seeds
     spine_duties, ring_duties = [], []
-    for count, seed in enumerate(SEEDS, start=1):
+    seeds = SEEDS[:args.seeds]
+    for count, seed in enumerate(seeds, start=1):
         netlist, devices = mismatch.apply(base, MISMATCH_CELLS, seed)
         found = measure_run(corner, netlist, band, vctrl, f"spine_seed{seed}")
         cpu += ngrun.last_cpu_seconds
         spine_duties.append(found["spine"])
         ring_duties += [found["outp"], found["outn"]]
-        say(BENCH, f"seed {count} of {len(SEEDS)} ({seed}, {devices} devices): {found['ghz']:.3f} GHz, "
+        say(BENCH, f"seed {count} of {len(seeds)} ({seed}, {devices} devices): {found['ghz']:.3f} GHz, "
                    f"outp {found['outp']:.2f} %, outn {found['outn']:.2f} %, spine {found['spine']:.2f} %")
 
     # report the figures
@@ -227,9 +231,10 @@ def main():
     print(f"outp_duty_pct = {nominal['outp']:.3f}")
     print(f"outn_duty_pct = {nominal['outn']:.3f}")
     print(f"spine_duty_pct = {nominal['spine']:.3f}")
-    print(f"ring_duty_error_pct = {duty_error_pct(ring_duties):.3f}")
-    print(f"duty_error_pct = {duty_error_pct(spine_duties):.3f}")
-    print(f"duty_error_3sigma_pct = {duty_error_3sigma_pct(spine_duties):.3f}")
+    if seeds:
+        print(f"ring_duty_error_pct = {duty_error_pct(ring_duties):.3f}")
+        print(f"duty_error_pct = {duty_error_pct(spine_duties):.3f}")
+        print(f"duty_error_3sigma_pct = {duty_error_3sigma_pct(spine_duties):.3f}")
     say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
     return 0
 
