@@ -93,11 +93,9 @@ def main():
     parser.add_argument("--corner", default=None)
     args = parser.parse_args()
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
-    cpu = 0.0
 
     # find the band and vctrl for 3.2 GHz
-    band, vctrl = spine.operating_point(corner, TARGET_GHZ)
-    cpu += ngrun.last_cpu_seconds
+    band, vctrl, cpu = spine.operating_point(corner, TARGET_GHZ)
     say(BENCH, f"band {band}, vctrl {vctrl:.4f} V held through {HOLD_OHMS} ohms")
 
     # run every block open loop

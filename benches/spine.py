@@ -160,17 +160,19 @@ def sweep(corner, steps, name):
 
 
 def operating_point(corner, target_ghz):
-    """Band and vctrl that put the nominal ring nearest TARGET_GHZ"""
+    """Band and vctrl that put the nominal ring nearest TARGET_GHZ, and the CPU seconds spent"""
     say(BENCH, f"every band at {ring.CENTRE} V, {corner.name}")
     middle = sweep(corner, [(band, ring.CENTRE) for band in range(ring.BANDS)], "spine_bands")
+    seconds = ngrun.last_cpu_seconds
     band = int(np.argmin([abs(math.log(f / target_ghz)) for f in middle]))
     say(BENCH, f"band {band} nearest, {middle[band]:.3f} GHz at {ring.CENTRE} V")
     curve = sweep(corner, [(band, v) for v in ring.POINTS], "spine_curve")
+    seconds += ngrun.last_cpu_seconds
     vctrl = ring.lock_vctrl(ring.POINTS, curve, target_ghz)
     if vctrl is None:
         vctrl = ring.POINTS[int(np.argmin([abs(f - target_ghz) for f in curve]))]
         say(BENCH, f"band {band} does not reach {target_ghz} GHz in the window, held at {vctrl} V")
-    return band, vctrl
+    return band, vctrl, seconds
 
 
 def measure_run(corner, netlist, band, vctrl, name):
@@ -198,11 +200,9 @@ def main():
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
     if corner.under_signoff and args.seeds != len(SEEDS):
         parser.error(f"sign-off runs all {len(SEEDS)} seeds")
-    cpu = 0.0
 
     # set the ring near the target
-    band, vctrl = operating_point(corner, args.ghz)
-    cpu += ngrun.last_cpu_seconds
+    band, vctrl, cpu = operating_point(corner, args.ghz)
 
     # run the nominal cell
     probe = seed_deck(band, vctrl, 1e-9, "unused.txt")
