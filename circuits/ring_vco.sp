@@ -112,14 +112,14 @@ Xbank_n3 n3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg
 * restoring stage
 * Each side compares p3 with n3 through a mirror, so it switches where the two phases cross
 * whatever vring is. Inverters on vdd switched at their own threshold and gave 62 % duty.
-Nra1 mirror_p n3 vss vss nmos_slvt l=40n nfin=4
+Nra1 mirror_p n3 vss vss nmos_slvt l=40n nfin=8
 Nra2 mirror_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
 Nra3 restore_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
-Nra4 restore_p p3 vss vss nmos_slvt l=40n nfin=4
-Nrb1 mirror_n p3 vss vss nmos_slvt l=40n nfin=4
+Nra4 restore_p p3 vss vss nmos_slvt l=40n nfin=8
+Nrb1 mirror_n p3 vss vss nmos_slvt l=40n nfin=8
 Nrb2 mirror_n mirror_n vdd vdd pmos_lvt l=40n nfin=4
 Nrb3 restore_n mirror_n vdd vdd pmos_lvt l=40n nfin=4
-Nrb4 restore_n n3 vss vss nmos_slvt l=40n nfin=4
+Nrb4 restore_n n3 vss vss nmos_slvt l=40n nfin=8
 
 * align the restored phases
 * The one-fin pair evens out the slower edge through the mirror against the direct one.
