@@ -112,6 +112,7 @@ Xbank_n3 n3 seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg
 * restoring stage
 * Each side compares p3 with n3 through a mirror, so it switches where the two phases cross
 * whatever vring is. Inverters on vdd switched at their own threshold and gave 62 % duty.
+* The slvt inputs are 8 fins at 40 nm because their threshold offset moves the crossing directly.
 Nra1 mirror_p n3 vss vss nmos_slvt l=40n nfin=8
 Nra2 mirror_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
 Nra3 restore_p mirror_p vdd vdd pmos_lvt l=40n nfin=4
