@@ -2,7 +2,7 @@
 
 .subckt ring_bank node seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 vdd vss
 * Segment k is switched in while seg<k> is low, so band b carries segments b to 14. The sizes
-* give equal frequency ratios of about 6.8 % a band at tt, counting the switches that are off.
+* give equal frequency ratios of about 6.7 % a band at tt, counting the switches that are off.
 Cs0 node x0 {2.57f*cscale}
 Ns0 x0 seg0 vdd vdd pmos_lvt l=20n nfin=3
 Cs1 node x1 {2.42f*cscale}
