@@ -1,24 +1,38 @@
 # Ring oscillator design notes
 
-The ring has three pseudo-differential stages. Each stage is a pair of inverters with a half-strength latch between its two outputs, so outp and outn stay complementary. The stages run from an internal supply, vring, which a wide PMOS mirror feeds. The mirror carries a floor current (a resistor and a long rvt device) plus the current of a degenerated slvt transconductor whose gate is vctrl, so vctrl drives only a gate and the ring runs at every vctrl from 0 to vdd. The core devices are 80 nm long, so the ring's own speed comes from device capacitance rather than from designed capacitors that scale with cscale. Every stage output carries a 4-bit bank of capacitors with PMOS switches to vdd. The weights (1.65, 3.4, 7.0 and 14.6 fF) give nearly equal frequency ratios between adjacent codes. Band 15 has every switch off and is the fastest. Two small inverters on vdd buffer n3 and p3 to outp and outn at full swing.
+The ring has three pseudo-differential stages. Each stage is a pair of inverters with a half-strength latch between its two outputs, so the two phases stay complementary. The stages run from an internal supply, vring, which a wide PMOS mirror feeds. The mirror carries a floor current (a resistor and a long rvt device) plus the current of a degenerated slvt transconductor whose gate is vctrl, so vctrl drives only a gate and the ring runs at every vctrl from 0 to vdd. The core devices are 80 nm long, so the ring's own speed comes from device capacitance rather than from designed capacitors that scale with cscale.
+
+Every ring node carries a thermometer bank of 15 capacitor segments with PMOS switches to vdd (subcircuit ring_bank). Segment k is in while its line seg<k> is low, so band b carries segments b to 14, and a band step toggles exactly one segment on each node. The segments run from 2.57 fF (segment 0) down to 1.18 fF (segment 14), which gives nearly equal frequency ratios of about 6.7 % a band at tt. Band 15 has every segment out and is the fastest.
+
+The outputs are restored to full swing by a stage that compares the two ring phases. For each output, one slvt device driven by one phase feeds a PMOS mirror, and a second slvt device driven by the other phase pulls against the mirror's output, so the stage switches where p3 and n3 cross, whatever vring is. A one-fin latch joins the two restored nodes, and two 4-fin inverters on vdd drive outp and outn. The comparing devices are 8 fins at 40 nm and the mirrors 4 fins at 40 nm, to keep their threshold mismatch inside the duty budget.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | in | control voltage, window 0.20 to 0.45 V |
+| seg14 ... seg0 | in | band lines, seg<k> high while band > k |
+| outp, outn | out | complementary full-swing outputs (divider on outp, spine driver on both) |
+| vdd, vss | supply | 0.7 V ±5 % |
 
 ## Results
 
-The figures below come from transistor runs of the ring bench (`python3 benches/ring.py --corner X`) and of the testbench deck (benches/ring_vco_tb.sp, band 10, vctrl at 0.325 V). Kvco/f is taken between adjacent points of the five-point sweep from 0.20 to 0.45 V.
+The figures below come from schematic runs of the ring bench (`python3 benches/ring.py --corner X`), the spine bench (`python3 benches/spine.py --corner X`, with `--ghz 2.5 --seeds 0` for the 2.5 GHz points) and the ring deck (`python3 benches/ngrun.py benches/ring_vco_tb.sp X`, band 10). Kvco/f is taken between adjacent points of the five-point sweep from 0.20 to 0.45 V. The lock offset is the largest distance from 0.325 V of any channel's lock point in its nearest band.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| fmin_ghz (band 0 at 0.20 V) | 1.594 | 1.095 | 2.392 |
-| fmax_ghz (band 15 at 0.45 V) | 5.690 | 4.663 | 6.562 |
-| overlap_pct | 37.5 | 14.6 | 50.7 |
-| kvco_f_min, 1/V | 0.60 | 0.52 | 0.56 |
-| kvco_f_max, 1/V | 0.86 | 0.79 | 0.80 |
-| lock_offset_mv | 52 | 83 | 63 |
-| Frequency, band 10 at 0.325 V, GHz | 3.245 | 2.402 | 4.309 |
-| Power, band 10 at 0.325 V, mW | 0.21 | 0.16 | 0.31 |
-| Crossing duty of outp and outn, % | 50.0 | 50.0 | 50.0 |
+| fmin_ghz (band 0 at 0.20 V) | 1.586 | 1.091 | 2.377 |
+| fmax_ghz (band 15 at 0.45 V) | 5.045 | 4.084 | 5.930 |
+| overlap_pct | 62.1 | 46.2 | 72.0 |
+| kvco_f_min, 1/V | 0.63 | 0.54 | 0.58 |
+| kvco_f_max, 1/V | 0.86 | 0.79 | 0.79 |
+| lock_offset_mv | 41.0 | 86.7 | 55.4 |
+| Duty of outp / outn near 4.0 GHz, % | 50.46 / 50.52 | 50.48 / 50.61 | 50.40 / 50.44 |
+| Duty of outp / outn near 2.5 GHz, % | 50.21 / 50.25 | 50.19 / 50.27 | 50.20 / 50.22 |
+| Worst outp or outn duty error, 30 seeds near 4.0 GHz, % | 1.65 | 1.79 | 1.50 |
+| Ring power, band 10 at 0.325 V, mW | 0.26 | 0.18 | 0.38 |
+| Band 10 with vctrl at 0, GHz | 2.945 | 2.194 | 3.894 |
+| Band 10 with vctrl at vdd, GHz | 4.052 | 2.957 | 5.270 |
 
-Inside one band Kvco/f stays within 8 % of its mean over the window. Across bands it is higher in the slow bands (0.86 in band 0 against 0.60 in band 15 at tt), because a heavily loaded stage depends more on its supply current. Use the per-band figures when you set the loop gain for a channel.
+Kvco/f is higher in the slow bands (0.86 in band 0 against 0.63 in band 15 at tt), because a heavily loaded stage depends more on its supply current. Use the per-band figures that the ring bench prints when you set the loop gain for a channel.
 
 ## Failures and changes
 
@@ -26,10 +40,16 @@ A ring of minimum-length devices ran at 28 GHz. Adding fixed capacitors would ha
 
 The first control path added a grounded-gate PMOS header to the mirror and used a lightly degenerated transconductor. Kvco/f fell from 0.9 to 0.4 per volt across the window, because the header and the mirror left the saturation region as vring rose. The header was removed, the mirror was widened, and the transconductor got a 6.8 kΩ source resistor.
 
-The first full sweep failed at ss with an overlap of -6.6 % between bands 14 and 15. At ss the bank's capacitors are 1.2 times larger, so the bands are farther apart, while Kvco/f was only 0.36 to 0.56 per volt. Part of the floor current was moved to an rvt device, which weakens at ss and so keeps the gain there close to its tt value. The bank weights were raised by 6 % and the core length cut from 90 to 80 nm to restore the range. The ss overlap is now 14.6 %.
+The first full sweep failed at ss with an overlap of -6.6 % between bands 14 and 15. Part of the floor current was moved to an rvt device, which weakens at ss and so keeps the gain there close to its tt value, and the bank and core were resized. The binary bank then gave 14.6 % at ss.
 
-ngspice once stopped with "timestep too small" at a vctrl step in the ring bench, because rounding the PWL times to four digits left two breakpoints almost on top of each other. The bench now writes its times in whole picoseconds.
+The output inverters of the first ring ran from vdd and switched the ring's reduced swing (0 to vring, about 0.47 V) at their own threshold near vdd/2. outp and outn were high for 62 % of the period near 4 GHz at tt and ff, and the spine came out at 41 to 42 %, which lies behind the 39.2 % shortest pulse of the first loop run at ff. The inverters were replaced by the comparing stage described above, which puts outp and outn within 0.7 % of 50 % on the nominal cell. Its first sizing (2 fins at 20 nm) gave a worst spine duty error of 4.85 % over 30 mismatch seeds at tt, with outp alone at 55 %, because the offset of the comparing pair shifts the crossing directly. With every comparing device at 4 fins and 40 nm, the worst outp or outn error was 2.14 % at tt, 2.11 % at ss and 2.14 % at ff, just over the 2 % that the ring may take. A fit of outp's duty against each device's offset over the 30 tt seeds put the largest share on the four slvt input devices, so these were widened to 8 fins. The spine bench then gave 1.65 % at tt, 1.79 % at ss and 1.50 % at ff, at a cost of about 1 % of frequency. A wider latch (2 fins at 40 nm) was tried and made the spread slightly worse, so the latch stays at one fin.
+
+The bank was first switched to 15 thermometer segments that kept the binary bank's code-to-capacitance curve. Because 15 switches that are off add more capacitance than 4 did, the top bands lost speed and the steps became uneven, from 4 % between bands 0 and 1 to 10 % between bands 14 and 15 at tt. The segments were resized from a fit of period against switched-in capacitance and the number of switches off, for equal ratios between the same end points. With the 4-fin comparing stage, the ring bench at ss then gave 45.3 % of overlap (the binary bank gave 14.6 %) and a worst lock offset of 63 mV (83 mV before). The wider comparing inputs slowed the ring by about 1 %, so the 4.0 GHz channel at ss now locks in band 15 at 0.412 V, 86.7 mV from the middle. Every other channel at ss lies within 59 mV.
+
+The ring bench stopped at band 11 with "Timestep too small" on the branch current of the vctrl source. The same stop came back at ss, band 11, with the resized bank. That run stopped 1.6 ns after a control step, in the middle of a plateau, not on the ramp, and it stopped again when the deck was run alone. The source drove the transconductor's gate directly, so its branch carried only the gate's displacement current. The bench now drives vctrl through 100 Ω and the filter's C1 (0.26 pF), as the pump does, and the same deck runs through. Tolerances were not changed.
+
+ngspice once stopped with "timestep too small" at a vctrl step, because rounding the PWL times to four digits left two breakpoints almost on top of each other. The bench writes its times in whole picoseconds.
 
 ## Open points
 
-At ss the worst channel lies 83 mV from the window's middle (3.625 GHz, in band 14), and six more lie 56 to 72 mV away, which is more than the 60 mV aimed for. The range is held at both ends (fmax at ss, fmin at ff with 4 % margin), so narrower steps would need more Kvco/f at ss or less spread in the bank. Phase noise, mismatch and the supply crossings were not run.
+The range has little margin at its ends. At ss band 15 reaches 4.084 GHz against 4.0 GHz, and at ff band 0 starts at 2.377 GHz against 2.5 GHz. Because of that, the 4.0 GHz channel at ss locks 86.7 mV above the window's middle, near the window monitor's upper tap. Faster top bands would need lighter switches in the bank or a lighter load on p3 and n3, and either moves the other end of the range. Phase noise and the supply and temperature crossings were not run.
