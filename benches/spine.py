@@ -20,8 +20,8 @@ TARGET_GHZ = 4.0
 SEEDS = range(1001, 1031)
 MISMATCH_CELLS = ["ring_vco", "ring_bank", "spine_driver"]
 
-# The seed runs start from zero and settle within 0.5 ns, so 1.2 ns of settling is enough and keeps
-# the 30 seeds under 5 minutes of CPU.
+# The seed runs start from zero. In a 5 ns run at tt the duty of outp was steady from 0.5 ns on, so
+# 1.2 ns of settling is enough and keeps the 30 seeds near 5 minutes of CPU.
 SETTLE = 1.2e-9
 SPAN = 1.2e-9
 

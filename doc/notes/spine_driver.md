@@ -14,7 +14,7 @@ The first sizing had two-fin input inverters, a one-fin cross-coupled pair and a
 
 ## Duty with the ring
 
-The spine bench (`python3 benches/spine.py --corner X`) is the check of record. It finds the band nearest 4.0 GHz at 0.325 V, sets vctrl from a five-point curve of that band, and runs the ring and this cell into 200 fF. A kit inverter on outp stands in for the divider's clock input, and gate_en comes from a kit inverter. Each of 30 fixed seeds puts threshold mismatch on every transistor of ring_vco, ring_bank and spine_driver. The duty is the mean over the whole spine cycles from 1.2 to 2.4 ns. The deck has no operating point with the ring's latches and this cell's flops together (the transient start failed on the ring's mirror node), so every run starts from zero, and the ring settles within 0.5 ns.
+The spine bench (`python3 benches/spine.py --corner X`) is the check of record. It finds the band nearest 4.0 GHz at 0.325 V, sets vctrl from a five-point curve of that band, and runs the ring and this cell into 200 fF. A kit inverter on outp stands in for the divider's clock input, and gate_en comes from a kit inverter. Each of 30 fixed seeds puts threshold mismatch on every transistor of ring_vco, ring_bank and spine_driver. The duty is the mean over the whole spine cycles from 1.2 to 2.4 ns. The deck has no operating point with the ring's latches and this cell's flops together (the transient start failed on the ring's mirror node), so every run starts from zero and the duty is taken from 1.2 ns on.
 
 In the first loop run the spine's duty was about 42 %, and its shortest pulse through the mode switch was 39.2 % at ff. The cause was the ring's output inverters, not this cell, and the ring now restores its outputs with a stage that compares both phases (see the ring's note).
 
