@@ -19,6 +19,9 @@ TARGET_GHZ = 3.2
 T_REF = 2e-9
 HOLD_OHMS = 200
 
+# step limits tried in turn when ngspice stops with a time-step failure
+STEPS = [5e-12, 3e-12, 2e-12]
+
 # The bias starts within 19 ns from zero, so the supply is averaged over two integer reference
 # periods (8 ns each) from 20 ns on.
 WINDOWS = [(20e-9, 28e-9), (28e-9, 36e-9)]
@@ -40,7 +43,7 @@ def levels(band):
     return high
 
 
-def deck(band, vctrl, waves_file):
+def deck(band, vctrl, waves_file, step):
     high = levels(band)
     lines = ["Power at 3.2 GHz, open loop",
              f".include {ROOT / 'circuits/pll_core.sp'}",
@@ -74,7 +77,7 @@ def deck(band, vctrl, waves_file):
               "Cspine spine 0 200f",
               f".ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.nz)={vctrl:.4f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}",
               ".options method=trap",
-              f".tran 1p {STOP:.4e} 0 5p uic",
+              f".tran 1p {STOP:.4e} 0 {step:.1e} uic",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata {waves_file} {' '.join(WAVES)}", ".endc", ".end"]
     return "\n".join(lines)
@@ -100,9 +103,19 @@ def main():
 
     # run every block open loop
     say(BENCH, f"core and spine for {STOP * 1e9:.0f} ns at {corner.name}")
-    ngrun.run(deck(band, vctrl, "power.txt"), corner, "power",
-              netlist=corner.netlist if corner.under_signoff else ngrun.own_netlist("pll_core"))
-    cpu += ngrun.last_cpu_seconds
+    # The kit inverters' parasitic nodes can stop a run at a reference edge, as at ff with a 5 ps
+    # limit, so the run is repeated with a finer limit after a time-step failure.
+    netlist = corner.netlist if corner.under_signoff else ngrun.own_netlist("pll_core")
+    for step, finer in zip(STEPS, STEPS[1:] + [None]):
+        try:
+            ngrun.run(deck(band, vctrl, "power.txt", step), corner, "power", netlist=netlist)
+            cpu += ngrun.last_cpu_seconds
+            break
+        except SimError as error:
+            cpu += ngrun.last_cpu_seconds
+            if "Timestep too small" not in str(error) or finer is None:
+                raise
+            say(BENCH, f"time step too small, again with the step held to {finer * 1e12:.0f} ps")
     t, waves = spine.read_waves(corner.workdir / "power.txt", WAVES)
 
     # measure the frequency it ran at
