@@ -171,9 +171,11 @@ def main():
         if band is None:
             ngrun.say(BENCH, f"no band reaches {channel:.3f} GHz inside the window")
         else:
-            offsets.append(abs(point - CENTRE))
+            offsets.append((abs(point - CENTRE), channel, band, point))
     if len(offsets) == len(CHANNELS_GHZ):
-        print(f"lock_offset_mv = {1000 * max(offsets):.1f}")
+        offset, channel, band, point = max(offsets)
+        ngrun.say(BENCH, f"farthest lock point {channel:.3f} GHz, band {band} at {point:.4f} V")
+        print(f"lock_offset_mv = {1000 * offset:.1f}")
 
     ngrun.say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
 
