@@ -73,6 +73,9 @@ def deck(corner, band, plateau):
     lines_high = ["vdd" if band > segment else "0" for segment in reversed(range(SEGMENTS))]
 
     # build the vctrl staircase
+    # The staircase reaches vctrl through 100 ohms and the filter's C1, as the pump's output would.
+    # A source straight on the transconductor's gate stopped band 11 with a time step too small on
+    # its branch current.
     steps = [f"0 {POINTS[0]}"]
     time = START + plateau
     for before, after in zip(POINTS, POINTS[1:]):
@@ -89,7 +92,10 @@ def deck(corner, band, plateau):
     return f"""Ring tuning curve, band {band}
 .options method=trap
 Vdd vdd 0 {{vdd}}
-Vctrl vctrl 0 pwl {' '.join(steps)}
+Vctrl vset 0 pwl {' '.join(steps)}
+Rctrl vset vctrl 100
+Cctrl vctrl 0 {{0.26p*cscale}}
+Cwc vctrl 0 2f
 Xring vctrl {' '.join(lines_high)} outp outn vdd 0 ring_vco
 Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R
 Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R
@@ -105,18 +111,22 @@ Cyn yn 0 0.5f
 
 
 def measure_band(corner, band, guess_ghz):
-    """Frequencies of one band at every control point; retries once with longer steps"""
+    """Frequencies of one band at every control point, and the CPU seconds spent; retries once with longer steps"""
+    seconds = 0.0
     for stretch in (1.0, 1.5):
         plateau = round(SETTLE + stretch * (CYCLES + 1.5) / (guess_ghz * 1e9), 12)
         try:
-            log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+            try:
+                log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+            finally:
+                seconds += ngrun.last_cpu_seconds
             found = ngrun.measures(log, [f"period{k}" for k in range(len(POINTS))])
             longest = max(found.values())
             if longest * (CYCLES + 1) / CYCLES > plateau - SETTLE:
                 ngrun.say(BENCH, f"band {band}: steps too short for its periods, measuring again")
                 guess_ghz = CYCLES / longest / 1e9
                 continue
-            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))]
+            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))], seconds
         except ngrun.SimError as error:
             ngrun.say(BENCH, f"band {band}: {error}")
     raise ngrun.SimError(f"band {band} did not give every period")
@@ -131,9 +141,11 @@ def main():
     # sweep the bands from the fastest down
     curves = [None] * BANDS
     guess = 3.5
+    cpu = 0.0
     for band in reversed(range(BANDS)):
         ngrun.say(BENCH, f"band {band} of {BANDS} at {corner.name}")
-        curves[band] = measure_band(corner, band, guess)
+        curves[band], seconds = measure_band(corner, band, guess)
+        cpu += seconds
         ngrun.say(BENCH, f"band {band}: " + " ".join(f"{f:.3f}" for f in curves[band]) + " GHz")
         guess = min(curves[band]) / 1.2
 
@@ -159,9 +171,13 @@ def main():
         if band is None:
             ngrun.say(BENCH, f"no band reaches {channel:.3f} GHz inside the window")
         else:
-            offsets.append(abs(point - CENTRE))
+            offsets.append((abs(point - CENTRE), channel, band, point))
     if len(offsets) == len(CHANNELS_GHZ):
-        print(f"lock_offset_mv = {1000 * max(offsets):.1f}")
+        offset, channel, band, point = max(offsets)
+        ngrun.say(BENCH, f"farthest lock point {channel:.3f} GHz, band {band} at {point:.4f} V")
+        print(f"lock_offset_mv = {1000 * offset:.1f}")
+
+    ngrun.say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
 
     # report the first channel's lock point
     band, point = nearest_band(POINTS, curves, FIRST_CHANNEL_GHZ)
