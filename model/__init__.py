@@ -1,0 +1,3 @@
+"""Phase-domain model of the loop"""
+
+from . import loop, noise, parameters, settle  # noqa: F401

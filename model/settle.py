@@ -1,0 +1,508 @@
+"""Time-domain loop and settling"""
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+F_REF = 500e6
+T_REF = 1 / F_REF
+LOGIC_LATENCY = 4e-9
+TOLERANCE = 100e-6
+MODES = ("hybrid", "integer", "fractional")
+
+# pre-step code, from nominal values as the logic holds them
+KICK_NOMINAL_A = 80e-6
+FILTER_NOMINAL_F = 0.26e-12 + 8.5e-12
+KVCO_OVER_F = 0.6
+BAND_STEP = 1.075
+
+# Gauss-Legendre nodes for the oscillator's phase, on panels of at most PANEL seconds
+NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
+PANEL = 0.25e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class TuningCurve:
+    """Oscillator frequency against vctrl for one band, smooth between the measured points"""
+
+    def __init__(self, vctrl, freq, step=0.5e-3):
+        vctrl = np.asarray(vctrl, dtype=float)
+        freq = np.asarray(freq, dtype=float)
+        self.grid = np.arange(vctrl[0], vctrl[-1] + step / 2, step)
+        self.table = PchipInterpolator(vctrl, freq)(self.grid)
+        self.low_slope = (freq[1] - freq[0]) / (vctrl[1] - vctrl[0])
+        self.high_slope = (freq[-1] - freq[-2]) / (vctrl[-1] - vctrl[-2])
+
+    def __call__(self, v):
+        v = np.asarray(v, dtype=float)
+        f = np.interp(v, self.grid, self.table)
+        f = np.where(v < self.grid[0], self.table[0] + (v - self.grid[0]) * self.low_slope, f)
+        f = np.where(v > self.grid[-1], self.table[-1] + (v - self.grid[-1]) * self.high_slope, f)
+        # The ring keeps oscillating at every vctrl, so the extension is floored at a tenth of the curve.
+        return np.maximum(f, 0.1 * self.table[0])
+
+    def vctrl_at(self, f):
+        """vctrl that gives F, inside the measured span"""
+        if np.any(np.diff(self.table) <= 0):
+            raise ModelError("tuning curve is not monotonic, so its lock point is not unique")
+        if not self.table[0] <= f <= self.table[-1]:
+            raise ModelError(f"{f / 1e9:.4f} GHz is outside the band's curve "
+                             f"({self.table[0] / 1e9:.4f} to {self.table[-1] / 1e9:.4f} GHz)")
+        return float(np.interp(f, self.table, self.grid))
+
+
+class Filter:
+    """C1 on vctrl, R in series with C2, as total charge and the voltage across R"""
+
+    def __init__(self, c1, c2, r, vctrl):
+        self.c1, self.c2, self.r = c1, c2, r
+        self.total = c1 + c2
+        self.charge = self.total * vctrl
+        self.across = 0.0
+
+    @property
+    def tau(self):
+        return self.r * self.c1 * self.c2 / self.total
+
+    def vctrl(self):
+        return (self.charge + self.c2 * self.across) / self.total
+
+    def vctrl_at(self, current, s):
+        # d(s) = d_inf + (d0 - d_inf) exp(-s/tau), d_inf = I tau / C1, v1 = (Q + I s + C2 d) / (C1 + C2)
+        tau = self.tau
+        d_inf = current * tau / self.c1
+        across = d_inf + (self.across - d_inf) * np.exp(-np.asarray(s) / tau)
+        return (self.charge + current * np.asarray(s) + self.c2 * across) / self.total
+
+    def advance(self, current, h):
+        tau = self.tau
+        d_inf = current * tau / self.c1
+        self.across = d_inf + (self.across - d_inf) * math.exp(-h / tau)
+        self.charge += current * h
+
+
+def channel_band(p, ratio):
+    return p["ring"]["channels"][str(ratio)]["band"]
+
+
+def curves(p):
+    return {int(band): TuningCurve(c["vctrl_v"], c["freq_hz"]) for band, c in p["ring"]["curves"].items()}
+
+
+def accumulator_period(k):
+    """Divider cycles in one accumulator period"""
+    return 4 // math.gcd(k, 4) if k else 1
+
+
+def kick_code(ratio_from, ratio_to, band_from, band_to):
+    """Signed number of reference half-cycles of the pre-step kick"""
+    # dv = (ln(r_to / r_from) - (band change) ln(1.075)) / (Kvco/f)
+    dv = (math.log(ratio_to / ratio_from) - (band_to - band_from) * math.log(BAND_STEP)) / KVCO_OVER_F
+    half_cycles = round(abs(dv) * FILTER_NOMINAL_F / (KICK_NOMINAL_A * T_REF / 2))
+    return int(math.copysign(half_cycles, dv))
+
+
+class Loop:
+    """Event-driven loop: pump pulses, whole filter state, oscillator, divider and the logic's switch"""
+
+    def __init__(self, p, mode="hybrid", timer=125):
+        if mode not in MODES:
+            raise ValueError(f"unknown mode {mode!r}")
+        self.p = p
+        self.mode = mode
+        self.timer = timer
+        self.curves = curves(p)
+        self.divider_delay = p["delays"]["divider_s"]
+        self.on_time = p["pump"]["on_time_s"]
+
+        # time and reference
+        self.t = 0.0
+        self.ref_origin = 0.0
+        self.next_rise = 1
+        self.next_fall = 0
+
+        # pump and detector
+        self.up = self.dn = False
+        self.reset_at = math.inf
+        self.icp = 0.0
+        self.steady = 0.0
+        self.kick = 0.0
+        self.kick_until = -math.inf
+
+        # divider
+        self.ratio = None
+        self.n = self.k = 0
+        self.accumulator = 0
+        self.cycles_left = 0.0
+        self.cycles_total = 0.0
+        self.count_length = None
+        self.pending = []
+        self.band = self.band_target = 0
+
+        # logic
+        self.int_mode = False
+        self.running = False
+        self.timer_count = 0
+        self.timer_done = False
+        self.reference_acc = 0
+        self.last_edge_acc = 0
+        self.ref_quarter = self.fb_quarter = 0
+        self.request = None
+        self.request_ready = math.inf
+
+        # records
+        self.div_edges = []
+        self.compared = {"ref": [], "fb": []}
+        self.switches = []
+        self.returns = []
+        self.watch_from = math.inf
+        self.peak_hz = 0.0
+        self.vctrl_range = [math.inf, -math.inf]
+        self.filter = None
+
+    # set-up
+    def load_channel(self, ratio):
+        self.ratio = ratio
+        self.n, self.k = divmod(ratio, 4)
+        self.band_target = channel_band(self.p, ratio)
+        if self.band_target not in self.curves:
+            raise ModelError(f"no tuning curve for band {self.band_target}")
+
+    def set_mode(self, integer):
+        pump, lf = self.p["pump"], self.p["filter"]
+        self.int_mode = integer
+        self.icp = pump["icp_int_a"] if integer else pump["icp_frac_a"]
+        self.filter.r = lf["r_int_ohm"] if integer else lf["r_frac_ohm"]
+        self.steady = pump["leak_int_a"] if integer else pump["offset_a"][str(self.ratio)]
+
+    def ref_rise(self, index):
+        return self.ref_origin + index * T_REF
+
+    def ref_fall(self, index):
+        return self.ref_origin + (index + 0.5) * T_REF
+
+    def start_locked(self, ratio, integer, start_error=0.0, vctrl=None, band=None):
+        """Reference edge 0 at t = 0 and the zero-accumulator divider edge START_ERROR before it"""
+        self.load_channel(ratio)
+        self.band = self.band_target if band is None else band
+        self.band_target = self.band
+        curve = self.curves[self.band]
+        if vctrl is None:
+            vctrl = curve.vctrl_at(ratio * F_REF / 4)
+        lf = self.p["filter"]
+        self.filter = Filter(lf["c1_f"], lf["c2_f"], lf["r_int_ohm"], vctrl)
+        self.set_mode(integer)
+        self.running = True
+        self.timer_done = integer
+
+        # The detector runs from the falling edge before reference edge 0.
+        self.t = -T_REF / 2
+        self.next_rise, self.next_fall = 0, 0
+        self.reference_acc = (-self.k) % 4
+        self.accumulator = (-self.k) % 4
+
+        # Place the count's end so that the zero-accumulator edge leaves the divider on time.
+        complete = -start_error - self.divider_delay
+        if complete <= self.t:
+            raise ModelError("the start error leaves no time before the first divider edge")
+        self.cycles_left = self.phase(self.current(), complete - self.t)[0]
+
+    # pump current and oscillator phase
+    def current(self):
+        pump = (self.icp if self.up else 0.0) - (self.icp if self.dn else 0.0)
+        kick = self.kick if self.t < self.kick_until else 0.0
+        return pump + self.steady + kick
+
+    def phase(self, current, h):
+        """Oscillator cycles over the next H seconds at a constant pump current"""
+        if h <= 0:
+            return 0.0, np.array([self.filter.vctrl()])
+        panels = max(1, math.ceil(h / PANEL))
+        width = h / panels
+        starts = np.arange(panels) * width
+        s = (starts[:, None] + (NODES[None, :] + 1) * width / 2).ravel()
+        v = self.filter.vctrl_at(current, s)
+        f = self.curves[self.band](v)
+        return float(np.sum(f * np.tile(WEIGHTS, panels)) * width / 2), v
+
+    def watch(self, v):
+        if self.t >= self.watch_from:
+            self.peak_hz = max(self.peak_hz, float(np.max(self.curves[self.band](v))))
+            self.vctrl_range[0] = min(self.vctrl_range[0], float(np.min(v)))
+            self.vctrl_range[1] = max(self.vctrl_range[1], float(np.max(v)))
+
+    def advance(self, t_next):
+        """Carry the filter and phase to T_NEXT, or stop early at the end of a divider count"""
+        current = self.current()
+        h = t_next - self.t
+        cycles, v = self.phase(current, h)
+        if cycles < self.cycles_left:
+            self.watch(v)
+            self.filter.advance(current, h)
+            self.cycles_left -= cycles
+            self.t = t_next
+            return False
+
+        # Newton on the phase, which grows at the oscillator frequency
+        target = self.cycles_left
+        x = h * target / cycles
+        for _ in range(30):
+            value, _ = self.phase(current, x)
+            rate = float(self.curves[self.band](self.filter.vctrl_at(current, x)))
+            step = (value - target) / rate
+            x = min(max(x - step, 0.0), h)
+            if abs(step) < 1e-17:
+                break
+        else:
+            raise ModelError(f"divider edge search did not converge at {self.t * 1e9:.3f} ns")
+        _, v = self.phase(current, x)
+        self.watch(v)
+        self.filter.advance(current, x)
+        self.t += x
+        self.count_complete()
+        return True
+
+    # divider
+    def count_complete(self):
+        if self.count_length is not None:
+            self.cycles_total += self.count_length
+
+        # The carry at this edge makes the divider cycle that starts here N+1 long.
+        total = self.accumulator + self.k
+        self.accumulator = total % 4
+        self.count_length = self.n + (1 if total >= 4 else 0)
+        self.cycles_left = float(self.count_length)
+        self.pending.append((self.t + self.divider_delay, self.accumulator, self.cycles_total))
+
+    def divider_edge(self):
+        time, accumulator, cycles = self.pending.pop(0)
+        self.div_edges.append((time, cycles))
+        self.last_edge_acc = accumulator
+        if self.int_mode:
+            self.fb_quarter += 1
+            if (self.fb_quarter - 1) % 4 != 0:
+                return
+        self.compared["fb"].append((time, self.int_mode))
+        self.detector("dn")
+
+    # detector
+    def detector(self, side):
+        if side == "up":
+            self.up = True
+        else:
+            self.dn = True
+        if self.up and self.dn and self.reset_at == math.inf:
+            self.reset_at = self.t + self.on_time
+
+    def detector_reset(self):
+        self.up = self.dn = False
+        self.reset_at = math.inf
+
+    # reference edges and the logic
+    def reference_rise(self):
+        self.next_rise += 1
+        if not self.running:
+            return
+        self.reference_acc = (self.reference_acc + self.k) % 4
+        self.timer_count += 1
+        if not self.timer_done and self.timer_count >= self.timer and self.mode != "fractional":
+            self.timer_done = True
+        if self.int_mode:
+            self.ref_quarter += 1
+            if (self.ref_quarter - 1) % 4 != 0:
+                return
+        self.compared["ref"].append((self.t, self.int_mode))
+        self.detector("up")
+
+    def quarters_high(self):
+        # A divide-by-4 output is high from its counted edge until the second edge after it.
+        return all(count >= 1 and (count - 1) % 4 in (0, 1) for count in (self.ref_quarter, self.fb_quarter))
+
+    def reference_fall(self):
+        self.next_fall += 1
+        if self.band != self.band_target:
+            self.band += 1 if self.band_target > self.band else -1
+        if self.request is not None and self.t >= self.request_ready:
+            if not self.int_mode or self.quarters_high():
+                self.load_request()
+                return
+        zero_next = self.k == 0 or (self.reference_acc + self.k) % 4 == 0
+        if self.running and self.timer_done and zero_next and not self.int_mode:
+            self.set_mode(True)
+            self.ref_quarter = self.fb_quarter = 0
+            self.switches.append(self.t)
+
+    def load_request(self):
+        ratio, kick = self.request
+        self.request = None
+        self.load_channel(ratio)
+        self.band += 1 if self.band_target > self.band else -1 if self.band_target < self.band else 0
+        self.set_mode(False)
+        self.reference_acc = self.last_edge_acc
+        self.timer_count = 0
+        self.timer_done = self.mode == "integer"
+        self.returns.append(self.t)
+        if kick:
+            self.kick = math.copysign(self.p["pump"]["icp_frac_a"], kick)
+            self.kick_until = self.t + abs(kick) * T_REF / 2
+
+    # run
+    def run(self, stop):
+        while True:
+            events = [(self.pending[0][0] if self.pending else math.inf, 0),
+                      (self.reset_at, 1),
+                      (self.kick_until if self.kick_until > self.t else math.inf, 2),
+                      (self.ref_rise(self.next_rise), 3),
+                      (self.ref_fall(self.next_fall), 4)]
+            t_next, kind = min(events)
+            if t_next > stop:
+                if not self.advance(stop):
+                    return
+                continue
+            if self.advance(t_next):
+                continue
+            if kind == 0:
+                self.divider_edge()
+            elif kind == 1:
+                self.detector_reset()
+            elif kind == 3:
+                self.reference_rise()
+            elif kind == 4:
+                self.reference_fall()
+
+    # records
+    def phase_errors(self, integer):
+        """Feedback minus reference at each compared reference edge of one mode"""
+        window = (2 if integer else 0.5) * T_REF
+        fb = np.array([t for t, mode in self.compared["fb"] if mode == integer])
+        refs = np.array([t for t, mode in self.compared["ref"] if mode == integer])
+        errors = np.full(refs.size, np.nan)
+        for i, edge in enumerate(refs):
+            if fb.size:
+                nearest = fb[np.argmin(np.abs(fb - edge))]
+                if abs(nearest - edge) <= window:
+                    errors[i] = nearest - edge
+        return refs, errors
+
+    def settling(self, request, target_hz, period):
+        """Time from REQUEST after which every accumulator-period average stays within 100 ppm"""
+        times = np.array([t for t, _ in self.div_edges])
+        cycles = np.array([c for _, c in self.div_edges])
+        first = np.searchsorted(times, request - period * 4 * T_REF)
+        times, cycles = times[first:], cycles[first:]
+        if times.size <= period + 1:
+            raise ModelError("too few divider edges to measure settling")
+        average = (cycles[period:] - cycles[:-period]) / (times[period:] - times[:-period])
+        ends = times[period:]
+        bad = np.abs(average / target_hz - 1) > TOLERANCE
+        bad &= ends > request
+        if bad[-1]:
+            return math.inf, ends, average
+        if not bad.any():
+            return 0.0, ends, average
+        return float(ends[np.nonzero(bad)[0][-1]] - request), ends, average
+
+
+def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid"):
+    """One channel request from a locked loop, settling measured from the request"""
+    loop = Loop(p, mode, timer)
+    loop.start_locked(ratio_from, integer=mode != "fractional")
+
+    # Place the request so that the logic is ready just after a return edge has passed, the longest wait.
+    warm = 48e-9 if mode != "fractional" else 200e-9
+    request = warm + 1.5 * T_REF + 10e-12 - LOGIC_LATENCY
+    loop.run(request)
+    kick = 0
+    if prestep:
+        kick = kick_code(ratio_from, ratio_to, channel_band(p, ratio_from), channel_band(p, ratio_to))
+    loop.request = (ratio_to, kick)
+    loop.request_ready = request + LOGIC_LATENCY
+    loop.watch_from = request
+
+    tail = {"hybrid": timer * T_REF + 1.2e-6, "integer": 4e-6, "fractional": 1e-6}[mode]
+    loop.run(request + tail)
+    target = ratio_to * F_REF / 4
+    settle, ends, average = loop.settling(request, target, accumulator_period(ratio_to % 4))
+
+    result = {"from": ratio_from, "to": ratio_to, "settle_ns": settle * 1e9, "peak_hz": loop.peak_hz,
+              "peak_average_hz": float(np.max(average[ends > request])),
+              "first_integer_error_ps": None, "integer_tail_ns": None, "switch_ns": None,
+              "kick_half_cycles": kick, "vctrl_min_v": loop.vctrl_range[0], "vctrl_max_v": loop.vctrl_range[1]}
+    switches = [t for t in loop.switches if t > request]
+    if switches:
+        switch = switches[0]
+        refs, errors = loop.phase_errors(True)
+        after = errors[refs > switch]
+        result["switch_ns"] = (switch - request) * 1e9
+        result["first_integer_error_ps"] = float(after[0]) * 1e12 if after.size else None
+        result["integer_tail_ns"] = max(0.0, settle - (switch - request)) * 1e9
+    return result
+
+
+def one_channel_steps():
+    return [(r, r + 1) for r in range(20, 32)] + [(r + 1, r) for r in range(20, 32)]
+
+
+def sweep(p, timer, prestep=False, mode="hybrid", progress=None):
+    """Every one-channel step up and down, and the worst settling time"""
+    steps = []
+    for ratio_from, ratio_to in one_channel_steps():
+        steps.append(step(p, ratio_from, ratio_to, timer, prestep, mode))
+        if progress:
+            progress(steps[-1])
+    return {"settle_ns": max(s["settle_ns"] for s in steps), "steps": steps}
+
+
+def loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles):
+    """Twin of the transistor loop run: direct start, switch after TIMER cycles, INTEGER_CYCLES after it.
+
+    Reference edge 0, the first that the detector compares, is at t = 0 and sits START_ERROR_S
+    after the divider edge at which the accumulator returns to zero. Errors are feedback minus
+    reference at every compared reference edge.
+    """
+    loop = Loop(p, "hybrid", timer)
+    loop.start_locked(ratio, integer=False, start_error=start_error_s, vctrl=vctrl_v, band=band)
+    loop.run((timer + 8 + 4 * integer_cycles) * T_REF)
+    if not loop.switches:
+        raise ModelError("the loop run did not switch to integer mode")
+    fractional_refs, fractional_errors = loop.phase_errors(False)
+    integer_refs, integer_errors = loop.phase_errors(True)
+    if integer_refs.size < integer_cycles:
+        raise ModelError(f"only {integer_refs.size} integer comparisons, {integer_cycles} asked")
+    refs = np.concatenate([fractional_refs, integer_refs[:integer_cycles]])
+    errors = np.concatenate([fractional_errors, integer_errors[:integer_cycles]])
+    if np.isnan(errors).any():
+        raise ModelError("a compared reference edge has no divider edge near it")
+    return {"ref_edges_s": refs, "errors_s": errors, "switch_s": loop.switches[0],
+            "fractional_count": int(fractional_refs.size)}
+
+
+def agreement_pct(model_errors_s, transistor_errors_s, k, fractional_count=32):
+    """Largest difference of the period-averaged phase errors, as a share of the largest transistor error.
+
+    The first FRACTIONAL_COUNT errors are fractional comparisons, averaged over each accumulator
+    period. Each integer comparison already spans one accumulator period.
+    """
+    model_errors = np.asarray(model_errors_s, dtype=float)
+    transistor_errors = np.asarray(transistor_errors_s, dtype=float)
+    if model_errors.shape != transistor_errors.shape or model_errors.ndim != 1:
+        raise ValueError(f"error lists differ in shape: {model_errors.shape} and {transistor_errors.shape}")
+    if not (np.isfinite(model_errors).all() and np.isfinite(transistor_errors).all()):
+        raise ValueError("an error list holds a value that is not finite")
+    period = accumulator_period(k)
+    if fractional_count % period or fractional_count > model_errors.size:
+        raise ValueError(f"{fractional_count} fractional comparisons do not fill whole accumulator periods")
+
+    def averaged(errors):
+        fractional = errors[:fractional_count].reshape(-1, period).mean(axis=1)
+        return np.concatenate([fractional, errors[fractional_count:]])
+
+    model_average, transistor_average = averaged(model_errors), averaged(transistor_errors)
+    largest = np.max(np.abs(transistor_average))
+    if largest == 0:
+        raise ValueError("the transistor errors are all zero")
+    return float(100 * np.max(np.abs(model_average - transistor_average)) / largest)
