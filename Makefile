@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all loop ring tuning test check swaps clean
+.PHONY: all loop ring tuning test check swaps compare clean
 
 # main job: the loop run at the typical corner, its figures and its plot
 all: loop
@@ -40,6 +40,12 @@ check: test
 swaps:
 	@mkdir -p $(BUILD)
 	$(PYTHON) benches/swaps.py --corner $(CORNER) | tee $(BUILD)/swaps_$(CORNER).txt
+
+# model: hybrid settling against either mode alone, and the TIMER sweep at ss
+MODEL_PARAMETERS ?= tests/cases/model_nominal.json
+compare:
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m model.compare $(MODEL_PARAMETERS) | tee $(BUILD)/compare.txt
 
 clean:
 	rm -rf $(BUILD)

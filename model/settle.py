@@ -40,6 +40,8 @@ class TuningCurve:
     def __call__(self, v):
         v = np.asarray(v, dtype=float)
         f = np.interp(v, self.grid, self.table)
+        if self.grid[0] <= v.min() and v.max() <= self.grid[-1]:
+            return f
         f = np.where(v < self.grid[0], self.table[0] + (v - self.grid[0]) * self.low_slope, f)
         f = np.where(v > self.grid[-1], self.table[-1] + (v - self.grid[-1]) * self.high_slope, f)
         # The ring keeps oscillating at every vctrl, so the extension is floored at a tenth of the curve.
@@ -220,28 +222,28 @@ class Loop:
     def phase(self, current, h):
         """Oscillator cycles over the next H seconds at a constant pump current"""
         if h <= 0:
-            return 0.0, np.array([self.filter.vctrl()])
+            v = np.array([self.filter.vctrl()])
+            return 0.0, v, self.curves[self.band](v)
         panels = max(1, math.ceil(h / PANEL))
         width = h / panels
-        starts = np.arange(panels) * width
-        s = (starts[:, None] + (NODES[None, :] + 1) * width / 2).ravel()
+        s = (np.arange(panels)[:, None] * width + (NODES[None, :] + 1) * width / 2).ravel()
         v = self.filter.vctrl_at(current, s)
         f = self.curves[self.band](v)
-        return float(np.sum(f * np.tile(WEIGHTS, panels)) * width / 2), v
+        return float(np.dot(f.reshape(panels, -1).sum(axis=0), WEIGHTS)) * width / 2, v, f
 
-    def watch(self, v):
+    def watch(self, v, f):
         if self.t >= self.watch_from:
-            self.peak_hz = max(self.peak_hz, float(np.max(self.curves[self.band](v))))
-            self.vctrl_range[0] = min(self.vctrl_range[0], float(np.min(v)))
-            self.vctrl_range[1] = max(self.vctrl_range[1], float(np.max(v)))
+            self.peak_hz = max(self.peak_hz, float(f.max()))
+            self.vctrl_range[0] = min(self.vctrl_range[0], float(v.min()))
+            self.vctrl_range[1] = max(self.vctrl_range[1], float(v.max()))
 
     def advance(self, t_next):
         """Carry the filter and phase to T_NEXT, or stop early at the end of a divider count"""
         current = self.current()
         h = t_next - self.t
-        cycles, v = self.phase(current, h)
+        cycles, v, f = self.phase(current, h)
         if cycles < self.cycles_left:
-            self.watch(v)
+            self.watch(v, f)
             self.filter.advance(current, h)
             self.cycles_left -= cycles
             self.t = t_next
@@ -251,16 +253,15 @@ class Loop:
         target = self.cycles_left
         x = h * target / cycles
         for _ in range(30):
-            value, _ = self.phase(current, x)
-            rate = float(self.curves[self.band](self.filter.vctrl_at(current, x)))
-            step = (value - target) / rate
+            value, _, f = self.phase(current, x)
+            step = (value - target) / f[-1]
             x = min(max(x - step, 0.0), h)
             if abs(step) < 1e-17:
                 break
         else:
             raise ModelError(f"divider edge search did not converge at {self.t * 1e9:.3f} ns")
-        _, v = self.phase(current, x)
-        self.watch(v)
+        _, v, f = self.phase(current, x)
+        self.watch(v, f)
         self.filter.advance(current, x)
         self.t += x
         self.count_complete()
@@ -447,14 +448,14 @@ def one_channel_steps():
     return [(r, r + 1) for r in range(20, 32)] + [(r + 1, r) for r in range(20, 32)]
 
 
-def sweep(p, timer, prestep=False, mode="hybrid", progress=None):
-    """Every one-channel step up and down, and the worst settling time"""
-    steps = []
-    for ratio_from, ratio_to in one_channel_steps():
-        steps.append(step(p, ratio_from, ratio_to, timer, prestep, mode))
+def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None):
+    """Every one-channel step up and down (or the given STEPS), and the worst settling time"""
+    results = []
+    for ratio_from, ratio_to in steps or one_channel_steps():
+        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode))
         if progress:
-            progress(steps[-1])
-    return {"settle_ns": max(s["settle_ns"] for s in steps), "steps": steps}
+            progress(results[-1])
+    return {"settle_ns": max(result["settle_ns"] for result in results), "steps": results}
 
 
 def loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles):

@@ -1,0 +1,134 @@
+"""Known-answer tests of the time-domain loop"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import parameters, settle  # noqa: E402
+
+NOMINAL = ROOT / "tests/cases/model_nominal.json"
+T_REF = 2e-9
+
+
+@pytest.fixture(scope="module")
+def p():
+    return parameters.load(NOMINAL)
+
+
+def twin(p, ratio, timer=32, cycles=16, error=50e-12):
+    channel = p["ring"]["channels"][str(ratio)]
+    return settle.loop_run(p, ratio, channel["band"], channel["vctrl_v"], error, timer, cycles)
+
+
+@pytest.mark.parametrize("ratio", [21, 22, 23, 25])
+def test_fractional_divider_averages_n_plus_k_over_4(p, ratio):
+    loop = settle.Loop(p, "fractional")
+    loop.start_locked(ratio, integer=False)
+    loop.run(200e-9)
+    cycles = np.array([c for _, c in loop.div_edges])
+    lengths = np.diff(cycles)
+    n, k = divmod(ratio, 4)
+    assert set(lengths) == {n, n + 1}
+    assert lengths[:len(lengths) // 4 * 4].mean() == pytest.approx(n + k / 4, abs=1e-12)
+    times = np.array([t for t, _ in loop.div_edges])
+    assert np.mean(np.diff(times[-41:])) == pytest.approx(T_REF, rel=1e-4)
+
+
+@pytest.mark.parametrize("ratio", [20, 21, 22, 23, 31])
+def test_integer_comparisons_count_4n_plus_k(p, ratio):
+    run = twin(p, ratio)
+    loop = settle.Loop(p, "hybrid", 32)
+    channel = p["ring"]["channels"][str(ratio)]
+    loop.start_locked(ratio, False, 50e-12, channel["vctrl_v"], channel["band"])
+    loop.run(run["switch_s"] + 40 * 4 * T_REF)
+    cycles = {t: c for t, c in loop.div_edges}
+    compared = [t for t, integer in loop.compared["fb"] if integer]
+    counts = np.diff([cycles[t] for t in compared])
+    assert np.all(counts == ratio)
+
+
+@pytest.mark.parametrize("ratio, timer, switch_index", [(21, 32, 32), (21, 33, 36), (22, 31, 32),
+                                                        (22, 33, 34), (23, 30, 32), (20, 33, 33)])
+def test_switch_on_the_falling_edge_before_the_zero_edge(p, ratio, timer, switch_index):
+    run = twin(p, ratio, timer)
+    assert run["switch_s"] == pytest.approx((switch_index - 0.5) * T_REF, abs=1e-15)
+    assert run["fractional_count"] == switch_index
+    integer_refs = run["ref_edges_s"][switch_index:]
+    assert integer_refs[0] == pytest.approx(switch_index * T_REF, abs=1e-15)
+    assert np.allclose(np.diff(integer_refs), 4 * T_REF)
+
+    # The first integer comparison meets a zero-accumulator divider edge, so it stays small.
+    assert abs(run["errors_s"][switch_index]) < 20e-12
+
+
+def test_loop_run_starts_from_the_given_error(p):
+    run = twin(p, 21, error=50e-12)
+    assert run["errors_s"][0] == pytest.approx(-50e-12, abs=0.01e-12)
+    assert twin(p, 21, error=80e-12)["errors_s"][0] == pytest.approx(-80e-12, abs=0.01e-12)
+
+
+def test_fractional_pattern_without_offset_sits_off_by_c_quarters(p):
+    # Without the offset current the zero-accumulator edge settles c Tvco / 4 early, c = 1.5 for k = 1.
+    bare = parameters.load(NOMINAL)
+    bare["pump"]["offset_a"]["21"] = 0.0
+    run = twin(bare, 21, timer=400, cycles=1)
+    zero_edges = run["errors_s"][:run["fractional_count"]:4]
+    tvco = 4 / (21 * 500e6)
+    assert zero_edges[-1] == pytest.approx(-1.5 * tvco / 4, rel=0.1)
+    with_offset = twin(p, 21, timer=400, cycles=1)["errors_s"][:400:4]
+    assert abs(with_offset[-1]) < 10e-12
+
+
+def test_step_settles_in_fractional_mode(p):
+    result = settle.step(p, 24, 25, 125, mode="fractional")
+    assert 100 < result["settle_ns"] < 300
+    assert result["first_integer_error_ps"] is None
+    assert result["peak_average_hz"] > 3.125e9
+
+
+def test_step_settles_through_the_switch(p):
+    result = settle.step(p, 22, 23, 125)
+    # The switch waits for the timer and the zero edge after the request's latency and return.
+    assert result["switch_ns"] == pytest.approx(4 + 6 + 125 * 2 + 1, abs=2 * 4)
+    assert math.isfinite(result["settle_ns"])
+    assert result["integer_tail_ns"] == pytest.approx(max(0.0, result["settle_ns"] - result["switch_ns"]))
+
+
+@pytest.mark.parametrize("order", [[(31, 32), (20, 21)], [(20, 21), (31, 32)]])
+def test_sweep_takes_the_worst_step_in_either_order(p, order):
+    result = settle.sweep(p, 125, steps=order)
+    worst = max(step["settle_ns"] for step in result["steps"])
+    assert result["settle_ns"] == worst
+    assert [(s["from"], s["to"]) for s in result["steps"]] == order
+    assert result["steps"][[s["to"] for s in result["steps"]].index(21)]["settle_ns"] == worst
+
+
+def test_kick_code_from_ratio_and_band():
+    # ln(21/20) / 0.6 V of 8.76 pF at 80 uA is 8.9 half-cycles of 1 ns
+    assert settle.kick_code(20, 21, 4, 4) == 9
+    assert settle.kick_code(21, 20, 4, 4) == -9
+    # One band up gives 7.5 % where 4.8 % is needed, so the kick reverses to 4.7 half-cycles.
+    assert settle.kick_code(21, 22, 4, 5) == -5
+
+
+def test_agreement_of_known_lists():
+    transistor = np.array([0, 300, 200, 100, 0, 300, 200, 100, 10, 8, 6, 4], dtype=float) * 1e-12
+    assert settle.agreement_pct(transistor, transistor, 1, 8) == 0.0
+
+    # patterns with the same period average agree; a 1 ps shift of every integer error is 1/150
+    model = transistor.copy()
+    model[:4] = np.array([50, 250, 250, 50]) * 1e-12
+    model[8:] += 1e-12
+    assert settle.agreement_pct(model, transistor, 1, 8) == pytest.approx(100 / 150)
+
+    with pytest.raises(ValueError):
+        settle.agreement_pct(model[:-1], transistor, 1, 8)
+    with pytest.raises(ValueError):
+        settle.agreement_pct(model, transistor, 1, 6)
+    with pytest.raises(ValueError):
+        settle.agreement_pct(model, np.zeros(12), 1, 8)
