@@ -10,7 +10,11 @@ from . import loop, parameters, settle
 
 ROW_NS = 300.0
 MARGIN_NS = 20.0
-TIMERS = range(40, 161, 10)
+TIMERS = range(60, 201, 10)
+
+# what-if switch timings, in seconds after int_mode
+WHAT_IF = [("pump and resistor at the zero edge", {"pump_delay": 1.1e-9, "resistor_delay": 1.1e-9}),
+           ("resistor 4 ns after int_mode", {"resistor_delay": 4e-9})]
 
 
 def say(text):
@@ -44,12 +48,14 @@ def text(value, digits=1):
 
 
 def print_steps(result):
-    print(f"{'step':>7} {'settle':>9} {'switch':>7} {'first':>7} {'tail':>7} {'peak':>7} "
-          f"{'average':>8} {'vctrl':>13} {'kick':>5}")
-    print(f"{'':>7} {'ns':>9} {'ns':>7} {'ps':>7} {'ns':>7} {'GHz':>7} {'GHz':>8} {'V':>13} {'':>5}")
+    print(f"{'step':>7} {'settle':>9} {'switch':>7} {'first':>7} {'tail':>7} {'C1-C2':>6} {'shared':>7} "
+          f"{'peak':>7} {'average':>8} {'vctrl':>13} {'kick':>5}")
+    print(f"{'':>7} {'ns':>9} {'ns':>7} {'ps':>7} {'ns':>7} {'mV':>6} {'ppm':>7} "
+          f"{'GHz':>7} {'GHz':>8} {'V':>13} {'':>5}")
     for step in result["steps"]:
         print(f"{step['from']:>3}-{step['to']:<3} {text(step['settle_ns']):>9} {text(step['switch_ns']):>7} "
               f"{text(step['first_integer_error_ps'], 2):>7} {text(step['integer_tail_ns']):>7} "
+              f"{text(step['switch_c1_minus_c2_mv']):>6} {text(step['switch_equalised_ppm'], 0):>7} "
               f"{step['peak_hz'] / 1e9:>7.3f} {step['peak_average_hz'] / 1e9:>8.4f} "
               f"{step['vctrl_min_v']:>6.3f}-{step['vctrl_max_v']:<6.3f} {step['kick_half_cycles']:>5}")
 
@@ -62,6 +68,37 @@ def print_errors(result):
     for step in rows:
         print(f"{step['first_integer_error_ps']:>24.2f} {text(step['integer_tail_ns']):>16} "
               f"{step['from']:>4}-{step['to']}")
+
+
+def trimmed_offsets(p, name):
+    """Offset currents that put each channel's zero-accumulator edge on time in fractional mode"""
+    say(f"{name}: zero-accumulator edge in fractional steady state, and the offset that nulls it")
+    lsb = p["pump"]["icp_int_a"] / 100
+    q = copy.deepcopy(p)
+    print(f"{'ratio':>5} {'edge error':>11} {'offset':>8} {'nulling':>8} {'change':>7}")
+    print(f"{'':>5} {'ps':>11} {'uA':>8} {'uA':>8} {'LSB':>7}")
+    for ratio in parameters.RATIOS:
+        if ratio % 4 == 0:
+            continue
+        current = p["pump"]["offset_a"][str(ratio)]
+        error = settle.zero_edge_error(p, ratio)
+        nulling = settle.null_offset(p, ratio)
+        q["pump"]["offset_a"][str(ratio)] = nulling
+        print(f"{ratio:>5} {error * 1e12:>11.2f} {current * 1e6:>8.3f} {nulling * 1e6:>8.3f} "
+              f"{(nulling - current) / lsb:>7.2f}")
+    return q
+
+
+def what_if(p, trimmed, name, timer):
+    say(f"{name}: what-if switches, worst step in ns, TIMER {timer}")
+    cases = [("as built", p, None), ("offsets nulled", trimmed, None)]
+    cases += [(f"offsets nulled, {label}", trimmed, switch) for label, switch in WHAT_IF]
+    for label, q, switch in cases:
+        result = settle.sweep(q, timer, switch=switch)
+        tails = {k: max(s["integer_tail_ns"] for s in result["steps"] if s["to"] % 4 == k) for k in range(4)}
+        worst_first = max(abs(s["first_integer_error_ps"]) for s in result["steps"])
+        print(f"{label:>55}: settle_ns = {text(result['settle_ns'])}, largest first error "
+              f"{worst_first:.2f} ps, longest tail by k " + ", ".join(f"{k}: {text(t)}" for k, t in tails.items()))
 
 
 def compare(p, name, timer):
@@ -91,6 +128,8 @@ def compare(p, name, timer):
 
 def timer_sweep(p, name):
     limit = ROW_NS - MARGIN_NS
+    say(f"{name}: fractional mode alone")
+    print(f"settle_ns (fractional) = {text(settle.sweep(p, 0, mode='fractional')['settle_ns'])}")
     for prestep in (False, True):
         label = "with" if prestep else "without"
         say(f"{name}: TIMER sweep {label} pre-step, limit {limit:.0f} ns")
@@ -119,6 +158,7 @@ def main():
         loaded = [(Path(path).name, parameters.load(path)) for path in args.files]
         for name, p in loaded:
             compare(p, name, args.timer)
+            what_if(p, trimmed_offsets(p, name), name, args.timer)
         if not args.no_timer_sweep:
             if args.ss:
                 timer_sweep(parameters.load(args.ss), Path(args.ss).name)

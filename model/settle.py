@@ -17,6 +17,10 @@ FILTER_NOMINAL_F = 0.26e-12 + 8.5e-12
 KVCO_OVER_F = 0.6
 BAND_STEP = 1.075
 
+# Switch as the logic and the pump make it. A what-if setting moves the pump current or the
+# resistor change to a time after int_mode.
+AS_BUILT = {"pump_delay": 0.0, "resistor_delay": 0.0}
+
 # Gauss-Legendre nodes for the oscillator's phase, on panels of at most PANEL seconds
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
 PANEL = 0.25e-9
@@ -111,21 +115,25 @@ def kick_code(ratio_from, ratio_to, band_from, band_to):
 class Loop:
     """Event-driven loop: pump pulses, whole filter state, oscillator, divider and the logic's switch"""
 
-    def __init__(self, p, mode="hybrid", timer=125):
+    def __init__(self, p, mode="hybrid", timer=125, switch=None):
         if mode not in MODES:
             raise ValueError(f"unknown mode {mode!r}")
+        switch = dict(AS_BUILT, **(switch or {}))
+        if set(switch) != set(AS_BUILT):
+            raise ValueError(f"unknown switch settings {sorted(set(switch) - set(AS_BUILT))}")
         self.p = p
         self.mode = mode
         self.timer = timer
         self.curves = curves(p)
         self.divider_delay = p["delays"]["divider_s"]
         self.on_time = p["pump"]["on_time_s"]
+        self.pump_delay = switch["pump_delay"]
+        self.resistor_delay = switch["resistor_delay"]
+        self.actions = []
 
         # time and reference
         self.t = 0.0
-        self.ref_origin = 0.0
-        self.next_rise = 1
-        self.next_fall = 0
+        self.next_rise = self.next_fall = 0
 
         # pump and detector
         self.up = self.dn = False
@@ -147,7 +155,6 @@ class Loop:
 
         # logic
         self.int_mode = False
-        self.running = False
         self.timer_count = 0
         self.timer_done = False
         self.reference_acc = 0
@@ -160,6 +167,7 @@ class Loop:
         self.div_edges = []
         self.compared = {"ref": [], "fb": []}
         self.switches = []
+        self.switch_states = []
         self.returns = []
         self.watch_from = math.inf
         self.peak_hz = 0.0
@@ -175,17 +183,41 @@ class Loop:
             raise ModelError(f"no tuning curve for band {self.band_target}")
 
     def set_mode(self, integer):
-        pump, lf = self.p["pump"], self.p["filter"]
         self.int_mode = integer
+        self.set_pump(integer)
+        self.set_resistor(integer)
+
+    def set_pump(self, integer):
+        pump = self.p["pump"]
         self.icp = pump["icp_int_a"] if integer else pump["icp_frac_a"]
-        self.filter.r = lf["r_int_ohm"] if integer else lf["r_frac_ohm"]
         self.steady = pump["leak_int_a"] if integer else pump["offset_a"][str(self.ratio)]
 
-    def ref_rise(self, index):
-        return self.ref_origin + index * T_REF
+    def set_resistor(self, integer):
+        lf = self.p["filter"]
+        self.filter.r = lf["r_int_ohm"] if integer else lf["r_frac_ohm"]
 
-    def ref_fall(self, index):
-        return self.ref_origin + (index + 0.5) * T_REF
+    def switch_to_integer(self):
+        lf = self.filter
+        equalised = float(self.curves[self.band](lf.charge / lf.total)) / (self.ratio * F_REF / 4) - 1
+        self.switch_states.append({"c1_minus_c2_v": lf.across, "equalised_ppm": equalised * 1e6})
+
+        # The pump and resistor follow int_mode unless a delay is asked for.
+        self.int_mode = True
+        for delay, change in ((self.pump_delay, self.set_pump), (self.resistor_delay, self.set_resistor)):
+            if delay > 0:
+                self.actions.append((self.t + delay, change))
+            else:
+                change(True)
+        self.ref_quarter = self.fb_quarter = 0
+        self.switches.append(self.t)
+
+    @staticmethod
+    def ref_rise(index):
+        return index * T_REF
+
+    @staticmethod
+    def ref_fall(index):
+        return (index + 0.5) * T_REF
 
     def start_locked(self, ratio, integer, start_error=0.0, vctrl=None, band=None):
         """Reference edge 0 at t = 0 and the zero-accumulator divider edge START_ERROR before it"""
@@ -198,7 +230,6 @@ class Loop:
         lf = self.p["filter"]
         self.filter = Filter(lf["c1_f"], lf["c2_f"], lf["r_int_ohm"], vctrl)
         self.set_mode(integer)
-        self.running = True
         self.timer_done = integer
 
         # The detector runs from the falling edge before reference edge 0.
@@ -306,8 +337,6 @@ class Loop:
     # reference edges and the logic
     def reference_rise(self):
         self.next_rise += 1
-        if not self.running:
-            return
         self.reference_acc = (self.reference_acc + self.k) % 4
         self.timer_count += 1
         if not self.timer_done and self.timer_count >= self.timer and self.mode != "fractional":
@@ -332,10 +361,8 @@ class Loop:
                 self.load_request()
                 return
         zero_next = self.k == 0 or (self.reference_acc + self.k) % 4 == 0
-        if self.running and self.timer_done and zero_next and not self.int_mode:
-            self.set_mode(True)
-            self.ref_quarter = self.fb_quarter = 0
-            self.switches.append(self.t)
+        if self.timer_done and zero_next and not self.int_mode:
+            self.switch_to_integer()
 
     def load_request(self):
         ratio, kick = self.request
@@ -358,7 +385,8 @@ class Loop:
                       (self.reset_at, 1),
                       (self.kick_until if self.kick_until > self.t else math.inf, 2),
                       (self.ref_rise(self.next_rise), 3),
-                      (self.ref_fall(self.next_fall), 4)]
+                      (self.ref_fall(self.next_fall), 4),
+                      (min(a[0] for a in self.actions) if self.actions else math.inf, 5)]
             t_next, kind = min(events)
             if t_next > stop:
                 if not self.advance(stop):
@@ -374,6 +402,10 @@ class Loop:
                 self.reference_rise()
             elif kind == 4:
                 self.reference_fall()
+            elif kind == 5:
+                action = min(self.actions, key=lambda a: a[0])
+                self.actions.remove(action)
+                action[1](True)
 
     # records
     def phase_errors(self, integer):
@@ -408,9 +440,9 @@ class Loop:
         return float(ends[np.nonzero(bad)[0][-1]] - request), ends, average
 
 
-def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid"):
+def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=None):
     """One channel request from a locked loop, settling measured from the request"""
-    loop = Loop(p, mode, timer)
+    loop = Loop(p, mode, timer, switch)
     loop.start_locked(ratio_from, integer=mode != "fractional")
 
     # Place the request so that the logic is ready just after a return edge has passed, the longest wait.
@@ -432,27 +464,61 @@ def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid"):
     result = {"from": ratio_from, "to": ratio_to, "settle_ns": settle * 1e9, "peak_hz": loop.peak_hz,
               "peak_average_hz": float(np.max(average[ends > request])),
               "first_integer_error_ps": None, "integer_tail_ns": None, "switch_ns": None,
+              "switch_c1_minus_c2_mv": None, "switch_equalised_ppm": None,
               "kick_half_cycles": kick, "vctrl_min_v": loop.vctrl_range[0], "vctrl_max_v": loop.vctrl_range[1]}
-    switches = [t for t in loop.switches if t > request]
+    switches = [(t, state) for t, state in zip(loop.switches, loop.switch_states) if t > request]
     if switches:
-        switch = switches[0]
+        switch, state = switches[0]
         refs, errors = loop.phase_errors(True)
         after = errors[refs > switch]
         result["switch_ns"] = (switch - request) * 1e9
+        result["switch_c1_minus_c2_mv"] = state["c1_minus_c2_v"] * 1e3
+        result["switch_equalised_ppm"] = state["equalised_ppm"]
         result["first_integer_error_ps"] = float(after[0]) * 1e12 if after.size else None
         result["integer_tail_ns"] = max(0.0, settle - (switch - request)) * 1e9
     return result
+
+
+def zero_edge_error(p, ratio, offset_a=None, length=400e-9):
+    """Fractional steady state: feedback minus reference at the zero-accumulator edge"""
+    if offset_a is not None:
+        p = dict(p, pump=dict(p["pump"], offset_a=dict(p["pump"]["offset_a"], **{str(ratio): offset_a})))
+    loop = Loop(p, "fractional")
+    loop.start_locked(ratio, integer=False)
+    loop.run(length)
+    _, errors = loop.phase_errors(False)
+    period = accumulator_period(ratio % 4)
+    last = (errors.size - 1) // period * period
+    if np.isnan(errors[last]):
+        raise ModelError(f"channel {ratio} has no divider edge near its last zero-accumulator edge")
+    return float(errors[last])
+
+
+def null_offset(p, ratio):
+    """Offset current into vctrl that puts the zero-accumulator edge on time, by the secant rule"""
+    x0 = p["pump"]["offset_a"][str(ratio)]
+    e0 = zero_edge_error(p, ratio, x0)
+    x1 = x0 + 0.01 * p["pump"]["icp_int_a"]
+    e1 = zero_edge_error(p, ratio, x1)
+    for _ in range(8):
+        if abs(e1) < 0.01e-12:
+            return x1
+        if e1 == e0:
+            raise ModelError(f"the offset current does not move channel {ratio}'s zero-accumulator edge")
+        x0, e0, x1 = x1, e1, x1 - e1 * (x1 - x0) / (e1 - e0)
+        e1 = zero_edge_error(p, ratio, x1)
+    raise ModelError(f"no offset current puts channel {ratio}'s zero-accumulator edge on time")
 
 
 def one_channel_steps():
     return [(r, r + 1) for r in range(20, 32)] + [(r + 1, r) for r in range(20, 32)]
 
 
-def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None):
+def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, switch=None):
     """Every one-channel step up and down (or the given STEPS), and the worst settling time"""
     results = []
     for ratio_from, ratio_to in steps or one_channel_steps():
-        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode))
+        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode, switch))
         if progress:
             progress(results[-1])
     return {"settle_ns": max(result["settle_ns"] for result in results), "steps": results}

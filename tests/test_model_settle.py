@@ -132,3 +132,33 @@ def test_agreement_of_known_lists():
         settle.agreement_pct(model, transistor, 1, 6)
     with pytest.raises(ValueError):
         settle.agreement_pct(model, np.zeros(12), 1, 8)
+
+
+def test_null_offset_puts_the_zero_edge_on_time(p):
+    for ratio in (21, 23):
+        linear = p["pump"]["offset_a"][str(ratio)]
+        nulling = settle.null_offset(p, ratio)
+        assert abs(settle.zero_edge_error(p, ratio, nulling)) < 0.05e-12
+        # One LSB of Icp/100 moves the pattern by about 5 ps, so the trim stays within a few LSB.
+        assert abs(nulling - linear) < 4 * p["pump"]["icp_int_a"] / 100
+        # A larger sink makes the edge later, and a smaller one earlier.
+        assert settle.zero_edge_error(p, ratio, nulling - 0.2e-6) > 2e-12
+        assert settle.zero_edge_error(p, ratio, nulling + 0.2e-6) < -2e-12
+
+
+def test_switch_records_the_filter_state(p):
+    result = settle.step(p, 20, 21, 125)
+    # The offset current draws C1 below C2 through R/4 between the fractional pulses.
+    assert result["switch_c1_minus_c2_mv"] < -2
+    clean = settle.step(p, 22, 24, 125)
+    assert abs(clean["switch_c1_minus_c2_mv"]) < 1
+    assert abs(clean["first_integer_error_ps"]) < 2
+
+
+def test_delayed_switch_settings(p):
+    as_built = settle.step(p, 20, 21, 125)
+    delayed = settle.step(p, 20, 21, 125, switch={"pump_delay": 1.1e-9, "resistor_delay": 1.1e-9})
+    assert delayed["switch_ns"] == as_built["switch_ns"]
+    assert delayed["first_integer_error_ps"] != as_built["first_integer_error_ps"]
+    with pytest.raises(ValueError):
+        settle.step(p, 20, 21, 125, switch={"resistor_delay_s": 1e-9})
