@@ -3,11 +3,13 @@
 import argparse
 import copy
 import math
+import re
 import sys
 from pathlib import Path
 
 from . import loop, parameters, settle
 
+RTL = Path(__file__).resolve().parent.parent / "rtl/annex_tile_ctrl.sv"
 ROW_NS = 300.0
 MARGIN_NS = 20.0
 TIMERS = range(60, 201, 10)
@@ -19,6 +21,14 @@ WHAT_IF = [("pump and resistor at the zero edge", {"pump_delay": 1.1e-9, "resist
 
 def say(text):
     print(f"compare: {text}", flush=True)
+
+
+def logic_timer():
+    """TIMER_DEFAULT of the logic"""
+    match = re.search(r"TIMER_DEFAULT\s*=\s*16'd(\d+)", RTL.read_text())
+    if not match:
+        raise ValueError(f"{RTL} holds no TIMER_DEFAULT")
+    return int(match.group(1))
 
 
 def ss_like(p):
@@ -149,22 +159,23 @@ def timer_sweep(p, name):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model.compare")
     parser.add_argument("files", nargs="+", help="parameter files, one a corner")
-    parser.add_argument("--timer", type=int, default=125, help="TIMER for the mode comparison")
+    parser.add_argument("--timer", type=int, default=None, help="TIMER for the mode comparison, else the logic's")
     parser.add_argument("--ss", default=None,
                         help="parameter file for the TIMER sweep; without it the first file moved to ss")
     parser.add_argument("--no-timer-sweep", action="store_true")
     args = parser.parse_args()
     try:
+        timer = args.timer or logic_timer()
         loaded = [(Path(path).name, parameters.load(path)) for path in args.files]
         for name, p in loaded:
-            compare(p, name, args.timer)
-            what_if(p, trimmed_offsets(p, name), name, args.timer)
+            compare(p, name, timer)
+            what_if(p, trimmed_offsets(p, name), name, timer)
         if not args.no_timer_sweep:
             if args.ss:
                 timer_sweep(parameters.load(args.ss), Path(args.ss).name)
             else:
                 timer_sweep(ss_like(loaded[0][1]), f"{loaded[0][0]} moved to ss")
-    except (parameters.ParameterError, settle.ModelError, ValueError) as exc:
+    except (parameters.ParameterError, settle.ModelError, ValueError, OSError) as exc:
         print(f"compare: failed: {exc}", file=sys.stderr)
         sys.exit(1)
 
