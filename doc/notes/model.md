@@ -1,0 +1,109 @@
+# Phase-domain model
+
+The model in model/ is a Python package on NumPy and SciPy. It gives the figures that the transistor loop cannot give within the time CI allows: the phase margin of both modes on every channel, the integrated jitter in integer mode, and the settling of every one-channel step through the mode switch. It reads one parameter file for each corner, which the characterisation benches write from block simulations at that corner. Every figure that it prints is a model figure.
+
+## Parameter file
+
+You load a file with `model.parameters.load(path)`. It checks every key of the file, and it raises `ParameterError` on a missing file, text that is not JSON, a missing key, a wrong type or a number that is not finite. It also checks that every list is in order, that every channel from 20 to 32 is present and that each channel's band has a tuning curve. Channel and band keys stay strings, as in the file. `model.parameters.dump(p, path)` writes the same layout back.
+
+All values are SI and are taken as they are at the corner, so the filter's resistors and capacitors already carry rscale and cscale.
+
+tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21.6 kΩ, C1 0.26 pF, C2 8.5 pF, Kvco/f 0.6 per volt, bands 7.5 % apart, offsets 4·Icp·c/(4N+k)). They are typed into tests/cases/model_nominal.py, which writes the file. Its pump noise, leakage and ring phase noise are round estimates for the tests and are not measurements, so the jitter that it gives is no design figure.
+
+## Functions
+
+| Function | Result |
+|---|---|
+| `loop.phase_margins(p)` | worst margin of each mode, and the margin and crossover of every channel |
+| `noise.jitter(p, carrier_hz)` | integer-mode rms jitter from 10 kHz to 62.5 MHz, the share of each source, and the spectra |
+| `settle.sweep(p, timer, prestep, mode)` | the 24 one-channel steps and the worst settling time |
+| `settle.step(p, ratio_from, ratio_to, timer, prestep, mode)` | one channel request from a locked loop |
+| `settle.loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles)` | the twin of the transistor loop run |
+| `settle.agreement_pct(model, transistors, k, fractional_count)` | the largest difference of the period-averaged errors, in % of the largest transistor error |
+| `settle.zero_edge_error(p, ratio)` | the zero-accumulator edge's error in fractional steady state |
+| `settle.null_offset(p, ratio)` | the offset current that puts that edge on time |
+
+Mode is "hybrid", "integer" (the ordinary narrow loop from the request) or "fractional" (never switches).
+
+## Linear loop
+
+The open-loop gain is G(s) = Icp·Kvco·Z(s)/(N·s)·exp(-sT/2), with Kvco in Hz/V. The filter is C1 on vctrl with R in series with C2, so Z(s) = (1 + sRC2)/(s(C1 + C2)(1 + sRC1C2/(C1 + C2))). The exponential is the detector's hold, half of its period T. Fractional mode uses icp_frac_a, r_frac_ohm, N = (4N+k)/4 and T = 2 ns. Integer mode uses icp_int_a, r_int_ohm, N = 4N+k and T = 8 ns. Each channel is evaluated with Kvco at its lock point and at both window edges, and the channel's figure is the worst of the three.
+
+## Noise
+
+Jitter is an estimate from simulated device noise, for the locked loop in integer mode on the channel nearest the carrier. Three sources are added as power.
+
+| Source | Input | Transfer to the output phase |
+|---|---|---|
+| ring | free-running phase noise at the carrier | 1/(1 + G) |
+| pump | current noise with both sources on, times on_time_s/T | Z(s)·2πKvco/s/(1 + G) |
+| zero resistor | 4kTR at the corner's temperature | C2/((C1 + C2)(1 + sRC1C2/(C1 + C2)))·2πKvco/s/(1 + G) |
+
+The rms jitter is the square root of the integral of 2·L(f) over 10 kHz to 62.5 MHz, divided by 2π times the carrier. A spectrum in the file that does not cover that span raises `NoiseError`, because the model does not extrapolate it.
+
+## Time-domain loop
+
+The loop runs from event to event: rising and falling reference edges, divider edges, the detector's reset and the end of a pre-step kick. Between events the pump current is constant, so the filter is solved exactly. The charge on C1 and C2 grows with the current, and the voltage across R settles towards I·R·C2/(C1 + C2) with the time constant R·C1·C2/(C1 + C2). The oscillator's phase is the integral of the band's tuning curve at vctrl, taken by Gauss-Legendre quadrature, and a divider edge is placed where the phase reaches its count. The measured curve is smoothed by a monotonic cubic and extended along its end slopes outside the measured span.
+
+The pump is a tristate detector. A compared reference edge sets up, a compared divider edge sets dn, and both clear on_time_s after the second of them. The pump carries icp_frac_a or icp_int_a, plus the channel's offset current in fractional mode or the leakage in integer mode. The divider counts N or N+1 oscillator cycles and gives its edge divider_s later. The accumulator adds k at each divider edge, and its carry makes the divider cycle that starts at that edge N+1 long. The detector's and the mode divider's delays are the same on both inputs and are left out.
+
+The logic follows rtl/annex_tile_ctrl.sv. The timer counts rising reference edges from the start or the request. Once it reaches TIMER, the switch is made on the falling reference edge before the reference edge at which the reference-side accumulator returns to zero. At that edge the pump current, the offset or leakage and the zero resistor change together, and both divide-by-4 counters start, so the detector next compares the first reference edge and the first divider edge after the switch and every fourth one after those.
+
+A request becomes active 4 ns after it is made. In integer mode the loop returns to fractional mode on the first falling reference edge at which both divide-by-4 outputs are high. The model places the request so that the logic becomes ready just after such an edge, which is the longest wait (6 ns). The return loads N, k, the offset current and the band. The band moves one step on that edge and one step on each later falling edge, and vctrl carries on. The reference-side accumulator takes the value of the last divider edge. The divider cycle that is running keeps its length, and the new N and k apply from the next divider edge.
+
+The pre-step drives the fractional pump current (the kick leg copies the 4x leg) for a number of reference half-cycles from the return edge. The logic codes that number from nominal values (80 µA, C1 + C2 = 8.76 pF, Kvco/f = 0.6 per volt and 7.5 % a band), so that C2 would start near its new charge.
+
+Settling is measured on the output frequency averaged over one accumulator period (4, 2 or 1 divider cycles for k = 1 or 3, 2, and 0), in a window that slides by one divider edge. The settling time runs from the request to the end of the last window that is more than 100 ppm from the target. A step that is still outside at the end of the run is reported as unsettled.
+
+Each step also reports these figures.
+
+| Figure | Meaning |
+|---|---|
+| switch_ns | int_mode rising, from the request |
+| first_integer_error_ps | the first integer comparison, divider minus reference |
+| integer_tail_ns | settling time less switch_ns, or zero |
+| switch_c1_minus_c2_mv | vctrl less the voltage on C2 at the switch |
+| switch_equalised_ppm | the frequency error once C1 and C2 share their charge with the pump off |
+| peak_hz, peak_average_hz | highest oscillator frequency and highest period average after the request |
+| vctrl_min_v, vctrl_max_v | vctrl extremes after the request |
+
+The model does not limit vctrl to the pump's range or the supply, so a step that drives vctrl there shows it in vctrl_min_v and vctrl_max_v. Noise, up and down mismatch and the TSPC divider's internal timing are not modelled in the time domain.
+
+## Running the comparison
+
+`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, every step in each mode with and without the pre-step, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 12 minutes on one core.
+
+## Results on the nominal file
+
+These are model figures from `make compare` on tests/cases/model_nominal.json with TIMER 110.
+
+| Figure | Without pre-step | With pre-step |
+|---|---|---|
+| Phase margin, fractional and integer | 62.5° and 62.5° | |
+| Worst settling, hybrid | 341.0 ns | 369.0 ns |
+| Worst settling, integer only | 959.0 ns | 967.0 ns |
+| Worst settling, fractional only | 203.1 ns | 213.0 ns |
+| Worst settling, fractional only, moved to ss | 275.1 ns | |
+| Smallest TIMER within 280 ns, moved to ss | none (best 441.0 ns at 160) | none (best 441.0 ns at 160) |
+
+The hybrid loop misses the specification's 300 ns at the nominal values. Every step into a channel with k = 1, 2 or 3 leaves the switch with a first integer error of 7.6 to 15.8 ps and an integer tail of 61 to 109 ns. Steps into k = 0 channels switch within 2 ps.
+
+## Findings
+
+### Offset codes from the linear formula
+
+In fractional steady state the zero-accumulator edge sits 5.5 to 7.8 ps early for k = 1 and 2 and 10.5 to 14.1 ps late for k = 3, with offsets of exactly 4·Icp·c/(4N+k). The formula assumes that the pattern is the ideal one of c·Tvco/4 steps. Each fractional pulse (up to 310 ps at 80 µA) lifts C1 by up to 95 mV, and the oscillator runs fast for a time constant of 1.4 ns after it, which moves the later edges of the pattern. The offset that nulls the edge is 1.1 to 1.5 LSB more sink for k = 1 and 2 and 2.1 to 2.8 LSB more source for k = 3 (LSB = Icp/100). `make compare` prints this table, and you can take it as a correction to the codes, which then brings the first integer error within 5.5 ps.
+
+### C1 and C2 apart at the switch
+
+The nulled offsets leave the integer tails about as long (up to 109 ns). At the switch, C1 is 6 to 9 mV below C2 for k = 1 and 3 and 9 to 13 mV above it for k = 2. The last fractional pulse, 1 ns before the switch, and the offset current's drop across R/4 set the difference. For k = 2 that pulse is the largest of the pattern. With R four times larger the two equalise over 5.4 ns, and the oscillator gathers about 20 ps of error in the first integer period. The design review gives the same picture from the first transistor loop run at tt (DR18), with vctrl 6.6 mV below its lock value at the switch and 22 ps in the second integer comparison. Sharing the charge also leaves a frequency error of up to 360 ppm, which the 5 MHz loop takes about 100 ns to remove.
+
+Two other timings were tried in the model with the nulled offsets. Changing the pump and the resistor at the zero edge (1.1 ns after int_mode) brings the first error within 1.7 ps but leaves tails of up to 117 ns. Changing the resistor 4 ns after int_mode shortens the k = 1 and k = 3 tails to 21 ns, but the k = 2 tail grows to 125 ns and the k = 0 tail to 83 ns. Neither meets the specification's 300 ns.
+
+### Pre-step through the pump
+
+The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
+
+### Slow corner
+
+With the nominal file moved to the slow corner the fractional loop alone needs 275.1 ns, and no TIMER from 60 to 200 brings the hybrid loop within 280 ns, with or without the pre-step. A switch before the fractional loop has settled leaves the narrow loop a large error, and its settling time then grows by 6 ns for each reference cycle that the timer is shortened.
