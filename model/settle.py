@@ -53,12 +53,13 @@ class TuningCurve:
 
     def vctrl_at(self, f):
         """vctrl that gives F, inside the measured span"""
-        if np.any(np.diff(self.table) <= 0):
-            raise ModelError("tuning curve is not monotonic, so its lock point is not unique")
-        if not self.table[0] <= f <= self.table[-1]:
-            raise ModelError(f"{f / 1e9:.4f} GHz is outside the band's curve "
-                             f"({self.table[0] / 1e9:.4f} to {self.table[-1] / 1e9:.4f} GHz)")
-        return float(np.interp(f, self.table, self.grid))
+        above = self.table >= f
+        crossings = np.nonzero(above[1:] != above[:-1])[0]
+        if crossings.size != 1:
+            raise ModelError(f"the band's curve crosses {f / 1e9:.4f} GHz {crossings.size} times, once expected")
+        i = crossings[0]
+        share = (f - self.table[i]) / (self.table[i + 1] - self.table[i])
+        return float(self.grid[i] + share * (self.grid[i + 1] - self.grid[i]))
 
 
 class Filter:

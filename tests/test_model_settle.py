@@ -162,3 +162,29 @@ def test_delayed_switch_settings(p):
     assert delayed["first_integer_error_ps"] != as_built["first_integer_error_ps"]
     with pytest.raises(ValueError):
         settle.step(p, 20, 21, 125, switch={"resistor_delay_s": 1e-9})
+
+
+def test_filter_charges_c1_first_then_shares():
+    lf = settle.Filter(1e-12, 9e-12, 10e3, 0.3)
+    tau = 10e3 * 1e-12 * 9e-12 / 10e-12
+    assert lf.tau == pytest.approx(tau)
+
+    # A step of current first lands on C1 alone, then flows on through R.
+    assert lf.vctrl_at(10e-6, np.array([1e-15]))[0] == pytest.approx(0.3 + 10e-6 * 1e-15 / 1e-12, rel=1e-9)
+    lf.advance(10e-6, tau * math.log(2))
+    assert lf.across == pytest.approx(10e-6 * tau / 1e-12 / 2)
+    assert lf.charge == pytest.approx(10e-12 * 0.3 + 10e-6 * tau * math.log(2))
+
+    # With no current the charge stays and the voltage across R decays.
+    across = lf.across
+    lf.advance(0.0, tau)
+    assert lf.across == pytest.approx(across / math.e)
+
+
+def test_tuning_curve_lock_point():
+    v = np.linspace(0.15, 0.55, 9)
+    curve = settle.TuningCurve(v, 3e9 * (1 + 0.6 * (v - 0.325)))
+    assert curve.vctrl_at(3e9 * (1 + 0.6 * 0.05)) == pytest.approx(0.375, abs=1e-6)
+    assert float(curve(0.6)) == pytest.approx(3e9 * (1 + 0.6 * 0.275), rel=1e-9)
+    with pytest.raises(settle.ModelError):
+        curve.vctrl_at(5e9)
