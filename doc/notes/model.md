@@ -53,6 +53,8 @@ A request becomes active 4 ns after it is made. In integer mode the loop returns
 
 The pre-step drives the fractional pump current (the kick leg copies the 4x leg) for a number of reference half-cycles from the return edge. The logic codes that number from nominal values (80 µA, C1 + C2 = 8.76 pF, Kvco/f = 0.6 per volt and 7.5 % a band), so that C2 would start near its new charge.
 
+The twin of the transistor loop run starts on the falling reference edge before the first compared reference edge, with C1 and C2 both at vctrl_v, the detector enabled and the offset current flowing. The zero-accumulator divider edge leaves start_error_s before that reference edge. Take vctrl_v from the transistor run at that falling edge (or its initial condition), not at the compared edge itself. In the first loop run at tt the offset current and the first pulse had already pulled vctrl from 285.3 to 268.1 mV by the compared edge, and a twin started from the lower value begins 37 MHz slow.
+
 Settling is measured on the output frequency averaged over one accumulator period (4, 2 or 1 divider cycles for k = 1 or 3, 2, and 0), in a window that slides by one divider edge. The settling time runs from the request to the end of the last window that is more than 100 ppm from the target. A step that is still outside at the end of the run is reported as unsettled.
 
 Each step also reports these figures.
