@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import loop, parameters, settle
 
 RTL = Path(__file__).resolve().parent.parent / "rtl/annex_tile_ctrl.sv"
@@ -111,6 +113,22 @@ def what_if(p, trimmed, name, timer):
               f"{worst_first:.2f} ps, longest tail by k " + ", ".join(f"{k}: {text(t)}" for k, t in tails.items()))
 
 
+def loop_runs(p, name):
+    """The transistor loop run's figures from its twin, on channels 21 to 23"""
+    say(f"{name}: loop-run twins, 50 ps start, TIMER 32, 16 integer cycles")
+    print(f"{'ratio':>5} {'lock_error_ps':>14} {'switch_excess_ps':>17} {'pre_switch_peak_ps':>19}")
+    for ratio in (21, 22, 23):
+        channel = p["ring"]["channels"][str(ratio)]
+        run = settle.loop_run(p, ratio, channel["band"], channel["vctrl_v"], 50e-12, 32, 16)
+        errors, count = run["errors_s"], run["fractional_count"]
+        period = settle.accumulator_period(ratio % 4)
+        zero_edges = errors[:count][::period][-(16 // period):]
+        integer = errors[count:]
+        pre = np.max(np.abs(zero_edges))
+        print(f"{ratio:>5} {np.max(np.abs(integer[-8:])) * 1e12:>14.2f} "
+              f"{(np.max(np.abs(integer[:8])) - pre) * 1e12:>17.2f} {pre * 1e12:>19.2f}")
+
+
 def compare(p, name, timer):
     say(f"{name}: phase margins")
     margins = loop.phase_margins(p)
@@ -169,6 +187,7 @@ def main():
         loaded = [(Path(path).name, parameters.load(path)) for path in args.files]
         for name, p in loaded:
             compare(p, name, timer)
+            loop_runs(p, name)
             what_if(p, trimmed_offsets(p, name), name, timer)
         if not args.no_timer_sweep:
             if args.ss:
