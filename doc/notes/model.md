@@ -73,7 +73,7 @@ The model does not limit vctrl to the pump's range or the supply, so a step that
 
 ## Running the comparison
 
-`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, every step in each mode with and without the pre-step, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 12 minutes on one core.
+`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 12 minutes on one core.
 
 ## Results on the nominal file
 
@@ -87,6 +87,14 @@ These are model figures from `make compare` on tests/cases/model_nominal.json wi
 | Worst settling, fractional only | 203.1 ns | 213.0 ns |
 | Worst settling, fractional only, moved to ss | 275.1 ns | |
 | Smallest TIMER within 280 ns, moved to ss | none (best 441.0 ns at 160) | none (best 441.0 ns at 160) |
+
+The twin of the transistor loop run (50 ps start, TIMER 32, 16 integer cycles) gives these figures on the nominal file, measured as the loop bench measures them.
+
+| Ratio | lock_error_ps | switch_excess_ps | Pre-switch peak, ps |
+|---|---|---|---|
+| 21 | 6.71 | 9.10 | 4.27 |
+| 22 | 5.62 | 29.38 | 4.10 |
+| 23 | 19.71 | 19.47 | 19.88 |
 
 The hybrid loop misses the specification's 300 ns at the nominal values. Every step into a channel with k = 1, 2 or 3 leaves the switch with a first integer error of 7.6 to 15.8 ps and an integer tail of 61 to 109 ns. Steps into k = 0 channels switch within 2 ps.
 
