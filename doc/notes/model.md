@@ -98,6 +98,24 @@ The twin of the transistor loop run (50 ps start, TIMER 32, 16 integer cycles) g
 
 The hybrid loop misses the specification's 300 ns at the nominal values. Every step into a channel with k = 1, 2 or 3 leaves the switch with a first integer error of 7.6 to 15.8 ps and an integer tail of 61 to 109 ns. Steps into k = 0 channels switch within 2 ps.
 
+## Results at the corners
+
+The parameter files below were written by `python3 benches/pll.py model --corner X` from block simulations of the schematic at that corner, and the figures come from the model run on them with `python3 -m model.compare FILE` (TIMER 110 from the logic). The TIMER sweep at ss used the ss file itself (`--ss`).
+
+| Figure | tt | ss |
+|---|---|---|
+| Phase margin, fractional and integer | 60.0° and 59.9° | 60.2° and 60.1° |
+| Worst settling, hybrid, without and with pre-step | 337.0 and 329.0 ns | 801.0 and 825.0 ns |
+| Worst settling, integer only, without and with pre-step | 975.0 and 943.0 ns | 1415.0 and 1407.0 ns |
+| Worst settling, fractional only, without and with pre-step | 194.9 and 205.0 ns | 297.1 and 299.1 ns |
+| Smallest TIMER within 280 ns | | none (best 477.0 ns at 170, with or without pre-step) |
+| Loop-run twin, ratio 21, lock_error_ps and switch_excess_ps | 9.18 and 23.64 | 5.44 and 6.35 |
+| Loop-run twin, ratio 22 | 4.21 and 39.72 | 5.80 and 35.17 |
+| Loop-run twin, ratio 23 | 13.47 and 25.16 | 14.72 and 30.91 |
+| Zero-accumulator edge with the table's codes, k = 1, 2 and 3 | -4.5 to -2.3, -8.0 to -6.0, 13.6 to 16.1 ps | -3.6 to -0.2, -5.3 to -3.9, 7.1 to 8.7 ps |
+
+At tt the model's twin gives 23.6 ps of switch excess on channel 21 where the latest transistor loop run at tt (`python3 benches/pll.py loop --corner tt`) gave 20.1 ps, and 9.2 ps of lock error where it gave 9.5 ps. At ss the fractional loop alone needs 297 ns, so no TIMER can meet the specification's 300 ns with 20 ns to spare. With TIMER 110 the switch comes at 232 ns, before the fractional loop has settled, and the narrow loop then takes up to 571 ns more.
+
 ## Findings
 
 ### Offset codes from the linear formula
