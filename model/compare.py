@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, parameters, settle
+from . import loop, noise, parameters, settle
 
 RTL = Path(__file__).resolve().parent.parent / "rtl/annex_tile_ctrl.sv"
 ROW_NS = 300.0
@@ -135,6 +135,13 @@ def compare(p, name, timer):
     print(f"pm_fractional_deg = {margins['fractional_deg']:.2f}")
     print(f"pm_integer_deg = {margins['integer_deg']:.2f}")
 
+    # jitter at the channels either side of 3.2 GHz
+    say(f"{name}: integer-mode jitter, an estimate from the file's device noise")
+    for carrier in (3.125e9, 3.25e9):
+        result = noise.jitter(p, carrier)
+        shares = ", ".join(f"{source} {value * 1e12:.3f}" for source, value in result["by_source"].items())
+        print(f"jitter_ps at {carrier / 1e9:.3f} GHz = {result['rms_s'] * 1e12:.3f} ({shares})")
+
     # each mode, with and without the pre-step
     worst = {}
     for prestep in (False, True):
@@ -194,7 +201,7 @@ def main():
                 timer_sweep(parameters.load(args.ss), Path(args.ss).name)
             else:
                 timer_sweep(ss_like(loaded[0][1]), f"{loaded[0][0]} moved to ss")
-    except (parameters.ParameterError, settle.ModelError, ValueError, OSError) as exc:
+    except (parameters.ParameterError, settle.ModelError, noise.NoiseError, ValueError, OSError) as exc:
         print(f"compare: failed: {exc}", file=sys.stderr)
         sys.exit(1)
 
