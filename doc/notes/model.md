@@ -73,7 +73,7 @@ The model does not limit vctrl to the pump's range or the supply, so a step that
 
 ## Running the comparison
 
-`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 4 minutes on one core.
+`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, the jitter at 3.125 and 3.25 GHz, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 4 minutes on one core.
 
 ## Results on the nominal file
 
@@ -100,21 +100,23 @@ The hybrid loop misses the specification's 300 ns at the nominal values. Every s
 
 ## Results at the corners
 
-The parameter files below were written by `python3 benches/pll.py model --corner X` from block simulations of the schematic at that corner, and the figures come from the model run on them with `python3 -m model.compare FILE` (TIMER 110 from the logic). The TIMER sweep at ss used the ss file itself (`--ss`).
+The parameter files below were written by `python3 benches/pll.py model --corner X` from block simulations of the schematic at that corner, and the figures come from the model run on them with `python3 -m model.compare FILE` (TIMER 110 from the logic). The TIMER sweep at ss used the ss file itself (`--ss`), and the ff run left the sweep out (`--no-timer-sweep`).
 
-| Figure | tt | ss |
-|---|---|---|
-| Phase margin, fractional and integer | 60.0° and 59.9° | 60.2° and 60.1° |
-| Worst settling, hybrid, without and with pre-step | 337.0 and 329.0 ns | 801.0 and 825.0 ns |
-| Worst settling, integer only, without and with pre-step | 975.0 and 943.0 ns | 1415.0 and 1407.0 ns |
-| Worst settling, fractional only, without and with pre-step | 194.9 and 205.0 ns | 297.1 and 299.1 ns |
-| Smallest TIMER within 280 ns | | none (best 477.0 ns at 170, with or without pre-step) |
-| Loop-run twin, ratio 21, lock_error_ps and switch_excess_ps | 9.18 and 23.64 | 5.44 and 6.35 |
-| Loop-run twin, ratio 22 | 4.21 and 39.72 | 5.80 and 35.17 |
-| Loop-run twin, ratio 23 | 13.47 and 25.16 | 14.72 and 30.91 |
-| Zero-accumulator edge with the table's codes, k = 1, 2 and 3 | -4.5 to -2.3, -8.0 to -6.0, 13.6 to 16.1 ps | -3.6 to -0.2, -5.3 to -3.9, 7.1 to 8.7 ps |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Phase margin, fractional and integer | 60.0° and 59.9° | 60.2° and 60.1° | 60.1° and 60.0° |
+| Jitter at 3.125 and 3.25 GHz | 5.50 and 5.67 ps | 6.62 and 7.30 ps | 4.67 and 4.47 ps |
+| Ring's share at 3.25 GHz | 5.48 ps | 7.11 ps | 4.31 ps |
+| Worst settling, hybrid, without and with pre-step | 337.0 and 329.0 ns | 801.0 and 825.0 ns | 353.0 and 525.0 ns |
+| Worst settling, integer only, without and with pre-step | 975.0 and 943.0 ns | 1415.0 and 1407.0 ns | 631.0 and 681.0 ns |
+| Worst settling, fractional only, without and with pre-step | 194.9 and 205.0 ns | 297.1 and 299.1 ns | 137.2 and 157.0 ns |
+| Smallest TIMER within 280 ns | not run | none (best 477.0 ns at 170, with or without pre-step) | not run |
+| Loop-run twin, ratio 21, lock_error_ps and switch_excess_ps | 9.18 and 23.64 | 5.44 and 6.35 | 2.91 and 18.93 |
+| Loop-run twin, ratio 22 | 4.21 and 39.72 | 5.80 and 35.17 | 1.96 and 34.45 |
+| Loop-run twin, ratio 23 | 13.47 and 25.16 | 14.72 and 30.91 | 19.63 and 12.46 |
+| Zero-accumulator edge with the table's codes, k = 1, 2 and 3 | -4.5 to -2.3, -8.0 to -6.0, 13.6 to 16.1 ps | -3.6 to -0.2, -5.3 to -3.9, 7.1 to 8.7 ps | -2.5 to -0.5, -11.7 to -9.4, 17.1 to 19.9 ps |
 
-At tt the model's twin gives 23.6 ps of switch excess on channel 21 where the latest transistor loop run at tt (`python3 benches/pll.py loop --corner tt`) gave 20.1 ps, and 9.2 ps of lock error where it gave 9.5 ps. At ss the fractional loop alone needs 297 ns, so no TIMER can meet the specification's 300 ns with 20 ns to spare. With TIMER 110 the switch comes at 232 ns, before the fractional loop has settled, and the narrow loop then takes up to 571 ns more.
+At tt the model's twin gives 23.6 ps of switch excess on channel 21 where the latest transistor loop run at tt (`python3 benches/pll.py loop --corner tt`) gave 20.1 ps, and 9.2 ps of lock error where it gave 9.5 ps. At ss the fractional loop alone needs 297 ns, so no TIMER can meet the specification's 300 ns with 20 ns to spare. With TIMER 110 the switch comes at 232 ns, before the fractional loop has settled, and the narrow loop then takes up to 571 ns more. At ff the fractional loop settles in 137 ns, but the switch still leaves tails of up to 121 ns. The jitter is a model estimate from the simulated device noise in each file, and the ring's own phase noise sets most of it.
 
 ## Findings
 
@@ -130,7 +132,7 @@ Two other timings were tried in the model with the nulled offsets. Changing the 
 
 ### Pre-step through the pump
 
-The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
+The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the kick on the step from 23 to 22 (18 half-cycles) slips the detector by a cycle, so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
 
 ### Slow corner
 
