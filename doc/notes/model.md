@@ -132,7 +132,7 @@ Two other timings were tried in the model with the nulled offsets. Changing the 
 
 ### Pre-step through the pump
 
-The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the kick on the step from 23 to 22 (18 half-cycles) slips the detector by a cycle, so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
+The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the step from 23 to 22 moves two bands, and its kick (18 half-cycles) slips the detector by a cycle (112 divider edges against 111 reference edges before the switch), so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
 
 ### Slow corner
 
