@@ -122,7 +122,7 @@ At tt the model's twin gives 23.6 ps of switch excess on channel 21 where the la
 
 ### Offset codes from the linear formula
 
-In fractional steady state the zero-accumulator edge sits 5.5 to 7.8 ps early for k = 1 and 2 and 10.5 to 14.1 ps late for k = 3, with offsets of exactly 4·Icp·c/(4N+k). The formula assumes that the pattern is the ideal one of c·Tvco/4 steps. Each fractional pulse (up to 310 ps at 80 µA) lifts C1 by up to 95 mV, and the oscillator runs fast for a time constant of 1.4 ns after it, which moves the later edges of the pattern. The offset that nulls the edge is 1.1 to 1.5 LSB more sink for k = 1 and 2 and 2.1 to 2.8 LSB more source for k = 3 (LSB = Icp/100). `make compare` prints this table, and you can take it as a correction to the codes, which then brings the first integer error within 5.5 ps.
+On the nominal file, in fractional steady state, the zero-accumulator edge sits 5.5 to 7.8 ps early for k = 1 and 2 and 10.5 to 14.1 ps late for k = 3, with offsets of exactly 4·Icp·c/(4N+k). The formula assumes that the pattern is the ideal one of c·Tvco/4 steps. Each fractional pulse (up to 310 ps at 80 µA) lifts C1 by up to 95 mV, and the oscillator runs fast for a time constant of 1.4 ns after it, which moves the later edges of the pattern. The offset that nulls the edge is 1.1 to 1.5 LSB more sink for k = 1 and 2 and 2.1 to 2.8 LSB more source for k = 3 (LSB = Icp/100). `make compare` prints this table, and you can take it as a correction to the codes, which then brings the first integer error within 5.5 ps.
 
 ### C1 and C2 apart at the switch
 
@@ -132,7 +132,7 @@ Two other timings were tried in the model with the nulled offsets. Changing the 
 
 ### Pre-step through the pump
 
-The planned kick makes settling worse (369.0 ns against 341.0 ns). The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the step from 23 to 22 moves two bands, and its kick (18 half-cycles) slips the detector by a cycle (112 divider edges against 111 reference edges before the switch), so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
+The planned kick makes the worst step slower on the nominal file (369.0 ns against 341.0 ns), at ss (825.0 against 801.0 ns) and at ff (525.0 against 353.0 ns), and gains 8 ns at tt. The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the step from 23 to 22 moves two bands, and its kick (18 half-cycles) slips the detector by a cycle (112 divider edges against 111 reference edges before the switch), so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
 
 ### Slow corner
 
