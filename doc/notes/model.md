@@ -73,7 +73,7 @@ The model does not limit vctrl to the pump's range or the supply, so a step that
 
 ## Running the comparison
 
-`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, the jitter at 3.125 and 3.25 GHz, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 4 minutes on one core.
+`make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, the jitter at 3.125 and 3.25 GHz, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 5 minutes on one core.
 
 ## Results on the nominal file
 
