@@ -165,15 +165,21 @@ def channel_entry(v, f, band, point):
 
 
 # waveform measurements
-def segment_frequencies(t, v, level, count, lead, settle, span):
-    """Mean frequency in each stepped segment, from the rising crossings inside its span"""
+def segment_frequencies(t, v, level, count, lead, settle, span, slow=False):
+    """Mean frequency in each stepped segment, from the rising crossings inside its span.
+
+    With SLOW set, a segment with fewer than two edges gives nan (slower than one cycle a span)
+    in place of an error."""
     edges = measure.crossings(t, v, level)
     freqs = []
     for index in range(count):
         start = lead + index * (settle + span) + settle
         inside = edges[(edges > start) & (edges < start + span)]
-        if inside.size < 3:
-            raise measure.MeasureError(f"segment {index}: fewer than three edges")
+        if inside.size < 2:
+            if not slow:
+                raise measure.MeasureError(f"segment {index}: fewer than two edges")
+            freqs.append(math.nan)
+            continue
         freqs.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(freqs)
 
@@ -319,7 +325,7 @@ def _loaded_ring(corner, controls, nsel=0):
     return controls + lines
 
 
-def ring_points(corner, points, name):
+def ring_points(corner, points, name, slow=False):
     """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient"""
     vdd = corner.vdd
     segment = SWEEP_SETTLE + SWEEP_SPAN
@@ -335,7 +341,7 @@ def ring_points(corner, points, name):
     ngrun.run("\n".join(lines), corner, name)
     data = _table(corner.workdir / f"{name}.txt", 2)
     return segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
-                               SWEEP_SETTLE, SWEEP_SPAN)
+                               SWEEP_SETTLE, SWEEP_SPAN, slow)
 
 
 def _table(path, columns, rows=2):
@@ -353,10 +359,10 @@ def _split(items, parts=PARALLEL):
     return [items[i:i + size] for i in range(0, len(items), size)]
 
 
-def sweep(corner, points, name):
+def sweep(corner, points, name, slow=False):
     """Frequencies of POINTS, split over two decks that run at once"""
     groups = _split(points)
-    jobs = [(ring_points, (_in_thread(corner, f"{name}{i}"), group, f"{name}{i}"))
+    jobs = [(ring_points, (_in_thread(corner, f"{name}{i}"), group, f"{name}{i}", slow))
             for i, group in enumerate(groups)]
     return np.concatenate(run_parallel(jobs))
 
@@ -364,13 +370,14 @@ def sweep(corner, points, name):
 def characterise_ring(corner, ratios=RATIOS):
     """Each channel's band, lock point and gains, and the curves of the bands in use"""
     say(BENCH, f"ring: every band at {WINDOW_MIDDLE} V, {corner.name}")
-    middle = sweep(corner, [(band, WINDOW_MIDDLE) for band in range(BANDS)], "ring_middle")
-    say(BENCH, "ring: " + " ".join(f"{f / 1e9:.3f}" for f in middle) + " GHz")
+    middle = sweep(corner, [(band, WINDOW_MIDDLE) for band in range(BANDS)], "ring_middle", slow=True)
+    say(BENCH, "ring: " + " ".join("slow" if math.isnan(f) else f"{f / 1e9:.3f}" for f in middle) + " GHz")
 
     # find the bands in reach of every channel
     wanted = set()
     for ratio in ratios:
-        reach = [b for b in range(BANDS) if REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]]
+        reach = [b for b in range(BANDS)
+                 if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]]
         if not reach:
             raise CharacteriseError(f"no band reaches {channel_hz(ratio) / 1e9:.3f} GHz")
         wanted.update(reach)

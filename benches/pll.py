@@ -10,9 +10,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import ROOT, SimError, say  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
 
 F_REF = 500e6
 T_REF = 1 / F_REF
@@ -276,6 +280,11 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
     if plot:
         blocks = "stand-ins for " + ", ".join(behavioural) if behavioural else "every block as transistors"
         plot_lock(wave, vdd, plot, f"Loop run, channel {CHANNEL}, {corner.name}: {blocks}, co-simulated logic")
+
+    # model against the transistors
+    if not behavioural:
+        figures["agreement_pct"] = agreement(corner, wave, band, vlock, kvco, ref_first + 2 * T_REF)
+        print(f"agreement_pct = {figures['agreement_pct']:.4g}")
     return figures
 
 
@@ -341,9 +350,126 @@ def plot_lock(wave, vdd, path, title):
     plt.close(fig)
 
 
+def transistor_errors(wave, vdd, first_compared):
+    """Phase errors at every compared reference edge of the loop run, fractional then integer"""
+    t = wave["time"]
+    switch_edges = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
+    if switch_edges.size != 1:
+        raise SimError(f"int_mode rose {switch_edges.size} times, once expected")
+    switch = switch_edges[0]
+    ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
+    fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+    fractional = ref[(ref > first_compared - T_REF / 4) & (ref < switch)]
+    integer = ref[ref > switch][:INTEGER_CYCLES]
+    if integer.size < INTEGER_CYCLES:
+        raise SimError(f"only {integer.size} integer comparisons, {INTEGER_CYCLES} expected")
+    _, fractional_errors = measure.phase_errors(fractional, fb, T_REF / 2)
+    _, integer_errors = measure.phase_errors(integer, fb, 2 * T_REF)
+    return fractional_errors, integer_errors
+
+
+def agreement(corner, wave, band, vlock, kvco, first_compared):
+    """Largest difference of the model's twin run from the transistor run, in % of its largest error"""
+    vdd = corner.vdd
+    fractional, integer = transistor_errors(wave, vdd, first_compared)
+    vctrl_start = float(np.interp(first_compared, wave["time"], wave["v(vctrl)"]))
+
+    # characterise what the twin uses
+    say("loop", f"pump, filter and delays for the model's twin run, {corner.name}")
+    code = characterise.offset_codes()
+    codes = {CHANNEL: code[CHANNEL]} if CHANNEL in code else {}
+    curves, filter_values, _ = characterise.characterise_pump(corner, codes, None, name="twin_pump")
+    pump, filt = characterise.pump_figures(curves, filter_values, {}, codes, {CHANNEL: vlock})
+    delays, pump["on_time_s"] = characterise.characterise_delays(corner, vlock, band, CHANNEL, name="twin")
+    say("loop", f"Icp {pump['icp_int_a'] * 1e6:.2f} and {pump['icp_frac_a'] * 1e6:.2f} uA, "
+                f"divider {delays['divider_s'] * 1e12:.1f} ps, on-time {pump['on_time_s'] * 1e12:.1f} ps")
+
+    # The twin's tuning curve is the straight line through the lock point with the measured Kvco,
+    # which is all that the loop run's few millivolts of travel use.
+    target = CHANNEL * F_REF / 4
+    span = np.array([-0.1, 0.0, 0.1])
+    p = characterise.header(corner)
+    p.update({"filter": filt, "pump": pump, "delays": delays,
+              "ring": {"channels": {str(CHANNEL): {"band": band, "vctrl_v": vlock, "freq_hz": target,
+                                                   "kvco_hz_v": kvco}},
+                       "curves": {str(band): {"vctrl_v": list(vlock + span),
+                                              "freq_hz": list(target + kvco * span)}}}})
+
+    # run the twin from the transistor run's start
+    start_error = -fractional[0]
+    say("loop", f"model twin from vctrl {vctrl_start:.4f} V and a start error of {start_error * 1e12:.1f} ps")
+    twin = model.settle.loop_run(p, CHANNEL, band, vctrl_start, start_error, TIMER, INTEGER_CYCLES)
+    if twin["fractional_count"] != fractional.size:
+        raise SimError(f"the model switched after {twin['fractional_count']} comparisons, "
+                       f"the transistors after {fractional.size}")
+    transistors = np.concatenate([fractional, integer])
+    for index, (mine, theirs) in enumerate(zip(twin["errors_s"], transistors)):
+        mode = "fractional" if index < fractional.size else "integer"
+        say("loop", f"comparison {index:3d} {mode:>10}: model {mine * 1e12:8.2f} ps, "
+                    f"transistors {theirs * 1e12:8.2f} ps")
+    return model.settle.agreement_pct(twin["errors_s"], transistors, K_FRAC, fractional.size)
+
+
+def margin_entry(corner):
+    params = characterise.characterise(corner, "margin")
+    margins = model.loop.phase_margins(params)
+    say("margin", "phase margin of each channel, deg, and crossover, MHz")
+    for ratio, channel in sorted(margins["channels"].items()):
+        say("margin", f"ratio {ratio}: fractional {channel['fractional_deg']:.2f} at "
+                      f"{channel['fractional_fc_hz'] / 1e6:.2f}, integer {channel['integer_deg']:.2f} at "
+                      f"{channel['integer_fc_hz'] / 1e6:.2f}")
+    print(f"pm_fractional_deg = {margins['fractional_deg']:.4g}")
+    print(f"pm_integer_deg = {margins['integer_deg']:.4g}")
+    return margins
+
+
+def model_entry(corner, plot):
+    params = characterise.characterise(corner, "model")
+    path = corner.workdir / f"parameters_{corner.name}.json"
+    characterise.write(params, path)
+    say("model", f"parameters written to {path}")
+    p = model.parameters.load(path)
+
+    # jitter at the two channels either side of 3.2 GHz
+    worst = 0.0
+    for ratio in characterise.CARRIER_RATIOS:
+        result = model.noise.jitter(p, characterise.channel_hz(ratio))
+        shares = ", ".join(f"{name} {value * 1e12:.3f}" for name, value in result["by_source"].items())
+        say("model", f"jitter at {characterise.channel_hz(ratio) / 1e9:.3f} GHz: "
+                     f"{result['rms_s'] * 1e12:.3f} ps rms ({shares} ps)")
+        worst = max(worst, result["rms_s"])
+    if plot:
+        import plot_phase_noise
+        plot_phase_noise.plot(p, plot)
+
+    # every one-channel step with the logic's timer
+    timer = characterise.timer_default()
+    results = {}
+    for prestep in (False, True):
+        label = "with" if prestep else "without"
+        say("model", f"24 one-channel steps {label} the pre-step, TIMER {timer}")
+        results[prestep] = model.settle.sweep(p, timer, prestep)
+    print_steps(results[False]["steps"], results[True]["steps"])
+    print(f"jitter_ps = {worst * 1e12:.4g}")
+    print(f"settle_ns = {results[False]['settle_ns']:.4g}")
+    print(f"settle_prestep_ns = {results[True]['settle_ns']:.4g}")
+    return worst, results
+
+
+def print_steps(steps, prestep_steps):
+    say("model", "step, settling without and with the pre-step (ns), peak frequency (GHz), "
+                 "first integer error (ps), integer tail (ns)")
+    for plain, kicked in zip(steps, prestep_steps):
+        error = plain["first_integer_error_ps"]
+        tail = plain["integer_tail_ns"]
+        say("model", f"{plain['from']:>2} to {plain['to']:>2}: {plain['settle_ns']:7.1f} {kicked['settle_ns']:7.1f} "
+                     f"{plain['peak_hz'] / 1e9:7.3f} "
+                     f"{'-' if error is None else f'{error:7.2f}'} {'-' if tail is None else f'{tail:6.1f}'}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("entry", choices=["loop"])
+    parser.add_argument("entry", choices=["loop", "margin", "model"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
     parser.add_argument("--plot", default=None, help="PNG of the lock transient")
@@ -354,12 +480,20 @@ def main():
     unknown = set(swap) - set(ngrun.CELLS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
-    plot = args.plot or (str(corner.workdir / "lock_transient.png") if corner.under_signoff else None)
     try:
-        loop_entry(corner, swap, plot, args.slice)
-    except (SimError, measure.MeasureError, OSError) as exc:
-        print(f"loop: failed: {exc}", file=sys.stderr)
+        if args.entry == "margin":
+            margin_entry(corner)
+        elif args.entry == "model":
+            plot = args.plot or (str(corner.workdir / "phase_noise.png") if corner.under_signoff else None)
+            model_entry(corner, plot)
+        else:
+            plot = args.plot or (str(corner.workdir / "lock_transient.png") if corner.under_signoff else None)
+            loop_entry(corner, swap, plot, args.slice)
+    except (SimError, measure.MeasureError, model.parameters.ParameterError, model.settle.ModelError,
+            model.noise.NoiseError, OSError, ValueError) as exc:
+        print(f"{args.entry}: failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    say(args.entry, f"CPU time of the simulations {characterise.cpu_seconds():.0f} s")
 
 
 if __name__ == "__main__":
