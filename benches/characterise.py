@@ -30,11 +30,14 @@ CURVE_POINTS = [0.15, 0.20, 0.275, 0.325, 0.375, 0.45, 0.55]
 CARRIER_RATIOS = [25, 26]
 CHANNEL_OF_LOOP = 21
 
-# Band reach at 0.325 V: a band whose frequency there lies within this ratio of a channel can lock
-# it somewhere on 0.15 to 0.55 V, given Kvco/f of 0.5 to 0.9 per volt.
-REACH = (0.82, 1.25)
+# Bands whose frequency at 0.325 V lies within these ratios of a channel are swept in full. With
+# Kvco/f of 0.5 to 0.9 per volt their lock points lie within about 0.2 V of the middle, and the
+# nearest band, half a band step away at most, lies within about 0.06 V.
+REACH = (0.90, 1.11)
 
 # ring sweep timing
+# A span of 1 ns holds two edges of anything at 2 GHz or above, which covers every band in reach
+# of 2.5 GHz. Slower bands give nan in the first sweep.
 SWEEP_LEAD = 1.5e-9
 SWEEP_SETTLE = 0.5e-9
 SWEEP_SPAN = 1.0e-9

@@ -372,7 +372,8 @@ def agreement(corner, wave, band, vlock, kvco, first_compared):
     """Largest difference of the model's twin run from the transistor run, in % of its largest error"""
     vdd = corner.vdd
     fractional, integer = transistor_errors(wave, vdd, first_compared)
-    vctrl_start = float(np.interp(first_compared, wave["time"], wave["v(vctrl)"]))
+    # vctrl is read half a reference period ahead, before the first comparison's pulse moves it.
+    vctrl_start = float(np.interp(first_compared - T_REF / 2, wave["time"], wave["v(vctrl)"]))
 
     # characterise what the twin uses
     say("loop", f"pump, filter and delays for the model's twin run, {corner.name}")
