@@ -27,6 +27,7 @@ def plot(p, path):
         free = next(entry for entry in p["ring"]["phase_noise"] if abs(entry["carrier_hz"] - carrier) < 1e3)
         axis.semilogx(free["offset_hz"], free["dbc_hz"], color="gray", ls=":", lw=1.0, label="ring, free-running")
         axis.set_xlim(1e4, 62.5e6)
+        axis.set_ylim(-150, -60)
         axis.set_title(f"{carrier / 1e9:.3f} GHz, integer mode", fontsize=10)
         axis.set_xlabel("offset (Hz)")
         axis.grid(alpha=0.3, which="both")
@@ -34,6 +35,8 @@ def plot(p, path):
     axes[0].set_ylabel("L(f) (dBc/Hz)")
     fig.suptitle(f"Phase noise by source, {p['corner']}: model on simulated device noise "
                  f"({p['source']} block runs)", fontsize=10)
+    fig.text(0.99, 0.01, f"made by benches/plot_phase_noise.py from the {p['corner']} parameter file",
+             ha="right", fontsize=7, color="gray")
     fig.tight_layout()
     fig.savefig(path, dpi=90)
     plt.close(fig)
