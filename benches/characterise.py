@@ -513,21 +513,30 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
         curves[label] = (data[:, 0], data[:, 1])
     filter_values = {}
     for mode in ("int", "frac"):
-        omega = 2 * math.pi * 1e6
         c1 = _table(work / f"{name}_filter_{mode}_c1.txt", 3, rows=1)[0]
         c2 = _table(work / f"{name}_filter_{mode}_c2.txt", 3, rows=1)[0]
-        # Current flows out of the driving source into the filter, so both parts come out negative.
-        g1, b1 = -c1[1], -c1[2]
-        g2, b2 = -c2[1], -c2[2]
-        if min(g1, b1, g2, b2) <= 0:
-            raise CharacteriseError(f"filter admittance in {mode} mode has the wrong sign")
-        filter_values[mode] = {"r_ohm": 2 / (g1 + g2), "c1_f": b1 / omega, "c2_f": b2 / omega}
+        filter_values[mode] = filter_from_currents(c1, c2)
     noise = {}
     if noise_vctrl is not None:
         for mode in ("int", "frac"):
             data = _table(work / f"{name}_noise_{mode}.txt", 2)
             noise[mode] = (data[:, 0], data[:, 1] ** 2)
     return curves, filter_values, noise
+
+
+def filter_from_currents(vctrl_side, c2_side):
+    """R, C1 and C2 from the AC current rows (frequency, real, imaginary) of the two driven sources.
+
+    The current in each driving source flows out into the filter, so both parts are negative."""
+    rows = [np.asarray(row, dtype=float) for row in (vctrl_side, c2_side)]
+    if any(row.shape != (3,) or not np.all(np.isfinite(row)) or row[0] <= 0 for row in rows):
+        raise measure.MeasureError("filter current rows must be finite (frequency, real, imaginary)")
+    omega = 2 * math.pi * rows[0][0]
+    g1, b1 = -rows[0][1], -rows[0][2]
+    g2, b2 = -rows[1][1], -rows[1][2]
+    if min(g1, b1, g2, b2) <= 0:
+        raise measure.MeasureError("filter admittance has the wrong sign")
+    return {"r_ohm": 2 / (g1 + g2), "c1_f": b1 / omega, "c2_f": b2 / omega}
 
 
 def pump_figures(curves, filter_values, noise, codes, lock):

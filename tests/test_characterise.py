@@ -281,6 +281,22 @@ def test_pump_figures_reject_a_reversed_pump():
         characterise.pump_figures(pump_curves()[0], filters, {}, {}, {21: 0.60})
 
 
+def test_filter_values_from_the_driven_currents():
+    omega = 2 * math.pi * 1e6
+    vctrl_side = [1e6, -1 / 21.6e3, -omega * 0.26e-12]
+    c2_side = [1e6, -1 / 21.6e3, -omega * 8.5e-12]
+    values = characterise.filter_from_currents(vctrl_side, c2_side)
+    assert values["r_ohm"] == pytest.approx(21.6e3)
+    assert values["c1_f"] == pytest.approx(0.26e-12)
+    assert values["c2_f"] == pytest.approx(8.5e-12)
+    swapped = characterise.filter_from_currents(c2_side, vctrl_side)
+    assert swapped["c1_f"] == pytest.approx(8.5e-12)
+    with pytest.raises(measure.MeasureError):
+        characterise.filter_from_currents([1e6, 1 / 21.6e3, omega * 0.26e-12], c2_side)
+    with pytest.raises(measure.MeasureError):
+        characterise.filter_from_currents([1e6, float("nan"), 0.0], c2_side)
+
+
 # netlist
 def test_ring_devices_are_read_from_the_subcircuit():
     text = ("* ring\n.subckt other a b\nN1 a b a a nmos_lvt\n.ends\n"
