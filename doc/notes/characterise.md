@@ -48,26 +48,33 @@ The two are combined with the impulse-sensitivity model for cyclostationary sour
 
 After the loop figures, the loop entry runs `model.settle.loop_run` from the transistor run's own start: the band and lock point of the run, vctrl read half a reference period before the first comparison, and the first comparison's phase error as the start error. The model's tuning curve is the straight line through the lock point with the measured Kvco, because the loop run moves vctrl by a few millivolts only. The run stops when the model and the transistors switch mode after a different number of comparisons. agreement_pct is then `model.settle.agreement_pct` over the 32 fractional and 16 integer comparisons.
 
-## Results at tt
+The comparison was built on the waveforms of one loop run at tt (`python3 benches/pll.py loop --corner tt`, channel 21, every block as transistors), which gave agreement_pct = 5.0. Both switch after 32 comparisons. The largest transistor error averaged over an accumulator period is 153 ps, in the fractional pattern, and the model stays within 8 ps of every average. After the switch the model's errors fall to 1.8 ps where the transistors hold 7.6 ps, the static phase error that the model leaves out.
 
-The figures below come from the model entry at tt (`python3 benches/pll.py model --corner tt`), all from schematic block runs. Jitter and settling are model estimates on those figures, and the jitter is computed from simulated device noise.
+## Results
 
-| Figure | tt |
-|---|---|
-| Icp, integer and fractional | 19.87 and 78.69 uA |
-| R, integer and fractional | 21.60 and 5.41 kohm |
-| C1, C2 | 0.261 and 8.50 pF |
-| Offset current, ratio 21, 22, 23 | -5.84, -3.66, +1.87 uA |
-| Integer-mode leakage, largest | 55 pA |
-| Kvco at the lock points, ratios 20 to 32 | 2.07 to 2.98 GHz/V |
-| divider_s, mode_divider_s, detector_s | 35.3, 7.9, 26.9 ps |
-| on_time_s | 40.6 ps |
-| Free-running L(f) at 1 MHz, 3.125 and 3.25 GHz | -77.6 and -77.0 dBc/Hz |
-| Free-running L(f) at 10 MHz, 3.125 and 3.25 GHz | -98.2 and -97.6 dBc/Hz |
-| jitter_ps (3.25 GHz is the worse) | 5.67 |
-| settle_ns, without and with the pre-step | 337 and 329 |
+The figures below come from the model entry (`python3 benches/pll.py model --corner X`) and the margin entry (`python3 benches/pll.py margin --corner X`), every block figure from schematic runs. Phase margin, jitter and settling are model figures on those block figures, and the jitter is an estimate from simulated device noise, not from a noisy run.
 
-At 1 MHz the ring's phase noise splits about evenly between the stage devices through the impulse sensitivity (-80.3 dBc/Hz, most of it the stage PMOS on p1) and the control path (-80.8 dBc/Hz, most of it the mirror diode and the rvt floor device). The ring gives 5.3 of the 5.5 ps at 3.125 GHz.
+| Figure | tt | ss |
+|---|---|---|
+| Icp, integer and fractional (uA) | 19.87, 78.69 | 16.02, 62.84 |
+| R, integer and fractional (kohm) | 21.60, 5.41 | 25.92, 6.54 |
+| C1, C2 (pF) | 0.261, 8.50 | 0.313, 10.20 |
+| Offset current, ratio 21, 22, 23 (uA) | -5.84, -3.66, +1.87 | -4.73, -2.92, +1.50 |
+| Integer-mode leakage, largest (nA) | 0.06 | 2.35 |
+| Channel bands, ratio 20 to 32 | 7 to 13 | 11 to 15 |
+| Lock points (V) | 0.280 to 0.371 | 0.240 to 0.409 |
+| Kvco at the lock points (GHz/V) | 2.07 to 2.98 | 1.75 to 2.42 |
+| divider_s, mode_divider_s, detector_s (ps) | 35.3, 7.9, 26.9 | 46.8, 9.8, 36.3 |
+| on_time_s (ps) | 40.6 | 52.9 |
+| Free-running L(f) at 1 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -77.6, -77.0 | -76.9, -75.8 |
+| Free-running L(f) at 10 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -98.2, -97.6 | -97.3, -96.2 |
+| pm_fractional_deg, pm_integer_deg | 60.02, 59.91 | 60.19, 60.11 |
+| jitter_ps (3.25 GHz is the worse) | 5.67 | 7.30 |
+| settle_ns, without and with the pre-step | 337, 329 | 801, 825 |
+
+The jitter and settling rows of the specification are not met at either corner. At 1 MHz the ring's phase noise at tt splits about evenly between the stage devices through the impulse sensitivity (-80.3 dBc/Hz, most of it the stage PMOS on p1) and the control path (-80.8 dBc/Hz, most of it the mirror diode and the rvt floor device), and the ring gives 5.3 of the 5.5 ps at 3.125 GHz. Above the 5 MHz loop the ring runs at about -98 dBc/Hz at 10 MHz, which alone integrates to about 3.8 ps. The settling time is set by the first integer error, which the model puts at -14 to +20 ps at tt and -24 to +21 ps at ss against the 3 to 5 ps that the switch is budgeted, and by the slow tail of the integer loop's zero.
+
+With a sink code set, the pump leaks 1.9 to 2.3 nA into vctrl in integer mode at ss, against 0.6 nA with no code. The logic keeps the offset code during integer mode, and the leak passes the open sink switch and the rvt enable switch at 105 C. It is about 1.2 ps of static phase error.
 
 ## Failures met
 
@@ -81,4 +88,6 @@ The first model twin took vctrl at the first compared reference edge. The feedba
 
 ## Pump leg fault
 
-A pump whose fractional segment is built at a third of its size gives 2x and not 4x Icp in fractional mode, which halves the fractional loop gain. The crossover then falls from about 20 to about 10 MHz. Between the zero and the third pole the phase is set by where the crossover sits between them, so the zero takes away about 9 degrees while the detector's hold delay gives back about 3.6 degrees. The model's nominal case goes from 62.5 to 61.9 degrees, so the margin row does not catch this slip.
+A pump whose fractional segment is built at a third of its size gives 2x and not 4x Icp in fractional mode, which halves the fractional loop gain. The crossover falls from about 20 to about 10 MHz. The phase there is set by where the crossover sits between the zero and the third pole: the zero gives about 9 degrees less, while the third pole and the detector's hold take about 5 and 3.6 degrees less away. The margin rises a little, so the margin row cannot catch this slip.
+
+The margin entry on a copy with the fault confirms it. Fractional Icp falls to 39.59 uA at tt and 31.72 uA at ss, and pm_fractional_deg rises from 60.02 to 61.76 degrees at tt and from 60.19 to 65.06 degrees at ss. No [[fault]] entry is planted for it. A slip that the row does catch is the same segment built at 7/3 of its size, which gives 8x Icp; the model puts the fractional margin at tt at 44.6 degrees for twice the fractional current.
