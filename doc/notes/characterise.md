@@ -48,7 +48,7 @@ The two are combined with the impulse-sensitivity model for cyclostationary sour
 
 After the loop figures, the loop entry runs `model.settle.loop_run` from the transistor run's own start: the band and lock point of the run, vctrl read half a reference period before the first comparison, and the first comparison's phase error as the start error. The model's tuning curve is the straight line through the lock point with the measured Kvco, because the loop run moves vctrl by a few millivolts only. The run stops when the model and the transistors switch mode after a different number of comparisons. agreement_pct is then `model.settle.agreement_pct` over the 32 fractional and 16 integer comparisons.
 
-The comparison was built on the waveforms of one loop run at tt (`python3 benches/pll.py loop --corner tt`, channel 21, every block as transistors), which gave agreement_pct = 5.0. Both switch after 32 comparisons. The largest transistor error averaged over an accumulator period is 153 ps, in the fractional pattern, and the model stays within 8 ps of every average. After the switch the model's errors fall to 1.8 ps where the transistors hold 7.6 ps, the static phase error that the model leaves out.
+The comparison was built on the waveforms of one loop run at tt (`python3 benches/pll.py loop --corner tt`, channel 21, every block as transistors), which gave agreement_pct = 5.0. Both switch after 32 comparisons. The largest transistor error averaged over an accumulator period is 164 ps, in the fractional pattern, and the model stays within 8.2 ps of every average. After the switch the model's errors fall to 1.8 ps where the transistors hold 7.6 ps, the static phase error that the model leaves out.
 
 ## Results
 
