@@ -377,8 +377,8 @@ def agreement(corner, wave, band, vlock, kvco, first_compared):
 
     # characterise what the twin uses
     say("loop", f"pump, filter and delays for the model's twin run, {corner.name}")
-    code = characterise.offset_codes()
-    codes = {CHANNEL: code[CHANNEL]} if CHANNEL in code else {}
+    table = characterise.offset_codes()
+    codes = {CHANNEL: table[CHANNEL]} if CHANNEL in table else {}
     curves, filter_values, _ = characterise.characterise_pump(corner, codes, None, name="twin_pump")
     pump, filt = characterise.pump_figures(curves, filter_values, {}, codes, {CHANNEL: vlock})
     delays, pump["on_time_s"] = characterise.characterise_delays(corner, vlock, band, CHANNEL, name="twin")
@@ -473,7 +473,7 @@ def main():
     parser.add_argument("entry", choices=["loop", "margin", "model"])
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
-    parser.add_argument("--plot", default=None, help="PNG of the lock transient")
+    parser.add_argument("--plot", default=None, help="PNG of the lock transient, or of the phase noise for model")
     parser.add_argument("--slice", type=float, default=None, help="time only this many ns of closed loop")
     args = parser.parse_args()
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
