@@ -55,6 +55,9 @@ KICK_SPACING = 3
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1e3 1e11 1"
 
+# The kit inverters of the detector deck stop with a 5 ps step at ff, as in the loop deck.
+DETECTOR_STEPS = [5e-12, 2e-12, 1e-12]
+
 PARALLEL = 2
 
 
@@ -587,6 +590,17 @@ def check_offset_signs(offsets, codes):
             raise measure.MeasureError(f"ratio {ratio}: code {code} gave {current:.3e} A into vctrl")
 
 
+def run_stepped(deck, corner, name, steps):
+    """Run DECK with the first step limit of STEPS, and the finer ones after a time-step failure"""
+    for index, step in enumerate(steps):
+        try:
+            return ngrun.run(deck.replace("{step}", f"{step * 1e12:.0f}p"), corner, name)
+        except SimError as exc:
+            if "timestep too small" not in str(exc).lower() or index == len(steps) - 1:
+                raise
+            say(BENCH, f"{name}: time step too small, again with the step held to {steps[index + 1] * 1e12:.0f} ps")
+
+
 def characterise_delays(corner, vctrl, band, ratio, name="delays"):
     """Divider clock-to-output at the lock point, then the mode divider's paths and the detector"""
     vdd = corner.vdd
@@ -632,10 +646,10 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
               f"Vctrl vctrl 0 {vctrl}",
               "Cw1 pfd_ref 0 2f", "Cw2 pfd_fb 0 2f", "Cw3 up 0 2f", "Cw4 upb 0 2f", "Cw5 dn 0 2f",
               "Cw6 dnb 0 2f", "Cw7 icp_ref 0 2f", "Cw8 vpreset 0 2f",
-              ".options method=trap", ".tran 1p 16n 0 5p",
+              ".options method=trap", ".tran 1p 16n 0 {step}",
               ".control", "set wr_singlescale", "run",
               f"wrdata {name}_detector.txt v(ref) v(fb) v(pfd_ref) v(pfd_fb) v(up) v(dn)", ".endc", ".end"]
-    ngrun.run("\n".join(lines), corner, f"{name}_detector")
+    run_stepped("\n".join(lines), corner, f"{name}_detector", DETECTOR_STEPS)
     data = _table(corner.workdir / f"{name}_detector.txt", 7)
     t = data[:, 0]
     rise = {label: measure.crossings(t, data[:, i + 1], vdd / 2)
