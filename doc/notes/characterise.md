@@ -90,4 +90,6 @@ The first model twin took vctrl at the first compared reference edge. The feedba
 
 A pump whose fractional segment is built at a third of its size gives 2x and not 4x Icp in fractional mode, which halves the fractional loop gain. The crossover falls from about 20 to about 10 MHz. The phase there is set by where the crossover sits between the zero and the third pole: the zero gives about 9 degrees less, while the third pole and the detector's hold take about 5 and 3.6 degrees less away. The margin rises a little, so the margin row cannot catch this slip.
 
-The margin entry on a copy with the fault confirms it. Fractional Icp falls to 39.59 uA at tt and 31.72 uA at ss, and pm_fractional_deg rises from 60.02 to 61.76 degrees at tt and from 60.19 to 65.06 degrees at ss. No [[fault]] entry is planted for it. A slip that the row does catch is the same segment built at 7/3 of its size, which gives 8x Icp; the model puts the fractional margin at tt at 44.6 degrees for twice the fractional current.
+The margin entry on a copy with that slip confirms it. Fractional Icp falls to 39.59 uA at tt and 31.72 uA at ss, and pm_fractional_deg rises from 60.02 to 61.76 degrees at tt and from 60.19 to 65.06 degrees at ss.
+
+The planted fault (tests/faults/pump_leg.patch) is therefore the nearest slip that the row does catch: the same segment built at 7/3 of its size, which gives 8x Icp. The fractional crossover rises to about 50 MHz, close to the third pole, and the margin entry on a faulted copy gives 155.55 uA of fractional Icp and pm_fractional_deg = 44.99 at tt.
