@@ -3,7 +3,7 @@
 benches/characterise.py measures, at one corner and in one run, every block figure that the phase-domain model needs, and writes them into the parameter file that `model.parameters.load` reads. Nothing in the file is typed in. The offset codes and the lock timer's default come from rtl/annex_tile_ctrl.sv, and every current, gain, delay and noise figure comes from ngspice on the schematics at the corner that signoff hands over (or `--corner` by hand). Three entries of benches/pll.py use it:
 
 | Command | Measures | Prints |
-|---|---|---|
+|---|---|---|---|
 | `python3 benches/pll.py margin --corner X` | ring channels and bands, Icp in both modes, the filter | pm_fractional_deg, pm_integer_deg |
 | `python3 benches/pll.py model --corner X` | everything in the parameter file | jitter_ps, settle_ns, settle_prestep_ns, the step table |
 | `python3 benches/pll.py loop --corner X` | Kvco at channel 21, Icp, the offset of code 29, the delays | agreement_pct after the loop figures |
@@ -29,7 +29,7 @@ The filter's R, C1 and C2 come from one AC point at 1 MHz in each mode. vctrl is
 ## Delays
 
 | Figure | Deck | Edge pair |
-|---|---|---|
+|---|---|---|---|
 | divider_s | loaded ring at channel 21's lock point, div_out loaded with the mode divider and a kit inverter | outp rising to div_out rising |
 | mode_divider_s | reference through two kit inverters on both inputs of the mode divider, then the detector and pump | fb rising to pfd_fb rising, direct path |
 | mode_divider_integer_s | same deck after int_mode and start_n rise at 6 ns | fb rising to pfd_fb rising, divide-by-4 path |
@@ -54,25 +54,25 @@ The comparison was built on the waveforms of one loop run at tt (`python3 benche
 
 The figures below come from the model entry (`python3 benches/pll.py model --corner X`) and the margin entry (`python3 benches/pll.py margin --corner X`), every block figure from schematic runs. Phase margin, jitter and settling are model figures on those block figures, and the jitter is an estimate from simulated device noise, not from a noisy run.
 
-| Figure | tt | ss |
-|---|---|---|
-| Icp, integer and fractional (uA) | 19.87, 78.69 | 16.02, 62.84 |
-| R, integer and fractional (kohm) | 21.60, 5.41 | 25.92, 6.54 |
-| C1, C2 (pF) | 0.261, 8.50 | 0.313, 10.20 |
-| Offset current, ratio 21, 22, 23 (uA) | -5.84, -3.66, +1.87 | -4.73, -2.92, +1.50 |
-| Integer-mode leakage, largest (nA) | 0.06 | 2.35 |
-| Channel bands, ratio 20 to 32 | 7 to 13 | 11 to 15 |
-| Lock points (V) | 0.280 to 0.371 | 0.240 to 0.409 |
-| Kvco at the lock points (GHz/V) | 2.07 to 2.98 | 1.75 to 2.42 |
-| divider_s, mode_divider_s, detector_s (ps) | 35.3, 7.9, 26.9 | 46.8, 9.8, 36.3 |
-| on_time_s (ps) | 40.6 | 52.9 |
-| Free-running L(f) at 1 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -77.6, -77.0 | -76.9, -75.8 |
-| Free-running L(f) at 10 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -98.2, -97.6 | -97.3, -96.2 |
-| pm_fractional_deg, pm_integer_deg | 60.02, 59.91 | 60.19, 60.11 |
-| jitter_ps (3.25 GHz is the worse) | 5.67 | 7.30 |
-| settle_ns, without and with the pre-step | 337, 329 | 801, 825 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Icp, integer and fractional (uA) | 19.87, 78.69 | 16.02, 62.84 | 26.18, 103.72 |
+| R, integer and fractional (kohm) | 21.60, 5.41 | 25.92, 6.54 | 17.28, 4.31 |
+| C1, C2 (pF) | 0.261, 8.50 | 0.313, 10.20 | 0.209, 6.80 |
+| Offset current, ratio 21, 22, 23 (uA) | -5.84, -3.66, +1.87 | -4.73, -2.92, +1.50 | -7.70, -4.79, +2.47 |
+| Integer-mode leakage, largest (nA) | 0.06 | 2.35 | -0.01 |
+| Channel bands, ratio 20 to 32 | 7 to 13 | 11 to 15 | 0 to 9 |
+| Lock points (V) | 0.280 to 0.371 | 0.240 to 0.409 | 0.261 to 0.358 |
+| Kvco at the lock points (GHz/V) | 2.07 to 2.98 | 1.75 to 2.42 | 1.96 to 2.90 |
+| divider_s, mode_divider_s, detector_s (ps) | 35.3, 7.9, 26.9 | 46.8, 9.8, 36.3 | 28.6, 6.2, 21.2 |
+| on_time_s (ps) | 40.6 | 52.9 | 32.5 |
+| Free-running L(f) at 1 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -77.6, -77.0 | -76.9, -75.8 | -78.6, -78.6 |
+| Free-running L(f) at 10 MHz, 3.125 and 3.25 GHz (dBc/Hz) | -98.2, -97.6 | -97.3, -96.2 | -99.3, -99.3 |
+| pm_fractional_deg, pm_integer_deg | 60.02, 59.91 | 60.19, 60.11 | 60.10, 60.00 |
+| jitter_ps, worse of 3.125 and 3.25 GHz | 5.67 | 7.30 | 4.67 |
+| settle_ns, without and with the pre-step | 337, 329 | 801, 825 | 353, 525 |
 
-The jitter and settling rows of the specification are not met at either corner. At 1 MHz the ring's phase noise at tt splits about evenly between the stage devices through the impulse sensitivity (-80.3 dBc/Hz, most of it the stage PMOS on p1) and the control path (-80.8 dBc/Hz, most of it the mirror diode and the rvt floor device), and the ring gives 5.3 of the 5.5 ps at 3.125 GHz. Above the 5 MHz loop the ring runs at about -98 dBc/Hz at 10 MHz, which alone integrates to about 3.8 ps. The settling time is set by the first integer error, which the model puts at -14 to +20 ps at tt and -24 to +21 ps at ss against the 3 to 5 ps that the switch is budgeted, and by the slow tail of the integer loop's zero.
+The jitter row of the specification is met only at ff (the stretch row nowhere), and the settling row at no corner. The highest peak frequency of a step is 4.138 GHz at ff (ratio 31 to 32). At 1 MHz the ring's phase noise at tt splits about evenly between the stage devices through the impulse sensitivity (-80.3 dBc/Hz, most of it the stage PMOS on p1) and the control path (-80.8 dBc/Hz, most of it the mirror diode and the rvt floor device), and the ring gives 5.3 of the 5.5 ps at 3.125 GHz. Above the 5 MHz loop the ring runs at about -98 dBc/Hz at 10 MHz, which alone integrates to about 3.8 ps. The settling time is set by the first integer error, which the model puts at -14 to +20 ps at tt and -24 to +21 ps at ss against the 3 to 5 ps that the switch is budgeted, and by the slow tail of the integer loop's zero. The pre-step of the model does not help, because the steps that miss are those of the integer tail.
 
 With a sink code set, the pump leaks 1.9 to 2.3 nA into vctrl in integer mode at ss, against 0.6 nA with no code. The logic keeps the offset code during integer mode, and the leak passes the open sink switch and the rvt enable switch at 105 C. It is about 1.2 ps of static phase error.
 
