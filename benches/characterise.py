@@ -391,7 +391,7 @@ def characterise_ring(corner, ratios=RATIOS):
     # sweep each band's curve, then the neighbours of the chosen bands
     curves = {}
     channels = {}
-    for round_ in range(2):
+    for attempt in range(2):
         bands = sorted(wanted - set(curves))
         if bands:
             say(BENCH, f"ring: curves of bands {bands}, {corner.name}")
@@ -400,10 +400,10 @@ def characterise_ring(corner, ratios=RATIOS):
                 # Alternate the direction of the vctrl steps so that no step jumps across the range.
                 order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
                 points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
-            freqs = sweep(corner, points, f"ring_curves{round_}")
+            freqs = sweep(corner, points, f"ring_curves{attempt}")
             for band in bands:
-                pairs = sorted([(v, f) for (b, v), f in zip(points, freqs) if b == band]
-                               + [(WINDOW_MIDDLE, middle[band])])
+                middle_point = [] if math.isnan(middle[band]) else [(WINDOW_MIDDLE, middle[band])]
+                pairs = sorted([(v, f) for (b, v), f in zip(points, freqs) if b == band] + middle_point)
                 curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
         for ratio in ratios:
             band, point = choose_band(curves, channel_hz(ratio))
