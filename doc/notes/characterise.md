@@ -50,7 +50,7 @@ After the loop figures, the loop entry runs `model.settle.loop_run` from the tra
 
 The comparison was built on the waveforms of one loop run at tt (`python3 benches/pll.py loop --corner tt`, channel 21, every block as transistors), which gave agreement_pct = 5.0. Both switch after 32 comparisons. The largest transistor error averaged over an accumulator period is 164 ps, in the fractional pattern, and the model stays within 8.2 ps of every average. After the switch the model's errors fall to 1.8 ps where the transistors hold 7.6 ps, the static phase error that the model leaves out.
 
-The whole loop entry at ss (`python3 benches/pll.py loop --corner ss`) gives agreement_pct = 7.6. There too the model's integer errors settle about 8 ps below the transistors' (8.3 against 16.3 ps at the last comparison). The comparison adds about 1.5 minutes to the loop entry.
+The whole loop entry at ss and at ff (`python3 benches/pll.py loop --corner ss`, and the same with ff) gives agreement_pct = 7.6 and 5.3. At ss too the model's integer errors settle about 8 ps below the transistors' (8.3 against 16.3 ps at the last comparison). The comparison adds about 1.5 minutes to the loop entry at ss and 2.5 at ff, where the detector deck needs the 2 ps step.
 
 ## Results
 
