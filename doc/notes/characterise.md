@@ -3,7 +3,7 @@
 benches/characterise.py measures, at one corner and in one run, every block figure that the phase-domain model needs, and writes them into the parameter file that `model.parameters.load` reads. Nothing in the file is typed in. The offset codes and the lock timer's default come from rtl/annex_tile_ctrl.sv, and every current, gain, delay and noise figure comes from ngspice on the schematics at the corner that signoff hands over (or `--corner` by hand). Three entries of benches/pll.py use it:
 
 | Command | Measures | Prints |
-|---|---|---|---|
+|---|---|---|
 | `python3 benches/pll.py margin --corner X` | ring channels and bands, Icp in both modes, the filter | pm_fractional_deg, pm_integer_deg |
 | `python3 benches/pll.py model --corner X` | everything in the parameter file | jitter_ps, settle_ns, settle_prestep_ns, the step table |
 | `python3 benches/pll.py loop --corner X` | Kvco at channel 21, Icp, the offset of code 29, the delays | agreement_pct after the loop figures |
@@ -29,7 +29,7 @@ The filter's R, C1 and C2 come from one AC point at 1 MHz in each mode. vctrl is
 ## Delays
 
 | Figure | Deck | Edge pair |
-|---|---|---|---|
+|---|---|---|
 | divider_s | loaded ring at channel 21's lock point, div_out loaded with the mode divider and a kit inverter | outp rising to div_out rising |
 | mode_divider_s | reference through two kit inverters on both inputs of the mode divider, then the detector and pump | fb rising to pfd_fb rising, direct path |
 | mode_divider_integer_s | same deck after int_mode and start_n rise at 6 ns | fb rising to pfd_fb rising, divide-by-4 path |
