@@ -203,7 +203,15 @@ class Loop:
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
 
         step = min(self.tvco / 50, self.step_limit)
-        saves = "v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
+        saves = ("v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
+                 " v(xcore.xfilter.nz) v(xcore.frac) v(xcore.up) v(xcore.dn)")
+
+        # save the switch nodes inside transistor blocks
+        if "loop_filter" not in self.behavioural:
+            saves += " v(xcore.xfilter.hold)"
+        if "charge_pump" not in self.behavioural:
+            saves += " v(xcore.xpump.bias_n)"
+
         lines += [".options method=trap",
                   f".save {saves}",
                   f".tran 1p {tstop:.6e} 0 {step:.4e} uic",
