@@ -25,7 +25,9 @@ N_DIV, K_FRAC = divmod(CHANNEL, 4)
 START_ERROR = 50e-12
 
 # step limits tried in turn when ngspice stops with a time-step failure
-STEPS = [5e-12, 3e-12, 2e-12]
+# A fast edge (the divider's clock, the detector inputs) can stop the deck at a 5 ps step at any
+# corner, and at tt such a stop came 216 ns into the closed loop, so the deck starts at 3 ps.
+STEPS = [3e-12, 2e-12]
 
 # The decks start from zero (uic), because the latches and the ring's bank leave the operating point
 # without a solution; the bias starts within 19 ns at every corner.
@@ -55,7 +57,6 @@ class Loop:
         self.behavioural = list(behavioural)
         self.work = corner.workdir
         self.tvco = 1 / (CHANNEL * F_REF / 4)
-        # The kit inverter netlist needs a step of 5 ps or less, finer than 50 steps a cycle here.
         self.step_limit = STEPS[0]
         self._compile()
 
