@@ -20,7 +20,7 @@ The bench places the reference 50 ps from the divider edge at which the accumula
 
 ## Kit inverter and the time step
 
-With the step limited to 50 points of an oscillator cycle (7.6 ps at 2.625 GHz), the run stopped at 105 ns with "timestep too small" at an internal node of the reference driver, a kit inverter with its extracted parasitics. The loop deck limits the step to 5 ps.
+With the step limited to 50 points of an oscillator cycle (7.6 ps at 2.625 GHz), the run stopped at 105 ns with "timestep too small" at an internal node of the reference driver, a kit inverter with its extracted parasitics. The loop deck then limited the step to 5 ps. It now starts at 3 ps, for the reasons under Time step at ff.
 
 ## Operating point with the transistor mode divider
 
@@ -45,12 +45,36 @@ With the Verilator divider stand-in next to the transistor mode divider, the run
 
 ## Time step at ff
 
-At ff the open-loop start stopped with "timestep too small" at 1.48 ns, during the start-up from zero,
-with the step held to 5 ps. With 3 ps it runs through, and with dense forced time points up to 3 ns it
-stopped again at 3.0 ns, so the start-up at ff needs the finer step for longer than its first edges.
-The loop bench now retries a deck with a 3 ps and then a 2 ps limit after such a stop. At 3 ps the
-closed loop at ff took 1297 CPU seconds and the whole entry 27.4 minutes, just under the 30 minutes a
-corner that the specification allows. A start-up that runs at 5 ps would give back the margin.
+At ff the open-loop start stopped with "timestep too small" at 1.49 ns with the step held to 5 ps, and the log named no node ("cause unrecorded"). A copy of the deck that saves every node shows the step collapsing on a falling edge of the TSPC divider's internal clock, while the y nodes of all six flops precharge from slightly below ground and the stack nodes under them take 0.3 to 0.4 V within one step. The start-up from zero is not the cause, because:
+
+- the divider alone at ff, clocked from a source with 20 ps edges, stops the same way at its second clock edge, and again when its nodes start from a steady-state snapshot;
+- a 200 ps supply ramp in the loop deck moves the stop earlier, to 0.76 ns;
+- the tt closed loop with the held filter switch (below) stopped at 216.6 ns at 5 ps, on a rising edge of pfd_ref and div_out, long after the start-up.
+
+The divider alone runs through at 3 or 4 ps, with clock edges of 50 ps or slower, or with a charge tolerance of 1e-16 C, and it stops at 4.5 ps. The whole deck at ff still stops at 2.63 ns with a 4 ps limit. The default tolerance (chgtol, 1e-14 C) is about a hundred times the charge of a 0.15 fF node at 0.7 V, so the truncation-error control hardly shortens the step at an edge, and the limit alone decides it. With chgtol=1e-16 the ff deck ran through at a 5 ps limit, but it took 305 CPU seconds for the 38 ns open-loop start against 190 s at a fixed 3 ps, and 443 s for the 20 ns timing slice. A copy of the model with its gate-current or GIDL terms turned off stopped the divider at the same point. The loop deck therefore starts at 3 ps at every corner and falls back to 2 ps, so that no run pays for a stop late in a 5 ps attempt.
+
+## Charge left on C1 at the mode switch
+
+With the 15-line bank the tt run switched with 20.1 ps of switch_excess, against the 10 ps row (11.5 ps at tt and 16.4 ps at ff with the binary bank). The first integer comparison was 1.6 ps early, and the next three were 23.9, 27.5 and 24.5 ps late. In fractional mode the offset current (a 5.8 µA sink at channel 21) flows through R/4 all the time, and the up pulses of the pattern refill C1, so vctrl swings from about 27 mV below nz to 45 mV above it within each accumulator period. int_mode rises 1 ns after the last fractional pulse, when vctrl was 6.8 mV below nz at tt (278.4 against 285.3 mV) and 14.3 mV below it at ff. The offset stopped and the zero resistor went back to 21.6 kΩ on the same edge, so C1 and C2 equalised with a 5.4 ns time constant instead of 1.4 ns, and the ring ran about 0.5 % slow for several nanoseconds. That is about 26 ps of phase at tt, which the 5 MHz loop takes over 100 ns to work off.
+
+The filter now holds the quarter-resistor switch closed after frac falls. A PMOS keeps an RC node (Rh, Ch) at vdd while frac is high. When frac falls, the node discharges into frac through Rh, and two inverters turn its slow fall into the switch's gate drive. The pump current, the offset and the detector rate still change on int_mode. Because Rh and Ch carry rscale and cscale like the filter, the hold is about 3.4 time constants of C1 and C2 through R/4 at every corner.
+
+| Hold, filter alone | tt | ss | ff |
+|---|---|---|---|
+| Switch opens after frac falls | 4.71 ns | 6.66 ns | 3.06 ns |
+| Switch closes after frac rises | 0.18 ns | 0.27 ns | 0.11 ns |
+
+The hold delays come from the filter driven by a kit inverter, run at each corner with a 5 ps step limit. The loop runs below are from `python3 benches/pll.py loop --corner CORNER`, every block as transistors (schematic), with the co-simulated logic. The tt run before the change used a 5 ps step, and the runs after it a 3 ps step.
+
+| Figure | tt before | tt after | ss after | ff after |
+|---|---|---|---|---|
+| switch_excess_ps | 20.1 | 6.48 | 2.60 | -7.05 |
+| First four integer errors (ps) | -1.6, 23.9, 27.5, 24.5 | -2.9, 7.5, 10.8, 12.2 | 8.9, 15.6, 18.9, 20.2 | -2.1, 4.4, 4.5, 4.0 |
+| pre_switch_peak_ps | 7.35 | 6.23 | 17.79 | 11.56 |
+| lock_error_ps | 9.47 | 10.71 | 16.77 | 1.69 |
+| count_error | 0 | 0 | 0 | 0 |
+
+The zero-accumulator edges were still moving when the switch came (6.2, 5.0, 3.7 and 2.9 ps late at tt over the last four accumulator periods, 17.8 to 13.0 ps at ss and 11.6 to 6.6 ps at ff), so the pre-switch peak is mostly the fractional loop still settling from the 50 ps start. A code 4.5 % high would hold that edge about 6.4 ps late (4.5 % of the 143 ps pattern offset), but these runs end the fractional phase before it settles, so they do not separate the code's share from the settling. What is left after the switch is a slow rise of the integer error, to 12.7 ps at tt in the sixth integer cycle and 20.4 ps at ss in the fifth. At ss the first integer error is 8.9 ps, over the switch's 3 to 5 ps budget, and it follows the zero-accumulator edge before the switch rather than the switch itself (vctrl was 1.4 mV below nz there). In integer mode vctrl sits 0.4 mV above nz between pulses at tt and 0.07 mV at ff, so the ring enters integer mode about 0.3 mV slow at tt. The current behind that offset has not been traced. If a better-settled fractional loop lowers the pre-switch peak, this rise will count in full against the 10 ps row.
 
 ## Messages from the co-simulation
 
