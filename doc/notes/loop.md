@@ -53,6 +53,18 @@ At ff the open-loop start stopped with "timestep too small" at 1.49 ns with the 
 
 The divider alone runs through at 3 or 4 ps, with clock edges of 50 ps or slower, or with a charge tolerance of 1e-16 C, and it stops at 4.5 ps. The whole deck at ff still stops at 2.63 ns with a 4 ps limit. The default tolerance (chgtol, 1e-14 C) is about a hundred times the charge of a 0.15 fF node at 0.7 V, so the truncation-error control hardly shortens the step at an edge, and the limit alone decides it. With chgtol=1e-16 the ff deck ran through at a 5 ps limit, but it took 305 CPU seconds for the 38 ns open-loop start against 190 s at a fixed 3 ps, and 443 s for the 20 ns timing slice. A copy of the model with its gate-current or GIDL terms turned off stopped the divider at the same point. The loop deck therefore starts at 3 ps at every corner and falls back to 2 ps, so that no run pays for a stop late in a 5 ps attempt.
 
+At 3 ps the whole loop entry takes 32 to 33 minutes at every corner, over the 30 minutes a corner beyond which the specification asks for the two-run substitute. The times below were taken on this machine with other simulations on the remaining cores, one ngspice thread a run. The sweep and start times are wall clock, and the others are ngspice CPU time. The ff entry includes a 13 s attempt at 5 ps, and the tt entry is the sum of its parts, because its whole run also held a 5 ps attempt that stopped at 216.6 ns.
+
+| Part of the loop entry | tt | ss | ff |
+|---|---|---|---|
+| Lock-point sweep | 4.5 min | 3.4 min | 3.6 min |
+| Open-loop start, 38 ns | 4.1 min | 4.0 min | 4.5 min |
+| Closed loop, 234 ns | 1453 s | 1506 s | 1398 s |
+| Whole entry | about 33 min | 32.6 min | 31.7 min |
+| Slice, 0 to 20 ns after the first reference edge | 289 s | 341 s | 317 s |
+
+The slices come from `python3 benches/pll.py loop --corner CORNER --slice 20` and the other rows from whole runs without `--slice`, all with the held filter switch.
+
 ## Charge left on C1 at the mode switch
 
 With the 15-line bank the tt run switched with 20.1 ps of switch_excess, against the 10 ps row (11.5 ps at tt and 16.4 ps at ff with the binary bank). The first integer comparison was 1.6 ps early, and the next three were 23.9, 27.5 and 24.5 ps late. In fractional mode the offset current (a 5.8 µA sink at channel 21) flows through R/4 all the time, and the up pulses of the pattern refill C1, so vctrl swings from about 27 mV below nz to 45 mV above it within each accumulator period. int_mode rises 1 ns after the last fractional pulse, when vctrl was 6.8 mV below nz at tt (278.4 against 285.3 mV) and 14.3 mV below it at ff. The offset stopped and the zero resistor went back to 21.6 kΩ on the same edge, so C1 and C2 equalised with a 5.4 ns time constant instead of 1.4 ns, and the ring ran about 0.5 % slow for several nanoseconds. That is about 26 ps of phase at tt, which the 5 MHz loop takes over 100 ns to work off.
