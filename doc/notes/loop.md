@@ -63,7 +63,7 @@ At 3 ps the whole loop entry takes 32 to 33 minutes at every corner, over the 30
 | Whole entry | about 33 min | 32.6 min | 31.7 min |
 | Slice, 0 to 20 ns after the first reference edge | 289 s | 341 s | 317 s |
 
-The slices come from `python3 benches/pll.py loop --corner CORNER --slice 20` and the other rows from whole runs without `--slice`, all with the held filter switch.
+The slices come from `python3 benches/pll.py loop --corner CORNER --slice 20`, and so does the open-loop start at tt. The other rows come from whole runs without `--slice`. Every run has the held filter switch.
 
 ## Charge left on C1 at the mode switch
 
