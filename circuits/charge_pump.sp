@@ -2,7 +2,7 @@
 
 .subckt charge_pump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd vss
 * reference diode
-* 50 fins put I_ref at 0.2 uA a fin, the density of the offset cells.
+* 50 fins put I_ref at 0.2 uA a fin, the density of the pushing offset cells.
 Nref1 icp_ref icp_ref ref_mid vss nmos_lvt l=40n nfin=50
 Nref2 ref_mid icp_ref vss vss nmos_lvt l=40n nfin=50
 
@@ -10,8 +10,8 @@ Nref2 ref_mid icp_ref vss vss nmos_lvt l=40n nfin=50
 * The ratios give 1.92 I_ref on paper. The mirror drain and the up source sit higher than the diodes they copy, which brings Icp to 2 I_ref.
 Nbias_mirror1 bias_p icp_ref bias_mirror_mid vss nmos_lvt l=40n nfin=12
 Nbias_mirror2 bias_mirror_mid icp_ref vss vss nmos_lvt l=40n nfin=12
-Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=40n nfin=5
-Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=40n nfin=5
+Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=120n nfin=5
+Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=120n nfin=5
 
 * frac inverter
 Nfrac_n frac_n frac vss vss nmos_lvt l=20n nfin=1
@@ -19,48 +19,48 @@ Nfrac_p frac_n frac vdd vdd pmos_lvt l=20n nfin=1
 
 * extra segment gates
 * The 3x segments are switched at their gates, so bias_p, bias_n and the replica keep one density in both modes and the matching loop does not move at the mode switch.
-Ngate_p_on pgate_extra frac_n bias_p vdd pmos_lvt l=20n nfin=2
-Ngate_p_off pgate_extra frac vdd vdd pmos_lvt l=20n nfin=2
-Ngate_n_on ngate_extra frac bias_n vss nmos_lvt l=20n nfin=2
-Ngate_n_off ngate_extra frac_n vss vss nmos_lvt l=20n nfin=2
+Ngate_p_on pgate_extra frac_n bias_p vdd pmos_lvt l=20n nfin=8
+Ngate_p_off pgate_extra frac vdd vdd pmos_lvt l=20n nfin=8
+Ngate_n_on ngate_extra frac bias_n vss nmos_lvt l=20n nfin=8
+Ngate_n_off ngate_extra frac_n vss vss nmos_lvt l=20n nfin=8
 
 * up source, 20 uA base and 60 uA extra
-* 0.5 uA a fin keeps the stack near weak inversion, so it still runs with 0.145 V across it at 0.52 V.
-Nup1 up_drain bias_p up_mid vdd pmos_lvt l=40n nfin=40
-Nup2 up_mid bias_p vdd vdd pmos_lvt l=40n nfin=40
-Nup_extra1 up_drain pgate_extra up_mid_extra vdd pmos_lvt l=40n nfin=120
-Nup_extra2 up_mid_extra pgate_extra vdd vdd pmos_lvt l=40n nfin=120
+* Channels of 120 nm hold the up and down mismatch near 4.5 % of Icp (sigma) and leave the headroom for 1 % systematic match at ss.
+Nup1 up_drain bias_p up_mid vdd pmos_lvt l=120n nfin=42
+Nup2 up_mid bias_p vdd vdd pmos_lvt l=120n nfin=42
+Nup_extra1 up_drain pgate_extra up_mid_extra vdd pmos_lvt l=120n nfin=126
+Nup_extra2 up_mid_extra pgate_extra vdd vdd pmos_lvt l=120n nfin=126
 
 * down sink, 20 uA base and 60 uA extra
-* slvt at 0.25 uA a fin holds bias_n at 0.17 to 0.20 V, which the matching amplifier can still drive when vctrl is at 0.14 V.
-Ndown1 down_drain bias_n down_mid vss nmos_slvt l=40n nfin=80
-Ndown2 down_mid bias_n vss vss nmos_slvt l=40n nfin=80
-Ndown_extra1 down_drain ngate_extra down_mid_extra vss nmos_slvt l=40n nfin=240
-Ndown_extra2 down_mid_extra ngate_extra vss vss nmos_slvt l=40n nfin=240
+* The 420 fins make one fin of the same stack a 1/420 step of the fractional current, which the sinking offset cells use.
+Ndown1 down_drain bias_n down_mid vss nmos_slvt l=120n nfin=105
+Ndown2 down_mid bias_n vss vss nmos_slvt l=120n nfin=105
+Ndown_extra1 down_drain ngate_extra down_mid_extra vss nmos_slvt l=120n nfin=315
+Ndown_extra2 down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=315
 
 * steering switches
 * rvt up and slvt down switches balance the charge of equal up and down pulses at ss.
-Nsw_up vctrl upb up_drain vdd pmos_rvt l=20n nfin=24
-Nsw_up_dump dump up up_drain vdd pmos_rvt l=20n nfin=24
-Nsw_down vctrl dn down_drain vss nmos_slvt l=20n nfin=24
-Nsw_down_dump dump dnb down_drain vss nmos_slvt l=20n nfin=24
+Nsw_up vctrl upb up_drain vdd pmos_rvt l=20n nfin=25
+Nsw_up_dump dump up up_drain vdd pmos_rvt l=20n nfin=25
+Nsw_down vctrl dn down_drain vss nmos_slvt l=20n nfin=25
+Nsw_down_dump dump dnb down_drain vss nmos_slvt l=20n nfin=25
 
-* replica branch at a quarter scale
-* Every device is a quarter of its main twin, so the switch drops match in both modes.
-Nrep_up1 rep_up_drain bias_p rep_up_mid vdd pmos_lvt l=40n nfin=10
-Nrep_up2 rep_up_mid bias_p vdd vdd pmos_lvt l=40n nfin=10
-Nrep_up_extra1 rep_up_drain pgate_extra rep_up_mid_extra vdd pmos_lvt l=40n nfin=30
-Nrep_up_extra2 rep_up_mid_extra pgate_extra vdd vdd pmos_lvt l=40n nfin=30
-Nrep_sw_up rep_mid vss rep_up_drain vdd pmos_rvt l=20n nfin=6
-Nrep_sw_down rep_mid vdd rep_down_drain vss nmos_slvt l=20n nfin=6
-Nrep_down1 rep_down_drain bias_n rep_down_mid vss nmos_slvt l=40n nfin=20
-Nrep_down2 rep_down_mid bias_n vss vss nmos_slvt l=40n nfin=20
-Nrep_down_extra1 rep_down_drain ngate_extra rep_down_mid_extra vss nmos_slvt l=40n nfin=60
-Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=40n nfin=60
+* replica branch at full scale
+* Every device equals its main twin, so the switch drops match in both modes. A smaller replica set most of the up and down mismatch.
+Nrep_up1 rep_up_drain bias_p rep_up_mid vdd pmos_lvt l=120n nfin=42
+Nrep_up2 rep_up_mid bias_p vdd vdd pmos_lvt l=120n nfin=42
+Nrep_up_extra1 rep_up_drain pgate_extra rep_up_mid_extra vdd pmos_lvt l=120n nfin=126
+Nrep_up_extra2 rep_up_mid_extra pgate_extra vdd vdd pmos_lvt l=120n nfin=126
+Nrep_sw_up rep_mid vss rep_up_drain vdd pmos_rvt l=20n nfin=25
+Nrep_sw_down rep_mid vdd rep_down_drain vss nmos_slvt l=20n nfin=25
+Nrep_down1 rep_down_drain bias_n rep_down_mid vss nmos_slvt l=120n nfin=105
+Nrep_down2 rep_down_mid bias_n vss vss nmos_slvt l=120n nfin=105
+Nrep_down_extra1 rep_down_drain ngate_extra rep_down_mid_extra vss nmos_slvt l=120n nfin=315
+Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=315
 
 * matching amplifier
 * It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
-Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=40n nfin=4
+Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=120n nfin=4
 Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=20n nfin=8
 Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=20n nfin=8
 Namp_load1 amp_diode amp_diode vss vss nmos_slvt l=40n nfin=4
@@ -69,17 +69,40 @@ Ccomp bias_n rep_mid {0.1p*cscale}
 
 * dump buffer
 * The second stage lets both input devices see about the same drain voltage, which keeps the dump offset under 0.5 mV. Its 25 uA output stage refills the dump node between pulses.
-Nbuf_tail buf_tail bias_p vdd vdd pmos_lvt l=40n nfin=8
+Nbuf_tail buf_tail bias_p vdd vdd pmos_lvt l=120n nfin=8
 Nbuf_in_dump buf_diode dump buf_tail vdd pmos_slvt l=20n nfin=16
 Nbuf_in_ctrl buf_stage vctrl buf_tail vdd pmos_slvt l=20n nfin=16
 Nbuf_load1 buf_diode buf_diode vss vss nmos_slvt l=40n nfin=8
 Nbuf_load2 buf_stage buf_diode vss vss nmos_slvt l=40n nfin=8
 Nbuf_sink dump buf_stage vss vss nmos_slvt l=40n nfin=48
-Nbuf_source dump bias_p vdd vdd pmos_lvt l=40n nfin=24
+Nbuf_source dump bias_p vdd vdd pmos_lvt l=120n nfin=24
 Cbuf buf_stage dump {0.1p*cscale}
 Cdump dump vss {0.4p*cscale}
 
-* offset cells, 0.2 uA a fin
+* sinking offset cells
+* Each cell is a one-fin slice of the down sink's stack on bias_n, so the matching amplifier makes it follow the fractional current at every vctrl.
+Nsink0a sink0 bias_n sink0_mid vss nmos_slvt l=120n nfin=1
+Nsink0b sink0_mid bias_n vss vss nmos_slvt l=120n nfin=1
+Nsink0s sink_sum offset0 sink0 vss nmos_slvt l=20n nfin=1
+Nsink1a sink1 bias_n sink1_mid vss nmos_slvt l=120n nfin=2
+Nsink1b sink1_mid bias_n vss vss nmos_slvt l=120n nfin=2
+Nsink1s sink_sum offset1 sink1 vss nmos_slvt l=20n nfin=1
+Nsink2a sink2 bias_n sink2_mid vss nmos_slvt l=120n nfin=4
+Nsink2b sink2_mid bias_n vss vss nmos_slvt l=120n nfin=4
+Nsink2s sink_sum offset2 sink2 vss nmos_slvt l=20n nfin=1
+Nsink3a sink3 bias_n sink3_mid vss nmos_slvt l=120n nfin=8
+Nsink3b sink3_mid bias_n vss vss nmos_slvt l=120n nfin=8
+Nsink3s sink_sum offset3 sink3 vss nmos_slvt l=20n nfin=2
+Nsink4a sink4 bias_n sink4_mid vss nmos_slvt l=120n nfin=16
+Nsink4b sink4_mid bias_n vss vss nmos_slvt l=120n nfin=16
+Nsink4s sink_sum offset4 sink4 vss nmos_slvt l=20n nfin=4
+
+* sink enable
+* rvt devices in series keep the leakage out of vctrl low in integer mode at 105 C.
+Nsink_on sink_on frac sink_sum vss nmos_rvt l=20n nfin=8
+Nsink_pull vctrl offset5 sink_on vss nmos_rvt l=20n nfin=8
+
+* pushing offset cells, I_ref/50 a fin
 * Each cell copies the reference stack. rvt switches keep the leakage of unused cells low at 105 C.
 Ncell0a cell0 icp_ref cell0_mid vss nmos_lvt l=40n nfin=1
 Ncell0b cell0_mid icp_ref vss vss nmos_lvt l=40n nfin=1
@@ -97,16 +120,19 @@ Ncell4a cell4 icp_ref cell4_mid vss nmos_lvt l=40n nfin=16
 Ncell4b cell4_mid icp_ref vss vss nmos_lvt l=40n nfin=16
 Ncell4s offset_sum offset4 cell4 vss nmos_rvt l=20n nfin=8
 
-* offset enable and sign
-* The rvt mirror and its series switch hold the leakage into vctrl under 1 nA at ss in integer mode.
+* push mirror
+* The mirror is built like the up source (lvt, 120 nm, about 0.5 uA a fin), so the pushed current falls with vctrl as the fractional current does.
+* Its 12:4 ratio gives a push step near 1/1234 of the fractional current, fine enough that the k = 3 codes round to within 0.5 ps.
 Noffset_on offset_on frac offset_sum vss nmos_rvt l=20n nfin=8
-Noffset_pull vctrl offset5 offset_on vss nmos_rvt l=20n nfin=8
 Noffset_push push_gate offset5 offset_on vdd pmos_lvt l=20n nfin=2
-Npush_diode1 push_gate push_gate push_mid vdd pmos_rvt l=40n nfin=32
-Npush_diode2 push_mid push_gate vdd vdd pmos_rvt l=40n nfin=32
-Npush_out1 push_drain push_gate push_out_mid vdd pmos_rvt l=40n nfin=32
-Npush_out2 push_out_mid push_gate vdd vdd pmos_rvt l=40n nfin=32
-Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=4
+Npush_diode1 push_gate push_gate push_mid vdd pmos_lvt l=120n nfin=12
+Npush_diode2 push_mid push_gate vdd vdd pmos_lvt l=120n nfin=12
+Npush_out1 push_drain push_gate push_out_mid vdd pmos_lvt l=120n nfin=4
+Npush_out2 push_out_mid push_gate vdd vdd pmos_lvt l=120n nfin=4
+* rvt series switch
+* It opens in integer mode and holds the mirror's leakage into vctrl low at 105 C. One fin at 40 nm drops about as much as the up switch,
+* which keeps the pushed current in step with the fractional current near the top of the window at ss.
+Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=1
 
 * wire loads
 Cw1 ref_mid vss 0.15f
@@ -152,4 +178,16 @@ Cw40 push_out_mid vss 0.15f
 Cw41 bias_mirror_mid vss 0.15f
 Cw42 buf_stage vss 0.15f
 Cw43 push_drain vss 0.15f
+Cw44 sink0 vss 0.15f
+Cw45 sink0_mid vss 0.15f
+Cw46 sink1 vss 0.15f
+Cw47 sink1_mid vss 0.15f
+Cw48 sink2 vss 0.15f
+Cw49 sink2_mid vss 0.15f
+Cw50 sink3 vss 0.15f
+Cw51 sink3_mid vss 0.15f
+Cw52 sink4 vss 0.15f
+Cw53 sink4_mid vss 0.15f
+Cw54 sink_sum vss 0.15f
+Cw55 sink_on vss 0.15f
 .ends
