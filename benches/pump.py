@@ -222,8 +222,10 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False):
     compared = comparison_times(len(skews))
     stop = compared[-1] + (T_REF_INTEGER + CHARGE_WINDOW[0] if full_period else CHARGE_WINDOW[1])
 
+    # Seed 7 at tt found no operating point until every node had 1 Tohm to ground, which adds
+    # 0.3 pA at vctrl (under 0.001 ps of static error), so every run carries it.
     lines = ["Pump static phase error",
-             ".options method=trap reltol=1e-4 chgtol=1e-16",
+             ".options method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e12",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",

@@ -60,20 +60,22 @@ Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=31
 
 * matching amplifier
 * It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
+* The pair and its loads are long and wide, because their threshold mismatch sets the replica's offset from vctrl (4 mV sigma).
 Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=120n nfin=4
-Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=20n nfin=8
-Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=20n nfin=8
-Namp_load1 amp_diode amp_diode vss vss nmos_slvt l=40n nfin=4
-Namp_load2 bias_n amp_diode vss vss nmos_slvt l=40n nfin=4
+Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=80n nfin=32
+Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=80n nfin=32
+Namp_load1 amp_diode amp_diode vss vss nmos_slvt l=160n nfin=16
+Namp_load2 bias_n amp_diode vss vss nmos_slvt l=160n nfin=16
 Ccomp bias_n rep_mid {0.1p*cscale}
 
 * dump buffer
 * The second stage lets both input devices see about the same drain voltage, which keeps the dump offset under 0.5 mV. Its 25 uA output stage refills the dump node between pulses.
+* Every pulse moves the source drains by the dump node's offset from vctrl, so the input pair and loads are sized for 4 mV of offset (sigma).
 Nbuf_tail buf_tail bias_p vdd vdd pmos_lvt l=120n nfin=8
-Nbuf_in_dump buf_diode dump buf_tail vdd pmos_slvt l=20n nfin=16
-Nbuf_in_ctrl buf_stage vctrl buf_tail vdd pmos_slvt l=20n nfin=16
-Nbuf_load1 buf_diode buf_diode vss vss nmos_slvt l=40n nfin=8
-Nbuf_load2 buf_stage buf_diode vss vss nmos_slvt l=40n nfin=8
+Nbuf_in_dump buf_diode dump buf_tail vdd pmos_slvt l=80n nfin=64
+Nbuf_in_ctrl buf_stage vctrl buf_tail vdd pmos_slvt l=80n nfin=64
+Nbuf_load1 buf_diode buf_diode vss vss nmos_slvt l=160n nfin=32
+Nbuf_load2 buf_stage buf_diode vss vss nmos_slvt l=160n nfin=32
 Nbuf_sink dump buf_stage vss vss nmos_slvt l=40n nfin=48
 Nbuf_source dump bias_p vdd vdd pmos_lvt l=120n nfin=24
 Cbuf buf_stage dump {0.1p*cscale}
