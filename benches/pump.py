@@ -28,7 +28,6 @@ F_REF_INTEGER = 1 / T_REF_INTEGER
 # lock window and the points of the offset sweep
 LOCK_WINDOW = (0.20, 0.45)
 SWEEP_STEP = 0.025
-CENTRE = 0.325
 LOCK_POINT = 0.325
 
 # zero-accumulator edge factor c for k = 1, 2 and 3
@@ -144,7 +143,7 @@ def offset_deck(cases, window=LOCK_WINDOW, step=SWEEP_STEP):
              "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
              "Cw_icp_ref icp_ref 0 2f",
              "Cw_vpreset vpreset 0 2f",
-             f"Vctrl vctrl 0 {CENTRE}"]
+             f"Vctrl vctrl 0 {LOCK_POINT}"]
     lines += driven_inputs(levels)
     lines += ["Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd 0 charge_pump",
               ".control", "set wr_singlescale"]
@@ -195,6 +194,7 @@ SKEWS = (-8e-12, 8e-12)
 CHARGE_WINDOW = (-0.4e-9, 1.6e-9)
 SEEDS = range(1, 31)
 MISMATCH_CELLS = ["mode_divider", "pfd", "charge_pump", "loop_filter"]
+SHUNTS = ("1e12", "1e11", "1e10")
 
 
 def clock_pwl(edges, period, ramp=20e-12):
@@ -212,7 +212,7 @@ def comparison_times(count):
     return [FIRST_EDGE + index * T_REF_INTEGER for index in range(count)]
 
 
-def static_deck(skews, lock_point=LOCK_POINT, full_period=False):
+def static_deck(skews, lock_point=LOCK_POINT, full_period=False, shunt="1e12"):
     # fb follows ref by one skew through each integer period
     ref, fb = [], []
     for cycle in range(4 * len(skews)):
@@ -222,10 +222,9 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False):
     compared = comparison_times(len(skews))
     stop = compared[-1] + (T_REF_INTEGER + CHARGE_WINDOW[0] if full_period else CHARGE_WINDOW[1])
 
-    # Seed 7 at tt found no operating point until every node had 1 Tohm to ground, which adds
-    # 0.3 pA at vctrl (under 0.001 ps of static error), so every run carries it.
+    # Every node has a shunt to ground, 1 Tohm unless the operating point needs less.
     lines = ["Pump static phase error",
-             ".options method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e12",
+             f".options method=trap reltol=1e-4 chgtol=1e-16 rshunt={shunt}",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
@@ -309,7 +308,16 @@ def worst_and_3sigma(values):
 
 def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False):
     """Static phase error of one netlist: skew of zero net charge, the slope, and the log"""
-    log = ngrun.run(static_deck(skews, full_period=full_period), corner, name, netlist=netlist)
+    # Seeds 7, 14 and 16 at tt find no operating point with 1 Tohm on every node. 100 or 10 Gohm
+    # finds one, and 10 Gohm moves the nominal static error by 0.04 ps at tt.
+    for shunt in SHUNTS:
+        try:
+            log = ngrun.run(static_deck(skews, full_period=full_period, shunt=shunt), corner, name, netlist=netlist)
+            break
+        except SimError as error:
+            if "operating point" not in str(error) or shunt == SHUNTS[-1]:
+                raise
+            say(BENCH, f"{name}: no operating point with {shunt} ohm on every node, trying a lower shunt")
     found = ngrun.measures(log, ["i_charge", "i_leak"] + [f"q{index}" for index in range(len(skews))])
     window = [found[f"q{index}"] for index in range(len(skews))]
     charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current)
@@ -341,7 +349,7 @@ def spur_dbc(kvco_hz_per_v, ripple_v, f_ref=F_REF_INTEGER):
     return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * f_ref))
 
 
-def ripple_at_lock(corner, skews, charges, work):
+def ripple_at_lock(skews, charges, work):
     """Ripple at the reference frequency on vctrl, from the two full-period runs weighted to zero net charge"""
     weight = charges[1] / (charges[1] - charges[0])
     data = np.loadtxt(work / "static_wave.txt", ndmin=2)
@@ -367,7 +375,7 @@ RING_SETTLE = 0.5e-9
 RING_SPAN = 1.2e-9
 
 
-def ring_deck(corner, band):
+def ring_deck(band):
     segment = RING_SETTLE + RING_SPAN
     steps = [f"0 {RING_POINTS[0]}"]
     for index, (before, after) in enumerate(zip(RING_POINTS, RING_POINTS[1:]), start=1):
@@ -427,7 +435,7 @@ def ring_gain(corner, target):
     while band not in tried and 0 <= band <= 15:
         tried.add(band)
         say(BENCH, f"ring band {band} over the window, {corner.name}")
-        ngrun.run(ring_deck(corner, band), corner, f"ring_band{band}")
+        ngrun.run(ring_deck(band), corner, f"ring_band{band}")
         data = np.loadtxt(corner.workdir / "ring_gain.txt", ndmin=2)
         if data.ndim != 2 or data.shape[1] != 3:
             raise SimError("ring_gain.txt is not a table of time, outp and the vctrl current")
@@ -448,7 +456,7 @@ def ring_gain(corner, target):
 def offset_figures(vctrl, currents, table):
     """Printed figures of the offset sweep, and the worst zero-accumulator edge error"""
     fractional = (currents["up"] - currents["down"]) / 2
-    centre = int(np.argmin(np.abs(vctrl - CENTRE)))
+    centre = int(np.argmin(np.abs(vctrl - LOCK_POINT)))
     sink = -currents["sink_full"] / FULL_SCALE / fractional
     push = currents["push_full"] / FULL_SCALE / fractional
     figures = {"fractional_ua": fractional[centre] * 1e6,
@@ -486,6 +494,9 @@ def main():
     parser.add_argument("--codes", nargs=2, type=float, metavar=("SINK", "PUSH"),
                         help="print the case table for these LSB ratios and stop")
     parser.add_argument("--offsets-only", action="store_true", help="measure the offset codes alone")
+    parser.add_argument("--mismatch", default=",".join(MISMATCH_CELLS),
+                        help="cells that carry mismatch, to split the static error by block")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, to split by block")
     args = parser.parse_args()
     if args.codes:
         for (n, k), code in codes_from_ratio(*args.codes).items():
@@ -514,25 +525,31 @@ def main():
     skew, slope, found = run_static(corner, "static_nominal", netlist, ring_current, full_period=True)
     charges = period_charges([found["q0"], found["q1"]], found["i_charge"], found["i_leak"], ring_current)
     idle = found["i_charge"] + found["i_leak"] - ring_current
-    ripple = ripple_at_lock(corner, SKEWS, charges, corner.workdir)
+    ripple = ripple_at_lock(SKEWS, charges, corner.workdir)
     print_figures({"static_error_nominal_ps": skew * 1e12, "icp_int_ua": slope * 1e6,
                    "leakage_error_ps": -idle * T_REF_INTEGER / slope * 1e12,
                    "ripple_uv": ripple * 1e6, "spur_dbc": spur_dbc(kvco, ripple)})
 
     # seeds
+    cells = [cell for cell in args.mismatch.split(",") if cell]
+    seeds = list(SEEDS)[:args.seeds]
+
     def one_seed(seed):
-        text, count = mismatch.apply(netlist, MISMATCH_CELLS, seed)
+        text, count = mismatch.apply(netlist, cells, seed)
         result = run_static(seed_corner(corner, seed), "static_seed", text, ring_current)
         say(BENCH, f"seed {seed}: {count} devices, static error {result[0] * 1e12:.3f} ps")
         return result[0]
 
-    say(BENCH, f"static error over seeds {SEEDS[0]} to {SEEDS[-1]}, {corner.name}")
+    say(BENCH, f"static error over seeds {seeds[0]} to {seeds[-1]}, mismatch in {', '.join(cells)}, {corner.name}")
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        errors = np.array(list(pool.map(one_seed, SEEDS)))
+        errors = np.array(list(pool.map(one_seed, seeds)))
     worst, spread = worst_and_3sigma(errors * 1e12)
-    print_figures({"static_error_mean_ps": errors.mean() * 1e12,
-                   "static_error_sigma_ps": errors.std(ddof=1) * 1e12,
-                   "static_error_ps": worst, "static_error_3sigma_ps": spread})
+
+    # name a split run apart from the figures that sign-off judges
+    prefix = "" if cells == MISMATCH_CELLS and len(seeds) == len(SEEDS) else "split_"
+    print_figures({f"{prefix}static_error_mean_ps": errors.mean() * 1e12,
+                   f"{prefix}static_error_sigma_ps": errors.std(ddof=1) * 1e12,
+                   f"{prefix}static_error_ps": worst, f"{prefix}static_error_3sigma_ps": spread})
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
