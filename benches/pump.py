@@ -194,7 +194,8 @@ SKEWS = (-8e-12, 8e-12)
 CHARGE_WINDOW = (-0.4e-9, 1.6e-9)
 SEEDS = range(1, 31)
 MISMATCH_CELLS = ["mode_divider", "pfd", "charge_pump", "loop_filter"]
-SHUNTS = ("1e12", "1e11", "1e10")
+# ngspice settings tried in turn until the operating point converges: reltol and node shunt
+SETTINGS = (("1e-4", "1e12"), ("1e-4", "1e11"), ("1e-4", "1e10"), ("1e-3", "1e12"), ("1e-3", "1e10"))
 
 
 def clock_pwl(edges, period, ramp=20e-12):
@@ -212,7 +213,7 @@ def comparison_times(count):
     return [FIRST_EDGE + index * T_REF_INTEGER for index in range(count)]
 
 
-def static_deck(skews, lock_point=LOCK_POINT, full_period=False, shunt="1e12"):
+def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0]):
     # fb follows ref by one skew through each integer period
     ref, fb = [], []
     for cycle in range(4 * len(skews)):
@@ -224,7 +225,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, shunt="1e12"):
 
     # Every node has a shunt to ground, 1 Tohm unless the operating point needs less.
     lines = ["Pump static phase error",
-             f".options method=trap reltol=1e-4 chgtol=1e-16 rshunt={shunt}",
+             f".options method=trap reltol={setting[0]} chgtol=1e-16 rshunt={setting[1]}",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
              "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
@@ -308,16 +309,19 @@ def worst_and_3sigma(values):
 
 def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False):
     """Static phase error of one netlist: skew of zero net charge, the slope, and the log"""
-    # Seeds 7, 14 and 16 at tt find no operating point with 1 Tohm on every node. 100 or 10 Gohm
-    # finds one, and 10 Gohm moves the nominal static error by 0.04 ps at tt.
-    for shunt in SHUNTS:
+    # Seven seeds at tt find no operating point with 1 Tohm on every node, and 100 or 10 Gohm
+    # finds one (10 Gohm moves the nominal static error by 0.04 ps at tt). The nominal deck and
+    # most seeds at ff need reltol 1e-3, which moves the nominal error at tt by 0.002 ps but
+    # gives a charge slope 14 % low.
+    for setting in SETTINGS:
         try:
-            log = ngrun.run(static_deck(skews, full_period=full_period, shunt=shunt), corner, name, netlist=netlist)
+            log = ngrun.run(static_deck(skews, full_period=full_period, setting=setting), corner, name, netlist=netlist)
             break
         except SimError as error:
-            if "operating point" not in str(error) or shunt == SHUNTS[-1]:
+            if "operating point" not in str(error) or setting == SETTINGS[-1]:
                 raise
-            say(BENCH, f"{name}: no operating point with {shunt} ohm on every node, trying a lower shunt")
+            say(BENCH, f"{name}: no operating point with reltol {setting[0]} and {setting[1]} ohm "
+                       "on every node, trying the next setting")
     found = ngrun.measures(log, ["i_charge", "i_leak"] + [f"q{index}" for index in range(len(skews))])
     window = [found[f"q{index}"] for index in range(len(skews))]
     charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current)
@@ -372,7 +376,7 @@ def ripple_at_lock(skews, charges, work):
 SPUR_RATIO = 32
 RING_POINTS = (0.20, 0.2625, 0.325, 0.3875, 0.45)
 RING_SETTLE = 0.5e-9
-RING_SPAN = 1.2e-9
+RING_SPAN = 2.4e-9
 
 
 def ring_deck(band):
@@ -430,9 +434,9 @@ def lock_on_curve(points, freqs, target):
 
 def ring_gain(corner, target):
     """Band, lock point, Kvco and the ring's mean input current for a channel, stepping the band toward it"""
-    band = 8
+    band = 12
     tried = set()
-    while band not in tried and 0 <= band <= 15:
+    while band not in tried:
         tried.add(band)
         say(BENCH, f"ring band {band} over the window, {corner.name}")
         ngrun.run(ring_deck(band), corner, f"ring_band{band}")
@@ -447,7 +451,7 @@ def ring_gain(corner, target):
             return band, vlock, kvco, ring_current
         # Adjacent bands are about 7.5 % apart, so step by the estimate and by one band at least.
         estimate = round(math.log(target / freqs[len(freqs) // 2]) / math.log(1.075))
-        band += estimate if estimate != 0 else (1 if target > freqs[-1] else -1)
+        band = min(15, max(0, band + (estimate if estimate != 0 else (1 if target > freqs[-1] else -1))))
     raise SimError(f"no band reaches {target / 1e9:.3f} GHz inside the window")
 
 
