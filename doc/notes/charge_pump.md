@@ -1,10 +1,21 @@
 # Charge pump
 
-The pump steers two always-on currents. The up source (PMOS, two devices in series) feeds vctrl while up is high and the dump node otherwise. The down sink (slvt NMOS, two devices in series) draws from vctrl while dn is high and from the dump node otherwise. A two-stage buffer holds the dump node at vctrl within 0.5 mV, so the source drains do not jump when the switches change over.
+The pump steers two always-on currents. The up source (PMOS, two devices in series) feeds vctrl while up is high and the dump node otherwise. The down sink (slvt NMOS, two devices in series) draws from vctrl while dn is high and from the dump node otherwise. A two-stage buffer holds the dump node at vctrl, so the source drains do not jump when the switches change over.
 
-The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at a quarter scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run, which is how the pump meets the 1 % match from 0.14 to 0.52 V at ss. Icp is 2 I_ref in integer mode. When frac is high, a 3x segment of each source and of the replica is switched on at its gates, so Icp becomes 8 I_ref without moving any bias node.
+The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at full scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run. Icp is about 2 I_ref in integer mode. When frac is high, a 3x segment of each source and of the replica is switched on at its gates, so Icp becomes about 8 I_ref without moving any bias node. Every source, sink and replica device has a 120 nm channel, and the amplifier and buffer input pairs are long and wide, because their threshold mismatch sets the static phase error.
 
-The offset current is made from five binary cells that copy the reference stack at 0.2 uA a fin, so it tracks I_ref. It flows only while frac is high. With offset5 high it is drawn out of vctrl directly. With offset5 low it passes through a PMOS mirror and is pushed into vctrl.
+## Offset current
+
+In fractional mode the pump adds a steady offset current, coded on offset5 to offset0, that puts the divider edge at which the accumulator returns to zero on the reference edge. The current needed is I_off = 4 Icp c / (4N+k), with c = 1.5, 1 and -0.5 for k = 1, 2 and 3. The zero-accumulator edge then misses the reference edge by (I_off / I_frac - c / (4N+k)) T_ref, with T_ref = 2 ns, so a 1 % error in the offset of the largest code moves the edge by 1.4 ps. The codes must therefore come from the measured ratio of the offset step to the fractional current, and that ratio must not move with vctrl or the corner.
+
+The offset has two separate five-bit DACs, and offset5 picks one. Both flow only while frac is high.
+
+| Direction | offset5 | Cells | Step |
+|---|---|---|---|
+| Drawn out of vctrl (k = 1 and 2) | high | one-fin slices (1, 2, 4, 8, 16 fins) of the down sink's stack, gated by bias_n | 1/420.8 of the fractional current |
+| Pushed into vctrl (k = 3) | low | copies of the reference stack at I_ref/50 a fin, through a 12:4 PMOS mirror built like the up source | 1/1234 of the fractional current |
+
+The down sink has 420 fins in all, so a one-fin slice on bias_n is a 1/420 step of the fractional current at every vctrl, because the matching amplifier moves bias_n as the up source loses headroom. The push mirror uses the same device, length and current density as the up source, and its rvt series switch (one fin, 40 nm) drops about as much as the up switch, so the pushed current falls with vctrl as the fractional current does. The push step is finer than the sink step because the k = 3 codes need only a small current, while the sink step must still reach the largest code (ratio 21) within five bits.
 
 ## Ports
 
@@ -14,45 +25,124 @@ The offset current is made from five binary cells that copy the reference stack 
 | dn, dnb | in | down current from vctrl while dn is high, full swing, complementary |
 | frac | in | high for fractional mode (4x current, offset enabled) |
 | offset5 | in | offset sign, high draws current out of vctrl |
-| offset4 ... offset0 | in | offset magnitude, Icp/100 (integer-mode Icp) a code |
-| icp_ref | in | I_ref sourced by the bias block, 10 uA nominal, node at 0.22 to 0.25 V |
+| offset4 ... offset0 | in | offset magnitude in steps of the table above |
+| icp_ref | in | I_ref sourced by the bias block, 10 uA nominal |
 | vctrl | out | loop filter node |
 | vdd, vss | supply | |
 
+## Offset codes
+
+The logic's case table holds one code for every N and k. The codes are the nearest whole steps of c / (4N+k) for the ratios above, which are the means of the three corners' measured ratios (0.0023763 and 0.00081034). `python3 benches/pump.py --codes SINK PUSH` prints the table for other ratios. N = 8 with k above 0 is not a channel, and its codes follow the same rule. The results below list every code with its current and edge error at each corner.
+
 ## Results
 
-These are transistor-level ngspice runs of the two pump benches (static currents with vctrl held by a source, and 50 ps pulses with vctrl held at 0.325 V). Inputs come through kit inverters, with 2 fF on every port. The bench reference follows the bias formula, so the nominal Icp is 20.0, 15.8 and 26.3 uA at tt, ss and ff.
+These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X` (ff with `--jobs 2`, which runs two seeds at once). The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
+
+| Ratio | N | k | Code | Direction | Current tt / ss / ff (uA) | Edge error tt / ss / ff (ps) |
+|---|---|---|---|---|---|---|
+| 21 | 5 | 1 | 30 | drawn out | -5.804 / -4.569 / -7.674 | -1.00 / -0.97 / -0.66 |
+| 22 | 5 | 2 | 19 | drawn out | -3.683 / -2.914 / -4.867 | -0.80 / 0.36 / -0.65 |
+| 23 | 5 | 3 | 27 | pushed in | 1.795 / 1.429 / 2.378 | -0.79 / -1.65 / -0.84 |
+| 25 | 6 | 1 | 25 | drawn out | -4.840 / -3.818 / -6.399 | -1.65 / -1.37 / -1.40 |
+| 26 | 6 | 2 | 16 | drawn out | -3.105 / -2.470 / -4.101 | -0.93 / 0.41 / -0.85 |
+| 27 | 6 | 3 | 23 | pushed in | 1.543 / 1.232 / 2.038 | -1.08 / -2.23 / -0.97 |
+| 29 | 7 | 1 | 22 | drawn out | -4.263 / -3.369 / -5.633 | 1.56 / 2.07 / 1.55 |
+| 30 | 7 | 2 | 14 | drawn out | -2.718 / -2.167 / -3.589 | 0.30 / 1.15 / 0.24 |
+| 31 | 7 | 3 | 20 | pushed in | 1.349 / 1.079 / 1.780 | -1.11 / -2.35 / -0.94 |
+
+The measured step ratios and the worst edge error of each corner are these.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| iup_int_0325_ua | 19.79 | 15.84 | 26.10 |
-| iup_frac_0325_ua | 78.36 | 62.18 | 103.4 |
-| iup_int_014_ua, iup_int_052_ua | 19.89, 19.05 | 16.01, 14.59 | 26.20, 25.33 |
-| mismatch_int_pct | 0.030 | 0.090 | 0.013 |
-| mismatch_frac_pct | 0.021 | 0.145 | 0.007 |
-| ioff_out29_ua (nominal 5.80, 4.59, 7.61) | 5.847 | 4.641 | 7.676 |
-| ioff_in29_ua | 5.848 | 4.673 | 7.719 |
-| ioff_out29_014_ua | 5.562 | 4.361 | 7.312 |
-| ioff_in29_052_ua | 5.655 | 4.350 | 7.511 |
-| ioff_int0_ua | 0.00001 | 0.0006 | -0.00001 |
-| qnet_int_fc | 0.011 | 0.029 | 0.005 |
-| qnet_frac_fc | 0.028 | 0.144 | -0.020 |
-| supply_int_ua, supply_frac_ua | 74, 147 | 59, 117 | 98, 195 |
+| Fractional current at 0.325 V (uA) (fractional_ua) | 81.3 | 64.0 | 107.5 |
+| Sinking step over fractional current, mean over the window (sink_ratio) | 0.0023762 | 0.0023745 | 0.0023788 |
+| Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.80 | 0.87 | 0.58 |
+| Pushing step over fractional current, mean over the window (push_ratio) | 0.00080425 | 0.00081344 | 0.00081312 |
+| Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.12 | 0.05 | 0.10 |
+| Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.65 | 2.35 | 1.55 |
+
+The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over 2 ns around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. vctrl starts at 0.325 V on both filter capacitors. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
+
+The reference spur comes from the nominal run. The two vctrl waveforms, each one integer period from 0.4 ns before its compared edge, are weighted so that their net charges cancel, which gives the ripple at lock. Its component at 125 MHz is V1, and the spur is 20 log10(Kvco V1 / (2 f_ref)) with f_ref = 125 MHz, the sideband of a narrow-band frequency modulation. Kvco is the slope of the loaded ring's tuning curve at the lock point of the 4.0 GHz channel, the highest gain on the range, from a short run of ring_vco over five vctrl steps in the first band found to reach it. The tt run stepped the ring through 1.2 ns plateaus from band 8. The bench now uses 2.4 ns plateaus from band 12, because band 8 at ss gave too few edges at 0.20 V in 1.2 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Static error without mismatch (ps) (static_error_nominal_ps) | -0.01 | 0.26 | 0.08 |
+| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.78 | 16.53 | 26.67 |
+| Share of leakage (ps) (leakage_error_ps) | 0.005 | 0.152 | 0.002 |
+| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.78 | 1.11 | 0.64 |
+| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.42 | 2.73 | 2.13 |
+| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.51 | 5.19 | 4.40 |
+| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.05 | 9.29 | 7.02 |
+| Band of the 4.0 GHz channel (spur_band) | 13 | 15 | 10 |
+| Its lock point (V) (spur_vctrl_v) | 0.350 | 0.381 | 0.285 |
+| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.93 | 2.31 | 2.86 |
+| Ring input current (nA) (ring_input_na) | -0.0061 | -0.0034 | -0.0024 |
+| Ripple at 125 MHz (uV) (ripple_uv) | 1.62 | 4.30 | 2.53 |
+| Reference spur (dBc), stretch -35 (spur_dbc) | -94.4 | -88.0 | -90.8 |
+| CPU minutes of the bench (cpu_minutes) | 13.6 | 11.6 | 25.6 |
+
+The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for the paths, 4 ps for leakage at 105 C and 2.3 times a random sigma of 2.8 ps (the pump 2.4, the paths 1 and the detector 1 ps, summed as squares), against the specification's 15 ps. The nominal runs carry the systematic errors of the pump, the paths and the detector together.
+
+| Item | Budget (ps) | tt | ss | ff |
+|---|---|---|---|---|
+| Systematic, nominal run | 1.6 | 0.01 | 0.26 | 0.08 |
+| Leakage | 4 | 0.005 | 0.152 | 0.002 |
+| Sigma over 30 seeds | 2.8 | 2.42 | 2.73 | 2.13 |
+| Worst of 30 seeds | 15 | 4.51 | 5.19 | 4.40 |
+
+Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, 7 seeds needed a lower shunt, 5 of them 10 Gohm. At ss every run converged with the first setting. At ff every run needed a lower shunt: 8 seeds converged with 100 Gohm, 1 with 10 Gohm, the nominal deck and 20 seeds with reltol 1e-3, and 1 seed with reltol 1e-3 and 10 Gohm.
+
+The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Up current, integer mode, 0.325 V (uA) (iup_int_0325_ua) | 20.44 | 16.1 | 26.98 |
+| Up current, integer mode, 0.14 V (uA) (iup_int_014_ua) | 20.53 | 16.27 | 27.05 |
+| Up current, integer mode, 0.52 V (uA) (iup_int_052_ua) | 19.47 | 14.03 | 26.21 |
+| Up current, fractional mode, 0.325 V (uA) (iup_frac_0325_ua) | 80.98 | 63.13 | 107.1 |
+| Largest up and down difference, integer mode, 0.14 to 0.52 V (%) (mismatch_int_pct) | 0.1419 | 0.8426 | 0.07914 |
+| Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.166 | 1.026 | 0.09467 |
+| Code 29 drawn out, 0.325 V (uA) (ioff_out29_ua) | 5.588 | 4.361 | 7.395 |
+| Code 29 pushed in, 0.325 V (uA) (ioff_in29_ua) | 1.908 | 1.505 | 2.537 |
+| Current into vctrl at rest, integer mode (uA) (ioff_int0_ua) | -2.285e-05 | -0.0003229 | -1.428e-05 |
+| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.001072 | 0.008668 | -0.004741 |
+| The same in fractional mode (fC) (qnet_frac_fc) | -0.07583 | -0.02454 | -0.08457 |
+| Supply current at rest, integer mode (uA) (supply_int_ua) | 89.21 | 70.01 | 118.1 |
+| Supply current at rest, fractional mode (uA) (supply_frac_ua) | 210.3 | 164.2 | 278.3 |
 
 ## Design notes
 
-The first bias path used a single long device to mirror the reference stack into the PMOS diode. Its drain sits 0.15 V above the stack, and Icp came out 23 % high at ss. The mirror is now a stack like the reference, and the ratios are set 4 % below 2 I_ref to absorb the remaining drain-voltage error.
+The first bias path used a single long device to mirror the reference stack into the PMOS diode. Its drain sits 0.15 V above the stack, and Icp came out 23 % high at ss. The mirror is now a stack like the reference, and the ratios are set below 2 I_ref to absorb the remaining drain-voltage error.
 
-The first dump buffer was a single-stage amplifier. Its input pair saw very different drain voltages, and the dump node sat up to 14 mV below vctrl. Every pulse then moved that step of charge on the source drains into vctrl. An estimate from the drain capacitance puts this above 10 ps of static error in integer mode. A second stage now lets both input devices sit at the same drain voltage, and the offset is under 0.5 mV over the window.
+The first dump buffer was a single-stage amplifier. Its input pair saw very different drain voltages, and the dump node sat up to 14 mV below vctrl. Every pulse then moved that step of charge on the source drains into vctrl. A second stage now lets both input devices sit at the same drain voltage.
 
-At 105 C the PMOS push mirror leaked 10 nA into vctrl in integer mode, about 5 ps of static error. The push mirror is now rvt behind an rvt series switch that opens in integer mode, and the leakage is 0.6 nA at ss.
+At 105 C the PMOS push mirror leaked 10 nA into vctrl in integer mode, about 5 ps of static error. The push mirror now sits behind an rvt series switch that opens in integer mode.
 
-With lvt switches on both sides, an up pulse carried 8 % more charge than an equal down pulse at ss, and an up and down pair left 0.075 fC (4.7 ps). rvt up switches and slvt down switches bring this to 0.029 fC (1.8 ps) at ss and 0.011 fC at tt. This is still above the 0.6 ps systematic share of the static error at ss. The residue depends on the edges of the detector, so you must check it with the detector and not with the bench inverters alone.
+With lvt switches on both sides, an up pulse carried 8 % more charge than an equal down pulse at ss. rvt up switches and slvt down switches bring this to 0.03 fC (1.8 ps) at ss in the pulse deck. The residue depends on the edges of the detector, so you must check it with the detector, as the pump bench does.
+
+The first offset codes came from nominal currents in steps of Icp/100. Code 29 gave 5.85 uA against 78.4 uA of fractional current, 4.5 % above c / (4N+k), which left the zero-accumulator edge 6.5 ps late at every corner. The offset cells then copied the reference stack for both signs. The pump bench showed their sinking step moving 5.2 % over 0.20 to 0.45 V at tt, because the cells gained current with vctrl while the fractional current lost it, and a step of Ifrac/400 alone can leave 2.5 ps of rounding. The sinking cells are now slices of the down sink on bias_n (0.8 % over the window), and the down sink has 420 fins so that the step rounds the k = 1 and 2 codes to within 1.3 ps.
+
+The pushing step first went through an rvt mirror at 40 nm. Its ratio to the fractional current moved 4.3 % over the window at ss, because the fractional current loses headroom near 0.45 V there and the mirror did not. A mirror built like the up source brought this to 2.3 %, and a one-fin series switch, which drops as much as the up switch, to 0.1 %.
+
+The first pump bench run missed the static error row. With a replica at a fifth scale, 40 nm mirrors and amplifier pairs of 8 and 16 fins at 20 nm, the first 11 seeds at tt gave a sigma of 9.5 ps and a worst of 17.2 ps (seed 5), against 15 ps. A DC sample of the pump alone (30 seeds, integer mode, vctrl at 0.325 V) put the sigma of the up and down difference at 16 % of Icp, and with the detector's 40 ps of overlap that alone is 6.4 ps. The small replica in weak inversion set most of it. A full-scale replica brought the difference to 10 %, and 120 nm channels on every source, sink and replica device to 4.6 % at tt and 3.9 % at ss. Channels of 200 nm gave 3.2 %, but the systematic match at ss grew to 1.5 % at the window edges, so 120 nm was kept.
+
+The second run, with those mirrors, gave a sigma of 5.9 ps and a worst of 12.2 ps over the first 13 seeds at tt. A DC sample showed the dump node 15 mV (sigma) from vctrl and the replica midpoint 17 mV from vctrl, set by the input pairs and loads of the buffer and the amplifier. Every pulse moves the source drains by the dump node's offset. Those pairs and loads now have 16 times the gate area at the same width-to-length ratio, which gives 3.8 and 4.2 mV. The third run, with the present sizes, is the one in the table above.
+
+With mismatch, several seeds found no operating point, and ngspice's gmin, source and transient stepping all failed. A shunt of 1 Tohm from every node to ground let seed 7 at tt through, and 100 or 10 Gohm some others. At tt, 10 Gohm moves the nominal static error by 0.04 ps. At ff even the nominal deck found none with any shunt, and converged with reltol 1e-3. At tt, reltol 1e-3 moves the nominal static error by 0.002 ps but gives a charge slope 14 % low, so it is the last setting tried. A transient operating point over 20 ns in 10 ps steps converged as well, but it left the pump 2 nA from rest, so it is not used. The first ff run stopped at seed 30, which needed reltol 1e-3 and 10 Gohm together, and that pair is now the last setting.
 
 ## Limits
 
-The offset current at the window edges falls up to 5.2 % below nominal at ss (pushed in at 0.52 V and drawn out at 0.14 V) because the output device there runs out of headroom. Over the middle of the window it is within 2 %.
+At ss the up and down currents differ by up to 0.84 % in integer mode and 1.03 % in fractional mode over 0.14 to 0.52 V, at the window's edges. The fractional figure is just over the pump's 1 % budget for systematic match. Over the lock window the difference is under 0.2 %.
 
-The matching amplifier and the dump buffer slew at 25 to 40 mV/ns. This was seen in a 0.38 V step of vctrl run outside the two benches, which took over 10 ns to recover at ss. Ramps of the loop and single fractional kicks are far smaller.
+In fractional mode an equal 50 ps up and down pair leaves -0.08 fC at tt and ff, about 1 ps at 80 uA, where the pump before the longer mirrors left 0.03 fC. The pump bench does not yet measure what this does to the zero-accumulator edge in the closed fractional loop.
 
-Start-up from zero supply, random mismatch and noise were not simulated.
+The pushing DAC is less linear than the sinking one, and the k = 3 codes leave the largest edge errors at ss (down to -2.35 ps against the 2.5 ps limit). At ss its partial codes carry 2 to 6 % more than their share of full scale, most near 0.45 V, because the push mirror runs at a lower current density than at full scale. The sinking DAC's partial codes are within 2 % of their share. Switching each pushing cell at the mirror's output, as the sinking DAC does, should remove most of this. That was not tried.
+
+The bench takes 11 to 14 CPU minutes a corner, about twice the 6 minutes planned. Each of the 30 seeds is a 10.6 ns transient at a 5 ps step with chgtol of 0.1 aC, which takes 18 to 26 s, and seeds that need a second setting take longer. A larger step or a looser charge tolerance moved the nominal static error by 0.2 to 0.5 ps at tt.
+
+The larger gates on bias_p, bias_n and the extra-segment gate lines slow the gate switches that change the pump between 1x and 4x. The segment switches were widened from 2 to 8 fins, but the mode switch has not been run in the transistor loop with this pump.
+
+The matching amplifier and the dump buffer slew at 25 to 40 mV/ns. This was seen in a 0.38 V step of vctrl run outside the benches, which took over 10 ns to recover at ss. Ramps of the loop and single fractional kicks are far smaller.
+
+Start-up from zero supply and noise were not simulated.
