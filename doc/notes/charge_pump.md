@@ -133,11 +133,11 @@ With mismatch, several seeds found no operating point, and ngspice's gmin, sourc
 
 ## Limits
 
-At ss the up and down currents differ by up to 0.84 % in integer mode and 1.03 % in fractional mode over 0.14 to 0.52 V, at the window's edges. The fractional figure is just over the pump's 1 % budget for systematic match. Over the lock window the difference is under 0.2 %.
+At ss the up and down currents differ by up to 0.84 % in integer mode and 1.03 % in fractional mode over 0.14 to 0.52 V, at the window's edges. The fractional figure is just over the pump's 1 % budget for systematic match. At 0.325 V they agree within 0.11 %.
 
 In fractional mode an equal 50 ps up and down pair leaves -0.08 fC at tt and ff, about 1 ps at 80 uA, where the pump before the longer mirrors left 0.03 fC. The pump bench does not yet measure what this does to the zero-accumulator edge in the closed fractional loop.
 
-The pushing DAC is less linear than the sinking one, and the k = 3 codes leave the largest edge errors at ss (down to -2.35 ps against the 2.5 ps limit). At ss its partial codes carry 2 to 6 % more than their share of full scale, most near 0.45 V, because the push mirror runs at a lower current density than at full scale. The sinking DAC's partial codes are within 2 % of their share. Switching each pushing cell at the mirror's output, as the sinking DAC does, should remove most of this. That was not tried.
+The pushing DAC is less linear than the sinking one, and the k = 3 codes leave the largest edge errors at ss (down to -2.35 ps against the 2.5 ps limit). At ss its partial codes carry 2 to 6 % more than their share of full scale, most near 0.45 V, because the push mirror runs at a lower current density than at full scale. The sinking DAC's partial codes are within 2 % of their share. Switching each pushing cell at the mirror's output, as the sinking DAC does, should remove most of this. That was not tried. Cell switches with widths in proportion to their cells (1 to 16 fins) were tried at ss, left the pushing codes as they were and raised the worst sinking edge error to 3.44 ps, so they were not kept.
 
 The bench takes 11 to 14 CPU minutes a corner, about twice the 6 minutes planned. Each of the 30 seeds is a 10.6 ns transient at a 5 ps step with chgtol of 0.1 aC, which takes 18 to 26 s, and seeds that need a second setting take longer. A larger step or a looser charge tolerance moved the nominal static error by 0.2 to 0.5 ps at tt.
 
