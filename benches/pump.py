@@ -194,7 +194,7 @@ SKEWS = (-8e-12, 8e-12)
 CHARGE_WINDOW = (-0.4e-9, 1.6e-9)
 SEEDS = range(1, 31)
 MISMATCH_CELLS = ["mode_divider", "pfd", "charge_pump", "loop_filter"]
-# ngspice settings tried in turn until the operating point converges: reltol and node shunt
+# reltol and node shunt, tried in turn until the operating point converges
 SETTINGS = (("1e-4", "1e12"), ("1e-4", "1e11"), ("1e-4", "1e10"), ("1e-3", "1e12"), ("1e-3", "1e10"))
 
 
@@ -246,7 +246,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     lines += driven_inputs({"int_mode": "1", "low": "0"})
 
     # detector path, pump and filter
-    # Vcharge and Vleak are ammeters: the pump's charge and the preset switches' leakage into the filter.
+    # Vcharge and Vleak are ammeters for the pump's charge and for the preset switches' leakage into the filter.
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb pfd_en up upb dn dnb vdd 0 pfd",
               "Xfrac 0 vdd int_mode frac INVx1_ASAP7_75t_R",
