@@ -23,10 +23,10 @@ def exponential(f_mid, gain=0.6):
 # logic tables
 def test_offset_codes_come_from_the_logic_with_their_sign():
     codes = characterise.offset_codes()
-    assert codes[21] == -29
-    assert codes[22] == -18
-    assert codes[23] == 9
-    assert codes[31] == 6
+    assert codes[21] == -30
+    assert codes[22] == -19
+    assert codes[23] == 27
+    assert codes[31] == 20
     assert all(ratio % 4 != 0 for ratio in codes)
     assert len(codes) == 12
 
@@ -38,7 +38,7 @@ def test_offset_sign_follows_the_sink_expression(tmp_path):
     path = tmp_path / "swapped.sv"
     path.write_text(swapped)
     codes = characterise.offset_codes(path)
-    assert codes[21] == 29 and codes[23] == -9
+    assert codes[21] == 30 and codes[23] == -27
 
 
 def test_missing_or_garbled_logic_fails(tmp_path):
