@@ -91,6 +91,16 @@ The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for 
 | Sigma over 30 seeds | 2.8 | 2.42 | 2.73 | 2.13 |
 | Worst of 30 seeds | 15 | 4.51 | 5.19 | 4.40 |
 
+Split runs at tt, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), give each block's share of the random part.
+
+| Block with mismatch | Budget sigma (ps) | Sigma (ps) | Worst of 10 (ps) |
+|---|---|---|---|
+| charge_pump | 2.4 | 1.46 | 3.21 |
+| pfd | 1 | 0.72 | 1.45 |
+| mode_divider | 1 | 0.51 | 1.02 |
+
+The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole run. Ten seeds give a sigma to within about 25 %, and the filter's switches carry mismatch only in the whole run.
+
 Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, 7 seeds needed a lower shunt, 5 of them 10 Gohm. At ss every run converged with the first setting. At ff every run needed a lower shunt: 8 seeds converged with 100 Gohm, 1 with 10 Gohm, the nominal deck and 20 seeds with reltol 1e-3, and 1 seed with reltol 1e-3 and 10 Gohm.
 
 The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula.
