@@ -13,7 +13,9 @@ ICP = 20e-6
 R_ZERO = 21.6e3
 C1 = 0.26e-12
 C2 = 8.5e-12
-OFFSET_LSB = ICP / 100
+# The pump's offset steps are measured fractions of the fractional current (pump bench, every corner).
+OFFSET_SINK_STEP = 4 * ICP / 420.8
+OFFSET_PUSH_STEP = 4 * ICP / 1234
 STEP = 100e-12
 
 
@@ -112,8 +114,9 @@ class Loop:
         icp = ICP if self.int_mode else 4 * ICP
         current = icp * (int(self.up) - int(self.dn))
         if not self.int_mode:
-            magnitude = (self.offset & 0x1f) * OFFSET_LSB
-            current += -magnitude if self.offset & 0x20 else magnitude
+            sink = bool(self.offset & 0x20)
+            magnitude = (self.offset & 0x1f) * (OFFSET_SINK_STEP if sink else OFFSET_PUSH_STEP)
+            current += -magnitude if sink else magnitude
         return current
 
     def resistance(self):

@@ -112,7 +112,7 @@ pfd_en and gate_en combine flops of both domains in one AND gate each, which can
 
 ## Testbench
 
-tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied in fractional mode with 0.2 µA a code. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz.
+tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied in fractional mode with the pump's measured steps, 1/420.8 of the fractional current a code when it sinks and 1/1234 when it pushes. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz.
 
 Run `python3 tb/run.py` for the whole bench. It runs the reset test and the cocotb cases and prints `unknown_outputs = N` and `failures = N`. `python3 tb/run.py reset` runs only the reset test, which needs Icarus alone, and `python3 tb/run.py cases --case ss_channels` runs one case. Set ANNEX_RUN to choose where the simulation files go. Every missed check is printed with its case, and a case that stops for another reason counts once more.
 
