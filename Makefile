@@ -22,6 +22,19 @@ ring:
 	@mkdir -p $(BUILD)
 	ANNEX_RUN=$(BUILD)/ring-$(CORNER) $(PYTHON) benches/ring.py --corner $(CORNER) | tee $(BUILD)/ring_$(CORNER).txt
 
+# the other benches at one corner, as sign-off runs them
+spine pump power:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/$@-$(CORNER) $(PYTHON) benches/$@.py --corner $(CORNER) | tee $(BUILD)/$@_$(CORNER).txt
+
+margin model:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/$@-$(CORNER) $(PYTHON) benches/pll.py $@ --corner $(CORNER) | tee $(BUILD)/$@_$(CORNER).txt
+
+logic:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/logic $(PYTHON) tb/run.py | tee $(BUILD)/logic.txt
+
 # tuning-curve plot from the ring bench at the three corners
 tuning:
 	$(MAKE) ring CORNER=tt

@@ -1,46 +1,101 @@
-Run time of the loop bench
-==========================
+Run time
+========
 
-The loop bench runs three simulations at a corner: a lock-point sweep of the loaded ring over the
-16 bands and three control voltages (72 ns of ring, divider and spine driver), an open-loop start of
-the whole deck (38 ns), and the closed loop (about 234 ns). Every simulation is one ngspice thread
-with the step held at 5 ps or less. The figures below were taken on this machine with other
-simulations running on the remaining cores.
+Every simulation is one ngspice thread. The figures below were taken on this machine with other
+simulations running on the remaining cores, so wall times are longer than on an idle machine.
+
+Loop bench
+----------
+
+The loop entry runs a lock-point sweep of the loaded ring, an open-loop start of the whole deck
+(38 ns), the closed loop (about 234 ns), and then the model's twin of the run for the comparison. The
+deck runs at a 3 ps step at every corner. A 5 ps step stops with a time step too small on a falling
+edge of the TSPC divider's internal clock, at 1.5 ns at ff and at 216.6 ns in a tt run, and the
+start-up from zero is not the cause (doc/notes/loop.md). The stop went away with a 3 ps step, with
+clock edges of 50 ps or slower at the divider, or with chgtol = 1e-16, which was slower than the
+3 ps step.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Simulated time
-     - Time
-   * - Whole loop entry at tt (every block as transistors)
-     - 72 + 38 + 234 ns
-     - 930 s wall clock
-   * - Whole loop entry at ff, with the 3 ps fallback
-     - 72 + 38 + 234 ns
-     - 27.4 min wall clock, 1631 CPU s
-   * - Slice at ss: lock-point sweep
-     - 72 ns
-     - about 150 s wall clock
-   * - Slice at ss: open-loop start
-     - 38 ns
-     - about 125 s wall clock
-   * - Slice at ss: closed loop from zero to 20 ns after the first reference edge
-     - 48.6 ns
-     - 179.5 s of ngspice CPU (3.7 s a simulated ns)
+   * - Part of the loop entry
+     - tt
+     - ss
+     - ff
+   * - Lock-point sweep
+     - 4.5 min
+     - 3.4 min
+     - 3.6 min
+   * - Open-loop start, 38 ns
+     - 4.1 min
+     - 4.0 min
+     - 4.5 min
+   * - Closed loop, 234 ns (ngspice CPU)
+     - 1453 s
+     - 1506 s
+     - 1398 s
+   * - Whole entry without the comparison
+     - about 33 min
+     - 32.6 min
+     - 31.7 min
+   * - 20 ns slice of closed loop (ngspice CPU)
+     - 289 s
+     - 341 s
+     - 317 s
 
-At 3.7 s a simulated nanosecond, the whole loop entry at ss comes to about 2.5 + 2 + 14.5 = 19 CPU
-minutes. In the first whole sign-off run the closed loop took 890 CPU seconds at tt and 792 at ss, and
-the spec stage, with the three corners of the loop and ring benches side by side, took 19 minutes. At ff the start-up needs a 3 ps step, which the bench falls back to after a 5 ps attempt stops,
-and the whole entry took 27.4 minutes (1631 CPU seconds, 1297 of them in the closed loop). That is
-the slowest corner, so the bench's limit is 42 minutes, half as much again. Every corner stays under
-the specification's 30 minutes, so the two-run substitute (a settling run on behavioural oscillator
-and dividers plus ten reference cycles on transistors) is not needed, though ff has little margin. The
-figures were measured with ``python3 benches/pll.py loop --corner tt`` and
-``python3 benches/pll.py loop --corner ss --slice 20`` and ``python3 benches/pll.py loop --corner ff``.
+The slices come from ``python3 benches/pll.py loop --corner X --slice 20`` and the whole entries
+from ``python3 benches/pll.py loop --corner X``, both with the filter's switch hold and before the
+pump's last resizing. The comparison with the model adds about 1.5 to 2.5 minutes; the ff entry
+with it took 36.7 minutes. Every corner takes over the 30 minutes a corner that the specification
+allows for one run, so the two-run substitute (a settling run on a behavioural oscillator and
+dividers fitted to their benches at that corner, and ten reference cycles on transistors alone,
+started in lock) is needed at tt, ss and ff. It is not built yet, and signoff/pending lists it. The
+bench's limit is 55 minutes, the ff entry with the comparison and half as much again.
 
-A whole ``.ci/run`` on a clean clone, on 8 cores, took about 33 minutes: the known-answer tests 28 s,
-the spec stage 1612 s (the three corners of the loop and ring benches side by side, bound by the ff
-loop run), and the planted ring fault 234 s. That is over the 30 minutes that CI aims at, because of
-the ff loop run.
+Other benches
+-------------
 
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - ring (CPU)
+     - 338 s
+     - 437 s
+     - 278 s
+   * - spine, 30 seeds (CPU)
+     - 275 s
+     - 254 s
+     - 218 s
+   * - power (CPU, tt row only)
+     - 274 s
+     - 216 s
+     - 321 s
+   * - pump, 30 seeds (CPU)
+     - 13.6 min
+     - 11.6 min
+     - 25.6 min
+   * - margin (wall)
+     - 2.5 min
+     - 2.1 min
+     - 3.0 min
+   * - model (wall)
+     - 7.9 min
+     - 6.3 min
+     - 8.5 min
+   * - logic, no corner (wall)
+     - 37 s
+     -
+     -
+
+The pump bench takes two to four times the 6 minutes a corner that the plan gives it: each seed is a
+10.6 ns transient at a 5 ps step with a tight charge tolerance, and the ff seeds need a retry with
+lower node shunts to find an operating point.
+
+Whole sign-off
+--------------
+
+WHOLE_CI
