@@ -58,6 +58,12 @@ NOISE_SWEEP = "dec 10 1e3 1e11 1"
 # The kit inverters of the detector deck stop with a 5 ps step at ff, as in the loop deck.
 DETECTOR_STEPS = [5e-12, 2e-12, 1e-12]
 
+# Filter switch hold: frac rises at HOLD_RISE and falls at HOLD_FALL, and the run stops at
+# HOLD_STOP, more than twice the slowest hold (6.7 ns at ss) after the fall.
+HOLD_RISE = 1e-9
+HOLD_FALL = 4e-9
+HOLD_STOP = 20e-9
+
 PARALLEL = 2
 
 
@@ -221,6 +227,23 @@ def overlaps(up_rises, up_falls, dn_rises, dn_falls):
     if not result:
         raise measure.MeasureError("no up pulse meets a down pulse")
     return np.array(result)
+
+
+def hold_time(t, frac, hold, level):
+    """Time from frac's falling crossing of LEVEL to the switch gate's next falling crossing.
+
+    FRAC must fall exactly once, and HOLD must be high when it does."""
+    frac_falls = measure.crossings(t, frac, level, rising=False)
+    if frac_falls.size != 1:
+        raise measure.MeasureError(f"frac fell {frac_falls.size} times, once expected")
+    fall = frac_falls[0]
+    if np.interp(fall, t, hold) < level:
+        raise measure.MeasureError("the filter's switch was open when frac fell")
+    hold_falls = measure.crossings(t, hold, level, rising=False)
+    hold_falls = hold_falls[hold_falls > fall]
+    if hold_falls.size == 0:
+        raise measure.MeasureError("the filter's switch did not open after frac fell")
+    return float(hold_falls[0] - fall)
 
 
 def kick_responses(edges, kick_times, kick_charge, skip=1.0):
@@ -460,7 +483,11 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
     lines = ["Pump and filter", "Vdd vdd 0 {vdd}"]
     lines += _inputs(corner, {"en": 1, "preset": 0})
     lines += _inputs(corner, _pump_levels())
-    lines += _inputs(corner, {"ffrac": 0})
+    # The filter's frac source holds its DC level for the sweeps and pulses only in the transient.
+    frac_pulse = (f"pwl(0 {vdd} {HOLD_RISE:.4e} {vdd} {HOLD_RISE + 20e-12:.4e} 0 "
+                  f"{HOLD_FALL:.4e} 0 {HOLD_FALL + 20e-12:.4e} {vdd})")
+    lines += [f"Vffrac_in ffrac_in 0 dc {vdd} {frac_pulse}",
+              "Xffrac_drive 0 vdd ffrac_in ffrac INVx1_ASAP7_75t_R", "Cffrac_wire ffrac 0 2f"]
     lines += ["Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
               "Cw_icp icp_ref 0 2f", "Cw_vpreset vpreset 0 2f",
               "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
@@ -503,8 +530,14 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
             control += _alter(corner, _pump_levels(up=1, dn=1, frac=level))
             control += [f"alter vctrl dc = {noise_vctrl}", "noise v(sense) Vctrl dec 10 1e3 1e9",
                         "setplot previous", f"wrdata {name}_noise_{mode}.txt onoise_spectrum"]
+
+    # switch hold after frac falls
+    # The DC level is set to the pulse's starting level, because ngspice takes the operating point
+    # from the DC level of a source that has one.
+    control += [f"alter vffrac_in dc = {vdd}", f"tran 2p {HOLD_STOP * 1e12:.0f}p", f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
     control += [".endc", ".end"]
-    say(BENCH, f"pump: {len(sweeps)} sweeps, filter and noise at {corner.name}")
+    say(BENCH, f"pump: {len(sweeps)} sweeps, filter, switch hold and noise at {corner.name}")
+    (corner.workdir / f"{name}_hold.txt").unlink(missing_ok=True)
     ngrun.run("\n".join(lines + control), corner, name)
 
     work = corner.workdir
@@ -519,6 +552,8 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
         c1 = _table(work / f"{name}_filter_{mode}_c1.txt", 3, rows=1)[0]
         c2 = _table(work / f"{name}_filter_{mode}_c2.txt", 3, rows=1)[0]
         filter_values[mode] = filter_from_currents(c1, c2)
+    data = _table(work / f"{name}_hold.txt", 3)
+    filter_values["hold_s"] = hold_time(data[:, 0], data[:, 1], data[:, 2], vdd / 2)
     noise = {}
     if noise_vctrl is not None:
         for mode in ("int", "frac"):
@@ -576,7 +611,8 @@ def pump_figures(curves, filter_values, noise, codes, lock):
                          "int_a2_hz": list(map(float, noise["int"][1])),
                          "frac_a2_hz": list(map(float, noise["frac"][1]))}
     filt = {"r_int_ohm": filter_values["int"]["r_ohm"], "r_frac_ohm": filter_values["frac"]["r_ohm"],
-            "c1_f": filter_values["int"]["c1_f"], "c2_f": filter_values["int"]["c2_f"]}
+            "c1_f": filter_values["int"]["c1_f"], "c2_f": filter_values["int"]["c2_f"],
+            "hold_s": filter_values["hold_s"]}
     return pump, filt
 
 
@@ -848,7 +884,8 @@ def characterise(corner, scope="model"):
     if codes:
         check_offset_signs(pump["offset_a"], codes)
     say(BENCH, f"pump: Icp {pump['icp_int_a'] * 1e6:.2f} and {pump['icp_frac_a'] * 1e6:.2f} uA, "
-               f"R {filt['r_int_ohm']:.0f} and {filt['r_frac_ohm']:.0f} ohm")
+               f"R {filt['r_int_ohm']:.0f} and {filt['r_frac_ohm']:.0f} ohm, "
+               f"switch hold {filt['hold_s'] * 1e9:.2f} ns")
     params = header(corner)
     params.update({"filter": filt, "pump": pump, "ring": ring})
     if scope == "model":

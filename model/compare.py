@@ -18,7 +18,7 @@ TIMERS = range(60, 201, 10)
 
 # what-if switch timings, in seconds after int_mode
 WHAT_IF = [("pump and resistor at the zero edge", {"pump_delay": 1.1e-9, "resistor_delay": 1.1e-9}),
-           ("resistor 4 ns after int_mode", {"resistor_delay": 4e-9})]
+           ("resistor at int_mode", {"resistor_delay": 0.0})]
 
 
 def say(text):
@@ -45,6 +45,7 @@ def ss_like(p):
         q["filter"][key] *= rscale
     for key in ("c1_f", "c2_f"):
         q["filter"][key] *= cscale
+    q["filter"]["hold_s"] *= rscale * cscale
     for key in ("icp_int_a", "icp_frac_a"):
         q["pump"][key] *= current
     q["pump"]["offset_a"] = {r: value * current for r, value in p["pump"]["offset_a"].items()}

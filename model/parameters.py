@@ -9,7 +9,7 @@ WINDOW_V = (0.20, 0.45)
 
 TOP_TEXT = ("corner", "process", "source")
 TOP_NUMBERS = ("vdd", "temp", "rscale", "cscale")
-FILTER_KEYS = ("r_int_ohm", "r_frac_ohm", "c1_f", "c2_f")
+FILTER_KEYS = ("r_int_ohm", "r_frac_ohm", "c1_f", "c2_f", "hold_s")
 PUMP_NUMBERS = ("icp_int_a", "icp_frac_a", "leak_int_a", "on_time_s")
 NOISE_KEYS = ("freq_hz", "int_a2_hz", "frac_a2_hz")
 CHANNEL_NUMBERS = ("vctrl_v", "freq_hz", "kvco_hz_v", "kvco_low_hz_v", "kvco_high_hz_v",

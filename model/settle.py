@@ -17,9 +17,14 @@ FILTER_NOMINAL_F = 0.26e-12 + 8.5e-12
 KVCO_OVER_F = 0.6
 BAND_STEP = 1.075
 
-# Switch as the logic and the pump make it. A what-if setting moves the pump current or the
-# resistor change to a time after int_mode.
-AS_BUILT = {"pump_delay": 0.0, "resistor_delay": 0.0}
+# Switch as the logic, the pump and the filter make it. The pump current changes on int_mode, and
+# the filter holds R/4 for its own hold time, filter.hold_s, before R returns. A what-if setting
+# moves either change to another time after int_mode.
+SWITCH_SETTINGS = ("pump_delay", "resistor_delay")
+
+
+def as_built(p):
+    return {"pump_delay": 0.0, "resistor_delay": p["filter"]["hold_s"]}
 
 # Gauss-Legendre nodes for the oscillator's phase, on panels of at most PANEL seconds
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
@@ -119,9 +124,10 @@ class Loop:
     def __init__(self, p, mode="hybrid", timer=125, switch=None):
         if mode not in MODES:
             raise ValueError(f"unknown mode {mode!r}")
-        switch = dict(AS_BUILT, **(switch or {}))
-        if set(switch) != set(AS_BUILT):
-            raise ValueError(f"unknown switch settings {sorted(set(switch) - set(AS_BUILT))}")
+        unknown = set(switch or {}) - set(SWITCH_SETTINGS)
+        if unknown:
+            raise ValueError(f"unknown switch settings {sorted(unknown)}")
+        switch = dict(as_built(p), **(switch or {}))
         self.p = p
         self.mode = mode
         self.timer = timer
@@ -184,6 +190,9 @@ class Loop:
             raise ModelError(f"no tuning curve for band {self.band_target}")
 
     def set_mode(self, integer):
+        # Drop a resistor change still pending from the last switch, because a rising frac closes
+        # the filter's switch at once and restarts its hold.
+        self.actions = []
         self.int_mode = integer
         self.set_pump(integer)
         self.set_resistor(integer)
@@ -202,7 +211,7 @@ class Loop:
         equalised = float(self.curves[self.band](lf.charge / lf.total)) / (self.ratio * F_REF / 4) - 1
         self.switch_states.append({"c1_minus_c2_v": lf.across, "equalised_ppm": equalised * 1e6})
 
-        # The pump and resistor follow int_mode unless a delay is asked for.
+        # change the pump and the resistor after their delays
         self.int_mode = True
         for delay, change in ((self.pump_delay, self.set_pump), (self.resistor_delay, self.set_resistor)):
             if delay > 0:

@@ -255,6 +255,7 @@ def pump_curves():
               "idle_frac_23": (v, np.full(v.size, 1.8e-6)), "idle_int_23": (v, np.full(v.size, 3e-11))}
     filters = {mode: {"r_ohm": r, "c1_f": 0.26e-12, "c2_f": 8.5e-12}
                for mode, r in (("int", 21.6e3), ("frac", 5.4e3))}
+    filters["hold_s"] = 4.7e-9
     return curves, filters
 
 
@@ -267,6 +268,7 @@ def test_pump_figures_at_the_lock_points():
     assert pump["offset_a"] == {"20": 0.0, "21": -5.8e-6, "23": 1.8e-6}
     assert pump["leak_int_a"] == pytest.approx(-2e-10)
     assert filt["r_frac_ohm"] == 5.4e3 and filt["c2_f"] == 8.5e-12
+    assert filt["hold_s"] == 4.7e-9
     characterise.check_offset_signs(pump["offset_a"], codes)
     with pytest.raises(measure.MeasureError):
         characterise.check_offset_signs(pump["offset_a"], {21: 29, 23: 9})
@@ -295,6 +297,50 @@ def test_filter_values_from_the_driven_currents():
         characterise.filter_from_currents([1e6, 1 / 21.6e3, omega * 0.26e-12], c2_side)
     with pytest.raises(measure.MeasureError):
         characterise.filter_from_currents([1e6, float("nan"), 0.0], c2_side)
+
+
+# filter switch hold
+def hold_waves(frac_fall=4e-9, hold_fall=8.7e-9, hold_rise=1.2e-9, edge=40e-12):
+    """frac high from 1 ns to FRAC_FALL, the switch gate high from HOLD_RISE to HOLD_FALL"""
+    t = np.arange(0, 20e-9, 5e-12)
+
+    def pulse(rise, fall):
+        return VDD * np.clip(np.minimum((t - rise) / edge, (fall - t) / edge), 0, 1)
+
+    return t, pulse(1e-9, frac_fall), pulse(hold_rise, hold_fall)
+
+
+def test_hold_time_from_frac_falling_to_the_gate_falling():
+    assert characterise.hold_time(*hold_waves(), VDD / 2) == pytest.approx(4.7e-9, abs=1e-13)
+    assert characterise.hold_time(*hold_waves(hold_fall=7.06e-9), VDD / 2) == pytest.approx(3.06e-9, abs=1e-13)
+
+
+def test_hold_time_does_not_take_the_rising_edges():
+    # Pairing the rising edges instead would give 0.2 ns.
+    t, frac, hold = hold_waves(hold_rise=1.2e-9, hold_fall=10.66e-9)
+    assert characterise.hold_time(t, frac, hold, VDD / 2) == pytest.approx(6.66e-9, abs=1e-13)
+    with pytest.raises(measure.MeasureError, match="open when frac fell"):
+        characterise.hold_time(t, frac, VDD - hold, VDD / 2)
+
+
+def test_hold_time_needs_one_frac_fall_and_a_gate_fall_after_it():
+    t, frac, hold = hold_waves()
+    with pytest.raises(measure.MeasureError, match="did not open"):
+        characterise.hold_time(t, frac, np.where(t > 4e-9, VDD, hold), VDD / 2)
+    with pytest.raises(measure.MeasureError, match="fell 0 times"):
+        characterise.hold_time(t, np.zeros(t.size), hold, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="fell 2 times"):
+        characterise.hold_time(t, np.maximum(frac, hold_waves(frac_fall=14e-9)[1] * (t > 10e-9)), hold, VDD / 2)
+    with pytest.raises(measure.MeasureError):
+        characterise.hold_time(t, frac[:-1], hold, VDD / 2)
+
+
+def test_a_missing_hold_table_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError):
+        characterise._table(tmp_path / "pump_hold.txt", 3)
+    (tmp_path / "pump_hold.txt").write_text("0 0.0\n1e-12 0.1\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise._table(tmp_path / "pump_hold.txt", 3)
 
 
 # netlist

@@ -27,6 +27,7 @@ def write(tmp_path, data, name="p.json"):
 def test_nominal_file_loads():
     p = parameters.load(NOMINAL)
     assert p["filter"]["r_int_ohm"] == 21600.0
+    assert p["filter"]["hold_s"] == 4.7e-9
     assert p["pump"]["offset_a"]["21"] == pytest.approx(-4 * 20e-6 * 1.5 / 21)
     assert p["pump"]["offset_a"]["23"] == pytest.approx(4 * 20e-6 * 0.5 / 23)
     assert set(p["ring"]["channels"]) == {str(r) for r in range(20, 33)}
@@ -51,7 +52,8 @@ def test_garbled_file_raises(tmp_path):
         parameters.load(path)
 
 
-@pytest.mark.parametrize("section, key", [("filter", "c2_f"), ("pump", "leak_int_a"), ("delays", "divider_s")])
+@pytest.mark.parametrize("section, key", [("filter", "c2_f"), ("filter", "hold_s"), ("pump", "leak_int_a"),
+                                          ("delays", "divider_s")])
 def test_missing_key_raises(tmp_path, section, key):
     data = raw()
     del data[section][key]
@@ -104,4 +106,13 @@ def test_band_out_of_range_raises(tmp_path):
     data = raw()
     data["ring"]["channels"]["22"]["band"] = 16
     with pytest.raises(parameters.ParameterError, match="band number"):
+        parameters.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("value, message", [(0.0, "not positive"), (-4.7e-9, "not positive"),
+                                            (math.inf, "not finite"), ("4.7n", "not a number")])
+def test_bad_hold_raises(tmp_path, value, message):
+    data = raw()
+    data["filter"]["hold_s"] = value
+    with pytest.raises(parameters.ParameterError, match=f"filter.hold_s (is )?{message}"):
         parameters.load(write(tmp_path, data))

@@ -155,6 +155,49 @@ def test_switch_records_the_filter_state(p):
     assert abs(clean["first_integer_error_ps"]) < 2
 
 
+def resistor_changes(p, **switch):
+    """Times after the switch at which the twin's resistor changes, and the values it takes"""
+    loop = settle.Loop(p, "hybrid", 32, switch or None)
+    channel = p["ring"]["channels"]["21"]
+    loop.start_locked(21, False, 50e-12, channel["vctrl_v"], channel["band"])
+    changes = []
+    set_resistor = loop.set_resistor
+
+    def record(integer):
+        set_resistor(integer)
+        changes.append((loop.t, loop.filter.r))
+
+    loop.set_resistor = record
+    loop.run(40 * T_REF)
+    return [(t - loop.switches[0], r) for t, r in changes], loop
+
+
+def test_resistor_returns_a_hold_after_the_switch(p):
+    changes, loop = resistor_changes(p)
+    assert len(loop.switches) == 1
+    assert changes == [(pytest.approx(4.7e-9, abs=1e-15), p["filter"]["r_int_ohm"])]
+    # The pump current changes on int_mode itself.
+    assert loop.icp == p["pump"]["icp_int_a"]
+
+    # A longer hold moves the change by as much, and a zero delay puts it on int_mode.
+    longer = dict(p, filter=dict(p["filter"], hold_s=6.6e-9))
+    assert resistor_changes(longer)[0][0][0] == pytest.approx(6.6e-9, abs=1e-15)
+    assert resistor_changes(p, resistor_delay=0.0)[0] == [(0.0, p["filter"]["r_int_ohm"])]
+
+
+def test_return_to_fractional_drops_the_pending_resistor_change(p):
+    loop = settle.Loop(p, "hybrid", 32)
+    channel = p["ring"]["channels"]["21"]
+    loop.start_locked(21, False, 50e-12, channel["vctrl_v"], channel["band"])
+    loop.run(31.6 * T_REF)
+    assert loop.switches and loop.filter.r == p["filter"]["r_frac_ohm"]
+    loop.set_mode(False)
+    loop.timer_count, loop.timer_done = 0, False
+    loop.run(40 * T_REF)
+    assert loop.switches == [pytest.approx(31.5 * T_REF, abs=1e-15)]
+    assert loop.filter.r == p["filter"]["r_frac_ohm"]
+
+
 def test_delayed_switch_settings(p):
     as_built = settle.step(p, 20, 21, 125)
     delayed = settle.step(p, 20, 21, 125, switch={"pump_delay": 1.1e-9, "resistor_delay": 1.1e-9})

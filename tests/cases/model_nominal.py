@@ -13,6 +13,9 @@ BAND_0_MIDDLE_HZ = 1.9e9
 MIDDLE_V = 0.325
 C_BY_K = {0: 0.0, 1: 1.5, 2: 1.0, 3: -0.5}
 
+# switch hold after frac falls, typed in from the filter testbench at tt
+HOLD = 4.7e-9
+
 
 def frequency(band, vctrl):
     return BAND_0_MIDDLE_HZ * BAND_STEP ** band * np.exp(KVCO_OVER_F * (np.asarray(vctrl) - MIDDLE_V))
@@ -58,10 +61,12 @@ def parameters():
     pump_noise = 2 * 4 * 1.380649e-23 * 298.15 * 10 * ICP
     return {
         "note": "typed in from the plan's nominal values by tests/cases/model_nominal.py; "
-                "noise and leakage are round estimates, not measurements",
+                "noise and leakage are round estimates, not measurements; the filter's hold is typed "
+                "in from the filter testbench's figure at tt",
         "corner": "nominal", "process": "tt", "vdd": 0.70, "temp": 25.0, "rscale": 1.0, "cscale": 1.0,
         "source": "typed in",
-        "filter": {"r_int_ohm": 21600.0, "r_frac_ohm": 5400.0, "c1_f": 0.26e-12, "c2_f": 8.5e-12},
+        "filter": {"r_int_ohm": 21600.0, "r_frac_ohm": 5400.0, "c1_f": 0.26e-12, "c2_f": 8.5e-12,
+                   "hold_s": HOLD},
         "pump": {"icp_int_a": ICP, "icp_frac_a": 4 * ICP, "offset_a": offsets, "leak_int_a": 0.5e-9,
                  "noise": {"freq_hz": freq.tolist(), "int_a2_hz": [pump_noise] * freq.size,
                            "frac_a2_hz": [4 * pump_noise] * freq.size},
