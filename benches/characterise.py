@@ -59,10 +59,11 @@ NOISE_SWEEP = "dec 10 1e3 1e11 1"
 DETECTOR_STEPS = [5e-12, 2e-12, 1e-12]
 
 # Filter switch hold: frac rises at HOLD_RISE and falls at HOLD_FALL, and the run stops at
-# HOLD_STOP, more than twice the slowest hold (6.7 ns at ss) after the fall.
+# HOLD_STOP, 1.8 times the slowest hold (6.7 ns at ss) after the fall.
 HOLD_RISE = 1e-9
 HOLD_FALL = 4e-9
-HOLD_STOP = 20e-9
+HOLD_STOP = 16e-9
+HOLD_STEP = 10e-12
 
 PARALLEL = 2
 
@@ -534,7 +535,7 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
     # switch hold after frac falls
     # The DC level is set to the pulse's starting level, because ngspice takes the operating point
     # from the DC level of a source that has one.
-    control += [f"alter vffrac_in dc = {vdd}", f"tran 2p {HOLD_STOP * 1e12:.0f}p", f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
+    control += [f"alter vffrac_in dc = {vdd}", f"tran {HOLD_STEP * 1e12:.0f}p {HOLD_STOP * 1e12:.0f}p", f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
     control += [".endc", ".end"]
     say(BENCH, f"pump: {len(sweeps)} sweeps, filter, switch hold and noise at {corner.name}")
     (corner.workdir / f"{name}_hold.txt").unlink(missing_ok=True)
