@@ -26,6 +26,8 @@ The pump's output noise comes from .noise with up and dn both held high, in each
 
 The filter's R, C1 and C2 come from one AC point at 1 MHz in each mode. vctrl is driven with C2's node (xfilter.nz) held, then the other way round; the real parts give 1/R and the imaginary parts C1 and C2. The quarter-resistor switch is in the fractional R.
 
+A short transient at the end of the same deck pulses the filter's frac input through its kit inverter and gives hold_s, the time from frac falling through half supply to the switch gate (xfilter.hold) falling through half supply. It adds about 7 CPU seconds to the deck, and the bench stops when frac does not fall exactly once or the gate does not fall after it. Run alone through `characterise.characterise_pump` at each corner, the deck gives 4.71 ns at tt, 6.66 ns at ss and 3.06 ns at ff on the schematic.
+
 ## Delays
 
 | Figure | Deck | Edge pair |
@@ -51,6 +53,8 @@ After the loop figures, the loop entry runs `model.settle.loop_run` from the tra
 The comparison was built on the waveforms of one loop run at tt (`python3 benches/pll.py loop --corner tt`, channel 21, every block as transistors), which gave agreement_pct = 5.0. Both switch after 32 comparisons. The largest transistor error averaged over an accumulator period is 164 ps, in the fractional pattern, and the model stays within 8.2 ps of every average. After the switch the model's errors fall to 1.8 ps where the transistors hold 7.6 ps, the static phase error that the model leaves out.
 
 The whole loop entry at ss and at ff (`python3 benches/pll.py loop --corner ss`, and the same with ff) gives agreement_pct = 7.6 and 5.3. At ss too the model's integer errors settle about 8 ps below the transistors' (8.3 against 16.3 ps at the last comparison). The comparison adds about 1.5 minutes to the loop entry at ss and 2.5 at ff, where the detector deck needs the 2 ps step.
+
+The model now changes R hold_s after int_mode, as the filter does. The comparison was computed again on the waveforms of the tt loop run made with the filter's hold (the switch gate fell 4.71 ns after frac in that run), with the twin's pump, filter and delays simulated again at tt, and gives agreement_pct = 4.9. A twin built from the tt parameter file gives 4.9 with the hold and 7.4 with R changed on int_mode.
 
 ## Results
 

@@ -8,7 +8,7 @@ You load a file with `model.parameters.load(path)`. It checks every key of the f
 
 All values are SI and are taken as they are at the corner, so the filter's resistors and capacitors already carry rscale and cscale.
 
-tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21.6 kΩ, C1 0.26 pF, C2 8.5 pF, Kvco/f 0.6 per volt, bands 7.5 % apart, offsets 4·Icp·c/(4N+k)). They are typed into tests/cases/model_nominal.py, which writes the file. Its pump noise, leakage and ring phase noise are round estimates for the tests and are not measurements, so the jitter that it gives is no design figure.
+tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21.6 kΩ, C1 0.26 pF, C2 8.5 pF, Kvco/f 0.6 per volt, bands 7.5 % apart, offsets 4·Icp·c/(4N+k)). They are typed into tests/cases/model_nominal.py, which writes the file. Its switch hold of 4.7 ns is typed in from the filter testbench's figure at tt. Its pump noise, leakage and ring phase noise are round estimates for the tests and are not measurements, so the jitter that it gives is no design figure.
 
 ## Functions
 
@@ -47,7 +47,7 @@ The loop runs from event to event: rising and falling reference edges, divider e
 
 The pump is a tristate detector. A compared reference edge sets up, a compared divider edge sets dn, and both clear on_time_s after the second of them. The pump carries icp_frac_a or icp_int_a, plus the channel's offset current in fractional mode or the leakage in integer mode. The divider counts N or N+1 oscillator cycles and gives its edge divider_s later. The accumulator adds k at each divider edge, and its carry makes the divider cycle that starts at that edge N+1 long. The detector's and the mode divider's delays are the same on both inputs and are left out.
 
-The logic follows rtl/annex_tile_ctrl.sv. The timer counts rising reference edges from the start or the request. Once it reaches TIMER, the switch is made on the falling reference edge before the reference edge at which the reference-side accumulator returns to zero. At that edge the pump current, the offset or leakage and the zero resistor change together, and both divide-by-4 counters start, so the detector next compares the first reference edge and the first divider edge after the switch and every fourth one after those.
+The logic follows rtl/annex_tile_ctrl.sv. The timer counts rising reference edges from the start or the request. Once it reaches TIMER, the switch is made on the falling reference edge before the reference edge at which the reference-side accumulator returns to zero. At that edge the pump current and the offset or leakage change, and both divide-by-4 counters start, so the detector next compares the first reference edge and the first divider edge after the switch and every fourth one after those. The zero resistor returns to R filter.hold_s after int_mode rises, because the filter holds its quarter-resistor switch closed for that long after frac falls. On the return to fractional mode the switch closes at once, and a resistor change still pending is dropped.
 
 A request becomes active 4 ns after it is made. In integer mode the loop returns to fractional mode on the first falling reference edge at which both divide-by-4 outputs are high. The model places the request so that the logic becomes ready just after such an edge, which is the longest wait (6 ns). The return loads N, k, the offset current and the band. The band moves one step on that edge and one step on each later falling edge, and vctrl carries on. The reference-side accumulator takes the value of the last divider edge. The divider cycle that is running keeps its length, and the new N and k apply from the next divider edge.
 
