@@ -77,30 +77,30 @@ The model does not limit vctrl to the pump's range or the supply, so a step that
 
 ## Results on the nominal file
 
-These are model figures from `make compare` on tests/cases/model_nominal.json with TIMER 110.
+These are model figures from `make compare` on tests/cases/model_nominal.json with TIMER 110 and the 4.7 ns switch hold.
 
 | Figure | Without pre-step | With pre-step |
 |---|---|---|
 | Phase margin, fractional and integer | 62.5° and 62.5° | |
-| Worst settling, hybrid | 341.0 ns | 369.0 ns |
-| Worst settling, integer only | 959.0 ns | 967.0 ns |
+| Worst settling, hybrid | 349.0 ns | 361.0 ns |
+| Worst settling, integer only | 959.0 ns | 903.0 ns |
 | Worst settling, fractional only | 203.1 ns | 213.0 ns |
 | Worst settling, fractional only, moved to ss | 275.1 ns | |
-| Smallest TIMER within 280 ns, moved to ss | none (best 441.0 ns at 160) | none (best 441.0 ns at 160) |
+| Smallest TIMER within 280 ns, moved to ss | none (best 425.0 ns at 160) | none (best 437.0 ns at 170) |
 
 The twin of the transistor loop run (50 ps start, TIMER 32, 16 integer cycles) gives these figures on the nominal file, measured as the loop bench measures them.
 
 | Ratio | lock_error_ps | switch_excess_ps | Pre-switch peak, ps |
 |---|---|---|---|
-| 21 | 6.71 | 9.10 | 4.27 |
-| 22 | 5.62 | 29.38 | 4.10 |
-| 23 | 19.71 | 19.47 | 19.88 |
+| 21 | 6.33 | 5.55 | 4.27 |
+| 22 | 2.25 | 8.08 | 4.10 |
+| 23 | 19.24 | 7.36 | 19.88 |
 
-The hybrid loop misses the specification's 300 ns at the nominal values. Every step into a channel with k = 1, 2 or 3 leaves the switch with a first integer error of 7.6 to 15.8 ps and an integer tail of 61 to 109 ns. Steps into k = 0 channels switch within 2 ps.
+The hybrid loop misses the specification's 300 ns at the nominal values. Every step into a channel with k = 1, 2 or 3 leaves the switch with a first integer error of 6.6 to 14.8 ps and an integer tail of 25 to 117 ns. Steps into k = 0 channels switch within 2 ps. With R changed on int_mode, as the model did before the filter held its switch, the worst hybrid step was 341.0 ns.
 
 ## Results at the corners
 
-The parameter files below were written by `python3 benches/pll.py model --corner X` from block simulations of the schematic at that corner, and the figures come from the model run on them with `python3 -m model.compare FILE` (TIMER 110 from the logic). The TIMER sweep at ss used the ss file itself (`--ss`), and the ff run left the sweep out (`--no-timer-sweep`).
+The parameter files below were written before the filter held its switch, by `python3 benches/pll.py model --corner X` from block simulations of the schematic at that corner, and the figures come from the model run on them with `python3 -m model.compare FILE` (TIMER 110 from the logic). The TIMER sweep at ss used the ss file itself (`--ss`), and the ff run left the sweep out (`--no-timer-sweep`).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -118,6 +118,8 @@ The parameter files below were written by `python3 benches/pll.py model --corner
 
 At tt the model's twin gives 23.6 ps of switch excess on channel 21 where the latest transistor loop run at tt (`python3 benches/pll.py loop --corner tt`) gave 20.1 ps, and 9.2 ps of lock error where it gave 9.5 ps. At ss the fractional loop alone needs 297 ns, so no TIMER can meet the specification's 300 ns with 20 ns to spare. With TIMER 110 the switch comes at 232 ns, before the fractional loop has settled, and the narrow loop then takes up to 571 ns more. At ff the fractional loop settles in 137 ns, but the switch still leaves tails of up to 121 ns. The jitter is a model estimate from the simulated device noise in each file, and the ring's own phase noise sets most of it.
 
+With the hold, the model entry at tt (`python3 benches/pll.py model --corner tt`) measures a hold of 4.71 ns and gives settle_ns = 325 without the pre-step and 353 with it. Its first integer errors are -12.7 to +18.5 ps. On that run's parameter file the model with R changed on int_mode gives 318.9 ns and first errors of -14.5 to +19.6 ps.
+
 ## Findings
 
 ### Offset codes from the linear formula
@@ -130,9 +132,11 @@ The nulled offsets leave the integer tails about as long (up to 109 ns). At the 
 
 Two other timings were tried in the model with the nulled offsets. Changing the pump and the resistor at the zero edge (1.1 ns after int_mode) brings the first error within 1.7 ps but leaves tails of up to 117 ns. Changing the resistor 4 ns after int_mode shortens the k = 1 and k = 3 tails to 21 ns, but the k = 2 tail grows to 125 ns and the k = 0 tail to 83 ns. Neither meets the specification's 300 ns.
 
+The filter now holds R/4 for 4.7 ns at tt, close to the second timing. With the nulled offsets the model then gives tails of 17, 125, 20.8 and 83 ns for k = 1, 2, 3 and 0, and the worst step is 357.0 ns.
+
 ### Pre-step through the pump
 
-The planned kick makes the worst step slower on the nominal file (369.0 ns against 341.0 ns), at ss (825.0 against 801.0 ns) and at ff (525.0 against 353.0 ns), and gains 8 ns at tt. The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the step from 23 to 22 moves two bands, and its kick (18 half-cycles) slips the detector by a cycle (112 divider edges against 111 reference edges before the switch), so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
+The planned kick makes the worst step slower on the nominal file (361.0 ns against 349.0 ns with the hold), at ss (825.0 against 801.0 ns) and at ff (525.0 against 353.0 ns), and gains 8 ns at tt. The kick current flows through R/4, so vctrl rises about 0.43 V above C2 for the kick's length. The oscillator then overshoots to as much as 4.9 GHz, vctrl leaves the window (from -0.08 to 0.74 V in the model, beyond the pump's range and the supply), and the phase gathered during the kick (Kvco·R/4 times the kick's charge, several oscillator cycles) must be unwound by the fractional loop. At ff the step from 23 to 22 moves two bands, and its kick (18 half-cycles) slips the detector by a cycle (112 divider edges against 111 reference edges before the switch), so the switch meets a divider edge that is not the zero-accumulator edge and the first integer error is 197 ps (525.0 ns against 353.0 ns without the kick). A pre-step that moves C2's charge without that phase would need another path, such as the kick into C2's node or a preset of both capacitors.
 
 ### Slow corner
 
