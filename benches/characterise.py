@@ -535,7 +535,8 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
     # switch hold after frac falls
     # The DC level is set to the pulse's starting level, because ngspice takes the operating point
     # from the DC level of a source that has one.
-    control += [f"alter vffrac_in dc = {vdd}", f"tran {HOLD_STEP * 1e12:.0f}p {HOLD_STOP * 1e12:.0f}p", f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
+    control += [f"alter vffrac_in dc = {vdd}", f"tran {HOLD_STEP * 1e12:.0f}p {HOLD_STOP * 1e12:.0f}p",
+                f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
     control += [".endc", ".end"]
     say(BENCH, f"pump: {len(sweeps)} sweeps, filter, switch hold and noise at {corner.name}")
     (corner.workdir / f"{name}_hold.txt").unlink(missing_ok=True)
