@@ -297,15 +297,21 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
     return figures
 
 
-def loop_figures(wave, vdd, tvco):
-    """Lock, count, switch and pulse figures of one loop run"""
+def switch_and_edges(wave, vdd):
+    """Time of the one mode switch, and the rising edges at both detector inputs"""
     t = wave["time"]
     switch_edges = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
     if switch_edges.size != 1:
         raise SimError(f"int_mode rose {switch_edges.size} times, once expected")
-    switch = switch_edges[0]
     ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
     fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+    return switch_edges[0], ref, fb
+
+
+def loop_figures(wave, vdd, tvco):
+    """Lock, count, switch and pulse figures of one loop run"""
+    t = wave["time"]
+    switch, ref, fb = switch_and_edges(wave, vdd)
     frac_ref = ref[ref < switch]
     int_ref = ref[ref > switch]
     # The integer detector compares only the zero-accumulator edges, one every PERIOD fractional
@@ -361,13 +367,7 @@ def plot_lock(wave, vdd, path, title):
 
 def transistor_errors(wave, vdd, first_compared):
     """Phase errors at every compared reference edge of the loop run, fractional then integer"""
-    t = wave["time"]
-    switch_edges = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
-    if switch_edges.size != 1:
-        raise SimError(f"int_mode rose {switch_edges.size} times, once expected")
-    switch = switch_edges[0]
-    ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
-    fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+    switch, ref, fb = switch_and_edges(wave, vdd)
     fractional = ref[(ref > first_compared - T_REF / 4) & (ref < switch)]
     integer = ref[ref > switch][:INTEGER_CYCLES]
     if integer.size < INTEGER_CYCLES:

@@ -55,6 +55,9 @@ bench's limit is 55 minutes, the ff entry with the comparison and half as much a
 Other benches
 -------------
 
+The wall times below come from the whole sign-off run of ``.ci/run`` described at the end, where
+every core was busy.
+
 .. list-table::
    :header-rows: 1
 
@@ -62,32 +65,36 @@ Other benches
      - tt
      - ss
      - ff
-   * - ring (CPU)
-     - 338 s
-     - 437 s
-     - 278 s
-   * - spine, 30 seeds (CPU)
-     - 275 s
-     - 254 s
-     - 218 s
-   * - power (CPU, tt row only)
-     - 274 s
-     - 216 s
-     - 321 s
-   * - pump, 30 seeds (CPU)
-     - 13.6 min
-     - 11.6 min
-     - 25.6 min
-   * - margin (wall)
-     - 2.5 min
-     - 2.1 min
-     - 3.0 min
-   * - model (wall)
-     - 7.9 min
-     - 6.3 min
-     - 8.5 min
-   * - logic, no corner (wall)
-     - 37 s
+   * - ring
+     - 10.7 min
+     - 11.9 min
+     - 8.9 min
+   * - spine, 30 seeds
+     - 3.8 min
+     - 3.6 min
+     - 4.5 min
+   * - power (tt row only)
+     - 7.7 min
+     -
+     -
+   * - pump, 30 seeds
+     - 14.3 min
+     - 12.1 min
+     - 26.1 min
+   * - margin
+     - 7.0 min
+     - 3.6 min
+     - 5.3 min
+   * - model
+     - 14.5 min
+     - 12.9 min
+     - 15.4 min
+   * - loop, with the comparison
+     - 36.5 min
+     - 35.0 min
+     - 38.0 min
+   * - logic, no corner
+     - 43 s
      -
      -
 
@@ -98,4 +105,11 @@ lower node shunts to find an operating point.
 Whole sign-off
 --------------
 
-WHOLE_CI
+A whole ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 59.1 minutes of wall time
+and 259 minutes of CPU: the package installs and the 157 known-answer tests about 2 minutes, the
+spec stage 2925 s and the planted faults 559 s. signoff starts the benches in the order of the
+specification's rows, so the three loop runs started 9 to 11 minutes in, when workers came free, and
+they bound the spec stage. That is about twice the 30 minutes that CI aims at. The loop runs at the
+3 ps step take the longest, and the pump bench's 30 seeds at ff come next. In that run the planted
+pump fault did not apply, because its patch had been written against the pump before its last
+resizing; the patch was made again and its fault checked by a margin run on a patched copy.

@@ -5,36 +5,48 @@ annex-tile is a clock generator for one tile of a many-core accelerator, in the 
 ```
  ref 500 MHz ─►┌──────────────┐ pfd_ref ┌─────┐ up/dn ┌─────────────┐ vctrl ┌──────────┐ outp/outn ┌──────────────┐
                │ mode_divider │────────►│ pfd │──────►│ charge_pump │──────►│ ring_vco │──────────►│ spine_driver │─► spine
-         ┌────►│ ÷4 pair, mux │────────►│     │       │ 1x/4x,offset│   │   │ 16 bands │           │ glitch-free  │   200 fF
+         ┌────►│ ÷4 pair, mux │────────►│     │       │ 1x/4x,offset│   │   │15 segment│           │ glitch-free  │   200 fF
          │     └──────▲───────┘ pfd_fb  └─────┘       └──────▲──────┘   │   └────┬─────┘           └──────▲───────┘
          │ div_out    │ int_mode, start_n                    │   loop_filter     │ outp                   │ gate_en
          │     ┌──────┴────────────────────────┐      constant_gm_bias   ┌───────▼──────┐                 │
          └─────┤ annex_tile_ctrl (SystemVerilog)│◄────────────────────────┤ tspc_divider │◄── nsel, mc     │
-               │ accumulator, lock timer, codes ├────────────────────────►│ N or N+1     │                 │
+               │ search, timer, monitors, regs  ├────────────────────────►│ N or N+1     │                 │
                └───────────────────────────────┴──────────────────────────────────────────────────────────┘
 ```
 
-In fractional mode a first-order accumulator adds k each divider cycle and its carry stretches the next cycle to N+1, so the average ratio is N + k/4 (5.00 to 8.00). The pump runs at 80 µA with a 5.4 kΩ zero resistor, and a small offset current, coded by the logic, places the divider edge at which the accumulator returns to zero on the reference edge. The lock timer counts reference cycles, then on the falling reference edge before the next zero-accumulator edge it raises int_mode and releases both divide-by-4 counters. Their first output edges are that pair of edges, and the pump drops to 20 µA with a 21.6 kΩ resistor on the same edge. The ratio is then 4N+k, 20 to 32.
+In fractional mode a first-order accumulator adds k each divider cycle and its carry stretches the next cycle to N+1, so the average ratio is N + k/4 (5.00 to 8.00). The pump runs at 80 µA with a 5.4 kΩ zero resistor, and a small offset current, coded by the logic, places the divider edge at which the accumulator returns to zero on the reference edge. The lock timer counts reference cycles, then on the falling reference edge before the next zero-accumulator edge it raises int_mode and releases both divide-by-4 counters. Their first output edges are that pair of edges, and the pump drops to 20 µA on the same edge. The zero resistor returns to 21.6 kΩ a few nanoseconds later, once the two filter capacitors have shared the charge of the last fractional pulse. The ratio is then 4N+k, 20 to 32. At start-up the logic searches a band for every channel by frequency count, and a channel request returns the loop to fractional mode with the spine gate open.
 
 ## Results
 
-This release is a first cut. Every analog block is a transistor-level schematic with estimated wire loads, and the closed loop locks on transistors at tt, ss and ff. Figures come from the named runs. "Schematic" means ngspice on the hand-written transistor netlists with BSIM-CMG devices and estimated wire loads; no layout or extraction exists yet, and no figure here comes from the model.
+Every analog block is a transistor-level schematic with estimated wire loads, and the logic is RTL. "Schematic" means ngspice on the hand-written transistor netlists with BSIM-CMG devices; "model" means the phase-domain model in model/ on parameters that the same bench measured from the schematic at that corner. No layout exists yet. The figures come from the whole sign-off run of `.ci/run` recorded in doc/run_time.rst, except where the Run column names another.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lowest frequency of band 0, tt / ss / ff | 1.59 / 1.10 / 2.39 GHz | at most 2.5 GHz | ring bench | schematic |
-| Highest frequency of band 15, tt / ss / ff | 5.69 / 4.66 / 6.56 GHz | at least 4.0 GHz | ring bench | schematic |
-| Least overlap of adjacent bands, tt / ss / ff | 37.5 / 14.6 / 50.7 % | at least 10 % | ring bench | schematic |
-| Phase error in the last 8 integer cycles, tt / ss / ff | 5.0 / 16.1 / 2.4 ps | at most 50 ps | loop run, channel 21 | schematic, co-simulated logic |
-| Count error in the last 8 integer cycles, tt / ss / ff | 0 / 0 / 0 | 0 | loop run, channel 21 | schematic, co-simulated logic |
-| Peak error after the switch less the pre-switch peak, tt / ss / ff | 11.5 / 8.3 / 16.4 ps (not met at tt and ff) | at most 10 ps | loop run, channel 21 | schematic, co-simulated logic |
-| Shortest spine pulse through the switch, tt / ss / ff | 41.1 / 41.9 / 39.2 % (not met at ff) | at least 40 % | loop run, channel 21 | schematic, co-simulated logic |
+| Row of the specification | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency of band 0 | 1.59 GHz | 1.09 GHz | 2.38 GHz | at most 2.5 GHz | ring bench | schematic |
+| Highest frequency of band 15 | 5.05 GHz | 4.08 GHz | 5.93 GHz | at least 4.0 GHz | ring bench | schematic |
+| Least overlap of adjacent bands | 62.1 % | 46.2 % | 72.0 % | at least 10 % | ring bench | schematic |
+| Integrated jitter, 3.125 or 3.25 GHz, integer mode | 5.64 ps | 6.90 ps | 4.44 ps | at most 5 ps (stretch 4 ps); **not met at tt and ss** | model bench, final model | model, estimate from simulated device noise |
+| Power at 3.2 GHz, spine included | 0.77 mW | | | at most 12 mW, tt | power bench | schematic |
+| Phase margin, fractional mode | 59.7° | 60.5° | 59.9° | at least 55° | margin bench | model |
+| Phase margin, integer mode | 59.6° | 60.4° | 59.8° | at least 55° | margin bench | model |
+| One-channel step to 100 ppm from the request | 325 ns | 729 ns | 357 ns | at most 300 ns; **not met** | model bench, final model | model |
+| Switch excess in the 8 integer cycles after the switch | 5.9 ps | 10.8 ps | 6.9 ps | at most 10 ps; **not met at ss** | loop bench, channel 21 | schematic, co-simulated logic |
+| Static phase error, worst of 30 seeds | 5.4 ps | 6.3 ps | 4.6 ps | at most 15 ps (mean + 3σ: 8.1, 9.7, 6.7 ps) | pump bench | schematic |
+| Reference spur, integer mode | -93.5 dBc | -89.2 dBc | -89.4 dBc | at most -35 dBc, stretch | pump bench | schematic |
+| Spine duty error, worst of 30 seeds | 1.36 % | 1.45 % | 1.26 % | at most 4 % (mean + 3σ: 1.67, 2.24, 1.41 %) | spine bench | schematic |
+| Shortest spine pulse through the mode switch | 48.2 % | 49.0 % | 46.7 % | at least 40 % | loop bench | schematic, co-simulated logic |
+| Shortest spine pulse through gating and reference loss | | | | at least 40 % | gate bench, not built | |
+| Phase error in the last 8 integer cycles | 5.5 ps | 17.1 ps | 1.4 ps | at most 50 ps | loop bench | schematic, co-simulated logic |
+| Count error in the last 8 integer cycles | 0 | 0 | 0 | 0 | loop bench | schematic, co-simulated logic |
+| Model against transistors, phase-step response | 4.0 % | 6.7 % | 4.5 % | at most 20 % | final model's twin on the loop bench's waveforms | model and schematic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench | RTL in a behavioural loop, Icarus |
+| Routing violations, setup and hold slack | | | | 0, at least 0, at least 0 | flow, not built | |
 
-The ring figures were made by `python3 benches/ring.py --corner X` and the loop figures by the loop run at tt (`python3 benches/pll.py loop --corner tt`, which `make` runs, and the same at ff; the ss figures are from the same bench under `signoff run`), with every block as transistors and the logic co-simulated in Icarus; its lock transient is doc/plots/lock_transient_tt.png. doc/datasheet.rst gives the rest of the block figures with their runs. Jitter, power, phase margin, settling, static phase error, duty cycle and the gate bench are not built yet and stand in signoff/pending with every other open item.
+The project's own row, the worst zero-accumulator edge error of the offset codes, is 1.65, 2.35 and 1.55 ps against 2.5 ps (pump bench). doc/datasheet.rst gives every block's figures with their runs, the logic's registers and sequences, and the model. The rows that are not met, and every part that is not built yet (the gate bench, the window monitor and drift handling, the doubled wire loads, the crossings and the logic's OpenROAD flow), stand in signoff/pending with their figures, so the verdict of `signoff run` is SIGNOFF OPEN.
 
 ## Tools
 
-The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog with its libvvp for ngspice, Verilator (for the digital stand-ins of the loop bench), Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the sign-off command of this machine. The ASAP7 kit must be under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages and checks the rest.
+The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog with its libvvp for ngspice, Verilator (for the digital stand-ins of the loop bench), Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the sign-off command of this machine. The ASAP7 kit must be under `$PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Python packages and checks the rest.
 
 `signoff run signoff/annex_tile.toml` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
 
@@ -44,7 +56,9 @@ The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim)
 |---|---|
 | `make` | the loop run at tt: figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
 | `make check` | the known-answer tests, then `signoff run signoff/annex_tile.toml` |
-| `make ring CORNER=ss` | the ring bench at one corner |
+| `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin` and `model` likewise |
+| `make logic` | the logic bench and the reset test |
+| `make compare` | hybrid settling against integer only and fractional only, and the TIMER sweep, on the model |
 | `make swaps` | the loop run with the blocks moved from stand-ins to transistors one at a time |
 | `signoff sim signoff/annex_tile.toml loop --corner tt` | one bench at one corner, as sign-off runs it |
 
@@ -57,6 +71,8 @@ A single deck runs at a corner with `python3 benches/ngrun.py benches/pfd_tb.sp 
 | circuits/ | one hand-written subcircuit a block, and pll_core.sp, the wiring that the loop deck includes |
 | benches/ | block decks, the ring and loop benches, the ngspice runner, measurements, stand-ins and the co-simulation wrapper |
 | rtl/ | annex_tile_ctrl, the control logic |
+| tb/ | the logic bench (cocotb around a behavioural loop) and the reset test |
+| model/ | the phase-domain model |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurements |
+| tests/ | known-answer tests of the measurements and the model, test cases and the planted faults |
 | doc/ | datasheet, design review, run times, design notes and plots |
