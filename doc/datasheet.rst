@@ -386,9 +386,9 @@ entries ``margin`` and ``model`` of benches/pll.py.
      - 4.139 GHz
      - range 4.0 GHz
 
-The margins come from the sign-off run's margin bench, the jitter and settling from
-``python3 benches/pll.py model --corner X`` and the peaks from ``python3 -m model.compare`` on the
-parameter file that run wrote. The jitter is an
+The margins, jitter and settling come from the sign-off run's margin and model benches, which
+``python3 benches/pll.py model --corner X`` repeats, and the peaks from ``python3 -m model.compare``
+on the parameter file that the model bench writes. The jitter is an
 estimate from simulated device noise, not from a noisy transient. The ring's own phase noise gives
 most of it (5.3 of the 5.5 ps at 3.125 GHz and tt), the resistor 1.2 ps and the pump 0.4 ps.
 
@@ -490,14 +490,13 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
      - 46.7 %
      - at least 40 %
    * - Model against transistors, largest difference of the period-averaged errors (agreement_pct)
-     - 4.0 %
-     - 6.7 %
-     - 4.5 %
+     - 3.9 %
+     - 6.6 %
+     - 4.6 %
      - at most 20 %
 
-The agreement figures come from the model's twin with the filter's switch hold, run on the sign-off
-run's waveforms (the run itself compared a twin that changed R on int_mode, and gave 11.3, 6.6 and
-14.3 %). The pre-switch peak is taken on the zero-accumulator edges of the last 16 fractional cycles,
+The model's twin carries the filter's switch hold. A twin that changed R on int_mode, as the model
+first did, gave 11.3, 6.6 and 14.3 % on the same circuits. The pre-switch peak is taken on the zero-accumulator edges of the last 16 fractional cycles,
 the edges that the integer detector compares after the switch; the other edges of the fractional
 pattern lie up to 340 ps away by design. The switch hold removed most of the switch's kick: the
 first loop's switch excess was 11.5, 8.3 and 16.4 ps. At ss the integer error still rises from 7 to

@@ -55,7 +55,7 @@ bench's limit is 55 minutes, the ff entry with the comparison and half as much a
 Other benches
 -------------
 
-The wall times below come from the whole sign-off run of ``.ci/run`` described at the end, where
+The wall times below come from the earlier whole sign-off run described at the end, where
 every core was busy.
 
 .. list-table::
@@ -105,11 +105,12 @@ lower node shunts to find an operating point.
 Whole sign-off
 --------------
 
-A whole ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 59.1 minutes of wall time
-and 259 minutes of CPU: the package installs and the 157 known-answer tests about 2 minutes, the
-spec stage 2925 s and the planted faults 559 s. signoff starts the benches in the order of the
-specification's rows, so the three loop runs started 9 to 11 minutes in, when workers came free, and
-they bound the spec stage. That is about twice the 30 minutes that CI aims at. The loop runs at the
-3 ps step take the longest, and the pump bench's 30 seeds at ff come next. In that run the planted
-pump fault did not apply, because its patch had been written against the pump before its last
-resizing; the patch was made again and its fault checked by a margin run on a patched copy.
+A whole ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 59.8 minutes of wall time
+and 283 minutes of CPU: the package installs and the 168 known-answer tests about 2 minutes, the
+spec stage 2858 s and the three planted faults 673 s, each caught. It ended SIGNOFF OPEN. signoff
+starts the benches in the order of the specification's rows, so the three loop runs started 9 to
+11 minutes in, when workers came free, and they bound the spec stage. That is about twice the 30
+minutes that CI aims at. The loop runs at the 3 ps step take the longest, and the pump bench's 30
+seeds at ff come next. The bench figures of the datasheet and the README come from this run. An
+earlier whole run of the same circuits, before the pump fault's patch was made again on the resized
+pump, took 59.1 minutes.

@@ -25,11 +25,11 @@ Every analog block is a transistor-level schematic with estimated wire loads, an
 | Lowest frequency of band 0 | 1.59 GHz | 1.09 GHz | 2.38 GHz | at most 2.5 GHz | ring bench | schematic |
 | Highest frequency of band 15 | 5.05 GHz | 4.08 GHz | 5.93 GHz | at least 4.0 GHz | ring bench | schematic |
 | Least overlap of adjacent bands | 62.1 % | 46.2 % | 72.0 % | at least 10 % | ring bench | schematic |
-| Integrated jitter, 3.125 or 3.25 GHz, integer mode | 5.64 ps | 6.90 ps | 4.44 ps | at most 5 ps (stretch 4 ps); **not met at tt and ss** | model bench, final model | model, estimate from simulated device noise |
+| Integrated jitter, 3.125 or 3.25 GHz, integer mode | 5.64 ps | 6.90 ps | 4.44 ps | at most 5 ps (stretch 4 ps); **not met at tt and ss** | model bench | model, estimate from simulated device noise |
 | Power at 3.2 GHz, spine included | 0.77 mW | | | at most 12 mW, tt | power bench | schematic |
 | Phase margin, fractional mode | 59.7° | 60.5° | 59.9° | at least 55° | margin bench | model |
 | Phase margin, integer mode | 59.6° | 60.4° | 59.8° | at least 55° | margin bench | model |
-| One-channel step to 100 ppm from the request | 325 ns | 729 ns | 357 ns | at most 300 ns; **not met** | model bench, final model | model |
+| One-channel step to 100 ppm from the request | 325 ns | 729 ns | 357 ns | at most 300 ns; **not met** | model bench | model |
 | Switch excess in the 8 integer cycles after the switch | 5.9 ps | 10.8 ps | 6.9 ps | at most 10 ps; **not met at ss** | loop bench, channel 21 | schematic, co-simulated logic |
 | Static phase error, worst of 30 seeds | 5.4 ps | 6.3 ps | 4.6 ps | at most 15 ps (mean + 3σ: 8.1, 9.7, 6.7 ps) | pump bench | schematic |
 | Reference spur, integer mode | -93.5 dBc | -89.2 dBc | -89.4 dBc | at most -35 dBc, stretch | pump bench | schematic |
@@ -38,7 +38,7 @@ Every analog block is a transistor-level schematic with estimated wire loads, an
 | Shortest spine pulse through gating and reference loss | | | | at least 40 % | gate bench, not built | |
 | Phase error in the last 8 integer cycles | 5.5 ps | 17.1 ps | 1.4 ps | at most 50 ps | loop bench | schematic, co-simulated logic |
 | Count error in the last 8 integer cycles | 0 | 0 | 0 | 0 | loop bench | schematic, co-simulated logic |
-| Model against transistors, phase-step response | 4.0 % | 6.7 % | 4.5 % | at most 20 % | final model's twin on the loop bench's waveforms | model and schematic |
+| Model against transistors, phase-step response | 3.9 % | 6.6 % | 4.6 % | at most 20 % | loop bench | model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench | RTL in a behavioural loop, Icarus |
 | Routing violations, setup and hold slack | | | | 0, at least 0, at least 0 | flow, not built | |
 
