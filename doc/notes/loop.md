@@ -94,3 +94,9 @@ The logic's d_cosim instance prints "XSPICE time is behind vtime" a few times a 
 takes back a time step after Icarus has moved on. The runs at tt and ss switch on the expected
 reference edge and count 21 oscillator cycles in every integer period, so no logic step was lost
 there, but the message is not otherwise checked.
+
+## Open rows after this release
+
+The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, so the two-run substitute stays open.
+
+The ring lock-point sweep in benches/pll.py drives vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep has not stopped so far, but it can.

@@ -141,3 +141,7 @@ The planned kick makes the worst step slower on the nominal file (361.0 ns again
 ### Slow corner
 
 With the nominal file moved to the slow corner the fractional loop alone needs 275.1 ns, and no TIMER from 60 to 200 brings the hybrid loop within 280 ns, with or without the pre-step. A switch before the fractional loop has settled leaves the narrow loop a large error, and its settling time then grows by 6 ns for each reference cycle that the timer is shortened.
+
+## Open rows after this release
+
+The whole sign-off run of the final circuits (doc/run_time.rst) gave settle_ns of 325, 729 and 357 ns at tt, ss and ff with TIMER 110, and 353, 745 and 357 ns with the pre-step. This is the first recorded attempt on the settling row. The fractional loop alone needs 185, 269 and 137 ns, the first integer errors of channels with k = 1, 2 and 3 reach about 20 ps under the linear offset rule, and the integer tails reach 93, 499 and 125 ns. The same run gave jitter_ps of 5.64, 6.90 and 4.44 ps, the first recorded attempt on the jitter row. The ring's free-running phase noise gives 5.3 of the 5.5 ps at 3.125 GHz and tt.
