@@ -451,16 +451,6 @@ def characterise_ring(corner, ratios=RATIOS):
                                 "freq_hz": list(map(float, curves[b][1]))} for b in sorted(curves)}}
 
 
-def _inputs(corner, levels):
-    """Logic levels through kit inverters, each source holding the inverse level"""
-    lines = []
-    for name, level in levels.items():
-        lines += [f"V{name}_in {name}_in 0 {corner.vdd * (1 - level)}",
-                  f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
-                  f"C{name}_wire {name} 0 2f"]
-    return lines
-
-
 PUMP_INPUTS = ["up", "upb", "dn", "dnb", "frac", "o5", "o4", "o3", "o2", "o1", "o0"]
 
 
@@ -482,8 +472,8 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
     and the filter's resistors and capacitors, in one run with the bias block"""
     vdd = corner.vdd
     lines = ["Pump and filter", "Vdd vdd 0 {vdd}"]
-    lines += _inputs(corner, {"en": 1, "preset": 0})
-    lines += _inputs(corner, _pump_levels())
+    lines += ngrun.driven_inputs({"en": 1, "preset": 0})
+    lines += ngrun.driven_inputs(_pump_levels())
     # The filter's frac source holds its DC level for the sweeps and pulses only in the transient.
     frac_pulse = (f"pwl(0 {vdd} {HOLD_RISE:.4e} {vdd} {HOLD_RISE + 20e-12:.4e} 0 "
                   f"{HOLD_FALL:.4e} 0 {HOLD_FALL + 20e-12:.4e} {vdd})")
@@ -648,7 +638,7 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
     controls = ["Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}"]
     controls += [f"Vs{k} seg{k} 0 {vdd if band > k else 0}" for k in range(BANDS - 1)]
     lines = ["Divider delay in the loaded ring"] + _loaded_ring(corner, controls, nsel)
-    lines += _inputs(corner, {"mref": 0, "mint": 0, "mstart": 0})
+    lines += ngrun.driven_inputs({"mref": 0, "mint": 0, "mstart": 0})
     lines += ["Xmode mref div_out mint mstart mpfd_ref mpfd_fb vdd 0 mode_divider",
               "Cw4 mpfd_ref 0 2f", "Cw5 mpfd_fb 0 2f",
               "Xlogic_clock 0 vdd div_out clk_fb_b INVx1_ASAP7_75t_R", "Cw6 clk_fb_b 0 2f",
@@ -675,7 +665,7 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
              "Xmode_drive 0 vdd mode_in int_mode INVx1_ASAP7_75t_R",
              "Xstart_drive 0 vdd mode_in start_n INVx1_ASAP7_75t_R",
              "Cw_mode int_mode 0 2f", "Cw_start start_n 0 2f"]
-    lines += _inputs(corner, {"enable": 1, "en": 1, "frac": 0, "o5": 0, "o4": 0, "o3": 0, "o2": 0,
+    lines += ngrun.driven_inputs({"enable": 1, "en": 1, "frac": 0, "o5": 0, "o4": 0, "o3": 0, "o2": 0,
                               "o1": 0, "o0": 0})
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb enable up upb dn dnb vdd 0 pfd",

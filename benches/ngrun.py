@@ -104,6 +104,16 @@ def kit_cell(name):
     return re.sub(r"\sW=\S+", "", body)
 
 
+def driven_inputs(levels):
+    """Kit inverters that drive each named input from a source at the inverse level, with 2 fF of wiring"""
+    lines = []
+    for name, level in levels.items():
+        lines += [f"V{name}_in {name}_in 0 {{vdd*(1-{level})}}",
+                  f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
+                  f"Cw_{name} {name} 0 2f"]
+    return lines
+
+
 def run(deck, corner, name, timeout=3600, netlist=None):
     """Write DECK (text after the title line) with the corner's header, run ngspice, return the log"""
     work = corner.workdir

@@ -122,16 +122,6 @@ def offset_cases(table):
     return cases
 
 
-def driven_inputs(levels):
-    """Kit inverters that drive each named input from a source at the inverse level, with 2 fF of wiring"""
-    lines = []
-    for name, level in levels.items():
-        lines += [f"V{name}_in {name}_in 0 {{vdd*(1-{level})}}",
-                  f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
-                  f"Cw_{name} {name} 0 2f"]
-    return lines
-
-
 def offset_deck(cases, window=LOCK_WINDOW, step=SWEEP_STEP):
     levels = {"up": "up_on", "upb": "(1-up_on)", "dn": "dn_on", "dnb": "(1-dn_on)", "frac": "1"}
     levels.update({f"offset{bit}": f"b{bit}" for bit in range(6)})
@@ -144,7 +134,7 @@ def offset_deck(cases, window=LOCK_WINDOW, step=SWEEP_STEP):
              "Cw_icp_ref icp_ref 0 2f",
              "Cw_vpreset vpreset 0 2f",
              f"Vctrl vctrl 0 {LOCK_POINT}"]
-    lines += driven_inputs(levels)
+    lines += ngrun.driven_inputs(levels)
     lines += ["Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd 0 charge_pump",
               ".control", "set wr_singlescale"]
 
@@ -243,7 +233,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
                   f"Cw_{name}b {name}b 0 0.15f", f"Cw_{name} {name} 0 2f"]
     lines += ["Xstart 0 vdd start_in start_n INVx1_ASAP7_75t_R", "Cw_start_n start_n 0 2f",
               "Xenable 0 vdd enable_in pfd_en INVx1_ASAP7_75t_R", "Cw_pfd_en pfd_en 0 2f"]
-    lines += driven_inputs({"int_mode": "1", "low": "0"})
+    lines += ngrun.driven_inputs({"int_mode": "1", "low": "0"})
 
     # detector path, pump and filter
     # Vcharge and Vleak are ammeters for the pump's charge and for the preset switches' leakage into the filter.
