@@ -25,7 +25,10 @@ module annex_tile_ctrl (
     output logic        locked,
     output logic        cal_fail,
     output logic        lor,
-    output logic        lol
+    output logic        lol,
+    input  logic        vctrl_high,
+    input  logic        vctrl_low,
+    output logic        sample
 );
 
   localparam logic [3:0] ADDR_CONTROL      = 4'h0;
@@ -182,6 +185,23 @@ module annex_tile_ctrl (
       ref_edges <= ref_edges + 12'd1;
       ref_gray  <= (ref_edges[2:0] + 3'd1) ^ ((ref_edges[2:0] + 3'd1) >> 1);
     end
+
+  // window monitor crossings
+  // The comparators change on the rising edge of sample, half a reference cycle from these flops.
+  logic [1:0] high_sync, low_sync;
+  logic       high_seen, low_seen;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      high_sync <= 2'b00;
+      low_sync  <= 2'b00;
+    end else begin
+      high_sync <= {high_sync[0], vctrl_high};
+      low_sync  <= {low_sync[0], vctrl_low};
+    end
+
+  assign high_seen = high_sync[1];
+  assign low_seen  = low_sync[1];
 
   // edge difference for lock and loss of lock
   // The divider count crosses on two flops and can read one edge either side, so a move of one
@@ -728,6 +748,23 @@ module annex_tile_ctrl (
         int_mode <= 1'b1;
         start_n  <= 1'b1;
       end
+    end
+
+  // monitor sample clock
+  // Divide the reference by 4 on its falling edge, so the comparators sample away from the pump's
+  // pulses. The clock runs only in integer mode.
+  logic [1:0] sample_phase;
+
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      sample_phase <= 2'd0;
+      sample       <= 1'b0;
+    end else if (!int_mode) begin
+      sample_phase <= 2'd0;
+      sample       <= 1'b0;
+    end else begin
+      sample_phase <= sample_phase + 2'd1;
+      if (sample_phase[0]) sample <= ~sample;
     end
 
   // outputs gated by the lost reference

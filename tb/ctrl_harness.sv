@@ -11,8 +11,11 @@ module ctrl_harness (
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
+    input  logic        vctrl_high,
+    input  logic        vctrl_low,
     output logic [15:0] reg_rdata,
-    output logic [23:0] controls
+    output logic [23:0] controls,
+    output logic        sample
 );
 
   logic [3:0]  band;
@@ -26,7 +29,7 @@ module ctrl_harness (
       .clk_ref, .clk_fb, .rst_n, .chan_req, .chan,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
       .band, .segment, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
-      .locked, .cal_fail, .lor, .lol);
+      .locked, .cal_fail, .lor, .lol, .vctrl_high, .vctrl_low, .sample);
 
   // One packed word, so the bench reads every control in a single access per edge. The
   // accumulator is internal and is read only to check the switch edge.

@@ -223,6 +223,8 @@ class Bench:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
+        dut.vctrl_high.value = 0
+        dut.vctrl_low.value = 0
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_pump())
