@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all loop ring tuning test check swaps compare clean
+.PHONY: all loop ring ring-tables tuning test check swaps compare clean
 
 # main job: the loop run at the typical corner, its figures and its plot
 all: loop
@@ -42,6 +42,16 @@ tuning:
 	$(MAKE) ring CORNER=ff
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png tt=$(BUILD)/ring_tt.txt \
 	  ss=$(BUILD)/ring_ss.txt ff=$(BUILD)/ring_ff.txt
+
+# ring tables of the logic bench's drift cases, tt process at three supply and temperature points
+DRIFT_POINTS := 0.700:25 0.665:105 0.735:0
+ring-tables:
+	@mkdir -p $(BUILD)
+	for point in $(DRIFT_POINTS); do \
+	  vdd=$${point%:*}; temp=$${point#*:}; name=$${vdd/0./0v}_$${temp}c; \
+	  ANNEX_RUN=$(BUILD)/ring-tt-$$name $(PYTHON) benches/ring.py --corner tt --vdd $$vdd --temp $$temp \
+	    --table tests/cases/ring_tt_$$name.txt | tee $(BUILD)/ring_tt_$$name.txt || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -68,6 +68,17 @@ def nearest_band(v, curves, target, centre=CENTRE):
     return best
 
 
+def write_table(path, corner, curves):
+    """Tuning curves as a ring table for the logic bench's loop model"""
+    lines = [f"# Ring tuning curves at {corner.process}, {corner.vdd:.3f} V, {corner.temp:g} C, written by",
+             f"# benches/ring.py --table from its schematic run (regenerate with make ring-tables). Each",
+             "# row is a band and its frequency in GHz at the vctrl points of the first row (V).",
+             f"vdd {corner.vdd:.4f}",
+             "vctrl " + " ".join(f"{v:.4f}" for v in POINTS)]
+    lines += [f"band{band:<3d} " + " ".join(f"{f:.3f}" for f in curve) for band, curve in enumerate(curves)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def deck(corner, band, plateau):
     vdd = corner.vdd
     lines_high = ["vdd" if band > segment else "0" for segment in reversed(range(SEGMENTS))]
@@ -135,8 +146,15 @@ def measure_band(corner, band, guess_ghz):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--vdd", type=float, help="supply in V in place of the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
+    parser.add_argument("--table", help="write the tuning curves to this ring table")
     args = parser.parse_args()
-    corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+    if (args.vdd is not None or args.temp is not None) and not args.corner:
+        parser.error("--vdd and --temp need --corner")
+    corner = ngrun.Corner(args.corner, vdd=args.vdd, temp=args.temp) if args.corner else ngrun.Corner()
+    if args.vdd is not None or args.temp is not None:
+        ngrun.say(BENCH, f"{corner.process} process at {corner.vdd:.3f} V and {corner.temp:g} C")
 
     # sweep the bands from the fastest down
     curves = [None] * BANDS
@@ -148,6 +166,10 @@ def main():
         cpu += seconds
         ngrun.say(BENCH, f"band {band}: " + " ".join(f"{f:.3f}" for f in curves[band]) + " GHz")
         guess = min(curves[band]) / 1.2
+
+    if args.table:
+        write_table(args.table, corner, curves)
+        ngrun.say(BENCH, f"table written to {args.table}")
 
     # report range and overlap
     print(f"fmin_ghz = {min(curves[0]):.4f}")

@@ -62,3 +62,21 @@ def test_lock_point_by_interpolation():
     curve = band(2.625, 0.6)
     assert ring.lock_vctrl(WINDOW, curve, 2.625) == pytest.approx(0.325)
     assert ring.lock_vctrl(WINDOW, curve, 5.0) is None
+
+
+def test_ring_table_reads_back_in_the_logic_bench(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
+    from loop_model import RingTable
+
+    class Corner:
+        process, vdd, temp = "tt", 0.665, 105.0
+
+    curves = [band(1.2 * 1.075 ** b) for b in range(16)]
+    path = tmp_path / "ring_tt_test.txt"
+    ring.write_table(path, Corner, curves)
+    table = RingTable.load(path)
+    assert table.vdd == pytest.approx(0.665)
+    assert table.vctrl == pytest.approx(WINDOW)
+    assert table.frequency(3, 0.325) == pytest.approx(round(1.2 * 1.075 ** 3, 3) * 1e9)
+    assert table.frequency(15, 0.45) == pytest.approx(round(curves[15][-1], 3) * 1e9)
+    assert "0.665 V, 105 C" in path.read_text()
