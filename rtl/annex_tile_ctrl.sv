@@ -38,6 +38,7 @@ module annex_tile_ctrl (
   localparam logic [3:0] ADDR_OVERRIDE     = 4'h4;
   localparam logic [3:0] ADDR_TABLE_SELECT = 4'h5;
   localparam logic [3:0] ADDR_TABLE        = 4'h6;
+  localparam logic [3:0] ADDR_DRIFT        = 4'h7;
   localparam logic [3:0] ADDR_STATUS       = 4'h8;
 
   localparam logic [1:0] MODE_HYBRID     = 2'd0;
@@ -57,6 +58,21 @@ module annex_tile_ctrl (
   // A count within 18 of the target is 7 % off at vpreset. A band with 0.6 per volt of Kvco/f
   // reaches that within 0.117 V, inside the 0.125 V from vpreset to either edge of the window.
   localparam logic signed [12:0] COUNT_REACH = 13'sd18;
+
+  // Drift handling works in counts of the band search (0.39 % of frequency each). A trip whose
+  // estimate stays under DRIFT_MIN (about 30 mV) is put down to comparator offset on a lock point
+  // that was already near the tap, and changes nothing.
+  localparam logic [3:0]         DRIFT_SAMPLES = 4'd8;
+  localparam logic signed [9:0]  DRIFT_MIN     = 10'sd5;
+  localparam logic [4:0]         BAND_STEP     = 5'd17;
+  localparam logic signed [9:0]  STEP_SLACK    = 10'sd1;
+
+  // Distance from vpreset to either tap in counts. Kvco/f falls toward the fast bands, and the
+  // figure follows the least of the tt, ss and ff ring tables and of tt at 0.665 V and 105 C
+  // (17.6 counts at band 0 and 14.3 at band 15 there).
+  function automatic logic signed [9:0] tap_reach(input logic [3:0] band_code);
+    return 10'sd18 - 10'(band_code >> 2);
+  endfunction
 
   // reset synchronisers
   logic [1:0] ref_reset_sync, fb_reset_sync;
@@ -203,6 +219,18 @@ module annex_tile_ctrl (
   assign high_seen = high_sync[1];
   assign low_seen  = low_sync[1];
 
+  // fresh comparator result
+  // A sample edge on a falling clk_ref edge reaches high_seen two rising edges later, where
+  // sample_delay[1] rises.
+  logic [2:0] sample_delay;
+  logic       sample_fresh;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) sample_delay <= 3'b000;
+    else            sample_delay <= {sample_delay[1:0], sample};
+
+  assign sample_fresh = sample_delay[1] & ~sample_delay[2];
+
   // edge difference for lock and loss of lock
   // The divider count crosses on two flops and can read one edge either side, so a move of one
   // is taken as noise and a move of two or more as a slip.
@@ -236,6 +264,7 @@ module annex_tile_ctrl (
   logic [3:0]  table_band [13];
   logic [7:0]  table_residue [13];
   logic        table_fail [13];
+  logic [4:0]  table_step [13];
   logic        table_any_fail;
   logic [3:0]  band_target;
   logic [1:0]  k_code;
@@ -286,6 +315,120 @@ module annex_tile_ctrl (
     for (int c = 0; c < 13; c++) table_any_fail |= table_fail[c];
   end
 
+  // count step to the next band
+  // The last kept and refused trials of the search are the two neighbouring bands, so their count
+  // difference is this channel's band step at this corner. A search that kept every bit has no
+  // refused count and takes the typical step.
+  logic [12:0] step_measured;
+  logic [4:0]  chosen_step;
+
+  always_comb begin
+    step_measured = 13'(count_above) - 13'(count_below);
+    if (!rejected_any || !kept_any)       chosen_step = BAND_STEP;
+    else if (count_above <= count_below)  chosen_step = BAND_STEP;
+    else if (step_measured < 13'd8)       chosen_step = 5'd8;
+    else if (step_measured > 13'd31)      chosen_step = 5'd31;
+    else                                  chosen_step = step_measured[4:0];
+  end
+
+  // window monitor filter
+  // Eight fresh samples in a row beyond the same tap make a trip. The filter runs only in integer
+  // mode while the sequencer detects or holds lock on a channel from the table.
+  logic       monitor_active, beyond_high, drift_trip;
+  logic [3:0] beyond_count;
+
+  assign monitor_active = int_mode && running && !direct_run && !override_enable
+                          && (state == SEQ_LOCKING || state == SEQ_LOCKED);
+  assign drift_trip     = monitor_active && beyond_count == DRIFT_SAMPLES;
+
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) begin
+      beyond_count <= 4'd0;
+      beyond_high  <= 1'b0;
+    end else if (!monitor_active || drift_trip) begin
+      beyond_count <= 4'd0;
+    end else if (sample_fresh) begin
+      if (high_seen == low_seen)
+        beyond_count <= 4'd0;
+      else begin
+        beyond_high <= high_seen;
+        if (beyond_count != 4'd0 && beyond_high != high_seen) beyond_count <= 4'd1;
+        else                                                  beyond_count <= beyond_count + 4'd1;
+      end
+    end
+
+  // drift estimate and table move
+  // The running channel has just crossed the tap, so its lock point sits there. Its residue then
+  // gives the drift, and each entry's residue plus that drift predicts where it will lock.
+  logic signed [9:0] drift_estimate, running_residue;
+  logic              drift_agrees;
+  logic signed [9:0] predicted [13];
+  logic [3:0]        moved_band [13];
+  logic signed [9:0] moved_residue [13];
+  logic [7:0]        moved_clamped [13];
+  logic [12:0]       moved_blocked;
+  logic              running_steps;
+
+  logic signed [9:0] running_reach, running_after;
+
+  assign running_residue = 10'($signed(table_residue[channel]));
+  assign running_reach   = tap_reach(table_band[channel]);
+  assign drift_estimate  = beyond_high ? -(running_reach + running_residue) : running_reach - running_residue;
+  assign drift_agrees    = beyond_high ? drift_estimate <= -DRIFT_MIN : drift_estimate >= DRIFT_MIN;
+
+  // The running channel is the monitor's only witness. After its step it keeps this residue, and
+  // every entry is moved until it has at least as much room toward the drift, so that the running
+  // channel trips first if the drift goes on. Toward the other tap an entry is moved once it
+  // comes within DRIFT_MIN, where a later trip would be refused.
+  assign running_after = beyond_high ? 10'(table_step[channel]) - running_reach - STEP_SLACK
+                                     : running_reach - 10'(table_step[channel]) + STEP_SLACK;
+
+  logic signed [9:0] entry_room;
+  logic              entry_up, entry_down;
+
+  always_comb
+    for (int c = 0; c < 13; c++) begin
+      predicted[c]     = 10'($signed(table_residue[c])) + drift_estimate;
+      entry_room       = tap_reach(table_band[c]) - DRIFT_MIN;
+      entry_up         = beyond_high ? predicted[c] < running_after : predicted[c] < -entry_room;
+      entry_down       = beyond_high ? predicted[c] > entry_room : predicted[c] > running_after;
+      moved_band[c]    = table_band[c];
+      moved_residue[c] = predicted[c];
+      moved_blocked[c] = 1'b0;
+      if (entry_up) begin
+        if (table_band[c] == 4'd15) moved_blocked[c] = 1'b1;
+        else begin
+          moved_band[c]    = table_band[c] + 4'd1;
+          moved_residue[c] = predicted[c] + 10'(table_step[c]);
+        end
+      end else if (entry_down) begin
+        if (table_band[c] == 4'd0) moved_blocked[c] = 1'b1;
+        else begin
+          moved_band[c]    = table_band[c] - 4'd1;
+          moved_residue[c] = predicted[c] - 10'(table_step[c]);
+        end
+      end
+      if (moved_residue[c] > 10'sd127)       moved_clamped[c] = 8'sd127;
+      else if (moved_residue[c] < -10'sd127) moved_clamped[c] = -8'sd127;
+      else                                   moved_clamped[c] = moved_residue[c][7:0];
+    end
+
+  assign running_steps = moved_band[channel] != table_band[channel];
+
+  // drift record
+  logic [7:0] drift_last;
+  logic [3:0] drift_steps;
+  logic       drift_limit, drift_refused, drift_clear;
+
+  assign drift_clear = reg_we && reg_addr == ADDR_DRIFT;
+
+  // A request, a slip or a lost reference in the same cycle takes the trip's place.
+  logic drift_preempted, drift_step, slip_lost;
+
+  assign slip_lost       = state == SEQ_LOCKED && !deviation_small && slip_seen && !lol;
+  assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken || slip_lost;
+  assign drift_step      = drift_trip && !drift_preempted && drift_agrees && running_steps;
+
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       state            <= SEQ_BIAS;
@@ -305,7 +448,12 @@ module annex_tile_ctrl (
         table_band[c]    <= 4'd0;
         table_residue[c] <= 8'd0;
         table_fail[c]    <= 1'b0;
+        table_step[c]    <= BAND_STEP;
       end
+      drift_last       <= 8'd0;
+      drift_steps      <= 4'd0;
+      drift_limit      <= 1'b0;
+      drift_refused    <= 1'b0;
       band             <= 4'd0;
       band_target      <= 4'd0;
       nsel             <= 2'd0;
@@ -325,6 +473,12 @@ module annex_tile_ctrl (
       slip_seen        <= 1'b0;
     end else begin
       slip_seen <= (state == SEQ_LOCKED) && !deviation_small;
+
+      if (drift_clear) begin
+        drift_steps   <= 4'd0;
+        drift_limit   <= 1'b0;
+        drift_refused <= 1'b0;
+      end
 
       // step the band one segment a cycle
       if (band < band_target)      band <= band + 4'd1;
@@ -458,6 +612,7 @@ module annex_tile_ctrl (
             table_band[search_channel]    <= chosen_band;
             table_residue[search_channel] <= chosen_residue;
             table_fail[search_channel]    <= chosen_fail;
+            table_step[search_channel]    <= chosen_step;
             if (search_all && search_channel != LAST_CHANNEL) begin
               search_channel <= search_channel + 4'd1;
               state          <= SEQ_SEARCH_LOAD;
@@ -502,7 +657,13 @@ module annex_tile_ctrl (
             after_return <= AFTER_ACQUIRE;
             if (request_taken)
               state <= SEQ_RETURN;
-            else if (!deviation_small) begin
+            else if (drift_step) begin
+              band         <= moved_band[channel];
+              band_target  <= moved_band[channel];
+              running      <= 1'b0;
+              preset_seq   <= 1'b1;
+              state        <= SEQ_RETURN;
+            end else if (!deviation_small) begin
               lock_base  <= edge_difference;
               wait_count <= 9'd0;
             end else if (wait_count == LOCK_CYCLES - 9'd1) begin
@@ -533,6 +694,16 @@ module annex_tile_ctrl (
                 after_return <= AFTER_SEARCH_ONE;
                 state        <= SEQ_RETURN;
               end
+            end else if (drift_step) begin
+              // Step the band and preset the filter on the same edge, with the pump stopped so the
+              // preset does not fight it, then re-acquire with the gate open.
+              band         <= moved_band[channel];
+              band_target  <= moved_band[channel];
+              running      <= 1'b0;
+              preset_seq   <= 1'b1;
+              locked       <= 1'b0;
+              after_return <= AFTER_ACQUIRE;
+              state        <= SEQ_RETURN;
             end
           end
 
@@ -552,6 +723,23 @@ module annex_tile_ctrl (
 
           default: ;
         endcase
+
+      // move the table on a trip
+      // A refused trip changes nothing. An accepted one moves every entry, also when the running
+      // channel cannot step, so that the next trip on the same lock point reads no new drift.
+      if (drift_trip && !drift_preempted) begin
+        if (!drift_agrees)
+          drift_refused <= 1'b1;
+        else begin
+          drift_last <= drift_estimate[7:0];
+          for (int c = 0; c < 13; c++) begin
+            table_band[c]    <= moved_band[c];
+            table_residue[c] <= moved_clamped[c];
+          end
+          if (|moved_blocked) drift_limit <= 1'b1;
+          if (running_steps && drift_steps != 4'd15) drift_steps <= drift_steps + 4'd1;
+        end
+      end
     end
 
   // loaded codes
@@ -786,7 +974,8 @@ module annex_tile_ctrl (
       ADDR_TABLE_SELECT: reg_rdata = {12'd0, table_select};
       ADDR_TABLE:        reg_rdata = {table_residue[table_channel], 3'd0,
                                       table_fail[table_channel], table_band[table_channel]};
-      ADDR_STATUS:       reg_rdata = {4'(state), 2'd0, preset, gate_en, refused, timer_done,
+      ADDR_DRIFT:        reg_rdata = {2'd0, drift_refused, drift_limit, drift_steps, drift_last};
+      ADDR_STATUS:       reg_rdata = {4'(state), drift_refused, drift_limit, preset, gate_en, refused, timer_done,
                                       running, int_mode, lol, lor_seen, cal_fail, locked};
       default:           reg_rdata = 16'd0;
     endcase
