@@ -9,6 +9,9 @@ T_REF = 1 / F_REF
 VDD = 0.7
 VPRESET = 0.325
 WINDOW = (0.20, 0.45)
+# The window monitor's ladder makes vpreset and both taps as fractions of the supply.
+PRESET_RATIO = 0.4643
+TAP_RATIOS = (0.3214, 0.6071)
 ICP = 20e-6
 R_ZERO = 21.6e3
 C1 = 0.26e-12
@@ -22,10 +25,13 @@ STEP = 100e-12
 class RingTable:
     """Frequency of each band against vctrl, from a ring bench run"""
 
-    def __init__(self, vctrl, bands, name):
+    def __init__(self, vctrl, bands, name, vdd=VDD):
         self.vctrl = list(vctrl)
         self.bands = {band: list(freqs) for band, freqs in bands.items()}
         self.name = name
+        self.supply = vdd
+        if not 0.5 < vdd < 1.0:
+            raise ValueError(f"{name}: supply {vdd} V is not a supply of this ring")
         if sorted(self.bands) != list(range(16)):
             raise ValueError(f"{name}: bands 0 to 15 expected, got {sorted(self.bands)}")
         for band, freqs in self.bands.items():
@@ -37,7 +43,7 @@ class RingTable:
     @classmethod
     def load(cls, path):
         path = Path(path)
-        vctrl, bands = None, {}
+        vctrl, bands, vdd = None, {}, VDD
         for number, line in enumerate(path.read_text().splitlines(), start=1):
             line = line.strip()
             if not line or line.startswith("#"):
@@ -46,6 +52,8 @@ class RingTable:
             try:
                 if fields[0] == "vctrl":
                     vctrl = [float(x) for x in fields[1:]]
+                elif fields[0] == "vdd":
+                    (vdd,) = [float(x) for x in fields[1:]]
                 else:
                     match = re.fullmatch(r"band(\d+)", fields[0])
                     if not match:
@@ -55,10 +63,23 @@ class RingTable:
                 raise ValueError(f"{path}:{number}: unreadable line: {line}") from None
         if vctrl is None:
             raise ValueError(f"{path}: no vctrl row")
-        return cls(vctrl, bands, path.stem)
+        return cls(vctrl, bands, path.stem, vdd)
 
     def scaled(self, factor, name):
-        return RingTable(self.vctrl, {b: [f * factor for f in fs] for b, fs in self.bands.items()}, name)
+        return RingTable(self.vctrl, {b: [f * factor for f in fs] for b, fs in self.bands.items()}, name,
+                         self.vdd)
+
+    @property
+    def vdd(self):
+        return self.supply
+
+    @property
+    def vpreset(self):
+        return PRESET_RATIO * self.vdd
+
+    @property
+    def taps(self):
+        return TAP_RATIOS[0] * self.vdd, TAP_RATIOS[1] * self.vdd
 
     def frequency(self, band, v):
         xs, ys = self.vctrl, self.bands[band]
@@ -73,8 +94,43 @@ class RingTable:
         return max(ys[i] + slope * (v - xs[i]), 0.3 * ys[0])
 
     def nearest_band(self, target):
-        errors = [abs(self.frequency(b, VPRESET) / target - 1) for b in range(16)]
+        errors = [abs(self.frequency(b, self.vpreset) / target - 1) for b in range(16)]
         return min(range(16), key=lambda b: errors[b])
+
+    def lock_point(self, band, target):
+        """vctrl at which BAND runs at TARGET, by bisection over 0 to vdd"""
+        low, high = 0.0, self.vdd
+        if not self.frequency(band, low) <= target <= self.frequency(band, high):
+            return None
+        for _ in range(40):
+            middle = (low + high) / 2
+            if self.frequency(band, middle) < target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+
+class DriftRing(RingTable):
+    """Ring moving in supply and temperature between two tables of the same vctrl points
+
+    Points between the two tables are linear interpolations of frequency and supply, not runs.
+    """
+
+    def __init__(self, start, end):
+        if start.vctrl != end.vctrl:
+            raise ValueError(f"{start.name} and {end.name} have different vctrl points")
+        super().__init__(start.vctrl, start.bands, f"{start.name} to {end.name}", start.vdd)
+        self.start, self.end = start, end
+        self.fraction = 0.0
+
+    def frequency(self, band, v):
+        a = self.fraction
+        return (1 - a) * self.start.frequency(band, v) + a * self.end.frequency(band, v)
+
+    @property
+    def vdd(self):
+        return (1 - self.fraction) * self.start.vdd + self.fraction * self.end.vdd
 
 
 class Loop:
@@ -83,8 +139,9 @@ class Loop:
     def __init__(self, ring):
         self.ring = ring
         self.t = 0.0
-        self.v1 = VPRESET
-        self.v2 = VPRESET
+        self.v1 = ring.vpreset
+        self.v2 = ring.vpreset
+        self.tap_shift = (0.0, 0.0)
         self.phase = 0.0
         self.frequency_scale = 1.0
         self.pump_stuck = False
@@ -143,7 +200,7 @@ class Loop:
         """Substeps of the filter and the phase, identical for advance and prediction"""
         v1, v2, current, r = self.v1, self.v2, self.current(), self.resistance()
         if self.preset:
-            v1 = v2 = VPRESET
+            v1 = v2 = self.ring.vpreset
             current = 0.0
         left = dt
         while left > 0:
@@ -162,7 +219,7 @@ class Loop:
             self.phase += f * h
             self.v1, self.v2 = v1, v2
         if self.preset:
-            self.v1 = self.v2 = VPRESET
+            self.v1 = self.v2 = self.ring.vpreset
         self.t = t
 
     def time_at_phase(self, target):
@@ -206,12 +263,18 @@ class Loop:
         if not self.pfd_en:
             self.up = self.dn = False
         if self.preset:
-            self.v1 = self.v2 = VPRESET
+            self.v1 = self.v2 = self.ring.vpreset
 
     def divide_by_4(self, count):
         """Pass this edge to the detector, and the next count of the counter"""
         passed = (not self.int_mode) or (self.start_n and count % 4 == 0)
         return passed, (count + 1 if self.start_n else 0)
+
+    # window monitor
+    def compare(self):
+        """Comparator results (high, low) on vctrl, taps moved by tap_shift (low, high) in V"""
+        low_tap, high_tap = self.ring.taps
+        return int(self.v1 > high_tap + self.tap_shift[1]), int(self.v1 < low_tap + self.tap_shift[0])
 
     @staticmethod
     def divider_high(count):

@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "annex_tile_ctrl.sv"
-CASES = ["ss_channels", "ff_events", "cal_fail", "direct_start"]
+CASES = ["ss_channels", "ff_events", "cal_fail", "direct_start", "drift_hot", "drift_cold", "ss_near_tap"]
 
 
 class BenchError(RuntimeError):

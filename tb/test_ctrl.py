@@ -6,10 +6,10 @@ from bisect import bisect_left
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from loop_model import F_REF, T_REF, VPRESET, WINDOW, Loop, RingTable
+from loop_model import F_REF, T_REF, WINDOW, DriftRing, Loop, RingTable
 
 CASES = Path(os.environ["LOGIC_CASES"])
 CHECKS = Path(os.environ["LOGIC_CHECKS"])
@@ -21,12 +21,15 @@ ADDR_DIRECT = 3
 ADDR_OVERRIDE = 4
 ADDR_TABLE_SELECT = 5
 ADDR_TABLE = 6
+ADDR_DRIFT = 7
 ADDR_STATUS = 8
 
 POLL = 0.5e-9
 
 STATUS_CAL_FAIL = 1 << 1
 STATUS_REFUSED = 1 << 7
+STATUS_DRIFT_LIMIT = 1 << 10
+STATUS_DRIFT_REFUSED = 1 << 11
 
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
@@ -39,6 +42,11 @@ def channel_frequency(channel):
 
 def now():
     return get_sim_time("ps") * 1e-12
+
+
+def signed(value, bits):
+    value = int(value)
+    return value - (1 << bits) if value >> (bits - 1) else value
 
 
 class Checks:
@@ -95,6 +103,7 @@ class Bench:
         self.pump_stops = []
         self.band_steps = []
         self.phase_marks = []
+        self.trips = []
 
     # drive
     def read_word(self):
@@ -215,6 +224,25 @@ class Bench:
             self.pump_stops.append(dict(time=t, fb_edges=edges, since_ref=t - last_ref,
                                         settled=self.loop.settled_vctrl(), settled_ref=self.settled_at_ref))
 
+    async def watch_sample(self):
+        """Window monitor stand-in: both comparators decide 100 ps after each rising sample edge"""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.sample)
+            high, low = self.loop.compare()
+            await Timer(100, "ps")
+            dut.vctrl_high.value = high
+            dut.vctrl_low.value = low
+
+    async def watch_drift(self):
+        ctrl = self.dut.ctrl
+        while True:
+            await RisingEdge(ctrl.drift_trip)
+            await ReadOnly()
+            self.trips.append(dict(time=now(), channel=int(ctrl.channel.value), high=int(ctrl.beyond_high.value),
+                                   step=int(ctrl.drift_step.value), agrees=int(ctrl.drift_agrees.value),
+                                   estimate=signed(ctrl.drift_estimate.value, 10), band=int(ctrl.band.value)))
+
     async def start(self):
         dut = self.dut
         dut.rst_n.value = 0
@@ -229,6 +257,8 @@ class Bench:
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_pump())
         cocotb.start_soon(self.watch_band())
+        cocotb.start_soon(self.watch_sample())
+        cocotb.start_soon(self.watch_drift())
         await Timer(10, "ns")
         dut.rst_n.value = 1
 
@@ -376,8 +406,8 @@ async def check_table(bench, label):
         entries.append(f"{channel}:{band}/{residue:+d}")
         target = channel_frequency(channel)
         expected = table.nearest_band(target)
-        count = 256 * table.frequency(band, VPRESET) / target - 256
-        best = 256 * table.frequency(expected, VPRESET) / target - 256
+        count = 256 * table.frequency(band, table.vpreset) / target - 256
+        best = 256 * table.frequency(expected, table.vpreset) / target - 256
         # Each count is an edge count and can read one high or low, so a band whose error is
         # within two counts of the nearest one is an equal choice.
         if fail or (band != expected and abs(count) > abs(best) + 2) or abs(residue - count) > 1.5:
@@ -417,6 +447,110 @@ async def sweep(bench, label):
     bench.checks.check(f"{label}: steps across a band boundary lock", bool(crossings),
                        f"{len(crossings)} crossings, first {crossings[0] if crossings else 'none'}")
     bench.checks.check(f"{label}: no loss of lock in the steps", bench.bit(BIT_LOL) == 0)
+
+
+async def read_table(bench):
+    """Band and residue of every table entry"""
+    entries = []
+    for channel in range(13):
+        await bench.write(ADDR_TABLE_SELECT, channel)
+        word = await bench.read(ADDR_TABLE)
+        entries.append((word & 0xf, ((word >> 8) ^ 0x80) - 0x80))
+    return entries
+
+
+def entries_outside(ring, entries):
+    """Entries whose band locks its channel outside the taps of RING"""
+    low, high = ring.taps
+    outside = []
+    for channel, (band, _) in enumerate(entries):
+        point = ring.lock_point(band, channel_frequency(channel))
+        if point is None or not low <= point <= high:
+            outside.append(f"{channel}:{band} at " + ("no lock point" if point is None else f"{point:.3f} V"))
+    return outside
+
+
+def table_text(ring, entries):
+    return " ".join(f"{c}:{b}/{r:+d}/{ring.lock_point(b, channel_frequency(c)) or 0:.3f}"
+                    for c, (b, r) in enumerate(entries))
+
+
+async def drift_to(bench, fraction, label, ramp_cycles=800, hold_cycles=800):
+    """Move the ring to FRACTION of its drift in a slow ramp, with the running channel locked"""
+    ring = bench.loop.ring
+    start, steps = ring.fraction, 16
+    trips = len(bench.trips)
+    for step in range(1, steps + 1):
+        ring.fraction = start + (fraction - start) * step / steps
+        await bench.cycles(ramp_cycles // steps)
+    await bench.cycles(hold_cycles)
+    for trip in bench.trips[trips:]:
+        print(f"logic: {label}: trip on channel {trip['channel']} {'above' if trip['high'] else 'below'} the "
+              f"window, estimate {trip['estimate']:+d} counts, " + ("band stepped" if trip["step"] else
+              "table moved" if trip["agrees"] else "refused"), flush=True)
+    if not bench.bit(BIT_LOCKED):
+        await bench.wait_for(BIT_LOCKED, 1, 3000)
+    await bench.cycles(256)
+
+
+async def drift_sweep(bench, label):
+    """All 24 one-channel steps on the drifted ring, checked together"""
+    checks = bench.checks
+    ring = bench.loop.ring
+    unlocked, off, stepped, closed, lost = [], [], [], [], []
+    channels = list(range(1, 13)) + list(range(11, -1, -1))
+    for channel in channels:
+        previous = bench.channel
+        bench.channel = channel
+        trips = len(bench.trips)
+        await bench.request(channel)
+        await bench.cycles(4)
+        if not await bench.wait_for(BIT_LOCKED, 1, 3000):
+            unlocked.append(f"{previous} to {channel}")
+            continue
+        await bench.cycles(256)
+        error_ppm = (bench.frequency(128) / channel_frequency(channel) - 1) * 1e6
+        if abs(error_ppm) > 100:
+            off.append(f"{previous} to {channel} {error_ppm:+.0f} ppm")
+        low, high = ring.taps
+        if bench.bit(BIT_GATE) == 0:
+            closed.append(f"{previous} to {channel}")
+        if bench.bit(BIT_LOL):
+            lost.append(f"{previous} to {channel}")
+        for trip in bench.trips[trips:]:
+            if trip["step"]:
+                stepped.append(f"{previous} to {channel} (band {trip['band']}, estimate {trip['estimate']:+d}, "
+                               f"vctrl {bench.loop.v1:.3f} V against {low:.3f} to {high:.3f} V)")
+    checks.check(f"{label}: all 24 steps lock within 100 ppm", not unlocked and not off,
+                 "; ".join(unlocked + off))
+    checks.check(f"{label}: gate open after every step", not closed, "; ".join(closed))
+    checks.check(f"{label}: no loss of lock in the steps", not lost, "; ".join(lost))
+    checks.check(f"{label}: no drift step right after a request", not stepped, "; ".join(stepped))
+
+
+async def drift_case(dut, name, end):
+    """Calibrate at 0.70 V and 25 C, then drift in five points to END, running all steps at each"""
+    checks = Checks(name)
+    ring_drift = DriftRing(ring("tt_0v700_25c"), ring(end))
+    bench = Bench(dut, ring_drift, checks)
+    if await cold_start(bench, name):
+        await check_table(bench, name)
+        for point in range(1, 6):
+            fraction = point / 5
+            label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
+            print(f"logic: {name}: drift to point {point} of 5", flush=True)
+            await drift_to(bench, fraction, label)
+            label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
+            entries = await read_table(bench)
+            print(f"logic: {label} table, channel:band/residue/lock point: {table_text(ring_drift, entries)}",
+                  flush=True)
+            outside = entries_outside(ring_drift, entries)
+            checks.check(f"{label}: every table entry locks between the taps", not outside, "; ".join(outside))
+            await drift_sweep(bench, label)
+        drift = await bench.read(ADDR_DRIFT)
+        print(f"logic: {name}: DRIFT reads {drift:#06x}, {(drift >> 8) & 0xf} band steps", flush=True)
+    bench.check_switch_edges(name)
+    checks.finish()
 
 
 @cocotb.test()
@@ -641,4 +775,53 @@ async def direct_start(dut):
     segment = int(dut.ctrl.segment.value)
     checks.check("segment lines are the thermometer code of the band",
                  segment == (1 << band) - 1, f"band {band}, segment {segment:#06x}")
+    checks.finish()
+
+
+@cocotb.test()
+async def drift_hot(dut):
+    """Drift from 0.70 V and 25 C to 0.665 V and 105 C after calibration"""
+    await drift_case(dut, "drift_hot", "tt_0v665_105c")
+
+
+@cocotb.test()
+async def drift_cold(dut):
+    """Drift from 0.70 V and 25 C to 0.735 V and 0 C after calibration"""
+    await drift_case(dut, "drift_cold", "tt_0v735_0c")
+
+
+@cocotb.test()
+async def ss_near_tap(dut):
+    """Channel 12 locks at 0.395 V at ss, inside the upper tap, and holds with no drift"""
+    checks = Checks("ss_near_tap")
+    base = ring("ss")
+    table = base.scaled(4.0e9 / base.frequency(15, 0.395), "ring_ss_0v395")
+    bench = Bench(dut, table, checks)
+    if await cold_start(bench, "ss near tap") and await lock_channel(bench, 12, "ss near tap channel 12"):
+        low, high = table.taps
+        vctrl = bench.loop.settled_vctrl()
+        checks.check("ss near tap: channel 12 locks 0.395 V", abs(vctrl - 0.395) < 0.003,
+                     f"{vctrl:.4f} V, upper tap {high:.4f} V")
+        for shift, label in ((0.0, "exact taps"), (-0.015, "upper tap 15 mV low")):
+            bench.loop.tap_shift = (0.0, shift)
+            print(f"logic: ss near tap: hold channel 12 with {label}", flush=True)
+            trips, steps, band = len(bench.trips), len(bench.band_steps), (bench.word >> 18) & 0xf
+            lost = 0
+            for _ in range(64):
+                await bench.cycles(32)
+                lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_PRESET) == 1
+            status = await bench.read(ADDR_STATUS)
+            trip_count = len(bench.trips) - trips
+            checks.check(f"ss near tap, {label}: no band step, preset or loss of lock in 2048 cycles",
+                         len(bench.band_steps) == steps and lost == 0 and (bench.word >> 18) & 0xf == band,
+                         f"{len(bench.band_steps) - steps} band steps, {lost} samples unlocked or preset, "
+                         f"{trip_count} trips, status {status:#06x}")
+            if shift == 0.0:
+                checks.check("ss near tap, exact taps: no trip", trip_count == 0, f"{trip_count} trips")
+            else:
+                checks.check("ss near tap, upper tap 15 mV low: the trips are refused by the residue",
+                             trip_count > 0 and all(not t["agrees"] for t in bench.trips[trips:])
+                             and status & STATUS_DRIFT_REFUSED,
+                             f"{trip_count} trips, estimates " +
+                             " ".join(f"{t['estimate']:+d}" for t in bench.trips[trips:][:3]))
     checks.finish()

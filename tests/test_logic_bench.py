@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from loop_model import C1, C2, VPRESET, Loop, RingTable  # noqa: E402
+from loop_model import C1, C2, VPRESET, DriftRing, Loop, RingTable  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -55,6 +55,62 @@ def test_garbled_ring_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         RingTable.load(path)
+
+
+def test_supply_row_sets_vpreset_and_taps():
+    ring = RingTable.load(CASES / "ring_ss.txt")
+    assert ring.vdd == pytest.approx(0.665)
+    assert ring.vpreset == pytest.approx(0.4643 * 0.665)
+    assert ring.taps == pytest.approx((0.3214 * 0.665, 0.6071 * 0.665))
+    assert table([[1e9, 2e9]] * 16).vpreset == pytest.approx(0.325, abs=1e-4)
+
+
+@pytest.mark.parametrize("row", ["vdd x", "vdd 0.7 0.8", "vdd 7.0", "vdd"])
+def test_garbled_supply_row_fails(tmp_path, row):
+    path = tmp_path / "ring.txt"
+    path.write_text(f"{row}\nvctrl 0.2 0.3\n" + "".join(f"band{b} 1.0 1.1\n" for b in range(16)))
+    with pytest.raises(ValueError):
+        RingTable.load(path)
+
+
+def test_drift_ring_interpolates_in_both_directions():
+    slow = RingTable([0.2, 0.3], {b: [1e9, 2e9] for b in range(16)}, "slow", 0.665)
+    fast = RingTable([0.2, 0.3], {b: [2e9, 4e9] for b in range(16)}, "fast", 0.735)
+    for start, end in ((slow, fast), (fast, slow)):
+        ring = DriftRing(start, end)
+        assert ring.frequency(5, 0.25) == pytest.approx(start.frequency(5, 0.25))
+        ring.fraction = 0.25
+        expected = 0.75 * start.frequency(5, 0.25) + 0.25 * end.frequency(5, 0.25)
+        assert ring.frequency(5, 0.25) == pytest.approx(expected)
+        assert ring.vdd == pytest.approx(0.75 * start.vdd + 0.25 * end.vdd)
+        ring.fraction = 1.0
+        assert ring.frequency(5, 0.3) == pytest.approx(end.frequency(5, 0.3))
+        assert ring.vpreset == pytest.approx(0.4643 * end.vdd)
+    with pytest.raises(ValueError):
+        DriftRing(slow, RingTable([0.2, 0.4], {b: [2e9, 4e9] for b in range(16)}, "other"))
+
+
+def test_lock_point_of_a_linear_band():
+    ring = table([[1e9 + 0.1e9 * b, 1.2e9 + 0.1e9 * b] for b in range(16)])
+    # Band 4 runs 1.4 GHz at 0.2 V and 1.6 GHz at 0.3 V.
+    assert ring.lock_point(4, 1.45e9) == pytest.approx(0.225, abs=1e-6)
+    assert ring.lock_point(4, 1.55e9) == pytest.approx(0.275, abs=1e-6)
+    assert ring.lock_point(4, 9e9) is None
+
+
+def test_comparators_against_the_taps():
+    loop = Loop(RingTable([0.2, 0.3], {b: [1e9, 2e9] for b in range(16)}, "test", 0.665))
+    low, high = 0.3214 * 0.665, 0.6071 * 0.665
+    for v, answer in ((high + 0.001, (1, 0)), (high - 0.001, (0, 0)), (low - 0.001, (0, 1)),
+                      (low + 0.001, (0, 0))):
+        loop.v1 = v
+        assert loop.compare() == answer
+    loop.tap_shift = (0.0, -0.015)
+    loop.v1 = high - 0.010
+    assert loop.compare() == (1, 0)
+    loop.tap_shift = (0.015, 0.0)
+    loop.v1 = low + 0.010
+    assert loop.compare() == (0, 1)
 
 
 def test_filter_step_keeps_charge_and_settles():
@@ -104,11 +160,12 @@ def test_divide_by_4_passes_every_fourth_edge():
 def test_phase_of_a_held_oscillator():
     loop = Loop(table([[2e9, 4e9]] * 16))
     loop.preset = 1
+    # The preset holds vctrl at 0.4643 of 0.70 V, 0.32501 V.
     f = loop.ring.frequency(0, VPRESET)
     assert f == pytest.approx(4.5e9)
-    assert loop.time_at_phase(9.0) == pytest.approx(2e-9)
+    assert loop.time_at_phase(9.0) == pytest.approx(2e-9, rel=1e-4)
     loop.advance(1e-9)
-    assert loop.phase == pytest.approx(4.5)
+    assert loop.phase == pytest.approx(4.5, rel=1e-4)
 
 
 def run_reset_test(tmp_path, replace):
