@@ -488,16 +488,27 @@ async def drift_to(bench, fraction, label, ramp_cycles=800, hold_cycles=800):
         print(f"logic: {label}: trip on channel {trip['channel']} {'above' if trip['high'] else 'below'} the "
               f"window, estimate {trip['estimate']:+d} counts, " + ("band stepped" if trip["step"] else
               "table moved" if trip["agrees"] else "refused"), flush=True)
+        if trip["step"]:
+            worst = excursion(bench, trip["time"], channel_frequency(trip["channel"]))
+            print(f"logic: {label}: output frequency within {worst:.2f} % of the channel for 1 us from the "
+                  "trip, in 8 ns averages", flush=True)
     if not bench.bit(BIT_LOCKED):
         await bench.wait_for(BIT_LOCKED, 1, 3000)
     await bench.cycles(256)
+
+
+def excursion(bench, start, target, span=1e-6):
+    """Largest output frequency error in % over 4-cycle averages from START"""
+    marks = [m for m in bench.phase_marks if start <= m[0] <= start + span]
+    errors = [abs((p1 - p0) / (t1 - t0) / target - 1) for (t0, p0), (t1, p1) in zip(marks, marks[4:])]
+    return 100 * max(errors) if errors else float("nan")
 
 
 async def drift_sweep(bench, label):
     """All 24 one-channel steps on the drifted ring, checked together"""
     checks = bench.checks
     ring = bench.loop.ring
-    unlocked, off, stepped, closed, lost = [], [], [], [], []
+    unlocked, off, stepped, closed, lost, points = [], [], [], [], [], []
     channels = list(range(1, 13)) + list(range(11, -1, -1))
     for channel in channels:
         previous = bench.channel
@@ -512,6 +523,7 @@ async def drift_sweep(bench, label):
         error_ppm = (bench.frequency(128) / channel_frequency(channel) - 1) * 1e6
         if abs(error_ppm) > 100:
             off.append(f"{previous} to {channel} {error_ppm:+.0f} ppm")
+        points.append(bench.loop.settled_vctrl())
         low, high = ring.taps
         if bench.bit(BIT_GATE) == 0:
             closed.append(f"{previous} to {channel}")
@@ -521,8 +533,10 @@ async def drift_sweep(bench, label):
             if trip["step"]:
                 stepped.append(f"{previous} to {channel} (band {trip['band']}, estimate {trip['estimate']:+d}, "
                                f"vctrl {bench.loop.v1:.3f} V against {low:.3f} to {high:.3f} V)")
+    low, high = ring.taps
     checks.check(f"{label}: all 24 steps lock within 100 ppm", not unlocked and not off,
-                 "; ".join(unlocked + off))
+                 "; ".join(unlocked + off + [f"lock points {min(points):.3f} to {max(points):.3f} V, taps "
+                                             f"{low:.3f} and {high:.3f} V" if points else "no lock point"]))
     checks.check(f"{label}: gate open after every step", not closed, "; ".join(closed))
     checks.check(f"{label}: no loss of lock in the steps", not lost, "; ".join(lost))
     checks.check(f"{label}: no drift step right after a request", not stepped, "; ".join(stepped))

@@ -1,6 +1,6 @@
 # Control logic design notes
 
-annex_tile_ctrl is the clock generator's control logic, one synthesisable SystemVerilog module in rtl/. It calibrates the ring's band for every channel at start-up, acquires the requested channel in fractional mode, switches to integer mode through the lock timer, opens the spine gate once lock is detected, and serves channel requests with the gate open. It also watches for loss of lock and loss of reference.
+annex_tile_ctrl is the clock generator's control logic, one synthesisable SystemVerilog module in rtl/. It calibrates the ring's band for every channel at start-up, acquires the requested channel in fractional mode, switches to integer mode through the lock timer, opens the spine gate once lock is detected, and serves channel requests with the gate open. It also watches for loss of lock and loss of reference, and follows supply and temperature drift through the window monitor.
 
 Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, the band search, the lock timer, the lock monitors and the registers. clk_fb, the divider output, runs the accumulator and the loss-of-reference detector, because it keeps running when the reference stops. The two clocks are asynchronous. rst_n is asserted asynchronously and released through two flops in each domain, so you must give each clock at least two edges after rst_n rises before you write a register.
 
@@ -18,8 +18,10 @@ Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, th
 | int_mode, start_n | out | integer mode and the release of both divide-by-4 counters |
 | preset, pfd_en, gate_en | out | filter preset to vpreset, detector and pump enable, spine gate |
 | locked, cal_fail, lor, lol | out | lock, failed calibration, lost reference, lost lock |
+| vctrl_high, vctrl_low | in | window monitor results, asynchronous, each through two flops on clk_ref |
+| sample | out | window monitor sample clock, clk_ref divided by 4 on its falling edge, running only while int_mode is high and low otherwise |
 
-The bias has no enable here, because the core ties the bias cell's enable high. The sequencer waits 32 reference cycles for the bias to start before it presets the filter, since vpreset comes from the bias cell.
+The bias has no enable here, because the core ties the bias cell's enable high. The sequencer waits 32 reference cycles for the bias to start before it presets the filter.
 
 ## Registers
 
@@ -32,6 +34,7 @@ The bias has no enable here, because the core ties the bias cell's enable high. 
 | 4 | OVERRIDE | band[3:0], enable[4] | 0 |
 | 5 | TABLE_SELECT | channel[3:0] whose table entry TABLE shows | 0 |
 | 6 | TABLE | band[3:0], fail[4], residue[15:8] (signed count error), read only | 0 |
+| 7 | DRIFT | estimate[7:0] (signed counts, last accepted trip), steps[11:8] (running-channel band steps, saturating at 15), limit[12], refused[13], read only; a write of any value clears steps, limit and refused | 0 |
 | 8 | STATUS | see below, read only | |
 
 The start bit is a strobe and reads back as zero. The preset and gate bits force preset and gate_en high on top of the sequencer, except that a failed calibration or a lost reference keeps the gate closed. The mode is taken when an acquisition starts. With the override enabled, every acquisition uses the override band in place of the table's band.
@@ -48,6 +51,8 @@ The start bit is a strobe and reads back as zero. The preset and gate bits force
 | 7 | last request refused (channel above 12), cleared by the next accepted request |
 | 8 | gate_en |
 | 9 | preset |
+| 10 | drift limit: a drift step was due above band 15 or below band 0 (DRIFT bit 12) |
+| 11 | drift refused: a trip gave less drift than the minimum (DRIFT bit 13) |
 | 15:12 | sequencer state (0 bias, 1 preset, 2 to 5 band search, 6 acquire, 7 acquiring, 8 lock detection, 9 locked, 10 return to fractional mode, 11 calibration failed, 12 direct start loaded) |
 
 TIMER resets to 110 cycles. This value stands until the model's settling sweep at ss sets it.
@@ -89,6 +94,30 @@ At lock the logic records the difference between its count of reference edges an
 
 The pump is stopped before the return because after a slip the logic no longer knows the phase of the feedback divide-by-4 counter. With pfd_en low the detector ignores both inputs, so the return cannot give it an edge without a partner.
 
+## Drift
+
+The ring is not regulated, so at a fixed vctrl its frequency moves by about 7 % either way between 0.70 V at 25 C and 0.665 V at 105 C or 0.735 V at 0 C. The window monitor compares vctrl with two taps of the ladder that also makes vpreset, at 0.6071 and 0.3214 of vdd, on each rising edge of sample. The logic takes each result once, two rising reference edges after the sample edge, when it has passed the synchroniser.
+
+The monitor is watched while the sequencer detects or holds lock in integer mode on a channel from the table. Eight results in a row beyond the same tap make a trip. The running channel's lock point has then just reached the tap, so its table residue r gives the drift D in counts:
+
+| Trip | Ring | Drift estimate D | Running channel |
+|---|---|---|---|
+| above the upper tap | slow | -(T + r) | one band up |
+| below the lower tap | fast | T - r | one band down |
+
+T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It follows the smallest Kvco/f of the ring tables, 14.3 to 17.6 counts at tt, 0.665 V and 105 C. A trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip.
+
+An accepted trip steps the band one segment and raises preset on the same reference edge, with the pump stopped so that it cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, the filter is held at vpreset for 32 reference cycles, and the channel is acquired again in fractional mode with the gate open. locked falls, lol does not.
+
+On the same edge every table entry is moved. The entry's residue plus D predicts its new lock point, and an entry is stepped one band in these cases:
+
+- Toward the drift, when its predicted residue lies beyond the one that the running channel takes after its step (S - T - 1 for a trip above the window), so that every entry keeps at least as much room toward the drift as the running channel. The running channel, the only one that the monitor sees, then trips first if the drift goes on.
+- Toward the other tap, when its predicted lock point comes within 5 counts of that tap, where a later trip would be refused.
+
+A step adds or subtracts the entry's band step S, the count difference of the two neighbouring bands that the search measured for that channel (17 counts when the search had no refused trial), and every entry keeps its predicted residue as its new one. No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel that cannot step stays locked where it is. Its residue then places it at the tap, so the next trip on the same lock point reads no new drift and is refused.
+
+Drift is not followed in fractional-only mode, with the band override enabled, or after a direct start. Before the first trip the table holds the calibration, with lock points spread over about a band around the middle. An entry on the far side of that spread can leave the window before the running channel trips, and its own request then trips and steps once.
+
 ## Loss of reference
 
 The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples through two flops. The watch is armed only while the sequencer runs the pump, because the open-loop ring in the band search can run faster than the reference. When three divider edges in a row see no new reference count, lor rises, pfd_en and gate_en fall at once, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped.
@@ -107,12 +136,15 @@ When the reference returns, the reference domain sees lor after two edges, stops
 | reference edge count | clk_ref | clk_fb | 3-bit Gray count, two flops |
 | pump enable | clk_ref falling edge | clk_fb | two flops |
 | accumulator load (k, value) | clk_ref | clk_fb | toggle through two flops, data held for three divider edges |
+| vctrl_high, vctrl_low | window monitor, on sample | clk_ref | two flops each, read two rising edges after the sample edge |
 
 pfd_en and gate_en combine flops of both domains in one AND gate each, which cannot glitch, and the spine driver synchronises gate_en to the oscillator. The flow must treat clk_ref and clk_fb as asynchronous clock groups.
 
 ## Testbench
 
-tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied in fractional mode with the pump's measured steps, 1/420.8 of the fractional current a code when it sinks and 1/1234 when it pushes. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz.
+tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied in fractional mode with the pump's measured steps, 1/420.8 of the fractional current a code when it sinks and 1/1234 when it pushes. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz. Each table gives its supply, and the loop presets vctrl to 0.4643 of it (0.309 V at ss, 0.341 V at ff), as the window monitor's ladder does. A window monitor stand-in compares vctrl on C1 with taps at 0.6071 and 0.3214 of the supply and sets vctrl_high and vctrl_low 100 ps after each rising edge of sample.
+
+The drift cases use three ring tables of the tt process at 0.70 V and 25 C, 0.665 V and 105 C, and 0.735 V and 0 C, which `make ring-tables` makes with the ring bench on the schematic (about 5 CPU minutes each). A point between two tables is a linear interpolation of frequency and supply, not a ring run.
 
 Run `python3 tb/run.py` for the whole bench. It runs the reset test and the cocotb cases and prints `unknown_outputs = N` and `failures = N`. `python3 tb/run.py reset` runs only the reset test, which needs Icarus alone, and `python3 tb/run.py cases --case ss_channels` runs one case. Set ANNEX_RUN to choose where the simulation files go. Every missed check is printed with its case, and a case that stops for another reason counts once more.
 
@@ -122,37 +154,61 @@ Run `python3 tb/run.py` for the whole bench. It runs the reset test and the coco
 | ff_events | cold start on the ff ring, the same steps, the reference stopped in integer and in fractional mode, a steady 1 % error, fractional-only and integer-only modes | lor, pfd_en edge count, gate closed, codes frozen, filter charge held, preset on return, relock, lol within 100 integer cycles, search again and relock |
 | cal_fail | cold start on the 3.95 GHz ring | cal_fail, gate closed, channel 12 marked failed, registers answer |
 | direct_start | direct start with TIMER at 32, as the transistor loop run uses it | pfd_en, switch after 32 cycles on a falling edge, lock, segment lines |
+| drift_hot | cold start on the tt ring at 0.70 V and 25 C, then five drift points to 0.665 V and 105 C, each reached in a ramp of 16 steps over 800 cycles with channel 0 locked, and at each point the 24 one-channel steps | at each point every table entry's lock point between the taps, every step locked within 100 ppm with the gate open, no lol, no drift step between a request and the end of its lock check |
+| drift_cold | the same toward 0.735 V and 0 C | the same |
+| ss_near_tap | the ss ring scaled so that channel 12 locks at 0.395 V on band 15, 8.7 mV under the upper tap, held 2048 cycles with exact taps and again with the upper tap 15 mV low | no trip with exact taps, every trip refused with the low tap, no band step, preset or loss of lock |
 
 The reset test (tb/reset_test.sv) holds rst_n low while both clocks run, then checks every output bit and the register read at all 16 addresses for X or Z.
 
 ## Results
 
-The figures below come from `python3 tb/run.py` on the behavioural loop, with ring tables from the schematic ring bench at ss and ff. They are not transistor results.
+The figures below come from `python3 tb/run.py` on the behavioural loop, with ring tables from the schematic ring bench. They are not transistor results.
 
 | Figure | ss ring | ff ring |
 |---|---|---|
-| Time from reset to first lock, channel 0 | 28.1 µs | 29.2 µs |
-| Lock points over every locked channel, vctrl | 0.223 to 0.415 V | 0.261 to 0.358 V |
+| Time from reset to first lock, channel 0 | 28.1 µs | 29.7 µs |
+| Lock points over every locked channel, vctrl | 0.250 to 0.412 V | 0.269 to 0.364 V |
 | Loss of lock after a steady 1 % error | | 112 reference cycles (28 integer cycles) |
 | pfd_en after the reference stops, integer mode | | 6 divider edges, 11.4 ns |
-| pfd_en after the reference stops, fractional mode | | 6 divider edges, 14.8 ns |
-| Settled vctrl drift before pfd_en falls, integer mode | | -21.4 mV |
-| Settled vctrl drift before pfd_en falls, fractional mode | | -89.2 mV |
+| pfd_en after the reference stops, fractional mode | | 6 divider edges, 14.6 ns |
+| Settled vctrl drift before pfd_en falls, integer mode | | -21.3 mV |
+| Settled vctrl drift before pfd_en falls, fractional mode | | -84.2 mV |
+
+| Drift figure | drift_hot (to 0.665 V, 105 C) | drift_cold (to 0.735 V, 0 C) |
+|---|---|---|
+| Trips with a band step | 1, channel 0 at point 3 (0.686 V), estimate -10 counts | 1, channel 6 after the request from 5 at point 3 (0.721 V), estimate +8 counts |
+| Entries outside the taps at a point | none | channel 6 at point 3, 0.230 V against 0.232 V |
+| Drift steps right after a request | none | 1 (point 3) |
+| Lock points of the 24 steps, worst margin to a tap | 0.261 to 0.397 V, 13 mV | 0.243 to 0.395 V, 11 mV |
+| Output frequency after the trip, worst 8 ns average | 6.87 % of the channel, 80 ns after the trip | |
+
+The 6.87 % comes from the first detector pulses of the fractional acquisition that follows the 32-cycle preset, from an arbitrary phase. Before that the band step and the preset leave the output within 0.93 %.
+
+In ss_near_tap the upper tap at 0.665 V is 0.4037 V and channel 12 locks at 0.3950 V on band 15. With exact taps nothing trips. With the upper tap 15 mV low the monitor trips every 8 samples (64 trips in 2048 cycles), each with an estimate of -2 counts, and every trip is refused.
 
 | Bench figure | Value |
 |---|---|
-| failures | 0 of 323 checks in 4 cases |
-| unknown_outputs | 0 of 293 bits |
-| CPU time | 33 s for the cases, under 1 s for the reset test |
+| failures | 3 of 406 checks in 7 cases |
+| unknown_outputs | 0 of 294 bits |
+| Time | 124 CPU seconds for the cases, 2.1 minutes for the whole bench |
+
+The three missed checks are listed misses:
+
+- ff_events, integer only, channel 8: +133.5 ppm 256 cycles after lock, against 100 ppm. With vpreset at 0.4643 of the ff supply (0.341 V, where 0.325 V gave -66.9 ppm) the integer loop starts 16 mV farther from the lock point of 0.280 V and is still settling when the lock detector has declared lock.
+- drift_cold, point 3: channel 6 locks at 0.230 V, 2 mV under the lower tap, before the running channel 0 has tripped.
+- drift_cold, point 3: the request from 5 to 6 therefore trips and steps once. The table moved with it, and no later request tripped.
 
 The band tables that the search left are these (channel:band/residue in counts).
 
 | Ring | Table |
 |---|---|
-| ss | 0:11/-1 1:11/-14 2:12/+2 3:12/-9 4:13/+6 5:13/-5 6:13/-15 7:14/+4 8:14/-5 9:14/-14 10:15/+7 11:15/+0 12:15/-9 |
-| ff | 0:0/+13 1:0/+1 2:1/-3 3:3/+4 4:3/-6 5:4/-5 6:5/-5 7:6/-4 8:7/-3 9:8/+7 10:8/-2 11:9/+2 12:9/-6 |
+| ss | 0:10/+0 1:11/+8 2:11/-4 3:12/+5 4:12/-6 5:13/+4 6:13/-6 7:14/+6 8:14/-3 9:15/+10 10:15/+0 11:15/-7 12:15/-16 |
+| ff | 0:0/+15 1:0/+3 2:1/+4 3:2/+6 4:2/-4 5:3/-2 6:4/+2 7:5/+6 8:5/-4 9:6/+0 10:7/+5 11:7/-4 12:8/+0 |
+| tt, 0.70 V, 25 C | 0:5/-7 1:6/-4 2:7/+1 3:8/+6 4:8/-5 5:9/+2 6:10/+8 7:10/-2 8:11/+6 9:11/-3 10:12/+5 11:12/-3 12:13/+5 |
 
-The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 45, among them every switch-edge check.
+At ss channel 12 keeps band 15 at 16 counts slow and locks at 0.412 V, 8 mV above the upper tap. The monitor trips on it, and each trip is refused (estimate +1 count).
+
+The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 71, among them every switch-edge check.
 
 ## Design failures
 
@@ -172,8 +228,12 @@ Each cocotb case started its loop model at time zero while the simulation had al
 
 At ff, channel 4 lies between band 3 (249.7 counts) and band 4 (261.1 counts). In one run the counts read 250 and 262, a tie, and the search kept band 3, which is 1.2 counts farther from the target than band 4. Each count can read one edge either way, so the search cannot separate bands whose errors differ by less than two counts, and the testbench accepts either band there.
 
+### Entries that left the window before the running channel tripped
+
+In the first drift_hot run the tap distance was one figure, 16 counts, and an entry was stepped only when its predicted lock point came within 5 counts of a tap. Channel 0 tripped at 0.686 V and the table moved, but at tt the taps lie 17 to 22 counts from vpreset, so the estimate fell short by 3 to 6 counts. At 0.672 V channel 7 and at 0.665 V channels 8, 10 and 12 locked beyond the upper tap, and requests to 7 and 8 tripped and stepped. An offline replay of the algorithm on the ring tables showed the same points. Every entry is now moved until it has at least as much room toward the drift as the running channel after its step, and the tap distance follows the band. drift_hot then passed with no trip after a request.
+
 ## Open points
 
 The loss-of-reference detector drops pfd_en six or seven divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 89 mV in that time (behavioural loop at ff, 14.8 ns), against the 40 mV that the design review's DR9 allows. Even three edges at 80 µA give about 55 mV, so that budget holds only in integer mode.
 
-The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The window monitor, the drift correction of the band table and the frequency pre-step are not built. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
+The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip and is not followed until loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
