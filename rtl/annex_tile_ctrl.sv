@@ -809,10 +809,11 @@ module annex_tile_ctrl (
     end
 
   // loss of reference
-  // Three divider edges in a row that see no new reference count set lor. The watch is armed
-  // only while the pump runs, because the open-loop ring in the band search can outrun the
-  // reference, and a reference count that moves on eight edges in a row clears it. The count
-  // crosses on two flops, so pfd_en falls six or seven divider edges after the last reference edge.
+  // Two divider edges in a row that see no new reference count set lor. Near lock every divider
+  // period but one in a pair holds a reference edge, so two quiet edges need the divider 1.5 times
+  // faster than the reference. The watch is armed only while the pump runs, because the open-loop
+  // ring in the band search can outrun the reference, and a reference count that moves on eight
+  // edges in a row clears it.
   logic       pump_enable;
   logic [1:0] watch_sync;
   logic [2:0] ref_gray_meta, ref_gray_seen, ref_gray_last;
@@ -822,10 +823,16 @@ module annex_tile_ctrl (
 
   assign ref_moved = ref_gray_seen != ref_gray_last;
 
+  // The first flop takes the reference count on the falling divider edge, half a cycle ahead of
+  // the second, to shorten the crossing. The divider's low phase, at least two oscillator cycles,
+  // leaves the first flop time to resolve.
+  always_ff @(negedge clk_fb or negedge rst_fb_n)
+    if (!rst_fb_n) ref_gray_meta <= 3'd0;
+    else           ref_gray_meta <= ref_gray;
+
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       watch_sync    <= 2'b00;
-      ref_gray_meta <= 3'd0;
       ref_gray_seen <= 3'd0;
       ref_gray_last <= 3'd0;
       quiet_edges   <= 2'd0;
@@ -833,7 +840,6 @@ module annex_tile_ctrl (
       lor_fb        <= 1'b0;
     end else begin
       watch_sync    <= {watch_sync[0], pump_enable};
-      ref_gray_meta <= ref_gray;
       ref_gray_seen <= ref_gray_meta;
       ref_gray_last <= ref_gray_seen;
 
@@ -842,7 +848,7 @@ module annex_tile_ctrl (
 
       if (!lor_fb) begin
         active_edges <= 3'd0;
-        if (watch_sync[1] && !ref_moved && quiet_edges == 2'd2) lor_fb <= 1'b1;
+        if (watch_sync[1] && !ref_moved && quiet_edges == 2'd1) lor_fb <= 1'b1;
       end else if (!ref_moved)
         active_edges <= 3'd0;
       else if (active_edges == 3'd7)

@@ -104,6 +104,7 @@ class Bench:
         self.band_steps = []
         self.phase_marks = []
         self.trips = []
+        self.lor_rises = []
 
     # drive
     def read_word(self):
@@ -234,6 +235,16 @@ class Bench:
             dut.vctrl_high.value = high
             dut.vctrl_low.value = low
 
+    async def watch_lor(self):
+        while True:
+            await RisingEdge(self.dut.ctrl.lor)
+            self.lor_rises.append(now())
+
+    def check_lor(self, label, expected):
+        self.checks.check(f"{label}: lor rises only where the reference stops", len(self.lor_rises) == expected,
+                          f"{len(self.lor_rises)} rises, {expected} stops" +
+                          "".join(f", {t * 1e6:.2f} us" for t in self.lor_rises[:3]))
+
     async def watch_drift(self):
         ctrl = self.dut.ctrl
         while True:
@@ -259,6 +270,7 @@ class Bench:
         cocotb.start_soon(self.watch_band())
         cocotb.start_soon(self.watch_sample())
         cocotb.start_soon(self.watch_drift())
+        cocotb.start_soon(self.watch_lor())
         await Timer(10, "ns")
         dut.rst_n.value = 1
 
@@ -564,6 +576,7 @@ async def drift_case(dut, name, end):
         drift = await bench.read(ADDR_DRIFT)
         print(f"logic: {name}: DRIFT reads {drift:#06x}, {(drift >> 8) & 0xf} band steps", flush=True)
     bench.check_switch_edges(name)
+    bench.check_lor(name, 0)
     checks.finish()
 
 
@@ -631,6 +644,7 @@ async def ss_channels(dut):
         checks.check("ss CHANNEL register write: refused flag cleared", not status & STATUS_REFUSED,
                      f"status {status:#06x}")
     bench.check_switch_edges("ss")
+    bench.check_lor("ss", 0)
     checks.finish()
 
 
@@ -645,10 +659,10 @@ async def stop_and_restore(bench, label):
     stop = bench.pump_stops[stops_before] if len(bench.pump_stops) > stops_before else None
     codes_stopped = int(dut.controls.value) & 0x3f8000
     checks.check(f"{label}: lor set", bench.bit(BIT_LOR) == 1)
-    # The reference count crosses on two flops and one more compares it, so the third quiet
-    # divider edge comes six or seven edges after the last reference edge.
-    checks.check(f"{label}: pfd_en dropped on the third quiet divider edge after the synchroniser",
-                 stop is not None and 6 <= stop["fb_edges"] <= 7,
+    # The reference count crosses on a falling and a rising divider edge and one more flop compares
+    # it, so the second quiet divider edge comes four or five rising edges after the last reference edge.
+    checks.check(f"{label}: pfd_en dropped on the second quiet divider edge after the synchroniser",
+                 stop is not None and 4 <= stop["fb_edges"] <= 5,
                  f"{stop['fb_edges']} divider edges, {stop['since_ref'] * 1e9:.1f} ns, settled vctrl moved "
                  f"{(stop['settled'] - stop['settled_ref']) * 1e3:+.1f} mV" if stop else "never")
     checks.check(f"{label}: gate closed", bench.bit(BIT_GATE) == 0)
@@ -728,6 +742,7 @@ async def ff_events(dut):
         await bench.write(ADDR_CONTROL, 0)
         await lock_channel(bench, 9, "ff hybrid again, channel 9")
     bench.check_switch_edges("ff")
+    bench.check_lor("ff", 2)
     checks.finish()
 
 

@@ -120,9 +120,9 @@ Drift is not followed in fractional-only mode, with the band override enabled, o
 
 ## Loss of reference
 
-The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples through two flops. The watch is armed only while the sequencer runs the pump, because the open-loop ring in the band search can run faster than the reference. When three divider edges in a row see no new reference count, lor rises, pfd_en and gate_en fall at once, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped.
+The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples through two flops, the first on the falling and the second on the rising divider edge. The watch is armed only while the sequencer runs the pump, because the open-loop ring in the band search can run faster than the reference. When two rising divider edges in a row see no new reference count, lor rises, pfd_en and gate_en fall at once, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped. Near lock at most one divider period of any two holds no reference edge, so two quiet edges need a divider 1.5 times faster than the reference.
 
-Note that the three quiet edges are counted after the synchroniser. pfd_en falls on the sixth or seventh divider edge after the last reference edge, 11 to 15 ns later, depending on where the divider edges lie against the reference.
+Note that the two quiet edges are counted after the synchroniser. pfd_en falls on the fourth or fifth divider edge after the last reference edge, about 9 to 10 ns later at ff, depending on where the divider edges lie against the reference.
 
 When the reference returns, the reference domain sees lor after two edges, stops the pump, presets the filter, returns to fractional mode and acquires the same channel from vpreset after 32 preset cycles. lor clears after eight divider edges in a row that see the reference count move.
 
@@ -133,7 +133,7 @@ When the reference returns, the reference domain sees lor after two edges, stops
 | divider edge count | clk_fb | clk_ref | 12-bit Gray count, two flops |
 | lor | clk_fb | clk_ref | two flops |
 | accumulator | clk_fb | clk_ref falling edge | two flops, used only once the loop is locked |
-| reference edge count | clk_ref | clk_fb | 3-bit Gray count, two flops |
+| reference edge count | clk_ref | clk_fb | 3-bit Gray count, two flops on the falling then the rising edge |
 | pump enable | clk_ref falling edge | clk_fb | two flops |
 | accumulator load (k, value) | clk_ref | clk_fb | toggle through two flops, data held for three divider edges |
 | vctrl_high, vctrl_low | window monitor, on sample | clk_ref | two flops each, read two rising edges after the sample edge |
@@ -151,7 +151,7 @@ Run `python3 tb/run.py` for the whole bench. It runs the reset test and the coco
 | Case | What it drives | What it checks |
 |---|---|---|
 | ss_channels | cold start on the ss ring, steps 0 to 12 and back one channel at a time, channels 12 and 0, a three-band request, the band override, a request during acquisition, a request for channel 13, a request through CHANNEL | band table against the nearest band at vpreset, lock, frequency within 100 ppm, lock point in the window, gate open through every step, band steps of one segment a cycle, every switch and return edge, refusal with nothing lost |
-| ff_events | cold start on the ff ring, the same steps, the reference stopped in integer and in fractional mode, a steady 1 % error, fractional-only and integer-only modes | lor, pfd_en edge count, gate closed, codes frozen, filter charge held, preset on return, relock, lol within 100 integer cycles, search again and relock |
+| ff_events | cold start on the ff ring, the same steps, the reference stopped in integer and in fractional mode, a steady 1 % error, fractional-only and integer-only modes | lor, pfd_en edge count, gate closed, codes frozen, filter charge held, preset on return, relock, lol within 100 integer cycles, search again and relock, lor only where the reference stops |
 | cal_fail | cold start on the 3.95 GHz ring | cal_fail, gate closed, channel 12 marked failed, registers answer |
 | direct_start | direct start with TIMER at 32, as the transistor loop run uses it | pfd_en, switch after 32 cycles on a falling edge, lock, segment lines |
 | drift_hot | cold start on the tt ring at 0.70 V and 25 C, then five drift points to 0.665 V and 105 C, each reached in a ramp of 16 steps over 800 cycles with channel 0 locked, and at each point the 24 one-channel steps | at each point every table entry's lock point between the taps, every step locked within 100 ppm with the gate open, no lol, no drift step between a request and the end of its lock check |
@@ -169,10 +169,10 @@ The figures below come from `python3 tb/run.py` on the behavioural loop, with ri
 | Time from reset to first lock, channel 0 | 28.1 µs | 29.7 µs |
 | Lock points over every locked channel, vctrl | 0.250 to 0.412 V | 0.269 to 0.364 V |
 | Loss of lock after a steady 1 % error | | 112 reference cycles (28 integer cycles) |
-| pfd_en after the reference stops, integer mode | | 6 divider edges, 11.4 ns |
-| pfd_en after the reference stops, fractional mode | | 6 divider edges, 14.6 ns |
-| Settled vctrl drift before pfd_en falls, integer mode | | -21.3 mV |
-| Settled vctrl drift before pfd_en falls, fractional mode | | -84.2 mV |
+| pfd_en after the reference stops, integer mode | | 5 divider edges, 9.0 ns |
+| pfd_en after the reference stops, fractional mode | | 5 divider edges, 9.7 ns |
+| Settled vctrl drift before pfd_en falls, integer mode | | -15.9 mV |
+| Settled vctrl drift before pfd_en falls, fractional mode | | -55.3 mV |
 
 | Drift figure | drift_hot (to 0.665 V, 105 C) | drift_cold (to 0.735 V, 0 C) |
 |---|---|---|
@@ -188,9 +188,9 @@ In ss_near_tap the upper tap at 0.665 V is 0.4037 V and channel 12 locks at 0.39
 
 | Bench figure | Value |
 |---|---|
-| failures | 3 of 406 checks in 7 cases |
+| failures | 3 of 410 checks in 7 cases |
 | unknown_outputs | 0 of 294 bits |
-| Time | 124 CPU seconds for the cases, 2.1 minutes for the whole bench |
+| Time | 128 CPU seconds for the cases, 2.1 minutes for the whole bench |
 
 The three missed checks are listed misses:
 
@@ -228,12 +228,18 @@ Each cocotb case started its loop model at time zero while the simulation had al
 
 At ff, channel 4 lies between band 3 (249.7 counts) and band 4 (261.1 counts). In one run the counts read 250 and 262, a tie, and the search kept band 3, which is 1.2 counts farther from the target than band 4. Each count can read one edge either way, so the search cannot separate bands whose errors differ by less than two counts, and the testbench accepts either band there.
 
+### Loss-of-reference latency against the 40 mV budget
+
+The design review's DR9 allows vctrl to move 40 mV before pfd_en falls on a stopped reference. With three quiet edges counted after a two-flop synchroniser on the rising divider edge, pfd_en fell on the sixth divider edge after the last reference edge, and the 80 µA pump moved the settled vctrl by -84.2 mV in fractional mode at ff (14.6 ns) and -21.3 mV in integer mode (11.4 ns). The reference count crossed late because both synchroniser flops and the compare flop waited for rising edges, and the quiet-edge count then added three more.
+
+The first recorded attempt samples the count on the falling divider edge into the first flop and asks for two quiet edges in place of three. pfd_en now falls on the fourth or fifth divider edge, and the same ff case gives 5 edges, 9.7 ns and -55.3 mV in fractional mode, and 9.0 ns and -15.9 mV in integer mode. No lor rose in any case with the reference running. Fractional mode still misses the budget. With the reference gone the 80 µA pump sinks without a break and moves the settled vctrl about 9 mV a nanosecond, so 40 mV needs pfd_en low within about 4.4 ns of the first divider edge with no reference partner, which is shorter than any two-flop crossing at the divider's rate. Meeting it needs a stop in the detector or pump itself, or a budget that holds only in integer mode.
+
 ### Entries that left the window before the running channel tripped
 
 In the first drift_hot run the tap distance was one figure, 16 counts, and an entry was stepped only when its predicted lock point came within 5 counts of a tap. Channel 0 tripped at 0.686 V and the table moved, but at tt the taps lie 17 to 22 counts from vpreset, so the estimate fell short by 3 to 6 counts. At 0.672 V channel 7 and at 0.665 V channels 8, 10 and 12 locked beyond the upper tap, and requests to 7 and 8 tripped and stepped. An offline replay of the algorithm on the ring tables showed the same points. Every entry is now moved until it has at least as much room toward the drift as the running channel after its step, and the tap distance follows the band. drift_hot then passed with no trip after a request.
 
 ## Open points
 
-The loss-of-reference detector drops pfd_en six or seven divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 89 mV in that time (behavioural loop at ff, 14.8 ns), against the 40 mV that the design review's DR9 allows. Even three edges at 80 µA give about 55 mV, so that budget holds only in integer mode.
+The loss-of-reference detector drops pfd_en four or five divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 55 mV in that time (behavioural loop at ff, 9.7 ns), against the 40 mV that the design review's DR9 allows, so that budget holds only in integer mode (16 mV).
 
 The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip and is not followed until loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
