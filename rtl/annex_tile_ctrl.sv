@@ -67,9 +67,9 @@ module annex_tile_ctrl (
   localparam logic [4:0]         BAND_STEP     = 5'd17;
   localparam logic signed [9:0]  STEP_SLACK    = 10'sd1;
 
-  // Distance from vpreset to either tap in counts. Kvco/f falls toward the fast bands, and the
-  // figure follows the least of the tt, ss and ff ring tables and of tt at 0.665 V and 105 C
-  // (17.6 counts at band 0 and 14.3 at band 15 there).
+  // Distance from vpreset to either tap in counts. Kvco/f falls toward the fast bands and with
+  // heat, and the figure stays within a count of the hot ring tables (17.6 counts at band 0 and
+  // 14.3 at band 15 for tt at 0.665 V and 105 C, 18.0 and 14.9 for ss).
   function automatic logic signed [9:0] tap_reach(input logic [3:0] band_code);
     return 10'sd18 - 10'(band_code >> 2);
   endfunction
@@ -373,7 +373,8 @@ module annex_tile_ctrl (
 
   assign running_residue = 10'($signed(table_residue[channel]));
   assign running_reach   = tap_reach(table_band[channel]);
-  assign drift_estimate  = beyond_high ? -(running_reach + running_residue) : running_reach - running_residue;
+  assign drift_estimate  = beyond_high ? -(running_reach + running_residue)
+                                       : running_reach - running_residue;
   assign drift_agrees    = beyond_high ? drift_estimate <= -DRIFT_MIN : drift_estimate >= DRIFT_MIN;
 
   // The running channel is the monitor's only witness. After its step it keeps this residue, and
@@ -426,7 +427,8 @@ module annex_tile_ctrl (
   logic drift_preempted, drift_step, slip_lost;
 
   assign slip_lost       = state == SEQ_LOCKED && !deviation_small && slip_seen && !lol;
-  assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken || slip_lost;
+  assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken
+                           || slip_lost;
   assign drift_step      = drift_trip && !drift_preempted && drift_agrees && running_steps;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -809,9 +811,9 @@ module annex_tile_ctrl (
     end
 
   // loss of reference
-  // Two divider edges in a row that see no new reference count set lor. Near lock every divider
-  // period but one in a pair holds a reference edge, so two quiet edges need the divider 1.5 times
-  // faster than the reference. The watch is armed only while the pump runs, because the open-loop
+  // Two divider edges in a row that see no new reference count set lor. Near lock no two divider
+  // periods in a row miss a reference edge, so two quiet edges need a divider 1.5 times faster
+  // than the reference. The watch is armed only while the pump runs, because the open-loop
   // ring in the band search can outrun the reference, and a reference count that moves on eight
   // edges in a row clears it.
   logic       pump_enable;
@@ -981,8 +983,8 @@ module annex_tile_ctrl (
       ADDR_TABLE:        reg_rdata = {table_residue[table_channel], 3'd0,
                                       table_fail[table_channel], table_band[table_channel]};
       ADDR_DRIFT:        reg_rdata = {2'd0, drift_refused, drift_limit, drift_steps, drift_last};
-      ADDR_STATUS:       reg_rdata = {4'(state), drift_refused, drift_limit, preset, gate_en, refused, timer_done,
-                                      running, int_mode, lol, lor_seen, cal_fail, locked};
+      ADDR_STATUS:       reg_rdata = {4'(state), drift_refused, drift_limit, preset, gate_en, refused,
+                                      timer_done, running, int_mode, lol, lor_seen, cal_fail, locked};
       default:           reg_rdata = 16'd0;
     endcase
 

@@ -105,7 +105,7 @@ The monitor is watched while the sequencer detects or holds lock in integer mode
 | above the upper tap | slow | -(T + r) | one band up |
 | below the lower tap | fast | T - r | one band down |
 
-T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It follows the smallest Kvco/f of the ring tables, 14.3 to 17.6 counts at tt, 0.665 V and 105 C. A trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip.
+T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It stays within a count of the hot ring tables, where Kvco/f is lowest (14.3 counts at band 15 and 17.6 at band 0 for tt at 0.665 V and 105 C). A trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip.
 
 An accepted trip steps the band one segment and raises preset on the same reference edge, with the pump stopped so that it cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, the filter is held at vpreset for 32 reference cycles, and the channel is acquired again in fractional mode with the gate open. locked falls, lol does not.
 
@@ -114,7 +114,7 @@ On the same edge every table entry is moved. The entry's residue plus D predicts
 - Toward the drift, when its predicted residue lies beyond the one that the running channel takes after its step (S - T - 1 for a trip above the window), so that every entry keeps at least as much room toward the drift as the running channel. The running channel, the only one that the monitor sees, then trips first if the drift goes on.
 - Toward the other tap, when its predicted lock point comes within 5 counts of that tap, where a later trip would be refused.
 
-A step adds or subtracts the entry's band step S, the count difference of the two neighbouring bands that the search measured for that channel (17 counts when the search had no refused trial), and every entry keeps its predicted residue as its new one. No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel that cannot step stays locked where it is. Its residue then places it at the tap, so the next trip on the same lock point reads no new drift and is refused.
+A step adds or subtracts the entry's band step S to its predicted residue. S is the count difference of the two neighbouring bands that the search measured for that channel (17 counts when the search had no refused trial). Every entry keeps the result as its new residue. No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel that cannot step stays locked where it is. Its residue then places it at the tap, so the next trip on the same lock point reads no new drift and is refused.
 
 Drift is not followed in fractional-only mode, with the band override enabled, or after a direct start. Before the first trip the table holds the calibration, with lock points spread over about a band around the middle. An entry on the far side of that spread can leave the window before the running channel trips, and its own request then trips and steps once.
 
@@ -190,7 +190,7 @@ In ss_near_tap the upper tap at 0.665 V is 0.4037 V and channel 12 locks at 0.39
 |---|---|
 | failures | 3 of 410 checks in 7 cases |
 | unknown_outputs | 0 of 294 bits |
-| Time | 128 CPU seconds for the cases, 2.1 minutes for the whole bench |
+| Time | 128 to 161 CPU seconds for the cases, 2.1 to 2.7 minutes for the whole bench on a shared machine |
 
 The three missed checks are listed misses:
 
