@@ -280,3 +280,15 @@ class Loop:
     def divider_high(count):
         """Divide-by-4 output level after COUNT edges, high for two input cycles in four"""
         return count > 0 and (count - 1) % 4 in (0, 1)
+
+
+def frequency_excursion(marks, start, target, span=1e-6, edges=4):
+    """Largest error in % of the mean frequency over EDGES reference edges, from START for SPAN
+
+    MARKS are (time, oscillator phase in cycles) at each rising reference edge.
+    """
+    window = [m for m in marks if start <= m[0] <= start + span]
+    if len(window) <= edges:
+        raise ValueError(f"{len(window)} reference edges from {start * 1e9:.1f} ns, more than {edges} needed")
+    errors = [abs((p1 - p0) / (t1 - t0) / target - 1) for (t0, p0), (t1, p1) in zip(window, window[edges:])]
+    return 100 * max(errors)

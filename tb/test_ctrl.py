@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from loop_model import F_REF, T_REF, WINDOW, DriftRing, Loop, RingTable
+from loop_model import F_REF, T_REF, WINDOW, DriftRing, Loop, RingTable, frequency_excursion
 
 CASES = Path(os.environ["LOGIC_CASES"])
 CHECKS = Path(os.environ["LOGIC_CHECKS"])
@@ -501,19 +501,12 @@ async def drift_to(bench, fraction, label, ramp_cycles=800, hold_cycles=800):
               f"window, estimate {trip['estimate']:+d} counts, " + ("band stepped" if trip["step"] else
               "table moved" if trip["agrees"] else "refused"), flush=True)
         if trip["step"]:
-            worst = excursion(bench, trip["time"], channel_frequency(trip["channel"]))
+            worst = frequency_excursion(bench.phase_marks, trip["time"], channel_frequency(trip["channel"]))
             print(f"logic: {label}: output frequency within {worst:.2f} % of the channel for 1 us from the "
                   "trip, in 8 ns averages", flush=True)
     if not bench.bit(BIT_LOCKED):
         await bench.wait_for(BIT_LOCKED, 1, 3000)
     await bench.cycles(256)
-
-
-def excursion(bench, start, target, span=1e-6):
-    """Largest output frequency error in % over 4-cycle averages from START"""
-    marks = [m for m in bench.phase_marks if start <= m[0] <= start + span]
-    errors = [abs((p1 - p0) / (t1 - t0) / target - 1) for (t0, p0), (t1, p1) in zip(marks, marks[4:])]
-    return 100 * max(errors) if errors else float("nan")
 
 
 async def drift_sweep(bench, label):

@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
-from loop_model import C1, C2, VPRESET, DriftRing, Loop, RingTable  # noqa: E402
+from loop_model import C1, C2, VPRESET, DriftRing, Loop, RingTable, frequency_excursion  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -111,6 +111,27 @@ def test_comparators_against_the_taps():
     loop.tap_shift = (0.015, 0.0)
     loop.v1 = low + 0.010
     assert loop.compare() == (0, 1)
+
+
+def test_frequency_excursion_of_a_frequency_step():
+    # 3 GHz for 40 periods of 2 ns, then 3.3 GHz
+    marks, phase = [], 0.0
+    for n in range(80):
+        marks.append((n * 2e-9, phase))
+        phase += (3.0e9 if n < 40 else 3.3e9) * 2e-9
+    assert frequency_excursion(marks, 0.0, 3.0e9, span=70e-9) == pytest.approx(0.0, abs=1e-9)
+    assert frequency_excursion(marks, 0.0, 3.0e9, span=158e-9) == pytest.approx(10.0)
+    assert frequency_excursion(marks, 0.0, 3.3e9, span=158e-9) == pytest.approx(100 * (1 - 3.0 / 3.3))
+    # edges 35 to 41: the last average holds one 2 ns period at 3.3 GHz
+    assert frequency_excursion(marks, 70e-9, 3.0e9, span=12e-9) == pytest.approx(2.5)
+
+
+def test_frequency_excursion_needs_edges():
+    marks = [(n * 2e-9, n * 6.0) for n in range(10)]
+    with pytest.raises(ValueError):
+        frequency_excursion(marks, 100e-9, 3.0e9)
+    with pytest.raises(ValueError):
+        frequency_excursion(marks[:4], 0.0, 3.0e9)
 
 
 def test_filter_step_keeps_charge_and_settles():
