@@ -59,9 +59,9 @@ module annex_tile_ctrl (
   // reaches that within 0.117 V, inside the 0.125 V from vpreset to either edge of the window.
   localparam logic signed [12:0] COUNT_REACH = 13'sd18;
 
-  // Drift handling works in counts of the band search (0.39 % of frequency each). A trip whose
-  // estimate stays under DRIFT_MIN (about 30 mV) is put down to comparator offset on a lock point
-  // that was already near the tap, and changes nothing.
+  // Drift handling works in counts of the band search (0.39 % of frequency each). A trip on a
+  // residue that the search measured, whose estimate stays under DRIFT_MIN (about 30 mV), is put
+  // down to comparator offset on a lock point that was already near the tap, and changes nothing.
   localparam logic [3:0]         DRIFT_SAMPLES = 4'd8;
   localparam logic signed [9:0]  DRIFT_MIN     = 10'sd5;
   localparam logic [4:0]         BAND_STEP     = 5'd17;
@@ -265,6 +265,7 @@ module annex_tile_ctrl (
   logic [7:0]  table_residue [13];
   logic        table_fail [13];
   logic [4:0]  table_step [13];
+  logic [12:0] table_measured;
   logic        table_any_fail;
   logic [3:0]  band_target;
   logic [1:0]  k_code;
@@ -360,7 +361,7 @@ module annex_tile_ctrl (
   // drift estimate and table move
   // The running channel has just crossed the tap, so its lock point sits there. Its residue then
   // gives the drift, and each entry's residue plus that drift predicts where it will lock.
-  logic signed [9:0] drift_estimate, running_residue;
+  logic signed [9:0] drift_raw, drift_estimate, running_residue;
   logic              drift_agrees;
   logic signed [9:0] predicted [13];
   logic [3:0]        moved_band [13];
@@ -373,9 +374,18 @@ module annex_tile_ctrl (
 
   assign running_residue = 10'($signed(table_residue[channel]));
   assign running_reach   = tap_reach(table_band[channel]);
-  assign drift_estimate  = beyond_high ? -(running_reach + running_residue)
+  assign drift_raw       = beyond_high ? -(running_reach + running_residue)
                                        : running_reach - running_residue;
-  assign drift_agrees    = beyond_high ? drift_estimate <= -DRIFT_MIN : drift_estimate >= DRIFT_MIN;
+
+  // Once the table has moved, its residues are predictions, so a trip is taken even when it
+  // reads little or no drift. Refusing it would leave that channel beyond the tap for good.
+  always_comb begin
+    if (beyond_high) drift_estimate = drift_raw > 10'sd0 ? 10'sd0 : drift_raw;
+    else             drift_estimate = drift_raw < 10'sd0 ? 10'sd0 : drift_raw;
+    if (!table_measured[channel]) drift_agrees = 1'b1;
+    else if (beyond_high)         drift_agrees = drift_raw <= -DRIFT_MIN;
+    else                          drift_agrees = drift_raw >= DRIFT_MIN;
+  end
 
   // The running channel is the monitor's only witness. After its step it keeps this residue, and
   // every entry is moved until it has at least as much room toward the drift, so that the running
@@ -452,6 +462,7 @@ module annex_tile_ctrl (
         table_fail[c]    <= 1'b0;
         table_step[c]    <= BAND_STEP;
       end
+      table_measured   <= 13'd0;
       drift_last       <= 8'd0;
       drift_steps      <= 4'd0;
       drift_limit      <= 1'b0;
@@ -615,6 +626,7 @@ module annex_tile_ctrl (
             table_residue[search_channel] <= chosen_residue;
             table_fail[search_channel]    <= chosen_fail;
             table_step[search_channel]    <= chosen_step;
+            table_measured[search_channel] <= 1'b1;
             if (search_all && search_channel != LAST_CHANNEL) begin
               search_channel <= search_channel + 4'd1;
               state          <= SEQ_SEARCH_LOAD;
@@ -733,7 +745,8 @@ module annex_tile_ctrl (
         if (!drift_agrees)
           drift_refused <= 1'b1;
         else begin
-          drift_last <= drift_estimate[7:0];
+          drift_last     <= drift_estimate[7:0];
+          table_measured <= 13'd0;
           for (int c = 0; c < 13; c++) begin
             table_band[c]    <= moved_band[c];
             table_residue[c] <= moved_clamped[c];

@@ -52,7 +52,7 @@ The start bit is a strobe and reads back as zero. The preset and gate bits force
 | 8 | gate_en |
 | 9 | preset |
 | 10 | drift limit: a drift step was due above band 15 or below band 0 (DRIFT bit 12) |
-| 11 | drift refused: a trip gave less drift than the minimum (DRIFT bit 13) |
+| 11 | drift refused: a trip on a measured residue gave less drift than the minimum (DRIFT bit 13) |
 | 15:12 | sequencer state (0 bias, 1 preset, 2 to 5 band search, 6 acquire, 7 acquiring, 8 lock detection, 9 locked, 10 return to fractional mode, 11 calibration failed, 12 direct start loaded) |
 
 TIMER resets to 110 cycles. This value stands until the model's settling sweep at ss sets it.
@@ -105,7 +105,7 @@ The monitor is watched while the sequencer detects or holds lock in integer mode
 | above the upper tap | slow | -(T + r) | one band up |
 | below the lower tap | fast | T - r | one band down |
 
-T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It stays within a count of the hot ring tables, where Kvco/f is lowest (14.3 counts at band 15 and 17.6 at band 0 for tt at 0.665 V and 105 C). A trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip.
+T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It stays within a count of the hot ring tables, where Kvco/f is lowest (14.3 counts at band 15 and 17.6 at band 0 for tt at 0.665 V and 105 C). While the running channel's residue is the one that the search measured, a trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip. Once an accepted trip has moved the table, every residue is a prediction, and a trip is always taken, with an estimate of the wrong sign counted as no drift. Refusing it would leave that channel beyond the tap until loss of lock.
 
 An accepted trip steps the band one segment and raises preset on the same reference edge, with the pump stopped so that it cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, the filter is held at vpreset for 32 reference cycles, and the channel is acquired again in fractional mode with the gate open. locked falls, lol does not.
 
@@ -114,7 +114,7 @@ On the same edge every table entry is moved. The entry's residue plus D predicts
 - Toward the drift, when its predicted residue lies beyond the one that the running channel takes after its step (S - T - 1 for a trip above the window), so that every entry keeps at least as much room toward the drift as the running channel. The running channel, the only one that the monitor sees, then trips first if the drift goes on.
 - Toward the other tap, when its predicted lock point comes within 5 counts of that tap, where a later trip would be refused.
 
-A step adds or subtracts the entry's band step S to its predicted residue. S is the count difference of the two neighbouring bands that the search measured for that channel (17 counts when the search had no refused trial). Every entry keeps the result as its new residue. No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel that cannot step stays locked where it is. Its residue then places it at the tap, so the next trip on the same lock point reads no new drift and is refused.
+A step adds or subtracts the entry's band step S to its predicted residue. S is the count difference of the two neighbouring bands that the search measured for that channel (17 counts when the search had no refused trial). Every entry keeps the result as its new residue. No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel that cannot step stays locked where it is. Its residue then places it at the tap, so the next trip on the same lock point reads no new drift and moves nothing.
 
 Drift is not followed in fractional-only mode, with the band override enabled, or after a direct start. Before the first trip the table holds the calibration, with lock points spread over about a band around the middle. An entry on the far side of that spread can leave the window before the running channel trips, and its own request then trips and steps once.
 
@@ -238,8 +238,12 @@ The first recorded attempt samples the count on the falling divider edge into th
 
 In the first drift_hot run the tap distance was one figure, 16 counts, and an entry was stepped only when its predicted lock point came within 5 counts of a tap. Channel 0 tripped at 0.686 V and the table moved, but at tt the taps lie 17 to 22 counts from vpreset, so the estimate fell short by 3 to 6 counts. At 0.672 V channel 7 and at 0.665 V channels 8, 10 and 12 locked beyond the upper tap, and requests to 7 and 8 tripped and stepped. An offline replay of the algorithm on the ring tables showed the same points. Every entry is now moved until it has at least as much room toward the drift as the running channel after its step, and the tap distance follows the band. drift_hot then passed with no trip after a request.
 
+### Refused trips after the drift turned back
+
+A replay of the table rule in Python on the three tt ring tables, outside the logic bench, drifted from 0.70 V and 25 C to 0.665 V and 105 C and back through 0.70 V to 0.735 V. Channels that the move toward the hot end had placed up to 15 counts on the fast side, within 5 counts of the lower tap, tripped there when the drift turned, and every trip was refused because the estimate stayed under 5 counts (33 refused trips and 20 trips after a request). The refusal now applies only to a residue that the search measured. The same replay then gave no refused trip and 2 trips after a request, and the logic bench's drift cases gave the same results as before.
+
 ## Open points
 
 The loss-of-reference detector drops pfd_en four or five divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 55 mV in that time (behavioural loop at ff, 9.7 ns), against the 40 mV that the design review's DR9 allows, so that budget holds only in integer mode (16 mV).
 
-The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip and is not followed until loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
+The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip until another channel's trip has moved the table, or loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
