@@ -240,7 +240,7 @@ In the first drift_hot run the tap distance was one figure, 16 counts, and an en
 
 ### Refused trips after the drift turned back
 
-A replay of the table rule in Python on the three tt ring tables, outside the logic bench, drifted from 0.70 V and 25 C to 0.665 V and 105 C and back through 0.70 V to 0.735 V. Channels that the move toward the hot end had placed up to 15 counts on the fast side, within 5 counts of the lower tap, tripped there when the drift turned, and every trip was refused because the estimate stayed under 5 counts (33 refused trips and 20 trips after a request). The refusal now applies only to a residue that the search measured. The same replay then gave no refused trip and 2 trips after a request, and the logic bench's drift cases gave the same results as before.
+A replay of the table rule in Python on the three tt ring tables, outside the logic bench, drifted from 0.70 V and 25 C to 0.665 V and 105 C, then through 0.70 V to 0.735 V and 0 C, and back to 0.70 V. Channels that the move toward the hot end had placed up to 15 counts on the fast side, within 5 counts of the lower tap, tripped there when the drift turned, and every trip was refused because the estimate stayed under 5 counts (33 refused trips and 20 trips after a request). The refusal now applies only to a residue that the search measured. The same replay then gave no refused trip and 2 trips after a request, and the logic bench's drift cases gave the same results as before.
 
 ## Open points
 
