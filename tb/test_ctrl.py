@@ -536,8 +536,8 @@ async def drift_sweep(bench, label):
             lost.append(f"{previous} to {channel}")
         for trip in bench.trips[trips:]:
             if trip["step"]:
-                stepped.append(f"{previous} to {channel} (band {trip['band']}, estimate {trip['estimate']:+d}, "
-                               f"vctrl {bench.loop.v1:.3f} V against {low:.3f} to {high:.3f} V)")
+                stepped.append(f"{previous} to {channel} (from band {trip['band']}, estimate {trip['estimate']:+d}, "
+                               f"relocked at {bench.loop.v1:.3f} V, taps {low:.3f} and {high:.3f} V)")
     low, high = ring.taps
     checks.check(f"{label}: all 24 steps lock within 100 ppm", not unlocked and not off,
                  "; ".join(unlocked + off + [f"lock points {min(points):.3f} to {max(points):.3f} V, taps "

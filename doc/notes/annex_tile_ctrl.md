@@ -208,7 +208,7 @@ The band tables that the search left are these (channel:band/residue in counts).
 
 At ss channel 12 keeps band 15 at 16 counts slow and locks at 0.412 V, 8 mV above the upper tap. The monitor trips on it, and each trip is refused (estimate +1 count).
 
-The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 71, among them every switch-edge check.
+The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 70, among them every switch-edge check.
 
 ## Design failures
 
