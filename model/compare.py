@@ -70,7 +70,7 @@ def print_steps(result):
               f"{text(step['first_integer_error_ps'], 2):>7} {text(step['integer_tail_ns']):>7} "
               f"{text(step['switch_c1_minus_c2_mv']):>6} {text(step['switch_equalised_ppm'], 0):>7} "
               f"{step['peak_hz'] / 1e9:>7.3f} {step['peak_average_hz'] / 1e9:>8.4f} "
-              f"{step['vctrl_min_v']:>6.3f}-{step['vctrl_max_v']:<6.3f} {step['kick_half_cycles']:>5}")
+              f"{step['vctrl_min_v']:>6.3f}-{step['vctrl_max_v']:<6.3f} {step['kick_half_cycles']:>5.1f}")
 
 
 def print_errors(result):

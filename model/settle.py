@@ -11,20 +11,28 @@ LOGIC_LATENCY = 4e-9
 TOLERANCE = 100e-6
 MODES = ("hybrid", "integer", "fractional")
 
+# The planned kick leg drives vctrl, so its current crosses R/4. A what-if leg drives C2's node.
+KICK_NODES = ("vctrl", "c2")
+
+# Kick length: the logic's whole half-cycles from nominal values, the same code on a one-shot
+# timed by an RC that carries rscale and cscale, or the charge between the file's lock points.
+KICK_RULES = ("nominal", "tracking", "exact")
+
 # pre-step code, from nominal values as the logic holds them
 KICK_NOMINAL_A = 80e-6
 FILTER_NOMINAL_F = 0.26e-12 + 8.5e-12
 KVCO_OVER_F = 0.6
 BAND_STEP = 1.075
 
-# Switch as the logic, the pump and the filter make it. The pump current changes on int_mode, and
-# the filter holds R/4 for its own hold time, filter.hold_s, before R returns. A what-if setting
-# moves either change to another time after int_mode.
-SWITCH_SETTINGS = ("pump_delay", "resistor_delay")
+# Switch as the logic, the pump and the filter make it. The pump current and the offset change on
+# int_mode, and the filter holds R/4 for its own hold time, filter.hold_s, before R returns. A
+# what-if setting moves either change to another time after int_mode. The offset follows the pump
+# unless it has its own delay, which may also be a mapping from k to seconds.
+SWITCH_SETTINGS = ("pump_delay", "offset_delay", "resistor_delay")
 
 
 def as_built(p):
-    return {"pump_delay": 0.0, "resistor_delay": p["filter"]["hold_s"]}
+    return {"pump_delay": 0.0, "offset_delay": None, "resistor_delay": p["filter"]["hold_s"]}
 
 # Gauss-Legendre nodes for the oscillator's phase, on panels of at most PANEL seconds
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
@@ -83,18 +91,20 @@ class Filter:
     def vctrl(self):
         return (self.charge + self.c2 * self.across) / self.total
 
-    def vctrl_at(self, current, s):
-        # d(s) = d_inf + (d0 - d_inf) exp(-s/tau), d_inf = I tau / C1, v1 = (Q + I s + C2 d) / (C1 + C2)
-        tau = self.tau
-        d_inf = current * tau / self.c1
-        across = d_inf + (self.across - d_inf) * np.exp(-np.asarray(s) / tau)
-        return (self.charge + current * np.asarray(s) + self.c2 * across) / self.total
+    def settled_across(self, current, into_c2):
+        # d_inf = tau (I1 / C1 - I2 / C2), I1 into vctrl and I2 into C2's node
+        return self.tau * (current / self.c1 - into_c2 / self.c2)
 
-    def advance(self, current, h):
-        tau = self.tau
-        d_inf = current * tau / self.c1
-        self.across = d_inf + (self.across - d_inf) * math.exp(-h / tau)
-        self.charge += current * h
+    def vctrl_at(self, current, s, into_c2=0.0):
+        # d(s) = d_inf + (d0 - d_inf) exp(-s/tau), v1 = (Q + (I1 + I2) s + C2 d) / (C1 + C2)
+        d_inf = self.settled_across(current, into_c2)
+        across = d_inf + (self.across - d_inf) * np.exp(-np.asarray(s) / self.tau)
+        return (self.charge + (current + into_c2) * np.asarray(s) + self.c2 * across) / self.total
+
+    def advance(self, current, h, into_c2=0.0):
+        d_inf = self.settled_across(current, into_c2)
+        self.across = d_inf + (self.across - d_inf) * math.exp(-h / self.tau)
+        self.charge += (current + into_c2) * h
 
 
 def channel_band(p, ratio):
@@ -118,12 +128,29 @@ def kick_code(ratio_from, ratio_to, band_from, band_to):
     return int(math.copysign(half_cycles, dv))
 
 
+def kick_half_cycles(p, ratio_from, ratio_to, rule="nominal"):
+    """Signed kick length in reference half-cycles at the file's fractional current"""
+    if rule not in KICK_RULES:
+        raise ValueError(f"unknown kick rule {rule!r}")
+    if rule == "exact":
+        channels = p["ring"]["channels"]
+        dv = channels[str(ratio_to)]["vctrl_v"] - channels[str(ratio_from)]["vctrl_v"]
+        charge = (p["filter"]["c1_f"] + p["filter"]["c2_f"]) * dv
+        return charge / (p["pump"]["icp_frac_a"] * T_REF / 2)
+    code = kick_code(ratio_from, ratio_to, channel_band(p, ratio_from), channel_band(p, ratio_to))
+    if rule == "tracking":
+        return code * p["rscale"] * p["cscale"]
+    return code
+
+
 class Loop:
     """Event-driven loop: pump pulses, whole filter state, oscillator, divider and the logic's switch"""
 
-    def __init__(self, p, mode="hybrid", timer=125, switch=None):
+    def __init__(self, p, mode="hybrid", timer=125, switch=None, kick_node="vctrl"):
         if mode not in MODES:
             raise ValueError(f"unknown mode {mode!r}")
+        if kick_node not in KICK_NODES:
+            raise ValueError(f"unknown kick node {kick_node!r}")
         unknown = set(switch or {}) - set(SWITCH_SETTINGS)
         if unknown:
             raise ValueError(f"unknown switch settings {sorted(unknown)}")
@@ -135,6 +162,7 @@ class Loop:
         self.divider_delay = p["delays"]["divider_s"]
         self.on_time = p["pump"]["on_time_s"]
         self.pump_delay = switch["pump_delay"]
+        self.offset_delay = switch["offset_delay"]
         self.resistor_delay = switch["resistor_delay"]
         self.actions = []
 
@@ -149,6 +177,7 @@ class Loop:
         self.steady = 0.0
         self.kick = 0.0
         self.kick_until = -math.inf
+        self.kick_node = kick_node
 
         # divider
         self.ratio = None
@@ -195,11 +224,15 @@ class Loop:
         self.actions = []
         self.int_mode = integer
         self.set_pump(integer)
+        self.set_offset(integer)
         self.set_resistor(integer)
 
     def set_pump(self, integer):
         pump = self.p["pump"]
         self.icp = pump["icp_int_a"] if integer else pump["icp_frac_a"]
+
+    def set_offset(self, integer):
+        pump = self.p["pump"]
         self.steady = pump["leak_int_a"] if integer else pump["offset_a"][str(self.ratio)]
 
     def set_resistor(self, integer):
@@ -211,9 +244,13 @@ class Loop:
         equalised = float(self.curves[self.band](lf.charge / lf.total)) / (self.ratio * F_REF / 4) - 1
         self.switch_states.append({"c1_minus_c2_v": lf.across, "equalised_ppm": equalised * 1e6})
 
-        # change the pump and the resistor after their delays
+        # change the pump, the offset and the resistor after their delays
         self.int_mode = True
-        for delay, change in ((self.pump_delay, self.set_pump), (self.resistor_delay, self.set_resistor)):
+        offset_delay = self.pump_delay if self.offset_delay is None else self.offset_delay
+        if isinstance(offset_delay, dict):
+            offset_delay = offset_delay.get(self.k, 0.0)
+        for delay, change in ((self.pump_delay, self.set_pump), (offset_delay, self.set_offset),
+                              (self.resistor_delay, self.set_resistor)):
             if delay > 0:
                 self.actions.append((self.t + delay, change))
             else:
@@ -256,19 +293,22 @@ class Loop:
 
     # pump current and oscillator phase
     def current(self):
+        """Currents into vctrl and into C2's node, constant until the next event"""
         pump = (self.icp if self.up else 0.0) - (self.icp if self.dn else 0.0)
         kick = self.kick if self.t < self.kick_until else 0.0
-        return pump + self.steady + kick
+        if self.kick_node == "c2":
+            return pump + self.steady, kick
+        return pump + self.steady + kick, 0.0
 
     def phase(self, current, h):
-        """Oscillator cycles over the next H seconds at a constant pump current"""
+        """Oscillator cycles over the next H seconds at constant currents into vctrl and C2"""
         if h <= 0:
             v = np.array([self.filter.vctrl()])
             return 0.0, v, self.curves[self.band](v)
         panels = max(1, math.ceil(h / PANEL))
         width = h / panels
         s = (np.arange(panels)[:, None] * width + (NODES[None, :] + 1) * width / 2).ravel()
-        v = self.filter.vctrl_at(current, s)
+        v = self.filter.vctrl_at(current[0], s, current[1])
         f = self.curves[self.band](v)
         return float(np.dot(f.reshape(panels, -1).sum(axis=0), WEIGHTS)) * width / 2, v, f
 
@@ -285,7 +325,7 @@ class Loop:
         cycles, v, f = self.phase(current, h)
         if cycles < self.cycles_left:
             self.watch(v, f)
-            self.filter.advance(current, h)
+            self.filter.advance(current[0], h, current[1])
             self.cycles_left -= cycles
             self.t = t_next
             return False
@@ -303,7 +343,7 @@ class Loop:
             raise ModelError(f"divider edge search did not converge at {self.t * 1e9:.3f} ns")
         _, v, f = self.phase(current, x)
         self.watch(v, f)
-        self.filter.advance(current, x)
+        self.filter.advance(current[0], x, current[1])
         self.t += x
         self.count_complete()
         return True
@@ -450,9 +490,10 @@ class Loop:
         return float(ends[np.nonzero(bad)[0][-1]] - request), ends, average
 
 
-def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=None):
+def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=None, kick_node="vctrl",
+         kick_rule="nominal"):
     """One channel request from a locked loop, settling measured from the request"""
-    loop = Loop(p, mode, timer, switch)
+    loop = Loop(p, mode, timer, switch, kick_node)
     loop.start_locked(ratio_from, integer=mode != "fractional")
 
     # Place the request so that the logic is ready just after a return edge has passed, the longest wait.
@@ -461,7 +502,7 @@ def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=No
     loop.run(request)
     kick = 0
     if prestep:
-        kick = kick_code(ratio_from, ratio_to, channel_band(p, ratio_from), channel_band(p, ratio_to))
+        kick = kick_half_cycles(p, ratio_from, ratio_to, kick_rule)
     loop.request = (ratio_to, kick)
     loop.request_ready = request + LOGIC_LATENCY
     loop.watch_from = request
@@ -524,11 +565,12 @@ def one_channel_steps():
     return [(r, r + 1) for r in range(20, 32)] + [(r + 1, r) for r in range(20, 32)]
 
 
-def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, switch=None):
+def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, switch=None, kick_node="vctrl",
+          kick_rule="nominal"):
     """Every one-channel step up and down (or the given STEPS), and the worst settling time"""
     results = []
     for ratio_from, ratio_to in steps or one_channel_steps():
-        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode, switch))
+        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode, switch, kick_node, kick_rule))
         if progress:
             progress(results[-1])
     return {"settle_ns": max(result["settle_ns"] for result in results), "steps": results}
@@ -555,7 +597,7 @@ def loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles):
     if np.isnan(errors).any():
         raise ModelError("a compared reference edge has no divider edge near it")
     return {"ref_edges_s": refs, "errors_s": errors, "switch_s": loop.switches[0],
-            "fractional_count": int(fractional_refs.size)}
+            "switch_state": loop.switch_states[0], "fractional_count": int(fractional_refs.size)}
 
 
 def agreement_pct(model_errors_s, transistor_errors_s, k, fractional_count=32):

@@ -231,3 +231,75 @@ def test_tuning_curve_lock_point():
     assert float(curve(0.6)) == pytest.approx(3e9 * (1 + 0.6 * 0.275), rel=1e-9)
     with pytest.raises(settle.ModelError):
         curve.vctrl_at(5e9)
+
+
+@pytest.mark.parametrize("into_c2", [False, True])
+def test_filter_current_into_either_node(into_c2):
+    # After many time constants vctrl trails or leads the charge by tau I / (C1 + C2) times C2/C1 or -1.
+    c1, c2, r, current, h = 0.26e-12, 8.5e-12, 5.4e3, 10e-6, 100e-9
+    lf = settle.Filter(c1, c2, r, 0.3)
+    if into_c2:
+        lf.advance(0.0, h, current)
+        lead = -lf.tau * current / (c1 + c2)
+    else:
+        lf.advance(current, h)
+        lead = lf.tau * current * c2 / c1 / (c1 + c2)
+    assert lf.vctrl() == pytest.approx(0.3 + current * h / (c1 + c2) + lead, abs=1e-9)
+    fresh = settle.Filter(c1, c2, r, 0.3)
+    if into_c2:
+        assert fresh.vctrl_at(0.0, [h], current)[0] == pytest.approx(lf.vctrl(), abs=1e-12)
+    else:
+        assert fresh.vctrl_at(current, [h])[0] == pytest.approx(lf.vctrl(), abs=1e-12)
+
+
+def test_kick_length_rules(p):
+    nominal = settle.kick_half_cycles(p, 20, 21, "nominal")
+    assert nominal == settle.kick_code(20, 21, 4, 4) == 9
+    slow = dict(p, rscale=1.2, cscale=1.1)
+    assert settle.kick_half_cycles(slow, 20, 21, "tracking") == pytest.approx(9 * 1.32, rel=1e-12)
+    channels = p["ring"]["channels"]
+    dv = channels["21"]["vctrl_v"] - channels["20"]["vctrl_v"]
+    charge = (p["filter"]["c1_f"] + p["filter"]["c2_f"]) * dv
+    exact = settle.kick_half_cycles(p, 20, 21, "exact")
+    assert exact == pytest.approx(charge / (p["pump"]["icp_frac_a"] * T_REF / 2), rel=1e-12)
+    assert settle.kick_half_cycles(p, 21, 20, "exact") == pytest.approx(-exact, rel=1e-12)
+    with pytest.raises(ValueError):
+        settle.kick_half_cycles(p, 20, 21, "ideal")
+    with pytest.raises(ValueError):
+        settle.Loop(p, kick_node="nz")
+
+
+def test_kick_into_c2_keeps_vctrl_in_the_window(p):
+    through_r = settle.step(p, 20, 21, 125, True, "fractional", kick_rule="exact")
+    into_c2 = settle.step(p, 20, 21, 125, True, "fractional", kick_node="c2", kick_rule="exact")
+    plain = settle.step(p, 20, 21, 125, False, "fractional")
+    assert through_r["vctrl_max_v"] - plain["vctrl_max_v"] > 0.1
+    assert into_c2["vctrl_max_v"] < plain["vctrl_max_v"] + 0.02
+    assert into_c2["settle_ns"] < plain["settle_ns"]
+
+
+def test_offset_held_after_the_switch(p):
+    ratio = 21
+    switch = twin(p, ratio)["switch_s"]
+    channel = p["ring"]["channels"][str(ratio)]
+    loop = settle.Loop(p, "hybrid", 32, switch={"offset_delay": 1e-9})
+    loop.start_locked(ratio, False, 50e-12, channel["vctrl_v"], channel["band"])
+    loop.run(switch + 0.5e-9)
+    assert loop.int_mode
+    assert loop.icp == p["pump"]["icp_int_a"]
+    assert loop.steady == p["pump"]["offset_a"][str(ratio)]
+    loop.run(switch + 1.5e-9)
+    assert loop.steady == p["pump"]["leak_int_a"]
+    with pytest.raises(ValueError):
+        settle.Loop(p, "hybrid", 32, switch={"offset_hold": 1e-9})
+
+
+@pytest.mark.parametrize("ratio, held", [(21, True), (22, False)])
+def test_offset_delay_by_k(p, ratio, held):
+    switch = twin(p, ratio)["switch_s"]
+    channel = p["ring"]["channels"][str(ratio)]
+    loop = settle.Loop(p, "hybrid", 32, switch={"offset_delay": {1: 2e-9, 2: 0.0}})
+    loop.start_locked(ratio, False, 50e-12, channel["vctrl_v"], channel["band"])
+    loop.run(switch + 1e-9)
+    expected = p["pump"]["offset_a"][str(ratio)] if held else p["pump"]["leak_int_a"]
+    assert loop.steady == expected

@@ -1,0 +1,88 @@
+"""Pre-step what-ifs"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import parameters, settle
+from .compare import MARGIN_NS, ROW_NS, TIMERS, logic_timer, text
+
+# kick node and rule (None is no pre-step), and the switch
+OFFSET_HELD = {"offset_delay": {1: 0.5e-9, 2: 1.0e-9, 3: 2.0e-9}}
+CASES = [("no pre-step", None, None, None),
+         ("kick into vctrl, nominal code", "vctrl", "nominal", None),
+         ("kick into C2, nominal code", "c2", "nominal", None),
+         ("kick into C2, RC-timed code", "c2", "tracking", None),
+         ("kick into C2, exact charge", "c2", "exact", None),
+         ("offset held by k", None, None, OFFSET_HELD),
+         ("offset held, kick into C2, RC-timed", "c2", "tracking", OFFSET_HELD),
+         ("offset held, kick into C2, exact", "c2", "exact", OFFSET_HELD)]
+
+
+def say(text_):
+    print(f"prestep: {text_}", flush=True)
+
+
+def run(p, timer, node, rule, switch, mode="hybrid"):
+    if node is None:
+        return settle.sweep(p, timer, False, mode, switch=switch)
+    return settle.sweep(p, timer, True, mode, switch=switch, kick_node=node, kick_rule=rule)
+
+
+def switch_summary(result):
+    """Largest first integer error and equalised error, and the longest tail by k"""
+    steps = [s for s in result["steps"] if s["switch_ns"] is not None]
+    first = max(abs(s["first_integer_error_ps"]) for s in steps)
+    shared = max(abs(s["switch_equalised_ppm"]) for s in steps)
+    tails = {k: max(s["integer_tail_ns"] for s in steps if s["to"] % 4 == k) for k in range(4)}
+    return (f"first error {first:.1f} ps, equalised {shared:.0f} ppm, tail by k "
+            + ", ".join(f"{k}: {text(t)}" for k, t in tails.items()))
+
+
+def cases(p, name, timer):
+    say(f"{name}: worst step in ns, fractional alone and hybrid with TIMER {timer}")
+    for label, node, rule, switch in CASES:
+        fractional = run(p, timer, node, rule, switch, "fractional")["settle_ns"]
+        hybrid = run(p, timer, node, rule, switch)
+        worst = max(hybrid["steps"], key=lambda s: s["settle_ns"])
+        print(f"{label:>38}: fractional {text(fractional)}, hybrid {text(hybrid['settle_ns'])} "
+              f"({worst['from']} to {worst['to']}), {switch_summary(hybrid)}")
+
+
+def timer_sweep(p, name, node, rule, switch, label):
+    limit = ROW_NS - MARGIN_NS
+    say(f"{name}: TIMER sweep, {label}, limit {limit:.0f} ns")
+    best = None
+    for timer in TIMERS:
+        result = run(p, timer, node, rule, switch)
+        worst = max(result["steps"], key=lambda s: s["settle_ns"])
+        print(f"timer {timer:>4}: settle_ns = {text(result['settle_ns'])} ({worst['from']} to {worst['to']})",
+              flush=True)
+        if best is None or result["settle_ns"] < best[1]:
+            best = (timer, result["settle_ns"])
+    within = "within" if best[1] <= limit else "not within"
+    print(f"best_timer ({label}) = {best[0]}, settle_ns = {text(best[1])}, {within} {limit:.0f} ns")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m model.prestep")
+    parser.add_argument("files", nargs="+", help="parameter files, one a corner")
+    parser.add_argument("--timer", type=int, default=None, help="TIMER for the cases, else the logic's")
+    parser.add_argument("--no-timer-sweep", action="store_true")
+    args = parser.parse_args()
+    try:
+        timer = args.timer or logic_timer()
+        for path in args.files:
+            name = Path(path).name
+            p = parameters.load(path)
+            cases(p, name, timer)
+            if not args.no_timer_sweep:
+                for label, node, rule, switch in CASES[5:]:
+                    timer_sweep(p, name, node, rule, switch, label)
+    except (parameters.ParameterError, settle.ModelError, ValueError, OSError) as exc:
+        print(f"prestep: failed: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
