@@ -8,7 +8,7 @@ from . import parameters, settle
 from .compare import MARGIN_NS, ROW_NS, TIMERS, logic_timer, text
 
 # kick node and rule (None is no pre-step), and the switch
-OFFSET_HELD = {"offset_delay": {1: 0.5e-9, 2: 1.0e-9, 3: 2.0e-9}}
+OFFSET_HELD = {"offset_delay": settle.OFFSET_HELD_S}
 CASES = [("no pre-step", None, None, None),
          ("kick into vctrl, nominal code", "vctrl", "nominal", None),
          ("kick into C2, nominal code", "c2", "nominal", None),
@@ -49,11 +49,11 @@ def cases(p, name, timer):
               f"({worst['from']} to {worst['to']}), {switch_summary(hybrid)}")
 
 
-def timer_sweep(p, name, node, rule, switch, label):
+def timer_sweep(p, name, node, rule, switch, label, timers=TIMERS):
     limit = ROW_NS - MARGIN_NS
     say(f"{name}: TIMER sweep, {label}, limit {limit:.0f} ns")
     best = None
-    for timer in TIMERS:
+    for timer in timers:
         result = run(p, timer, node, rule, switch)
         worst = max(result["steps"], key=lambda s: s["settle_ns"])
         print(f"timer {timer:>4}: settle_ns = {text(result['settle_ns'])} ({worst['from']} to {worst['to']})",
@@ -69,16 +69,21 @@ def main():
     parser.add_argument("files", nargs="+", help="parameter files, one a corner")
     parser.add_argument("--timer", type=int, default=None, help="TIMER for the cases, else the logic's")
     parser.add_argument("--no-timer-sweep", action="store_true")
+    parser.add_argument("--timers", type=int, nargs="+", default=list(TIMERS), help="TIMER values of the sweep")
+    parser.add_argument("--sweep-only", action="store_true", help="only the sweep of the RC-timed kick with the offset held")
     args = parser.parse_args()
     try:
         timer = args.timer or logic_timer()
         for path in args.files:
             name = Path(path).name
             p = parameters.load(path)
-            cases(p, name, timer)
-            if not args.no_timer_sweep:
+            if not args.sweep_only:
+                cases(p, name, timer)
+            if args.sweep_only:
+                timer_sweep(p, name, *CASES[6][1:], CASES[6][0], args.timers)
+            elif not args.no_timer_sweep:
                 for label, node, rule, switch in CASES[5:]:
-                    timer_sweep(p, name, node, rule, switch, label)
+                    timer_sweep(p, name, node, rule, switch, label, args.timers)
     except (parameters.ParameterError, settle.ModelError, ValueError, OSError) as exc:
         print(f"prestep: failed: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -31,6 +31,10 @@ BAND_STEP = 1.075
 SWITCH_SETTINGS = ("pump_delay", "offset_delay", "resistor_delay")
 
 
+# what-if: the offset held after int_mode by k, the best of 0 to 3 ns at tt and ff with TIMER 110
+OFFSET_HELD_S = {1: 0.5e-9, 2: 1.0e-9, 3: 2.0e-9}
+
+
 def as_built(p):
     return {"pump_delay": 0.0, "offset_delay": None, "resistor_delay": p["filter"]["hold_s"]}
 
@@ -576,14 +580,14 @@ def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, swi
     return {"settle_ns": max(result["settle_ns"] for result in results), "steps": results}
 
 
-def loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles):
+def loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles, switch=None):
     """Twin of the transistor loop run: direct start, switch after TIMER cycles, INTEGER_CYCLES after it.
 
     Reference edge 0, the first that the detector compares, is at t = 0 and sits START_ERROR_S
     after the divider edge at which the accumulator returns to zero. Errors are feedback minus
     reference at every compared reference edge.
     """
-    loop = Loop(p, "hybrid", timer)
+    loop = Loop(p, "hybrid", timer, switch)
     loop.start_locked(ratio, integer=False, start_error=start_error_s, vctrl=vctrl_v, band=band)
     loop.run((timer + 8 + 4 * integer_cycles) * T_REF)
     if not loop.switches:

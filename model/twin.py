@@ -30,9 +30,9 @@ def figures(errors_s, fractional_count, k):
             "pre_switch_peak_s": float(pre)}
 
 
-def run(p, ratio, vctrl_v, start_error_s, timer=TIMER):
+def run(p, ratio, vctrl_v, start_error_s, timer=TIMER, switch=None):
     band = p["ring"]["channels"][str(ratio)]["band"]
-    result = settle.loop_run(p, ratio, band, vctrl_v, start_error_s, timer, INTEGER_CYCLES)
+    result = settle.loop_run(p, ratio, band, vctrl_v, start_error_s, timer, INTEGER_CYCLES, switch)
     result.update(figures(result["errors_s"], result["fractional_count"], ratio % 4))
     return result
 
@@ -44,16 +44,19 @@ def main():
     parser.add_argument("--vctrl", type=float, default=None, help="start vctrl, V, else the lock point")
     parser.add_argument("--start-error", type=float, nargs="+", default=[50e-12], help="start errors, s")
     parser.add_argument("--timer", type=int, nargs="+", default=[TIMER])
+    parser.add_argument("--offset-held", action="store_true", help="hold the offset after int_mode by k")
     args = parser.parse_args()
     try:
         p = parameters.load(args.file)
         vctrl = args.vctrl if args.vctrl is not None else p["ring"]["channels"][str(args.ratio)]["vctrl_v"]
-        print(f"twin: {Path(args.file).name}, ratio {args.ratio}, start vctrl {vctrl:.4f} V", flush=True)
+        held = ", offset held by k" if args.offset_held else ""
+        print(f"twin: {Path(args.file).name}, ratio {args.ratio}, start vctrl {vctrl:.4f} V{held}", flush=True)
         print(f"{'start ps':>9} {'timer':>6} {'lock_error_ps':>14} {'switch_excess_ps':>17} "
               f"{'pre_switch_peak_ps':>19} {'C1-C2 mV':>9} {'equalised ppm':>14}")
         for timer in args.timer:
             for error in args.start_error:
-                result = run(p, args.ratio, vctrl, error, timer)
+                switch = {"offset_delay": settle.OFFSET_HELD_S} if args.offset_held else None
+                result = run(p, args.ratio, vctrl, error, timer, switch)
                 state = result["switch_state"]
                 print(f"{error * 1e12:>9.1f} {timer:>6} {result['lock_error_s'] * 1e12:>14.2f} "
                       f"{result['switch_excess_s'] * 1e12:>17.2f} {result['pre_switch_peak_s'] * 1e12:>19.2f} "
