@@ -177,3 +177,17 @@ At ff, channel 4 lies between band 3 (249.7 counts) and band 4 (261.1 counts). I
 The loss-of-reference detector drops pfd_en six or seven divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 89 mV in that time (behavioural loop at ff, 14.8 ns), against the 40 mV that the design review's DR9 allows. Even three edges at 80 µA give about 55 mV, so that budget holds only in integer mode.
 
 The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The window monitor, the drift correction of the band table and the frequency pre-step are not built. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
+
+## Lock timer, second attempt
+
+TIMER stays 110 in the RTL. The model's sweeps on the final sign-off run's parameter files (`python3 -m model.prestep FILE`, model figures) show why no value serves the logic as it is, and which value would serve with two changes.
+
+| Logic and pump as | Best TIMER and worst step, tt | ss | ff |
+|---|---|---|---|
+| built (TIMER 110) | 325.0 ns | 729.0 ns | 357.0 ns |
+| offset held after int_mode by k | 120, 285.0 ns | 170, 385.0 ns | 80, 209.0 ns |
+| offset held, and an RC-timed pre-step kick into C2 | 112, 277.0 ns | 120, 285.0 ns | 70, 197.0 ns |
+
+With both changes TIMER 120 gives 293.0, 285.0 and 281.0 ns at tt, ss and ff, the best common value, which is inside the specification's 300 ns but short of 20 ns of margin. Below 120 at ss a step into a k = 0 channel switches before C2 has settled, and settling then grows by about 6 ns a cycle. The two changes are the offset code held after int_mode for 0.5, 1.0 and 2.0 ns for k = 1, 2 and 3, and a kick code for a pump leg into C2's node, with TIMER reset to 120. They are for the logic and the pump and are not made here. This is the second recorded attempt on the TIMER default.
+
+The window monitor meets one case that the drift sequence cannot serve. At ss channel 32 locks in band 15 at 0.410 V, 6.4 mV above the upper tap (0.4037 V at 0.665 V), so vctrl_high is set at every sample once the channel locks, and there is no faster band to step to. The drift sequence must not start there, or it will preset and re-acquire the same band without end. At ff channel 20 locks in band 0, 71 mV below vpreset, with the same limit at the other end.

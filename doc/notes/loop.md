@@ -100,3 +100,19 @@ there, but the message is not otherwise checked.
 The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, so the two-run substitute stays open.
 
 The ring lock-point sweep in benches/pll.py drives vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep has not stopped so far, but it can.
+
+## Switch excess, third attempt
+
+The rise of the integer error after the switch at ss follows C2's charge. The run's start error disturbs C2, and 32 fractional cycles (64 ns) are about one time constant of the fractional loop's slow pole at ss (R/4·C2 = 66.7 ns), so part of that error is still on C2 at the switch. The 5 MHz loop removes it with its own slow pole (R·C2 = 264 ns), and the error grows through the eight counted integer cycles. The model's twin (`python3 -m model.twin FILE --ratio 21 --vctrl V --start-error S`, on the final sign-off run's parameter files) shows this at ss.
+
+| Twin at ss, channel 21, from 0.3796 V | lock_error_ps | switch_excess_ps | pre_switch_peak_ps | C1 and C2 shared at the switch |
+|---|---|---|---|---|
+| 85.4 ps start, TIMER 32 | 12.08 | 6.04 | 5.52 | -424 ppm |
+| 50 ps start, TIMER 32 | 6.57 | 4.19 | 7.62 | -204 ppm |
+| 85.4 ps start, TIMER 64 | 2.29 | 3.96 | 9.32 | -26 ppm |
+| 85.4 ps start, offset held 0.5 ns | 15.73 | 10.50 | 5.52 | -424 ppm |
+| 50 ps start, offset held 0.5 ns | 10.02 | 2.62 | 7.62 | -204 ppm |
+
+The transistor runs do not start at the specification's 50 ps. The bench places the reference 50 ps after a divider edge of the open-loop start, and the offset current and the first pulses then move the divider before the first comparison, so the first compared error was 73.6, 85.4 and 64.3 ps at tt, ss and ff in the final sign-off run. In the twin at ss, a 50 ps start halves C2's error at the switch and takes switch_excess from 6.04 to 4.19 ps. The twin's switch_excess differs from the transistor figure by 1.5 to 4.8 ps at the three corners, though (7.40, 6.04 and 10.57 ps from the transistors' own starts against 5.94, 10.8 and 6.87 ps), so the model cannot tell whether a 50 ps start brings ss under the specification's 10 ps. The change is to place the reference from a closed-loop start so that the first compared error is 50 ps. It lies in the loop bench's start, which is not changed here, and no transistor run with it was made. The offset hold of the model note's second settling attempt makes the 85.4 ps case worse, so it is no fix for this row on its own.
+
+This is the third recorded attempt on switch_excess. The row stays open with its best figure, 10.8 ps at ss from the schematic loop run of the final sign-off run.

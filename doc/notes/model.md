@@ -18,6 +18,12 @@ tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21
 | `noise.jitter(p, carrier_hz)` | integer-mode rms jitter from 10 kHz to 62.5 MHz, the share of each source, and the spectra |
 | `settle.sweep(p, timer, prestep, mode)` | the 24 one-channel steps and the worst settling time |
 | `settle.step(p, ratio_from, ratio_to, timer, prestep, mode)` | one channel request from a locked loop |
+| `settle.kick_half_cycles(p, ratio_from, ratio_to, rule)` | the pre-step's length by the logic's code, an RC-timed code or the exact charge |
+| `budget.ring_reduction_db(p, carrier_hz, target_s)` | how far the ring's phase noise must fall for a jitter target |
+| `budget.with_integer_bandwidth(p, factor)` | parameters with a faster integer loop at the same zero and pole ratios |
+| `window.margins(p)` | each channel's lock point against vpreset and the monitor's taps at the file's supply |
+| `window.logic_choice(p)` | the band that the band search picks at vpreset, and its lock point |
+| `twin.figures(errors_s, fractional_count, k)` | lock_error, switch_excess and the pre-switch peak of a twin run |
 | `settle.loop_run(p, ratio, band, vctrl_v, start_error_s, timer, integer_cycles)` | the twin of the transistor loop run |
 | `settle.agreement_pct(model, transistors, k, fractional_count)` | the largest difference of the period-averaged errors, in % of the largest transistor error |
 | `settle.zero_edge_error(p, ratio)` | the zero-accumulator edge's error in fractional steady state |
@@ -51,7 +57,7 @@ The logic follows rtl/annex_tile_ctrl.sv. The timer counts rising reference edge
 
 A request becomes active 4 ns after it is made. In integer mode the loop returns to fractional mode on the first falling reference edge at which both divide-by-4 outputs are high. The model places the request so that the logic becomes ready just after such an edge, which is the longest wait (6 ns). The return loads N, k, the offset current and the band. The band moves one step on that edge and one step on each later falling edge, and vctrl carries on. The reference-side accumulator takes the value of the last divider edge. The divider cycle that is running keeps its length, and the new N and k apply from the next divider edge.
 
-The pre-step drives the fractional pump current (the kick leg copies the 4x leg) for a number of reference half-cycles from the return edge. The logic codes that number from nominal values (80 µA, C1 + C2 = 8.76 pF, Kvco/f = 0.6 per volt and 7.5 % a band), so that C2 would start near its new charge.
+The pre-step drives the fractional pump current (the kick leg copies the 4x leg) for a number of reference half-cycles from the return edge. The kick enters vctrl as planned, or C2's node (nz) when you pass `kick_node="c2"`, which is a what-if of a kick leg wired to the filter's capacitor. The logic codes that number from nominal values (80 µA, C1 + C2 = 8.76 pF, Kvco/f = 0.6 per volt and 7.5 % a band), so that C2 would start near its new charge.
 
 The twin of the transistor loop run starts on the falling reference edge before the first compared reference edge, with C1 and C2 both at vctrl_v, the detector enabled and the offset current flowing. The zero-accumulator divider edge leaves start_error_s before that reference edge. Take vctrl_v from the transistor run at that falling edge (or its initial condition), not at the compared edge itself. In the first loop run at tt the offset current and the first pulse had already pulled vctrl from 285.3 to 268.1 mV by the compared edge, and a twin started from the lower value begins 37 MHz slow.
 
@@ -72,6 +78,8 @@ Each step also reports these figures.
 The model does not limit vctrl to the pump's range or the supply, so a step that drives vctrl there shows it in vctrl_min_v and vctrl_max_v. Noise, up and down mismatch and the TSPC divider's internal timing are not modelled in the time domain.
 
 ## Running the comparison
+
+Four smaller commands take parameter files in the same way. `python3 -m model.prestep` runs the pre-step and switch what-ifs with the logic's TIMER and then sweeps TIMER (`--timers` for other values, `--sweep-only` for the RC-timed kick with the offset held). `python3 -m model.budget` prints the jitter by source, the ring's share below and above the integer crossover, the ring reduction for 5 and 4 ps, and the jitter and integer margin of a faster integer loop. `python3 -m model.window` prints the lock points against the monitor's taps, with the file's bands and with the band search's rule. `python3 -m model.twin` runs the loop-run twin from a given vctrl and start error.
 
 `make compare` runs `python3 -m model.compare tests/cases/model_nominal.json`. It prints the margins, the jitter at 3.125 and 3.25 GHz, every step in each mode with and without the pre-step, the loop-run twin on channels 21 to 23, the offset currents that null each channel's zero-accumulator edge, four switch timings, and a TIMER sweep from 60 to 200 on the nominal file moved to the slow corner (rscale and cscale 1.2, Icp·R 5 % lower). You can give other parameter files, `--timer` for the comparison (the default is the logic's TIMER_DEFAULT) and `--ss FILE` for the sweep. It takes about 5 minutes on one core.
 
@@ -145,3 +153,69 @@ With the nominal file moved to the slow corner the fractional loop alone needs 2
 ## Open rows after this release
 
 The whole sign-off run of the final circuits (doc/run_time.rst) gave settle_ns of 325, 729 and 357 ns at tt, ss and ff with TIMER 110, and 353, 745 and 357 ns with the pre-step. This is the first recorded attempt on the settling row. The fractional loop alone needs 185, 269 and 137 ns, the first integer errors of channels with k = 1, 2 and 3 reach about 20 ps under the linear offset rule, and the integer tails reach 93, 499 and 125 ns. The same run gave jitter_ps of 5.64, 6.90 and 4.44 ps, the first recorded attempt on the jitter row. The ring's free-running phase noise gives 5.3 of the 5.5 ps at 3.125 GHz and tt.
+
+## Settling, second attempt
+
+These figures come from the model on the parameter files of the final sign-off run (`python3 benches/pll.py model --corner X`, schematic block benches at each corner), which gave settle_ns of 325, 729 and 357 ns. Every figure here is a model figure.
+
+The hybrid loop loses its time in two places. At ss the fractional loop's slow pole, near the zero at 1/(R/4·C2) (66.7 ns at ss, 46 ns at tt), still holds part of the step on C2 when TIMER 110 switches at 230 to 232 ns. The integer loop's own slow pole is four times slower (264 ns at ss), so C2's remaining error, up to 1485 ppm with C1 and C2 shared, sets integer tails of up to 499 ns. Each reference cycle cut from TIMER then costs about 6 ns of settling. At tt and ff the fractional loop has settled by the switch, and the switch itself sets the tails (49 to 125 ns for k = 1, 2 and 3). The offset current stops on int_mode, 1 ns before the zero-accumulator edge, so the charge of the pattern's last part is left on C2, and the loop starts integer mode up to 1159 ppm off at ff.
+
+Two changes were tried, each alone and together.
+
+1. The pre-step kick drives C2's node instead of vctrl, so its charge no longer crosses R/4. Its length comes from the logic's nominal code, from the same code on a one-shot timed by an RC that carries rscale and cscale (the kick's charge then tracks C1 + C2, because Icp·R is held by the bias), or from the exact charge between the file's two lock points, which is a bound that no circuit gives.
+2. The offset current is held after int_mode for a time that depends on k: 0.5 ns for k = 1, 1.0 ns for k = 2 (to the zero-accumulator edge) and 2.0 ns for k = 3. These were the best of 0, 0.5, 1, 1.5, 2 and 3 ns at TIMER 110, taken per k, at tt and ff. At ss C2's charge set the tails instead, and the same sweep there favoured 0 ns for k = 1 and 1.5 ns for k = 3.
+
+Worst step with TIMER 110, from `python3 -m model.prestep` on the three files:
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| No pre-step (as built) | 325.0 | 729.0 | 357.0 |
+| Kick into vctrl, nominal code (the planned leg) | 353.0 | 745.0 | 357.0 |
+| Kick into C2, nominal code | 317.0 | 469.0 | 357.0 |
+| Kick into C2, RC-timed code | 317.0 | 385.0 | 357.0 |
+| Kick into C2, exact charge | 313.0 | 337.0 | 357.0 |
+| Offset held by k | 297.0 | 729.0 | 261.0 |
+| Offset held, kick into C2, RC-timed code | 281.0 | 385.0 | 261.0 |
+| Offset held, kick into C2, exact charge | 273.0 | 337.0 | 261.0 |
+
+The fractional loop alone needs 185.1, 269.0 and 137.2 ns without a pre-step, 173.0, 183.1 and 129.0 ns with the RC-timed kick into C2, and 125.0, 173.0 and 91.1 ns with the exact charge.
+
+TIMER is one register for every corner. With the offset held and the RC-timed kick into C2, the sweep over 60 to 200 and then 112 to 124 in steps of 2 gives these worst steps (ns).
+
+| TIMER | tt | ss | ff |
+|---|---|---|---|
+| 110 | 281.0 | 385.0 | 261.0 |
+| 116 | 285.0 | 341.0 | 273.0 |
+| 118 | 289.0 | 329.0 | 277.0 |
+| 120 | 293.0 | 285.0 | 281.0 |
+| 124 | 301.0 | 293.0 | 289.0 |
+
+TIMER 120 with both changes is the best common value, with 293 ns at tt, 285 ns at ss and 281 ns at ff. That is within the specification's 300 ns in the model, but not with the 20 ns of margin that the plan keeps, and none of it is built. Taken alone, the best TIMER is 112 at tt (277.0 ns), 70 at ff (197.0 ns) and 120 at ss, where k = 0 steps (23 to 24) still leave C2 short below 120. With the exact charge the best TIMER is 90 at tt (233.0 ns), 120 at ss (283.2 ns) and 60 at ff (169.0 ns), so even a perfect pre-step does not bring ss within 280 ns, because C2 must settle to a few tens of ppm before the slower integer loop takes over.
+
+This is the second recorded attempt on the settling row. The changes need a kick leg from the pump to the filter's C2 node with an RC one-shot for its length (charge_pump, loop_filter and pll_core), and the offset code held after int_mode by k together with TIMER 120 and the kick code in the logic. None of these circuits or the logic is changed here, so the as-built figures stay 325, 729 and 357 ns.
+
+### Pre-step, second attempt
+
+The planned kick through R/4 makes every corner slower or no faster (353, 745 and 357 ns against 325, 729 and 357 ns). Driven into C2's node, the same nominal code gives 317, 469 and 357 ns, and the RC-timed code 317, 385 and 357 ns, because the kick no longer lifts vctrl by I·R/4 and no longer gathers phase that the loop must unwind. A kick leg into vctrl is therefore not worth building, and a kick into C2's node is, together with the offset hold above. This is the second recorded attempt on the pre-step.
+
+### Offset codes, second attempt
+
+With the offset held by k the first integer errors stay at 18.7 ps at tt, 15.9 ps at ss and 24.2 ps at ff (20.9, 18.2 and 27.4 ps as built), while the tails of k = 1, 2 and 3 fall to 21, 37 and 31 ns at tt and 17, 29 and 15 ns at ff. The first error is set before the hold acts, by the zero-accumulator edge's error in fractional mode. Codes that null that edge in the model (`python3 -m model.compare FILE` on the same files) need 0.7 to 2.2 LSB more sink for k = 1, 0.5 to 2.7 for k = 2 and 1.2 to 4.7 LSB more source for k = 3 over the three corners, so no single correction by k and N fits every corner. The loop run's twin also disagrees with the transistors at this level. In the final sign-off run's loop entries (schematic, channel 21), the transistor zero-accumulator edges sit 7.4 to 9.9 ps later than the twin's over the last six fractional periods at ss, against 2.6 to 3.5 ps at tt and 3.1 to 3.5 ps at ff, and the pump bench's own edge figure is within 2.35 ps. The model's nulling currents are therefore not used to change the codes. What decides the row is a transistor loop run of a k = 3 channel, which was not made here. This is the second recorded attempt on the model's offset codes.
+
+## Jitter, second attempt
+
+`python3 -m model.budget` on the same files splits the jitter by source (model estimate from simulated device noise, integer mode, 10 kHz to 62.5 MHz).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Jitter at 3.125 GHz, ps | 5.480 | 6.897 | 4.399 |
+| Jitter at 3.25 GHz, ps | 5.641 | 6.506 | 4.439 |
+| Ring, pump and resistor at the worse carrier, ps | 5.488, 0.425, 1.233 | 6.731, 0.495, 1.422 | 4.303, 0.349, 1.031 |
+| Ring below and above the integer crossover, ps | 3.558 and 4.172 (6.51 MHz) | 4.345 and 5.132 (5.30 MHz) | 2.812 and 3.252 (6.96 MHz) |
+| Ring reduction for 5 ps | 1.11 dB | 2.99 dB | none needed |
+| Ring reduction for the 4 ps stretch row | 3.24 dB | 5.18 dB | 0.97 dB |
+
+The ring's free-running phase noise falls 20 dB a decade from 1 MHz up, so most of its share comes from just above the integer crossover. A faster integer loop (pump current times a², R divided by a, so that the zero and third pole keep their ratios) lowers the ss figure to 6.22 ps at a = 1.25, 5.75 ps at 1.5 and 5.13 ps at 2, where the integer margin falls to 53.6° under the specification's 55°. The bandwidth alone cannot meet the row, and it also runs against the 5 MHz integer loop of the specification.
+
+The ring is the lever. A ring built of twice as many devices in parallel with twice the bank capacitance runs at the same frequency with twice the current, and its phase noise falls by 3 dB, because both the thermal and the flicker noise charge scale with the devices while the signal charge does too. The ss corner needs 2.99 dB (1.99 times the ring current) for 5 ps, and 4 dB would give about 4.5 ps. The ring takes 0.18 mW at ss and 0.26 mW at tt in band 10, so 2.5 times that keeps the whole design far under the specification's 12 mW. The change is a circuit change (ring_vco, its bank and output stage and the load that it puts on vctrl), so it is not made here, and no ring run with it exists. This is the second recorded attempt on the jitter row, and it stays at 5.64, 6.90 and 4.44 ps until the ring is rebuilt.
+

@@ -53,3 +53,18 @@ ngspice once stopped with "timestep too small" at a vctrl step, because rounding
 ## Open points
 
 The range has little margin at its ends. At ss band 15 reaches 4.084 GHz against 4.0 GHz, and at ff band 0 starts at 2.377 GHz against 2.5 GHz. Because of that, the 4.0 GHz channel at ss locks 86.7 mV above the window's middle, near the window monitor's upper tap. Faster top bands would need lighter switches in the bank or a lighter load on p3 and n3, and either moves the other end of the range. Phase noise and the supply and temperature crossings were not run.
+
+## Lock margin, second attempt
+
+The window monitor's taps and vpreset come from one ladder on vdd, so the window's middle moves with the supply: vpreset is 0.3088 V at ss (0.665 V) and 0.3413 V at ff (0.735 V), and the upper tap is 0.4037 V at ss. `python3 -m model.window` on the final sign-off run's parameter files gives each channel's lock point against these, first with the file's bands (chosen nearest 0.325 V by benches/characterise.py) and then with the band that the band search picks, the one whose frequency at vpreset lies nearest the target. These are model figures from the schematic ring curves in those files.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Largest distance from vpreset, file's bands | 40.9 mV (channel 26) | 101.4 mV (channel 32) | 71.3 mV (channel 20) |
+| Largest distance from vpreset, band search's rule | 40.7 mV (channel 26) | 101.3 mV (channel 32) | 71.5 mV (channel 20) |
+| Channel 32 to the upper tap | 126.7 mV | -6.4 mV (beyond it) | 107.7 mV |
+| Speed change of the end band for a 60 mV offset | | band 15 +2.41 % | band 0 -0.88 % |
+
+The choice rule changes two channels at ss (21 moves from band 10 to 11 and 29 from band 14 to 15), which brings them to 42 and 60 mV from vpreset, but it cannot move the two end channels, because channel 32 at ss already uses band 15 and channel 20 at ff band 0. The residue that the drift handling uses does not help either, since no band lies beyond them. Measured from vpreset rather than from 0.325 V, the ss offset is 101 mV and the ff offset 71 mV, both over the 60 mV that the plan aims for, and at ss channel 32 locks 6.4 mV above the upper tap, so the monitor will report it high from the first sample after lock.
+
+Only the ring can meet the row. Band 15 must run 2.4 % faster at ss at the same vctrl, and band 0 0.9 % slower at ff, for example through lighter bank switches or a lighter load on p3 and n3, as the open points above say. The two ends pull against each other, so both must be met in one sizing. That is a circuit change and is not made here. This is the second recorded attempt on the lock margin (the bank's resize, which gave 63 mV before the restoring stage slowed the ring, was the first), and the best figure stays 86.7 mV from 0.325 V at ss in the ring bench, which is 101 mV from the supply-scaled vpreset in the model.
