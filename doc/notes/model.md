@@ -217,5 +217,5 @@ With the offset held by k the first integer errors stay at 18.7 ps at tt, 15.9 p
 
 The ring's free-running phase noise falls 20 dB a decade from 1 MHz up, so most of its share comes from just above the integer crossover. A faster integer loop (pump current times a², R divided by a, so that the zero and third pole keep their ratios) lowers the ss figure to 6.22 ps at a = 1.25, 5.75 ps at 1.5 and 5.13 ps at 2, where the integer margin falls to 53.6° under the specification's 55°. The bandwidth alone cannot meet the row, and it also runs against the 5 MHz integer loop of the specification.
 
-The ring is the lever. A ring built of twice as many devices in parallel with twice the bank capacitance runs at the same frequency with twice the current, and its phase noise falls by 3 dB, because both the thermal and the flicker noise charge scale with the devices while the signal charge does too. The ss corner needs 2.99 dB (1.99 times the ring current) for 5 ps, and 4 dB would give about 4.5 ps. The ring takes 0.18 mW at ss and 0.26 mW at tt in band 10, so 2.5 times that keeps the whole design far under the specification's 12 mW. The change is a circuit change (ring_vco, its bank and output stage and the load that it puts on vctrl), so it is not made here, and no ring run with it exists. This is the second recorded attempt on the jitter row, and it stays at 5.64, 6.90 and 4.44 ps until the ring is rebuilt.
+The ring is the lever. A ring built of twice as many devices in parallel, with twice the bank capacitance, runs at the same frequency with twice the current. The noise currents of the parallel devices add in power while the charge swung at each node doubles, so the phase noise falls by 3 dB, in the flicker region as in the thermal one. The ss corner needs 2.99 dB (1.99 times the ring current) for 5 ps, and 4 dB would give about 4.5 ps. The ring takes 0.18 mW at ss and 0.26 mW at tt in band 10 (ring bench, schematic), so 2.5 times that keeps the whole design far under the specification's 12 mW. The change is a circuit change (ring_vco, its bank and output stage and the load that it puts on vctrl), so it is not made here, and no ring run with it exists. This is the second recorded attempt on the jitter row, and it stays at 5.64, 6.90 and 4.44 ps until the ring is rebuilt.
 
