@@ -247,3 +247,17 @@ A replay of the table rule in Python on the three tt ring tables, outside the lo
 The loss-of-reference detector drops pfd_en four or five divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 55 mV in that time (behavioural loop at ff, 9.7 ns), against the 40 mV that the design review's DR9 allows, so that budget holds only in integer mode (16 mV).
 
 The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip until another channel's trip has moved the table, or loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
+
+## Lock timer, second attempt
+
+TIMER stays 110 in the RTL. The model's sweeps on the final sign-off run's parameter files (`python3 -m model.prestep FILE`, model figures) show why no value serves the logic as it is, and which value would serve with two changes.
+
+| Logic and pump as | Best TIMER and worst step, tt | ss | ff |
+|---|---|---|---|
+| built (TIMER 110) | 325.0 ns | 729.0 ns | 357.0 ns |
+| offset held after int_mode by k | 120, 285.0 ns | 170, 385.0 ns | 80, 209.0 ns |
+| offset held, and an RC-timed pre-step kick into C2 | 112, 277.0 ns | 120, 285.0 ns | 70, 197.0 ns |
+
+With both changes TIMER 120 gives 293.0, 285.0 and 281.0 ns at tt, ss and ff, the best common value, which is inside the specification's 300 ns but short of 20 ns of margin. Below 120 at ss a step into a k = 0 channel switches before C2 has settled, and settling then grows by about 6 ns a cycle. The two changes are the offset code held after int_mode for 0.5, 1.0 and 2.0 ns for k = 1, 2 and 3, and a kick code for a pump leg into C2's node, with TIMER reset to 120. They are for the logic and the pump and are not made here. This is the second recorded attempt on the TIMER default.
+
+The window monitor meets one case that the drift sequence cannot serve. At ss channel 32 locks in band 15 at 0.410 V, 6.4 mV above the upper tap (0.4037 V at 0.665 V), so vctrl_high is set at every sample once the channel locks, and there is no faster band to step to. A trip there is refused, because the running channel's residue is the one the search measured, and the sequence never steps beyond band 15, so it does not preset and re-acquire the same band without end. At ff channel 20 locks in band 0, 71 mV below vpreset, with the same limit at the other end.
