@@ -61,9 +61,10 @@ Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=31
 * matching amplifier
 * It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
 * The pair and its loads are long and wide, because their threshold mismatch sets the replica's offset from vctrl (4 mV sigma).
+* The pair's 120 nm channel raises the tail, which keeps the output side saturated near 0.14 V at ss. At 80 nm it fell into triode there and left the replica 11 mV above vctrl.
 Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=120n nfin=4
-Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=80n nfin=32
-Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=80n nfin=32
+Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=120n nfin=21
+Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=120n nfin=21
 Namp_load1 amp_diode amp_diode vss vss nmos_slvt l=160n nfin=16
 Namp_load2 bias_n amp_diode vss vss nmos_slvt l=160n nfin=16
 Ccomp bias_n rep_mid {0.1p*cscale}
@@ -100,9 +101,18 @@ Nsink4b sink4_mid bias_n vss vss nmos_slvt l=120n nfin=16
 Nsink4s sink_sum offset4 sink4 vss nmos_slvt l=20n nfin=4
 
 * sink enable
-* rvt devices in series keep the leakage out of vctrl low in integer mode at 105 C.
+* The pull switch opens in integer mode whatever the code, and its inner node is then tied to the dump node.
+* With only the inner switch open, a sinking code left 1 nA flowing out of vctrl at 105 C.
+Noffset5_n offset5_n offset5 vss vss nmos_lvt l=20n nfin=1
+Noffset5_p offset5_n offset5 vdd vdd pmos_lvt l=20n nfin=1
+Nsink_gate_n1 sink_gate offset5_n vss vss nmos_lvt l=20n nfin=1
+Nsink_gate_n2 sink_gate frac_n vss vss nmos_lvt l=20n nfin=1
+Nsink_gate_p1 sink_gate_mid offset5_n vdd vdd pmos_lvt l=20n nfin=2
+Nsink_gate_p2 sink_gate frac_n sink_gate_mid vdd pmos_lvt l=20n nfin=2
 Nsink_on sink_on frac sink_sum vss nmos_rvt l=20n nfin=8
-Nsink_pull vctrl offset5 sink_on vss nmos_rvt l=20n nfin=8
+Nsink_pull vctrl sink_gate sink_on vss nmos_rvt l=20n nfin=8
+Nsink_tie_n sink_on frac_n dump vss nmos_lvt l=20n nfin=1
+Nsink_tie_p sink_on frac dump vdd pmos_lvt l=20n nfin=1
 
 * pushing offset cells, I_ref/50 a fin
 * Each cell copies the reference stack. rvt switches keep the leakage of unused cells low at 105 C.
@@ -135,6 +145,10 @@ Npush_out2 push_out_mid push_gate vdd vdd pmos_lvt l=120n nfin=4
 * It opens in integer mode and holds the mirror's leakage into vctrl low at 105 C. One fin at 40 nm drops about as much as the up switch,
 * which keeps the pushed current in step with the fractional current near the top of the window at ss.
 Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=1
+* integer-mode tie
+* The open push switch sees no voltage when its drain sits on the dump node, which stops 0.16 nA of leakage into vctrl at 105 C.
+Npush_tie_n push_drain frac_n dump vss nmos_lvt l=20n nfin=1
+Npush_tie_p push_drain frac dump vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw1 ref_mid vss 0.15f
@@ -192,4 +206,7 @@ Cw52 sink4 vss 0.15f
 Cw53 sink4_mid vss 0.15f
 Cw54 sink_sum vss 0.15f
 Cw55 sink_on vss 0.15f
+Cw56 offset5_n vss 0.15f
+Cw57 sink_gate vss 0.15f
+Cw58 sink_gate_mid vss 0.15f
 .ends
