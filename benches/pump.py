@@ -182,6 +182,9 @@ ENABLE = 0.3e-9
 LEAK_SAMPLE = 0.2e-9
 SKEWS = (-8e-12, 8e-12)
 CHARGE_WINDOW = (-0.4e-9, 1.6e-9)
+# The counters of the divide-by-4 run as well on uncompared edges 1 ns apart, which shortens every
+# seed's run by 3 ns. The full-period run keeps the reference's own spacing for the ripple.
+COUNT_SPACING = 1e-9
 SEEDS = range(1, 31)
 MISMATCH_CELLS = ["mode_divider", "pfd", "charge_pump", "loop_filter"]
 # reltol and node shunt, tried in turn until the operating point converges
@@ -189,10 +192,11 @@ SETTINGS = (("1e-4", "1e12"), ("1e-4", "1e11"), ("1e-4", "1e10"), ("1e-3", "1e12
 
 
 def clock_pwl(edges, period, ramp=20e-12):
-    """PWL text of a clock from rising-edge times, high for half the period"""
+    """PWL text of a clock from rising-edge times, high for half the period or half the gap to the next edge"""
     points = ["0 0"]
-    for edge in edges:
-        fall = edge + period / 2
+    for index, edge in enumerate(edges):
+        gap = edges[index + 1] - edge if index + 1 < len(edges) else period
+        fall = edge + min(period, gap) / 2
         points += [f"{edge - ramp / 2:.6e} 0", f"{edge + ramp / 2:.6e} {{vdd}}",
                    f"{fall - ramp / 2:.6e} {{vdd}}", f"{fall + ramp / 2:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
@@ -203,14 +207,31 @@ def comparison_times(count):
     return [FIRST_EDGE + index * T_REF_INTEGER for index in range(count)]
 
 
-def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0]):
-    # fb follows ref by one skew through each integer period
-    ref, fb = [], []
-    for cycle in range(4 * len(skews)):
-        edge = FIRST_EDGE + cycle * T_REF_FRACTIONAL
-        ref.append(edge)
-        fb.append(edge + skews[cycle // 4])
-    compared = comparison_times(len(skews))
+def edge_times(count, fractional=False, full_period=False):
+    """Reference edges of a static deck, with the group of each, and the edges that the detector compares.
+
+    In integer mode the three uncompared edges of a group follow 2, 3 and 4 ns after the compared
+    one unless the run must hold whole reference periods."""
+    edges, groups, compared = [], [], []
+    at = FIRST_EDGE
+    for group in range(count):
+        compared.append(at)
+        if fractional:
+            offsets = [0.0]
+        elif full_period:
+            offsets = [index * T_REF_FRACTIONAL for index in range(4)]
+        else:
+            offsets = [0.0] + [T_REF_FRACTIONAL + index * COUNT_SPACING for index in range(3)]
+        edges += [at + offset for offset in offsets]
+        groups += [group] * len(offsets)
+        at += T_REF_FRACTIONAL if fractional else offsets[-1] + (T_REF_FRACTIONAL if full_period else COUNT_SPACING)
+    return edges, groups, compared
+
+
+def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0], fractional=False):
+    # fb follows ref by one skew through each group
+    ref, groups, compared = edge_times(len(skews), fractional, full_period)
+    fb = [edge + skews[group] for edge, group in zip(ref, groups)]
     stop = compared[-1] + (T_REF_INTEGER + CHARGE_WINDOW[0] if full_period else CHARGE_WINDOW[1])
 
     # Every node has a shunt to ground, 1 Tohm unless the operating point needs less.
@@ -225,6 +246,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     # clocks, start and enable through kit inverters
     lines += [f"Vrefsrc refsrc 0 {clock_pwl(ref, T_REF_FRACTIONAL)}",
               f"Vfbsrc fbsrc 0 {clock_pwl(fb, T_REF_FRACTIONAL)}",
+              f"Vstart start_in 0 {{vdd}}" if fractional else
               f"Vstart start_in 0 pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + 20e-12:.4e} 0)",
               f"Venable enable_in 0 pwl(0 {{vdd}} {ENABLE:.4e} {{vdd}} {ENABLE + 20e-12:.4e} 0)"]
     for name in ("ref", "fb"):
@@ -233,7 +255,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
                   f"Cw_{name}b {name}b 0 0.15f", f"Cw_{name} {name} 0 2f"]
     lines += ["Xstart 0 vdd start_in start_n INVx1_ASAP7_75t_R", "Cw_start_n start_n 0 2f",
               "Xenable 0 vdd enable_in pfd_en INVx1_ASAP7_75t_R", "Cw_pfd_en pfd_en 0 2f"]
-    lines += ngrun.driven_inputs({"int_mode": "1", "low": "0"})
+    lines += ngrun.driven_inputs({"int_mode": "0" if fractional else "1", "low": "0"})
 
     # detector path, pump and filter
     # Vcharge and Vleak are ammeters for the pump's charge and for the preset switches' leakage into the filter.
@@ -262,17 +284,17 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     return "\n".join(lines)
 
 
-def period_charges(window_charges, charge_current, leak_current, ring_current):
-    """Net charge into the filter over a whole integer period for each window charge.
+def period_charges(window_charges, charge_current, leak_current, ring_current, period=T_REF_INTEGER):
+    """Net charge into the filter over a whole comparison period for each window charge.
 
     The window holds the pulses; for the rest of the period the pump's idle current at the operating
     point stands in, and the preset leakage less the ring's input current flows all period."""
     window_charges = np.asarray(window_charges, dtype=float)
-    rest = T_REF_INTEGER - (CHARGE_WINDOW[1] - CHARGE_WINDOW[0])
+    rest = period - (CHARGE_WINDOW[1] - CHARGE_WINDOW[0])
     values = [charge_current, leak_current, ring_current]
-    if window_charges.size == 0 or not all(math.isfinite(v) for v in values):
-        raise ValueError("missing charge or current")
-    return window_charges + charge_current * rest + (leak_current - ring_current) * T_REF_INTEGER
+    if window_charges.size == 0 or not all(math.isfinite(v) for v in values) or rest < -1e-15:
+        raise ValueError("missing charge or current, or a period shorter than the charge window")
+    return window_charges + charge_current * rest + (leak_current - ring_current) * period
 
 
 def zero_crossing(skews, charges):
@@ -297,15 +319,16 @@ def worst_and_3sigma(values):
     return float(np.max(np.abs(values))), float(abs(values.mean()) + 3 * values.std(ddof=1))
 
 
-def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False):
-    """Static phase error of one netlist: skew of zero net charge, the slope, and the log"""
+def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False, fractional=False):
+    """Static phase error of one netlist: skew of zero net charge, the slope, and the measures"""
     # Seven seeds at tt find no operating point with 1 Tohm on every node, and 100 or 10 Gohm
     # finds one (10 Gohm moves the nominal static error by 0.04 ps at tt). The nominal deck and
     # most seeds at ff need reltol 1e-3, which moves the nominal error at tt by 0.002 ps but
     # gives a charge slope 14 % low.
     for setting in SETTINGS:
         try:
-            log = ngrun.run(static_deck(skews, full_period=full_period, setting=setting), corner, name, netlist=netlist)
+            deck = static_deck(skews, full_period=full_period, setting=setting, fractional=fractional)
+            log = ngrun.run(deck, corner, name, netlist=netlist)
             break
         except SimError as error:
             if "operating point" not in str(error) or setting == SETTINGS[-1]:
@@ -314,7 +337,8 @@ def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=Fal
                        "on every node, trying the next setting")
     found = ngrun.measures(log, ["i_charge", "i_leak"] + [f"q{index}" for index in range(len(skews))])
     window = [found[f"q{index}"] for index in range(len(skews))]
-    charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current)
+    period = T_REF_FRACTIONAL if fractional else T_REF_INTEGER
+    charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current, period)
     skew, slope = zero_crossing(skews, charges)
     return skew, slope, found
 
@@ -481,6 +505,23 @@ def print_figures(figures):
         print(f"{name} = {value:.5g}", flush=True)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def pair_figures(pair_skew, pair_slope, offsets):
+    """Edge shift of an equal pulse pair in fractional mode, and the worst code's edge error with it added"""
+    errors = [value for name, value in offsets.items() if name.startswith("edge_error_")]
+    if not errors or not all(math.isfinite(e) for e in errors) or not math.isfinite(pair_skew):
+        raise ValueError("no edge errors of the codes, or a value that is not finite")
+    if pair_slope <= 0:
+        raise ValueError("fractional charge slope is not positive")
+    shift = pair_skew * 1e12
+    return {"pair_edge_error_ps": shift, "icp_frac_ua": pair_slope * 1e6,
+            "offset_pair_edge_error_ps": max(abs(error + shift) for error in errors)}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
@@ -497,13 +538,21 @@ def main():
             print(f"N = {n}, k = {k}, ratio {4 * n + k}: code {abs(code)}, {'sink' if code > 0 else 'push'}")
         return 0
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = mark = cpu_seconds()
+
+    def stage_done(text):
+        nonlocal mark
+        now = cpu_seconds()
+        say(BENCH, f"{text} took {now - mark:.1f} CPU s")
+        mark = now
 
     # offset codes of the table
     table = read_offset_table(RTL.read_text())
     say(BENCH, f"offset currents of {len(table)} table codes over {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V, {corner.name}")
     vctrl, currents = measure_offsets(corner, table)
-    print_figures(offset_figures(vctrl, currents, table))
+    offsets = offset_figures(vctrl, currents, table)
+    print_figures(offsets)
+    stage_done("offset sweeps")
     if args.offsets_only:
         return 0
 
@@ -512,6 +561,7 @@ def main():
     band, vlock, kvco, ring_current = ring_gain(corner, target)
     print_figures({"spur_band": band, "spur_vctrl_v": vlock, "kvco_ghz_per_v": kvco / 1e9,
                    "ring_input_na": ring_current * 1e9})
+    stage_done("ring gain")
 
     # nominal static error and ripple
     netlist = corner.netlist if corner.under_signoff else ngrun.own_netlist(static_deck(SKEWS))
@@ -523,6 +573,13 @@ def main():
     print_figures({"static_error_nominal_ps": skew * 1e12, "icp_int_ua": slope * 1e6,
                    "leakage_error_ps": -idle * T_REF_INTEGER / slope * 1e12,
                    "ripple_uv": ripple * 1e6, "spur_dbc": spur_dbc(kvco, ripple)})
+    stage_done("nominal run")
+
+    # equal pulse pairs in fractional mode
+    say(BENCH, f"equal pulse pairs in fractional mode, code 0, {corner.name}")
+    pair_skew, pair_slope, _ = run_static(corner, "pair_fractional", netlist, ring_current, fractional=True)
+    print_figures(pair_figures(pair_skew, pair_slope, offsets))
+    stage_done("fractional pair run")
 
     # seeds
     cells = [cell for cell in args.mismatch.split(",") if cell]
@@ -545,9 +602,8 @@ def main():
                    f"{prefix}static_error_sigma_ps": errors.std(ddof=1) * 1e12,
                    f"{prefix}static_error_ps": worst, f"{prefix}static_error_3sigma_ps": spread})
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    print_figures({"cpu_minutes": cpu / 60})
+    stage_done(f"{len(seeds)} seeds")
+    print_figures({"cpu_minutes": (cpu_seconds() - start) / 60})
     return 0
 
 

@@ -189,3 +189,60 @@ def test_missing_sweep_fails(tmp_path):
     garbled.write_text("0.2 1e-6\n0.225 1e-6\n")
     with pytest.raises(SimError):
         pump.read_sweep(garbled, 11)
+
+
+def test_period_charge_of_a_fractional_period():
+    charges = pump.period_charges([1e-16, -2e-16], -1e-11, 2e-12, 5e-12, period=2e-9)
+    assert charges == pytest.approx([1e-16 - 3e-12 * 2e-9, -2e-16 - 3e-12 * 2e-9])
+    with pytest.raises(ValueError):
+        pump.period_charges([1e-16], 0.0, 0.0, 0.0, period=1e-9)
+
+
+def test_edge_times_of_each_deck():
+    edges, groups, compared = pump.edge_times(2)
+    assert edges == pytest.approx([1e-9, 3e-9, 4e-9, 5e-9, 6e-9, 8e-9, 9e-9, 10e-9])
+    assert groups == [0, 0, 0, 0, 1, 1, 1, 1]
+    assert compared == pytest.approx([1e-9, 6e-9])
+    edges, groups, compared = pump.edge_times(2, full_period=True)
+    assert edges == pytest.approx([1e-9 + 2e-9 * index for index in range(8)])
+    assert compared == pytest.approx(pump.comparison_times(2))
+    edges, groups, compared = pump.edge_times(2, fractional=True)
+    assert edges == pytest.approx([1e-9, 3e-9])
+    assert groups == [0, 1]
+    assert compared == pytest.approx([1e-9, 3e-9])
+
+
+def test_clock_falls_halfway_to_a_close_edge():
+    text = pump.clock_pwl([1e-9, 3e-9, 4e-9], 2e-9, ramp=0.0)
+    points = text[len("pwl("):-1].split()
+    times = [float(value) for value in points[0::2]]
+    assert times[1:] == pytest.approx([1e-9, 1e-9, 2e-9, 2e-9, 3e-9, 3e-9, 3.5e-9, 3.5e-9,
+                                       4e-9, 4e-9, 5e-9, 5e-9])
+
+
+def test_fractional_deck_holds_the_counters():
+    deck = pump.static_deck(pump.SKEWS, fractional=True)
+    assert "Vstart start_in 0 {vdd}" in deck
+    assert "Vint_mode_in int_mode_in 0 {vdd*(1-0)}" in deck
+    integer = pump.static_deck(pump.SKEWS)
+    assert "Vint_mode_in int_mode_in 0 {vdd*(1-1)}" in integer
+    assert "Vstart start_in 0 pwl(" in integer
+
+
+def test_pair_figures_in_both_orders():
+    offsets = {"offset_r21_ua": -5.8, "edge_error_r21_ps": -1.0, "edge_error_r29_ps": 1.5}
+    figures = pump.pair_figures(2.5e-12, 80e-6, offsets)
+    assert figures["pair_edge_error_ps"] == pytest.approx(2.5)
+    assert figures["icp_frac_ua"] == pytest.approx(80)
+    assert figures["offset_pair_edge_error_ps"] == pytest.approx(4.0)
+    swapped = {"edge_error_r29_ps": 1.5, "edge_error_r21_ps": -1.0}
+    assert pump.pair_figures(-2.5e-12, 80e-6, swapped)["offset_pair_edge_error_ps"] == pytest.approx(3.5)
+
+
+def test_pair_figures_reject_bad_input():
+    with pytest.raises(ValueError):
+        pump.pair_figures(2.5e-12, 80e-6, {"offset_r21_ua": -5.8})
+    with pytest.raises(ValueError):
+        pump.pair_figures(math.nan, 80e-6, {"edge_error_r21_ps": -1.0})
+    with pytest.raises(ValueError):
+        pump.pair_figures(2.5e-12, -80e-6, {"edge_error_r21_ps": -1.0})
