@@ -141,8 +141,19 @@ dc Vctrl 0.14 0.52 0.005
 let ioff = i(vctrl)*1e6
 meas dc ioff_int29_ua find ioff at=0.325
 
+echo "charge_pump: integer mode, sinking code 30"
+alterparam code=30
+alterparam sign_out=1
+reset
+dc Vctrl 0.14 0.52 0.005
+let ileak = i(vctrl)*1e9
+meas dc ileak_int_sink30_014_na find ileak at=0.14
+meas dc ileak_int_sink30_na find ileak at=0.325
+meas dc ileak_int_sink30_052_na find ileak at=0.52
+
 echo "charge_pump: supply current at rest, reference and drivers included"
 alterparam code=0
+alterparam sign_out=0
 reset
 op
 let supply_int_ua = -i(vdd)*1e6
