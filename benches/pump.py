@@ -319,20 +319,19 @@ def worst_and_3sigma(values):
     return float(np.max(np.abs(values))), float(abs(values.mean()) + 3 * values.std(ddof=1))
 
 
-def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False, fractional=False,
-               settings=SETTINGS):
-    """Static phase error of one netlist: skew of zero net charge, the slope, the measures and the setting used"""
+def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False, fractional=False):
+    """Static phase error of one netlist: skew of zero net charge, the slope, and the measures"""
     # Seven seeds at tt find no operating point with 1 Tohm on every node, and 100 or 10 Gohm
     # finds one (10 Gohm moves the nominal static error by 0.04 ps at tt). The nominal deck and
     # most seeds at ff need reltol 1e-3, which moves the nominal error at tt by 0.002 ps but
     # gives a charge slope 14 % low.
-    for setting in settings:
+    for setting in SETTINGS:
         try:
             deck = static_deck(skews, full_period=full_period, setting=setting, fractional=fractional)
             log = ngrun.run(deck, corner, name, netlist=netlist)
             break
         except SimError as error:
-            if "operating point" not in str(error) or setting == settings[-1]:
+            if "operating point" not in str(error) or setting == SETTINGS[-1]:
                 raise
             say(BENCH, f"{name}: no operating point with reltol {setting[0]} and {setting[1]} ohm "
                        "on every node, trying the next setting")
@@ -341,7 +340,7 @@ def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=Fal
     period = T_REF_FRACTIONAL if fractional else T_REF_INTEGER
     charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current, period)
     skew, slope = zero_crossing(skews, charges)
-    return skew, slope, found, setting
+    return skew, slope, found
 
 
 # reference spur
@@ -567,7 +566,7 @@ def main():
     # nominal static error and ripple
     netlist = corner.netlist if corner.under_signoff else ngrun.own_netlist(static_deck(SKEWS))
     say(BENCH, f"static error without mismatch, two full periods, {corner.name}")
-    skew, slope, found, nominal_setting = run_static(corner, "static_nominal", netlist, ring_current, full_period=True)
+    skew, slope, found = run_static(corner, "static_nominal", netlist, ring_current, full_period=True)
     charges = period_charges([found["q0"], found["q1"]], found["i_charge"], found["i_leak"], ring_current)
     idle = found["i_charge"] + found["i_leak"] - ring_current
     ripple = ripple_at_lock(SKEWS, charges, corner.workdir)
@@ -578,7 +577,7 @@ def main():
 
     # equal pulse pairs in fractional mode
     say(BENCH, f"equal pulse pairs in fractional mode, code 0, {corner.name}")
-    pair_skew, pair_slope, _, _ = run_static(corner, "pair_fractional", netlist, ring_current, fractional=True)
+    pair_skew, pair_slope, _ = run_static(corner, "pair_fractional", netlist, ring_current, fractional=True)
     print_figures(pair_figures(pair_skew, pair_slope, offsets))
     stage_done("fractional pair run")
 
@@ -586,13 +585,9 @@ def main():
     cells = [cell for cell in args.mismatch.split(",") if cell]
     seeds = list(SEEDS)[:args.seeds]
 
-    # Seeds start from the setting that the nominal deck needed. Only ff needs a later one, where
-    # most seeds failed the earlier settings too, and each failed operating point costs several seconds.
-    seed_settings = SETTINGS[SETTINGS.index(nominal_setting):]
-
     def one_seed(seed):
         text, count = mismatch.apply(netlist, cells, seed)
-        result = run_static(seed_corner(corner, seed), "static_seed", text, ring_current, settings=seed_settings)
+        result = run_static(seed_corner(corner, seed), "static_seed", text, ring_current)
         say(BENCH, f"seed {seed}: {count} devices, static error {result[0] * 1e12:.3f} ps")
         return result[0]
 
