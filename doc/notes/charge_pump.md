@@ -15,6 +15,8 @@ The offset has two separate five-bit DACs, and offset5 picks one. Both flow only
 | Drawn out of vctrl (k = 1 and 2) | high | one-fin slices (1, 2, 4, 8, 16 fins) of the down sink's stack, gated by bias_n | 1/420.8 of the fractional current |
 | Pushed into vctrl (k = 3) | low | copies of the reference stack at I_ref/50 a fin, through a 12:4 PMOS mirror built like the up source | 1/1234 of the fractional current |
 
+The logic keeps the code through integer mode, so both DACs must stay shut there without leaking into vctrl. In integer mode the pull switch of the sinking DAC opens whatever offset5 says, because its gate is offset5 and frac together. The node between it and the enable switch, and the drain of the push switch, are then tied to the dump node by small transmission gates. Each open switch on vctrl therefore sees only the dump node's offset (under 0.5 mV), and with any code the pump's current into vctrl at rest is a few picoamperes at 0.325 V and under 0.2 nA from 0.14 to 0.52 V at every corner.
+
 The down sink has 420 fins in all, so a one-fin slice on bias_n is a 1/420 step of the fractional current at every vctrl, because the matching amplifier moves bias_n as the up source loses headroom. The push mirror uses the same device, length and current density as the up source, and its rvt series switch (one fin, 40 nm) drops about as much as the up switch, so the pushed current falls with vctrl as the fractional current does. The push step is finer than the sink step because the k = 3 codes need only a small current, while the sink step must still reach the largest code (ratio 21) within five bits.
 
 ## Ports
@@ -36,62 +38,67 @@ The logic's case table holds one code for every N and k. The codes are the neare
 
 ## Results
 
-These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X` (ff with `--jobs 2`, which runs two seeds at once). The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
+These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X`, on the present pump. The ff column comes from the pump before the amplifier and leakage changes of the design notes below, run with `--jobs 2` (two seeds at once); ff was not run again. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
 
 | Ratio | N | k | Code | Direction | Current tt / ss / ff (uA) | Edge error tt / ss / ff (ps) |
 |---|---|---|---|---|---|---|
-| 21 | 5 | 1 | 30 | drawn out | -5.804 / -4.569 / -7.674 | -1.00 / -0.97 / -0.66 |
-| 22 | 5 | 2 | 19 | drawn out | -3.683 / -2.914 / -4.867 | -0.80 / 0.36 / -0.65 |
-| 23 | 5 | 3 | 27 | pushed in | 1.795 / 1.429 / 2.378 | -0.79 / -1.65 / -0.84 |
-| 25 | 6 | 1 | 25 | drawn out | -4.840 / -3.818 / -6.399 | -1.65 / -1.37 / -1.40 |
+| 21 | 5 | 1 | 30 | drawn out | -5.804 / -4.569 / -7.674 | -1.01 / -0.99 / -0.66 |
+| 22 | 5 | 2 | 19 | drawn out | -3.683 / -2.914 / -4.867 | -0.81 / 0.37 / -0.65 |
+| 23 | 5 | 3 | 27 | pushed in | 1.795 / 1.429 / 2.378 | -0.79 / -1.66 / -0.84 |
+| 25 | 6 | 1 | 25 | drawn out | -4.840 / -3.818 / -6.399 | -1.65 / -1.39 / -1.40 |
 | 26 | 6 | 2 | 16 | drawn out | -3.105 / -2.470 / -4.101 | -0.93 / 0.41 / -0.85 |
-| 27 | 6 | 3 | 23 | pushed in | 1.543 / 1.232 / 2.038 | -1.08 / -2.23 / -0.97 |
-| 29 | 7 | 1 | 22 | drawn out | -4.263 / -3.369 / -5.633 | 1.56 / 2.07 / 1.55 |
+| 27 | 6 | 3 | 23 | pushed in | 1.543 / 1.232 / 2.038 | -1.08 / -2.24 / -0.97 |
+| 29 | 7 | 1 | 22 | drawn out | -4.262 / -3.369 / -5.633 | 1.56 / 2.08 / 1.55 |
 | 30 | 7 | 2 | 14 | drawn out | -2.718 / -2.167 / -3.589 | 0.30 / 1.15 / 0.24 |
-| 31 | 7 | 3 | 20 | pushed in | 1.349 / 1.079 / 1.780 | -1.11 / -2.35 / -0.94 |
+| 31 | 7 | 3 | 20 | pushed in | 1.349 / 1.079 / 1.780 | -1.11 / -2.36 / -0.94 |
 
 The measured step ratios and the worst edge error of each corner are these.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Fractional current at 0.325 V (uA) (fractional_ua) | 81.3 | 64.0 | 107.5 |
-| Sinking step over fractional current, mean over the window (sink_ratio) | 0.0023762 | 0.0023745 | 0.0023788 |
-| Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.80 | 0.87 | 0.58 |
-| Pushing step over fractional current, mean over the window (push_ratio) | 0.00080425 | 0.00081344 | 0.00081312 |
-| Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.12 | 0.05 | 0.10 |
-| Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.65 | 2.35 | 1.55 |
+| Sinking step over fractional current, mean over the window (sink_ratio) | 0.0023761 | 0.0023744 | 0.0023788 |
+| Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.80 | 0.90 | 0.58 |
+| Pushing step over fractional current, mean over the window (push_ratio) | 0.00080426 | 0.00081347 | 0.00081312 |
+| Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.12 | 0.07 | 0.10 |
+| Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.65 | 2.36 | 1.55 |
 
-The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over 2 ns around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. vctrl starts at 0.325 V on both filter capacitors. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
+The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over 2 ns around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. The nominal run holds whole 8 ns periods, for the ripple. In the seed runs the three uncompared reference edges of each period come 2, 3 and 4 ns after the compared one, which is all that the counters need, so the compared edges are 5 ns apart. vctrl starts at 0.325 V on both filter capacitors. The offset code is 0, which leaks no more than any other code in integer mode. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
 
-The reference spur comes from the nominal run. The two vctrl waveforms, each one integer period from 0.4 ns before its compared edge, are weighted so that their net charges cancel, which gives the ripple at lock. Its component at 125 MHz is V1, and the spur is 20 log10(Kvco V1 / (2 f_ref)) with f_ref = 125 MHz, the sideband of a narrow-band frequency modulation. Kvco is the slope of the loaded ring's tuning curve at the lock point of the 4.0 GHz channel, the highest gain on the range, from a short run of ring_vco over five vctrl steps in the first band found to reach it. The tt run stepped the ring through 1.2 ns plateaus from band 8. The bench now uses 2.4 ns plateaus from band 12, because band 8 at ss gave too few edges at 0.20 V in 1.2 ns.
+The same deck in fractional mode (int_mode low, the counters held by start_n, offset code 0) compares two successive reference edges, fb 8 ps early and then 8 ps late. The skew at which the net charge is zero is the shift that equal up and down pulses alone give the fractional pattern, and so the zero-accumulator edge (pair_edge_error_ps, positive late). The worst code's edge error with that shift added is offset_pair_edge_error_ps.
+
+The reference spur comes from the nominal run. The two vctrl waveforms, each one integer period from 0.4 ns before its compared edge, are weighted so that their net charges cancel, which gives the ripple at lock. Its component at 125 MHz is V1, and the spur is 20 log10(Kvco V1 / (2 f_ref)) with f_ref = 125 MHz, the sideband of a narrow-band frequency modulation. Kvco is the slope of the loaded ring's tuning curve at the lock point of the 4.0 GHz channel, the highest gain on the range, from a short run of ring_vco over five vctrl steps in the first band found to reach it, with 2.4 ns plateaus from band 12.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Static error without mismatch (ps) (static_error_nominal_ps) | -0.01 | 0.26 | 0.08 |
-| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.78 | 16.53 | 26.67 |
-| Share of leakage (ps) (leakage_error_ps) | 0.005 | 0.152 | 0.002 |
-| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.78 | 1.11 | 0.64 |
-| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.42 | 2.73 | 2.13 |
-| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.51 | 5.19 | 4.40 |
-| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.05 | 9.29 | 7.02 |
-| Band of the 4.0 GHz channel (spur_band) | 13 | 15 | 10 |
-| Its lock point (V) (spur_vctrl_v) | 0.350 | 0.381 | 0.285 |
-| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.93 | 2.31 | 2.86 |
-| Ring input current (nA) (ring_input_na) | -0.0061 | -0.0034 | -0.0024 |
-| Ripple at 125 MHz (uV) (ripple_uv) | 1.62 | 4.30 | 2.53 |
-| Reference spur (dBc), stretch -35 (spur_dbc) | -94.4 | -88.0 | -90.8 |
-| CPU minutes of the bench (cpu_minutes) | 13.6 | 11.6 | 25.6 |
+| Static error without mismatch (ps) (static_error_nominal_ps) | 0.007 | 0.077 | 0.080 |
+| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.71 | 16.49 | 26.67 |
+| Share of leakage (ps) (leakage_error_ps) | -0.0007 | -0.0008 | 0.0020 |
+| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.85 | 1.09 | 0.64 |
+| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.45 | 2.81 | 2.13 |
+| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.83 | 5.87 | 4.40 |
+| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.20 | 9.53 | 7.02 |
+| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 2.50 | 3.33 | not run |
+| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 81.27 | 64.70 | not run |
+| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 4.07 | 5.41 | not run |
+| Band of the 4.0 GHz channel (spur_band) | 12 | 15 | 10 |
+| Its lock point (V) (spur_vctrl_v) | 0.387 | 0.411 | 0.285 |
+| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.81 | 2.19 | 2.86 |
+| Ring input current (nA) (ring_input_na) | 0.0031 | 0.0008 | -0.0024 |
+| Ripple at 125 MHz (uV) (ripple_uv) | 1.76 | 1.83 | 2.53 |
+| Reference spur (dBc), stretch -35 (spur_dbc) | -94.1 | -95.9 | -90.8 |
+| CPU minutes of the bench (cpu_minutes) | 9.5 | 9.2 | 25.6 |
 
 The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for the paths, 4 ps for leakage at 105 C and 2.3 times a random sigma of 2.8 ps (the pump 2.4, the paths 1 and the detector 1 ps, summed as squares), against the specification's 15 ps. The nominal runs carry the systematic errors of the pump, the paths and the detector together.
 
 | Item | Budget (ps) | tt | ss | ff |
 |---|---|---|---|---|
-| Systematic, nominal run | 1.6 | 0.01 | 0.26 | 0.08 |
-| Leakage | 4 | 0.005 | 0.152 | 0.002 |
-| Sigma over 30 seeds | 2.8 | 2.42 | 2.73 | 2.13 |
-| Worst of 30 seeds | 15 | 4.51 | 5.19 | 4.40 |
+| Systematic, nominal run | 1.6 | 0.007 | 0.077 | 0.080 |
+| Leakage | 4 | -0.0007 | -0.0008 | 0.0020 |
+| Sigma over 30 seeds | 2.8 | 2.45 | 2.81 | 2.13 |
+| Worst of 30 seeds | 15 | 4.83 | 5.87 | 4.40 |
 
-Split runs at tt, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), give each block's share of the random part.
+Split runs at tt on the pump before the amplifier and leakage changes of the design notes below, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), gave each block's share of the random part. They were not run again.
 
 | Block with mismatch | Budget sigma (ps) | Sigma (ps) | Worst of 10 (ps) |
 |---|---|---|---|
@@ -99,27 +106,28 @@ Split runs at tt, with mismatch in one block and seeds 1 to 10 (`python3 benches
 | pfd | 1 | 0.72 | 1.45 |
 | mode_divider | 1 | 0.51 | 1.02 |
 
-The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole run. Ten seeds give a sigma to within about 25 %, and the filter's switches carry mismatch only in the whole run.
+The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole run of that pump. Ten seeds give a sigma to within about 25 %, and the filter's switches carry mismatch only in the whole run.
 
-Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, 7 seeds needed a lower shunt, 5 of them 10 Gohm. At ss every run converged with the first setting. At ff every run needed a lower shunt: 8 seeds converged with 100 Gohm, 1 with 10 Gohm, the nominal deck and 20 seeds with reltol 1e-3, and 1 seed with reltol 1e-3 and 10 Gohm.
+Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, seeds 1, 7 and 17 needed 100 Gohm. At ss every run converged with the first setting. At ff, on the former pump and with every setting tried from the first, every run needed a lower shunt: 8 seeds converged with 100 Gohm, 1 with 10 Gohm, the nominal deck and 20 seeds with reltol 1e-3, and 1 seed with reltol 1e-3 and 10 Gohm.
 
-The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula.
+The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula, and the pulse charges from its pulse deck (`python3 benches/ngrun.py benches/charge_pump_pulse_tb.sp X`), where kit inverters drive the switches with 50 ps pulses.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Up current, integer mode, 0.325 V (uA) (iup_int_0325_ua) | 20.44 | 16.1 | 26.98 |
+| Up current, integer mode, 0.325 V (uA) (iup_int_0325_ua) | 20.44 | 16.10 | 26.98 |
 | Up current, integer mode, 0.14 V (uA) (iup_int_014_ua) | 20.53 | 16.27 | 27.05 |
 | Up current, integer mode, 0.52 V (uA) (iup_int_052_ua) | 19.47 | 14.03 | 26.21 |
 | Up current, fractional mode, 0.325 V (uA) (iup_frac_0325_ua) | 80.98 | 63.13 | 107.1 |
-| Largest up and down difference, integer mode, 0.14 to 0.52 V (%) (mismatch_int_pct) | 0.1419 | 0.8426 | 0.07914 |
-| Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.166 | 1.026 | 0.09467 |
+| Largest up and down difference, integer mode, 0.14 to 0.52 V (%) (mismatch_int_pct) | 0.114 | 0.597 | 0.072 |
+| Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.130 | 0.621 | 0.085 |
 | Code 29 drawn out, 0.325 V (uA) (ioff_out29_ua) | 5.588 | 4.361 | 7.395 |
 | Code 29 pushed in, 0.325 V (uA) (ioff_in29_ua) | 1.908 | 1.505 | 2.537 |
-| Current into vctrl at rest, integer mode (uA) (ioff_int0_ua) | -2.285e-05 | -0.0003229 | -1.428e-05 |
-| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.001072 | 0.008668 | -0.004741 |
-| The same in fractional mode (fC) (qnet_frac_fc) | -0.07583 | -0.02454 | -0.08457 |
-| Supply current at rest, integer mode (uA) (supply_int_ua) | 89.21 | 70.01 | 118.1 |
-| Supply current at rest, fractional mode (uA) (supply_frac_ua) | 210.3 | 164.2 | 278.3 |
+| Current into vctrl at rest, integer mode, code 0 (uA) (ioff_int0_ua) | 7.9e-07 | -4.0e-07 | -3.6e-06 |
+| The same with sinking code 30 at 0.14, 0.325 and 0.52 V (nA) (ileak_int_sink30_014_na, ileak_int_sink30_na, ileak_int_sink30_052_na) | -0.0005, 0.0008, -0.061 | -0.193, -0.0005, -0.014 | 0.0066, -0.0042, -0.086 |
+| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.00091 | 0.0088 | -0.0046 |
+| The same in fractional mode (fC) (qnet_frac_fc) | -0.0758 | -0.0244 | -0.0846 |
+| Supply current at rest, integer mode (uA) (supply_int_ua) | 89.15 | 69.96 | 118.0 |
+| Supply current at rest, fractional mode (uA) (supply_frac_ua) | 210.2 | 164.2 | 278.3 |
 
 ## Design notes
 
@@ -141,18 +149,26 @@ The second run, with those mirrors, gave a sigma of 5.9 ps and a worst of 12.2 p
 
 With mismatch, several seeds found no operating point, and ngspice's gmin, source and transient stepping all failed. A shunt of 1 Tohm from every node to ground let seed 7 at tt through, and 100 or 10 Gohm some others. At tt, 10 Gohm moves the nominal static error by 0.04 ps. At ff even the nominal deck found none with any shunt, and converged with reltol 1e-3. At tt, reltol 1e-3 moves the nominal static error by 0.002 ps but gives a charge slope 14 % low, so it is the last setting tried. A transient operating point over 20 ns in 10 ps steps converged as well, but it left the pump 2 nA from rest, so it is not used. The first ff run stopped at seed 30, which needed reltol 1e-3 and 10 Gohm together, and that pair is now the last setting.
 
+In integer mode with a sinking code set, the pump drew 0.91 nA out of vctrl at 0.325 V and ss (0.93 and 1.09 nA at 0.14 and 0.52 V), against 0.32 nA with code 0, and 0.057 and 0.027 nA at tt and ff (the pump's own deck with sinking code 30, before the change below). The 1.9 to 2.35 nA into vctrl written down earlier came from the characterisation of an older pump. offset5 held the pull switch closed, so the rvt enable switch alone stood between vctrl and the sink cells, with all of vctrl across it, and the open push switch let 0.16 nA back into vctrl. At ss the code's share is about 0.44 ps of static error, which the pump bench did not see, because its static deck runs with code 0. The pull switch is now gated by frac as well, and in integer mode its inner node and the push switch's drain are tied to the dump node. The same deck then gives 0.0005 nA at 0.325 V and ss with code 30, 0.19 nA at 0.14 V, and at most 0.09 nA at tt and ff over the window, the same with code 0. This was the first recorded attempt on the pump's leakage with a code set.
+
+The fractional up and down currents differed by 1.03 % at 0.14 V and ss, over the 1 % budget for systematic match (0.84 % in integer mode), and the matching amplifier left the replica midpoint 10.8 mV above vctrl there. The amplifier's tail sits one source-gate drop above vctrl, about 0.25 V, while bias_n must stay near 0.20 V to drive the down sink. The output side of the 80 nm input pair therefore had only 45 mV across it and ran in triode, with little gain. A pair of 120 nm and 21 fins, about the gate area of 80 nm and 32 fins and so the same offset sigma, raises the tail by about 40 mV. The replica then sits 6.7 mV above vctrl at 0.14 V, and the largest difference over 0.14 to 0.52 V is 0.62 % (fractional) and 0.60 % (integer) at ss, 0.13 % at tt and 0.085 % at ff. Pairs of 100 nm with 26 fins and 160 nm with 16 fins gave 0.78 % at ss, and 120 nm with 24 fins 0.67 %. The longer pair leaves less headroom at the top of the window, where the replica's offset at 0.52 V and ss rises from 1.7 to 2.2 mV. The margin entry (`python3 benches/pll.py margin --corner X`) gives 59.74 and 59.63 degrees at tt and 60.47 and 60.36 degrees at ss with this pump. This was the first recorded attempt on the systematic match at ss.
+
+The pulse deck gave -0.076 fC for an equal up and down pair in fractional mode at tt, about 0.9 ps at 80 uA, but what it does to the zero-accumulator edge was not measured. The pump bench now runs its static deck in fractional mode too. With the detector's own pulses, equal pairs leave about -0.2 fC a reference period, and the fractional pattern settles 2.50 ps late at tt, 3.33 ps at ss and 2.01 ps at ff (pair_edge_error_ps). A fit through six compared edges at tt gave 2.47 ps. The shift adds to the codes' own edge errors, so the worst channel's zero-accumulator edge is 4.07 ps late at tt and 5.41 ps at ss (ratio 29), where the project's offset row allows the codes alone 2.5 ps. The pulse deck's inverter-driven pulses account for 0.94 ps of the shift at tt and 0.38 ps at ss, so most of it depends on the detector's edges at four times the current. The cause was not traced further. This was the first recorded attempt on the effect of the fractional pulse pair.
+
+The bench took 13.6, 11.6 and 25.6 CPU minutes at tt, ss and ff, and now prints the CPU time of each stage. At ss the offset sweeps took 7 s, the ring gain 33 s, the nominal run 50 s, the fractional pair run 9 s and the 30 seeds 455 s, so the seeds set the time. A seed's run at tt spends 90 % of its time loading the BSIM-CMG devices over about 2850 accepted points, and an operating point that fails costs several seconds before the next setting is tried. The seed runs now place the three uncompared reference edges of each integer period 1 ns apart, so each run is 3 ns shorter. On seeds 1 to 6 at tt and 1 to 4 at ss this took 162 CPU s against 196 s with 8 ns periods, and moved the static error by at most 0.065 ps (seed 1 at ss, 4.060 to 4.125 ps). The seeds were also made to start at the operating-point setting that the nominal deck needed, to skip the settings that most ff seeds failed before. On the present pump the nominal deck converges with the first setting at every corner, so that start changed nothing and was taken out again. The whole bench, with the fractional pair run added, then took 9.5 CPU minutes at tt, 9.2 at ss and ff was not run again. The times were taken on a machine shared with other simulations, one ngspice thread a run. This was the second recorded attempt on the bench's time. The first tried a larger step or a looser charge tolerance, which moved the nominal static error by 0.2 to 0.5 ps at tt and was not kept.
+
 ## Limits
 
-At ss the up and down currents differ by up to 0.84 % in integer mode and 1.03 % in fractional mode over 0.14 to 0.52 V, at the window's edges. The fractional figure is just over the pump's 1 % budget for systematic match. At 0.325 V they agree within 0.11 %.
+Equal up and down pulses in fractional mode put the zero-accumulator edge 2.0 to 3.3 ps late, on top of the codes' own edge errors, which uses more than the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The shift is nearly the same for every code, so the codes could take most of it, with about half a sinking step less for k = 1 and 2 and one or two pushing steps more for k = 3. That was not tried.
 
-In fractional mode an equal 50 ps up and down pair leaves -0.08 fC at tt and ff, about 1 ps at 80 uA, where the pump before the longer mirrors left 0.03 fC. The pump bench does not yet measure what this does to the zero-accumulator edge in the closed fractional loop.
+The pushing DAC is less linear than the sinking one, and the k = 3 codes leave the largest edge errors at ss (down to -2.36 ps against the 2.5 ps limit). At ss its partial codes carry 2 to 6 % more than their share of full scale, most near 0.45 V, because the push mirror runs at a lower current density than at full scale. The sinking DAC's partial codes are within 2 % of their share. Switching each pushing cell at the mirror's output, as the sinking DAC does, should remove most of this. That was not tried. Cell switches with widths in proportion to their cells (1 to 16 fins) were tried at ss, left the pushing codes as they were and raised the worst sinking edge error to 3.44 ps, so they were not kept.
 
-The pushing DAC is less linear than the sinking one, and the k = 3 codes leave the largest edge errors at ss (down to -2.35 ps against the 2.5 ps limit). At ss its partial codes carry 2 to 6 % more than their share of full scale, most near 0.45 V, because the push mirror runs at a lower current density than at full scale. The sinking DAC's partial codes are within 2 % of their share. Switching each pushing cell at the mirror's output, as the sinking DAC does, should remove most of this. That was not tried. Cell switches with widths in proportion to their cells (1 to 16 fins) were tried at ss, left the pushing codes as they were and raised the worst sinking edge error to 3.44 ps, so they were not kept.
+At ss the sigma of the static error over 30 seeds is 2.81 ps, at the 2.8 ps of its budget (2.73 ps before the amplifier change). The worst seed, 5.87 ps, is well inside the specification's 15 ps.
 
-The bench takes 11 to 14 CPU minutes a corner, about twice the 6 minutes planned. Each of the 30 seeds is a 10.6 ns transient at a 5 ps step with chgtol of 0.1 aC, which takes 18 to 26 s, and seeds that need a second setting take longer. A larger step or a looser charge tolerance moved the nominal static error by 0.2 to 0.5 ps at tt.
+The bench takes 9.2 and 9.5 at ss and tt, and took 25.6 at ff before these changes, CPU minutes a corner, against the 6 minutes planned.
 
 The larger gates on bias_p, bias_n and the extra-segment gate lines slow the gate switches that change the pump between 1x and 4x. The segment switches were widened from 2 to 8 fins, but the mode switch has not been run in the transistor loop with this pump.
 
-The matching amplifier and the dump buffer slew at 25 to 40 mV/ns. This was seen in a 0.38 V step of vctrl run outside the benches, which took over 10 ns to recover at ss. Ramps of the loop and single fractional kicks are far smaller.
+The matching amplifier and the dump buffer slew at 25 to 40 mV/ns. This was seen in a 0.38 V step of vctrl run outside the benches, which took over 10 ns to recover at ss. Ramps of the loop and single fractional kicks are far smaller. The longer amplifier pair was not checked for slewing.
 
 Start-up from zero supply and noise were not simulated.
