@@ -38,16 +38,16 @@ The logic's case table holds one code for every N and k. The codes are the neare
 
 ## Results
 
-These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X`, on the present pump. The ff column comes from the pump before the amplifier and leakage changes of the design notes below, run with `--jobs 2` (two seeds at once); ff was not run again. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
+These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X`, on the present pump. The ff run used one seed at a time, as the others did. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
 
 | Ratio | N | k | Code | Direction | Current tt / ss / ff (uA) | Edge error tt / ss / ff (ps) |
 |---|---|---|---|---|---|---|
-| 21 | 5 | 1 | 30 | drawn out | -5.804 / -4.569 / -7.674 | -1.01 / -0.99 / -0.66 |
+| 21 | 5 | 1 | 30 | drawn out | -5.804 / -4.569 / -7.674 | -1.01 / -0.99 / -0.67 |
 | 22 | 5 | 2 | 19 | drawn out | -3.683 / -2.914 / -4.867 | -0.81 / 0.37 / -0.65 |
 | 23 | 5 | 3 | 27 | pushed in | 1.795 / 1.429 / 2.378 | -0.79 / -1.66 / -0.84 |
 | 25 | 6 | 1 | 25 | drawn out | -4.840 / -3.818 / -6.399 | -1.65 / -1.39 / -1.40 |
 | 26 | 6 | 2 | 16 | drawn out | -3.105 / -2.470 / -4.101 | -0.93 / 0.41 / -0.85 |
-| 27 | 6 | 3 | 23 | pushed in | 1.543 / 1.232 / 2.038 | -1.08 / -2.24 / -0.97 |
+| 27 | 6 | 3 | 23 | pushed in | 1.543 / 1.232 / 2.038 | -1.08 / -2.24 / -0.98 |
 | 29 | 7 | 1 | 22 | drawn out | -4.262 / -3.369 / -5.633 | 1.56 / 2.08 / 1.55 |
 | 30 | 7 | 2 | 14 | drawn out | -2.718 / -2.167 / -3.589 | 0.30 / 1.15 / 0.24 |
 | 31 | 7 | 3 | 20 | pushed in | 1.349 / 1.079 / 1.780 | -1.11 / -2.36 / -0.94 |
@@ -59,7 +59,7 @@ The measured step ratios and the worst edge error of each corner are these.
 | Fractional current at 0.325 V (uA) (fractional_ua) | 81.3 | 64.0 | 107.5 |
 | Sinking step over fractional current, mean over the window (sink_ratio) | 0.0023761 | 0.0023744 | 0.0023788 |
 | Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.80 | 0.90 | 0.58 |
-| Pushing step over fractional current, mean over the window (push_ratio) | 0.00080426 | 0.00081347 | 0.00081312 |
+| Pushing step over fractional current, mean over the window (push_ratio) | 0.00080426 | 0.00081347 | 0.00081313 |
 | Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.12 | 0.07 | 0.10 |
 | Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.65 | 2.36 | 1.55 |
 
@@ -71,32 +71,32 @@ The reference spur comes from the nominal run. The two vctrl waveforms, each one
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Static error without mismatch (ps) (static_error_nominal_ps) | 0.007 | 0.077 | 0.080 |
-| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.71 | 16.49 | 26.67 |
-| Share of leakage (ps) (leakage_error_ps) | -0.0007 | -0.0008 | 0.0020 |
-| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.85 | 1.09 | 0.64 |
-| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.45 | 2.81 | 2.13 |
-| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.83 | 5.87 | 4.40 |
-| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.20 | 9.53 | 7.02 |
-| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 2.50 | 3.33 | not run |
-| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 81.27 | 64.70 | not run |
-| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 4.07 | 5.41 | not run |
-| Band of the 4.0 GHz channel (spur_band) | 12 | 15 | 10 |
-| Its lock point (V) (spur_vctrl_v) | 0.387 | 0.411 | 0.285 |
-| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.81 | 2.19 | 2.86 |
-| Ring input current (nA) (ring_input_na) | 0.0031 | 0.0008 | -0.0024 |
-| Ripple at 125 MHz (uV) (ripple_uv) | 1.76 | 1.83 | 2.53 |
-| Reference spur (dBc), stretch -35 (spur_dbc) | -94.1 | -95.9 | -90.8 |
-| CPU minutes of the bench (cpu_minutes) | 9.5 | 9.2 | 25.6 |
+| Static error without mismatch (ps) (static_error_nominal_ps) | 0.007 | 0.077 | -0.070 |
+| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.71 | 16.49 | 26.92 |
+| Share of leakage (ps) (leakage_error_ps) | -0.0007 | -0.00081 | -5.2e-06 |
+| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.85 | 1.09 | 0.60 |
+| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.45 | 2.81 | 2.19 |
+| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.83 | 5.87 | 4.28 |
+| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.20 | 9.53 | 7.17 |
+| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 2.50 | 3.33 | 2.01 |
+| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 81.27 | 64.70 | 107.01 |
+| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 4.07 | 5.41 | 3.56 |
+| Band of the 4.0 GHz channel (spur_band) | 12 | 15 | 9 |
+| Its lock point (V) (spur_vctrl_v) | 0.387 | 0.411 | 0.270 |
+| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.81 | 2.19 | 2.76 |
+| Ring input current (nA) (ring_input_na) | 0.0031 | 0.0008 | 0.0022 |
+| Ripple at 125 MHz (uV) (ripple_uv) | 1.76 | 1.83 | 2.66 |
+| Reference spur (dBc), stretch -35 (spur_dbc) | -94.1 | -95.9 | -90.6 |
+| CPU minutes of the bench (cpu_minutes) | 9.5 | 9.2 | 21.0 |
 
 The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for the paths, 4 ps for leakage at 105 C and 2.3 times a random sigma of 2.8 ps (the pump 2.4, the paths 1 and the detector 1 ps, summed as squares), against the specification's 15 ps. The nominal runs carry the systematic errors of the pump, the paths and the detector together.
 
 | Item | Budget (ps) | tt | ss | ff |
 |---|---|---|---|---|
-| Systematic, nominal run | 1.6 | 0.007 | 0.077 | 0.080 |
-| Leakage | 4 | -0.0007 | -0.0008 | 0.0020 |
-| Sigma over 30 seeds | 2.8 | 2.45 | 2.81 | 2.13 |
-| Worst of 30 seeds | 15 | 4.83 | 5.87 | 4.40 |
+| Systematic, nominal run | 1.6 | 0.007 | 0.077 | -0.070 |
+| Leakage | 4 | -0.0007 | -0.00081 | -5.2e-06 |
+| Sigma over 30 seeds | 2.8 | 2.45 | 2.81 | 2.19 |
+| Worst of 30 seeds | 15 | 4.83 | 5.87 | 4.28 |
 
 Split runs at tt on the pump before the amplifier and leakage changes of the design notes below, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), gave each block's share of the random part. They were not run again.
 
@@ -108,7 +108,7 @@ Split runs at tt on the pump before the amplifier and leakage changes of the des
 
 The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole run of that pump. Ten seeds give a sigma to within about 25 %, and the filter's switches carry mismatch only in the whole run.
 
-Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, seeds 1, 7 and 17 needed 100 Gohm. At ss every run converged with the first setting. At ff, on the former pump and with every setting tried from the first, every run needed a lower shunt: 8 seeds converged with 100 Gohm, 1 with 10 Gohm, the nominal deck and 20 seeds with reltol 1e-3, and 1 seed with reltol 1e-3 and 10 Gohm.
+Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt, seeds 1, 7 and 17 needed 100 Gohm. At ss every run converged with the first setting. At ff the nominal deck, the fractional pair run and 10 seeds converged with the first setting, 1 seed with 100 Gohm, 13 with 10 Gohm and 6 with reltol 1e-3, so 39 operating points failed before a setting held.
 
 The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula, and the pulse charges from its pulse deck (`python3 benches/ngrun.py benches/charge_pump_pulse_tb.sp X`), where kit inverters drive the switches with 50 ps pulses.
 
@@ -155,7 +155,7 @@ The fractional up and down currents differed by 1.03 % at 0.14 V and ss, over th
 
 The pulse deck gave -0.076 fC for an equal up and down pair in fractional mode at tt, about 0.9 ps at 80 uA, but what it does to the zero-accumulator edge was not measured. The pump bench now runs its static deck in fractional mode too. With the detector's own pulses, equal pairs leave about -0.2 fC a reference period, and the fractional pattern settles 2.50 ps late at tt, 3.33 ps at ss and 2.01 ps at ff (pair_edge_error_ps). A fit through six compared edges at tt gave 2.47 ps. The shift adds to the codes' own edge errors, so the worst channel's zero-accumulator edge is 4.07 ps late at tt and 5.41 ps at ss (ratio 29), where the project's offset row allows the codes alone 2.5 ps. The pulse deck's inverter-driven pulses account for 0.94 ps of the shift at tt and 0.38 ps at ss, so most of it depends on the detector's edges at four times the current. The cause was not traced further. This was the first recorded attempt on the effect of the fractional pulse pair.
 
-The bench took 13.6, 11.6 and 25.6 CPU minutes at tt, ss and ff, and now prints the CPU time of each stage. At ss the offset sweeps took 7 s, the ring gain 33 s, the nominal run 50 s, the fractional pair run 9 s and the 30 seeds 455 s, so the seeds set the time. A seed's run at tt spends 90 % of its time loading the BSIM-CMG devices over about 2850 accepted points, and an operating point that fails costs several seconds before the next setting is tried. The seed runs now place the three uncompared reference edges of each integer period 1 ns apart, so each run is 3 ns shorter. On seeds 1 to 6 at tt and 1 to 4 at ss this took 162 CPU s against 196 s with 8 ns periods, and moved the static error by at most 0.065 ps (seed 1 at ss, 4.060 to 4.125 ps). The seeds were also made to start at the operating-point setting that the nominal deck needed, to skip the settings that most ff seeds failed before. On the present pump the nominal deck converges with the first setting at every corner, so that start changed nothing and was taken out again. The whole bench, with the fractional pair run added, then took 9.5 CPU minutes at tt, 9.2 at ss and ff was not run again. The times were taken on a machine shared with other simulations, one ngspice thread a run. This was the second recorded attempt on the bench's time. The first tried a larger step or a looser charge tolerance, which moved the nominal static error by 0.2 to 0.5 ps at tt and was not kept.
+The bench took 13.6, 11.6 and 25.6 CPU minutes at tt, ss and ff, and now prints the CPU time of each stage. At ss the offset sweeps took 7 s, the ring gain 33 s, the nominal run 50 s, the fractional pair run 9 s and the 30 seeds 455 s, so the seeds set the time. A seed's run at tt spends 90 % of its time loading the BSIM-CMG devices over about 2850 accepted points, and an operating point that fails costs several seconds before the next setting is tried. The seed runs now place the three uncompared reference edges of each integer period 1 ns apart, so each run is 3 ns shorter. On seeds 1 to 6 at tt and 1 to 4 at ss this took 162 CPU s against 196 s with 8 ns periods, and moved the static error by at most 0.065 ps (seed 1 at ss, 4.060 to 4.125 ps). The seeds were also made to start at the operating-point setting that the nominal deck needed, to skip the settings that most ff seeds failed before. On the present pump the nominal deck converges with the first setting at every corner, so that start changed nothing and was taken out again. At ff the seeds took 1100 CPU s against 455 and 473 s at ss and tt, most of the difference in the 39 operating points that failed before a setting held. The whole bench, with the fractional pair run added, then took 9.5 CPU minutes at tt, 9.2 at ss and 21.0 at ff. The times were taken on a machine shared with other simulations, one ngspice thread a run. This was the second recorded attempt on the bench's time. The first tried a larger step or a looser charge tolerance, which moved the nominal static error by 0.2 to 0.5 ps at tt and was not kept.
 
 ## Limits
 
@@ -165,7 +165,7 @@ The pushing DAC is less linear than the sinking one, and the k = 3 codes leave t
 
 At ss the sigma of the static error over 30 seeds is 2.81 ps, at the 2.8 ps of its budget (2.73 ps before the amplifier change). The worst seed, 5.87 ps, is well inside the specification's 15 ps.
 
-The bench takes 9.2 and 9.5 at ss and tt, and took 25.6 at ff before these changes, CPU minutes a corner, against the 6 minutes planned.
+The bench takes 9.2 to 21.0 CPU minutes a corner, against the 6 minutes planned.
 
 The larger gates on bias_p, bias_n and the extra-segment gate lines slow the gate switches that change the pump between 1x and 4x. The segment switches were widened from 2 to 8 fins, but the mode switch has not been run in the transistor loop with this pump.
 
