@@ -145,7 +145,7 @@ Npush_out2 push_out_mid push_gate vdd vdd pmos_lvt l=120n nfin=4
 * It opens in integer mode and holds the mirror's leakage into vctrl low at 105 C. One fin at 40 nm drops about as much as the up switch,
 * which keeps the pushed current in step with the fractional current near the top of the window at ss.
 Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=1
-* integer-mode tie
+* tie the push drain in integer mode
 * The open push switch sees no voltage when its drain sits on the dump node, which stops 0.16 nA of leakage into vctrl at 105 C.
 Npush_tie_n push_drain frac_n dump vss nmos_lvt l=20n nfin=1
 Npush_tie_p push_drain frac dump vdd pmos_lvt l=20n nfin=1
