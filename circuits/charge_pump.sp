@@ -61,7 +61,7 @@ Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=31
 * matching amplifier
 * It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
 * The pair and its loads are long and wide, because their threshold mismatch sets the replica's offset from vctrl (4 mV sigma).
-* The pair's 120 nm channel raises the tail by 27 mV, which keeps the output side out of triode near 0.14 V at ss. At 80 nm it had 45 mV there and left the replica 11 mV above vctrl.
+* The pair's 120 nm channel raises the tail by 27 mV, which gives the output side 72 mV near 0.14 V at ss. At 80 nm it had 45 mV there, ran in triode and left the replica 11 mV above vctrl.
 Namp_tail amp_tail bias_p vdd vdd pmos_lvt l=120n nfin=4
 Namp_in_rep amp_diode rep_mid amp_tail vdd pmos_slvt l=120n nfin=21
 Namp_in_ctrl bias_n vctrl amp_tail vdd pmos_slvt l=120n nfin=21
