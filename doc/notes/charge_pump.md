@@ -155,7 +155,7 @@ The fractional up and down currents differed by 1.03 % at 0.14 V and ss, over th
 
 The pulse deck gave -0.076 fC for an equal up and down pair in fractional mode at tt, about 0.9 ps at 80 uA, but what it does to the zero-accumulator edge was not measured. The pump bench now runs its static deck in fractional mode too. With the detector's own pulses, equal pairs leave about -0.2 fC a reference period, and the fractional pattern settles 2.50 ps late at tt, 3.33 ps at ss and 2.01 ps at ff (pair_edge_error_ps). A fit through six compared edges at tt gave 2.47 ps. The shift adds to the codes' own edge errors, so the worst channel's zero-accumulator edge is 4.07 ps late at tt and 5.41 ps at ss (ratio 29), where the project's offset row allows the codes alone 2.5 ps. Ammeters on the pump's output switches in the same deck at tt, with both skews at zero, show where it arises. The up switch delivered 3.03 fC and the down switch drew 3.23 fC, 37.4 and 39.9 ps of their currents, while in integer mode both carried 0.787 fC (38.0 ps). The detector's up pulse was 0.47 ps narrower than its dn pulse, which explains about 0.5 ps. The rest comes from the pump's steering at four times the current. It was not traced further, but the source drains, which must swing further at that current while the switches change over, are the likely place. The pulse deck, with kit inverters on the switches and 50 ps pulses, gives 0.94 ps at tt and 0.38 ps at ss. No fix was tried. This was the first recorded attempt on the effect of the fractional pulse pair.
 
-The bench took 13.6, 11.6 and 25.6 CPU minutes at tt, ss and ff, and now prints the CPU time of each stage. At ss the offset sweeps took 7 s, the ring gain 33 s, the nominal run 50 s, the fractional pair run 9 s and the 30 seeds 455 s, so the seeds set the time. A seed's run at tt spends 90 % of its time loading the BSIM-CMG devices over about 2850 accepted points, and an operating point that fails costs several seconds before the next setting is tried. The seed runs now place the three uncompared reference edges of each integer period 1 ns apart, so each run is 3 ns shorter. On seeds 1 to 6 at tt and 1 to 4 at ss this took 162 CPU s against 196 s with 8 ns periods, and moved the static error by at most 0.065 ps (seed 1 at ss, 4.060 to 4.125 ps). The seeds were also made to start at the operating-point setting that the nominal deck needed, to skip the settings that most ff seeds failed before. On the present pump the nominal deck converges with the first setting at every corner, so that start changed nothing and was taken out again. At ff the seeds took 1100 CPU s against 455 and 473 s at ss and tt, most of the difference in the 39 operating points that failed before a setting held. The whole bench, with the fractional pair run added, then took 9.5 CPU minutes at tt, 9.2 at ss and 21.0 at ff. The times were taken on a machine shared with other simulations, one ngspice thread a run. This was the second recorded attempt on the bench's time. The first tried a larger step or a looser charge tolerance, which moved the nominal static error by 0.2 to 0.5 ps at tt and was not kept.
+The bench took 13.6, 11.6 and 25.6 CPU minutes at tt, ss and ff, and now prints the CPU time of each stage. At ss the offset sweeps took 7 s, the ring gain 33 s, the nominal run 50 s, the fractional pair run 9 s and the 30 seeds 455 s, so the seeds set the time. A static run without mismatch at tt spends 90 % of its time loading the BSIM-CMG devices over about 2850 accepted points, and an operating point that fails costs several seconds before the next setting is tried. The seed runs now place the three uncompared reference edges of each integer period 1 ns apart, so each run is 3 ns shorter. On seeds 1 to 6 at tt and 1 to 4 at ss this took 162 CPU s against 196 s with 8 ns periods, and moved the static error by at most 0.065 ps (seed 1 at ss, 4.060 to 4.125 ps). The seeds were also made to start at the operating-point setting that the nominal deck needed, to skip the settings that most ff seeds failed before. On the present pump the nominal deck converges with the first setting at every corner, so that start changed nothing and was taken out again. At ff the seeds took 1100 CPU s against 455 and 473 s at ss and tt, most of the difference in the 39 operating points that failed before a setting held. The whole bench, with the fractional pair run added, then took 9.5 CPU minutes at tt, 9.2 at ss and 21.0 at ff. The times were taken on a machine shared with other simulations, one ngspice thread a run. This was the second recorded attempt on the bench's time. The first tried a larger step or a looser charge tolerance, which moved the nominal static error by 0.2 to 0.5 ps at tt and was not kept.
 
 ## Limits
 
