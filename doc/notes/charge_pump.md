@@ -151,7 +151,7 @@ With mismatch, several seeds found no operating point, and ngspice's gmin, sourc
 
 In integer mode with a sinking code set, the pump drew 0.91 nA out of vctrl at 0.325 V and ss (0.93 and 1.09 nA at 0.14 and 0.52 V), against 0.32 nA with code 0, and 0.057 and 0.027 nA at tt and ff (the pump's own deck with sinking code 30, before the change below). The 1.9 to 2.35 nA into vctrl written down earlier came from the characterisation of an older pump. offset5 held the pull switch closed, so the rvt enable switch alone stood between vctrl and the sink cells, with all of vctrl across it, and the open push switch let 0.16 nA back into vctrl. At ss the code's share is about 0.44 ps of static error, which the pump bench did not see, because its static deck runs with code 0. The pull switch is now gated by frac as well, and in integer mode its inner node and the push switch's drain are tied to the dump node. The same deck then gives 0.0005 nA at 0.325 V and ss with code 30, 0.19 nA at 0.14 V, and at most 0.09 nA at tt and ff over the window, the same with code 0. This was the first recorded attempt on the pump's leakage with a code set.
 
-The fractional up and down currents differed by 1.03 % at 0.14 V and ss, over the 1 % budget for systematic match (0.84 % in integer mode), and the matching amplifier left the replica midpoint 10.8 mV above vctrl there. The amplifier's tail sits one source-gate drop above vctrl, about 0.25 V, while bias_n must stay near 0.20 V to drive the down sink. The output side of the 80 nm input pair therefore had only 45 mV across it and ran in triode, with little gain. A pair of 120 nm and 21 fins, about the gate area of 80 nm and 32 fins and so the same offset sigma, raises the tail by 27 mV at 0.14 V and ss, which leaves 72 mV across the output side. The replica then sits 6.7 mV above vctrl at 0.14 V, and the largest difference over 0.14 to 0.52 V is 0.62 % (fractional) and 0.60 % (integer) at ss, 0.13 % at tt and 0.085 % at ff. Pairs of 100 nm with 26 fins and 160 nm with 16 fins gave 0.78 % at ss, and 120 nm with 24 fins 0.67 %. The longer pair leaves less headroom at the top of the window, where the replica's offset at 0.52 V and ss rises from 1.7 to 2.2 mV. The margin entry (`python3 benches/pll.py margin --corner X`) gives 59.74 and 59.63 degrees at tt and 60.47 and 60.36 degrees at ss with this pump. This was the first recorded attempt on the systematic match at ss.
+The fractional up and down currents differed by 1.03 % at 0.14 V and ss, over the 1 % budget for systematic match (0.84 % in integer mode), and the matching amplifier left the replica midpoint 10.8 mV above vctrl there. The amplifier's tail sits one source-gate drop above vctrl, about 0.25 V, while bias_n must stay near 0.20 V to drive the down sink. The output side of the 80 nm input pair therefore had only 45 mV across it and ran in triode, with little gain. A pair of 120 nm and 21 fins, about the gate area of 80 nm and 32 fins and so the same offset sigma, raises the tail by 27 mV at 0.14 V and ss, which leaves 72 mV across the output side. The replica then sits 6.7 mV above vctrl at 0.14 V, and the largest difference over 0.14 to 0.52 V is 0.62 % (fractional) and 0.60 % (integer) at ss, 0.13 % at tt and 0.085 % at ff. Pairs of 100 nm with 26 fins and 160 nm with 16 fins gave 0.78 % at ss, and 120 nm with 24 fins 0.67 %. The longer pair leaves less headroom at the top of the window, where the replica's offset at 0.52 V and ss rises from 1.7 to 2.2 mV. The margin entry (`python3 benches/pll.py margin --corner X`) gives 59.74 and 59.63 degrees at tt, 60.47 and 60.36 degrees at ss and 59.90 and 59.82 degrees at ff with this pump (fractional and integer). This was the first recorded attempt on the systematic match at ss.
 
 The pulse deck gave -0.076 fC for an equal up and down pair in fractional mode at tt, about 0.9 ps at 80 uA, but what it does to the zero-accumulator edge was not measured. The pump bench now runs its static deck in fractional mode too. With the detector's own pulses, equal pairs leave about -0.2 fC a reference period, and the fractional pattern settles 2.50 ps late at tt, 3.33 ps at ss and 2.01 ps at ff (pair_edge_error_ps). A fit through six compared edges at tt gave 2.47 ps. The shift adds to the codes' own edge errors, so the worst channel's zero-accumulator edge is 4.07 ps late at tt and 5.41 ps at ss (ratio 29), where the project's offset row allows the codes alone 2.5 ps. Ammeters on the pump's output switches in the same deck at tt, with both skews at zero, show where it arises. The up switch delivered 3.03 fC and the down switch drew 3.23 fC, 37.4 and 39.9 ps of their currents, while in integer mode both carried 0.787 fC (38.0 ps). The detector's up pulse was 0.47 ps narrower than its dn pulse, which explains about 0.5 ps. The rest comes from the pump's steering at four times the current. It was not traced further, but the source drains, which must swing further at that current while the switches change over, are the likely place. The pulse deck, with kit inverters on the switches and 50 ps pulses, gives 0.94 ps at tt and 0.38 ps at ss. No fix was tried. This was the first recorded attempt on the effect of the fractional pulse pair.
 
