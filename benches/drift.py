@@ -40,6 +40,10 @@ LEAD = 1.5e-9
 SETTLE = 0.5e-9
 SPAN = 1.0e-9
 
+# Trips can step a channel this many bands from its calibrated band. The ff run from 0.735 V, 0 C
+# to 0.665 V, 105 C stepped three.
+REACH_BANDS = 3
+
 # supply and temperature move over RAMP and then hold for HOLD
 RAMP = 10e-6
 HOLD = 1e-6
@@ -176,13 +180,21 @@ def loop_parameters(corner):
 
 
 def bands_for_end(table, direction):
-    """The table's bands and the two above or below them that trips can reach"""
+    """The table's bands and the three above or below them that trips can reach"""
     used = {entry["band"] for entry in table.values()}
-    return sorted({b + step * direction for b in used for step in range(3)} & set(range(BANDS)))
+    return sorted({b + step * direction for b in used for step in range(REACH_BANDS + 1)} & set(range(BANDS)))
 
 
 def table_text(table):
     return " ".join(f"{r}:{e['band']}({e['residue']:+d})" for r, e in sorted(table.items()))
+
+
+def trip_text(trip):
+    side = "upper" if trip["side"] > 0 else "lower"
+    text = f"{side} tap at {trip['t_s'] * 1e6:.2f} us ({trip['vctrl_v']:.3f} V)"
+    if "preset_end_v" in trip:
+        text += f", band {trip['band_from']} to {trip['band_to']}, preset to {trip['preset_end_v']:.3f} V"
+    return text
 
 
 def run_end(p, table, start_curves, end_curves, cal_vdd, end, timer, preset):
@@ -195,8 +207,7 @@ def run_end(p, table, start_curves, end_curves, cal_vdd, end, timer, preset):
         result = drift.run_channel(p, ratio, table, ring, ramp, timer, preset, HOLD)
         results.append(result)
         worst = int(np.argmax(np.abs(result["cycle_hz"] / drift.channel_hz(ratio) - 1)))
-        trips = ", ".join(f"{t['band_from']} to {t['band_to']} at {t['t_s'] * 1e6:.2f} us "
-                          f"({t['vctrl_v']:.3f} V, preset to {t['preset_end_v']:.3f} V)" for t in result["trips"])
+        trips = ", ".join(trip_text(t) for t in result["trips"])
         say(BENCH, f"{vdd} V {temp:g} C ratio {ratio}: excursion {result['excursion_pct']:+.2f} % "
                    f"({result['phases'][worst]}), vctrl {result['vctrl_range_v'][0]:.3f} to "
                    f"{result['vctrl_range_v'][1]:.3f} V, {'held' if result['held'] else 'LOST'}; "
@@ -206,6 +217,8 @@ def run_end(p, table, start_curves, end_curves, cal_vdd, end, timer, preset):
     outside = []
     for result in results:
         for trip in result["trips"]:
+            if "table" not in trip:
+                continue
             ramp.set(trip["t_s"])
             supply = ramp.vdd(trip["t_s"])
             missed = []

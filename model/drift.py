@@ -282,6 +282,7 @@ def run_channel(p, ratio, table, ring, ramp, timer, preset, hold_s=1e-6, band_de
 
     loop = new_loop(table[ratio]["band"], True, 0.0)
     held = True
+    blocked = 0
     while True:
         # sample the window in integer mode
         consecutive, side, trip = 0, 0, None
@@ -299,12 +300,26 @@ def run_channel(p, ratio, table, ring, ramp, timer, preset, hold_s=1e-6, band_de
             vdd = ramp.vdd(loop.offset + local)
             v = loop.filter.vctrl()
             beyond = 1 if v > HIGH_FRACTION * vdd else -1 if v < LOW_FRACTION * vdd else 0
+            if not beyond:
+                blocked = 0
+            elif beyond == blocked:
+                beyond = 0
             consecutive = consecutive + 1 if beyond and beyond == side else (1 if beyond else 0)
             side = beyond
-            if consecutive >= TRIP_SAMPLES:
-                trip = loop.offset + local + SYNC_CYCLES * T_REF + T_REF / 2
-                loop.run(trip - loop.offset)
-                break
+            if consecutive < TRIP_SAMPLES:
+                continue
+            trip = loop.offset + local + SYNC_CYCLES * T_REF + T_REF / 2
+
+            # At the end of the bank the band cannot step, so the loop runs on where it is, and that
+            # tap is ignored until vctrl comes back between the taps.
+            band = table[ratio]["band"]
+            if band + side not in range(BANDS):
+                trips.append({"t_s": trip, "side": side, "vctrl_v": v, "band_from": band, "band_to": band})
+                notes.append(f"no band left toward the middle at {trip * 1e6:.2f} us")
+                blocked, consecutive, side, trip = side, 0, 0, None
+                continue
+            loop.run(trip - loop.offset)
+            break
         keep(loop)
         if trip is None:
             break
@@ -320,10 +335,6 @@ def run_channel(p, ratio, table, ring, ramp, timer, preset, hold_s=1e-6, band_de
         band = table[ratio]["band"]
         trips[-1]["band_to"] = band
         trips[-1]["table"] = table
-        if band == trips[-1]["band_from"]:
-            notes.append("no band left toward the middle")
-            held = False
-            break
         if band not in ring:
             raise ModelError(f"band {band} has no measured curve at both ends of the ramp")
         lf_state = loop.filter

@@ -232,6 +232,37 @@ def test_faster_ring_steps_down_and_relocks(p):
     assert -7.6 < result["excursion_pct"] < -5.0
 
 
+def test_top_band_beyond_the_upper_tap_holds_its_band(p):
+    # band 15 reaches 4.0 GHz only at 0.44 V, past the 0.425 V tap, with the residue just accepted
+    table = drift.calibrate(list(band_hz(np.arange(16), 0.325, 0.75)))
+    assert table[32] == {"band": 15, "residue": -18, "fail": False}
+    ramp = drift.Ramp(0.70, 0.70, 1e-6)
+    ring = drift.drifting_ring(curves(0.75), curves(0.75), ramp)
+    preset = {"r_switch_ohm": 2e3, "r_source_ohm": 3.1e3}
+    result = drift.run_channel(p, 32, table, ring, ramp, 110, preset, hold_s=0.2e-6)
+    assert result["held"], result["notes"]
+    assert len(result["trips"]) == 1
+    trip = result["trips"][0]
+    # eighth sample at 28.5 reference cycles, two synchroniser cycles, then the next rising edge
+    assert trip["side"] == 1 and trip["t_s"] == pytest.approx(31 * T_REF) and trip["band_to"] == 15
+    assert trip["vctrl_v"] == pytest.approx(0.44, abs=0.005)
+    assert result["notes"][0].startswith("no band left toward the middle")
+    assert bench.trip_text(trip) == "upper tap at 0.06 us (0.440 V)"
+
+
+def test_top_band_beyond_the_pump_range_loses_lock(p):
+    # band 15 reaches 4.0 GHz only at 0.54 V, past the pump's range
+    scale = 4.0e9 / float(band_hz(15, 0.54))
+    table = drift.calibrate(list(band_hz(np.arange(16), 0.325, scale)))
+    table[32] = dict(table[32], fail=False)
+    ramp = drift.Ramp(0.70, 0.70, 1e-6)
+    ring = drift.drifting_ring(curves(scale), curves(scale), ramp)
+    preset = {"r_switch_ohm": 2e3, "r_source_ohm": 3.1e3}
+    result = drift.run_channel(p, 32, table, ring, ramp, 110, preset, hold_s=0.2e-6)
+    assert not result["held"]
+    assert any("pump's range" in note for note in result["notes"])
+
+
 # bench helpers
 def corner(tmp_path, header):
     return SimpleNamespace(name="tt", vdd=0.7, temp=25.0, header=header, workdir=tmp_path)
@@ -254,11 +285,17 @@ def test_condition_header_without_supply_fails(tmp_path):
 
 def test_bands_that_trips_can_reach():
     table = {20: {"band": 4}, 21: {"band": 7}}
-    assert bench.bands_for_end(table, 1) == [4, 5, 6, 7, 8, 9]
-    assert bench.bands_for_end(table, -1) == [2, 3, 4, 5, 6, 7]
+    assert bench.bands_for_end(table, 1) == [4, 5, 6, 7, 8, 9, 10]
+    assert bench.bands_for_end(table, -1) == [1, 2, 3, 4, 5, 6, 7]
     assert bench.bands_for_end({20: {"band": 15}}, 1) == [15]
 
 
 def test_curve_points_follow_the_supply():
     assert bench.curve_points(0.70) == [0.22498, 0.32501, 0.42497]
     assert bench.curve_points(0.665) == [0.21373, 0.30876, 0.40372]
+
+
+def test_trip_text_with_and_without_a_preset():
+    trip = {"side": -1, "t_s": 2.5e-6, "vctrl_v": 0.2201, "band_from": 9, "band_to": 8, "preset_end_v": 0.3012}
+    assert bench.trip_text(trip) == "lower tap at 2.50 us (0.220 V), band 9 to 8, preset to 0.301 V"
+    assert bench.trip_text({"side": 1, "t_s": 1e-8, "vctrl_v": 0.44}) == "upper tap at 0.01 us (0.440 V)"
