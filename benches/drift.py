@@ -125,14 +125,19 @@ def sweep_curves(corner, bands, known, name):
         # Alternate the direction of the steps so that no step jumps across the range.
         levels = [v for v in curve_points(vdd) if (band, v) not in known]
         points += [(band, v) for v in (levels if index % 2 == 0 else levels[::-1])]
-    freqs, seconds = ring_points(corner, points, name) if points else ([], 0.0)
+    freqs, seconds = ring_points(corner, points, name, slow=True) if points else ([], 0.0)
     found = dict(known)
     found.update(zip(points, freqs))
     curves = {}
     for band in bands:
         v = curve_points(vdd)
         f = [found[(band, level)] for level in v]
-        if not all(math.isfinite(x) and x > 0 for x in f) or np.any(np.diff(f) <= 0):
+
+        # Leave out a band too slow to time in one span. The model fails later if a trip needs it.
+        if any(math.isnan(x) for x in f):
+            say(BENCH, f"band {band} at {vdd} V is slower than one cycle a span, left out")
+            continue
+        if not all(x > 0 for x in f) or np.any(np.diff(f) <= 0):
             raise DriftError(f"band {band} at {corner.name}, {vdd} V: curve {f} does not rise with vctrl")
         curves[band] = (v, f)
     return curves, seconds
@@ -207,7 +212,7 @@ def run_end(p, table, start_curves, end_curves, cal_vdd, end, timer, preset):
         result = drift.run_channel(p, ratio, table, ring, ramp, timer, preset, HOLD)
         results.append(result)
         worst = int(np.argmax(np.abs(result["cycle_hz"] / drift.channel_hz(ratio) - 1)))
-        trips = ", ".join(trip_text(t) for t in result["trips"])
+        trips = "; ".join(trip_text(t) for t in result["trips"])
         say(BENCH, f"{vdd} V {temp:g} C ratio {ratio}: excursion {result['excursion_pct']:+.2f} % "
                    f"({result['phases'][worst]}), vctrl {result['vctrl_range_v'][0]:.3f} to "
                    f"{result['vctrl_range_v'][1]:.3f} V, {'held' if result['held'] else 'LOST'}; "

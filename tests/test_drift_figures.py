@@ -299,3 +299,23 @@ def test_trip_text_with_and_without_a_preset():
     trip = {"side": -1, "t_s": 2.5e-6, "vctrl_v": 0.2201, "band_from": 9, "band_to": 8, "preset_end_v": 0.3012}
     assert bench.trip_text(trip) == "lower tap at 2.50 us (0.220 V), band 9 to 8, preset to 0.301 V"
     assert bench.trip_text({"side": 1, "t_s": 1e-8, "vctrl_v": 0.44}) == "upper tap at 0.01 us (0.440 V)"
+
+
+def test_curves_leave_out_a_band_too_slow_to_time(tmp_path, monkeypatch):
+    measured = {(4, 0.22498): math.nan, (4, 0.32501): 1.9e9, (4, 0.42497): 2.0e9,
+                (5, 0.22498): 2.0e9, (5, 0.32501): 2.1e9, (5, 0.42497): 2.2e9}
+
+    def fake(corner, points, name, slow=False):
+        assert slow
+        return [measured[point] for point in points], 1.5
+
+    monkeypatch.setattr(bench, "ring_points", fake)
+    found, seconds = bench.sweep_curves(corner(tmp_path, ""), [4, 5], {}, "test")
+    assert sorted(found) == [5] and seconds == 1.5
+    assert found[5] == ([0.22498, 0.32501, 0.42497], [2.0e9, 2.1e9, 2.2e9])
+
+
+def test_curve_that_falls_with_vctrl_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "ring_points", lambda corner, points, name, slow=False: ([2.2e9, 2.1e9], 1.0))
+    with pytest.raises(bench.DriftError):
+        bench.sweep_curves(corner(tmp_path, ""), [5], {(5, 0.32501): 2.15e9}, "test")
