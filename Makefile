@@ -23,7 +23,7 @@ ring:
 	ANNEX_RUN=$(BUILD)/ring-$(CORNER) $(PYTHON) benches/ring.py --corner $(CORNER) | tee $(BUILD)/ring_$(CORNER).txt
 
 # the other benches at one corner, as sign-off runs them
-spine pump power:
+spine pump power drift:
 	@mkdir -p $(BUILD)
 	ANNEX_RUN=$(BUILD)/$@-$(CORNER) $(PYTHON) benches/$@.py --corner $(CORNER) | tee $(BUILD)/$@_$(CORNER).txt
 

@@ -307,7 +307,7 @@ def main():
 
         say(BENCH, f"ramp to {vdd} V, {temp:g} C over {RAMP * 1e6:.0f} us, then {HOLD * 1e6:.0f} us held, "
                    f"{len(RATIOS)} channels")
-        starts = {b: start_curves[b] for b in bands}
+        starts = {b: start_curves[b] for b in bands if b in start_curves}
         results, outside = run_end(p, table, starts, end_curves, corner.vdd, (vdd, temp), timer, preset)
         end_worst = max(results, key=lambda r: abs(r["excursion_pct"]))
         lost = [r["ratio"] for r in results if not r["held"]]
