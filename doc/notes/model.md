@@ -142,6 +142,68 @@ The planned kick makes the worst step slower on the nominal file (361.0 ns again
 
 With the nominal file moved to the slow corner the fractional loop alone needs 275.1 ns, and no TIMER from 60 to 200 brings the hybrid loop within 280 ns, with or without the pre-step. A switch before the fractional loop has settled leaves the narrow loop a large error, and its settling time then grows by 6 ns for each reference cycle that the timer is shortened.
 
+## Drift after calibration
+
+The drift bench (`python3 benches/drift.py --corner X`, bench `drift` in the configuration) checks what happens when the supply and the die temperature move after the band search. It calibrates at the corner as the logic does, then moves the supply and temperature to each far end of the specification's range (0.665 V at 105 C and 0.735 V at 0 C), leaving out the end that is the corner's own point. Every figure that it prints comes from the model on ring curves measured from the schematic.
+
+### Ring and preset runs
+
+The ring is the loaded ring of the loop (ring, TSPC divider and spine driver with the 200 fF spine), driven through 100 Ω and C1, at the corner's process and at the supply and temperature of each point. One run counts every band at vpreset (0.4643 vdd). Each band in reach then gets three points, at the lower tap (0.3214 vdd), vpreset and the upper tap (0.6071 vdd) of its own supply. A band in reach is one of the table's bands or up to three bands beyond them in the direction of the drift. A band too slow to time in the 1 ns span is left out, and the bench fails if a trip needs it. The step is held to 3 ps, which moved the calibration curves at tt by 0.03 % at most against 2 ps.
+
+A DC run of loop_filter at each end gives the on-resistance of the preset switch on C1, with vctrl at either tap and C2's node held at the same level, and the larger of the two is used.
+
+### Model
+
+The search takes each band's count of divider edges over 256 reference cycles at vpreset and keeps the nearer of the two neighbouring bands, with its residue (count less 256), as the logic's successive approximation ends. The 13 channels are then run one at a time. Each starts locked in integer mode at its lock point. The supply and temperature move in a straight line over 10 µs and hold for 1 µs, and each band's curve at any moment is interpolated between its curves at the two points. The window monitor samples vctrl every fourth reference cycle against the taps of the supply at that moment. After 8 samples in a row beyond one tap and two cycles of synchroniser, the drift sequence runs:
+
+1. The drift is estimated from the running channel's residue. Its lock point sits at the tap, so the drift is the residue plus 15 counts beyond the upper tap, or less 15 beyond the lower (0.1 V at 0.6 per volt).
+2. The running channel steps one band toward the middle, and every other entry moves by the nearest whole number of bands (19 counts, 7.5 %) from its own residue less the drift.
+3. The band changes and the preset closes on the same reference edge, and the pump stops. For 32 reference cycles C1 and C2 are each tied through their preset switch to the ladder's node, whose source resistance is taken as 3.1 kΩ·rscale, the bound that the window monitor must meet.
+4. The channel is acquired again in fractional mode from the voltages that the preset left, and the lock timer (TIMER from the logic) switches it to integer mode.
+
+At either end of the bank the band cannot step, so the loop runs on in its band and that tap is ignored until vctrl comes back between the taps. The pump, the filter and the delays are the design's values scaled to the corner (Icp = 20 µA·vdd/0.70/rscale, R, C1 and C2 with rscale and cscale). The bench does not measure them.
+
+| Figure | Meaning |
+|---|---|
+| excursion_pct | largest departure from the channel of the output frequency averaged over one reference cycle, over every channel and both ends, in % |
+| lock_held | 1 if every channel ends locked in integer mode (the last 64 cycles within 100 ppm) with vctrl inside the pump's range (0.14 to 0.52 V) throughout, and the search passes every channel |
+| excursion_*_pct, lock_held_* | the same for one end |
+
+The bench also prints each channel's trips and, for every table that a trip moves, each entry whose predicted lock point then lies outside the taps, and the worst channel's excursion with the band step delayed by 6, 9 and 12 reference cycles into the preset.
+
+### Results
+
+Model figures on ring curves from the schematic, from `signoff sim signoff/annex_tile.toml drift --corner X`.
+
+| Corner | End | Excursion | Lock held | Trips | Moved entries outside the taps |
+|---|---|---|---|---|---|
+| tt | 0.665 V, 105 C | 5.14 % | yes | 11 | 0 |
+| tt | 0.735 V, 0 C | 5.04 % | yes | 6 | 0 |
+| ss | 0.735 V, 0 C | 7.44 % | yes | 20 | 0 |
+| ff | 0.665 V, 105 C | 3.77 % | yes | 31 | 5 |
+
+The bench prints excursion_pct = 5.142, 7.441 and 3.768 and lock_held = 1 at tt, ss and ff. It took 7.3, 4.0 and 5.0 CPU minutes (ring and switch runs 349, 190 and 254 s, model 90, 51 and 46 s). Every trip is a band step toward the middle except the one at ss described below.
+
+### Band step ahead of the preset
+
+The excursion misses the 5 % limit at tt and ss. The band steps on the edge on which the preset closes, but vctrl then falls with the preset's slow time constant, so the first reference cycle runs one whole band step away from the channel, less what C1 has lost through its switch. The band step is 6.6 to 6.8 % at tt, 7.5 to 8.8 % at ss and 4.5 to 5.5 % at ff, and the worst cycle average is 0.7 to 0.85 of it. Stepping the band after the preset has ended fails the same way, because the preset alone moves the frequency by the tap's distance (about 6 % at 0.6 per volt) before the band brings it back. A band step a few cycles into the preset splits the two. With the step delayed by 6 to 12 cycles the model gives 3.2 to 4.2 % at tt and ff but still 5.3 to 5.9 % at ss, where the band step is widest. Meeting 5 % at ss needs more than a delay, such as a finer band step or a preset that follows the band step within a cycle. The logic's rule (band and preset on one edge) is what the bench runs and what its figure gives.
+
+### Preset slower than its 32 cycles
+
+The preset switches of loop_filter measure 3.3 to 4.9 kΩ at the taps (rvt devices, four fins, at 0.665 to 0.735 V). With the ladder's 3.1 kΩ·rscale the slow time constant of C1 and C2 is 49 to 53 ns at tt, 74 ns at ss and 33 ns at ff, so 32 reference cycles leave 20 to 22 %, 31 % and 11 % of the step on C1. Reaching 5 mV from 120 mV would take 78 to 84 cycles at tt and 118 at ss. The fractional loop then acquires the rest, and every channel locked again, but a preset that ends 11 to 31 mV short of vpreset also moves the next lock point.
+
+### Table moves with nominal band steps
+
+The per-entry move uses 19 counts a band (7.5 %), but the measured band step is 14 to 12 counts at ff (5.5 to 4.5 %). At ff five moved entries predict lock points 10 to 17 mV beyond the upper tap (channels 26, 30 and 31 after channels 20, 22 and 23 drifted). At tt and ss no moved entry leaves the taps. The bench runs no request after the drift. Such a channel would lock in its band when it is requested, then trip and step again. The search measures both neighbouring bands of every channel, so each entry could keep its own band step in counts.
+
+### Lock point beyond the upper tap at ss
+
+At ss the 4.0 GHz channel calibrates in band 15 with a residue of -16 counts, so it locks at 0.410 V, beyond the upper tap of 0.404 V. The monitor trips 62 ns after the start with no band above. The model holds the band, and the channel stays locked until the drift toward 0.735 V, 0 C brings it below the lower tap and it steps down. The logic must also leave the band and the loop alone when no band is left toward the middle.
+
+### Bench runs that failed
+
+The first ff run stopped with "band 11 has no measured curve at both ends of the ramp". Its channels stepped three bands from 0.735 V, 0 C to 0.665 V, 105 C, and the bench had measured two beyond the table. It now measures three. The next tt run stopped with fewer than two edges in the span of band 2 at the lower tap, a band that no channel reaches at tt. A band too slow for the span is now left out, and a trip that needs it still stops the bench.
+
 ## Open rows after this release
 
 The whole sign-off run of the final circuits (doc/run_time.rst) gave settle_ns of 325, 729 and 357 ns at tt, ss and ff with TIMER 110, and 353, 745 and 357 ns with the pre-step. This is the first recorded attempt on the settling row. The fractional loop alone needs 185, 269 and 137 ns, the first integer errors of channels with k = 1, 2 and 3 reach about 20 ps under the linear offset rule, and the integer tails reach 93, 499 and 125 ns. The same run gave jitter_ps of 5.64, 6.90 and 4.44 ps, the first recorded attempt on the jitter row. The ring's free-running phase noise gives 5.3 of the 5.5 ps at 3.125 GHz and tt.
