@@ -24,7 +24,6 @@ from model.settle import ModelError  # noqa: E402
 BENCH = "drift"
 RATIOS = list(range(20, 33))
 BANDS = drift.BANDS
-SEGMENTS = [f"seg{k}" for k in reversed(range(BANDS - 1))]
 
 # far ends of the specification's supply and temperature ranges
 ENDS = [(0.665, 105.0), (0.735, 0.0)]
@@ -45,6 +44,8 @@ SPAN = 1.0e-9
 REACH_BANDS = 3
 
 # supply and temperature move over RAMP and then hold for HOLD
+# A real drift is far slower. A 10 us ramp is still slow against the 5 MHz loop, which follows it,
+# and keeps the model's runs short.
 RAMP = 10e-6
 HOLD = 1e-6
 

@@ -182,7 +182,7 @@ Model figures on ring curves from the schematic, from `signoff sim signoff/annex
 | ss | 0.735 V, 0 C | 7.44 % | yes | 20 | 0 |
 | ff | 0.665 V, 105 C | 3.77 % | yes | 31 | 5 |
 
-The bench prints excursion_pct = 5.142, 7.441 and 3.768 and lock_held = 1 at tt, ss and ff. It took 7.3, 4.0 and 5.0 CPU minutes (ring and switch runs 349, 190 and 254 s, model 90, 51 and 46 s). Every trip is a band step toward the middle except the one at ss described below.
+The bench prints excursion_pct = 5.142, 7.441 and 3.768 and lock_held = 1 at tt, ss and ff. It took 7.3, 3.4 and 4.7 CPU minutes (ring and switch runs 349, 161 and 237 s, model 90, 41 and 47 s). Every trip is a band step toward the middle except the one at ss described below.
 
 ### Band step ahead of the preset
 
