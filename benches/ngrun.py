@@ -41,7 +41,7 @@ def say(bench, text):
 class Corner:
     """Corner settings, from signoff's environment or from the table above"""
 
-    def __init__(self, name=None, vdd=None, temp=None):
+    def __init__(self, name=None, vdd=None, temp=None, rscale=None, cscale=None):
         env = os.environ
         self.under_signoff = "SIGNOFF_HEADER" in env
         if self.under_signoff and name is None:
@@ -63,16 +63,20 @@ class Corner:
             self.process = c["process"]
             self.vdd = c["vdd"] if vdd is None else vdd
             self.temp = c["temp"] if temp is None else temp
-            self.rscale = c["rscale"]
-            self.cscale = c["cscale"]
+            self.rscale = c["rscale"] if rscale is None else rscale
+            self.cscale = c["cscale"] if cscale is None else cscale
             self.header = self._own_header()
             self.netlist = None
             self.workdir = Path(os.environ.get("ANNEX_RUN", f"/tmp/annex-run/{self.name}"))
         self.workdir.mkdir(parents=True, exist_ok=True)
 
+    def point(self):
+        return (f"{self.name}: {self.process} devices, {self.vdd:g} V, {self.temp:g} C, "
+                f"rscale {self.rscale:g}, cscale {self.cscale:g}")
+
     def _own_header(self):
         model = PDK_ROOT / f"asap7/models/ngspice/7nm_{self.process.upper()}.pm"
-        return (f"* {self.name}\n.include {model}\n.temp {self.temp}\n"
+        return (f"* {self.point()}\n.include {model}\n.temp {self.temp}\n"
                 f".param vdd={self.vdd}\n.param rscale={self.rscale}\n"
                 f".param cscale={self.cscale}\n")
 
@@ -164,7 +168,17 @@ def read_table(path, columns):
 
 
 if __name__ == "__main__":
-    # run a deck file at a corner: python3 benches/ngrun.py DECK [corner]
-    deck_path = Path(sys.argv[1])
-    corner = Corner(sys.argv[2] if len(sys.argv) > 2 else "tt")
-    print(run(deck_path.read_text(), corner, deck_path.stem))
+    import argparse
+    parser = argparse.ArgumentParser(description="run a deck file at a corner")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--rscale", type=float, default=None)
+    parser.add_argument("--cscale", type=float, default=None)
+    args = parser.parse_args()
+
+    # print the point first, since a crossing differs from its corner
+    corner = Corner(args.corner, args.vdd, args.temp, args.rscale, args.cscale)
+    say(args.deck.stem, f"at {corner.point()}")
+    print(run(args.deck.read_text(), corner, args.deck.stem))
