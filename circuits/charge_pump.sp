@@ -126,7 +126,9 @@ Ncell4s offset_sum offset4 cell4 vss nmos_rvt l=20n nfin=8
 * The mirror is built like the up source (lvt, 120 nm, about 0.5 uA a fin), so the pushed current falls with vctrl as the fractional current does.
 * Its 12:4 ratio gives a push step near 1/1234 of the fractional current, fine enough that the k = 3 codes round to within 0.5 ps.
 Noffset_on offset_on frac offset_sum vss nmos_rvt l=20n nfin=8
-Noffset_push push_gate offset5 offset_on vdd pmos_lvt l=20n nfin=2
+* The select switch's source sits at the mirror gate, near 0.32 V, so it has little gate drive. It has 8 fins
+* because 2 fins left the cell stacks under 50 mV and the pushed current 20 % low at ss and 0 C.
+Noffset_push push_gate offset5 offset_on vdd pmos_lvt l=20n nfin=8
 Npush_diode1 push_gate push_gate push_mid vdd pmos_lvt l=120n nfin=12
 Npush_diode2 push_mid push_gate vdd vdd pmos_lvt l=120n nfin=12
 Npush_out1 push_drain push_gate push_out_mid vdd pmos_lvt l=120n nfin=4

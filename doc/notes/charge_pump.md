@@ -135,6 +135,10 @@ The first offset codes came from nominal currents in steps of Icp/100. Code 29 g
 
 The pushing step first went through an rvt mirror at 40 nm. Its ratio to the fractional current moved 4.3 % over the window at ss, because the fractional current loses headroom near 0.45 V there and the mirror did not. A mirror built like the up source brought this to 2.3 %, and a one-fin series switch, which drops as much as the up switch, to 0.1 %.
 
+The pushing codes failed the offset row at the crossing of ss devices, 0.665 V and 0 C (rscale 1.2), with an edge error of 6.19 ps for ratio 23 against 2.5 ps. The push select switch (offset5 low) has its source at the push mirror's gate, near 0.32 V, so its gate drive is small. With 2 fins it dropped 0.27 V there and left the stack of the largest pushing cell 47 mV, where it has 0.23 V at ss and 105 C, so the pushed current of code 29 was 20 % low. The switch now has 8 fins. The worst edge error at that crossing is 2.21 ps. The push step grew by about 2 % at every corner (1/1243 to 1/1218 at tt), because the narrow switch had starved the cells a little everywhere. The worst edge error stays at 1.65 ps at tt and 1.55 ps at ff, and moves from 2.35 to 2.48 ps at ss (ratio 31). From the new step, the code rule gives 26 for ratio 23 in place of 27. The logic's table was not changed.
+
+At ss devices and 105 C with resistors and capacitors at 0.8 times nominal, the pump carries 1.25 times its current, and the pushing codes still miss the offset row (3.91 ps for ratio 31, 4.43 ps with the 2-fin switch). The pushing DAC's partial codes depart further from their share of full scale there, as described under Limits.
+
 The first pump bench run missed the static error row. With a replica at a fifth scale, 40 nm mirrors and amplifier pairs of 8 and 16 fins at 20 nm, the first 11 seeds at tt gave a sigma of 9.5 ps and a worst of 17.2 ps (seed 5), against 15 ps. A DC sample of the pump alone (30 seeds, integer mode, vctrl at 0.325 V) put the sigma of the up and down difference at 16 % of Icp, and with the detector's 40 ps of overlap that alone is 6.4 ps. The small replica in weak inversion set most of it. A full-scale replica brought the difference to 10 %, and 120 nm channels on every source, sink and replica device to 4.6 % at tt and 3.9 % at ss. Channels of 200 nm gave 3.2 %, but the systematic match at ss grew to 1.5 % at the window edges, so 120 nm was kept.
 
 The second run, with those mirrors, gave a sigma of 5.9 ps and a worst of 12.2 ps over the first 13 seeds at tt. A DC sample showed the dump node 15 mV (sigma) from vctrl and the replica midpoint 17 mV from vctrl, set by the input pairs and loads of the buffer and the amplifier. Every pulse moves the source drains by the dump node's offset. Those pairs and loads now have 16 times the gate area at the same width-to-length ratio, which gives 3.8 and 4.2 mV. The third run, with the present sizes, is the one in the table above.
