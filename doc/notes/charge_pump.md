@@ -135,7 +135,7 @@ The first offset codes came from nominal currents in steps of Icp/100. Code 29 g
 
 The pushing step first went through an rvt mirror at 40 nm. Its ratio to the fractional current moved 4.3 % over the window at ss, because the fractional current loses headroom near 0.45 V there and the mirror did not. A mirror built like the up source brought this to 2.3 %, and a one-fin series switch, which drops as much as the up switch, to 0.1 %.
 
-The pushing codes failed the offset row at the crossing of ss devices, 0.665 V and 0 C (rscale 1.2), with an edge error of 6.19 ps for ratio 23 against 2.5 ps. The push select switch (offset5 low) has its source at the push mirror's gate, near 0.32 V, so its gate drive is small. With 2 fins it dropped 0.27 V there and left the stack of the largest pushing cell 47 mV, where it has 0.23 V at ss and 105 C, so the pushed current of code 29 was 20 % low. The switch now has 8 fins. The worst edge error at that crossing is 2.21 ps. The push step grew by about 2 % at every corner (1/1243 to 1/1218 at tt), because the narrow switch had starved the cells a little everywhere. The worst edge error stays at 1.65 ps at tt and 1.55 ps at ff, and moves from 2.35 to 2.48 ps at ss (ratio 31). From the new step, the code rule gives 26 for ratio 23 in place of 27. The logic's table was not changed.
+The pushing codes failed the offset row at the crossing of ss devices, 0.665 V and 0 C (rscale 1.2), with an edge error of 6.19 ps for ratio 23 against 2.5 ps. The push select switch (offset5 low) has its source at the push mirror's gate, near 0.32 V, so its gate drive is small. With 2 fins it dropped 0.27 V there and left the stack of the largest pushing cell 47 mV, where it has 0.23 V at ss and 105 C, so the pushed current of code 29 was 20 % low. The switch now has 8 fins. The worst edge error at that crossing is 2.21 ps. The push step grew by about 2 % at every corner (1/1243 to 1/1218 at tt), because the narrow switch had starved the cells a little everywhere. The worst edge error stays at 1.65 ps at tt and 1.55 ps at ff, and moves from 2.35 to 2.48 ps at ss (ratio 31). From the new step, the code rule gives 26 for ratio 23 in place of 27. The logic's table was not changed. These figures come from `python3 benches/pump.py --offsets-only` under `signoff sim`, and the tables under Results still give the 2-fin switch.
 
 At ss devices and 105 C with resistors and capacitors at 0.8 times nominal, the pump carries 1.25 times its current, and the pushing codes still miss the offset row (3.91 ps for ratio 31, 4.43 ps with the 2-fin switch). The pushing DAC's partial codes depart further from their share of full scale there, as described under Limits.
 
