@@ -13,7 +13,7 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 KIT_NETLIST = PDK_ROOT / "asap7/netlist/asap7sc7p5t_28_R.sp"
 
 CELLS = ["pfd", "charge_pump", "loop_filter", "ring_vco", "tspc_divider",
-         "mode_divider", "constant_gm_bias", "spine_driver"]
+         "mode_divider", "constant_gm_bias", "spine_driver", "window_monitor"]
 KIT_CELLS = ["INVx1_ASAP7_75t_R"]
 
 CORNERS = {
