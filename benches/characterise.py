@@ -479,8 +479,14 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
                   f"{HOLD_FALL:.4e} 0 {HOLD_FALL + 20e-12:.4e} {vdd})")
     lines += [f"Vffrac_in ffrac_in 0 dc {vdd} {frac_pulse}",
               "Xffrac_drive 0 vdd ffrac_in ffrac INVx1_ASAP7_75t_R", "Cffrac_wire ffrac 0 2f"]
-    lines += ["Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
+    # The monitor gives the preset level with its sample held low. Its input sits on a source of its
+    # own, so that the pump and filter currents measured here do not include it.
+    lines += ngrun.driven_inputs({"sample": 0})
+    lines += ["Xbias en icp_ref vdd 0 constant_gm_bias",
+              f"Vmonitor_in monitor_in 0 {WINDOW_MIDDLE}",
+              "Xmon monitor_in sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
               "Cw_icp icp_ref 0 2f", "Cw_vpreset vpreset 0 2f",
+              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f",
               "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
               f"Vctrl vctrl 0 dc {WINDOW_MIDDLE} ac 1",
               "Hsense sense 0 Vctrl 1",
@@ -669,11 +675,11 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
                               "o1": 0, "o0": 0})
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb enable up upb dn dnb vdd 0 pfd",
-              "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
+              "Xbias en icp_ref vdd 0 constant_gm_bias",
               "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
               f"Vctrl vctrl 0 {vctrl}",
               "Cw1 pfd_ref 0 2f", "Cw2 pfd_fb 0 2f", "Cw3 up 0 2f", "Cw4 upb 0 2f", "Cw5 dn 0 2f",
-              "Cw6 dnb 0 2f", "Cw7 icp_ref 0 2f", "Cw8 vpreset 0 2f",
+              "Cw6 dnb 0 2f", "Cw7 icp_ref 0 2f",
               ".options method=trap", ".tran 1p 16n 0 {step}",
               ".control", "set wr_singlescale", "run",
               f"wrdata {name}_detector.txt v(ref) v(fb) v(pfd_ref) v(pfd_fb) v(up) v(dn)", ".endc", ".end"]

@@ -5,11 +5,10 @@ Constant-gm bias output compliance
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-Xbias en icp_ref vpreset vdd 0 constant_gm_bias
+Xbias en icp_ref vdd 0 constant_gm_bias
 
 * forced pump input
 Vforce icp_ref 0 0.3
-Cfilter vpreset 0 1p
 
 .control
 echo "bias: sweeping icp_ref from 0.2 to 0.45 V"

@@ -10,19 +10,15 @@ Vdd vdd 0 pwl(0 0 1n 0 2n {vdd})
 Ven en_in 0 pulse(0 {vdd} 100n 20p 20p 50n 1)
 Xdrive 0 vdd en_in en INVx1_ASAP7_75t_R
 
-Xbias en icp_ref vpreset vdd 0 constant_gm_bias
+Xbias en icp_ref vdd 0 constant_gm_bias
 
 * pump input stand-in
 Vsense icp_ref pump_in 0
 Npump pump_in pump_in 0 0 nmos_lvt l=40n nfin=4
 
-* filter preset stand-in
-Cfilter vpreset 0 1p
-
 * wiring between blocks
 Cwen en 0 2f
 Cwicp icp_ref 0 2f
-Cwpre vpreset 0 2f
 
 .options method=trap
 .control
@@ -33,15 +29,13 @@ echo "bias: transient done"
 
 * settled output with en high
 meas tran iref avg i(vsense) from=80n to=100n
-meas tran vpre avg v(vpreset) from=80n to=100n
 meas tran idd avg i(vdd) from=80n to=100n
 let iref_ua = iref*1e6
 let icpr_v = 2*iref*21.6e3*rscale_now
 let icpr_err_pct = 100*(icpr_v/(0.432*vdd_now/0.7) - 1)
-let vpreset_v = vpre
 let idd_ua = -idd*1e6
 let power_uw = idd_ua*vdd_now
-print iref_ua icpr_v icpr_err_pct vpreset_v idd_ua power_uw
+print iref_ua icpr_v icpr_err_pct idd_ua power_uw
 
 * start-up from the supply ramp
 let level = 0.95*iref
@@ -65,11 +59,5 @@ meas tran t_restart when i(vsense)=$&level rise=1 from=150n
 let en_startup_ns = (t_restart - t_en_rise)*1e9
 let iref_restart_ua = ton*1e6
 print en_startup_ns iref_restart_ua
-
-* preset output charging 1 pF
-let level = 0.95*vpre
-meas tran t_preset when v(vpreset)=$&level rise=1 from=150n
-let vpreset_settle_ns = (t_preset - t_en_rise)*1e9
-print vpreset_settle_ns
 .endc
 .end

@@ -10,19 +10,15 @@ Vdd vdd 0 pwl(0 0 1n 0 2n {vdd})
 Ven en_in 0 0
 Xdrive 0 vdd en_in en INVx1_ASAP7_75t_R
 
-Xbias en icp_ref vpreset vdd 0 constant_gm_bias
+Xbias en icp_ref vdd 0 constant_gm_bias
 
 * pump input stand-in
 Vsense icp_ref pump_in 0
 Npump pump_in pump_in 0 0 nmos_lvt l=40n nfin=4
 
-* filter preset stand-in
-Cfilter vpreset 0 1p
-
 * wiring between blocks
 Cwen en 0 2f
 Cwicp icp_ref 0 2f
-Cwpre vpreset 0 2f
 
 .options method=trap
 .control
@@ -34,7 +30,6 @@ foreach celsius 0 105
 
   * settled output
   meas tran iref avg i(vsense) from=80n to=100n
-  meas tran vpre avg v(vpreset) from=80n to=100n
   meas tran idd avg i(vdd) from=80n to=100n
   let iref_ua = iref*1e6
   let icpr_v = 2*iref*21.6e3*rscale_now
@@ -49,7 +44,6 @@ foreach celsius 0 105
   echo "iref_ua_{$celsius}c = $&iref_ua"
   echo "icpr_v_{$celsius}c = $&icpr_v"
   echo "icpr_err_pct_{$celsius}c = $&icpr_err_pct"
-  echo "vpreset_v_{$celsius}c = $&vpre"
   echo "startup_ns_{$celsius}c = $&startup_ns"
   echo "idd_ua_{$celsius}c = $&idd_ua"
 end

@@ -28,7 +28,8 @@ WINDOWS = [(20e-9, 28e-9), (28e-9, 36e-9)]
 STOP = WINDOWS[-1][1]
 SETTLED = 0.03
 
-WAVES = ["v(xcore.outp)", "v(spine)", "v(div_out)", "v(xcore.pfd_ref)", "v(xcore.pfd_fb)", "i(vdd)"]
+WAVES = ["v(xcore.outp)", "v(spine)", "v(div_out)", "v(xcore.pfd_ref)", "v(xcore.pfd_fb)", "v(sample)",
+         "i(vdd)"]
 
 SEGMENT_LINES = [f"seg{k}" for k in reversed(range(ring.SEGMENTS))]
 OTHER_LINES = ["nsel1", "nsel0", "mc", "offset5", "offset4", "offset3", "offset2", "offset1",
@@ -64,6 +65,15 @@ def deck(band, vctrl, waves_file, step):
     lines += ["Xclkb 0 drive ref clk_ref_b INVx1_ASAP7_75t_R",
               "Xfbb 0 drive div_out clk_fb_b INVx1_ASAP7_75t_R"]
 
+    # monitor sample clock and results
+    # The logic's sample is clk_ref divided by 4 and changes on a falling edge of clk_ref, at 1.5 ns
+    # and every 2 ns after, so a source at the inverse level stands in for its flop.
+    lines += [f"Vsample_in sample_in 0 pulse({{vdd}} 0 {T_REF * 0.75:.4e} 30p 30p "
+              f"{2 * T_REF - 30e-12:.4e} {4 * T_REF:.4e})",
+              "Xdrv_sample 0 drive sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
+              "Xhighb 0 drive vctrl_high vctrl_high_b INVx1_ASAP7_75t_R",
+              "Xlowb 0 drive vctrl_low vctrl_low_b INVx1_ASAP7_75t_R"]
+
     # hold vctrl
     # The loop is open: a bench source holds vctrl through 200 ohms at the point that the band search
     # found for 3.2 GHz, and the pump's 20 uA moves it by 4 mV at most.
@@ -72,8 +82,8 @@ def deck(band, vctrl, waves_file, step):
     # core and spine load
     ports = " ".join(SEGMENT_LINES + ["nsel1", "nsel0", "mc", "offset5", "offset4", "offset3",
                                       "offset2", "offset1", "offset0", "int_mode", "start_n",
-                                      "preset", "pfd_en", "gate_en"])
-    lines += [f"Xcore ref en {ports} div_out spine vctrl vdd 0 pll_core",
+                                      "preset", "pfd_en", "gate_en", "sample"])
+    lines += [f"Xcore ref en {ports} div_out spine vctrl vctrl_high vctrl_low vdd 0 pll_core",
               "Cspine spine 0 200f",
               f".ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.nz)={vctrl:.4f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}",
               ".options method=trap",
@@ -134,7 +144,8 @@ def main():
     # The divider counts 6 and each divide-by-4 counts 4, so the detector inputs run near 133 and 125 MHz.
     span = stop - start
     expected = {"v(spine)": edges.size, "v(div_out)": ghz * 1e9 * span / 6,
-                "v(xcore.pfd_fb)": ghz * 1e9 * span / 24, "v(xcore.pfd_ref)": span / T_REF / 4}
+                "v(xcore.pfd_fb)": ghz * 1e9 * span / 24, "v(xcore.pfd_ref)": span / T_REF / 4,
+                "v(sample)": span / T_REF / 4}
     for name, count in expected.items():
         found = rising(name).size
         if abs(found - count) > 1.5:

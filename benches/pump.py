@@ -130,9 +130,8 @@ def offset_deck(cases, window=LOCK_WINDOW, step=SWEEP_STEP):
              ".param up_on=0 dn_on=0 " + " ".join(f"b{bit}=0" for bit in range(6)),
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
-             "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
+             "Xbias en icp_ref vdd 0 constant_gm_bias",
              "Cw_icp_ref icp_ref 0 2f",
-             "Cw_vpreset vpreset 0 2f",
              f"Vctrl vctrl 0 {LOCK_POINT}"]
     lines += ngrun.driven_inputs(levels)
     lines += ["Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd 0 charge_pump",
@@ -218,9 +217,15 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
              f".options method=trap reltol={setting[0]} chgtol=1e-16 rshunt={setting[1]}",
              "Vdd vdd 0 {vdd}",
              "Ven en 0 {vdd}",
-             "Xbias en icp_ref vpreset vdd 0 constant_gm_bias",
+             "Xbias en icp_ref vdd 0 constant_gm_bias",
              "Cw_icp_ref icp_ref 0 2f",
              "Cw_vpreset vpreset 0 2f"]
+
+    # preset level from the window monitor, its sample held low
+    lines += ["Vsample_in sample_in 0 {vdd}",
+              "Xsample 0 vdd sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
+              "Xmon vctrl sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
+              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f"]
 
     # clocks, start and enable through kit inverters
     lines += [f"Vrefsrc refsrc 0 {clock_pwl(ref, T_REF_FRACTIONAL)}",

@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt constant_gm_bias en icp_ref vpreset vdd vss
+.subckt constant_gm_bias en icp_ref vdd vss
 * enable inverter
 Np1 en_n en vdd vdd pmos_lvt l=20n nfin=1
 Nn1 en_n en vss vss nmos_lvt l=20n nfin=1
@@ -66,12 +66,6 @@ Np18 cascode_mid pgate vdd vdd pmos_lvt l=60n nfin=2
 Np19 cascode cascode cascode_mid vdd pmos_lvt l=20n nfin=1
 Rcascode cascode vss {96k*rscale}
 
-* preset divider
-* Rpreset_top is trimmed by 0.5 kohm for the on-resistance of Np20.
-Np20 preset_top en_n vdd vdd pmos_lvt l=20n nfin=16
-Rpreset_top preset_top vpreset {6.45k*rscale}
-Rpreset_bot vpreset vss {6k*rscale}
-
 * wire loads
 Cw1 en_n vss 0.15f
 Cw2 nbias vss 0.15f
@@ -92,5 +86,4 @@ Cw16 replica vss 0.15f
 Cw17 out_mid vss 0.15f
 Cw18 cascode_mid vss 0.15f
 Cw19 cascode vss 0.15f
-Cw20 preset_top vss 0.15f
 .ends

@@ -2,9 +2,11 @@
 
 .subckt pll_core ref en seg14 seg13 seg12 seg11 seg10 seg9 seg8
 + seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 nsel1 nsel0 mc offset5 offset4 offset3 offset2
-+ offset1 offset0 int_mode start_n preset pfd_en gate_en div_out spine vctrl vdd vss
-* bias
-Xbias en icp_ref vpreset vdd vss constant_gm_bias
++ offset1 offset0 int_mode start_n preset pfd_en gate_en sample div_out spine vctrl vctrl_high
++ vctrl_low vdd vss
+* bias and window monitor
+Xbias en icp_ref vdd vss constant_gm_bias
+Xmon vctrl sample vpreset vctrl_high vctrl_low vdd vss window_monitor
 
 * detector path
 Xmode ref div_out int_mode start_n pfd_ref pfd_fb vdd vss mode_divider
@@ -33,7 +35,10 @@ Cw7 dn vss 2f
 Cw8 dnb vss 2f
 Cw9 frac vss 2f
 Cw10 vctrl vss 2f
-Cw11 outp vss 2f
-Cw12 outn vss 2f
-Cw13 div_out vss 2f
+Cw11 outp vss {2f*wire_load}
+Cw12 outn vss {2f*wire_load}
+Cw13 div_out vss {2f*wire_load}
+Cw14 sample vss 2f
+Cw15 vctrl_high vss 2f
+Cw16 vctrl_low vss 2f
 .ends
