@@ -41,17 +41,23 @@ Nhp5 hx1 sample_p vdd vdd pmos_lvt l=20n nfin=1
 Nhp6 hx2 sample_p vdd vdd pmos_lvt l=20n nfin=1
 
 * upper result latch
-* Both latch outputs rest high during reset, so a NAND latch holds the last decision.
+* Equal inverters isolate the StrongARM outputs from the latch, whose state would otherwise load one
+* side more than the other and shift the threshold by the last decision. Both rest low during reset,
+* so a NOR latch holds the result.
 Nhp7 hset hout_n vdd vdd pmos_lvt l=20n nfin=1
-Nhp8 hset hreset vdd vdd pmos_lvt l=20n nfin=1
-Nhn6 hset hout_n hset_foot vss nmos_lvt l=20n nfin=2
-Nhn7 hset_foot hreset vss vss nmos_lvt l=20n nfin=2
-Nhp9 hreset hout_p vdd vdd pmos_lvt l=20n nfin=1
-Nhp10 hreset hset vdd vdd pmos_lvt l=20n nfin=1
-Nhn8 hreset hout_p hreset_foot vss nmos_lvt l=20n nfin=2
-Nhn9 hreset_foot hset vss vss nmos_lvt l=20n nfin=2
-Nhp11 high hreset vdd vdd pmos_lvt l=20n nfin=2
-Nhn10 high hreset vss vss nmos_lvt l=20n nfin=2
+Nhn6 hset hout_n vss vss nmos_lvt l=20n nfin=1
+Nhp8 hclear hout_p vdd vdd pmos_lvt l=20n nfin=1
+Nhn7 hclear hout_p vss vss nmos_lvt l=20n nfin=1
+Nhp9 hstate_top hclear vdd vdd pmos_lvt l=20n nfin=2
+Nhp10 hstate hstate_n hstate_top vdd pmos_lvt l=20n nfin=2
+Nhn8 hstate hclear vss vss nmos_lvt l=20n nfin=1
+Nhn9 hstate hstate_n vss vss nmos_lvt l=20n nfin=1
+Nhp11 hstate_n_top hset vdd vdd pmos_lvt l=20n nfin=2
+Nhp12 hstate_n hstate hstate_n_top vdd pmos_lvt l=20n nfin=2
+Nhn10 hstate_n hset vss vss nmos_lvt l=20n nfin=1
+Nhn11 hstate_n hstate vss vss nmos_lvt l=20n nfin=1
+Nhp13 high hstate_n vdd vdd pmos_lvt l=20n nfin=2
+Nhn12 high hstate_n vss vss nmos_lvt l=20n nfin=2
 
 * lower comparator, PMOS-input StrongARM
 * The lower tap sits near 0.225 V, where a PMOS pair has headroom at 0.665 V.
@@ -74,17 +80,22 @@ Nln5 lx1 sample_n vss vss nmos_lvt l=20n nfin=1
 Nln6 lx2 sample_n vss vss nmos_lvt l=20n nfin=1
 
 * lower result latch
-* Both latch outputs rest low during reset, so a NOR latch holds the last decision.
-Nlp6 lset_top lout_p vdd vdd pmos_lvt l=20n nfin=2
-Nlp7 lset_n lhold lset_top vdd pmos_lvt l=20n nfin=2
+* Equal inverters isolate the StrongARM outputs as above. Both rest high during reset, so a NAND latch
+* holds the result.
+Nlp6 lset_n lout_p vdd vdd pmos_lvt l=20n nfin=1
 Nln7 lset_n lout_p vss vss nmos_lvt l=20n nfin=1
-Nln8 lset_n lhold vss vss nmos_lvt l=20n nfin=1
-Nlp8 lhold_top lout_n vdd vdd pmos_lvt l=20n nfin=2
-Nlp9 lhold lset_n lhold_top vdd pmos_lvt l=20n nfin=2
-Nln9 lhold lout_n vss vss nmos_lvt l=20n nfin=1
-Nln10 lhold lset_n vss vss nmos_lvt l=20n nfin=1
-Nlp10 low lset_n vdd vdd pmos_lvt l=20n nfin=2
-Nln11 low lset_n vss vss nmos_lvt l=20n nfin=2
+Nlp7 lclear_n lout_n vdd vdd pmos_lvt l=20n nfin=1
+Nln8 lclear_n lout_n vss vss nmos_lvt l=20n nfin=1
+Nlp8 lstate lset_n vdd vdd pmos_lvt l=20n nfin=1
+Nlp9 lstate lstate_n vdd vdd pmos_lvt l=20n nfin=1
+Nln9 lstate lset_n lstate_foot vss nmos_lvt l=20n nfin=2
+Nln10 lstate_foot lstate_n vss vss nmos_lvt l=20n nfin=2
+Nlp10 lstate_n lclear_n vdd vdd pmos_lvt l=20n nfin=1
+Nlp11 lstate_n lstate vdd vdd pmos_lvt l=20n nfin=1
+Nln11 lstate_n lclear_n lstate_n_foot vss nmos_lvt l=20n nfin=2
+Nln12 lstate_n_foot lstate vss vss nmos_lvt l=20n nfin=2
+Nlp12 low lstate_n vdd vdd pmos_lvt l=20n nfin=2
+Nln13 low lstate_n vss vss nmos_lvt l=20n nfin=2
 
 * wire loads
 Cw1 tap_high vss 0.15f
@@ -97,16 +108,20 @@ Cw7 hx2 vss 0.15f
 Cw8 hout_n vss 0.15f
 Cw9 hout_p vss 0.15f
 Cw10 hset vss 0.15f
-Cw11 hset_foot vss 0.15f
-Cw12 hreset vss 0.15f
-Cw13 hreset_foot vss 0.15f
-Cw14 ltail vss 0.15f
-Cw15 lx1 vss 0.15f
-Cw16 lx2 vss 0.15f
-Cw17 lout_p vss 0.15f
-Cw18 lout_n vss 0.15f
-Cw19 lset_top vss 0.15f
-Cw20 lset_n vss 0.15f
-Cw21 lhold_top vss 0.15f
-Cw22 lhold vss 0.15f
+Cw11 hclear vss 0.15f
+Cw12 hstate_top vss 0.15f
+Cw13 hstate vss 0.15f
+Cw14 hstate_n_top vss 0.15f
+Cw15 hstate_n vss 0.15f
+Cw16 ltail vss 0.15f
+Cw17 lx1 vss 0.15f
+Cw18 lx2 vss 0.15f
+Cw19 lout_p vss 0.15f
+Cw20 lout_n vss 0.15f
+Cw21 lset_n vss 0.15f
+Cw22 lclear_n vss 0.15f
+Cw23 lstate vss 0.15f
+Cw24 lstate_foot vss 0.15f
+Cw25 lstate_n vss 0.15f
+Cw26 lstate_n_foot vss 0.15f
 .ends
