@@ -22,10 +22,11 @@ Nsn2 sample_p sample_n vss vss nmos_lvt l=20n nfin=2
 
 * upper comparator, NMOS-input StrongARM
 * The upper tap sits near 0.425 V, where an NMOS pair has headroom at 0.665 V.
-* 10 fins at 200 nm give 3 mV of threshold sigma a side, for the 15 mV budget
-Nhn1 hx1 vctrl htail vss nmos_lvt l=200n nfin=10
+* 20 fins at 100 nm give 3 mV of threshold sigma a side, for the 15 mV budget. At 200 nm a
+* search deck stopped with a too-small time step as the latch resolved.
+Nhn1 hx1 vctrl htail vss nmos_lvt l=100n nfin=20
 * matched to Nhn1
-Nhn2 hx2 tap_high htail vss nmos_lvt l=200n nfin=10
+Nhn2 hx2 tap_high htail vss nmos_lvt l=100n nfin=20
 * tail
 Nhn3 htail sample_p vss vss nmos_lvt l=20n nfin=4
 * longer latch pair for lower offset
@@ -61,10 +62,10 @@ Nhn12 high hstate_n vss vss nmos_lvt l=20n nfin=2
 
 * lower comparator, PMOS-input StrongARM
 * The lower tap sits near 0.225 V, where a PMOS pair has headroom at 0.665 V.
-* 10 fins at 200 nm give 3 mV of threshold sigma a side, for the 15 mV budget
-Nlp1 lx1 vctrl ltail vdd pmos_lvt l=200n nfin=10
+* 20 fins at 100 nm, as in the upper pair
+Nlp1 lx1 vctrl ltail vdd pmos_lvt l=100n nfin=20
 * matched to Nlp1
-Nlp2 lx2 tap_low ltail vdd pmos_lvt l=200n nfin=10
+Nlp2 lx2 tap_low ltail vdd pmos_lvt l=100n nfin=20
 * tail
 Nlp3 ltail sample_n vdd vdd pmos_lvt l=20n nfin=4
 * longer latch pair for lower offset
