@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Window monitor thresholds under mismatch"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mismatch  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import SimError, say  # noqa: E402
+
+BENCH = "monitor"
+CELL = "window_monitor"
+TAPS = {"high": 17 / 28, "low": 9 / 28}
+SEEDS = range(1, 31)
+ENDS = [(0.665, 105.0), (0.735, 0.0)]
+
+# search
+# Each step is one deck with every seed and tap at its own input level, and one rising edge of
+# sample after the operating point, so every decision starts from settled nodes as at 125 MHz.
+SPAN = 0.020
+STEPS = 7
+EDGE = 0.1e-9
+DECISION = 0.25e-9
+CONFIRM = 0.4e-9
+# step limits tried in turn, since the kit inverter's parasitic network can stop a run with a
+# too-small time step as it switches
+TMAX = ["5p", "3p", "2p"]
+
+# vctrl source: the filter's C1 on the input, fed through 1 kohm
+SOURCE_OHMS = 1000
+INPUT_FARADS = 0.26e-12
+
+
+class MonitorError(ValueError):
+    pass
+
+
+def point_header(header, vdd, temp):
+    """HEADER with its temperature and supply replaced"""
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", header, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text,
+                             flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise MonitorError(f"corner header has {temps} .temp and {supplies} vdd lines, one of each expected")
+    return text
+
+
+def points(corner):
+    """The corner's own supply and temperature, then each range end that differs from it"""
+    found = [(corner.vdd, corner.temp)]
+    for vdd, temp in ENDS:
+        if not (abs(vdd - corner.vdd) < 1e-6 and abs(temp - corner.temp) < 1e-6):
+            found.append((vdd, temp))
+    return found
+
+
+def seeded_copies(netlist, seeds):
+    """One copy of the monitor for each seed, named window_monitor_s<seed>, with its own delvtrand"""
+    blocks = [m.group(0) for m in mismatch.BLOCK.finditer(netlist)
+              if m.group(1).lower() == CELL]
+    if len(blocks) != 1:
+        raise SimError(f"expected one .subckt {CELL} in the netlist, found {len(blocks)}")
+    copies = []
+    for seed in seeds:
+        text, count = mismatch.apply(blocks[0], [CELL], seed)
+        copies.append(re.sub(rf"^(\.subckt\s+){CELL}\b", rf"\g<1>{CELL}_s{seed}", text,
+                             count=1, flags=re.I | re.M))
+    return "\n".join(copies), count
+
+
+def deck(levels, vdd, tmax=TMAX[0]):
+    """One sample edge for every (tap, seed) in LEVELS, each input held at its level"""
+    lines = ["Window monitor decisions",
+             "Vdd vdd 0 {vdd}",
+             f"Vsample_in sample_in 0 pwl(0 {{vdd}} {EDGE:.4e} {{vdd}} {EDGE + 20e-12:.4e} 0)"]
+
+    # one monitor per seed and tap
+    # Each instance has its own input node, clock inverter and result load, so that its kickback
+    # and decision are its own.
+    for (tap, seed), level in levels.items():
+        name = f"{tap}{seed}"
+        lines += [f"Xclock_{name} 0 vdd sample_in sample_{name} INVx1_ASAP7_75t_R",
+                  f"Cw_sample_{name} sample_{name} 0 2f",
+                  f"Vin_{name} in_{name} 0 {level:.7f}",
+                  f"Rsource_{name} in_{name} vctrl_{name} {SOURCE_OHMS}",
+                  f"Cinput_{name} vctrl_{name} 0 {INPUT_FARADS:.3e}",
+                  f"Xmon_{name} vctrl_{name} sample_{name} vpreset_{name} high_{name} low_{name} "
+                  f"vdd 0 {CELL}_s{seed}",
+                  f"Cw_vpreset_{name} vpreset_{name} 0 2f",
+                  f"Cw_high_{name} high_{name} 0 2f",
+                  f"Cw_low_{name} low_{name} 0 2f",
+                  f"Xload_{name} 0 vdd {tap}_{name} {tap}_b_{name} INVx1_ASAP7_75t_R",
+                  f"Cw_{tap}_b_{name} {tap}_b_{name} 0 2f"]
+        lines += [f".meas tran d_{name} find v({tap}_{name}) at={EDGE + DECISION:.4e}",
+                  f".meas tran c_{name} find v({tap}_{name}) at={EDGE + CONFIRM:.4e}"]
+
+    lines += [".options method=trap klu",
+              f".tran 1p {EDGE + CONFIRM + 0.02e-9:.4e} 0 {tmax}",
+              ".end"]
+    return "\n".join(lines)
+
+
+def logic(value, vdd):
+    """1 or 0 for a full-swing level, or an error"""
+    if not np.isfinite(value):
+        raise MonitorError("level that is not finite")
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise MonitorError(f"level {value:.4f} V is not a logic level at {vdd:.3f} V")
+
+
+def decisions(log, levels, vdd):
+    """Decision of every (tap, seed) in LEVELS from the run's log, as 1 or 0, read twice"""
+    names = [f"{kind}_{tap}{seed}" for tap, seed in levels for kind in "dc"]
+    found = ngrun.measures(log, names)
+    result = {}
+    for tap, seed in levels:
+        first = logic(found[f"d_{tap}{seed}"], vdd)
+        if logic(found[f"c_{tap}{seed}"], vdd) != first:
+            raise MonitorError(f"{tap} tap, seed {seed}: the decision changed after it was read")
+        result[(tap, seed)] = first
+    return result
+
+
+def narrow(bracket, level, beyond, tap):
+    """Bracket around the trip point after a decision at LEVEL; BEYOND is 1 when the output asserted.
+
+    The upper output asserts above its trip point and the lower output below its own."""
+    low, high = bracket
+    if not low < level < high:
+        raise MonitorError(f"level {level:.6f} V is outside the bracket {low:.6f} to {high:.6f} V")
+    if beyond not in (0, 1):
+        raise MonitorError(f"decision {beyond!r} is not 0 or 1")
+    above_trip = beyond if tap == "high" else 1 - beyond
+    return (low, level) if above_trip else (level, high)
+
+
+def trip_point(bracket, start):
+    """Middle of the final BRACKET, refused when it still touches an end of the START bracket"""
+    low, high = bracket
+    if not start[0] <= low < high <= start[1]:
+        raise MonitorError("final bracket is not inside the starting one")
+    if low == start[0] or high == start[1]:
+        raise MonitorError(f"trip point lies at or beyond {start[0]:.4f} to {start[1]:.4f} V")
+    return (low + high) / 2
+
+
+def worst(errors):
+    """Key and value of the error with the largest magnitude"""
+    if not errors:
+        raise MonitorError("no threshold errors")
+    values = list(errors.values())
+    if not all(np.isfinite(values)):
+        raise MonitorError("threshold error that is not finite")
+    key = max(errors, key=lambda name: abs(errors[name]))
+    return key, errors[key]
+
+
+def run_step(corner, name, levels, vdd, netlist):
+    """One search deck, again with a finer step limit after a time-step failure; the log and CPU seconds"""
+    seconds = 0.0
+    for tmax, finer in zip(TMAX, TMAX[1:] + [None]):
+        try:
+            log = ngrun.run(deck(levels, vdd, tmax), corner, name, netlist=netlist)
+            return log, seconds + ngrun.last_cpu_seconds
+        except SimError as error:
+            seconds += ngrun.last_cpu_seconds
+            if "Timestep too small" not in str(error) or finer is None:
+                raise
+            say(BENCH, f"{name}: time step too small, again with the step held to {finer}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    args = parser.parse_args()
+    corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+    base = corner.netlist if corner.under_signoff else ngrun.own_netlist(CELL)
+    copies, devices = seeded_copies(base, SEEDS)
+    netlist = base + "\n" + copies
+    say(BENCH, f"{len(SEEDS)} seeds, {devices} transistors a monitor with delvtrand")
+
+    errors = {}
+    cpu = 0.0
+    own_header = corner.header
+    for vdd, temp in points(corner):
+        label = f"{vdd:g} V, {temp:g} C"
+        say(BENCH, f"{STEPS} search steps at {label}, {corner.name} process")
+        start = {(tap, seed): (ratio * vdd - SPAN, ratio * vdd + SPAN)
+                 for tap, ratio in TAPS.items() for seed in SEEDS}
+        brackets = dict(start)
+
+        # halve every bracket once a deck
+        corner.header = point_header(own_header, vdd, temp)
+        try:
+            for step in range(STEPS):
+                levels = {key: sum(bracket) / 2 for key, bracket in brackets.items()}
+                log, seconds = run_step(corner, f"monitor_{vdd:g}v_{temp:g}c_{step}", levels, vdd, netlist)
+                cpu += seconds
+                for key, beyond in decisions(log, levels, vdd).items():
+                    brackets[key] = narrow(brackets[key], levels[key], beyond, key[0])
+        finally:
+            corner.header = own_header
+
+        for (tap, seed), bracket in brackets.items():
+            trip = trip_point(bracket, start[(tap, seed)])
+            errors[(tap, seed, vdd, temp)] = (trip - TAPS[tap] * vdd) * 1e3
+        for tap in TAPS:
+            these = [value for key, value in errors.items() if key[0] == tap and key[2:] == (vdd, temp)]
+            say(BENCH, f"{tap} tap at {label}: mean {np.mean(these):+.2f} mV, sigma "
+                       f"{np.std(these, ddof=1):.2f} mV, worst {max(these, key=abs):+.2f} mV")
+
+    key, value = worst(errors)
+    for tap in TAPS:
+        print(f"{tap}_error_mv = {max((v for k, v in errors.items() if k[0] == tap), key=abs):.3f}")
+    print(f"threshold_error_mv = {abs(value):.3f}")
+    say(BENCH, f"worst: {key[0]} tap, seed {key[1]}, {key[2]:g} V, {key[3]:g} C")
+    resolution = 2 * SPAN / 2 ** STEPS / 2 * 1e3
+    say(BENCH, f"each threshold is known within {resolution:.2f} mV")
+    say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, MonitorError, mismatch.MismatchError) as error:
+        say(BENCH, f"failed: {error}")
+        sys.exit(1)

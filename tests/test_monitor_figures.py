@@ -1,0 +1,166 @@
+"""Known-answer tests of the window monitor bench's threshold search"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import monitor  # noqa: E402
+import ngrun  # noqa: E402
+
+VDD = 0.7
+HEADER = "* tt\n.include models.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n"
+
+
+class FakeCorner:
+    def __init__(self, vdd, temp):
+        self.vdd = vdd
+        self.temp = temp
+
+
+def search(tap, trip, rule=None):
+    """Bisection against an ideal comparator with its trip point at TRIP"""
+    ideal = monitor.TAPS[tap] * VDD
+    start = (ideal - monitor.SPAN, ideal + monitor.SPAN)
+    bracket = start
+    for _ in range(monitor.STEPS):
+        level = sum(bracket) / 2
+        asserted = (rule or tap) == "high" and level > trip or (rule or tap) == "low" and level < trip
+        bracket = monitor.narrow(bracket, level, int(asserted), tap)
+    return monitor.trip_point(bracket, start)
+
+
+def test_upper_tap_search_finds_a_trip_point_7_mv_high():
+    trip = monitor.TAPS["high"] * VDD + 0.007
+    assert search("high", trip) == pytest.approx(trip, abs=0.2e-3)
+
+
+def test_lower_tap_search_finds_a_trip_point_11_mv_low():
+    trip = monitor.TAPS["low"] * VDD - 0.011
+    assert search("low", trip) == pytest.approx(trip, abs=0.2e-3)
+
+
+def test_search_resolution_is_under_0_2_mv():
+    assert 2 * monitor.SPAN / 2 ** monitor.STEPS / 2 < 0.2e-3
+
+
+def test_swapped_output_sense_is_refused():
+    # An upper comparator read with the lower tap's sense drives the bracket to one end.
+    trip = monitor.TAPS["low"] * VDD + 0.003
+    with pytest.raises(monitor.MonitorError):
+        search("low", trip, rule="high")
+
+
+def test_trip_point_beyond_the_span_is_refused():
+    trip = monitor.TAPS["high"] * VDD + 0.030
+    with pytest.raises(monitor.MonitorError):
+        search("high", trip)
+
+
+def test_level_outside_the_bracket_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.narrow((0.40, 0.45), 0.46, 1, "high")
+
+
+def test_decision_other_than_0_or_1_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.narrow((0.40, 0.45), 0.42, 2, "high")
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert monitor.worst({"a": 3.0, "b": -7.5}) == ("b", -7.5)
+    assert monitor.worst({"b": -7.5, "a": 3.0}) == ("b", -7.5)
+    assert monitor.worst({"a": 9.0, "b": -7.5}) == ("a", 9.0)
+    assert monitor.worst({"b": -7.5, "a": 9.0}) == ("a", 9.0)
+
+
+def test_worst_of_nothing_or_nan_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.worst({})
+    with pytest.raises(monitor.MonitorError):
+        monitor.worst({"a": float("nan"), "b": 1.0})
+
+
+def test_logic_levels():
+    assert monitor.logic(0.69, VDD) == 1
+    assert monitor.logic(0.01, VDD) == 0
+    with pytest.raises(monitor.MonitorError):
+        monitor.logic(0.35, VDD)
+    with pytest.raises(monitor.MonitorError):
+        monitor.logic(float("nan"), VDD)
+
+
+LEVELS = {("high", 3): 0.43, ("low", 3): 0.22}
+
+
+def log_of(high, low, high_later=None, low_later=None):
+    later = [high if high_later is None else high_later, low if low_later is None else low_later]
+    return (f"d_high3             =  {high}\nc_high3 = {later[0]}\n"
+            f"d_low3              =  {low}\nc_low3 = {later[1]}\n")
+
+
+def test_decisions_are_read_from_the_log():
+    assert monitor.decisions(log_of("6.999e-01", "1.2e-06"), LEVELS, VDD) == {("high", 3): 1, ("low", 3): 0}
+    assert monitor.decisions(log_of("1.2e-06", "6.999e-01"), LEVELS, VDD) == {("high", 3): 0, ("low", 3): 1}
+
+
+def test_a_missing_or_undecided_measure_is_refused():
+    with pytest.raises(ngrun.SimError):
+        monitor.decisions("d_high3 = 6.999e-01\nc_high3 = 6.999e-01\n", LEVELS, VDD)
+    with pytest.raises(ngrun.SimError):
+        monitor.decisions(log_of("6.999e-01", "failed"), LEVELS, VDD)
+    with pytest.raises(monitor.MonitorError):
+        monitor.decisions(log_of("6.999e-01", "0.33"), LEVELS, VDD)
+
+
+def test_a_decision_that_changes_after_it_was_read_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.decisions(log_of("6.999e-01", "1.2e-06", low_later="6.999e-01"), LEVELS, VDD)
+
+
+def test_point_header_replaces_supply_and_temperature():
+    text = monitor.point_header(HEADER, 0.665, 105)
+    assert ".temp 105\n" in text and ".param vdd=0.665\n" in text
+    assert ".temp 25" not in text and "vdd=0.7\n" not in text
+    assert ".param rscale=1.0" in text
+
+
+def test_point_header_without_a_temperature_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.point_header(HEADER.replace(".temp 25\n", ""), 0.665, 105)
+
+
+def test_points_skip_the_corner_own_supply_and_temperature():
+    assert monitor.points(FakeCorner(0.70, 25.0)) == [(0.70, 25.0), (0.665, 105.0), (0.735, 0.0)]
+    assert monitor.points(FakeCorner(0.665, 105.0)) == [(0.665, 105.0), (0.735, 0.0)]
+    assert monitor.points(FakeCorner(0.735, 0.0)) == [(0.735, 0.0), (0.665, 105.0)]
+
+
+NETLIST = """.subckt window_monitor vctrl sample vpreset high low vdd vss
+Rladder1 vdd tap_high {4.84k*rscale}
+Nhn1 hx1 vctrl htail vss nmos_lvt l=200n nfin=10
+Nhn2 hx2 tap_high htail vss nmos_lvt l=200n nfin=10
+.ends
+"""
+
+
+def test_every_seed_gets_its_own_named_copy_and_offsets():
+    copies, count = monitor.seeded_copies(NETLIST, [1, 2])
+    assert count == 2
+    assert ".subckt window_monitor_s1 " in copies and ".subckt window_monitor_s2 " in copies
+    offsets = [line.split("delvtrand=")[1] for line in copies.splitlines() if "delvtrand=" in line]
+    assert len(offsets) == 4 and len(set(offsets)) == 4
+
+
+def test_a_netlist_without_the_monitor_is_refused():
+    with pytest.raises(ngrun.SimError):
+        monitor.seeded_copies(NETLIST.replace("window_monitor", "nokit_monitor"), [1])
+
+
+def test_deck_measures_each_instance_at_its_level():
+    text = monitor.deck({("high", 4): 0.4321, ("low", 4): 0.2222}, VDD)
+    assert "Vin_high4 in_high4 0 0.4321000" in text and "Vin_low4 in_low4 0 0.2222000" in text
+    assert ".meas tran d_high4 find v(high_high4)" in text
+    assert ".meas tran d_low4 find v(low_low4)" in text
+    assert ".meas tran c_high4 find v(high_high4)" in text
