@@ -22,18 +22,18 @@ Nsn2 sample_p sample_n vss vss nmos_lvt l=20n nfin=2
 
 * upper comparator, NMOS-input StrongARM
 * The upper tap sits near 0.425 V, where an NMOS pair has headroom at 0.665 V.
-* 20 fins at 100 nm give 3 mV of threshold sigma a side, for the 15 mV budget. At 200 nm a
+* 32 fins at 100 nm give 2.4 mV of threshold sigma a side, for the 15 mV budget. At 200 nm a
 * search deck stopped with a too-small time step as the latch resolved.
-Nhn1 hx1 vctrl htail vss nmos_lvt l=100n nfin=20
+Nhn1 hx1 vctrl htail vss nmos_lvt l=100n nfin=32
 * matched to Nhn1
-Nhn2 hx2 tap_high htail vss nmos_lvt l=100n nfin=20
+Nhn2 hx2 tap_high htail vss nmos_lvt l=100n nfin=32
 * tail
 Nhn3 htail sample_p vss vss nmos_lvt l=20n nfin=4
-* longer latch pair for lower offset
-Nhn4 hout_n hout_p hx1 vss nmos_lvt l=40n nfin=4
-Nhn5 hout_p hout_n hx2 vss nmos_lvt l=40n nfin=4
-Nhp1 hout_n hout_p vdd vdd pmos_lvt l=40n nfin=4
-Nhp2 hout_p hout_n vdd vdd pmos_lvt l=40n nfin=4
+* 6 fins at 60 nm keep the latch's share of the offset near 2 mV
+Nhn4 hout_n hout_p hx1 vss nmos_lvt l=60n nfin=6
+Nhn5 hout_p hout_n hx2 vss nmos_lvt l=60n nfin=6
+Nhp1 hout_n hout_p vdd vdd pmos_lvt l=60n nfin=6
+Nhp2 hout_p hout_n vdd vdd pmos_lvt l=60n nfin=6
 * reset
 Nhp3 hout_n sample_p vdd vdd pmos_lvt l=20n nfin=2
 Nhp4 hout_p sample_p vdd vdd pmos_lvt l=20n nfin=2
@@ -62,17 +62,17 @@ Nhn12 high hstate_n vss vss nmos_lvt l=20n nfin=2
 
 * lower comparator, PMOS-input StrongARM
 * The lower tap sits near 0.225 V, where a PMOS pair has headroom at 0.665 V.
-* 20 fins at 100 nm, as in the upper pair
-Nlp1 lx1 vctrl ltail vdd pmos_lvt l=100n nfin=20
+* 32 fins at 100 nm, as in the upper pair
+Nlp1 lx1 vctrl ltail vdd pmos_lvt l=100n nfin=32
 * matched to Nlp1
-Nlp2 lx2 tap_low ltail vdd pmos_lvt l=100n nfin=20
+Nlp2 lx2 tap_low ltail vdd pmos_lvt l=100n nfin=32
 * tail
 Nlp3 ltail sample_n vdd vdd pmos_lvt l=20n nfin=4
-* longer latch pair for lower offset
-Nlp4 lout_p lout_n lx1 vdd pmos_lvt l=40n nfin=4
-Nlp5 lout_n lout_p lx2 vdd pmos_lvt l=40n nfin=4
-Nln1 lout_p lout_n vss vss nmos_lvt l=40n nfin=4
-Nln2 lout_n lout_p vss vss nmos_lvt l=40n nfin=4
+* 6 fins at 60 nm keep the latch's share of the offset near 2 mV
+Nlp4 lout_p lout_n lx1 vdd pmos_lvt l=60n nfin=6
+Nlp5 lout_n lout_p lx2 vdd pmos_lvt l=60n nfin=6
+Nln1 lout_p lout_n vss vss nmos_lvt l=60n nfin=6
+Nln2 lout_n lout_p vss vss nmos_lvt l=60n nfin=6
 * reset
 Nln3 lout_p sample_n vss vss nmos_lvt l=20n nfin=2
 Nln4 lout_n sample_n vss vss nmos_lvt l=20n nfin=2
