@@ -20,16 +20,19 @@ SEEDS = range(1, 31)
 ENDS = [(0.665, 105.0), (0.735, 0.0)]
 
 # search
-# Each step is one deck with every seed and tap at its own input level, and one rising edge of
+# Each step is one deck a tap with every seed at its own input level, and one rising edge of
 # sample after the operating point, so every decision starts from settled nodes as at 125 MHz.
+# Decks of 60 monitors took as long as two of 30 and failed more often to converge.
 SPAN = 0.020
 STEPS = 7
 EDGE = 0.1e-9
 DECISION = 0.25e-9
 CONFIRM = 0.4e-9
-# step limits tried in turn, since the kit inverter's parasitic network can stop a run with a
-# too-small time step as it switches
-TMAX = ["5p", "3p", "2p"]
+# solver and step limit, tried in turn
+# KLU is three times faster on these decks, but twice stopped with a too-small time step at a kit
+# inverter's internal node where the default sparse solver ran. The kit inverter's parasitic network
+# can also stop a run as it switches, so the step limit is then held lower.
+SETTINGS = [("klu", "5p"), ("sparse", "5p"), ("sparse", "3p"), ("sparse", "2p")]
 
 # vctrl source: the filter's C1 on the input, fed through 1 kohm
 SOURCE_OHMS = 1000
@@ -73,7 +76,7 @@ def seeded_copies(netlist, seeds):
     return "\n".join(copies), count
 
 
-def deck(levels, vdd, tmax=TMAX[0]):
+def deck(levels, vdd, setting=SETTINGS[0]):
     """One sample edge for every (tap, seed) in LEVELS, each input held at its level"""
     lines = ["Window monitor decisions",
              "Vdd vdd 0 {vdd}",
@@ -99,7 +102,8 @@ def deck(levels, vdd, tmax=TMAX[0]):
         lines += [f".meas tran d_{name} find v({tap}_{name}) at={EDGE + DECISION:.4e}",
                   f".meas tran c_{name} find v({tap}_{name}) at={EDGE + CONFIRM:.4e}"]
 
-    lines += [".options method=trap klu",
+    solver, tmax = setting
+    lines += [".options method=trap" + (" klu" if solver == "klu" else ""),
               f".tran 1p {EDGE + CONFIRM + 0.02e-9:.4e} 0 {tmax}",
               ".end"]
     return "\n".join(lines)
@@ -164,17 +168,18 @@ def worst(errors):
 
 
 def run_step(corner, name, levels, vdd, netlist):
-    """One search deck, again with a finer step limit after a time-step failure; the log and CPU seconds"""
+    """One search deck, run again with the next setting after a time-step failure; the log and CPU seconds"""
     seconds = 0.0
-    for tmax, finer in zip(TMAX, TMAX[1:] + [None]):
+    for setting, after in zip(SETTINGS, SETTINGS[1:] + [None]):
         try:
-            log = ngrun.run(deck(levels, vdd, tmax), corner, name, netlist=netlist)
+            log = ngrun.run(deck(levels, vdd, setting), corner, name, netlist=netlist)
             return log, seconds + ngrun.last_cpu_seconds
         except SimError as error:
             seconds += ngrun.last_cpu_seconds
-            if "Timestep too small" not in str(error) or finer is None:
+            if "Timestep too small" not in str(error) or after is None:
                 raise
-            say(BENCH, f"{name}: time step too small, again with the step held to {finer}")
+            say(BENCH, f"{name}: time step too small, again with the {after[0]} solver and a "
+                       f"{after[1]} step limit")
 
 
 def main():
@@ -201,11 +206,13 @@ def main():
         corner.header = point_header(own_header, vdd, temp)
         try:
             for step in range(STEPS):
-                levels = {key: sum(bracket) / 2 for key, bracket in brackets.items()}
-                log, seconds = run_step(corner, f"monitor_{vdd:g}v_{temp:g}c_{step}", levels, vdd, netlist)
-                cpu += seconds
-                for key, beyond in decisions(log, levels, vdd).items():
-                    brackets[key] = narrow(brackets[key], levels[key], beyond, key[0])
+                for tap in TAPS:
+                    levels = {key: sum(bracket) / 2 for key, bracket in brackets.items() if key[0] == tap}
+                    name = f"monitor_{vdd:g}v_{temp:g}c_{tap}{step}"
+                    log, seconds = run_step(corner, name, levels, vdd, netlist)
+                    cpu += seconds
+                    for key, beyond in decisions(log, levels, vdd).items():
+                        brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
         finally:
             corner.header = own_header
 
