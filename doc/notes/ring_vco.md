@@ -52,4 +52,4 @@ ngspice once stopped with "timestep too small" at a vctrl step, because rounding
 
 ## Open points
 
-The range has little margin at its ends. At ss band 15 reaches 4.084 GHz against 4.0 GHz, and at ff band 0 starts at 2.377 GHz against 2.5 GHz. Because of that, the 4.0 GHz channel at ss locks 86.7 mV above the window's middle, near the window monitor's upper tap. Faster top bands would need lighter switches in the bank or a lighter load on p3 and n3, and either moves the other end of the range. Phase noise and the supply and temperature crossings were not run.
+The range has little margin at its ends. At ss band 15 reaches 4.084 GHz against 4.0 GHz, and at ff band 0 starts at 2.377 GHz against 2.5 GHz. Because of that, the 4.0 GHz channel at ss locks 86.7 mV above the window's middle, near the window monitor's upper tap. Faster top bands would need lighter switches in the bank or a lighter load on p3 and n3, and either moves the other end of the range. Phase noise was not run. At the crossings of supply, temperature and process (ss devices at 0 C, ff devices at 0.665 V and 105 C, and each process with the opposite spread of passives) the ring bench meets all three rows. The tightest ends are 4.41 GHz at ss and 0 C and 2.10 GHz at ff, 0.665 V and 105 C, and Kvco/f runs from 0.46 /V (ss, passives 0.8) to 1.02 /V (ss, 0 C), wider than at the three corners.
