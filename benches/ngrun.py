@@ -114,15 +114,32 @@ def driven_inputs(levels):
     return lines
 
 
+def wire_load_factor(env=None):
+    """Wire-load factor from ANNEX_WIRE_LOAD, 1 when it is not set"""
+    env = os.environ if env is None else env
+    text = env.get("ANNEX_WIRE_LOAD")
+    if text is None:
+        return 1.0
+    try:
+        factor = float(text)
+    except ValueError:
+        raise SimError(f"ANNEX_WIRE_LOAD={text!r} is not a number") from None
+    if not factor > 0 or factor == float("inf"):
+        raise SimError(f"ANNEX_WIRE_LOAD={text!r} is not a positive number")
+    return factor
+
+
 def run(deck, corner, name, timeout=3600, netlist=None):
     """Write DECK (text after the title line) with the corner's header, run ngspice, return the log"""
     work = corner.workdir
+    wire_load = wire_load_factor()
     (work / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
     title, _, body = deck.partition("\n")
     if netlist is None:
         netlist = corner.netlist if corner.under_signoff else own_netlist(deck)
     (work / "cells.spice").write_text(netlist)
-    text = (f"{title}\n{corner.header}\n.include cells.spice\n{body}\n")
+    text = (f"{title}\n{corner.header}\n.param wire_load={wire_load:g}\n"
+            f".include cells.spice\n{body}\n")
     path = work / f"{name}.sp"
     path.write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -33,7 +33,7 @@ Cw7 dn vss 2f
 Cw8 dnb vss 2f
 Cw9 frac vss 2f
 Cw10 vctrl vss 2f
-Cw11 outp vss 2f
-Cw12 outn vss 2f
-Cw13 div_out vss 2f
+Cw11 outp vss {2f*wire_load}
+Cw12 outn vss {2f*wire_load}
+Cw13 div_out vss {2f*wire_load}
 .ends

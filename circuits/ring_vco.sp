@@ -35,21 +35,21 @@ Cs14 node x14 {1.18f*cscale}
 Ns14 x14 seg14 vdd vdd pmos_lvt l=20n nfin=2
 
 * wire loads
-Cw0 x0 vss 0.15f
-Cw1 x1 vss 0.15f
-Cw2 x2 vss 0.15f
-Cw3 x3 vss 0.15f
-Cw4 x4 vss 0.15f
-Cw5 x5 vss 0.15f
-Cw6 x6 vss 0.15f
-Cw7 x7 vss 0.15f
-Cw8 x8 vss 0.15f
-Cw9 x9 vss 0.15f
-Cw10 x10 vss 0.15f
-Cw11 x11 vss 0.15f
-Cw12 x12 vss 0.15f
-Cw13 x13 vss 0.15f
-Cw14 x14 vss 0.15f
+Cw0 x0 vss {0.15f*wire_load}
+Cw1 x1 vss {0.15f*wire_load}
+Cw2 x2 vss {0.15f*wire_load}
+Cw3 x3 vss {0.15f*wire_load}
+Cw4 x4 vss {0.15f*wire_load}
+Cw5 x5 vss {0.15f*wire_load}
+Cw6 x6 vss {0.15f*wire_load}
+Cw7 x7 vss {0.15f*wire_load}
+Cw8 x8 vss {0.15f*wire_load}
+Cw9 x9 vss {0.15f*wire_load}
+Cw10 x10 vss {0.15f*wire_load}
+Cw11 x11 vss {0.15f*wire_load}
+Cw12 x12 vss {0.15f*wire_load}
+Cw13 x13 vss {0.15f*wire_load}
+Cw14 x14 vss {0.15f*wire_load}
 .ends
 
 .subckt ring_vco vctrl seg14 seg13 seg12 seg11 seg10 seg9 seg8 seg7 seg6 seg5 seg4 seg3 seg2 seg1 seg0 outp outn vdd vss
@@ -136,17 +136,17 @@ Nbn2 outn restore_n vss vss nmos_lvt l=20n nfin=4
 Nbp2 outn restore_n vdd vdd pmos_lvt l=20n nfin=4
 
 * wire loads
-Cw1 mirror vss 0.15f
-Cw2 degen vss 0.15f
-Cw3 vring vss 0.15f
-Cw4 p1 vss 0.15f
-Cw5 n1 vss 0.15f
-Cw6 p2 vss 0.15f
-Cw7 n2 vss 0.15f
-Cw8 p3 vss 0.15f
-Cw9 n3 vss 0.15f
-Cw10 mirror_p vss 0.15f
-Cw11 restore_p vss 0.15f
-Cw12 mirror_n vss 0.15f
-Cw13 restore_n vss 0.15f
+Cw1 mirror vss {0.15f*wire_load}
+Cw2 degen vss {0.15f*wire_load}
+Cw3 vring vss {0.15f*wire_load}
+Cw4 p1 vss {0.15f*wire_load}
+Cw5 n1 vss {0.15f*wire_load}
+Cw6 p2 vss {0.15f*wire_load}
+Cw7 n2 vss {0.15f*wire_load}
+Cw8 p3 vss {0.15f*wire_load}
+Cw9 n3 vss {0.15f*wire_load}
+Cw10 mirror_p vss {0.15f*wire_load}
+Cw11 restore_p vss {0.15f*wire_load}
+Cw12 mirror_n vss {0.15f*wire_load}
+Cw13 restore_n vss {0.15f*wire_load}
 .ends

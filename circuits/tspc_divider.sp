@@ -123,61 +123,61 @@ Nf6n7 q6_n clk_buf f6_s3 vss nmos_lvt l=20n nfin=2
 Nf6n8 f6_s3 y6 vss vss nmos_lvt l=20n nfin=2
 
 * wire loads
-Cw1 clk_n vss 0.15f
-Cw2 clk_buf vss 0.15f
-Cw3 f1_b2 vss 0.15f
-Cw4 f1_pull vss 0.15f
-Cw5 q2_n vss 0.15f
-Cw6 q3_n vss 0.15f
-Cw7 q4_n vss 0.15f
-Cw8 q5_n vss 0.15f
-Cw9 q6_n vss 0.15f
-Cw10 x1 vss 0.15f
-Cw11 f1_k1 vss 0.15f
-Cw12 f1_k2 vss 0.15f
-Cw13 f1_k3 vss 0.15f
-Cw14 f1_k4 vss 0.15f
-Cw15 y1 vss 0.15f
-Cw16 f1_s2 vss 0.15f
-Cw17 q1_n vss 0.15f
-Cw18 f1_s3 vss 0.15f
-Cw19 f2_s1 vss 0.15f
-Cw20 x2 vss 0.15f
-Cw21 y2 vss 0.15f
-Cw22 f2_s2 vss 0.15f
-Cw23 f2_s3 vss 0.15f
-Cw24 f3_s1 vss 0.15f
-Cw25 x3 vss 0.15f
-Cw26 y3 vss 0.15f
-Cw27 f3_s2 vss 0.15f
-Cw28 q3 vss 0.15f
-Cw29 f3_s3 vss 0.15f
-Cw30 f4_s1 vss 0.15f
-Cw31 f4_a vss 0.15f
-Cw32 f4_b vss 0.15f
-Cw33 x4 vss 0.15f
-Cw34 f4_c vss 0.15f
-Cw35 y4 vss 0.15f
-Cw36 f4_s2 vss 0.15f
-Cw37 f4_s3 vss 0.15f
-Cw38 q4 vss 0.15f
-Cw39 f5_s1 vss 0.15f
-Cw40 f5_a vss 0.15f
-Cw41 f5_b vss 0.15f
-Cw42 x5 vss 0.15f
-Cw43 f5_c vss 0.15f
-Cw44 f5_d vss 0.15f
-Cw45 f5_e vss 0.15f
-Cw46 y5 vss 0.15f
-Cw47 f5_s2 vss 0.15f
-Cw48 f5_s3 vss 0.15f
-Cw49 q5 vss 0.15f
-Cw50 f6_s1 vss 0.15f
-Cw51 x6 vss 0.15f
-Cw52 f6_a vss 0.15f
-Cw53 f6_b vss 0.15f
-Cw54 f6_c vss 0.15f
-Cw55 y6 vss 0.15f
-Cw56 f6_s2 vss 0.15f
-Cw57 f6_s3 vss 0.15f
+Cw1 clk_n vss {0.15f*wire_load}
+Cw2 clk_buf vss {0.15f*wire_load}
+Cw3 f1_b2 vss {0.15f*wire_load}
+Cw4 f1_pull vss {0.15f*wire_load}
+Cw5 q2_n vss {0.15f*wire_load}
+Cw6 q3_n vss {0.15f*wire_load}
+Cw7 q4_n vss {0.15f*wire_load}
+Cw8 q5_n vss {0.15f*wire_load}
+Cw9 q6_n vss {0.15f*wire_load}
+Cw10 x1 vss {0.15f*wire_load}
+Cw11 f1_k1 vss {0.15f*wire_load}
+Cw12 f1_k2 vss {0.15f*wire_load}
+Cw13 f1_k3 vss {0.15f*wire_load}
+Cw14 f1_k4 vss {0.15f*wire_load}
+Cw15 y1 vss {0.15f*wire_load}
+Cw16 f1_s2 vss {0.15f*wire_load}
+Cw17 q1_n vss {0.15f*wire_load}
+Cw18 f1_s3 vss {0.15f*wire_load}
+Cw19 f2_s1 vss {0.15f*wire_load}
+Cw20 x2 vss {0.15f*wire_load}
+Cw21 y2 vss {0.15f*wire_load}
+Cw22 f2_s2 vss {0.15f*wire_load}
+Cw23 f2_s3 vss {0.15f*wire_load}
+Cw24 f3_s1 vss {0.15f*wire_load}
+Cw25 x3 vss {0.15f*wire_load}
+Cw26 y3 vss {0.15f*wire_load}
+Cw27 f3_s2 vss {0.15f*wire_load}
+Cw28 q3 vss {0.15f*wire_load}
+Cw29 f3_s3 vss {0.15f*wire_load}
+Cw30 f4_s1 vss {0.15f*wire_load}
+Cw31 f4_a vss {0.15f*wire_load}
+Cw32 f4_b vss {0.15f*wire_load}
+Cw33 x4 vss {0.15f*wire_load}
+Cw34 f4_c vss {0.15f*wire_load}
+Cw35 y4 vss {0.15f*wire_load}
+Cw36 f4_s2 vss {0.15f*wire_load}
+Cw37 f4_s3 vss {0.15f*wire_load}
+Cw38 q4 vss {0.15f*wire_load}
+Cw39 f5_s1 vss {0.15f*wire_load}
+Cw40 f5_a vss {0.15f*wire_load}
+Cw41 f5_b vss {0.15f*wire_load}
+Cw42 x5 vss {0.15f*wire_load}
+Cw43 f5_c vss {0.15f*wire_load}
+Cw44 f5_d vss {0.15f*wire_load}
+Cw45 f5_e vss {0.15f*wire_load}
+Cw46 y5 vss {0.15f*wire_load}
+Cw47 f5_s2 vss {0.15f*wire_load}
+Cw48 f5_s3 vss {0.15f*wire_load}
+Cw49 q5 vss {0.15f*wire_load}
+Cw50 f6_s1 vss {0.15f*wire_load}
+Cw51 x6 vss {0.15f*wire_load}
+Cw52 f6_a vss {0.15f*wire_load}
+Cw53 f6_b vss {0.15f*wire_load}
+Cw54 f6_c vss {0.15f*wire_load}
+Cw55 y6 vss {0.15f*wire_load}
+Cw56 f6_s2 vss {0.15f*wire_load}
+Cw57 f6_s3 vss {0.15f*wire_load}
 .ends
