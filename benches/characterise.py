@@ -350,7 +350,8 @@ def _loaded_ring(corner, controls, nsel=0):
              f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
              "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
              "Xspine outp outn gate_en spine vdd 0 spine_driver",
-             "Cspine spine 0 200f", "Cw1 outp 0 2f", "Cw2 outn 0 2f", "Cw3 div_out 0 2f",
+             "Cspine spine 0 200f", "Cw1 outp 0 {2f*wire_load}", "Cw2 outn 0 {2f*wire_load}",
+             "Cw3 div_out 0 {2f*wire_load}",
              ".ic v(outp)=0 v(outn)={vdd}"]
     return controls + lines
 
@@ -776,7 +777,7 @@ def noise_run(corner, band, vctrl, bias, name):
     lines += [f"Vs{k} seg{k} 0 {vdd if band > k else 0}" for k in range(BANDS - 1)]
     lines += [f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
               "Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R", "Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R",
-              "Cwp outp 0 2f", "Cwn outn 0 2f"]
+              "Cwp outp 0 {2f*wire_load}", "Cwn outn 0 {2f*wire_load}"]
     for node in RING_NODES + [RING_SUPPLY]:
         lines.append(f"Vhold_{node} xring.{node} 0 {bias[node][0]:.5f}")
     lines += [f"Hnode sense_node 0 Vhold_{KICKED_NODE} 1", f"Hsupply sense_supply 0 Vhold_{RING_SUPPLY} 1"]

@@ -384,7 +384,7 @@ def ring_deck(band):
         f"Xring vctrl {' '.join(lines_high)} outp outn vdd 0 ring_vco",
         "Xloadp 0 vdd outp yp INVx1_ASAP7_75t_R",
         "Xloadn 0 vdd outn yn INVx1_ASAP7_75t_R",
-        "Cwp outp 0 2f", "Cwn outn 0 2f", "Cwc vctrl 0 2f",
+        "Cwp outp 0 {2f*wire_load}", "Cwn outn 0 {2f*wire_load}", "Cwc vctrl 0 2f",
         "Cyp yp 0 0.5f", "Cyn yn 0 0.5f",
         ".ic v(xring.p1)=0 v(xring.n1)={vdd}",
         f".tran 1p {len(RING_POINTS) * segment:.4e} 0 2p uic",

@@ -1,5 +1,8 @@
 Ring oscillator start-up, range ends and power
 
+* wire-load factor
+.param wire_load=1
+
 .options method=trap
 Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
@@ -22,8 +25,8 @@ Xring vctrl seg_in seg_in seg_in seg_in seg_in seg_out seg_out seg_out seg_out s
 * next-stage stand-ins
 Xloadp 0 aux outp yp INVx1_ASAP7_75t_R
 Xloadn 0 aux outn yn INVx1_ASAP7_75t_R
-Cwp outp 0 2f
-Cwn outn 0 2f
+Cwp outp 0 {2f*wire_load}
+Cwn outn 0 {2f*wire_load}
 Cyp yp 0 0.5f
 Cyn yn 0 0.5f
 

@@ -89,7 +89,7 @@ def loads():
     # The divider's clock input is a kit inverter on outp, as in the core.
     return ["Xdivider 0 vdd outp divider_in INVx1_ASAP7_75t_R",
             "Cdivider divider_in 0 0.5f",
-            "Cwp outp 0 2f", "Cwn outn 0 2f", "Cspine spine 0 200f"]
+            "Cwp outp 0 {2f*wire_load}", "Cwn outn 0 {2f*wire_load}", "Cspine spine 0 200f"]
 
 
 def seed_deck(band, vctrl, tstop, waves_file):

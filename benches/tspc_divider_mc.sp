@@ -1,5 +1,8 @@
 Divider mc pattern
 
+* wire-load factor
+.param wire_load=1
+
 .param fclk=4.0e9
 .param tclk={1/fclk}
 .options method=trap
@@ -32,7 +35,7 @@ Clow low 0 2f
 Xck5 0 vdd clk_n clk5 INVx1_ASAP7_75t_R
 Cck5 clk5 0 2f
 Xdiv5 clk5 low low mc5 div5 vdd 0 tspc_divider
-Cdiv5 div5 0 2f
+Cdiv5 div5 0 {2f*wire_load}
 Xload5a 0 vdd div5 load5a INVx1_ASAP7_75t_R
 Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
 Asense5 [div5] [edge5] div_sense
@@ -46,7 +49,7 @@ Cmc5 mc5 0 2f
 Xck7 0 vdd clk_n clk7 INVx1_ASAP7_75t_R
 Cck7 clk7 0 2f
 Xdiv7 clk7 high low mc7 div7 vdd 0 tspc_divider
-Cdiv7 div7 0 2f
+Cdiv7 div7 0 {2f*wire_load}
 Xload7a 0 vdd div7 load7a INVx1_ASAP7_75t_R
 Xload7b 0 vdd div7 load7b INVx1_ASAP7_75t_R
 Asense7 [div7] [edge7] div_sense
@@ -60,7 +63,7 @@ Cmc7 mc7 0 2f
 Xck8 0 vdd clk_n clk8 INVx1_ASAP7_75t_R
 Cck8 clk8 0 2f
 Xdiv8 clk8 high high mc8 div8 vdd 0 tspc_divider
-Cdiv8 div8 0 2f
+Cdiv8 div8 0 {2f*wire_load}
 Xload8a 0 vdd div8 load8a INVx1_ASAP7_75t_R
 Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R
 Asense8 [div8] [edge8] div_sense

@@ -1,5 +1,8 @@
 Divider ratios and delay
 
+* wire-load factor
+.param wire_load=1
+
 .param fclk=4.0e9
 .param tclk={1/fclk}
 .options method=trap
@@ -24,7 +27,7 @@ Clow low 0 2f
 Xck5 0 vdd clk_n clk5 INVx1_ASAP7_75t_R
 Cck5 clk5 0 2f
 Xdiv5 clk5 low low low div5 vdd 0 tspc_divider
-Cdiv5 div5 0 2f
+Cdiv5 div5 0 {2f*wire_load}
 Xload5a 0 vdd div5 load5a INVx1_ASAP7_75t_R
 Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
 
@@ -32,7 +35,7 @@ Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
 Xck6 0 vdd clk_n clk6 INVx1_ASAP7_75t_R
 Cck6 clk6 0 2f
 Xdiv6 clk6 low high low div6 vdd 0 tspc_divider
-Cdiv6 div6 0 2f
+Cdiv6 div6 0 {2f*wire_load}
 Xload6a 0 vdd div6 load6a INVx1_ASAP7_75t_R
 Xload6b 0 vdd div6 load6b INVx1_ASAP7_75t_R
 
@@ -40,7 +43,7 @@ Xload6b 0 vdd div6 load6b INVx1_ASAP7_75t_R
 Xck7 0 vdd clk_n clk7 INVx1_ASAP7_75t_R
 Cck7 clk7 0 2f
 Xdiv7 clk7 high low low div7 vdd 0 tspc_divider
-Cdiv7 div7 0 2f
+Cdiv7 div7 0 {2f*wire_load}
 Xload7a 0 vdd div7 load7a INVx1_ASAP7_75t_R
 Xload7b 0 vdd div7 load7b INVx1_ASAP7_75t_R
 
@@ -48,7 +51,7 @@ Xload7b 0 vdd div7 load7b INVx1_ASAP7_75t_R
 Xck8 0 vdd clk_n clk8 INVx1_ASAP7_75t_R
 Cck8 clk8 0 2f
 Xdiv8 clk8 high high low div8 vdd 0 tspc_divider
-Cdiv8 div8 0 2f
+Cdiv8 div8 0 {2f*wire_load}
 Xload8a 0 vdd div8 load8a INVx1_ASAP7_75t_R
 Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R
 
@@ -56,7 +59,7 @@ Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R
 Xck5m 0 vdd clk_n clk5m INVx1_ASAP7_75t_R
 Cck5m clk5m 0 2f
 Xdiv5m clk5m low low high div5m vdd 0 tspc_divider
-Cdiv5m div5m 0 2f
+Cdiv5m div5m 0 {2f*wire_load}
 Xload5ma 0 vdd div5m load5ma INVx1_ASAP7_75t_R
 Xload5mb 0 vdd div5m load5mb INVx1_ASAP7_75t_R
 
@@ -64,7 +67,7 @@ Xload5mb 0 vdd div5m load5mb INVx1_ASAP7_75t_R
 Xck8m 0 vdd clk_n clk8m INVx1_ASAP7_75t_R
 Cck8m clk8m 0 2f
 Xdiv8m clk8m high high high div8m vdd 0 tspc_divider
-Cdiv8m div8m 0 2f
+Cdiv8m div8m 0 {2f*wire_load}
 Xload8ma 0 vdd div8m load8ma INVx1_ASAP7_75t_R
 Xload8mb 0 vdd div8m load8mb INVx1_ASAP7_75t_R
 
