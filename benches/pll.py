@@ -23,7 +23,7 @@ T_REF = 1 / F_REF
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
 COSIM = ROOT / "benches" / "cosim"
 
-# channel of the loop run
+# channel of the loop run, 21 unless --channel names another
 CHANNEL = 21
 N_DIV, K_FRAC = divmod(CHANNEL, 4)
 START_ERROR = 50e-12
@@ -43,6 +43,15 @@ SEGMENTS = [f"seg{k}" for k in reversed(range(15))]
 CONTROL_BITS = SEGMENTS + ["nsel1", "nsel0", "mc", "offset5", "offset4",
                 "offset3", "offset2", "offset1", "offset0", "int_mode", "start_n", "preset",
                 "pfd_en", "gate_en"]
+
+
+def set_channel(channel):
+    """Point the loop entry at CHANNEL, before any Loop is built"""
+    global CHANNEL, N_DIV, K_FRAC
+    n_div, k_frac = divmod(channel, 4)
+    if not 5 <= n_div <= 8 or not 20 <= channel <= 32:
+        raise SimError(f"channel {channel} is outside the divider's 20 to 32")
+    CHANNEL, N_DIV, K_FRAC = channel, n_div, k_frac
 
 
 def strip_subckt(netlist, cell):
@@ -146,7 +155,8 @@ class Loop:
                   f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
                   "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
                   "Xspine outp outn gate_en spine vdd 0 spine_driver",
-                  "Cspine spine 0 200f", "Cw1 outp 0 2f", "Cw2 outn 0 2f", "Cw3 div_out 0 2f",
+                  "Cspine spine 0 200f", "Cw1 outp 0 {2f*wire_load}", "Cw2 outn 0 {2f*wire_load}",
+                  "Cw3 div_out 0 {2f*wire_load}",
                   ".ic v(outp)=0 v(outn)={vdd}",
                   ".options method=trap",
                   f".tran 1p {lead + len(points) * segment:.4e} 0 2p uic",
@@ -484,13 +494,17 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
     parser.add_argument("--plot", default=None, help="PNG of the lock transient, or of the phase noise for model")
     parser.add_argument("--slice", type=float, default=None, help="time only this many ns of closed loop")
+    parser.add_argument("--channel", type=int, default=CHANNEL, help="loop entry's channel, in quarters of 500 MHz")
     args = parser.parse_args()
+    if args.channel != CHANNEL and args.entry != "loop":
+        parser.error("--channel applies to the loop entry only")
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
     swap = ngrun.CELLS if args.behavioural == "all" else [c for c in args.behavioural.split(",") if c]
     unknown = set(swap) - set(ngrun.CELLS)
     if unknown:
         parser.error(f"unknown blocks {sorted(unknown)}")
     try:
+        set_channel(args.channel)
         if args.entry == "margin":
             margin_entry(corner)
         elif args.entry == "model":
