@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all loop ring tuning test check swaps compare clean
+.PHONY: all loop loop-k3 ring tuning test check swaps compare wireload wireload-table clean
 
 # main job: the loop run at the typical corner, its figures and its plot
 all: loop
@@ -17,6 +17,12 @@ loop:
 	@mkdir -p $(BUILD) doc/plots
 	ANNEX_RUN=$(BUILD)/loop-$(CORNER) $(PYTHON) benches/pll.py loop --corner $(CORNER) \
 	  --plot doc/plots/lock_transient_$(CORNER).png | tee $(BUILD)/loop_$(CORNER).txt
+
+# channel 23 (2.875 GHz, k = 3), where the offset current pushes instead of sinking
+loop-k3:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/loop_k3-$(CORNER) $(PYTHON) benches/pll.py loop --channel 23 --corner $(CORNER) \
+	  --plot $(BUILD)/lock_transient_k3_$(CORNER).png | tee $(BUILD)/loop_k3_$(CORNER).txt
 
 ring:
 	@mkdir -p $(BUILD)
@@ -59,6 +65,34 @@ MODEL_PARAMETERS ?= tests/cases/model_nominal.json
 compare:
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m model.compare $(MODEL_PARAMETERS) | tee $(BUILD)/compare.txt
+
+# doubled wire loads in the ring, the divider and the loads between them
+# Each bench runs at tt and at the corner of its tightest row in the last sign-off run: ss and ff
+# for the ring (fmax and overlap at ss, fmin at ff), ss for spine, pump, model and loop, and tt
+# alone for power and margin, whose rows are tightest (power) or judged only (margin) there.
+# Run it serially: margin and model start two ngspice processes each.
+WIRE_LOAD ?= 2
+WIRELOAD_RUNS := loop-tt loop-ss ring-tt ring-ss ring-ff spine-tt spine-ss pump-tt pump-ss \
+  power-tt margin-tt model-tt model-ss
+WIRELOAD := $(BUILD)/wireload
+
+wireload: $(WIRELOAD_RUNS:%=$(WIRELOAD)/%.txt) wireload-table
+
+# factor-1 figures from the datasheet of the last whole sign-off run
+BASELINE := 28a6c1b
+wireload-table:
+	@mkdir -p $(WIRELOAD)
+	git show $(BASELINE):doc/datasheet.rst > $(WIRELOAD)/datasheet_$(BASELINE).rst
+	$(PYTHON) benches/wire_load_table.py $(WIRELOAD) --baseline $(WIRELOAD)/datasheet_$(BASELINE).rst \
+	  | tee $(WIRELOAD)/table.txt
+
+$(WIRELOAD)/%.txt:
+	@mkdir -p $(WIRELOAD)
+	ANNEX_WIRE_LOAD=$(WIRE_LOAD) ANNEX_RUN=$(WIRELOAD)/$* \
+	  $(PYTHON) $(call bench_command,$(word 1,$(subst -, ,$*))) --corner $(word 2,$(subst -, ,$*)) \
+	  > $@.part 2>&1 && mv $@.part $@
+
+bench_command = $(if $(filter loop margin model,$(1)),benches/pll.py $(1),benches/$(1).py)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""Figures at the doubled wire load against the baseline"""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGURATIONS = [ROOT / "signoff/annex_tile.limits.toml", ROOT / "signoff/annex_tile.toml"]
+
+# bench outputs that the table reads, and the figures it takes from each
+FIGURES = {
+    "ring": ["fmin_ghz", "fmax_ghz", "overlap_pct", "kvco_f_min", "kvco_f_max", "lock_offset_mv"],
+    "spine": ["duty_error_pct", "duty_error_3sigma_pct"],
+    "pump": ["static_error_ps", "static_error_3sigma_ps", "spur_dbc", "offset_edge_error_ps"],
+    "power": ["power_mw"],
+    "margin": ["pm_fractional_deg", "pm_integer_deg"],
+    "model": ["jitter_ps", "settle_ns"],
+    "loop": ["vctrl_lock_v", "kvco_ghz_per_v", "lock_error_ps", "count_error", "pre_switch_peak_ps",
+             "switch_excess_ps", "min_pulse_pct", "agreement_pct"],
+}
+
+# datasheet rows that carry no figure name, with the place of the value in the cell
+ROW_LABELS = {
+    "kvco_f_min": ("Kvco/f, least and largest", 0),
+    "kvco_f_max": ("Kvco/f, least and largest", 1),
+    "kvco_ghz_per_v": ("Kvco at the lock point", 0),
+    "vctrl_lock_v": ("Band and vctrl at the lock point", 1),
+}
+
+NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def read_figures(path):
+    """Figures that a bench printed as 'name = value'; a failed or garbled output raises"""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise TableError(f"cannot read {path}: {exc}") from exc
+    if re.search(r"^\w+: failed\b", text, re.M):
+        raise TableError(f"{path}: the bench failed")
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise TableError(f"{path}: garbled figure line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {match.group(1)} is {match.group(2)}")
+        figures[match.group(1)] = value
+    return figures
+
+
+def list_tables(text):
+    """Rows of every list-table in an RST text, as (header, rows) with each row a list of cells"""
+    tables = []
+    for block in re.split(r"^\.\. list-table::", text, flags=re.M)[1:]:
+        rows = []
+        for line in block.splitlines()[1:]:
+            if line and not line.startswith(" "):
+                break
+            stripped = line.strip()
+            if stripped.startswith("* - "):
+                rows.append([stripped[4:]])
+            elif stripped.startswith("- ") and rows:
+                rows[-1].append(stripped[2:])
+            elif stripped and rows and not stripped.startswith(":"):
+                rows[-1][-1] += " " + stripped
+        if rows:
+            tables.append((rows[0], rows[1:]))
+    return tables
+
+
+def baseline_figures(text, wanted=None):
+    """Figures of the datasheet's corner tables, keyed by (figure, corner)"""
+    wanted = {name for names in FIGURES.values() for name in names} if wanted is None else set(wanted)
+    found = {}
+    for header, rows in list_tables(text):
+        corners = [cell for cell in header[1:] if cell in ("tt", "ss", "ff")]
+        if not corners:
+            continue
+        for row in rows:
+            names = []
+            label = re.search(r"\((\w+)\)\s*$", row[0])
+            if label:
+                names.append((label.group(1), 0))
+            names += [(name, index) for name, (start, index) in ROW_LABELS.items()
+                      if row[0].startswith(start)]
+            for name, index in names:
+                if name not in wanted:
+                    continue
+                for column, corner in enumerate(corners, start=1):
+                    if column >= len(row):
+                        raise TableError(f"datasheet row {row[0]!r} has no {corner} cell")
+                    numbers = NUMBER.findall(row[column].replace("−", "-"))
+                    if len(numbers) <= index:
+                        raise TableError(f"datasheet row {row[0]!r}: no figure in {row[column]!r}")
+                    found[(name, corner)] = float(numbers[index])
+    return found
+
+
+def limits(paths=CONFIGURATIONS):
+    """Specification rows by figure: (spec name, 'min' or 'max', bound, stretch, corners)"""
+    rows = {}
+    for path in paths:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+        for spec in data.get("spec", []):
+            kind = "min" if "min" in spec else "max" if "max" in spec else None
+            if kind is None:
+                raise TableError(f"{path}: spec {spec.get('name')} has neither min nor max")
+            rows.setdefault(spec["figure"], []).append(
+                (spec["name"], kind, float(spec[kind]), bool(spec.get("stretch")), spec.get("corners")))
+    return rows
+
+
+def limit_at(specs, corner):
+    """The ordinary limit at CORNER if there is one, else a stretch limit, else None"""
+    here = [spec for spec in specs if spec[4] is None or corner in spec[4]]
+    here.sort(key=lambda spec: spec[3])
+    return here[0] if here else None
+
+
+def margin(kind, bound, value):
+    """Distance to the limit, positive when it is met"""
+    return value - bound if kind == "min" else bound - value
+
+
+def table(runs, baseline, specs):
+    """One row for each figure of each run, with its baseline, limit and margin"""
+    rows = []
+    for bench, corner, figures in runs:
+        for name in FIGURES[bench]:
+            if name not in figures:
+                raise TableError(f"{bench} at {corner}: figure {name} missing")
+            spec = limit_at(specs.get(f"{bench}.{name}", []), corner)
+            before = baseline.get((name, corner))
+            row = {"row": f"{bench}.{name}", "corner": corner, "before": before, "after": figures[name],
+                   "limit": None, "margin": None, "change": None, "met": None}
+            if spec:
+                _, kind, bound, stretch, _ = spec
+                row["limit"] = f"{kind} {bound:g}" + (" (stretch)" if stretch else "")
+                row["margin"] = margin(kind, bound, figures[name])
+                row["met"] = row["margin"] >= 0
+                if before is not None:
+                    row["change"] = row["margin"] - margin(kind, bound, before)
+            elif before is not None:
+                row["change"] = figures[name] - before
+            rows.append(row)
+    return rows
+
+
+def text_of(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", help="folder of the factor-2 outputs, BENCH-CORNER.txt")
+    parser.add_argument("--baseline", required=True, help="datasheet of the baseline run (RST)")
+    args = parser.parse_args()
+
+    # read the baseline and the limits
+    print(f"wire_load_table: baseline {args.baseline}", flush=True)
+    try:
+        baseline = baseline_figures(Path(args.baseline).read_text())
+        specs = limits()
+    except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as exc:
+        print(f"wire_load_table: failed: {exc}", file=sys.stderr)
+        return 1
+
+    # read each run, keeping every failure
+    runs, failures = [], []
+    for path in sorted(Path(args.folder).glob("*-*.txt")):
+        bench, _, corner = path.stem.partition("-")
+        if bench not in FIGURES:
+            continue
+        try:
+            runs.append((bench, corner, read_figures(path)))
+        except TableError as exc:
+            failures.append(str(exc))
+    for part in sorted(Path(args.folder).glob("*-*.txt.part")):
+        failures.append(f"{part.name}: the run did not finish")
+    if not runs:
+        failures.append(f"no bench output in {args.folder}")
+
+    try:
+        rows = table(runs, baseline, specs)
+    except TableError as exc:
+        failures.append(str(exc))
+        rows = []
+
+    # print the table
+    print(f"{'row':32} {'corner':6} {'at 1':>10} {'at 2':>10} {'limit':>18} {'margin at 2':>12} {'change':>10}")
+    for row in rows:
+        flag = "" if row["met"] is None or row["met"] else "  not met"
+        print(f"{row['row']:32} {row['corner']:6} {text_of(row['before']):>10} {text_of(row['after']):>10} "
+              f"{row['limit'] or '-':>18} {text_of(row['margin']):>12} {text_of(row['change']):>10}{flag}")
+    for failure in failures:
+        print(f"wire_load_table: failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
