@@ -137,18 +137,25 @@ class Loop:
         segment = settle + span
         edge = 10e-12
 
+        # write times in whole picoseconds, so that no two breakpoints almost coincide
         def pwl(levels):
             text, previous = [f"0 {levels[0]}"], levels[0]
             for index, level in enumerate(levels[1:], start=1):
                 if level != previous:
-                    at = lead + index * segment
-                    text += [f"{at:.4e} {previous}", f"{at + edge:.4e} {level}"]
+                    at = round((lead + index * segment) * 1e12)
+                    text += [f"{at}p {previous}", f"{at + round(edge * 1e12)}p {level}"]
                 previous = level
             return "pwl(" + " ".join(text) + ")"
 
+        # drive vctrl through 100 ohm and the filter's C1, as the pump does
+        # A source straight on the transconductor's gate carries only displacement current, and the
+        # ring bench stopped with "Timestep too small" on that branch.
         lines = ["Ring lock point",
                  "Vdd vdd 0 {vdd}",
-                 f"Vctrl vctrl 0 {pwl([v for _, v in points])}"]
+                 f"Vctrl vset 0 {pwl([v for _, v in points])}",
+                 "Rctrl vset vctrl 100",
+                 "Cctrl vctrl 0 {0.26p*cscale}",
+                 "Cwc vctrl 0 2f"]
         for k in range(15):
             lines.append(f"Vs{k} seg{k} 0 {pwl([vdd if b > k else 0 for b, _ in points])}")
         lines += ["Vn1 nsel1 0 0", "Vn0 nsel0 0 0", "Vmc mc 0 0", "Vgate gate_en 0 {vdd}",
