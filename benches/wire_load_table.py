@@ -137,27 +137,29 @@ def margin(kind, bound, value):
 
 
 def table(runs, baseline, specs):
-    """One row for each figure of each run, with its baseline, limit and margin"""
-    rows = []
+    """One row for each figure of each run, with its baseline, limit and margin, and the figures missing"""
+    rows, missing = [], []
     for bench, corner, figures in runs:
         for name in FIGURES[bench]:
-            if name not in figures:
-                raise TableError(f"{bench} at {corner}: figure {name} missing")
             spec = limit_at(specs.get(f"{bench}.{name}", []), corner)
             before = baseline.get((name, corner))
-            row = {"row": f"{bench}.{name}", "corner": corner, "before": before, "after": figures[name],
+            row = {"row": f"{bench}.{name}", "corner": corner, "before": before, "after": figures.get(name),
                    "limit": None, "margin": None, "change": None, "met": None}
             if spec:
                 _, kind, bound, stretch, _ = spec
                 row["limit"] = f"{kind} {bound:g}" + (" (stretch)" if stretch else "")
+            rows.append(row)
+            if name not in figures:
+                missing.append(f"{bench} at {corner}: the bench printed no {name}")
+                continue
+            if spec:
                 row["margin"] = margin(kind, bound, figures[name])
                 row["met"] = row["margin"] >= 0
                 if before is not None:
                     row["change"] = row["margin"] - margin(kind, bound, before)
             elif before is not None:
                 row["change"] = figures[name] - before
-            rows.append(row)
-    return rows
+    return rows, missing
 
 
 def text_of(value):
@@ -194,16 +196,13 @@ def main():
     if not runs:
         failures.append(f"no bench output in {args.folder}")
 
-    try:
-        rows = table(runs, baseline, specs)
-    except TableError as exc:
-        failures.append(str(exc))
-        rows = []
+    rows, missing = table(runs, baseline, specs)
+    failures += missing
 
     # print the table
     print(f"{'row':32} {'corner':6} {'at 1':>10} {'at 2':>10} {'limit':>18} {'margin at 2':>12} {'change':>10}")
     for row in rows:
-        flag = "" if row["met"] is None or row["met"] else "  not met"
+        flag = "  not measured" if row["after"] is None else "" if row["met"] in (None, True) else "  not met"
         print(f"{row['row']:32} {row['corner']:6} {text_of(row['before']):>10} {text_of(row['after']):>10} "
               f"{row['limit'] or '-':>18} {text_of(row['margin']):>12} {text_of(row['change']):>10}{flag}")
     for failure in failures:

@@ -101,7 +101,9 @@ def test_ordinary_limit_wins_over_stretch_in_either_order():
 def test_rows_give_margin_and_its_change():
     runs = [("ring", "ff", {"fmin_ghz": 2.45, "fmax_ghz": 5.5, "overlap_pct": 60, "kvco_f_min": 0.5,
                             "kvco_f_max": 0.8, "lock_offset_mv": 50})]
-    rows = {row["row"]: row for row in table.table(runs, {("fmin_ghz", "ff"): 2.377}, SPECS)}
+    rows, missing = table.table(runs, {("fmin_ghz", "ff"): 2.377}, SPECS)
+    rows = {row["row"]: row for row in rows}
+    assert missing == []
     low = rows["ring.fmin_ghz"]
     assert low["margin"] == pytest.approx(0.05)
     assert low["change"] == pytest.approx(-0.073)
@@ -115,15 +117,16 @@ def test_rows_give_margin_and_its_change():
 def test_a_row_that_fails_at_factor_two():
     runs = [("ring", "ss", {"fmin_ghz": 1.0, "fmax_ghz": 3.9, "overlap_pct": 40, "kvco_f_min": 0.5,
                             "kvco_f_max": 0.8, "lock_offset_mv": 90})]
-    rows = {row["row"]: row for row in table.table(runs, {("fmax_ghz", "ss"): 4.084}, SPECS)}
+    rows = {row["row"]: row for row in table.table(runs, {("fmax_ghz", "ss"): 4.084}, SPECS)[0]}
     assert rows["ring.fmax_ghz"]["met"] is False
     assert rows["ring.fmax_ghz"]["margin"] == pytest.approx(-0.1)
     assert rows["ring.fmax_ghz"]["change"] == pytest.approx(-0.184)
 
 
-def test_missing_figure_fails():
-    with pytest.raises(table.TableError):
-        table.table([("power", "tt", {"ghz": 3.2})], {}, SPECS)
+def test_missing_figure_is_listed():
+    rows, missing = table.table([("power", "tt", {"ghz": 3.2})], {("power_mw", "tt"): 0.77}, SPECS)
+    assert rows[0]["after"] is None and rows[0]["margin"] is None
+    assert missing == ["power at tt: the bench printed no power_mw"]
 
 
 def test_bench_output(tmp_path):
