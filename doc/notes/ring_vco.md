@@ -50,6 +50,22 @@ The ring bench stopped at band 11 with "Timestep too small" on the branch curren
 
 ngspice once stopped with "timestep too small" at a vctrl step, because rounding the PWL times to four digits left two breakpoints almost on top of each other. The bench writes its times in whole picoseconds.
 
+## Doubled wire loads
+
+Every wire load inside the ring and the divider, and the 2 fF loads on outp, outn and div_out, are written as a multiple of the global parameter wire_load, which the runner sets from ANNEX_WIRE_LOAD (1 unless set). `make wireload` runs the benches at a factor of 2. With doubled loads the ring bench (schematic) gave these figures:
+
+| Figure | tt, 1 | tt, 2 | ss, 1 | ss, 2 | ff, 1 | ff, 2 |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 1.586 | 1.581 | 1.091 | 1.088 | 2.377 | 2.367 |
+| fmax_ghz | 5.045 | 4.487 | 4.084 | 3.577 | 5.930 | 5.390 |
+| overlap_pct | 62.1 | 70.8 | 46.2 | 58.1 | 72.0 | 74.8 |
+| kvco_f_min, 1/V | 0.63 | 0.65 | 0.54 | 0.56 | 0.58 | 0.60 |
+| kvco_f_max, 1/V | 0.86 | 0.86 | 0.79 | 0.79 | 0.79 | 0.79 |
+
+At ss the fastest band reaches only 3.577 GHz, so range_high fails and the channels from 3.625 to 4.0 GHz have no band there. The added load sits almost entirely on the bank's floating nodes. A segment that is switched out leaves its node x<k> in series with the segment capacitor, and that node carries a wire load. Band 15 has all 15 segments out and slowed by 12.6 % at ss (at 0.325 V), while band 0, whose switches hold every x<k> at vdd, slowed by 0.3 %. Taking f as proportional to 1/C at a fixed vctrl, each switched-out segment adds about 0.9 % of band 15's load when the factor goes from 1 to 2.
+
+The ring was not changed, because every row passes at the estimated loads. To pass at factor 2 with about 2 % of margin at both ends, the bank would need about 10 % more span across the corners (fmax at ss over fmin at ff from 1.51 to 1.67). One way is to take about 12 % of band 15's load out of the fixed part (core and restoring-stage input capacitance), which lifts fmax at ss to about 4.08 GHz but also lifts fmin at ff to about 2.53 GHz. The segments would then grow by about 6 to 7 % of their total, so that band 0 at ff returns to about 2.45 GHz. The alternative is a bank whose switched-out segments do not leave a wire-loaded node in series with their capacitors. These are first-order figures from the measured curves and were not simulated.
+
 ## Open points
 
 The range has little margin at its ends. At ss band 15 reaches 4.084 GHz against 4.0 GHz, and at ff band 0 starts at 2.377 GHz against 2.5 GHz. Because of that, the 4.0 GHz channel at ss locks 86.7 mV above the window's middle, near the window monitor's upper tap. Faster top bands would need lighter switches in the bank or a lighter load on p3 and n3, and either moves the other end of the range. Phase noise and the supply and temperature crossings were not run.
