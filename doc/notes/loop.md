@@ -99,4 +99,8 @@ there, but the message is not otherwise checked.
 
 The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, so the two-run substitute stays open.
 
-The ring lock-point sweep in benches/pll.py drives vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep has not stopped so far, but it can.
+The ring lock-point sweep in benches/pll.py drove vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep had not stopped, but it could.
+
+## Source of the lock-point sweep
+
+The sweep now drives vctrl through 100 Ω and the filter's C1 (0.26 pF with cscale) plus 2 fF of wiring, as the ring bench does, and writes its PWL times in whole picoseconds. The 26 ps time constant is short against the 1.5 ns that each point settles. The lock point alone at tt (the sweep without the rest of the loop entry, schematic, wire-load factor 1) gave band 6, 0.3416 V and 2.117 GHz/V in 214 CPU seconds, where the last whole sign-off run gave band 6, 0.342 V and 2.12 GHz/V with the direct source. The whole loop entry was not run with the new sweep, and neither were ss and ff.
