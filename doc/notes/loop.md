@@ -104,3 +104,22 @@ The ring lock-point sweep in benches/pll.py drove vctrl straight from a PWL sour
 ## Source of the lock-point sweep
 
 The sweep now drives vctrl through 100 Ω and the filter's C1 (0.26 pF with cscale) plus 2 fF of wiring, as the ring bench does, and writes its PWL times in whole picoseconds. The 26 ps time constant is short against the 1.5 ns that each point settles. The lock point alone at tt (the sweep without the rest of the loop entry, schematic, wire-load factor 1) gave band 6, 0.3416 V and 2.117 GHz/V in 214 CPU seconds, where the last whole sign-off run gave band 6, 0.342 V and 2.12 GHz/V with the direct source. The whole loop entry was not run with the new sweep, and neither were ss and ff.
+
+## Channel 23 (k = 3)
+
+`make loop-k3` runs the loop entry on channel 23 (2.875 GHz, N = 5, k = 3), where the offset current pushes (code 27) instead of sinking. The run at tt (schematic, co-simulated logic, wire-load factor 1, lock-point sweep with the direct vctrl source) locked in band 8 at 0.2939 V with Kvco 2.307 GHz/V, and took 2135 CPU seconds (39.0 minutes of wall time).
+
+| Figure | Channel 21, tt | Channel 23, tt |
+|---|---|---|
+| lock_error_ps | 5.50 | 17.94 |
+| count_error | 0 | 0 |
+| pre_switch_peak_ps | 4.49 | 26.90 |
+| switch_excess_ps | 5.94 | 10.36 |
+| min_pulse_pct | 48.2 | 48.71 |
+| agreement_pct | 3.9 | 4.07 |
+
+The channel 21 column is the last whole sign-off run. switch_excess fails the 10 ps row on channel 23. In fractional mode the zero-accumulator edges settle 23 to 28 ps late and stay there, although the pump bench puts code 27's own edge error within 2.5 ps. The model's twin, on currents and delays measured in the same run, shows the same offset (23 to 27 ps), so the linear offset rule, and not the pump, leaves it. After the switch the integer error rises from 24.6 to 37.3 ps in the second integer cycle and then decays to 13.7 ps by the sixteenth. The run does not separate the causes further.
+
+## Doubled wire loads
+
+With ANNEX_WIRE_LOAD=2 (`make wireload`) the ring is slower, so the loop entry locks channel 21 in band 7 at 0.3114 V at tt (band 6 at 0.342 V at factor 1) and in band 12 at 0.2799 V at ss (band 10 at 0.380 V). The tt run gave a switch excess of 6.36 ps and a lock error of 7.14 ps. The ss run gave 15.13 ps of switch excess against the 10 ps row (10.8 ps at factor 1) and 19.51 ps of lock error. At ss the integer error rises from -2.0 to 20.5 ps over the first eight integer cycles, and the model's twin rises by about the same amount (-9.7 to 11.6 ps), so the rise is the loop's own response and not a transistor effect that the model lacks. Its cause is still not traced. These runs have no window monitor.
