@@ -118,7 +118,7 @@ The sweep now drives vctrl through 100 Ω and the filter's C1 (0.26 pF with csca
 | min_pulse_pct | 48.2 | 48.71 |
 | agreement_pct | 3.9 | 4.07 |
 
-The channel 21 column is the last whole sign-off run. switch_excess fails the 10 ps row on channel 23. In fractional mode the zero-accumulator edges settle 23 to 28 ps late and stay there, although the pump bench puts code 27's own edge error within 2.5 ps. The model's twin, on currents and delays measured in the same run, shows the same offset (23 to 27 ps), so the linear offset rule, and not the pump, leaves it. After the switch the integer error rises from 24.6 to 37.3 ps in the second integer cycle and then decays to 13.7 ps by the sixteenth. The run does not separate the causes further.
+The channel 21 column is the last whole sign-off run. switch_excess fails the 10 ps row on channel 23. In fractional mode the zero-accumulator edges settle 23 to 28 ps late and stay there, although the last sign-off run's pump bench put every code's own edge error within 1.65 ps at tt. The model's twin, on currents and delays measured in the same run, shows the same offset (23 to 27 ps), which points to the linear offset rule rather than to the pump's currents. After the switch the integer error rises from 24.6 to 37.3 ps in the second integer cycle and then decays to 13.7 ps by the sixteenth. The run does not separate the causes further.
 
 ## Doubled wire loads
 
