@@ -52,7 +52,7 @@ ngspice once stopped with "timestep too small" at a vctrl step, because rounding
 
 ## Doubled wire loads
 
-Every wire load inside the ring and the divider, and the 2 fF loads on outp, outn and div_out, are written as a multiple of the global parameter wire_load, which the runner sets from ANNEX_WIRE_LOAD (1 unless set). `make wireload` runs the benches at a factor of 2. With doubled loads the ring bench (schematic) gave these figures:
+Every wire load inside the ring and the divider, and the 2 fF loads on outp, outn and div_out, are written as a multiple of the global parameter wire_load, which the runner sets from ANNEX_WIRE_LOAD (1 unless set). At factor 1 the ring bench at tt gives the figures of the last whole sign-off run again (fmin 1.586, fmax 5.045 GHz, overlap 62.06 %, lock offset 41.0 mV). `make wireload` runs the benches at a factor of 2. With doubled loads the ring bench (schematic) gave these figures:
 
 | Figure | tt, 1 | tt, 2 | ss, 1 | ss, 2 | ff, 1 | ff, 2 |
 |---|---|---|---|---|---|---|
