@@ -25,7 +25,7 @@ These figures come from ngspice transient runs of the schematic at 4.0 GHz with 
 
 After the 200 ps supply ramp from zero, the second whole output period is right in every setting at every corner. The first is right too, except at nsel 2 at tt and ss, where it is 5 cycles long.
 
-With every wire load in the divider and the 2 fF on div_out doubled (the tspc_divider_tb deck with wire_load set to 2), the ss run at 4.0 GHz still gives every ratio right, and the clock to div_out delay grows from 47.4 to 60.3 ps.
+With every wire load in the divider and the 2 fF on div_out doubled (the tspc_divider_tb deck with wire_load set to 2), the ss run at 4.0 GHz still gives every ratio right, and the clock to div_out delay grows from 47.4 to 60.3 ps. The tspc_divider_fmax deck set the same way still divides by 5 and by 9 at 15 GHz at ss.
 
 The ratios also hold at 2.5 and 5.0 GHz at every corner (bench tspc_divider_speed). At ss the divider still divides by 5 and by 9 at 15 GHz, the top of the sweep in bench tspc_divider_fmax.
 
