@@ -473,8 +473,8 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
     and the filter's resistors and capacitors, in one run with the bias block"""
     vdd = corner.vdd
     lines = ["Pump and filter", "Vdd vdd 0 {vdd}"]
-    lines += ngrun.driven_inputs({"en": 1, "preset": 0})
-    lines += ngrun.driven_inputs(_pump_levels())
+    lines += ngrun.driven_inputs({"en": 1, "preset": 0}, corner.vdd)
+    lines += ngrun.driven_inputs(_pump_levels(), corner.vdd)
     # The filter's frac source holds its DC level for the sweeps and pulses only in the transient.
     frac_pulse = (f"pwl(0 {vdd} {HOLD_RISE:.4e} {vdd} {HOLD_RISE + 20e-12:.4e} 0 "
                   f"{HOLD_FALL:.4e} 0 {HOLD_FALL + 20e-12:.4e} {vdd})")
@@ -482,7 +482,7 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
               "Xffrac_drive 0 vdd ffrac_in ffrac INVx1_ASAP7_75t_R", "Cffrac_wire ffrac 0 2f"]
     # The monitor gives the preset level with its sample held low. Its input sits on a source of its
     # own, so that the pump and filter currents measured here do not include it.
-    lines += ngrun.driven_inputs({"sample": 0})
+    lines += ngrun.driven_inputs({"sample": 0}, corner.vdd)
     lines += ["Xbias en icp_ref vdd 0 constant_gm_bias",
               f"Vmonitor_in monitor_in 0 {WINDOW_MIDDLE}",
               "Xmon monitor_in sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
@@ -645,7 +645,7 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
     controls = ["Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl}"]
     controls += [f"Vs{k} seg{k} 0 {vdd if band > k else 0}" for k in range(BANDS - 1)]
     lines = ["Divider delay in the loaded ring"] + _loaded_ring(corner, controls, nsel)
-    lines += ngrun.driven_inputs({"mref": 0, "mint": 0, "mstart": 0})
+    lines += ngrun.driven_inputs({"mref": 0, "mint": 0, "mstart": 0}, corner.vdd)
     lines += ["Xmode mref div_out mint mstart mpfd_ref mpfd_fb vdd 0 mode_divider",
               "Cw4 mpfd_ref 0 2f", "Cw5 mpfd_fb 0 2f",
               "Xlogic_clock 0 vdd div_out clk_fb_b INVx1_ASAP7_75t_R", "Cw6 clk_fb_b 0 2f",
@@ -673,7 +673,7 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
              "Xstart_drive 0 vdd mode_in start_n INVx1_ASAP7_75t_R",
              "Cw_mode int_mode 0 2f", "Cw_start start_n 0 2f"]
     lines += ngrun.driven_inputs({"enable": 1, "en": 1, "frac": 0, "o5": 0, "o4": 0, "o3": 0, "o2": 0,
-                              "o1": 0, "o0": 0})
+                              "o1": 0, "o0": 0}, corner.vdd)
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb enable up upb dn dnb vdd 0 pfd",
               "Xbias en icp_ref vdd 0 constant_gm_bias",

@@ -108,11 +108,14 @@ def kit_cell(name):
     return re.sub(r"\sW=\S+", "", body)
 
 
-def driven_inputs(levels):
+def driven_inputs(levels, vdd=None):
     """Kit inverters that drive each named input from a source at the inverse level, with 2 fF of wiring"""
     lines = []
     for name, level in levels.items():
-        lines += [f"V{name}_in {name}_in 0 {{vdd*(1-{level})}}",
+        # A deck that alters these sources needs plain numbers, because ngspice re-evaluates an
+        # expression-valued source after alter and the operating point can then fail.
+        value = f"{vdd * (1 - float(level)):.6g}" if vdd is not None else f"{{vdd*(1-{level})}}"
+        lines += [f"V{name}_in {name}_in 0 {value}",
                   f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
                   f"Cw_{name} {name} 0 2f"]
     return lines
