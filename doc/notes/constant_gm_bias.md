@@ -1,15 +1,14 @@
 # Constant-gm bias
 
-The bias forces 0.3086 vdd across a 43.2 kohm replica resistor and mirrors twice the replica current out of icp_ref, so the pump's Icp·R follows vdd and does not depend on rscale. A beta-multiplier core with a start-up kick biases the error amplifier, and a switched resistor divider gives vpreset at 13/28 of vdd. All figures below come from transistor runs of the bench decks, with icp_ref loaded by a diode-connected nmos_lvt (nfin=4, l=40n) and vpreset by 1 pF.
+The bias forces 0.3086 vdd across a 43.2 kohm replica resistor and mirrors twice the replica current out of icp_ref, so the pump's Icp·R follows vdd and does not depend on rscale. A beta-multiplier core with a start-up kick biases the error amplifier. All figures below come from transistor runs of the bench decks, with icp_ref loaded by a diode-connected nmos_lvt (nfin=4, l=40n).
 
 | Port | Direction | Function |
 |---|---|---|
 | en | in | Enables the block when high (full swing from a kit inverter) |
 | icp_ref | out | Sources 10 uA at tt into the pump's diode, zero when en is low |
-| vpreset | out | 0.325 V at tt from about 3.2 kohm, pulled low through 6 kohm when en is low |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-The block starts from all nodes at 0 V, both on a supply ramp with en high and on a rising en. Note that the divider for vpreset draws about 54 uA at tt, which is most of the supply current.
+The block starts from all nodes at 0 V, both on a supply ramp with en high and on a rising en. The divider for vpreset has moved to the window monitor (see its note), so the block no longer has a vpreset port.
 
 ## Running the benches
 
@@ -20,9 +19,10 @@ You run the corner bench with `python3 benches/ngrun.py benches/constant_gm_bias
 | iref_ua | 9.996 | 7.952 | 13.126 | 9.983 | 10.066 |
 | icpr_v | 0.4318 | 0.4122 | 0.4536 | 0.4312 | 0.4349 |
 | icpr_err_pct | -0.04 | 0.45 | 0.01 | -0.17 | 0.66 |
-| vpreset_v | 0.3256 | 0.3065 | 0.3426 | 0.3261 | 0.3239 |
 | startup_ns | 15.1 | 18.9 | 10.2 | 16.4 | 12.1 |
 | idd_ua | 85.5 | 70.0 | 111.3 | 84.5 | 88.7 |
+
+The table was measured with the vpreset divider still in the block, and its idd_ua includes the divider's current. Without it, the corner bench at tt gives 31.2 uA (21.8 uW), with iref_ua, icpr_v, icpr_err_pct and startup_ns as above.
 
 ## Output compliance
 

@@ -1,0 +1,55 @@
+# Window monitor design notes
+
+The window monitor tells the logic when vctrl has left the window in integer mode. One resistor ladder from vdd to vss, in units of 0.44 kohm in the ratio 11:4:4:9, gives the upper tap at 17/28 of vdd, vpreset at 13/28 and the lower tap at 9/28, so the taps and the preset level scale together with the supply. vpreset leaves the cell for the filter's preset switches from 3.06 kohm. Each tap is decoupled by 0.25 pF, about as much as C1 on vctrl.
+
+Two StrongARM comparators sample vctrl on the rising edge of sample. The upper one has an NMOS input pair, because its tap near 0.425 V leaves an NMOS pair headroom at 0.665 V, and the lower one has a PMOS pair for its tap near 0.225 V. Each comparator drives a set-reset latch through two equal inverters, and a third inverter drives the output. high is set while vctrl is above the upper tap, and low while vctrl is below the lower tap. Both hold their level until the next rising edge of sample.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | in | Control voltage, a gate load only |
+| sample | in | Sample clock from the logic, 125 MHz in integer mode, held low otherwise |
+| vpreset | out | 13/28 of vdd from 3.06 kohm, to the filter's preset switches |
+| high | out | High while the last sample saw vctrl above 17/28 of vdd |
+| low | out | High while the last sample saw vctrl below 9/28 of vdd |
+| vdd, vss | supply | 0.665 to 0.735 V |
+
+The ladder is always on, because the cell has no enable.
+
+## Threshold bench
+
+The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) finds each comparator's trip point by bisection. Each step is one deck for each tap with 30 copies of the cell, one for each seed, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30). Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. The deck rises sample once after the operating point and reads the result 0.25 ns and again 0.4 ns after the edge. A result that is not a full logic level, or that changes between the two readings, stops the bench. Seven steps over ±20 mV leave each trip point known within 0.16 mV. A trip point at either end of the span also stops the bench. The threshold error is the trip point less the tap's ratio of vdd, and the bench runs at the corner's own supply and temperature and at 0.665 V, 105 C and 0.735 V, 0 C with the corner's process and passives.
+
+## Results
+
+The threshold figures come from the monitor bench on the schematic, run with `signoff sim signoff/annex_tile.toml monitor --corner X`. Each row gives the mean and sigma of the 30 seeds and the worst seed, in mV against the tap's ratio of vdd.
+
+| Process | Supply, temperature | Upper tap mean, sigma, worst | Lower tap mean, sigma, worst |
+|---|---|---|---|
+| tt | 0.70 V, 25 C | -1.21, 4.27, -10.47 | -0.89, 4.99, -10.16 |
+| tt | 0.665 V, 105 C | -1.13, 4.65, -11.41 | -0.69, 6.02, -11.41 |
+| tt | 0.735 V, 0 C | -1.17, 4.18, -10.16 | -0.95, 4.67, -9.53 |
+
+The bench printed threshold_error_mv = 11.406 at tt, against the limit of 15 mV, in 743 CPU seconds.
+
+The other figures come from two testbenches on the nominal schematic at tt, run with `python3 benches/ngrun.py DECK tt`. The preset bench (benches/window_monitor_preset.sp) starts both filter capacitors 120 mV above or below vpreset, raises preset through a kit inverter in fractional mode and times both capacitors to within 5 mV of 13/28 of vdd. The kickback bench (benches/window_monitor_tb.sp) holds the real loop filter at vpreset or at the upper tap with preset off and samples at 125 MHz through a kit inverter.
+
+| Figure | tt |
+|---|---|
+| vpreset, against 13/28 of vdd | -0.02 mV |
+| Preset to within 5 mV from 120 mV above, from 120 mV below | 162.6 ns, 150.2 ns |
+| Error left after 32 reference cycles (64 ns), above, below | 35.6 mV, -29.6 mV |
+| Peak kickback on vctrl with vctrl at vpreset, at the upper tap | 1.36 mV, 2.56 mV |
+| Mean input current on vctrl while sampling | 0.27 nA |
+| Supply power while sampling at 125 MHz, ladder included | 40.6 uW |
+
+Note that 32 reference cycles do not preset the filter to within 5 mV. The measured times give a time constant of about 51 ns on the 8.8 pF of the filter, or about 5.8 kohm, so the filter's preset switches add about as much as the ladder's 3.06 kohm. The former ladder in the bias cell had 3.1 kohm and fed the same switches. The ladder draws 57 uA at tt, nearly all of the power.
+
+## Design failures
+
+**Latch state shifted the upper threshold.** The first version fed the StrongARM outputs straight into a NAND latch. The latch's state loaded one output more than the other, and the nominal upper threshold sat 7.4 mV high at tt, 3.5 mV at ss and 9.7 mV low at ff, while the lower one was within 0.7 mV. Two equal inverters now isolate each comparator from its latch, and the nominal errors are within 0.7 mV at all three corners.
+
+**200 nm input pairs stopped the search.** Input pairs of 10 fins at 200 nm stopped one search deck with a too-small time step at htail as the latches resolved, at every step limit tried. The same deck ran with pairs of 20 fins at 100 nm, which have the same threshold sigma, and the pairs are now drawn at 100 nm.
+
+**Offset near the limit.** With 20-fin input pairs and 4-fin latch pairs at 40 nm, the tt point gave a sigma of 5.5 mV at the upper tap and 6.4 mV at the lower one, and worst seeds of 13.6 and 13.9 mV against 15 mV. The input pairs were widened to 32 fins and the latch pairs to 6 fins at 60 nm, which brought the sigma to 4.3 and 5.0 mV and the worst seeds to 10.5 and 10.2 mV at the same point.
+
+**Kit inverters and large decks.** Decks of 60 monitors needed gmin stepping for their operating point and twice stopped with a too-small time step at a kit inverter's internal node as the comparators resolved, once even at a 2 ps limit. Decks of 30 monitors, one for each tap, take about as long in total and ran where the larger deck stopped. A deck that stops on its time step is run again at 3 ps and then 2 ps.
