@@ -530,8 +530,10 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
 
     # switch hold after frac falls
     # The DC level is set to the pulse's starting level, because ngspice takes the operating point
-    # from the DC level of a source that has one.
-    control += [f"alter vffrac_in dc = {vdd}", f"tran {HOLD_STEP * 1e12:.0f}p {HOLD_STOP * 1e12:.0f}p",
+    # from the DC level of a source that has one. With the window monitor in the deck, the run
+    # stopped on a too-small time step at the preset driver's kit inverter at the 10 ps step, so the
+    # step is held to 5 ps.
+    control += [f"alter vffrac_in dc = {vdd}", f"tran {HOLD_STEP * 1e12:.0f}p {HOLD_STOP * 1e12:.0f}p 0 5p",
                 f"wrdata {name}_hold.txt v(ffrac) v(xfilter.hold)"]
     control += [".endc", ".end"]
     say(BENCH, f"pump: {len(sweeps)} sweeps, filter, switch hold and noise at {corner.name}")
