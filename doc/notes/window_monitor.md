@@ -28,8 +28,10 @@ The threshold figures come from the monitor bench on the schematic, run with `si
 | tt | 0.70 V, 25 C | -1.21, 4.27, -10.47 | -0.89, 4.99, -10.16 |
 | tt | 0.665 V, 105 C | -1.13, 4.65, -11.41 | -0.69, 6.02, -11.41 |
 | tt | 0.735 V, 0 C | -1.17, 4.18, -10.16 | -0.95, 4.67, -9.53 |
+| ss | 0.665 V, 105 C | -0.95, 4.56, -11.09 | -0.98, 5.91, -12.03 |
+| ss | 0.735 V, 0 C | -1.01, 4.11, -10.16 | -1.17, 4.72, -9.84 |
 
-The bench printed threshold_error_mv = 11.406 at tt, against the limit of 15 mV, in 743 CPU seconds.
+The bench printed threshold_error_mv = 11.406 at tt in 743 CPU seconds and 12.031 at ss in 491 CPU seconds, against the limit of 15 mV. The ss corner's own point is 0.665 V, 105 C, so it runs two points. The ff run did not finish in the time available: its decks needed the sparse solver and a 3 ps step limit at many steps.
 
 The other figures come from two testbenches on the nominal schematic at tt, run with `python3 benches/ngrun.py DECK tt`. The preset bench (benches/window_monitor_preset.sp) starts both filter capacitors 120 mV above or below vpreset, raises preset through a kit inverter in fractional mode and times both capacitors to within 5 mV of 13/28 of vdd. The kickback bench (benches/window_monitor_tb.sp) holds the real loop filter at vpreset or at the upper tap with preset off and samples at 125 MHz through a kit inverter.
 
