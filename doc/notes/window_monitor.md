@@ -31,7 +31,7 @@ The threshold figures come from the monitor bench on the schematic, run with `si
 | ss | 0.665 V, 105 C | -0.95, 4.56, -11.09 | -0.98, 5.91, -12.03 |
 | ss | 0.735 V, 0 C | -1.01, 4.11, -10.16 | -1.17, 4.72, -9.84 |
 
-The bench printed threshold_error_mv = 11.406 at tt in 743 CPU seconds and 12.031 at ss in 491 CPU seconds, against the limit of 15 mV. The ss corner's own point is 0.665 V, 105 C, so it runs two points. The ff run did not finish in the time available: its decks needed the sparse solver and a 3 ps step limit at many steps.
+The bench printed threshold_error_mv = 11.406 at tt in 743 CPU seconds and 12.031 at ss in 491 CPU seconds, against the limit of 15 mV. The ss corner's own point is 0.665 V, 105 C, so it runs two points. The ff run did not finish. signoff stopped it at its 20-minute time-out, set before the bench was timed, in the last deck of its first point (0.735 V, 0 C), because most of its decks fell back to the sparse solver and a 3 ps step limit.
 
 The other figures come from two testbenches on the nominal schematic at tt, run with `python3 benches/ngrun.py DECK tt`. The preset bench (benches/window_monitor_preset.sp) starts both filter capacitors 120 mV above or below vpreset, raises preset through a kit inverter in fractional mode and times both capacitors to within 5 mV of 13/28 of vdd. The kickback bench (benches/window_monitor_tb.sp) holds the real loop filter at vpreset or at the upper tap with preset off and samples at 125 MHz through a kit inverter.
 
