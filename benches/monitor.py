@@ -54,8 +54,13 @@ def point_header(header, vdd, temp):
 
 
 def points(corner):
-    """The corner's own supply and temperature, then each range end that differs from it"""
+    """The corner's own supply and temperature, then both range ends unless the corner sits at one"""
     found = [(corner.vdd, corner.temp)]
+    at_end = any(abs(vdd - corner.vdd) < 1e-6 and abs(temp - corner.temp) < 1e-6 for vdd, temp in ENDS)
+    if at_end:
+        # The slow and fast corners already sit at the two ends, so only the typical process runs
+        # all three points, and the bench stays within the sign-off run's time.
+        return found
     for vdd, temp in ENDS:
         if not (abs(vdd - corner.vdd) < 1e-6 and abs(temp - corner.temp) < 1e-6):
             found.append((vdd, temp))

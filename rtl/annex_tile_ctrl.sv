@@ -53,6 +53,8 @@ module annex_tile_ctrl (
   localparam logic [8:0]  SETTLE_CYCLES = 9'd8;
   localparam logic [8:0]  COUNT_CYCLES  = 9'd256;
   localparam logic [8:0]  LOCK_CYCLES   = 9'd128;
+  // The narrow loop alone starts from vpreset and is still settling after 128 cycles.
+  localparam logic [8:0]  LOCK_CYCLES_INTEGER = 9'd256;
   localparam logic signed [12:0] COUNT_TARGET = 13'sd256;
 
   // A count within 18 of the target is 7 % off at vpreset. A band with 0.6 per volt of Kvco/f
@@ -253,6 +255,8 @@ module annex_tile_ctrl (
   seq_state_t  state;
   after_t      after_return, after_preset;
   logic [8:0]  wait_count;
+  logic [8:0]  lock_cycles;
+  assign lock_cycles = (mode == MODE_INTEGER) ? LOCK_CYCLES_INTEGER : LOCK_CYCLES;
   logic [11:0] count_start, measured;
   logic [3:0]  search_channel, search_result, search_bit;
   logic        search_all, kept_any, rejected_any;
@@ -680,7 +684,7 @@ module annex_tile_ctrl (
             end else if (!deviation_small) begin
               lock_base  <= edge_difference;
               wait_count <= 9'd0;
-            end else if (wait_count == LOCK_CYCLES - 9'd1) begin
+            end else if (wait_count == lock_cycles - 9'd1) begin
               lock_base <= edge_difference;
               locked    <= 1'b1;
               lol       <= 1'b0;

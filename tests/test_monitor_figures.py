@@ -131,10 +131,11 @@ def test_point_header_without_a_temperature_is_refused():
         monitor.point_header(HEADER.replace(".temp 25\n", ""), 0.665, 105)
 
 
-def test_points_skip_the_corner_own_supply_and_temperature():
+def test_points_add_both_ends_only_away_from_them():
     assert monitor.points(FakeCorner(0.70, 25.0)) == [(0.70, 25.0), (0.665, 105.0), (0.735, 0.0)]
-    assert monitor.points(FakeCorner(0.665, 105.0)) == [(0.665, 105.0), (0.735, 0.0)]
-    assert monitor.points(FakeCorner(0.735, 0.0)) == [(0.735, 0.0), (0.665, 105.0)]
+    assert monitor.points(FakeCorner(0.665, 105.0)) == [(0.665, 105.0)]
+    assert monitor.points(FakeCorner(0.735, 0.0)) == [(0.735, 0.0)]
+    assert monitor.points(FakeCorner(0.665, 0.0)) == [(0.665, 0.0), (0.665, 105.0), (0.735, 0.0)]
 
 
 NETLIST = """.subckt window_monitor vctrl sample vpreset high low vdd vss
