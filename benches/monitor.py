@@ -172,13 +172,15 @@ def worst(errors):
     return key, errors[key]
 
 
-def run_step(corner, name, levels, vdd, netlist):
-    """One search deck, run again with the next setting after a time-step failure; the log and CPU seconds"""
+def run_step(corner, name, levels, vdd, netlist, first=0):
+    """One search deck, run again with the next setting after a time-step failure; the log, CPU
+    seconds and the setting that ran"""
     seconds = 0.0
-    for setting, after in zip(SETTINGS, SETTINGS[1:] + [None]):
+    tried = SETTINGS[first:]
+    for index, (setting, after) in enumerate(zip(tried, tried[1:] + [None]), start=first):
         try:
             log = ngrun.run(deck(levels, vdd, setting), corner, name, netlist=netlist)
-            return log, seconds + ngrun.last_cpu_seconds
+            return log, seconds + ngrun.last_cpu_seconds, index
         except SimError as error:
             seconds += ngrun.last_cpu_seconds
             if "Timestep too small" not in str(error) or after is None:
@@ -206,6 +208,7 @@ def main():
         start = {(tap, seed): (ratio * vdd - SPAN, ratio * vdd + SPAN)
                  for tap, ratio in TAPS.items() for seed in SEEDS}
         brackets = dict(start)
+        setting = 0
 
         # halve every bracket once a deck
         corner.header = point_header(own_header, vdd, temp)
@@ -214,7 +217,9 @@ def main():
                 for tap in TAPS:
                     levels = {key: sum(bracket) / 2 for key, bracket in brackets.items() if key[0] == tap}
                     name = f"monitor_{vdd:g}v_{temp:g}c_{tap}{step}"
-                    log, seconds = run_step(corner, name, levels, vdd, netlist)
+                    # Start from the setting that the last deck needed, since the next deck at
+                    # this point stops where it did.
+                    log, seconds, setting = run_step(corner, name, levels, vdd, netlist, setting)
                     cpu += seconds
                     for key, beyond in decisions(log, levels, vdd).items():
                         brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
