@@ -43,6 +43,7 @@ SEGMENTS = [f"seg{k}" for k in reversed(range(15))]
 CONTROL_BITS = SEGMENTS + ["nsel1", "nsel0", "mc", "offset5", "offset4",
                 "offset3", "offset2", "offset1", "offset0", "int_mode", "start_n", "preset",
                 "pfd_en", "gate_en"]
+LOGIC_OUTPUTS = CONTROL_BITS + ["sample"]
 
 
 def strip_subckt(netlist, cell):
@@ -90,11 +91,11 @@ class Loop:
     def run(self, name, body):
         return ngrun.run(body, self.corner, name, netlist=self.netlist())
 
-    def run_loop(self, name, *deck_args):
+    def run_loop(self, name, *deck_args, **deck_options):
         """Run the loop deck, with a finer step limit after a time-step failure"""
         while True:
             try:
-                return self.run(name, self.deck(*deck_args))
+                return self.run(name, self.deck(*deck_args, **deck_options))
             except SimError as exc:
                 finer = [step for step in STEPS if step < self.step_limit]
                 if "Timestep too small" not in str(exc) or not finer:
@@ -165,12 +166,18 @@ class Loop:
         return np.array(freqs)
 
     # loop deck
-    def deck(self, band, vlock, ref_first, tstop, plusargs):
+    def deck(self, band, vlock, ref_first, tstop, plusargs, ref_edges=None, forced_high=None,
+             extra_saves=(), wave="loop.txt"):
+        """The closed-loop deck; REF_EDGES lists every rising reference edge in place of a steady
+        reference from REF_FIRST, and FORCED_HIGH is a PWL of the logic's vctrl_high input that
+        stands in for the monitor's output"""
         vdd = self.corner.vdd
         lines = [f"Loop run, channel {CHANNEL}",
                  f".include {ROOT / 'circuits/pll_core.sp'}",
                  "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
-        if ref_first is None:
+        if ref_edges is not None:
+            lines.append(f"Vrefsrc refsrc 0 {reference_pwl(ref_edges)}")
+        elif ref_first is None:
             lines.append("Vrefsrc refsrc 0 0")
         else:
             lines.append(f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {ref_first - 15e-12:.6e} 30p 30p "
@@ -182,19 +189,31 @@ class Loop:
                   "Cref1 refb 0 0.15f", "Cref2 ref 0 2f"]
 
         # logic, co-simulated, and its kit inverters
-        bits = " ".join(f"d_{name}" for name in CONTROL_BITS)
+        bits = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
         args = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
         lines += ["Xclkb 0 vdd ref clk_ref_b INVx1_ASAP7_75t_R",
                   "Xfbb 0 vdd div_out clk_fb_b INVx1_ASAP7_75t_R",
+                  "Xlowb 0 vdd vctrl_low low_b INVx1_ASAP7_75t_R",
+                  "Chighb high_b 0 0.15f", "Clowb low_b 0 0.15f",
                   "Vrst rst 0 {vdd}",
-                  f"Vload load_clock 0 {load_burst()}",
-                  "aclocks [rst load_clock clk_fb_b clk_ref_b] [d_rst d_load d_fb d_ref] to_digital",
-                  f"actrl [d_rst d_load d_fb d_ref] [{bits}] ctrl",
-                  f"adrive [{' '.join(f'i_{n}' for n in CONTROL_BITS)}] "
-                  f"[{' '.join(f'a_{n}' for n in CONTROL_BITS)}] to_analog"]
+                  f"Vload load_clock 0 {load_burst()}"]
+        # A forced vctrl_high reaches the logic through a kit inverter of its own, and the
+        # monitor's output keeps its inverter as a load.
+        if forced_high is None:
+            lines.append("Xhighb 0 vdd vctrl_high high_b INVx1_ASAP7_75t_R")
+        else:
+            lines += ["Xhighb 0 vdd vctrl_high monitor_high_b INVx1_ASAP7_75t_R",
+                      "Cmonhighb monitor_high_b 0 0.15f",
+                      f"Vforce forced_high 0 {forced_high}",
+                      "Xforce 0 vdd forced_high high_b INVx1_ASAP7_75t_R"]
+        lines += ["aclocks [rst load_clock clk_fb_b clk_ref_b high_b low_b] "
+                  "[d_rst d_load d_fb d_ref d_high d_low] to_digital",
+                  f"actrl [d_rst d_load d_fb d_ref d_high d_low] [{bits}] ctrl",
+                  f"adrive [{' '.join(f'i_{n}' for n in LOGIC_OUTPUTS)}] "
+                  f"[{' '.join(f'a_{n}' for n in LOGIC_OUTPUTS)}] to_analog"]
         # The logic's outputs are inverted before the bridge, so that each kit inverter restores
         # them and the operating point, taken before the logic runs, sees every output low.
-        for name in CONTROL_BITS:
+        for name in LOGIC_OUTPUTS:
             lines += [f"ainv_{name} d_{name} i_{name} inverter",
                       f"Xdrv_{name} 0 vdd a_{name} {name} INVx1_ASAP7_75t_R", f"Cw_{name} {name} 0 2f"]
         lines.append(".model inverter d_inverter rise_delay=1p fall_delay=1p")
@@ -203,7 +222,8 @@ class Loop:
                   f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
 
         # core and spine load
-        lines += [f"Xcore ref en {' '.join(CONTROL_BITS)} div_out spine vctrl vdd 0 pll_core",
+        lines += [f"Xcore ref en {' '.join(LOGIC_OUTPUTS)} div_out spine vctrl vctrl_high vctrl_low "
+                  "vdd 0 pll_core",
                   "Cspine spine 0 200f",
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
 
@@ -216,22 +236,34 @@ class Loop:
             saves += " v(xcore.xfilter.hold)"
         if "charge_pump" not in self.behavioural:
             saves += " v(xcore.xpump.bias_n)"
+        saves += "".join(f" {name}" for name in extra_saves)
 
         lines += [".options method=trap",
                   f".save {saves}",
                   f".tran 1p {tstop:.6e} 0 {step:.4e} uic",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run",
-                  f"wrdata loop.txt {saves}", ".endc", ".end"]
+                  f"wrdata {wave} {saves}", ".endc", ".end"]
         return "\n".join(lines)
 
-    def waveforms(self):
-        path = self.work / "loop.txt"
+    def waveforms(self, wave="loop.txt"):
+        path = self.work / wave
         with open(path) as handle:
             names = handle.readline().split()
         data = np.loadtxt(path, skiprows=1)
         if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
             raise SimError(f"{path}: unreadable waveform table")
         return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def reference_pwl(edges, edge=30e-12):
+    """Reference source with a rising edge at each of EDGES (centred), high for half a period"""
+    points = ["0 0"]
+    for at in edges:
+        rise = at - edge / 2
+        fall = rise + T_REF / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}",
+                   f"{fall + edge:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def load_burst(pulses=12, period=4e-12):

@@ -3,16 +3,18 @@
 `timescale 1ps / 1ps
 
 module loop_ctrl (
-    input  logic [3:0]  in,
-    output logic [28:0] out
+    input  logic [5:0]  in,
+    output logic [29:0] out
 );
 
-  // inputs from the analog side, clocks through kit inverters
-  logic rst_pin, load_clock, clk_fb_pin, clk_ref_pin;
-  assign rst_pin     = in[3];
-  assign load_clock  = in[2];
-  assign clk_fb_pin  = ~in[1];
-  assign clk_ref_pin = ~in[0];
+  // inputs from the analog side, clocks and monitor results through kit inverters
+  logic rst_pin, load_clock, clk_fb_pin, clk_ref_pin, vctrl_high, vctrl_low;
+  assign rst_pin     = in[5];
+  assign load_clock  = in[4];
+  assign clk_fb_pin  = ~in[3];
+  assign clk_ref_pin = ~in[2];
+  assign vctrl_high  = ~in[1];
+  assign vctrl_low   = ~in[0];
 
   // run settings
   integer band_value, nsel_value, k_value, acc_value, timer_value, gate_value, mode_value;
@@ -30,6 +32,24 @@ module loop_ctrl (
     start_word  = {9'd0, gate_value[0], 1'b0, 1'b1, 2'd0, mode_value[1:0]};
   end
 
+  // scheduled register writes
+  // Write i (+w<i>=cycle +a<i>=address +d<i>=data) is taken on the reference edge of that number,
+  // counting the edge that starts the run as 0. Edges that a stopped reference leaves out are not
+  // counted.
+  localparam int WRITES = 8;
+  integer write_cycle [WRITES];
+  integer write_addr [WRITES];
+  integer write_data [WRITES];
+  integer release_cycle, value;
+  initial begin
+    for (int i = 0; i < WRITES; i++) begin
+      write_cycle[i] = $value$plusargs($sformatf("w%0d=%%d", i), value) ? value : -1;
+      write_addr[i]  = $value$plusargs($sformatf("a%0d=%%d", i), value) ? value : 0;
+      write_data[i]  = $value$plusargs($sformatf("d%0d=%%d", i), value) ? value : 0;
+    end
+    if (!$value$plusargs("release=%d", release_cycle)) release_cycle = -1;
+  end
+
   // register load before the reference starts
   // A short burst on load_clock writes the registers in the first picoseconds, before the
   // reference and the divider give their first edges, as if they had been written before the run.
@@ -40,6 +60,7 @@ module loop_ctrl (
   logic [3:0]  reg_addr;
   logic [15:0] reg_wdata;
   logic        reg_we;
+  integer      ref_cycle = 0;
 
   always @(posedge load_clock)
     if (loading) begin
@@ -52,7 +73,10 @@ module loop_ctrl (
 
   // start on the first reference edge
   always @(posedge clk_ref_pin)
-    if (!loading) start_pending <= 1'b0;
+    if (!loading) begin
+      start_pending <= 1'b0;
+      ref_cycle <= ref_cycle + 1;
+    end
 
   always_comb begin
     rst_n = (step != 4'd0) && rst_pin;
@@ -71,7 +95,13 @@ module loop_ctrl (
       reg_we = 1'b1;
       reg_addr = 4'h0;
       reg_wdata = start_word;
-    end
+    end else if (!loading)
+      for (int i = 0; i < WRITES; i++)
+        if (write_cycle[i] == ref_cycle) begin
+          reg_we = 1'b1;
+          reg_addr = write_addr[i][3:0];
+          reg_wdata = write_data[i][15:0];
+        end
   end
 
   logic clk_ref, clk_fb;
@@ -82,7 +112,7 @@ module loop_ctrl (
   logic [3:0]  band;
   logic [14:0] segment;
   logic [1:0]  nsel;
-  logic        mc, int_mode, start_n, preset, pfd_en, gate_en;
+  logic        mc, int_mode, start_n, preset, pfd_en, gate_en, sample;
   logic [5:0]  offset;
   logic        locked, cal_fail, lor, lol;
 
@@ -91,8 +121,19 @@ module loop_ctrl (
       .chan_req(1'b0), .chan(4'd0),
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
       .band, .segment, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
-      .locked, .cal_fail, .lor, .lol);
+      .locked, .cal_fail, .lor, .lol,
+      .vctrl_high, .vctrl_low, .sample);
 
-  assign out = {segment, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en};
+  // leave the direct start
+  // A direct start keeps the sequencer from taking channel requests until reset, and a calibrated
+  // start would cost about 30 us of loop time. +release=N clears the logic's direct-run flag on
+  // reference edge N, which leaves it as after a calibrated start with the override band.
+  always @(negedge clk_ref_pin)
+    if (!loading && release_cycle >= 0) begin
+      if (ref_cycle == release_cycle) force ctrl.direct_run = 1'b0;
+      else if (ref_cycle == release_cycle + 1) release ctrl.direct_run;
+    end
+
+  assign out = {segment, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en, sample};
 
 endmodule

@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+"""Spine gate and lost reference with the co-simulated logic"""
+
+import argparse
+import copy
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+import pll  # noqa: E402
+from ngrun import SimError, say  # noqa: E402
+
+BENCH = "gate"
+T_REF = pll.T_REF
+
+ADDR_CONTROL = 0
+ADDR_CHANNEL = 1
+ADDR_OVERRIDE = 4
+MODE_HYBRID = 0
+MODE_INTEGER = 1
+MODE_FRACTIONAL = 2
+GATE_BIT = 0x40
+OVERRIDE_ENABLE = 0x10
+
+# The reference is placed on the divider's zero-accumulator edge, so each deck starts near lock.
+START_ERROR = 0.0
+
+# An excursion that passes a quarter of the supply from a rail but turns back before the middle is
+# counted as a pulse of zero width.
+RUNT_FRACTION = 0.25
+
+# acquisition from vpreset
+PRESET_TOLERANCE = 10e-3
+PRESET_CYCLES = 32
+
+SAVES = (["v(pfd_en)", "v(gate_en)", "v(preset)", "v(start_n)", "v(sample)", "v(nsel1)", "v(nsel0)",
+          "v(vctrl_high)", "v(vctrl_low)", "v(xcore.vpreset)"]
+         + [f"v(seg{k})" for k in range(15)])
+
+
+# spine measurements
+def spine_pulses(t, v, vdd, start, stop):
+    """Pulses of the spine that lie wholly inside [START, STOP], as (begin, width, high) rows.
+
+    Widths are taken between crossings of the middle of the supply. An excursion that passes
+    RUNT_FRACTION of the supply from a rail and returns without reaching the middle is a runt, and
+    is given zero width at the middle of the excursion."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    middle = vdd / 2
+    up = measure.crossings(t, v, middle, rising=True)
+    down = measure.crossings(t, v, middle, rising=False)
+    edges = sorted([(x, True) for x in up] + [(x, False) for x in down])
+    rows = []
+    for (t0, rising0), (t1, rising1) in zip(edges, edges[1:]):
+        if t0 >= start and t1 <= stop and rising0 != rising1:
+            rows.append((t0, t1 - t0, rising0))
+
+    # runts from either rail
+    for high, level in ((True, RUNT_FRACTION * vdd), (False, (1 - RUNT_FRACTION) * vdd)):
+        enter = measure.crossings(t, v, level, rising=high)
+        leave = measure.crossings(t, v, level, rising=not high)
+        for a in enter:
+            later = leave[leave > a]
+            if later.size == 0:
+                continue
+            b = later[0]
+            if a < start or b > stop:
+                continue
+            inside = (t >= a) & (t <= b)
+            if not np.any(inside):
+                continue
+            peak = v[inside].max() if high else v[inside].min()
+            if (high and peak < middle) or (not high and peak > middle):
+                rows.append(((a + b) / 2, 0.0, high))
+    rows.sort()
+    return np.array(rows, dtype=float).reshape(-1, 3)
+
+
+def ring_periods(times, ring_edges):
+    """Ring period around each of TIMES, from the rising edges on either side of it"""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ring_edges.size < 2:
+        raise measure.MeasureError("fewer than two ring edges")
+    periods = []
+    for at in np.atleast_1d(times):
+        index = np.searchsorted(ring_edges, at, side="right")
+        if index == 0 or index == ring_edges.size:
+            raise measure.MeasureError(f"no ring cycle around {at:.4e} s")
+        periods.append(ring_edges[index] - ring_edges[index - 1])
+    return np.array(periods)
+
+
+def pulse_shares(t, spine, outp, vdd, start, stop):
+    """Each spine pulse inside [START, STOP] as a share of the ring period at its middle, in %"""
+    rows = spine_pulses(t, spine, vdd, start, stop)
+    if rows.shape[0] == 0:
+        raise measure.MeasureError(f"no spine pulse from {start:.4e} to {stop:.4e} s")
+    middles = rows[:, 0] + rows[:, 1] / 2
+    periods = ring_periods(middles, measure.crossings(t, outp, vdd / 2))
+    return rows, 100 * rows[:, 1] / periods
+
+
+def close_time(t, spine, vdd, last_ref, restore, ring_period):
+    """Time from the last reference edge to the spine's last edge before the reference returns.
+
+    The gate counts as closed only if the spine then stays still for four ring periods or more."""
+    edges = np.sort(np.concatenate([measure.crossings(t, spine, vdd / 2, rising=True),
+                                    measure.crossings(t, spine, vdd / 2, rising=False)]))
+    inside = edges[(edges > last_ref) & (edges < restore)]
+    if inside.size == 0:
+        raise measure.MeasureError("the spine gave no edge after the last reference edge")
+    if restore - inside[-1] < 4 * ring_period:
+        raise measure.MeasureError("the spine was still running when the reference returned")
+    return inside[-1] - last_ref
+
+
+def largest_move(t, v, start, stop):
+    """Largest distance of V from its value at START over [START, STOP], and the value at STOP minus that at START"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise measure.MeasureError("span outside the waveform")
+    origin = float(np.interp(start, t, v))
+    inside = (t >= start) & (t <= stop)
+    moves = np.concatenate([[0.0], v[inside] - origin, [float(np.interp(stop, t, v)) - origin]])
+    return float(np.max(np.abs(moves))), float(np.interp(stop, t, v)) - origin
+
+
+def logic_edges(t, v, vdd, start=-np.inf, stop=np.inf):
+    """Rising and falling edges of a logic line inside [START, STOP]"""
+    up = measure.crossings(t, v, vdd / 2, rising=True)
+    down = measure.crossings(t, v, vdd / 2, rising=False)
+    return up[(up >= start) & (up <= stop)], down[(down >= start) & (down <= stop)]
+
+
+def band_at(wave, vdd, at):
+    """Band that the segment lines give at time AT"""
+    t = wave["time"]
+    return sum(int(np.interp(at, t, wave[f"v(seg{k})"]) > vdd / 2) for k in range(15))
+
+
+def level_at(wave, name, vdd, at):
+    return float(np.interp(at, wave["time"], wave[name])) > vdd / 2
+
+
+# decks and cases
+@dataclass
+class Case:
+    name: str
+    start: int
+    stop: int
+    checks: str
+
+
+@dataclass
+class Deck:
+    name: str
+    mode: int
+    end: int
+    writes: list = field(default_factory=list)
+    gap: tuple = None
+    release: int = None
+    forced_high: bool = False
+    cases: list = field(default_factory=list)
+
+
+def decks(band, new_band, new_channel):
+    """The runs; reference edges are numbered on the reference's own grid from the first edge, 0"""
+    control = lambda mode, gate: mode | (GATE_BIT if gate else 0)  # noqa: E731
+    integer = Deck("integer", MODE_INTEGER, end=36,
+                   writes=[(4, ADDR_CONTROL, control(MODE_INTEGER, False)),
+                           (6, ADDR_CONTROL, control(MODE_INTEGER, True))],
+                   gap=(10, 22),
+                   cases=[Case("integer_gate", 0, 9, "gate"), Case("integer_reference", 9, 36, "reference")])
+    fractional = Deck("fractional", MODE_FRACTIONAL, end=61,
+                      writes=[(3, ADDR_CONTROL, control(MODE_FRACTIONAL, False)),
+                              (5, ADDR_CONTROL, control(MODE_FRACTIONAL, True))],
+                      gap=(9, 21),
+                      cases=[Case("fractional_gate", 0, 8, "gate"),
+                             Case("fractional_reference", 8, 61, "reference_preset")])
+    band_change = Deck("band", MODE_INTEGER, end=22,
+                       writes=[(3, ADDR_OVERRIDE, OVERRIDE_ENABLE | new_band),
+                               (4, ADDR_CONTROL, control(MODE_HYBRID, True)),
+                               (6, ADDR_CHANNEL, new_channel - 20)],
+                       release=5,
+                       cases=[Case("band_change", 0, 22, "band")])
+    drift = Deck("drift", MODE_INTEGER, end=52, forced_high=True,
+                 cases=[Case("drift_step", 0, 52, "drift")])
+    return [integer, fractional, band_change, drift]
+
+
+def grid_edges(ref_first, deck):
+    """Rising reference edges of a deck, leaving out its gap"""
+    edges = []
+    for index in range(deck.end + 1):
+        if deck.gap and deck.gap[0] <= index < deck.gap[1]:
+            continue
+        edges.append(ref_first + index * T_REF)
+    return edges
+
+
+def plusargs_of(deck, band, acc):
+    args = pll.plusargs(band, acc)
+    args["mode"] = deck.mode
+    for index, (cycle, addr, data) in enumerate(deck.writes):
+        if deck.gap and cycle >= deck.gap[0]:
+            raise SimError(f"{deck.name}: register write {index} falls after the reference stops")
+        args[f"w{index}"] = cycle
+        args[f"a{index}"] = addr
+        args[f"d{index}"] = data
+    if deck.release is not None:
+        args["release"] = deck.release
+    return args
+
+
+# checks of the logic's events
+class Checks:
+    def __init__(self, case):
+        self.case = case
+        self.misses = []
+        self.passed = []
+
+    def expect(self, condition, text):
+        (self.passed if condition else self.misses).append(text)
+        say(BENCH, f"{self.case}: {'ok' if condition else 'MISS'} {text}")
+
+
+def check_gate(wave, vdd, ref_first, deck, case, tvco):
+    t = wave["time"]
+    checks = Checks(case.name)
+    (close_at, _, _), (open_at, _, _) = deck.writes[:2]
+    close_edge = ref_first + close_at * T_REF
+    open_edge = ref_first + open_at * T_REF
+    stop = ref_first + case.stop * T_REF
+    gate_up, gate_down = logic_edges(t, wave["v(gate_en)"], vdd, close_edge, stop)
+    checks.expect(gate_down.size == 1 and gate_down[0] < close_edge + T_REF,
+                  "gate_en falls within a reference cycle of the write that closes the gate")
+    checks.expect(gate_up.size == 1 and open_edge <= gate_up[0] < open_edge + T_REF,
+                  "gate_en rises within a reference cycle of the write that opens it")
+    spine = np.sort(np.concatenate(logic_edges(t, wave["v(spine)"], vdd, close_edge, stop)))
+    gaps = np.diff(spine) if spine.size > 1 else np.array([0.0])
+    checks.expect(gaps.max() > 4 * tvco, "the spine stops while the gate is closed")
+    checks.expect(spine.size > 0 and spine[-1] > open_edge + T_REF / 2, "the spine runs again once it opens")
+    wanted = deck.mode == MODE_INTEGER
+    int_mode = [level_at(wave, "v(int_mode)", vdd, ref_first + n * T_REF) for n in range(2, case.stop)]
+    checks.expect(all(level == wanted for level in int_mode),
+                  f"int_mode stays {'high' if wanted else 'low'} through the case")
+    return checks
+
+
+def check_reference(wave, vdd, ref_first, deck, case, tvco, figures):
+    t = wave["time"]
+    checks = Checks(case.name)
+    ref_edges = measure.crossings(t, wave["v(ref)"], vdd / 2)
+    planned_last = ref_first + (deck.gap[0] - 1) * T_REF
+    planned_restore = ref_first + deck.gap[1] * T_REF
+    last_ref = ref_edges[ref_edges < planned_last + T_REF / 2]
+    restore = ref_edges[ref_edges > planned_last + T_REF / 2]
+    if last_ref.size == 0 or restore.size == 0 or abs(restore[0] - planned_restore) > T_REF / 4:
+        raise SimError(f"{case.name}: the reference at the core does not stop and return as planned")
+    last_ref, restore = last_ref[-1], restore[0]
+
+    # stop
+    _, pfd_down = logic_edges(t, wave["v(pfd_en)"], vdd, last_ref, restore)
+    checks.expect(pfd_down.size == 1, "pfd_en falls while the reference is stopped")
+    _, gate_down = logic_edges(t, wave["v(gate_en)"], vdd, last_ref, restore)
+    checks.expect(gate_down.size == 1, "gate_en falls while the reference is stopped")
+    frozen = ["v(int_mode)", "v(nsel1)", "v(nsel0)", "v(start_n)"] + [f"v(seg{k})" for k in range(15)]
+    moved = [name for name in frozen
+             if sum(edges.size for edges in logic_edges(t, wave[name], vdd, last_ref, restore)) > 0]
+    checks.expect(not moved, "the codes hold while the reference is stopped"
+                  + (f" (moved: {', '.join(moved)})" if moved else ""))
+    if pfd_down.size:
+        divider = measure.crossings(t, wave["v(div_out)"], vdd / 2)
+        count = np.count_nonzero((divider > last_ref) & (divider < pfd_down[0]))
+        say(BENCH, f"{case.name}: pfd_en falls {(pfd_down[0] - last_ref) * 1e9:.2f} ns after the last "
+                   f"reference edge, after {count} divider edges")
+        figures["pfd_off_edges"] = max(figures.get("pfd_off_edges", 0), count)
+    try:
+        closed = close_time(t, wave["v(spine)"], vdd, last_ref, restore, tvco)
+        figures.setdefault("close_time", []).append(closed)
+        say(BENCH, f"{case.name}: close_time_ns = {closed * 1e9:.3f}")
+    except measure.MeasureError as exc:
+        checks.expect(False, f"the gate closes while the reference is stopped ({exc})")
+    largest, settled = largest_move(t, wave["v(vctrl)"], last_ref, restore)
+    _, nz_settled = largest_move(t, wave["v(xcore.xfilter.nz)"], last_ref, restore)
+    figures.setdefault("drift", []).append(largest)
+    say(BENCH, f"{case.name}: vctrl_drift_mv = {largest * 1e3:.2f}, vctrl {settled * 1e3:+.2f} mV and "
+               f"nz {nz_settled * 1e3:+.2f} mV when the reference returns")
+
+    # return
+    end = ref_first + case.stop * T_REF
+    gate_up, _ = logic_edges(t, wave["v(gate_en)"], vdd, restore, end)
+    checks.expect(gate_up.size == 1, "gate_en rises again after the reference returns")
+    preset_up, preset_down = logic_edges(t, wave["v(preset)"], vdd, restore, end)
+    checks.expect(preset_up.size == 1, "the filter preset starts after the reference returns")
+    if deck.mode == MODE_INTEGER:
+        _, int_down = logic_edges(t, wave["v(int_mode)"], vdd, restore, end)
+        checks.expect(int_down.size == 1, "int_mode falls after the reference returns")
+    if case.checks == "reference_preset":
+        checks.expect(preset_down.size == 1 and preset_up.size == 1
+                      and abs(preset_down[0] - preset_up[0] - PRESET_CYCLES * T_REF) < 1.5 * T_REF,
+                      f"the preset lasts {PRESET_CYCLES} reference cycles")
+        pfd_up, _ = logic_edges(t, wave["v(pfd_en)"], vdd, restore, end)
+        checks.expect(pfd_up.size == 1 and preset_down.size == 1 and pfd_up[0] > preset_down[0] - T_REF / 4,
+                      "pfd_en rises once the preset ends")
+        if preset_down.size == 1:
+            at = preset_down[0]
+            error = float(np.interp(at, t, wave["v(vctrl)"]) - np.interp(at, t, wave["v(xcore.vpreset)"]))
+            say(BENCH, f"{case.name}: vctrl is {error * 1e3:+.2f} mV from vpreset when the preset ends")
+            checks.expect(abs(error) < PRESET_TOLERANCE,
+                          f"acquisition starts within {PRESET_TOLERANCE * 1e3:.0f} mV of vpreset")
+    return checks
+
+
+def check_band(wave, vdd, ref_first, deck, case, band, new_band):
+    t = wave["time"]
+    checks = Checks(case.name)
+    request = ref_first + deck.writes[-1][0] * T_REF
+    end = ref_first + case.stop * T_REF
+    _, int_down = logic_edges(t, wave["v(int_mode)"], vdd, request, end)
+    checks.expect(int_down.size == 1, "int_mode falls once for the request")
+    if int_down.size == 1:
+        # The first divider-side edge after the return must have a reference partner.
+        ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
+        fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+        first_fb = fb[fb > int_down[0]]
+        partner = first_fb.size > 0 and np.min(np.abs(ref - first_fb[0])) < T_REF / 4
+        checks.expect(bool(partner), "the first detector edge after the return has a reference partner")
+    steps = sorted(np.concatenate([np.concatenate(logic_edges(t, wave[f"v(seg{k})"], vdd, request, end))
+                                   for k in range(15)]))
+    checks.expect(len(steps) == 1, f"one segment line toggles ({len(steps)} did)")
+    checks.expect(band_at(wave, vdd, request) == band and band_at(wave, vdd, end) == new_band,
+                  f"the band moves from {band} to {new_band}")
+    for name in ("v(gate_en)", "v(pfd_en)"):
+        flips = sum(edges.size for edges in logic_edges(t, wave[name], vdd, ref_first + T_REF, end))
+        checks.expect(flips == 0 and level_at(wave, name, vdd, end), f"{name[2:-1]} stays high")
+    return checks
+
+
+def check_drift(wave, vdd, ref_first, deck, case, band):
+    t = wave["time"]
+    checks = Checks(case.name)
+    start = ref_first + 2 * T_REF
+    end = ref_first + case.stop * T_REF
+    _, int_down = logic_edges(t, wave["v(int_mode)"], vdd, start, end)
+    checks.expect(int_down.size == 1, "int_mode falls for the drift step")
+    checks.expect(band_at(wave, vdd, end) == band + 1, f"the band steps from {band} to {band + 1}")
+    preset_up, _ = logic_edges(t, wave["v(preset)"], vdd, start, end)
+    checks.expect(preset_up.size == 1, "the filter preset starts")
+    steps = [edges for k in range(15) for edges in logic_edges(t, wave[f"v(seg{k})"], vdd, start, end)
+             if edges.size]
+    if preset_up.size == 1 and steps:
+        first_step = min(edges.min() for edges in steps)
+        checks.expect(abs(preset_up[0] - first_step) < T_REF, "the preset starts in the cycle of the band step")
+    flips = sum(edges.size for edges in logic_edges(t, wave["v(gate_en)"], vdd, ref_first + T_REF, end))
+    checks.expect(flips == 0, "gate_en stays high")
+    return checks
+
+
+# runs
+def deck_corner(corner, name, jobs):
+    """The corner, with its own work folder when decks run side by side"""
+    if jobs == 1:
+        return corner
+    own = copy.copy(corner)
+    own.workdir = corner.workdir / name
+    own.workdir.mkdir(parents=True, exist_ok=True)
+    return own
+
+
+def run_deck(corner, deck, band, vlock, ref_first, acc, jobs):
+    loop = pll.Loop(deck_corner(corner, deck.name, jobs))
+    tstop = ref_first + deck.end * T_REF + T_REF / 4
+    forced = "pwl(0 {vdd} 1 {vdd})" if deck.forced_high else None
+    say(BENCH, f"{deck.name}: {(tstop - ref_first) * 1e9:.0f} ns from the first reference edge, {corner.name}")
+    loop.run_loop(f"gate_{deck.name}", band, vlock, ref_first, tstop, plusargs_of(deck, band, acc),
+                  ref_edges=grid_edges(ref_first, deck), forced_high=forced, extra_saves=SAVES,
+                  wave=f"gate_{deck.name}.txt")
+    if jobs == 1:
+        say(BENCH, f"{deck.name}: {ngrun.last_cpu_seconds:.0f} CPU seconds")
+    return loop.waveforms(f"gate_{deck.name}.txt")
+
+
+def start_point(corner, loop, band, vlock, acc):
+    """First reference edge that puts the reference on the divider's zero-accumulator edge"""
+    say(BENCH, "open-loop start to place the reference on the divider's pattern")
+    loop.run_loop("gate_start", band, vlock, None, pll.SETTLE + 10e-9, pll.plusargs(band, acc))
+    wave = loop.waveforms()
+    div_edges = measure.crossings(wave["time"], wave["v(div_out)"], corner.vdd / 2)
+    period = 4 // math.gcd(pll.K_FRAC, 4) if pll.K_FRAC else 1
+    candidates = [t for n, t in enumerate(div_edges, start=1) if (n - 1) % period == 0 and t > pll.SETTLE]
+    if not candidates:
+        raise SimError("the divider gave no usable edge in the open-loop start")
+    return candidates[0] + START_ERROR - 2 * T_REF
+
+
+def band_request(band, vlock):
+    """Neighbouring channel and band for the request, chosen to keep vctrl inside the window"""
+    up = (vlock > 0.325 and band < 15) or band == 0
+    return (band + 1, pll.CHANNEL + 1) if up else (band - 1, pll.CHANNEL - 1)
+
+
+def gate_entry(corner, names, jobs):
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    loop = pll.Loop(corner)
+    vdd = corner.vdd
+    band, vlock, kvco = loop.lock_point()
+    say(BENCH, f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    acc = (-pll.K_FRAC) % 4
+    ref_first = start_point(corner, loop, band, vlock, acc)
+    say(BENCH, f"first reference edge {ref_first * 1e9:.3f} ns")
+    new_band, new_channel = band_request(band, vlock)
+    chosen = [deck for deck in decks(band, new_band, new_channel) if deck.name in names]
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_deck, corner, deck, band, vlock, ref_first, acc, jobs) for deck in chosen]
+        waves = [future.result() for future in futures]
+
+    figures, shares, misses = {}, [], []
+    for deck, wave in zip(chosen, waves):
+        t = wave["time"]
+        for case in deck.cases:
+            # A case's pulses run from half a cycle before its first edge to its last.
+            start = ref_first + (case.start - 0.5) * T_REF
+            stop = min(ref_first + case.stop * T_REF, t[-1])
+            rows, pct = pulse_shares(t, wave["v(spine)"], wave["v(xcore.outp)"], vdd, start, stop)
+            shortest = int(np.argmin(pct))
+            kind = "high" if rows[shortest, 2] else "low"
+            say(BENCH, f"{case.name}: {rows.shape[0]} spine pulses, shortest {pct[shortest]:.2f} % "
+                       f"({kind}, {rows[shortest, 1] * 1e12:.1f} ps at {rows[shortest, 0] * 1e9:.2f} ns)")
+            print(f"{case.name}_min_pulse_pct = {pct[shortest]:.4g}")
+            shares.append(pct[shortest])
+            if case.checks == "gate":
+                checks = check_gate(wave, vdd, ref_first, deck, case, loop.tvco)
+            elif case.checks.startswith("reference"):
+                checks = check_reference(wave, vdd, ref_first, deck, case, loop.tvco, figures)
+            elif case.checks == "band":
+                checks = check_band(wave, vdd, ref_first, deck, case, band, new_band)
+            else:
+                checks = check_drift(wave, vdd, ref_first, deck, case, band)
+            say(BENCH, f"{case.name}: {len(checks.passed)} of {len(checks.passed) + len(checks.misses)} "
+                       f"logic events as expected")
+            misses += [f"{case.name}: {text}" for text in checks.misses]
+
+    for text in misses:
+        say(BENCH, f"missed: {text}")
+    print(f"min_pulse_pct = {min(shares):.4g}")
+    if "drift" in figures:
+        print(f"vctrl_drift_mv = {max(figures['drift']) * 1e3:.4g}")
+    if "close_time" in figures:
+        print(f"close_time_ns = {max(figures['close_time']) * 1e9:.4g}")
+    print(f"missed_events = {len(misses)}")
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    say(BENCH, f"CPU time of the simulations {cpu:.0f} s")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--decks", default="integer,fractional,band,drift",
+                        help="comma-separated decks to run, for work on one case")
+    args = parser.parse_args()
+    names = [name for name in args.decks.split(",") if name]
+    unknown = set(names) - {"integer", "fractional", "band", "drift"}
+    if unknown or not names:
+        parser.error(f"unknown decks {sorted(unknown)}")
+    jobs_text = os.environ.get("ANNEX_JOBS", "1")
+    if not jobs_text.isdigit() or int(jobs_text) < 1:
+        parser.error(f"ANNEX_JOBS must be a positive whole number, not {jobs_text!r}")
+    try:
+        corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+        gate_entry(corner, names, int(jobs_text))
+    except (SimError, measure.MeasureError, OSError, ValueError) as exc:
+        print(f"{BENCH}: failed: {exc}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

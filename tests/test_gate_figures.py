@@ -1,0 +1,178 @@
+"""Known-answer tests of the gate bench's figures on made-up waveforms"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import gate  # noqa: E402
+import measure  # noqa: E402
+import pll  # noqa: E402
+from ngrun import SimError  # noqa: E402
+
+VDD = 0.7
+STEP = 0.5e-12
+EDGE = 4e-12
+
+
+def square(t, edges, widths):
+    """Pulses starting at EDGES with WIDTHS (middle-to-middle), with EDGE ramps"""
+    v = np.zeros_like(t)
+    for start, width in zip(edges, widths):
+        rise = np.clip((t - start) / EDGE + 0.5, 0, 1)
+        fall = np.clip((start + width - t) / EDGE + 0.5, 0, 1)
+        v = np.maximum(v, np.minimum(rise, fall))
+    return VDD * v
+
+
+def clock(t, period, duty, start=0.1e-9, stop=None):
+    stop = t[-1] if stop is None else stop
+    edges = np.arange(start, stop - period, period)
+    return square(t, edges, np.full(edges.size, duty * period))
+
+
+def test_a_forty_percent_clock_gives_its_high_pulse_as_the_shortest():
+    t = np.arange(0, 5e-9, STEP)
+    period = 1 / 3.0e9
+    rows, pct = gate.pulse_shares(t, clock(t, period, 0.4), clock(t, period, 0.5), VDD, 0, 4.2e-9)
+    assert pct[rows[:, 2] == 1] == pytest.approx(40, abs=0.2)
+    assert pct[rows[:, 2] == 0] == pytest.approx(60, abs=0.2)
+    assert pct.min() == pytest.approx(40, abs=0.2)
+
+
+def test_the_shortest_low_pulse_is_found_when_the_clock_is_inverted():
+    t = np.arange(0, 5e-9, STEP)
+    period = 1 / 3.0e9
+    rows, pct = gate.pulse_shares(t, VDD - clock(t, period, 0.4), clock(t, period, 0.5), VDD, 0, 4.2e-9)
+    assert rows[np.argmin(pct), 2] == 0
+    assert pct.min() == pytest.approx(40, abs=0.2)
+
+
+def test_a_short_pulse_at_the_gate_counts():
+    t = np.arange(0, 4e-9, STEP)
+    period = 1 / 2.625e9
+    edges = np.array([0.2e-9, 0.2e-9 + period, 2.0e-9])
+    widths = np.array([period / 2, period / 2, 60e-12])
+    rows, pct = gate.pulse_shares(t, square(t, edges, widths), clock(t, period, 0.5), VDD, 0, 4e-9)
+    assert rows[:, 1].min() == pytest.approx(60e-12, abs=1e-12)
+    assert pct.min() == pytest.approx(100 * 60e-12 / period, abs=0.3)
+
+
+def test_a_runt_that_misses_the_middle_counts_as_zero():
+    t = np.arange(0, 4e-9, STEP)
+    period = 1 / 2.625e9
+    spine = square(t, [0.2e-9], [period / 2])
+    spine += 0.35 * square(t, [2.0e-9], [50e-12])
+    rows, pct = gate.pulse_shares(t, spine, clock(t, period, 0.5), VDD, 0, 3e-9)
+    assert rows.shape[0] == 2
+    assert pct.min() == 0
+    assert rows[np.argmin(pct), 0] == pytest.approx(2.025e-9, abs=10e-12)
+
+
+def test_a_low_runt_counts_as_zero():
+    t = np.arange(0, 4e-9, STEP)
+    period = 1 / 2.625e9
+    spine = VDD - 0.35 * square(t, [2.0e-9], [50e-12])
+    rows, pct = gate.pulse_shares(t, spine, clock(t, period, 0.5), VDD, 0, 4e-9)
+    assert rows.shape[0] == 1 and rows[0, 2] == 0 and pct[0] == 0
+
+
+def test_pulses_cut_by_the_window_are_left_out():
+    t = np.arange(0, 5e-9, STEP)
+    period = 1 / 3.0e9
+    spine = clock(t, period, 0.4)
+    rows, _ = gate.pulse_shares(t, spine, clock(t, period, 0.5), VDD, 0.1e-9 + 0.2 * period, 4.2e-9)
+    assert rows[0, 0] == pytest.approx(0.1e-9 + 0.4 * period, abs=1e-12)
+
+
+def test_each_pulse_is_taken_against_the_ring_period_of_its_time():
+    t = np.arange(0, 8e-9, STEP)
+    fast, slow = 1 / 3.0e9, 1 / 2.5e9
+    ring_edges = np.concatenate([np.arange(0.1e-9, 4e-9, fast), 4e-9 + np.arange(0, 3.9e-9, slow)])
+    ring = square(t, ring_edges, np.diff(np.append(ring_edges, 8e-9)) / 2)
+    spine_edges = ring_edges[:-1] + 20e-12
+    spine = square(t, spine_edges, np.diff(ring_edges) * 0.45)
+    rows, pct = gate.pulse_shares(t, spine, ring, VDD, 0.5e-9, 7.5e-9)
+    high = pct[rows[:, 2] == 1]
+    assert high == pytest.approx(45, abs=0.3)
+    slow_highs = rows[(rows[:, 2] == 1) & (rows[:, 0] > 4.1e-9), 1]
+    assert slow_highs == pytest.approx(0.45 * slow, abs=1e-12)
+
+
+def test_no_spine_pulse_raises():
+    t = np.arange(0, 2e-9, STEP)
+    with pytest.raises(measure.MeasureError):
+        gate.pulse_shares(t, np.zeros_like(t), clock(t, 1 / 3e9, 0.5), VDD, 0, 2e-9)
+
+
+def test_a_garbled_waveform_raises():
+    t = np.arange(0, 2e-9, STEP)
+    spine = clock(t, 1 / 3e9, 0.5)
+    spine[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        gate.pulse_shares(t, spine, clock(t, 1 / 3e9, 0.5), VDD, 0, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        gate.pulse_shares(t[:-1], clock(t, 1 / 3e9, 0.5), clock(t, 1 / 3e9, 0.5), VDD, 0, 2e-9)
+
+
+def test_close_time_from_the_last_reference_edge():
+    t = np.arange(0, 30e-9, STEP)
+    period = 1 / 2.625e9
+    spine = clock(t, period, 0.5, stop=13e-9)
+    ring_edges = np.arange(0.1e-9, 13e-9 - period, period)
+    last_spine = ring_edges[-1] + period / 2
+    closed = gate.close_time(t, spine, VDD, 4e-9, 28e-9, period)
+    assert closed == pytest.approx(last_spine - 4e-9, abs=2e-12)
+
+
+def test_a_gate_that_stays_open_raises():
+    t = np.arange(0, 30e-9, STEP)
+    period = 1 / 2.625e9
+    with pytest.raises(measure.MeasureError):
+        gate.close_time(t, clock(t, period, 0.5), VDD, 4e-9, 28e-9, period)
+
+
+def test_largest_move_finds_a_dip_and_a_rise():
+    t = np.arange(0, 20e-9, 1e-12)
+    dip = 0.3 - 0.1 * np.exp(-((t - 8e-9) / 1e-9) ** 2) - 0.03 * (t > 12e-9)
+    largest, settled = gate.largest_move(t, dip, 2e-9, 18e-9)
+    assert largest == pytest.approx(0.1, abs=1e-3)
+    assert settled == pytest.approx(-0.03, abs=1e-4)
+    largest, settled = gate.largest_move(t, 0.6 - dip, 2e-9, 18e-9)
+    assert largest == pytest.approx(0.1, abs=1e-3)
+    assert settled == pytest.approx(0.03, abs=1e-4)
+
+
+def test_largest_move_outside_the_waveform_raises():
+    t = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        gate.largest_move(t, np.zeros_like(t), 2e-9, 25e-9)
+
+
+def test_the_reference_gap_leaves_out_its_edges():
+    deck = gate.Deck("integer", gate.MODE_INTEGER, end=12, gap=(4, 9))
+    edges = gate.grid_edges(1e-9, deck)
+    assert len(edges) == 13 - 5
+    assert edges[3] == pytest.approx(1e-9 + 3 * pll.T_REF)
+    assert edges[4] == pytest.approx(1e-9 + 9 * pll.T_REF)
+
+
+def test_a_register_write_in_the_gap_is_refused():
+    deck = gate.Deck("integer", gate.MODE_INTEGER, end=12, gap=(4, 9), writes=[(5, gate.ADDR_CONTROL, 1)])
+    with pytest.raises(SimError):
+        gate.plusargs_of(deck, 9, 3)
+
+
+def test_the_reference_source_has_one_rising_edge_for_each_listed_edge():
+    text = pll.reference_pwl([2e-9, 4e-9, 10e-9])
+    values = text[len("pwl("):-1].split()
+    times = np.array([float(x) for x in values[0::2]])
+    levels = values[1::2]
+    rises = [times[i] for i in range(1, len(levels)) if levels[i] == "{vdd}" and levels[i - 1] == "0"]
+    assert np.diff(times).min() >= 0
+    centres = [(times[i - 1] + times[i]) / 2 for i in range(1, len(levels))
+               if levels[i] == "{vdd}" and levels[i - 1] == "0"]
+    assert len(rises) == 3
+    assert centres == pytest.approx([2e-9, 4e-9, 10e-9], abs=1e-15)
