@@ -169,6 +169,7 @@ class Deck:
     gap: tuple = None
     release: int = None
     forced_high: bool = False
+    table: bool = False
     cases: list = field(default_factory=list)
 
 
@@ -192,8 +193,11 @@ def decks(band, new_band, new_channel):
                                (6, ADDR_CHANNEL, new_channel - 20)],
                        release=5,
                        cases=[Case("band_change", 0, 22, "band")])
-    drift = Deck("drift", MODE_INTEGER, end=52, forced_high=True,
-                 cases=[Case("drift_step", 0, 52, "drift")])
+    # The drift deck holds vctrl_high at the logic from the start, so the eighth sample trips about
+    # 35 reference cycles in. It ends ten cycles into the preset, which covers the band step.
+    drift = Deck("drift", MODE_INTEGER, end=48, forced_high=True, table=True, release=3,
+                 writes=[(2, ADDR_CONTROL, control(MODE_HYBRID, True))],
+                 cases=[Case("drift_step", 0, 48, "drift")])
     return [integer, fractional, band_change, drift]
 
 
@@ -218,6 +222,9 @@ def plusargs_of(deck, band, acc):
         args[f"d{index}"] = data
     if deck.release is not None:
         args["release"] = deck.release
+    if deck.table:
+        args["table"] = 1
+        args["channel"] = pll.CHANNEL - 20
     return args
 
 

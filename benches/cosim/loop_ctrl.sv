@@ -124,6 +124,24 @@ module loop_ctrl (
       .locked, .cal_fail, .lor, .lol,
       .vctrl_high, .vctrl_low, .sample);
 
+  // table entry of the running channel
+  // The direct start leaves the band table empty, and a calibration would cost about 30 us of loop
+  // time. +table=1 writes the running channel (+channel) and its band into the logic's CHANNEL
+  // register and table while the registers load, with the search's default band step and no
+  // residue, as a calibration that found the channel on the lock point would have left them.
+  integer table_value, channel_value;
+  initial begin
+    if (!$value$plusargs("table=%d", table_value))     table_value = 0;
+    if (!$value$plusargs("channel=%d", channel_value)) channel_value = 0;
+  end
+
+  always @(posedge load_clock)
+    if (loading && step == 4'd6 && table_value != 0) begin
+      ctrl.channel = channel_value[3:0];
+      ctrl.table_band[channel_value] = band_value[3:0];
+      ctrl.table_residue[channel_value] = 8'd0;
+    end
+
   // leave the direct start
   // A direct start keeps the sequencer from taking channel requests until reset, and a calibrated
   // start would cost about 30 us of loop time. +release=N clears the logic's direct-run flag on
