@@ -294,7 +294,11 @@ def check_reference(wave, vdd, ref_first, deck, case, tvco, figures):
     try:
         closed = close_time(t, wave["v(spine)"], vdd, last_ref, restore, tvco)
         figures.setdefault("close_time", []).append(closed)
-        say(BENCH, f"{case.name}: close_time_ns = {closed * 1e9:.3f}")
+        ring = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2)
+        ring = ring[(ring > last_ref) & (ring < last_ref + closed)]
+        slowest = 1 / np.diff(ring).max() if ring.size > 2 else float("nan")
+        say(BENCH, f"{case.name}: close_time_ns = {closed * 1e9:.3f}, the spine down to "
+                   f"{slowest / 1e9:.3f} GHz before it stops")
     except measure.MeasureError as exc:
         checks.expect(False, f"the gate closes while the reference is stopped ({exc})")
     largest, settled = largest_move(t, wave["v(vctrl)"], last_ref, restore)
@@ -368,6 +372,8 @@ def check_drift(wave, vdd, ref_first, deck, case, band):
     if preset_up.size == 1 and steps:
         first_step = min(edges.min() for edges in steps)
         checks.expect(abs(preset_up[0] - first_step) < T_REF, "the preset starts in the cycle of the band step")
+    _, pfd_down = logic_edges(t, wave["v(pfd_en)"], vdd, start, end)
+    checks.expect(pfd_down.size == 1, "pfd_en falls for the preset")
     flips = sum(edges.size for edges in logic_edges(t, wave["v(gate_en)"], vdd, ref_first + T_REF, end))
     checks.expect(flips == 0, "gate_en stays high")
     return checks
