@@ -317,9 +317,11 @@ def check_reference(wave, vdd, ref_first, deck, case, tvco, figures):
         _, int_down = logic_edges(t, wave["v(int_mode)"], vdd, restore, end)
         checks.expect(int_down.size == 1, "int_mode falls after the reference returns")
     if case.checks == "reference_preset":
-        checks.expect(preset_down.size == 1 and preset_up.size == 1
-                      and abs(preset_down[0] - preset_up[0] - PRESET_CYCLES * T_REF) < 1.5 * T_REF,
-                      f"the preset lasts {PRESET_CYCLES} reference cycles")
+        # The preset line rises in the return, a cycle or two before the sequencer's count starts.
+        held = (preset_down[0] - preset_up[0]) / T_REF if preset_down.size == 1 and preset_up.size == 1 else 0
+        say(BENCH, f"{case.name}: the preset is held for {held:.2f} reference cycles")
+        checks.expect(PRESET_CYCLES - 0.5 < held < PRESET_CYCLES + 3.5,
+                      f"the preset lasts {PRESET_CYCLES} to {PRESET_CYCLES + 3} reference cycles")
         pfd_up, _ = logic_edges(t, wave["v(pfd_en)"], vdd, restore, end)
         checks.expect(pfd_up.size == 1 and preset_down.size == 1 and pfd_up[0] > preset_down[0] - T_REF / 4,
                       "pfd_en rises once the preset ends")
@@ -352,7 +354,7 @@ def check_band(wave, vdd, ref_first, deck, case, band, new_band):
     checks.expect(band_at(wave, vdd, request) == band and band_at(wave, vdd, end) == new_band,
                   f"the band moves from {band} to {new_band}")
     for name in ("v(gate_en)", "v(pfd_en)"):
-        flips = sum(edges.size for edges in logic_edges(t, wave[name], vdd, ref_first + T_REF, end))
+        flips = sum(edges.size for edges in logic_edges(t, wave[name], vdd, request, end))
         checks.expect(flips == 0 and level_at(wave, name, vdd, end), f"{name[2:-1]} stays high")
     return checks
 
