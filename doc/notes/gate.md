@@ -1,0 +1,23 @@
+# Gate bench design notes
+
+The gate bench (`python3 benches/gate.py`, the `gate` entry under signoff) runs the whole core on transistors with the co-simulated logic, and checks the spine through every event that opens or closes the gate or moves the ring under an open gate. It finds the lock point of channel 21 (2.625 GHz) as the loop entry does, places the reference on the divider's zero-accumulator edge from an open-loop start, and then runs four decks, each started near lock through the DIRECT register.
+
+| Deck | Mode at the start | Events, in reference cycles from the first edge |
+|---|---|---|
+| integer | integer only | gate closed at 4 and opened at 6, reference stopped after edge 9 and back at edge 22, run to edge 36 |
+| fractional | fractional only | gate closed at 3 and opened at 5, reference stopped after edge 8 and back at edge 21, run through the preset to edge 61 |
+| band | integer only | request for channel 22 (or 20) with the override band one above (or below), taken at edge 6, run to edge 22 |
+| drift | integer only | vctrl_high held at the logic from the start, trip near edge 35, run to edge 48 |
+
+Register writes come from plusargs of the co-simulation wrapper (benches/cosim/loop_ctrl.sv), taken on the numbered reference edge. The reference source is a PWL with one edge for each reference cycle, and a stop leaves edges out, so a returning reference keeps its old phase. You can run a subset with `--decks`, and `ANNEX_JOBS=2` runs two decks at once, each in its own folder.
+
+Every spine pulse is measured between crossings of vdd/2 and divided by the ring period around its middle, so a ring that slows while the reference is stopped is judged against its own period. Pulses that the case window cuts are left out. An excursion that passes a quarter of the supply and turns back before vdd/2 counts as a pulse of zero width. Each case also checks that the logic did what it should (gate_en, pfd_en, int_mode, preset, the band lines), and a missed event is counted in `missed_events`.
+
+## Stand-ins for a calibrated start
+
+A direct start keeps the sequencer from taking channel requests until reset, and the monitor filter runs only for a channel from the table. A calibration would cost about 30 µs of loop time, so the wrapper stands in for its result. In the band deck it clears the logic's direct-run flag by a force on edge 5, and in the drift deck it also writes the running channel and its band (no residue) into the CHANNEL register and the table while the registers load. Everything after that point runs through the logic's own paths.
+
+## Lost reference
+
+With the reference stopped, the detector's down output stays on from the first divider edge that has no partner, so the full pump current flows through the zero resistor. vctrl falls by about 300 mV within a few nanoseconds in both modes (306 mV in integer mode and 304 mV in fractional mode at tt), because Icp·R is 432 mV in either mode. pfd_en then falls six divider edges after the last reference edge (11.1 and 11.3 ns at tt), and the spine's last edge comes 11.9 and 12.2 ns after it. The charge left on the filter when C1 and C2 have shared it is much smaller (nz moved by 19 and 59 mV). The plan's 40 mV at most cannot hold for vctrl itself even with three divider edges, because the first unmatched edge already puts Icp·R across the resistor, and the close time misses the 8 ns that three divider edges allow because the reference count crosses into the divider domain on two flops. Neither is fixed here. The spine stays clean through the collapse. The ring slowed to 2.26 GHz before the gate closed, and the shortest pulse stayed above 49 % of the ring period at that time.
+
