@@ -176,3 +176,32 @@ def test_the_reference_source_has_one_rising_edge_for_each_listed_edge():
                if levels[i] == "{vdd}" and levels[i - 1] == "0"]
     assert len(rises) == 3
     assert centres == pytest.approx([2e-9, 4e-9, 10e-9], abs=1e-15)
+
+
+def gate_case_waves(close_fails=False):
+    """Integer-mode gate case: written closed at edge 4 and open at edge 6, reference edges 2 ns apart"""
+    t = np.arange(0, 20e-9, 1e-12)
+    period = 1 / 2.625e9
+    closed_from, closed_to = 8.5e-9, 12.5e-9
+    gate_en = np.where((t > closed_from) & (t < closed_to) & (not close_fails), 0.0, VDD)
+    ring = clock(t, period, 0.5, start=0.05e-9)
+    spine = ring.copy()
+    if not close_fails:
+        spine[(t > closed_from + 0.5e-9) & (t < closed_to + 0.5e-9)] = 0
+    wave = {"time": t, "v(gate_en)": gate_en, "v(spine)": spine, "v(int_mode)": np.full_like(t, VDD)}
+    deck = gate.Deck("integer", gate.MODE_INTEGER, end=9,
+                     writes=[(4, gate.ADDR_CONTROL, 1), (6, gate.ADDR_CONTROL, 0x41)])
+    return wave, deck, gate.Case("integer_gate", 0, 9, "gate"), period
+
+
+def test_a_gate_that_closes_and_opens_passes_every_check():
+    wave, deck, case, period = gate_case_waves()
+    checks = gate.check_gate(wave, VDD, 0.0, deck, case, period)
+    assert checks.misses == []
+    assert len(checks.passed) == 5
+
+
+def test_a_gate_that_never_closes_is_missed():
+    wave, deck, case, period = gate_case_waves(close_fails=True)
+    checks = gate.check_gate(wave, VDD, 0.0, deck, case, period)
+    assert len(checks.misses) >= 2
