@@ -59,17 +59,17 @@ module annex_tile_ctrl (
   // reaches that within 0.117 V, inside the 0.125 V from vpreset to either edge of the window.
   localparam logic signed [12:0] COUNT_REACH = 13'sd18;
 
-  // Drift handling works in counts of the band search (0.39 % of frequency each). A trip whose
-  // estimate stays under DRIFT_MIN (about 30 mV) is put down to comparator offset on a lock point
-  // that was already near the tap, and changes nothing.
+  // Drift handling works in counts of the band search (0.39 % of frequency each). A trip on a
+  // residue that the search measured, whose estimate stays under DRIFT_MIN (about 30 mV), is put
+  // down to comparator offset on a lock point that was already near the tap, and changes nothing.
   localparam logic [3:0]         DRIFT_SAMPLES = 4'd8;
   localparam logic signed [9:0]  DRIFT_MIN     = 10'sd5;
   localparam logic [4:0]         BAND_STEP     = 5'd17;
   localparam logic signed [9:0]  STEP_SLACK    = 10'sd1;
 
-  // Distance from vpreset to either tap in counts. Kvco/f falls toward the fast bands, and the
-  // figure follows the least of the tt, ss and ff ring tables and of tt at 0.665 V and 105 C
-  // (17.6 counts at band 0 and 14.3 at band 15 there).
+  // Distance from vpreset to either tap in counts. Kvco/f falls toward the fast bands and with
+  // heat, and the figure stays within a count of the hot ring tables (17.6 counts at band 0 and
+  // 14.3 at band 15 for tt at 0.665 V and 105 C, 18.0 and 14.9 for ss).
   function automatic logic signed [9:0] tap_reach(input logic [3:0] band_code);
     return 10'sd18 - 10'(band_code >> 2);
   endfunction
@@ -265,6 +265,7 @@ module annex_tile_ctrl (
   logic [7:0]  table_residue [13];
   logic        table_fail [13];
   logic [4:0]  table_step [13];
+  logic [12:0] table_measured;
   logic        table_any_fail;
   logic [3:0]  band_target;
   logic [1:0]  k_code;
@@ -360,7 +361,7 @@ module annex_tile_ctrl (
   // drift estimate and table move
   // The running channel has just crossed the tap, so its lock point sits there. Its residue then
   // gives the drift, and each entry's residue plus that drift predicts where it will lock.
-  logic signed [9:0] drift_estimate, running_residue;
+  logic signed [9:0] drift_raw, drift_estimate, running_residue;
   logic              drift_agrees;
   logic signed [9:0] predicted [13];
   logic [3:0]        moved_band [13];
@@ -373,8 +374,18 @@ module annex_tile_ctrl (
 
   assign running_residue = 10'($signed(table_residue[channel]));
   assign running_reach   = tap_reach(table_band[channel]);
-  assign drift_estimate  = beyond_high ? -(running_reach + running_residue) : running_reach - running_residue;
-  assign drift_agrees    = beyond_high ? drift_estimate <= -DRIFT_MIN : drift_estimate >= DRIFT_MIN;
+  assign drift_raw       = beyond_high ? -(running_reach + running_residue)
+                                       : running_reach - running_residue;
+
+  // Once the table has moved, its residues are predictions, so a trip is taken even when it
+  // reads little or no drift. Refusing it would leave that channel beyond the tap for good.
+  always_comb begin
+    if (beyond_high) drift_estimate = drift_raw > 10'sd0 ? 10'sd0 : drift_raw;
+    else             drift_estimate = drift_raw < 10'sd0 ? 10'sd0 : drift_raw;
+    if (!table_measured[channel]) drift_agrees = 1'b1;
+    else if (beyond_high)         drift_agrees = drift_raw <= -DRIFT_MIN;
+    else                          drift_agrees = drift_raw >= DRIFT_MIN;
+  end
 
   // The running channel is the monitor's only witness. After its step it keeps this residue, and
   // every entry is moved until it has at least as much room toward the drift, so that the running
@@ -426,7 +437,8 @@ module annex_tile_ctrl (
   logic drift_preempted, drift_step, slip_lost;
 
   assign slip_lost       = state == SEQ_LOCKED && !deviation_small && slip_seen && !lol;
-  assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken || slip_lost;
+  assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken
+                           || slip_lost;
   assign drift_step      = drift_trip && !drift_preempted && drift_agrees && running_steps;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
@@ -450,6 +462,7 @@ module annex_tile_ctrl (
         table_fail[c]    <= 1'b0;
         table_step[c]    <= BAND_STEP;
       end
+      table_measured   <= 13'd0;
       drift_last       <= 8'd0;
       drift_steps      <= 4'd0;
       drift_limit      <= 1'b0;
@@ -613,6 +626,7 @@ module annex_tile_ctrl (
             table_residue[search_channel] <= chosen_residue;
             table_fail[search_channel]    <= chosen_fail;
             table_step[search_channel]    <= chosen_step;
+            table_measured[search_channel] <= 1'b1;
             if (search_all && search_channel != LAST_CHANNEL) begin
               search_channel <= search_channel + 4'd1;
               state          <= SEQ_SEARCH_LOAD;
@@ -731,7 +745,8 @@ module annex_tile_ctrl (
         if (!drift_agrees)
           drift_refused <= 1'b1;
         else begin
-          drift_last <= drift_estimate[7:0];
+          drift_last     <= drift_estimate[7:0];
+          table_measured <= 13'd0;
           for (int c = 0; c < 13; c++) begin
             table_band[c]    <= moved_band[c];
             table_residue[c] <= moved_clamped[c];
@@ -809,10 +824,11 @@ module annex_tile_ctrl (
     end
 
   // loss of reference
-  // Three divider edges in a row that see no new reference count set lor. The watch is armed
-  // only while the pump runs, because the open-loop ring in the band search can outrun the
-  // reference, and a reference count that moves on eight edges in a row clears it. The count
-  // crosses on two flops, so pfd_en falls six or seven divider edges after the last reference edge.
+  // Two divider edges in a row that see no new reference count set lor. Near lock no two divider
+  // periods in a row miss a reference edge, so two quiet edges need a divider 1.5 times faster
+  // than the reference. The watch is armed only while the pump runs, because the open-loop
+  // ring in the band search can outrun the reference, and a reference count that moves on eight
+  // edges in a row clears it.
   logic       pump_enable;
   logic [1:0] watch_sync;
   logic [2:0] ref_gray_meta, ref_gray_seen, ref_gray_last;
@@ -822,10 +838,16 @@ module annex_tile_ctrl (
 
   assign ref_moved = ref_gray_seen != ref_gray_last;
 
+  // The first flop takes the reference count on the falling divider edge, half a cycle ahead of
+  // the second, to shorten the crossing. The divider's low phase, at least two oscillator cycles,
+  // leaves the first flop time to resolve.
+  always_ff @(negedge clk_fb or negedge rst_fb_n)
+    if (!rst_fb_n) ref_gray_meta <= 3'd0;
+    else           ref_gray_meta <= ref_gray;
+
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       watch_sync    <= 2'b00;
-      ref_gray_meta <= 3'd0;
       ref_gray_seen <= 3'd0;
       ref_gray_last <= 3'd0;
       quiet_edges   <= 2'd0;
@@ -833,7 +855,6 @@ module annex_tile_ctrl (
       lor_fb        <= 1'b0;
     end else begin
       watch_sync    <= {watch_sync[0], pump_enable};
-      ref_gray_meta <= ref_gray;
       ref_gray_seen <= ref_gray_meta;
       ref_gray_last <= ref_gray_seen;
 
@@ -842,7 +863,7 @@ module annex_tile_ctrl (
 
       if (!lor_fb) begin
         active_edges <= 3'd0;
-        if (watch_sync[1] && !ref_moved && quiet_edges == 2'd2) lor_fb <= 1'b1;
+        if (watch_sync[1] && !ref_moved && quiet_edges == 2'd1) lor_fb <= 1'b1;
       end else if (!ref_moved)
         active_edges <= 3'd0;
       else if (active_edges == 3'd7)
@@ -975,8 +996,8 @@ module annex_tile_ctrl (
       ADDR_TABLE:        reg_rdata = {table_residue[table_channel], 3'd0,
                                       table_fail[table_channel], table_band[table_channel]};
       ADDR_DRIFT:        reg_rdata = {2'd0, drift_refused, drift_limit, drift_steps, drift_last};
-      ADDR_STATUS:       reg_rdata = {4'(state), drift_refused, drift_limit, preset, gate_en, refused, timer_done,
-                                      running, int_mode, lol, lor_seen, cal_fail, locked};
+      ADDR_STATUS:       reg_rdata = {4'(state), drift_refused, drift_limit, preset, gate_en, refused,
+                                      timer_done, running, int_mode, lol, lor_seen, cal_fail, locked};
       default:           reg_rdata = 16'd0;
     endcase
 
