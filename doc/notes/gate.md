@@ -19,7 +19,7 @@ A direct start keeps the sequencer from taking channel requests until reset, and
 
 ## Lost reference
 
-With the reference stopped, the detector's down output stays on from the first divider edge that has no partner, so the full pump current flows through the zero resistor. Icp·R is 432 mV in either mode, so vctrl falls by 270 to 310 mV within a few nanoseconds. pfd_en falls five or six divider edges after the last reference edge, and the spine's last edge comes 9.6 to 12.2 ns after it. The charge that C1 and C2 keep once they have shared it is much smaller (nz moved by 11 to 59 mV). The plan's 40 mV at most cannot hold for vctrl itself even with three divider edges, because the first unmatched edge already puts Icp·R across the resistor. The close time misses the 8 ns that three divider edges allow, because the reference count crosses into the divider domain on two flops. Neither is fixed here. The spine stays clean through the collapse. The ring slowed to about 2.25 GHz before the gate closed, and the shortest pulse stayed above 49 % of the ring period at that time.
+With the reference stopped, the detector's down output stays on from the first divider edge that has no partner, so the full pump current flows through the zero resistor. Icp·R is 432 mV in either mode, so vctrl falls by 270 to 320 mV within a few nanoseconds. pfd_en falls five or six divider edges after the last reference edge, and the spine's last edge comes 9.6 to 12.2 ns after it. The charge that C1 and C2 keep once they have shared it is much smaller (nz moved by 11 to 67 mV). The plan's 40 mV at most cannot hold for vctrl itself even with three divider edges, because the first unmatched edge already puts Icp·R across the resistor. The close time misses the 8 ns that three divider edges allow, because the reference count crosses into the divider domain on two flops. Neither is fixed here. The spine stays clean through the collapse. The ring slowed to 2.20 to 2.30 GHz before the gate closed, and the shortest pulse of these cases stayed above 48.5 % of the ring period at that time.
 
 | Integer-mode stop | tt | ss | ff |
 |---|---|---|---|
@@ -30,4 +30,13 @@ With the reference stopped, the detector's down output stays on from the first d
 | vctrl and nz when the reference returns | -39, -19 mV | -41, -11 mV | -25, -23 mV |
 | Slowest spine frequency before the gate closed | 2.26 GHz | 2.22 GHz | 2.30 GHz |
 
-In fractional mode at tt, pfd_en fell after six divider edges (11.34 ns), the spine stopped 12.20 ns after the last reference edge, vctrl moved by 304 mV at most, and vctrl and nz were 55 and 59 mV low when the reference returned. The preset then held the filter for 34 reference cycles, and vctrl was 0.74 mV from vpreset when the pump started again. The tt figures come from `python3 benches/gate.py --corner tt --decks integer,fractional,band`, and the ss and ff figures from the integer decks of `signoff sim signoff/annex_tile.toml gate --corner ss` (and ff), all schematic with the co-simulated logic.
+| Fractional-mode stop | tt | ss | ff |
+|---|---|---|---|
+| Divider edges before pfd_en falls | 6 | 5 | 5 |
+| pfd_en falls after the last reference edge | 11.34 ns | 9.22 ns | 9.04 ns |
+| close_time_ns | 12.20 | 10.10 | 9.88 |
+| Largest vctrl move | 304 mV | 323 mV | 294 mV |
+| vctrl and nz when the reference returns | -55, -59 mV | -34, -36 mV | -57, -67 mV |
+| vctrl from vpreset when the pump starts again | -0.74 mV | +5.65 mV | +0.72 mV |
+
+The preset held the filter for 34 reference cycles at every corner. The tt figures come from `python3 benches/gate.py --corner tt --decks integer,fractional,band`, and the ss and ff figures from `signoff sim signoff/annex_tile.toml gate --corner ss` (and ff), all schematic with the co-simulated logic.
