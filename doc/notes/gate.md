@@ -21,6 +21,8 @@ A direct start keeps the sequencer from taking channel requests until reset, and
 
 The request from integer mode to channel 22 with the band one above returned to fractional mode on a falling reference edge with both divide-by-4 outputs high, so the first detector edge after the return had its reference partner, and then toggled one band line under the open gate. The shortest spine pulse was 49.25 % at tt (band 6 to 7), 48.81 % at ss (band 10 to 11) and 48.82 % at ff (band 0 to 1). No runt was seen at the gate's edges in any case that ran.
 
+The drift case at ss tripped on the eighth sample, stepped the band from 10 to 11 with the preset in the same cycle and the pump stopped, and left the gate open. Its shortest spine pulse was 48.27 %, the least of the ss run.
+
 ## Lost reference
 
 With the reference stopped, the detector's down output stays on from the first divider edge that has no partner, so the full pump current flows through the zero resistor. Icp·R is 432 mV in either mode, so vctrl falls by 270 to 320 mV within a few nanoseconds. pfd_en falls five or six divider edges after the last reference edge, and the spine's last edge comes 9.6 to 12.2 ns after it. The charge that C1 and C2 keep once they have shared it is much smaller (nz moved by 11 to 67 mV). The plan's 40 mV at most cannot hold for vctrl itself even with three divider edges, because the first unmatched edge already puts Icp·R across the resistor. The close time misses the 8 ns that three divider edges allow, because the reference count crosses into the divider domain on two flops. Neither is fixed here. The spine stays clean through the collapse. The ring slowed to 2.20 to 2.30 GHz before the gate closed, and the shortest pulse of these cases stayed above 48.5 % of the ring period at that time.
