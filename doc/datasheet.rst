@@ -105,10 +105,12 @@ more than one step away is stepped one segment line a reference cycle. A request
 Loss of lock is a running difference of reference and divider edges, kept from the moment of lock
 and never cleared by a window. lol is set when it moves by two, so a steady 1 % error is seen within
 about 50 integer cycles. The channel's band is then searched again with the gate closed. Loss of
-reference is watched in the clk_fb domain: when three divider edges in a row see no new reference
-count, pfd_en and gate_en fall and the codes freeze. Because the reference count crosses on two
-flops, pfd_en falls six or seven divider edges (11 to 15 ns) after the last reference edge. A
-returning reference restarts acquisition from vpreset.
+reference is watched in the clk_fb domain: the reference count is taken on a falling divider edge
+into the first of two flops, and when two divider edges in a row see no new count, pfd_en and
+gate_en fall and the codes freeze. pfd_en falls five divider edges (9.9 to 12.2 ns in the gate
+bench) after the last reference edge. A returning reference restarts acquisition from vpreset. In
+integer-only mode lock is declared after 256 cycles without a slip, not 128, because the narrow
+loop alone starts from vpreset and is still settling after 128.
 
 .. list-table::
    :header-rows: 1
@@ -510,24 +512,2230 @@ which the specification accepts one run. The two-run substitute is not built yet
 
 .. image:: plots/lock_transient_tt.png
 
+Window monitor
+--------------
+
+The window monitor (circuits/window_monitor.sp) tells the logic when vctrl has left the window in
+integer mode. One resistor ladder from vdd to vss, in the ratio 11:4:4:9 of 0.44 kΩ units, sets the
+upper tap at 17/28 of vdd (0.425 V at 0.70 V), vpreset at 13/28 (0.325 V) and the lower tap at 9/28
+(0.225 V), so the taps and the preset level move together with the supply. vpreset goes to the
+filter's preset switches from 3.06 kΩ. On each rising edge of sample, an NMOS-input StrongARM
+compares vctrl with the upper tap and a PMOS-input StrongARM compares it with the lower tap. Each
+result is held in a set-reset latch until the next rising edge. The ladder has no enable and is
+always on.
+
+.. list-table:: Window monitor ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vctrl
+     - in
+     - Control voltage, a gate load only
+   * - sample
+     - in
+     - Sample clock from the logic, 125 MHz in integer mode and held low otherwise
+   * - vpreset
+     - out
+     - 13/28 of vdd from 3.06 kΩ, to the filter's preset switches
+   * - high
+     - out
+     - High while the last sample saw vctrl above 17/28 of vdd
+   * - low
+     - out
+     - High while the last sample saw vctrl below 9/28 of vdd
+   * - vdd, vss
+     - supply
+     - 0.665 to 0.735 V
+
+The monitor bench (benches/monitor.py) finds each comparator's trip point by a bisection of seven
+steps over ±20 mV, each step one deck with 30 seeded copies of the cell and one sample edge through a
+kit inverter, vctrl fed through 1 kΩ onto 0.26 pF. Each trip point is known within 0.16 mV. It runs at
+the corner's own supply and temperature, and at tt also at 0.665 V, 105 °C and 0.735 V, 0 °C, the
+points of the ss and ff corners, with the tt process and passives. The figure is the worst absolute error against the tap's ratio of vdd over
+the 30 seeds, both taps and every point. The tt and ss figures below come from ``signoff sim
+signoff/annex_tile.toml monitor --corner X`` at commit d63181a (ss then also ran the cold end, which
+gave 10.16 mV), and the ff figure from ``python3 benches/monitor.py --corner ff`` on the merged tree
+of this release (474 CPU s).
+
+.. list-table:: Window monitor threshold (monitor bench, schematic, 30 seeds)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Worst threshold error (threshold_error_mv)
+     - 11.41 mV
+     - 12.03 mV
+     - 10.78 mV
+     - at most 15 mV
+
+.. list-table:: Window monitor at tt (benches/window_monitor_preset.sp and benches/window_monitor_tb.sp, schematic, nominal devices)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Plan
+   * - Preset of both filter capacitors to within 5 mV, from 120 mV above and below
+     - 162.6 ns, 150.2 ns
+     - 32 reference cycles (64 ns)
+   * - Error left after 32 reference cycles, above and below
+     - 35.6 mV, -29.6 mV
+     -
+   * - Peak kickback on vctrl with the loop filter, at vpreset and at the upper tap
+     - 1.36 mV, 2.56 mV
+     -
+   * - Mean input current on vctrl while sampling
+     - 0.27 nA
+     -
+   * - Supply power at 125 MHz, ladder included
+     - 40.6 µW
+     - 50 µW
+
+Note that the filter is not preset to within 5 mV in 32 reference cycles. The ladder's 3.06 kΩ and
+the filter's preset switches set a time constant of about 51 ns on the filter's 8.8 pF.
+
+Drift handling
+--------------
+
+The ring is not regulated. At a fixed vctrl its frequency is 6.4 to 6.7 % higher at 0.735 V and 0 C
+and 5.6 to 8.6 % lower at 0.665 V and 105 C than at 0.70 V and 25 C (ring bench on the schematic,
+tt process, every band at 0.325 V). A channel calibrated at one point can therefore need a lock
+point outside the control window at another. The window monitor compares vctrl with two taps of the
+ladder that also makes vpreset, at 0.6071 and 0.3214 of vdd, so the middle and both edges of the
+window scale together with the supply. It samples on each rising edge of ``sample``, a quarter of the
+reference that the logic runs only in integer mode, with its edges on falling reference edges so that
+the comparators decide away from the pump's pulses.
+
+The logic watches the monitor while it detects or holds lock in integer mode on a channel from the
+band table. Eight results in a row beyond the same tap make a trip. The running channel's lock point
+has then just reached the tap, so its table residue r (the count error at vpreset, 0.39 % a count)
+gives the drift D in counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip
+     - Ring
+     - Drift estimate D
+     - Running channel
+   * - vctrl above the upper tap
+     - slow
+     - -(T + r)
+     - one band up
+   * - vctrl below the lower tap
+     - fast
+     - T - r
+     - one band down
+
+T is the tap's distance from vpreset in counts, 18 - band/4. It stays within a count of the hot ring
+tables, where Kvco/f is lowest (14.3 counts at band 15 and 17.6 at band 0 for tt at 0.665 V and
+105 C). While the running channel's residue is the one that the search measured, a trip
+whose estimate is under 5 counts (2 %, about 30 mV) is refused. It comes from comparator offset on a
+lock point that already lay near the tap, and it sets only the refused flag. Once a trip has moved
+the table, the residues are predictions and every trip is taken, with an estimate of the wrong sign
+counted as no drift.
+
+An accepted trip steps the band one segment and raises preset on the same reference edge, with the
+pump stopped. int_mode falls by the rule of the return to fractional mode, the filter is held at
+vpreset for 32 reference cycles, and the channel is acquired again in fractional mode with the gate
+open. On the same edge every entry of the band table is moved. Its residue plus D predicts its new
+lock point, and the entry steps one band toward the middle when:
+
+- toward the drift, its predicted residue lies beyond the one that the running channel takes after
+  its step, so that no entry has less room toward the drift than the running channel, which is the
+  only channel that the monitor sees and must trip first;
+- toward the other tap, its predicted lock point lies within 5 counts of the tap.
+
+A step changes the residue by the entry's own band step, the count difference of the two neighbouring
+bands that the search measured for that channel (17 counts where the search made no refused trial).
+No step is made above band 15 or below band 0. The limit flag is set instead, and a running channel
+that cannot step stays locked where it is. Drift is not followed in fractional-only mode, with the
+band override enabled, or after a direct start.
+
+.. list-table:: Ports added for the window monitor
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vctrl_high
+     - in
+     - vctrl above the upper tap at the last sample edge; asynchronous, two flops on clk_ref
+   * - vctrl_low
+     - in
+     - vctrl below the lower tap at the last sample edge; asynchronous, two flops on clk_ref
+   * - sample
+     - out
+     - monitor sample clock, clk_ref divided by 4, changing on falling clk_ref edges while int_mode
+       is high, low otherwise
+
+.. list-table:: Register and status bits added
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Fields
+     - Reset
+   * - 0x7
+     - DRIFT
+     - [7:0] drift estimate of the last accepted trip (signed counts), [11:8] band steps of the
+       running channel (saturating at 15), [12] limit, [13] refused; read only, a write of any value
+       clears [13:8]
+     - 0
+   * - 0x8
+     - STATUS
+     - [10] drift limit (a step was due above band 15 or below band 0), [11] drift refused (a trip
+       on a measured residue read less drift than 5 counts)
+     - 0
+
+Drift cases
+~~~~~~~~~~~
+
+The logic bench (``python3 tb/run.py``) runs the drift cases on the RTL in Icarus around the
+behavioural loop, with a comparator stand-in at the taps of the ring table's supply. The ring tables
+come from the ring bench on the schematic at the tt process (``make ring-tables``), and a drift point
+between two tables is a linear interpolation of them. Each case calibrates at 0.70 V and 25 C, drifts
+in five points, each reached in a slow ramp with channel 0 locked, and runs all 24 one-channel steps
+at each point. These are model results, not transistor results.
+
+.. list-table:: Drift cases (logic bench, RTL in the behavioural loop)
+   :header-rows: 1
+
+   * - Figure
+     - To 0.665 V, 105 C
+     - To 0.735 V, 0 C
+   * - Trips with a band step
+     - 1, channel 0 at 0.686 V, estimate -10 counts
+     - 1, channel 6 at 0.721 V after a request, estimate +8 counts
+   * - Table entries outside the taps at a drift point
+     - none
+     - channel 6 at 0.721 V (0.230 V against 0.232 V); **missed**
+   * - Drift steps right after a request
+     - none
+     - 1, request 5 to 6 at 0.721 V; **missed**
+   * - Lock points of the 120 steps, closest approach to a tap
+     - 0.261 to 0.397 V, 13 mV
+     - 0.243 to 0.395 V, 11 mV
+   * - Steps locked within 100 ppm with the gate open, loss of lock
+     - 120 of 120, none
+     - 120 of 120, none
+   * - Output frequency after the trip, worst 8 ns average over 1 µs
+     - 6.87 %
+     -
+
+Before the first trip the running channel is the only witness of drift, and the calibrated lock
+points spread over about a band around the middle, so an entry on the far side of that spread can
+leave the window first. Toward 0.735 V and 0 C channel 6 did so, and its own request tripped and
+stepped once. The 6.87 % comes from the first detector pulses of the acquisition that follows the
+preset, which starts from an arbitrary phase. Up to then the output stays within 0.93 %.
+
+At ss, with the ring table scaled so that channel 12 locks at 0.395 V on band 15 (8.7 mV under the
+upper tap at 0.665 V), nothing trips with exact taps. With the upper tap 15 mV low the monitor trips
+every eight samples with an estimate of -2 counts, and every trip is refused: no band step, preset
+or loss of lock in 2048 reference cycles.
+
+The whole logic bench gives failures = 3 of 410 checks in seven cases and unknown_outputs = 0 of 294
+bits, in 2.1 to 2.7 minutes on a shared machine. The three misses are the two drift_cold checks above and the integer-only
+channel 8 check of ff_events (+133.5 ppm 256 cycles after lock, against 100 ppm), which the loop's
+vpreset at 0.4643 of the ff supply (0.341 V) moves 16 mV farther from the lock point.
+
+Loss of reference
+~~~~~~~~~~~~~~~~~
+
+The reference count now crosses into the divider domain through a first flop on the falling divider
+edge and a second on the rising edge, and two quiet divider edges in place of three set lor. pfd_en
+falls on the fourth or fifth divider edge after the last reference edge. In the logic bench at ff
+(behavioural loop) it fell after 5 divider edges, 9.7 ns in fractional mode and 9.0 ns in integer
+mode, and the settled vctrl moved -55.3 mV and -15.9 mV, where the previous logic gave 14.6 ns,
+-84.2 mV and 11.4 ns, -21.3 mV. The 40 mV budget of the loss-of-reference fix still holds only in
+integer mode. No lor rose in any case while the reference ran.
+
+Spine gate and lost reference
+-----------------------------
+
+The spine gate closes and opens only while the ring clock is low, so the spine never carries a pulse
+shorter than the ring gives. The gate bench checks this with the whole core on transistors
+(schematic) and the control logic co-simulated in Icarus, at channel 21 (2.625 GHz). Every deck
+starts near lock through the DIRECT register, with the reference placed on the divider's
+zero-accumulator edge. The cases are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What happens
+   * - integer_gate, fractional_gate
+     - The CONTROL register's gate bit is cleared for two reference cycles and set again.
+   * - integer_reference, fractional_reference
+     - The reference stops for 24 ns and returns on its old phase. The logic must drop pfd_en, hold
+       its codes and close the gate, then preset the filter to vpreset when the reference returns.
+       The fractional case runs on until the loop acquires again from vpreset.
+   * - band_change
+     - From integer mode, a request to the next channel with the band one above (or below, through
+       the OVERRIDE register) returns to fractional mode and steps one band line with the gate open.
+   * - drift_step
+     - vctrl_high is held high at the logic's input in integer mode, and after eight samples the
+       logic steps the band by one and presets the filter with the gate open.
+
+A pulse is measured between crossings of vdd/2 and given as a share of the ring period at that
+time, so the figure holds while the ring slows. An excursion that turns back before vdd/2 counts as
+a pulse of zero width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, shortest pulse (CASE_min_pulse_pct)
+     - tt
+     - ss
+     - ff
+   * - integer_gate
+     - 49.95 %
+     - 49.82 %
+     - 49.82 %
+   * - integer_reference
+     - 49.68 %
+     - 49.82 %
+     - 49.48 %
+   * - fractional_gate
+     - 49.40 %
+     - 49.65 %
+     - 48.89 %
+   * - fractional_reference
+     - 49.11 %
+     - 49.35 %
+     - 48.55 %
+   * - band_change
+     - 49.25 %
+     - 48.81 %
+     - 48.82 %
+   * - drift_step
+     - not run
+     - 48.27 %
+     - 49.16 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Shortest spine pulse, all cases run (min_pulse_pct)
+     - 49.11 %
+     - 48.27 %
+     - 48.55 %
+     - at least 40 %
+   * - Largest vctrl move with the reference stopped (vctrl_drift_mv)
+     - 306 mV
+     - 323 mV
+     - 304 mV
+     - at most 40 mV, not met
+   * - Last reference edge to the spine's last edge (close_time_ns)
+     - 12.2 ns
+     - 10.1 ns
+     - 9.88 ns
+     - at most 8 ns, not met
+   * - Logic events missed (missed_events)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The largest vctrl move is that of the C1 node. With the reference stopped, the detector's down
+output stays on and puts the whole pump current across the zero resistor (Icp·R = 432 mV) until
+pfd_en falls, five or six divider edges after the last reference edge (8.7 to 11.3 ns). Once C1 and
+C2 have shared the charge, the filter is 11 to 67 mV low, and the preset that follows brings vctrl
+within 6 mV of vpreset in 34 reference cycles at every corner. The ring slows to 2.20 to 2.30 GHz
+before the gate closes, and every pulse is judged against the ring period at its own time.
+
+The tt figures come from ``python3 benches/gate.py --corner tt --decks integer,fractional,band``,
+without the drift deck, whose logic was not yet merged; its event counts were read again from the same waveforms after two errors in the bench's own checks (the preset's length and the window of the band case's pfd_en check) were mended. The ss and ff figures come from
+``signoff sim signoff/annex_tile.toml gate --corner ss`` (and ff). All are schematic runs with the
+co-simulated logic, and noiseless.
+
+Drift after calibration
+-----------------------
+
+The ring is not regulated, so its frequency at a fixed vctrl moves with the supply and the die
+temperature after the band search. The window monitor watches vctrl in integer mode, and when it
+stays beyond a tap the logic steps the band one segment toward the middle, presets the filter and
+acquires the channel again. The drift bench (``python3 benches/drift.py --corner X``, or
+``make drift CORNER=X``) checks this on the model, with ring curves measured from the schematic at
+the corner's own supply and temperature and at the far ends of the range.
+
+The bench calibrates at the corner as the logic does. It counts every band of the loaded ring
+(ring, TSPC divider and spine driver with the 200 fF spine) at vpreset, keeps the nearer of each
+channel's two neighbouring bands and its count residue, and measures the bands in reach at the lower
+tap, vpreset and the upper tap. It then moves the supply and temperature in a straight line over
+10 µs to 0.665 V, 105 C and to 0.735 V, 0 C (leaving out the corner's own point) and holds them for
+1 µs, with each band's curve interpolated between its two measured curves. Each of the 13 channels
+starts locked in integer mode in the model's loop. The monitor samples vctrl every fourth reference
+cycle against 0.6071 and 0.3214 of the supply at that moment. After 8 samples beyond one tap the
+band steps and the preset closes on the same reference edge for 32 reference cycles, every other
+table entry moves by its own amount, and the channel is acquired again in fractional mode. The
+preset uses the on-resistance of the filter's preset switches from a DC run at each end and the
+window monitor's bound of 3.1 kΩ·rscale on the ladder. The pump and filter values are the design's,
+scaled to the corner.
+
+The excursion is the largest departure of the output frequency, averaged over one reference cycle,
+from the channel's frequency. Lock is held when every channel ends in integer mode within 100 ppm
+with vctrl inside the pump's range (0.14 to 0.52 V) throughout.
+
+.. list-table:: Drift after calibration (model with ring curves from the schematic, ``signoff sim signoff/annex_tile.toml drift --corner X``)
+   :header-rows: 1
+
+   * - Corner
+     - End
+     - Excursion
+     - Lock held
+     - Trips
+     - Moved entries outside the taps
+   * - tt
+     - 0.665 V, 105 C
+     - 5.14 %
+     - yes
+     - 11
+     - 0
+   * - tt
+     - 0.735 V, 0 C
+     - 5.04 %
+     - yes
+     - 6
+     - 0
+   * - ss
+     - 0.735 V, 0 C
+     - 7.44 %
+     - yes
+     - 20
+     - 0
+   * - ff
+     - 0.665 V, 105 C
+     - 3.77 %
+     - yes
+     - 31
+     - 5
+
+The limit on the excursion is 5 %, so the drift_excursion row is not met at tt and ss. The band
+steps at once while the preset moves vctrl with a time constant of 33 to 74 ns, so the first
+reference cycle after the step runs most of a band step (4.5 to 8.8 % over the corners) away from
+the channel. In the model, a band step 6 to 12 reference cycles into the preset gives 3.2 to 4.2 % at
+tt and ff and 5.3 to 5.9 % at ss. Every channel locked again at every corner. At ss the 4.0 GHz
+channel locks at 0.410 V, beyond the upper tap, and trips at once with no band above it. The model
+then keeps the band, and the channel stays locked. At ff five moved table entries predict lock points
+10 to 17 mV beyond the upper tap, because the logic moves entries by a nominal 7.5 % band step and
+the measured step there is 4.5 to 5.5 %. The bench took 7.3, 3.4 and 4.7 CPU minutes at tt, ss and ff.
+
+Charge pump match and leakage
+-----------------------------
+
+The matching amplifier's input pair is 120 nm by 21 fins, so that its output device stays in saturation at 0.14 V at ss, and in integer mode both offset converters are shut whatever the code, with their inner nodes tied to the dump node. The figures below come from the schematic, from single runs of ``python3 benches/pump.py --corner X`` and ``python3 benches/ngrun.py benches/charge_pump_tb.sp X`` at commit ae89344, before the push select switch went to 8 fins (see the crossings below). The whole sign-off run recorded in doc/run_time.rst repeats the pump bench on the merged pump.
+
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Static phase error, worst seed (static_error_ps)
+     - 4.83 ps
+     - 5.87 ps
+     - 4.28 ps
+     - at most 15 ps
+   * - Static phase error, mean plus three sigma (static_error_3sigma_ps)
+     - 8.20 ps
+     - 9.53 ps
+     - 7.17 ps
+     - at most 15 ps (stretch)
+   * - Reference spur, from the ripple with the ring's gain (spur_dbc)
+     - -94.1 dBc
+     - -95.9 dBc
+     - -90.6 dBc
+     - at most -35 dBc (stretch)
+   * - Sinking offset step over the fractional current (sink_ratio)
+     - 1/420.9
+     - 1/421.2
+     - 1/420.4
+     -
+   * - Pushing offset step over the fractional current (push_ratio)
+     - 1/1243
+     - 1/1229
+     - 1/1230
+     -
+   * - Worst zero-accumulator edge error over the table's codes (offset_edge_error_ps)
+     - 1.65 ps
+     - 2.36 ps
+     - 1.55 ps
+     - at most 2.5 ps (the project's own row)
+   * - Edge shift of equal up and down pulses, fractional mode (pair_edge_error_ps)
+     - 2.50 ps
+     - 3.33 ps
+     - 2.01 ps
+     -
+   * - Worst code's edge error with that shift added (offset_pair_edge_error_ps)
+     - 4.07 ps
+     - 5.41 ps
+     - 3.56 ps
+     -
+
+The static error is the ref-to-fb skew at which the net charge into vctrl over an integer period is
+zero, found between two skews of ±8 ps, with the corner's leakage. The pair shift is the same
+measurement in fractional mode with offset code 0, where every reference edge is compared. It moves
+the whole fractional pattern, and so the zero-accumulator edge, late by the amount shown, on top of
+each code's own edge error.
+
+Up and down currents match within 0.62 % (fractional) and 0.60 % (integer) from 0.14 to 0.52 V at
+ss, 0.13 % at tt and 0.085 % at ff (the pump's own deck, charge_pump_tb.sp). In integer mode the
+offset DACs are shut whatever the code, and the pump's current into vctrl at rest is a few
+picoamperes at 0.325 V and under 0.2 nA from 0.14 to 0.52 V at every corner.
+
+Doubled wire loads
+------------------
+
+Every wire load inside the ring and the TSPC divider, and the 2 fF loads on outp, outn and div_out
+(in pll_core and in the benches' own loads on those nets), is a multiple of the global parameter
+wire_load. The runner writes ``.param wire_load`` after the corner header from ANNEX_WIRE_LOAD, 1
+unless it is set, and a standalone block deck sets 1 itself. The wire loads of the other blocks
+stay as they are. ``make wireload`` runs the benches below at a factor of 2, at tt and at the corner
+where each of their rows was tightest in the last whole sign-off run, and ``make wireload-table``
+prints the table from their outputs with benches/wire_load_table.py.
+
+Every figure in the table comes from the schematic, or from the model on schematic parameters for
+the margin and model rows. The factor-2 figures come from single bench runs at commit ba66ed3
+(``ANNEX_WIRE_LOAD=2 python3 benches/BENCH.py --corner X``, and ``benches/pll.py loop|margin|model``),
+and these runs have no window monitor. The factor-1 figures are those of the last whole sign-off run
+(commit 28a6c1b) as the datasheet printed them. The margin is the distance to the limit, positive
+when the row is met, and its change is the margin at 2 less the margin at 1. For a figure without a
+limit the last column gives the change of the figure itself.
+
+.. list-table:: Figures at wire-load factors 1 and 2 (schematic; margin and model rows from the model on schematic parameters)
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Factor 1
+     - Factor 2
+     - Limit
+     - Margin at 2
+     - Margin change
+   * - ring.fmin_ghz
+     - tt
+     - 1.586
+     - 1.581
+     - max 2.5
+     - 0.9195
+     - +0.0055
+   * - ring.fmax_ghz
+     - tt
+     - 5.045
+     - 4.487
+     - min 4
+     - 0.4868
+     - -0.5582
+   * - ring.overlap_pct
+     - tt
+     - 62.1
+     - 70.78
+     - min 10
+     - 60.78
+     - +8.68
+   * - ring.kvco_f_min
+     - tt
+     - 0.63
+     - 0.6527
+     - -
+     - -
+     - +0.0227 (figure)
+   * - ring.kvco_f_max
+     - tt
+     - 0.86
+     - 0.8587
+     - -
+     - -
+     - -0.0013 (figure)
+   * - ring.lock_offset_mv
+     - tt
+     - 41
+     - 31.4
+     - -
+     - -
+     - -9.6 (figure)
+   * - ring.fmin_ghz
+     - ss
+     - 1.091
+     - 1.088
+     - max 2.5
+     - 1.412
+     - +0.0033
+   * - ring.fmax_ghz
+     - ss
+     - 4.084
+     - 3.577
+     - min 4
+     - -0.4226 (not met)
+     - -0.5066
+   * - ring.overlap_pct
+     - ss
+     - 46.2
+     - 58.11
+     - min 10
+     - 48.11
+     - +11.91
+   * - ring.kvco_f_min
+     - ss
+     - 0.54
+     - 0.564
+     - -
+     - -
+     - +0.024 (figure)
+   * - ring.kvco_f_max
+     - ss
+     - 0.79
+     - 0.7858
+     - -
+     - -
+     - -0.0042 (figure)
+   * - ring.lock_offset_mv
+     - ss
+     - 86.7
+     - not measured
+     - -
+     - -
+     - -
+   * - ring.fmin_ghz
+     - ff
+     - 2.377
+     - 2.367
+     - max 2.5
+     - 0.1329
+     - +0.0099
+   * - ring.fmax_ghz
+     - ff
+     - 5.93
+     - 5.39
+     - min 4
+     - 1.39
+     - -0.5402
+   * - ring.overlap_pct
+     - ff
+     - 72
+     - 74.76
+     - min 10
+     - 64.76
+     - +2.76
+   * - ring.kvco_f_min
+     - ff
+     - 0.58
+     - 0.604
+     - -
+     - -
+     - +0.024 (figure)
+   * - ring.kvco_f_max
+     - ff
+     - 0.79
+     - 0.7941
+     - -
+     - -
+     - +0.0041 (figure)
+   * - ring.lock_offset_mv
+     - ff
+     - 55.4
+     - 50.2
+     - -
+     - -
+     - -5.2 (figure)
+   * - spine.duty_error_pct
+     - tt
+     - 1.36
+     - 1.626
+     - max 4
+     - 2.374
+     - -0.266
+   * - spine.duty_error_3sigma_pct
+     - tt
+     - 1.67
+     - 1.901
+     - max 4 (stretch)
+     - 2.099
+     - -0.231
+   * - spine.duty_error_pct
+     - ss
+     - 1.45
+     - 1.823
+     - max 4
+     - 2.177
+     - -0.373
+   * - spine.duty_error_3sigma_pct
+     - ss
+     - 2.24
+     - 2.282
+     - max 4 (stretch)
+     - 1.718
+     - -0.042
+   * - pump.static_error_ps
+     - tt
+     - 5.38
+     - 5.63
+     - max 15
+     - 9.37
+     - -0.2503
+   * - pump.static_error_3sigma_ps
+     - tt
+     - 8.1
+     - 8.638
+     - max 15 (stretch)
+     - 6.362
+     - -0.5384
+   * - pump.spur_dbc
+     - tt
+     - -93.5
+     - -93.24
+     - max -35 (stretch)
+     - 58.24
+     - -0.263
+   * - pump.offset_edge_error_ps
+     - tt
+     - 1.65
+     - 1.649
+     - max 2.5
+     - 0.8507
+     - +0.0007
+   * - pump.static_error_ps
+     - ss
+     - 6.32
+     - not measured
+     - max 15
+     - -
+     - -
+   * - pump.static_error_3sigma_ps
+     - ss
+     - 9.7
+     - not measured
+     - max 15 (stretch)
+     - -
+     - -
+   * - pump.spur_dbc
+     - ss
+     - -89.2
+     - not measured
+     - max -35 (stretch)
+     - -
+     - -
+   * - pump.offset_edge_error_ps
+     - ss
+     - 2.35
+     - not measured
+     - max 2.5
+     - -
+     - -
+   * - power.power_mw
+     - tt
+     - 0.77
+     - 0.7821
+     - max 12
+     - 11.22
+     - -0.0121
+   * - margin.pm_fractional_deg
+     - tt
+     - 59.7
+     - 59.72
+     - min 55
+     - 4.72
+     - +0.02
+   * - margin.pm_integer_deg
+     - tt
+     - 59.6
+     - 59.61
+     - min 55
+     - 4.61
+     - +0.01
+   * - model.jitter_ps
+     - tt
+     - 5.64
+     - not measured
+     - max 5
+     - -
+     - -
+   * - model.settle_ns
+     - tt
+     - 325
+     - not measured
+     - max 300
+     - -
+     - -
+   * - model.jitter_ps
+     - ss
+     - 6.9
+     - not measured
+     - max 5
+     - -
+     - -
+   * - model.settle_ns
+     - ss
+     - 729
+     - not measured
+     - max 300
+     - -
+     - -
+   * - loop.vctrl_lock_v
+     - tt
+     - 0.342
+     - 0.3114
+     - -
+     - -
+     - -0.0306 (figure)
+   * - loop.kvco_ghz_per_v
+     - tt
+     - 2.12
+     - 2.131
+     - -
+     - -
+     - +0.0106 (figure)
+   * - loop.lock_error_ps
+     - tt
+     - 5.5
+     - 7.136
+     - max 50
+     - 42.86
+     - -1.636
+   * - loop.count_error
+     - tt
+     - 0
+     - 0
+     - max 0
+     - 0
+     - +0
+   * - loop.pre_switch_peak_ps
+     - tt
+     - 4.49
+     - 4.239
+     - -
+     - -
+     - -0.251 (figure)
+   * - loop.switch_excess_ps
+     - tt
+     - 5.94
+     - 6.359
+     - max 10
+     - 3.641
+     - -0.419
+   * - loop.min_pulse_pct
+     - tt
+     - 48.2
+     - 48.2
+     - min 40
+     - 8.2
+     - +0
+   * - loop.agreement_pct
+     - tt
+     - 3.9
+     - 4.029
+     - max 20
+     - 15.97
+     - -0.129
+   * - loop.vctrl_lock_v
+     - ss
+     - 0.38
+     - 0.2799
+     - -
+     - -
+     - -0.1001 (figure)
+   * - loop.kvco_ghz_per_v
+     - ss
+     - 1.78
+     - 1.873
+     - -
+     - -
+     - +0.093 (figure)
+   * - loop.lock_error_ps
+     - ss
+     - 17.1
+     - 19.51
+     - max 50
+     - 30.49
+     - -2.41
+   * - loop.count_error
+     - ss
+     - 0
+     - 0
+     - max 0
+     - 0
+     - +0
+   * - loop.pre_switch_peak_ps
+     - ss
+     - 7.08
+     - 5.376
+     - -
+     - -
+     - -1.704 (figure)
+   * - loop.switch_excess_ps
+     - ss
+     - 10.8
+     - 15.13
+     - max 10
+     - -5.13 (not met)
+     - -4.33
+   * - loop.min_pulse_pct
+     - ss
+     - 49
+     - 48.94
+     - min 40
+     - 8.94
+     - -0.06
+   * - loop.agreement_pct
+     - ss
+     - 6.6
+     - 6.483
+     - max 20
+     - 13.52
+     - +0.117
+
+Rows that fail at factor 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- range_high at ss: band 15 reaches 3.577 GHz against 4.0 GHz (4.084 GHz at factor 1). The added
+  load sits on the band bank's switched-out segments, as the ring paragraph below explains. The
+  channels from 3.625 to 4.0 GHz have no band at ss, so the ring bench prints no lock offset there.
+- switch_excess at ss: 15.13 ps against 10 ps. The row already fails at factor 1 (10.8 ps) and is
+  on the pending list. The lock point moved from band 10 at 0.380 V to band 12 at 0.280 V, and the
+  integer error rises from -2.0 to 20.5 ps over the first eight integer cycles, with the model's
+  twin rising by about the same amount. The cause is not traced.
+- The pump bench at ss stops before its static-error and spur rows, because it measures the spur at
+  the 4.0 GHz channel and no band reaches that channel. Its offset rows ran before the stop and
+  gave a worst zero-accumulator edge error of 2.351 ps (2.35 ps at factor 1), but the run as a
+  whole failed, so the table lists no pump row at ss.
+- The spine bench at ss could not set the ring to 4.0 GHz. It held band 15 at 0.45 V (3.579 GHz), so
+  its ss duty figures are at that frequency and not at 4.0 GHz.
+- The model bench at ss stops in its characterisation, because no band reaches the 3.75 GHz
+  channel, so jitter and settling at ss are not measured at factor 2.
+- The model bench at tt stops in its pump characterisation with "Timestep too small" at the
+  operating point of the integer-mode sweep for ratio 33. This is not a wire-load effect: the same
+  pump deck fails at factor 1 (the deck holds no ring or divider). The deck runs through when its
+  input sources hold numbers instead of the expression {vdd*(1-level)} that the shared input helper
+  writes, with nothing else changed, and the deck that the code before that helper writes runs
+  through as well. Jitter and settling at tt are therefore not measured
+  at factor 2 either.
+
+Other blocks at factor 2
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider deck (benches/tspc_divider_tb.sp with wire_load set to 2, at ss and 4.0 GHz) gives
+every ratio right (5, 6, 7, 8, and 6 and 9 with mc high) with a clock-to-output delay of 60.3 ps,
+against 47.4 ps at factor 1, and the top-frequency deck set the same way still divides by 5 and by 9 at 15 GHz at ss. The margin rows hardly move (59.72 and 59.61° at tt). The power at tt
+rises from 0.770 to 0.782 mW at 3.196 GHz. The spine's worst duty error at tt rises from 1.36 to
+1.63 % at 4.0 GHz.
+
+
+Ring at factor 2
+~~~~~~~~~~~~~~~~
+
+Doubling the wire loads slows the fast bands far more than the slow ones. At ss and 0.325 V band 15
+runs 12.6 % slower and band 0 0.3 % slower. A switched-out segment leaves its node between the
+switch and the segment capacitor floating, and that node carries a wire load in series with the
+capacitor. Band 15 has all 15 segments out, while in band 0 every switch holds its node at vdd.
+Taking f as proportional to 1/C at a fixed vctrl, each switched-out segment adds about 0.9 % of
+band 15's load between factor 1 and factor 2. The bank's steps shrink toward the top, so the least
+overlap grows (46.2 to 58.1 % at ss) and Kvco/f changes little (0.54 to 0.79 /V at ss at factor 1,
+0.56 to 0.79 /V at factor 2). Kvco in GHz/V falls with the frequency of each band, by up to 9.5 %
+in band 15 at ss.
+
+To meet range_high at factor 2 with about 2 % of margin at both ends, the bank would need about
+10 % more span across the corners (fmax at ss over fmin at ff, 1.51 now against 1.67). One way is to
+take about 12 % of band 15's load out of the fixed part (core and restoring-stage input
+capacitance), which would lift fmax at ss to about 4.08 GHz and fmin at ff to about 2.53 GHz, and
+then to enlarge the segments by 6 to 7 % of their total to bring fmin at ff back to about 2.45 GHz.
+The other way is a bank whose switched-out segments leave no wire-loaded node in series with their
+capacitors. These are first-order estimates from the measured curves and were not simulated. The
+ring was not changed, because every row passes at factor 1.
+
+The factor-1 band curves at ss and ff are the ring bench's runs on the final ring that the logic
+bench's ring tables hold, and at tt a rerun of the ring bench at factor 1 on this branch, which gave
+the sign-off figures again. The factor-2 curves come from the ring bench runs in the table.
+
+.. list-table:: Ring bands at ss (ring bench, schematic)
+   :header-rows: 1
+
+   * - Band
+     - Range, factor 1 (GHz)
+     - Range, factor 2 (GHz)
+     - Overlap with the next band, 1 and 2 (%)
+     - Kvco at 0.325 V, 1 and 2 (GHz/V)
+   * - 0
+     - 1.091 to 1.314
+     - 1.088 to 1.309
+     - 63.7, 65.6
+     - 0.92, 0.92
+   * - 1
+     - 1.172 to 1.410
+     - 1.164 to 1.400
+     - 63.4, 65.3
+     - 0.98, 0.98
+   * - 2
+     - 1.259 to 1.514
+     - 1.246 to 1.498
+     - 62.4, 65.1
+     - 1.06, 1.05
+   * - 3
+     - 1.355 to 1.627
+     - 1.334 to 1.602
+     - 62.1, 64.9
+     - 1.13, 1.11
+   * - 4
+     - 1.458 to 1.750
+     - 1.428 to 1.714
+     - 61.3, 64.3
+     - 1.21, 1.18
+   * - 5
+     - 1.571 to 1.884
+     - 1.530 to 1.835
+     - 61.0, 64.6
+     - 1.30, 1.26
+   * - 6
+     - 1.693 to 2.028
+     - 1.638 to 1.962
+     - 60.0, 63.9
+     - 1.38, 1.34
+   * - 7
+     - 1.827 to 2.184
+     - 1.755 to 2.098
+     - 59.1, 63.6
+     - 1.48, 1.42
+   * - 8
+     - 1.973 to 2.354
+     - 1.880 to 2.243
+     - 57.7, 63.1
+     - 1.58, 1.51
+   * - 9
+     - 2.134 to 2.540
+     - 2.014 to 2.399
+     - 56.7, 62.6
+     - 1.68, 1.59
+   * - 10
+     - 2.310 to 2.742
+     - 2.158 to 2.565
+     - 54.9, 62.2
+     - 1.78, 1.69
+   * - 11
+     - 2.505 to 2.964
+     - 2.312 to 2.743
+     - 53.2, 60.8
+     - 1.90, 1.78
+   * - 12
+     - 2.720 to 3.208
+     - 2.481 to 2.933
+     - 51.4, 60.6
+     - 2.02, 1.87
+   * - 13
+     - 2.957 to 3.473
+     - 2.659 to 3.134
+     - 48.8, 59.4
+     - 2.14, 1.97
+   * - 14
+     - 3.221 to 3.764
+     - 2.852 to 3.349
+     - 46.2, 58.1
+     - 2.25, 2.05
+   * - 15
+     - 3.513 to 4.083
+     - 3.060 to 3.577
+     - -, -
+     - 2.36, 2.14
+
+.. list-table:: Ring bands at tt (ring bench, schematic)
+   :header-rows: 1
+
+   * - Band
+     - Range, factor 1 (GHz)
+     - Range, factor 2 (GHz)
+     - Overlap with the next band, 1 and 2 (%)
+     - Kvco at 0.325 V, 1 and 2 (GHz/V)
+   * - 0
+     - 1.586 to 1.945
+     - 1.580 to 1.938
+     - 70.2, 72.1
+     - 1.50, 1.48
+   * - 1
+     - 1.693 to 2.073
+     - 1.680 to 2.058
+     - 70.0, 72.0
+     - 1.58, 1.58
+   * - 2
+     - 1.807 to 2.210
+     - 1.786 to 2.185
+     - 69.7, 72.2
+     - 1.68, 1.66
+   * - 3
+     - 1.929 to 2.355
+     - 1.897 to 2.318
+     - 69.5, 72.0
+     - 1.78, 1.74
+   * - 4
+     - 2.059 to 2.510
+     - 2.015 to 2.458
+     - 69.2, 72.0
+     - 1.88, 1.84
+   * - 5
+     - 2.198 to 2.676
+     - 2.139 to 2.605
+     - 68.8, 71.9
+     - 1.98, 1.94
+   * - 6
+     - 2.347 to 2.852
+     - 2.270 to 2.759
+     - 68.3, 72.0
+     - 2.10, 2.04
+   * - 7
+     - 2.507 to 3.038
+     - 2.407 to 2.920
+     - 68.0, 71.9
+     - 2.21, 2.14
+   * - 8
+     - 2.677 to 3.237
+     - 2.551 to 3.089
+     - 67.3, 71.7
+     - 2.33, 2.24
+   * - 9
+     - 2.860 to 3.449
+     - 2.703 to 3.265
+     - 66.7, 71.9
+     - 2.46, 2.34
+   * - 10
+     - 3.056 to 3.675
+     - 2.861 to 3.449
+     - 66.1, 71.4
+     - 2.58, 2.44
+   * - 11
+     - 3.266 to 3.915
+     - 3.029 to 3.640
+     - 65.0, 71.4
+     - 2.70, 2.54
+   * - 12
+     - 3.493 to 4.173
+     - 3.204 to 3.841
+     - 64.4, 71.4
+     - 2.82, 2.65
+   * - 13
+     - 3.735 to 4.445
+     - 3.386 to 4.048
+     - 63.2, 71.0
+     - 2.96, 2.75
+   * - 14
+     - 3.996 to 4.736
+     - 3.578 to 4.263
+     - 62.0, 70.8
+     - 3.08, 2.85
+   * - 15
+     - 4.277 to 5.045
+     - 3.778 to 4.487
+     - -, -
+     - 3.20, 2.94
+
+.. list-table:: Ring bands at ff (ring bench, schematic)
+   :header-rows: 1
+
+   * - Band
+     - Range, factor 1 (GHz)
+     - Range, factor 2 (GHz)
+     - Overlap with the next band, 1 and 2 (%)
+     - Kvco at 0.325 V, 1 and 2 (GHz/V)
+   * - 0
+     - 2.377 to 2.872
+     - 2.367 to 2.860
+     - 72.7, 74.6
+     - 2.06, 2.06
+   * - 1
+     - 2.512 to 3.029
+     - 2.492 to 3.006
+     - 72.9, 75.1
+     - 2.16, 2.14
+   * - 2
+     - 2.652 to 3.193
+     - 2.620 to 3.156
+     - 72.8, 75.2
+     - 2.26, 2.23
+   * - 3
+     - 2.799 to 3.364
+     - 2.753 to 3.310
+     - 72.7, 75.6
+     - 2.34, 2.31
+   * - 4
+     - 2.953 to 3.542
+     - 2.889 to 3.469
+     - 72.8, 75.7
+     - 2.46, 2.41
+   * - 5
+     - 3.113 to 3.726
+     - 3.030 to 3.631
+     - 72.9, 76.0
+     - 2.55, 2.50
+   * - 6
+     - 3.279 to 3.918
+     - 3.174 to 3.797
+     - 72.8, 76.2
+     - 2.66, 2.58
+   * - 7
+     - 3.453 to 4.115
+     - 3.322 to 3.965
+     - 72.8, 76.7
+     - 2.75, 2.67
+   * - 8
+     - 3.633 to 4.319
+     - 3.472 to 4.136
+     - 72.7, 76.8
+     - 2.86, 2.76
+   * - 9
+     - 3.820 to 4.530
+     - 3.626 to 4.310
+     - 72.7, 77.2
+     - 2.95, 2.84
+   * - 10
+     - 4.014 to 4.747
+     - 3.782 to 4.486
+     - 72.6, 77.4
+     - 3.05, 2.92
+   * - 11
+     - 4.215 to 4.971
+     - 3.941 to 4.664
+     - 72.4, 77.6
+     - 3.14, 3.01
+   * - 12
+     - 4.424 to 5.202
+     - 4.103 to 4.844
+     - 72.5, 78.0
+     - 3.24, 3.08
+   * - 13
+     - 4.638 to 5.438
+     - 4.266 to 5.025
+     - 72.1, 78.3
+     - 3.33, 3.16
+   * - 14
+     - 4.861 to 5.681
+     - 4.431 to 5.207
+     - 72.0, 78.5
+     - 3.42, 3.23
+   * - 15
+     - 5.091 to 5.930
+     - 4.598 to 5.390
+     - -, -
+     - 3.49, 3.30
+
+Run times
+~~~~~~~~~
+
+One ngspice thread a run, with up to eight other simulations on the machine's eight cores. CPU time
+is that of the bench and its ngspice runs, and wall time is that of the whole command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (factor 2 unless named)
+     - CPU time
+     - Wall time
+   * - loop, tt
+     - 1864 s
+     - 40.8 min
+   * - loop, ss
+     - 1838 s
+     - 40.4 min
+   * - loop, channel 23, tt, factor 1
+     - 2135 s
+     - 39.0 min
+   * - ring, tt, ss, ff
+     - 358, 415, 305 s
+     - 6.5, 7.0, 6.8 min
+   * - ring, tt, factor 1
+     - 353 s
+     - 6.0 min
+   * - spine, tt, ss
+     - 266, 227 s
+     - 4.5, 4.8 min
+   * - pump, tt (ss stopped after 36 s)
+     - 846 s
+     - 14.1 min
+   * - power, tt
+     - 200 s
+     - 3.4 min
+   * - margin, tt
+     - 375 s
+     - 3.3 min
+   * - lock-point sweep alone, tt, factor 1
+     - 214 s
+     - 3.6 min
+
+Loop run on channel 23 (k = 3)
+------------------------------
+
+``make loop-k3`` runs the loop entry on channel 23 (2.875 GHz, N = 5, k = 3), where the offset
+current pushes (code 27). The run below is a single run at tt at commit ba66ed3 at wire-load
+factor 1 (``python3 benches/pll.py loop --channel 23 --corner tt``), schematic, every block as
+transistors with the co-simulated logic and without the window monitor. ss and ff were not run.
+
+.. list-table:: Loop run, channel 23 against channel 21 (schematic, co-simulated logic, tt)
+   :header-rows: 1
+
+   * - Figure
+     - Channel 21 (last sign-off run)
+     - Channel 23
+     - Limit
+   * - Band and vctrl at the lock point
+     - band 6, 0.342 V
+     - band 8, 0.294 V
+     -
+   * - Kvco at the lock point
+     - 2.12 GHz/V
+     - 2.31 GHz/V
+     -
+   * - Largest phase error in the last 8 integer cycles (lock_error_ps)
+     - 5.50 ps
+     - 17.94 ps
+     - at most 50 ps
+   * - Oscillator cycles per integer period that differ from the channel, last 8 (count_error)
+     - 0
+     - 0
+     - 0
+   * - Error at the zero-accumulator edges before the switch (pre_switch_peak_ps)
+     - 4.49 ps
+     - 26.90 ps
+     -
+   * - Peak error in the 8 integer cycles after the switch less that (switch_excess_ps)
+     - 5.94 ps
+     - 10.36 ps, not met
+     - at most 10 ps
+   * - Shortest spine pulse through the switch, share of the period (min_pulse_pct)
+     - 48.2 %
+     - 48.71 %
+     - at least 40 %
+   * - Model against transistors (agreement_pct)
+     - 3.9 %
+     - 4.07 %
+     - at most 20 %
+
+On channel 23 the zero-accumulator edges settle 23 to 28 ps late in fractional mode and stay there,
+although the pump bench put every code's own edge error within 1.65 ps at tt. The model's twin, on
+pump and filter figures measured again in the same run, shows the same offset (23 to 27 ps), which
+points to the linear offset rule rather than to the pump's currents. After the switch the integer
+error rises from 24.6 to 37.3 ps in the second integer cycle and decays to 13.7 ps by the sixteenth,
+so switch_excess is 10.36 ps against the 10 ps row. The run is noiseless, so its errors are
+deterministic and say nothing of random jitter.
+
+Crossings of supply, temperature and process
+--------------------------------------------
+
+The sign-off corners pair slow devices with low supply, 105 C and resistors and capacitors 1.2
+times nominal, and fast devices with high supply, 0 C and 0.8 times. The specification's ranges
+also allow the pairings below, and each block's shortest bench was run once at each of them,
+outside CI. Every figure here comes from ngspice on the schematic (transistor netlists with
+estimated wire loads), except the phase margin, which the model computes from parameters measured
+on the schematic at the same point. Nothing is extracted.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - rscale, cscale
+   * - A
+     - ss
+     - 0.665 V
+     - 0 C
+     - 1.2
+   * - B
+     - ff
+     - 0.665 V
+     - 105 C
+     - 0.8
+   * - C
+     - ss
+     - 0.665 V
+     - 105 C
+     - 0.8
+   * - D
+     - ff
+     - 0.735 V
+     - 0 C
+     - 1.2
+
+Command benches ran through ``signoff sim`` with ``--at``, which sets the supply, the temperature
+and the parameters rscale and cscale; give ``--at`` once for each name, because commas inside one
+value make a sweep. For example, C is ``--corner ss --at rscale=0.8 --at cscale=0.8``. Block decks
+ran through the deck runner, which takes the same point as options, for example
+``python3 benches/ngrun.py benches/pfd_tb.sp ss --rscale 0.8 --cscale 0.8``, and prints the
+point before the log. Each run's log prints its point. In the commands below, ``$RUN`` is the run
+folder outside the project, whose file crossings.toml includes signoff/annex_tile.toml and
+adds three command benches (margin_serial, pump_offsets, pump_short). The CPU column is user plus
+system time of the whole command.
+
+The runs were made on commits 09a85ab to 432b6fe. The block decks, the ring bench at A and B and the
+offset runs marked "2 fins" ran on commit 09a85ab, with the pump as it was. The runs marked
+"8 fins", the ring bench at C and D, the margin bench and the pump bench ran with the push select
+switch at 8 fins, as committed in a43e2fa (the ring bench does not include the pump). The monitor
+bench ran on the merge commit f804a8d.
+
+Summary
+~~~~~~~
+
+Every block works at every crossing at which its bench ran, and every row of the specification
+that these benches carry holds there. Three figures missed their own limits or budgets:
+
+- The worst zero-accumulator edge error of the offset codes (the project's own row, at most 2.5 ps)
+  was 6.19 ps at A and 4.43 ps at C. The pump's push select switch starved the pushing cells. With
+  the switch widened from 2 to 8 fins the figure is 2.21 ps at A and 3.91 ps at C, so C still
+  misses. Both crossings are now rows of signoff/annex_tile.toml (offset_edge_error_cold and
+  offset_edge_error_low_passives), and the bench behind them takes about 15 s.
+- At C the pump's up and down currents differ by 1.25 % in integer mode and 1.95 % in fractional
+  mode at 0.14 V, against the plan's 1 % for systematic match. Over the 0.20 to 0.45 V lock window
+  they differ by less than 0.2 %. The pump was not changed for this.
+- At C the pump bench's static error without mismatch is 1.70 ps, above the 1.6 ps that the
+  pump's budget gives the systematic part. Its seeds 1 and 2 give 4.92 and 6.29 ps against the
+  row's 15 ps.
+
+The least phase margin is at A, 55.41 degrees in fractional mode and 55.53 degrees in integer
+mode against 55. The ring's gain at ss and 0 C is about 1.5 times the plan's 0.6 /V (0.92 /V at
+channel 21), which raises the fractional crossover to 28.4 MHz.
+
+The window monitor meets its 15 mV row at A (12.03 mV) and C (11.41 mV). At B its bench gave
+11.72 mV at the crossing's own point and then stopped at its 20-minute limit on the second point,
+so the row is not measured there, and D was not run.
+
+These were not run at the crossings: the pump bench's static phase error over 30 seeds, the spine
+bench's 30 seeds, the power, model and loop benches, and the ring deck (benches/ring_vco_tb.sp).
+The static error of the pump bench without mismatch and with two seeds was run at C only.
+
+
+Ring oscillator
+~~~~~~~~~~~~~~~
+
+The ring bench sweeps every band over the 0.20 to 0.45 V window. The three rows of the specification hold at every crossing. Kvco/f spreads wider than at the three corners (0.54 to 0.86 /V in the sign-off run). At A it reaches 1.02 /V, and at B and C the least gain falls to 0.49 and 0.46 /V. The margin bench below takes the measured gain at each lock point. The lock offset is the largest distance of a channel's lock point from 0.325 V in its nearest band.
+
+.. list-table:: Ring bench (benches/ring.py), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - fmin_ghz
+     - fmax_ghz
+     - overlap_pct
+     - Kvco/f over every band
+     - lock_offset_mv
+     - Rows
+   * - A
+     - 1.057 GHz
+     - 4.411 GHz
+     - 55.4 %
+     - 0.75 to 1.02 /V
+     - 46.5 mV
+     - met
+   * - B
+     - 2.099 GHz
+     - 5.008 GHz
+     - 70.2 %
+     - 0.49 to 0.72 /V
+     - 36.3 mV
+     - met
+   * - C
+     - 1.647 GHz
+     - 4.488 GHz
+     - 61.0 %
+     - 0.46 to 0.70 /V
+     - 43.2 mV
+     - met
+   * - D
+     - 1.621 GHz
+     - 5.317 GHz
+     - 51.9 %
+     - 0.55 to 0.76 /V
+     - 48.9 mV
+     - met
+   * - Limit
+     - at most 2.5 GHz
+     - at least 4.0 GHz
+     - at least 10 %
+     - plan 0.6 /V ±15 %, no row
+     - plan about 60 mV, no row
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``signoff sim signoff/annex_tile.toml ring -j 1 --corner ss --at temp=0 --out $RUN/out/ring_A``
+     - 355 s
+   * - ``signoff sim signoff/annex_tile.toml ring -j 1 --corner ff --at vdd=0.665 --at temp=105 --out $RUN/out/ring_B``
+     - 260 s
+   * - ``signoff sim signoff/annex_tile.toml ring -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/ring_C``
+     - 293 s
+   * - ``signoff sim signoff/annex_tile.toml ring -j 1 --corner ff --at rscale=1.2 --at cscale=1.2 --out $RUN/out/ring_D``
+     - 265 s
+
+Constant-gm bias
+~~~~~~~~~~~~~~~~
+
+The corner bench ramps the supply from zero, turns en off and on, and reads Icp·R from the output current and the replica resistor. The vpreset column gives the distance from 13/28 vdd. The temperature bench repeats the supply ramp at 0 C and 105 C with the crossing's devices, supply and passives, so at C its 0 C point is ss devices at 0 C with rscale 0.8, beyond the four crossings. Icp·R is 2.7 % low there. The vpreset ladder is 9.1 mV low at C, because its switch does not scale with rscale.
+
+.. list-table:: Bias corner bench (benches/constant_gm_bias_tb.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - icpr_v
+     - icpr_err_pct
+     - vpreset_v
+     - startup_ns, en_startup_ns
+     - iref_off_na
+     - Start-up
+   * - A
+     - 0.4081 V
+     - -0.56 %
+     - 0.3089 V (+0.2 mV)
+     - 24.8 ns, 24.1 ns
+     - 1.26 nA
+     - met
+   * - B
+     - 0.4136 V
+     - +0.78 %
+     - 0.3072 V (-1.5 mV)
+     - 8.4 ns, 7.6 ns
+     - 10.00 nA
+     - met
+   * - C
+     - 0.4089 V
+     - -0.36 %
+     - 0.2996 V (-9.1 mV)
+     - 10.9 ns, 10.2 ns
+     - 6.79 nA
+     - met
+   * - D
+     - 0.4529 V
+     - -0.15 %
+     - 0.3464 V (+5.2 mV)
+     - 22.6 ns, 22.0 ns
+     - 1.24 nA
+     - met
+   * - Limit
+     - 0.432 V · vdd / 0.7
+     - none of its own
+     - 13/28 vdd
+     - within the logic's 32 reference cycles (64 ns)
+     - 
+     - 
+
+.. list-table:: Bias temperature bench (benches/constant_gm_bias_temp.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - icpr_err_pct, 0 C
+     - icpr_err_pct, 105 C
+     - vpreset_v, 0 and 105 C
+     - startup_ns, 0 and 105 C
+   * - A
+     - -0.56 %
+     - +0.45 %
+     - 0.3089 V, 0.3065 V
+     - 24.8 ns, 18.9 ns
+   * - B
+     - -0.32 %
+     - +0.78 %
+     - 0.3091 V, 0.3072 V
+     - 11.1 ns, 8.4 ns
+   * - C
+     - -2.72 %
+     - -0.36 %
+     - 0.3033 V, 0.2996 V
+     - 11.8 ns, 10.9 ns
+   * - D
+     - -0.15 %
+     - +0.26 %
+     - 0.3464 V, 0.3452 V
+     - 22.6 ns, 15.2 ns
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_tb_A python3 benches/ngrun.py benches/constant_gm_bias_tb.sp ss --temp 0``
+     - 14 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_tb_B python3 benches/ngrun.py benches/constant_gm_bias_tb.sp ff --vdd 0.665 --temp 105``
+     - 15 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_tb_C python3 benches/ngrun.py benches/constant_gm_bias_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 14 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_tb_D python3 benches/ngrun.py benches/constant_gm_bias_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 15 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_temp_A python3 benches/ngrun.py benches/constant_gm_bias_temp.sp ss --temp 0``
+     - 13 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_temp_B python3 benches/ngrun.py benches/constant_gm_bias_temp.sp ff --vdd 0.665 --temp 105``
+     - 17 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_temp_C python3 benches/ngrun.py benches/constant_gm_bias_temp.sp ss --rscale 0.8 --cscale 0.8``
+     - 13 s
+   * - ``ANNEX_RUN=$RUN/out/constant_gm_bias_temp_D python3 benches/ngrun.py benches/constant_gm_bias_temp.sp ff --rscale 1.2 --cscale 1.2``
+     - 19 s
+
+Phase-frequency detector
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector deck drives eight detectors through kit inverters at skews of ±100, ±5, ±2 and 0 ps. The gain is the up-minus-dn width over the skew between -5 and +5 ps.
+
+.. list-table:: Detector deck (benches/pfd_tb.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - overlap_ps
+     - Width gain
+     - peak_mv_0
+     - path_skew_ps
+     - Output with enable low
+     - Overlap
+   * - A
+     - 47.3 ps
+     - 1.038
+     - 683 mV
+     - -0.008 ps
+     - 0.001 mV
+     - met
+   * - B
+     - 38.7 ps
+     - 1.046
+     - 682 mV
+     - -0.009 ps
+     - 0.031 mV
+     - met
+   * - C
+     - 51.9 ps
+     - 1.043
+     - 679 mV
+     - -0.037 ps
+     - 0.025 mV
+     - met
+   * - D
+     - 32.2 ps
+     - 1.038
+     - 754 mV
+     - -0.000 ps
+     - 0.002 mV
+     - met
+   * - Limit
+     - at most 60 ps (plan, at ss)
+     - 1.0 expected
+     - 
+     - 
+     - near 0 (enable low)
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/pfd_tb_A python3 benches/ngrun.py benches/pfd_tb.sp ss --temp 0``
+     - 74 s
+   * - ``ANNEX_RUN=$RUN/out/pfd_tb_B python3 benches/ngrun.py benches/pfd_tb.sp ff --vdd 0.665 --temp 105``
+     - 76 s
+   * - ``ANNEX_RUN=$RUN/out/pfd_tb_C python3 benches/ngrun.py benches/pfd_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 75 s
+   * - ``ANNEX_RUN=$RUN/out/pfd_tb_D python3 benches/ngrun.py benches/pfd_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 74 s
+
+Mode divider
+~~~~~~~~~~~~
+
+The deck runs two pairs, one with fb in phase and one with fb 0.8 ns late, through release, four divide-by-4 cycles and the return to direct mode. The glitch column is the highest level on an output where it must stay low.
+
+.. list-table:: Mode divider deck (benches/mode_divider_tb.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - div4_delay_ps
+     - Larger path skew
+     - first_edge_ok
+     - Highest glitch
+     - Rows
+   * - A
+     - 10.7 ps
+     - 0.000 ps
+     - 1
+     - 0.45 mV
+     - met
+   * - B
+     - 6.7 ps
+     - 0.000 ps
+     - 1
+     - 0.65 mV
+     - met
+   * - C
+     - 9.7 ps
+     - 0.000 ps
+     - 1
+     - 0.53 mV
+     - met
+   * - D
+     - 6.0 ps
+     - 0.000 ps
+     - 1
+     - 0.60 mV
+     - met
+   * - Limit
+     - 
+     - within 1 ps (plan)
+     - 1
+     - no false edge
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/mode_divider_tb_A python3 benches/ngrun.py benches/mode_divider_tb.sp ss --temp 0``
+     - 55 s
+   * - ``ANNEX_RUN=$RUN/out/mode_divider_tb_B python3 benches/ngrun.py benches/mode_divider_tb.sp ff --vdd 0.665 --temp 105``
+     - 47 s
+   * - ``ANNEX_RUN=$RUN/out/mode_divider_tb_C python3 benches/ngrun.py benches/mode_divider_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 51 s
+   * - ``ANNEX_RUN=$RUN/out/mode_divider_tb_D python3 benches/ngrun.py benches/mode_divider_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 56 s
+
+Charge pump
+~~~~~~~~~~~
+
+The pump's own deck sweeps vctrl from 0.14 to 0.52 V with an ideal reference current that follows the bias formula, so the pump carries 1/rscale times its nominal current. At C the largest up and down difference lies at 0.14 V, the bottom of the sweep. Over the 0.20 to 0.45 V lock window it is 0.18 % in integer mode and 0.16 % in fractional mode (a copy of the deck that also prints the window's figures). An operating point at 0.14 V puts the replica midpoint 13.5 mV above vctrl at C and 10.8 mV at ss, with the matching amplifier's input device on the bias_n side left about 45 mV, so the matching loop runs out of range at the bottom of the sweep. The pump was not changed for this.
+
+.. list-table:: Pump deck (benches/charge_pump_tb.sp), schematic, before the change below
+   :header-rows: 1
+
+   * - Crossing
+     - Up current at 0.325 V, integer and fractional
+     - mismatch_int_pct
+     - mismatch_frac_pct
+     - Fractional up current at 0.52 V against 0.325 V
+     - Rows
+   * - A
+     - 15.95 uA, 63.07 uA
+     - 0.17 %
+     - 0.27 %
+     - -10.5 %
+     - met
+   * - B
+     - 24.29 uA, 95.42 uA
+     - 0.60 %
+     - 0.66 %
+     - -16.6 %
+     - met
+   * - C
+     - 23.73 uA, 91.23 uA
+     - 1.25 %
+     - 1.95 %
+     - -26.8 %
+     - **not met**
+   * - D
+     - 18.15 uA, 72.22 uA
+     - 0.06 %
+     - 0.06 %
+     - -2.5 %
+     - met
+   * - Limit
+     - 20 and 80 uA at 0.7 V and rscale 1 (plan)
+     - within 1 % (plan, 0.14 to 0.52 V)
+     - within 1 % (plan, 0.14 to 0.52 V)
+     - 
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_A python3 benches/ngrun.py benches/charge_pump_tb.sp ss --temp 0``
+     - 8 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_B python3 benches/ngrun.py benches/charge_pump_tb.sp ff --vdd 0.665 --temp 105``
+     - 6 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_C python3 benches/ngrun.py benches/charge_pump_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 7 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_D python3 benches/ngrun.py benches/charge_pump_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 11 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_window_C python3 benches/ngrun.py $RUN/charge_pump_window.sp ss --rscale 0.8 --cscale 0.8``
+     - 4 s
+
+The pump deck was run again with the 8-fin push select switch (below). Only the pushed current of code 29 moves, by 1.3 % at tt and by 27 % at A.
+
+.. list-table:: Pump deck (benches/charge_pump_tb.sp), schematic, 8-fin push select switch
+   :header-rows: 1
+
+   * - Point
+     - Up current at 0.325 V, integer and fractional
+     - mismatch_int_pct
+     - mismatch_frac_pct
+     - Code 29 drawn out, pushed in
+     - supply_int_ua
+   * - tt
+     - 20.44 uA, 80.98 uA
+     - 0.142 %
+     - 0.166 %
+     - 5.588 uA, 1.933 uA
+     - 89.21 uA
+   * - A
+     - 15.95 uA, 63.07 uA
+     - 0.174 %
+     - 0.267 %
+     - 4.342 uA, 1.501 uA
+     - 69.50 uA
+   * - B
+     - 24.29 uA, 95.42 uA
+     - 0.601 %
+     - 0.662 %
+     - 6.606 uA, 2.306 uA
+     - 105.62 uA
+   * - C
+     - 23.73 uA, 91.23 uA
+     - 1.253 %
+     - 1.949 %
+     - 6.291 uA, 2.188 uA
+     - 103.14 uA
+   * - D
+     - 18.15 uA, 72.22 uA
+     - 0.059 %
+     - 0.058 %
+     - 4.987 uA, 1.726 uA
+     - 79.31 uA
+   * - tt, sign-off run, 2 fins
+     - 20.44 uA, 81.3 uA
+     - 0.142 %
+     - 0.166 %
+     - 5.588 uA, 1.908 uA
+     - 89.21 uA
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_m_tt python3 benches/ngrun.py benches/charge_pump_tb.sp tt``
+     - 6 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_m_A python3 benches/ngrun.py benches/charge_pump_tb.sp ss --temp 0``
+     - 5 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_m_B python3 benches/ngrun.py benches/charge_pump_tb.sp ff --vdd 0.665 --temp 105``
+     - 5 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_m_C python3 benches/ngrun.py benches/charge_pump_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 4 s
+   * - ``ANNEX_RUN=$RUN/out/charge_pump_tb_m_D python3 benches/ngrun.py benches/charge_pump_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 6 s
+
+The offset codes of the logic's table were measured with the pump bench's offset part (``pump.py --offsets-only``), which sweeps every table code over 0.20 to 0.45 V and gives the worst zero-accumulator edge error, the project's own row offset_edge_error (at most 2.5 ps). With the first push select switch (2 fins) the row failed at A and at C, for the k = 3 channels that push current. The switch's source sits at the push mirror's gate, near 0.32 V, so its gate drive is small. At A it dropped 0.27 V and left the pushing cells' stacks 47 mV (0.23 V at ss), so the pushed current fell by about 20 %. At C the cells carry 1.25 times their current through the same switch and were left 71 mV. The switch now has 8 fins.
+
+.. list-table:: Offset codes (benches/pump.py --offsets-only), schematic
+   :header-rows: 1
+
+   * - Point
+     - offset_edge_error_ps, 2 fins
+     - push_ratio, 2 fins
+     - offset_edge_error_ps, 8 fins
+     - push_ratio, 8 fins
+     - Row (8 fins)
+   * - A
+     - 6.19 ps
+     - 1/1651
+     - 2.21 ps
+     - 1/1223
+     - met
+   * - B
+     - 2.46 ps
+     - 1/1221
+     - 2.41 ps
+     - 1/1206
+     - met
+   * - C
+     - 4.43 ps
+     - 1/1551
+     - 3.91 ps
+     - 1/1223
+     - **not met**
+   * - D
+     - 1.48 ps
+     - 1/1219
+     - 1.48 ps
+     - 1/1215
+     - met
+   * - tt
+     - 1.65 ps (sign-off run)
+     - 
+     - 1.65 ps
+     - 1/1218
+     - met
+   * - ss
+     - 2.35 ps (sign-off run)
+     - 
+     - 2.48 ps
+     - 1/1209
+     - met
+   * - ff
+     - 1.55 ps (sign-off run)
+     - 
+     - 1.55 ps
+     - 1/1217
+     - met
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ss --at temp=0 --out $RUN/out/pump_offsets_A``
+     - 10 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ss --at temp=0 --out $RUN/out/pump_offsets_m_A``
+     - 15 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ff --at vdd=0.665 --at temp=105 --out $RUN/out/pump_offsets_B``
+     - 8 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ff --at vdd=0.665 --at temp=105 --out $RUN/out/pump_offsets_m_B``
+     - 8 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/pump_offsets_C``
+     - 8 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/pump_offsets_m_C``
+     - 7 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ff --at rscale=1.2 --at cscale=1.2 --out $RUN/out/pump_offsets_D``
+     - 11 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ff --at rscale=1.2 --at cscale=1.2 --out $RUN/out/pump_offsets_m_D``
+     - 13 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner tt --out $RUN/out/pump_offsets_m_tt``
+     - 9 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ss --out $RUN/out/pump_offsets_m_ss``
+     - 6 s
+   * - ``signoff sim $RUN/crossings.toml pump_offsets -j 1 --corner ff --out $RUN/out/pump_offsets_m_ff``
+     - 10 s
+
+The pump bench (mode divider, detector, pump and filter in integer mode at lock) ran at C without mismatch and with seeds 1 and 2 only, so its seed figure is not the row's 30-seed figure. The nominal static error at C, 1.70 ps, is above the 1.6 ps that the pump's budget gives the systematic part (0.26 ps at ss in the sign-off run). Its cause was not analysed.
+
+.. list-table:: Pump bench (benches/pump.py --seeds 2), schematic, 8-fin push select switch
+   :header-rows: 1
+
+   * - Crossing
+     - static_error_nominal_ps
+     - leakage_error_ps
+     - Worst of seeds 1 and 2
+     - icp_int_ua
+     - spur_dbc
+   * - C
+     - 1.70 ps
+     - 0.106 ps
+     - 6.29 ps
+     - 24.31 uA
+     - -84.2 dBc
+   * - Limit
+     - 1.6 ps (pump budget)
+     - 4 ps (plan)
+     - at most 15 ps over 30 seeds (row)
+     - 
+     - at most -35 dBc (stretch)
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``signoff sim $RUN/crossings.toml pump_short -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/pump_short_C``
+     - 175 s
+
+Loop filter
+~~~~~~~~~~~
+
+The filter deck holds frac high and reads the zero resistor with the quarter switch closed at vctrl of 0.14, 0.23, 0.325, 0.42 and 0.52 V. It has no row of its own. The margin bench takes the filter as built.
+
+.. list-table:: Filter deck (benches/loop_filter_tb.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - Zero resistor, fractional mode
+     - Against 5.4 kohm · rscale
+   * - A
+     - 6.45 to 6.62 kohm
+     - -0.4 to +2.2 %
+   * - B
+     - 4.32 to 4.38 kohm
+     - -0.0 to +1.5 %
+   * - C
+     - 4.38 to 4.51 kohm
+     - +1.5 to +4.4 %
+   * - D
+     - 6.39 to 6.44 kohm
+     - -1.5 to -0.6 %
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/loop_filter_tb_A python3 benches/ngrun.py benches/loop_filter_tb.sp ss --temp 0``
+     - 1 s
+   * - ``ANNEX_RUN=$RUN/out/loop_filter_tb_B python3 benches/ngrun.py benches/loop_filter_tb.sp ff --vdd 0.665 --temp 105``
+     - 1 s
+   * - ``ANNEX_RUN=$RUN/out/loop_filter_tb_C python3 benches/ngrun.py benches/loop_filter_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 0 s
+   * - ``ANNEX_RUN=$RUN/out/loop_filter_tb_D python3 benches/ngrun.py benches/loop_filter_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 1 s
+
+Spine driver
+~~~~~~~~~~~~
+
+The driver deck feeds each copy from kit inverters at 2.5, 3.2 and 4.0 GHz into 200 fF, and the gate deck toggles gate_en across the whole clock cycle at 2.5 and 4.0 GHz. Both decks run the nominal cell, so the duty figure carries no mismatch.
+
+.. list-table:: Spine driver decks (benches/spine_driver_tb.sp, benches/spine_driver_gate.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - Duty error, worst of 2.5, 3.2, 4.0 GHz
+     - min_pulse_pct, runt_count
+     - Rise and fall at 3.2 GHz
+     - power_mw at 3.2 GHz
+     - Rows
+   * - A
+     - 0.29 %
+     - 49.7 %, 0
+     - 41.7 ps, 36.5 ps
+     - 0.307 mW
+     - met
+   * - B
+     - 0.25 %
+     - 49.7 %, 0
+     - 30.1 ps, 26.8 ps
+     - 0.339 mW
+     - met
+   * - C
+     - 0.14 %
+     - 49.9 %, 0
+     - 48.6 ps, 40.4 ps
+     - 0.308 mW
+     - met
+   * - D
+     - 0.31 %
+     - 49.7 %, 0
+     - 24.0 ps, 22.5 ps
+     - 0.428 mW
+     - met
+   * - Limit
+     - at most 4 % (row, judged with mismatch)
+     - at least 40 % (row), none
+     - 
+     - 0.6 mW (plan)
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_tb_A python3 benches/ngrun.py benches/spine_driver_tb.sp ss --temp 0``
+     - 17 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_gate_A python3 benches/ngrun.py benches/spine_driver_gate.sp ss --temp 0``
+     - 38 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_tb_B python3 benches/ngrun.py benches/spine_driver_tb.sp ff --vdd 0.665 --temp 105``
+     - 23 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_gate_B python3 benches/ngrun.py benches/spine_driver_gate.sp ff --vdd 0.665 --temp 105``
+     - 32 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_tb_C python3 benches/ngrun.py benches/spine_driver_tb.sp ss --rscale 0.8 --cscale 0.8``
+     - 20 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_gate_C python3 benches/ngrun.py benches/spine_driver_gate.sp ss --rscale 0.8 --cscale 0.8``
+     - 43 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_tb_D python3 benches/ngrun.py benches/spine_driver_tb.sp ff --rscale 1.2 --cscale 1.2``
+     - 18 s
+   * - ``ANNEX_RUN=$RUN/out/spine_driver_gate_D python3 benches/ngrun.py benches/spine_driver_gate.sp ff --rscale 1.2 --cscale 1.2``
+     - 43 s
+
+TSPC divider
+~~~~~~~~~~~~
+
+The speed deck starts four dividers from a supply ramp (nsel 0 and 3, mc low and high) and times the second whole output period at 2.5 and 5.0 GHz.
+
+.. list-table:: Divider speed deck (benches/tspc_divider_speed.sp), schematic
+   :header-rows: 1
+
+   * - Crossing
+     - Ratios at 2.5 GHz
+     - Ratios at 5.0 GHz
+     - Rows
+   * - A
+     - 5.00, 8.00, 6.00, 9.00
+     - 5.00, 8.00, 6.00, 9.00
+     - met
+   * - B
+     - 5.00, 8.00, 6.00, 9.00
+     - 5.00, 8.00, 6.00, 9.00
+     - met
+   * - C
+     - 5.00, 8.00, 6.00, 9.00
+     - 5.00, 8.00, 6.00, 9.00
+     - met
+   * - D
+     - 5.00, 8.00, 6.00, 9.00
+     - 5.00, 8.00, 6.00, 9.00
+     - met
+   * - Limit
+     - 5, 8, 6, 9
+     - 5, 8, 6, 9 (toggles to 5 GHz, plan)
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``ANNEX_RUN=$RUN/out/tspc_divider_speed_A python3 benches/ngrun.py benches/tspc_divider_speed.sp ss --temp 0``
+     - 62 s
+   * - ``ANNEX_RUN=$RUN/out/tspc_divider_speed_B python3 benches/ngrun.py benches/tspc_divider_speed.sp ff --vdd 0.665 --temp 105``
+     - 66 s
+   * - ``ANNEX_RUN=$RUN/out/tspc_divider_speed_C python3 benches/ngrun.py benches/tspc_divider_speed.sp ss --rscale 0.8 --cscale 0.8``
+     - 64 s
+   * - ``ANNEX_RUN=$RUN/out/tspc_divider_speed_D python3 benches/ngrun.py benches/tspc_divider_speed.sp ff --rscale 1.2 --cscale 1.2``
+     - 54 s
+
+Phase margin
+~~~~~~~~~~~~
+
+The margin entry of benches/pll.py measures the pump, filter, bias, ring, divider and spine blocks at the point and computes both modes' phase margin on every channel with the model. The figures come from the model on parameters measured from the schematic. It ran through a wrapper that sets the characteriser to one deck at a time; the figures do not depend on it.
+
+.. list-table:: Margin bench (benches/pll.py margin), model on schematic parameters
+   :header-rows: 1
+
+   * - Crossing
+     - pm_fractional_deg
+     - pm_integer_deg
+     - Crossover of channel 21, fractional and integer
+     - Icp, integer and fractional
+     - Rows
+   * - A
+     - 55.41 deg
+     - 55.53 deg
+     - 28.44 MHz, 7.12 MHz
+     - 15.97 uA, 63.15 uA
+     - met
+   * - B
+     - 61.10 deg
+     - 61.08 deg
+     - 22.85 MHz, 5.78 MHz
+     - 24.65 uA, 96.87 uA
+     - met
+   * - C
+     - 60.56 deg
+     - 60.29 deg
+     - 17.09 MHz, 4.33 MHz
+     - 24.22 uA, 92.91 uA
+     - met
+   * - D
+     - 58.31 deg
+     - 57.88 deg
+     - 24.62 MHz, 6.25 MHz
+     - 18.16 uA, 72.23 uA
+     - met
+   * - Limit
+     - at least 55 deg
+     - at least 55 deg
+     - 20 and 5 MHz (plan)
+     - 
+     - 
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``signoff sim $RUN/crossings.toml margin_serial -j 1 --corner ss --at temp=0 --out $RUN/out/margin_A``
+     - 311 s
+   * - ``signoff sim $RUN/crossings.toml margin_serial -j 1 --corner ff --at vdd=0.665 --at temp=105 --out $RUN/out/margin_B``
+     - 479 s
+   * - ``signoff sim $RUN/crossings.toml margin_serial -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/margin_C``
+     - 428 s
+   * - ``signoff sim $RUN/crossings.toml margin_serial -j 1 --corner ff --at rscale=1.2 --at cscale=1.2 --out $RUN/out/margin_D``
+     - 376 s
+
+Window monitor
+~~~~~~~~~~~~~~
+
+The window monitor comes from commit 73e30a5, merged after the bias benches above had run, because it takes the vpreset ladder out of the bias cell. Its bench bisects each comparator's trip point over 30 mismatch seeds at the point's own supply and temperature and at both ends (0.665 V and 105 C, 0.735 V and 0 C) with the point's devices and passives.
+
+.. list-table:: Monitor bench (benches/monitor.py), schematic, 30 seeds
+   :header-rows: 1
+
+   * - Crossing
+     - Worst at the crossing's own point
+     - high_error_mv
+     - low_error_mv
+     - threshold_error_mv, worst
+     - Row
+   * - A
+     - -10.16 mV (0.665 V, 0 C)
+     - -11.09 mV
+     - -12.03 mV
+     - 12.03 mV (low tap, seed 1, 0.665 V, 105 C)
+     - met
+   * - B
+     - -11.72 mV (0.665 V, 105 C)
+     - 
+     - 
+     - not measured
+     - **not measured**
+   * - C
+     - -11.41 mV (0.665 V, 105 C)
+     - -11.41 mV
+     - -11.41 mV
+     - 11.41 mV (high tap, seed 22, 0.665 V, 105 C)
+     - met
+   * - D
+     - not run
+     - 
+     - 
+     - 
+     - 
+   * - Limit
+     - 
+     - 
+     - 
+     - at most 15 mV (monitor_threshold)
+     - 
+
+At B the crossing's own point finished, and the second point (0.735 V and 0 C) had not finished when the bench's limit of 20 minutes stopped it. Its decks kept failing on a too-small time step and were run again with the sparse solver and 5 ps and 3 ps step limits.
+
+D was not run, because its two points use the ff devices that made B slow and the run would not have finished in the time left.
+
+.. list-table:: Runs
+   :header-rows: 1
+
+   * - Command
+     - CPU
+   * - ``signoff sim signoff/annex_tile.toml monitor -j 1 --corner ss --at temp=0 --out $RUN/out/monitor_A``
+     - 745 s
+   * - ``signoff sim signoff/annex_tile.toml monitor -j 1 --corner ff --at vdd=0.665 --at temp=105 --out $RUN/out/monitor_B``
+     - 1194 s
+   * - ``signoff sim signoff/annex_tile.toml monitor -j 1 --corner ss --at rscale=0.8 --at cscale=0.8 --out $RUN/out/monitor_C``
+     - 441 s
+
 Known limits
 ------------
 
-These are the known limits of this release. signoff/pending lists each with its figure.
+These are the known limits of this release. signoff/pending lists each with its figure and the
+number of recorded attempts.
 
-- Settling (300 ns) is not met in the model at any corner (325, 729 and 357 ns), and the planned
-  pre-step makes it worse. TIMER stays at 110 because no value meets the row at ss.
+- Settling (300 ns) is not met in the model at any corner (325, 729 and 357 ns). The model meets it
+  (293, 285 and 281 ns) only with the offset held after the switch, a pre-step into C2's node and
+  TIMER 120, none of which is built. TIMER stays at 110.
 - Jitter (5 ps) is not met in the model at tt and ss (5.64 and 6.90 ps), because of the ring's own
   phase noise.
-- Switch excess is 10.8 ps at ss against 10 ps.
+- Switch excess is 10.8 ps at ss against 10 ps on channel 21, and 10.36 ps at tt on channel 23
+  (k = 3), where the zero-accumulator edges sit 23 to 28 ps late in fractional mode.
+- With the reference stopped, vctrl moves about 300 mV, because the detector's down output stays on
+  and puts Icp·R across the zero resistor, and the spine stops 9.9 to 12.2 ns after the last
+  reference edge against the 8 ns that the plan gives. pfd_en falls five divider edges after the last
+  reference edge, not three.
 - The top of the range has little margin: band 15 reaches 4.08 GHz at ss, and band 0 starts at
-  2.38 GHz at ff. The 4.0 GHz channel at ss locks 86.7 mV above the window's middle.
-- Kvco/f is 0.54 to 0.86 per volt across bands and corners, above the plan's 0.6 ±15 %.
-- After the reference stops, pfd_en falls six or seven divider edges later, not three, and in the
-  logic bench's behavioural loop at ff vctrl drifts 89 mV in fractional mode.
-- The model puts the zero-accumulator edge of the k = 1, 2 and 3 channels up to about 20 ps off with
-  the linear offset rule, and no transistor run of a k = 3 channel exists yet.
-- The pump's fractional up and down currents differ by 1.03 % at 0.14 V and ss, over the 1 %
-  systematic budget.
-- The gate bench, the window monitor and the drift handling, the doubled wire loads, the crossings
-  and the logic's OpenROAD flow are not built yet.
+  2.38 GHz at ff. The 4.0 GHz channel at ss locks 6.4 mV beyond the window monitor's upper tap, where
+  the logic refuses every trip, and with doubled wire loads band 15 reaches only 3.58 GHz at ss.
+- The drift handling watches only the running channel, so toward 0.735 V and 0 C another channel can
+  leave the window before the running channel trips. In the model the output frequency moves by
+  up to 7.44 % at ss on a drift trip, against the 5 % of the project's own row, and the 32-cycle
+  preset leaves about 30 mV of a 120 mV step.
+- The zero-accumulator edge error of the offset codes is 3.93 ps with slow devices, 105 C and
+  passives 0.8, and an equal up and down pulse pair in fractional mode moves that edge 2.0 to 3.3 ps
+  late.
+- The logic's OpenROAD flow is not built, so the flow's three rows are open.

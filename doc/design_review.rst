@@ -75,9 +75,13 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
      - risks gate_pulse
      - pfd_en drops after three divider edges with no reference edge; the offset current stops with
        pfd_en; the ring oscillates for every vctrl.
-     - Logic bench: the reference stopped and restored in both modes. The logic drops pfd_en six or
-       seven divider edges after the last reference edge, not three (pending: logic-lor-latency). The
-       gate bench is not built yet (pending: bench-gate).
+     - Logic bench: the reference stopped and restored in both modes. Gate bench
+       (benches/gate.py, transistors with co-simulated logic) at tt, ss and ff: the reference stopped
+       and restored in integer and fractional mode, with min_pulse_pct, vctrl_drift_mv and
+       close_time_ns. pfd_en falls five divider edges after the last reference edge, not three
+       (pending: logic-lor-latency), and vctrl moves about 300 mV, because the down output stays on
+       and puts Icp·R across the zero resistor (pending: annex_tile:spec:gate_vctrl_drift,
+       annex_tile:spec:gate_close_time).
    * - DR10
      - CI may reach 50 minutes and the loop run its 30-minute limit.
      - risks loop rows and CI aim
@@ -96,21 +100,28 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
      - risks lock in use
      - A window monitor, a band step in fractional mode with the filter preset, and a model case that
        drifts supply and temperature after calibration.
-     - Not built yet (pending: logic-drift, model-drift).
+     - circuits/window_monitor.sp with the monitor bench (30 seeds, row monitor_threshold), the
+       logic's drift sequence with the logic bench's drift cases (row logic_drift), the drift step
+       of the gate bench on transistors, and the model's drift bench (benches/drift.py, rows
+       drift_excursion and drift_lock). A channel other than the running one can leave the window
+       first toward 0.735 V and 0 C (pending: annex_tile:spec:logic_drift), and the model's
+       excursion misses 5 % at tt and ss (pending: annex_tile:spec:drift_excursion).
    * - DR13
      - A binary bank flips all four bits between bands 7 and 8, and a large uncharged capacitor can
        make a false edge on a running ring node with the gate open.
      - risks gate_pulse
      - 15 thermometer segments, one toggled per band step, one step a reference cycle.
      - The ring takes 15 segment lines; the logic bench checks one-band steps a reference cycle. The
-       gate bench's band-changing request is not built yet (pending: gate-band-change).
+       gate bench makes a band-changing request with the gate open on transistors at tt, ss and ff
+       (min_pulse_pct).
    * - DR14
      - If int_mode falls while both divide-by-4 outputs are low, pfd_fb can rise with no reference
        partner.
      - risks settling, gate_pulse
      - int_mode falls only on a falling reference edge while both divide-by-4 outputs are high.
-     - Logic bench: every return to fractional mode is checked against that rule. The return on
-       transistors waits for the gate bench (pending: gate-band-change).
+     - Logic bench: every return to fractional mode is checked against that rule. The gate bench's
+       band-changing request runs the return on transistors at tt, ss and ff and checks that the
+       first detector edge after it has its reference partner.
    * - DR15
      - A count window of ±1 over 64 reference cycles misses a steady error below 1/64.
      - risks lock in use
@@ -122,7 +133,9 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
      - risks switch_excess, settling
      - Codes from the measured ratio of the offset step to the fractional current, within 1.5 %.
      - Pump bench: every table code's signed current and edge error at tt, ss and ff (row
-       offset_edge_error of the project's configuration). The k = 3 transistor run is not built yet.
+       offset_edge_error of the project's configuration). ``make loop-k3`` runs channel 23 (k = 3)
+       on transistors at tt, outside CI; its zero-accumulator edges sit 23 to 28 ps late and its
+       switch excess is 10.36 ps (pending: loop-k3-switch, model-offset-codes).
    * - DR17
      - The ring's output inverters switch a reduced-swing stage at their own threshold, which gives
        the spine about 42 % duty.
@@ -149,13 +162,16 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
        band acquires, trips, steps and acquires again.
      - risks settling in use
      - Keep each channel's count residue and move each table entry by its own amount.
-     - The band table keeps each channel's residue. The drift handling is not built yet (pending:
-       logic-drift).
+     - The band table keeps each channel's residue and its measured band step, and a drift trip
+       moves every entry by its own amount. Logic bench drift cases at 0.665 V, 105 C and 0.735 V,
+       0 C with all 24 one-channel steps at each drift point (row logic_drift).
    * - DR21
      - Monitor taps on a ladder across vdd move apart from vpreset with the supply.
      - risks the monitor and drift handling
      - vpreset from the same ladder as the taps.
-     - Not built yet (pending: logic-drift).
+     - circuits/window_monitor.sp makes vpreset and both taps on one ladder; the monitor bench runs
+       at both ends of the supply range. The logic bench's ss case with a lock point at 0.395 V
+       and no drift makes no step.
    * - DR22
      - At ss the fractional loop needs about 245 ns, so the settling budget does not close unless the
        first integer error is 3 to 5 ps.
@@ -170,7 +186,7 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
        needs about 160 mV more vctrl, past the window and the pump's range.
      - risks lock over the range
      - The window monitor and the drift handling of DR12 and DR20.
-     - Not built yet (pending: logic-drift, model-drift).
+     - As DR12 and DR20.
    * - R2
      - A band change from 7 to 8 with the gate open flips all four bits.
      - risks gate_pulse
@@ -191,4 +207,4 @@ Where the covering part is not built yet, the row says so and signoff/pending ca
      - risks settling
      - The measured signed offset current of each code at each corner feeds the model.
      - The pump bench and the model bench measure every table code's signed current at every
-       corner, and the model uses them. The k = 3 transistor run is not built yet.
+       corner, and the model uses them. ``make loop-k3`` runs a k = 3 channel on transistors at tt.

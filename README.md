@@ -10,11 +10,11 @@ annex-tile is a clock generator for one tile of a many-core accelerator, in the 
          │ div_out    │ int_mode, start_n                    │   loop_filter     │ outp                   │ gate_en
          │     ┌──────┴────────────────────────┐      constant_gm_bias   ┌───────▼──────┐                 │
          └─────┤ annex_tile_ctrl (SystemVerilog)│◄────────────────────────┤ tspc_divider │◄── nsel, mc     │
-               │ search, timer, monitors, regs  ├────────────────────────►│ N or N+1     │                 │
+               │ search, timer, drift, regs     ├────────────────────────►│ N or N+1     │                 │
                └───────────────────────────────┴──────────────────────────────────────────────────────────┘
 ```
 
-In fractional mode a first-order accumulator adds k each divider cycle and its carry stretches the next cycle to N+1, so the average ratio is N + k/4 (5.00 to 8.00). The pump runs at 80 µA with a 5.4 kΩ zero resistor, and a small offset current, coded by the logic, places the divider edge at which the accumulator returns to zero on the reference edge. The lock timer counts reference cycles, then on the falling reference edge before the next zero-accumulator edge it raises int_mode and releases both divide-by-4 counters. Their first output edges are that pair of edges, and the pump drops to 20 µA on the same edge. The zero resistor returns to 21.6 kΩ a few nanoseconds later, once the two filter capacitors have shared the charge of the last fractional pulse. The ratio is then 4N+k, 20 to 32. At start-up the logic searches a band for every channel by frequency count, and a channel request returns the loop to fractional mode with the spine gate open.
+In fractional mode a first-order accumulator adds k each divider cycle and its carry stretches the next cycle to N+1, so the average ratio is N + k/4 (5.00 to 8.00). The pump runs at 80 µA with a 5.4 kΩ zero resistor, and a small offset current, coded by the logic, places the divider edge at which the accumulator returns to zero on the reference edge. The lock timer counts reference cycles, then on the falling reference edge before the next zero-accumulator edge it raises int_mode and releases both divide-by-4 counters. Their first output edges are that pair of edges, and the pump drops to 20 µA on the same edge. The zero resistor returns to 21.6 kΩ a few nanoseconds later, once the two filter capacitors have shared the charge of the last fractional pulse. The ratio is then 4N+k, 20 to 32. At start-up the logic searches a band for every channel by frequency count, and a channel request returns the loop to fractional mode with the spine gate open. In integer mode a window monitor compares vctrl with two taps about 100 mV either side of vpreset, on the ladder that also makes vpreset. When vctrl stays beyond a tap for 8 samples, the logic steps the band one segment toward the middle, presets the filter, acquires the channel again in fractional mode and moves every other entry of its band table by that entry's own amount, so the loop follows the supply and the die temperature after calibration.
 
 ## Results
 
@@ -42,7 +42,7 @@ Every analog block is a transistor-level schematic with estimated wire loads, an
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench | RTL in a behavioural loop, Icarus |
 | Routing violations, setup and hold slack | | | | 0, at least 0, at least 0 | flow, not built | |
 
-The project's own row, the worst zero-accumulator edge error of the offset codes, is 1.65, 2.35 and 1.55 ps against 2.5 ps (pump bench). doc/datasheet.rst gives every block's figures with their runs, the logic's registers and sequences, and the model. The rows that are not met, and every part that is not built yet (the gate bench, the window monitor and drift handling, the doubled wire loads, the crossings and the logic's OpenROAD flow), stand in signoff/pending with their figures, so the verdict of `signoff run` is SIGNOFF OPEN.
+The project's own row, the worst zero-accumulator edge error of the offset codes, is 1.65, 2.35 and 1.55 ps against 2.5 ps (pump bench). doc/datasheet.rst gives every block's figures with their runs, the logic's registers and sequences, and the model. The datasheet also gives every figure at doubled ring and divider wire loads, since no analog block is drawn, and each block's shortest bench at the crossings of the specification's supply, temperature and process ranges. The rows that are not met, and the logic's OpenROAD flow, which is not built yet, stand in signoff/pending with their figures, so the verdict of `signoff run` is SIGNOFF OPEN.
 
 ## Tools
 
@@ -56,13 +56,16 @@ The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim)
 |---|---|
 | `make` | the loop run at tt: figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
 | `make check` | the known-answer tests, then `signoff run signoff/annex_tile.toml` |
-| `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin` and `model` likewise |
+| `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin`, `model` and `drift` likewise |
+| `make loop-k3` | the loop run at tt on channel 23 (k = 3, the offset current's other sign) |
+| `make wireload -k` then `make wireload-table` | the benches at doubled ring and divider wire loads (ANNEX_WIRE_LOAD=2), and their table against the factor-1 figures |
+| `make ring-tables` | the tt ring tables at three supply and temperature points that the logic bench's drift cases read |
 | `make logic` | the logic bench and the reset test |
 | `make compare` | hybrid settling against integer only and fractional only, and the TIMER sweep, on the model |
 | `make swaps` | the loop run with the blocks moved from stand-ins to transistors one at a time |
 | `signoff sim signoff/annex_tile.toml loop --corner tt` | one bench at one corner, as sign-off runs it |
 
-A single deck runs at a corner with `python3 benches/ngrun.py benches/pfd_tb.sp ss`.
+A single deck runs at a corner with `python3 benches/ngrun.py benches/pfd_tb.sp ss`, and at another point with `--vdd`, `--temp`, `--rscale` and `--cscale`. Every bench reads the wire-load factor from ANNEX_WIRE_LOAD (1 unless set).
 
 ## Layout
 
