@@ -242,6 +242,14 @@ In the first drift_hot run the tap distance was one figure, 16 counts, and an en
 
 A replay of the table rule in Python on the three tt ring tables, outside the logic bench, drifted from 0.70 V and 25 C to 0.665 V and 105 C, then through 0.70 V to 0.735 V and 0 C, and back to 0.70 V. Channels that the move toward the hot end had placed up to 15 counts on the fast side, within 5 counts of the lower tap, tripped there when the drift turned, and every trip was refused because the estimate stayed under 5 counts (33 refused trips and 20 trips after a request). The refusal now applies only to a residue that the search measured. The same replay then gave no refused trip and 2 trips after a request, and the logic bench's drift cases gave the same results as before.
 
+### Integer-only lock declared while settling
+
+After vpreset came to scale with the supply (0.341 V at ff), the ff_events case's integer-only request to channel 8 was 133.5 ppm off 256 cycles after lock was declared, against 100 ppm. With vpreset at 0.325 V the same logic gave -66.9 ppm. The narrow loop alone acquires from vpreset, and a lock window of 128 cycles without a slip closes while it is still settling. In integer-only mode lock is now declared after 256 cycles without a slip (LOCK_CYCLES_INTEGER), and the same case gives +26.0 ppm. Hybrid and fractional modes keep 128 cycles.
+
+### Drift cases counted under their own row
+
+The logic bench prints the drift cases' misses as drift_failures and the other cases' misses as failures, so that the lock-timer fault stays visible against a clean logic_bench row while the drift cases' two misses stand under logic_drift. With the fault planted the other cases miss 46 checks and the drift cases 24.
+
 ## Open points
 
 The loss-of-reference detector drops pfd_en four or five divider edges after the last reference edge. In fractional mode the 80 µA pump moves the settled vctrl by 55 mV in that time (behavioural loop at ff, 9.7 ns), against the 40 mV that the design review's DR9 allows, so that budget holds only in integer mode (16 mV).

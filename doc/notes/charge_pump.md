@@ -147,6 +147,8 @@ The pushing codes failed the offset row at the crossing of ss devices, 0.665 V a
 
 At ss devices and 105 C with resistors and capacitors at 0.8 times nominal, the pump carries 1.25 times its current, and the pushing codes still miss the offset row (3.91 ps for ratio 31, 4.43 ps with the 2-fin switch). The pushing DAC's partial codes depart further from their share of full scale there, as described under Limits.
 
+With both changes merged (the 8-fin push select switch and the 120 nm amplifier pair with the integer-mode ties), `python3 benches/pump.py --offsets-only --corner X` gives a worst edge error of 1.65 ps at tt and 2.48 ps at ss, and `signoff sim signoff/annex_tile.toml offsets --corner ss --at rscale=0.8 --at cscale=0.8` gives 3.93 ps at that crossing, so the low-passives row stays open. The up and down match (1.25 % and 1.95 % at 0.14 V) and the static error without mismatch (1.70 ps) at that crossing were measured before the amplifier change and were not run again.
+
 The first pump bench run missed the static error row. With a replica at a fifth scale, 40 nm mirrors and amplifier pairs of 8 and 16 fins at 20 nm, the first 11 seeds at tt gave a sigma of 9.5 ps and a worst of 17.2 ps (seed 5), against 15 ps. A DC sample of the pump alone (30 seeds, integer mode, vctrl at 0.325 V) put the sigma of the up and down difference at 16 % of Icp, and with the detector's 40 ps of overlap that alone is 6.4 ps. The small replica in weak inversion set most of it. A full-scale replica brought the difference to 10 %, and 120 nm channels on every source, sink and replica device to 4.6 % at tt and 3.9 % at ss. Channels of 200 nm gave 3.2 %, but the systematic match at ss grew to 1.5 % at the window edges, so 120 nm was kept.
 
 The second run, with those mirrors, gave a sigma of 5.9 ps and a worst of 12.2 ps over the first 13 seeds at tt. A DC sample showed the dump node 15 mV (sigma) from vctrl and the replica midpoint 17 mV from vctrl, set by the input pairs and loads of the buffer and the amplifier. Every pulse moves the source drains by the dump node's offset. Those pairs and loads now have 16 times the gate area at the same width-to-length ratio, which gives 3.8 and 4.2 mV. The third run, with the present sizes, is the one in the table above.
