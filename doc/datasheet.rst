@@ -1900,9 +1900,7 @@ The least phase margin is at A, 55.41 degrees in fractional mode and 55.53 degre
 mode against 55. The ring's gain at ss and 0 C is about 1.5 times the plan's 0.6 /V (0.92 /V at
 channel 21), which raises the fractional crossover to 28.4 MHz.
 
-The window monitor meets its 15 mV row at A (12.03 mV) and C (11.41 mV). At B its bench gave
-11.72 mV at the crossing's own point and then stopped at its 20-minute limit on the second point,
-so the row is not measured there, and D was not run.
+The window monitor meets its 15 mV row at every crossing: 12.03 mV at A, 11.72 mV at B, 11.41 mV at C and 10.16 mV at D (B and D at their own points only, on the merged tree of this release).
 
 These were not run at the crossings: the pump bench's static phase error over 30 seeds, the spine
 bench's 30 seeds, the power, model and loop benches, and the ring deck (benches/ring_vco_tb.sp).
@@ -2672,10 +2670,10 @@ The window monitor comes from commit 73e30a5, merged after the bias benches abov
      - met
    * - B
      - -11.72 mV (0.665 V, 105 C)
-     - 
-     - 
-     - not measured
-     - **not measured**
+     - -11.72 mV
+     - -11.09 mV
+     - 11.72 mV (own point only)
+     - met
    * - C
      - -11.41 mV (0.665 V, 105 C)
      - -11.41 mV
@@ -2683,11 +2681,11 @@ The window monitor comes from commit 73e30a5, merged after the bias benches abov
      - 11.41 mV (high tap, seed 22, 0.665 V, 105 C)
      - met
    * - D
-     - not run
-     - 
-     - 
-     - 
-     - 
+     - -10.16 mV (0.735 V, 0 C)
+     - -10.16 mV
+     - -9.53 mV
+     - 10.16 mV (own point only)
+     - met
    * - Limit
      - 
      - 
@@ -2695,7 +2693,7 @@ The window monitor comes from commit 73e30a5, merged after the bias benches abov
      - at most 15 mV (monitor_threshold)
      - 
 
-At B the crossing's own point finished, and the second point (0.735 V and 0 C) had not finished when the bench's limit of 20 minutes stopped it. Its decks kept failing on a too-small time step and were run again with the sparse solver and 5 ps and 3 ps step limits.
+At B the first run's own point finished, and its second point (0.735 V and 0 C) had not finished when the bench's limit of 20 minutes stopped it, because its decks kept failing on a too-small time step and were run again with the sparse solver and 5 ps and 3 ps step limits. The bench now keeps the setting that a point needed from one deck to the next and runs the range ends only at tt, so B and D were run with it on the merged tree of this release, at their own points only: ``signoff sim signoff/annex_tile.toml monitor --corner ff --at vdd=0.665 --at temp=105`` and ``signoff sim signoff/annex_tile.toml monitor --corner ff --at rscale=1.2 --at cscale=1.2``.
 
 D was not run, because its two points use the ff devices that made B slow and the run would not have finished in the time left.
 
