@@ -1257,17 +1257,17 @@ limit the last column gives the change of the figure itself.
    * - model.jitter_ps
      - tt
      - 5.64
-     - not measured
+     - 5.563
      - max 5
-     - -
-     - -
+     - -0.563
+     - +0.077
    * - model.settle_ns
      - tt
      - 325
-     - not measured
+     - 349
      - max 300
-     - -
-     - -
+     - -49
+     - -24
    * - model.jitter_ps
      - ss
      - 6.9
@@ -1413,13 +1413,13 @@ Rows that fail at factor 2
   its ss duty figures are at that frequency and not at 4.0 GHz.
 - The model bench at ss stops in its characterisation, because no band reaches the 3.75 GHz
   channel, so jitter and settling at ss are not measured at factor 2.
-- The model bench at tt stops in its pump characterisation with "Timestep too small" at the
-  operating point of the integer-mode sweep for ratio 33. This is not a wire-load effect: the same
-  pump deck fails at factor 1 (the deck holds no ring or divider). The deck runs through when its
-  input sources hold numbers instead of the expression {vdd*(1-level)} that the shared input helper
-  writes, with nothing else changed, and the deck that the code before that helper writes runs
-  through as well. Jitter and settling at tt are therefore not measured
-  at factor 2 either.
+- The model bench at tt first stopped in its pump characterisation with "Timestep too small" at
+  the operating point of the integer-mode sweep for ratio 33. This was not a wire-load effect: the
+  same pump deck failed at factor 1, because the shared input helper wrote the expression
+  {vdd*(1-level)} into sources that the deck alters. With plain numbers in those sources the model
+  bench ran at factor 2 on the merged tree of this release (``ANNEX_WIRE_LOAD=2 python3
+  benches/pll.py model --corner tt``, 976 CPU s, window monitor included) and gave 5.563 ps of
+  jitter and 349 ns of settling (325 ns at factor 1), both already unmet at factor 1.
 
 Other blocks at factor 2
 ~~~~~~~~~~~~~~~~~~~~~~~~
