@@ -107,7 +107,7 @@ and never cleared by a window. lol is set when it moves by two, so a steady 1 % 
 about 50 integer cycles. The channel's band is then searched again with the gate closed. Loss of
 reference is watched in the clk_fb domain: the reference count is taken on a falling divider edge
 into the first of two flops, and when two divider edges in a row see no new count, pfd_en and
-gate_en fall and the codes freeze. pfd_en falls five divider edges (9.9 to 12.2 ns in the gate
+gate_en fall and the codes freeze. pfd_en falls five divider edges (9.9 to 10.1 ns in the gate
 bench) after the last reference edge. A returning reference restarts acquisition from vpreset. In
 integer-only mode lock is declared after 256 cycles without a slip, not 128, because the narrow
 loop alone starts from vpreset and is still settling after 128.
@@ -248,32 +248,32 @@ phases, so outp and outn switch where the phases cross (doc/notes/ring_vco.md).
      - Limit
    * - Static phase error, worst seed (static_error_ps)
      - 5.38 ps
-     - 6.32 ps
-     - 4.57 ps
+     - 6.26 ps
+     - 4.52 ps
      - at most 15 ps
    * - Static phase error, mean plus three sigma (static_error_3sigma_ps)
-     - 8.10 ps
-     - 9.70 ps
+     - 8.04 ps
+     - 9.71 ps
      - 6.75 ps
      - at most 15 ps (stretch)
    * - Reference spur, from the ripple with the ring's gain (spur_dbc)
-     - -93.5 dBc
-     - -89.2 dBc
-     - -89.4 dBc
+     - -93.7 dBc
+     - -95.7 dBc
+     - -90.3 dBc
      - at most -35 dBc (stretch)
    * - Sinking offset step over the fractional current (sink_ratio)
-     - 1/420.8
-     - 1/421.1
+     - 1/420.9
+     - 1/421.3
      - 1/420.4
      -
    * - Pushing offset step over the fractional current (push_ratio)
-     - 1/1243
-     - 1/1229
-     - 1/1230
+     - 1/1218
+     - 1/1209
+     - 1/1217
      -
    * - Worst zero-accumulator edge error over the table's codes (offset_edge_error_ps)
      - 1.65 ps
-     - 2.35 ps
+     - 2.48 ps
      - 1.55 ps
      - at most 2.5 ps (the project's own row)
 
@@ -291,7 +291,7 @@ edge error and the pump's own deck figures.
      - tt
      - Limit
    * - Supply power at 3.196 GHz, band 9, vctrl 0.347 V, 200 fF spine (power_mw)
-     - 0.770 mW
+     - 0.772 mW
      - at most 12 mW
 
 The power bench holds vctrl by a source through 200 Ω and measures the frequency that it ran at. The
@@ -374,12 +374,12 @@ entries ``margin`` and ``model`` of benches/pll.py.
      - at most 5 ps, not met at tt and ss
    * - Worst one-channel step to 100 ppm from the request, TIMER 110 (settle_ns)
      - 325 ns
-     - 729 ns
+     - 745 ns
      - 357 ns
      - at most 300 ns, not met
    * - The same with the pre-step (settle_prestep_ns)
      - 353 ns
-     - 745 ns
+     - 761 ns
      - 357 ns
      -
    * - Highest peak frequency of a step, accumulator-period average (DR11)
@@ -467,9 +467,9 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
      - 2.07 GHz/V
      -
    * - Largest phase error in the last 8 integer cycles (lock_error_ps)
-     - 5.50 ps
-     - 17.1 ps
-     - 1.39 ps
+     - 5.14 ps
+     - 16.4 ps
+     - 1.55 ps
      - at most 50 ps
    * - Oscillator cycles per integer period that differ from 21, last 8 (count_error)
      - 0
@@ -477,24 +477,24 @@ comes through two kit inverters with 30 ps edges, and the spine carries 200 fF. 
      - 0
      - 0
    * - Error at the zero-accumulator edges before the switch (pre_switch_peak_ps)
-     - 4.49 ps
-     - 7.08 ps
-     - 3.32 ps
+     - 4.48 ps
+     - 6.81 ps
+     - 2.61 ps
      -
    * - Peak error in the 8 integer cycles after the switch less that (switch_excess_ps)
-     - 5.94 ps
-     - 10.8 ps
-     - 6.87 ps
+     - 5.97 ps
+     - 10.3 ps
+     - 7.25 ps
      - at most 10 ps, not met at ss
    * - Shortest spine pulse through the switch, share of the period (min_pulse_pct)
-     - 48.2 %
+     - 48.3 %
      - 49.0 %
      - 46.7 %
      - at least 40 %
    * - Model against transistors, largest difference of the period-averaged errors (agreement_pct)
-     - 3.9 %
-     - 6.6 %
-     - 4.6 %
+     - 4.0 %
+     - 6.7 %
+     - 4.5 %
      - at most 20 %
 
 The model's twin carries the filter's switch hold. A twin that changed R on int_mode, as the model
@@ -793,28 +793,28 @@ a pulse of zero width.
      - ss
      - ff
    * - integer_gate
-     - 49.95 %
-     - 49.82 %
+     - 49.96 %
+     - 49.83 %
      - 49.82 %
    * - integer_reference
      - 49.68 %
      - 49.82 %
      - 49.48 %
    * - fractional_gate
-     - 49.40 %
+     - 49.41 %
      - 49.65 %
      - 48.89 %
    * - fractional_reference
-     - 49.11 %
-     - 49.35 %
-     - 48.55 %
+     - 49.10 %
+     - 49.36 %
+     - 48.57 %
    * - band_change
-     - 49.25 %
+     - 49.24 %
      - 48.81 %
-     - 48.82 %
+     - 48.83 %
    * - drift_step
-     - not run
-     - 48.27 %
+     - 48.77 %
+     - 48.28 %
      - 49.16 %
 
 .. list-table::
@@ -825,19 +825,19 @@ a pulse of zero width.
      - ss
      - ff
      - Limit
-   * - Shortest spine pulse, all cases run (min_pulse_pct)
-     - 49.11 %
-     - 48.27 %
-     - 48.55 %
+   * - Shortest spine pulse, all cases (min_pulse_pct)
+     - 48.77 %
+     - 48.28 %
+     - 48.57 %
      - at least 40 %
    * - Largest vctrl move with the reference stopped (vctrl_drift_mv)
-     - 306 mV
+     - 304 mV
      - 323 mV
      - 304 mV
      - at most 40 mV, not met
    * - Last reference edge to the spine's last edge (close_time_ns)
-     - 12.2 ns
-     - 10.1 ns
+     - 9.98 ns
+     - 10.10 ns
      - 9.88 ns
      - at most 8 ns, not met
    * - Logic events missed (missed_events)
@@ -848,15 +848,12 @@ a pulse of zero width.
 
 The largest vctrl move is that of the C1 node. With the reference stopped, the detector's down
 output stays on and puts the whole pump current across the zero resistor (Icp·R = 432 mV) until
-pfd_en falls, five or six divider edges after the last reference edge (8.7 to 11.3 ns). Once C1 and
+pfd_en falls, five divider edges after the last reference edge. Once C1 and
 C2 have shared the charge, the filter is 11 to 67 mV low, and the preset that follows brings vctrl
 within 6 mV of vpreset in 34 reference cycles at every corner. The ring slows to 2.20 to 2.30 GHz
 before the gate closes, and every pulse is judged against the ring period at its own time.
 
-The tt figures come from ``python3 benches/gate.py --corner tt --decks integer,fractional,band``,
-without the drift deck, whose logic was not yet merged; its event counts were read again from the same waveforms after two errors in the bench's own checks (the preset's length and the window of the band case's pfd_en check) were mended. The ss and ff figures come from
-``signoff sim signoff/annex_tile.toml gate --corner ss`` (and ff). All are schematic runs with the
-co-simulated logic, and noiseless.
+The figures come from the gate bench in the whole sign-off run recorded in doc/run_time.rst (``signoff sim signoff/annex_tile.toml gate --corner X`` repeats one corner). They are schematic runs with the co-simulated logic, and noiseless.
 
 Drift after calibration
 -----------------------
@@ -2715,15 +2712,15 @@ Known limits
 These are the known limits of this release. signoff/pending lists each with its figure and the
 number of recorded attempts.
 
-- Settling (300 ns) is not met in the model at any corner (325, 729 and 357 ns). The model meets it
+- Settling (300 ns) is not met in the model at any corner (325, 745 and 357 ns). The model meets it
   (293, 285 and 281 ns) only with the offset held after the switch, a pre-step into C2's node and
   TIMER 120, none of which is built. TIMER stays at 110.
 - Jitter (5 ps) is not met in the model at tt and ss (5.64 and 6.90 ps), because of the ring's own
   phase noise.
-- Switch excess is 10.8 ps at ss against 10 ps on channel 21, and 10.36 ps at tt on channel 23
+- Switch excess is 10.3 ps at ss against 10 ps on channel 21, and 10.36 ps at tt on channel 23
   (k = 3), where the zero-accumulator edges sit 23 to 28 ps late in fractional mode.
 - With the reference stopped, vctrl moves about 300 mV, because the detector's down output stays on
-  and puts Icp·R across the zero resistor, and the spine stops 9.9 to 12.2 ns after the last
+  and puts Icp·R across the zero resistor, and the spine stops 9.9 to 10.1 ns after the last
   reference edge against the 8 ns that the plan gives. pfd_en falls five divider edges after the last
   reference edge, not three.
 - The top of the range has little margin: band 15 reaches 4.08 GHz at ss, and band 0 starts at

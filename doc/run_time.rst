@@ -55,8 +55,8 @@ bench's limit is 55 minutes, the ff entry with the comparison and half as much a
 Other benches
 -------------
 
-The wall times below come from the earlier whole sign-off run described at the end, where
-every core was busy.
+The wall times below come from the whole sign-off run described at the end, where every core was
+busy.
 
 .. list-table::
    :header-rows: 1
@@ -66,51 +66,66 @@ every core was busy.
      - ss
      - ff
    * - ring
-     - 10.7 min
-     - 11.9 min
-     - 8.9 min
+     - 9.4 min
+     - 11.1 min
+     - 6.9 min
    * - spine, 30 seeds
      - 3.8 min
-     - 3.6 min
-     - 4.5 min
+     - 4.0 min
+     - 4.4 min
    * - power (tt row only)
-     - 7.7 min
+     - 8.0 min
      -
      -
    * - pump, 30 seeds
-     - 14.3 min
-     - 12.1 min
-     - 26.1 min
+     - 15.8 min
+     - 13.3 min
+     - 25.6 min
    * - margin
-     - 7.0 min
-     - 3.6 min
-     - 5.3 min
+     - 6.2 min
+     - 4.6 min
+     - 7.2 min
    * - model
-     - 14.5 min
-     - 12.9 min
-     - 15.4 min
+     - 14.8 min
+     - 13.7 min
+     - 16.2 min
    * - loop, with the comparison
-     - 36.5 min
-     - 35.0 min
-     - 38.0 min
+     - 43.5 min
+     - 43.7 min
+     - 46.2 min
+   * - monitor, 30 seeds (three points at tt, one at ss and ff)
+     - 13.5 min
+     - 3.5 min
+     - 8.9 min
+   * - drift (model with short ring runs)
+     - 8.7 min
+     - 4.3 min
+     - 5.2 min
+   * - gate (four decks, one after the other)
+     - 62.9 min
+     - 61.1 min
+     - 63.2 min
    * - logic, no corner
-     - 43 s
+     - 2.1 min
      -
      -
 
 The pump bench takes two to four times the 6 minutes a corner that the plan gives it: each seed is a
 10.6 ns transient at a 5 ps step with a tight charge tolerance, and the ff seeds need a retry with
-lower node shunts to find an operating point.
+lower node shunts to find an operating point. The gate bench runs about 340 ns of closed loop a
+corner at the 3 ps step in four decks, one after the other.
 
 Whole sign-off
 --------------
 
-A whole ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 59.8 minutes of wall time
-and 283 minutes of CPU: the package installs and the 168 known-answer tests about 2 minutes, the
-spec stage 2858 s and the three planted faults 673 s, each caught. It ended SIGNOFF OPEN. signoff
-starts the benches in the order of the specification's rows, so the three loop runs started 9 to
-11 minutes in, when workers came free, and they bound the spec stage. That is about twice the 30
-minutes that CI aims at. The loop runs at the 3 ps step take the longest, and the pump bench's 30
-seeds at ff come next. The bench figures of the datasheet and the README come from this run. An
-earlier whole run of the same circuits, before the pump fault's patch was made again on the resized
-pump, took 59.1 minutes.
+A whole ``.ci/run`` on a clean clone with an empty HOME, on 8 cores, took 101.6 minutes of wall time
+and 552 minutes of CPU, and ended SIGNOFF FAIL on one item: the copy with the planted lock-timer
+fault ran the logic bench past its 5-minute limit (6.0 minutes, because the faulted cases wait for
+lock until their time-outs), so the fault gave no value. The spec stage itself was OPEN, every failure
+on the pending list. The logic bench's limit is now 9 minutes, and the whole run has not been
+repeated with it. The package installs and the 317 known-answer tests
+took about 3 minutes. signoff starts the benches in the order of the specification's rows, and the
+gate bench at each corner, about 340 ns of closed loop in four decks one after the other, bounds
+the spec stage, with the three loop runs next. That is well over the 30 minutes that CI aims at.
+The bench figures of the datasheet and the README come from this run. An earlier whole run, before
+the window monitor, the drift handling and the gate bench, took 59.8 minutes.

@@ -29,20 +29,20 @@ Every analog block is a transistor-level schematic with estimated wire loads, an
 | Power at 3.2 GHz, spine included | 0.77 mW | | | at most 12 mW, tt | power bench | schematic |
 | Phase margin, fractional mode | 59.7° | 60.5° | 59.9° | at least 55° | margin bench | model |
 | Phase margin, integer mode | 59.6° | 60.4° | 59.8° | at least 55° | margin bench | model |
-| One-channel step to 100 ppm from the request | 325 ns | 729 ns | 357 ns | at most 300 ns; **not met** | model bench | model |
-| Switch excess in the 8 integer cycles after the switch | 5.9 ps | 10.8 ps | 6.9 ps | at most 10 ps; **not met at ss** | loop bench, channel 21 | schematic, co-simulated logic |
-| Static phase error, worst of 30 seeds | 5.4 ps | 6.3 ps | 4.6 ps | at most 15 ps (mean + 3σ: 8.1, 9.7, 6.7 ps) | pump bench | schematic |
-| Reference spur, integer mode | -93.5 dBc | -89.2 dBc | -89.4 dBc | at most -35 dBc, stretch | pump bench | schematic |
+| One-channel step to 100 ppm from the request | 325 ns | 745 ns | 357 ns | at most 300 ns; **not met** | model bench | model |
+| Switch excess in the 8 integer cycles after the switch | 6.0 ps | 10.3 ps | 7.2 ps | at most 10 ps; **not met at ss** | loop bench, channel 21 | schematic, co-simulated logic |
+| Static phase error, worst of 30 seeds | 5.4 ps | 6.3 ps | 4.5 ps | at most 15 ps (mean + 3σ: 8.0, 9.7, 6.7 ps) | pump bench | schematic |
+| Reference spur, integer mode | -93.7 dBc | -95.7 dBc | -90.3 dBc | at most -35 dBc, stretch | pump bench | schematic |
 | Spine duty error, worst of 30 seeds | 1.36 % | 1.45 % | 1.26 % | at most 4 % (mean + 3σ: 1.67, 2.24, 1.41 %) | spine bench | schematic |
-| Shortest spine pulse through the mode switch | 48.2 % | 49.0 % | 46.7 % | at least 40 % | loop bench | schematic, co-simulated logic |
-| Shortest spine pulse through gating and reference loss | | | | at least 40 % | gate bench, not built | |
-| Phase error in the last 8 integer cycles | 5.5 ps | 17.1 ps | 1.4 ps | at most 50 ps | loop bench | schematic, co-simulated logic |
+| Shortest spine pulse through the mode switch | 48.3 % | 49.0 % | 46.7 % | at least 40 % | loop bench | schematic, co-simulated logic |
+| Shortest spine pulse through gating and reference loss | 48.8 % | 48.3 % | 48.6 % | at least 40 % | gate bench | schematic, co-simulated logic |
+| Phase error in the last 8 integer cycles | 5.1 ps | 16.4 ps | 1.6 ps | at most 50 ps | loop bench | schematic, co-simulated logic |
 | Count error in the last 8 integer cycles | 0 | 0 | 0 | 0 | loop bench | schematic, co-simulated logic |
-| Model against transistors, phase-step response | 3.9 % | 6.6 % | 4.6 % | at most 20 % | loop bench | model and schematic |
+| Model against transistors, phase-step response | 4.0 % | 6.7 % | 4.5 % | at most 20 % | loop bench | model and schematic |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0 | logic bench | RTL in a behavioural loop, Icarus |
 | Routing violations, setup and hold slack | | | | 0, at least 0, at least 0 | flow, not built | |
 
-The project's own row, the worst zero-accumulator edge error of the offset codes, is 1.65, 2.35 and 1.55 ps against 2.5 ps (pump bench). doc/datasheet.rst gives every block's figures with their runs, the logic's registers and sequences, and the model. The datasheet also gives every figure at doubled ring and divider wire loads, since no analog block is drawn, and each block's shortest bench at the crossings of the specification's supply, temperature and process ranges. The rows that are not met, and the logic's OpenROAD flow, which is not built yet, stand in signoff/pending with their figures, so the verdict of `signoff run` is SIGNOFF OPEN.
+The project's own rows, from the same run, are these. The worst zero-accumulator edge error of the offset codes is 1.65, 2.48 and 1.55 ps against 2.5 ps (pump bench), 2.21 ps with slow devices at 0 C and 3.93 ps, not met, with slow devices and passives at 0.8 (offsets bench, both at ss). The window monitor's worst threshold error over 30 seeds is 11.4, 12.0 and 10.8 mV against 15 mV (monitor bench). In the model with ring curves measured at the drifted points, every channel holds lock when the supply and temperature drift to either end after calibration, and the largest frequency excursion is 5.14, 7.44 and 3.77 % against 5 %, not met at tt and ss (drift bench). The logic bench's drift cases miss 2 checks (logic_drift, not met). With the reference stopped, vctrl moves 304, 323 and 304 mV against 40 mV and the spine stops 10.0, 10.1 and 9.9 ns after the last reference edge against 8 ns, both not met, and every logic event of the gate bench happened as expected (gate bench). doc/datasheet.rst gives every block's figures with their runs, the logic's registers and sequences, and the model. The datasheet also gives every figure at doubled ring and divider wire loads, since no analog block is drawn, and each block's shortest bench at the crossings of the specification's supply, temperature and process ranges. The rows that are not met, and the logic's OpenROAD flow, which is not built yet, stand in signoff/pending with their figures, so the verdict of `signoff run` is SIGNOFF OPEN.
 
 ## Tools
 
