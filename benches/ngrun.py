@@ -112,8 +112,8 @@ def driven_inputs(levels, vdd=None):
     """Kit inverters that drive each named input from a source at the inverse level, with 2 fF of wiring"""
     lines = []
     for name, level in levels.items():
-        # A deck that alters these sources needs plain numbers, because ngspice re-evaluates an
-        # expression-valued source after alter and the operating point can then fail.
+        # Decks that alter these sources get plain numbers: with the expression in place, the
+        # characteriser's pump deck stopped at an operating point after its alters.
         value = f"{vdd * (1 - float(level)):.6g}" if vdd is not None else f"{{vdd*(1-{level})}}"
         lines += [f"V{name}_in {name}_in 0 {value}",
                   f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
