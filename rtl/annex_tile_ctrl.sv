@@ -413,15 +413,24 @@ module annex_tile_ctrl (
   assign running_after = beyond_high ? 10'(table_step[channel]) - running_reach - STEP_SLACK
                                      : running_reach - 10'(table_step[channel]) + STEP_SLACK;
 
+  // register the trip
+  // The table moves one cycle after the trip and the running channel steps one cycle after that,
+  // because the lookup of the running channel's entry and the move of all 13 entries do not fit
+  // in one reference cycle ahead of the sequencer at the slow corner.
+  logic              trip_move, trip_high, step_due;
+  logic signed [9:0] trip_estimate, trip_after;
+  logic [3:0]        trip_channel;
+  logic [5:0]        step_delay;
+
   logic signed [9:0] entry_room;
   logic              entry_up, entry_down;
 
   always_comb
     for (int c = 0; c < 13; c++) begin
-      predicted[c]     = 10'($signed(table_residue[c])) + drift_estimate;
+      predicted[c]     = 10'($signed(table_residue[c])) + trip_estimate;
       entry_room       = tap_reach(table_band[c]) - DRIFT_MIN;
-      entry_up         = beyond_high ? predicted[c] < running_after : predicted[c] < -entry_room;
-      entry_down       = beyond_high ? predicted[c] > entry_room : predicted[c] > running_after;
+      entry_up         = trip_high ? predicted[c] < trip_after : predicted[c] < -entry_room;
+      entry_down       = trip_high ? predicted[c] > entry_room : predicted[c] > trip_after;
       moved_band[c]    = table_band[c];
       moved_residue[c] = predicted[c];
       moved_blocked[c] = 1'b0;
@@ -443,7 +452,7 @@ module annex_tile_ctrl (
       else                                   moved_clamped[c] = moved_residue[c][7:0];
     end
 
-  assign running_steps = moved_band[channel] != table_band[channel];
+  assign running_steps = moved_band[trip_channel] != table_band[trip_channel];
 
   // drift record
   logic [7:0] drift_last;
@@ -452,13 +461,13 @@ module annex_tile_ctrl (
 
   assign drift_clear = reg_we && reg_addr == ADDR_DRIFT;
 
-  // A request, a slip or a lost reference in the same cycle takes the trip's place.
+  // A request, a slip or a lost reference in the cycle of the trip or of the step takes its place.
   logic drift_preempted, drift_step, slip_lost;
 
   assign slip_lost       = state == SEQ_LOCKED && !deviation_small && slip_seen && !lol;
   assign drift_preempted = direct_write || start_pulse || (lor_seen && running) || request_taken
                            || slip_lost;
-  assign drift_step      = drift_trip && !drift_preempted && drift_agrees && running_steps;
+  assign drift_step      = step_due && !drift_preempted;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
@@ -489,6 +498,13 @@ module annex_tile_ctrl (
       drift_steps      <= 4'd0;
       drift_limit      <= 1'b0;
       drift_refused    <= 1'b0;
+      trip_move        <= 1'b0;
+      trip_high        <= 1'b0;
+      trip_estimate    <= 10'sd0;
+      trip_after       <= 10'sd0;
+      trip_channel     <= 4'd0;
+      step_due         <= 1'b0;
+      step_delay       <= 6'd0;
       band             <= 4'd0;
       band_target      <= 4'd0;
       nsel             <= 2'd0;
@@ -703,7 +719,7 @@ module annex_tile_ctrl (
             if (request_taken)
               state <= SEQ_RETURN;
             else if (drift_step) begin
-              drift_wait   <= drift_band_delay(table_step[channel]) - 6'd1;
+              drift_wait   <= step_delay;
               drift_preset <= 1'b1;
               running      <= 1'b0;
               preset_seq   <= 1'b1;
@@ -742,7 +758,7 @@ module annex_tile_ctrl (
             end else if (drift_step) begin
               // Preset the filter with the pump stopped, so the preset does not fight it, step the
               // band part way into the preset, then re-acquire with the gate open.
-              drift_wait   <= drift_band_delay(table_step[channel]) - 6'd1;
+              drift_wait   <= step_delay;
               drift_preset <= 1'b1;
               running      <= 1'b0;
               preset_seq   <= 1'b1;
@@ -769,22 +785,31 @@ module annex_tile_ctrl (
           default: ;
         endcase
 
-      // move the table on a trip
-      // A refused trip changes nothing. An accepted one moves every entry, also when the running
-      // channel cannot step, so that the next trip on the same lock point reads no new drift.
+      // take the trip
+      // A refused trip changes nothing but its flag.
+      trip_move <= drift_trip && !drift_preempted && drift_agrees;
       if (drift_trip && !drift_preempted) begin
-        if (!drift_agrees)
-          drift_refused <= 1'b1;
-        else begin
-          drift_last     <= drift_estimate[7:0];
-          table_measured <= 13'd0;
-          for (int c = 0; c < 13; c++) begin
-            table_band[c]    <= moved_band[c];
-            table_residue[c] <= moved_clamped[c];
-          end
-          if (|moved_blocked) drift_limit <= 1'b1;
-          if (running_steps && drift_steps != 4'd15) drift_steps <= drift_steps + 4'd1;
+        if (!drift_agrees) drift_refused <= 1'b1;
+        trip_high     <= beyond_high;
+        trip_estimate <= drift_estimate;
+        trip_after    <= running_after;
+        trip_channel  <= channel;
+      end
+
+      // move the table a cycle later
+      // An accepted trip moves every entry, also when the running channel cannot step, so that
+      // the next trip on the same lock point reads no new drift.
+      step_due <= trip_move && running_steps;
+      if (trip_move) begin
+        drift_last     <= trip_estimate[7:0];
+        table_measured <= 13'd0;
+        step_delay     <= drift_band_delay(table_step[trip_channel]) - 6'd1;
+        for (int c = 0; c < 13; c++) begin
+          table_band[c]    <= moved_band[c];
+          table_residue[c] <= moved_clamped[c];
         end
+        if (|moved_blocked) drift_limit <= 1'b1;
+        if (running_steps && drift_steps != 4'd15) drift_steps <= drift_steps + 4'd1;
       end
     end
 

@@ -251,8 +251,17 @@ class Bench:
             await RisingEdge(ctrl.drift_trip)
             await ReadOnly()
             self.trips.append(dict(time=now(), channel=int(ctrl.channel.value), high=int(ctrl.beyond_high.value),
-                                   step=int(ctrl.drift_step.value), agrees=int(ctrl.drift_agrees.value),
+                                   step=0, agrees=int(ctrl.drift_agrees.value),
                                    estimate=signed(ctrl.drift_estimate.value, 10), band=int(ctrl.band.value)))
+
+    async def watch_drift_step(self):
+        # The running channel steps two reference cycles after its trip.
+        ctrl = self.dut.ctrl
+        while True:
+            await RisingEdge(ctrl.step_due)
+            await ReadOnly()
+            if int(ctrl.drift_step.value) and self.trips:
+                self.trips[-1]["step"] = 1
 
     async def start(self):
         dut = self.dut
@@ -270,6 +279,7 @@ class Bench:
         cocotb.start_soon(self.watch_band())
         cocotb.start_soon(self.watch_sample())
         cocotb.start_soon(self.watch_drift())
+        cocotb.start_soon(self.watch_drift_step())
         cocotb.start_soon(self.watch_lor())
         await Timer(10, "ns")
         dut.rst_n.value = 1
