@@ -57,6 +57,10 @@ module annex_tile_ctrl (
   localparam logic [8:0]  LOCK_CYCLES_INTEGER = 9'd256;
   localparam logic signed [12:0] COUNT_TARGET = 13'sd256;
 
+  // Lock detection restarts its window on every slip and takes the loss-of-lock path after this
+  // many restarts. A divider that has stopped slips every other cycle, so lol follows in about 32.
+  localparam logic [7:0]  LOCK_RESTARTS = 8'd16;
+
   // A count within 18 of the target is 7 % off at vpreset. A band with 0.6 per volt of Kvco/f
   // reaches that within 0.117 V, inside the 0.125 V from vpreset to either edge of the window.
   localparam logic signed [12:0] COUNT_REACH = 13'sd18;
@@ -104,14 +108,26 @@ module annex_tile_ctrl (
   assign rst_fb_n  = fb_reset_sync[1];
 
   // channel requests
-  // chan_req and chan come from the voltage and frequency controller on the reference clock.
-  logic       request_seen, request_accepted, request_refused;
+  // chan_req and chan come from the voltage and frequency controller on the reference clock. The
+  // line is taken on its rising edge, so a line held high makes one request. A line already high
+  // when reset ends makes none.
+  logic       chan_req_last, request_line, request_write, request_seen, request_in_range;
+  logic       request_accepted, request_refused;
   logic [3:0] request_channel;
 
-  assign request_seen     = chan_req || (reg_we && reg_addr == ADDR_CHANNEL);
-  assign request_channel  = chan_req ? chan : reg_wdata[3:0];
-  assign request_accepted = request_seen && request_channel <= LAST_CHANNEL;
-  assign request_refused  = request_seen && request_channel > LAST_CHANNEL;
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) chan_req_last <= 1'b1;
+    else            chan_req_last <= chan_req;
+
+  assign request_line     = chan_req && !chan_req_last;
+  assign request_write    = reg_we && reg_addr == ADDR_CHANNEL;
+  assign request_seen     = request_line || request_write;
+  assign request_channel  = request_line ? chan : reg_wdata[3:0];
+
+  // Check the whole written word, so that a write of 16 is not taken as channel 0.
+  assign request_in_range = request_line ? chan <= LAST_CHANNEL : reg_wdata <= 16'(LAST_CHANNEL);
+  assign request_accepted = request_seen && request_in_range;
+  assign request_refused  = request_seen && !request_in_range;
 
   // registers
   logic [1:0]  mode;
@@ -183,7 +199,7 @@ module annex_tile_ctrl (
     end
 
   // crossings from the feedback domain
-  logic [11:0] fb_gray, fb_gray_meta, fb_gray_seen, fb_count;
+  logic [11:0] fb_gray, fb_gray_meta, fb_gray_seen, fb_decoded, fb_count;
   logic        lor_fb, lor_meta, lor_seen;
   logic [1:0]  accumulator;
 
@@ -201,7 +217,14 @@ module annex_tile_ctrl (
     end
 
   always_comb
-    for (int i = 0; i < 12; i++) fb_count[i] = ^(fb_gray_seen >> i);
+    for (int i = 0; i < 12; i++) fb_decoded[i] = ^(fb_gray_seen >> i);
+
+  // Decode the count into flops, so that the lock and search arithmetic starts from a register.
+  // The count then reaches the sequencer a cycle after lor does, so a stopped reference's divider
+  // edges find the sequencer already restarting the search or the acquisition.
+  always_ff @(posedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) fb_count <= 12'd0;
+    else            fb_count <= fb_decoded;
 
   // reference edge count
   logic [11:0] ref_edges;
@@ -293,6 +316,8 @@ module annex_tile_ctrl (
   logic [5:0]  drift_wait;
   logic        timer_expired;
   logic        slip_seen, seq_start;
+  logic [7:0]  lock_restarts;
+  logic        searching;
 
   logic        trial_slow;
   logic [3:0]  result_next;
@@ -304,6 +329,8 @@ module annex_tile_ctrl (
   assign error_above    = $signed({1'b0, count_above}) - COUNT_TARGET;
   assign return_request = (state == SEQ_RETURN);
   assign seq_start      = (state == SEQ_ACQUIRE);
+  assign searching      = state == SEQ_SEARCH_LOAD || state == SEQ_SEARCH_SETTLE
+                          || state == SEQ_SEARCH_COUNT || state == SEQ_SEARCH_DECIDE;
   assign request_taken  = request_pending && (state == SEQ_TRACK || state == SEQ_LOCKING
                           || state == SEQ_LOCKED) && !direct_run && !lor_seen;
 
@@ -353,19 +380,21 @@ module annex_tile_ctrl (
 
   // window monitor filter
   // Eight fresh samples in a row beyond the same tap make a trip. The filter runs only in integer
-  // mode while the sequencer detects or holds lock on a channel from the table.
-  logic       monitor_active, beyond_high, drift_trip;
+  // mode while the sequencer detects or holds lock on a channel from the table. A slip in lock
+  // detection starts the count again, because vctrl then runs away with the loop, not with drift.
+  logic       monitor_active, beyond_high, drift_trip, lock_slip;
   logic [3:0] beyond_count;
 
   assign monitor_active = int_mode && running && !direct_run && !override_enable
                           && (state == SEQ_LOCKING || state == SEQ_LOCKED);
   assign drift_trip     = monitor_active && beyond_count == DRIFT_SAMPLES;
+  assign lock_slip      = state == SEQ_LOCKING && !deviation_small;
 
   always_ff @(posedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
       beyond_count <= 4'd0;
       beyond_high  <= 1'b0;
-    end else if (!monitor_active || drift_trip) begin
+    end else if (!monitor_active || drift_trip || lock_slip) begin
       beyond_count <= 4'd0;
     end else if (sample_fresh) begin
       if (high_seen == low_seen)
@@ -521,6 +550,7 @@ module annex_tile_ctrl (
       lol              <= 1'b0;
       cal_fail         <= 1'b0;
       lock_base        <= 12'd0;
+      lock_restarts    <= 8'd0;
       slip_seen        <= 1'b0;
     end else begin
       slip_seen <= (state == SEQ_LOCKED) && !deviation_small;
@@ -573,6 +603,9 @@ module annex_tile_ctrl (
         locked       <= 1'b0;
         after_return <= AFTER_ACQUIRE;
         state        <= SEQ_RETURN;
+      end else if (lor_seen && searching) begin
+        // Count the interrupted channel again once the reference is back. Finished entries stay.
+        state <= SEQ_SEARCH_LOAD;
       end else
         case (state)
           SEQ_BIAS: begin
@@ -706,9 +739,10 @@ module annex_tile_ctrl (
             if (request_taken)
               state <= SEQ_RETURN;
             else if (int_mode || (mode == MODE_FRACTIONAL && timer_expired)) begin
-              lock_base  <= edge_difference;
-              wait_count <= 9'd0;
-              state      <= SEQ_LOCKING;
+              lock_base     <= edge_difference;
+              wait_count    <= 9'd0;
+              lock_restarts <= 8'd0;
+              state         <= SEQ_LOCKING;
             end
             after_return <= AFTER_ACQUIRE;
           end
@@ -724,9 +758,17 @@ module annex_tile_ctrl (
               running      <= 1'b0;
               preset_seq   <= 1'b1;
               state        <= SEQ_RETURN;
+            end else if (!deviation_small && lock_restarts == LOCK_RESTARTS - 8'd1 && !direct_run) begin
+              // Give up on a lock that keeps slipping and search the band again with the gate closed.
+              lol          <= 1'b1;
+              running      <= 1'b0;
+              gate_seq     <= 1'b0;
+              after_return <= AFTER_SEARCH_ONE;
+              state        <= SEQ_RETURN;
             end else if (!deviation_small) begin
               lock_base  <= edge_difference;
               wait_count <= 9'd0;
+              if (lock_restarts != LOCK_RESTARTS - 8'd1) lock_restarts <= lock_restarts + 8'd1;
             end else if (wait_count == lock_cycles - 9'd1) begin
               lock_base <= edge_difference;
               locked    <= 1'b1;
@@ -880,16 +922,17 @@ module annex_tile_ctrl (
     end
 
   // loss of reference
-  // Two divider edges in a row that see no new reference count set lor. Near lock no two divider
-  // periods in a row miss a reference edge, so two quiet edges need a divider 1.5 times faster
-  // than the reference. The watch is armed only while the pump runs, because the open-loop
-  // ring in the band search can outrun the reference, and a reference count that moves on eight
-  // edges in a row clears it.
-  logic       pump_enable;
-  logic [1:0] watch_sync;
+  // Two divider edges in a row that see no new reference count set lor while the pump runs. Near
+  // lock no two divider periods in a row miss a reference edge, so two quiet edges need a divider
+  // 1.5 times faster than the reference. A reference count that moves on eight edges in a row
+  // clears it. The open-loop ring in the band search can run 2.6 times faster than the reference,
+  // so there eight quiet edges in a row set lor, and eight moves with no such gap clear it.
+  logic       pump_enable, search_enable;
+  logic [1:0] watch_sync, search_sync;
   logic [2:0] ref_gray_meta, ref_gray_seen;
   logic [2:0] ref_gray_rise, ref_gray_rise_last, ref_gray_fall_last;
-  logic [1:0] quiet_edges;
+  logic [2:0] quiet_edges;
+  logic       search_quiet;
   logic [2:0] active_edges;
   logic       ref_moved, ref_still, lor_early;
 
@@ -925,29 +968,33 @@ module annex_tile_ctrl (
       ref_gray_rise_last <= ref_gray_rise;
     end
 
+  assign search_quiet = search_sync[1] && !ref_moved && quiet_edges == 3'd7;
+
   always_ff @(posedge clk_fb or negedge rst_fb_n)
     if (!rst_fb_n) begin
       watch_sync    <= 2'b00;
+      search_sync   <= 2'b00;
       ref_gray_seen <= 3'd0;
-      quiet_edges   <= 2'd0;
+      quiet_edges   <= 3'd0;
       active_edges  <= 3'd0;
       lor_fb        <= 1'b0;
     end else begin
       watch_sync    <= {watch_sync[0], pump_enable};
+      search_sync   <= {search_sync[0], search_enable};
       ref_gray_seen <= ref_gray_meta;
 
-      if (ref_moved)                quiet_edges <= 2'd0;
-      else if (quiet_edges != 2'd3) quiet_edges <= quiet_edges + 2'd1;
+      if (ref_moved)                quiet_edges <= 3'd0;
+      else if (quiet_edges != 3'd7) quiet_edges <= quiet_edges + 3'd1;
 
       if (!lor_fb) begin
         active_edges <= 3'd0;
-        if (lor_early || (watch_sync[1] && !ref_moved && quiet_edges == 2'd1)) lor_fb <= 1'b1;
-      end else if (!ref_moved)
+        if (lor_early || (watch_sync[1] && !ref_moved && quiet_edges == 3'd1) || search_quiet)
+          lor_fb <= 1'b1;
+      end else if (ref_moved) begin
+        if (active_edges == 3'd7) lor_fb <= 1'b0;
+        else                      active_edges <= active_edges + 3'd1;
+      end else if (!search_sync[1] || search_quiet)
         active_edges <= 3'd0;
-      else if (active_edges == 3'd7)
-        lor_fb <= 1'b0;
-      else
-        active_edges <= active_edges + 3'd1;
     end
 
   assign lor = lor_fb;
@@ -1015,15 +1062,17 @@ module annex_tile_ctrl (
 
   always_ff @(negedge clk_ref or negedge rst_ref_n)
     if (!rst_ref_n) begin
-      pump_enable <= 1'b0;
-      int_mode    <= 1'b0;
-      start_n     <= 1'b0;
-      acc_meta    <= 2'd0;
-      acc_seen    <= 2'd0;
+      pump_enable   <= 1'b0;
+      search_enable <= 1'b0;
+      int_mode      <= 1'b0;
+      start_n       <= 1'b0;
+      acc_meta      <= 2'd0;
+      acc_seen      <= 2'd0;
     end else begin
-      pump_enable <= running;
-      acc_meta    <= accumulator;
-      acc_seen    <= acc_meta;
+      pump_enable   <= running;
+      search_enable <= searching;
+      acc_meta      <= accumulator;
+      acc_seen      <= acc_meta;
 
       // Leave integer mode inside the high phase of both divide-by-4 outputs, then hold the counters.
       if (return_request) begin

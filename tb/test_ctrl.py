@@ -31,6 +31,14 @@ STATUS_REFUSED = 1 << 7
 STATUS_DRIFT_LIMIT = 1 << 10
 STATUS_DRIFT_REFUSED = 1 << 11
 
+SEQ_SEARCH_COUNT, SEQ_ACQUIRE, SEQ_LOCKING = 4, 6, 8
+
+# Reference cycles that each case may simulate, about 1.5 times its clean run, so a case that
+# misses its locks ends on a bound rather than on each lock's time-out.
+BUDGETS = {"ss_channels": 45000, "ff_events": 50000, "cal_fail": 22000, "direct_start": 1000,
+           "drift_hot": 128000, "drift_cold": 128000, "ss_near_tap": 28000, "search_stop": 24000,
+           "held_request": 24000, "divider_stop": 26000, "channel_write": 25000}
+
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
 BIT_PFD_EN, BIT_PRESET, BIT_INT_MODE = 5, 6, 8
@@ -49,12 +57,28 @@ def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-class Checks:
-    """Named checks of one case, written as they happen"""
+class CaseStop(Exception):
+    """Ends a case early, after a lock that later steps need has failed or its cycles are spent"""
 
-    def __init__(self, case):
+
+class Checks:
+    """Named checks of one case, written as they happen, within a budget of reference cycles"""
+
+    def __init__(self, case, budget_cycles):
         self.case = case
         self.misses = []
+        self.started = now()
+        self.budget_cycles = budget_cycles
+
+    def spent(self):
+        return (now() - self.started) / T_REF
+
+    def within_budget(self):
+        if self.spent() > self.budget_cycles:
+            raise CaseStop(f"ran past its budget of {self.budget_cycles} reference cycles")
+
+    def stopped(self, stop):
+        self.check(f"case ended early, {stop}", False, f"after {self.spent():.0f} reference cycles")
 
     def check(self, name, ok, detail=""):
         with open(CHECKS, "a") as handle:
@@ -66,6 +90,7 @@ class Checks:
         return ok
 
     def finish(self):
+        print(f"logic: {self.case}: {self.spent():.0f} reference cycles simulated", flush=True)
         assert not self.misses, f"{len(self.misses)} checks missed: {', '.join(self.misses)}"
 
 
@@ -96,6 +121,9 @@ class Bench:
         self.fb_next = None
         self.fb_rises = []
         self.fb_acc = []
+        self.fb_stopping = False
+        self.fb_stopped = False
+        self.fb_restart = False
 
         # records of the logic
         self.switches = []
@@ -105,6 +133,9 @@ class Bench:
         self.phase_marks = []
         self.trips = []
         self.lor_rises = []
+        self.acquisitions = []
+        self.searched = []
+        self.most_restarts = 0
 
     # drive
     def read_word(self):
@@ -115,7 +146,12 @@ class Bench:
         return (int(self.dut.controls.value) >> position) & 1
 
     def predict_fb(self):
-        self.fb_next = self.loop.time_at_phase(self.fb_target)
+        # A restarted divider rises one oscillator cycle after the edge that follows the restart.
+        if self.fb_restart:
+            self.fb_restart = False
+            self.fb_stopped = False
+            self.fb_target = self.loop.phase + 1
+        self.fb_next = float("inf") if self.fb_stopped else self.loop.time_at_phase(self.fb_target)
 
     async def drive(self):
         self.dut.clk_ref.value = 0
@@ -178,6 +214,7 @@ class Bench:
             self.fb_level = 0
             self.fb_acc.append((self.word >> 22) & 3)
             self.fb_target = self.cycle_start + 5 + loop.nsel + loop.mc
+            self.fb_stopped = self.fb_stopping
 
     # records
     async def watch(self):
@@ -235,6 +272,26 @@ class Bench:
             dut.vctrl_high.value = high
             dut.vctrl_low.value = low
 
+    async def watch_acquire(self):
+        ctrl = self.dut.ctrl
+        while True:
+            await RisingEdge(ctrl.seq_start)
+            self.acquisitions.append(now())
+
+    async def watch_search(self):
+        ctrl = self.dut.ctrl
+        while True:
+            await ctrl.search_channel.value_change
+            await ReadOnly()
+            self.searched.append(int(ctrl.search_channel.value))
+
+    async def watch_restarts(self):
+        ctrl = self.dut.ctrl
+        while True:
+            await ctrl.lock_restarts.value_change
+            await ReadOnly()
+            self.most_restarts = max(self.most_restarts, int(ctrl.lock_restarts.value))
+
     async def watch_lor(self):
         while True:
             await RisingEdge(self.dut.ctrl.lor)
@@ -281,6 +338,9 @@ class Bench:
         cocotb.start_soon(self.watch_drift())
         cocotb.start_soon(self.watch_drift_step())
         cocotb.start_soon(self.watch_lor())
+        cocotb.start_soon(self.watch_acquire())
+        cocotb.start_soon(self.watch_search())
+        cocotb.start_soon(self.watch_restarts())
         await Timer(10, "ns")
         dut.rst_n.value = 1
 
@@ -314,6 +374,7 @@ class Bench:
 
     async def cycles(self, count):
         await Timer(round(count * T_REF * 1e12), "ps")
+        self.checks.within_budget()
 
     async def wait_for(self, position, level, limit_cycles):
         """Wait for a control bit, polling every 8 reference cycles; False on time-out"""
@@ -331,11 +392,23 @@ class Bench:
     def stop_reference(self):
         self.ref_stopping = True
 
+    def stop_divider(self):
+        self.fb_stopping = True
+
+    def restart_divider(self):
+        self.fb_stopping = False
+        self.fb_restart = self.fb_stopped
+
     def restart_reference(self, delay):
         if delay <= POLL:
             raise ValueError("a restart must lie beyond the driver's next wake")
         self.ref_stopping = False
         self.ref_next = now() + delay
+
+    def finish(self):
+        print(f"logic: {self.checks.case}: at most {self.most_restarts} restarts in one lock detection",
+              flush=True)
+        self.checks.finish()
 
     # checks on the recorded edges
     def check_switch_edges(self, label):
@@ -393,7 +466,7 @@ async def lock_channel(bench, channel, label, timeout_cycles=3000, settle_cycles
         await bench.cycles(4)
     ok = await bench.wait_for(BIT_LOCKED, 1, timeout_cycles)
     if not checks.check(f"{label}: locked", ok, f"within {timeout_cycles} reference cycles"):
-        return False
+        raise CaseStop(f"{label} did not lock")
     await bench.cycles(settle_cycles)
     target = channel_frequency(bench.channel)
     error_ppm = (bench.frequency(128) / target - 1) * 1e6
@@ -412,7 +485,9 @@ async def cold_start(bench, label, channel=0):
     start = now()
     ok = await bench.wait_for(BIT_LOCKED, 1, 25000)
     print(f"logic: {label}: first lock {(now() - start) * 1e6:.1f} us after reset", flush=True)
-    return ok and await lock_channel(bench, None, f"{label} cold start on channel {channel}")
+    if not bench.checks.check(f"{label}: first lock after the band search", ok, "within 25000 reference cycles"):
+        raise CaseStop(f"{label} found no first lock")
+    return await lock_channel(bench, None, f"{label} cold start on channel {channel}")
 
 
 async def check_table(bench, label):
@@ -533,7 +608,8 @@ async def drift_sweep(bench, label):
         await bench.cycles(4)
         if not await bench.wait_for(BIT_LOCKED, 1, 3000):
             unlocked.append(f"{previous} to {channel}")
-            continue
+            checks.check(f"{label}: all 24 steps lock within 100 ppm", False, "; ".join(unlocked + off))
+            raise CaseStop(f"{label}, step {previous} to {channel} did not lock")
         await bench.cycles(256)
         error_ppm = (bench.frequency(128) / channel_frequency(channel) - 1) * 1e6
         if abs(error_ppm) > 100:
@@ -559,97 +635,103 @@ async def drift_sweep(bench, label):
 
 async def drift_case(dut, name, end):
     """Calibrate at 0.70 V and 25 C, then drift in five points to END, running all steps at each"""
-    checks = Checks(name)
+    checks = Checks(name, BUDGETS[name])
     ring_drift = DriftRing(ring("tt_0v700_25c"), ring(end))
     bench = Bench(dut, ring_drift, checks)
-    if await cold_start(bench, name):
-        await check_table(bench, name)
-        for point in range(1, 6):
-            fraction = point / 5
-            label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
-            print(f"logic: {name}: drift to point {point} of 5", flush=True)
-            await drift_to(bench, fraction, label)
-            label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
-            entries = await read_table(bench)
-            print(f"logic: {label} table, channel:band/residue/lock point: {table_text(ring_drift, entries)}",
-                  flush=True)
-            outside = entries_outside(ring_drift, entries)
-            checks.check(f"{label}: every table entry locks between the taps", not outside, "; ".join(outside))
-            await drift_sweep(bench, label)
-        drift = await bench.read(ADDR_DRIFT)
-        print(f"logic: {name}: DRIFT reads {drift:#06x}, {(drift >> 8) & 0xf} band steps", flush=True)
-    bench.check_switch_edges(name)
-    bench.check_lor(name, 0)
-    checks.finish()
+    try:
+        if await cold_start(bench, name):
+            await check_table(bench, name)
+            for point in range(1, 6):
+                fraction = point / 5
+                label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
+                print(f"logic: {name}: drift to point {point} of 5", flush=True)
+                await drift_to(bench, fraction, label)
+                label = f"{name} point {point} of 5 ({ring_drift.vdd:.3f} V)"
+                entries = await read_table(bench)
+                print(f"logic: {label} table, channel:band/residue/lock point: {table_text(ring_drift, entries)}",
+                      flush=True)
+                outside = entries_outside(ring_drift, entries)
+                checks.check(f"{label}: every table entry locks between the taps", not outside, "; ".join(outside))
+                await drift_sweep(bench, label)
+            drift = await bench.read(ADDR_DRIFT)
+            print(f"logic: {name}: DRIFT reads {drift:#06x}, {(drift >> 8) & 0xf} band steps", flush=True)
+        bench.check_switch_edges(name)
+        bench.check_lor(name, 0)
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
 
 
 @cocotb.test()
 async def ss_channels(dut):
     """Cold start at ss, both end channels, every one-channel step, and requests"""
-    checks = Checks("ss_channels")
+    checks = Checks("ss_channels", BUDGETS["ss_channels"])
     bench = Bench(dut, ring("ss"), checks)
-    if await cold_start(bench, "ss"):
-        await check_table(bench, "ss")
-        await sweep(bench, "ss")
-        await lock_channel(bench, 12, "ss channel 12 (DR5)")
-        await lock_channel(bench, 0, "ss channel 0 (DR5)", timeout_cycles=6000)
+    try:
+        if await cold_start(bench, "ss"):
+            await check_table(bench, "ss")
+            await sweep(bench, "ss")
+            await lock_channel(bench, 12, "ss channel 12 (DR5)")
+            await lock_channel(bench, 0, "ss channel 0 (DR5)", timeout_cycles=6000)
 
-        # three bands in one request
-        print("logic: ss: a request three bands away", flush=True)
-        first = len(bench.band_steps)
-        await lock_channel(bench, 8, "ss request from channel 0 to 8")
-        moves = [b["step"] for b in bench.band_steps[first:]]
-        checks.check("ss request from channel 0 to 8: band stepped one segment at a time",
-                     moves and all(m == 1 for m in moves) and len(moves) >= 2, f"steps {moves}")
+            # three bands in one request
+            print("logic: ss: a request three bands away", flush=True)
+            first = len(bench.band_steps)
+            await lock_channel(bench, 8, "ss request from channel 0 to 8")
+            moves = [b["step"] for b in bench.band_steps[first:]]
+            checks.check("ss request from channel 0 to 8: band stepped one segment at a time",
+                         moves and all(m == 1 for m in moves) and len(moves) >= 2, f"steps {moves}")
 
-        # band override
-        print("logic: ss: band override", flush=True)
-        # The search puts channel 10 in band 13, and band 14 also reaches it inside the window.
-        await bench.write(ADDR_OVERRIDE, 14 | 1 << 4)
-        override = await bench.read(ADDR_OVERRIDE)
-        await lock_channel(bench, 10, "ss channel 10 on the override band 14")
-        checks.check("ss override: band 14 used for channel 10",
-                     override == 0x1e and (bench.word >> 18) & 0xf == 14, f"OVERRIDE reads {override:#x}")
-        await bench.write(ADDR_OVERRIDE, 0)
-        await lock_channel(bench, 8, "ss channel 8 with the override cleared")
+            # band override
+            print("logic: ss: band override", flush=True)
+            # The search puts channel 10 in band 13, and band 14 also reaches it inside the window.
+            await bench.write(ADDR_OVERRIDE, 14 | 1 << 4)
+            override = await bench.read(ADDR_OVERRIDE)
+            await lock_channel(bench, 10, "ss channel 10 on the override band 14")
+            checks.check("ss override: band 14 used for channel 10",
+                         override == 0x1e and (bench.word >> 18) & 0xf == 14, f"OVERRIDE reads {override:#x}")
+            await bench.write(ADDR_OVERRIDE, 0)
+            await lock_channel(bench, 8, "ss channel 8 with the override cleared")
 
-        # request during acquisition
-        print("logic: ss: a request during acquisition", flush=True)
-        await bench.request(5)
-        await bench.cycles(40)
-        checks.check("ss request during acquisition: still in fractional mode", bench.bit(BIT_INT_MODE) == 0)
-        bench.channel = 6
-        await lock_channel(bench, 6, "ss request during acquisition, 5 then 6")
+            # request during acquisition
+            print("logic: ss: a request during acquisition", flush=True)
+            await bench.request(5)
+            await bench.cycles(40)
+            checks.check("ss request during acquisition: still in fractional mode", bench.bit(BIT_INT_MODE) == 0)
+            bench.channel = 6
+            await lock_channel(bench, 6, "ss request during acquisition, 5 then 6")
 
-        # refused channel
-        print("logic: ss: a request for channel 13", flush=True)
-        band_before = (bench.word >> 16) & 0x3f
-        await bench.request(13)
-        lost = 0
-        for _ in range(32):
+            # refused channel
+            print("logic: ss: a request for channel 13", flush=True)
+            band_before = (bench.word >> 16) & 0x3f
+            await bench.request(13)
+            lost = 0
+            for _ in range(32):
+                await bench.cycles(4)
+                lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_GATE) == 0
+            status = await bench.read(ADDR_STATUS)
+            channel_word = await bench.read(ADDR_CHANNEL)
+            checks.check("ss channel 13: refused and flagged", status & STATUS_REFUSED, f"status {status:#06x}")
+            checks.check("ss channel 13: lock, gate and channel kept",
+                         lost == 0 and channel_word == 6 and (bench.word >> 16) & 0x3f == band_before,
+                         f"{lost} samples without lock or gate, channel {channel_word}")
+            error_ppm = (bench.frequency(128) / channel_frequency(6) - 1) * 1e6
+            checks.check("ss channel 13: frequency kept within 100 ppm", abs(error_ppm) <= 100, f"{error_ppm:+.1f} ppm")
+
+            # request through the CHANNEL register
+            print("logic: ss: a request through the CHANNEL register", flush=True)
+            bench.channel = 7
+            await bench.write(ADDR_CHANNEL, 7)
             await bench.cycles(4)
-            lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_GATE) == 0
-        status = await bench.read(ADDR_STATUS)
-        channel_word = await bench.read(ADDR_CHANNEL)
-        checks.check("ss channel 13: refused and flagged", status & STATUS_REFUSED, f"status {status:#06x}")
-        checks.check("ss channel 13: lock, gate and channel kept",
-                     lost == 0 and channel_word == 6 and (bench.word >> 16) & 0x3f == band_before,
-                     f"{lost} samples without lock or gate, channel {channel_word}")
-        error_ppm = (bench.frequency(128) / channel_frequency(6) - 1) * 1e6
-        checks.check("ss channel 13: frequency kept within 100 ppm", abs(error_ppm) <= 100, f"{error_ppm:+.1f} ppm")
-
-        # request through the CHANNEL register
-        print("logic: ss: a request through the CHANNEL register", flush=True)
-        bench.channel = 7
-        await bench.write(ADDR_CHANNEL, 7)
-        await bench.cycles(4)
-        await lock_channel(bench, None, "ss CHANNEL register write, channel 7")
-        status = await bench.read(ADDR_STATUS)
-        checks.check("ss CHANNEL register write: refused flag cleared", not status & STATUS_REFUSED,
-                     f"status {status:#06x}")
-    bench.check_switch_edges("ss")
-    bench.check_lor("ss", 0)
-    checks.finish()
+            await lock_channel(bench, None, "ss CHANNEL register write, channel 7")
+            status = await bench.read(ADDR_STATUS)
+            checks.check("ss CHANNEL register write: refused flag cleared", not status & STATUS_REFUSED,
+                         f"status {status:#06x}")
+        bench.check_switch_edges("ss")
+        bench.check_lor("ss", 0)
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
 
 
 async def stop_and_restore(bench, label):
@@ -690,125 +772,134 @@ async def stop_and_restore(bench, label):
 @cocotb.test()
 async def ff_events(dut):
     """Cold start at ff, every step, a stopped reference in both modes and a steady 1 % error"""
-    checks = Checks("ff_events")
+    checks = Checks("ff_events", BUDGETS["ff_events"])
     bench = Bench(dut, ring("ff"), checks)
-    if await cold_start(bench, "ff"):
-        await check_table(bench, "ff")
-        await sweep(bench, "ff")
-        await lock_channel(bench, 12, "ff channel 12 (DR5)")
-        await lock_channel(bench, 0, "ff channel 0 (DR5)", timeout_cycles=6000)
+    try:
+        if await cold_start(bench, "ff"):
+            await check_table(bench, "ff")
+            await sweep(bench, "ff")
+            await lock_channel(bench, 12, "ff channel 12 (DR5)")
+            await lock_channel(bench, 0, "ff channel 0 (DR5)", timeout_cycles=6000)
 
-        # reference stopped in integer mode
-        print("logic: ff: reference stopped in integer mode", flush=True)
-        bench.channel = 5
-        await lock_channel(bench, 5, "ff channel 5")
-        mode = await stop_and_restore(bench, "ff reference stopped in integer mode")
-        checks.check("ff reference stopped in integer mode: stopped in integer mode", mode == 1)
+            # reference stopped in integer mode
+            print("logic: ff: reference stopped in integer mode", flush=True)
+            bench.channel = 5
+            await lock_channel(bench, 5, "ff channel 5")
+            mode = await stop_and_restore(bench, "ff reference stopped in integer mode")
+            checks.check("ff reference stopped in integer mode: stopped in integer mode", mode == 1)
 
-        # reference stopped in fractional mode
-        print("logic: ff: reference stopped in fractional mode", flush=True)
-        bench.channel = 6
-        await bench.request(6)
-        await bench.cycles(40)
-        mode = await stop_and_restore(bench, "ff reference stopped in fractional mode")
-        checks.check("ff reference stopped in fractional mode: stopped in fractional mode", mode == 0)
+            # reference stopped in fractional mode
+            print("logic: ff: reference stopped in fractional mode", flush=True)
+            bench.channel = 6
+            await bench.request(6)
+            await bench.cycles(40)
+            mode = await stop_and_restore(bench, "ff reference stopped in fractional mode")
+            checks.check("ff reference stopped in fractional mode: stopped in fractional mode", mode == 0)
 
-        # steady 1 % error
-        print("logic: ff: a steady 1 % frequency error after lock", flush=True)
-        start = now()
-        bench.loop.pump_stuck = True
-        bench.loop.frequency_scale = 1.01
-        seen = await bench.wait_for(BIT_LOL, 1, 800)
-        cycles = (now() - start) / T_REF
-        checks.check("ff 1 % error: lol within 100 integer cycles", seen and cycles <= 400,
-                     f"after {cycles:.0f} reference cycles")
-        await bench.cycles(4)
-        checks.check("ff 1 % error: gate closed", bench.bit(BIT_GATE) == 0)
-        bench.loop.pump_stuck = False
-        preset = await bench.wait_for(BIT_PRESET, 1, 64)
-        checks.check("ff 1 % error: band searched again with the filter preset", preset)
-        await lock_channel(bench, None, "ff 1 % error: relocked", timeout_cycles=4000)
-        checks.check("ff 1 % error: lol cleared after relock", bench.bit(BIT_LOL) == 0)
+            # steady 1 % error
+            print("logic: ff: a steady 1 % frequency error after lock", flush=True)
+            start = now()
+            bench.loop.pump_stuck = True
+            bench.loop.frequency_scale = 1.01
+            seen = await bench.wait_for(BIT_LOL, 1, 800)
+            cycles = (now() - start) / T_REF
+            checks.check("ff 1 % error: lol within 100 integer cycles", seen and cycles <= 400,
+                         f"after {cycles:.0f} reference cycles")
+            await bench.cycles(4)
+            checks.check("ff 1 % error: gate closed", bench.bit(BIT_GATE) == 0)
+            bench.loop.pump_stuck = False
+            preset = await bench.wait_for(BIT_PRESET, 1, 64)
+            checks.check("ff 1 % error: band searched again with the filter preset", preset)
+            await lock_channel(bench, None, "ff 1 % error: relocked", timeout_cycles=4000)
+            checks.check("ff 1 % error: lol cleared after relock", bench.bit(BIT_LOL) == 0)
 
-        # fractional only and integer only
-        print("logic: ff: fractional-only and integer-only modes", flush=True)
-        await bench.write(ADDR_CONTROL, 2)
-        switches = len(bench.switches)
-        await lock_channel(bench, 7, "ff fractional only, channel 7")
-        checks.check("ff fractional only: no switch to integer mode",
-                     len(bench.switches) == switches and bench.bit(BIT_INT_MODE) == 0)
-        await bench.write(ADDR_CONTROL, 1)
-        await bench.request(8)
-        await bench.cycles(24)
-        checks.check("ff integer only: integer mode within 24 cycles of the request", bench.bit(BIT_INT_MODE) == 1)
-        bench.channel = 8
-        await lock_channel(bench, None, "ff integer only, channel 8", timeout_cycles=6000)
-        await bench.write(ADDR_CONTROL, 0)
-        await lock_channel(bench, 9, "ff hybrid again, channel 9")
-    bench.check_switch_edges("ff")
-    bench.check_lor("ff", 2)
-    checks.finish()
+            # fractional only and integer only
+            print("logic: ff: fractional-only and integer-only modes", flush=True)
+            await bench.write(ADDR_CONTROL, 2)
+            switches = len(bench.switches)
+            await lock_channel(bench, 7, "ff fractional only, channel 7")
+            checks.check("ff fractional only: no switch to integer mode",
+                         len(bench.switches) == switches and bench.bit(BIT_INT_MODE) == 0)
+            await bench.write(ADDR_CONTROL, 1)
+            await bench.request(8)
+            await bench.cycles(24)
+            checks.check("ff integer only: integer mode within 24 cycles of the request", bench.bit(BIT_INT_MODE) == 1)
+            bench.channel = 8
+            await lock_channel(bench, None, "ff integer only, channel 8", timeout_cycles=6000)
+            await bench.write(ADDR_CONTROL, 0)
+            await lock_channel(bench, 9, "ff hybrid again, channel 9")
+        bench.check_switch_edges("ff")
+        bench.check_lor("ff", 2)
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
 
 
 @cocotb.test()
 async def cal_fail(dut):
     """A ring that tops out at 3.95 GHz cannot reach channel 12"""
-    checks = Checks("cal_fail")
+    checks = Checks("cal_fail", BUDGETS["cal_fail"])
     slow = ring("ss")
     slow = slow.scaled(3.95e9 / slow.frequency(15, WINDOW[1]), "ring_top_3g95")
     bench = Bench(dut, slow, checks)
-    bench.channel = 0
-    await bench.start()
-    print("logic: cal_fail: cold start on a ring that tops out at 3.95 GHz", flush=True)
-    seen = await bench.wait_for(BIT_CAL_FAIL, 1, 25000)
-    checks.check("cal_fail set", seen)
-    gate_open = 0
-    for _ in range(64):
-        await bench.cycles(16)
-        gate_open += bench.bit(BIT_GATE)
-    checks.check("gate stays closed for 1000 cycles", gate_open == 0, f"open in {gate_open} of 64 samples")
-    await bench.write(ADDR_TABLE_SELECT, 12)
-    word = await bench.read(ADDR_TABLE)
-    checks.check("channel 12 marked failed on band 15", (word >> 4) & 1 and word & 0xf == 15, f"table {word:#06x}")
-    await bench.write(ADDR_TABLE_SELECT, 0)
-    word = await bench.read(ADDR_TABLE)
-    checks.check("channel 0 searched and accepted", not (word >> 4) & 1, f"table {word:#06x}")
-    timer = await bench.read(ADDR_TIMER)
-    await bench.write(ADDR_TIMER, 77)
-    written = await bench.read(ADDR_TIMER)
-    status = await bench.read(ADDR_STATUS)
-    checks.check("registers still answer", timer == 110 and written == 77 and status & STATUS_CAL_FAIL,
-                 f"TIMER {timer} then {written}, status {status:#06x}")
-    checks.finish()
+    try:
+        bench.channel = 0
+        await bench.start()
+        print("logic: cal_fail: cold start on a ring that tops out at 3.95 GHz", flush=True)
+        seen = await bench.wait_for(BIT_CAL_FAIL, 1, 25000)
+        checks.check("cal_fail set", seen)
+        gate_open = 0
+        for _ in range(64):
+            await bench.cycles(16)
+            gate_open += bench.bit(BIT_GATE)
+        checks.check("gate stays closed for 1000 cycles", gate_open == 0, f"open in {gate_open} of 64 samples")
+        await bench.write(ADDR_TABLE_SELECT, 12)
+        word = await bench.read(ADDR_TABLE)
+        checks.check("channel 12 marked failed on band 15", (word >> 4) & 1 and word & 0xf == 15, f"table {word:#06x}")
+        await bench.write(ADDR_TABLE_SELECT, 0)
+        word = await bench.read(ADDR_TABLE)
+        checks.check("channel 0 searched and accepted", not (word >> 4) & 1, f"table {word:#06x}")
+        timer = await bench.read(ADDR_TIMER)
+        await bench.write(ADDR_TIMER, 77)
+        written = await bench.read(ADDR_TIMER)
+        status = await bench.read(ADDR_STATUS)
+        checks.check("registers still answer", timer == 110 and written == 77 and status & STATUS_CAL_FAIL,
+                     f"TIMER {timer} then {written}, status {status:#06x}")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
 
 
 @cocotb.test()
 async def direct_start(dut):
     """Direct start as the transistor loop run uses it, with the lock timer at 32"""
-    checks = Checks("direct_start")
+    checks = Checks("direct_start", BUDGETS["direct_start"])
     table = ring("ss")
     bench = Bench(dut, table, checks)
-    channel = 1
-    bench.channel = channel
-    band = table.nearest_band(channel_frequency(channel))
-    await bench.start()
-    await bench.write(ADDR_TIMER, 32)
-    await bench.write(ADDR_DIRECT, band | (0 << 4) | (1 << 6))
-    await bench.cycles(8)
-    await bench.write(ADDR_CONTROL, (1 << 4) | (1 << 6))
-    start = now()
-    pump = await bench.wait_for(BIT_PFD_EN, 1, 8)
-    checks.check("pfd_en rises after the start", pump)
-    dut_int = await bench.wait_for(BIT_INT_MODE, 1, 64)
-    waited = (bench.switches[0]["time"] - start) / T_REF if bench.switches else 0
-    checks.check("int_mode rises after the 32-cycle timer", dut_int and 32 <= waited <= 40,
-                 f"{waited:.1f} cycles after the start")
-    checks.check("int_mode rises on a falling reference edge", bench.switches and bench.switches[0]["on_fall"])
-    await lock_channel(bench, None, "direct start", timeout_cycles=2000)
-    segment = int(dut.ctrl.segment.value)
-    checks.check("segment lines are the thermometer code of the band",
-                 segment == (1 << band) - 1, f"band {band}, segment {segment:#06x}")
-    checks.finish()
+    try:
+        channel = 1
+        bench.channel = channel
+        band = table.nearest_band(channel_frequency(channel))
+        await bench.start()
+        await bench.write(ADDR_TIMER, 32)
+        await bench.write(ADDR_DIRECT, band | (0 << 4) | (1 << 6))
+        await bench.cycles(8)
+        await bench.write(ADDR_CONTROL, (1 << 4) | (1 << 6))
+        start = now()
+        pump = await bench.wait_for(BIT_PFD_EN, 1, 8)
+        checks.check("pfd_en rises after the start", pump)
+        dut_int = await bench.wait_for(BIT_INT_MODE, 1, 64)
+        waited = (bench.switches[0]["time"] - start) / T_REF if bench.switches else 0
+        checks.check("int_mode rises after the 32-cycle timer", dut_int and 32 <= waited <= 40,
+                     f"{waited:.1f} cycles after the start")
+        checks.check("int_mode rises on a falling reference edge", bench.switches and bench.switches[0]["on_fall"])
+        await lock_channel(bench, None, "direct start", timeout_cycles=2000)
+        segment = int(dut.ctrl.segment.value)
+        checks.check("segment lines are the thermometer code of the band",
+                     segment == (1 << band) - 1, f"band {band}, segment {segment:#06x}")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
 
 
 @cocotb.test()
@@ -826,35 +917,191 @@ async def drift_cold(dut):
 @cocotb.test()
 async def ss_near_tap(dut):
     """Channel 12 locks at 0.395 V at ss, inside the upper tap, and holds with no drift"""
-    checks = Checks("ss_near_tap")
+    checks = Checks("ss_near_tap", BUDGETS["ss_near_tap"])
     base = ring("ss")
     table = base.scaled(4.0e9 / base.frequency(15, 0.395), "ring_ss_0v395")
     bench = Bench(dut, table, checks)
-    if await cold_start(bench, "ss near tap") and await lock_channel(bench, 12, "ss near tap channel 12"):
-        low, high = table.taps
-        vctrl = bench.loop.settled_vctrl()
-        checks.check("ss near tap: channel 12 locks 0.395 V", abs(vctrl - 0.395) < 0.003,
-                     f"{vctrl:.4f} V, upper tap {high:.4f} V")
-        for shift, label in ((0.0, "exact taps"), (-0.015, "upper tap 15 mV low")):
-            bench.loop.tap_shift = (0.0, shift)
-            print(f"logic: ss near tap: hold channel 12 with {label}", flush=True)
-            trips, steps, band = len(bench.trips), len(bench.band_steps), (bench.word >> 18) & 0xf
+    try:
+        if await cold_start(bench, "ss near tap") and await lock_channel(bench, 12, "ss near tap channel 12"):
+            low, high = table.taps
+            vctrl = bench.loop.settled_vctrl()
+            checks.check("ss near tap: channel 12 locks 0.395 V", abs(vctrl - 0.395) < 0.003,
+                         f"{vctrl:.4f} V, upper tap {high:.4f} V")
+            for shift, label in ((0.0, "exact taps"), (-0.015, "upper tap 15 mV low")):
+                bench.loop.tap_shift = (0.0, shift)
+                print(f"logic: ss near tap: hold channel 12 with {label}", flush=True)
+                trips, steps, band = len(bench.trips), len(bench.band_steps), (bench.word >> 18) & 0xf
+                lost = 0
+                for _ in range(64):
+                    await bench.cycles(32)
+                    lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_PRESET) == 1
+                status = await bench.read(ADDR_STATUS)
+                trip_count = len(bench.trips) - trips
+                checks.check(f"ss near tap, {label}: no band step, preset or loss of lock in 2048 cycles",
+                             len(bench.band_steps) == steps and lost == 0 and (bench.word >> 18) & 0xf == band,
+                             f"{len(bench.band_steps) - steps} band steps, {lost} samples unlocked or preset, "
+                             f"{trip_count} trips, status {status:#06x}")
+                if shift == 0.0:
+                    checks.check("ss near tap, exact taps: no trip", trip_count == 0, f"{trip_count} trips")
+                else:
+                    checks.check("ss near tap, upper tap 15 mV low: the trips are refused by the residue",
+                                 trip_count > 0 and all(not t["agrees"] for t in bench.trips[trips:])
+                                 and status & STATUS_DRIFT_REFUSED,
+                                 f"{trip_count} trips, estimates " +
+                                 " ".join(f"{t['estimate']:+d}" for t in bench.trips[trips:][:3]))
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
+
+
+@cocotb.test()
+async def search_stop(dut):
+    """The reference stops for 2 us in the middle of channel 5's band search (DR24)"""
+    checks = Checks("search_stop", BUDGETS["search_stop"])
+    bench = Bench(dut, ring("ss"), checks)
+    ctrl = dut.ctrl
+    try:
+        bench.channel = 0
+        await bench.start()
+        print("logic: search_stop: cold start, stopping the reference in channel 5's count", flush=True)
+        for _ in range(2500):
+            if (int(ctrl.search_channel.value) == 5 and int(ctrl.state.value) == SEQ_SEARCH_COUNT
+                    and int(ctrl.wait_count.value) >= 100):
+                break
+            await bench.cycles(8)
+        checks.check("search_stop: reached the middle of channel 5's count", int(ctrl.search_channel.value) == 5,
+                     f"search at channel {int(ctrl.search_channel.value)}")
+        bench.stop_reference()
+        await Timer(2, "us")
+        checks.check("search_stop: lor set while the reference is stopped", bench.bit(BIT_LOR) == 1)
+        checks.check("search_stop: gate closed while the reference is stopped", bench.bit(BIT_GATE) == 0)
+        print("logic: search_stop: reference restored", flush=True)
+        searched = len(bench.searched)
+        bench.restart_reference(0.77e-9)
+        cleared = await bench.wait_for(BIT_LOR, 0, 64)
+        checks.check("search_stop: lor cleared within 64 cycles of the returning reference", cleared)
+        await bench.cycles(16)
+        state, channel = int(ctrl.state.value), int(ctrl.search_channel.value)
+        checks.check("search_stop: the search counts channel 5 again",
+                     channel == 5 and len(bench.searched) == searched and state in range(2, 6),
+                     f"state {state}, channel {channel}")
+        ok = await bench.wait_for(BIT_LOCKED, 1, 25000)
+        # The first value is the one that reset left.
+        order = bench.searched[1:]
+        checks.check("search_stop: finished entries kept, no channel searched again after channel 5",
+                     order == list(range(1, 13)), f"search channels in turn {order}")
+        checks.check("search_stop: first lock after the search", ok and bench.bit(BIT_CAL_FAIL) == 0)
+        await check_table(bench, "search_stop")
+        await lock_channel(bench, None, "search_stop channel 0")
+        await lock_channel(bench, 5, "search_stop channel 5")
+        bench.check_lor("search_stop", 1)
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
+
+
+async def hold_request(bench, channel, cycles):
+    dut = bench.dut
+    await FallingEdge(dut.clk_ref)
+    dut.chan.value = channel
+    dut.chan_req.value = 1
+    await bench.cycles(cycles)
+    await FallingEdge(dut.clk_ref)
+    dut.chan_req.value = 0
+
+
+@cocotb.test()
+async def held_request(dut):
+    """chan_req held high for 200 ns makes one request (DR25)"""
+    checks = Checks("held_request", BUDGETS["held_request"])
+    bench = Bench(dut, ring("ff"), checks)
+    try:
+        await cold_start(bench, "held_request")
+        for channel in (3, 4):
+            label = f"held_request: line held 100 cycles for channel {channel}"
+            print(f"logic: {label}", flush=True)
+            before = len(bench.acquisitions)
+            bench.channel = channel
+            await hold_request(bench, channel, 100)
+            await lock_channel(bench, None, label)
+            count = len(bench.acquisitions) - before
+            checks.check(f"{label}: one acquisition", count == 1, f"{count} acquisitions")
+        bench.check_switch_edges("held_request")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
+
+
+@cocotb.test()
+async def divider_stop(dut):
+    """The divider stops in lock detection just after a request (DR26)"""
+    checks = Checks("divider_stop", BUDGETS["divider_stop"])
+    bench = Bench(dut, ring("ff"), checks)
+    ctrl = dut.ctrl
+    try:
+        await cold_start(bench, "divider_stop")
+        bench.channel = 2
+        await bench.request(2)
+        for _ in range(200):
+            if int(ctrl.state.value) == SEQ_LOCKING:
+                break
+            await bench.cycles(2)
+        checks.check("divider_stop: lock detection reached after the request",
+                     int(ctrl.state.value) == SEQ_LOCKING, f"state {int(ctrl.state.value)}")
+        print("logic: divider_stop: divider stopped in lock detection", flush=True)
+        bench.stop_divider()
+        start = now()
+        seen = await bench.wait_for(BIT_LOL, 1, 64)
+        cycles = (now() - start) / T_REF
+        checks.check("divider_stop: lol within 64 cycles of the stop", seen, f"after {cycles:.0f} reference cycles")
+        gate = bench.bit(BIT_GATE)
+        await bench.cycles(8)
+        checks.check("divider_stop: gate closed and lock not declared",
+                     gate == 0 and bench.bit(BIT_GATE) == 0 and bench.bit(BIT_LOCKED) == 0)
+        print("logic: divider_stop: divider restarted", flush=True)
+        bench.restart_divider()
+        preset = await bench.wait_for(BIT_PRESET, 1, 64)
+        checks.check("divider_stop: filter preset for the band search", preset)
+        await lock_channel(bench, None, "divider_stop: relocked on channel 2", timeout_cycles=4000)
+        checks.check("divider_stop: lol cleared after relock", bench.bit(BIT_LOL) == 0)
+        bench.check_lor("divider_stop", 0)
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_write(dut):
+    """CHANNEL writes above 12 in any bit are refused (DR27)"""
+    checks = Checks("channel_write", BUDGETS["channel_write"])
+    bench = Bench(dut, ring("ss"), checks)
+    try:
+        await cold_start(bench, "channel_write")
+        await lock_channel(bench, 6, "channel_write channel 6")
+        for value in (16, 13, 0x106, 0x8000):
+            print(f"logic: channel_write: CHANNEL written with {value:#06x}", flush=True)
+            await bench.write(ADDR_CHANNEL, 6)
+            await lock_channel(bench, None, f"channel_write channel 6 again before {value:#06x}")
+            before = len(bench.acquisitions)
+            await bench.write(ADDR_CHANNEL, value)
             lost = 0
-            for _ in range(64):
-                await bench.cycles(32)
-                lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_PRESET) == 1
+            for _ in range(32):
+                await bench.cycles(4)
+                lost += bench.bit(BIT_LOCKED) == 0 or bench.bit(BIT_GATE) == 0
             status = await bench.read(ADDR_STATUS)
-            trip_count = len(bench.trips) - trips
-            checks.check(f"ss near tap, {label}: no band step, preset or loss of lock in 2048 cycles",
-                         len(bench.band_steps) == steps and lost == 0 and (bench.word >> 18) & 0xf == band,
-                         f"{len(bench.band_steps) - steps} band steps, {lost} samples unlocked or preset, "
-                         f"{trip_count} trips, status {status:#06x}")
-            if shift == 0.0:
-                checks.check("ss near tap, exact taps: no trip", trip_count == 0, f"{trip_count} trips")
-            else:
-                checks.check("ss near tap, upper tap 15 mV low: the trips are refused by the residue",
-                             trip_count > 0 and all(not t["agrees"] for t in bench.trips[trips:])
-                             and status & STATUS_DRIFT_REFUSED,
-                             f"{trip_count} trips, estimates " +
-                             " ".join(f"{t['estimate']:+d}" for t in bench.trips[trips:][:3]))
-    checks.finish()
+            channel_word = await bench.read(ADDR_CHANNEL)
+            count = len(bench.acquisitions) - before
+            checks.check(f"channel_write {value:#06x}: refused and flagged", status & STATUS_REFUSED,
+                         f"status {status:#06x}")
+            checks.check(f"channel_write {value:#06x}: lock, gate and channel kept",
+                         lost == 0 and channel_word == 6 and count == 0,
+                         f"{lost} samples without lock or gate, channel {channel_word}, {count} acquisitions")
+        bench.channel = 12
+        await bench.write(ADDR_CHANNEL, 12)
+        await lock_channel(bench, None, "channel_write channel 12 after the refusals")
+        status = await bench.read(ADDR_STATUS)
+        checks.check("channel_write 12: accepted and the refused flag cleared", not status & STATUS_REFUSED,
+                     f"status {status:#06x}")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    bench.finish()

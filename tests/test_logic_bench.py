@@ -206,3 +206,22 @@ def test_reset_test_counts_unknown_and_floating_bits(tmp_path):
     assert run_reset_test(tmp_path, ("assign lor = lor_fb;", "assign lor = 1'bz;")) == 1
     # band reaches the output, the segment lines and the TABLE read path
     assert run_reset_test(tmp_path, ("band             <= 4'd0;\n      band_target", "band             <= 4'bx;\n      band_target")) > 4
+
+
+def test_lock_timer_fault_applies_to_a_copy(tmp_path):
+    fault = ROOT / "tests" / "faults" / "lock_timer_rising.patch"
+    assert fault.read_text().startswith("Deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    source = (ROOT / "rtl" / "annex_tile_ctrl.sv").read_text()
+    (tmp_path / "rtl" / "annex_tile_ctrl.sv").write_text(source)
+    with open(fault) as patch:
+        subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(tmp_path)], stdin=patch, check=True,
+                       capture_output=True)
+    patched = (tmp_path / "rtl" / "annex_tile_ctrl.sv").read_text()
+    falling = "always_ff @(negedge clk_ref or negedge rst_ref_n)"
+    rising = "always_ff @(posedge clk_ref or negedge rst_ref_n)"
+    assert patched.count(falling) == source.count(falling) - 1
+    assert patched.count(rising) == source.count(rising) + 1
+    # the block that raises int_mode is the one moved
+    block = patched[patched.index("pump_enable   <= 1'b0;") - 200:patched.index("pump_enable   <= 1'b0;")]
+    assert rising in block

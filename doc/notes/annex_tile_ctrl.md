@@ -9,7 +9,7 @@ Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, th
 | Port | Direction | Meaning |
 |---|---|---|
 | clk_ref, clk_fb, rst_n | in | reference, divider output and reset |
-| chan_req, chan[3:0] | in | channel request, taken on a rising clk_ref edge, for the ratio 4N+k = 20 + chan |
+| chan_req, chan[3:0] | in | channel request, taken once on the rising edge of chan_req as clk_ref samples it, for the ratio 4N+k = 20 + chan |
 | reg_addr[3:0], reg_wdata[15:0], reg_we | in | register write on a rising clk_ref edge |
 | reg_rdata[15:0] | out | register read, combinational from reg_addr |
 | band[3:0], segment[14:0] | out | ring band and its thermometer lines, segment[k] high while band > k |
@@ -28,7 +28,7 @@ The bias has no enable here, because the core ties the bias cell's enable high. 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
 | 0 | CONTROL | mode[1:0] (0 hybrid, 1 integer only, 2 fractional only), start[4], preset[5], gate[6] | 0 |
-| 1 | CHANNEL | channel[3:0], written as a channel request and read as the running channel | 0 |
+| 1 | CHANNEL | channel[3:0], written as a channel request and read as the running channel; a written word above 12 is refused | 0 |
 | 2 | TIMER | lock timer in reference cycles [15:0] | 110 |
 | 3 | DIRECT | band[3:0], nsel[5:4], k[7:6], acc[9:8] | 0 |
 | 4 | OVERRIDE | band[3:0], enable[4] | 0 |
@@ -48,7 +48,7 @@ The start bit is a strobe and reads back as zero. The preset and gate bits force
 | 4 | int_mode |
 | 5 | pump enabled by the sequencer (before the loss-of-reference gate) |
 | 6 | lock timer done, switch allowed |
-| 7 | last request refused (channel above 12), cleared by the next accepted request |
+| 7 | last request refused (chan above 12, or a CHANNEL word above 12), cleared by the next accepted request |
 | 8 | gate_en |
 | 9 | preset |
 | 10 | drift limit: a drift step was due above band 15 or below band 0 (DRIFT bit 12) |
@@ -79,7 +79,9 @@ The logic finds that edge from the divider's accumulator, which it samples on fa
 
 ## Channel requests
 
-A request with the gate open takes effect in the acquiring, lock-detection and locked states. A request for a channel above 12 is refused. It sets STATUS bit 7 and changes nothing else. A request while the band search runs is kept and served when the search ends. A request during acquisition restarts the acquisition with the new channel.
+A request is made by a rising edge of chan_req or by a write to CHANNEL. The logic keeps the level of chan_req from the last reference edge, so a line held high makes one request, however long it is held, and a line that is already high when reset ends makes none. A write is taken on its own edge whatever chan_req does.
+
+A request with the gate open takes effect in the acquiring, lock-detection and locked states. A request for a channel above 12 is refused. A CHANNEL write is checked on the whole 16-bit word, so a write of 16 or of 0x0106 is refused rather than taken as channel 0 or 6. A refusal sets STATUS bit 7 and changes nothing else. A request while the band search runs is kept and served when the search ends. A request during acquisition restarts the acquisition with the new channel.
 
 The return to fractional mode follows these steps:
 
@@ -93,6 +95,8 @@ The return to fractional mode follows these steps:
 At lock the logic records the difference between its count of reference edges and the synchronised count of divider edges. That base is kept until the next acquisition and is never cleared by a window. When the difference moves two or more from the base for two cycles in a row, lol is set. A steady error e is seen after about 2/e reference cycles, so 1 % is seen within about 50 integer cycles. The sequencer then stops the pump, closes the gate, returns to fractional mode, presets the filter, searches the band of that channel again, updates its table entry and acquires again. lol stays high until the next acquisition starts.
 
 The pump is stopped before the return because after a slip the logic no longer knows the phase of the feedback divide-by-4 counter. With pfd_en low the detector ignores both inputs, so the return cannot give it an edge without a partner.
+
+Lock detection starts its 128-cycle window again after every slip. After 16 restarts (LOCK_RESTARTS) in one lock detection it gives up and takes the same path: lol rises, the pump stops, the gate closes and the channel's band is searched again. A divider that has stopped slips every other cycle, so lol follows about 32 cycles after the stop. No case of the logic bench restarts lock detection even once except the stopped divider. A slip in lock detection also clears the window monitor's count, so that vctrl running away with a failing lock cannot make a drift trip. After a direct start lock detection keeps restarting without a bound, because the sequencer is out of service there.
 
 ## Drift
 
@@ -109,7 +113,9 @@ T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at
 
 An accepted trip raises preset with the pump stopped, so that the pump cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, and the sequencer holds the filter at vpreset for 160 reference cycles (DRIFT_PRESET_CYCLES) in place of the 32 of start-up, because the ladder and the preset switches need about 160 ns at tt to bring C2 within 5 mV of vpreset. The band steps one segment 20 reference cycles after preset rises (DRIFT_BAND_DELAY), when vctrl has covered about half of its way to vpreset, so that neither the band step nor the preset alone moves the output by a whole band. The channel is then acquired again in fractional mode with the gate open. locked falls, lol does not.
 
-On the trip's edge every table entry is moved. The entry's residue plus D predicts its new lock point, and an entry is stepped one band in these cases:
+The trip is registered, the table moves one reference cycle after it, and the running channel's band step starts one cycle after that, so that no cycle holds both the table lookup and the sequencer's decision. A request, a slip or a lost reference in the cycle of the trip cancels it. In the cycle of the step it cancels the step, and the table keeps its move.
+
+Every table entry is moved. The entry's residue plus D predicts its new lock point, and an entry is stepped one band in these cases:
 
 - Toward the drift, when its predicted residue lies beyond the one that the running channel takes after its step (S - T - 1 for a trip above the window), so that every entry keeps at least as much room toward the drift as the running channel. The running channel, the only one that the monitor sees, then trips first if the drift goes on.
 - Toward the other tap, when its predicted lock point comes within 5 counts of that tap, where a later trip would be refused.
@@ -120,21 +126,23 @@ Drift is not followed in fractional-only mode, with the band override enabled, o
 
 ## Loss of reference
 
-The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples on both divider edges. Each sample is used half a divider period after it is taken, which is the synchroniser's resolution time. The watch is armed only while the sequencer runs the pump, because the open-loop ring in the band search can run faster than the reference. When four samples in a row on alternate edges hold the same count, there has been no reference edge for one and a half divider periods, and lor_early drops pfd_en and gate_en on that falling divider edge. lor follows on the next rising edge, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped. A running reference leaves one and a half divider periods without an edge only to a divider 1.5 times faster than the reference. The rising-edge watch of two quiet edges stays in place behind the early one.
+The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples on both divider edges. Each sample is used half a divider period after it is taken, which is the synchroniser's resolution time. The watch runs while the sequencer runs the pump and while it searches the bands. The open-loop ring in the band search can run up to 2.6 times faster than the reference (band 15 at ff divided by 5), so there the watch asks for eight quiet divider edges in a row, not two, and lor clears after eight divider edges that see the reference count move with no such gap between them. When four samples in a row on alternate edges hold the same count, there has been no reference edge for one and a half divider periods, and lor_early drops pfd_en and gate_en on that falling divider edge. lor follows on the next rising edge, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped. A running reference leaves one and a half divider periods without an edge only to a divider 1.5 times faster than the reference. The rising-edge watch of two quiet edges stays in place behind the early one.
 
 pfd_en falls on the falling edge after the second or third rising divider edge from the last reference edge, 5.1 ns later in the behavioural loop at ff.
 
 When the reference returns, the reference domain sees lor after two edges, stops the pump, presets the filter, returns to fractional mode and acquires the same channel from vpreset after 32 preset cycles. lor clears after eight divider edges in a row that see the reference count move.
 
+A reference that stops during the band search freezes the sequencer with the count open. When it returns, lor reaches the sequencer two edges later and the divider count a cycle after that, because the count is decoded into its own flops. The sequencer therefore loads the interrupted channel again, with its trial band reset, before it can use a count that holds the stop's divider edges, and it keeps reloading until lor clears. Channels already searched keep their entries. A stop shorter than eight divider periods of the search is not seen, and it adds its divider edges to the running count.
+
 ## Clock-domain crossings
 
 | Signal | From | To | Scheme |
 |---|---|---|---|
-| divider edge count | clk_fb | clk_ref | 12-bit Gray count, two flops |
+| divider edge count | clk_fb | clk_ref | 12-bit Gray count, two flops, then decoded into a third |
 | lor | clk_fb | clk_ref | two flops |
 | accumulator | clk_fb | clk_ref falling edge | two flops, used only once the loop is locked |
 | reference edge count | clk_ref | clk_fb | 3-bit Gray count, one flop on each divider edge, each read half a divider period later |
-| pump enable | clk_ref falling edge | clk_fb | two flops |
+| pump enable, search enable | clk_ref falling edge | clk_fb | two flops each |
 | accumulator load (k, value) | clk_ref | clk_fb | toggle through two flops, data held for three divider edges |
 | vctrl_high, vctrl_low | window monitor, on sample | clk_ref | two flops each, read two rising edges after the sample edge |
 
@@ -148,6 +156,8 @@ The drift cases use three ring tables of the tt process at 0.70 V and 25 C, 0.66
 
 Run `python3 tb/run.py` for the whole bench. It runs the reset test and the cocotb cases and prints `unknown_outputs = N` and `failures = N`. `python3 tb/run.py reset` runs only the reset test, which needs Icarus alone, and `python3 tb/run.py cases --case ss_channels` runs one case. Set ANNEX_RUN to choose where the simulation files go. Every missed check is printed with its case, and a case that stops for another reason counts once more.
 
+A failing case must end quickly, because the sign-off run gives the bench a hard limit. A case therefore stops at the first lock that it waits for in vain, since the steps after it depend on that lock, and it prints `case ended early` as one more miss. Each case also has a budget of simulated reference cycles, about 1.5 times its clean run (BUDGETS in tb/test_ctrl.py), and a case that runs past it stops in the same way. A lock is waited for at most 3000 cycles (6000 for integer-only mode), and the cold start's band search at most 25000.
+
 | Case | What it drives | What it checks |
 |---|---|---|
 | ss_channels | cold start on the ss ring, steps 0 to 12 and back one channel at a time, channels 12 and 0, a three-band request, the band override, a request during acquisition, a request for channel 13, a request through CHANNEL | band table against the nearest band at vpreset, lock, frequency within 100 ppm, lock point in the window, gate open through every step, band steps of one segment a cycle, every switch and return edge, refusal with nothing lost |
@@ -157,57 +167,61 @@ Run `python3 tb/run.py` for the whole bench. It runs the reset test and the coco
 | drift_hot | cold start on the tt ring at 0.70 V and 25 C, then five drift points to 0.665 V and 105 C, each reached in a ramp of 16 steps over 800 cycles with channel 0 locked, and at each point the 24 one-channel steps | at each point every table entry's lock point between the taps, every step locked within 100 ppm with the gate open, no lol, no drift step between a request and the end of its lock check |
 | drift_cold | the same toward 0.735 V and 0 C | the same |
 | ss_near_tap | the ss ring scaled so that channel 12 locks at 0.395 V on band 15, 8.7 mV under the upper tap, held 2048 cycles with exact taps and again with the upper tap 15 mV low | no trip with exact taps, every trip refused with the low tap, no band step, preset or loss of lock |
+| search_stop | cold start on the ss ring with the reference stopped for 2 µs in the middle of channel 5's count | lor set and gate closed during the stop, lor cleared within 64 cycles, channel 5 counted again, no channel searched twice, band table against the nearest band, locks on channels 0 and 5, one lor |
+| held_request | cold start on the ff ring, then chan_req held high for 100 reference cycles (200 ns) for channel 3 and again for channel 4 | one acquisition each, lock within 100 ppm, every switch and return edge |
+| divider_stop | cold start on the ff ring, a request for channel 2, and the divider stopped once lock detection has started, until lol rises | lol within 64 cycles, gate closed and lock not declared, preset for the band search, relock on channel 2 with lol cleared |
+| channel_write | cold start on the ss ring, channel 6, then CHANNEL written with 16, 13, 0x0106 and 0x8000, each after channel 6 was locked again, and finally 12 | each write refused and flagged with lock, gate and channel kept and no acquisition, then 12 accepted and the flag cleared |
 
 The reset test (tb/reset_test.sv) holds rst_n low while both clocks run, then checks every output bit and the register read at all 16 addresses for X or Z.
 
 ## Results
 
-The figures below come from `python3 tb/run.py` on the behavioural loop, with ring tables from the schematic ring bench. They are not transistor results.
+The figures below come from `python3 tb/run.py` on the behavioural loop at the RTL of this release (run made with a load average of 10 to 11 on 8 cores), with ring tables from the schematic ring bench. They are not transistor results.
 
 | Figure | ss ring | ff ring |
 |---|---|---|
 | Time from reset to first lock, channel 0 | 28.1 µs | 29.7 µs |
-| Lock points over every locked channel, vctrl | 0.250 to 0.412 V | 0.269 to 0.364 V |
-| Loss of lock after a steady 1 % error | | 112 reference cycles (28 integer cycles) |
+| Lock points over every locked channel, vctrl | 0.236 to 0.377 V | 0.289 to 0.381 V |
+| Loss of lock after a steady 1 % error | | within 120 reference cycles (30 integer cycles), read every 8 cycles |
 | pfd_en after the reference stops, integer mode | | 3 divider edges, 5.1 ns |
-| pfd_en after the reference stops, fractional mode | | 2 divider edges, 5.1 ns |
+| pfd_en after the reference stops, fractional mode | | 3 divider edges, 5.5 ns |
 | Settled vctrl drift before pfd_en falls, integer mode | | -7.1 mV |
-| Settled vctrl drift before pfd_en falls, fractional mode | | -25.9 mV |
+| Settled vctrl drift before pfd_en falls, fractional mode | | -27.8 mV |
+| lol after the divider stops in lock detection | | within 40 reference cycles, read every 8 cycles |
 
 | Drift figure | drift_hot (to 0.665 V, 105 C) | drift_cold (to 0.735 V, 0 C) |
 |---|---|---|
-| Trips with a band step | 1, channel 0 at point 3 (0.686 V), estimate -10 counts | 1, channel 6 after the request from 5 at point 3 (0.721 V), estimate +8 counts |
-| Entries outside the taps at a point | none | channel 6 at point 3, 0.230 V against 0.232 V |
-| Drift steps right after a request | none | 1 (point 3) |
-| Lock points of the 24 steps, worst margin to a tap | 0.261 to 0.397 V, 13 mV | 0.243 to 0.395 V, 11 mV |
-| Output frequency after the trip, worst 8 ns average | 6.94 % of the channel | |
+| Trips with a band step | 1, after the request from 0 to 1 at point 3 (0.679 V), estimate -9 counts | 1, after the request from 2 to 3 at point 4 (0.728 V), estimate +10 counts |
+| Entries outside the taps at a point | channels 1, 6, 8, 10 and 12 at point 3, 0.415 to 0.425 V against 0.412 V | channels 3, 5, 9 and 11 at point 4, 0.222 to 0.234 V against 0.234 V |
+| Trips during the drift ramps | none | none |
+| Lock points of the 24 steps, worst margin to a tap | 0.245 to 0.399 V, 17 mV | 0.240 to 0.393 V, 8 mV |
 
-The behavioural loop presets both capacitors at once, so it does not show the excursion that the preset's time constant sets, and its 6.94 % (6.87 % with the band step on the preset's first edge and a 32-cycle preset) is not the figure of the excursion row. The drift bench's model, with the preset network that its bench measures, gives that figure.
+The behavioural loop presets both capacitors at once, so it does not show the excursion that the preset's time constant sets. The drift bench's model, with the preset network that its bench measures, gives the excursion row's figure.
 
 In ss_near_tap the upper tap at 0.665 V is 0.4037 V and channel 12 locks at 0.3950 V on band 15. With exact taps nothing trips. With the upper tap 15 mV low the monitor trips every 8 samples (64 trips in 2048 cycles), each with an estimate of -2 counts, and every trip is refused.
 
 | Bench figure | Value |
 |---|---|
-| failures, drift_failures | 0 and 2 of 410 checks in 7 cases |
+| failures, drift_failures | 0 and 4 of 504 checks in 11 cases |
 | unknown_outputs | 0 of 294 bits |
-| Time | 128 to 184 CPU seconds for the cases, 2.1 to 9.1 minutes of wall time for the whole bench on a shared machine |
+| Time | 148 and 190 CPU seconds for the cases, 2.5 and 3.2 minutes of wall time for the whole bench, with a load average of 9.7 to 11.3 on 8 cores |
 
-The last run of `python3 tb/run.py`, with the drift step timing of this release, missed two checks, which are listed misses (the integer-only miss of ff_events is mended, see Design failures):
+The four misses are listed misses of the drift cases:
 
-- drift_cold, point 3: channel 6 locks at 0.230 V, 2 mV under the lower tap, before the running channel 0 has tripped.
-- drift_cold, point 3: the request from 5 to 6 therefore trips and steps once. The table moved with it, and no later request tripped.
+- drift_hot, point 3: channels 1, 6, 8, 10 and 12 lock up to 13 mV above the upper tap before the running channel 0 has tripped.
+- drift_hot, point 3: the request from 0 to 1 therefore trips and steps once.
+- drift_cold, point 4: channels 3, 5, 9 and 11 lock up to 12 mV under the lower tap before channel 0 has tripped.
+- drift_cold, point 4: the request from 2 to 3 therefore trips and steps once.
 
 The band tables that the search left are these (channel:band/residue in counts).
 
 | Ring | Table |
 |---|---|
-| ss | 0:10/+0 1:11/+8 2:11/-4 3:12/+5 4:12/-6 5:13/+4 6:13/-6 7:14/+6 8:14/-3 9:15/+10 10:15/+0 11:15/-7 12:15/-16 |
-| ff | 0:0/+15 1:0/+3 2:1/+4 3:2/+6 4:2/-4 5:3/-2 6:4/+2 7:5/+6 8:5/-4 9:6/+0 10:7/+5 11:7/-4 12:8/+0 |
-| tt, 0.70 V, 25 C | 0:5/-7 1:6/-4 2:7/+1 3:8/+6 4:8/-5 5:9/+2 6:10/+8 7:10/-2 8:11/+6 9:11/-3 10:12/+5 11:12/-3 12:13/+5 |
+| ss | 0:9/+3 1:9/-10 2:10/+1 3:10/-11 4:11/+0 5:11/-10 6:12/+3 7:12/-7 8:13/+7 9:13/-2 10:13/-11 11:14/+3 12:14/-5 |
+| ff | 0:0/+11 1:0/-2 2:1/+7 3:1/-5 4:2/+1 5:3/+5 6:3/-5 7:4/+2 8:4/-8 9:5/-1 10:6/+5 11:6/-3 12:7/+4 |
+| tt, 0.70 V, 25 C | 0:5/+5 1:5/-8 2:6/+0 3:7/+7 4:7/-4 5:8/+5 6:8/-6 7:9/+4 8:9/-6 9:10/+4 10:10/-5 11:11/+5 12:11/-3 |
 
-At ss channel 12 keeps band 15 at 16 counts slow and locks at 0.412 V, 8 mV above the upper tap. The monitor trips on it, and each trip is refused (estimate +1 count).
-
-The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy, the bench gave failures = 70, among them every switch-edge check.
+The planted fault tests/faults/lock_timer_rising.patch clocks the switch on the rising reference edge. With it applied to a copy of this release, the bench gave failures = 16 and drift_failures = 5 in 1.0 and 1.2 minutes of wall time under the same load. Most cases stop at their first or second request, which does not lock, direct_start misses its switch-edge check, and cal_fail and search_stop pass.
 
 ## Design failures
 
@@ -253,9 +267,43 @@ After vpreset came to scale with the supply (0.341 V at ff), the ff_events case'
 
 The logic bench prints the drift cases' misses as drift_failures and the other cases' misses as failures, so that the lock-timer fault stays visible against a clean logic_bench row while the drift cases' two misses stand under logic_drift. With the fault planted the other cases miss 46 checks and the drift cases 24.
 
+### Setup slack after the drift handling
+
+The routed sign-off run of e1594ae missed setup at the slow corner by 109.0 ps on clk_ref paths from channel to wait_count. In one cycle the lock state looked up the running channel's table entry, band step and tap reach, estimated the drift, predicted the entry's move and then fed the sequencer's priority. The trip is now registered, the table moves a cycle later and the band step starts a cycle after that, as described under Drift. With that path gone, the longest was the lock detector's, from the Gray synchroniser through the decode and two subtractions, so the divider count is now decoded into its own flops.
+
+OpenSTA on the netlist of the flow's synthesis stage (slow corner, ideal clocks, 5 % derate, before any repair) gave these setup slacks. The routed flow has not been run on this RTL.
+
+| RTL | channel to wait_count | worst clk_ref path between registers |
+|---|---|---|
+| before (1948cfc) | -1023.7 ps (2990 ps) | -1023.7 ps, channel to wait_count |
+| trip registered (937694b) | no path | -5.6 ps, fb_gray_seen to state |
+| count decoded, requests and lock detection of this release | no path | +484.5 ps, load_k to int_mode (half a cycle), and +569.3 ps to wait_count |
+
+The synthesis netlist has no buffers, so the reset synchroniser's fanout misses its recovery checks by about 1 ns there. The flow's repair buffers that net.
+
+### A reference stopped during the band search
+
+With the reference stopped for 2 µs during the band search, lor stayed low, the stop's divider edges were counted into a trial, and the search ended in cal_fail (the design review's DR24). The watch was armed only with the pump on, because the open-loop ring can outrun the reference. The watch now also runs in the search with a threshold of eight quiet divider edges, and lor reloads the interrupted channel, as described under Loss of reference. search_stop passes.
+
+### A held request line
+
+chan_req was sampled as a level, so a line held high for 200 ns started 33 acquisitions (DR25). A request is now taken on the line's rising edge. held_request passes with one acquisition for each held line.
+
+### Lock detection with a stopped divider
+
+With the divider stopped in lock detection just after a request, the lock window restarted for 4000 cycles with lol low and the gate open (DR26). Lock detection now gives up after 16 restarts. With a bound of 64 the divider_stop case showed a second fault. In the behavioural loop the detector's up output stayed on while the divider was stopped, vctrl rose past the upper tap, and after 17 restarts the window monitor tripped, moved the whole table by a drift that was not there and stepped the band with the gate open. A slip in lock detection now clears the monitor's count, and the bound was lowered to 16, so lol rises about 32 cycles after the stop.
+
+### A CHANNEL write of 16
+
+A CHANNEL write of 16 was taken as channel 0, because only bits 3:0 were compared with 12 (DR27). The whole written word is now compared. channel_write passes.
+
+### The faulted bench past its limit
+
+In a clean-clone sign-off run the copy of this bench with the lock-timer fault ran past its 9 minutes. With the fault a request's lock fails, and the cases went on to their later steps, each of which waited up to 3000 cycles for lock (120 steps in each drift case alone). The cases now stop at their first missed lock and within a budget of cycles, as described under Testbench.
+
 ## Open points
 
-The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip until another channel's trip has moved the table, or loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference that stops during the band search is not detected, because the watch is armed only with the pump on. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
+The lock detector counts edges, so it declares lock once the frequency error over 128 cycles is below about 1.5 %, and the gate can open while the integer loop is still settling. The frequency pre-step is not built. Before the first trip after calibration the running channel is the only witness of drift, and an entry that lies up to half a band closer to a tap can leave the window first (drift_cold). A channel calibrated within 5 counts of a tap that then drifts further the same way is refused at every trip until another channel's trip has moved the table, or loss of lock searches its band again. The drift handling has run only in the logic bench, not with the transistor window monitor. A reference stop shorter than eight divider periods during the band search is not detected and corrupts that trial's count. A divider that stays stopped through the band search that follows a lost lock makes that search fail, which sets cal_fail until reset. A direct start takes the sequencer out of service until reset, and later requests only update the CHANNEL register.
 
 ## Lock timer, second attempt
 
