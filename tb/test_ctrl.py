@@ -969,32 +969,32 @@ async def search_stop(dut):
                     and int(ctrl.wait_count.value) >= 100):
                 break
             await bench.cycles(8)
-        checks.check("search_stop: reached the middle of channel 5's count", int(ctrl.search_channel.value) == 5,
+        checks.check("reached the middle of channel 5's count", int(ctrl.search_channel.value) == 5,
                      f"search at channel {int(ctrl.search_channel.value)}")
         bench.stop_reference()
         await Timer(2, "us")
-        checks.check("search_stop: lor set while the reference is stopped", bench.bit(BIT_LOR) == 1)
-        checks.check("search_stop: gate closed while the reference is stopped", bench.bit(BIT_GATE) == 0)
+        checks.check("lor set while the reference is stopped", bench.bit(BIT_LOR) == 1)
+        checks.check("gate closed while the reference is stopped", bench.bit(BIT_GATE) == 0)
         print("logic: search_stop: reference restored", flush=True)
         searched = len(bench.searched)
         bench.restart_reference(0.77e-9)
         cleared = await bench.wait_for(BIT_LOR, 0, 64)
-        checks.check("search_stop: lor cleared within 64 cycles of the returning reference", cleared)
+        checks.check("lor cleared within 64 cycles of the returning reference", cleared)
         await bench.cycles(16)
         state, channel = int(ctrl.state.value), int(ctrl.search_channel.value)
-        checks.check("search_stop: the search counts channel 5 again",
+        checks.check("the search counts channel 5 again",
                      channel == 5 and len(bench.searched) == searched and state in range(2, 6),
                      f"state {state}, channel {channel}")
         ok = await bench.wait_for(BIT_LOCKED, 1, 25000)
         # The first value is the one that reset left.
         order = bench.searched[1:]
-        checks.check("search_stop: finished entries kept, no channel searched again after channel 5",
+        checks.check("finished entries kept, no channel searched again after channel 5",
                      order == list(range(1, 13)), f"search channels in turn {order}")
-        checks.check("search_stop: first lock after the search", ok and bench.bit(BIT_CAL_FAIL) == 0)
-        await check_table(bench, "search_stop")
-        await lock_channel(bench, None, "search_stop channel 0")
-        await lock_channel(bench, 5, "search_stop channel 5")
-        bench.check_lor("search_stop", 1)
+        checks.check("first lock after the search", ok and bench.bit(BIT_CAL_FAIL) == 0)
+        await check_table(bench, "after the stop")
+        await lock_channel(bench, None, "channel 0 after the stop")
+        await lock_channel(bench, 5, "channel 5 after the stop")
+        bench.check_lor("after the stop", 1)
     except CaseStop as stop:
         checks.stopped(stop)
     bench.finish()
@@ -1018,15 +1018,15 @@ async def held_request(dut):
     try:
         await cold_start(bench, "held_request")
         for channel in (3, 4):
-            label = f"held_request: line held 100 cycles for channel {channel}"
-            print(f"logic: {label}", flush=True)
+            label = f"line held 100 cycles for channel {channel}"
+            print(f"logic: held_request: {label}", flush=True)
             before = len(bench.acquisitions)
             bench.channel = channel
             await hold_request(bench, channel, 100)
             await lock_channel(bench, None, label)
             count = len(bench.acquisitions) - before
             checks.check(f"{label}: one acquisition", count == 1, f"{count} acquisitions")
-        bench.check_switch_edges("held_request")
+        bench.check_switch_edges("held lines")
     except CaseStop as stop:
         checks.stopped(stop)
     bench.finish()
@@ -1046,25 +1046,25 @@ async def divider_stop(dut):
             if int(ctrl.state.value) == SEQ_LOCKING:
                 break
             await bench.cycles(2)
-        checks.check("divider_stop: lock detection reached after the request",
+        checks.check("lock detection reached after the request",
                      int(ctrl.state.value) == SEQ_LOCKING, f"state {int(ctrl.state.value)}")
         print("logic: divider_stop: divider stopped in lock detection", flush=True)
         bench.stop_divider()
         start = now()
         seen = await bench.wait_for(BIT_LOL, 1, 64)
         cycles = (now() - start) / T_REF
-        checks.check("divider_stop: lol within 64 cycles of the stop", seen, f"after {cycles:.0f} reference cycles")
+        checks.check("lol within 64 cycles of the stop", seen, f"after {cycles:.0f} reference cycles")
         gate = bench.bit(BIT_GATE)
         await bench.cycles(8)
-        checks.check("divider_stop: gate closed and lock not declared",
+        checks.check("gate closed and lock not declared",
                      gate == 0 and bench.bit(BIT_GATE) == 0 and bench.bit(BIT_LOCKED) == 0)
         print("logic: divider_stop: divider restarted", flush=True)
         bench.restart_divider()
         preset = await bench.wait_for(BIT_PRESET, 1, 64)
-        checks.check("divider_stop: filter preset for the band search", preset)
-        await lock_channel(bench, None, "divider_stop: relocked on channel 2", timeout_cycles=4000)
-        checks.check("divider_stop: lol cleared after relock", bench.bit(BIT_LOL) == 0)
-        bench.check_lor("divider_stop", 0)
+        checks.check("filter preset for the band search", preset)
+        await lock_channel(bench, None, "relocked on channel 2", timeout_cycles=4000)
+        checks.check("lol cleared after relock", bench.bit(BIT_LOL) == 0)
+        bench.check_lor("after the stop", 0)
     except CaseStop as stop:
         checks.stopped(stop)
     bench.finish()
@@ -1077,11 +1077,11 @@ async def channel_write(dut):
     bench = Bench(dut, ring("ss"), checks)
     try:
         await cold_start(bench, "channel_write")
-        await lock_channel(bench, 6, "channel_write channel 6")
+        await lock_channel(bench, 6, "channel 6")
         for value in (16, 13, 0x106, 0x8000):
             print(f"logic: channel_write: CHANNEL written with {value:#06x}", flush=True)
             await bench.write(ADDR_CHANNEL, 6)
-            await lock_channel(bench, None, f"channel_write channel 6 again before {value:#06x}")
+            await lock_channel(bench, None, f"channel 6 again before {value:#06x}")
             before = len(bench.acquisitions)
             await bench.write(ADDR_CHANNEL, value)
             lost = 0
@@ -1091,16 +1091,16 @@ async def channel_write(dut):
             status = await bench.read(ADDR_STATUS)
             channel_word = await bench.read(ADDR_CHANNEL)
             count = len(bench.acquisitions) - before
-            checks.check(f"channel_write {value:#06x}: refused and flagged", status & STATUS_REFUSED,
+            checks.check(f"CHANNEL {value:#06x}: refused and flagged", status & STATUS_REFUSED,
                          f"status {status:#06x}")
-            checks.check(f"channel_write {value:#06x}: lock, gate and channel kept",
+            checks.check(f"CHANNEL {value:#06x}: lock, gate and channel kept",
                          lost == 0 and channel_word == 6 and count == 0,
                          f"{lost} samples without lock or gate, channel {channel_word}, {count} acquisitions")
         bench.channel = 12
         await bench.write(ADDR_CHANNEL, 12)
-        await lock_channel(bench, None, "channel_write channel 12 after the refusals")
+        await lock_channel(bench, None, "channel 12 after the refusals")
         status = await bench.read(ADDR_STATUS)
-        checks.check("channel_write 12: accepted and the refused flag cleared", not status & STATUS_REFUSED,
+        checks.check("CHANNEL 12: accepted and the refused flag cleared", not status & STATUS_REFUSED,
                      f"status {status:#06x}")
     except CaseStop as stop:
         checks.stopped(stop)
