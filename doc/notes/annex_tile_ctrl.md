@@ -287,15 +287,15 @@ With the reference stopped for 2 µs during the band search, lor stayed low, the
 
 ### A held request line
 
-chan_req was sampled as a level, so a line held high for 200 ns started 33 acquisitions (DR25). A request is now taken on the line's rising edge. held_request passes with one acquisition for each held line.
+chan_req was sampled as a level, so a line held high for 200 ns started 33 acquisitions (the design review's DR25). A request is now taken on the line's rising edge. held_request passes with one acquisition for each held line.
 
 ### Lock detection with a stopped divider
 
-With the divider stopped in lock detection just after a request, the lock window restarted for 4000 cycles with lol low and the gate open (DR26). Lock detection now gives up after 16 restarts. With a bound of 64 the divider_stop case showed a second fault. In the behavioural loop the detector's up output stayed on while the divider was stopped, vctrl rose past the upper tap, and after 17 restarts the window monitor tripped, moved the whole table by a drift that was not there and stepped the band with the gate open. A slip in lock detection now clears the monitor's count, and the bound was lowered to 16, so lol rises about 32 cycles after the stop.
+With the divider stopped in lock detection just after a request, the lock window restarted for 4000 cycles with lol low and the gate open (the design review's DR26). Lock detection now gives up after 16 restarts. With a bound of 64 the divider_stop case showed a second fault. In the behavioural loop the detector's up output stayed on while the divider was stopped, vctrl rose past the upper tap, and after 17 restarts the window monitor tripped, moved the whole table by a drift that was not there and stepped the band with the gate open. A slip in lock detection now clears the monitor's count, and the bound was lowered to 16, so lol rises about 32 cycles after the stop.
 
 ### A CHANNEL write of 16
 
-A CHANNEL write of 16 was taken as channel 0, because only bits 3:0 were compared with 12 (DR27). The whole written word is now compared. channel_write passes.
+A CHANNEL write of 16 was taken as channel 0, because only bits 3:0 were compared with 12 (the design review's DR27). The whole written word is now compared. channel_write passes.
 
 ### The faulted bench past its limit
 
