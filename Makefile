@@ -119,13 +119,13 @@ WIRELOAD := $(BUILD)/wireload
 
 wireload: $(WIRELOAD_RUNS:%=$(WIRELOAD)/%.txt) wireload-table
 
-# factor-1 figures from the datasheet of the last whole sign-off run
-BASELINE := 28a6c1b
+# factor-1 figures from the values.csv of a whole sign-off run, such as
+# make wireload-table VALUES=build/signoff/annex_tile/spec/values.csv
+# VALUES has no default, so that the table never takes the values.csv of a single bench run.
 wireload-table:
+	@test -n "$(VALUES)" || { echo "wireload-table: give VALUES=, the values.csv of a whole sign-off run" >&2; exit 1; }
 	@mkdir -p $(WIRELOAD)
-	git show $(BASELINE):doc/datasheet.rst > $(WIRELOAD)/datasheet_$(BASELINE).rst
-	$(PYTHON) benches/wire_load_table.py $(WIRELOAD) --baseline $(WIRELOAD)/datasheet_$(BASELINE).rst \
-	  | tee $(WIRELOAD)/table.txt
+	$(PYTHON) benches/wire_load_table.py $(WIRELOAD) --baseline $(VALUES) | tee $(WIRELOAD)/table.txt
 
 $(WIRELOAD)/%.txt:
 	@mkdir -p $(WIRELOAD)

@@ -2,6 +2,7 @@
 """Figures at the doubled wire load against the baseline"""
 
 import argparse
+import csv
 import math
 import re
 import sys
@@ -22,17 +23,6 @@ FIGURES = {
     "loop": ["vctrl_lock_v", "kvco_ghz_per_v", "lock_error_ps", "count_error", "pre_switch_peak_ps",
              "switch_excess_ps", "min_pulse_pct", "agreement_pct"],
 }
-
-# datasheet rows that carry no figure name, with the place of the value in the cell
-ROW_LABELS = {
-    "kvco_f_min": ("Kvco/f, least and largest", 0),
-    "kvco_f_max": ("Kvco/f, least and largest", 1),
-    "kvco_ghz_per_v": ("Kvco at the lock point", 0),
-    "vctrl_lock_v": ("Band and vctrl at the lock point", 1),
-}
-
-NUMBER = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
-
 
 class TableError(RuntimeError):
     pass
@@ -61,51 +51,40 @@ def read_figures(path):
     return figures
 
 
-def list_tables(text):
-    """Rows of every list-table in an RST text, as (header, rows) with each row a list of cells"""
-    tables = []
-    for block in re.split(r"^\.\. list-table::", text, flags=re.M)[1:]:
-        rows = []
-        for line in block.splitlines()[1:]:
-            if line and not line.startswith(" "):
-                break
-            stripped = line.strip()
-            if stripped.startswith("* - "):
-                rows.append([stripped[4:]])
-            elif stripped.startswith("- ") and rows:
-                rows[-1].append(stripped[2:])
-            elif stripped and rows and not stripped.startswith(":"):
-                rows[-1][-1] += " " + stripped
-        if rows:
-            tables.append((rows[0], rows[1:]))
-    return tables
-
-
-def baseline_figures(text, wanted=None):
-    """Figures of the datasheet's corner tables, keyed by (figure, corner)"""
-    wanted = {name for names in FIGURES.values() for name in names} if wanted is None else set(wanted)
+def baseline_figures(path, specs):
+    """Figures of a sign-off run's values.csv at the plain corners, keyed by (bench.figure, corner)"""
+    figure_of = {spec[0]: figure for figure, rows in specs.items() for spec in rows}
     found = {}
-    for header, rows in list_tables(text):
-        corners = [cell for cell in header[1:] if cell in ("tt", "ss", "ff")]
-        if not corners:
-            continue
-        for row in rows:
-            names = []
-            label = re.search(r"\((\w+)\)\s*$", row[0])
-            if label:
-                names.append((label.group(1), 0))
-            names += [(name, index) for name, (start, index) in ROW_LABELS.items()
-                      if row[0].startswith(start)]
-            for name, index in names:
-                if name not in wanted:
-                    continue
-                for column, corner in enumerate(corners, start=1):
-                    if column >= len(row):
-                        raise TableError(f"datasheet row {row[0]!r} has no {corner} cell")
-                    numbers = NUMBER.findall(row[column].replace("−", "-"))
-                    if len(numbers) <= index:
-                        raise TableError(f"datasheet row {row[0]!r}: no figure in {row[column]!r}")
-                    found[(name, corner)] = float(numbers[index])
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+                raise TableError(f"{path}: no row, where and value columns")
+            lines = list(reader)
+    except OSError as exc:
+        raise TableError(f"cannot read {path}: {exc}") from exc
+    for line in lines:
+        name, where = line["row"], (line["where"] or "").strip()
+        if name not in figure_of:
+            raise TableError(f"{path}: row {name!r} is not in the sign-off configuration")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"{path}: value {line['value']!r} of {name} is not a number") from None
+
+        # skip the crossings (such as 'ss temp=0'), because the factor-2 runs are at plain corners
+        if where not in ("tt", "ss", "ff"):
+            if where.split()[:1] in (["tt"], ["ss"], ["ff"]):
+                continue
+            raise TableError(f"{path}: unknown corner {where!r} for {name}")
+
+        # rows that share a figure must agree
+        key = (figure_of[name], where)
+        if key in found and found[key] != value:
+            raise TableError(f"{path}: {figure_of[name]} at {where} is both {found[key]:g} and {value:g}")
+        found[key] = value
+    if not found:
+        raise TableError(f"{path}: no figure at tt, ss or ff")
     return found
 
 
@@ -142,7 +121,7 @@ def table(runs, baseline, specs):
     for bench, corner, figures in runs:
         for name in FIGURES[bench]:
             spec = limit_at(specs.get(f"{bench}.{name}", []), corner)
-            before = baseline.get((name, corner))
+            before = baseline.get((f"{bench}.{name}", corner))
             row = {"row": f"{bench}.{name}", "corner": corner, "before": before, "after": figures.get(name),
                    "limit": None, "margin": None, "change": None, "met": None}
             if spec:
@@ -169,14 +148,15 @@ def text_of(value):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", help="folder of the factor-2 outputs, BENCH-CORNER.txt")
-    parser.add_argument("--baseline", required=True, help="datasheet of the baseline run (RST)")
+    parser.add_argument("--baseline", required=True,
+                        help="values.csv of a whole sign-off run at factor 1 (build/signoff/annex_tile/spec/values.csv)")
     args = parser.parse_args()
 
     # read the baseline and the limits
     print(f"wire_load_table: baseline {args.baseline}", flush=True)
     try:
-        baseline = baseline_figures(Path(args.baseline).read_text())
         specs = limits()
+        baseline = baseline_figures(args.baseline, specs)
     except (OSError, TableError, tomllib.TOMLDecodeError, KeyError) as exc:
         print(f"wire_load_table: failed: {exc}", file=sys.stderr)
         return 1
