@@ -7,9 +7,11 @@ was read again, and the findings DR12 to DR22 came from that reading, from the f
 and waveforms, and from a reviewer who had only the specification, the revised plan and the measured
 figures. The first table gives each of these with its failing case, its severity, the fix, and the
 test or run that covers it. The second table gives the failures and findings met while the blocks,
-the logic and the benches were designed, where they changed the design. Where the covering part is
-not built, or no test covers the row, the row says so, and signoff/pending carries the open rows
-under the names given in parentheses.
+the logic and the benches were designed, where they changed the design. The third table gives the
+findings DR23 to DR34 of the third round, in which the first complete design was read as a design
+review and a reviewer with only the specification and the third revision of the plan tried to
+break it. Where the covering part is not built, or no test covers the row, the row says so, and
+signoff/pending carries the open rows under the names given in parentheses.
 
 A test named here is one of these: a sign-off bench or row of signoff/annex_tile.toml and the
 specification's limits (bench model, row settling), a planted fault of the configuration
@@ -666,3 +668,124 @@ a bench or to the simulator settings alone are left out.
      - Not run as a planted fault of the sign-off run. A faulted copy run by hand took 75.6 minutes (NUM_CORES = 1) and gave
        -2063.7 ps (slow) and -1097.3 ps (fast) of setup slack on its routed database; the whole
        sign-off run recorded in the run-time notes was made without the entry.
+
+Findings on the first complete design
+-------------------------------------
+
+The fixes of DR23 to DR27 and DR34 are made in this stage of work, and the last column names the
+test that comes with each. DR28 to DR33 follow from the third revision of the plan, which presets the filter before the switch, and
+belong to the next stage. They are open, and their covering tests are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 10 26 26
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - The pump's 3x segments are switched at their gates, so bias_p and bias_n jump by 0.13 and
+       -0.10 V when frac rises. At ss with up and dn held on, the current is 10 and 4 µA of 63.9 µA
+       0.1 ns after the edge and within 1 % only after 20 ns, so every request starts acquisition
+       at 15 to 50 % of its gain. Frac falling is benign.
+     - blocks settling
+     - Change the pump current without moving bias_p and bias_n, so that it is within 1 % 1 ns
+       after frac changes in either direction.
+     - Bench pump, figure recovery_ns, the time until the pump's current is within 1 % after frac
+       rises and after it falls, at tt, ss and ff, judged by the project's row pump_recovery. The
+       figure and the row come with the fix.
+   * - DR24
+     - The reference stopped for 2 µs during the band search. lor stayed low, the divider edges of
+       the stop were counted into a trial, and the search ended in cal_fail with nothing locked,
+       because the watch ran only while the pump was enabled.
+     - breaks loss of reference
+     - The watch runs in every state that counts or compares. An interrupted search keeps its
+       finished entries and restarts the interrupted channel when the reference returns.
+     - A logic bench case (row logic_bench), which comes with the fix.
+   * - DR25
+     - chan_req was sampled as a level, so a line held high for 200 ns started 33 acquisitions, one
+       every 6 ns.
+     - breaks settling in use
+     - A request is taken once, on the rising edge of chan_req or on a register write.
+     - A logic bench case (row logic_bench), which comes with the fix.
+   * - DR26
+     - With the divider stopped during lock detection just after a request, the lock window
+       restarted for 4000 cycles with lol low and the gate open, because lol is set only in the
+       locked state.
+     - breaks loss of lock
+     - A bounded number of restarts ends in the loss-of-lock path.
+     - A logic bench case (row logic_bench), which comes with the fix.
+   * - DR27
+     - A CHANNEL register write of 16 was taken as channel 0, because only bits 3 to 0 were
+       checked, and the refused flag stayed low.
+     - risks a wrong channel
+     - A value above 12 in any bit of the written field is refused and flagged.
+     - A logic bench case (row logic_bench), which comes with the fix.
+   * - DR28
+     - As built, the worst one-channel step misses 300 ns at every corner in the model. At ss the
+       fractional zero (R/4·C2 = 66 ns) still holds part of the step at the switch and the integer
+       pole (264 ns) turns it into a long tail. At tt and ff the offset current's stop 1 ns before
+       the zero-accumulator edge leaves 10 to 20 ps. No lock-timer rule mends it.
+     - blocks settling
+     - Preset C1 and C2 to a calibrated tap of vdd/56 with an aligned release of the dividers, hold
+       the offset current by k, and quiet the switch so that it leaves the frequency within 100
+       ppm. The model decides on the three corners' own parameter files, with 20 ns of margin and
+       TIMER ±10 cycles.
+     - Open, not built (pending: annex_tile:spec:settling). The planned tests are the model's
+       settle_ns at every corner, the monitor bench's tap figures and a transistor request run at
+       tt as a recorded make target.
+   * - DR29
+     - Calibrated at 0.735 V and 0 C, a ring that drifts 5 % slow moves the running lock point
+       83 mV, inside the window, so nothing trips and no tap moves. A request then presets 5 to
+       8.6 % off, more than the step itself.
+     - breaks settling in use
+     - A third comparator follows vctrl against a tap that the logic moves one step at a time while
+       locked. Its change since the channel first locked is the common drift, which is added at
+       every preset.
+     - Open, not built. The planned tests are the model's drift case, which drifts without a trip
+       and then requests each neighbour, and a logic bench case.
+   * - DR30
+     - A reference that stops during a preset freezes the clk_ref domain with the dividers held, so
+       clk_fb stops, the three-edge watch never counts, and the gate stays open.
+     - breaks loss of reference
+     - The watch runs on a clock that the hold does not stop.
+     - Open, not built. The planned test is a gate bench deck that loses the reference in the
+       middle of a preset, on transistors with the co-simulated logic.
+   * - DR31
+     - The k = 1 offset hold of 0.5 ns has no timing source. clk_ref gives 1 and 2 ns, a delay chain
+       spreads 1.5 to 2 times over the corners, and a ring count rounds by up to 190 ps. Every
+       100 ps of error leaves 2.2 mV on C1, about 7 ps at the first integer comparison.
+     - breaks the switch budget
+     - The offset enable and code change only on reference edges, and k = 1 carries half its code
+       from int_mode to the rising edge.
+     - Open, not built. The planned tests are the model with the logic's edges and the loop runs at
+       every corner.
+   * - DR32
+     - A count over 256 reference cycles has a 0.39 % step, so two neighbouring taps can tie and
+       the kept tap can be 0.75 % off. The ring also runs free through the hold, so the first
+       divider edge lands anywhere within one oscillator period.
+     - risks settling at ss
+     - Count each candidate tap over 1024 cycles. The model's sweep takes the tap error from the
+       search and the release phase over one oscillator period.
+     - Open, not built. The planned tests are the model's settle_ns and a logic bench case of the
+       tap search.
+   * - DR33
+     - The hold leaves about ten reference edges with no divider edge, so a running lock difference
+       that no request restarts passes ±1 on every request and gates the tile.
+     - risks gating on every request
+     - A request stops the difference, and the next lock restarts it.
+     - Open, not built. The planned tests are the logic bench's request cases and the gate bench's
+       request deck.
+   * - DR34
+     - A clean-clone run of main at 7091168 took 125 minutes against the 120 minutes of a landing.
+       The pump bench's ff run did not finish within its 41 minutes, the timer-edge fault's copy of
+       the logic bench ran past its 9 minutes, and the faulted flow's 76 minutes keep it from being
+       a fault entry. The run is bound by the gate bench, the loop, the pump and the flow.
+     - blocks the fourth fault, breaks landings
+     - The two-run loop substitute in CI with the whole transistor run as a recorded make target, a
+       gate bench of 20 minutes a corner, a pump bench of 10, failing logic cases that end on a
+       bounded count, a flow and its faulted copy of 25 minutes, and the locked rows listed with
+       the longest bench first, for at most 60 minutes of CI.
+     - The Run time document's record of a whole sign-off run on a clean clone.
