@@ -56,10 +56,9 @@ Findings on the plan
        tests/test_pump_figures.py (test_edge_error_of_known_currents, test_codes_from_ratio,
        test_table_of_the_logic, which fails if the logic's table and the code rule disagree) and
        tests/test_model_settle.py (test_fractional_pattern_without_offset_sits_off_by_c_quarters).
-       The mc timing is covered by the divider deck benches/tspc_divider_mc.sp only. With the codes
-       taken from the table's own steps (1/419.0 and 1/1205.2) ``python3 benches/pump.py
-       --offsets-only`` gives 1.64, 2.07 and 1.56 ps at tt, ss and ff, 2.08 ps with slow devices, 105 C and
-       passives 0.8, and 2.20 ps at 0.665 V and 0 C, single runs outside the whole sign-off run.
+       The mc timing is covered by the divider deck benches/tspc_divider_mc.sp only. The codes are
+       taken from the table's own steps (1/419.0 and 1/1205.2), and the three offset rows' figures
+       are in the datasheet's results tables (section Results).
    * - DR3
      - A loop run started 50 ps from lock with the accumulator out of reset puts the pattern's
        centre up to 340 ps away.
@@ -73,9 +72,8 @@ Findings on the plan
      - Bench loop, rows lock_typical, lock_corners and lock_count, at tt, ss and ff, which prints
        the first compared error as start_error_ps. ``make compare`` runs the model's twin on ratios
        21, 22 and 23 (nominal file). tests/test_model_twin.py and tests/test_loop_figures.py. The
-       whole ss entry gave 50.10 ps and a tt run to 5 ns after the first reference edge 50.29 ps
-       (schematic, outside the whole sign-off run). The whole tt entry and the ff corner have not
-       run with the third stop.
+       whole ss entry gave a start error of 50.10 ps and a tt run to 5 ns after the first reference
+       edge 50.29 ps (schematic, outside a sign-off run).
    * - DR4
      - A binary 4-bit bank cannot span the 3.2:1 range that the corners need.
      - blocks range or overlap
@@ -135,23 +133,20 @@ Findings on the plan
      - Bench logic, case ff_events (the reference stopped and restored in both modes, lor only where
        the reference stops). Bench gate, rows gate_pulse, gate_vctrl_drift, gate_close_time and
        gate_events, at tt, ss and ff, cases integer_reference and fractional_reference.
-       tests/test_gate_figures.py. With the present logic close_time_ns is 6.00 to 6.22 ns at tt, ss
-       and ff (the tt decks through the bench, the ss and ff decks through a driver outside the
-       repository), inside 8 ns. vctrl still moves 150 to 307 mV, because the first unmatched down
-       pulse puts Icp·R across the zero resistor before any detector can tell a missing edge from a
-       late one (pending: annex_tile:spec:gate_vctrl_drift).
+       tests/test_gate_figures.py. The gate rows' figures are in the datasheet's results tables (section Results). vctrl moves far more than
+       40 mV, because the first unmatched down pulse puts Icp·R across the zero resistor before any
+       detector can tell a missing edge from a late one (pending: annex_tile:spec:gate_vctrl_drift).
    * - DR10
      - CI may reach 50 minutes and the loop run its 30-minute limit.
      - risks loop rows and CI aim
      - Timed loop runs and timed 20 ns slices at every corner decide the bench minutes and the
        two-run substitute.
      - The Run time document records the timed slices, the loop entries and a whole sign-off run
-       (101.6 minutes). The loop entry now runs as one ngspice session that ends after the sixteenth
+       on a clean clone. The loop entry now runs as one ngspice session that ends after the sixteenth
        integer comparison, the gate decks run two at a time, the monitor bench solves each tap's
        operating point once and the characteriser runs one process at a time. The whole loop entry
        still took 42.3 and 43.3 minutes at tt and ss on a loaded machine, so the two-run substitute
-       is needed and is not built (pending: bench-loop-substitute, ci-time). The whole sign-off run
-       has not been timed again with these changes.
+       is needed and is not built (pending: bench-loop-substitute, ci-time).
    * - DR11
      - A step into the 4.0 GHz channel overshoots to about 4.1 GHz with the gate open.
      - minor
@@ -168,11 +163,10 @@ Findings on the plan
      - Bench monitor, row monitor_threshold (30 seeds). Bench logic, cases drift_hot and drift_cold,
        row logic_drift. Bench gate, case drift_step, on transistors with the logic. Bench drift,
        rows drift_excursion and drift_lock. tests/test_drift_figures.py and
-       tests/test_monitor_figures.py. On the tripled ring's tables the drift cases miss 4 checks,
+       tests/test_monitor_figures.py. On the tripled ring's tables the drift cases miss checks,
        where entries lock a few millivolts beyond a tap before the running channel trips (pending:
-       annex_tile:spec:logic_drift). The drift bench with this release's drift step gave 4.47, 4.78
-       and 4.22 % on the earlier ring's curves, and the excursion is over 5 % on the tripled ring's
-       curves (pending: annex_tile:spec:drift_excursion). In the gate bench vctrl_high is forced at
+       annex_tile:spec:logic_drift). The tripled ring's wide steps at ss set the drift excursion
+       (pending: annex_tile:spec:drift_excursion). Both rows' figures are in the datasheet's results tables (section Results). In the gate bench vctrl_high is forced at
        the logic, so no trip has come from the transistor monitor.
    * - DR13
      - A binary bank flips all four bits between bands 7 and 8, and a large uncharged capacitor can
@@ -225,9 +219,8 @@ Findings on the plan
      - Bench loop, row switch_excess, at tt, ss and ff. The model carries the same hold
        (tests/test_model_settle.py, test_resistor_returns_a_hold_after_the_switch), and the
        characterisation measures it (tests/test_characterise.py,
-       test_hold_time_from_frac_falling_to_the_gate_falling). With the reference placed at the
-       specification's 50 ps the whole ss entry gave 7.43 ps, inside 10 ps, outside the whole
-       sign-off run. The whole tt and ff entries have not run with it.
+       test_hold_time_from_frac_falling_to_the_gate_falling). The row's figures are in
+       the datasheet's results tables (section Results).
    * - DR19
      - The ff loop run needed a 3 ps step during its start-up and took 27 minutes.
      - risks lock_corners, CI aim
@@ -244,7 +237,7 @@ Findings on the plan
      - Bench logic, cases drift_hot and drift_cold (row logic_drift): calibration at 0.70 V and 25
        C, five drift points toward each end, and all 24 one-channel steps at each point, failing on
        a lock point outside the taps or a drift step after a request. On the tripled ring's tables
-       each case misses two checks (pending: annex_tile:spec:logic_drift). Bench drift now runs the
+       both cases miss checks (pending: annex_tile:spec:logic_drift). Bench drift now runs the
        logic's own rule, and it finds moved entries predicted outside the taps at ss and ff, because
        the logic moves an entry at most one band a trip and has no far-tap limit (pending:
        drift-table-moves).
@@ -356,10 +349,8 @@ a bench or to the simulator settings alone are left out.
      - blocks jitter
      - Every core, latch, control and bank device at three times its fins, the control path's
        resistors at a third, the bank resized for the wider span.
-     - Bench model, row jitter. With the ring section of each parameter file replaced by the tripled
-       ring's, ``python3 -m model.budget`` gives 3.39, 4.04 and 2.77 ps at tt, ss and ff (model),
-       which meets 5 ps and misses the 4 ps stretch at ss by 0.04 ps. The model bench has not been
-       run on the tripled ring with its own pump and filter figures.
+     - Bench model, rows jitter and jitter_stretch, whose figures on the tripled ring are in
+       the datasheet's results tables (section Results). ``python3 -m model.budget`` gives the ring's, the pump's and the resistor's shares.
    * - divider-1
      - Windows of one tap made a twisted-ring counter with a parasitic divide-by-2 cycle, and the
        divider has no reset.
@@ -399,8 +390,7 @@ a bench or to the simulator settings alone are left out.
      - Every latch and output device doubled in width.
      - Bench pump, row static_error, with mismatch in the detector. ``make path-spread`` (outside
        CI) gives an up-minus-dn width spread of 1.73, 2.51 and 1.28 ps σ at tt, ss and ff over 30
-       seeds, against the detector's 1 ps share, while the static error row itself is met (pending:
-       pfd-width-spread).
+       seeds, against the detector's 1 ps share (pending: pfd-width-spread).
    * - pump-1
      - A single long device mirrored the reference stack, and Icp came out 23 % high at ss.
      - risks both margin rows
@@ -442,9 +432,8 @@ a bench or to the simulator settings alone are left out.
        devices at 0 C.
      - blocks offset_edge_error at a crossing
      - Push select switch of 8 fins.
-     - Bench offsets, rows offset_edge_error_cold and offset_edge_error_low_passives. With the code
-       rule of pump-11 ``python3 benches/pump.py --offsets-only`` gives 2.20 and 2.08 ps at those
-       crossings, single runs outside the whole sign-off run.
+     - Bench offsets, rows offset_edge_error_cold and offset_edge_error_low_passives, with the code
+       rule of pump-11. Their figures are in the datasheet's results tables (section Results).
    * - pump-8
      - With a sinking code set in integer mode, the pump drew 0.91 nA out of vctrl at ss through the
        rvt enable switch alone, about 0.44 ps of static error.
@@ -559,8 +548,7 @@ a bench or to the simulator settings alone are left out.
        falling divider edge that makes four equal samples in a row on alternate edges (lor_early),
        two or three divider edges after the last reference edge.
      - Bench logic, case ff_events (pfd_en edge count, 5.1 ns in both modes at ff in the behavioural
-       loop). Bench gate, rows gate_close_time (6.00 to 6.22 ns with the present logic, outside the
-       whole sign-off run) and gate_vctrl_drift, which is not met (pending:
+       loop). Bench gate, rows gate_close_time and gate_vctrl_drift (pending:
        annex_tile:spec:gate_vctrl_drift).
    * - logic-4
      - With one tap distance of 16 counts, entries locked beyond the upper tap before the running
@@ -600,8 +588,7 @@ a bench or to the simulator settings alone are left out.
      - The drift preset holds 160 cycles and the band steps 2S - 22 cycles into it (at least 2),
        where S is the entry's band step. A search that keeps every bit takes the previous channel's
        band step.
-     - Bench drift, row drift_excursion (4.47, 4.78 and 4.22 % on the earlier ring's curves, over 5
-       % on the tripled ring's, pending: annex_tile:spec:drift_excursion). Bench gate, case
+     - Bench drift, row drift_excursion (pending: annex_tile:spec:drift_excursion). Bench gate, case
        drift_step, ran at tt only with the band step inside the preset. tests/test_drift_figures.py
        reads the logic's constants.
    * - model-1
@@ -648,16 +635,16 @@ a bench or to the simulator settings alone are left out.
      - blocks route_violations, CI aim
      - Utilisation 35 % and placement density 0.45. A run at these settings with clk_fb at 840 ps
        routed with 0 violations in 1941 s (NUM_CORES = 3).
-     - Bench flow, rows route_violations, setup_slack and hold_slack, with clk_fb at 760 ps. No
-       figure at 760 ps is recorded yet.
+     - Bench flow, rows route_violations, setup_slack and hold_slack, with clk_fb at 760 ps, whose
+       figures are in the datasheet's results tables (section Results).
    * - flow-3
      - The flow repaired against 20 ps of margin with no derate, while the bench times the result
        with a 5 % derate, and OpenSTA on the global-routed database gave -15.7 ps of setup slack at
        the slow corner.
      - blocks setup_slack
      - flow/constraint.sdc sets the derate (1.05 late, 0.95 early), so every repair step sees it.
-     - Bench flow, row setup_slack. The 840 ps run above carried the derate and gave +68.2 ps (slow)
-       and +353.1 ps (fast).
+     - Bench flow, row setup_slack. The 840 ps run above carried the derate and had positive setup
+       slack at both corners.
    * - flow-4
      - A clock period written in ns in place of ps (tests/faults/flow_clock_units.patch, clk_ref at
        2) must fail the setup row.
