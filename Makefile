@@ -107,11 +107,12 @@ compare:
 	$(PYTHON) -m model.compare $(MODEL_PARAMETERS) | tee $(BUILD)/compare.txt
 
 # doubled wire loads in the ring, the divider and the loads between them
-# Each bench runs at tt and at the corner of its tightest row in the last sign-off run: ss and ff
-# for the ring (fmax and overlap at ss, fmin at ff), ss for spine, pump, model and loop, and tt
-# alone for power and margin, whose rows are tightest (power) or judged only (margin) there.
-# Run it serially, because margin and model start two ngspice processes each, and with -k: at a
-# factor of 2 no band reaches 4.0 GHz at ss, so the pump and model benches stop there.
+# Each bench runs at tt and at the corner of its tightest row in the sign-off run before the ring
+# was tripled: ss and ff for the ring (fmax and overlap at ss, fmin at ff), ss for spine, pump, model
+# and loop, and tt alone for power and margin, whose rows are tightest (power) or judged only
+# (margin) there. Run it serially, because margin and model start two ngspice processes each, and
+# with -k, because on the first sizing of the ring no band reached 4.0 GHz at ss at a factor of 2 and
+# the pump and model benches stopped there.
 WIRE_LOAD ?= 2
 WIRELOAD_RUNS := loop-tt loop-ss ring-tt ring-ss ring-ff spine-tt spine-ss pump-tt pump-ss \
   power-tt margin-tt model-tt model-ss
