@@ -24,6 +24,7 @@ FIGURES = {
              "switch_excess_ps", "min_pulse_pct", "agreement_pct"],
 }
 
+
 class TableError(RuntimeError):
     pass
 
@@ -71,6 +72,8 @@ def baseline_figures(path, specs):
             value = float(line["value"])
         except (TypeError, ValueError):
             raise TableError(f"{path}: value {line['value']!r} of {name} is not a number") from None
+        if not math.isfinite(value):
+            raise TableError(f"{path}: {name} is {line['value']}")
 
         # skip the crossings (such as 'ss temp=0'), because the factor-2 runs are at plain corners
         if where not in ("tt", "ss", "ff"):

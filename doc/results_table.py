@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -88,7 +89,13 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError as error:
                 raise ValueError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from error
-            values.setdefault(line["row"], {})[corner] = value
+            if not math.isfinite(value):
+                raise ValueError(f"{path}: value {line['value']!r} of {line['row']} is not finite")
+            known = values.setdefault(line["row"], {})
+            if corner in known and known[corner] != value:
+                raise ValueError(f"{path}: {line['row']} has two figures at {corner}, "
+                                 f"{known[corner]:g} and {value:g}")
+            known[corner] = value
     return values
 
 
@@ -253,7 +260,8 @@ def main():
     pending = pending_keys(ROOT / "signoff/pending")
     specs = {"spec": rows_of(limits), "own": rows_of(config)}
     tags = TAGS if args.write else ("own",) if args.own else ("spec",)
-    missing = [s["name"] for tag in tags for s in specs[tag] if s["name"] not in values]
+    missing = [s["name"] for tag in tags for s in specs[tag]
+               if not set(s.get("corners", CORNERS)) <= set(values.get(s["name"], {}))]
 
     # print or write
     if not args.write:
@@ -273,7 +281,8 @@ def main():
 
     # a row without a figure is shown as such and fails the command
     if missing:
-        print("results_table: failed: no figure in the run for " + ", ".join(missing), file=sys.stderr)
+        print("results_table: failed: no figure at every judged corner for " + ", ".join(missing),
+              file=sys.stderr)
         sys.exit(1)
 
 

@@ -58,8 +58,10 @@ def test_crossing_goes_to_its_corner(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "row,where,value,unit,netlist\njitter,tt,abc,ps,schematic\n",
+    "row,where,value,unit,netlist\njitter,tt,nan,ps,schematic\n",
     "row,where,value,unit,netlist\njitter,corner9,4.5,ps,schematic\n",
     "name,corner\njitter,tt\n",
+    "row,where,value,unit,netlist\njitter,tt,4.5,ps,schematic\njitter,tt,4.6,ps,schematic\n",
     "",
 ])
 def test_garbled_values_fail(tmp_path, text):
@@ -183,7 +185,7 @@ def test_a_row_missing_from_the_run_has_no_figure_and_fails(tmp_path, monkeypatc
     with pytest.raises(SystemExit) as stop:
         results_table.main()
     assert stop.value.code == 1
-    assert "no figure in the run for" in capsys.readouterr().err
+    assert "no figure at every judged corner for" in capsys.readouterr().err
     text = sheet.read_text()
     jitter = text[text.index("* - Integrated jitter, integer mode"):].splitlines()[:6]
     assert jitter[1:4] == ["     - 4.50 ps", "     - 6.00 ps", "     - 4.00 ps"]
@@ -210,3 +212,22 @@ def test_main_with_a_doubled_marker_writes_nothing(tmp_path, monkeypatch):
 def test_rows_keep_the_order_of_the_labels():
     config = {"spec": [{"name": "unlabelled"}, {"name": "jitter"}, {"name": "range_low"}]}
     assert [spec["name"] for spec in results_table.rows_of(config)] == ["range_low", "jitter", "unlabelled"]
+
+
+def test_a_row_short_of_a_corner_fails(tmp_path, monkeypatch, capsys):
+    readme, sheet = documents(tmp_path)
+    rows = []
+    for spec in results_table.rows_of(results_table.tomllib.loads(
+            (results_table.ROOT / "signoff/annex_tile.limits.toml").read_text())):
+        for corner in spec.get("corners", results_table.CORNERS):
+            if not (spec["name"] == "jitter" and corner == "ff"):
+                rows.append(f"{spec['name']},{corner},1.0,,schematic")
+    values = write(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+    monkeypatch.setattr(sys, "argv", ["results_table.py", str(values), "--run", "run A"])
+    with pytest.raises(SystemExit) as stop:
+        results_table.main()
+    assert stop.value.code == 1
+    out = capsys.readouterr()
+    assert out.err.strip().endswith("for jitter")
+    line = next(row for row in out.out.splitlines() if row.startswith("| Integrated jitter, integer mode"))
+    assert "| 1.00 ps | 1.00 ps | not run |" in line and "| no figure |" in line

@@ -47,6 +47,7 @@ def test_baseline_reads_every_corner_by_figure(tmp_path):
     VALUES.replace("1.091", "not run"),
     VALUES.replace("jitter_stretch,ss,4.04", "jitter_stretch,ss,4.40"),
     VALUES.replace("power,tt", "power,corner9"),
+    VALUES.replace("0.770", "nan"),
     VALUES + "no_such_row,tt,1.0,ps,schematic\n",
     "name,corner\nrange_low,tt\n",
     "row,where,value,unit,netlist\n",
