@@ -91,7 +91,7 @@ The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim)
 | Command | What it does |
 |---|---|
 | `make` | `make setup`, then the loop run at tt: figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
-| `make check` | `make setup`, the known-answer tests, then `signoff run signoff/annex_tile.toml`, whose whole run time doc/run_time.rst gives |
+| `make check` | `make setup`, the known-answer tests, then `signoff run signoff/annex_tile.toml` (doc/run_time.rst gives the whole run's time) |
 | `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin`, `model` and `drift` likewise |
 | `make loop-k3` | the loop run at tt on channel 23 (k = 3, the offset current's other sign) |
 | `make wireload -k VALUES=FILE` | the benches at doubled ring and divider wire loads (ANNEX_WIRE_LOAD=2), then `make wireload-table VALUES=FILE`, their table against the factor-1 figures in FILE, the values.csv of a whole sign-off run |
