@@ -173,6 +173,135 @@ def measure_offsets(corner, table):
 
 
 
+# mode change recovery
+
+RECOVERY_POINTS = (0.20, LOCK_POINT, 0.45)
+RECOVERY_HOLD = 12e-9
+RECOVERY_TOLERANCE = 0.01
+RECOVERY_FINAL_SPAN = 1e-9
+FRAC_RISE = 2e-9
+RECOVERY_PROBES = ("@n.xpump.nsw_up[ids]", "@n.xpump.nsw_down[ids]")
+
+
+def recovery_deck(hold=RECOVERY_HOLD):
+    """Up and down currents into a held vctrl, both switches on, while frac rises and falls again"""
+    fall = FRAC_RISE + hold
+    stop = fall + hold
+    ramp = 20e-12
+    frac_in = (f"pwl(0 {{vdd}} {FRAC_RISE - ramp / 2:.4e} {{vdd}} {FRAC_RISE + ramp / 2:.4e} 0 "
+               f"{fall - ramp / 2:.4e} 0 {fall + ramp / 2:.4e} {{vdd}})")
+    lines = ["Pump current through the mode change",
+             ".options method=trap",
+             ".param vc=0.325",
+             "Vdd vdd 0 {vdd}",
+             "Ven en 0 {vdd}",
+             "Xbias en icp_ref vdd 0 constant_gm_bias",
+             "Cw_icp_ref icp_ref 0 2f",
+             "Vctrl vctrl 0 {vc}",
+             f"Vfrac_in frac_in 0 {frac_in}",
+             "Xfrac_drive 0 vdd frac_in frac INVx1_ASAP7_75t_R",
+             "Cw_frac frac 0 2f"]
+    lines += ngrun.driven_inputs({"up": "1", "upb": "0", "dn": "1", "dnb": "0", "low": "0"})
+    lines += ["Xpump up upb dn dnb frac low low low low low low icp_ref vctrl vdd 0 charge_pump",
+              ".control", "set wr_singlescale"]
+
+    # The output switches' own channel currents split the up and down currents, which share vctrl.
+    # A save made before reset is dropped, and the currents then stay at their operating point.
+    probes = f"v(frac) {RECOVERY_PROBES[0]} {RECOVERY_PROBES[1]}"
+    for index, point in enumerate(RECOVERY_POINTS):
+        lines += [f"echo pump: recovery at {point} V", f"alterparam vc={point}", "reset",
+                  f"save {probes}", f"tran 1p {stop:.4e} 0 5p",
+                  f"wrdata recovery{index}.txt {probes}", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECOVERY_FINAL_SPAN):
+    """Time from EDGE until CURRENT stays within TOLERANCE of its value over the last SPAN before END.
+
+    Returns the recovery time and the final and initial currents (means over SPAN after and before)."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 16:
+        raise ValueError("need equal time and current arrays of 16 or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise and every current must be finite")
+    if not (t[0] + span <= edge < end - span and end <= t[-1] + 1e-15):
+        raise ValueError("the edge and the end must leave a span on both sides inside the waveform")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise ValueError("too few points to average")
+        return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    final = mean(end - span, end)
+    initial = mean(edge - span, edge)
+    if final <= 0 or initial <= 0:
+        raise ValueError("current must flow the same way before and after the edge")
+    if abs(final - initial) < 10 * tolerance * final:
+        raise ValueError("the current does not change at the edge")
+
+    # last point outside the band, and where the current enters it
+    after = (t > edge) & (t <= end)
+    times, values = t[after], current[after]
+    outside = np.abs(values - final) > tolerance * final
+    if np.any(outside[times >= end - span]):
+        raise ValueError("the current has not settled by the end of the window")
+    if not np.any(outside):
+        return 0.0, final, initial
+    last = int(np.flatnonzero(outside)[-1])
+    if last + 1 >= times.size:
+        raise ValueError("the current has not settled by the end of the window")
+    error = np.abs(values[last:last + 2] - final) - tolerance * final
+    entry = times[last] + (times[last + 1] - times[last]) * error[0] / (error[0] - error[1])
+    return float(entry - edge), final, initial
+
+
+def read_recovery(path):
+    """Time, frac, and the up and down currents into vctrl of one recovery run"""
+    if not path.exists():
+        raise SimError(f"{path.name} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise SimError(f"{path.name}: expected rows of time, frac and two currents, got {data.shape}")
+    # The up switch is a PMOS, whose channel current is negative from drain to source.
+    return data[:, 0], data[:, 1], -data[:, 2], data[:, 3]
+
+
+def recovery_figures(runs, vdd, hold=RECOVERY_HOLD):
+    """Recovery of each direction, the worse one, and the ratio of the two modes' currents.
+
+    RUNS maps each vctrl point to time, frac and the up and down currents into vctrl."""
+    if not runs:
+        raise ValueError("no recovery runs")
+    worst = {"rise": [], "fall": []}
+    ratios = []
+    for point, (t, frac, up, down) in sorted(runs.items()):
+        rises = measure.crossings(t, frac, vdd / 2)
+        falls = measure.crossings(t, frac, vdd / 2, rising=False)
+        if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+            raise ValueError(f"at {point} V frac does not rise once and then fall once")
+        for current in (up, down):
+            rise_time, fractional, _ = recovery_time(t, current, rises[0], falls[0])
+            fall_time, integer, _ = recovery_time(t, current, falls[0], min(t[-1], falls[0] + hold))
+            worst["rise"].append(rise_time)
+            worst["fall"].append(fall_time)
+            ratios.append(fractional / integer)
+    figures = {"recovery_rise_ns": max(worst["rise"]) * 1e9, "recovery_fall_ns": max(worst["fall"]) * 1e9}
+    figures["recovery_ns"] = max(figures.values())
+    figures["mode_ratio_min"] = min(ratios)
+    figures["mode_ratio_max"] = max(ratios)
+    return figures
+
+
+def measure_recovery(corner, hold=RECOVERY_HOLD):
+    ngrun.run(recovery_deck(hold), corner, "pump_recovery")
+    runs = {point: read_recovery(corner.workdir / f"recovery{index}.txt")
+            for index, point in enumerate(RECOVERY_POINTS)}
+    return recovery_figures(runs, corner.vdd, hold)
+
+
 # static phase error deck
 
 FIRST_EDGE = 1e-9
@@ -181,13 +310,19 @@ ENABLE = 0.3e-9
 LEAK_SAMPLE = 0.2e-9
 SKEWS = (-8e-12, 8e-12)
 CHARGE_WINDOW = (-0.4e-9, 1.6e-9)
-# The counters of the divide-by-4 run as well on uncompared edges 1 ns apart, which shortens every
-# seed's run by 3 ns. The full-period run keeps the reference's own spacing for the ripple.
-COUNT_SPACING = 1e-9
+# A seed's run holds each compared edge's pulses in a window of 0.7 ns and clocks the divide-by-4
+# counters on uncompared edges 0.5 ns apart just after it, so each run is 3.8 ns long where it was
+# 7.6. The full-period run keeps the reference's own spacing for the ripple.
+SEED_WINDOW = (-0.1e-9, 0.6e-9)
+COUNT_GAP = 0.1e-9
+COUNT_SPACING = 0.5e-9
 SEEDS = range(1, 31)
 MISMATCH_CELLS = ["mode_divider", "pfd", "charge_pump", "loop_filter"]
 # reltol and node shunt, tried in turn until the operating point converges
 SETTINGS = (("1e-4", "1e12"), ("1e-4", "1e11"), ("1e-4", "1e10"), ("1e-3", "1e12"), ("1e-3", "1e10"))
+# A failed operating point costs about 20 CPU s, and most seeds failed 1 Tohm and 100 Gohm, so the
+# seeds start at 10 Gohm.
+SEED_SETTINGS = SETTINGS[2:]
 
 
 def clock_pwl(edges, period, ramp=20e-12):
@@ -209,8 +344,8 @@ def comparison_times(count):
 def edge_times(count, fractional=False, full_period=False):
     """Reference edges of a static deck, with the group of each, and the edges that the detector compares.
 
-    In integer mode the three uncompared edges of a group follow 2, 3 and 4 ns after the compared
-    one unless the run must hold whole reference periods."""
+    In integer mode the three uncompared edges of a group follow just after the compared edge's
+    window, 0.5 ns apart, unless the run must hold whole reference periods."""
     edges, groups, compared = [], [], []
     at = FIRST_EDGE
     for group in range(count):
@@ -220,18 +355,23 @@ def edge_times(count, fractional=False, full_period=False):
         elif full_period:
             offsets = [index * T_REF_FRACTIONAL for index in range(4)]
         else:
-            offsets = [0.0] + [T_REF_FRACTIONAL + index * COUNT_SPACING for index in range(3)]
+            offsets = [0.0] + [SEED_WINDOW[1] + COUNT_GAP + index * COUNT_SPACING for index in range(3)]
         edges += [at + offset for offset in offsets]
         groups += [group] * len(offsets)
         at += T_REF_FRACTIONAL if fractional else offsets[-1] + (T_REF_FRACTIONAL if full_period else COUNT_SPACING)
     return edges, groups, compared
 
 
+def charge_window(fractional=False, full_period=False):
+    return CHARGE_WINDOW if fractional or full_period else SEED_WINDOW
+
+
 def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0], fractional=False):
     # fb follows ref by one skew through each group
     ref, groups, compared = edge_times(len(skews), fractional, full_period)
     fb = [edge + skews[group] for edge, group in zip(ref, groups)]
-    stop = compared[-1] + (T_REF_INTEGER + CHARGE_WINDOW[0] if full_period else CHARGE_WINDOW[1])
+    window = charge_window(fractional, full_period)
+    stop = compared[-1] + (T_REF_INTEGER + window[0] if full_period else window[1])
 
     # Every node has a shunt to ground, 1 Tohm unless the operating point needs less.
     lines = ["Pump static phase error",
@@ -280,7 +420,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     lines.append(f".meas tran i_charge find i(vcharge) at={LEAK_SAMPLE:.4e}")
     lines.append(f".meas tran i_leak find i(vleak) at={LEAK_SAMPLE:.4e}")
     for index, edge in enumerate(compared):
-        start, end = edge + CHARGE_WINDOW[0], edge + CHARGE_WINDOW[1]
+        start, end = edge + window[0], edge + window[1]
         lines.append(f".meas tran q{index} integ i(vcharge) from={start:.6e} to={end:.6e}")
     if full_period:
         lines += [".control", "set wr_singlescale", "run",
@@ -289,13 +429,14 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     return "\n".join(lines)
 
 
-def period_charges(window_charges, charge_current, leak_current, ring_current, period=T_REF_INTEGER):
+def period_charges(window_charges, charge_current, leak_current, ring_current, period=T_REF_INTEGER,
+                   window=CHARGE_WINDOW):
     """Net charge into the filter over a whole comparison period for each window charge.
 
     The window holds the pulses; for the rest of the period the pump's idle current at the operating
     point stands in, and the preset leakage less the ring's input current flows all period."""
     window_charges = np.asarray(window_charges, dtype=float)
-    rest = period - (CHARGE_WINDOW[1] - CHARGE_WINDOW[0])
+    rest = period - (window[1] - window[0])
     values = [charge_current, leak_current, ring_current]
     if window_charges.size == 0 or not all(math.isfinite(v) for v in values) or rest < -1e-15:
         raise ValueError("missing charge or current, or a period shorter than the charge window")
@@ -324,26 +465,28 @@ def worst_and_3sigma(values):
     return float(np.max(np.abs(values))), float(abs(values.mean()) + 3 * values.std(ddof=1))
 
 
-def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False, fractional=False):
+def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=False, fractional=False,
+               settings=SETTINGS):
     """Static phase error of one netlist: skew of zero net charge, the slope, and the measures"""
     # Seven seeds at tt find no operating point with 1 Tohm on every node, and 100 or 10 Gohm
     # finds one (10 Gohm moves the nominal static error by 0.04 ps at tt). The nominal deck and
     # most seeds at ff need reltol 1e-3, which moves the nominal error at tt by 0.002 ps but
     # gives a charge slope 14 % low.
-    for setting in SETTINGS:
+    for setting in settings:
         try:
             deck = static_deck(skews, full_period=full_period, setting=setting, fractional=fractional)
             log = ngrun.run(deck, corner, name, netlist=netlist)
             break
         except SimError as error:
-            if "operating point" not in str(error) or setting == SETTINGS[-1]:
+            if "operating point" not in str(error) or setting == settings[-1]:
                 raise
             say(BENCH, f"{name}: no operating point with reltol {setting[0]} and {setting[1]} ohm "
                        "on every node, trying the next setting")
     found = ngrun.measures(log, ["i_charge", "i_leak"] + [f"q{index}" for index in range(len(skews))])
     window = [found[f"q{index}"] for index in range(len(skews))]
     period = T_REF_FRACTIONAL if fractional else T_REF_INTEGER
-    charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current, period)
+    charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current, period,
+                             charge_window(fractional, full_period))
     skew, slope = zero_crossing(skews, charges)
     return skew, slope, found
 
@@ -576,6 +719,11 @@ def main():
     if args.offsets_only:
         return 0
 
+    # current through the mode change
+    say(BENCH, f"up and down currents as frac rises and falls, at {', '.join(map(str, RECOVERY_POINTS))} V, {corner.name}")
+    print_figures(measure_recovery(corner))
+    stage_done("mode change runs")
+
     # ring gain at the top channel
     target = SPUR_RATIO * F_REF_INTEGER
     band, vlock, kvco, ring_current = ring_gain(corner, target)
@@ -607,7 +755,8 @@ def main():
 
     def one_seed(seed):
         text, count = mismatch.apply(netlist, cells, seed)
-        result = run_static(seed_corner(corner, seed), "static_seed", text, ring_current)
+        result = run_static(seed_corner(corner, seed), "static_seed", text, ring_current,
+                            settings=SEED_SETTINGS)
         say(BENCH, f"seed {seed}: {count} devices, static error {result[0] * 1e12:.3f} ps")
         return result[0]
 

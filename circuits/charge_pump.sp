@@ -7,36 +7,33 @@ Nref1 icp_ref icp_ref ref_mid vss nmos_lvt l=40n nfin=50
 Nref2 ref_mid icp_ref vss vss nmos_lvt l=40n nfin=50
 
 * up source bias
-* The ratios give 1.92 I_ref on paper. The mirror drain and the up source sit higher than the diodes they copy, which brings Icp to 2 I_ref.
-Nbias_mirror1 bias_p icp_ref bias_mirror_mid vss nmos_lvt l=40n nfin=12
-Nbias_mirror2 bias_mirror_mid icp_ref vss vss nmos_lvt l=40n nfin=12
-Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=120n nfin=5
-Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=120n nfin=5
+* The ratios give 2.016 I_ref on paper, and the pump's static deck measures 2.05 I_ref at 0.325 V and tt.
+* The capacitor and the 20-fin diode hold bias_p still when the segment drains move at a mode change.
+Nbias_mirror1 bias_p icp_ref bias_mirror_mid vss nmos_lvt l=40n nfin=48
+Nbias_mirror2 bias_mirror_mid icp_ref vss vss nmos_lvt l=40n nfin=48
+Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=120n nfin=20
+Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=120n nfin=20
+Cbias_p bias_p vdd {1p*cscale}
 
-* frac inverter
-Nfrac_n frac_n frac vss vss nmos_lvt l=20n nfin=1
-Nfrac_p frac_n frac vdd vdd pmos_lvt l=20n nfin=1
-
-* extra segment gates
-* The 3x segments are switched at their gates, so bias_p, bias_n and the replica keep one density in both modes and the matching loop does not move at the mode switch.
-Ngate_p_on pgate_extra frac_n bias_p vdd pmos_lvt l=20n nfin=8
-Ngate_p_off pgate_extra frac vdd vdd pmos_lvt l=20n nfin=8
-Ngate_n_on ngate_extra frac bias_n vss nmos_lvt l=20n nfin=8
-Ngate_n_off ngate_extra frac_n vss vss nmos_lvt l=20n nfin=8
+* frac inverters
+Nfrac_n frac_n frac vss vss nmos_lvt l=20n nfin=4
+Nfrac_p frac_n frac vdd vdd pmos_lvt l=20n nfin=4
+Nfrac_buf_n frac_buf frac_n vss vss nmos_lvt l=20n nfin=4
+Nfrac_buf_p frac_buf frac_n vdd vdd pmos_lvt l=20n nfin=4
 
 * up source, 20 uA base and 60 uA extra
 * Channels of 120 nm hold the up and down mismatch near 4.5 % of Icp (sigma) and leave the headroom for 1 % systematic match at ss.
 Nup1 up_drain bias_p up_mid vdd pmos_lvt l=120n nfin=42
 Nup2 up_mid bias_p vdd vdd pmos_lvt l=120n nfin=42
-Nup_extra1 up_drain pgate_extra up_mid_extra vdd pmos_lvt l=120n nfin=126
-Nup_extra2 up_mid_extra pgate_extra vdd vdd pmos_lvt l=120n nfin=126
+Nup_extra1 up_extra bias_p up_mid_extra vdd pmos_lvt l=120n nfin=126
+Nup_extra2 up_mid_extra bias_p vdd vdd pmos_lvt l=120n nfin=126
 
 * down sink, 20 uA base and 60 uA extra
 * The 420 fins make one fin of the same stack a 1/420 step of the fractional current, which the sinking offset cells use.
 Ndown1 down_drain bias_n down_mid vss nmos_slvt l=120n nfin=105
 Ndown2 down_mid bias_n vss vss nmos_slvt l=120n nfin=105
-Ndown_extra1 down_drain ngate_extra down_mid_extra vss nmos_slvt l=120n nfin=315
-Ndown_extra2 down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=315
+Ndown_extra1 down_extra bias_n down_mid_extra vss nmos_slvt l=120n nfin=315
+Ndown_extra2 down_mid_extra bias_n vss vss nmos_slvt l=120n nfin=315
 
 * steering switches
 * rvt up and slvt down switches balance the charge of equal up and down pulses at ss.
@@ -51,14 +48,46 @@ Nsw_down_dump dump dnb down_drain vss nmos_slvt l=20n nfin=48
 * Every device equals its main twin, so the switch drops match in both modes. A smaller replica set most of the up and down mismatch.
 Nrep_up1 rep_up_drain bias_p rep_up_mid vdd pmos_lvt l=120n nfin=42
 Nrep_up2 rep_up_mid bias_p vdd vdd pmos_lvt l=120n nfin=42
-Nrep_up_extra1 rep_up_drain pgate_extra rep_up_mid_extra vdd pmos_lvt l=120n nfin=126
-Nrep_up_extra2 rep_up_mid_extra pgate_extra vdd vdd pmos_lvt l=120n nfin=126
+Nrep_up_extra1 rep_up_extra bias_p rep_up_mid_extra vdd pmos_lvt l=120n nfin=126
+Nrep_up_extra2 rep_up_mid_extra bias_p vdd vdd pmos_lvt l=120n nfin=126
 Nrep_sw_up rep_mid vss rep_up_drain vdd pmos_rvt l=20n nfin=35
 Nrep_sw_down rep_mid vdd rep_down_drain vss nmos_slvt l=20n nfin=25
 Nrep_down1 rep_down_drain bias_n rep_down_mid vss nmos_slvt l=120n nfin=105
 Nrep_down2 rep_down_mid bias_n vss vss nmos_slvt l=120n nfin=105
-Nrep_down_extra1 rep_down_drain ngate_extra rep_down_mid_extra vss nmos_slvt l=120n nfin=315
-Nrep_down_extra2 rep_down_mid_extra ngate_extra vss vss nmos_slvt l=120n nfin=315
+Nrep_down_extra1 rep_down_extra bias_n rep_down_mid_extra vss nmos_slvt l=120n nfin=315
+Nrep_down_extra2 rep_down_mid_extra bias_n vss vss nmos_slvt l=120n nfin=315
+
+* mode switches
+* The 3x segments always conduct, so frac moves no gate on bias_p or bias_n. In integer mode each one is parked on the dump node.
+* A park switch at the output switch's current density keeps each segment drain where fractional mode puts it.
+Nup_mode_on_n up_extra frac_buf up_drain vss nmos_slvt l=20n nfin=32
+Nup_mode_on_p up_extra frac_n up_drain vdd pmos_slvt l=20n nfin=32
+Nup_mode_off_n up_extra frac_n up_park vss nmos_slvt l=20n nfin=32
+Nup_mode_off_p up_extra frac_buf up_park vdd pmos_slvt l=20n nfin=32
+Ndown_mode_on_n down_extra frac_buf down_drain vss nmos_slvt l=20n nfin=64
+Ndown_mode_on_p down_extra frac_n down_drain vdd pmos_slvt l=20n nfin=64
+Ndown_mode_off_n down_extra frac_n down_park vss nmos_slvt l=20n nfin=64
+Ndown_mode_off_p down_extra frac_buf down_park vdd pmos_slvt l=20n nfin=64
+Nrep_up_mode_on_n rep_up_extra frac_buf rep_up_drain vss nmos_slvt l=20n nfin=32
+Nrep_up_mode_on_p rep_up_extra frac_n rep_up_drain vdd pmos_slvt l=20n nfin=32
+Nrep_up_mode_off_n rep_up_extra frac_n rep_up_park vss nmos_slvt l=20n nfin=32
+Nrep_up_mode_off_p rep_up_extra frac_buf rep_up_park vdd pmos_slvt l=20n nfin=32
+Nrep_down_mode_on_n rep_down_extra frac_buf rep_down_drain vss nmos_slvt l=20n nfin=64
+Nrep_down_mode_on_p rep_down_extra frac_n rep_down_drain vdd pmos_slvt l=20n nfin=64
+Nrep_down_mode_off_n rep_down_extra frac_n rep_down_park vss nmos_slvt l=20n nfin=64
+Nrep_down_mode_off_p rep_down_extra frac_buf rep_down_park vdd pmos_slvt l=20n nfin=64
+
+* park switches
+Nup_park_switch dump vss up_park vdd pmos_rvt l=20n nfin=26
+Ndown_park_switch dump vdd down_park vss nmos_slvt l=20n nfin=19
+Nrep_up_park_switch dump vss rep_up_park vdd pmos_rvt l=20n nfin=26
+Nrep_down_park_switch dump vdd rep_down_park vss nmos_slvt l=20n nfin=19
+
+* steered drain loads
+* In integer mode the parked segments no longer load the steered drains. These capacitors put back
+* enough of that load to hold the static error near zero, where the bare drains left -1.5 ps at tt.
+Cup_drain up_drain vdd {0.5f*cscale}
+Cdown_drain down_drain vss {2.0f*cscale}
 
 * matching amplifier
 * It sets bias_n so that the replica midpoint equals vctrl, which makes the down sink equal the up source at the present vctrl. The slvt PMOS pair covers 0.14 to 0.52 V at 0.665 V.
@@ -160,8 +189,8 @@ Cw1 ref_mid vss 0.15f
 Cw2 bias_p vss 0.15f
 Cw3 bias_p_mid vss 0.15f
 Cw4 frac_n vss 0.15f
-Cw5 pgate_extra vss 0.15f
-Cw6 ngate_extra vss 0.15f
+Cw5 up_extra vss 0.15f
+Cw6 down_extra vss 0.15f
 Cw7 bias_n vss 0.15f
 Cw8 up_drain vss 0.15f
 Cw9 up_mid vss 0.15f
@@ -214,4 +243,11 @@ Cw55 sink_on vss 0.15f
 Cw56 offset5_n vss 0.15f
 Cw57 sink_gate vss 0.15f
 Cw58 sink_gate_mid vss 0.15f
+Cw59 rep_up_extra vss 0.15f
+Cw60 rep_down_extra vss 0.15f
+Cw61 frac_buf vss 0.15f
+Cw62 up_park vss 0.15f
+Cw63 down_park vss 0.15f
+Cw64 rep_up_park vss 0.15f
+Cw65 rep_down_park vss 0.15f
 .ends

@@ -200,9 +200,9 @@ def test_period_charge_of_a_fractional_period():
 
 def test_edge_times_of_each_deck():
     edges, groups, compared = pump.edge_times(2)
-    assert edges == pytest.approx([1e-9, 3e-9, 4e-9, 5e-9, 6e-9, 8e-9, 9e-9, 10e-9])
+    assert edges == pytest.approx([1e-9, 1.7e-9, 2.2e-9, 2.7e-9, 3.2e-9, 3.9e-9, 4.4e-9, 4.9e-9])
     assert groups == [0, 0, 0, 0, 1, 1, 1, 1]
-    assert compared == pytest.approx([1e-9, 6e-9])
+    assert compared == pytest.approx([1e-9, 3.2e-9])
     edges, groups, compared = pump.edge_times(2, full_period=True)
     assert edges == pytest.approx([1e-9 + 2e-9 * index for index in range(8)])
     assert compared == pytest.approx(pump.comparison_times(2))
@@ -263,3 +263,20 @@ def test_code_steps_of_known_currents():
     assert figures["edge_error_r23_ps"] == pytest.approx((0.5 / 23 - 27 / 1200) * 2000)
     with pytest.raises(ValueError):
         pump.offset_figures(vctrl, currents, {(5, 1): 30})
+
+
+def test_seed_deck_windows():
+    deck = pump.static_deck(pump.SKEWS)
+    assert ".tran 1p 3.800000e-09 0 5p" in deck
+    assert ".meas tran q0 integ i(vcharge) from=9.000000e-10 to=1.600000e-09" in deck
+    assert ".meas tran q1 integ i(vcharge) from=3.100000e-09 to=3.800000e-09" in deck
+    whole = pump.static_deck(pump.SKEWS, full_period=True)
+    assert ".meas tran q1 integ i(vcharge) from=8.600000e-09 to=1.060000e-08" in whole
+
+
+def test_period_charge_of_a_seed_window():
+    charges = pump.period_charges([1e-16], -1e-11, 0.0, 0.0, window=pump.SEED_WINDOW)
+    assert charges[0] == pytest.approx(1e-16 - 1e-11 * 7.3e-9)
+    assert pump.charge_window() == pump.SEED_WINDOW
+    assert pump.charge_window(full_period=True) == pump.CHARGE_WINDOW
+    assert pump.charge_window(fractional=True) == pump.CHARGE_WINDOW
