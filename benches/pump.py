@@ -179,6 +179,9 @@ RECOVERY_POINTS = (0.20, LOCK_POINT, 0.45)
 RECOVERY_HOLD = 12e-9
 RECOVERY_TOLERANCE = 0.01
 RECOVERY_FINAL_SPAN = 1e-9
+# The next frac edge couples into the currents before frac itself crosses half supply, so the
+# last 0.1 ns before it are left out.
+RECOVERY_GUARD = 0.1e-9
 FRAC_RISE = 2e-9
 RECOVERY_PROBES = ("@n.xpump.nsw_up[ids]", "@n.xpump.nsw_down[ids]")
 
@@ -216,8 +219,11 @@ def recovery_deck(hold=RECOVERY_HOLD):
     return "\n".join(lines)
 
 
-def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECOVERY_FINAL_SPAN):
+def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECOVERY_FINAL_SPAN,
+                  guard=RECOVERY_GUARD):
     """Time from EDGE until CURRENT stays within TOLERANCE of its value over the last SPAN before END.
+
+    The last GUARD before END belongs to the next edge and is left out.
 
     Returns the recovery time and the final and initial currents (means over SPAN after and before)."""
     t = np.asarray(t, dtype=float)
@@ -226,8 +232,9 @@ def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECO
         raise ValueError("need equal time and current arrays of 16 or more points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
         raise ValueError("time must rise and every current must be finite")
-    if not (t[0] + span <= edge < end - span and end <= t[-1] + 1e-15):
+    if not (t[0] + span <= edge < end - span - guard and end <= t[-1] + 1e-15 and guard >= 0):
         raise ValueError("the edge and the end must leave a span on both sides inside the waveform")
+    end -= guard
 
     def mean(start, stop):
         inside = (t >= start) & (t <= stop)
@@ -241,6 +248,8 @@ def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECO
         raise ValueError("current must flow the same way before and after the edge")
     if abs(final - initial) < 10 * tolerance * final:
         raise ValueError("the current does not change at the edge")
+    if edge > end - 2 * span or abs(mean(end - 2 * span, end - span) - final) > tolerance / 2 * final:
+        raise ValueError("the current is still moving at the end of the window")
 
     # last point outside the band, and where the current enters it
     after = (t > edge) & (t <= end)

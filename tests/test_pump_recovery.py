@@ -140,3 +140,14 @@ def test_recovery_file(tmp_path):
     np.savetxt(path, np.column_stack([t, frac, current]))
     with pytest.raises(SimError):
         pump.read_recovery(path)
+
+
+def test_the_next_edge_is_left_out():
+    t, _, current = mode_run(0.05e-9, 0.05e-9)
+    # a kick 50 ps before the next edge belongs to that edge
+    kicked = np.where((t > FALL - 0.05e-9) & (t < FALL), current * 1.05, current)
+    assert pump.recovery_time(t, kicked, RISE, FALL)[0] < 1e-9
+    # one 0.3 ns before it does not
+    early = np.where((t > FALL - 0.35e-9) & (t < FALL - 0.3e-9), current * 1.05, current)
+    with pytest.raises(ValueError):
+        pump.recovery_time(t, early, RISE, FALL)
