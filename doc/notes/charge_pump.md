@@ -2,7 +2,17 @@
 
 The pump steers two always-on currents. The up source (PMOS, two devices in series) feeds vctrl while up is high and the dump node otherwise. The down sink (slvt NMOS, two devices in series) draws from vctrl while dn is high and from the dump node otherwise. A two-stage buffer holds the dump node at vctrl, so the source drains do not jump when the switches change over.
 
-The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at full scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run. Icp is about 2 I_ref in integer mode. When frac is high, a 3x segment of each source and of the replica is switched on at its gates, so Icp becomes about 8 I_ref without moving any bias node. Every source, sink and replica device has a 120 nm channel, and the amplifier and buffer input pairs are long and wide, because their threshold mismatch sets the static phase error.
+The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at full scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run. Icp is about 2 I_ref in integer mode (2.016 I_ref from the ratios, 2.05 I_ref measured at tt). Every source, the sink and the replica also hold a 3x segment on the same bias, which conducts in both modes. In integer mode each segment is parked on the dump node through a transmission gate and a park switch. When frac is high, a second gate moves it onto the steered drain, so Icp becomes about 8 I_ref. No gate on bias_p or bias_n is switched, so the current settles within 1 % in under a nanosecond after frac changes either way. Every source, sink and replica device has a 120 nm channel, and the amplifier and buffer input pairs are long and wide, because their threshold mismatch sets the static phase error.
+
+## Mode change
+
+The segment of each source and sink runs through a transmission gate to the steered drain while frac is high, and through a second gate and a park switch to the dump node while frac is low. The park switch copies the output switch at the segment's current (26 rvt PMOS fins for the up segment, 19 slvt NMOS fins for the down segment), so the segment drain sits within a few millivolts of where fractional mode puts it. The segment drains therefore barely move at a mode change, and their gate-drain capacitance does not kick bias_p or bias_n. A 1 pF capacitor on bias_p and a bias diode at 9.6 uA absorb what is left. The replica's segments are parked in the same way, so the replica follows the main branch in both modes.
+
+The matching amplifier must still move bias_n by about 3 mV between the modes near the window edges at ss, because the replica's switches drop more at four times the current. That move sets the recovery of the down current after frac falls.
+
+The gates are slvt, with 32 fins on the up side and 64 on the down side. Their drop takes headroom from the segments that the sinking offset cells, which are slices of the bare down stack, do not lose, and it must stay small for the sinking step to follow the fractional current. Each steered drain carries a small capacitor (0.5 fF up, 2.0 fF down) in place of the segment drains that loaded it in integer mode before, which holds the static error near zero.
+
+The parked segments draw their current in integer mode as well, so the pump's supply current is the same in both modes.
 
 ## Offset current
 
@@ -38,34 +48,34 @@ The logic's case table holds one code for every N and k. The codes are the neare
 
 ## Results
 
-These figures come from the transistor schematic in the pump bench, `python3 benches/pump.py --corner X`, on the present pump. The ff run used one seed at a time, as the others did. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
+These figures come from the transistor schematic in the pump bench on the present pump, run by `signoff sim signoff/annex_tile.toml pump --corner tt` at tt and by `python3 benches/pump.py --corner X` at ss and ff, one seed at a time. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
 
 | Ratio | N | k | Code | Direction | Current tt / ss / ff (uA) | Edge error tt / ss / ff (ps) |
 |---|---|---|---|---|---|---|
-| 21 | 5 | 1 | 30 | drawn out | -5.824 / -4.599 / -7.694 | -1.00 / -0.97 / -0.66 |
-| 22 | 5 | 2 | 19 | drawn out | -3.696 / -2.933 / -4.880 | -0.80 / 0.35 / -0.65 |
-| 23 | 5 | 3 | 26 | pushed in | 1.747 / 1.392 / 2.307 | 0.68 / 0.29 / 0.67 |
-| 25 | 6 | 1 | 25 | drawn out | -4.858 / -3.843 / -6.416 | -1.64 / -1.38 / -1.39 |
-| 26 | 6 | 2 | 16 | drawn out | -3.116 / -2.486 / -4.112 | -0.93 / 0.40 / -0.84 |
-| 27 | 6 | 3 | 22 | pushed in | 1.486 / 1.187 / 1.960 | 0.65 / 0.24 / 0.67 |
-| 29 | 7 | 1 | 22 | drawn out | -4.278 / -3.391 / -5.648 | 1.58 / 2.07 / 1.56 |
-| 30 | 7 | 2 | 14 | drawn out | -2.728 / -2.180 / -3.599 | 0.31 / 1.13 / 0.25 |
-| 31 | 7 | 3 | 19 | pushed in | 1.288 / 1.031 / 1.698 | 0.72 / 0.31 / 0.76 |
+| 21 | 5 | 1 | 30 | drawn out | -5.824 / -4.638 / -7.694 | -0.93 / -0.87 / -0.60 |
+| 22 | 5 | 2 | 19 | drawn out | -3.696 / -2.958 / -4.879 | -0.76 / 0.53 / -0.61 |
+| 23 | 5 | 3 | 26 | pushed in | 1.747 / 1.392 / 2.307 | 0.66 / 0.67 / 0.64 |
+| 25 | 6 | 1 | 25 | drawn out | -4.857 / -3.875 / -6.415 | -1.59 / -1.30 / -1.34 |
+| 26 | 6 | 2 | 16 | drawn out | -3.116 / -2.507 / -4.111 | -0.89 / 0.54 / -0.81 |
+| 27 | 6 | 3 | 22 | pushed in | 1.486 / 1.187 / 1.960 | 0.63 / 0.56 / 0.65 |
+| 29 | 7 | 1 | 22 | drawn out | -4.277 / -3.420 / -5.648 | 1.72 / 2.28 / 1.70 |
+| 30 | 7 | 2 | 14 | drawn out | -2.728 / -2.198 / -3.599 | 0.39 / 1.26 / 0.34 |
+| 31 | 7 | 3 | 19 | pushed in | 1.288 / 1.031 / 1.698 | 0.71 / 0.59 / 0.74 |
 
 The measured step ratios and the worst edge error of each corner are these.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Fractional current at 0.325 V (uA) (fractional_ua) | 81.6 | 64.4 | 107.7 |
-| Sinking step over fractional current, full scale, mean over the window (sink_ratio) | 0.0023763 | 0.0023744 | 0.0023789 |
-| Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.80 | 0.88 | 0.59 |
-| Pushing step over fractional current, full scale, mean over the window (push_ratio) | 0.00081801 | 0.00082022 | 0.00081965 |
-| Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.13 | 1.26 | 0.06 |
-| Sinking step of the table's codes (sink_code_ratio) | 0.0023818 | 0.0023960 | 0.0023826 |
-| Pushing step of the table's codes (push_code_ratio) | 0.00082758 | 0.00083837 | 0.00082687 |
-| Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.64 | 2.07 | 1.56 |
+| Fractional current at 0.325 V (uA) (fractional_ua) | 81.5 | 64.9 | 107.7 |
+| Sinking step over fractional current, full scale, mean over the window (sink_ratio) | 0.0023780 | 0.0023767 | 0.0023805 |
+| Its spread over 0.20 to 0.45 V (%) (sink_ratio_spread_pct) | 0.89 | 1.02 | 0.68 |
+| Pushing step over fractional current, full scale, mean over the window (push_ratio) | 0.00081891 | 0.00081565 | 0.00082034 |
+| Its spread over 0.20 to 0.45 V (%) (push_ratio_spread_pct) | 0.17 | 0.09 | 0.16 |
+| Sinking step of the table's codes (sink_code_ratio) | 0.0023835 | 0.0023984 | 0.0023842 |
+| Pushing step of the table's codes (push_code_ratio) | 0.00082849 | 0.00083373 | 0.00082758 |
+| Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.72 | 2.28 | 1.70 |
 
-The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over 2 ns around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. The nominal run holds whole 8 ns periods, for the ripple. In the seed runs the three uncompared reference edges of each period come 2, 3 and 4 ns after the compared one, which is all that the counters need, so the compared edges are 5 ns apart. vctrl starts at 0.325 V on both filter capacitors. The offset code is 0, which leaks no more than any other code in integer mode. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
+The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over a window around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. The nominal run holds whole 8 ns periods, for the ripple, and its windows run from 0.4 ns before to 1.6 ns after the compared edge. In the seed runs the windows run from 0.1 ns before to 0.6 ns after it, and the three uncompared reference edges of each period follow 0.1 ns after the window, 0.5 ns apart, so the compared edges are 2.2 ns apart and a seed's run is 3.8 ns long. vctrl starts at 0.325 V on both filter capacitors. The offset code is 0, which leaks no more than any other code in integer mode. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
 
 The same deck in fractional mode (int_mode low, the counters held by start_n, offset code 0) compares two successive reference edges, fb 8 ps early and then 8 ps late. The skew at which the net charge is zero is the shift that equal up and down pulses alone give the fractional pattern, and so the zero-accumulator edge (pair_edge_error_ps, positive late). The worst code's edge error with that shift added is offset_pair_edge_error_ps.
 
@@ -73,32 +83,42 @@ The reference spur comes from the nominal run. The two vctrl waveforms, each one
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Static error without mismatch (ps) (static_error_nominal_ps) | -0.093 | -0.570 | -0.217 |
-| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.98 | 16.61 | 27.19 |
-| Share of leakage (ps) (leakage_error_ps) | -0.0015 | -0.0053 | 0.0063 |
-| Mean over 30 seeds (ps) (static_error_mean_ps) | 0.73 | 0.40 | 0.42 |
-| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.34 | 2.72 | 2.03 |
-| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 4.74 | 5.58 | 3.64 |
-| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 7.75 | 8.57 | 6.52 |
-| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 1.21 | 1.48 | 0.79 |
-| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 81.09 | 64.75 | 106.51 |
-| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 2.78 | 3.55 | 2.35 |
-| Band of the 4.0 GHz channel (spur_band) | 12 | 15 | 9 |
-| Its lock point (V) (spur_vctrl_v) | 0.387 | 0.411 | 0.270 |
-| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.81 | 2.19 | 2.76 |
-| Ring input current (nA) (ring_input_na) | 0.0031 | 0.00077 | 0.0022 |
-| Ripple at 125 MHz (uV) (ripple_uv) | 6.30 | 6.05 | 7.66 |
-| Reference spur (dBc), stretch -35 (spur_dbc) | -83.0 | -85.5 | -81.5 |
-| CPU minutes of the bench (cpu_minutes) | 18.5 | 15.1 | 27.0 |
+| Static error without mismatch (ps) (static_error_nominal_ps) | -0.159 | -0.044 | -0.501 |
+| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.52 | 16.57 | 26.93 |
+| Share of leakage (ps) (leakage_error_ps) | -0.0041 | -0.0036 | 0.0026 |
+| Mean over 30 seeds (ps) (static_error_mean_ps) | -0.39 | 0.15 | -0.61 |
+| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.60 | 3.66 | 2.35 |
+| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 5.42 | 7.07 | 4.99 |
+| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.19 | 11.13 | 7.65 |
+| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 1.67 | 1.27 | 1.37 |
+| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 71.34 | 59.48 | 94.71 |
+| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 3.39 | 3.54 | 3.07 |
+| Band of the 4.0 GHz channel (spur_band) | 12 | 14 | 8 |
+| Its lock point (V) (spur_vctrl_v) | 0.239 | 0.337 | 0.239 |
+| Kvco there (GHz/V) (kvco_ghz_per_v) | 2.68 | 2.44 | 2.61 |
+| Ring input current (nA) (ring_input_na) | 0.0094 | 0.0033 | 0.0070 |
+| Ripple at 125 MHz (uV) (ripple_uv) | 7.26 | 6.23 | 6.96 |
+| Reference spur (dBc), stretch -35 (spur_dbc) | -82.2 | -84.3 | -82.8 |
+| CPU minutes of the bench (cpu_minutes) | 11.0 | 10.8 | 12.2 |
+| Wall minutes of the bench | 11.7 | 11.5 | 13.1 |
+
+The recovery runs hold vctrl at 0.20, 0.325 and 0.45 V with up and dn both on, so that the dump node carries no net current, and drive frac through a kit inverter, high from 2 ns and low again 12 ns later. The up and down currents are the channel currents of the two output switches. A recovery is the time from frac's crossing of half supply until a current stays within 1 % of its mean over the last nanosecond before the next edge. The 0.1 ns before that edge is left out, because the next edge already couples in there. The figure is the latest over both currents and the three points.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| After frac rises (ns) (recovery_rise_ns) | 0.41 | 0.47 | 0.38 |
+| After frac falls (ns) (recovery_fall_ns) | 0.80 | 0.80 | 0.85 |
+| The later of the two (ns), limit 1 (recovery_ns) | 0.80 | 0.80 | 0.85 |
+| Fractional over integer current, least and most over the three points (mode_ratio_min, mode_ratio_max) | 3.952 and 3.966 | 3.842 and 3.944 | 3.971 and 3.973 |
 
 The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for the paths, 4 ps for leakage at 105 C and 2.3 times a random sigma of 2.8 ps (the pump 2.4, the paths 1 and the detector 1 ps, summed as squares), against the specification's 15 ps. The nominal runs carry the systematic errors of the pump, the paths and the detector together.
 
 | Item | Budget (ps) | tt | ss | ff |
 |---|---|---|---|---|
-| Systematic, nominal run | 1.6 | -0.093 | -0.570 | -0.217 |
-| Leakage | 4 | -0.0015 | -0.0053 | 0.0063 |
-| Sigma over 30 seeds | 2.8 | 2.34 | 2.72 | 2.03 |
-| Worst of 30 seeds | 15 | 4.74 | 5.58 | 3.64 |
+| Systematic, nominal run | 1.6 | -0.159 | -0.044 | -0.501 |
+| Leakage | 4 | -0.0041 | -0.0036 | 0.0026 |
+| Sigma over 30 seeds | 2.8 | 2.60 | 3.66 | 2.35 |
+| Worst of 30 seeds | 15 | 5.42 | 7.07 | 4.99 |
 
 Split runs at tt on the pump before the amplifier and leakage changes of the design notes below, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), gave each block's share of the random part. They were not run again.
 
@@ -110,26 +130,26 @@ Split runs at tt on the pump before the amplifier and leakage changes of the des
 
 The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole run of that pump. Ten seeds give a sigma to within about 25 %, and the filter's switches carry mismatch only in the whole run.
 
-Some decks find no operating point. The bench then tries, in turn, shunts of 100 and 10 Gohm on every node and then reltol 1e-3, and the design notes below give what each costs in accuracy. At tt every run converged with the first setting. At ss seeds 11 and 16 needed 100 Gohm. At ff the nominal deck, the fractional pair run and 11 seeds converged with the first setting, 2 seeds with 100 Gohm, 11 with 10 Gohm and 6 with reltol 1e-3, so 42 operating points failed before a setting held.
+Some decks find no operating point. The nominal and fractional pair decks start at a shunt of 1 Tohm on every node and the seeds at 10 Gohm, and a deck that fails tries the next setting in turn (100 Gohm, 10 Gohm, then reltol 1e-3 with 1 Tohm and with 10 Gohm). The design notes below give what each costs in accuracy. In the runs above the nominal and pair decks converged with the first setting at every corner. One seed at tt and 9 seeds at ff needed reltol 1e-3, and every seed at ss converged at 10 Gohm.
 
 The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula, and the pulse charges from its pulse deck (`python3 benches/ngrun.py benches/charge_pump_pulse_tb.sp X`), where kit inverters drive the switches with 50 ps pulses, both on the present pump. With the detector's own edges the fractional pair leaves the edge late (pair_edge_error_ps above), while the pulse deck's charge has the other sign, so the pulse deck cannot stand in for the pump bench there.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Up current, integer mode, 0.325 V (uA) (iup_int_0325_ua) | 20.46 | 16.12 | 27.01 |
-| Up current, integer mode, 0.14 V (uA) (iup_int_014_ua) | 20.56 | 16.31 | 27.08 |
-| Up current, integer mode, 0.52 V (uA) (iup_int_052_ua) | 19.51 | 14.13 | 26.24 |
-| Up current, fractional mode, 0.325 V (uA) (iup_frac_0325_ua) | 81.25 | 63.54 | 107.4 |
-| Largest up and down difference, integer mode, 0.14 to 0.52 V (%) (mismatch_int_pct) | 0.078 | 0.417 | 0.029 |
-| Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.083 | 0.327 | 0.025 |
-| Code 29 drawn out, 0.325 V (uA) (ioff_out29_ua) | 5.608 | 4.390 | 7.415 |
+| Up current, integer mode, 0.325 V (uA) (iup_int_0325_ua) | 20.47 | 16.26 | 27.01 |
+| Up current, integer mode, 0.14 V (uA) (iup_int_014_ua) | 20.56 | 16.44 | 27.09 |
+| Up current, integer mode, 0.52 V (uA) (iup_int_052_ua) | 19.51 | 14.23 | 26.24 |
+| Up current, fractional mode, 0.325 V (uA) (iup_frac_0325_ua) | 81.20 | 64.02 | 107.31 |
+| Largest up and down difference, integer mode, 0.14 to 0.52 V (%) (mismatch_int_pct) | 0.060 | 0.257 | 0.029 |
+| Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.101 | 0.220 | 0.030 |
+| Code 29 drawn out, 0.325 V (uA) (ioff_out29_ua) | 5.607 | 4.427 | 7.414 |
 | Code 29 pushed in, 0.325 V (uA) (ioff_in29_ua) | 1.933 | 1.523 | 2.558 |
-| Current into vctrl at rest, integer mode, code 0 (uA) (ioff_int0_ua) | 4.3e-06 | 6.9e-06 | -9.6e-07 |
-| The same with sinking code 30 at 0.14, 0.325 and 0.52 V (nA) (ileak_int_sink30_014_na, ileak_int_sink30_na, ileak_int_sink30_052_na) | 0.013, 0.0045, -0.059 | -0.026, 0.0069, -0.021 | 0.014, -0.0009, -0.085 |
-| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.0072 | -0.0142 | 0.0023 |
-| The same in fractional mode (fC) (qnet_frac_fc) | 0.0759 | 0.1072 | 0.1182 |
-| Supply current at rest, integer mode (uA) (supply_int_ua) | 92.84 | 72.81 | 123.0 |
-| Supply current at rest, fractional mode (uA) (supply_frac_ua) | 214.6 | 168.0 | 283.9 |
+| Current into vctrl at rest, integer mode, code 0 (uA) (ioff_int0_ua) | 4.5e-06 | 7e-06 | -1.1e-06 |
+| The same with sinking code 30 at 0.14, 0.325 and 0.52 V (nA) (ileak_int_sink30_014_na, ileak_int_sink30_na, ileak_int_sink30_052_na) | 0.013, 0.0043, -0.06 | -0.0034, 0.007, -0.026 | 0.014, -0.001, -0.085 |
+| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.0065 | -0.0241 | 0.0060 |
+| The same in fractional mode (fC) (qnet_frac_fc) | 0.1790 | 0.2405 | 0.1745 |
+| Supply current at rest, integer mode (uA) (supply_int_ua) | 221.9 | 175.3 | 293.6 |
+| Supply current at rest, fractional mode (uA) (supply_frac_ua) | 221.8 | 175.2 | 293.4 |
 
 ## Design notes
 
@@ -209,19 +229,39 @@ The seeds were started from the nominal deck's operating point. A short transien
 
 The seed decks were run with the KLU solver in place of the default sparse one, which is about three times faster on the monitor bench's decks. On the present pump at tt seed 1 took 31.6 CPU s against 30.4 s and seed 2 29.7 s against 33.4 s, and the static errors moved by 0.013 and 0.004 ps. At ff seed 3 took 54.8 CPU s against 69.9 s, but its static error moved from 2.46 to 2.62 ps, because the two solvers failed different settings first. The gain at tt is nil and the ff result depends on the solver, so KLU was not kept.
 
+### Mode change
+
+The first pump switched its 3x segments at their gates. In integer mode the segment gates (504 and 1260 fins with the replica) sat at the rails, and when frac rose they were tied onto bias_p and bias_n, which jumped by 0.13 and -0.10 V. A first form of the recovery runs on that pump, with up alone on and 25 ns between the edges at ss and 0.325 V, gave an up current of 6.7 uA 0.1 ns after frac rose, 51 uA after 8 ns and 64.1 uA after 24 ns, still creeping toward its final value. Every request therefore started acquisition at a fraction of its loop gain. This was the first recorded attempt on the mode change.
+
+In the second attempt the segments always conducted, and frac moved each one between the steered drain and the dump node through transmission gates of 8 lvt fins. The segment drains then sat about 70 mV lower in integer mode than in fractional mode, and that step coupled through the gate-drain capacitance of the 126-fin devices onto bias_p. bias_p moved by 5 mV and came back with the time constant of its 2.4 uA diode, about 5 ns, so the currents took 5.5 ns to settle after frac rose and 8.9 ns after it fell at ss. These runs held up alone and then dn alone on, and the current of the other side then pulled the dump node 0.3 V away from vctrl. The recovery runs now hold both switches on, which keeps the dump node at vctrl, and take each current from its output switch.
+
+In the third attempt a park switch at the output switch's current density went in series with each parked segment, and the gates grew to 16 fins. The segment drains then moved by under 5 mV. With the bias diode at four times its current and 1 pF on bias_p, the recovery was 0.33, 0.65 and 0.16 ns at tt, ss and ff. An amplifier tail of 16 or 24 fins in place of 8 changed the ss figure by under 0.05 ns, so the tail was kept. The pump bench then gave an offset edge error of 3.18 ps at ss (ratio 29 at 0.20 V), because the 16-fin lvt gates dropped about 35 mV at ss and took headroom from the down segments that the sinking cells do not lose. The sinking step over the fractional current spread 1.63 % over the window, against 0.88 % on the first pump. The gates are now slvt, 32 fins on the up side and 64 on the down side, which gives 2.28 ps and 1.02 % at ss.
+
+The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain.
+
+### Current ratio of the two modes
+
+On the old pump the fractional current was 3.89 times the integer current at tt (81.6 uA in the offset sweep against 20.98 uA from the integer charge slope), not the 4 that the fins give, because the switches drop more at four times the current. In fractional mode the filter's resistor falls to a quarter and the reference runs four times faster, so with a ratio of 4 the crossover, the zero and the pole all move up by four and both modes keep one phase margin. At 3.89 the fractional crossover sits 2.8 % lower against its zero and pole, near the top of the phase curve, where that costs about 0.01 degree for a 63-degree loop. The margin entry gave 59.74 and 59.63 degrees at tt (fractional and integer) on that pump. The present pump's ratio is 3.95 to 3.97 at tt over the window (3.97 at ff, 3.84 to 3.94 at ss), and `signoff sim signoff/annex_tile.toml margin --corner tt` gives 59.77 and 59.68 degrees, with 20.55 and 81.51 uA from the characteriser's DC sweeps. Note that the fractional charge slope of the pair run (icp_frac_ua) is 12 % below the DC current at tt on the present pump, where it was within 1 % on the old one. It was not traced, and the margin entry does not see it.
+
+### Bench time, fifth attempt
+
+The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt this moved the static errors by -0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 74 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again. This is the fifth recorded attempt on the bench's time.
+
 ## Limits
 
-Equal up and down pulses in fractional mode put the zero-accumulator edge 1.21, 1.48 and 0.79 ps late at tt, ss and ff, on top of the codes' own edge errors. The worst channel, ratio 29, then sits 2.78 and 3.55 ps late at tt and ss (2.35 ps at ff), against the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The sinking step is 4.75 ps of edge, so the codes cannot take the shift without breaking the offset row for the codes alone. Either the shift must fall under about 0.4 ps at ss, or the sinking DAC needs a finer step. Six magnitude bits would halve the step, at the cost of a seventh offset line from the logic, a 32-fin slice in the pump and a wider case table.
+Equal up and down pulses in fractional mode put the zero-accumulator edge 1.67, 1.27 and 1.37 ps late at tt, ss and ff, on top of the codes' own edge errors. The worst channel, ratio 29, then sits 3.39, 3.54 and 3.07 ps late at tt, ss and ff, against the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The sinking step is 4.75 ps of edge, so the codes cannot take the shift without breaking the offset row for the codes alone. Either the shift must fall under about 0.4 ps at ss, or the sinking DAC needs a finer step. Six magnitude bits would halve the step, at the cost of a seventh offset line from the logic, a 32-fin slice in the pump and a wider case table.
 
-The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (worst 2.20 ps, ratio 25 at 0.665 V and 0 C). Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
+The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (2.14 ps at 0.665 V and 0 C and 2.45 ps with passives at 0.8, both at ss). Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
 
-At ss the sigma of the static error over 30 seeds is 2.72 ps, just under the 2.8 ps of its budget (2.81 ps before the switch and tail changes). The worst seed, 5.58 ps, is well inside the specification's 15 ps.
+At ss the sigma of the static error over 30 seeds is 3.66 ps, over the 2.8 ps of its budget (2.72 ps before the segments were parked, on other draws, since the added devices shift every later draw). The worst seed, 7.07 ps, and the mean plus 3 sigma, 11.13 ps, are inside the specification's 15 ps. The cause was not traced. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV), and the larger loads on the steered drains, which turn that offset into charge, are the likely part.
 
-The bench took 18.5, 15.1 and 27.0 CPU minutes at tt, ss and ff with the present pump (23.7, 15.4 and 27.4 minutes of wall time), against the 6 minutes planned. The seeds took 930, 747 and 1479 CPU s of it. These runs shared the machine with about 16 other jobs on 8 cores, and the same decks took about half as long on a lighter load (9.5, 9.2 and 21.0 CPU minutes on the pump before the switch change), so the CPU time here follows the load as much as the bench. None of the four recorded attempts on the bench's time reached the plan.
+The bench took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff with the present pump (11.7, 11.5 and 13.1 minutes of wall time) on a machine with a load average of 8 to 11, against the 10 minutes aimed at. The 30 seeds take most of it, about 16 CPU s each. None of the five recorded attempts on the bench's time reached the aim.
 
-The wider switches raise the ripple at 125 MHz from about 1.8 to 6 to 8 uV, and the reference spur from -94.1 to -83.0 dBc at tt, still far under the stretch row. The push mirror's series switch was sized to drop like the 25-fin up switch. With the 35-fin up switch the pushing step of full scale now spreads 1.26 % over the window at ss (0.12 % before), which the code rule does not use, and the pushing codes stay within 0.8 ps at every corner.
+The wider switches raise the ripple at 125 MHz from about 1.8 to 6 to 8 uV, and the reference spur from -94.1 to -82.2 dBc at tt (present pump), still far under the stretch row. The push mirror's series switch was sized to drop like the 25-fin up switch. With the 35-fin up switch the pushing step of full scale now spreads 1.26 % over the window at ss (0.12 % before), which the code rule does not use, and the pushing codes stay within 0.8 ps at every corner.
 
-The larger gates on bias_p, bias_n and the extra-segment gate lines slow the gate switches that change the pump between 1x and 4x. The segment switches were widened from 2 to 8 fins, but the mode switch has not been run in the transistor loop with this pump.
+The down current sets the recovery after frac falls, 0.80, 0.80 and 0.85 ns at tt, ss and ff against 1 ns, because the matching amplifier must move bias_n by a few millivolts and the down gates inject charge into the steered drain. The mode change has not been run in the transistor loop with this pump, and the model does not take the recovery in.
+
+The parked segments draw their current in integer mode too, so the pump's supply current at rest is the same in both modes, 221.9 uA at tt with the reference and drivers, where integer mode drew 92.8 uA before.
 
 The matching amplifier and the dump buffer slew at 25 to 40 mV/ns. This was seen in a 0.38 V step of vctrl run outside the benches, which took over 10 ns to recover at ss. Ramps of the loop and single fractional kicks are far smaller. The longer amplifier pair was not checked for slewing.
 
