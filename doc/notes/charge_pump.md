@@ -2,7 +2,7 @@
 
 The pump steers two always-on currents. The up source (PMOS, two devices in series) feeds vctrl while up is high and the dump node otherwise. The down sink (slvt NMOS, two devices in series) draws from vctrl while dn is high and from the dump node otherwise. A two-stage buffer holds the dump node at vctrl, so the source drains do not jump when the switches change over.
 
-The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at full scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run. Icp is about 2 I_ref in integer mode (2.016 I_ref from the ratios, 2.05 I_ref measured at tt). Every source, the sink and the replica also hold a 3x segment on the same bias, which conducts in both modes. In integer mode each segment is parked on the dump node through a transmission gate and a park switch. When frac is high, a second gate moves it onto the steered drain, so Icp becomes about 8 I_ref. No gate on bias_p or bias_n is switched, so the current settles within 1 % in under a nanosecond after frac changes either way. Every source, sink and replica device has a 120 nm channel, and the amplifier and buffer input pairs are long and wide, because their threshold mismatch sets the static phase error.
+The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases the up source through a PMOS diode. The down sink is not a plain mirror. A replica branch at full scale carries the same stacks and switch drops, and an amplifier sets bias_n so that the replica midpoint equals vctrl. The down sink then equals the up source at whatever vctrl you run. Icp is about 2 I_ref in integer mode (2.016 I_ref from the ratios, 2.05 I_ref measured at tt). The up source, the down sink and both halves of the replica also hold a 3x segment each on the same bias, which conducts in both modes. In integer mode each segment is parked on the dump node through a transmission gate and a park switch. When frac is high, a second gate moves it onto the steered drain, so Icp becomes about 8 I_ref. No gate on bias_p or bias_n is switched, so the current settles within 1 % in under a nanosecond after frac changes either way. Every source, sink and replica device has a 120 nm channel, and the amplifier and buffer input pairs are long and wide, because their threshold mismatch sets the static phase error.
 
 ## Mode change
 
@@ -153,7 +153,7 @@ The static currents below come from the pump's own bench deck (`python3 benches/
 
 ## Design notes
 
-The first bias path used a single long device to mirror the reference stack into the PMOS diode. Its drain sits 0.15 V above the stack, and Icp came out 23 % high at ss. The mirror is now a stack like the reference, and the ratios are set below 2 I_ref to absorb the remaining drain-voltage error.
+The first bias path used a single long device to mirror the reference stack into the PMOS diode. Its drain sits 0.15 V above the stack, and Icp came out 23 % high at ss. The mirror is now a stack like the reference. Its netlist comment said that the ratios give 1.92 I_ref, but they give 2.016 I_ref (12/50 of I_ref into a 5-fin diode copied by 42 fins, now 48/50 into 20 fins), and the pump's static deck measures 2.05 I_ref at 0.325 V and tt.
 
 The first dump buffer was a single-stage amplifier. Its input pair saw very different drain voltages, and the dump node sat up to 14 mV below vctrl. Every pulse then moved that step of charge on the source drains into vctrl. A second stage now lets both input devices sit at the same drain voltage.
 
