@@ -241,7 +241,7 @@ The same change moved the static error without mismatch from 0.00 to -1.52 ps at
 
 ### Current ratio of the two modes
 
-On the old pump the fractional current was 3.89 times the integer current at tt (81.6 uA in the offset sweep against 20.98 uA from the integer charge slope), not the 4 that the fins give, because the switches drop more at four times the current. In fractional mode the filter's resistor falls to a quarter and the reference runs four times faster, so with a ratio of 4 the crossover, the zero and the pole all move up by four and both modes keep one phase margin. At 3.89 the fractional crossover sits 2.8 % lower against its zero and pole, near the top of the phase curve, where that costs about 0.01 degree for a 63-degree loop. The margin entry gave 59.74 and 59.63 degrees at tt (fractional and integer) on that pump. The present pump's ratio is 3.95 to 3.97 at tt over the window (3.97 at ff, 3.84 to 3.94 at ss), and `signoff sim signoff/annex_tile.toml margin --corner tt` gives 59.77 and 59.68 degrees, with 20.55 and 81.51 uA from the characteriser's DC sweeps. Note that the fractional charge slope of the pair run (icp_frac_ua) is 12 % below the DC current at tt on the present pump, where it was within 1 % on the old one. It was not traced, and the margin entry does not see it.
+On the old pump the fractional current was 3.89 times the integer current at tt (81.6 uA in the offset sweep against 20.98 uA from the integer charge slope), not the 4 that the fins give, because the switches drop more at four times the current. In fractional mode the filter's resistor falls to a quarter and the reference runs four times faster, so with a ratio of 4 the crossover, the zero and the pole all move up by four and both modes keep one phase margin. At 3.89 the fractional crossover sits 2.8 % lower against its zero and pole, near the top of the phase curve, where that costs about 0.01 degree for a 63-degree loop. The margin entry gave 59.74 and 59.63 degrees at tt (fractional and integer) on that pump. The present pump's ratio is 3.95 to 3.97 at tt over the window (3.97 at ff, 3.84 to 3.94 at ss), and `signoff sim signoff/annex_tile.toml margin --corner tt` gives 59.77 and 59.68 degrees, with 20.55 and 81.51 uA from the characteriser's DC sweeps. Note that the fractional charge slope of the pair run (icp_frac_ua) is 12 % below the DC current at tt on the present pump, where it was within 1 % on the old one, and the margin entry does not see it. The pair deck alone at tt gave 80.25 uA with the segments wired straight to the steered drains and no gates, 74.67 uA with 32-fin down gates and 71.34 uA with the present 64-fin ones, so the gates' capacitance on the segment drains sets it. The loop's fractional gain for small phase errors is lower by that much.
 
 ### Bench time, fifth attempt
 
@@ -253,13 +253,13 @@ Equal up and down pulses in fractional mode put the zero-accumulator edge 1.67, 
 
 The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (2.14 ps at 0.665 V and 0 C and 2.45 ps with passives at 0.8, both at ss). Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
 
-At ss the sigma of the static error over 30 seeds is 3.66 ps, over the 2.8 ps of its budget (2.72 ps before the segments were parked, on other draws, since the added devices shift every later draw). The worst seed, 7.07 ps, and the mean plus 3 sigma, 11.13 ps, are inside the specification's 15 ps. The cause was not traced. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV), and the larger loads on the steered drains, which turn that offset into charge, are the likely part.
+At ss the sigma of the static error over 30 seeds is 3.66 ps, over the 2.8 ps of its budget (2.72 ps before the segments were parked, on other draws, since the added devices shift every later draw). The worst seed, 7.07 ps, and the mean plus 3 sigma, 11.13 ps, are inside the specification's 15 ps. Split runs at ss with mismatch in the pump alone and seeds 1 to 10 (`python3 benches/pump.py --corner ss --mismatch charge_pump --seeds 10`) gave a sigma of 1.98 ps on the present pump and 1.48 ps on the pump before the segments were parked, run through the same bench. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV). Every pulse moves the steered drains by that offset, and the 64-fin down gates and the 2 fF capacitor about double the load there, so they are the likely cause. It was not traced further.
 
 The bench took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff with the present pump (11.7, 11.5 and 13.1 minutes of wall time) on a machine with a load average of 8 to 11, against the 10 minutes aimed at. The 30 seeds take most of it, about 16 CPU s each. None of the five recorded attempts on the bench's time reached the aim.
 
 The wider switches raise the ripple at 125 MHz from about 1.8 to 6 to 8 uV, and the reference spur from -94.1 to -82.2 dBc at tt (present pump), still far under the stretch row. The push mirror's series switch was sized to drop like the 25-fin up switch. With the 35-fin up switch the pushing step of full scale now spreads 1.26 % over the window at ss (0.12 % before), which the code rule does not use, and the pushing codes stay within 0.8 ps at every corner.
 
-The down current sets the recovery after frac falls, 0.80, 0.80 and 0.85 ns at tt, ss and ff against 1 ns, because the matching amplifier must move bias_n by a few millivolts and the down gates inject charge into the steered drain. The mode change has not been run in the transistor loop with this pump, and the model does not take the recovery in.
+The down current sets the recovery after frac falls, 0.80, 0.80 and 0.85 ns at tt, ss and ff against 1 ns, because the matching amplifier must move bias_n by a few millivolts and the down gates inject charge into the steered drain. The same gates load the segment drains, so short fractional pulses carry 12 % less charge for each picosecond of phase error than the DC current gives at tt (71.3 against 81.5 uA). The mode change has not been run in the transistor loop with this pump, and the model does not take the recovery in.
 
 The parked segments draw their current in integer mode too, so the pump's supply current at rest is the same in both modes, 221.9 uA at tt with the reference and drivers, where integer mode drew 92.8 uA before.
 
