@@ -237,7 +237,7 @@ In the second attempt the segments always conducted, and frac moved each one bet
 
 In the third attempt a park switch at the output switch's current density went in series with each parked segment, and the gates grew to 16 fins. The segment drains then moved by under 5 mV. With the bias diode at four times its current and 1 pF on bias_p, the recovery was 0.33, 0.65 and 0.16 ns at tt, ss and ff. An amplifier tail of 16 or 24 fins in place of 8 changed the ss figure by under 0.05 ns, so the tail was kept. The pump bench then gave an offset edge error of 3.18 ps at ss (ratio 29 at 0.20 V), because the 16-fin lvt gates dropped about 35 mV at ss and took headroom from the down segments that the sinking cells do not lose. The sinking step over the fractional current spread 1.63 % over the window, against 0.88 % on the first pump. The gates are now slvt, 32 fins on the up side and 64 on the down side, which gives 2.28 ps and 1.02 % at ss.
 
-The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain.
+The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain. Single switches in place of the gates (PMOS on the up side, NMOS on the down side), which halve their load, gave a fractional charge slope of 77.2 uA and a pair shift of 1.28 ps at tt, and 2.27 ps of offset edge error at ss. The down current then took 1.21 ns to recover at ss after frac fell, dipping 8 % for about a nanosecond at every point of the window, most likely because no PMOS cancels the NMOS switches' channel charge, so the complementary gates were kept.
 
 ### Current ratio of the two modes
 
