@@ -235,9 +235,9 @@ The first pump switched its 3x segments at their gates. In integer mode the segm
 
 In the second attempt the segments always conducted, and frac moved each one between the steered drain and the dump node through transmission gates of 8 lvt fins. The segment drains then sat about 70 mV lower in integer mode than in fractional mode, and that step coupled through the gate-drain capacitance of the 126-fin devices onto bias_p. bias_p moved by 5 mV and came back with the time constant of its 2.4 uA diode, about 5 ns, so the currents took 5.5 ns to settle after frac rose and 8.9 ns after it fell at ss. These runs held up alone and then dn alone on, and the current of the other side then pulled the dump node 0.3 V away from vctrl. The recovery runs now hold both switches on, which keeps the dump node at vctrl, and take each current from its output switch.
 
-In the third attempt a park switch at the output switch's current density went in series with each parked segment, and the gates grew to 16 fins. The segment drains then moved by under 5 mV. With the bias diode at four times its current and 1 pF on bias_p, the recovery was 0.33, 0.65 and 0.16 ns at tt, ss and ff. An amplifier tail of 16 or 24 fins in place of 8 changed the ss figure by under 0.05 ns, so the tail was kept. The pump bench then gave an offset edge error of 3.18 ps at ss (ratio 29 at 0.20 V), because the 16-fin lvt gates dropped about 35 mV at ss and took headroom from the down segments that the sinking cells do not lose. The sinking step over the fractional current spread 1.63 % over the window, against 0.88 % on the first pump. The gates are now slvt, 32 fins on the up side and 64 on the down side, which gives 2.28 ps and 1.02 % at ss.
+In the third attempt a park switch at the output switch's current density went in series with each parked segment, and the gates grew to 16 fins. The segment drains then moved by under 5 mV. With the bias diode at four times its current and 1 pF on bias_p, the recovery was 0.33, 0.65 and 0.16 ns at tt, ss and ff. The pump bench then gave an offset edge error of 3.18 ps at ss (ratio 29 at 0.20 V), because the 16-fin lvt gates dropped about 35 mV at ss and took headroom from the down segments that the sinking cells do not lose. The sinking step over the fractional current spread 1.63 % over the window, against 0.88 % on the first pump. The gates are now slvt, 32 fins on the up side and 64 on the down side, which gives 2.28 ps and 1.02 % at ss.
 
-The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain. Single switches in place of the gates (PMOS on the up side, NMOS on the down side), which halve their load, gave a fractional charge slope of 77.2 uA and a pair shift of 1.28 ps at tt, and 2.27 ps of offset edge error at ss. The down current then took 1.21 ns to recover at ss after frac fell, dipping 8 % for about a nanosecond at every point of the window, most likely because no PMOS cancels the NMOS switches' channel charge, so the complementary gates were kept.
+The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain. An amplifier tail of 16 fins in place of 8 moved the ss figure from 0.80 to 0.76 ns with the present gates, so the tail was kept. Single switches in place of the gates (PMOS on the up side, NMOS on the down side), which halve their load, gave a fractional charge slope of 77.2 uA and a pair shift of 1.28 ps at tt, and 2.27 ps of offset edge error at ss. The down current then took 1.21 ns to recover at ss after frac fell, dipping 8 % for about a nanosecond at every point of the window, most likely because no PMOS cancels the NMOS switches' channel charge, so the complementary gates were kept.
 
 ### Current ratio of the two modes
 
@@ -245,7 +245,7 @@ On the old pump the fractional current was 3.89 times the integer current at tt 
 
 ### Bench time, fifth attempt
 
-The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt this moved the static errors by -0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 74 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again. This is the fifth recorded attempt on the bench's time.
+The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt, on the pump of the third attempt above, this moved the static errors by 0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 86 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again. Leaving fb's uncompared edges without the skew, so that they coincide with ref's, saved about 6 % of a seed's time and moved seed 2 at tt by 0.087 ps, so it was not kept. This is the fifth recorded attempt on the bench's time.
 
 ## Limits
 
