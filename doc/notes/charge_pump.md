@@ -245,7 +245,7 @@ On the old pump the fractional current was 3.89 times the integer current at tt 
 
 ### Bench time, fifth attempt
 
-The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt, on the pump of the third attempt above, this moved the static errors by 0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 86 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again. Leaving fb's uncompared edges without the skew, so that they coincide with ref's, saved about 6 % of a seed's time and moved seed 2 at tt by 0.087 ps, so it was not kept. This is the fifth recorded attempt on the bench's time.
+The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt, on the pump of the third attempt above, this moved the static errors by 0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 86 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again in that form. A nodeset of every node from the seed deck without mismatch, run for 2 ps, cut a converging operating point from 1.8 to 0.1 CPU s, but seed 1 at tt then failed at 10 Gohm, where it had converged without it, and seeds 2 and 3 at ff still failed every setting at reltol 1e-4, so it was not kept either. Leaving fb's uncompared edges without the skew, so that they coincide with ref's, saved about 6 % of a seed's time and moved seed 2 at tt by 0.087 ps, so it was not kept. This is the fifth recorded attempt on the bench's time.
 
 ## Limits
 
