@@ -14,6 +14,10 @@ export SYNTH_HDL_FRONTEND = slang
 # Synthesis and repair may pick LVT cells, which the slow corner needs at 2000 ps.
 export ASAP7_USE_VT = RVT LVT
 
+# The kit's adder cells (FAx1, HAxp5) come in one weak size that no repair can change, and mapped
+# to them the adder chains missed the slow corner by 1 ns after synthesis. ABC maps them instead.
+export ADDER_MAP_FILE =
+
 # corners
 # Synthesis maps to the slow library, and every repair step sees both corners.
 export CORNER           = WC

@@ -19,6 +19,9 @@ STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 # Each corner is timed in its own session, so no clock latency mixes the two.
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 
+# A synthesised netlist that misses a clock by more than this share of its period stops the flow.
+EARLY_STOP_SHARE = 0.25
+
 
 class FlowError(RuntimeError):
     pass
@@ -125,45 +128,106 @@ def time_unit_ps(text):
     return {"ps": 1.0, "ns": 1000.0}[found[0][1]]
 
 
-def worst_slacks(text):
-    """Worst setup and hold slack in ps from OpenSTA report_checks paths"""
+def timing_paths(text):
+    """Path group, type (max or min) and slack in ps of each OpenSTA report_checks path"""
     scale = time_unit_ps(text)
-    worst = {"max": None, "min": None}
-    paths = re.split(r"^Startpoint: ", text, flags=re.M)[1:]
-    for path in paths:
+    found = []
+    for path in re.split(r"^Startpoint: ", text, flags=re.M)[1:]:
+        group = re.findall(r"^Path Group: (\S+)\s*$", path, re.M)
         kind = re.findall(r"^Path Type: (max|min)\s*$", path, re.M)
         slack = re.findall(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$", path, re.M)
-        if len(kind) != 1 or len(slack) != 1:
-            raise ValueError("a timing path without exactly one type and one slack")
+        if len(group) != 1 or len(kind) != 1 or len(slack) != 1:
+            raise ValueError("a timing path without exactly one group, one type and one slack")
         value = float(slack[0][0]) * scale
         if (value < 0) != (slack[0][1] == "VIOLATED"):
             raise ValueError(f"slack {slack[0][0]} is marked {slack[0][1]}")
-        if worst[kind[0]] is None or value < worst[kind[0]]:
-            worst[kind[0]] = value
+        found.append((group[0], kind[0], value))
+    return found
+
+
+def worst_slacks(text):
+    """Worst setup and hold slack in ps from OpenSTA report_checks paths"""
+    worst = {"max": None, "min": None}
+    for _, kind, value in timing_paths(text):
+        if worst[kind] is None or value < worst[kind]:
+            worst[kind] = value
     for kind, name in (("max", "setup"), ("min", "hold")):
         if worst[kind] is None:
             raise ValueError(f"the timing report has no {name} path")
     return worst["max"], worst["min"]
 
 
-def time_corner(work, corner, libraries):
-    final = design_folder(work, "results")
-    odb, spef = final / "6_final.odb", final / "6_final.spef"
-    for path in (odb, spef):
+def clock_periods(text):
+    """Period in ps of each clock in OpenSTA report_clock_properties lines"""
+    scale = time_unit_ps(text)
+    number = r"[ \t]+-?\d+(?:\.\d+)?"
+    table = re.search(rf"^Clock[ \t]+Period[ \t]+Waveform[ \t]*\n-+[ \t]*\n((?:\S+(?:{number}){{3}}"
+                      rf"[ \t]*\n)+)", text, re.M)
+    if table is None:
+        raise ValueError("the timing report has no clock table")
+    periods = {}
+    for line in table.group(1).splitlines():
+        name, period = line.split()[:2]
+        if name in periods or float(period) <= 0:
+            raise ValueError(f"clock {name} is listed twice or with period {period}")
+        periods[name] = float(period) * scale
+    return periods
+
+
+def synthesis_setup(text):
+    """Worst setup slack in ps of each clock in the synthesis report, with the clock periods"""
+    periods = clock_periods(text)
+    worst = {}
+    for group, kind, value in timing_paths(text):
+        if kind != "max":
+            raise ValueError("the synthesis report holds a hold path")
+        if group not in periods:
+            raise ValueError(f"path group {group} is not a clock")
+        worst[group] = min(value, worst.get(group, value))
+    if not worst:
+        raise ValueError("the synthesis report has no setup path")
+    return worst, periods
+
+
+def early_stop(worst, periods):
+    """The clock that misses by the largest share of its period, if that share stops the flow"""
+    clock = min(worst, key=lambda name: worst[name] / periods[name])
+    if worst[clock] < -EARLY_STOP_SHARE * periods[clock]:
+        return clock
+    return None
+
+
+def run_sta(work, script, name, libraries, **files):
+    for path in files.values():
         if not path.is_file():
             raise FlowError(f"{path} is missing")
-    report = work / f"sta_{corner}.log"
-    env = dict(os.environ, ANNEX_LIBS=" ".join(libraries), ANNEX_ODB=str(odb),
-               ANNEX_SDC=str(SDC), ANNEX_SPEF=str(spef))
+    report = work / f"sta_{name}.log"
+    env = dict(os.environ, ANNEX_LIBS=" ".join(libraries), ANNEX_SDC=str(SDC),
+               **{f"ANNEX_{key.upper()}": str(path) for key, path in files.items()})
     with open(report, "w") as out:
-        proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")],
+        proc = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / script)],
                               cwd=work, env=env, stdout=out, stderr=subprocess.STDOUT)
     text = report.read_text(errors="replace")
     if proc.returncode != 0 or re.search(r"^\[ERROR", text, re.M):
-        raise FlowError(f"OpenSTA failed at the {corner} corner (exit {proc.returncode}), "
-                        f"see {report}")
+        raise FlowError(f"OpenSTA failed on {name} (exit {proc.returncode}), see {report}")
+    return report, text
+
+
+def time_corner(work, corner, libraries):
+    final = design_folder(work, "results")
+    report, text = run_sta(work, "sta.tcl", corner, libraries, odb=final / "6_final.odb",
+                           spef=final / "6_final.spef")
     try:
         return worst_slacks(text)
+    except ValueError as exc:
+        raise FlowError(f"{report}: {exc}") from None
+
+
+def time_synthesis(work, libraries):
+    odb = design_folder(work, "results") / "1_synth.odb"
+    report, text = run_sta(work, "sta_synth.tcl", "synth", libraries, odb=odb)
+    try:
+        return synthesis_setup(text)
     except ValueError as exc:
         raise FlowError(f"{report}: {exc}") from None
 
@@ -188,6 +252,19 @@ def main():
                 say(f"running {stage}")
                 elapsed = run_stage(home, work, args.cores, stage)
                 say(f"{stage} took {elapsed:.0f} s")
+
+                # stop after synthesis on a clock that the netlist cannot meet
+                if stage == "synth":
+                    worst, periods = time_synthesis(work, library_files(home, work, CORNERS["slow"]))
+                    for clock in sorted(worst):
+                        say(f"synthesis at the slow corner: {clock} setup slack {worst[clock]:.1f} ps "
+                            f"of a {periods[clock]:.1f} ps period")
+                    clock = early_stop(worst, periods)
+                    if clock is not None:
+                        say(f"the flow stopped after synthesis, because {clock} misses by more than "
+                            f"a quarter of its period; it printed no routing violations or hold slack")
+                        print(f"setup_slack_ps = {min(worst.values()):.1f}")
+                        return 0
             say(f"the flow took {time.time() - total:.0f} s")
 
         violations = routing_violations(work)
