@@ -1,12 +1,13 @@
 # Logic flow design notes
 
-The control logic, annex_tile_ctrl, is placed and routed by the stock OpenROAD flow on the asap7 platform. flow/config.mk is the flow's design configuration, flow/constraint.sdc its constraints and flow/post_cts.tcl the one step that replaces a stock step. `python3 flow/run.py` runs the flow from the RTL stage by stage, then times the routed database with OpenSTA at the slow and at the fast corner, each in its own session, with every delay derated by 1.05 (late) and 0.95 (early). The flow's work folders go under ANNEX_RUN, or under signoff's run folder, or under build/flow. `make flow` runs it into build/flow, and `make layout-plot` draws doc/plots/annex_tile_ctrl_layout.png from the final database.
+The control logic, annex_tile_ctrl, is placed and routed by the stock OpenROAD flow on the asap7 platform. flow/config.mk is the flow's design configuration, flow/constraint.sdc its constraints and flow/post_cts.tcl the one step that replaces a stock step. `python3 flow/run.py` runs the flow from the RTL stage by stage, then times the routed database with OpenSTA at the slow and at the fast corner, each in its own session, with every delay derated by 1.05 (late) and 0.95 (early). A netlist that misses a clock badly stops the flow after synthesis, as described under the early stop below. The flow's work folders go under ANNEX_RUN, or under signoff's run folder, or under build/flow. `make flow` runs it into build/flow, and `make layout-plot` draws doc/plots/annex_tile_ctrl_layout.png from the final database.
 
 ## Settings
 
 | Setting | Value | Why |
 |---|---|---|
 | HDL reader | slang (SYNTH_HDL_FRONTEND) | Yosys's own reader stops at the RTL's size casts |
+| Adder mapping | ABC (ADDER_MAP_FILE left empty) | the kit's adder cells come in one weak size |
 | Threshold flavours | RVT and LVT (ASAP7_USE_VT), in synthesis and in the repair's VT swap | the slow corner misses 2000 ps on RVT alone |
 | Synthesis corner | WC (slow) | |
 | Repair corners | slow (WC lists) and fast (BC lists) | |
@@ -40,6 +41,18 @@ Two of these need a word. The accumulator crosses in binary, so both bits can ch
 
 A few outputs mix the domains without a register. pfd_en, gate_en and offset are gated by lor_fb on their way to the analog blocks. STATUS bit 8 (gate_en) is also read combinationally on reg_rdata, so that bit reaches the clk_ref register bus from lor_fb with no synchroniser, while STATUS bit 2 carries lor through lor_seen. The clock groups leave that path untimed, and a read on clk_ref can catch the bit as it changes.
 
+## Early stop
+
+After synthesis, run.py times the synthesised netlist (1_synth.odb) with OpenSTA at the slow corner, with the flow's SDC and the 5 % derate, ideal clocks and no wires (flow/sta_synth.tcl). Recovery and removal checks are left out there, because the reset tree is buffered only at placement. The routed timing checks them.
+
+If any clock misses setup by more than a quarter of its period (500 ps for clk_ref, 190 ps for clk_fb), the flow stops. run.py then prints the netlist's worst setup slack as setup_slack_ps, with a line that names the clock and says why it stopped, and exits 0. It prints no violations and no hold_slack_ps, because nothing was routed, so signoff fails the setup row on its slack and the other two rows as missing figures. A netlist within a quarter period runs through the whole flow as before.
+
+| Figure printed | Early stop | Whole flow |
+|---|---|---|
+| setup_slack_ps | synthesised netlist, slow corner | routed database, worse of slow and fast |
+| hold_slack_ps | not printed | routed database, worse of slow and fast |
+| violations | not printed | detailed router's last iteration and DRC report |
+
 ## Design failures
 
 ### Slow corner on RVT cells alone
@@ -52,7 +65,13 @@ At 45 % utilisation and a placement density of 0.60, detailed routing left 2010 
 
 ### Setup slack after the drift handling
 
-The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state, which now looks up the channel's table entry, its band step and the tap reach. The flow's repair could not shorten them enough. The fix is to register the drift-step decision a reference cycle ahead, so that wait_count no longer waits on the table lookup; it is not built, and signoff/pending lists the row. The flow itself took 2774 s at NUM_CORES = 2 in that run.
+The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state. The flow's repair could not shorten them enough, because their adders were built from the kit's adder cells, as described next. The flow itself took 2774 s at NUM_CORES = 2 in that run.
+
+### Adder cells at the slow corner
+
+The stock flow extracts full and half adders in synthesis and maps them to the kit's FAx1 and HAxp5 cells. Each comes in that one size, so no repair step can make it stronger, and HAxp5 is a weak cell that ABC itself is barred from (DONT_USE_CELLS holds *xp*). OpenSTA on the synthesised netlist at the slow corner (5 % derate, ideal clocks, no wires) gave -1023.7 ps of setup slack on clk_ref, on a 2990 ps path from channel to wait_count through a chain of these cells. The floorplan repair then spent 142 s (one core, lightly loaded) resizing 1082 cells and still left -384.4 ps, and every later repair started from there.
+
+With ADDER_MAP_FILE left empty, ABC maps the arithmetic for speed with the rest of the logic. The synthesised netlist then has +398.2 ps on clk_ref and +42.5 ps on clk_fb at the slow corner, at 1001 µm² in place of 804 µm², the floorplan repair resizes three cells, and the repair after the clock tree ends at +23.4 ps against its 20 ps margin.
 
 ### Yosys's own reader
 
@@ -60,7 +79,9 @@ Yosys's built-in Verilog reader stops at line 76 of the RTL with a syntax error 
 
 ### Repair time with an impossible clock
 
-With the clk_ref period written as 2 in place of 2000 (the planted fault), 1022 endpoints fail setup by about 2 ns, and every repair step of the flow visits each of them in turn. The repair stops on counts, not on time: it visits each violating endpoint once (TNS_END_PERCENT is 100), gives up on an endpoint after a run of passes that make its slack worse, and stops early when the total negative slack stops improving. The stock repair after the clock tree allows 10000 passes an endpoint, and the configuration cannot change that, so it is skipped (SKIP_CTS_REPAIR_TIMING) and post_cts.tcl runs the same repair with at most 500. The faulted copy's floorplan stage took 582 s and its clock tree stage 790 s with NUM_CORES=1 on a loaded machine.
+With the clk_ref period written as 2 in place of 2000 (the planted fault), 1022 endpoints fail setup by about 2 ns, and every repair step of the flow visits each of them in turn. The repair stops on counts, not on time: it visits each violating endpoint once (TNS_END_PERCENT is 100), gives up on an endpoint after a run of passes that make its slack worse, and stops early when the total negative slack stops improving. The stock repair after the clock tree allows 10000 passes an endpoint, and the configuration cannot change that, so it is skipped (SKIP_CTS_REPAIR_TIMING) and post_cts.tcl runs the same repair with at most 500. Even so the faulted copy took 75.6 minutes through the whole flow at NUM_CORES = 1.
+
+The early stop ends such a run after synthesis. A faulted copy of f7c9b1a stopped there after 59 s at NUM_CORES = 1 and printed setup_slack_ps = -1306.9 (clk_ref, slow corner, synthesised netlist).
 
 ### Corner libraries that differ in arcs
 
