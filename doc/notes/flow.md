@@ -14,6 +14,7 @@ The control logic, annex_tile_ctrl, is placed and routed by the stock OpenROAD f
 | Setup and hold margin | 20 ps each | the flow's estimate and the final extraction differ |
 | Utilisation, aspect, margin | 35 %, 1, 2 µm | detailed routing did not converge at 45 % |
 | Placement density | 0.45 | spreads the cells to the utilisation |
+| Cell padding | one site on either side, in global and detailed placement | shortens pin access and detailed routing |
 | Repair after the clock tree | post_cts.tcl, at most 500 passes an endpoint | the stock step allows 10000 |
 
 ## Clocks and crossings
@@ -65,7 +66,7 @@ At 45 % utilisation and a placement density of 0.60, detailed routing left 2010 
 
 ### Setup slack after the drift handling
 
-The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state. The flow's repair could not shorten them enough, because their adders were built from the kit's adder cells, as described next. The flow itself took 2774 s at NUM_CORES = 2 in that run.
+The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state. The flow's repair could not shorten them enough, because their adders were built from the kit's adder cells, as described next. With the adders mapped by ABC, the same RTL routes with +56.9 ps at the slow corner (see the results below). The flow itself took 2774 s at NUM_CORES = 2 in that run.
 
 ### Adder cells at the slow corner
 
@@ -93,28 +94,30 @@ The flow repairs against 20 ps of margin with no derate, while the bench times t
 
 ### Run time
 
-The bench run through `signoff sim` (NUM_CORES=1, machine load 10 to 17 on 8 cores) was stopped by its 60-minute limit in detailed routing, so it printed no figure. Global routing spent 385 s in pin access, and detailed routing left 2010 violations after its first iteration and 230 after its second, and was a third of the way through its third after 33.5 minutes. The utilisation was then lowered, as described under routing congestion.
+The flow bench took 46.6 minutes in the whole sign-off run of e1594ae at NUM_CORES = 2 (synthesis 44 s, floorplan 455 s, place 220 s, clock tree 500 s, routing 1483 s, finish 72 s, the rest OpenSTA), and its faulted copy 75.6 minutes. Two causes made most of it. The adder cells described above left the netlist 1 ns short, so the floorplan's setup repair, the timing-driven placement and the repair after the clock tree each worked through hundreds of failing endpoints (the floorplan repair alone took 142 s on one idle core). Routing took the rest, in pin access, which global routing runs once and the detailed router again, and in the four iterations of detailed routing.
+
+With the adders mapped by ABC, the floorplan, place and clock tree stages take 53, 100 and 35 s. A site of padding on either side of each cell (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT and CELL_PAD_IN_SITES_DETAIL_PLACEMENT) cut pin access from 64 to 17 s in global routing and from 78 to 17 s in the detailed router. Two runs made stage by stage with make, with and without the padding, at a machine load of 8 to 10 on 8 cores, took 14 and 18 minutes in detailed routing, so part of that gain may be the load. Both left about 2450 violations after the first iteration and 0 after the fourth, the largest share of them end-of-line keep-outs on M2. Detailed routing is still about 60 % of the flow's time.
+
+Only global placement, pin access and detailed routing use more than one thread. At NUM_CORES = 2 the flow used 26 CPU minutes for 16.5 minutes of wall time, 20 of them in detailed routing. More threads would shorten the routing but not its CPU time, and a CI run shares its 8 cores among every bench, so the bench keeps the default of 2.
 
 ## Results
 
-The run at 35 % utilisation and 0.45 density, with clk_fb at 840 ps, gave these figures (`python3 flow/run.py --cores 3`, work folder outside the project, machine load 8 to 12 on 8 cores). The sign-off run's figures at 760 ps are in the datasheet's section on the logic layout.
+The figures below come from `python3 flow/run.py` at NUM_CORES = 2 on 41664df (work folder outside the project, machine load 7 to 9 on 8 cores), on the routed database. The earlier times are those of the whole sign-off run of e1594ae, on the same RTL.
 
-| Stage | Time |
-|---|---|
-| synth | 66 s |
-| floorplan | 255 s |
-| place | 199 s |
-| cts | 87 s |
-| route (global and detailed) | 1262 s |
-| finish | 72 s |
-| whole flow | 1941 s |
-
-| Figure | Slow | Fast |
+| Stage | Sign-off run of e1594ae | Run of 41664df |
 |---|---|---|
-| Setup slack, 5 % derate | +68.2 ps | +353.1 ps |
-| Hold slack, 5 % derate | +55.5 ps | +24.3 ps |
+| synth | 44 s | 51 s |
+| floorplan | 455 s | 53 s |
+| place | 220 s | 100 s |
+| cts | 500 s | 35 s |
+| route (global and detailed) | 1483 s | 690 s |
+| finish | 72 s | 53 s |
+| whole bench, OpenSTA included | 46.6 min | 16.7 min |
+
+| Figure (5 % derate) | Slow | Fast |
+|---|---|---|
+| Setup slack | +56.9 ps | +222.7 ps |
+| Hold slack | +54.7 ps | +23.8 ps |
 | Routing violations | 0 | |
 
-The worst setup path at the slow corner is a clk_ref path, and the worst clk_fb path had +100.1 ps at 840 ps.
-
-Earlier, with the planted fault, the faulted copy (NUM_CORES=1, 45 % utilisation) took 157 s in synthesis, 582 s in floorplan, 328 s in place and 790 s in cts, and was stopped after 21 minutes of global routing. OpenSTA on its clock-tree database (placement estimates, 5 % derate) gave setup slack of -1887.5 ps at the slow corner and -1006.0 ps at the fast corner, and hold slack of +40.1 and +19.5 ps.
+The synthesised netlist had +398.2 ps on clk_ref and +42.5 ps on clk_fb at the slow corner, so the flow ran through. A copy of 41664df with the planted fault stopped after synthesis in 55 s at NUM_CORES = 1 and printed setup_slack_ps = -1306.9, and `signoff sim` on that copy failed the setup row on it and the violation and hold rows as missing figures.
