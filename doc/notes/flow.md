@@ -120,4 +120,4 @@ The figures below come from `python3 flow/run.py` at NUM_CORES = 2 on 41664df (w
 | Hold slack | +54.7 ps | +23.8 ps |
 | Routing violations | 0 | |
 
-The synthesised netlist had +398.2 ps on clk_ref and +42.5 ps on clk_fb at the slow corner, so the flow ran through. A copy of 41664df with the planted fault stopped after synthesis in 55 s at NUM_CORES = 1 and printed setup_slack_ps = -1306.9, and `signoff sim` on that copy failed the setup row on it and the violation and hold rows as missing figures.
+`signoff sim` of the flow bench on 63ec697, which changes no flow file, gave the same figures in 16.4 minutes and met all three rows. The synthesised netlist had +398.2 ps on clk_ref and +42.5 ps on clk_fb at the slow corner, so the flow ran through. A copy of 41664df with the planted fault stopped after synthesis in 55 s at NUM_CORES = 1 and printed setup_slack_ps = -1306.9, and `signoff sim` on that copy failed the setup row on it and the violation and hold rows as missing figures.
