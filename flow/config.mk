@@ -14,6 +14,10 @@ export SYNTH_HDL_FRONTEND = slang
 # Synthesis and repair may pick LVT cells, which the slow corner needs at 2000 ps.
 export ASAP7_USE_VT = RVT LVT
 
+# The kit's adder cells (FAx1, HAxp5) come in one weak size that no repair can change, and mapped
+# to them the adder chains missed the slow corner by 1 ns after synthesis. ABC maps them instead.
+export ADDER_MAP_FILE =
+
 # corners
 # Synthesis maps to the slow library, and every repair step sees both corners.
 export CORNER           = WC
@@ -28,6 +32,10 @@ export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
+
+# A site of space beside each cell shortens pin access and detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # timing repair after the clock tree, with a cap on its passes in post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
