@@ -5,11 +5,14 @@ import argparse
 import copy
 import math
 import os
+import re
 import resource
+import subprocess
 import sys
+import time
 import multiprocessing
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 import pll  # noqa: E402
-from ngrun import SimError, say  # noqa: E402
+from ngrun import ROOT, SimError, say  # noqa: E402
 
 BENCH = "gate"
 T_REF = pll.T_REF
@@ -35,6 +38,13 @@ OVERRIDE_ENABLE = 0x10
 # The reference is placed on the divider's zero-accumulator edge, so each deck starts near lock.
 START_ERROR = 0.0
 
+# A deck's end is looked for every LOOK_STEP reference cycles from its LOOK cycle on, and it ends
+# FINISH_MARGIN cycles after the last event that its checks read. A band step gets four cycles,
+# so that a second step would still be seen.
+LOOK_STEP = 2
+FINISH_MARGIN = 1.5
+STEP_MARGIN = 4
+
 # An excursion that passes a quarter of the supply from a rail but turns back before the middle is
 # counted as a pulse of zero width.
 RUNT_FRACTION = 0.25
@@ -45,6 +55,36 @@ PRESET_CYCLES = 32
 # The deck's table entry keeps the search's default band step of 17 counts, for which the logic
 # steps the band 2 * 17 - 22 cycles into the preset.
 DRIFT_BAND_DELAY = 12
+
+# The gate bench's own top around the co-simulation wrapper. Its +preload=N leaves the window
+# monitor's filter on reference edge N one sample short of a trip beyond the high tap, as 28
+# reference cycles of a held vctrl_high would, so that the drift deck trips on its next sample.
+STAND_IN = """// Gate bench top around the loop wrapper
+
+`timescale 1ps / 1ps
+
+module gate_ctrl (
+    input  logic [5:0]  in,
+    output logic [29:0] out
+);
+
+  loop_ctrl wrapped (.in, .out);
+
+  // preload the window monitor filter
+  integer preload_cycle;
+  initial if (!$value$plusargs("preload=%d", preload_cycle)) preload_cycle = -1;
+
+  always @(negedge wrapped.clk_ref_pin)
+    if (!wrapped.loading && wrapped.ref_cycle == preload_cycle) begin
+      force wrapped.ctrl.beyond_high = 1'b1;
+      force wrapped.ctrl.beyond_count = wrapped.ctrl.DRIFT_SAMPLES - 4'd1;
+      #1;
+      release wrapped.ctrl.beyond_high;
+      release wrapped.ctrl.beyond_count;
+    end
+
+endmodule
+"""
 
 SAVES = (["v(pfd_en)", "v(gate_en)", "v(preset)", "v(start_n)", "v(sample)", "v(nsel1)", "v(nsel0)",
           "v(vctrl_high)", "v(vctrl_low)", "v(xcore.vpreset)"]
@@ -162,58 +202,68 @@ class Case:
     start: int
     stop: int
     checks: str
+    gate: tuple = None
 
 
 @dataclass
 class Deck:
     name: str
     mode: int
+    look: int
     end: int
     writes: list = field(default_factory=list)
     gap: tuple = None
     release: int = None
+    preload: int = None
     forced_high: bool = False
     table: bool = False
     cases: list = field(default_factory=list)
 
 
 def decks(band, new_band, new_channel):
-    """The runs; reference edges are numbered on the reference's own grid from the first edge, 0"""
+    """The runs; reference edges are numbered from the first, 0, and a case whose stop is None
+    runs to the deck's last whole cycle"""
     control = lambda mode, gate: mode | (GATE_BIT if gate else 0)  # noqa: E731
-    integer = Deck("integer", MODE_INTEGER, end=32,
-                   writes=[(4, ADDR_CONTROL, control(MODE_INTEGER, False)),
-                           (6, ADDR_CONTROL, control(MODE_INTEGER, True))],
-                   gap=(10, 22),
-                   cases=[Case("integer_gate", 0, 9, "gate"), Case("integer_reference", 9, 32, "reference")])
-    fractional = Deck("fractional", MODE_FRACTIONAL, end=59,
-                      writes=[(3, ADDR_CONTROL, control(MODE_FRACTIONAL, False)),
-                              (5, ADDR_CONTROL, control(MODE_FRACTIONAL, True))],
-                      gap=(9, 21),
-                      cases=[Case("fractional_gate", 0, 8, "gate"),
-                             Case("fractional_reference", 8, 59, "reference_preset")])
-    band_change = Deck("band", MODE_INTEGER, end=19,
-                       writes=[(3, ADDR_OVERRIDE, OVERRIDE_ENABLE | new_band),
+
+    # The stops keep the old decks' place in the four-edge pattern (last edge 9 and 8, return on
+    # edge 22 and 21), four or eight edges earlier.
+    integer = Deck("integer", MODE_INTEGER, look=20, end=30, gap=(6, 14),
+                   cases=[Case("integer_reference", 0, None, "reference")])
+    fractional = Deck("fractional", MODE_FRACTIONAL, look=46, end=58,
+                      writes=[(1, ADDR_CONTROL, control(MODE_FRACTIONAL, False)),
+                              (3, ADDR_CONTROL, control(MODE_FRACTIONAL, True))],
+                      gap=(5, 13),
+                      cases=[Case("fractional_gate", 0, 4, "gate", gate=(1, 3)),
+                             Case("fractional_reference", 4, None, "reference_preset")])
+
+    # The integer-mode gate case runs ahead of the request, while the override is written.
+    band_change = Deck("band", MODE_INTEGER, look=14, end=24,
+                       writes=[(2, ADDR_CONTROL, control(MODE_INTEGER, False)),
+                               (3, ADDR_OVERRIDE, OVERRIDE_ENABLE | new_band),
                                (4, ADDR_CONTROL, control(MODE_HYBRID, True)),
                                (6, ADDR_CHANNEL, new_channel - 20)],
                        release=5,
-                       cases=[Case("band_change", 0, 19, "band")])
-    # The drift deck holds vctrl_high at the logic from the start, so the eighth sample trips about
-    # 35 reference cycles in. The band steps 12 cycles into the preset, and the deck ends about
-    # seven cycles after that.
-    drift = Deck("drift", MODE_INTEGER, end=55, forced_high=True, table=True, release=3,
-                 writes=[(2, ADDR_CONTROL, control(MODE_HYBRID, True))],
-                 cases=[Case("drift_step", 0, 55, "drift")])
+                       cases=[Case("integer_gate", 0, 6, "gate", gate=(2, 4)),
+                              Case("band_change", 5, None, "band")])
+
+    # The drift deck holds vctrl_high at the logic from the start and preloads the filter on edge
+    # 5, so the trip comes within about six cycles. The band steps 12 cycles into the preset.
+    drift = Deck("drift", MODE_INTEGER, look=22, end=34, forced_high=True, table=True, release=3,
+                 preload=5, writes=[(2, ADDR_CONTROL, control(MODE_HYBRID, True))],
+                 cases=[Case("drift_step", 0, None, "drift")])
     return [integer, fractional, band_change, drift]
 
 
-def grid_edges(ref_first, deck):
-    """Rising reference edges of a deck, leaving out its gap"""
-    edges = []
-    for index in range(deck.end + 1):
-        if deck.gap and deck.gap[0] <= index < deck.gap[1]:
-            continue
-        edges.append(ref_first + index * T_REF)
-    return edges
+def reference_schedule(ref_first, deck):
+    """Stops of a deck's reference, as (time of the alter, first rising edge after it); the first
+    places the reference, and a gap stops it after its last edge and brings it back on the grid"""
+    schedule = [(pll.PLACE_STOP, ref_first)]
+    if deck.gap:
+        stop, restore = deck.gap
+        if not 0 < stop < restore <= deck.end:
+            raise SimError(f"{deck.name}: reference gap {deck.gap} does not fit a deck of {deck.end} cycles")
+        schedule.append((ref_first + (stop - 0.25) * T_REF, ref_first + restore * T_REF))
+    return schedule
 
 
 def plusargs_of(deck, band, acc):
@@ -227,10 +277,50 @@ def plusargs_of(deck, band, acc):
         args[f"d{index}"] = data
     if deck.release is not None:
         args["release"] = deck.release
+    if deck.preload is not None:
+        args["preload"] = deck.preload
     if deck.table:
         args["table"] = 1
         args["channel"] = pll.CHANNEL - 20
     return args
+
+
+def first_band_step(wave, vdd, after):
+    """First edge of any segment line after AFTER, or None"""
+    edges = np.concatenate([np.concatenate(logic_edges(wave["time"], wave[f"v(seg{k})"], vdd, after))
+                            for k in range(15)])
+    return float(edges.min()) if edges.size else None
+
+
+def deck_finish(wave, vdd, ref_first, deck):
+    """Time at which DECK can end, a few cycles after the last event that its checks read, or
+    None while one of those events has not come"""
+    t = wave["time"]
+
+    def first(name, rising, after):
+        if after is None:
+            return None
+        up, down = logic_edges(t, wave[name], vdd, after)
+        edges = up if rising else down
+        return float(edges[0]) if edges.size else None
+
+    if deck.gap:
+        after = ref_first + (deck.gap[1] - 0.25) * T_REF
+        events = [first("v(gate_en)", True, after), first("v(preset)", True, after)]
+        if deck.mode == MODE_INTEGER:
+            events.append(first("v(int_mode)", False, after))
+        else:
+            preset_down = first("v(preset)", False, after)
+            pfd_after = preset_down - T_REF / 4 if preset_down is not None else None
+            events += [preset_down, first("v(pfd_en)", True, pfd_after)]
+        margin = FINISH_MARGIN
+    else:
+        after = ref_first + deck.writes[-1][0] * T_REF
+        events = [first("v(int_mode)", False, after), first_band_step(wave, vdd, after)]
+        margin = STEP_MARGIN
+    if any(event is None for event in events):
+        return None
+    return max(events) + margin * T_REF
 
 
 # checks of the logic's events
@@ -248,7 +338,7 @@ class Checks:
 def check_gate(wave, vdd, ref_first, deck, case, tvco):
     t = wave["time"]
     checks = Checks(case.name)
-    (close_at, _, _), (open_at, _, _) = deck.writes[:2]
+    close_at, open_at = case.gate
     close_edge = ref_first + close_at * T_REF
     open_edge = ref_first + open_at * T_REF
     stop = ref_first + case.stop * T_REF
@@ -388,6 +478,34 @@ def check_drift(wave, vdd, ref_first, deck, case, band):
 
 
 # runs
+class GateLoop(pll.Loop):
+    """The loop deck with the gate bench's own top around the co-simulation wrapper"""
+
+    def __init__(self, corner, jobs=1):
+        self.jobs = jobs
+        super().__init__(corner)
+
+    def _ring_sweep(self, points, **options):
+        # split the band sweep in two halves that run side by side
+        if self.jobs < 2 or len(points) < 8:
+            return super()._ring_sweep(points, **options)
+        half = len(points) // 2
+        parts = [GateLoop(deck_corner(self.corner, f"sweep{index}", 2)) for index in range(2)]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            futures = [pool.submit(pll.Loop._ring_sweep, part, chunk, **options)
+                       for part, chunk in zip(parts, (points[:half], points[half:]))]
+            return np.concatenate([future.result() for future in futures])
+
+    def _compile(self):
+        top = self.work / "gate_ctrl.sv"
+        top.write_text(STAND_IN)
+        sources = [ROOT / "rtl/annex_tile_ctrl.sv", pll.COSIM / "loop_ctrl.sv", top]
+        proc = subprocess.run(["iverilog", "-g2012", "-s", "gate_ctrl", "-o", str(self.work / "loop_ctrl.vvp")]
+                              + [str(source) for source in sources], capture_output=True, text=True)
+        if proc.returncode != 0:
+            raise SimError(f"iverilog failed on the logic: {proc.stderr.strip()}")
+
+
 def deck_corner(corner, name, jobs):
     """The corner, with its own work folder when decks run side by side"""
     if jobs == 1:
@@ -398,29 +516,68 @@ def deck_corner(corner, name, jobs):
     return own
 
 
-def run_deck(corner, deck, band, vlock, ref_first, acc, jobs):
-    loop = pll.Loop(deck_corner(corner, deck.name, jobs))
-    tstop = ref_first + deck.end * T_REF + T_REF / 4
+def run_deck(corner, deck, band, vlock, acc, jobs):
+    """Waveforms of one deck and its first reference edge"""
+    loop = GateLoop(deck_corner(corner, deck.name, jobs))
+    say(BENCH, f"{deck.name}: from the direct start, {corner.name}")
+    wave, ref_first, cpu = loop.with_finer_step(deck.name,
+                                                lambda: deck_session(loop, deck, band, vlock, acc))
+    say(BENCH, f"{deck.name}: {(wave['time'][-1] - ref_first) * 1e9:.0f} ns from the first reference edge, "
+               f"{cpu:.0f} CPU seconds")
+    return wave, ref_first
+
+
+def deck_session(loop, deck, band, vlock, acc):
+    vdd = loop.corner.vdd
+    name = f"gate_{deck.name}"
+    wave_name = f"{name}.txt"
+
+    # The reference starts once its place is known, so the deck is run in one session that stops
+    # to alter it. The transient's own end lies past any first edge.
+    bound = pll.SETTLE + (deck.end + 3) * T_REF
     forced = "pwl(0 {vdd} 1 {vdd})" if deck.forced_high else None
-    say(BENCH, f"{deck.name}: {(tstop - ref_first) * 1e9:.0f} ns from the first reference edge, {corner.name}")
-    loop.run_loop(f"gate_{deck.name}", band, vlock, ref_first, tstop, plusargs_of(deck, band, acc),
-                  ref_edges=grid_edges(ref_first, deck), forced_high=forced, extra_saves=SAVES,
-                  wave=f"gate_{deck.name}.txt")
-    say(BENCH, f"{deck.name}: {ngrun.last_cpu_seconds:.0f} CPU seconds")
-    return loop.waveforms(f"gate_{deck.name}.txt")
+    text = loop.deck(band, vlock, None, bound, plusargs_of(deck, band, acc), forced_high=forced,
+                     extra_saves=SAVES)
+    text, count = re.subn(r"^Vrefsrc refsrc 0 0$", f"Vrefsrc refsrc 0 {pll.reference_pulse(vdd, 2 * bound)}",
+                          text, flags=re.M)
+    if count != 1:
+        raise SimError("the loop deck has no idle reference source to place")
+    session = pll.Session(loop.corner, name, text, loop.netlist())
+    try:
+        # place the first reference edge two cycles ahead of the divider's zero-accumulator edge
+        session.run_until(pll.PLACE_STOP, first=True)
+        wave = session.waveforms(wave_name)
+        div = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
+        zero, count = pll.next_zero_edge(div, pll.pattern_period(pll.K_FRAC), pll.SETTLE)
+        ref_first = zero + START_ERROR - 2 * T_REF
+        say(BENCH, f"{deck.name}: divider edge {count} predicted at {zero * 1e9:.3f} ns, first reference "
+                   f"edge {ref_first * 1e9:.3f} ns")
 
+        # stop and restore the reference
+        for index, (at, edge) in enumerate(reference_schedule(ref_first, deck)):
+            if index:
+                session.run_until(at)
+            session.command(f"alter @vrefsrc[pulse] = [ {pll.pulse_vector(vdd, edge)} ]")
 
-def start_point(corner, loop, band, vlock, acc):
-    """First reference edge that puts the reference on the divider's zero-accumulator edge"""
-    say(BENCH, "open-loop start to place the reference on the divider's pattern")
-    loop.run_loop("gate_start", band, vlock, None, pll.SETTLE + 10e-9, pll.plusargs(band, acc))
-    wave = loop.waveforms()
-    div_edges = measure.crossings(wave["time"], wave["v(div_out)"], corner.vdd / 2)
-    period = 4 // math.gcd(pll.K_FRAC, 4) if pll.K_FRAC else 1
-    candidates = [t for n, t in enumerate(div_edges, start=1) if (n - 1) % period == 0 and t > pll.SETTLE]
-    if not candidates:
-        raise SimError("the divider gave no usable edge in the open-loop start")
-    return candidates[0] + START_ERROR - 2 * T_REF
+        # end a few cycles after the last checked event
+        hard_end = ref_first + deck.end * T_REF + T_REF / 4
+        at = ref_first + deck.look * T_REF
+        while True:
+            session.run_until(min(at, hard_end))
+            wave = session.waveforms(wave_name)
+            finish = deck_finish(wave, vdd, ref_first, deck)
+            if finish is None and session.reached < hard_end:
+                at = session.reached + LOOK_STEP * T_REF
+                continue
+            if finish is None:
+                say(BENCH, f"{deck.name}: not every checked event came by edge {deck.end}")
+            elif finish > session.reached + 10e-12:
+                session.run_until(min(finish, hard_end))
+                wave = session.waveforms(wave_name)
+            return wave, ref_first, session.close()
+    except BaseException:
+        session.close()
+        raise
 
 
 def band_request(band, vlock):
@@ -430,28 +587,31 @@ def band_request(band, vlock):
 
 
 def gate_entry(corner, names, jobs):
+    wall_before = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop = pll.Loop(corner)
+    loop = GateLoop(corner, jobs)
     vdd = corner.vdd
     band, vlock, kvco = loop.lock_point()
     say(BENCH, f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     acc = (-pll.K_FRAC) % 4
-    ref_first = start_point(corner, loop, band, vlock, acc)
-    say(BENCH, f"first reference edge {ref_first * 1e9:.3f} ns")
     new_band, new_channel = band_request(band, vlock)
     chosen = [deck for deck in decks(band, new_band, new_channel) if deck.name in names]
 
     # Each deck runs in a process of its own, so that its CPU time counts only its own ngspice.
     with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("fork")) as pool:
         # Start the longest decks first, so that two processes finish close together.
-        futures = {deck.name: pool.submit(run_deck, corner, deck, band, vlock, ref_first, acc, jobs)
+        futures = {deck.name: pool.submit(run_deck, corner, deck, band, vlock, acc, jobs)
                    for deck in sorted(chosen, key=lambda deck: -deck.end)}
-        waves = [futures[deck.name].result() for deck in chosen]
+        runs = [futures[deck.name].result() for deck in chosen]
 
     figures, shares, misses = {}, [], []
-    for deck, wave in zip(chosen, waves):
+    for deck, (wave, ref_first) in zip(chosen, runs):
         t = wave["time"]
+        # The last whole cycle leaves a quarter cycle of ring edges for the pulses at its end.
+        last_cycle = math.floor((t[-1] - ref_first) / T_REF - 0.25)
         for case in deck.cases:
+            if case.stop is None:
+                case = replace(case, stop=last_cycle)
             # A case's pulses run from half a cycle before its first edge to its last.
             start = ref_first + (case.start - 0.5) * T_REF
             stop = min(ref_first + case.stop * T_REF, t[-1])
@@ -484,7 +644,7 @@ def gate_entry(corner, names, jobs):
     print(f"missed_events = {len(misses)}")
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
-    say(BENCH, f"CPU time of the simulations {cpu:.0f} s")
+    say(BENCH, f"CPU time of the simulations {cpu:.0f} s, wall time {time.monotonic() - wall_before:.0f} s")
 
 
 def main():

@@ -151,16 +151,24 @@ def test_largest_move_outside_the_waveform_raises():
         gate.largest_move(t, np.zeros_like(t), 2e-9, 25e-9)
 
 
-def test_the_reference_gap_leaves_out_its_edges():
-    deck = gate.Deck("integer", gate.MODE_INTEGER, end=12, gap=(4, 9))
-    edges = gate.grid_edges(1e-9, deck)
-    assert len(edges) == 13 - 5
-    assert edges[3] == pytest.approx(1e-9 + 3 * pll.T_REF)
-    assert edges[4] == pytest.approx(1e-9 + 9 * pll.T_REF)
+def test_the_reference_stops_after_its_last_edge_and_returns_on_the_grid():
+    deck = gate.Deck("integer", gate.MODE_INTEGER, look=10, end=12, gap=(4, 9))
+    schedule = gate.reference_schedule(30e-9, deck)
+    assert schedule[0] == (pll.PLACE_STOP, 30e-9)
+    assert schedule[1][0] == pytest.approx(30e-9 + 3.75 * pll.T_REF)
+    assert schedule[1][1] == pytest.approx(30e-9 + 9 * pll.T_REF)
+    assert len(gate.reference_schedule(30e-9, gate.Deck("band", gate.MODE_INTEGER, look=10, end=12))) == 1
+
+
+def test_a_gap_past_the_deck_end_is_refused():
+    for gap in [(4, 14), (9, 4), (0, 3)]:
+        with pytest.raises(SimError):
+            gate.reference_schedule(30e-9, gate.Deck("integer", gate.MODE_INTEGER, look=10, end=12, gap=gap))
 
 
 def test_a_register_write_in_the_gap_is_refused():
-    deck = gate.Deck("integer", gate.MODE_INTEGER, end=12, gap=(4, 9), writes=[(5, gate.ADDR_CONTROL, 1)])
+    deck = gate.Deck("integer", gate.MODE_INTEGER, look=10, end=12, gap=(4, 9),
+                     writes=[(5, gate.ADDR_CONTROL, 1)])
     with pytest.raises(SimError):
         gate.plusargs_of(deck, 9, 3)
 
@@ -189,9 +197,10 @@ def gate_case_waves(close_fails=False):
     if not close_fails:
         spine[(t > closed_from + 0.5e-9) & (t < closed_to + 0.5e-9)] = 0
     wave = {"time": t, "v(gate_en)": gate_en, "v(spine)": spine, "v(int_mode)": np.full_like(t, VDD)}
-    deck = gate.Deck("integer", gate.MODE_INTEGER, end=9,
-                     writes=[(4, gate.ADDR_CONTROL, 1), (6, gate.ADDR_CONTROL, 0x41)])
-    return wave, deck, gate.Case("integer_gate", 0, 9, "gate"), period
+    deck = gate.Deck("band", gate.MODE_INTEGER, look=9, end=9,
+                     writes=[(4, gate.ADDR_CONTROL, 1), (5, gate.ADDR_OVERRIDE, 0x13),
+                             (6, gate.ADDR_CONTROL, 0x41)])
+    return wave, deck, gate.Case("integer_gate", 0, 9, "gate", gate=(4, 6)), period
 
 
 def test_a_gate_that_closes_and_opens_passes_every_check():
