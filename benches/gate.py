@@ -292,6 +292,12 @@ def first_band_step(wave, vdd, after):
     return float(edges.min()) if edges.size else None
 
 
+def last_whole_cycle(end, ref_first):
+    """Last reference cycle of a run that ends at END, leaving a quarter cycle of ring edges for the
+    pulses at its end"""
+    return math.floor((end - ref_first) / T_REF - 0.25)
+
+
 def deck_finish(wave, vdd, ref_first, deck):
     """Time at which DECK can end, a few cycles after the last event that its checks read, or
     None while one of those events has not come"""
@@ -604,11 +610,18 @@ def gate_entry(corner, names, jobs):
                    for deck in sorted(chosen, key=lambda deck: -deck.end)}
         runs = [futures[deck.name].result() for deck in chosen]
 
+    judge(chosen, runs, vdd, loop.tvco, band, new_band)
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    say(BENCH, f"CPU time of the simulations {cpu:.0f} s, wall time {time.monotonic() - wall_before:.0f} s")
+
+
+def judge(chosen, runs, vdd, tvco, band, new_band):
+    """Print the figures of every case from each deck's waveforms and first reference edge"""
     figures, shares, misses = {}, [], []
     for deck, (wave, ref_first) in zip(chosen, runs):
         t = wave["time"]
-        # The last whole cycle leaves a quarter cycle of ring edges for the pulses at its end.
-        last_cycle = math.floor((t[-1] - ref_first) / T_REF - 0.25)
+        last_cycle = last_whole_cycle(t[-1], ref_first)
         for case in deck.cases:
             if case.stop is None:
                 case = replace(case, stop=last_cycle)
@@ -623,9 +636,9 @@ def gate_entry(corner, names, jobs):
             print(f"{case.name}_min_pulse_pct = {pct[shortest]:.4g}")
             shares.append(pct[shortest])
             if case.checks == "gate":
-                checks = check_gate(wave, vdd, ref_first, deck, case, loop.tvco)
+                checks = check_gate(wave, vdd, ref_first, deck, case, tvco)
             elif case.checks.startswith("reference"):
-                checks = check_reference(wave, vdd, ref_first, deck, case, loop.tvco, figures)
+                checks = check_reference(wave, vdd, ref_first, deck, case, tvco, figures)
             elif case.checks == "band":
                 checks = check_band(wave, vdd, ref_first, deck, case, band, new_band)
             else:
@@ -642,9 +655,6 @@ def gate_entry(corner, names, jobs):
     if "close_time" in figures:
         print(f"close_time_ns = {max(figures['close_time']) * 1e9:.4g}")
     print(f"missed_events = {len(misses)}")
-    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
-    say(BENCH, f"CPU time of the simulations {cpu:.0f} s, wall time {time.monotonic() - wall_before:.0f} s")
 
 
 def main():

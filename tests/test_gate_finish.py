@@ -139,3 +139,8 @@ def test_a_top_that_names_a_missing_register_fails(tmp_path, monkeypatch):
     with pytest.raises(SimError):
         gate.GateLoop(SimpleNamespace(workdir=tmp_path, name="tt"))
 
+
+
+def test_the_last_whole_cycle_leaves_a_quarter_cycle():
+    assert gate.last_whole_cycle(FIRST + 23.04 * T, FIRST) == 22
+    assert gate.last_whole_cycle(FIRST + 23.3 * T, FIRST) == 23
