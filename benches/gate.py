@@ -225,14 +225,15 @@ def decks(band, new_band, new_channel):
     runs to the deck's last whole cycle"""
     control = lambda mode, gate: mode | (GATE_BIT if gate else 0)  # noqa: E731
 
-    # The stops keep the old decks' place in the four-edge pattern (last edge 9 and 8, return on
-    # edge 22 and 21), four or eight edges earlier.
-    integer = Deck("integer", MODE_INTEGER, look=20, end=30, gap=(6, 14),
+    # Each stop leaves out four edges, so the reference is away for 10 ns, enough to time a close up
+    # to 8 ns and see the spine still for four ring periods after it. The stops keep the older decks'
+    # place in the four-edge pattern (last edge 9 and 8, return on edge 22 and 21).
+    integer = Deck("integer", MODE_INTEGER, look=16, end=26, gap=(6, 10),
                    cases=[Case("integer_reference", 0, None, "reference")])
-    fractional = Deck("fractional", MODE_FRACTIONAL, look=46, end=58,
+    fractional = Deck("fractional", MODE_FRACTIONAL, look=42, end=54,
                       writes=[(1, ADDR_CONTROL, control(MODE_FRACTIONAL, False)),
                               (3, ADDR_CONTROL, control(MODE_FRACTIONAL, True))],
-                      gap=(5, 13),
+                      gap=(5, 9),
                       cases=[Case("fractional_gate", 0, 4, "gate", gate=(1, 3)),
                              Case("fractional_reference", 4, None, "reference_preset")])
 

@@ -1,21 +1,25 @@
 # Gate bench design notes
 
-The gate bench (`python3 benches/gate.py`, the `gate` entry under signoff) runs the whole core on transistors with the co-simulated logic, and checks the spine through every event that opens or closes the gate or moves the ring under an open gate. It finds the lock point of channel 21 (2.625 GHz) as the loop entry does, places the reference on the divider's zero-accumulator edge from an open-loop start, and then runs four decks, each started near lock through the DIRECT register.
+The gate bench (`python3 benches/gate.py`, the `gate` entry under signoff) runs the whole core on transistors with the co-simulated logic, and checks the spine through every event that opens or closes the gate or moves the ring under an open gate. It finds the lock point of channel 21 (2.625 GHz) as the loop entry does, and then runs four decks, each started near lock through the DIRECT register in the mode that it tests.
 
-| Deck | Mode at the start | Events, in reference cycles from the first edge |
-|---|---|---|
-| integer | integer only | gate closed at 4 and opened at 6, reference stopped after edge 9 and back at edge 22, run to edge 32 |
-| fractional | fractional only | gate closed at 3 and opened at 5, reference stopped after edge 8 and back at edge 21, run through the preset to edge 59 |
-| band | integer only | request for channel 22 (or 20) with the override band one above (or below), taken at edge 6, run to edge 19 |
-| drift | integer only | vctrl_high held at the logic from the start, trip near edge 35, band step 12 cycles later, run to edge 55 |
+Each deck is one ngspice session. The session stops at 24 ns, while the bias is still starting and before any reference edge, and reads the divider's edges. It then places the first reference edge two cycles ahead of the divider's predicted zero-accumulator edge (about 28 ns in), as the loop run does. A deck that stops the reference is stopped again a quarter cycle before the first missing edge, and the reference pulse is moved to the edge on which it returns, so a returning reference keeps its old phase. From a few cycles before its last event the session looks every two cycles for the events that its checks read, and it ends 1.5 cycles after the last of them (four cycles after a band step, so that a second step would still be seen). A deck that has not seen them by its last allowed cycle ends there, and the checks count what is missing.
 
-Register writes come from plusargs of the co-simulation wrapper (benches/cosim/loop_ctrl.sv), taken on the numbered reference edge. The reference source is a PWL with one edge for each reference cycle, and a stop leaves edges out, so a returning reference keeps its old phase. You can run a subset with `--decks`, and `ANNEX_JOBS=2` runs two decks at once, each in a process and folder of its own, so that every deck prints its own CPU time. Larger values are taken as 2.
+| Deck | Mode at the start | Events, in reference cycles from the first edge | Ends |
+|---|---|---|---|
+| integer | integer only | reference stopped after edge 5 and back at edge 10 | 1.5 cycles after gate_en returns, by edge 26 at the latest |
+| fractional | fractional only | gate closed at 1 and opened at 3, reference stopped after edge 4 and back at edge 9, preset | 1.5 cycles after pfd_en returns, by edge 54 |
+| band | integer only | gate closed at 2 and opened at 4 (the integer-mode gate case), request for channel 22 (or 20) with the override band one above (or below), taken at edge 6 | four cycles after the band step, by edge 24 |
+| drift | integer only | vctrl_high held at the logic from the start, filter preloaded on edge 5, trip near edge 7, band step 12 cycles later | four cycles after the band step, by edge 34 |
 
-Every spine pulse is measured between crossings of vdd/2 and divided by the ring period around its middle, so a ring that slows while the reference is stopped is judged against its own period. Pulses that the case window cuts are left out. An excursion that passes a quarter of the supply and turns back before vdd/2 counts as a pulse of zero width. Each case also checks that the logic did what it should (gate_en, pfd_en, int_mode, preset, the band lines), and a missed event is counted in `missed_events`.
+Register writes come from plusargs of the co-simulation wrapper (benches/cosim/loop_ctrl.sv), taken on the numbered reference edge. The bench compiles its own top around that wrapper, which adds the filter preload below. You can run a subset with `--decks`, and `ANNEX_JOBS=2` runs two decks at once, each in a process and folder of its own, so that every deck prints its own CPU time. It also splits the lock point's band sweep in two halves that run side by side. Larger values are taken as 2.
+
+Every spine pulse is measured between crossings of vdd/2 and divided by the ring period around its middle, so a ring that slows while the reference is stopped is judged against its own period. Pulses that the case window cuts are left out, and a case that runs to the deck's end stops a quarter cycle before the last saved point, so that every pulse has ring edges on both sides. An excursion that passes a quarter of the supply and turns back before vdd/2 counts as a pulse of zero width. Each case also checks that the logic did what it should (gate_en, pfd_en, int_mode, preset, the band lines), and a missed event is counted in `missed_events`.
 
 ## Stand-ins for a calibrated start
 
 A direct start keeps the sequencer from taking channel requests until reset, and the monitor filter runs only for a channel from the table. A calibration would cost about 30 µs of loop time, so the wrapper stands in for its result. In the band deck it clears the logic's direct-run flag by a force on edge 5, and in the drift deck it also writes the running channel and its band (no residue) into the CHANNEL register and the table while the registers load. Everything after that point runs through the logic's own paths.
+
+The drift deck holds vctrl_high high from the start, so the filter would count eight fresh samples, one every four reference cycles, before it trips. Those 28 cycles of locked integer mode move nothing on the analog side. The bench's top therefore forces the filter's count to one short of a trip, beyond the high tap, on the falling edge after reference edge 5 and releases it a picosecond later, and the next fresh sample of the held line trips the filter through the logic's own path. The first seven samples are not run on transistors, and the logic bench covers the count itself.
 
 ## Band change with the gate open
 
