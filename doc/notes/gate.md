@@ -23,13 +23,13 @@ The drift deck holds vctrl_high high from the start, so the filter would count e
 
 ## Band change with the gate open
 
-The request from integer mode to channel 22 with the band one above returned to fractional mode on a falling reference edge with both divide-by-4 outputs high, so the first detector edge after the return had its reference partner, and then toggled one band line under the open gate. The shortest spine pulse was 49.25 % at tt (band 6 to 7), 48.81 % at ss (band 10 to 11) and 48.82 % at ff (band 0 to 1). No runt was seen at the gate's edges in any case that ran.
+The request from integer mode to the next channel with the band one above returned to fractional mode on a falling reference edge with both divide-by-4 outputs high, so the first detector edge after the return had its reference partner, and then toggled one band line under the open gate. In the runs of the present decks (table below) the shortest spine pulse of the band case was 49.26 % at tt (band 5 to 6), 48.61 % at ss (band 9 to 10) and 48.71 % at ff (band 0 to 1). No runt was seen at the gate's edges in any case that ran.
 
-The drift case at ss tripped on the eighth sample, stepped the band from 10 to 11 with the preset in the same cycle and the pump stopped, and left the gate open. Its shortest spine pulse was 48.27 %, the least of the ss run. With the band step moved 12 cycles into the preset, `python3 benches/gate.py --corner tt --decks drift` (schematic with co-simulated logic, 1798 CPU seconds) gave all 6 drift events as expected, the band from 6 to 7 twelve cycles after the preset rose, and a shortest spine pulse of 49.67 %. That deck was not run at ss or ff after the change.
+The drift deck trips on the first fresh sample after the preload, steps the band one up with the preset running and the pump stopped, twelve cycles after the preset rose, and leaves the gate open. Its shortest spine pulse was 49.10 % at tt, 48.56 % at ss (the least of that run) and 49.34 % at ff.
 
 ## Lost reference
 
-With the reference stopped, the first divider edge that has no reference partner turns the detector's down output on, and it stays on until pfd_en falls. The logic samples the reference count on both divider edges and drops pfd_en and gate_en on the falling divider edge that makes four equal samples in a row, which is two or three rising divider edges after the last reference edge. The spine driver then closes the gate within about three ring cycles. The close time meets the specification's 8 ns at every corner, with 1.8 ns to spare, while vctrl still moves by about 300 mV, as the sections below explain.
+With the reference stopped, the first divider edge that has no reference partner turns the detector's down output on, and it stays on until pfd_en falls. The logic samples the reference count on both divider edges and drops pfd_en and gate_en on the falling divider edge that makes four equal samples in a row, which is two or three rising divider edges after the last reference edge. The spine driver then closes the gate within about three ring cycles. The close time meets the specification's 8 ns at every corner, with 1.7 ns to spare, while vctrl still moves by about 300 mV, as the sections below explain.
 
 ## Gate close time and vctrl drift, first attempt
 
@@ -84,15 +84,49 @@ A detector cannot tell a missing reference edge from a late one until the edge i
 
 The slope Icp/C1 equals Icp·R over R·C1. Icp·R sets the loop's bandwidth and R·C1 its upper pole, so no scaling of the pump and filter that keeps the loop's response changes the slope. Meeting 40 mV with a 381 ps stop needs the slope cut to a third. R·C1 three times as long gives C2/C1 = 11, whose largest phase margin is 57.8° against 70.3° at C2/C1 = 32, and about 51° after the detector's hold delay against the 55° that the loop needs at every corner. Icp·R at a third cuts the fractional bandwidth from 20 MHz to about 7 MHz, which gives up the fast acquisition that the hybrid loop is built for. The row is therefore out of reach in this loop, and only the filter charge (nz), which moved 1 to 34 mV in these runs, stays near the 40 mV budget.
 
+## Results of the present decks
+
+These figures come from `signoff sim signoff/annex_tile.toml gate --corner tt` (and ss, ff) at commit 5af195d, schematic with the co-simulated logic.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock point | band 5, 0.3622 V | band 9, 0.3647 V | band 0, 0.3505 V |
+| min_pulse_pct, and its case | 49.07, fractional_reference | 48.56, drift_step | 48.47, fractional_reference |
+| Integer stop, pfd_en after the last reference edge | 5.34 ns, 3 divider edges | 5.22 ns, 3 divider edges | 5.41 ns, 3 divider edges |
+| Integer stop, close_time_ns | 6.211 | 6.042 | 6.269 |
+| Integer stop, largest vctrl move | 246.7 mV | 163.3 mV | 315.9 mV |
+| Fractional stop, pfd_en after the last reference edge | 5.18 ns, 3 divider edges | 5.12 ns, 3 divider edges | 5.16 ns, 3 divider edges |
+| Fractional stop, close_time_ns | 6.045 | 5.980 | 6.010 |
+| Fractional stop, largest vctrl move | 315.5 mV | 301.6 mV | 305.9 mV |
+| Preset length, and vctrl from vpreset at its end | 34.00 cycles, +3.05 mV | 34.00 cycles, +6.11 mV | 34.00 cycles, +1.72 mV |
+| missed_events | 0 | 0 | 0 |
+
 ## Run time
 
-Every deck starts from zero and spends about 28 ns on the bias start before its first reference edge, and the bench first finds the lock point and runs an open-loop start, which took 696 CPU seconds at tt. Each deck now ends two to five reference cycles after the last event that its checks read, where it used to run four to seven cycles further. At tt gate_en came back at edge 30.2 in the integer deck and pfd_en at edge 57.5 in the fractional deck. In stored ss and ff runs of the older logic the band stepped at edge 14 in the band deck, and int_mode fell at edge 38.5 in the drift deck. The band and drift decks have not run with their new ends. Their checks were run on those stored waveforms cut at edges 19 and 42, and every one passed. With `ANNEX_JOBS=2` two decks run at once, the longest first.
+The bench used to run an open-loop start of the whole core to place the reference, and then four decks, each from zero with a fixed end, a stop of twelve or thirteen edges and a drift trip after eight samples of the filter. It took 46 to 48 minutes of wall time a corner with two decks at a time, and about 78 CPU minutes at tt at a load of about 12 on 8 cores. Five changes shorten it.
 
-| Deck | Simulated span | CPU at tt before (ends 36 and 61) | CPU at tt after |
-|---|---|---|---|
-| integer | 101 to 93 ns | 850 s | 834 s |
-| fractional | 151 to 147 ns | 1314 s | 1246 s |
-| band | 73 to 66 ns | not run | not run |
-| drift | 125 to 113 ns | not run | not run |
+- Each deck places its own reference in the session that runs it, so the open-loop start (38 ns of the whole core) is gone.
+- Each stop leaves out four reference edges.
+- The integer-mode gate case runs at the start of the band deck, so the integer deck starts with its stop.
+- The drift deck preloads the filter, so the trip comes near edge 7 instead of edge 35.
+- Every deck ends 1.5 to 4 cycles after the last event that its checks read.
 
-Both tt runs took two decks at once on a machine with a load of about 12 on 8 cores, which made every deck about 1.45 times slower in CPU than the same deck in a quieter run (the integer deck took 580 s there). The two runs also differ in the logic (the second and third attempts above), which does not change the simulated span. The saving is small because the bias start and the lock-point search stay, and most of the time goes into the events themselves and the 34-cycle preset. Run one after the other at this load, the bench would take about 78 CPU minutes a corner, with band and drift scaled from the quieter run by their span. With `ANNEX_JOBS=2` it would take about 45 minutes of wall time on two free cores.
+Every deck still starts from zero and spends 28 ns on the bias start before its first reference edge, which is now 23 to 44 % of its span. The lock point's band sweep runs in two halves side by side.
+
+| Deck | Span before | Span now | CPU at tt | CPU at ss | CPU at ff |
+|---|---|---|---|---|---|
+| integer | 93 ns | 68 ns | 338 s | 281 s | 279 s |
+| fractional | 147 ns | 122 ns | 557 s | 575 s | 511 s |
+| band | 66 ns | 64 ns | 325 s | 254 s | 274 s |
+| drift | 113 ns | 74 ns | 329 s | 384 s | 310 s |
+| lock point and open-loop start | 38 ns of the core | lock point only | 118 s | 132 s | 125 s |
+| whole bench, CPU | about 78 min | | 27.8 min | 27.1 min | 25.0 min |
+| whole bench, wall | 46 to 48 min | | 16.0 min | 16.3 min | 14.6 min |
+
+The three runs took two decks at a time on a machine that other work kept at a load of about 6 (tt), 8.5 (ss) and 4 to 7 (ff) on 8 cores. Under the whole sign-off run, with every core busy, the wall time will be longer. One deck at a time would take about the CPU time in wall time, 25 to 27 minutes, so the bench keeps two decks at a time.
+
+The start is the same as before. The first reference edge still comes two cycles ahead of the divider's first zero-accumulator edge after 28 ns, now predicted from the deck's own divider edges up to 24 ns, where it used to be read from a separate open-loop run. The largest vctrl move comes within about 1.5 ns of the first unmatched divider edge, and pfd_en falls about 5.2 ns after the last reference edge, so a 10 ns stop gives the same vctrl_drift_mv and close_time_ns as the longer stops did (within 30 mV and 0.05 ns of the third attempt's figures at each corner). What the shorter stop changes is the state in which the reference returns. After 10 ns without a reference in integer mode, vctrl was still 114, 94 and 101 mV below its value at the last edge at tt, ss and ff, where the 26 ns stop had let C1 and C2 share the charge back to within 25 to 41 mV. The preset starts from there, and it still held 34 cycles and ended within 6.1 mV of vpreset. The case windows now end 1.5 to 4 cycles after the last event, so min_pulse_pct covers fewer pulses after each event than before, and a fault in the spine more than four cycles after a band step would not be seen. The drift trip comes from the preloaded filter, so the seven samples before it are not run on transistors.
+
+## Start from the bias's rest point, not kept
+
+Each deck was also started from the rest point of the bias and pump, set by .ic from the node voltages of a run of those two blocks alone, to bring the first reference edge to about 12 ns. The bias collapsed within 1 ns, also in a deck of the two blocks alone, because ngspice takes no initial condition on the transistor model's internal nodes. They start at zero, the beta multiplier leaves its operating point, and it needs its start-up kick again (about 10 ns, then 15 ns to settle). The decks therefore keep the bias start.
