@@ -144,3 +144,24 @@ def test_a_top_that_names_a_missing_register_fails(tmp_path, monkeypatch):
 def test_the_last_whole_cycle_leaves_a_quarter_cycle():
     assert gate.last_whole_cycle(FIRST + 23.04 * T, FIRST) == 22
     assert gate.last_whole_cycle(FIRST + 23.3 * T, FIRST) == 23
+
+
+def test_the_band_sweep_runs_in_two_halves_and_keeps_its_order(tmp_path, monkeypatch):
+    calls = []
+
+    def sweep(self, points, **options):
+        calls.append((self.work, list(points)))
+        return np.array([1e9 + band * 1e8 for band, _ in points])
+
+    monkeypatch.setattr(pll.Loop, "_ring_sweep", sweep)
+    loop = gate.GateLoop(SimpleNamespace(workdir=tmp_path, name="tt"), jobs=2)
+    points = [(band, 0.325) for band in range(16)]
+    assert list(loop._ring_sweep(points, settle=1e-9)) == [1e9 + band * 1e8 for band in range(16)]
+    assert sorted(str(work) for work, _ in calls) == [str(tmp_path / "sweep0"), str(tmp_path / "sweep1")]
+    assert sorted(len(chunk) for _, chunk in calls) == [8, 8]
+
+    # a short sweep, or one deck at a time, stays in one run
+    calls.clear()
+    loop._ring_sweep(points[:3])
+    gate.GateLoop(SimpleNamespace(workdir=tmp_path, name="tt"))._ring_sweep(points)
+    assert len(calls) == 2 and all(work == tmp_path for work, _ in calls)
