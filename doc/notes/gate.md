@@ -19,7 +19,7 @@ Every spine pulse is measured between crossings of vdd/2 and divided by the ring
 
 A direct start keeps the sequencer from taking channel requests until reset, and the monitor filter runs only for a channel from the table. A calibration would cost about 30 µs of loop time, so the wrapper stands in for its result. In the band deck it clears the logic's direct-run flag by a force on edge 5, and in the drift deck it also writes the running channel and its band (no residue) into the CHANNEL register and the table while the registers load. Everything after that point runs through the logic's own paths.
 
-The drift deck holds vctrl_high high from the start, so the filter would count eight fresh samples, one every four reference cycles, before it trips. Those 28 cycles of locked integer mode move nothing on the analog side. The bench's top therefore forces the filter's count to one short of a trip, beyond the high tap, on the falling edge after reference edge 5 and releases it a picosecond later, and the next fresh sample of the held line trips the filter through the logic's own path. The first seven samples are not run on transistors, and the logic bench covers the count itself.
+The drift deck holds vctrl_high high from the start, so the filter would count eight fresh samples, one every four reference cycles, before it trips. Those 28 cycles of locked integer mode move nothing on the analog side. The bench's top therefore forces the filter's count to one short of a trip, beyond the high tap, on the falling edge after reference edge 5 and releases it a picosecond later, and the next fresh sample of the held line trips the filter through the logic's own path. The first seven samples are not run on transistors.
 
 ## Band change with the gate open
 
