@@ -1,5 +1,7 @@
 """Edge, phase-error and pulse measurements on simulated waveforms"""
 
+import math
+
 import numpy as np
 
 
@@ -81,3 +83,10 @@ def worst(values):
     if values.size == 0:
         raise MeasureError("no values")
     return float(np.max(np.abs(values)))
+
+
+def step_limit(fastest_hz, steps_a_cycle):
+    """Step limit in s that gives STEPS_A_CYCLE steps in a cycle at FASTEST_HZ, down to a tenth of a ps"""
+    if not (np.isfinite(fastest_hz) and fastest_hz > 0) or steps_a_cycle < 1:
+        raise MeasureError(f"no step limit for {fastest_hz} Hz and {steps_a_cycle} steps a cycle")
+    return math.floor(1e13 / (steps_a_cycle * fastest_hz)) / 1e13

@@ -7,12 +7,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+import measure
 import ngrun
 
 BENCH = "ring"
 BANDS = 16
 SEGMENTS = BANDS - 1
 POINTS = [0.20, 0.2625, 0.325, 0.3875, 0.45]
+ENDS = [POINTS[0], POINTS[-1]]
 CENTRE = 0.325
 CHANNELS_GHZ = [0.125 * ratio for ratio in range(20, 33)]
 FIRST_CHANNEL_GHZ = 2.625
@@ -20,12 +22,27 @@ CYCLES = 4
 SETTLE = 0.4e-9
 START = 1.5e-9
 
+# time step
+# The step limit is a fiftieth of the band's fastest period. The fastest band is run first with a
+# limit for 7 GHz, above fmax at every corner, and each slower band takes the limit of the band
+# above it. A band found faster than its limit is run again at its own.
+STEPS_A_CYCLE = 50
+FASTEST_GHZ = 7.0
+ATTEMPTS = 3
+
 
 def frequency_ghz(period_s, cycles):
     """Frequency from the time that CYCLES whole periods take"""
     if period_s <= 0:
         raise ValueError(f"period {period_s} is not positive")
     return cycles / period_s / 1e9
+
+
+def steps_a_cycle(periods_s, step_s):
+    """Steps of the step limit in the shortest period"""
+    if not periods_s or min(periods_s) <= 0 or step_s <= 0:
+        raise ValueError("periods and step must be positive")
+    return min(periods_s) / step_s
 
 
 def kvco_over_f(v, f):
@@ -79,7 +96,7 @@ def write_table(path, corner, curves):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def deck(corner, band, plateau):
+def deck(corner, band, plateau, points, step):
     vdd = corner.vdd
     lines_high = ["vdd" if band > segment else "0" for segment in reversed(range(SEGMENTS))]
 
@@ -87,15 +104,15 @@ def deck(corner, band, plateau):
     # The staircase reaches vctrl through 100 ohms and the filter's C1, as the pump's output would.
     # A source straight on the transconductor's gate stopped band 11 with a time step too small on
     # its branch current.
-    steps = [f"0 {POINTS[0]}"]
+    steps = [f"0 {points[0]}"]
     time = START + plateau
-    for before, after in zip(POINTS, POINTS[1:]):
+    for before, after in zip(points, points[1:]):
         steps.append(f"{time * 1e12:.0f}p {before} {time * 1e12 + 20:.0f}p {after}")
         time += plateau
 
     # time a few periods on each step
     lines = []
-    for k in range(len(POINTS)):
+    for k in range(len(points)):
         begin = START + k * plateau + SETTLE
         lines.append(f".meas tran period{k} trig v(outp) val={vdd / 2} td={begin * 1e12:.0f}p rise=1 "
                      f"targ v(outp) val={vdd / 2} td={begin * 1e12:.0f}p rise={CYCLES + 1}")
@@ -115,32 +132,43 @@ Cwn outn 0 {{2f*wire_load}}
 Cyp yp 0 0.5f
 Cyn yn 0 0.5f
 .ic v(xring.p1)=0 v(xring.n1)={vdd}
-.tran 2p {time * 1e12:.0f}p
+.tran {step * 1e12:.1f}p {time * 1e12:.0f}p
 {chr(10).join(lines)}
 .end
 """
 
 
-def measure_band(corner, band, guess_ghz):
-    """Frequencies of one band at every control point, and the CPU seconds spent; retries once with longer steps"""
+def measure_band(corner, band, guess_ghz, fastest_ghz, points=POINTS):
+    """Frequencies of one band at each control point, and the CPU seconds spent.
+
+    GUESS_GHZ sets the steps' length and FASTEST_GHZ the step limit. A band whose periods do not fit
+    its steps, or that runs faster than its limit allows, is run again."""
     seconds = 0.0
-    for stretch in (1.0, 1.5):
-        plateau = round(SETTLE + stretch * (CYCLES + 1.5) / (guess_ghz * 1e9), 12)
+    for attempt in range(ATTEMPTS):
+        plateau = round(SETTLE + (CYCLES + 1.5) / (guess_ghz * 1e9), 12)
+        step = measure.step_limit(fastest_ghz * 1e9, STEPS_A_CYCLE)
         try:
             try:
-                log = ngrun.run(deck(corner, band, plateau), corner, f"ring_band{band}")
+                log = ngrun.run(deck(corner, band, plateau, points, step), corner, f"ring_band{band}")
             finally:
                 seconds += ngrun.last_cpu_seconds
-            found = ngrun.measures(log, [f"period{k}" for k in range(len(POINTS))])
-            longest = max(found.values())
-            if longest * (CYCLES + 1) / CYCLES > plateau - SETTLE:
-                ngrun.say(BENCH, f"band {band}: steps too short for its periods, measuring again")
-                guess_ghz = CYCLES / longest / 1e9
-                continue
-            return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(POINTS))], seconds
+            found = ngrun.measures(log, [f"period{k}" for k in range(len(points))])
         except ngrun.SimError as error:
             ngrun.say(BENCH, f"band {band}: {error}")
-    raise ngrun.SimError(f"band {band} did not give every period")
+            guess_ghz /= 1.5
+            continue
+        periods = [found[f"period{k}"] / CYCLES for k in range(len(points))]
+        if max(periods) * (CYCLES + 1) > plateau - SETTLE:
+            ngrun.say(BENCH, f"band {band}: steps too short for its periods, measuring again")
+            guess_ghz = 1 / max(periods) / 1e9
+            continue
+        if steps_a_cycle(periods, step) < STEPS_A_CYCLE:
+            ngrun.say(BENCH, f"band {band}: {1 / min(periods) / 1e9:.3f} GHz is faster than its "
+                             f"{step * 1e12:.1f} ps step limit allows, measuring again")
+            fastest_ghz = 1 / min(periods) / 1e9
+            continue
+        return [frequency_ghz(found[f"period{k}"], CYCLES) for k in range(len(points))], seconds
+    raise ngrun.SimError(f"band {band} did not give every period in {ATTEMPTS} runs")
 
 
 def main():
@@ -149,7 +177,11 @@ def main():
     parser.add_argument("--vdd", type=float, help="supply in V in place of the corner's")
     parser.add_argument("--temp", type=float, help="temperature in C in place of the corner's")
     parser.add_argument("--table", help="write the tuning curves to this ring table")
+    parser.add_argument("--ends", action="store_true",
+                        help="measure only the window's ends, for the range and overlap rows")
     args = parser.parse_args()
+    if args.ends and args.table:
+        parser.error("a ring table needs every point, so --table does not go with --ends")
     if (args.vdd is not None or args.temp is not None) and not args.corner:
         parser.error("--vdd and --temp need --corner")
     corner = ngrun.Corner(args.corner, vdd=args.vdd, temp=args.temp) if args.corner else ngrun.Corner()
@@ -157,15 +189,19 @@ def main():
         ngrun.say(BENCH, f"{corner.process} process at {corner.vdd:.3f} V and {corner.temp:g} C")
 
     # sweep the bands from the fastest down
+    points = ENDS if args.ends else POINTS
     curves = [None] * BANDS
     guess = 3.5
+    fastest = FASTEST_GHZ
     cpu = 0.0
     for band in reversed(range(BANDS)):
-        ngrun.say(BENCH, f"band {band} of {BANDS} at {corner.name}")
-        curves[band], seconds = measure_band(corner, band, guess)
+        ngrun.say(BENCH, f"band {band} of {BANDS} at {corner.name}, vctrl "
+                         + " ".join(f"{v:g}" for v in points) + " V")
+        curves[band], seconds = measure_band(corner, band, guess, fastest, points)
         cpu += seconds
         ngrun.say(BENCH, f"band {band}: " + " ".join(f"{f:.3f}" for f in curves[band]) + " GHz")
         guess = min(curves[band]) / 1.2
+        fastest = max(curves[band])
 
     if args.table:
         write_table(args.table, corner, curves)
@@ -175,6 +211,10 @@ def main():
     print(f"fmin_ghz = {min(curves[0]):.4f}")
     print(f"fmax_ghz = {max(curves[-1]):.4f}")
     print(f"overlap_pct = {overlap_pct(curves):.2f}")
+    if args.ends:
+        ngrun.say(BENCH, "only the window's ends were run, so no gain or lock point is printed")
+        ngrun.say(BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
+        return 0
 
     # report gain per band
     gains = []

@@ -91,3 +91,18 @@ def test_counts_between_boundaries():
 def test_garbled_waveform_fails(t, v):
     with pytest.raises(measure.MeasureError):
         measure.crossings(t, v, 0.35)
+
+
+def test_step_limit_gives_the_steps_a_cycle():
+    assert measure.step_limit(5e9, 50) == pytest.approx(4e-12)
+    assert measure.step_limit(2.5e9, 50) == pytest.approx(8e-12)
+    assert measure.step_limit(3.25e9, 200) == pytest.approx(1.5e-12)
+    # rounded down, so a cycle never holds fewer steps than asked
+    assert measure.step_limit(5.67e9, 50) == pytest.approx(3.5e-12)
+    assert 1 / 5.67e9 / measure.step_limit(5.67e9, 50) >= 50
+
+
+@pytest.mark.parametrize("freq, steps", [(0.0, 50), (-1e9, 50), (float("nan"), 50), (1e9, 0)])
+def test_step_limit_refuses_a_bad_frequency(freq, steps):
+    with pytest.raises(measure.MeasureError):
+        measure.step_limit(freq, steps)

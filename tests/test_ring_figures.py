@@ -80,3 +80,13 @@ def test_ring_table_reads_back_in_the_logic_bench(tmp_path):
     assert table.frequency(3, 0.325) == pytest.approx(round(1.2 * 1.075 ** 3, 3) * 1e9)
     assert table.frequency(15, 0.45) == pytest.approx(round(curves[15][-1], 3) * 1e9)
     assert "0.665 V, 105 C" in path.read_text()
+
+
+def test_steps_a_cycle_takes_the_shortest_period():
+    assert ring.steps_a_cycle([400e-12, 200e-12], 4e-12) == pytest.approx(50)
+    assert ring.steps_a_cycle([200e-12, 400e-12], 4e-12) == pytest.approx(50)
+    assert ring.steps_a_cycle([200e-12], 2e-12) == pytest.approx(100)
+    with pytest.raises(ValueError):
+        ring.steps_a_cycle([], 4e-12)
+    with pytest.raises(ValueError):
+        ring.steps_a_cycle([200e-12, 0.0], 4e-12)
