@@ -27,6 +27,21 @@ The figures below come from schematic runs of the ring bench on the tripled ring
 | lock_offset_mv | 37.3 | 55.3 | 40.2 |
 | CPU time of the bench in ngspice, min | 7.1 | 7.0 | 5.1 |
 
+## Bench run time
+
+In sign-off the ring bench runs with `--ends`, which times each band at 0.20 and 0.45 V only, because fmin, fmax and the overlap of every adjacent pair need no other point. Without the flag it runs all five points and prints the gains, the lock offset and channel 21's lock point as well, and `--table` needs the five points. Each band is one deck. The step limit is a fiftieth of the band's fastest period, taken from the band above it (7 GHz for band 15), and a band found faster than its limit allows is run again at its own.
+
+Measured with `signoff sim signoff/annex_tile.toml ring --corner X` on the schematic (CPU time of the whole command, machine shared with other runs):
+
+| Corner | Run | fmin_ghz | fmax_ghz | overlap_pct | CPU |
+|---|---|---|---|---|---|
+| tt | five points, 2 ps step | 1.5524 | 5.6702 | 56.99 | 331 s |
+| tt | ends, 50 steps a cycle | 1.5511 | 5.6667 | 56.98 | 68 s |
+| ss | five points, 2 ps step | 1.0637 | 4.6441 | 40.72 | 365 s |
+| ss | ends, 50 steps a cycle | 1.0630 | 4.6402 | 40.11 | 56 s |
+
+The coarser step moves each frequency by up to about 0.1 %, and the overlap at ss by 0.6 points. Band 14 at tt, timed alone at 0.45 V, gave 5.3049 GHz at a 1 ps step, 5.3036 GHz at 2 ps and 5.2992 GHz at 3.5 ps, its fiftieth of a cycle.
+
 The figures below were measured on the first sizing, with the spine bench (`python3 benches/spine.py --corner X`, with `--ghz 2.5 --seeds 0` for the 2.5 GHz points) and the ring deck (`python3 benches/ngrun.py benches/ring_vco_tb.sp X`, band 10). They were not run again on the tripled ring. Its restoring stage and output buffers are unchanged, but its ring power is about three times larger.
 
 | Figure | tt | ss | ff |
