@@ -46,6 +46,14 @@ SWEEP_LEAD = 1.5e-9
 SWEEP_SETTLE = 0.5e-9
 SWEEP_SPAN = 1.0e-9
 
+# sweep step limit
+# A sweep's step limit gives 50 steps to a cycle of its fastest point. The first sweep assumes
+# 7 GHz, above the bare ring's fmax at every corner, and the curves take 1.3 times the fastest of
+# their bands at vpreset, which covers 0.55 V. A sweep that runs faster is run again at its own limit.
+STEPS_A_CYCLE = 50
+FASTEST_HZ = 7e9
+CURVE_HEADROOM = 1.3
+
 # Internal nodes of ring_vco, which the phase-noise decks kick and hold.
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
 RING_SUPPLY = "vring"
@@ -69,10 +77,9 @@ HOLD_FALL = 4e-9
 HOLD_STOP = 16e-9
 HOLD_STEP = 10e-12
 
-# Sweeps are split into two decks, run one after the other. signoff gives each bench one core, so a
-# second ngspice process in a bench only takes time from the benches on the other cores.
+# Decks run one at a time. signoff gives each bench one core, so a second ngspice process in a
+# bench only takes time from the benches on the other cores.
 PARALLEL = 1
-SWEEP_PARTS = 2
 
 
 class CharacteriseError(SimError):
@@ -368,8 +375,9 @@ def _loaded_ring(corner, controls, nsel=0):
     return controls + lines
 
 
-def ring_points(corner, points, name, slow=False):
-    """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient"""
+def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
+    """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient, with a
+    step limit for FASTEST_HZ; a point found faster is run again at its own limit"""
     vdd = corner.vdd
     segment = SWEEP_SETTLE + SWEEP_SPAN
     controls = ["Vdd vdd 0 {vdd}",
@@ -377,14 +385,23 @@ def ring_points(corner, points, name, slow=False):
     for k in range(BANDS - 1):
         controls.append(f"Vs{k} seg{k} 0 {_pwl([vdd if b > k else 0 for b, _ in points], SWEEP_LEAD, segment)}")
     stop = SWEEP_LEAD + len(points) * segment
-    lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
-        ".options method=trap",
-        f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
-        ".control", "set wr_singlescale", "run", f"wrdata {name}.txt v(outp)", ".endc", ".end"]
-    ngrun.run("\n".join(lines), corner, name)
-    data = _table(corner.workdir / f"{name}.txt", 2)
-    return segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
-                               SWEEP_SETTLE, SWEEP_SPAN, slow)
+    for attempt in range(2):
+        step = measure.step_limit(fastest_hz, STEPS_A_CYCLE)
+        lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
+            ".options method=trap",
+            f".tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:.1f}p uic",
+            ".control", "set wr_singlescale", "run", f"wrdata {name}.txt v(outp)", ".endc", ".end"]
+        ngrun.run("\n".join(lines), corner, name)
+        data = _table(corner.workdir / f"{name}.txt", 2)
+        freqs = segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
+                                    SWEEP_SETTLE, SWEEP_SPAN, slow)
+        fastest = np.nanmax(freqs) if np.any(np.isfinite(freqs)) else 0.0
+        if fastest <= fastest_hz:
+            return freqs
+        say(BENCH, f"{name}: {fastest / 1e9:.3f} GHz is faster than the {step * 1e12:.1f} ps step "
+                   f"limit allows, run again")
+        fastest_hz = fastest
+    raise CharacteriseError(f"{name}: the sweep ran faster than its step limit twice")
 
 
 def _table(path, columns, rows=2):
@@ -397,35 +414,24 @@ def _table(path, columns, rows=2):
     return data
 
 
-def _split(items, parts=SWEEP_PARTS):
-    size = math.ceil(len(items) / parts)
-    return [items[i:i + size] for i in range(0, len(items), size)]
-
-
-def sweep(corner, points, name, slow=False):
-    """Frequencies of POINTS, split over two decks"""
-    groups = _split(points)
-    jobs = [(ring_points, (_in_thread(corner, f"{name}{i}"), group, f"{name}{i}", slow))
-            for i, group in enumerate(groups)]
-    return np.concatenate(run_parallel(jobs))
-
-
-def characterise_ring(corner, ratios=RATIOS):
-    """Each channel's band, lock point and gains, and the curves of the bands in use"""
+def characterise_ring(corner, ratios=RATIOS, neighbours=True):
+    """Each channel's band, lock point and gains, and the curves of the bands in use, and with
+    NEIGHBOURS of the bands next to them and of every band in reach"""
     preset = vpreset(corner.vdd)
     say(BENCH, f"ring: every band at vpreset {preset} V, {corner.name}")
-    middle = sweep(corner, [(band, preset) for band in range(BANDS)], "ring_middle", slow=True)
+    middle = ring_points(corner, [(band, preset) for band in range(BANDS)], "ring_middle", slow=True)
     say(BENCH, "ring: " + " ".join("slow" if math.isnan(f) else f"{f / 1e9:.3f}" for f in middle) + " GHz")
 
     # pick bands as the logic's search does
     chosen = search_bands(middle, ratios)
 
-    # sweep the chosen bands, their neighbours and every band in reach
+    # sweep the chosen bands, and for the model their neighbours and every band in reach
     wanted = set(chosen.values())
-    wanted |= {b + d for b in chosen.values() for d in (-1, 1)} & set(range(BANDS))
-    for ratio in ratios:
-        wanted |= {b for b in range(BANDS)
-                   if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]}
+    if neighbours:
+        wanted |= {b + d for b in chosen.values() for d in (-1, 1)} & set(range(BANDS))
+        for ratio in ratios:
+            wanted |= {b for b in range(BANDS)
+                       if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]}
     bands = sorted(wanted)
     say(BENCH, f"ring: curves of bands {bands}, {corner.name}")
     points = []
@@ -433,7 +439,8 @@ def characterise_ring(corner, ratios=RATIOS):
         # Alternate the direction of the vctrl steps so that no step jumps across the range.
         order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
         points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
-    freqs = sweep(corner, points, "ring_curves0")
+    fastest = max(middle[b] for b in bands if math.isfinite(middle[b])) * CURVE_HEADROOM
+    freqs = ring_points(corner, points, "ring_curves", fastest_hz=fastest)
     curves = {}
     for band in bands:
         middle_point = [] if math.isnan(middle[band]) else [(preset, middle[band])]
@@ -878,7 +885,8 @@ def cpu_seconds():
 def characterise(corner, scope="model"):
     """Parameter file contents at one corner; scope 'margin' measures only ring channels and Icp"""
     codes = offset_codes() if scope == "model" else {}
-    ring = characterise_ring(corner)
+    # The margin entry reads only the chosen bands.
+    ring = characterise_ring(corner, neighbours=scope == "model")
     lock = {int(r): entry["vctrl_v"] for r, entry in ring["channels"].items()}
     noise_vctrl = None
     if scope == "model":
