@@ -20,12 +20,21 @@ SEEDS = range(1, 31)
 ENDS = [(0.665, 105.0), (0.735, 0.0)]
 
 # search
-# Each step is one deck a tap with every seed at its own input level, and one rising edge of
-# sample after the operating point, so every decision starts from settled nodes as at 125 MHz.
-# Decks of 60 monitors took as long as two of 30 and failed more often to converge.
+# Each step runs every seed at its own input level, and one rising edge of sample after the
+# operating point, so every decision starts from settled nodes as at 125 MHz. The seeds of a tap
+# are split into decks of three, which took about half the CPU time of one deck of 30, since every
+# monitor of a deck steps at the pace of the one that is resolving.
 SPAN = 0.020
 STEPS = 7
-EDGE = 0.1e-9
+GROUP = 3
+# At a range end the search starts from each seed's trip point at the corner's own point, moved with
+# the tap's ratio of the supply, and spans a quarter as much in two steps fewer on the same grid, so
+# each trip point is known as closely. A seed that ends at an edge of that span is searched again
+# over the full span.
+NEAR_SPAN = 0.005
+NEAR_STEPS = 5
+# The sample edge comes soon after the operating point, which is already settled.
+EDGE = 0.02e-9
 DECISION = 0.25e-9
 CONFIRM = 0.4e-9
 # solver and step limit, tried in turn
@@ -65,6 +74,12 @@ def points(corner):
         if not (abs(vdd - corner.vdd) < 1e-6 and abs(temp - corner.temp) < 1e-6):
             found.append((vdd, temp))
     return found
+
+
+def groups(keys, size=GROUP):
+    """KEYS of one tap in lists of SIZE, in order of seed"""
+    keys = sorted(keys, key=lambda key: key[1])
+    return [keys[i:i + size] for i in range(0, len(keys), size)]
 
 
 def seeded_copies(netlist, seeds):
@@ -215,6 +230,41 @@ def worst(errors):
     return key, errors[key]
 
 
+def full_start(tap, vdd):
+    """Search span around the tap's ratio of VDD"""
+    ideal = TAPS[tap] * vdd
+    return (ideal - SPAN, ideal + SPAN)
+
+
+def near_start(tap, vdd, error_mv):
+    """Search span around the trip point that an error of ERROR_MV at another supply predicts at
+    VDD, with its ends on the full span's grid of final brackets, so that it ends in the bracket
+    that the full search would"""
+    if not np.isfinite(error_mv):
+        raise MonitorError("threshold error that is not finite")
+    low, high = full_start(tap, vdd)
+    width = (high - low) / 2 ** STEPS
+    bins = round(2 * NEAR_SPAN / width)
+    first = round((TAPS[tap] * vdd + error_mv / 1e3 - NEAR_SPAN - low) / width)
+    first = min(max(first, 0), 2 ** STEPS - bins)
+    return (low + first * width, low + (first + bins) * width)
+
+
+def instance_nodes(nodes, names):
+    """The entries of NODES that belong to the instances NAMES (such as high3) or to none"""
+    kept = {}
+    for node, volts in nodes.items():
+        match = re.search(r"_((?:high|low)\d+)(?:\.|$)", node)
+        if match is None or match.group(1) in names:
+            kept[node] = volts
+    return kept
+
+
+def at_edge(bracket, start):
+    """True when the final BRACKET still touches an end of its START span"""
+    return bracket[0] == start[0] or bracket[1] == start[1]
+
+
 def run_step(corner, name, levels, vdd, netlist, first=0, nodeset=None):
     """One search deck, run again with the next setting after a time-step failure; the log, CPU
     seconds and the setting that ran"""
@@ -238,8 +288,10 @@ def main():
     args = parser.parse_args()
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
     base = corner.netlist if corner.under_signoff else ngrun.own_netlist(CELL)
-    copies, devices = seeded_copies(base, SEEDS)
-    netlist = base + "\n" + copies
+    copies = {}
+    for seed in SEEDS:
+        copies[seed], devices = seeded_copies(base, [seed])
+    netlist = base + "\n" + "\n".join(copies.values())
     say(BENCH, f"{len(SEEDS)} seeds, {devices} transistors a monitor with delvtrand")
 
     errors = {}
@@ -257,28 +309,57 @@ def main():
         say(BENCH, f"{tap} tap: operating point of {len(solved[tap])} nodes in "
                    f"{ngrun.last_cpu_seconds:.1f} CPU seconds")
 
-    for vdd, temp in points(corner):
-        label = f"{vdd:g} V, {temp:g} C"
-        say(BENCH, f"{STEPS} search steps at {label}, {corner.name} process")
-        start = {(tap, seed): (ratio * vdd - SPAN, ratio * vdd + SPAN)
-                 for tap, ratio in TAPS.items() for seed in SEEDS}
-        brackets = dict(start)
-        setting = 0
-
-        # halve every bracket once a deck
-        corner.header = point_header(own_header, vdd, temp)
-        try:
-            for step in range(STEPS):
-                for tap in TAPS:
-                    levels = {key: sum(bracket) / 2 for key, bracket in brackets.items() if key[0] == tap}
-                    name = f"monitor_{vdd:g}v_{temp:g}c_{tap}{step}"
+    def search(vdd, temp, starts, steps, setting, label):
+        """Halve every bracket of STARTS once a step; the final brackets, the CPU seconds and the
+        setting in use"""
+        brackets = dict(starts)
+        seconds = 0.0
+        for step in range(steps):
+            for tap in TAPS:
+                guess = {node: volts * vdd / corner.vdd for node, volts in solved[tap].items()}
+                for index, group in enumerate(groups([key for key in brackets if key[0] == tap])):
+                    levels = {key: sum(brackets[key]) / 2 for key in group}
+                    seeds = [seed for _, seed in group]
+                    name = f"monitor_{vdd:g}v_{temp:g}c_{label}{tap}{step}_{index}"
+                    cells = base + "\n" + "\n".join(copies[seed] for seed in seeds)
+                    start_nodes = instance_nodes(guess, {f"{tap}{seed}" for seed in seeds})
                     # Start from the setting that the last deck needed, since the next deck at
                     # this point stops where it did.
-                    guess = {node: volts * vdd / corner.vdd for node, volts in solved[tap].items()}
-                    log, seconds, setting = run_step(corner, name, levels, vdd, netlist, setting, guess)
-                    cpu += seconds
+                    log, spent, setting = run_step(corner, name, levels, vdd, cells, setting, start_nodes)
+                    seconds += spent
                     for key, beyond in decisions(log, levels, vdd).items():
                         brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
+        return brackets, seconds, setting
+
+    first = None
+    for vdd, temp in points(corner):
+        label = f"{vdd:g} V, {temp:g} C"
+        keys = [(tap, seed) for tap in TAPS for seed in SEEDS]
+        corner.header = point_header(own_header, vdd, temp)
+        try:
+            if first is None:
+                say(BENCH, f"{STEPS} search steps at {label}, {corner.name} process")
+                start = {key: full_start(key[0], vdd) for key in keys}
+                brackets, seconds, setting = search(vdd, temp, start, STEPS, 0, "")
+                cpu += seconds
+            else:
+                say(BENCH, f"{NEAR_STEPS} search steps at {label} around the trip points at {first[0]:g} V, "
+                           f"{first[1]:g} C, {corner.name} process")
+                start = {key: near_start(key[0], vdd, errors[key + first]) for key in keys}
+                brackets, seconds, setting = search(vdd, temp, start, NEAR_STEPS, 0, "")
+                cpu += seconds
+
+                # search again over the full span where the near span missed
+                wide = [key for key in keys if at_edge(brackets[key], start[key])]
+                if wide:
+                    say(BENCH, f"{len(wide)} trip points at an edge of the near span at {label}, "
+                               f"{STEPS} search steps over the full span: "
+                               + ", ".join(f"{tap} tap seed {seed}" for tap, seed in wide))
+                    again = {key: full_start(key[0], vdd) for key in wide}
+                    found, seconds, setting = search(vdd, temp, again, STEPS, setting, "wide_")
+                    cpu += seconds
+                    brackets.update(found)
+                    start.update(again)
         finally:
             corner.header = own_header
 
@@ -289,6 +370,8 @@ def main():
             these = [value for key, value in errors.items() if key[0] == tap and key[2:] == (vdd, temp)]
             say(BENCH, f"{tap} tap at {label}: mean {np.mean(these):+.2f} mV, sigma "
                        f"{np.std(these, ddof=1):.2f} mV, worst {max(these, key=abs):+.2f} mV")
+        if first is None:
+            first = (vdd, temp)
 
     key, value = worst(errors)
     for tap in TAPS:

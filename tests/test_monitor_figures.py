@@ -195,3 +195,83 @@ def test_nodeset_lines_go_into_the_search_deck():
     assert ".nodeset v(xmon_low3.ltail)=0.05" in text
     assert ".nodeset v(vctrl_low3)=0.22" in text
     assert ".nodeset" not in monitor.deck({("low", 3): 0.22}, 0.7)
+
+
+def near_search(tap, trip, error_mv):
+    """Bisection from the near span that an error of ERROR_MV predicts, against an ideal comparator"""
+    start = monitor.near_start(tap, VDD, error_mv)
+    bracket = start
+    for _ in range(monitor.NEAR_STEPS):
+        level = sum(bracket) / 2
+        asserted = tap == "high" and level > trip or tap == "low" and level < trip
+        bracket = monitor.narrow(bracket, level, int(asserted), tap)
+    return bracket, start
+
+
+def test_near_span_is_known_as_closely_as_the_full_span():
+    assert 2 * monitor.NEAR_SPAN / 2 ** monitor.NEAR_STEPS == pytest.approx(2 * monitor.SPAN / 2 ** monitor.STEPS)
+
+
+def test_near_span_is_centred_on_the_predicted_trip_point_on_the_full_grid():
+    width = 2 * monitor.SPAN / 2 ** monitor.STEPS
+    for tap, vdd, error in (("high", VDD, -10.0), ("low", 0.665, 4.0), ("low", 0.735, -0.1)):
+        low, high = monitor.near_start(tap, vdd, error)
+        assert (low + high) / 2 == pytest.approx(monitor.TAPS[tap] * vdd + error / 1e3, abs=width / 2)
+        assert high - low == pytest.approx(2 * monitor.NEAR_SPAN)
+        steps = (low - monitor.full_start(tap, vdd)[0]) / width
+        assert steps == pytest.approx(round(steps), abs=1e-6)
+    with pytest.raises(monitor.MonitorError):
+        monitor.near_start("low", VDD, float("nan"))
+
+
+def test_near_span_stays_inside_the_full_span():
+    assert monitor.near_start("high", VDD, 19.0)[1] == pytest.approx(monitor.full_start("high", VDD)[1])
+    assert monitor.near_start("low", VDD, -30.0)[0] == pytest.approx(monitor.full_start("low", VDD)[0])
+
+
+def test_near_search_ends_in_the_full_search_bracket():
+    for tap in ("high", "low"):
+        for offset in (-0.0093, -0.0021, 0.0004, 0.0117):
+            trip = monitor.TAPS[tap] * VDD + offset
+            bracket, start = near_search(tap, trip, offset * 1e3 + 1.7)
+            assert monitor.trip_point(bracket, start) == pytest.approx(search(tap, trip), abs=1e-9)
+
+
+def test_near_search_finds_a_trip_point_moved_2_mv_either_way():
+    for tap, sign in (("high", 1), ("low", -1), ("high", -1), ("low", 1)):
+        trip = monitor.TAPS[tap] * VDD - 0.008 + sign * 0.002
+        bracket, start = near_search(tap, trip, -8.0)
+        assert not monitor.at_edge(bracket, start)
+        assert monitor.trip_point(bracket, start) == pytest.approx(trip, abs=0.2e-3)
+
+
+def test_a_trip_point_beyond_the_near_span_is_sent_to_the_full_span():
+    for tap, sign in (("high", 1), ("low", -1), ("high", -1), ("low", 1)):
+        trip = monitor.TAPS[tap] * VDD - 0.008 + sign * 0.006
+        bracket, start = near_search(tap, trip, -8.0)
+        assert monitor.at_edge(bracket, start)
+        with pytest.raises(monitor.MonitorError):
+            monitor.trip_point(bracket, start)
+
+
+def test_full_span_is_centred_on_the_tap():
+    assert sum(monitor.full_start("low", 0.735)) / 2 == pytest.approx(9 / 28 * 0.735)
+    assert sum(monitor.full_start("high", 0.665)) / 2 == pytest.approx(17 / 28 * 0.665)
+
+
+def test_instance_nodes_keep_the_named_instances_and_the_shared_nodes():
+    nodes = {"vdd": 0.7, "sample_in": 0.7, "xmon_high1.hx1": 0.1, "xmon_high10.hx1": 0.2,
+             "in_high1": 0.4, "high_b_high10": 0.0, "xclock_high3.x_pm_invx1_asap7_75t_r%a.1": 0.3}
+    kept = monitor.instance_nodes(nodes, {"high1"})
+    assert kept == {"vdd": 0.7, "sample_in": 0.7, "xmon_high1.hx1": 0.1, "in_high1": 0.4}
+    kept = monitor.instance_nodes(nodes, {"high10", "high3"})
+    assert set(kept) == {"vdd", "sample_in", "xmon_high10.hx1", "high_b_high10",
+                         "xclock_high3.x_pm_invx1_asap7_75t_r%a.1"}
+
+
+def test_groups_split_a_tap_by_seed_in_either_order():
+    keys = [("low", seed) for seed in (7, 1, 3, 2, 30, 5, 4)]
+    assert monitor.groups(keys, 3) == [[("low", 1), ("low", 2), ("low", 3)],
+                                       [("low", 4), ("low", 5), ("low", 7)], [("low", 30)]]
+    assert monitor.groups(list(reversed(keys)), 3) == monitor.groups(keys, 3)
+    assert monitor.groups([], 3) == []

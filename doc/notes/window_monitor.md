@@ -17,7 +17,7 @@ The ladder is always on, because the cell has no enable.
 
 ## Threshold bench
 
-The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) finds each comparator's trip point by bisection. Each step is one deck for each tap with 30 copies of the cell, one for each seed, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30). Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. The deck rises sample once after the operating point and reads the result 0.25 ns and again 0.4 ns after the edge. A result that is not a full logic level, or that changes between the two readings, stops the bench. Seven steps over ±20 mV leave each trip point known within 0.16 mV. A trip point at either end of the span also stops the bench. The threshold error is the trip point less the tap's ratio of vdd, and the bench runs at the corner's own supply and temperature. At tt it also runs at 0.665 V, 105 C and 0.735 V, 0 C with the tt process and passives. The ss and ff corners sit at those two points, so they run one point each.
+The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) finds each comparator's trip point by bisection. The cell is copied once for each of 30 seeds, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30), and each step runs the copies of a tap in decks of three seeds. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. The deck rises sample once after the operating point and reads the result 0.25 ns and again 0.4 ns after the edge. A result that is not a full logic level, or that changes between the two readings, stops the bench. Seven steps over ±20 mV leave each trip point known within 0.16 mV. A trip point at either end of the span also stops the bench. The threshold error is the trip point less the tap's ratio of vdd, and the bench runs at the corner's own supply and temperature. At tt it also runs at 0.665 V, 105 C and 0.735 V, 0 C with the tt process and passives. There each seed's search starts from its trip point at 0.70 V, 25 C, moved with the tap's ratio of vdd, and spans ±5 mV of the same grid in five steps, so it ends in the bracket that the full search would. A seed whose trip point lies at an edge of that span is searched again over ±20 mV in seven steps. The ss and ff corners sit at those two points, so they run one point each.
 
 ## Results
 
@@ -65,3 +65,16 @@ The drift step now holds the preset for 160 cycles of the sequencer's count, aft
 Each 30-monitor search deck spent over half of its time on its operating point, which needed dynamic gmin stepping (517 of 865 Newton iterations in one tt deck, 7.6 of 13 s). The bench now solves each tap's deck once at the corner's own supply and temperature, with every input at the tap's ratio of vdd, and writes its 3152 node voltages with wrnodev. Every search deck of that tap, at every point, then starts its operating point from them as .nodeset values scaled by the point's supply to the corner's. One deck then took 4 Newton iterations for its operating point and 7.6 CPU seconds in all, against 13.6 s without the nodesets, and its 30 decision levels differed by at most 2.4 nV. No seed, point or check was dropped.
 
 `python3 benches/monitor.py --corner tt` (schematic) then took 354 CPU seconds in ngspice (6.3 minutes of wall time, with a load average of 11 on the 8 cores) against 743 s, and gave threshold_error_mv = 11.406 at the same seed and point as before. The worst seed and sigma at every point and tap are as in the table above, except that the lower tap's mean moved from -0.89 to -0.90 mV at 0.70 V, 25 C and from -0.69 to -0.70 mV at 0.665 V, 105 C, with sigma 6.01 against 6.02 mV there. One seed's bisection took the other branch at one level there, within the 0.16 mV to which each trip point is known. `python3 benches/monitor.py --corner ff` took 246 CPU seconds (8.0 minutes of wall time, alongside a loop run) against 474 s, with every figure as before (threshold_error_mv = 10.781, upper tap mean -1.55, sigma 4.16, worst -10.78 mV, lower tap mean -0.43, sigma 4.63, worst -8.91 mV). Its first deck still stopped with KLU and with the sparse solver at 5 ps, and the ff decks ran with the sparse solver at a 3 ps step limit. The ss corner was not run. The bench still takes about three times the plan's 2 minutes at tt, because each of its 42 search decks runs 0.52 ns of transient for 30 monitors at a 5 ps step limit, and the transient is now most of its time.
+
+## Bench run time, second attempt
+
+The search decks of 30 monitors stepped at the pace of whichever monitor was resolving, and the kit inverters hold every step to 5 ps or less (a 10 ps limit stopped the first deck with a too-small time step in a load inverter). A deck of 30 monitors at tt took 4.5 to 4.9 CPU seconds, and one of three monitors 0.24 to 0.26 s, with the same 104 time points, so the bench now runs decks of three. The sample edge now comes 0.02 ns after the start in place of 0.1 ns, since the nodes start at their operating point, which took 16 time points off every deck. The searches at the two range ends start from each seed's trip point at the corner's own point, which saves two steps of every seed there. No seed, point, tap or decision read was dropped, and every trip point is still known within 0.16 mV.
+
+`signoff sim signoff/annex_tile.toml monitor --corner tt` (schematic, on a machine with a load average of about 10 on its 8 cores) gave these figures. The CPU time is that of the whole command.
+
+| Run | threshold_error_mv | CPU | Wall time |
+|---|---|---|---|
+| 30-monitor decks, seven steps at every point | 11.406 | 273 s | 298 s |
+| Decks of three, near span at the range ends | 11.406 | 136 s | 138 s |
+
+Every mean, sigma and worst seed of the table under Results came out as before at all three points. At 0.665 V, 105 C the lower tap of seed 23 lay beyond its near span and was searched again over the full span. The ss and ff corners run one point each and were not run again.
