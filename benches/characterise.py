@@ -53,6 +53,10 @@ SWEEP_SPAN = 1.0e-9
 STEPS_A_CYCLE = 50
 FASTEST_HZ = 7e9
 CURVE_HEADROOM = 1.3
+# The curves are split by speed into two decks, each with its own step limit. A band too slow to
+# count at vpreset is taken as 2 GHz there.
+SPEED_GROUPS = 2
+SLOW_HZ = 2e9
 
 # Internal nodes of ring_vco, which the phase-noise decks kick and hold.
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
@@ -66,6 +70,8 @@ KICK_WIDTH = 2e-12
 KICK_SPACING = 3
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1e3 1e11 1"
+# The kick run's step limit gives 200 steps to a cycle of the carrier.
+KICK_STEPS_A_CYCLE = 200
 
 # The kit inverters of the detector deck stop with a 5 ps step at ff, as in the loop deck.
 DETECTOR_STEPS = [5e-12, 2e-12, 1e-12]
@@ -404,6 +410,17 @@ def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
     raise CharacteriseError(f"{name}: the sweep ran faster than its step limit twice")
 
 
+def speed_groups(bands, estimate_hz, parts=SPEED_GROUPS):
+    """BANDS split into PARTS runs of about equal size by ESTIMATE_HZ, slowest first, each with the
+    highest estimate in it"""
+    if not bands or parts < 1:
+        raise measure.MeasureError("no bands or no groups to split them into")
+    order = sorted(bands, key=lambda band: estimate_hz[band])
+    size = math.ceil(len(order) / parts)
+    return [(sorted(order[i:i + size]), max(estimate_hz[band] for band in order[i:i + size]))
+            for i in range(0, len(order), size)]
+
+
 def _table(path, columns, rows=2):
     try:
         data = np.loadtxt(path, ndmin=2)
@@ -434,17 +451,21 @@ def characterise_ring(corner, ratios=RATIOS, neighbours=True):
                        if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]}
     bands = sorted(wanted)
     say(BENCH, f"ring: curves of bands {bands}, {corner.name}")
-    points = []
-    for index, band in enumerate(bands):
-        # Alternate the direction of the vctrl steps so that no step jumps across the range.
-        order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
-        points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
-    fastest = max(middle[b] for b in bands if math.isfinite(middle[b])) * CURVE_HEADROOM
-    freqs = ring_points(corner, points, "ring_curves", fastest_hz=fastest)
+    estimate = {band: (middle[band] if math.isfinite(middle[band]) else SLOW_HZ) * CURVE_HEADROOM
+                for band in bands}
+    found = {}
+    for group_index, (group, fastest) in enumerate(speed_groups(bands, estimate)):
+        points = []
+        for index, band in enumerate(group):
+            # Alternate the direction of the vctrl steps so that no step jumps across the range.
+            order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
+            points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
+        freqs = ring_points(corner, points, f"ring_curves{group_index}", fastest_hz=fastest)
+        found.update(zip(points, freqs))
     curves = {}
     for band in bands:
         middle_point = [] if math.isnan(middle[band]) else [(preset, middle[band])]
-        pairs = sorted([(v, f) for (b, v), f in zip(points, freqs) if b == band] + middle_point)
+        pairs = sorted([(v, f) for (b, v), f in found.items() if b == band] + middle_point)
         curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
 
     table = {}
@@ -759,7 +780,7 @@ def isf_run(corner, band, vctrl, ratio, name):
     lines = [f"Ring impulse sensitivity, ratio {ratio}"] + _loaded_ring(corner, controls, nsel) + [
         f"Ikick 0 xring.{KICKED_NODE} pwl({' '.join(points)})",
         ".options method=trap",
-        f".tran 0.5p {stop * 1e12:.0f}p 0 1p uic",
+        f".tran 0.5p {stop * 1e12:.0f}p 0 {measure.step_limit(1 / period, KICK_STEPS_A_CYCLE) * 1e12:.1f}p uic",
         ".control", "set wr_singlescale", "run",
         f"wrdata {name}.txt v(outp) {' '.join(nodes)}", ".endc", ".end"]
     ngrun.run("\n".join(lines), corner, name)

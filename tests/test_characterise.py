@@ -370,3 +370,16 @@ def test_ring_devices_are_read_from_the_subcircuit():
                        ("nnp1", "n", ["p1", "p3", "vss", "vss"])]
     with pytest.raises(characterise.CharacteriseError):
         characterise.ring_devices(".subckt other a b\n.ends\n")
+
+
+def test_speed_groups_split_the_bands_by_their_estimate():
+    estimate = {5: 2.4e9, 6: 2.6e9, 7: 2.8e9, 8: 3.0e9, 9: 3.3e9, 10: 3.6e9, 11: 3.9e9}
+    groups = characterise.speed_groups([11, 5, 9, 7, 6, 10, 8], estimate, 2)
+    assert groups == [([5, 6, 7, 8], 3.0e9), ([9, 10, 11], 3.9e9)]
+    assert characterise.speed_groups(list(estimate), estimate, 1) == [(list(estimate), 3.9e9)]
+    # a band out of order in frequency goes with the bands of its speed
+    estimate[5] = 4.0e9
+    assert characterise.speed_groups(list(estimate), estimate, 2) == [([6, 7, 8, 9], 3.3e9),
+                                                                     ([5, 10, 11], 4.0e9)]
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.speed_groups([], estimate, 2)
