@@ -77,4 +77,4 @@ The search decks of 30 monitors stepped at the pace of whichever monitor was res
 | 30-monitor decks, seven steps at every point | 11.406 | 273 s | 298 s |
 | Decks of three, near span at the range ends | 11.406 | 136 s | 138 s |
 
-Every mean, sigma and worst seed of the table under Results came out as before at all three points. At 0.665 V, 105 C the lower tap of seed 23 lay beyond its near span and was searched again over the full span. The ss and ff corners run one point each and were not run again.
+Every mean, sigma and worst seed of the table under Results came out as before at all three points. At 0.665 V, 105 C the lower tap of seed 23 lay beyond its near span and was searched again over the full span. At ff, where the corner's one point needs no near span, the bench took 73 CPU seconds (92 s of wall time) against 246 s with the 30-monitor decks, and gave threshold_error_mv = 10.781 as before (lower tap mean -0.41 and sigma 4.65 mV against -0.43 and 4.63 mV, from seeds that ended in a neighbouring bracket of 0.31 mV). Its first deck still stopped with KLU and with the sparse solver at 5 ps, and the other decks ran with the sparse solver at 3 ps. The ss corner was not run.
