@@ -25,7 +25,8 @@ START = 1.5e-9
 # time step
 # The step limit is a fiftieth of the band's fastest period. The fastest band is run first with a
 # limit for 7 GHz, above fmax at every corner, and each slower band takes the limit of the band
-# above it. A band found faster than its limit is run again at its own.
+# above it. A band found faster than its limit is run again at its own, and one that stops on a
+# too-small time step at two thirds of its limit.
 STEPS_A_CYCLE = 50
 FASTEST_GHZ = 7.0
 ATTEMPTS = 3
@@ -155,7 +156,11 @@ def measure_band(corner, band, guess_ghz, fastest_ghz, points=POINTS):
             found = ngrun.measures(log, [f"period{k}" for k in range(len(points))])
         except ngrun.SimError as error:
             ngrun.say(BENCH, f"band {band}: {error}")
-            guess_ghz /= 1.5
+            # A time-step failure is run again with a finer step, and a missing period with longer steps.
+            if "timestep too small" in str(error).lower():
+                fastest_ghz *= 1.5
+            else:
+                guess_ghz /= 1.5
             continue
         periods = [found[f"period{k}"] / CYCLES for k in range(len(points))]
         if max(periods) * (CYCLES + 1) > plateau - SETTLE:
