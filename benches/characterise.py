@@ -52,6 +52,9 @@ SWEEP_SPAN = 1.0e-9
 # their bands at vpreset, which covers 0.55 V. A sweep that runs faster is run again at its own limit.
 STEPS_A_CYCLE = 50
 FASTEST_HZ = 7e9
+# A sweep that stops on a too-small time step at a control step is run again with these limits,
+# as the drift bench's sweep at 0.735 V, 0 C did at 5.6 ps.
+FINER_SWEEP_STEPS = [3e-12, 2e-12]
 CURVE_HEADROOM = 1.3
 # The curves are split by speed into two decks, each with its own step limit. A band too slow to
 # count at vpreset is taken as 2 GHz there.
@@ -381,6 +384,12 @@ def _loaded_ring(corner, controls, nsel=0):
     return controls + lines
 
 
+def sweep_steps(fastest_hz):
+    """Step limits for a sweep whose fastest point is FASTEST_HZ, then the finer ones to try"""
+    step = measure.step_limit(fastest_hz, STEPS_A_CYCLE)
+    return [step] + [finer for finer in FINER_SWEEP_STEPS if finer < step]
+
+
 def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
     """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient, with a
     step limit for FASTEST_HZ; a point found faster is run again at its own limit"""
@@ -392,12 +401,13 @@ def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
         controls.append(f"Vs{k} seg{k} 0 {_pwl([vdd if b > k else 0 for b, _ in points], SWEEP_LEAD, segment)}")
     stop = SWEEP_LEAD + len(points) * segment
     for attempt in range(2):
-        step = measure.step_limit(fastest_hz, STEPS_A_CYCLE)
+        steps = sweep_steps(fastest_hz)
+        step = steps[0]
         lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
             ".options method=trap",
-            f".tran 1p {stop * 1e12:.0f}p 0 {step * 1e12:.1f}p uic",
+            f".tran 1p {stop * 1e12:.0f}p 0 {{step}} uic",
             ".control", "set wr_singlescale", "run", f"wrdata {name}.txt v(outp)", ".endc", ".end"]
-        ngrun.run("\n".join(lines), corner, name)
+        run_stepped("\n".join(lines), corner, name, steps)
         data = _table(corner.workdir / f"{name}.txt", 2)
         freqs = segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
                                     SWEEP_SETTLE, SWEEP_SPAN, slow)
@@ -662,11 +672,11 @@ def run_stepped(deck, corner, name, steps):
     """Run DECK with the first step limit of STEPS, and the finer ones after a time-step failure"""
     for index, step in enumerate(steps):
         try:
-            return ngrun.run(deck.replace("{step}", f"{step * 1e12:.0f}p"), corner, name)
+            return ngrun.run(deck.replace("{step}", f"{step * 1e12:.1f}p"), corner, name)
         except SimError as exc:
             if "timestep too small" not in str(exc).lower() or index == len(steps) - 1:
                 raise
-            say(BENCH, f"{name}: time step too small, again with the step held to {steps[index + 1] * 1e12:.0f} ps")
+            say(BENCH, f"{name}: time step too small, again with the step held to {steps[index + 1] * 1e12:.1f} ps")
 
 
 def characterise_delays(corner, vctrl, band, ratio, name="delays"):

@@ -33,8 +33,6 @@ ENDS = [(0.665, 105.0), (0.735, 0.0)]
 CURVE_FRACTIONS = [drift.LOW_FRACTION, drift.VPRESET_FRACTION, drift.HIGH_FRACTION]
 
 # ring sweep timing: a step of vctrl or of the bank, a settling time, then a span that is timed
-# A 3 ps step moved the calibration curves at tt by 0.03 % at most against 2 ps, and saves a third of the time.
-STEP = 3e-12
 LEAD = 1.5e-9
 SETTLE = 0.5e-9
 SPAN = 1.0e-9
@@ -98,38 +96,65 @@ def ring_deck(corner, points, title):
                         f"{characterise._pwl([vdd if b > k else 0 for b, _ in points], LEAD, segment)}")
     lines = [title] + characterise._loaded_ring(corner, controls) + [
         ".options method=trap",
-        f".tran 1p {stop * 1e12:.0f}p 0 {STEP * 1e12:.0f}p uic",
+        f".tran 1p {stop * 1e12:.0f}p 0 {{step}} uic",
         ".control", "set wr_singlescale", "run", "wrdata ring_drift.txt v(outp)", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def ring_points(corner, points, name, slow=False):
-    """Frequency at each (band, vctrl) point of the loaded ring, and the CPU seconds"""
-    try:
-        ngrun.run(ring_deck(corner, points, f"Ring under drift, {len(points)} points"), corner, name)
-    finally:
-        seconds = ngrun.last_cpu_seconds
-    data = characterise._table(corner.workdir / "ring_drift.txt", 2)
-    freqs = characterise.segment_frequencies(data[:, 0], data[:, 1], corner.vdd / 2, len(points),
-                                             LEAD, SETTLE, SPAN, slow)
-    return freqs, seconds
+def ring_points(corner, points, name, slow=False, fastest_hz=characterise.FASTEST_HZ):
+    """Frequency at each (band, vctrl) point of the loaded ring, and the CPU seconds.
+
+    The step limit gives the characteriser's steps a cycle at FASTEST_HZ, and a sweep that runs
+    faster is run again at its own limit."""
+    seconds = 0.0
+    for attempt in range(2):
+        steps = characterise.sweep_steps(fastest_hz)
+        step = steps[0]
+        before = characterise.cpu_seconds()
+        try:
+            characterise.run_stepped(ring_deck(corner, points, f"Ring under drift, {len(points)} points"),
+                                     corner, name, steps)
+        finally:
+            seconds += characterise.cpu_seconds() - before
+        data = characterise._table(corner.workdir / "ring_drift.txt", 2)
+        freqs = characterise.segment_frequencies(data[:, 0], data[:, 1], corner.vdd / 2, len(points),
+                                                 LEAD, SETTLE, SPAN, slow)
+        fastest = np.nanmax(freqs) if np.any(np.isfinite(freqs)) else 0.0
+        if fastest <= fastest_hz:
+            return freqs, seconds
+        say(BENCH, f"{name}: {fastest / 1e9:.3f} GHz is faster than the {step * 1e12:.1f} ps step "
+                   f"limit allows, run again")
+        fastest_hz = fastest
+    raise DriftError(f"{name}: the sweep ran faster than its step limit twice")
 
 
 def curve_points(vdd):
     return [round(fraction * vdd, 5) for fraction in CURVE_FRACTIONS]
 
 
-def sweep_curves(corner, bands, known, name):
-    """Each band's curve at the supply's taps and vpreset; KNOWN holds points measured already"""
+def sweep_curves(corner, bands, known, name, estimate_hz=None):
+    """Each band's curve at the supply's taps and vpreset; KNOWN holds points measured already.
+
+    With ESTIMATE_HZ, a bound on each band's fastest point, the bands are split by speed into the
+    characteriser's groups, one deck each with its own step limit."""
     vdd = corner.vdd
-    points = []
-    for index, band in enumerate(sorted(bands)):
-        # Alternate the direction of the steps so that no step jumps across the range.
-        levels = [v for v in curve_points(vdd) if (band, v) not in known]
-        points += [(band, v) for v in (levels if index % 2 == 0 else levels[::-1])]
-    freqs, seconds = ring_points(corner, points, name, slow=True) if points else ([], 0.0)
+    if estimate_hz is None:
+        groups = [(sorted(bands), characterise.FASTEST_HZ)]
+    else:
+        groups = characterise.speed_groups(sorted(bands), estimate_hz)
     found = dict(known)
-    found.update(zip(points, freqs))
+    seconds = 0.0
+    for group_index, (group, fastest) in enumerate(groups):
+        points = []
+        for index, band in enumerate(group):
+            # Alternate the direction of the steps so that no step jumps across the range.
+            levels = [v for v in curve_points(vdd) if (band, v) not in known]
+            points += [(band, v) for v in (levels if index % 2 == 0 else levels[::-1])]
+        if not points:
+            continue
+        freqs, spent = ring_points(corner, points, f"{name}{group_index}", slow=True, fastest_hz=fastest)
+        seconds += spent
+        found.update(zip(points, freqs))
     curves = {}
     for band in bands:
         v = curve_points(vdd)
@@ -300,7 +325,10 @@ def main():
     # curves at the calibration point
     known = {(band, vpreset): f for band, f in enumerate(middle) if math.isfinite(f)}
     say(BENCH, f"curves of bands {all_bands} at {corner.vdd} V, {corner.temp:g} C")
-    start_curves, seconds = sweep_curves(cal, all_bands, known, "ring_calibration")
+    # Each band's step limit covers its upper tap and the faster end, from its speed at vpreset.
+    estimate = {band: (f if math.isfinite(f) else characterise.SLOW_HZ) * characterise.CURVE_HEADROOM
+                for band, f in enumerate(middle)}
+    start_curves, seconds = sweep_curves(cal, all_bands, known, "ring_calibration", estimate)
     cpu += seconds
 
     p = loop_parameters(corner)
@@ -312,7 +340,7 @@ def main():
         name = condition_name(vdd, temp)
         end = at_condition(corner, vdd, temp, name)
         say(BENCH, f"curves of bands {bands} at {vdd} V, {temp:g} C")
-        end_curves, seconds = sweep_curves(end, bands, {}, "ring_end")
+        end_curves, seconds = sweep_curves(end, bands, {}, "ring_end", estimate)
         cpu += seconds
         r_switch = switch_resistance(end, "preset_switch")
         cpu += ngrun.last_cpu_seconds

@@ -383,3 +383,10 @@ def test_speed_groups_split_the_bands_by_their_estimate():
                                                                      ([5, 10, 11], 4.0e9)]
     with pytest.raises(characterise.measure.MeasureError):
         characterise.speed_groups([], estimate, 2)
+
+
+def test_sweep_steps_start_at_50_a_cycle_and_add_only_finer_limits():
+    assert characterise.sweep_steps(5e9) == pytest.approx([4e-12, 3e-12, 2e-12])
+    assert characterise.sweep_steps(7e9) == pytest.approx([2.8e-12, 2e-12])
+    assert characterise.sweep_steps(2.5e9) == pytest.approx([8e-12, 3e-12, 2e-12])
+    assert characterise.sweep_steps(12e9) == pytest.approx([1.6e-12])

@@ -406,7 +406,7 @@ def test_curves_leave_out_a_band_too_slow_to_time(tmp_path, monkeypatch):
     measured = {(4, 0.22498): math.nan, (4, 0.32501): 1.9e9, (4, 0.42497): 2.0e9,
                 (5, 0.22498): 2.0e9, (5, 0.32501): 2.1e9, (5, 0.42497): 2.2e9}
 
-    def fake(corner, points, name, slow=False):
+    def fake(corner, points, name, slow=False, fastest_hz=None):
         assert slow
         return [measured[point] for point in points], 1.5
 
@@ -417,6 +417,6 @@ def test_curves_leave_out_a_band_too_slow_to_time(tmp_path, monkeypatch):
 
 
 def test_curve_that_falls_with_vctrl_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench, "ring_points", lambda corner, points, name, slow=False: ([2.2e9, 2.1e9], 1.0))
+    monkeypatch.setattr(bench, "ring_points", lambda corner, points, name, slow=False, fastest_hz=None: ([2.2e9, 2.1e9], 1.0))
     with pytest.raises(bench.DriftError):
         bench.sweep_curves(corner(tmp_path, ""), [5], {(5, 0.32501): 2.15e9}, "test")

@@ -12,9 +12,9 @@ The model entry writes the parameter file as parameters_X.json in its run folder
 
 ## Ring
 
-The ring is measured as the core loads it: ring_vco driving the TSPC divider, the spine driver into 200 fF, and 2 fF on outp, outn and div_out. One transient steps the 15 segment lines and vctrl through a list of points, 0.5 ns to settle and 1 ns to count edges at each. The points are split over two such decks, which run one after the other, because signoff gives each bench one core and a second ngspice process would only take time from the benches on the other cores.
+The ring is measured as the core loads it: ring_vco driving the TSPC divider, the spine driver into 200 fF, and 2 fF on outp, outn and div_out. One transient steps the 15 segment lines and vctrl through a list of points, 0.5 ns to settle and 1 ns to count edges at each. Its step limit gives 50 steps to a cycle of its fastest point (see Run time below). The decks run one after the other, because signoff gives each bench one core and a second ngspice process would only take time from the benches on the other cores.
 
-The first sweep takes every band at vpreset, 0.4643 of the corner's supply (0.325 V at tt, 0.309 V at ss and 0.341 V at ff), where the logic's band search counts. A band slower than 2 GHz gives fewer than two edges in its span and is printed as slow, which is harmless because no band below 2 GHz reaches a channel. Each channel then takes the band that the search would keep from those frequencies, through the drift model's copy of the search (`model.drift.calibrate`), and the bench stops if the search would fail a channel. The chosen bands, their neighbours and every band whose frequency at vpreset lies within 0.90 to 1.11 of some channel are swept at 0.15, 0.20, 0.275, 0.375, 0.45 and 0.55 V. The vctrl steps alternate in direction from band to band, so that no step crosses the whole range.
+The first sweep takes every band at vpreset, 0.4643 of the corner's supply (0.325 V at tt, 0.309 V at ss and 0.341 V at ff), where the logic's band search counts. A band slower than 2 GHz gives fewer than two edges in its span and is printed as slow, which is harmless because no band below 2 GHz reaches a channel. Each channel then takes the band that the search would keep from those frequencies, through the drift model's copy of the search (`model.drift.calibrate`), and the bench stops if the search would fail a channel. For the model entry the chosen bands, their neighbours and every band whose frequency at vpreset lies within 0.90 to 1.11 of some channel are swept at 0.15, 0.20, 0.275, 0.375, 0.45 and 0.55 V. The margin entry reads only the chosen bands' gains, so it sweeps only those. The vctrl steps alternate in direction from band to band, so that no step crosses the whole range.
 
 Frequencies between the points come from a cubic spline through the seven points of a band. Kvco at the lock point and at 0.20 and 0.45 V is the spline's slope there. The known-answer tests check the slope on an exponential curve to 0.5 %.
 
@@ -82,6 +82,22 @@ The jitter row of the specification is met only at ff (the stretch row nowhere),
 
 With a sink code set, the pump leaks 1.9 to 2.3 nA into vctrl in integer mode at ss, against 0.6 nA with no code. The logic keeps the offset code during integer mode, and the leak passes the open sink switch and the rvt enable switch at 105 C. It is about 1.2 ps of static phase error.
 
+## Run time
+
+The ring sweeps and the kick runs set the time of the margin and model entries. The first sweep's step limit is a fiftieth of a 7 GHz cycle (2.8 ps), above the loaded ring's fastest band at every corner. The curves are split by speed into two decks, and each deck's limit is a fiftieth of a cycle at 1.3 times the fastest of its bands at vpreset, which covers 0.55 V. A sweep that runs faster than its limit allows is run again at its own. The kick runs take 200 steps to a cycle of their carrier (1.6 ps at 3.125 GHz and 1.5 ps at 3.25 GHz) in place of 1 ps. The drift bench sweeps its bands with the same limits and split.
+
+`signoff sim signoff/annex_tile.toml margin --corner tt` and the same with model (schematic, on a machine with a load average of about 10 on its 8 cores) gave these figures. The CPU time is that of the whole command, the model's Python included.
+
+| Entry | Run | pm_fractional_deg, pm_integer_deg | jitter_ps, settle_ns, settle_prestep_ns | CPU | Wall time |
+|---|---|---|---|---|---|
+| margin | 2 ps, neighbours and reach bands, two decks a sweep | 59.76, 59.69 | | 329 s | 367 s |
+| margin | 50 steps a cycle, chosen bands, curves split by speed | 59.61, 59.54 | | 163 s | 164 s |
+| model | 2 ps, two decks a sweep, kicks at 1 ps | | 3.390, 361, 369 | 822 s | 1012 s |
+| model | 50 steps a cycle in one deck a sweep, kicks at 200 steps a cycle | | 3.366, 361, 369 | 564 s | 604 s |
+
+In the margin entry the first sweep took about 50 s of wall time, each curve deck about 47 s and the pump deck 20 s. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps and about 2.7 minutes each at the new limit, and its 64 .noise runs 23 s in all. Kvco at the lock points moved by up to 1.4 % (ratio 21 at tt, 2.140 to 2.110 GHz/V), which is what the coarser step gives on points 50 to 75 mV apart, and the ring's sensitivity range from the kicks moved by up to 7 % at its negative end. The ss and ff corners were not run again. The model run in the table had its curves in one deck; the split by speed was run in the margin entry only.
+
+The drift bench (`signoff sim signoff/annex_tile.toml drift --corner tt`, same machine) sweeps 102 points of the loaded ring at tt. With a 3 ps step it took 409 CPU seconds (328 in ngspice, 78 in the model) and 435 s of wall time, and gave excursion_pct = 5.215 (4.164 % at 0.665 V, 105 C). With the limits above and its curves split by speed it took 297 CPU seconds (242 in ngspice, 54 in the model) and 315 s, and gave 5.221 (4.165 %), every channel holding lock at both ends as before. The slower deck at 0.735 V, 0 C stopped on a too-small time step at vctrl at its 5.6 ps limit and ran through at 3 ps, so a sweep that stops that way is now run again at 3 ps and then 2 ps. The ss and ff corners were not run again.
 ## Failures met
 
 ngspice names the plots of a run with one counter over every analysis, so the first .noise run after 30 DC sweeps is noise33, not noise1. The decks select the spectra with `setplot previous` after each .noise.

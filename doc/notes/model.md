@@ -405,3 +405,7 @@ The row is met at every corner. The pump's and resistor's shares come from the e
 ## Model bench time-out in the sign-off run
 
 The whole sign-off run of e1594ae stopped the model bench at its 20-minute limit at tt, ss and ff, in the ring's impulse-sensitivity and noise runs, so jitter and settling had no figure. Two changes made the bench longer at once: the characteriser now runs its decks one process at a time, because signoff gives each bench one core, and the tripled ring's noise runs take longer. The limit is now 45 minutes. `signoff sim signoff/annex_tile.toml model` on a clean clone of the final main then took 12.8, 12.4 and 14.7 minutes at tt, ss and ff, run three at once, and gave jitter of 3.39, 4.04 and 2.76 ps and settling of 361, 737 and 373 ns.
+
+## Model bench run time
+
+The model bench spends most of its time in the characteriser's two kick runs, one for each jitter carrier, and in its ring sweeps. The kick runs now take 200 steps to a carrier cycle (1.6 and 1.5 ps) in place of 1 ps, and the sweeps 50 steps to a cycle of their fastest point in place of 2 ps, as the characteriser's note describes under Run time. `signoff sim signoff/annex_tile.toml model --corner tt` (schematic, on a machine with a load average of about 10 on its 8 cores) then took 564 CPU seconds and 604 s of wall time against 822 CPU seconds and 1012 s before. It gave jitter_ps = 3.366 against 3.390 (3.125 GHz, where the ring's share went from 3.120 to 3.100 ps), and settle_ns = 361 and settle_prestep_ns = 369 as before. The ss and ff corners were not run again.
