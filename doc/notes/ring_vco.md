@@ -39,8 +39,9 @@ Measured with `signoff sim signoff/annex_tile.toml ring --corner X` on the schem
 | tt | ends, 50 steps a cycle | 1.5511 | 5.6667 | 56.98 | 68 s |
 | ss | five points, 2 ps step | 1.0637 | 4.6441 | 40.72 | 365 s |
 | ss | ends, 50 steps a cycle | 1.0630 | 4.6402 | 40.11 | 56 s |
+| ff | ends, 50 steps a cycle | 2.3387 | 6.5428 | 59.97 | 49 s |
 
-The coarser step moves each frequency by up to about 0.1 %, and the overlap at ss by 0.6 points. Band 14 at tt, timed alone at 0.45 V, gave 5.3049 GHz at a 1 ps step, 5.3036 GHz at 2 ps and 5.2992 GHz at 3.5 ps, its fiftieth of a cycle.
+The ff corner was not run again with five points. The Results table above gives 2.340 and 6.546 GHz and 60.1 % there. The coarser step moves each frequency by up to about 0.1 %, and the overlap at ss by 0.6 points. The band-bits fault at ss (tests/faults/ring_band_bits.patch on a copy) still gives overlap_pct = -77.36 in 52 CPU seconds. Band 14 at tt, timed alone at 0.45 V, gave 5.3049 GHz at a 1 ps step, 5.3036 GHz at 2 ps and 5.2992 GHz at 3.5 ps, its fiftieth of a cycle.
 
 The figures below were measured on the first sizing, with the spine bench (`python3 benches/spine.py --corner X`, with `--ghz 2.5 --seeds 0` for the 2.5 GHz points) and the ring deck (`python3 benches/ngrun.py benches/ring_vco_tb.sp X`, band 10). They were not run again on the tripled ring. Its restoring stage and output buffers are unchanged, but its ring power is about three times larger.
 
