@@ -94,8 +94,9 @@ The ring sweeps and the kick runs set the time of the margin and model entries. 
 | margin | 50 steps a cycle, chosen bands, curves split by speed | 59.61, 59.54 | | 163 s | 164 s |
 | model | 2 ps, two decks a sweep, kicks at 1 ps | | 3.390, 361, 369 | 822 s | 1012 s |
 | model | 50 steps a cycle in one deck a sweep, kicks at 200 steps a cycle | | 3.366, 361, 369 | 564 s | 604 s |
+| model | as above, curves split by speed | | 3.403, 361, 369 | 417 s | 447 s |
 
-In the margin entry the first sweep took about 50 s of wall time, each curve deck about 47 s and the pump deck 20 s. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps and about 2.7 minutes each at the new limit, and its 64 .noise runs 23 s in all. Kvco at the lock points moved by up to 1.4 % (ratio 21 at tt, 2.140 to 2.110 GHz/V), which is what the coarser step gives on points 50 to 75 mV apart, and the ring's sensitivity range from the kicks moved by up to 7 % at its negative end. The ss and ff corners were not run again. The model run in the table had its curves in one deck; the split by speed was run in the margin entry only.
+In the margin entry the first sweep took about 50 s of wall time, each curve deck about 47 s and the pump deck 20 s. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps, and 2.7 minutes each and then 85 and 87 s at the new limit, with the machine less loaded in the last run. The 64 .noise runs take 14 to 23 s in all. Kvco at the lock points moved by up to 1.4 % (ratio 21 at tt, 2.140 to 2.110 GHz/V), which is what the coarser step gives on points 50 to 75 mV apart, and the ring's sensitivity range from the kicks moved by up to 7 % at its negative end in the first model run and by 2 % in the second. The ss and ff corners were not run again.
 
 The drift bench (`signoff sim signoff/annex_tile.toml drift --corner tt`, same machine) sweeps 102 points of the loaded ring at tt. With a 3 ps step it took 409 CPU seconds (328 in ngspice, 78 in the model) and 435 s of wall time, and gave excursion_pct = 5.215 (4.164 % at 0.665 V, 105 C). With the limits above and its curves split by speed it took 297 CPU seconds (242 in ngspice, 54 in the model) and 315 s, and gave 5.221 (4.165 %), every channel holding lock at both ends as before. The slower deck at 0.735 V, 0 C stopped on a too-small time step at vctrl at its 5.6 ps limit and ran through at 3 ps, so a sweep that stops that way is now run again at 3 ps and then 2 ps. The ss and ff corners were not run again.
 ## Failures met
