@@ -47,11 +47,14 @@ SWEEP_SETTLE = 0.5e-9
 SWEEP_SPAN = 1.0e-9
 
 # sweep step limit
-# A sweep's step limit gives 50 steps to a cycle of its fastest point. The first sweep assumes
-# 7 GHz, above the bare ring's fmax at every corner, and the curves take 1.3 times the fastest of
-# their bands at vpreset, which covers 0.55 V. A sweep that runs faster is run again at its own limit.
+# A curve sweep's step limit gives 50 steps to a cycle of its fastest point, 1.3 times the fastest
+# of its bands at vpreset, which covers 0.55 V. A sweep that runs faster is run again at its own limit.
 STEPS_A_CYCLE = 50
 FASTEST_HZ = 7e9
+# The first sweep keeps its 2 ps step and its two decks, because the band search's choice can turn
+# on a count: at ss a 2.8 ps step moved channel 23 from band 10 to band 11.
+MIDDLE_STEP = 2e-12
+MIDDLE_PARTS = 2
 # A sweep that stops on a too-small time step at a control step is run again with these limits,
 # as the drift bench's sweep at 0.735 V, 0 C did at 5.6 ps.
 FINER_SWEEP_STEPS = [3e-12, 2e-12]
@@ -390,9 +393,9 @@ def sweep_steps(fastest_hz):
     return [step] + [finer for finer in FINER_SWEEP_STEPS if finer < step]
 
 
-def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
+def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ, step=None):
     """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient, with a
-    step limit for FASTEST_HZ; a point found faster is run again at its own limit"""
+    step limit for FASTEST_HZ or the given STEP; a point found faster is run again at its own limit"""
     vdd = corner.vdd
     segment = SWEEP_SETTLE + SWEEP_SPAN
     controls = ["Vdd vdd 0 {vdd}",
@@ -400,8 +403,9 @@ def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
     for k in range(BANDS - 1):
         controls.append(f"Vs{k} seg{k} 0 {_pwl([vdd if b > k else 0 for b, _ in points], SWEEP_LEAD, segment)}")
     stop = SWEEP_LEAD + len(points) * segment
+    fixed = step
     for attempt in range(2):
-        steps = sweep_steps(fastest_hz)
+        steps = sweep_steps(fastest_hz) if fixed is None else [fixed]
         step = steps[0]
         lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
             ".options method=trap",
@@ -412,7 +416,7 @@ def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ):
         freqs = segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
                                     SWEEP_SETTLE, SWEEP_SPAN, slow)
         fastest = np.nanmax(freqs) if np.any(np.isfinite(freqs)) else 0.0
-        if fastest <= fastest_hz:
+        if fixed is not None or fastest <= fastest_hz:
             return freqs
         say(BENCH, f"{name}: {fastest / 1e9:.3f} GHz is faster than the {step * 1e12:.1f} ps step "
                    f"limit allows, run again")
@@ -446,7 +450,11 @@ def characterise_ring(corner, ratios=RATIOS, neighbours=True):
     NEIGHBOURS of the bands next to them and of every band in reach"""
     preset = vpreset(corner.vdd)
     say(BENCH, f"ring: every band at vpreset {preset} V, {corner.name}")
-    middle = ring_points(corner, [(band, preset) for band in range(BANDS)], "ring_middle", slow=True)
+    points = [(band, preset) for band in range(BANDS)]
+    size = math.ceil(len(points) / MIDDLE_PARTS)
+    middle = np.concatenate([ring_points(_in_thread(corner, f"ring_middle{index}"), points[i:i + size],
+                                         f"ring_middle{index}", slow=True, step=MIDDLE_STEP)
+                             for index, i in enumerate(range(0, len(points), size))])
     say(BENCH, "ring: " + " ".join("slow" if math.isnan(f) else f"{f / 1e9:.3f}" for f in middle) + " GHz")
 
     # pick bands as the logic's search does

@@ -34,6 +34,8 @@ CURVE_FRACTIONS = [drift.LOW_FRACTION, drift.VPRESET_FRACTION, drift.HIGH_FRACTI
 
 # ring sweep timing: a step of vctrl or of the bank, a settling time, then a span that is timed
 LEAD = 1.5e-9
+# The count at vpreset keeps its 3 ps step, because the band search's choice can turn on a count.
+VPRESET_STEP = 3e-12
 SETTLE = 0.5e-9
 SPAN = 1.0e-9
 
@@ -101,14 +103,15 @@ def ring_deck(corner, points, title):
     return "\n".join(lines)
 
 
-def ring_points(corner, points, name, slow=False, fastest_hz=characterise.FASTEST_HZ):
+def ring_points(corner, points, name, slow=False, fastest_hz=characterise.FASTEST_HZ, step=None):
     """Frequency at each (band, vctrl) point of the loaded ring, and the CPU seconds.
 
-    The step limit gives the characteriser's steps a cycle at FASTEST_HZ, and a sweep that runs
-    faster is run again at its own limit."""
+    The step limit is STEP when it is given, or else gives the characteriser's steps a cycle at
+    FASTEST_HZ, and a sweep that then runs faster is run again at its own limit."""
     seconds = 0.0
+    fixed = step
     for attempt in range(2):
-        steps = characterise.sweep_steps(fastest_hz)
+        steps = characterise.sweep_steps(fastest_hz) if fixed is None else [fixed]
         step = steps[0]
         before = characterise.cpu_seconds()
         try:
@@ -120,7 +123,7 @@ def ring_points(corner, points, name, slow=False, fastest_hz=characterise.FASTES
         freqs = characterise.segment_frequencies(data[:, 0], data[:, 1], corner.vdd / 2, len(points),
                                                  LEAD, SETTLE, SPAN, slow)
         fastest = np.nanmax(freqs) if np.any(np.isfinite(freqs)) else 0.0
-        if fastest <= fastest_hz:
+        if fixed is not None or fastest <= fastest_hz:
             return freqs, seconds
         say(BENCH, f"{name}: {fastest / 1e9:.3f} GHz is faster than the {step * 1e12:.1f} ps step "
                    f"limit allows, run again")
@@ -302,7 +305,8 @@ def main():
     cal = at_condition(corner, corner.vdd, corner.temp, "calibration")
     vpreset = round(drift.VPRESET_FRACTION * corner.vdd, 5)
     say(BENCH, f"every band at vpreset {vpreset} V, {corner.name} ({corner.vdd} V, {corner.temp:g} C)")
-    middle, seconds = ring_points(cal, [(band, vpreset) for band in range(BANDS)], "ring_vpreset", slow=True)
+    middle, seconds = ring_points(cal, [(band, vpreset) for band in range(BANDS)], "ring_vpreset", slow=True,
+                                  step=VPRESET_STEP)
     cpu += seconds
     say(BENCH, "band frequencies " + " ".join("slow" if math.isnan(f) else f"{f / 1e9:.3f}" for f in middle)
         + " GHz")
