@@ -12,7 +12,7 @@ The model entry writes the parameter file as parameters_X.json in its run folder
 
 ## Ring
 
-The ring is measured as the core loads it: ring_vco driving the TSPC divider, the spine driver into 200 fF, and 2 fF on outp, outn and div_out. One transient steps the 15 segment lines and vctrl through a list of points, 0.5 ns to settle and 1 ns to count edges at each. Its step limit gives 50 steps to a cycle of its fastest point (see Run time below). The decks run one after the other, because signoff gives each bench one core and a second ngspice process would only take time from the benches on the other cores.
+The ring is measured as the core loads it: ring_vco driving the TSPC divider, the spine driver into 200 fF, and 2 fF on outp, outn and div_out. One transient steps the 15 segment lines and vctrl through a list of points, 0.5 ns to settle and 1 ns to count edges at each. The first sweep runs at a 2 ps step in two decks, and the curves at 50 steps to a cycle of their fastest point (see Run time below). The decks run one after the other, because signoff gives each bench one core and a second ngspice process would only take time from the benches on the other cores.
 
 The first sweep takes every band at vpreset, 0.4643 of the corner's supply (0.325 V at tt, 0.309 V at ss and 0.341 V at ff), where the logic's band search counts. A band slower than 2 GHz gives fewer than two edges in its span and is printed as slow, which is harmless because no band below 2 GHz reaches a channel. Each channel then takes the band that the search would keep from those frequencies, through the drift model's copy of the search (`model.drift.calibrate`), and the bench stops if the search would fail a channel. For the model entry the chosen bands, their neighbours and every band whose frequency at vpreset lies within 0.90 to 1.11 of some channel are swept at 0.15, 0.20, 0.275, 0.375, 0.45 and 0.55 V. The margin entry reads only the chosen bands' gains, so it sweeps only those. The vctrl steps alternate in direction from band to band, so that no step crosses the whole range.
 
@@ -84,21 +84,25 @@ With a sink code set, the pump leaks 1.9 to 2.3 nA into vctrl in integer mode at
 
 ## Run time
 
-The ring sweeps and the kick runs set the time of the margin and model entries. The first sweep's step limit is a fiftieth of a 7 GHz cycle (2.8 ps), above the loaded ring's fastest band at every corner. The curves are split by speed into two decks, and each deck's limit is a fiftieth of a cycle at 1.3 times the fastest of its bands at vpreset, which covers 0.55 V. A sweep that runs faster than its limit allows is run again at its own. The kick runs take 200 steps to a cycle of their carrier (1.6 ps at 3.125 GHz and 1.5 ps at 3.25 GHz) in place of 1 ps. The drift bench sweeps its bands with the same limits and split.
+The ring sweeps and the kick runs set the time of the margin and model entries. The curves are split by speed into two decks, and each deck's limit is a fiftieth of a cycle at 1.3 times the fastest of its bands at vpreset, which covers 0.55 V. A sweep that runs faster than its limit allows is run again at its own. The first sweep keeps its 2 ps step and its two decks, because the band search's choice can turn on one count: at ss, with that sweep in one deck at 2.8 ps, channel 23 moved from band 10 at 0.371 V to band 11 at 0.243 V. The kick runs take 200 steps to a cycle of their carrier (1.6 ps at 3.125 GHz and 1.5 ps at 3.25 GHz) in place of 1 ps. The drift bench sweeps its curves with the same limits and split, and counts its bands at vpreset at its former 3 ps step.
 
-`signoff sim signoff/annex_tile.toml margin --corner tt` and the same with model (schematic, on a machine with a load average of about 10 on its 8 cores) gave these figures. The CPU time is that of the whole command, the model's Python included.
+`signoff sim signoff/annex_tile.toml margin --corner X` and the same with model (schematic, on a machine with a load average of 8 to 11 on its 8 cores) gave these figures. The CPU time is that of the whole command, the model's Python included. "Before" is the bench with the first sweep and the curves at a 2 ps step, the model's neighbour and reach bands in the margin entry too, and the kicks at 1 ps.
 
-| Entry | Run | pm_fractional_deg, pm_integer_deg | jitter_ps, settle_ns, settle_prestep_ns | CPU | Wall time |
-|---|---|---|---|---|---|
-| margin | 2 ps, neighbours and reach bands, two decks a sweep | 59.76, 59.69 | | 329 s | 367 s |
-| margin | 50 steps a cycle, chosen bands, curves split by speed | 59.61, 59.54 | | 163 s | 164 s |
-| model | 2 ps, two decks a sweep, kicks at 1 ps | | 3.390, 361, 369 | 822 s | 1012 s |
-| model | 50 steps a cycle in one deck a sweep, kicks at 200 steps a cycle | | 3.366, 361, 369 | 564 s | 604 s |
-| model | as above, curves split by speed | | 3.403, 361, 369 | 417 s | 447 s |
+| Entry | Corner | Run | pm_fractional_deg, pm_integer_deg | jitter_ps, settle_ns, settle_prestep_ns | CPU | Wall time |
+|---|---|---|---|---|---|---|
+| margin | tt | before | 59.76, 59.69 | | 329 s | 367 s |
+| margin | tt | after | 59.60, 59.53 | | 133 s | 133 s |
+| margin | ss | before | 60.27, 60.26 | | 189 s | 200 s |
+| margin | ss | after | 59.88, 59.87 | | 115 s | 115 s |
+| margin | ff | before | 59.96, 59.90 | | 230 s | 230 s |
+| margin | ff | after | 59.95, 59.89 | | 176 s | 176 s |
+| model | tt | before | | 3.390, 361, 369 | 822 s | 1012 s |
+| model | tt | after | | 3.414, 361, 377 | 389 s | 388 s |
 
-In the margin entry the first sweep took about 50 s of wall time, each curve deck about 47 s and the pump deck 20 s. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps, and 2.7 minutes each and then 85 and 87 s at the new limit, with the machine less loaded in the last run. The 64 .noise runs take 14 to 23 s in all. Kvco at the lock points moved by up to 1.4 % (ratio 21 at tt, 2.140 to 2.110 GHz/V), which is what the coarser step gives on points 50 to 75 mV apart, and the ring's sensitivity range from the kicks moved by up to 7 % at its negative end in the first model run and by 2 % in the second. The ss and ff corners were not run again.
+Every channel kept its band at every corner. Kvco at the lock points moved by up to 2.9 % (ratio 31 at ss, 2.413 to 2.483 GHz/V), with the sign changing from channel to channel, which is what the coarser step gives on curve points 50 to 100 mV apart, and each channel's phase margin moved by up to 0.4 degrees with it. The ff runs' slower curve deck stopped on a too-small time step at its first limit and ran through at 3 ps. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps and between 1.4 and 2.7 minutes each at 200 steps a cycle, depending on the load, and its 64 .noise runs take 14 to 23 s in all. The ring's sensitivity from the kicks kept its positive peak within 2 % and its negative peak within 11 % (ratio 26), and the jitter moved by 0.7 %. The model was not run again at ss and ff.
 
-The drift bench (`signoff sim signoff/annex_tile.toml drift --corner tt`, same machine) sweeps 102 points of the loaded ring at tt. With a 3 ps step it took 409 CPU seconds (328 in ngspice, 78 in the model) and 435 s of wall time, and gave excursion_pct = 5.215 (4.164 % at 0.665 V, 105 C). With the limits above and its curves split by speed it took 297 CPU seconds (242 in ngspice, 54 in the model) and 315 s, and gave 5.221 (4.165 %), every channel holding lock at both ends as before. The slower deck at 0.735 V, 0 C stopped on a too-small time step at vctrl at its 5.6 ps limit and ran through at 3 ps, so a sweep that stops that way is now run again at 3 ps and then 2 ps. The ss and ff corners were not run again.
+The drift bench (`signoff sim signoff/annex_tile.toml drift --corner tt`, same machine) sweeps 102 points of the loaded ring at tt. With a 3 ps step it took 409 CPU seconds (328 in ngspice, 78 in the model) and 435 s of wall time, and gave excursion_pct = 5.215 (4.164 % at 0.665 V, 105 C). With the limits above and its curves split by speed it took 255 CPU seconds (199 in ngspice, 54 in the model) and 254 s, and gave 5.221 (4.166 %) from the same band table, every channel holding lock at both ends as before. The slower deck at 0.735 V, 0 C stopped on a too-small time step at vctrl at its 5.6 ps limit and ran through at 3 ps, so a sweep that stops that way is now run again at 3 ps and then 2 ps. At ff a run with the count at vpreset at 2.8 ps, before that count went back to 3 ps, took 173 CPU seconds (187 s) and gave 5.40 %, the figure of the last whole sign-off run, and its slower calibration deck also ran through only at 3 ps. The ss corner was not run.
+
 ## Failures met
 
 ngspice names the plots of a run with one counter over every analysis, so the first .noise run after 30 DC sweeps is noise33, not noise1. The decks select the spectra with `setplot previous` after each .noise.
