@@ -98,8 +98,10 @@ The ring sweeps and the kick runs set the time of the margin and model entries. 
 | margin | ff | after | 59.95, 59.89 | | 176 s | 176 s |
 | model | tt | before | | 3.390, 361, 369 | 822 s | 1012 s |
 | model | tt | after | | 3.414, 361, 377 | 389 s | 388 s |
+| model | ss | before | | 4.038, 737, 753 | 562 s | 561 s |
+| model | ss | after | | 4.027, 745, 753 | 415 s | 414 s |
 
-Every channel kept its band at every corner. Kvco at the lock points moved by up to 2.9 % (ratio 31 at ss, 2.413 to 2.483 GHz/V), with the sign changing from channel to channel, which is what the coarser step gives on curve points 50 to 100 mV apart, and each channel's phase margin moved by up to 0.4 degrees with it. The ff runs' slower curve deck stopped on a too-small time step at its first limit and ran through at 3 ps. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps and between 1.4 and 2.7 minutes each at 200 steps a cycle, depending on the load, and its 64 .noise runs take 14 to 23 s in all. The ring's sensitivity from the kicks kept its positive peak within 2 % and its negative peak within 11 % (ratio 26), and the jitter moved by 0.7 %. The model was not run again at ss and ff.
+Every channel kept its band at every corner. Kvco at the lock points moved by up to 2.9 % (ratio 31 at ss, 2.413 to 2.483 GHz/V), with the sign changing from channel to channel, which is what the coarser step gives on curve points 50 to 100 mV apart, and each channel's phase margin moved by up to 0.4 degrees with it. The ff runs' slower curve deck stopped on a too-small time step at its first limit and ran through at 3 ps. The model's two kick runs took about 4 and 3.5 minutes of wall time at 1 ps and between 1.4 and 2.7 minutes each at 200 steps a cycle, depending on the load, and its 64 .noise runs take 14 to 23 s in all. The ring's sensitivity from the kicks kept its positive peak within 2 % and its negative peak within 11 % (ratio 26), and the jitter moved by 0.7 % at tt and 0.3 % at ss. settle_ns moved from 737 to 745 ns at ss with the curves. The model was not run again at ff.
 
 The drift bench (`signoff sim signoff/annex_tile.toml drift --corner tt`, same machine) sweeps 102 points of the loaded ring at tt. With a 3 ps step it took 409 CPU seconds (328 in ngspice, 78 in the model) and 435 s of wall time, and gave excursion_pct = 5.215 (4.164 % at 0.665 V, 105 C). With the limits above and its curves split by speed it took 255 CPU seconds (199 in ngspice, 54 in the model) and 254 s, and gave 5.221 (4.166 %) from the same band table, every channel holding lock at both ends as before. The slower deck at 0.735 V, 0 C stopped on a too-small time step at vctrl at its 5.6 ps limit and ran through at 3 ps, so a sweep that stops that way is now run again at 3 ps and then 2 ps. At ff a run with the count at vpreset at 2.8 ps, before that count went back to 3 ps, took 173 CPU seconds (187 s) and gave 5.40 %, the figure of the last whole sign-off run, and its slower calibration deck also ran through only at 3 ps. The ss corner was not run.
 

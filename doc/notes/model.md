@@ -408,4 +408,4 @@ The whole sign-off run of e1594ae stopped the model bench at its 20-minute limit
 
 ## Model bench run time
 
-The model bench spends most of its time in the characteriser's two kick runs, one for each jitter carrier, and in its ring sweeps. The kick runs now take 200 steps to a carrier cycle (1.6 and 1.5 ps) in place of 1 ps, and the curve sweeps 50 steps to a cycle of their fastest point in two decks split by speed in place of 2 ps, as the characteriser's note describes under Run time. `signoff sim signoff/annex_tile.toml model --corner tt` (schematic) then took 389 CPU seconds and 388 s of wall time, on a machine with a load average of about 8 on its 8 cores, against 822 CPU seconds and 1012 s before at a load of about 10. It gave jitter_ps = 3.414 against 3.390 (3.125 GHz, where the ring's share was 3.142 ps against 3.120 ps), settle_ns = 361 as before and settle_prestep_ns = 377 against 369, from the same bands. The ss and ff corners were not run again.
+The model bench spends most of its time in the characteriser's two kick runs, one for each jitter carrier, and in its ring sweeps. The kick runs now take 200 steps to a carrier cycle (1.6 and 1.5 ps) in place of 1 ps, and the curve sweeps 50 steps to a cycle of their fastest point in two decks split by speed in place of 2 ps, as the characteriser's note describes under Run time. `signoff sim signoff/annex_tile.toml model --corner tt` (schematic) then took 389 CPU seconds and 388 s of wall time, on a machine with a load average of about 8 on its 8 cores, against 822 CPU seconds and 1012 s before at a load of about 10. It gave jitter_ps = 3.414 against 3.390 (3.125 GHz, where the ring's share was 3.142 ps against 3.120 ps), settle_ns = 361 as before and settle_prestep_ns = 377 against 369, from the same bands. At ss the bench took 415 CPU seconds against 562 and gave jitter_ps = 4.027 against 4.038, settle_ns = 745 against 737 and settle_prestep_ns = 753 as before, from the same bands. The ff corner was not run again.
