@@ -46,6 +46,24 @@ SWEEP_LEAD = 1.5e-9
 SWEEP_SETTLE = 0.5e-9
 SWEEP_SPAN = 1.0e-9
 
+# sweep step limit
+# A curve sweep's step limit gives 50 steps to a cycle of its fastest point, 1.3 times the fastest
+# of its bands at vpreset, which covers 0.55 V. A sweep that runs faster is run again at its own limit.
+STEPS_A_CYCLE = 50
+FASTEST_HZ = 7e9
+# The first sweep keeps its 2 ps step and its two decks, because the band search's choice can turn
+# on a count: at ss a 2.8 ps step moved channel 23 from band 10 to band 11.
+MIDDLE_STEP = 2e-12
+MIDDLE_PARTS = 2
+# A sweep that stops on a too-small time step at a control step is run again with these limits,
+# as the drift bench's sweep at 0.735 V, 0 C did at 5.6 ps.
+FINER_SWEEP_STEPS = [3e-12, 2e-12]
+CURVE_HEADROOM = 1.3
+# The curves are split by speed into two decks, each with its own step limit. A band too slow to
+# count at vpreset is taken as 2 GHz there.
+SPEED_GROUPS = 2
+SLOW_HZ = 2e9
+
 # Internal nodes of ring_vco, which the phase-noise decks kick and hold.
 RING_NODES = ["p1", "n1", "p2", "n2", "p3", "n3"]
 RING_SUPPLY = "vring"
@@ -58,6 +76,8 @@ KICK_WIDTH = 2e-12
 KICK_SPACING = 3
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1e3 1e11 1"
+# The kick run's step limit gives 200 steps to a cycle of the carrier.
+KICK_STEPS_A_CYCLE = 200
 
 # The kit inverters of the detector deck stop with a 5 ps step at ff, as in the loop deck.
 DETECTOR_STEPS = [5e-12, 2e-12, 1e-12]
@@ -69,10 +89,9 @@ HOLD_FALL = 4e-9
 HOLD_STOP = 16e-9
 HOLD_STEP = 10e-12
 
-# Sweeps are split into two decks, run one after the other. signoff gives each bench one core, so a
-# second ngspice process in a bench only takes time from the benches on the other cores.
+# Decks run one at a time. signoff gives each bench one core, so a second ngspice process in a
+# bench only takes time from the benches on the other cores.
 PARALLEL = 1
-SWEEP_PARTS = 2
 
 
 class CharacteriseError(SimError):
@@ -368,8 +387,15 @@ def _loaded_ring(corner, controls, nsel=0):
     return controls + lines
 
 
-def ring_points(corner, points, name, slow=False):
-    """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient"""
+def sweep_steps(fastest_hz):
+    """Step limits for a sweep whose fastest point is FASTEST_HZ, then the finer ones to try"""
+    step = measure.step_limit(fastest_hz, STEPS_A_CYCLE)
+    return [step] + [finer for finer in FINER_SWEEP_STEPS if finer < step]
+
+
+def ring_points(corner, points, name, slow=False, fastest_hz=FASTEST_HZ, step=None):
+    """Frequency at each (band, vctrl) point of the loaded ring, stepped in one transient, with a
+    step limit for FASTEST_HZ or the given STEP; a point found faster is run again at its own limit"""
     vdd = corner.vdd
     segment = SWEEP_SETTLE + SWEEP_SPAN
     controls = ["Vdd vdd 0 {vdd}",
@@ -377,14 +403,36 @@ def ring_points(corner, points, name, slow=False):
     for k in range(BANDS - 1):
         controls.append(f"Vs{k} seg{k} 0 {_pwl([vdd if b > k else 0 for b, _ in points], SWEEP_LEAD, segment)}")
     stop = SWEEP_LEAD + len(points) * segment
-    lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
-        ".options method=trap",
-        f".tran 1p {stop * 1e12:.0f}p 0 2p uic",
-        ".control", "set wr_singlescale", "run", f"wrdata {name}.txt v(outp)", ".endc", ".end"]
-    ngrun.run("\n".join(lines), corner, name)
-    data = _table(corner.workdir / f"{name}.txt", 2)
-    return segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
-                               SWEEP_SETTLE, SWEEP_SPAN, slow)
+    fixed = step
+    for attempt in range(2):
+        steps = sweep_steps(fastest_hz) if fixed is None else [fixed]
+        step = steps[0]
+        lines = [f"Loaded ring sweep, {len(points)} points"] + _loaded_ring(corner, controls) + [
+            ".options method=trap",
+            f".tran 1p {stop * 1e12:.0f}p 0 {{step}} uic",
+            ".control", "set wr_singlescale", "run", f"wrdata {name}.txt v(outp)", ".endc", ".end"]
+        run_stepped("\n".join(lines), corner, name, steps)
+        data = _table(corner.workdir / f"{name}.txt", 2)
+        freqs = segment_frequencies(data[:, 0], data[:, 1], vdd / 2, len(points), SWEEP_LEAD,
+                                    SWEEP_SETTLE, SWEEP_SPAN, slow)
+        fastest = np.nanmax(freqs) if np.any(np.isfinite(freqs)) else 0.0
+        if fixed is not None or fastest <= fastest_hz:
+            return freqs
+        say(BENCH, f"{name}: {fastest / 1e9:.3f} GHz is faster than the {step * 1e12:.1f} ps step "
+                   f"limit allows, run again")
+        fastest_hz = fastest
+    raise CharacteriseError(f"{name}: the sweep ran faster than its step limit twice")
+
+
+def speed_groups(bands, estimate_hz, parts=SPEED_GROUPS):
+    """BANDS split into PARTS runs of about equal size by ESTIMATE_HZ, slowest first, each with the
+    highest estimate in it"""
+    if not bands or parts < 1:
+        raise measure.MeasureError("no bands or no groups to split them into")
+    order = sorted(bands, key=lambda band: estimate_hz[band])
+    size = math.ceil(len(order) / parts)
+    return [(sorted(order[i:i + size]), max(estimate_hz[band] for band in order[i:i + size]))
+            for i in range(0, len(order), size)]
 
 
 def _table(path, columns, rows=2):
@@ -397,47 +445,45 @@ def _table(path, columns, rows=2):
     return data
 
 
-def _split(items, parts=SWEEP_PARTS):
-    size = math.ceil(len(items) / parts)
-    return [items[i:i + size] for i in range(0, len(items), size)]
-
-
-def sweep(corner, points, name, slow=False):
-    """Frequencies of POINTS, split over two decks"""
-    groups = _split(points)
-    jobs = [(ring_points, (_in_thread(corner, f"{name}{i}"), group, f"{name}{i}", slow))
-            for i, group in enumerate(groups)]
-    return np.concatenate(run_parallel(jobs))
-
-
-def characterise_ring(corner, ratios=RATIOS):
-    """Each channel's band, lock point and gains, and the curves of the bands in use"""
+def characterise_ring(corner, ratios=RATIOS, neighbours=True):
+    """Each channel's band, lock point and gains, and the curves of the bands in use, and with
+    NEIGHBOURS of the bands next to them and of every band in reach"""
     preset = vpreset(corner.vdd)
     say(BENCH, f"ring: every band at vpreset {preset} V, {corner.name}")
-    middle = sweep(corner, [(band, preset) for band in range(BANDS)], "ring_middle", slow=True)
+    points = [(band, preset) for band in range(BANDS)]
+    size = math.ceil(len(points) / MIDDLE_PARTS)
+    middle = np.concatenate([ring_points(_in_thread(corner, f"ring_middle{index}"), points[i:i + size],
+                                         f"ring_middle{index}", slow=True, step=MIDDLE_STEP)
+                             for index, i in enumerate(range(0, len(points), size))])
     say(BENCH, "ring: " + " ".join("slow" if math.isnan(f) else f"{f / 1e9:.3f}" for f in middle) + " GHz")
 
     # pick bands as the logic's search does
     chosen = search_bands(middle, ratios)
 
-    # sweep the chosen bands, their neighbours and every band in reach
+    # sweep the chosen bands, and for the model their neighbours and every band in reach
     wanted = set(chosen.values())
-    wanted |= {b + d for b in chosen.values() for d in (-1, 1)} & set(range(BANDS))
-    for ratio in ratios:
-        wanted |= {b for b in range(BANDS)
-                   if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]}
+    if neighbours:
+        wanted |= {b + d for b in chosen.values() for d in (-1, 1)} & set(range(BANDS))
+        for ratio in ratios:
+            wanted |= {b for b in range(BANDS)
+                       if not math.isnan(middle[b]) and REACH[0] <= channel_hz(ratio) / middle[b] <= REACH[1]}
     bands = sorted(wanted)
     say(BENCH, f"ring: curves of bands {bands}, {corner.name}")
-    points = []
-    for index, band in enumerate(bands):
-        # Alternate the direction of the vctrl steps so that no step jumps across the range.
-        order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
-        points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
-    freqs = sweep(corner, points, "ring_curves0")
+    estimate = {band: (middle[band] if math.isfinite(middle[band]) else SLOW_HZ) * CURVE_HEADROOM
+                for band in bands}
+    found = {}
+    for group_index, (group, fastest) in enumerate(speed_groups(bands, estimate)):
+        points = []
+        for index, band in enumerate(group):
+            # Alternate the direction of the vctrl steps so that no step jumps across the range.
+            order = [v for v in CURVE_POINTS if v != WINDOW_MIDDLE]
+            points += [(band, v) for v in (order if index % 2 == 0 else order[::-1])]
+        freqs = ring_points(corner, points, f"ring_curves{group_index}", fastest_hz=fastest)
+        found.update(zip(points, freqs))
     curves = {}
     for band in bands:
         middle_point = [] if math.isnan(middle[band]) else [(preset, middle[band])]
-        pairs = sorted([(v, f) for (b, v), f in zip(points, freqs) if b == band] + middle_point)
+        pairs = sorted([(v, f) for (b, v), f in found.items() if b == band] + middle_point)
         curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
 
     table = {}
@@ -634,11 +680,11 @@ def run_stepped(deck, corner, name, steps):
     """Run DECK with the first step limit of STEPS, and the finer ones after a time-step failure"""
     for index, step in enumerate(steps):
         try:
-            return ngrun.run(deck.replace("{step}", f"{step * 1e12:.0f}p"), corner, name)
+            return ngrun.run(deck.replace("{step}", f"{step * 1e12:.1f}p"), corner, name)
         except SimError as exc:
             if "timestep too small" not in str(exc).lower() or index == len(steps) - 1:
                 raise
-            say(BENCH, f"{name}: time step too small, again with the step held to {steps[index + 1] * 1e12:.0f} ps")
+            say(BENCH, f"{name}: time step too small, again with the step held to {steps[index + 1] * 1e12:.1f} ps")
 
 
 def characterise_delays(corner, vctrl, band, ratio, name="delays"):
@@ -752,7 +798,7 @@ def isf_run(corner, band, vctrl, ratio, name):
     lines = [f"Ring impulse sensitivity, ratio {ratio}"] + _loaded_ring(corner, controls, nsel) + [
         f"Ikick 0 xring.{KICKED_NODE} pwl({' '.join(points)})",
         ".options method=trap",
-        f".tran 0.5p {stop * 1e12:.0f}p 0 1p uic",
+        f".tran 0.5p {stop * 1e12:.0f}p 0 {measure.step_limit(1 / period, KICK_STEPS_A_CYCLE) * 1e12:.1f}p uic",
         ".control", "set wr_singlescale", "run",
         f"wrdata {name}.txt v(outp) {' '.join(nodes)}", ".endc", ".end"]
     ngrun.run("\n".join(lines), corner, name)
@@ -878,7 +924,8 @@ def cpu_seconds():
 def characterise(corner, scope="model"):
     """Parameter file contents at one corner; scope 'margin' measures only ring channels and Icp"""
     codes = offset_codes() if scope == "model" else {}
-    ring = characterise_ring(corner)
+    # The margin entry reads only the chosen bands.
+    ring = characterise_ring(corner, neighbours=scope == "model")
     lock = {int(r): entry["vctrl_v"] for r, entry in ring["channels"].items()}
     noise_vctrl = None
     if scope == "model":
