@@ -8,9 +8,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all setup loop loop-k3 ring ring-tables tuning test check swaps compare wireload wireload-table flow layout-plot clean
+.PHONY: all setup loop loop-whole loop-substitute loop-k3 ring ring-tables tuning test check swaps compare wireload wireload-table flow layout-plot clean
 
-# main job: the loop run at the typical corner, its figures and its plot
+# main job: the whole loop run at the typical corner, its figures and its plot
 all: setup loop
 
 # check the tools that the benches call, and install the Python packages if one is missing
@@ -26,15 +26,24 @@ setup:
 	  $(PYTHON) -m pip install -q -r requirements.txt
 	@echo "setup: tools and packages present"
 
-loop:
+loop: loop-whole
+
+# every block as transistors through the 32 fractional and 16 integer cycles
+loop-whole:
 	@mkdir -p $(BUILD) doc/plots
-	ANNEX_RUN=$(BUILD)/loop-$(CORNER) $(PYTHON) benches/pll.py loop --corner $(CORNER) \
+	ANNEX_RUN=$(BUILD)/loop-$(CORNER) $(PYTHON) benches/pll.py loop --whole --corner $(CORNER) \
 	  --plot doc/plots/lock_transient_$(CORNER).png | tee $(BUILD)/loop_$(CORNER).txt
+
+# the transistor run and the settling run that sign-off runs in place of the whole run
+loop-substitute:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/loop_substitute-$(CORNER) $(PYTHON) benches/pll.py loop --corner $(CORNER) \
+	  --plot $(BUILD)/settling_transient_$(CORNER).png | tee $(BUILD)/loop_substitute_$(CORNER).txt
 
 # channel 23 (2.875 GHz, k = 3), where the offset current pushes instead of sinking
 loop-k3:
 	@mkdir -p $(BUILD)
-	ANNEX_RUN=$(BUILD)/loop_k3-$(CORNER) $(PYTHON) benches/pll.py loop --channel 23 --corner $(CORNER) \
+	ANNEX_RUN=$(BUILD)/loop_k3-$(CORNER) $(PYTHON) benches/pll.py loop --whole --channel 23 --corner $(CORNER) \
 	  --plot $(BUILD)/lock_transient_k3_$(CORNER).png | tee $(BUILD)/loop_k3_$(CORNER).txt
 
 ring:

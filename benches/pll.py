@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import string
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -41,11 +42,27 @@ SETTLE = 28e-9
 TIMER = 32
 INTEGER_CYCLES = 16
 
-# band choice at 0.325 V
+# band choice at vpreset, as the logic's search makes it
 # Adjacent bands differ by 6 to 9 %, so a shorter span chooses the band as well as the 2.5 ns of the
 # lock-point sweep, which sets vctrl and Kvco. It still holds three edges of the slowest band.
 BAND_SETTLE = 1.0e-9
 BAND_SPAN = 2.0e-9
+CURVE_POINTS = [0.275, 0.325, 0.375]
+
+# settling run
+# The ring and divider stand-in leaves the analog solution quiet between the reference and divider
+# edges, so the step limit is far above the ring's 3 ps.
+SETTLING_STEPS = [50e-12, 10e-12]
+RING_DIVIDER = BEHAVIOURAL / "ring_divider.sp"
+STATE_FILE = "divider_states.txt"
+TABLE_MARGIN = 0.1
+TABLE_STEP = 0.005
+
+# transistor run
+# The timer ends the fractional phase after three comparisons, so that ten reference cycles hold
+# the switch and two integer comparisons.
+TRANSISTOR_TIMER = 3
+TRANSISTOR_CYCLES = 10
 
 # reference placement in the loop run
 # The run stops before the earliest reference edge, to place the reference on the divider's
@@ -87,13 +104,19 @@ def strip_subckt(netlist, cell):
 class Loop:
     """The loop deck at one corner, with any blocks swapped for their stand-ins"""
 
-    def __init__(self, corner, behavioural=()):
+    def __init__(self, corner, behavioural=(), stand_in=None):
         self.corner = corner
         self.behavioural = list(behavioural)
+        self.stand_in = stand_in
+        self.lead = None
+        self.measured_lead = None
         self.work = corner.workdir
         self.tvco = 1 / (CHANNEL * F_REF / 4)
-        self.step_limit = STEPS[0]
+        self.steps = SETTLING_STEPS if stand_in else STEPS
+        self.step_limit = self.steps[0]
         self._compile()
+        if stand_in:
+            (self.work / STATE_FILE).write_text(divider_states())
 
     def _compile(self):
         sources = [ROOT / "rtl/annex_tile_ctrl.sv", COSIM / "loop_ctrl.sv"]
@@ -116,6 +139,8 @@ class Loop:
         text = self.corner.netlist if self.corner.under_signoff else ngrun.own_netlist("pll_core")
         for cell in self.behavioural:
             text = strip_subckt(text, cell) + "\n" + (BEHAVIOURAL / f"{cell}.sp").read_text()
+        if self.stand_in:
+            text += "\n" + ring_divider_subckt(self.stand_in)
         return text
 
     def run(self, name, body):
@@ -127,7 +152,7 @@ class Loop:
             try:
                 return attempt()
             except SimError as exc:
-                finer = [step for step in STEPS if step < self.step_limit]
+                finer = [step for step in self.steps if step < self.step_limit]
                 if "Timestep too small" not in str(exc) or not finer:
                     raise
                 self.step_limit = finer[0]
@@ -138,18 +163,26 @@ class Loop:
         """Run the loop deck, with a finer step limit after a time-step failure"""
         return self.with_finer_step(name, lambda: self.run(name, self.deck(*deck_args, **deck_options)))
 
-    def run_placed(self, band, vlock, args, slice_ns=None, name="loop"):
+    def run_placed(self, band, vlock, args, slice_ns=None, name="loop", cycles=None):
         """The closed loop in one session that places the reference as it goes, with a finer step
-        limit after a time-step failure; the waveforms, the first reference edge and CPU seconds"""
-        return self.with_finer_step(name, lambda: self._placed(band, vlock, args, slice_ns, name))
+        limit after a time-step failure; the waveforms, the first reference edge and CPU seconds.
+        With CYCLES the run ends that many reference periods after the first compared edge."""
+        return self.with_finer_step(name, lambda: self._placed(band, vlock, args, slice_ns, name, cycles))
 
-    def _placed(self, band, vlock, args, slice_ns, name):
+    def _placed(self, band, vlock, args, slice_ns, name, cycles):
         vdd = self.corner.vdd
         period = pattern_period(K_FRAC)
-        bound = SETTLE + 2 * period * T_REF + (TIMER + 6 + 4 * INTEGER_CYCLES) * T_REF
-        text = self.deck(band, vlock, None, bound, args, extra_saves=("v(refsrc)",))
-        text, count = re.subn(r"^Vrefsrc refsrc 0 0$", f"Vrefsrc refsrc 0 {reference_pulse(vdd, 2 * bound)}",
-                              text, flags=re.M)
+        bound = SETTLE + 2 * period * T_REF + (args["timer"] + 6 + 4 * INTEGER_CYCLES) * T_REF
+        saves = ("v(refsrc)", "v(xcore.xosc.q1_n)" if self.stand_in else "v(xcore.xdiv.q1_n)")
+        text = self.deck(band, vlock, None, bound, args, extra_saves=saves)
+        # A pulse source altered during the run keeps the next breakpoint of its former timing. The
+        # settling run's longer steps then crossed the moved edge without a breakpoint and stopped
+        # with "timestep too small", so its idle source sets a breakpoint every 50 ps from the stop.
+        if self.stand_in:
+            idle = f"pulse(0 0 {PLACE_STOP:.6e} 30p 30p 20p 100p)"
+        else:
+            idle = reference_pulse(vdd, 2 * bound)
+        text, count = re.subn(r"^Vrefsrc refsrc 0 0$", f"Vrefsrc refsrc 0 {idle}", text, flags=re.M)
         if count != 1:
             raise SimError("the loop deck has no idle reference source to place")
         session = Session(self.corner, name, text, self.netlist())
@@ -159,60 +192,27 @@ class Loop:
             wave = session.waveforms(f"{name}_place.txt")
             stopped = wave["time"][-1]
             div = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
-            earliest = stopped + 25e-12 - START_ERROR + 2 * T_REF
+            earliest = stopped + (0.25e-9 if self.stand_in else 25e-12) - START_ERROR + 2 * T_REF
             zero, count = next_zero_edge(div, period, max(SETTLE, earliest))
             ref_first = zero + START_ERROR - 2 * T_REF
+            if self.lead is not None:
+                ref_first += self.lead
             session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
             say("loop", f"divider edge {count} predicted at {zero * 1e9:.3f} ns, first reference edge "
                         f"{ref_first * 1e9:.3f} ns")
-
-            # move the third edge by the measured path delays
-            session.run_until(ref_first + T_REF + CORRECT_AFTER)
-            wave = session.waveforms(f"{name}_place.txt")
-            t = wave["time"]
-            source = measure.crossings(t, wave["v(refsrc)"], vdd / 2)
-            pfd_ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
-            div = measure.crossings(t, wave["v(div_out)"], vdd / 2)
-            fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
-            if source.size != 2:
-                raise SimError(f"{source.size} reference edges before the correction, 2 expected")
-            ref_delay = path_delay(source, pfd_ref)
-            fb_delay = path_delay(div[div < fb[-1]], fb)
-            zero, again = next_zero_edge(div, period, t[-1])
-            if again != count:
-                raise SimError(f"the zero-accumulator edge moved from divider edge {count} to {again}")
-            shift = zero + fb_delay + START_ERROR - ref_delay - (ref_first + 2 * T_REF)
-            say("loop", f"reference path {ref_delay * 1e12:.1f} ps, feedback path {fb_delay * 1e12:.1f} ps, "
-                        f"divider edge {zero * 1e9:.4f} ns, third reference edge moved {shift * 1e12:+.1f} ps")
-            if not CORRECTION_RANGE[0] < shift < CORRECTION_RANGE[1]:
-                raise SimError(f"a move of {shift * 1e12:.1f} ps would reshape the reference pulse")
-            ref_first += shift
-            session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
-
-            # follow the offset current's move up to the divider edge
-            session.run_until(zero - FINAL_LEAD)
-            wave = session.waveforms(f"{name}_place.txt")
-            t = wave["time"]
-            ring = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2)
-            div = measure.crossings(t, wave["v(div_out)"], vdd / 2)
-            clocked = divider_edge_from_ring(div, ring, zero)
-            shift = clocked - zero
-            ref_first += shift
-            rise = ref_first + 2 * T_REF - 15e-12
-            say("loop", f"divider edge {clocked * 1e9:.4f} ns from the ring, third reference edge moved "
-                        f"{shift * 1e12:+.1f} ps more")
-            if rise < t[-1] + 3e-12 or abs(shift) > 0.1e-9:
-                raise SimError(f"the third reference edge cannot move {shift * 1e12:.1f} ps at "
-                               f"{t[-1] * 1e9:.4f} ns")
-            session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
+            if self.lead is None:
+                ref_first = self._correct(session, name, ref_first, zero, count)
 
             if slice_ns is not None:
                 session.run_until(ref_first + slice_ns * 1e-9)
                 return session.waveforms("loop.txt"), ref_first, session.close()
+            if cycles is not None:
+                session.run_until(ref_first + (2 + cycles) * T_REF)
+                return session.waveforms("loop.txt"), ref_first, session.close()
 
             # end the run after the last integer comparison
             for extra in range(4):
-                session.run_until(ref_first + (TIMER + 5 + 4 * extra) * T_REF)
+                session.run_until(ref_first + (args["timer"] + 5 + 4 * extra) * T_REF)
                 wave = session.waveforms("loop.txt")
                 t = wave["time"]
                 switch = measure.crossings(t, wave["v(int_mode)"], vdd / 2)
@@ -232,31 +232,84 @@ class Loop:
             session.close()
             raise
 
+    def _correct(self, session, name, ref_first, zero, count):
+        """Stops 2 and 3: move the third reference edge by the path delays and the divider edge's
+        own move, and keep the sum as the lead of a later run; the first reference edge"""
+        vdd = self.corner.vdd
+        period = pattern_period(K_FRAC)
+        placed = ref_first
+        # move the third edge by the measured path delays
+        session.run_until(ref_first + T_REF + CORRECT_AFTER)
+        wave = session.waveforms(f"{name}_place.txt")
+        t = wave["time"]
+        source = measure.crossings(t, wave["v(refsrc)"], vdd / 2)
+        pfd_ref = measure.crossings(t, wave["v(xcore.pfd_ref)"], vdd / 2)
+        div = measure.crossings(t, wave["v(div_out)"], vdd / 2)
+        fb = measure.crossings(t, wave["v(xcore.pfd_fb)"], vdd / 2)
+        if source.size != 2:
+            raise SimError(f"{source.size} reference edges before the correction, 2 expected")
+        ref_delay = path_delay(source, pfd_ref)
+        fb_delay = path_delay(div[div < fb[-1]], fb)
+        zero, again = next_zero_edge(div, period, t[-1])
+        if again != count:
+            raise SimError(f"the zero-accumulator edge moved from divider edge {count} to {again}")
+        shift = zero + fb_delay + START_ERROR - ref_delay - (ref_first + 2 * T_REF)
+        say("loop", f"reference path {ref_delay * 1e12:.1f} ps, feedback path {fb_delay * 1e12:.1f} ps, "
+                    f"divider edge {zero * 1e9:.4f} ns, third reference edge moved {shift * 1e12:+.1f} ps")
+        if not CORRECTION_RANGE[0] < shift < CORRECTION_RANGE[1]:
+            raise SimError(f"a move of {shift * 1e12:.1f} ps would reshape the reference pulse")
+        ref_first += shift
+        session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
+
+        # follow the offset current's move up to the divider edge
+        session.run_until(zero - FINAL_LEAD)
+        wave = session.waveforms(f"{name}_place.txt")
+        t = wave["time"]
+        ring = measure.crossings(t, wave["v(xcore.outp)"], vdd / 2)
+        div = measure.crossings(t, wave["v(div_out)"], vdd / 2)
+        clocked = divider_edge_from_ring(div, ring, zero)
+        shift = clocked - zero
+        ref_first += shift
+        rise = ref_first + 2 * T_REF - 15e-12
+        say("loop", f"divider edge {clocked * 1e9:.4f} ns from the ring, third reference edge moved "
+                    f"{shift * 1e12:+.1f} ps more")
+        if rise < t[-1] + 3e-12 or abs(shift) > 0.1e-9:
+            raise SimError(f"the third reference edge cannot move {shift * 1e12:.1f} ps at "
+                           f"{t[-1] * 1e9:.4f} ns")
+        session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
+        self.measured_lead = ref_first - placed
+        return ref_first
+
     # lock point of the ring
     def lock_point(self):
-        """Band and vctrl that put the loaded ring on the channel, and Kvco there"""
+        """Band that the logic's search keeps for the channel, the vctrl that puts the loaded ring
+        on the channel, Kvco there, and the band's swept (vctrl, frequency) points"""
         target = CHANNEL * F_REF / 4
-        say("loop", f"ring frequency of every band at vctrl = 0.325 V, {self.corner.name}")
-        f_mid = self._ring_sweep([(band, 0.325) for band in range(16)], settle=BAND_SETTLE,
-                                 span=BAND_SPAN, slow=True)
-        band = int(np.argmin([abs(math.log(f / target)) for f in f_mid]))
-        if f_mid[band] <= 3 / BAND_SPAN:
-            raise SimError(f"band {band} is nearest but too slow to count in {BAND_SPAN * 1e9:g} ns")
-        say("loop", f"band {band} nearest, {f_mid[band] / 1e9:.3f} GHz at 0.325 V")
-        points = [0.275, 0.325, 0.375]
-        f_band = self._ring_sweep([(band, v) for v in points])
-        fit = np.polyfit(points, f_band, 2)
+        preset = characterise.vpreset(self.corner.vdd)
+        say("loop", f"ring frequency of every band at vpreset {preset} V, {self.corner.name}")
+        f_preset = self._ring_sweep([(band, preset) for band in range(16)], settle=BAND_SETTLE,
+                                    span=BAND_SPAN, slow=True)
+        band = characterise.search_bands(f_preset)[CHANNEL]
+        if math.isnan(f_preset[band]):
+            raise SimError(f"the search keeps band {band}, too slow to count in {BAND_SPAN * 1e9:g} ns")
+        say("loop", f"band {band} kept by the search, {f_preset[band] / 1e9:.3f} GHz at {preset} V")
+        f_band = self._ring_sweep([(band, v) for v in CURVE_POINTS])
+        points, freqs = list(CURVE_POINTS), list(f_band)
+        if min(abs(preset - v) for v in CURVE_POINTS) > 5e-3:
+            points.append(preset)
+            freqs.append(float(f_preset[band]))
+        fit = fit_ring(points, freqs)
         roots = np.roots(fit - np.array([0, 0, target]))
         roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
         if not roots:
             raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
-        vlock = min(roots, key=lambda r: abs(r - 0.325))
+        vlock = min(roots, key=lambda r: abs(r - preset))
         kvco = float(np.polyval(np.polyder(fit), vlock))
-        return band, vlock, kvco
+        return band, vlock, kvco, (points, freqs)
 
     def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9, slow=False):
         """Frequency at each (band, vctrl) point, stepped in one transient run; with SLOW, a point
-        with under three edges in the span gets 3 / SPAN, a bound that it lies below"""
+        with under three edges in the span gets nan, as the characteriser gives it"""
         vdd = self.corner.vdd
         segment = settle + span
         edge = 10e-12
@@ -302,7 +355,7 @@ class Loop:
             inside = edges[(edges > start) & (edges < start + span)]
             if inside.size < 3 and slow:
                 say("loop", f"band {band} runs below {3 / span / 1e9:.2f} GHz at {vctrl} V")
-                freqs.append(3 / span)
+                freqs.append(math.nan)
                 continue
             if inside.size < 3:
                 raise SimError(f"ring did not oscillate at band {band}, vctrl {vctrl}")
@@ -316,8 +369,9 @@ class Loop:
         reference from REF_FIRST, and FORCED_HIGH is a PWL of the logic's vctrl_high input that
         stands in for the monitor's output"""
         vdd = self.corner.vdd
+        core = ROOT / "circuits/pll_core.sp"
         lines = [f"Loop run, channel {CHANNEL}",
-                 f".include {ROOT / 'circuits/pll_core.sp'}",
+                 settling_core(core.read_text()) if self.stand_in else f".include {core}",
                  "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
         if ref_edges is not None:
             lines.append(f"Vrefsrc refsrc 0 {reference_pwl(ref_edges)}")
@@ -371,7 +425,7 @@ class Loop:
                   "Cspine spine 0 200f",
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
 
-        step = min(self.tvco / 50, self.step_limit)
+        step = self.step_limit if self.stand_in else min(self.tvco / 50, self.step_limit)
         saves = ("v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
                  " v(xcore.xfilter.nz) v(xcore.frac) v(xcore.up) v(xcore.dn)")
 
@@ -382,7 +436,10 @@ class Loop:
             saves += " v(xcore.xpump.bias_n)"
         saves += "".join(f" {name}" for name in extra_saves)
 
-        lines += [".options method=trap",
+        # The stand-in leaves long quiet spans, so the truncation error sets the step at each edge,
+        # and a charge tolerance near a small node's charge makes it do so.
+        options = "method=trap chgtol=1e-15" if self.stand_in else "method=trap"
+        lines += [f".options {options}",
                   f".save {saves}",
                   f".tran 1p {tstop:.6e} 0 {step:.4e} uic",
                   ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -580,23 +637,186 @@ def load_burst(pulses=12, period=4e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def plusargs(band, acc):
-    return {"band": band, "nsel": N_DIV - 5, "k": K_FRAC, "acc": acc, "timer": TIMER, "gate": 1}
+def settling_core(text):
+    """pll_core with the ring and the divider as one stand-in on the same nodes"""
+    joined = re.sub(r"\n\+", " ", text)
+    lines = joined.splitlines()
+    ring = [i for i, line in enumerate(lines) if line.split()[-1:] == ["ring_vco"]]
+    divider = [i for i, line in enumerate(lines) if line.split()[-1:] == ["tspc_divider"]]
+    if len(ring) != 1 or len(divider) != 1:
+        raise SimError(f"pll_core holds {len(ring)} rings and {len(divider)} dividers, one of each expected")
+    ring_nodes = lines[ring[0]].split()[1:-1]
+    divider_nodes = lines[divider[0]].split()[1:-1]
+    if len(ring_nodes) != 20 or len(divider_nodes) != 7 or divider_nodes[0] != ring_nodes[16]:
+        raise SimError("the ring or the divider in pll_core is not wired as the stand-in expects")
+    stand_in = ring_nodes[:16] + divider_nodes[1:4] + ring_nodes[16:18] + divider_nodes[4:5] + ring_nodes[18:]
+    lines[ring[0]] = "Xosc " + " ".join(stand_in) + " ring_divider"
+    del lines[divider[0]]
+    return "\n".join(lines)
 
 
-def loop_entry(corner, behavioural, plot, slice_ns=None):
+def ring_divider_subckt(stand_in):
+    """The ring and divider stand-in with its fitted curve and delay, and the real blocks' input gates"""
+    ring = (ROOT / "circuits/ring_vco.sp").read_text()
+    divider = (ROOT / "circuits/tspc_divider.sp").read_text()
+    bank = re.search(r"^\.subckt ring_bank.*?^\.ends", ring, re.M | re.S)
+    if not bank:
+        raise SimError("the ring has no bank subcircuit")
+    bank = [line.split(";")[0].split() for line in bank.group(0).splitlines() if line.startswith("N")]
+    gates = []
+    for copy in range(6):
+        for name, _, gate, _, _, model, *size in bank:
+            gates.append(f"{name}_{copy} vdd {gate} vdd vdd {model} {' '.join(size)}")
+    controls = []
+    for line in divider.splitlines():
+        words = line.split(";")[0].split()
+        if line.startswith("N") and words[2] in ("nsel1", "nsel0", "mc"):
+            rail = "vdd" if words[5].startswith("pmos") else "vss"
+            controls.append(f"{words[0]}_load {rail} {words[2]} {rail} {rail} {' '.join(words[5:])}")
+    if len(gates) != 90 or not controls:
+        raise SimError(f"{len(gates)} bank gates and {len(controls)} divider control gates found")
+    volts, hertz = stand_in["table"]
+    template = string.Template(RING_DIVIDER.read_text())
+    return template.substitute(bank_gates="\n".join(gates), control_gates="\n".join(controls),
+                               control=" ".join(f"{v:.4f}" for v in volts),
+                               frequency=" ".join(f"{f:.6e}" for f in hertz),
+                               delay=f"{stand_in['clock_delay_s']:.4e}", edge=f"{stand_in['edge_s']:.4e}",
+                               state_file=STATE_FILE)
+
+
+def divider_step(count, length, nsel, mc):
+    """Next count and length of the divider after one clock"""
+    new_length = 5 + nsel + mc if count == 2 else length
+    return (0 if count + 1 >= length else count + 1), new_length
+
+
+def divider_states():
+    """State table of the stand-in's counter; state 0 is the reset state, and the output is q1_n,
+    low in the first two clocks of each cycle"""
+    def number(count, length):
+        return 1 + count * 5 + length - 5
+
+    lines = ["* divider stand-in: state, q1_n, nsel1 nsel0 mc, next state"]
+    entries = [(0, 0, 5, "1s")] + [(number(c, n), c, n, "0s" if c <= 1 else "1s")
+                                   for c in range(9) for n in range(5, 10)]
+    for state, count, length, output in entries:
+        for index in range(8):
+            nsel1, nsel0, mc = index >> 2, (index >> 1) & 1, index & 1
+            following = number(*divider_step(count, length, 2 * nsel1 + nsel0, mc))
+            head = f"{state} {output}" if index == 0 else " "
+            lines.append(f"{head} {nsel1} {nsel0} {mc} -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def fit_ring(points, freqs):
+    """Quadratic through the band's swept (vctrl, frequency) points"""
+    points = np.asarray(points, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if points.size != freqs.size or np.unique(np.round(points, 4)).size < 3:
+        raise measure.MeasureError("three or more distinct vctrl points are needed for the ring fit")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise measure.MeasureError("a swept ring frequency is missing or not positive")
+    return np.polyfit(points, freqs, 2)
+
+
+def ring_table(fit, points):
+    """Control points and frequencies of the stand-in's oscillator, TABLE_MARGIN either side of POINTS"""
+    low = round(min(points) - TABLE_MARGIN, 3)
+    high = round(max(points) + TABLE_MARGIN, 3)
+    volts = np.round(np.arange(low, high + TABLE_STEP / 2, TABLE_STEP), 4)
+    hertz = np.polyval(fit, volts)
+    if np.any(np.diff(hertz) <= 0):
+        raise measure.MeasureError(f"the fitted ring curve is not rising from {low} to {high} V")
+    return volts, hertz
+
+
+def table_frequency(vctrl, table):
+    """Frequency of the stand-in's oscillator, interpolated in TABLE and extended along its end
+    segments, as d_osc does"""
+    volts, hertz = (np.asarray(x, dtype=float) for x in table)
+    vctrl = np.asarray(vctrl, dtype=float)
+    inside = np.interp(vctrl, volts, hertz)
+    below = hertz[0] + (vctrl - volts[0]) * (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    above = hertz[-1] + (vctrl - volts[-1]) * (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2])
+    return np.where(vctrl < volts[0], below, np.where(vctrl > volts[-1], above, inside))
+
+
+def phase_cycles(t, vctrl, table):
+    """Oscillator cycles from the first time point, the stand-in's frequency integrated over vctrl"""
+    t = np.asarray(t, dtype=float)
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise measure.MeasureError("too few or unordered time points")
+    f = table_frequency(vctrl, table)
+    return np.concatenate([[0.0], np.cumsum(np.diff(t) * (f[1:] + f[:-1]) / 2)])
+
+
+def cycles_between(t, vctrl, table, boundaries):
+    """Oscillator cycles of the stand-in in each interval of BOUNDARIES"""
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.size < 2 or boundaries[0] < t[0] or boundaries[-1] > t[-1]:
+        raise measure.MeasureError("the intervals to count do not lie inside the run")
+    return np.diff(np.interp(boundaries, t, phase_cycles(t, vctrl, table)))
+
+
+def first_correction(t, up, dn, level, edge, window):
+    """Up pulse width less down pulse width of the pulses that rise within WINDOW of EDGE"""
+    widths = []
+    for wave in (up, dn):
+        rises = measure.crossings(t, wave, level)
+        falls = measure.crossings(t, wave, level, rising=False)
+        rises = rises[np.abs(rises - edge) < window]
+        if rises.size > 1:
+            raise measure.MeasureError(f"{rises.size} detector pulses near {edge * 1e9:.3f} ns, one expected")
+        later = falls[falls > rises[0]] if rises.size else falls[:0]
+        if rises.size and later.size == 0:
+            raise measure.MeasureError("a detector pulse does not end inside the run")
+        widths.append(float(later[0] - rises[0]) if rises.size else 0.0)
+    if widths == [0.0, 0.0]:
+        raise measure.MeasureError(f"no detector pulse near {edge * 1e9:.3f} ns")
+    return widths[0] - widths[1]
+
+
+def divider_delays(wave, vdd, after):
+    """Clock-to-output delay of the divider (ring edge to div_out), its driver's own delay (q1_n to
+    div_out) and q1_n's full fall time from its 80 to 20 % time, medians of the edges after AFTER"""
+    t = wave["time"]
+    late = t > after
+    t = t[late]
+    ring = measure.crossings(t, wave["v(xcore.outp)"][late], vdd / 2)
+    out = measure.crossings(t, wave["v(div_out)"][late], vdd / 2)
+    q1_n = wave["v(xcore.xdiv.q1_n)"][late]
+    falls = measure.crossings(t, q1_n, vdd / 2, rising=False)
+    total = np.median(characterise.edge_delays(ring, out))
+    driver = np.median(characterise.edge_delays(falls, out))
+    fall = np.median(characterise.edge_delays(measure.crossings(t, q1_n, 0.8 * vdd, rising=False),
+                                              measure.crossings(t, q1_n, 0.2 * vdd, rising=False)))
+    return float(total), float(driver), float(fall / 0.6)
+
+
+def plusargs(band, acc, timer=TIMER):
+    return {"band": band, "nsel": N_DIV - 5, "k": K_FRAC, "acc": acc, "timer": timer, "gate": 1}
+
+
+def start_twin(corner, band, vlock):
+    """Pool and future of the model twin's block runs, which go on beside the loop runs"""
+    pool = ThreadPoolExecutor(max_workers=1)
+    return pool, pool.submit(twin_blocks, characterise._in_thread(corner, "twin"), band, vlock)
+
+
+def whole_entry(corner, behavioural, plot, slice_ns=None):
+    """The whole closed loop, every block as transistors unless BEHAVIOURAL names stand-ins"""
     loop = Loop(corner, behavioural)
     vdd = corner.vdd
-    band, vlock, kvco = loop.lock_point()
+    band, vlock, kvco, _ = loop.lock_point()
     say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
 
     # characterise the model twin's blocks while the loop runs
     twin = None
-    pool = ThreadPoolExecutor(max_workers=1)
+    pool = None
     if not behavioural and slice_ns is None:
-        twin = pool.submit(twin_blocks, characterise._in_thread(corner, "twin"), band, vlock)
+        pool, twin = start_twin(corner, band, vlock)
 
     # The run starts with the reference-side copy of the accumulator at -k, so that it returns to
     # zero on the third reference edge, the first that the detector compares.
@@ -606,16 +826,14 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
     try:
         wave, ref_first, cpu = loop.run_placed(band, vlock, plusargs(band, acc), slice_ns)
     finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+        if pool is not None:
+            pool.shutdown(wait=True, cancel_futures=True)
     if slice_ns is not None:
         print(f"slice_cpu_s = {cpu:.1f}")
         return {}
     say("loop", f"closed loop to {wave['time'][-1] * 1e9:.1f} ns took {cpu:.0f} CPU seconds")
     figures = loop_figures(wave, vdd, loop.tvco)
-    _, ref, fb = switch_and_edges(wave, vdd)
-    first = ref[ref > ref_first + 2 * T_REF - T_REF / 4][:1]
-    _, start_error = measure.phase_errors(first, fb, T_REF / 2)
-    figures["start_error_ps"] = -start_error[0] * 1e12
+    figures["start_error_ps"] = start_error(wave, vdd, ref_first)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     if plot:
@@ -628,6 +846,122 @@ def loop_entry(corner, behavioural, plot, slice_ns=None):
                                              twin.result())
         print(f"agreement_pct = {figures['agreement_pct']:.4g}")
     return figures
+
+
+def start_error(wave, vdd, ref_first):
+    """First compared error in ps, positive when the reference edge lags"""
+    _, ref, fb = switch_and_edges(wave, vdd)
+    first = ref[ref > ref_first + 2 * T_REF - T_REF / 4][:1]
+    _, errors = measure.phase_errors(first, fb, T_REF / 2)
+    return -errors[0] * 1e12
+
+
+def loop_entry(corner, plot):
+    """The two-run substitute for the whole loop: a transistor run of ten reference cycles through
+    the switch, then the settling run with the ring and divider fitted to it"""
+    vdd = corner.vdd
+    acc = (-K_FRAC) % 4
+    loop = Loop(corner)
+    band, vlock, kvco, (points, freqs) = loop.lock_point()
+    say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    pool, twin = start_twin(corner, band, vlock)
+    try:
+        # transistor run
+        say("loop", f"transistor run, every block as transistors, TIMER {TRANSISTOR_TIMER}, "
+                    f"{TRANSISTOR_CYCLES} reference cycles, {corner.name}")
+        wave, ref_first, cpu = loop.run_placed(band, vlock, plusargs(band, acc, TRANSISTOR_TIMER),
+                                               name="transistor", cycles=TRANSISTOR_CYCLES)
+        say("loop", f"transistor run to {wave['time'][-1] * 1e9:.1f} ns took {cpu:.0f} CPU seconds")
+        transistor = transistor_figures(wave, vdd, loop.tvco, ref_first + 2 * T_REF)
+        delay, driver, fall = divider_delays(wave, vdd, ref_first)
+        say("loop", f"divider {delay * 1e12:.1f} ps from the ring edge, driver {driver * 1e12:.1f} ps, "
+                    f"q1_n fall {fall * 1e12:.1f} ps")
+
+        # settling run on the fitted stand-in
+        table = ring_table(fit_ring(points, freqs), points)
+        clock_delay = delay - fall / 2 - driver
+        if clock_delay <= 0:
+            raise SimError(f"the divider's {delay * 1e12:.1f} ps leave no clock delay for the stand-in")
+        stand_in = {"table": table, "divider_s": delay, "clock_delay_s": clock_delay, "edge_s": fall}
+        settling = Loop(corner, stand_in=stand_in)
+        settling.lead = loop.measured_lead
+        say("loop", f"settling run, ring and divider stand-in on band {band}'s fitted curve, "
+                    f"{TIMER} fractional and {INTEGER_CYCLES} integer cycles, {corner.name}")
+        wave, ref_first, cpu = settling.run_placed(band, vlock, plusargs(band, acc), name="settling")
+        say("loop", f"settling run to {wave['time'][-1] * 1e9:.1f} ns took {cpu:.0f} CPU seconds")
+        figures = settling_figures(wave, vdd, table)
+        figures["start_error_ps"] = start_error(wave, vdd, ref_first)
+        stand_in_driver = np.median(characterise.edge_delays(
+            measure.crossings(wave["time"], wave["v(xcore.xosc.q1_n)"], vdd / 2, rising=False),
+            measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)))
+        say("loop", f"stand-in divider {(clock_delay + fall / 2 + stand_in_driver) * 1e12:.1f} ps from its "
+                    f"clock, against {delay * 1e12:.1f} ps measured")
+        figures["agreement_pct"] = agreement(corner, wave, band, vlock, kvco, ref_first + 2 * T_REF,
+                                             twin.result())
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    # figures and the run that made each
+    for name, value in figures.items():
+        say("loop", f"{name} from the settling run")
+        print(f"{name} = {value:.4g}")
+    for name, value in transistor.items():
+        say("loop", f"{name} from the transistor run")
+        print(f"{name} = {value:.4g}")
+    if plot:
+        plot_lock(wave, vdd, plot, f"Settling run, channel {CHANNEL}, {corner.name}: ring and divider "
+                                   "stand-ins, other blocks as transistors, co-simulated logic")
+    return {**figures, **transistor}
+
+
+def transistor_figures(wave, vdd, tvco, first_compared):
+    """Counts, first correction and spine pulses of the transistor run; a wrong count in an integer
+    period or a first correction of the wrong sign raises"""
+    t = wave["time"]
+    switch, ref, fb = switch_and_edges(wave, vdd)
+    compared = ref[ref > first_compared - T_REF / 4]
+    _, first_error = measure.phase_errors(compared[:1], fb, T_REF / 2)
+    correction = first_correction(t, wave["v(xcore.up)"], wave["v(xcore.dn)"], vdd / 2,
+                                  compared[0], T_REF / 4)
+    say("loop", f"first compared error {first_error[0] * 1e12:+.2f} ps (feedback minus reference), "
+                f"up less down {correction * 1e12:+.2f} ps")
+    if first_error[0] == 0 or correction * first_error[0] <= 0:
+        raise SimError(f"the first correction ({correction * 1e12:+.2f} ps up less down) does not "
+                       f"oppose the first error ({first_error[0] * 1e12:+.2f} ps)")
+    integer = ref[ref > switch]
+    if integer.size < 2:
+        raise SimError(f"{integer.size} integer reference edges in the transistor run, two or more expected")
+    counts = measure.counts_between(measure.crossings(t, wave["v(xcore.outp)"], vdd / 2), integer)
+    say("loop", "oscillator cycles in each integer period: " + " ".join(str(c) for c in counts))
+    if np.any(counts != CHANNEL):
+        raise SimError(f"integer periods of {counts.tolist()} oscillator cycles, {CHANNEL} expected in each")
+    high, low = measure.pulse_widths(t, wave["v(spine)"], vdd / 2, compared[0], integer[-1])
+    if high.size == 0 or low.size == 0:
+        raise SimError("no spine pulse through the switch")
+    return {"min_pulse_pct": 100 * min(high.min(), low.min()) / tvco,
+            "first_correction_ps": correction * 1e12, "integer_periods": float(counts.size)}
+
+
+def settling_figures(wave, vdd, table):
+    """Lock, count and switch figures of the settling run, its oscillator cycles counted from the
+    stand-in's curve"""
+    t = wave["time"]
+    switch, ref, fb = switch_and_edges(wave, vdd)
+    frac_ref = ref[ref < switch]
+    int_ref = ref[ref > switch][:INTEGER_CYCLES]
+    period = pattern_period(K_FRAC)
+    _, frac_err = measure.phase_errors(frac_ref[-period::-period][:16 // period], fb, T_REF / 2)
+    _, int_err = measure.phase_errors(int_ref, fb, 2 * T_REF)
+    if int_err.size < INTEGER_CYCLES:
+        raise SimError(f"only {int_err.size} integer comparisons, {INTEGER_CYCLES} expected")
+    cycles = cycles_between(t, wave["v(vctrl)"], table, int_ref[-9:])
+    say("loop", "stand-in cycles in the last 8 integer periods: " + " ".join(f"{c:.3f}" for c in cycles))
+    return {"lock_error_ps": measure.worst(int_err[-8:]) * 1e12,
+            "switch_excess_ps": (measure.worst(int_err[:8]) - measure.worst(frac_err)) * 1e12,
+            "count_error": float(np.sum(np.abs(np.round(cycles) - CHANNEL))),
+            "pre_switch_peak_ps": measure.worst(frac_err) * 1e12}
 
 
 def switch_and_edges(wave, vdd):
@@ -820,7 +1154,9 @@ def main():
     parser.add_argument("--corner", default=None)
     parser.add_argument("--behavioural", default="", help="blocks to swap for stand-ins, or 'all'")
     parser.add_argument("--plot", default=None, help="PNG of the lock transient, or of the phase noise for model")
-    parser.add_argument("--slice", type=float, default=None, help="time only this many ns of closed loop")
+    parser.add_argument("--slice", type=float, default=None, help="time only this many ns of the whole closed loop")
+    parser.add_argument("--whole", action="store_true",
+                        help="the whole closed loop on transistors in place of the two-run substitute")
     parser.add_argument("--channel", type=int, default=CHANNEL, help="loop entry's channel, in quarters of 500 MHz")
     args = parser.parse_args()
     if args.channel != CHANNEL and args.entry != "loop":
@@ -839,7 +1175,10 @@ def main():
             model_entry(corner, plot)
         else:
             plot = args.plot or (str(corner.workdir / "lock_transient.png") if corner.under_signoff else None)
-            loop_entry(corner, swap, plot, args.slice)
+            if args.whole or swap or args.slice is not None:
+                whole_entry(corner, swap, plot, args.slice)
+            else:
+                loop_entry(corner, plot)
     except (SimError, measure.MeasureError, model.parameters.ParameterError, model.settle.ModelError,
             model.noise.NoiseError, OSError, ValueError) as exc:
         print(f"{args.entry}: failed: {exc}", file=sys.stderr)

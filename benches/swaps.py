@@ -28,7 +28,7 @@ def main():
               flush=True)
         start = time.time()
         env = dict(os.environ, ANNEX_RUN=str(work))
-        proc = subprocess.run([sys.executable, str(ROOT / "benches/pll.py"), "loop", "--corner", args.corner,
+        proc = subprocess.run([sys.executable, str(ROOT / "benches/pll.py"), "loop", "--whole", "--corner", args.corner,
                                "--behavioural", ",".join(stand_ins), "--plot", str(work / "lock.png")],
                               env=env, capture_output=True, text=True)
         figures = [line for line in proc.stdout.splitlines() if " = " in line]
