@@ -210,6 +210,13 @@ class Loop:
                 session.run_until(ref_first + (2 + cycles) * T_REF)
                 return session.waveforms("loop.txt"), ref_first, session.close()
 
+            # end the settling run in one go, at the latest time that the sixteenth comparison can take
+            # A stop in the run lost the reference source's next breakpoint, and the resumed run then
+            # stopped at that edge with "timestep too small".
+            if self.stand_in:
+                session.run_until(ref_first + (2 + args["timer"] + period + 4 * INTEGER_CYCLES + 1) * T_REF)
+                return session.waveforms("loop.txt"), ref_first, session.close()
+
             # end the run after the last integer comparison
             for extra in range(4):
                 session.run_until(ref_first + (args["timer"] + 5 + 4 * extra) * T_REF)
@@ -864,8 +871,6 @@ def loop_entry(corner, plot):
     loop = Loop(corner)
     band, vlock, kvco, (points, freqs) = loop.lock_point()
     say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
     pool, twin = start_twin(corner, band, vlock)
     try:
         # transistor run
@@ -904,6 +909,10 @@ def loop_entry(corner, plot):
         pool.shutdown(wait=True, cancel_futures=True)
 
     # figures and the run that made each
+    # A wrong count or a wrong first correction has stopped the bench before this point, so no
+    # figure is printed for a failed run.
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
     for name, value in figures.items():
         say("loop", f"{name} from the settling run")
         print(f"{name} = {value:.4g}")

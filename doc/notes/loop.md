@@ -97,7 +97,7 @@ there, but the message is not otherwise checked.
 
 ## Open rows after this release
 
-The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, so the two-run substitute stays open.
+The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, which is why the loop bench now runs the two-run substitute (below).
 
 The ring lock-point sweep in benches/pll.py drove vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep had not stopped, but it could.
 
@@ -170,7 +170,7 @@ The lock error falls partly because it is now taken on integer cycles 9 to 16 ra
 
 ## Loop entry run time, first attempt
 
-The tt entry above took 42.3 minutes of wall time and 2368 CPU seconds, of which the closed-loop session (0 to 217.4 ns) took 2052 s. The machine was far busier than in the earlier timings, with a load average of 11 to 15 on its 8 cores through the run. The closed loop took 9.4 CPU seconds per simulated nanosecond, against 6.2 in the earlier tt run (1453 s for 234 ns), so the same work cost about half as much again. The run simulates 217 ns of the loop deck where the former entry simulated 272 ns (38 ns of open-loop start and 234 ns of closed loop), and 64 ns of ring sweep where it simulated 80 ns. At the earlier rate that would be about 22.5 minutes for the closed loop and 3.6 for the sweep, about 26 minutes with the twin alongside, but that is an estimate and was not measured. On the busy machine the entry took well over the 30 minutes a corner beyond which the specification asks for the two-run substitute, so the substitute is still needed, and it is not built.
+The tt entry above took 42.3 minutes of wall time and 2368 CPU seconds, of which the closed-loop session (0 to 217.4 ns) took 2052 s. The machine was far busier than in the earlier timings, with a load average of 11 to 15 on its 8 cores through the run. The closed loop took 9.4 CPU seconds per simulated nanosecond, against 6.2 in the earlier tt run (1453 s for 234 ns), so the same work cost about half as much again. The run simulates 217 ns of the loop deck where the former entry simulated 272 ns (38 ns of open-loop start and 234 ns of closed loop), and 64 ns of ring sweep where it simulated 80 ns. At the earlier rate that would be about 22.5 minutes for the closed loop and 3.6 for the sweep, about 26 minutes with the twin alongside, but that is an estimate and was not measured. On the busy machine the entry took well over the 30 minutes a corner beyond which the specification asks for the two-run substitute, which the loop bench now runs (below).
 
 ## Two ngspice processes in one bench
 
@@ -193,3 +193,39 @@ The whole ss entry with all three stops (`python3 benches/pll.py loop --corner s
 | agreement_pct | | 6.63 |
 
 With the specification's 50 ps start the ss switch excess is 7.43 ps, under the 10 ps row, as the model's twin had suggested (4.19 ps). The whole tt entry and the ff corner were not run with the third stop, so switch_excess at tt and ff is known only from the first attempt (5.34 ps at tt) and the last sign-off run (7.25 ps at ff, from its 64.3 ps start).
+
+## Two-run substitute
+
+The loop bench, as sign-off runs it (`python3 benches/pll.py loop`), no longer simulates the whole loop on transistors. Two shorter runs stand in its place at every corner, and the bench prints, for each figure, the run that made it. `python3 benches/pll.py loop --whole` still runs the whole loop with every block as transistors. `make` and `make loop-whole` run it at tt for the lock-transient plot of the datasheet, and `make loop-substitute` runs the two runs.
+
+Both runs start from one lock point. The sweep measures every band at vpreset (0.4643 of vdd), and the band is the one that the logic's search keeps for channel 21 from those frequencies, as in the characteriser. The three-point pass at 0.275, 0.325 and 0.375 V, with the vpreset point added where it lies more than 5 mV from them, sets vctrl, Kvco and the stand-in's tuning curve.
+
+### Transistor run
+
+Every block is transistors, with the co-simulated logic. The run starts from the direct start with TIMER 3, and the three stops place the reference so that the first comparison sees the specification's 50 ps. Three fractional comparisons come before the switch, and the run ends ten reference cycles after the first compared edge, which holds two integer comparisons and so one whole integer period. The bench stops without figures when an integer period holds other than 4N+k oscillator cycles (21 on channel 21), or when the first comparison's up pulse less its down pulse does not have the sign of the error (feedback edge minus reference edge). min_pulse_pct is taken on the spine from the first compared edge to the last integer edge. The run also gives the divider's delay from the ring edge to div_out, the delay of its output driver (q1_n to div_out) and q1_n's fall time, which the stand-in takes.
+
+### Settling run
+
+The ring and the TSPC divider are one stand-in (benches/behavioural/ring_divider.sp), which takes the place of both instances of pll_core in the deck. The other blocks are transistors, and the logic is co-simulated as in the whole run.
+
+| Part of the stand-in | What it presents |
+|---|---|
+| Control transconductor and mirror of the ring (Nc0 to Nc2, Rc0, Rc1) | the ring's load on vctrl |
+| The six bank devices of each segment, drain and source on vdd | the load on each segment line |
+| The divider's devices on nsel1, nsel0 and mc, drain and source on their rail | the load on the divider's controls |
+| The ring's output buffers, outp held low and outn high | the spine driver's and the divider clock buffer's inputs, which do not switch |
+| XSPICE d_osc on the fitted curve | the oscillator |
+| XSPICE state machine, divide by 5 + nsel, one more when mc is high on the third clock of the cycle | the divider's count |
+| dac_bridge on q1_n with the measured fall time, and the divider's own output driver | div_out's drive into the mode divider, the logic's clock inverter and the wire |
+
+The curve is the quadratic through the swept points, tabulated every 5 mV from 0.1 V below the lowest point to 0.1 V above the highest. The state machine's clock delay is the measured divider delay less half the q1_n fall time and less the driver's delay, and the bench prints the stand-in's own delay, timed from its q1_n in the run, next to the measured one. The stand-in's oscillator cycles in an integer period are its curve integrated over vctrl, which is the rule that d_osc follows, and count_error rounds them. The spine does not switch in this run, so min_pulse_pct comes from the transistor run.
+
+The run is limited to a 50 ps step, and its charge tolerance is 1e-15 C (10 ps and the same tolerance after a time-step failure). The steps then fall on the stand-in's clock edges, every half ring period, and on the reference and divider edges. The settling run places the reference once, at the first stop, with the sum of the moves that the transistor run's second and third stops made (the path delays and the divider edge's move under the offset current), and it then runs in one go to the latest time that the sixteenth integer comparison can take. The twin of the model is compared with this run.
+
+### Failures on the way
+
+With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns.
+
+With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge. A pulse source altered during the run keeps the next breakpoint of its former timing, so the moved edges had no breakpoint, while the same deck with the source placed from the start ran through. The idle source of the settling run now has zero amplitude with an edge every 50 ps from the first stop, so its last former breakpoint comes within 50 ps of the alter, and the run makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
+
+A stop in the middle of the settling run, at a reference edge, lost the source's next breakpoint too, and the resumed run stopped 41 ps later. The settling run therefore ends in one run after the first stop.
