@@ -51,8 +51,9 @@ CURVE_POINTS = [0.275, 0.325, 0.375]
 
 # settling run
 # The ring and divider stand-in leaves the analog solution quiet between the reference and divider
-# edges, so the step limit is far above the ring's 3 ps.
-SETTLING_STEPS = [50e-12, 10e-12]
+# edges, so the step limit is far above the ring's 3 ps. A stop in the settling run at one time
+# point repeats at any longer step, so the second attempt is held to 5 ps.
+SETTLING_STEPS = [20e-12, 5e-12]
 RING_DIVIDER = BEHAVIOURAL / "ring_divider.sp"
 STATE_FILE = "divider_states.txt"
 TABLE_MARGIN = 0.1
@@ -444,8 +445,9 @@ class Loop:
         saves += "".join(f" {name}" for name in extra_saves)
 
         # The stand-in leaves long quiet spans, so the truncation error sets the step at each edge,
-        # and a charge tolerance near a small node's charge makes it do so.
-        options = "method=trap chgtol=1e-15" if self.stand_in else "method=trap"
+        # and a charge tolerance near a small node's charge makes it do so. At 1e-15 C the mode
+        # divider's counters stopped the run at their first edge after the switch.
+        options = "method=trap chgtol=1e-16" if self.stand_in else "method=trap"
         lines += [f".options {options}",
                   f".save {saves}",
                   f".tran 1p {tstop:.6e} 0 {step:.4e} uic",

@@ -220,11 +220,11 @@ The ring and the TSPC divider are one stand-in (benches/behavioural/ring_divider
 
 The curve is the quadratic through the swept points, tabulated every 5 mV from 0.1 V below the lowest point to 0.1 V above the highest. The state machine's clock delay is the measured divider delay less half the q1_n fall time and less the driver's delay, and the bench prints the stand-in's own delay, timed from its q1_n in the run, next to the measured one. The stand-in's oscillator cycles in an integer period are its curve integrated over vctrl, which is the rule that d_osc follows, and count_error rounds them. The spine does not switch in this run, so min_pulse_pct comes from the transistor run.
 
-The run is limited to a 50 ps step, and its charge tolerance is 1e-15 C (10 ps and the same tolerance after a time-step failure). The steps then fall on the stand-in's clock edges, every half ring period, and on the reference and divider edges. The settling run places the reference once, at the first stop, with the sum of the moves that the transistor run's second and third stops made (the path delays and the divider edge's move under the offset current), and it then runs in one go to the latest time that the sixteenth integer comparison can take. The twin of the model is compared with this run.
+The run is limited to a 20 ps step, and its charge tolerance is 1e-16 C (5 ps after a time-step failure). The steps then fall on the stand-in's clock edges, every half ring period, and on the reference and divider edges. The settling run places the reference once, at the first stop, with the sum of the moves that the transistor run's second and third stops made (the path delays and the divider edge's move under the offset current), and it then runs in one go to the latest time that the sixteenth integer comparison can take. The twin of the model is compared with this run.
 
 ### Failures on the way
 
-With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns.
+With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps.
 
 With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge. A pulse source altered during the run keeps the next breakpoint of its former timing, so the moved edges had no breakpoint, while the same deck with the source placed from the start ran through. The idle source of the settling run now has zero amplitude with an edge every 50 ps from the first stop, so its last former breakpoint comes within 50 ps of the alter, and the run makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
 
