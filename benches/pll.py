@@ -922,8 +922,7 @@ def loop_entry(corner, plot):
         say("loop", f"{name} from the transistor run")
         print(f"{name} = {value:.4g}")
     if plot:
-        plot_lock(wave, vdd, plot, f"Settling run, channel {CHANNEL}, {corner.name}: ring and divider "
-                                   "stand-ins, other blocks as transistors, co-simulated logic")
+        plot_lock(wave, vdd, plot, f"Settling run, channel {CHANNEL}, {corner.name}: ring and divider stand-in")
     return {**figures, **transistor}
 
 
