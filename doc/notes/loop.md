@@ -222,6 +222,32 @@ The curve is the quadratic through the swept points, tabulated every 5 mV from 0
 
 The run is limited to a 20 ps step, and its charge tolerance is 1e-16 C (5 ps after a time-step failure). The steps then fall on the stand-in's clock edges, every half ring period, and on the reference and divider edges. The settling run places the reference once, at the first stop, with the sum of the moves that the transistor run's second and third stops made (the path delays and the divider edge's move under the offset current), and it then runs in one go to the latest time that the sixteenth integer comparison can take. The twin of the model is compared with this run.
 
+### Runs at the three corners
+
+Each corner was run alone from the bench script (`python3 benches/pll.py loop --corner CORNER`, schematic, wire-load factor 1, co-simulated logic) at commit f53a8ea, with other simulations on the machine's remaining cores (load average 8 to 10). Every figure passes its row. The transistor run's figures come from every block as transistors, and the settling run's from the stand-in with the other blocks as transistors.
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Band kept by the search, vctrl at lock | lock point | 5, 0.3622 V | 9, 0.3649 V | 0, 0.3505 V |
+| Kvco | lock point | 2.111 GHz/V | 1.842 GHz/V | 2.071 GHz/V |
+| First compared error, feedback minus reference | transistor | -50.12 ps | -49.88 ps | -49.91 ps |
+| Up less down at that comparison (first_correction_ps) | transistor | -51.64 ps | -51.93 ps | -51.28 ps |
+| Oscillator cycles in the integer period | transistor | 21 | 21 | 21 |
+| min_pulse_pct | transistor | 48.63 | 49.24 | 47.21 |
+| Divider delay, measured and of the stand-in | transistor, settling | 34.3, 32.8 ps | 45.6, 43.8 ps | 27.6, 26.5 ps |
+| start_error_ps | settling | 47.72 | 47.04 | 49.24 |
+| pre_switch_peak_ps | settling | 4.10 | 3.03 | 5.59 |
+| switch_excess_ps | settling | 7.13 | 4.02 | 3.32 |
+| lock_error_ps | settling | 1.61 | 4.74 | 1.70 |
+| count_error | settling | 0 | 0 | 0 |
+| agreement_pct | settling and model | 3.18 | 3.17 | 4.61 |
+| CPU time, transistor run and settling run | | 203, 374 s | 199, 422 s | 271, 410 s |
+| Whole bench, wall and CPU time | | 12.0, 12.3 min | 12.2, 13.0 min | 13.9, 15.4 min |
+
+The bench's CPU time includes the lock-point sweep and the twin's pump, filter and delay runs, which go on beside the transistor run. The search keeps band 5 at tt, where the whole runs above used band 6 (chosen by frequency at 0.325 V), so the whole-run figures in these notes were made on another band. The whole run (`--whole`) also takes the search's band now, and it was not run again.
+
+The stand-in's divider is 1.1 to 1.8 ps faster than the measured one, because its q1_n ramp is linear. The settling run starts 47 to 49 ps off rather than 50, since it takes the transistor run's moves instead of making its own second and third stops.
+
 ### Failures on the way
 
 With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps.
