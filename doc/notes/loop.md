@@ -224,7 +224,7 @@ The run is limited to a 20 ps step, and its charge tolerance is 1e-16 C (5 ps af
 
 ### Runs at the three corners
 
-Each corner was run alone from the bench script (`python3 benches/pll.py loop --corner CORNER`, schematic, wire-load factor 1, co-simulated logic) at commit f53a8ea, with other simulations on the machine's remaining cores (load average 8 to 10). Every figure passes its row. The transistor run's figures come from every block as transistors, and the settling run's from the stand-in with the other blocks as transistors.
+Each corner was run alone from the bench script (`python3 benches/pll.py loop --corner CORNER`, schematic, wire-load factor 1, co-simulated logic) with the bench of commit f53a8ea (the tt run started just before that commit set the fallback step, which no run used), with other simulations on the machine's remaining cores (load average 8 to 10). Every figure passes its row. The transistor run's figures come from every block as transistors, and the settling run's from the stand-in with the other blocks as transistors.
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
