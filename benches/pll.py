@@ -176,9 +176,9 @@ class Loop:
         bound = SETTLE + 2 * period * T_REF + (args["timer"] + 6 + 4 * INTEGER_CYCLES) * T_REF
         saves = ("v(refsrc)", "v(xcore.xosc.q1_n)" if self.stand_in else "v(xcore.xdiv.q1_n)")
         text = self.deck(band, vlock, None, bound, args, extra_saves=saves)
-        # A pulse source altered during the run keeps the next breakpoint of its former timing. The
-        # settling run's longer steps then crossed the moved edge without a breakpoint and stopped
-        # with "timestep too small", so its idle source sets a breakpoint every 50 ps from the stop.
+        # A pulse source altered during the run appears to keep the next breakpoint of its former
+        # timing, and the settling run's longer steps stopped at the moved edge with "timestep too
+        # small". Its idle source therefore sets a breakpoint every 50 ps from the stop.
         if self.stand_in:
             idle = f"pulse(0 0 {PLACE_STOP:.6e} 30p 30p 20p 100p)"
         else:
@@ -212,8 +212,7 @@ class Loop:
                 return session.waveforms("loop.txt"), ref_first, session.close()
 
             # end the settling run in one go, at the latest time that the sixteenth comparison can take
-            # A stop in the run lost the reference source's next breakpoint, and the resumed run then
-            # stopped at that edge with "timestep too small".
+            # Its one attempt with stops in the run stopped 41 ps after one of them, so it makes none.
             if self.stand_in:
                 session.run_until(ref_first + (2 + args["timer"] + period + 4 * INTEGER_CYCLES + 1) * T_REF)
                 return session.waveforms("loop.txt"), ref_first, session.close()
