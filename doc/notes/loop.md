@@ -252,6 +252,6 @@ The stand-in's divider is 1.1 to 1.8 ps faster than the measured one, because it
 
 With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps.
 
-With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge. A pulse source altered during the run keeps the next breakpoint of its former timing, so the moved edges had no breakpoint, while the same deck with the source placed from the start ran through. The idle source of the settling run now has zero amplitude with an edge every 50 ps from the first stop, so its last former breakpoint comes within 50 ps of the alter, and the run makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
+With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge, after the alter that placed it. The same deck with the source placed from the start ran through, and so did the run once the idle source had zero amplitude with an edge every 50 ps from the first stop, so a pulse source altered during the run appears to keep the next breakpoint of its former timing. The settling run therefore alters the source once, within 50 ps of a former breakpoint, and makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
 
-A stop in the middle of the settling run, at a reference edge, lost the source's next breakpoint too, and the resumed run stopped 41 ps later. The settling run therefore ends in one run after the first stop.
+The first tt attempt, still at 1e-15 C and with a stop every few reference cycles after the timer's end, stopped 41 ps after a stop at a reference edge (101.86 ns). That was not separated from the tolerance stop above, but the settling run now ends in one run after its first stop.
