@@ -289,13 +289,34 @@ class Loop:
 
     # lock point of the ring
     def lock_point(self):
+        """Band and vctrl that put the loaded ring on the channel, and Kvco there"""
+        target = CHANNEL * F_REF / 4
+        say("loop", f"ring frequency of every band at vctrl = 0.325 V, {self.corner.name}")
+        f_mid = self._ring_sweep([(band, 0.325) for band in range(16)], settle=BAND_SETTLE,
+                                 span=BAND_SPAN, slow=True)
+        band = int(np.argmin([abs(math.log(f / target)) for f in f_mid]))
+        if f_mid[band] <= 3 / BAND_SPAN:
+            raise SimError(f"band {band} is nearest but too slow to count in {BAND_SPAN * 1e9:g} ns")
+        say("loop", f"band {band} nearest, {f_mid[band] / 1e9:.3f} GHz at 0.325 V")
+        points = [0.275, 0.325, 0.375]
+        f_band = self._ring_sweep([(band, v) for v in points])
+        fit = np.polyfit(points, f_band, 2)
+        roots = np.roots(fit - np.array([0, 0, target]))
+        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
+        if not roots:
+            raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
+        vlock = min(roots, key=lambda r: abs(r - 0.325))
+        kvco = float(np.polyval(np.polyder(fit), vlock))
+        return band, vlock, kvco
+
+    def search_lock_point(self):
         """Band that the logic's search keeps for the channel, the vctrl that puts the loaded ring
         on the channel, Kvco there, and the band's swept (vctrl, frequency) points"""
         target = CHANNEL * F_REF / 4
         preset = characterise.vpreset(self.corner.vdd)
         say("loop", f"ring frequency of every band at vpreset {preset} V, {self.corner.name}")
         f_preset = self._ring_sweep([(band, preset) for band in range(16)], settle=BAND_SETTLE,
-                                    span=BAND_SPAN, slow=True)
+                                    span=BAND_SPAN, slow=True, slow_value=math.nan)
         band = characterise.search_bands(f_preset)[CHANNEL]
         if math.isnan(f_preset[band]):
             raise SimError(f"the search keeps band {band}, too slow to count in {BAND_SPAN * 1e9:g} ns")
@@ -314,9 +335,9 @@ class Loop:
         kvco = float(np.polyval(np.polyder(fit), vlock))
         return band, vlock, kvco, (points, freqs)
 
-    def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9, slow=False):
+    def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9, slow=False, slow_value=None):
         """Frequency at each (band, vctrl) point, stepped in one transient run; with SLOW, a point
-        with under three edges in the span gets nan, as the characteriser gives it"""
+        with under three edges in the span gets SLOW_VALUE, or else 3 / SPAN, a bound that it lies below"""
         vdd = self.corner.vdd
         segment = settle + span
         edge = 10e-12
@@ -362,7 +383,7 @@ class Loop:
             inside = edges[(edges > start) & (edges < start + span)]
             if inside.size < 3 and slow:
                 say("loop", f"band {band} runs below {3 / span / 1e9:.2f} GHz at {vctrl} V")
-                freqs.append(math.nan)
+                freqs.append(3 / span if slow_value is None else slow_value)
                 continue
             if inside.size < 3:
                 raise SimError(f"ring did not oscillate at band {band}, vctrl {vctrl}")
@@ -815,7 +836,7 @@ def whole_entry(corner, behavioural, plot, slice_ns=None):
     """The whole closed loop, every block as transistors unless BEHAVIOURAL names stand-ins"""
     loop = Loop(corner, behavioural)
     vdd = corner.vdd
-    band, vlock, kvco, _ = loop.lock_point()
+    band, vlock, kvco, _ = loop.search_lock_point()
     say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
@@ -870,7 +891,7 @@ def loop_entry(corner, plot):
     vdd = corner.vdd
     acc = (-K_FRAC) % 4
     loop = Loop(corner)
-    band, vlock, kvco, (points, freqs) = loop.lock_point()
+    band, vlock, kvco, (points, freqs) = loop.search_lock_point()
     say("loop", f"lock point band {band}, vctrl {vlock:.4f} V, Kvco {kvco / 1e9:.3f} GHz/V")
     pool, twin = start_twin(corner, band, vlock)
     try:
