@@ -246,11 +246,11 @@ Each corner was run alone from the bench script (`python3 benches/pll.py loop --
 
 `signoff sim signoff/annex_tile.toml loop --corner tt` at commit a56dc9f gave the same tt figures, met the six rows of the loop bench, and took 11.5 minutes of wall time and 12.3 CPU minutes. The bench's CPU time includes the lock-point sweep and the twin's pump, filter and delay runs, which go on beside the transistor run. The search keeps band 5 at tt, where the whole runs above used band 6 (chosen by frequency at 0.325 V), so the whole-run figures in these notes were made on another band. The whole run (`--whole`) also takes the search's band now, and it was not run again.
 
-The stand-in's divider is 1.1 to 1.8 ps faster than the measured one, because its q1_n ramp is linear. The settling run starts 47 to 49 ps off rather than 50, since it takes the transistor run's moves instead of making its own second and third stops.
+The stand-in's divider is 1.1 to 1.8 ps faster than the measured one. Its q1_n ramp is linear where the divider's is not, but the difference was not traced further. The settling run starts 47 to 49 ps off rather than 50. It takes the transistor run's moves in place of its own second and third stops, and its own moves were not measured.
 
 ### Failures on the way
 
-With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps.
+With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps, which no run has needed or tried.
 
 With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge, after the alter that placed it. The same deck with the source placed from the start ran through, and so did the run once the idle source had zero amplitude with an edge every 50 ps from the first stop, so a pulse source altered during the run appears to keep the next breakpoint of its former timing. The settling run therefore alters the source once, within 50 ps of a former breakpoint, and makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
 
