@@ -244,7 +244,7 @@ Each corner was run alone from the bench script (`python3 benches/pll.py loop --
 | CPU time, transistor run and settling run | | 203, 374 s | 199, 422 s | 271, 410 s |
 | Whole bench, wall and CPU time | | 12.0, 12.3 min | 12.2, 13.0 min | 13.9, 15.4 min |
 
-`signoff sim signoff/annex_tile.toml loop --corner tt` at commit a56dc9f gave the same tt figures, met the six rows of the loop bench, and took 11.5 minutes of wall time and 12.3 CPU minutes. The bench's CPU time includes the lock-point sweep and the twin's pump, filter and delay runs, which go on beside the transistor run. The search keeps band 5 at tt, where the whole runs above used band 6 (chosen by frequency at 0.325 V), so the whole-run figures in these notes were made on another band. The whole run (`--whole`) also takes the search's band now, and it was not run again.
+`signoff sim signoff/annex_tile.toml loop --corner tt` at commit a56dc9f gave the same tt figures, met the six rows of the loop bench, and took 11.5 minutes of wall time and 12.3 CPU minutes. The bench's CPU time includes the lock-point sweep and the twin's pump, filter and delay runs, which go on beside the transistor run. The search keeps band 5 at tt, where the whole runs above used band 6 (chosen by frequency at 0.325 V), so the whole-run figures in these notes were made on another band. The whole run (`--whole`) also takes the search's band now. Of it, only a timing slice was run (`--slice 5` at tt, to 5 ns after the first reference edge, 146 CPU seconds for the session), which placed the reference as before, and its figures were not made again.
 
 The stand-in's divider is 1.1 to 1.8 ps faster than the measured one. Its q1_n ramp is linear where the divider's is not, but the difference was not traced further. The settling run starts 47 to 49 ps off rather than 50. It takes the transistor run's moves in place of its own second and third stops, and its own moves were not measured.
 
