@@ -97,7 +97,7 @@ there, but the message is not otherwise checked.
 
 ## Open rows after this release
 
-The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, so the two-run substitute stays open.
+The whole sign-off run of the final circuits (doc/run_time.rst) gave switch_excess_ps of 5.94, 10.8 and 6.87 ps at tt, ss and ff, with the resized pump, the recomputed offset codes and the ring's restoring stage. This is the second recorded attempt on the row: the first loop gave 11.5, 8.3 and 16.4 ps, and the switch hold was the change. At ss the pre-switch peak is 7.1 ps and the integer error then rises to about 18 ps over the first integer cycles. Its cause is not traced. The same run's whole loop entries took 35 to 38 minutes a corner at the 3 ps step, which is why the loop bench now runs the two-run substitute (below).
 
 The ring lock-point sweep in benches/pll.py drove vctrl straight from a PWL source at the transconductor's gate. The ring bench stopped on exactly that pattern and now drives vctrl through 100 ohm and C1. The loop's sweep had not stopped, but it could.
 
@@ -170,7 +170,7 @@ The lock error falls partly because it is now taken on integer cycles 9 to 16 ra
 
 ## Loop entry run time, first attempt
 
-The tt entry above took 42.3 minutes of wall time and 2368 CPU seconds, of which the closed-loop session (0 to 217.4 ns) took 2052 s. The machine was far busier than in the earlier timings, with a load average of 11 to 15 on its 8 cores through the run. The closed loop took 9.4 CPU seconds per simulated nanosecond, against 6.2 in the earlier tt run (1453 s for 234 ns), so the same work cost about half as much again. The run simulates 217 ns of the loop deck where the former entry simulated 272 ns (38 ns of open-loop start and 234 ns of closed loop), and 64 ns of ring sweep where it simulated 80 ns. At the earlier rate that would be about 22.5 minutes for the closed loop and 3.6 for the sweep, about 26 minutes with the twin alongside, but that is an estimate and was not measured. On the busy machine the entry took well over the 30 minutes a corner beyond which the specification asks for the two-run substitute, so the substitute is still needed, and it is not built.
+The tt entry above took 42.3 minutes of wall time and 2368 CPU seconds, of which the closed-loop session (0 to 217.4 ns) took 2052 s. The machine was far busier than in the earlier timings, with a load average of 11 to 15 on its 8 cores through the run. The closed loop took 9.4 CPU seconds per simulated nanosecond, against 6.2 in the earlier tt run (1453 s for 234 ns), so the same work cost about half as much again. The run simulates 217 ns of the loop deck where the former entry simulated 272 ns (38 ns of open-loop start and 234 ns of closed loop), and 64 ns of ring sweep where it simulated 80 ns. At the earlier rate that would be about 22.5 minutes for the closed loop and 3.6 for the sweep, about 26 minutes with the twin alongside, but that is an estimate and was not measured. On the busy machine the entry took well over the 30 minutes a corner beyond which the specification asks for the two-run substitute, which the loop bench now runs (below).
 
 ## Two ngspice processes in one bench
 
@@ -193,3 +193,65 @@ The whole ss entry with all three stops (`python3 benches/pll.py loop --corner s
 | agreement_pct | | 6.63 |
 
 With the specification's 50 ps start the ss switch excess is 7.43 ps, under the 10 ps row, as the model's twin had suggested (4.19 ps). The whole tt entry and the ff corner were not run with the third stop, so switch_excess at tt and ff is known only from the first attempt (5.34 ps at tt) and the last sign-off run (7.25 ps at ff, from its 64.3 ps start).
+
+## Two-run substitute
+
+The loop bench, as sign-off runs it (`python3 benches/pll.py loop`), no longer simulates the whole loop on transistors. Two shorter runs stand in its place at every corner, and the bench prints, for each figure, the run that made it. `python3 benches/pll.py loop --whole` still runs the whole loop with every block as transistors. `make` and `make loop-whole` run it at tt for the lock-transient plot of the datasheet, and `make loop-substitute` runs the two runs.
+
+Both runs start from one lock point. The sweep measures every band at vpreset (0.4643 of vdd), and the band is the one that the logic's search keeps for channel 21 from those frequencies, as in the characteriser. The three-point pass at 0.275, 0.325 and 0.375 V, with the vpreset point added where it lies more than 5 mV from them, sets vctrl, Kvco and the stand-in's tuning curve.
+
+### Transistor run
+
+Every block is transistors, with the co-simulated logic. The run starts from the direct start with TIMER 3, and the three stops place the reference so that the first comparison sees the specification's 50 ps. Three fractional comparisons come before the switch, and the run ends ten reference cycles after the first compared edge, which holds two integer comparisons and so one whole integer period. The bench stops without figures when an integer period holds other than 4N+k oscillator cycles (21 on channel 21), or when the first comparison's up pulse less its down pulse does not have the sign of the error (feedback edge minus reference edge). min_pulse_pct is taken on the spine from the first compared edge to the last integer edge. The run also gives the divider's delay from the ring edge to div_out, the delay of its output driver (q1_n to div_out) and q1_n's fall time, which the stand-in takes.
+
+### Settling run
+
+The ring and the TSPC divider are one stand-in (benches/behavioural/ring_divider.sp), which takes the place of both instances of pll_core in the deck. The other blocks are transistors, and the logic is co-simulated as in the whole run.
+
+| Part of the stand-in | What it presents |
+|---|---|
+| Control transconductor and mirror of the ring (Nc0 to Nc2, Rc0, Rc1) | the ring's load on vctrl |
+| The six bank devices of each segment, drain and source on vdd | the load on each segment line |
+| The divider's devices on nsel1, nsel0 and mc, drain and source on their rail | the load on the divider's controls |
+| The ring's output buffers, outp held low and outn high | the spine driver's and the divider clock buffer's inputs, which do not switch |
+| XSPICE d_osc on the fitted curve | the oscillator |
+| XSPICE state machine, divide by 5 + nsel, one more when mc is high on the third clock of the cycle | the divider's count |
+| dac_bridge on q1_n with the measured fall time, and the divider's own output driver | div_out's drive into the mode divider, the logic's clock inverter and the wire |
+
+The curve is the quadratic through the swept points, tabulated every 5 mV from 0.1 V below the lowest point to 0.1 V above the highest. The state machine's clock delay is the measured divider delay less half the q1_n fall time and less the driver's delay, and the bench prints the stand-in's own delay, timed from its q1_n in the run, next to the measured one. The stand-in's oscillator cycles in an integer period are its curve integrated over vctrl, which is the rule that d_osc follows, and count_error rounds them. The spine does not switch in this run, so min_pulse_pct comes from the transistor run.
+
+The run is limited to a 20 ps step, and its charge tolerance is 1e-16 C (5 ps after a time-step failure). The steps then fall on the stand-in's clock edges, every half ring period, and on the reference and divider edges. The settling run places the reference once, at the first stop, with the sum of the moves that the transistor run's second and third stops made (the path delays and the divider edge's move under the offset current), and it then runs in one go to the latest time that the sixteenth integer comparison can take. The twin of the model is compared with this run.
+
+### Runs at the three corners
+
+Each corner was run alone from the bench script (`python3 benches/pll.py loop --corner CORNER`, schematic, wire-load factor 1, co-simulated logic) with the bench of commit f53a8ea (the tt run started just before that commit set the fallback step, which no run used), with other simulations on the machine's remaining cores (load average 8 to 10). Every figure passes its row. The transistor run's figures come from every block as transistors, and the settling run's from the stand-in with the other blocks as transistors.
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Band kept by the search, vctrl at lock | lock point | 5, 0.3622 V | 9, 0.3649 V | 0, 0.3505 V |
+| Kvco | lock point | 2.111 GHz/V | 1.842 GHz/V | 2.071 GHz/V |
+| First compared error, feedback minus reference | transistor | -50.12 ps | -49.88 ps | -49.91 ps |
+| Up less down at that comparison (first_correction_ps) | transistor | -51.64 ps | -51.93 ps | -51.28 ps |
+| Oscillator cycles in the integer period | transistor | 21 | 21 | 21 |
+| min_pulse_pct | transistor | 48.63 | 49.24 | 47.21 |
+| Divider delay, measured and of the stand-in | transistor, settling | 34.3, 32.8 ps | 45.6, 43.8 ps | 27.6, 26.5 ps |
+| start_error_ps | settling | 47.72 | 47.04 | 49.24 |
+| pre_switch_peak_ps | settling | 4.10 | 3.03 | 5.59 |
+| switch_excess_ps | settling | 7.13 | 4.02 | 3.32 |
+| lock_error_ps | settling | 1.61 | 4.74 | 1.70 |
+| count_error | settling | 0 | 0 | 0 |
+| agreement_pct | settling and model | 3.18 | 3.17 | 4.61 |
+| CPU time, transistor run and settling run | | 203, 374 s | 199, 422 s | 271, 410 s |
+| Whole bench, wall and CPU time | | 12.0, 12.3 min | 12.2, 13.0 min | 13.9, 15.4 min |
+
+`signoff sim signoff/annex_tile.toml loop --corner tt` at commit a56dc9f gave the same tt figures, met the six rows of the loop bench, and took 11.5 minutes of wall time and 12.3 CPU minutes. The bench's CPU time includes the lock-point sweep and the twin's pump, filter and delay runs, which go on beside the transistor run. The search keeps band 5 at tt, where the whole runs above used band 6 (chosen by frequency at 0.325 V), so the whole-run figures in these notes were made on another band. The whole run (`--whole`) also takes the search's band now. Of it, only a timing slice was run (`--slice 5` at tt, to 5 ns after the first reference edge, 146 CPU seconds for the session), which placed the reference as before, and its figures were not made again.
+
+The stand-in's divider is 1.1 to 1.8 ps faster than the measured one. Its q1_n ramp is linear where the divider's is not, but the difference was not traced further. The settling run starts 47 to 49 ps off rather than 50. It takes the transistor run's moves in place of its own second and third stops, and its own moves were not measured.
+
+### Failures on the way
+
+With the default charge tolerance and a 10 ps limit, the settling run stopped with "timestep too small" at 0.23 ns, at the stand-in's first divider edge, while the logic's clock inverter (a kit cell with its parasitics) switched. It ran through at 3 ps, and at 50 ps with a tolerance of 1e-16 or 1e-15 C. From 24 to 34 ns, with the reference placed in the deck, 1e-15 C took 895 time points against 1280 for 1e-16 C, and 45 CPU seconds against 67 for the whole 34 ns. With 1e-15 C, though, the tt run stopped at 100.11 ns, at a 50 ps and again at a 10 ps limit, at the first edge of the mode divider's feedback counter after the switch, where fb_q2 rose while fb_d1 fell. A batch copy of the deck stopped at the same point, and with 1e-16 C and a 20 ps limit it ran through, so the run keeps 1e-16 C. Because such a stop repeats at a shorter limit, the second attempt is held to 5 ps, which no run has needed or tried.
+
+With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge, after the alter that placed it. The same deck with the source placed from the start ran through, and so did the run once the idle source had zero amplitude with an edge every 50 ps from the first stop, so a pulse source altered during the run appears to keep the next breakpoint of its former timing. The settling run therefore alters the source once, within 50 ps of a former breakpoint, and makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
+
+The first tt attempt, still at 1e-15 C and with a stop every few reference cycles after the timer's end, stopped 41 ps after a stop at a reference edge (101.86 ns). That was not separated from the tolerance stop above, but the settling run now ends in one run after its first stop.
