@@ -72,7 +72,7 @@ The project adds rows of its own where the plan gives a budget that the specific
 | Gate bench logic events missed | 0 | 0 | 0 | at most 0 | 0 | gate bench, sign-off run of e1594ae | schematic, co-simulated logic |
 <!-- end of results table (own) -->
 
-signoff/pending lists every unmet row with its reason, its best figure and the recorded attempts behind it, and also the project's open items, such as the two-run loop substitute and the CI time. The datasheet's Known limits section gives the causes.
+signoff/pending lists every unmet row with its reason, its best figure and the recorded attempts behind it, and also the project's open items. The datasheet's Known limits section gives the causes.
 
 doc/datasheet.rst holds results tables that the same command writes, every block's figures that no row judges with their runs, the logic's registers and sequences, the model, the drift handling, the figures at doubled ring and divider wire loads, and each block's shortest bench at the crossings of the specification's supply, temperature and process ranges. doc/design_review.rst lists every fault found in the plan and in the design with the test that covers it.
 
@@ -90,10 +90,11 @@ The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim)
 
 | Command | What it does |
 |---|---|
-| `make` | `make setup`, then the loop run at tt: figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
+| `make` | `make setup`, then the whole transistor loop run at tt (`make loop-whole`, about 40 minutes): figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
+| `make loop-substitute CORNER=ss` | the loop bench as sign-off runs it: the transistor run through the switch and the settling run on the fitted ring and divider stand-in |
 | `make check` | `make setup`, the known-answer tests, then `signoff run signoff/annex_tile.toml` (doc/run_time.rst gives the whole run's time) |
 | `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin`, `model` and `drift` likewise |
-| `make loop-k3` | the loop run at tt on channel 23 (k = 3, the offset current's other sign) |
+| `make loop-k3` | the whole loop run at tt on channel 23 (k = 3, the offset current's other sign) |
 | `make wireload -k VALUES=FILE` | the benches at doubled ring and divider wire loads (ANNEX_WIRE_LOAD=2), then `make wireload-table VALUES=FILE`, their table against the factor-1 figures in FILE, the values.csv of a whole sign-off run |
 | `make ring-tables` | the tt ring tables at three supply and temperature points that the logic bench's drift cases read |
 | `make logic` | the logic bench and the reset test |
