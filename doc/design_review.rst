@@ -15,8 +15,7 @@ signoff/pending carries the open rows under the names given in parentheses.
 
 A test named here is one of these: a sign-off bench or row of signoff/annex_tile.toml and the
 specification's limits (bench model, row settling), a planted fault of the configuration
-(ring_band_bits, timer_edge and pump_leg, with flow_clock_units built but not an entry, as
-flow-4 gives), a case of the logic bench in tb/test_ctrl.py, a known-answer
+(ring_band_bits, timer_edge, pump_leg and flow_units), a case of the logic bench in tb/test_ctrl.py, a known-answer
 test in tests/, a make target, or a block deck in benches/ that is run by hand with
 ``python3 benches/ngrun.py DECK CORNER``. Block decks and make targets are outside CI.
 
@@ -36,7 +35,8 @@ Findings on the plan
      - A 32-cycle timer switches while the fractional loop is still about 3000 ppm off, and the 5
        MHz loop then takes 400 to 770 ns.
      - blocks settling
-     - The TIMER register resets to 110 cycles. The transistor loop run writes 32.
+     - The TIMER register resets to 110 cycles. The loop bench's settling run and the whole loop run
+       write 32.
      - Bench model, row settling (settle_ns over the 24 one-channel steps) at tt, ss and ff, and
        ``make compare`` for the TIMER sweep at ss. tests/test_characterise.py
        (test_timer_default_is_read_from_the_logic) checks that the model takes TIMER from the RTL.
@@ -67,19 +67,21 @@ Findings on the plan
        session. The reference is placed from the run's own edges in three stops before the first
        comparison (the zero-accumulator edge predicted from the divider edges, the measured path
        delays to the detector, and the divider edge's own move timed from its ring edge), so that
-       the first compared error is the specification's 50 ps. The run ends after the sixteenth
-       integer comparison.
+       the first compared error is the specification's 50 ps. The loop bench's settling run places
+       the reference once with the moves that its transistor run's stops made.
      - Bench loop, rows lock_typical, lock_corners and lock_count, at tt, ss and ff, which prints
-       the first compared error as start_error_ps. ``make compare`` runs the model's twin on ratios
-       21, 22 and 23 (nominal file). tests/test_model_twin.py and tests/test_loop_figures.py. The
-       whole ss entry gave a start error of 50.10 ps and a tt run to 5 ns after the first reference
-       edge 50.29 ps (schematic, outside a sign-off run).
+       the settling run's first compared error as start_error_ps. ``make compare`` runs the model's
+       twin on ratios 21, 22 and 23 (nominal file). tests/test_model_twin.py,
+       tests/test_loop_figures.py and tests/test_loop_substitute.py. Single runs of the bench at
+       f53a8ea gave a first compared error of 49.88 to 50.12 ps in magnitude in the transistor run
+       and 47.04 to 49.24 ps in the settling run (schematic, outside a sign-off run).
    * - DR4
      - A binary 4-bit bank cannot span the 3.2:1 range that the corners need.
      - blocks range or overlap
      - Equal-ratio bank weights, Kvco/f of 0.6 per volt.
-     - Bench ring, rows range_low, range_high and band_overlap, at tt, ss and ff, with kvco_f_min,
-       kvco_f_max and lock_offset_mv printed. Planted fault ring_band_bits (fails band_overlap).
+     - Bench ring, rows range_low, range_high and band_overlap, at tt, ss and ff, on the window's
+       ends of every band. ``make ring`` prints kvco_f_min, kvco_f_max and lock_offset_mv as well
+       (no row). Planted fault ring_band_bits (fails band_overlap).
        tests/test_ring_figures.py. The ring bench ran once at the four crossings, outside CI, and
        met the three rows there.
    * - DR5
@@ -141,12 +143,11 @@ Findings on the plan
      - risks loop rows and CI aim
      - Timed loop runs and timed 20 ns slices at every corner decide the bench minutes and the
        two-run substitute.
-     - The Run time document records the timed slices, the loop entries and a whole sign-off run
-       on a clean clone. The loop entry now runs as one ngspice session that ends after the sixteenth
-       integer comparison, the gate decks run two at a time, the monitor bench solves each tap's
-       operating point once and the characteriser runs one process at a time. The whole loop entry
-       still took 42.3 and 43.3 minutes at tt and ss on a loaded machine, so the two-run substitute
-       is needed and is not built (pending: bench-loop-substitute, ci-time).
+     - The Run time document records the timed slices, the whole loop entries and a whole sign-off
+       run of e1594ae on a clean clone. The whole loop entry took 42.3 and 43.3 minutes at tt and ss
+       on a loaded machine, so the loop bench now runs the two-run substitute at every corner, which
+       took 12.0 to 13.9 minutes of wall time a corner as the bench script alone (Loop run design
+       notes). No whole sign-off run has been recorded since (pending: ci-time).
    * - DR11
      - A step into the 4.0 GHz channel overshoots to about 4.1 GHz with the gate open.
      - minor
@@ -227,8 +228,9 @@ Findings on the plan
      - Find the cause and run at the ordinary step, time slices at every corner.
      - The stop comes from the TSPC divider's clock edges, not the start-up, and the loop deck runs
        at 3 ps at every corner (Loop run design notes, section Time step at ff). The Run time
-       document gives the timed slices. A 5 ps run is not reached, and the two-run substitute is
-       not built (pending: bench-loop-substitute).
+       document gives the timed slices. A 5 ps run is not reached. The loop bench's settling run,
+       on the ring and divider stand-in, runs at a 20 ps step limit, and the whole run at 3 ps is a
+       make target outside CI.
    * - DR20
      - Only the running channel is corrected for drift, so a request to a channel that shares its
        band acquires, trips, steps and acquires again.
@@ -315,7 +317,7 @@ a bench or to the simulator settings alone are left out.
        per volt across the window.
      - risks both margin rows
      - Header removed, mirror widened, 6.8 kΩ source resistor on the transconductor.
-     - Bench ring prints kvco_f_min and kvco_f_max (no row). Bench margin, rows margin_fractional and
+     - ``make ring`` prints kvco_f_min and kvco_f_max (no row). Bench margin, rows margin_fractional and
        margin_integer, on the measured Kvco.
    * - ring-3
      - The first full sweep gave -6.6 % overlap between bands 14 and 15 at ss.
@@ -326,7 +328,7 @@ a bench or to the simulator settings alone are left out.
      - The first 15-line bank kept the binary curve, and its steps ran from 4 % to 10 % at tt.
      - risks band_overlap, lock margin
      - Segments resized for equal ratios between the same end points.
-     - Bench ring, row band_overlap, and lock_offset_mv (no row). On the tripled ring channels 21,
+     - Bench ring, row band_overlap, and lock_offset_mv of ``make ring`` (no row). On the tripled ring channels 21,
        23, 25 and 30 lock 56 to 67 mV from the supply-scaled vpreset at ss (66.9 mV worst, model),
        against the plan's 60 mV, and both end channels lie inside the taps (pending:
        ring-lock-margin).
@@ -649,18 +651,18 @@ a bench or to the simulator settings alone are left out.
      - A clock period written in ns in place of ps (tests/faults/flow_clock_units.patch, clk_ref at
        2) must fail the setup row.
      - planted fault
-     - The patch is built. It is not a [[fault]] entry while the product's own setup_slack row
-       fails, because a fault is judged by a row that goes from pass to fail (pending:
-       fault-flow-units).
-     - Not run as a planted fault of the sign-off run. A faulted copy run by hand took 75.6 minutes (NUM_CORES = 1) and gave
-       -2063.7 ps (slow) and -1097.3 ps (fast) of setup slack on its routed database; the whole
-       sign-off run recorded in the run-time notes was made without the entry.
+     - The patch is the fault entry flow_units. The flow stops after synthesis when a clock misses
+       setup by more than a quarter period, so the faulted copy no longer runs the whole flow.
+     - Planted fault flow_units (fails setup_slack). tests/test_flow_early_stop.py. A faulted copy of
+       41664df stopped after synthesis in 55 s (NUM_CORES = 1) with setup_slack_ps = -1306.9, and
+       ``signoff sim`` on it failed the setup row. Before the early stop a faulted copy took 75.6
+       minutes through the whole flow.
 
 Findings on the first complete design
 -------------------------------------
 
 The fixes of DR23 to DR27 and DR34 are made in this stage of work, and the last column names the
-test that comes with each. DR28 to DR33 follow from the third revision of the plan, which presets the filter before the switch, and
+test that covers each. DR28 to DR33 follow from the third revision of the plan, which presets the filter before the switch, and
 belong to the next stage. They are open, and their covering tests are not built.
 
 .. list-table::
@@ -678,11 +680,11 @@ belong to the next stage. They are open, and their covering tests are not built.
        0.1 ns after the edge and within 1 % only after 20 ns, so every request starts acquisition
        at 15 to 50 % of its gain. Frac falling is benign.
      - blocks settling
-     - Change the pump current without moving bias_p and bias_n, so that it is within 1 % 1 ns
-       after frac changes in either direction.
-     - Bench pump, figure recovery_ns, the time until the pump's current is within 1 % after frac
-       rises and after it falls, at tt, ss and ff, judged by the project's row pump_recovery. The
-       figure and the row come with the fix.
+     - The 3x segments conduct in both modes and are parked on the dump node in integer mode, so
+       the mode change switches no gate on bias_p or bias_n.
+     - Bench pump, row pump_recovery (recovery_ns, the later of the recoveries after frac rises and
+       falls, at 0.20, 0.325 and 0.45 V), at tt, ss and ff. tests/test_pump_recovery.py. Its
+       figures are in the datasheet's results tables (section Results).
    * - DR24
      - The reference stopped for 2 µs during the band search. lor stayed low, the divider edges of
        the stop were counted into a trial, and the search ended in cal_fail with nothing locked,
@@ -690,26 +692,27 @@ belong to the next stage. They are open, and their covering tests are not built.
      - breaks loss of reference
      - The watch runs in every state that counts or compares. An interrupted search keeps its
        finished entries and restarts the interrupted channel when the reference returns.
-     - A logic bench case (row logic_bench), which comes with the fix.
+     - Bench logic, case search_stop (row logic_bench).
    * - DR25
      - chan_req was sampled as a level, so a line held high for 200 ns started 33 acquisitions, one
        every 6 ns.
      - breaks settling in use
      - A request is taken once, on the rising edge of chan_req or on a register write.
-     - A logic bench case (row logic_bench), which comes with the fix.
+     - Bench logic, case held_request (row logic_bench).
    * - DR26
      - With the divider stopped during lock detection just after a request, the lock window
        restarted for 4000 cycles with lol low and the gate open, because lol is set only in the
        locked state.
      - breaks loss of lock
-     - A bounded number of restarts ends in the loss-of-lock path.
-     - A logic bench case (row logic_bench), which comes with the fix.
+     - After 16 restarts lock detection takes the loss-of-lock path, and a slip in lock detection
+       clears the window monitor's count.
+     - Bench logic, case divider_stop (row logic_bench).
    * - DR27
      - A CHANNEL register write of 16 was taken as channel 0, because only bits 3 to 0 were
        checked, and the refused flag stayed low.
      - risks a wrong channel
      - A value above 12 in any bit of the written field is refused and flagged.
-     - A logic bench case (row logic_bench), which comes with the fix.
+     - Bench logic, case channel_write (row logic_bench).
    * - DR28
      - As built, the worst one-channel step misses 300 ns at every corner in the model. At ss the
        fractional zero (R/4·C2 = 66 ns) still holds part of the step at the switch and the integer
@@ -775,4 +778,9 @@ belong to the next stage. They are open, and their covering tests are not built.
        gate bench of 20 minutes a corner, a pump bench of 10, failing logic cases that end on a
        bounded count, a flow and its faulted copy of 25 minutes, and the locked rows listed with
        the longest bench first, for at most 60 minutes of CI.
-     - The Run time document's record of a whole sign-off run on a clean clone.
+     - The loop bench runs the two-run substitute, and ``make loop-whole`` the whole run. The gate
+       bench took 14.6 to 16.3 minutes a corner, the pump bench 11.5 to 13.1 (pending:
+       bench-pump-time) and the flow 16.1 minutes, each alone on a loaded machine. Each logic case
+       stops at its first missed lock, the faulted flow copy stops after synthesis in about a
+       minute, and the locked limits list the longest benches first. No whole sign-off run on a
+       clean clone has been recorded with these changes (pending: ci-time).
