@@ -396,7 +396,8 @@ a bench or to the simulator settings alone are left out.
    * - pump-1
      - A single long device mirrored the reference stack, and Icp came out 23 % high at ss.
      - risks both margin rows
-     - A stacked mirror like the reference, with ratios set below 2 I_ref.
+     - A stacked mirror like the reference. Its ratios give 2.016 I_ref, and the static deck
+       measures 2.05 I_ref at 0.325 V and tt.
      - The pump deck benches/charge_pump_tb.sp (iup_int_0325_ua). Bench margin measures Icp in both
        modes.
    * - pump-2
@@ -455,9 +456,10 @@ a bench or to the simulator settings alone are left out.
      - Equal up and down pulses in fractional mode put the zero-accumulator edge 2.50, 3.33 and 2.01
        ps late at tt, ss and ff.
      - risks switch_excess
-     - Up switch of 35 fins and dump switches of 46 and 48 fins, which bring the shift to 1.21, 1.48
-       and 0.79 ps. The worst code's edge with it is still 2.78 and 3.55 ps at tt and ss against 2.5
-       ps, set by ratio 29's 4.75 ps sinking step.
+     - Up switch of 35 fins and dump switches of 46 and 48 fins, which brought the shift to 1.21,
+       1.48 and 0.79 ps. With the segments parked in integer mode (DR23) it is 1.67, 1.27 and
+       1.37 ps, and the worst code's edge with it is 3.39, 3.54 and 3.07 ps against 2.5 ps, set by
+       ratio 29's 4.75 ps sinking step.
      - Bench pump prints pair_edge_error_ps and offset_pair_edge_error_ps, which no row judges.
        Meeting the budget needs a shift under about 0.4 ps at ss or a sixth magnitude line from the
        logic (pending: pump-frac-pair).
@@ -591,8 +593,8 @@ a bench or to the simulator settings alone are left out.
        where S is the entry's band step. A search that keeps every bit takes the previous channel's
        band step.
      - Bench drift, row drift_excursion (pending: annex_tile:spec:drift_excursion). Bench gate, case
-       drift_step, ran at tt only with the band step inside the preset. tests/test_drift_figures.py
-       reads the logic's constants.
+       drift_step, at tt, ss and ff with the band step inside the preset (rows gate_pulse and
+       gate_events). tests/test_drift_figures.py reads the logic's constants.
    * - model-1
      - The planned pre-step through R/4 lifts vctrl about 0.43 V above C2 while it flows, and slows
        the worst step in the model.
@@ -657,6 +659,17 @@ a bench or to the simulator settings alone are left out.
        41664df stopped after synthesis in 55 s (NUM_CORES = 1) with setup_slack_ps = -1306.9, and
        ``signoff sim`` on it failed the setup row. Before the early stop a faulted copy took 75.6
        minutes through the whole flow.
+   * - flow-5
+     - The whole sign-off run of e1594ae missed setup by 109.0 ps at the slow corner, on clk_ref
+       paths from the channel register through the lock state's drift-step decision to
+       wait_count. Their adders were mapped to the kit's FAx1 and HAxp5 cells, which come in one
+       size, so no repair could strengthen them.
+     - blocks setup_slack
+     - ABC maps the adders (ADDER_MAP_FILE left empty), and the logic registers the drift trip, so
+       that the table moves a cycle later and no cycle holds both the lookup and the sequencer's
+       decision. Each cell is padded by a site, which shortens pin access and detailed routing.
+     - Bench flow, rows setup_slack, hold_slack and route_violations, whose figures are in the
+       datasheet's results tables (section Results). tests/test_flow_early_stop.py.
 
 Findings on the first complete design
 -------------------------------------
