@@ -363,8 +363,10 @@ a bench or to the simulator settings alone are left out.
        predicts. It has been run for divide by 6 only, at tt, ss and ff, where every state passed.
        The other seven settings have not been run at any corner. The tap logic is stepped from every
        state in tests, which is a logic check only. The divider decks benches/tspc_divider_tb.sp and
-       benches/tspc_divider_speed.sp measure every ratio after a supply ramp from zero. Bench loop,
-       row lock_count.
+       benches/tspc_divider_speed.sp measure every ratio after a supply ramp from zero. Bench
+       loop, whose transistor run stops without figures, so that the loop rows fail, when its
+       integer period holds other than 21 oscillator cycles. Its settling run counts on the
+       divider's stand-in.
    * - mode-1
      - Gates of 4 fins gave a path-delay spread of about 0.9 ps σ at tt against 0.7 ps.
      - risks static_error

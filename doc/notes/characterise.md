@@ -123,7 +123,7 @@ A pump whose fractional segment is built at a third of its size gives 2x and not
 
 The margin entry on a copy with that slip confirms it. Fractional Icp falls to 39.59 uA at tt and 31.72 uA at ss, and pm_fractional_deg rises from 60.02 to 61.76 degrees at tt and from 60.19 to 65.06 degrees at ss.
 
-The planted fault (tests/faults/pump_leg.patch) is therefore the nearest slip that the row does catch: the same segment built at 7/3 of its size, which gives 8x Icp. The fractional crossover rises to about 50 MHz, close to the third pole, and the margin entry on a faulted copy gave 155.55 uA of fractional Icp and pm_fractional_deg = 44.99 at tt. On the pump after its last resizing, the same slip (126 fins built as 294, 315 as 735) gave 160.4 uA and 44.46 degrees at tt.
+The planted fault (tests/faults/pump_leg.patch) is therefore the nearest slip that the row does catch: the same segment built at 7/3 of its size, which gives 8x Icp. The fractional crossover rises to about 50 MHz, close to the third pole, and the margin entry on a faulted copy gave 155.55 uA of fractional Icp and pm_fractional_deg = 44.99 at tt. On the pump with its segments parked in integer mode, the same slip (126 fins built as 294, 315 as 735) gave 160.68 uA and 44.55 degrees at tt in a margin run on a patched copy.
 
 ## Expression-valued input sources
 

@@ -66,7 +66,7 @@ At 45 % utilisation and a placement density of 0.60, detailed routing left 2010 
 
 ### Setup slack after the drift handling
 
-The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state. The flow's repair could not shorten them enough, because their adders were built from the kit's adder cells, as described next. With the adders mapped by ABC, the same RTL routes with +56.9 ps at the slow corner (see the results below). The flow itself took 2774 s at NUM_CORES = 2 in that run.
+The whole sign-off run of e1594ae, with clk_fb at 760 ps and the RTL that carries the drift handling's step timing and the faster loss-of-reference watch, ended with 0 routing violations and hold slack of +42.1 and +19.8 ps, but setup slack of -109.0 ps at the slow corner (+217.6 ps at fast). The worst paths are clk_ref paths from the channel register to wait_count, about 2.06 ns with 134 ps of launch clock delay, through the drift-step decision of the lock state. The flow's repair could not shorten them enough, because their adders were built from the kit's adder cells, as described next. The logic now registers the drift trip, so that the table moves a cycle after it and wait_count no longer waits on the lookup (Control logic design notes, section Drift), and with that and the adders mapped by ABC the logic routes with +56.9 ps at the slow corner (see the results below). The flow itself took 2774 s at NUM_CORES = 2 in that run.
 
 ### Adder cells at the slow corner
 
@@ -102,7 +102,7 @@ Only global placement, pin access and detailed routing use more than one thread.
 
 ## Results
 
-The figures below come from `python3 flow/run.py` at NUM_CORES = 2 on 41664df (work folder outside the project, machine load 7 to 9 on 8 cores), on the routed database. The earlier times are those of the whole sign-off run of e1594ae, on the same RTL.
+The figures below come from `python3 flow/run.py` at NUM_CORES = 2 on 41664df (work folder outside the project, machine load 7 to 9 on 8 cores), on the routed database. The earlier times are those of the whole sign-off run of e1594ae, whose RTL did not yet register the drift trip.
 
 | Stage | Sign-off run of e1594ae | Run of 41664df |
 |---|---|---|
