@@ -960,14 +960,17 @@ def transistor_figures(wave, vdd, tvco, first_compared):
     if first_error[0] == 0 or correction * first_error[0] <= 0:
         raise SimError(f"the first correction ({correction * 1e12:+.2f} ps up less down) does not "
                        f"oppose the first error ({first_error[0] * 1e12:+.2f} ps)")
-    integer = ref[ref > switch]
+    # Count between feedback edges, which trail the ring edges that made them by the divider's own
+    # delay. A ring edge can lie within a few ps of a reference edge, where the loop's phase moves
+    # across it during the period and a count between reference edges is one off.
+    integer = fb[fb > switch]
     if integer.size < 2:
-        raise SimError(f"{integer.size} integer reference edges in the transistor run, two or more expected")
+        raise SimError(f"{integer.size} integer feedback edges in the transistor run, two or more expected")
     counts = measure.counts_between(measure.crossings(t, wave["v(xcore.outp)"], vdd / 2), integer)
     say("loop", "oscillator cycles in each integer period: " + " ".join(str(c) for c in counts))
     if np.any(counts != CHANNEL):
         raise SimError(f"integer periods of {counts.tolist()} oscillator cycles, {CHANNEL} expected in each")
-    high, low = measure.pulse_widths(t, wave["v(spine)"], vdd / 2, compared[0], integer[-1])
+    high, low = measure.pulse_widths(t, wave["v(spine)"], vdd / 2, compared[0], ref[-1])
     if high.size == 0 or low.size == 0:
         raise SimError("no spine pulse through the switch")
     return {"min_pulse_pct": 100 * min(high.min(), low.min()) / tvco,

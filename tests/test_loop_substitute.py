@@ -221,6 +221,25 @@ def test_a_wrong_count_in_one_integer_period_fails():
         pll.transistor_figures(transistor_wave(extra_cycle=True), VDD, TVCO, 10e-9)
 
 
+def test_a_ring_edge_crossing_a_reference_edge_still_counts_the_ratio():
+    """21 ring cycles in 8.024 ns: the ring edge 7 ps before the reference edge at 18 ns lies 17 ps after
+    the one at 26 ns, so the reference edges hold 20 cycles while the feedback edges, 40 ps after
+    their own ring edges, hold 21"""
+    wave = transistor_wave()
+    t = wave["time"]
+    period = 8.024e-9 / 21
+    ring = np.concatenate([np.arange(0.1e-9, 18e-9 - 7e-12 - period / 2, TVCO),
+                           18e-9 - 7e-12 + np.arange(43) * period])
+    ref = np.array([10e-9, 12e-9, 14e-9, 18e-9, 26e-9, 34e-9])
+    triggers = [ring[np.argmin(abs(ring - edge))] for edge in ref[3:]]
+    fb = np.concatenate([ref[:3] + np.array([-50e-12, 2e-12, 1e-12]), np.array(triggers) + 40e-12])
+    wave["v(xcore.outp)"] = pulses(t, ring, period / 2)
+    wave["v(xcore.pfd_fb)"] = pulses(t, fb, 0.5e-9)
+    assert measure.counts_between(measure.crossings(t, wave["v(xcore.outp)"], VDD / 2), ref[3:5])[0] == 20
+    figures = pll.transistor_figures(wave, VDD, TVCO, 10e-9)
+    assert figures["integer_periods"] == 2
+
+
 @pytest.mark.parametrize("error, correction", [(-50e-12, 50e-12), (50e-12, -50e-12)])
 def test_a_first_correction_of_the_wrong_sign_fails(error, correction):
     with pytest.raises(SimError, match="first correction"):
