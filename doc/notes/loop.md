@@ -202,7 +202,7 @@ Both runs start from one lock point. The sweep measures every band at vpreset (0
 
 ### Transistor run
 
-Every block is transistors, with the co-simulated logic. The run starts from the direct start with TIMER 3, and the three stops place the reference so that the first comparison sees the specification's 50 ps. Three fractional comparisons come before the switch, and the run ends ten reference cycles after the first compared edge, which holds two integer comparisons and so one whole integer period. The bench stops without figures when an integer period holds other than 4N+k oscillator cycles (21 on channel 21), or when the first comparison's up pulse less its down pulse does not have the sign of the error (feedback edge minus reference edge). min_pulse_pct is taken on the spine from the first compared edge to the last integer edge. The run also gives the divider's delay from the ring edge to div_out, the delay of its output driver (q1_n to div_out) and q1_n's fall time, which the stand-in takes.
+Every block is transistors, with the co-simulated logic. The run starts from the direct start with TIMER 3, and the three stops place the reference so that the first comparison sees the specification's 50 ps. Three fractional comparisons come before the switch, and the run ends ten reference cycles after the first compared edge, which holds two integer comparisons and so one whole integer period. The bench stops without figures when an integer period holds other than 4N+k oscillator cycles (21 on channel 21), or when the first comparison's up pulse less its down pulse does not have the sign of the error (feedback edge minus reference edge). min_pulse_pct is taken on the spine from the first compared edge to the last reference edge. The oscillator cycles are counted between the integer feedback edges, not the reference edges. The run also gives the divider's delay from the ring edge to div_out, the delay of its output driver (q1_n to div_out) and q1_n's fall time, which the stand-in takes.
 
 ### Settling run
 
@@ -255,3 +255,8 @@ With the default charge tolerance and a 10 ps limit, the settling run stopped wi
 With a 20 ps limit and 1e-15 C the run then stopped at the first reference edge, after the alter that placed it. The same deck with the source placed from the start ran through, and so did the run once the idle source had zero amplitude with an edge every 50 ps from the first stop, so a pulse source altered during the run appears to keep the next breakpoint of its former timing. The settling run therefore alters the source once, within 50 ps of a former breakpoint, and makes no second or third stop. A reference made by a B-source, which sets no breakpoints at all, stopped in the same way.
 
 The first tt attempt, still at 1e-15 C and with a stop every few reference cycles after the timer's end, stopped 41 ps after a stop at a reference edge (101.86 ns). That was not separated from the tolerance stop above, but the settling run now ends in one run after its first stop.
+
+### Count between reference edges
+
+In the first clean-clone CI run of the merged design (be39b1e) the transistor run stopped at tt and ss with 20 oscillator cycles in its integer period, while the divider's own periods held 6, 5, 5 and 5 cycles. The count was taken between reference edges. At tt a ring edge lay 7 ps before the first integer reference edge and 17 ps after the second, since the loop was still pulling in the 50 ps start error, so one cycle fell outside the window. The count is now taken between the integer feedback edges, which trail the ring edges that made them by the divider's fixed delay, and a known-answer test holds that case. The same waveforms then give 21 at tt and ss.
+
