@@ -8,12 +8,13 @@ Nref2 ref_mid icp_ref vss vss nmos_lvt l=40n nfin=50
 
 * up source bias
 * The ratios give 2.016 I_ref on paper, and the pump's static deck measures 2.05 I_ref at 0.325 V and tt.
-* The capacitor and the 20-fin diode hold bias_p still when the segment drains move at a mode change.
+* The 20-fin diode holds bias_p still when the segment drains move at a mode change. A larger capacitor
+* slows the bias start-up and gains nothing at the mode change.
 Nbias_mirror1 bias_p icp_ref bias_mirror_mid vss nmos_lvt l=40n nfin=48
 Nbias_mirror2 bias_mirror_mid icp_ref vss vss nmos_lvt l=40n nfin=48
 Nbias_diode1 bias_p bias_p bias_p_mid vdd pmos_lvt l=120n nfin=20
 Nbias_diode2 bias_p_mid bias_p vdd vdd pmos_lvt l=120n nfin=20
-Cbias_p bias_p vdd {1p*cscale}
+Cbias_p bias_p vdd {0.1p*cscale}
 
 * frac inverters
 Nfrac_n frac_n frac vss vss nmos_lvt l=20n nfin=4
