@@ -6,7 +6,7 @@ The sources copy I_ref from icp_ref. A reference stack sinks I_ref and biases th
 
 ## Mode change
 
-The segment of each source and sink runs through a transmission gate to the steered drain while frac is high, and through a second gate and a park switch to the dump node while frac is low. The park switch copies the output switch at the segment's current (26 rvt PMOS fins for the up segment, 19 slvt NMOS fins for the down segment), so the segment drain sits within a few millivolts of where fractional mode puts it. The segment drains therefore barely move at a mode change, and their gate-drain capacitance does not kick bias_p or bias_n. A 1 pF capacitor on bias_p and a bias diode at 9.6 uA absorb what is left. The replica's segments are parked in the same way, so the replica follows the main branch in both modes.
+The segment of each source and sink runs through a transmission gate to the steered drain while frac is high, and through a second gate and a park switch to the dump node while frac is low. The park switch copies the output switch at the segment's current (26 rvt PMOS fins for the up segment, 19 slvt NMOS fins for the down segment), so the segment drain sits within a few millivolts of where fractional mode puts it. The segment drains therefore barely move at a mode change, and their gate-drain capacitance does not kick bias_p or bias_n. A bias diode at 9.6 uA and 0.1 pF on bias_p absorb what is left. The replica's segments are parked in the same way, so the replica follows the main branch in both modes.
 
 The matching amplifier must still move bias_n by about 3 mV between the modes near the window edges at ss, because the replica's switches drop more at four times the current. That move sets the recovery of the down current after frac falls.
 
@@ -238,6 +238,10 @@ In the second attempt the segments always conducted, and frac moved each one bet
 In the third attempt a park switch at the output switch's current density went in series with each parked segment, and the gates grew to 16 fins. The segment drains then moved by under 5 mV. With the bias diode at four times its current and 1 pF on bias_p, the recovery was 0.33, 0.65 and 0.16 ns at tt, ss and ff. The pump bench then gave an offset edge error of 3.18 ps at ss (ratio 29 at 0.20 V), because the 16-fin lvt gates dropped about 35 mV at ss and took headroom from the down segments that the sinking cells do not lose. The sinking step over the fractional current spread 1.63 % over the window, against 0.88 % on the first pump. The gates are now slvt, 32 fins on the up side and 64 on the down side, which gives 2.28 ps and 1.02 % at ss.
 
 The same change moved the static error without mismatch from 0.00 to -1.52 ps at tt (the bench's seed deck, no mismatch), because the parked segments' drains no longer loaded the steered drains in integer mode. A device query gave 1.4 fF for the 126-fin up segment and 3.6 fF for the 315-fin down segment at the drain. Capacitors of 0.5 and 2.0 fF on the up and down steered drains, with the present gates, bring it to 0.08 ps. The larger gates slow the down current's recovery after frac falls, from 0.33 to about 0.8 ns at tt, because they inject more charge into the steered drain. An amplifier tail of 16 fins in place of 8 moved the ss figure from 0.80 to 0.76 ns with the present gates, so the tail was kept. Single switches in place of the gates (PMOS on the up side, NMOS on the down side), which halve their load, gave a fractional charge slope of 77.2 uA and a pair shift of 1.28 ps at tt, and 2.27 ps of offset edge error at ss. The down current then took 1.21 ns to recover at ss after frac fell, dipping 8 % for about a nanosecond at every point of the window, most likely because no PMOS cancels the NMOS switches' channel charge, so the complementary gates were kept.
+
+### Bias start-up with 1 pF on bias_p
+
+The third attempt put 1 pF on bias_p. In the closed loop, whose bias leaves its operating point in the off state and starts through its start-up circuit, bias_n then reached its final value only about 60 ns after the deck's start at tt (0.136 V of 0.219 V at 35 ns), so the loop's first fractional comparisons ran at part current. The loop bench's model agreement, whose model takes the settled currents, rose from 3.2 to 33 % at tt, and the gate bench's vctrl move fell to 92 and 26 mV at tt and ss because its stops came while the bias was still rising. A recovery run with 0.1 pF gave 0.68, 0.67 and 0.77 ns at tt, ss and ff against 0.80, 0.80 and 0.85 ns with 1 pF, so the capacitor held nothing at the mode change, and it is now 0.1 pF.
 
 ### Current ratio of the two modes
 
