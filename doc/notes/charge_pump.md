@@ -241,7 +241,7 @@ The same change moved the static error without mismatch from 0.00 to -1.52 ps at
 
 ### Bias start-up with 1 pF on bias_p
 
-The third attempt put 1 pF on bias_p. In the closed loop, whose bias leaves its operating point in the off state and starts through its start-up circuit, bias_n then reached its final value only about 60 ns after the deck's start at tt (0.136 V of 0.219 V at 35 ns), so the loop's first fractional comparisons ran at part current. The loop bench's model agreement, whose model takes the settled currents, rose from 3.2 to 33 % at tt, and the gate bench's vctrl move fell to 92 and 26 mV at tt and ss because its stops came while the bias was still rising. A recovery run with 0.1 pF gave 0.68, 0.67 and 0.77 ns at tt, ss and ff against 0.80, 0.80 and 0.85 ns with 1 pF, so the capacitor held nothing at the mode change, and it is now 0.1 pF.
+The third attempt put 1 pF on bias_p. In the closed loop, whose bias leaves its operating point in the off state and starts through its start-up circuit, bias_n then reached its final value only about 60 ns after the deck's start at tt (0.136 V of 0.219 V at 35 ns), so the loop's first fractional comparisons ran at part current. The loop bench's model agreement, whose model takes the settled currents, rose from 3.2 to 33 % at tt, and the gate bench's vctrl move fell to 92 and 26 mV at tt and ss. With 0.1 pF the loop bench gave 6.3 % and the gate bench 312 mV at tt. A recovery run with 0.1 pF gave 0.68, 0.67 and 0.77 ns at tt, ss and ff against 0.80, 0.80 and 0.85 ns with 1 pF, so the capacitor held nothing at the mode change, and it is now 0.1 pF.
 
 ### Current ratio of the two modes
 
