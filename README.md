@@ -90,7 +90,7 @@ The project needs these tools on PATH: ngspice 45 with OSDI and XSPICE (d_cosim)
 
 | Command | What it does |
 |---|---|
-| `make` | `make setup`, then the whole transistor loop run at tt (`make loop-whole`, about 40 minutes): figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
+| `make` | `make setup`, then the whole transistor loop run at tt (`make loop-whole`, about 20 minutes): figures in build/loop_tt.txt, plot in doc/plots/lock_transient_tt.png |
 | `make loop-substitute CORNER=ss` | the loop bench as sign-off runs it: the transistor run through the switch and the settling run on the fitted ring and divider stand-in |
 | `make check` | `make setup`, the known-answer tests, then `signoff run signoff/annex_tile.toml` (doc/run_time.rst gives the whole run's time) |
 | `make ring CORNER=ss` | the ring bench at one corner; `spine`, `pump`, `power`, `margin`, `model` and `drift` likewise |
