@@ -1,140 +1,126 @@
 Run time
 ========
 
-Every simulation is one ngspice thread, and signoff gives each bench one core. The figures below
-were taken on this machine with other simulations running on the remaining cores, so wall times
-are longer than on an idle machine.
+Every simulation is one ngspice thread, and signoff starts the bench and corner runs in the order in
+which the locked rows name the benches, on as many workers as the machine has cores. The gate bench
+runs two decks at a time and the flow two threads, so a whole run keeps more than 8 processes on 8
+cores for its first 20 minutes.
 
-Loop bench
-----------
+Whole sign-off run
+------------------
 
-The loop entry runs a lock-point sweep of the loaded ring, then the whole deck in one ngspice
-session from the preset start to 1 ns after the sixteenth integer comparison (about 217 ns), while
-a second process runs the model twin's pump, filter and delay decks for the comparison. The session
-stops three times before the first comparison to place the reference from the run's own divider
-edges (doc/notes/loop.md). The deck runs at a 3 ps step at every corner, because a 5 ps step stops
-with a time step too small on a falling edge of the TSPC divider's internal clock.
+``bash .ci/run`` ran on a clean clone of 8c706a4 with an empty HOME and CI=true, on 8 cores. It took
+35.9 minutes of wall time and 236 CPU minutes (13953 s user and 220 s system), the package installs
+and the 539 known-answer tests included, and it ended SIGNOFF OPEN with exit 0. The spec stage took
+1807 s. Every row that failed there is on the pending list (settling, logic_drift, drift_excursion
+and gate_vctrl_drift). The faults stage ran the four planted faults side by side in 287 s, and each
+was caught: flow_units by setup_slack (-1065.5 ps, the flow stopped after synthesis), timer_edge by
+logic_bench (16 failed checks), ring_band_bits by band_overlap (-77.36 % at ss) and pump_leg by
+margin_fractional (44.22 deg at tt). The whole transistor loop runs below shared the machine with
+this run for its first 3 minutes.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - tt
-     - ss
-     - ff
-   * - Whole entry by hand, machine load 11 to 15
-     - 42.3 min
-     - 43.3 min
-     -
-   * - Closed-loop session by hand (ngspice CPU)
-     - 2052 s
-     - 1870 s
-     -
-   * - Whole entry in the sign-off run below
-     - 37.9 min
-     - 37.5 min
-     - 42.5 min
-
-Every corner takes over the 30 minutes a corner that the specification allows for one run, so the
-two-run substitute (a settling run on a behavioural oscillator and dividers fitted to their benches
-at that corner, and ten reference cycles on transistors alone, started in lock) is needed at tt, ss
-and ff. It is not built, and signoff/pending lists it.
-
-Other benches
--------------
-
-The wall times below come from the whole sign-off run described at the end, where every core was
-busy. A bench's time includes the wait for the second core that the gate bench's second deck and
-the loop's twin take.
+Each bench's wall time in that run is the time from its first file to its last line of output. A
+bench started late waited for a worker.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
+     - Start
      - tt
      - ss
      - ff
-   * - ring
-     - 9.1 min
-     - 10.4 min
-     - 7.0 min
-   * - spine, 30 seeds
-     - 3.0 min
-     - 2.9 min
-     - 2.9 min
-   * - power (tt row only)
-     - 7.4 min
+   * - gate, decks two at a time
+     - 0 min
+     - 20.3 min
+     - 20.1 min
+     - 21.5 min
+   * - flow, no corner, two threads
+     - 0 min
+     - 22.9 min
      -
      -
-   * - pump, 30 seeds
-     - 11.7 min
-     - 10.1 min
-     - 26.3 min
-   * - margin
-     - 9.8 min
-     - 8.2 min
-     - 9.3 min
+   * - loop, two-run substitute
+     - 0 min
+     - 18.2 min
+     - 17.0 min
+     - 18.9 min
    * - model
-     - stopped at 20 min
-     - stopped at 20 min
-     - stopped at 20 min
-   * - loop, with the comparison
-     - 37.9 min
-     - 37.5 min
-     - 42.5 min
-   * - gate, four decks two at a time
-     - 45.9 min
-     - 46.4 min
-     - 48.2 min
-   * - monitor, 30 seeds (three points at tt)
-     - 9.7 min
-     - 3.7 min
-     - 7.0 min
-   * - drift
-     - 11.6 min
-     - 6.6 min
+     - 0 to 17 min
+     - 9.6 min
+     - 8.9 min
+     - 8.3 min
+   * - pump, 30 seeds
+     - 18 to 19 min
+     - 7.8 min
      - 7.4 min
-   * - offsets (two crossings at ss)
+     - 9.3 min
+   * - ring, window ends
+     - 20 to 21 min
+     - 0.7 min
+     - 0.6 min
+     - 0.8 min
+   * - margin
+     - 21 to 22 min
+     - 2.4 min
+     - 2.1 min
+     - 3.1 min
+   * - spine, 30 seeds
+     - 23 to 24 min
+     - 2.5 min
+     - 2.4 min
+     - 2.6 min
+   * - power (tt row only)
+     - 25 min
+     - 4.8 min
      -
-     - 0.3 and 0.2 min
      -
    * - logic, no corner
+     - 25 min
      - 1.9 min
      -
      -
-   * - flow, no corner
-     - 46.6 min
+   * - monitor, 30 seeds
+     - 26 min
+     - 1.5 min
+     - 0.7 min
+     - 1.0 min
+   * - drift
+     - 26 to 27 min
+     - 2.7 min
+     - 2.1 min
+     - 2.8 min
+   * - offsets, two crossings at ss
+     - 27 min
      -
+     - 0.1 and 0.1 min
      -
 
-The model bench reached its former 20-minute limit at all three corners, in the ring's
-impulse-sensitivity and noise runs, after the characteriser was made to run its decks one at a time
-and the ring was tripled. Run by hand on the same design alongside that sign-off run, the bench took 24.9
-minutes at tt and 26.3 at ff, and its limit is now 45 minutes. The flow took 2774 s of its 46.6
-minutes in the stock flow (synthesis 44 s, floorplan 455 s, place 220 s, clock tree 500 s, routing
-1483 s, finish 72 s) and the rest in OpenSTA at the two corners.
+The spec stage is bound by its first eight workers: the gate bench's three corners, the flow and
+the loop's three corners start together, and the gate and flow end about 21 to 23 minutes in. The
+gate bench took 13.8 minutes at tt when run alone (``signoff sim``), so most of its time in the whole
+run is the wait for a core. The same run of be39b1e, before the loop bench counted its oscillator
+cycles between feedback edges, took 36.1 minutes and 235 CPU minutes and ended SIGNOFF FAIL, because
+the transistor run at tt and ss counted 20 cycles between two reference edges (doc/notes/loop.md).
+The run of e1594ae before these changes took 88.0 minutes and 527 CPU minutes.
 
-Whole sign-off
+On a 2-core machine
+-------------------
+
+236 CPU minutes on 2 cores is about 118 minutes of wall time before any wait, against the 120 minutes
+of a landing, so such a machine would not land this run reliably. The next cut is the gate bench, the
+largest share (about 26 CPU minutes a corner, 78 in all). Every deck spends 28 ns on the bias
+start-up before its first reference edge, and the fractional deck runs the logic's whole 34-cycle
+preset, so a deck that starts from a bias solved once and saved would save about a third of it.
+The loop bench (about 17 CPU minutes a corner) and the flow (about 26 CPU minutes at two threads)
+come next.
+
+Whole loop run
 --------------
 
-A whole ``.ci/run`` of e1594ae on a clean clone with an empty HOME, on 8 cores, ran the package
-installs and the 418 known-answer tests in about 3 minutes and the spec stage in 4506 s (75.1
-minutes). The spec stage ended FAIL on one item that the pending list could not cover: the model
-bench gave no value at any corner within its former 20-minute limit, so jitter and settling had no
-figure. Every other failure is on the pending list (settling, setup_slack, logic_drift,
-drift_excursion and gate_vctrl_drift). The faults stage ran the three planted faults of that
-configuration; the clock-units fault of the flow was not an entry, because the logic's own setup
-slack is negative. Each of them was caught, in 653 s for the stage, and the whole run took 88.0 minutes
-of wall time and 527 minutes of CPU, ending SIGNOFF FAIL on the model bench's time-out. The
-model bench's limit was raised and setup_slack put on the pending list after it, and the whole run
-was not repeated.
-
-The spec stage is bound by the gate bench (about 46 to 48 minutes a corner with its decks two at a
-time, against 61 to 63 in series in the run before) and the flow (46.6 minutes), which start 23 to
-29 minutes in, after the ring, model, margin, loop and pump benches have taken the first cores.
-That is still well over the 30 minutes that CI aims at. What was done about it, each recorded in the
-block notes: the loop runs as one ngspice session that ends at the sixteenth integer comparison,
-with the twin's decks alongside; the gate decks end a few cycles after their last checked event and
-run two at a time; the monitor's operating point is solved once a tap; the characteriser's sweeps
-run one process at a time, because signoff gives each bench one core. A two-run loop substitute, a
-cheaper pump seed run and a gate bench started in lock would be the next steps.
+The whole transistor loop run (``make loop-whole``, every block as transistors, 32 fractional and 16
+integer cycles at a 3 ps step) ran once at each corner of 2eb32d0, three at a time by hand beside
+other simulations, at a machine load of 4 to 12 on 8 cores. It took 18, 18 and 20 minutes of wall
+time at tt, ss and ff, of which the closed-loop session took 916, 916 and 987 CPU seconds. doc/datasheet.rst
+gives its figures. The same run had taken 38 to 43 minutes a corner at a load of 11 to 15, over the
+specification's 30 minutes a corner, so the two-run substitute stands in sign-off.
