@@ -147,7 +147,7 @@ Findings on the plan
        run of e1594ae on a clean clone. The whole loop entry took 42.3 and 43.3 minutes at tt and ss
        on a loaded machine, so the loop bench now runs the two-run substitute at every corner, which
        took 12.0 to 13.9 minutes of wall time a corner as the bench script alone (Loop run design
-       notes). No whole sign-off run has been recorded since (pending: ci-time).
+       notes). The whole sign-off run of 8c706a4 on a clean clone took 35.9 minutes (Run time).
    * - DR11
      - A step into the 4.0 GHz channel overshoots to about 4.1 GHz with the gate open.
      - minor
@@ -797,5 +797,7 @@ belong to the next stage. They are open, and their covering tests are not built.
        bench took 14.6 to 16.3 minutes a corner, the pump bench 11.5 to 13.1 (pending:
        bench-pump-time) and the flow 16.1 minutes, each alone on a loaded machine. Each logic case
        stops at its first missed lock, the faulted flow copy stops after synthesis in about a
-       minute, and the locked limits list the longest benches first. No whole sign-off run on a
-       clean clone has been recorded with these changes (pending: ci-time).
+       minute, and the locked limits list the longest benches first. The whole sign-off run of
+       8c706a4 on a clean clone took 35.9 minutes and 236 CPU minutes with all four faults caught
+       (Run time); the gate bench took 20.1 to 21.5 minutes a corner there (pending:
+       bench-gate-time).
