@@ -298,21 +298,13 @@ class Loop:
         if f_mid[band] <= 3 / BAND_SPAN:
             raise SimError(f"band {band} is nearest but too slow to count in {BAND_SPAN * 1e9:g} ns")
         say("loop", f"band {band} nearest, {f_mid[band] / 1e9:.3f} GHz at 0.325 V")
-        points = [0.275, 0.325, 0.375]
-        f_band = self._ring_sweep([(band, v) for v in points])
-        fit = np.polyfit(points, f_band, 2)
-        roots = np.roots(fit - np.array([0, 0, target]))
-        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
-        if not roots:
-            raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
-        vlock = min(roots, key=lambda r: abs(r - 0.325))
-        kvco = float(np.polyval(np.polyder(fit), vlock))
+        f_band = self._ring_sweep([(band, v) for v in CURVE_POINTS])
+        vlock, kvco = channel_point(band, CURVE_POINTS, f_band, 0.325)
         return band, vlock, kvco
 
     def search_lock_point(self):
         """Band that the logic's search keeps for the channel, the vctrl that puts the loaded ring
         on the channel, Kvco there, and the band's swept (vctrl, frequency) points"""
-        target = CHANNEL * F_REF / 4
         preset = characterise.vpreset(self.corner.vdd)
         say("loop", f"ring frequency of every band at vpreset {preset} V, {self.corner.name}")
         f_preset = self._ring_sweep([(band, preset) for band in range(16)], settle=BAND_SETTLE,
@@ -326,13 +318,7 @@ class Loop:
         if min(abs(preset - v) for v in CURVE_POINTS) > 5e-3:
             points.append(preset)
             freqs.append(float(f_preset[band]))
-        fit = fit_ring(points, freqs)
-        roots = np.roots(fit - np.array([0, 0, target]))
-        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
-        if not roots:
-            raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
-        vlock = min(roots, key=lambda r: abs(r - preset))
-        kvco = float(np.polyval(np.polyder(fit), vlock))
+        vlock, kvco = channel_point(band, points, freqs, preset)
         return band, vlock, kvco, (points, freqs)
 
     def _ring_sweep(self, points, settle=1.5e-9, span=2.5e-9, lead=2e-9, slow=False, slow_value=None):
@@ -746,6 +732,18 @@ def fit_ring(points, freqs):
     if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
         raise measure.MeasureError("a swept ring frequency is missing or not positive")
     return np.polyfit(points, freqs, 2)
+
+
+def channel_point(band, points, freqs, near):
+    """vctrl nearest NEAR at which the band's fitted curve reaches the channel, and Kvco there"""
+    target = CHANNEL * F_REF / 4
+    fit = fit_ring(points, freqs)
+    roots = np.roots(fit - np.array([0, 0, target]))
+    roots = [r.real for r in roots if abs(r.imag) < 1e-9 and -0.1 < r.real < 0.8]
+    if not roots:
+        raise SimError(f"band {band} does not reach {target / 1e9:.3f} GHz near the window")
+    vlock = min(roots, key=lambda r: abs(r - near))
+    return vlock, float(np.polyval(np.polyder(fit), vlock))
 
 
 def ring_table(fit, points):
