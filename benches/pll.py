@@ -680,8 +680,8 @@ def ring_divider_subckt(stand_in):
     bank = [line.split(";")[0].split() for line in bank.group(0).splitlines() if line.startswith("N")]
     gates = []
     for copy in range(6):
-        for name, _, gate, _, _, model, *size in bank:
-            gates.append(f"{name}_{copy} vdd {gate} vdd vdd {model} {' '.join(size)}")
+        for name, _, gate, _, _, device, *size in bank:
+            gates.append(f"{name}_{copy} vdd {gate} vdd vdd {device} {' '.join(size)}")
     controls = []
     for line in divider.splitlines():
         words = line.split(";")[0].split()
