@@ -219,6 +219,17 @@ def recovery_deck(hold=RECOVERY_HOLD):
     return "\n".join(lines)
 
 
+def waveform(t, values, name):
+    """T and VALUES as float arrays, checked: equal, 16 or more points, rising time, finite"""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.ndim != 1 or t.shape != values.shape or t.size < 16:
+        raise ValueError(f"need equal time and {name} arrays of 16 or more points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(values))) or np.any(np.diff(t) <= 0):
+        raise ValueError(f"time must rise and every {name} must be finite")
+    return t, values
+
+
 def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECOVERY_FINAL_SPAN,
                   guard=RECOVERY_GUARD):
     """Time from EDGE until CURRENT stays within TOLERANCE of its value over the last SPAN before END.
@@ -226,12 +237,7 @@ def recovery_time(t, current, edge, end, tolerance=RECOVERY_TOLERANCE, span=RECO
     The last GUARD before END belongs to the next edge and is left out.
 
     Returns the recovery time and the final and initial currents (means over SPAN after and before)."""
-    t = np.asarray(t, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if t.ndim != 1 or t.shape != current.shape or t.size < 16:
-        raise ValueError("need equal time and current arrays of 16 or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))) or np.any(np.diff(t) <= 0):
-        raise ValueError("time must rise and every current must be finite")
+    t, current = waveform(t, current, "current")
     if not (t[0] + span <= edge < end - span - guard and end <= t[-1] + 1e-15 and guard >= 0):
         raise ValueError("the edge and the end must leave a span on both sides inside the waveform")
     end -= guard
@@ -504,12 +510,7 @@ def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=Fal
 
 def fundamental(t, v, period):
     """Amplitude of the component at 1/PERIOD over one period of V, after removing the straight line from end to end"""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 16:
-        raise ValueError("need equal time and value arrays of 16 or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise ValueError("time must rise and every value must be finite")
+    t, v = waveform(t, v, "value")
     if abs((t[-1] - t[0]) - period) > 1e-3 * period:
         raise ValueError("the waveform must span exactly one period")
     v = v - (v[0] + (v[-1] - v[0]) * (t - t[0]) / (t[-1] - t[0]))
