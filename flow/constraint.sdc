@@ -20,11 +20,13 @@ set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks cl
 set ref_inputs [get_ports {chan_req chan[*] reg_addr[*] reg_wdata[*] reg_we}]
 set_input_delay 400 -clock clk_ref $ref_inputs
 set_output_delay 400 -clock clk_ref [get_ports {reg_rdata[*] band[*] segment[*] nsel[*] offset[*]
-  int_mode start_n preset pfd_en gate_en locked cal_fail lol sample}]
+  int_mode start_n preset pfd_en gate_en locked cal_fail lol sample tap[*] track[*] offset_en
+  div_hold preset_en}]
 set_output_delay 152 -clock clk_fb [get_ports {mc lor}]
 
 # Reset and the window monitor's results are asynchronous, and each enters through two flops.
-set_false_path -from [get_ports {rst_n vctrl_high vctrl_low}]
+# follow is not used yet.
+set_false_path -from [get_ports {rst_n vctrl_high vctrl_low follow}]
 
 # The specification times the logic with a 5 % derate, so the flow repairs against it too.
 set_timing_derate -late 1.05

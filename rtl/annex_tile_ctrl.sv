@@ -28,7 +28,13 @@ module annex_tile_ctrl (
     output logic        lol,
     input  logic        vctrl_high,
     input  logic        vctrl_low,
-    output logic        sample
+    output logic        sample,
+    output logic [4:0]  tap,
+    output logic [4:0]  track,
+    input  logic        follow,
+    output logic        offset_en,
+    output logic        div_hold,
+    output logic        preset_en
 );
 
   localparam logic [3:0] ADDR_CONTROL      = 4'h0;
@@ -46,6 +52,9 @@ module annex_tile_ctrl (
   localparam logic [1:0] MODE_FRACTIONAL = 2'd2;
 
   localparam logic [15:0] TIMER_DEFAULT = 16'd110;
+
+  // Ladder code of vpreset, vdd * (10 + 16) / 56.
+  localparam logic [4:0]  TAP_PRESET = 5'd16;
 
   localparam logic [3:0]  LAST_CHANNEL  = 4'd12;
   localparam logic [8:0]  BIAS_CYCLES   = 9'd32;
@@ -1107,6 +1116,25 @@ module annex_tile_ctrl (
   assign pfd_en  = pump_enable & ~(lor_fb | lor_early);
   assign preset  = preset_force | preset_seq;
   assign gate_en = (gate_force | gate_seq) & ~(lor_fb | lor_early) & ~cal_fail;
+
+  // preset path and tracking tap
+  // Both taps stay on vpreset's code and the dividers are never held, so the loop runs as it did
+  // with the ladder wired straight to the filter. follow is not used yet.
+  assign tap      = TAP_PRESET;
+  assign track    = TAP_PRESET;
+  assign div_hold = 1'b0;
+
+  // The offset current keeps following frac, the inverse of int_mode. A single flop through an
+  // inverter cannot glitch on its way to the pump.
+  assign offset_en = ~int_mode;
+
+  // The buffer's enable follows preset half a reference cycle later, from a flop of its own.
+  // preset is the OR of two flops on the rising edge and can glitch when one falls as the other
+  // rises, so the enable takes it once it has settled. The buffer then stays on until half a cycle
+  // after the filter's switches open.
+  always_ff @(negedge clk_ref or negedge rst_ref_n)
+    if (!rst_ref_n) preset_en <= 1'b0;
+    else            preset_en <= preset;
 
   // register read
   logic [3:0] table_channel;

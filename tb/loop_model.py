@@ -12,6 +12,10 @@ WINDOW = (0.20, 0.45)
 # The window monitor's ladder makes vpreset and both taps as fractions of the supply.
 PRESET_RATIO = 0.4643
 TAP_RATIOS = (0.3214, 0.6071)
+# A ladder code c gives vdd * (10 + c) / 56; code 16 is vpreset.
+LADDER_STEPS = 56
+LADDER_BASE = 10
+TAP_PRESET = 16
 ICP = 20e-6
 R_ZERO = 21.6e3
 C1 = 0.26e-12
@@ -155,6 +159,10 @@ class Loop:
         self.start_n = 0
         self.preset = 0
         self.pfd_en = 0
+        self.tap = TAP_PRESET
+        self.track = TAP_PRESET
+        self.offset_en = 0
+        self.preset_en = 0
 
         # detector state
         self.up = False
@@ -170,7 +178,7 @@ class Loop:
             return 0.0
         icp = ICP if self.int_mode else 4 * ICP
         current = icp * (int(self.up) - int(self.dn))
-        if not self.int_mode:
+        if self.offset_en:
             sink = bool(self.offset & 0x20)
             magnitude = (self.offset & 0x1f) * (OFFSET_SINK_STEP if sink else OFFSET_PUSH_STEP)
             current += -magnitude if sink else magnitude
@@ -189,6 +197,18 @@ class Loop:
         v2 = (total - C1 * difference) / (C1 + C2)
         return min(max(v1, 0.0), VDD), min(max(v2, 0.0), VDD)
 
+    def tap_voltage(self, code):
+        return self.ring.vdd * (LADDER_BASE + code) / LADDER_STEPS
+
+    def preset_level(self):
+        """Voltage that the preset holds on both capacitors, or None without a preset
+
+        With the buffer off the switches only join the two capacitors.
+        """
+        if not self.preset:
+            return None
+        return self.tap_voltage(self.tap) if self.preset_en else self.settled_vctrl()
+
     def settled_vctrl(self):
         """Voltage that the two capacitors share once they have equalised"""
         return (C1 * self.v1 + C2 * self.v2) / (C1 + C2)
@@ -199,8 +219,9 @@ class Loop:
     def _steps(self, dt):
         """Substeps of the filter and the phase, identical for advance and prediction"""
         v1, v2, current, r = self.v1, self.v2, self.current(), self.resistance()
-        if self.preset:
-            v1 = v2 = self.ring.vpreset
+        level = self.preset_level()
+        if level is not None:
+            v1 = v2 = level
             current = 0.0
         left = dt
         while left > 0:
@@ -218,8 +239,9 @@ class Loop:
         for h, f, v1, v2 in self._steps(dt):
             self.phase += f * h
             self.v1, self.v2 = v1, v2
-        if self.preset:
-            self.v1 = self.v2 = self.ring.vpreset
+        level = self.preset_level()
+        if level is not None:
+            self.v1 = self.v2 = level
         self.t = t
 
     def time_at_phase(self, target):
@@ -251,7 +273,15 @@ class Loop:
         else:
             self.dn = True
 
-    def set_controls(self, word):
+    def set_controls(self, word, path):
+        """Take the harness's control word and its preset path word"""
+        self.tap = (path >> 8) & 0x1f
+        self.track = (path >> 3) & 0x1f
+        self.offset_en = (path >> 2) & 0x1
+        self.preset_en = path & 0x1
+        # The divider stand-in has no hold, so a hold must not pass unnoticed.
+        if (path >> 1) & 0x1:
+            raise RuntimeError("the logic holds the dividers, which the loop model does not")
         self.band = (word >> 18) & 0xf
         self.nsel = (word >> 16) & 0x3
         self.mc = (word >> 15) & 0x1
@@ -262,8 +292,9 @@ class Loop:
         self.pfd_en = (word >> 5) & 0x1
         if not self.pfd_en:
             self.up = self.dn = False
-        if self.preset:
-            self.v1 = self.v2 = self.ring.vpreset
+        level = self.preset_level()
+        if level is not None:
+            self.v1 = self.v2 = level
 
     def divide_by_4(self, count):
         """Pass this edge to the detector, and the next count of the counter"""
@@ -275,6 +306,10 @@ class Loop:
         """Comparator results (high, low) on vctrl, taps moved by tap_shift (low, high) in V"""
         low_tap, high_tap = self.ring.taps
         return int(self.v1 > high_tap + self.tap_shift[1]), int(self.v1 < low_tap + self.tap_shift[0])
+
+    def follow(self):
+        """Tracking comparator result, vctrl above the tracking tap"""
+        return int(self.v1 > self.tap_voltage(self.track))
 
     @staticmethod
     def divider_high(count):

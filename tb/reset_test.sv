@@ -8,7 +8,7 @@ module reset_test;
   logic        chan_req = 1'b0, reg_we = 1'b0;
   logic [3:0]  chan = 4'd0, reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
-  logic        vctrl_high = 1'b0, vctrl_low = 1'b0;
+  logic        vctrl_high = 1'b0, vctrl_low = 1'b0, follow = 1'b0;
 
   logic [15:0] reg_rdata;
   logic [3:0]  band;
@@ -17,12 +17,15 @@ module reset_test;
   logic        mc, int_mode, start_n, preset, pfd_en, gate_en;
   logic [5:0]  offset;
   logic        locked, cal_fail, lor, lol, sample;
+  logic [4:0]  tap, track;
+  logic        offset_en, div_hold, preset_en;
 
   annex_tile_ctrl dut (
       .clk_ref, .clk_fb, .rst_n, .chan_req, .chan,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
       .band, .segment, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
-      .locked, .cal_fail, .lor, .lol, .vctrl_high, .vctrl_low, .sample);
+      .locked, .cal_fail, .lor, .lol, .vctrl_high, .vctrl_low, .sample,
+      .tap, .track, .follow, .offset_en, .div_hold, .preset_en);
 
   integer unknown = 0;
   integer checked = 0;
@@ -63,6 +66,11 @@ module reset_test;
     check_bits("lor", 16'(lor), 1);
     check_bits("lol", 16'(lol), 1);
     check_bits("sample", 16'(sample), 1);
+    check_bits("tap", 16'(tap), 5);
+    check_bits("track", 16'(track), 5);
+    check_bits("offset_en", 16'(offset_en), 1);
+    check_bits("div_hold", 16'(div_hold), 1);
+    check_bits("preset_en", 16'(preset_en), 1);
 
     // read every register address
     for (address = 0; address < 16; address = address + 1) begin

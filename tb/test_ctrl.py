@@ -37,11 +37,14 @@ SEQ_SEARCH_COUNT, SEQ_ACQUIRE, SEQ_LOCKING = 4, 6, 8
 # misses its locks ends on a bound rather than on each lock's time-out.
 BUDGETS = {"ss_channels": 45000, "ff_events": 50000, "cal_fail": 22000, "direct_start": 1000,
            "drift_hot": 128000, "drift_cold": 128000, "ss_near_tap": 28000, "search_stop": 24000,
-           "held_request": 24000, "divider_stop": 26000, "channel_write": 25000}
+           "held_request": 24000, "divider_stop": 26000, "channel_write": 25000, "preset_path": 24000}
 
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
 BIT_PFD_EN, BIT_PRESET, BIT_INT_MODE = 5, 6, 8
+
+# preset path word of the harness: tap[12:8], track[7:3], offset_en, div_hold, preset_en
+TAP_PRESET = 16
 
 
 def channel_frequency(channel):
@@ -140,7 +143,7 @@ class Bench:
     # drive
     def read_word(self):
         self.word = int(self.dut.controls.value)
-        self.loop.set_controls(self.word)
+        self.loop.set_controls(self.word, int(self.dut.preset_path.value))
 
     def bit(self, position):
         return (int(self.dut.controls.value) >> position) & 1
@@ -263,14 +266,16 @@ class Bench:
                                         settled=self.loop.settled_vctrl(), settled_ref=self.settled_at_ref))
 
     async def watch_sample(self):
-        """Window monitor stand-in: both comparators decide 100 ps after each rising sample edge"""
+        """Window monitor stand-in: the three comparators decide 100 ps after each rising sample edge"""
         dut = self.dut
         while True:
             await RisingEdge(dut.sample)
             high, low = self.loop.compare()
+            follow = self.loop.follow()
             await Timer(100, "ps")
             dut.vctrl_high.value = high
             dut.vctrl_low.value = low
+            dut.follow.value = follow
 
     async def watch_acquire(self):
         ctrl = self.dut.ctrl
@@ -330,6 +335,7 @@ class Bench:
         dut.reg_we.value = 0
         dut.vctrl_high.value = 0
         dut.vctrl_low.value = 0
+        dut.follow.value = 0
         cocotb.start_soon(self.drive())
         cocotb.start_soon(self.watch())
         cocotb.start_soon(self.watch_pump())
@@ -1104,4 +1110,70 @@ async def channel_write(dut):
                      f"status {status:#06x}")
     except CaseStop as stop:
         checks.stopped(stop)
+    bench.finish()
+
+
+class PresetPathWatch:
+    """Records of the preset path outputs, taken after every reference edge settles"""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.edges = 0
+        self.code_misses = []
+        self.hold_edges = 0
+        self.offset_misses = 0
+        self.preset_misses = 0
+        self.preset_rises = 0
+        self.offset_rises = 0
+        self.offset_falls = 0
+
+    async def run(self):
+        dut = self.dut
+        previous = None
+        while True:
+            await dut.clk_ref.value_change
+            await ReadOnly()
+            path = int(dut.preset_path.value)
+            word = int(dut.controls.value)
+            tap, track = (path >> 8) & 0x1f, (path >> 3) & 0x1f
+            offset_en, div_hold, preset_en = (path >> 2) & 1, (path >> 1) & 1, path & 1
+            self.edges += 1
+            if (tap, track) != (TAP_PRESET, TAP_PRESET) and len(self.code_misses) < 3:
+                self.code_misses.append((tap, track))
+            self.hold_edges += div_hold
+            self.offset_misses += offset_en != 1 - ((word >> BIT_INT_MODE) & 1)
+
+            # preset only moves on rising edges, so a falling edge must find preset_en equal to it
+            if not int(dut.clk_ref.value):
+                self.preset_misses += preset_en != (word >> BIT_PRESET) & 1
+            if previous is not None:
+                self.preset_rises += preset_en and not previous[1]
+                self.offset_rises += offset_en and not previous[0]
+                self.offset_falls += previous[0] and not offset_en
+            previous = (offset_en, preset_en)
+
+
+@cocotb.test()
+async def preset_path(dut):
+    """Preset tap, tracking tap, divider hold and the two enables through a cold start, a request and its lock"""
+    checks = Checks("preset_path", BUDGETS["preset_path"])
+    bench = Bench(dut, ring("ss"), checks)
+    watch = PresetPathWatch(dut)
+    cocotb.start_soon(watch.run())
+    try:
+        await cold_start(bench, "preset_path")
+        print("logic: preset_path: request for channel 5", flush=True)
+        await lock_channel(bench, 5, "channel 5")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    checks.check("tap and track held at code 16", watch.edges > 0 and not watch.code_misses,
+                 f"{watch.edges} edges, codes {watch.code_misses}")
+    checks.check("dividers never held", watch.edges > 0 and watch.hold_edges == 0,
+                 f"{watch.hold_edges} edges with div_hold high")
+    checks.check("offset_en is the inverse of int_mode after every edge, through two switches and a return",
+                 watch.offset_misses == 0 and watch.offset_falls >= 2 and watch.offset_rises >= 1,
+                 f"{watch.offset_misses} edges off, {watch.offset_falls} falls, {watch.offset_rises} rises")
+    checks.check("preset_en takes preset on every falling edge, through the start-up preset",
+                 watch.preset_misses == 0 and watch.preset_rises >= 1,
+                 f"{watch.preset_misses} falling edges off, {watch.preset_rises} rises")
     bench.finish()

@@ -156,11 +156,69 @@ def test_pump_sign_and_modes():
     loop.up, loop.dn = False, True
     assert loop.current() == pytest.approx(-20e-6)
     loop.int_mode, loop.dn, loop.offset = 0, False, 0x20 | 30
+    assert loop.current() == 0.0
+    loop.offset_en = 1
     assert loop.current() == pytest.approx(-30 * 80e-6 / 419.0)
     loop.offset = 26
     assert loop.current() == pytest.approx(26 * 80e-6 / 1205.2)
     loop.pfd_en = 0
     assert loop.current() == 0.0
+
+
+def test_offset_follows_its_enable_and_not_the_mode():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.pfd_en, loop.offset = 1, 0x20 | 10
+    loop.int_mode, loop.offset_en = 1, 1
+    assert loop.current() == pytest.approx(-10 * 80e-6 / 419.0)
+    loop.int_mode, loop.offset_en = 0, 0
+    assert loop.current() == 0.0
+
+
+def path_word(tap=16, track=16, offset_en=0, div_hold=0, preset_en=0):
+    return (tap << 8) | (track << 3) | (offset_en << 2) | (div_hold << 1) | preset_en
+
+
+def test_preset_path_word_fields():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.set_controls(0, path_word(tap=24, track=8, offset_en=1, preset_en=0))
+    assert (loop.tap, loop.track, loop.offset_en, loop.preset_en) == (24, 8, 1, 0)
+    loop.set_controls(0, path_word(tap=8, track=24, offset_en=0, preset_en=1))
+    assert (loop.tap, loop.track, loop.offset_en, loop.preset_en) == (8, 24, 0, 1)
+    with pytest.raises(RuntimeError):
+        loop.set_controls(0, path_word(div_hold=1))
+
+
+def test_ladder_codes_meet_vpreset_and_the_taps():
+    loop = Loop(RingTable([0.2, 0.3], {b: [1e9, 2e9] for b in range(16)}, "test", 0.665))
+    assert loop.tap_voltage(16) == pytest.approx(0.4643 * 0.665, rel=1e-4)
+    assert (loop.tap_voltage(8), loop.tap_voltage(24)) == pytest.approx(loop.ring.taps, rel=1e-4)
+    assert loop.tap_voltage(17) - loop.tap_voltage(16) == pytest.approx(0.665 / 56)
+
+
+def test_preset_goes_to_the_tap_only_with_the_buffer_on():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.v1, loop.v2 = 0.40, 0.20
+    shared = (C1 * 0.40 + C2 * 0.20) / (C1 + C2)
+    preset = 1 << 6
+    loop.set_controls(preset, path_word(tap=20, preset_en=0))
+    assert (loop.v1, loop.v2) == pytest.approx((shared, shared))
+    loop.set_controls(preset, path_word(tap=20, preset_en=1))
+    assert (loop.v1, loop.v2) == pytest.approx((0.7 * 30 / 56, 0.7 * 30 / 56))
+    loop.advance(5e-9)
+    assert (loop.v1, loop.v2) == pytest.approx((0.375, 0.375))
+    loop.set_controls(0, path_word(tap=8, preset_en=1))
+    assert loop.v1 == pytest.approx(0.375)
+
+
+def test_follow_against_the_tracking_tap():
+    loop = Loop(table([[1e9, 2e9]] * 16))
+    loop.track = 20
+    loop.v1 = 0.7 * 30 / 56 + 0.001
+    assert loop.follow() == 1
+    loop.v1 = 0.7 * 30 / 56 - 0.001
+    assert loop.follow() == 0
+    loop.track = 12
+    assert loop.follow() == 1
 
 
 def test_divide_by_4_passes_every_fourth_edge():

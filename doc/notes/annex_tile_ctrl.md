@@ -20,8 +20,15 @@ Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, th
 | locked, cal_fail, lor, lol | out | lock, failed calibration, lost reference, lost lock |
 | vctrl_high, vctrl_low | in | window monitor results, asynchronous, each through two flops on clk_ref |
 | sample | out | window monitor sample clock, clk_ref divided by 4 on its falling edge, running only while int_mode is high and low otherwise |
+| tap[4:0], track[4:0] | out | window monitor's preset tap and tracking tap, as ladder codes of vdd (10 + code) / 56, both held at 16 (vpreset) |
+| follow | in | tracking comparator result, not used yet |
+| offset_en | out | pump offset current enable, the inverse of int_mode |
+| div_hold | out | hold of both dividers, held low |
+| preset_en | out | preset buffer enable, preset retimed on the falling clk_ref edge |
 
-The bias has no enable here, because the core ties the bias cell's enable high. The sequencer waits 32 reference cycles for the bias to start before it presets the filter.
+The bias has no enable here, because the core ties the bias cell's enable high.
+
+The preset path outputs keep the loop as it ran before the window monitor had its buffer and the pump its offset enable. Both taps stay on vpreset's code, so every preset, the drift preset included, goes through the buffer to vpreset. The dividers are never held, and follow is not read. offset_en is the inverse of int_mode, which the core also inverts into frac, so the offset current follows frac as before. It is one flop through an inverter and cannot glitch. preset is the OR of two flops on the rising clk_ref edge, and it could glitch if one fell as the other rose. preset_en is therefore a flop of its own that takes preset on the falling edge, once it has settled. The buffer turns on half a reference cycle after the filter's switches close and turns off half a cycle after they open, so the switches never leave the filter on a driven output that is turning off. The sequencer waits 32 reference cycles for the bias to start before it presets the filter.
 
 ## Registers
 
@@ -150,7 +157,7 @@ pfd_en and gate_en combine flops of both domains in one AND gate each, which can
 
 ## Testbench
 
-tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied in fractional mode with the pump's measured steps, 1/419.0 of the fractional current a code when it sinks and 1/1205.2 when it pushes. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz. Each table gives its supply, and the loop presets vctrl to 0.4643 of it (0.309 V at ss, 0.341 V at ff), as the window monitor's ladder does. A window monitor stand-in compares vctrl on C1 with taps at 0.6071 and 0.3214 of the supply and sets vctrl_high and vctrl_low 100 ps after each rising edge of sample.
+tb/ holds a cocotb testbench that runs the RTL in Icarus inside a behavioural loop written in Python (tb/loop_model.py). The loop has an oscillator whose frequency comes from the RTL's band and the control voltage, a divider that takes nsel and mc on the third oscillator edge of each cycle, the divide-by-4 pair driven by int_mode and start_n, a tristate detector, and a pump and second-order filter (80 µA and 5.4 kΩ in fractional mode, 20 µA and 21.6 kΩ in integer mode, C1 = 0.26 pF, C2 = 8.5 pF) solved exactly between events. The offset current is applied while offset_en is high, with the pump's measured steps, 1/419.0 of the fractional current a code when it sinks and 1/1205.2 when it pushes. The ring tables in tests/cases/ are the ring bench's schematic runs at ss and ff, and a third ring is the ss table scaled so that band 15 tops out at 3.95 GHz. Each table gives its supply. While preset and preset_en are both high the loop holds both capacitors at the ladder voltage of the tap code, (10 + tap) / 56 of the supply (code 16 gives 0.309 V at ss and 0.341 V at ff), and while preset is high alone it joins them, as the switches do with the buffer off. The loop has no divider hold and stops the case if div_hold rises. A window monitor stand-in compares vctrl on C1 with taps at 0.6071 and 0.3214 of the supply and with the tracking tap's ladder voltage, and sets vctrl_high, vctrl_low and follow 100 ps after each rising edge of sample.
 
 The drift cases use three ring tables of the tt process at 0.70 V and 25 C, 0.665 V and 105 C, and 0.735 V and 0 C, which `make ring-tables` makes with the ring bench on the schematic (about 5 CPU minutes each). A point between two tables is a linear interpolation of frequency and supply, not a ring run.
 
@@ -167,6 +174,7 @@ A failing case must end quickly, because the sign-off run gives the bench a hard
 | drift_hot | cold start on the tt ring at 0.70 V and 25 C, then five drift points to 0.665 V and 105 C, each reached in a ramp of 16 steps over 800 cycles with channel 0 locked, and at each point the 24 one-channel steps | at each point every table entry's lock point between the taps, every step locked within 100 ppm with the gate open, no lol, no drift step between a request and the end of its lock check |
 | drift_cold | the same toward 0.735 V and 0 C | the same |
 | ss_near_tap | the ss ring scaled so that channel 12 locks at 0.395 V on band 15, 8.7 mV under the upper tap, held 2048 cycles with exact taps and again with the upper tap 15 mV low | no trip with exact taps, every trip refused with the low tap, no band step, preset or loss of lock |
+| preset_path | cold start on the ss ring, a request for channel 5 and its lock | after every reference edge both taps at code 16, div_hold low and offset_en the inverse of int_mode, through two switches and a return, and on every falling edge preset_en equal to preset |
 | search_stop | cold start on the ss ring with the reference stopped for 2 µs in the middle of channel 5's count | lor set and gate closed during the stop, lor cleared within 64 cycles, channel 5 counted again, no channel searched twice, band table against the nearest band, locks on channels 0 and 5, one lor |
 | held_request | cold start on the ff ring, then chan_req held high for 100 reference cycles (200 ns) for channel 3 and again for channel 4 | one acquisition each, lock within 100 ppm, every switch and return edge |
 | divider_stop | cold start on the ff ring, a request for channel 2, and the divider stopped once lock detection has started, until lol rises | lol within 64 cycles, gate closed and lock not declared, preset for the band search, relock on channel 2 with lol cleared |
