@@ -49,9 +49,14 @@ REACH_BANDS = 3
 RAMP = 10e-6
 HOLD = 1e-6
 
-# The ladder's source resistance is the bound that the window monitor must meet (3.1 kohm at
-# rscale 1), so the preset in the model is no faster than the built ladder's.
-LADDER_SOURCE_OHM = 3.1e3
+# preset buffer timing
+# The buffer's enable rises half a reference cycle after the filter's switches close, so the
+# deck starts its load at a window tap and raises preset_en at BUFFER_ENABLE. The load is C1 + C2.
+BUFFER_ENABLE = 1e-9
+BUFFER_RUN = 60e-9
+BUFFER_LOAD_F = 8.76e-12
+BUFFER_SETTLED = 0.5e-3
+PRESET_CODE = 16
 
 # what-if fixed delays of the band step after the preset closes, in reference cycles, against the
 # logic's delay from the band step
@@ -202,6 +207,59 @@ def switch_resistance(corner, name):
     return max(resistances)
 
 
+def effective_resistance(t, v, capacitance, start=0.0):
+    """Resistance that would take CAPACITANCE from V's first value to within 1/e of its step toward
+    V's final value in the time V takes from START"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 10 or not np.all(np.isfinite(v)):
+        raise DriftError("the buffer's waveform is garbled")
+    final = v[-1]
+    tail = v[t >= t[-1] - 5e-9]
+    if np.ptp(tail) > BUFFER_SETTLED:
+        raise DriftError(f"the buffer's output still moves {np.ptp(tail) * 1e3:.2f} mV in the run's last 5 ns")
+    step = v[0] - final
+    if abs(step) < 20e-3:
+        raise DriftError(f"the buffer's output starts only {step * 1e3:.1f} mV from where it settles")
+    inside = np.nonzero((t >= start) & (np.abs(v - final) <= abs(step) / math.e))[0]
+    if inside.size == 0:
+        raise DriftError("the buffer's output never comes within 1/e of its step")
+    return (t[inside[0]] - start) / capacitance
+
+
+def buffer_resistance(corner, name):
+    """Effective source resistance of the window monitor's preset buffer at code 16, from the
+    slower of two presets of C1 + C2 that start at the window taps"""
+    vdd = corner.vdd
+    vp = drift.VPRESET_FRACTION * vdd
+    taps = [drift.HIGH_FRACTION * vdd, drift.LOW_FRACTION * vdd]
+    codes = {f"tap{k}": (PRESET_CODE >> k) & 1 for k in range(5)}
+    codes.update({f"track{k}": (PRESET_CODE >> k) & 1 for k in range(5)})
+    codes["sample"] = 0
+    tap_ports = " ".join(f"tap{k}" for k in reversed(range(5)))
+    track_ports = " ".join(f"track{k}" for k in reversed(range(5)))
+    lines = ["Preset buffer", "Vdd vdd 0 {vdd}", f"Vsense sense 0 {vp:.5f}"]
+    lines += ngrun.driven_inputs(codes)
+    lines += [f"Venable_in enable_in 0 pwl(0 {{vdd}} {BUFFER_ENABLE:.3e} {{vdd}} {BUFFER_ENABLE + 20e-12:.3e} 0)",
+              "Xenable_drive 0 vdd enable_in preset_en INVx1_ASAP7_75t_R", "Cw_preset_en preset_en 0 2f"]
+
+    # one monitor for each starting tap, each with its own ladder and load
+    for index in range(2):
+        lines += [f"Xmon{index} sense sample {tap_ports} {track_ports} preset_en high{index} low{index} "
+                  f"follow{index} out{index} vdd 0 window_monitor",
+                  f"Cload{index} out{index} 0 {{{BUFFER_LOAD_F * 1e12:g}p*cscale}}"]
+    lines += [".ic " + " ".join(f"v(out{index})={tap:.5f}" for index, tap in enumerate(taps)),
+              ".options method=trap",
+              f".tran 10p {BUFFER_RUN:.3e} 0 10p",
+              ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(out0) v(out1)", ".endc", ".end"]
+    ngrun.run("\n".join(lines), corner, name)
+    data = np.loadtxt(corner.workdir / "buffer.txt")
+    if data.ndim != 2 or data.shape[1] != 3:
+        raise DriftError(f"the buffer run wrote {data.shape} values, three columns expected")
+    load = BUFFER_LOAD_F * corner.cscale
+    resistances = [effective_resistance(data[:, 0], data[:, 1 + index], load) for index in range(2)]
+    return max(resistances), resistances
+
+
 def loop_parameters(corner):
     """Pump, filter and delay values for the model's loop: the design's, scaled to the corner"""
     icp = ICP_NOMINAL * corner.vdd / 0.70 / corner.rscale
@@ -348,9 +406,12 @@ def main():
         cpu += seconds
         r_switch = switch_resistance(end, "preset_switch")
         cpu += ngrun.last_cpu_seconds
-        preset = {"r_switch_ohm": r_switch, "r_source_ohm": LADDER_SOURCE_OHM * corner.rscale}
-        say(BENCH, f"preset switch {r_switch / 1e3:.2f} kohm, ladder {preset['r_source_ohm'] / 1e3:.2f} kohm "
-                   f"at {vdd} V, {temp:g} C")
+        r_source, sides = buffer_resistance(end, "preset_buffer")
+        cpu += ngrun.last_cpu_seconds
+        preset = {"r_switch_ohm": r_switch, "r_source_ohm": r_source}
+        say(BENCH, f"preset switch {r_switch / 1e3:.2f} kohm, buffer {sides[0]:.0f} ohm from the upper tap and "
+                   f"{sides[1]:.0f} ohm from the lower, from enable to 1/e of the step into "
+                   f"{BUFFER_LOAD_F * 1e12:.2f} pF, at {vdd} V, {temp:g} C")
 
         say(BENCH, f"ramp to {vdd} V, {temp:g} C over {RAMP * 1e6:.0f} us, then {HOLD * 1e6:.0f} us held, "
                    f"{len(RATIOS)} channels")

@@ -49,9 +49,10 @@ STEP_MARGIN = 4
 # counted as a pulse of zero width.
 RUNT_FRACTION = 0.25
 
-# acquisition from vpreset
+# acquisition from vpreset, the ladder's code 16
 PRESET_TOLERANCE = 10e-3
 PRESET_CYCLES = 32
+PRESET_RATIO = 26 / 56
 # The deck's table entry keeps the search's default band step of 17 counts, for which the logic
 # steps the band 2 * 17 - 22 cycles into the preset.
 DRIFT_BAND_DELAY = 12
@@ -64,11 +65,12 @@ STAND_IN = """// Gate bench top around the loop wrapper
 `timescale 1ps / 1ps
 
 module gate_ctrl (
-    input  logic [5:0]  in,
-    output logic [29:0] out
+    input  logic [{inputs}:0]  in,
+    output logic [{outputs}:0] out,
+    output logic [{path}:0] path
 );
 
-  loop_ctrl wrapped (.in, .out);
+  loop_ctrl wrapped (.in, .out, .path);
 
   // preload the window monitor filter
   integer preload_cycle;
@@ -85,9 +87,11 @@ module gate_ctrl (
 
 endmodule
 """
+# follow and the six inputs of before
+LOGIC_INPUTS = 7
 
-SAVES = (["v(pfd_en)", "v(gate_en)", "v(preset)", "v(start_n)", "v(sample)", "v(nsel1)", "v(nsel0)",
-          "v(vctrl_high)", "v(vctrl_low)", "v(xcore.vpreset)"]
+SAVES = (["v(pfd_en)", "v(gate_en)", "v(preset)", "v(preset_en)", "v(start_n)", "v(sample)", "v(nsel1)",
+          "v(nsel0)", "v(vctrl_high)", "v(vctrl_low)", "v(xcore.vtap)"]
          + [f"v(seg{k})" for k in range(15)])
 
 
@@ -183,6 +187,20 @@ def logic_edges(t, v, vdd, start=-np.inf, stop=np.inf):
     up = measure.crossings(t, v, vdd / 2, rising=True)
     down = measure.crossings(t, v, vdd / 2, rising=False)
     return up[(up >= start) & (up <= stop)], down[(down >= start) & (down <= stop)]
+
+
+def enable_follows(t, wave, vdd, start, stop):
+    """Whether preset_en makes exactly the edges of preset inside [START, STOP], each 0 to 3/4 of a
+    reference cycle later, and preset has at least one edge there"""
+    preset = logic_edges(t, wave["v(preset)"], vdd, start, stop)
+    enable = logic_edges(t, wave["v(preset_en)"], vdd, start, stop + 0.75 * T_REF)
+    for leading, following in zip(preset, enable):
+        if leading.size != following.size:
+            return False
+        lag = following - leading
+        if np.any(lag <= 0) or np.any(lag >= 0.75 * T_REF):
+            return False
+    return preset[0].size + preset[1].size > 0
 
 
 def band_at(wave, vdd, at):
@@ -429,10 +447,15 @@ def check_reference(wave, vdd, ref_first, deck, case, tvco, figures):
                       "pfd_en rises once the preset ends")
         if preset_down.size == 1:
             at = preset_down[0]
-            error = float(np.interp(at, t, wave["v(vctrl)"]) - np.interp(at, t, wave["v(xcore.vpreset)"]))
-            say(BENCH, f"{case.name}: vctrl is {error * 1e3:+.2f} mV from vpreset when the preset ends")
+            vctrl = float(np.interp(at, t, wave["v(vctrl)"]))
+            error = vctrl - PRESET_RATIO * vdd
+            buffer_error = vctrl - float(np.interp(at, t, wave["v(xcore.vtap)"]))
+            say(BENCH, f"{case.name}: vctrl is {error * 1e3:+.2f} mV from vpreset and {buffer_error * 1e3:+.2f} mV "
+                       f"from the buffer's output when the preset ends")
             checks.expect(abs(error) < PRESET_TOLERANCE,
                           f"acquisition starts within {PRESET_TOLERANCE * 1e3:.0f} mV of vpreset")
+        checks.expect(enable_follows(t, wave, vdd, restore, end),
+                      "preset_en rises and falls half a reference cycle after preset")
     return checks
 
 
@@ -471,6 +494,7 @@ def check_drift(wave, vdd, ref_first, deck, case, band):
     checks.expect(band_at(wave, vdd, end) == band + 1, f"the band steps from {band} to {band + 1}")
     preset_up, _ = logic_edges(t, wave["v(preset)"], vdd, start, end)
     checks.expect(preset_up.size == 1, "the filter preset starts")
+    checks.expect(enable_follows(t, wave, vdd, start, end), "preset_en follows preset half a reference cycle later")
     steps = [edges for k in range(15) for edges in logic_edges(t, wave[f"v(seg{k})"], vdd, start, end)
              if edges.size]
     if preset_up.size == 1 and steps:
@@ -505,7 +529,8 @@ class GateLoop(pll.Loop):
 
     def _compile(self):
         top = self.work / "gate_ctrl.sv"
-        top.write_text(STAND_IN)
+        top.write_text(STAND_IN.format(inputs=LOGIC_INPUTS - 1, outputs=len(pll.CONTROL_BITS),
+                                       path=len(pll.PRESET_PATH) - 1))
         sources = [ROOT / "rtl/annex_tile_ctrl.sv", pll.COSIM / "loop_ctrl.sv", top]
         proc = subprocess.run(["iverilog", "-g2012", "-s", "gate_ctrl", "-o", str(self.work / "loop_ctrl.vvp")]
                               + [str(source) for source in sources], capture_output=True, text=True)

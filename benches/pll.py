@@ -82,7 +82,9 @@ SEGMENTS = [f"seg{k}" for k in reversed(range(15))]
 CONTROL_BITS = SEGMENTS + ["nsel1", "nsel0", "mc", "offset5", "offset4",
                 "offset3", "offset2", "offset1", "offset0", "int_mode", "start_n", "preset",
                 "pfd_en", "gate_en"]
-LOGIC_OUTPUTS = CONTROL_BITS + ["sample"]
+PRESET_PATH = ([f"tap{k}" for k in reversed(range(5))] + [f"track{k}" for k in reversed(range(5))]
+               + ["offset_en", "div_hold", "preset_en"])
+LOGIC_OUTPUTS = CONTROL_BITS + ["sample"] + PRESET_PATH
 
 
 def set_channel(channel):
@@ -406,7 +408,8 @@ class Loop:
         lines += ["Xclkb 0 vdd ref clk_ref_b INVx1_ASAP7_75t_R",
                   "Xfbb 0 vdd div_out clk_fb_b INVx1_ASAP7_75t_R",
                   "Xlowb 0 vdd vctrl_low low_b INVx1_ASAP7_75t_R",
-                  "Chighb high_b 0 0.15f", "Clowb low_b 0 0.15f",
+                  "Xfollowb 0 vdd follow follow_b INVx1_ASAP7_75t_R",
+                  "Chighb high_b 0 0.15f", "Clowb low_b 0 0.15f", "Cfollowb follow_b 0 0.15f",
                   "Vrst rst 0 {vdd}",
                   f"Vload load_clock 0 {load_burst()}"]
         # A forced vctrl_high reaches the logic through a kit inverter of its own, and the
@@ -418,9 +421,9 @@ class Loop:
                       "Cmonhighb monitor_high_b 0 0.15f",
                       f"Vforce forced_high 0 {forced_high}",
                       "Xforce 0 vdd forced_high high_b INVx1_ASAP7_75t_R"]
-        lines += ["aclocks [rst load_clock clk_fb_b clk_ref_b high_b low_b] "
-                  "[d_rst d_load d_fb d_ref d_high d_low] to_digital",
-                  f"actrl [d_rst d_load d_fb d_ref d_high d_low] [{bits}] ctrl",
+        lines += ["aclocks [follow_b rst load_clock clk_fb_b clk_ref_b high_b low_b] "
+                  "[d_follow d_rst d_load d_fb d_ref d_high d_low] to_digital",
+                  f"actrl [d_follow d_rst d_load d_fb d_ref d_high d_low] [{bits}] ctrl",
                   f"adrive [{' '.join(f'i_{n}' for n in LOGIC_OUTPUTS)}] "
                   f"[{' '.join(f'a_{n}' for n in LOGIC_OUTPUTS)}] to_analog"]
         # The logic's outputs are inverted before the bridge, so that each kit inverter restores
@@ -435,7 +438,7 @@ class Loop:
 
         # core and spine load
         lines += [f"Xcore ref en {' '.join(LOGIC_OUTPUTS)} div_out spine vctrl vctrl_high vctrl_low "
-                  "vdd 0 pll_core",
+                  "follow watch vdd 0 pll_core",
                   "Cspine spine 0 200f",
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
 
@@ -652,19 +655,64 @@ def load_burst(pulses=12, period=4e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def settling_core(text):
-    """pll_core with the ring and the divider as one stand-in on the same nodes"""
+def subckt_ports(text, cell):
+    """Port names of CELL's .subckt line in TEXT"""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", joined, re.M | re.I)
+    if not match:
+        raise SimError(f"no .subckt {cell} found")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def stand_in_ports():
+    """Port names of the ring, the divider and their stand-in, from their own files"""
+    return {"ring_vco": subckt_ports((ROOT / "circuits/ring_vco.sp").read_text(), "ring_vco"),
+            "tspc_divider": subckt_ports((ROOT / "circuits/tspc_divider.sp").read_text(), "tspc_divider"),
+            "ring_divider": subckt_ports(RING_DIVIDER.read_text(), "ring_divider")}
+
+
+def settling_core(text, ports=None):
+    """pll_core with the ring and the divider as one stand-in on the same nodes
+
+    The stand-in's ports are matched by name to the ring's and the divider's, so PORTS (as
+    stand_in_ports gives them) may list them in any order."""
+    ports = ports or stand_in_ports()
     joined = re.sub(r"\n\+", " ", text)
     lines = joined.splitlines()
     ring = [i for i, line in enumerate(lines) if line.split()[-1:] == ["ring_vco"]]
     divider = [i for i, line in enumerate(lines) if line.split()[-1:] == ["tspc_divider"]]
     if len(ring) != 1 or len(divider) != 1:
         raise SimError(f"pll_core holds {len(ring)} rings and {len(divider)} dividers, one of each expected")
-    ring_nodes = lines[ring[0]].split()[1:-1]
-    divider_nodes = lines[divider[0]].split()[1:-1]
-    if len(ring_nodes) != 20 or len(divider_nodes) != 7 or divider_nodes[0] != ring_nodes[16]:
-        raise SimError("the ring or the divider in pll_core is not wired as the stand-in expects")
-    stand_in = ring_nodes[:16] + divider_nodes[1:4] + ring_nodes[16:18] + divider_nodes[4:5] + ring_nodes[18:]
+
+    # nodes of each block by port name
+    nodes = {}
+    for cell, index in (("ring_vco", ring[0]), ("tspc_divider", divider[0])):
+        wired = lines[index].split()[1:-1]
+        if len(wired) != len(ports[cell]):
+            raise SimError(f"pll_core wires {len(wired)} nodes to {cell}, which has {len(ports[cell])} ports")
+        nodes[cell] = dict(zip(ports[cell], wired))
+    ring_nodes, divider_nodes = nodes["ring_vco"], nodes["tspc_divider"]
+    clock = ports["tspc_divider"][0]
+    if divider_nodes[clock] != ring_nodes.get("outp"):
+        raise SimError("the divider's clock in pll_core is not the ring's outp")
+    for name in set(ring_nodes) & set(divider_nodes):
+        if ring_nodes[name] != divider_nodes[name]:
+            raise SimError(f"the ring and the divider put {name} on different nodes")
+
+    # the stand-in on the same nodes
+    # The divider's clock stays inside the stand-in, and every other port of the two blocks must be
+    # one of its ports, so that no node of pll_core is left undriven.
+    stand_in = []
+    for name in ports["ring_divider"]:
+        if name in ring_nodes:
+            stand_in.append(ring_nodes[name])
+        elif name in divider_nodes and name != clock:
+            stand_in.append(divider_nodes[name])
+        else:
+            raise SimError(f"the stand-in's port {name} is not a port of the ring or the divider")
+    missing = (set(ring_nodes) | (set(divider_nodes) - {clock})) - set(ports["ring_divider"])
+    if missing:
+        raise SimError(f"the stand-in has no port for {', '.join(sorted(missing))}")
     lines[ring[0]] = "Xosc " + " ".join(stand_in) + " ring_divider"
     del lines[divider[0]]
     return "\n".join(lines)
@@ -685,7 +733,7 @@ def ring_divider_subckt(stand_in):
     controls = []
     for line in divider.splitlines():
         words = line.split(";")[0].split()
-        if line.startswith("N") and words[2] in ("nsel1", "nsel0", "mc"):
+        if line.startswith("N") and words[2] in ("nsel1", "nsel0", "mc", "hold"):
             rail = "vdd" if words[5].startswith("pmos") else "vss"
             controls.append(f"{words[0]}_load {rail} {words[2]} {rail} {rail} {' '.join(words[5:])}")
     if len(gates) != 90 or not controls:

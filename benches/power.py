@@ -28,19 +28,24 @@ WINDOWS = [(20e-9, 28e-9), (28e-9, 36e-9)]
 STOP = WINDOWS[-1][1]
 SETTLED = 0.03
 
-WAVES = ["v(xcore.outp)", "v(spine)", "v(div_out)", "v(xcore.pfd_ref)", "v(xcore.pfd_fb)", "v(sample)",
-         "i(vdd)"]
+WAVES = ["v(xcore.outp)", "v(spine)", "v(div_out)", "v(watch)", "v(xcore.pfd_ref)", "v(xcore.pfd_fb)",
+         "v(sample)", "i(vdd)"]
 
 SEGMENT_LINES = [f"seg{k}" for k in reversed(range(ring.SEGMENTS))]
-OTHER_LINES = ["nsel1", "nsel0", "mc", "offset5", "offset4", "offset3", "offset2", "offset1",
-               "offset0", "int_mode", "start_n", "preset", "pfd_en", "gate_en", "en"]
+CONTROL_LINES = ["nsel1", "nsel0", "mc", "offset5", "offset4", "offset3", "offset2", "offset1",
+                 "offset0", "int_mode", "start_n", "preset", "pfd_en", "gate_en"]
+PRESET_LINES = ([f"tap{k}" for k in reversed(range(5))] + [f"track{k}" for k in reversed(range(5))]
+                + ["offset_en", "div_hold", "preset_en"])
+OTHER_LINES = CONTROL_LINES + PRESET_LINES + ["en"]
 
 
 def levels(band):
-    """Static logic levels: integer mode with the detector and the spine on, N = 6"""
+    """Static logic levels: integer mode with the detector and the spine on, N = 6, both taps at
+    vpreset's code 16, the offset, the dividers' hold and the preset buffer off"""
     high = {f"seg{k}": band > k for k in range(ring.SEGMENTS)}
     high.update({name: False for name in OTHER_LINES})
-    high.update(nsel0=True, int_mode=True, start_n=True, pfd_en=True, gate_en=True, en=True)
+    high.update(nsel0=True, int_mode=True, start_n=True, pfd_en=True, gate_en=True, en=True, tap4=True,
+                track4=True)
     return high
 
 
@@ -72,7 +77,8 @@ def deck(band, vctrl, waves_file, step):
               f"{2 * T_REF - 30e-12:.4e} {4 * T_REF:.4e})",
               "Xdrv_sample 0 drive sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
               "Xhighb 0 drive vctrl_high vctrl_high_b INVx1_ASAP7_75t_R",
-              "Xlowb 0 drive vctrl_low vctrl_low_b INVx1_ASAP7_75t_R"]
+              "Xlowb 0 drive vctrl_low vctrl_low_b INVx1_ASAP7_75t_R",
+              "Xfollowb 0 drive follow follow_b INVx1_ASAP7_75t_R"]
 
     # hold vctrl
     # The loop is open: a bench source holds vctrl through 200 ohms at the point that the band search
@@ -80,10 +86,8 @@ def deck(band, vctrl, waves_file, step):
     lines += [f"Vhold hold 0 {vctrl:.4f}", f"Rhold hold vctrl {HOLD_OHMS}"]
 
     # core and spine load
-    ports = " ".join(SEGMENT_LINES + ["nsel1", "nsel0", "mc", "offset5", "offset4", "offset3",
-                                      "offset2", "offset1", "offset0", "int_mode", "start_n",
-                                      "preset", "pfd_en", "gate_en", "sample"])
-    lines += [f"Xcore ref en {ports} div_out spine vctrl vctrl_high vctrl_low vdd 0 pll_core",
+    ports = " ".join(SEGMENT_LINES + CONTROL_LINES + ["sample"] + PRESET_LINES)
+    lines += [f"Xcore ref en {ports} div_out spine vctrl vctrl_high vctrl_low follow watch vdd 0 pll_core",
               "Cspine spine 0 200f",
               f".ic v(vctrl)={vctrl:.4f} v(xcore.xfilter.nz)={vctrl:.4f} v(xcore.outp)=0 v(xcore.outn)={{vdd}}",
               ".options method=trap",
@@ -142,8 +146,9 @@ def main():
 
     # check that every clocked block ran
     # The divider counts 6 and each divide-by-4 counts 4, so the detector inputs run near 133 and 125 MHz.
+    # The divider's watch output is the ring divided by 8.
     span = stop - start
-    expected = {"v(spine)": edges.size, "v(div_out)": ghz * 1e9 * span / 6,
+    expected = {"v(spine)": edges.size, "v(div_out)": ghz * 1e9 * span / 6, "v(watch)": ghz * 1e9 * span / 8,
                 "v(xcore.pfd_fb)": ghz * 1e9 * span / 24, "v(xcore.pfd_ref)": span / T_REF / 4,
                 "v(sample)": span / T_REF / 4}
     for name, count in expected.items():

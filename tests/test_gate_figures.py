@@ -214,3 +214,31 @@ def test_a_gate_that_never_closes_is_missed():
     wave, deck, case, period = gate_case_waves(close_fails=True)
     checks = gate.check_gate(wave, VDD, 0.0, deck, case, period)
     assert len(checks.misses) >= 2
+
+
+def preset_waves(lag_up, lag_down, preset_from=10e-9, preset_to=30e-9):
+    t = np.arange(0, 50e-9, 1e-12)
+    preset = square(t, [preset_from], [preset_to - preset_from])
+    enable = square(t, [preset_from + lag_up], [preset_to + lag_down - preset_from - lag_up])
+    return t, {"v(preset)": preset, "v(preset_en)": enable}
+
+
+def test_an_enable_half_a_cycle_behind_the_preset_follows():
+    t, wave = preset_waves(1e-9, 1e-9)
+    assert gate.enable_follows(t, wave, VDD, 5e-9, 40e-9)
+    # a window that holds only the preset's start
+    assert gate.enable_follows(t, wave, VDD, 5e-9, 20e-9)
+
+
+@pytest.mark.parametrize("lag_up, lag_down", [(-0.2e-9, 1e-9), (1e-9, -0.2e-9), (1.6e-9, 1e-9), (1e-9, 1.6e-9)])
+def test_an_enable_ahead_of_the_preset_or_late_is_refused(lag_up, lag_down):
+    t, wave = preset_waves(lag_up, lag_down)
+    assert not gate.enable_follows(t, wave, VDD, 5e-9, 40e-9)
+
+
+def test_an_enable_that_stays_low_or_a_window_without_a_preset_is_refused():
+    t, wave = preset_waves(1e-9, 1e-9)
+    assert not gate.enable_follows(t, dict(wave, **{"v(preset_en)": np.zeros_like(t)}), VDD, 5e-9, 40e-9)
+    assert not gate.enable_follows(t, wave, VDD, 32e-9, 45e-9)
+    with pytest.raises(KeyError):
+        gate.enable_follows(t, {"v(preset)": wave["v(preset)"]}, VDD, 5e-9, 40e-9)

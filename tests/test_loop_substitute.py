@@ -266,14 +266,55 @@ def test_divider_delays_are_read_from_their_edges():
 
 
 # settling deck
+SEGMENT_PORTS = [f"seg{k}" for k in range(14, -1, -1)]
+PORTS = {"ring_vco": ["vctrl", *SEGMENT_PORTS, "outp", "outn", "vdd", "vss"],
+         "tspc_divider": ["clk", "nsel1", "nsel0", "mc", "hold", "div_out", "watch", "vdd", "vss"],
+         "ring_divider": ["vctrl", *SEGMENT_PORTS, "nsel1", "nsel0", "mc", "hold", "outp", "outn", "div_out",
+                          "watch", "vdd", "vss"]}
+CORE = ("* core\n.subckt core a b\n"
+        "Xring v " + " ".join(f"s{k}" for k in range(14, -1, -1)) + "\n+ op on vdd vss ring_vco\n"
+        "Xdiv op n1 n0 m hld dout wch vdd vss tspc_divider\n"
+        "Xspine op on g sp vdd vss spine_driver\n.ends\n")
+
+
+def stand_in_line(core):
+    return next(line for line in core.splitlines() if line.startswith("Xosc"))
+
+
 def test_the_settling_core_puts_the_stand_in_on_the_ring_and_divider_nodes():
-    text = (ROOT / "circuits/pll_core.sp").read_text()
-    core = pll.settling_core(text)
+    core = pll.settling_core(CORE, PORTS)
     assert "ring_vco" not in core and "tspc_divider" not in core
-    line = next(line for line in core.splitlines() if line.startswith("Xosc"))
-    segments = " ".join(f"seg{k}" for k in range(14, -1, -1))
-    assert line == f"Xosc vctrl {segments} nsel1 nsel0 mc outp outn div_out vdd vss ring_divider"
-    assert "Xspine outp outn gate_en spine vdd vss spine_driver" in core
+    segments = " ".join(f"s{k}" for k in range(14, -1, -1))
+    assert stand_in_line(core) == f"Xosc v {segments} n1 n0 m hld op on dout wch vdd vss ring_divider"
+    assert "Xspine op on g sp vdd vss spine_driver" in core
+
+
+def test_the_stand_in_ports_are_matched_by_name_in_any_order():
+    ports = dict(PORTS, ring_divider=["watch", "hold", *PORTS["ring_divider"][:16], "nsel1", "nsel0", "mc",
+                                      "outp", "outn", "div_out", "vdd", "vss"])
+    segments = " ".join(f"s{k}" for k in range(14, -1, -1))
+    line = stand_in_line(pll.settling_core(CORE, ports))
+    assert line == f"Xosc wch hld v {segments} n1 n0 m op on dout vdd vss ring_divider"
+
+
+@pytest.mark.parametrize("change", [
+    # a stand-in without the divider's hold leaves div_hold undriven
+    lambda ports: dict(ports, ring_divider=[p for p in ports["ring_divider"] if p != "hold"]),
+    # a stand-in port that neither block has
+    lambda ports: dict(ports, ring_divider=ports["ring_divider"] + ["spare"]),
+    # the divider's clock is not a stand-in port
+    lambda ports: dict(ports, ring_divider=ports["ring_divider"] + ["clk"]),
+    # the divider's port list is one short of the instance
+    lambda ports: dict(ports, tspc_divider=[p for p in ports["tspc_divider"] if p != "watch"]),
+])
+def test_a_stand_in_that_does_not_fit_the_core_fails(change):
+    with pytest.raises(SimError):
+        pll.settling_core(CORE, change(PORTS))
+
+
+def test_a_divider_off_the_ring_output_fails():
+    with pytest.raises(SimError):
+        pll.settling_core(CORE.replace("Xdiv op", "Xdiv on"), PORTS)
 
 
 def test_a_core_with_two_rings_fails():
@@ -281,6 +322,19 @@ def test_a_core_with_two_rings_fails():
     extra = "Xring2 vctrl " + " ".join(f"seg{k}" for k in range(14, -1, -1)) + " outp outn vdd vss ring_vco\n"
     with pytest.raises(SimError):
         pll.settling_core(text.replace(".ends", extra + ".ends"))
+
+
+def test_the_port_list_is_read_across_continuation_lines():
+    text = ".subckt cell a b\n+ c d w=1\nM1 a b c d n\n.ends\n"
+    assert pll.subckt_ports(text, "cell") == ["a", "b", "c", "d"]
+    with pytest.raises(SimError):
+        pll.subckt_ports(text, "other")
+
+
+def test_the_project_core_fits_its_stand_in():
+    core = pll.settling_core((ROOT / "circuits/pll_core.sp").read_text())
+    line = stand_in_line(core).split()
+    assert "div_hold" in line and "watch" in line and "div_out" in line
 
 
 def test_the_stand_in_carries_the_real_input_gates_and_the_fit():

@@ -8,8 +8,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import pll  # noqa: E402
 import power  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 VDD = 0.7
 
 
@@ -46,3 +48,19 @@ def test_levels_of_band_9_in_integer_mode():
     assert high["nsel0"] and not high["nsel1"] and not high["mc"]
     assert high["int_mode"] and high["start_n"] and high["pfd_en"] and high["gate_en"] and high["en"]
     assert not high["preset"] and not any(high[f"offset{k}"] for k in range(6))
+
+
+def test_levels_hold_both_taps_at_code_16_with_the_buffer_offset_and_hold_off():
+    high = power.levels(9)
+    assert [high[f"tap{k}"] for k in range(5)] == [False, False, False, False, True]
+    assert [high[f"track{k}"] for k in range(5)] == [False, False, False, False, True]
+    assert not high["offset_en"] and not high["div_hold"] and not high["preset_en"]
+
+
+def test_the_core_ports_of_the_deck_follow_pll_core():
+    core = (ROOT / "circuits/pll_core.sp").read_text()
+    ports = pll.subckt_ports(core, "pll_core")
+    line = next(line for line in power.deck(9, 0.3, "power.txt", 5e-12).splitlines() if line.startswith("Xcore"))
+    assert len(line.split()) == len(ports) + 2
+    assert line.split()[1:-1][ports.index("preset_en")] == "preset_en"
+    assert line.split()[1:-1][ports.index("watch")] == "watch"

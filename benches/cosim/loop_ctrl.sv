@@ -2,13 +2,17 @@
 
 `timescale 1ps / 1ps
 
+// The co-simulation stalls at the first time step on a port wider than 32 bits, so the preset
+// path outputs have a port of their own.
 module loop_ctrl (
-    input  logic [5:0]  in,
-    output logic [29:0] out
+    input  logic [6:0]  in,
+    output logic [29:0] out,
+    output logic [12:0] path
 );
 
   // inputs from the analog side, clocks and monitor results through kit inverters
-  logic rst_pin, load_clock, clk_fb_pin, clk_ref_pin, vctrl_high, vctrl_low;
+  logic follow, rst_pin, load_clock, clk_fb_pin, clk_ref_pin, vctrl_high, vctrl_low;
+  assign follow      = ~in[6];
   assign rst_pin     = in[5];
   assign load_clock  = in[4];
   assign clk_fb_pin  = ~in[3];
@@ -115,6 +119,8 @@ module loop_ctrl (
   logic        mc, int_mode, start_n, preset, pfd_en, gate_en, sample;
   logic [5:0]  offset;
   logic        locked, cal_fail, lor, lol;
+  logic [4:0]  tap, track;
+  logic        offset_en, div_hold, preset_en;
 
   annex_tile_ctrl ctrl (
       .clk_ref, .clk_fb, .rst_n,
@@ -122,7 +128,8 @@ module loop_ctrl (
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
       .band, .segment, .nsel, .mc, .offset, .int_mode, .start_n, .preset, .pfd_en, .gate_en,
       .locked, .cal_fail, .lor, .lol,
-      .vctrl_high, .vctrl_low, .sample);
+      .vctrl_high, .vctrl_low, .sample,
+      .tap, .track, .follow, .offset_en, .div_hold, .preset_en);
 
   // table entry of the running channel
   // The direct start leaves the band table empty, and a calibration would cost about 30 us of loop
@@ -152,6 +159,7 @@ module loop_ctrl (
       else if (ref_cycle == release_cycle + 1) release ctrl.direct_run;
     end
 
-  assign out = {segment, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en, sample};
+  assign out  = {segment, nsel, mc, offset, int_mode, start_n, preset, pfd_en, gate_en, sample};
+  assign path = {tap, track, offset_en, div_hold, preset_en};
 
 endmodule
