@@ -179,7 +179,8 @@ def sweep_curves(corner, bands, known, name, estimate_hz=None):
 
 
 def switch_resistance(corner, name):
-    """On-resistance of the filter's preset switch on C1, from vctrl at either tap to vpreset"""
+    """On-resistance of the filter's preset switches on C1 and on C2, each the larger from either
+    tap to vpreset"""
     vdd = corner.vdd
     vp = drift.VPRESET_FRACTION * vdd
     taps = [drift.HIGH_FRACTION * vdd, drift.LOW_FRACTION * vdd]
@@ -193,18 +194,21 @@ def switch_resistance(corner, name):
               ".control"]
     for index, tap in enumerate(taps):
         lines += [f"alter vtap dc = {tap:.5f}", f"alter vzero dc = {tap:.5f}", "op",
-                  f"let current{index} = i(vtap)", f"echo switch_current{index} = $&current{index}"]
+                  f"let current{index} = i(vtap)", f"echo switch_current{index} = $&current{index}",
+                  f"let second{index} = i(vzero)", f"echo second_current{index} = $&second{index}"]
     lines += [".endc", ".end"]
     log = ngrun.run("\n".join(lines), corner, name)
-    found = ngrun.measures(log, ["switch_current0", "switch_current1"])
-    resistances = []
-    for index, tap in enumerate(taps):
-        current = found[f"switch_current{index}"]
-        # i(vtap) is the current into the source's positive node, so vctrl above vpreset draws it negative
-        if current * (tap - vp) >= 0:
-            raise DriftError(f"preset switch current {current:.3e} A has the wrong sign at {tap:.3f} V")
-        resistances.append(abs((tap - vp) / current))
-    return max(resistances)
+    names = [f"{kind}_current{index}" for kind in ("switch", "second") for index in range(2)]
+    found = ngrun.measures(log, names)
+    resistances = {}
+    for kind in ("switch", "second"):
+        for index, tap in enumerate(taps):
+            current = found[f"{kind}_current{index}"]
+            # i(vtap) is the current into the source's positive node, so vctrl above vpreset draws it negative
+            if current * (tap - vp) >= 0:
+                raise DriftError(f"preset switch current {current:.3e} A has the wrong sign at {tap:.3f} V")
+            resistances[kind] = max(resistances.get(kind, 0.0), abs((tap - vp) / current))
+    return resistances["switch"], resistances["second"]
 
 
 def effective_resistance(t, v, capacitance, start=0.0):
@@ -404,12 +408,15 @@ def main():
         say(BENCH, f"curves of bands {bands} at {vdd} V, {temp:g} C")
         end_curves, seconds = sweep_curves(end, bands, {}, "ring_end", estimate)
         cpu += seconds
-        r_switch = switch_resistance(end, "preset_switch")
+        # The model takes one switch resistance for both capacitors. The C2 switch carries nearly all
+        # of the preset's charge, and the C1 switch is scaled to keep the same time constant.
+        r_first, r_switch = switch_resistance(end, "preset_switch")
         cpu += ngrun.last_cpu_seconds
         r_source, sides = buffer_resistance(end, "preset_buffer")
         cpu += ngrun.last_cpu_seconds
         preset = {"r_switch_ohm": r_switch, "r_source_ohm": r_source}
-        say(BENCH, f"preset switch {r_switch / 1e3:.2f} kohm, buffer {sides[0]:.0f} ohm from the upper tap and "
+        say(BENCH, f"preset switches {r_first:.0f} ohm on C1 and {r_switch:.0f} ohm on C2, buffer {sides[0]:.0f} ohm "
+                   f"from the upper tap and "
                    f"{sides[1]:.0f} ohm from the lower, from enable to 1/e of the step into "
                    f"{BUFFER_LOAD_F * 1e12:.2f} pF, at {vdd} V, {temp:g} C")
 
