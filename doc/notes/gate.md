@@ -130,3 +130,7 @@ The start is the same as before. The first reference edge still comes two cycles
 ## Start from the bias's rest point, not kept
 
 Each deck was also started from the rest point of the bias and pump, set by .ic from the node voltages of a run of those two blocks alone, to bring the first reference edge to about 12 ns. The bias collapsed within 1 ns, also in a deck of the two blocks alone, because ngspice takes no initial condition on the transistor model's internal nodes. They start at zero, the beta multiplier leaves its operating point, and it needs its start-up kick again (about 10 ns, then 15 ns to settle). The decks therefore keep the bias start.
+
+## Preset through the monitor's buffer
+
+The filter is now preset through the window monitor's buffer, whose enable, preset_en, the logic raises and drops half a reference cycle after preset. The fractional deck's return and the drift deck check that preset_en makes exactly the edges of preset, each 0 to 0.75 of a reference cycle later, and a miss counts in missed_events. The fractional deck's preset is judged against the ladder's code 16, 26/56 of the corner's supply, because vpreset is no longer a node of the core. The bench also prints vctrl's distance from the buffer's output, vtap, when the preset ends.

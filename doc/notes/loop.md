@@ -260,3 +260,13 @@ The first tt attempt, still at 1e-15 C and with a stop every few reference cycle
 
 In the first clean-clone CI run of the merged design (be39b1e) the transistor run stopped at tt and ss with 20 oscillator cycles in its integer period, while the divider's own periods held 6, 5, 5 and 5 cycles. The count was taken between reference edges. At tt a ring edge lay 7 ps before the first integer reference edge and 17 ps after the second, since the loop was still pulling in the 50 ps start error, so one cycle fell outside the window. The count is now taken between the integer feedback edges, which trail the ring edges that made them by the divider's fixed delay, and a known-answer test holds that case. The same waveforms then give 21 at tt and ss.
 
+
+## Preset path in the core
+
+pll_core carries the window monitor's tap codes, tracking comparator and buffer, the pump's offset enable and the dividers' hold and watch output. The logic's tap, track, offset_en, div_hold and preset_en reach the blocks through kit inverters with 2 fF of wiring, as its other outputs do, and follow comes back through a kit inverter like vctrl_high and vctrl_low. The monitor's buffer output, vtap, drives the filter's preset switches in place of the ladder's vpreset, and watch leaves the core as a port with 2 fF of wiring scaled by the wire-load factor, as div_out has. The logic holds the new outputs so that the loop runs as before (the control logic notes give the values), so every preset, the drift preset included, now goes through the buffer to the ladder's code 16.
+
+The settling run's parser matches the ring and divider stand-in's ports to the ring's and the divider's by name, from the three .subckt lines, so the stand-in can list hold and watch wherever it likes. It stops when a port of the two blocks other than the divider's clock has no place on the stand-in, because that node of pll_core would be left undriven. The divider's devices on hold load the hold line in the stand-in, as those on nsel and mc do.
+
+### Co-simulated port wider than 32 bits
+
+With the 13 new output bits added to the wrapper's one output vector, 43 bits wide, ngspice ran for five minutes without finishing 3 ns of a deck whose core held only capacitors, while the same deck with the former 30-bit vector and logic ran the 3 ns in 1.3 s. The Icarus co-simulation stalls on a port wider than 32 bits. The wrapper now gives the preset path a 13-bit port of its own beside the 30-bit one, and the deck ran the same 3 ns in 1.8 s with tap4, track4 and offset_en high and div_hold and preset_en low, as the logic holds them.
