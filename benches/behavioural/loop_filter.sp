@@ -1,13 +1,13 @@
 * Loop filter stand-in
 
-.subckt loop_filter vctrl frac preset vpreset vdd vss
+.subckt loop_filter vctrl frac preset vtap vdd vss
 C1 vctrl vss {0.26p*cscale}
 R1 vctrl nz {21.6k*rscale}
 C2 nz vss {8.5p*cscale}
 R2 vctrl nq {7.2k*rscale}
 Squarter nq nz ramp vss hold_model
-Spreset1 vctrl vpreset preset vss switch_model
-Spreset2 nz vpreset preset vss switch_model
+Spreset1 vctrl vtap preset vss switch_model
+Spreset2 nz vtap preset vss switch_model
 
 * switch hold after frac falls
 * A high frac charges the ramp at once. After frac falls the ramp decays through Rh, and the quarter
