@@ -537,10 +537,10 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
               "Xmon monitor_in sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
               "Cw_icp icp_ref 0 2f", "Cw_vpreset vpreset 0 2f",
               "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f",
-              "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
+              "Xpump up upb dn dnb frac frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
               f"Vctrl vctrl 0 dc {WINDOW_MIDDLE} ac 1",
               "Hsense sense 0 Vctrl 1",
-              "Xfilter fvctrl ffrac preset vpreset vdd 0 loop_filter",
+              "Xfilter fvctrl ffrac preset ftap vdd 0 loop_filter", "Cw_ftap ftap 0 2f",
               f"Vfilter fvctrl 0 dc {WINDOW_MIDDLE} ac 1",
               f"Vzero xfilter.nz 0 dc {WINDOW_MIDDLE} ac 0"]
 
@@ -728,7 +728,7 @@ def characterise_delays(corner, vctrl, band, ratio, name="delays"):
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb enable up upb dn dnb vdd 0 pfd",
               "Xbias en icp_ref vdd 0 constant_gm_bias",
-              "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
+              "Xpump up upb dn dnb frac frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
               f"Vctrl vctrl 0 {vctrl}",
               "Cw1 pfd_ref 0 2f", "Cw2 pfd_fb 0 2f", "Cw3 up 0 2f", "Cw4 upb 0 2f", "Cw5 dn 0 2f",
               "Cw6 dnb 0 2f", "Cw7 icp_ref 0 2f",

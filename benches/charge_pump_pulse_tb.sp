@@ -28,8 +28,8 @@ Xdnb 0 vdd dnb_in dnb INVx1_ASAP7_75t_R
 Xfrac 0 vdd frac_in frac INVx1_ASAP7_75t_R
 Xoffset 0 vdd offset_in offset INVx1_ASAP7_75t_R
 
-* pump under test, offset code 0
-Xpump up upb dn dnb frac offset offset offset offset offset offset icp_ref vctrl vdd 0 charge_pump
+* pump under test, offset code 0, offset_en on frac
+Xpump up upb dn dnb frac frac offset offset offset offset offset offset icp_ref vctrl vdd 0 charge_pump
 
 * top-level wiring
 Cup up 0 2f

@@ -34,7 +34,8 @@ Xo1 0 vdd o1_in o1 INVx1_ASAP7_75t_R
 Xo0 0 vdd o0_in o0 INVx1_ASAP7_75t_R
 
 * pump under test
-Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump
+* offset_en follows frac
+Xpump up upb dn dnb frac frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump
 
 * top-level wiring
 Cup up 0 2f

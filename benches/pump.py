@@ -134,7 +134,7 @@ def offset_deck(cases, window=LOCK_WINDOW, step=SWEEP_STEP):
              "Cw_icp_ref icp_ref 0 2f",
              f"Vctrl vctrl 0 {LOCK_POINT}"]
     lines += ngrun.driven_inputs(levels)
-    lines += ["Xpump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd 0 charge_pump",
+    lines += ["Xpump up upb dn dnb frac frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd 0 charge_pump",
               ".control", "set wr_singlescale"]
 
     # sweep vctrl once for each case
@@ -205,7 +205,7 @@ def recovery_deck(hold=RECOVERY_HOLD):
              "Xfrac_drive 0 vdd frac_in frac INVx1_ASAP7_75t_R",
              "Cw_frac frac 0 2f"]
     lines += ngrun.driven_inputs({"up": "1", "upb": "0", "dn": "1", "dnb": "0", "low": "0"})
-    lines += ["Xpump up upb dn dnb frac low low low low low low icp_ref vctrl vdd 0 charge_pump",
+    lines += ["Xpump up upb dn dnb frac frac low low low low low low icp_ref vctrl vdd 0 charge_pump",
               ".control", "set wr_singlescale"]
 
     # The output switches' own channel currents split the up and down currents, which share vctrl.
@@ -381,7 +381,8 @@ def charge_window(fractional=False, full_period=False):
     return CHARGE_WINDOW if fractional or full_period else SEED_WINDOW
 
 
-def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0], fractional=False):
+def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTINGS[0], fractional=False,
+                vtap_level=None):
     # fb follows ref by one skew through each group
     ref, groups, compared = edge_times(len(skews), fractional, full_period)
     fb = [edge + skews[group] for edge, group in zip(ref, groups)]
@@ -397,7 +398,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
              "Cw_icp_ref icp_ref 0 2f",
              "Cw_vpreset vpreset 0 2f"]
 
-    # preset level from the window monitor, its sample held low
+    # window monitor on vctrl, its sample held low
     lines += ["Vsample_in sample_in 0 {vdd}",
               "Xsample 0 vdd sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
               "Xmon vctrl sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
@@ -418,22 +419,26 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
     lines += ngrun.driven_inputs({"int_mode": "0" if fractional else "1", "low": "0"})
 
     # detector path, pump and filter
-    # Vcharge and Vleak are ammeters for the pump's charge and for the preset switches' leakage into the filter.
+    # Vcharge is an ammeter for the pump's charge. With preset low the buffer is off and vtap floats on
+    # its wiring, and Vtap_in takes any current that reaches the filter through vtap.
     lines += ["Xmode ref fb int_mode start_n pfd_ref pfd_fb vdd 0 mode_divider",
               "Xpfd pfd_ref pfd_fb pfd_en up upb dn dnb vdd 0 pfd",
               "Xfrac 0 vdd int_mode frac INVx1_ASAP7_75t_R",
-              "Xpump up upb dn dnb frac low low low low low low icp_ref vpump vdd 0 charge_pump",
+              "Xpump up upb dn dnb frac frac low low low low low low icp_ref vpump vdd 0 charge_pump",
               "Vcharge vpump vctrl 0",
-              "Vleak vpreset filter_preset 0",
-              "Xfilter vctrl frac low filter_preset vdd 0 loop_filter"]
-    for net in ("pfd_ref", "pfd_fb", "up", "upb", "dn", "dnb", "frac", "vctrl"):
+              "Vtap_in vtap filter_vtap 0",
+              "Xfilter vctrl frac low filter_vtap vdd 0 loop_filter"]
+    for net in ("pfd_ref", "pfd_fb", "up", "upb", "dn", "dnb", "frac", "vctrl", "vtap"):
         lines.append(f"Cw_{net} {net} 0 2f")
-    lines.append(f".ic v(vctrl)={lock_point} v(xfilter.nz)={lock_point}")
+    # vtap starts where the filter alone leaves it, because at ff the fractional deck found no
+    # operating point with vtap floating. It floats from then on.
+    vtap_level = lock_point if vtap_level is None else vtap_level
+    lines.append(f".ic v(vctrl)={lock_point} v(xfilter.nz)={lock_point} v(vtap)={vtap_level:.6g}")
 
     # The 5 ps step limit and chgtol of 0.1 aC hold each comparison's charge to about 0.1 ps of skew.
     lines.append(f".tran 1p {stop:.6e} 0 5p")
     lines.append(f".meas tran i_charge find i(vcharge) at={LEAK_SAMPLE:.4e}")
-    lines.append(f".meas tran i_leak find i(vleak) at={LEAK_SAMPLE:.4e}")
+    lines.append(f".meas tran i_leak_tap avg i(vtap_in) from=0 to={stop:.6e}")
     for index, edge in enumerate(compared):
         start, end = edge + window[0], edge + window[1]
         lines.append(f".meas tran q{index} integ i(vcharge) from={start:.6e} to={end:.6e}")
@@ -442,6 +447,35 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
                   "wrdata static_wave.txt v(vctrl)", ".endc"]
     lines.append(".end")
     return "\n".join(lines)
+
+
+LEAK_MEASURES = ("i_leak_c1", "i_leak_c2", "i_leak_tap")
+
+
+def leak_deck(lock_point=LOCK_POINT, setting=SETTINGS[0], fractional=False):
+    """The filter alone with preset low, vtap floating and both capacitor nodes held at the lock point"""
+    lines = ["Filter leakage with preset low",
+             f".options reltol={setting[0]} rshunt={setting[1]}",
+             "Vdd vdd 0 {vdd}"]
+    lines += ngrun.driven_inputs({"frac": "1" if fractional else "0", "low": "0"})
+    lines += ["Xfilter vctrl frac low vtap vdd 0 loop_filter",
+              "Cw_vtap vtap 0 2f",
+              f"Vc1 vctrl 0 {lock_point}",
+              f"Vc2 xfilter.nz 0 {lock_point}",
+              ".control", "op",
+              "let leak_c1 = i(vc1)", "let leak_c2 = i(vc2)", "let rest = v(vtap)",
+              "echo i_leak_c1 = $&leak_c1", "echo i_leak_c2 = $&leak_c2", "echo vtap_rest = $&rest",
+              ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def filter_leakage(found):
+    """Current into the filter's capacitor nodes with preset low: the filter's own leakage into
+    both nodes and whatever reaches the filter through vtap"""
+    values = [found.get(name) for name in LEAK_MEASURES]
+    if any(value is None or not math.isfinite(value) for value in values):
+        raise ValueError("a leakage measure is missing or not finite")
+    return float(sum(values))
 
 
 def period_charges(window_charges, charge_current, leak_current, ring_current, period=T_REF_INTEGER,
@@ -487,9 +521,16 @@ def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=Fal
     # finds one (10 Gohm moves the nominal static error by 0.04 ps at tt). The nominal deck and
     # most seeds at ff need reltol 1e-3, which moves the nominal error at tt by 0.002 ps but
     # gives a charge slope 14 % low.
+    # The filter's own leakage and vtap's resting level come from an operating point of the same
+    # netlist, so a seed's filter carries its own mismatch, at the setting of the transient. A second
+    # filter in the transient deck stopped the nominal operating point at ff.
     for setting in settings:
         try:
-            deck = static_deck(skews, full_period=full_period, setting=setting, fractional=fractional)
+            log = ngrun.run(leak_deck(setting=setting, fractional=fractional), corner, f"{name}_leak",
+                            netlist=netlist)
+            leak = ngrun.measures(log, ["i_leak_c1", "i_leak_c2", "vtap_rest"])
+            deck = static_deck(skews, full_period=full_period, setting=setting, fractional=fractional,
+                               vtap_level=leak["vtap_rest"])
             log = ngrun.run(deck, corner, name, netlist=netlist)
             break
         except SimError as error:
@@ -497,7 +538,9 @@ def run_static(corner, name, netlist, ring_current, skews=SKEWS, full_period=Fal
                 raise
             say(BENCH, f"{name}: no operating point with reltol {setting[0]} and {setting[1]} ohm "
                        "on every node, trying the next setting")
-    found = ngrun.measures(log, ["i_charge", "i_leak"] + [f"q{index}" for index in range(len(skews))])
+    found = ngrun.measures(log, ["i_charge", "i_leak_tap"] + [f"q{index}" for index in range(len(skews))])
+    found.update(leak)
+    found["i_leak"] = filter_leakage(found)
     window = [found[f"q{index}"] for index in range(len(skews))]
     period = T_REF_FRACTIONAL if fractional else T_REF_INTEGER
     charges = period_charges(window, found["i_charge"], found["i_leak"], ring_current, period,
@@ -748,7 +791,8 @@ def main():
     charges = period_charges([found["q0"], found["q1"]], found["i_charge"], found["i_leak"], ring_current)
     idle = found["i_charge"] + found["i_leak"] - ring_current
     ripple = ripple_at_lock(SKEWS, charges, corner.workdir)
-    print_figures({"static_error_nominal_ps": skew * 1e12, "icp_int_ua": slope * 1e6,
+    print_figures({"preset_leak_na": found["i_leak"] * 1e9, "static_error_nominal_ps": skew * 1e12,
+                   "icp_int_ua": slope * 1e6,
                    "leakage_error_ps": -idle * T_REF_INTEGER / slope * 1e12,
                    "ripple_uv": ripple * 1e6, "spur_dbc": spur_dbc(kvco, ripple)})
     stage_done("nominal run")

@@ -1,6 +1,6 @@
 * Charge pump
 
-.subckt charge_pump up upb dn dnb frac offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd vss
+.subckt charge_pump up upb dn dnb frac offset_en offset5 offset4 offset3 offset2 offset1 offset0 icp_ref vctrl vdd vss
 * reference diode
 * 50 fins put I_ref at 0.2 uA a fin, the density of the pushing offset cells.
 Nref1 icp_ref icp_ref ref_mid vss nmos_lvt l=40n nfin=50
@@ -133,19 +133,23 @@ Nsink4a sink4 bias_n sink4_mid vss nmos_slvt l=120n nfin=16
 Nsink4b sink4_mid bias_n vss vss nmos_slvt l=120n nfin=16
 Nsink4s sink_sum offset4 sink4 vss nmos_slvt l=20n nfin=4
 
+* offset enable inverter
+Noffset_en_n offset_en_n offset_en vss vss nmos_lvt l=20n nfin=2
+Noffset_en_p offset_en_n offset_en vdd vdd pmos_lvt l=20n nfin=2
+
 * sink enable
-* The pull switch opens in integer mode whatever the code, and its inner node is then tied to the dump node.
+* The pull switch opens while offset_en is low whatever the code, and its inner node is then tied to the dump node.
 * With only the inner switch open, a sinking code left 1 nA flowing out of vctrl at 105 C.
 Noffset5_n offset5_n offset5 vss vss nmos_lvt l=20n nfin=1
 Noffset5_p offset5_n offset5 vdd vdd pmos_lvt l=20n nfin=1
 Nsink_gate_n1 sink_gate offset5_n vss vss nmos_lvt l=20n nfin=1
-Nsink_gate_n2 sink_gate frac_n vss vss nmos_lvt l=20n nfin=1
+Nsink_gate_n2 sink_gate offset_en_n vss vss nmos_lvt l=20n nfin=1
 Nsink_gate_p1 sink_gate_mid offset5_n vdd vdd pmos_lvt l=20n nfin=2
-Nsink_gate_p2 sink_gate frac_n sink_gate_mid vdd pmos_lvt l=20n nfin=2
-Nsink_on sink_on frac sink_sum vss nmos_rvt l=20n nfin=8
+Nsink_gate_p2 sink_gate offset_en_n sink_gate_mid vdd pmos_lvt l=20n nfin=2
+Nsink_on sink_on offset_en sink_sum vss nmos_rvt l=20n nfin=8
 Nsink_pull vctrl sink_gate sink_on vss nmos_rvt l=20n nfin=8
-Nsink_tie_n sink_on frac_n dump vss nmos_lvt l=20n nfin=1
-Nsink_tie_p sink_on frac dump vdd pmos_lvt l=20n nfin=1
+Nsink_tie_n sink_on offset_en_n dump vss nmos_lvt l=20n nfin=1
+Nsink_tie_p sink_on offset_en dump vdd pmos_lvt l=20n nfin=1
 
 * pushing offset cells, I_ref/50 a fin
 * Each cell copies the reference stack. rvt switches keep the leakage of unused cells low at 105 C.
@@ -168,7 +172,7 @@ Ncell4s offset_sum offset4 cell4 vss nmos_rvt l=20n nfin=8
 * push mirror
 * The mirror is built like the up source (lvt, 120 nm, about 0.5 uA a fin), so the pushed current falls with vctrl as the fractional current does.
 * Its 12:4 ratio gives a push step near 1/1234 of the fractional current, fine enough that the k = 3 codes round to within 0.5 ps.
-Noffset_on offset_on frac offset_sum vss nmos_rvt l=20n nfin=8
+Noffset_on offset_on offset_en offset_sum vss nmos_rvt l=20n nfin=8
 * The select switch's source sits at the mirror gate, near 0.32 V, so it has little gate drive. It has 8 fins
 * because 2 fins left the cell stacks under 50 mV and the pushed current 20 % low at ss and 0 C.
 Noffset_push push_gate offset5 offset_on vdd pmos_lvt l=20n nfin=8
@@ -177,13 +181,13 @@ Npush_diode2 push_mid push_gate vdd vdd pmos_lvt l=120n nfin=12
 Npush_out1 push_drain push_gate push_out_mid vdd pmos_lvt l=120n nfin=4
 Npush_out2 push_out_mid push_gate vdd vdd pmos_lvt l=120n nfin=4
 * rvt series switch
-* It opens in integer mode and holds the mirror's leakage into vctrl low at 105 C. One fin at 40 nm drops about as much as the up switch,
+* It opens while offset_en is low and holds the mirror's leakage into vctrl low at 105 C. One fin at 40 nm drops about as much as the up switch,
 * which keeps the pushed current in step with the fractional current near the top of the window at ss.
-Npush_switch vctrl frac_n push_drain vdd pmos_rvt l=40n nfin=1
-* tie the push drain in integer mode
+Npush_switch vctrl offset_en_n push_drain vdd pmos_rvt l=40n nfin=1
+* tie the push drain while offset_en is low
 * The open push switch sees no voltage when its drain sits on the dump node, which stops 0.16 nA of leakage into vctrl at 105 C.
-Npush_tie_n push_drain frac_n dump vss nmos_lvt l=20n nfin=1
-Npush_tie_p push_drain frac dump vdd pmos_lvt l=20n nfin=1
+Npush_tie_n push_drain offset_en_n dump vss nmos_lvt l=20n nfin=1
+Npush_tie_p push_drain offset_en dump vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw1 ref_mid vss 0.15f
@@ -251,4 +255,5 @@ Cw62 up_park vss 0.15f
 Cw63 down_park vss 0.15f
 Cw64 rep_up_park vss 0.15f
 Cw65 rep_down_park vss 0.15f
+Cw66 offset_en_n vss 0.15f
 .ends

@@ -280,3 +280,45 @@ def test_period_charge_of_a_seed_window():
     assert pump.charge_window() == pump.SEED_WINDOW
     assert pump.charge_window(full_period=True) == pump.CHARGE_WINDOW
     assert pump.charge_window(fractional=True) == pump.CHARGE_WINDOW
+
+
+def test_filter_leakage_of_known_currents():
+    found = {"i_leak_c1": 2e-12, "i_leak_c2": -5e-12, "i_leak_tap": 4e-9, "q0": 1e-16}
+    assert pump.filter_leakage(found) == pytest.approx(4e-9 - 3e-12)
+    # the leakage flows all period
+    charges = pump.period_charges([-10e-9 * 8e-9, 0.0], 0.0, 10e-9, 0.0, window=(0.0, 8e-9))
+    assert charges[0] == pytest.approx(0, abs=1e-24)
+    assert charges[1] == pytest.approx(10e-9 * 8e-9)
+
+
+def test_filter_leakage_rejects_a_missing_measure():
+    with pytest.raises(ValueError):
+        pump.filter_leakage({"i_leak_c1": 2e-12, "i_leak_c2": -5e-12})
+    with pytest.raises(ValueError):
+        pump.filter_leakage({"i_leak_c1": 2e-12, "i_leak_c2": math.nan, "i_leak_tap": 0.0})
+
+
+def test_static_deck_leaves_vtap_floating():
+    deck = pump.static_deck(pump.SKEWS)
+    assert "Xfilter vctrl frac low filter_vtap vdd 0 loop_filter" in deck
+    assert "Vtap_in vtap filter_vtap 0" in deck
+    # nothing but the ammeter and the wiring may hold vtap
+    assert [line.split()[0] for line in deck.splitlines() if " vtap " in f" {line} "] == ["Vtap_in", "Cw_vtap"]
+    assert ".ic v(vctrl)=0.325 v(xfilter.nz)=0.325 v(vtap)=0.325" in deck
+    assert ".ic v(vctrl)=0.325 v(xfilter.nz)=0.325 v(vtap)=0.21" in pump.static_deck(pump.SKEWS, vtap_level=0.21)
+    assert ".meas tran i_leak_tap avg i(vtap_in) from=0 to=3.800000e-09" in deck
+    held = pump.leak_deck()
+    assert "Xfilter vctrl frac low vtap vdd 0 loop_filter" in held
+    assert "Vc1 vctrl 0 0.325" in held and "Vc2 xfilter.nz 0 0.325" in held
+    assert "Vfrac_in frac_in 0 {vdd*(1-0)}" in held
+    assert "Vfrac_in frac_in 0 {vdd*(1-1)}" in pump.leak_deck(fractional=True)
+
+
+def test_every_deck_drives_offset_en_with_frac():
+    cases = pump.offset_cases({(5, 1): 30, (5, 3): -26})
+    decks = [pump.offset_deck(cases), pump.recovery_deck(), pump.static_deck(pump.SKEWS),
+             pump.static_deck(pump.SKEWS, fractional=True)]
+    for deck in decks:
+        pumps = [line for line in deck.splitlines() if line.endswith(" charge_pump")]
+        assert len(pumps) == 1
+        assert pumps[0].split()[5:7] == ["frac", "frac"]
