@@ -1,7 +1,7 @@
 Charge pump static currents
 
 .options method=trap
-.param up_on=0 dn_on=0 frac_on=0 sign_out=0 code=0
+.param up_on=0 dn_on=0 frac_on=0 enable_on=0 sign_out=0 code=0
 .param iref={0.432*(vdd/0.7)/(43.2e3*rscale)}
 
 * supply and reference
@@ -15,6 +15,7 @@ Vupb_in upb_in 0 {vdd*up_on}
 Vdn_in dn_in 0 {vdd*(1-dn_on)}
 Vdnb_in dnb_in 0 {vdd*dn_on}
 Vfrac_in frac_in 0 {vdd*(1-frac_on)}
+Ven_in en_in 0 {vdd*(1-enable_on)}
 Vo5_in o5_in 0 {vdd*(1-sign_out)}
 Vo4_in o4_in 0 {vdd*(1-floor(code/16))}
 Vo3_in o3_in 0 {vdd*(1-(floor(code/8)-2*floor(code/16)))}
@@ -26,6 +27,7 @@ Xupb 0 vdd upb_in upb INVx1_ASAP7_75t_R
 Xdn 0 vdd dn_in dn INVx1_ASAP7_75t_R
 Xdnb 0 vdd dnb_in dnb INVx1_ASAP7_75t_R
 Xfrac 0 vdd frac_in frac INVx1_ASAP7_75t_R
+Xen 0 vdd en_in offset_en INVx1_ASAP7_75t_R
 Xo5 0 vdd o5_in o5 INVx1_ASAP7_75t_R
 Xo4 0 vdd o4_in o4 INVx1_ASAP7_75t_R
 Xo3 0 vdd o3_in o3 INVx1_ASAP7_75t_R
@@ -34,8 +36,8 @@ Xo1 0 vdd o1_in o1 INVx1_ASAP7_75t_R
 Xo0 0 vdd o0_in o0 INVx1_ASAP7_75t_R
 
 * pump under test
-* offset_en follows frac
-Xpump up upb dn dnb frac frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump
+* offset_en follows frac except in the last cases
+Xpump up upb dn dnb frac offset_en o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump
 
 * top-level wiring
 Cup up 0 2f
@@ -43,6 +45,7 @@ Cupb upb 0 2f
 Cdn dn 0 2f
 Cdnb dnb 0 2f
 Cfrac frac 0 2f
+Cen offset_en 0 2f
 Co5 o5 0 2f
 Co4 o4 0 2f
 Co3 o3 0 2f
@@ -80,6 +83,7 @@ print mismatch_int_pct
 
 echo "charge_pump: fractional mode, up"
 alterparam frac_on=1
+alterparam enable_on=1
 alterparam dn_on=0
 alterparam up_on=1
 reset
@@ -132,6 +136,7 @@ meas dc ioff_frac0_ua find ioff at=0.325
 
 echo "charge_pump: integer mode, code 0 and code 29"
 alterparam frac_on=0
+alterparam enable_on=0
 reset
 dc Vctrl 0.14 0.52 0.005
 let ioff = i(vctrl)*1e6
@@ -152,6 +157,32 @@ meas dc ileak_int_sink30_014_na find ileak at=0.14
 meas dc ileak_int_sink30_na find ileak at=0.325
 meas dc ileak_int_sink30_052_na find ileak at=0.52
 
+echo "charge_pump: integer mode with offset_en high, code +29 drawn out and -29 pushed in"
+alterparam enable_on=1
+alterparam code=29
+reset
+dc Vctrl 0.14 0.52 0.005
+let ioff = -i(vctrl)*1e6
+meas dc ioff_hold_out29_ua find ioff at=0.325
+alterparam sign_out=0
+reset
+dc Vctrl 0.14 0.52 0.005
+let ioff = i(vctrl)*1e6
+meas dc ioff_hold_in29_ua find ioff at=0.325
+
+echo "charge_pump: fractional mode with offset_en low, sinking code 30, no up or down"
+alterparam enable_on=0
+alterparam frac_on=1
+alterparam code=30
+alterparam sign_out=1
+reset
+dc Vctrl 0.14 0.52 0.005
+let ileak = i(vctrl)*1e9
+meas dc ileak_frac_off30_014_na find ileak at=0.14
+meas dc ileak_frac_off30_na find ileak at=0.325
+meas dc ileak_frac_off30_052_na find ileak at=0.52
+alterparam frac_on=0
+
 echo "charge_pump: supply current at rest, reference and drivers included"
 alterparam code=0
 alterparam sign_out=0
@@ -160,6 +191,7 @@ op
 let supply_int_ua = -i(vdd)*1e6
 print supply_int_ua
 alterparam frac_on=1
+alterparam enable_on=1
 reset
 op
 let supply_frac_ua = -i(vdd)*1e6

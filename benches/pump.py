@@ -450,6 +450,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
 
 
 LEAK_MEASURES = ("i_leak_c1", "i_leak_c2", "i_leak_tap")
+LEAK_LIMIT = 1e-6
 
 
 def leak_deck(lock_point=LOCK_POINT, setting=SETTINGS[0], fractional=False):
@@ -462,8 +463,12 @@ def leak_deck(lock_point=LOCK_POINT, setting=SETTINGS[0], fractional=False):
               "Cw_vtap vtap 0 2f",
               f"Vc1 vctrl 0 {lock_point}",
               f"Vc2 xfilter.nz 0 {lock_point}",
-              ".control", "op",
-              "let leak_c1 = i(vc1)", "let leak_c2 = i(vc2)", "let rest = v(vtap)",
+              ".control",
+              # Read the currents 20 ps into a transient. With 10 Gohm on every node the operating
+              # point of one seed at ss gave vc1 -0.67 mA, while its first transient steps gave -0.21 nA.
+              "tran 1p 20p",
+              "let last = length(time) - 1",
+              "let leak_c1 = i(vc1)[last]", "let leak_c2 = i(vc2)[last]", "let rest = v(vtap)[last]",
               "echo i_leak_c1 = $&leak_c1", "echo i_leak_c2 = $&leak_c2", "echo vtap_rest = $&rest",
               ".endc", ".end"]
     return "\n".join(lines)
@@ -475,6 +480,9 @@ def filter_leakage(found):
     values = [found.get(name) for name in LEAK_MEASURES]
     if any(value is None or not math.isfinite(value) for value in values):
         raise ValueError("a leakage measure is missing or not finite")
+    # Microamperes would be a failed solution, not a leakage.
+    if any(abs(value) > LEAK_LIMIT for value in values):
+        raise ValueError(f"a leakage measure of {max(map(abs, values)):.3e} A is beyond {LEAK_LIMIT:g} A")
     return float(sum(values))
 
 

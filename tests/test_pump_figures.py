@@ -296,6 +296,9 @@ def test_filter_leakage_rejects_a_missing_measure():
         pump.filter_leakage({"i_leak_c1": 2e-12, "i_leak_c2": -5e-12})
     with pytest.raises(ValueError):
         pump.filter_leakage({"i_leak_c1": 2e-12, "i_leak_c2": math.nan, "i_leak_tap": 0.0})
+    # one seed's operating point once gave -0.67 mA
+    with pytest.raises(ValueError):
+        pump.filter_leakage({"i_leak_c1": -6.7e-4, "i_leak_c2": -3.5e-10, "i_leak_tap": 0.0})
 
 
 def test_static_deck_leaves_vtap_floating():
