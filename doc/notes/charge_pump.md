@@ -18,14 +18,14 @@ The parked segments draw their current in integer mode as well, so the pump's su
 
 In fractional mode the pump adds a steady offset current, coded on offset5 to offset0, that puts the divider edge at which the accumulator returns to zero on the reference edge. The current needed is I_off = 4 Icp c / (4N+k), with c = 1.5, 1 and -0.5 for k = 1, 2 and 3. The zero-accumulator edge then misses the reference edge by (I_off / I_frac - c / (4N+k)) T_ref, with T_ref = 2 ns, so a 1 % error in the offset of the largest code moves the edge by 1.4 ps. The codes must therefore come from the measured ratio of the offset step to the fractional current, and that ratio must not move with vctrl or the corner.
 
-The offset has two separate five-bit DACs, and offset5 picks one. Both flow only while frac is high.
+The offset has two separate five-bit DACs, and offset5 picks one. Both flow only while offset_en is high. frac still sets the 4x current, but the offset has an enable of its own, because the logic holds the offset for 0.5 to 2 ns after int_mode rises, depending on k, and moves offset_en and the code only on reference edges. In the benches offset_en is driven with frac, so the offset figures below keep their meaning. While offset_en stays high in integer mode, code 29 draws 0.5, 0.9 and 0.3 % more current out of vctrl than in fractional mode at tt, ss and ff, and pushes the same current in (the pump's own deck, below).
 
 | Direction | offset5 | Cells | Step |
 |---|---|---|---|
 | Drawn out of vctrl (k = 1 and 2) | high | one-fin slices (1, 2, 4, 8, 16 fins) of the down sink's stack, gated by bias_n | about 1/419 of the fractional current |
 | Pushed into vctrl (k = 3) | low | copies of the reference stack at I_ref/50 a fin, through a 12:4 PMOS mirror built like the up source | about 1/1203 of the fractional current |
 
-The logic keeps the code through integer mode, so both DACs must stay shut there without leaking into vctrl. In integer mode the pull switch of the sinking DAC opens whatever offset5 says, because its gate is offset5 and frac together. The node between it and the enable switch, and the drain of the push switch, are then tied to the dump node by small transmission gates. Each open switch on vctrl therefore sees only the dump node's offset (under 0.5 mV), and with any code the pump's current into vctrl at rest is a few picoamperes at 0.325 V and under 0.2 nA from 0.14 to 0.52 V at every corner.
+The logic keeps the code through integer mode, so both DACs must stay shut while offset_en is low without leaking into vctrl. The pull switch of the sinking DAC then opens whatever offset5 says, because its gate is offset5 and offset_en together. The node between it and the enable switch, and the drain of the push switch, are then tied to the dump node by small transmission gates. Each open switch on vctrl therefore sees only the dump node's offset (under 0.5 mV), and with any code the pump's current into vctrl at rest is a few picoamperes at 0.325 V and under 0.2 nA from 0.14 to 0.52 V at every corner.
 
 The down sink has 420 fins in all, so a one-fin slice on bias_n is a 1/420 step of the fractional current at every vctrl, because the matching amplifier moves bias_n as the up source loses headroom. The push mirror uses the same device, length and current density as the up source, and its rvt series switch (one fin, 40 nm) drops about as much as the up switch, so the pushed current falls with vctrl as the fractional current does. The push step is finer than the sink step because the k = 3 codes need only a small current, while the sink step must still reach the largest code (ratio 21) within five bits.
 
@@ -35,7 +35,8 @@ The down sink has 420 fins in all, so a one-fin slice on bias_n is a 1/420 step 
 |---|---|---|
 | up, upb | in | up current to vctrl while up is high, full swing, complementary |
 | dn, dnb | in | down current from vctrl while dn is high, full swing, complementary |
-| frac | in | high for fractional mode (4x current, offset enabled) |
+| frac | in | high for fractional mode (4x current) |
+| offset_en | in | high while the offset current flows, in fractional mode and for a short hold after the switch |
 | offset5 | in | offset sign, high draws current out of vctrl |
 | offset4 ... offset0 | in | offset magnitude in steps of the table above |
 | icp_ref | in | I_ref sourced by the bias block, 10 uA nominal |
@@ -48,7 +49,7 @@ The logic's case table holds one code for every N and k. The codes are the neare
 
 ## Results
 
-These figures come from the transistor schematic in the pump bench on the present pump, run by `signoff sim signoff/annex_tile.toml pump --corner tt` at tt and by `python3 benches/pump.py --corner X` at ss and ff, one seed at a time. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
+These figures come from the transistor schematic in the pump bench on the present pump and filter (commit d443a25, with offset_en and the preset switches), run by `signoff sim signoff/annex_tile.toml pump --corner tt` at tt and by `python3 benches/pump.py --corner X` at ss and ff, one seed at a time, tt and ss side by side and ff after them, on a machine with a load average of 5 to 8. The bench holds the mode divider, the detector, the pump, the loop filter and the constant-gm bias, with kit inverters on every clock and control input. The offset figures come from DC sweeps of vctrl from 0.20 to 0.45 V in fractional mode. An edge error is the largest over that sweep, positive when the zero-accumulator edge is late. The offset codes of the table are these.
 
 | Ratio | N | k | Code | Direction | Current tt / ss / ff (uA) | Edge error tt / ss / ff (ps) |
 |---|---|---|---|---|---|---|
@@ -75,7 +76,7 @@ The measured step ratios and the worst edge error of each corner are these.
 | Pushing step of the table's codes (push_code_ratio) | 0.00082849 | 0.00083373 | 0.00082758 |
 | Worst zero-accumulator edge error (ps) (offset_edge_error_ps) | 1.72 | 2.28 | 1.70 |
 
-The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over a window around the compared edge, plus the pump's idle current over the rest of the period, the preset switches' leakage and the ring's input current. The nominal run holds whole 8 ns periods, for the ripple, and its windows run from 0.4 ns before to 1.6 ns after the compared edge. In the seed runs the windows run from 0.1 ns before to 0.6 ns after it, and the three uncompared reference edges of each period follow 0.1 ns after the window, 0.5 ns apart, so the compared edges are 2.2 ns apart and a seed's run is 3.8 ns long. vctrl starts at 0.325 V on both filter capacitors. The offset code is 0, which leaks no more than any other code in integer mode. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
+The static error is the skew of fb behind ref, at the mode divider's inputs, at which the net charge into the filter over an integer period is zero. The bench runs two integer periods with int_mode high and both divide-by-4 counters running, fb 8 ps early in the first and 8 ps late in the second, and draws a straight line through the two charges. Each charge is the integral of the pump current over a window around the compared edge, plus the pump's idle current over the rest of the period, the filter's leakage with preset low and the ring's input current. offset_en is driven with frac in every deck of the bench. In the static decks vtap floats on 2 fF of wiring, as the window monitor's buffer leaves it while it is off, and starts where the filter alone leaves it. The filter's leakage is the current that the filter draws from its two capacitor nodes, held at 0.325 V with vtap floating, 20 ps into a transient of the filter alone with the same netlist, seed and node shunt as the static deck (preset_leak_na for the nominal run), plus the mean current into the filter through an ammeter on vtap over the static run. The node shunts of the seed runs (10 Gohm) add about 0.45 nA to it at ss, and they draw the same current from the filter in the static deck. The nominal run holds whole 8 ns periods, for the ripple, and its windows run from 0.4 ns before to 1.6 ns after the compared edge. In the seed runs the windows run from 0.1 ns before to 0.6 ns after it, and the three uncompared reference edges of each period follow 0.1 ns after the window, 0.5 ns apart, so the compared edges are 2.2 ns apart and a seed's run is 3.8 ns long. vctrl starts at 0.325 V on both filter capacitors. The offset code is 0, which leaks no more than any other code in integer mode. Mismatch is delvtrand on every transistor of the mode divider, the detector, the pump and the filter, drawn with σ = 30 mV / sqrt(nfin · L / 20 nm) for seeds 1 to 30. The kit inverters and the bias carry none.
 
 The same deck in fractional mode (int_mode low, the counters held by start_n, offset code 0) compares two successive reference edges, fb 8 ps early and then 8 ps late. The skew at which the net charge is zero is the shift that equal up and down pulses alone give the fractional pattern, and so the zero-accumulator edge (pair_edge_error_ps, positive late). The worst code's edge error with that shift added is offset_pair_edge_error_ps.
 
@@ -83,42 +84,43 @@ The reference spur comes from the nominal run. The two vctrl waveforms, each one
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Static error without mismatch (ps) (static_error_nominal_ps) | -0.159 | -0.044 | -0.501 |
-| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.52 | 16.57 | 26.93 |
-| Share of leakage (ps) (leakage_error_ps) | -0.0041 | -0.0036 | 0.0026 |
-| Mean over 30 seeds (ps) (static_error_mean_ps) | -0.39 | 0.15 | -0.61 |
-| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.60 | 3.66 | 2.35 |
-| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 5.42 | 7.07 | 4.99 |
-| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 8.19 | 11.13 | 7.65 |
-| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 1.67 | 1.27 | 1.37 |
-| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 71.34 | 59.48 | 94.71 |
-| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 3.39 | 3.54 | 3.07 |
+| Static error without mismatch (ps) (static_error_nominal_ps) | 0.006 | 0.020 | -0.389 |
+| Integer-mode Icp from the charge slope (uA) (icp_int_ua) | 20.78 | 16.56 | 27.14 |
+| Filter leakage with preset low, nominal run (nA) (preset_leak_na) | -0.093 | -0.109 | -0.123 |
+| Share of leakage (ps) (leakage_error_ps) | 0.037 | 0.051 | 0.033 |
+| Mean over 30 seeds (ps) (static_error_mean_ps) | -0.11 | 0.38 | -0.51 |
+| Sigma over 30 seeds (ps) (static_error_sigma_ps) | 2.61 | 3.54 | 2.21 |
+| Worst of 30 seeds (ps), limit 15 (static_error_ps) | 5.13 | 6.11 | 4.60 |
+| Mean plus 3 sigma (ps), stretch 15 (static_error_3sigma_ps) | 7.95 | 10.99 | 7.14 |
+| Edge shift of equal pulse pairs, fractional mode (ps) (pair_edge_error_ps) | 1.84 | 1.43 | 1.48 |
+| Fractional Icp from the charge slope (uA) (icp_frac_ua) | 71.26 | 59.45 | 94.55 |
+| Worst code's edge error with the pair's shift (ps) (offset_pair_edge_error_ps) | 3.55 | 3.71 | 3.18 |
 | Band of the 4.0 GHz channel (spur_band) | 12 | 14 | 8 |
 | Its lock point (V) (spur_vctrl_v) | 0.239 | 0.337 | 0.239 |
 | Kvco there (GHz/V) (kvco_ghz_per_v) | 2.68 | 2.44 | 2.61 |
 | Ring input current (nA) (ring_input_na) | 0.0094 | 0.0033 | 0.0070 |
-| Ripple at 125 MHz (uV) (ripple_uv) | 7.26 | 6.23 | 6.96 |
-| Reference spur (dBc), stretch -35 (spur_dbc) | -82.2 | -84.3 | -82.8 |
-| CPU minutes of the bench (cpu_minutes) | 11.0 | 10.8 | 12.2 |
-| Wall minutes of the bench | 11.7 | 11.5 | 13.1 |
+| Ripple at 125 MHz (uV) (ripple_uv) | 6.38 | 6.51 | 7.83 |
+| Reference spur (dBc), stretch -35 (spur_dbc) | -83.3 | -83.9 | -81.8 |
+| CPU minutes of the bench (cpu_minutes) | 7.1 | 6.8 | 9.1 |
+| Wall minutes of the bench | 7.3 | 7.0 | 9.2 |
 
 The recovery runs hold vctrl at 0.20, 0.325 and 0.45 V with up and dn both on, so that the dump node carries no net current, and drive frac through a kit inverter, high from 2 ns and low again 12 ns later. The up and down currents are the channel currents of the two output switches. A recovery is the time from frac's crossing of half supply until a current stays within 1 % of its mean over the last nanosecond before the next edge. The 0.1 ns before that edge is left out, because the next edge already couples in there. The figure is the latest over both currents and the three points.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| After frac rises (ns) (recovery_rise_ns) | 0.41 | 0.47 | 0.38 |
-| After frac falls (ns) (recovery_fall_ns) | 0.80 | 0.80 | 0.85 |
-| The later of the two (ns), limit 1 (recovery_ns) | 0.80 | 0.80 | 0.85 |
-| Fractional over integer current, least and most over the three points (mode_ratio_min, mode_ratio_max) | 3.952 and 3.966 | 3.842 and 3.944 | 3.971 and 3.973 |
+| After frac rises (ns) (recovery_rise_ns) | 0.38 | 0.44 | 0.35 |
+| After frac falls (ns) (recovery_fall_ns) | 0.68 | 0.68 | 0.76 |
+| The later of the two (ns), limit 1 (recovery_ns) | 0.68 | 0.68 | 0.76 |
+| Fractional over integer current, least and most over the three points (mode_ratio_min, mode_ratio_max) | 3.953 and 3.967 | 3.843 and 3.946 | 3.972 and 3.974 |
 
 The static error budget allows 0.6 ps for the pump's systematic error, 1 ps for the paths, 4 ps for leakage at 105 C and 2.3 times a random sigma of 2.8 ps (the pump 2.4, the paths 1 and the detector 1 ps, summed as squares), against the specification's 15 ps. The nominal runs carry the systematic errors of the pump, the paths and the detector together.
 
 | Item | Budget (ps) | tt | ss | ff |
 |---|---|---|---|---|
-| Systematic, nominal run | 1.6 | -0.159 | -0.044 | -0.501 |
-| Leakage | 4 | -0.0041 | -0.0036 | 0.0026 |
-| Sigma over 30 seeds | 2.8 | 2.60 | 3.66 | 2.35 |
-| Worst of 30 seeds | 15 | 5.42 | 7.07 | 4.99 |
+| Systematic, nominal run | 1.6 | 0.006 | 0.020 | -0.389 |
+| Leakage | 4 | 0.037 | 0.051 | 0.033 |
+| Sigma over 30 seeds | 2.8 | 2.61 | 3.54 | 2.21 |
+| Worst of 30 seeds | 15 | 5.13 | 6.11 | 4.60 |
 
 Split runs at tt on the pump before the amplifier and leakage changes of the design notes below, with mismatch in one block and seeds 1 to 10 (`python3 benches/pump.py --corner tt --mismatch CELL --seeds 10`), gave each block's share of the random part. They were not run again.
 
@@ -132,7 +134,7 @@ The three shares sum in squares to 1.71 ps, less than the 2.42 ps of the whole r
 
 Some decks find no operating point. The nominal and fractional pair decks start at a shunt of 1 Tohm on every node and the seeds at 10 Gohm, and a deck that fails tries the next setting in turn (100 Gohm, 10 Gohm, then reltol 1e-3 with 1 Tohm and with 10 Gohm). The design notes below give what each costs in accuracy. In the runs above the nominal and pair decks converged with the first setting at every corner. One seed at tt and 9 seeds at ff needed reltol 1e-3, and every seed at ss converged at 10 Gohm.
 
-The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula, and the pulse charges from its pulse deck (`python3 benches/ngrun.py benches/charge_pump_pulse_tb.sp X`), where kit inverters drive the switches with 50 ps pulses, both on the present pump. With the detector's own edges the fractional pair leaves the edge late (pair_edge_error_ps above), while the pulse deck's charge has the other sign, so the pulse deck cannot stand in for the pump bench there.
+The static currents below come from the pump's own bench deck (`python3 benches/ngrun.py benches/charge_pump_tb.sp X`), with an ideal reference current that follows the bias formula, and the pulse charges from its pulse deck (`python3 benches/ngrun.py benches/charge_pump_pulse_tb.sp X`), where kit inverters drive the switches with 50 ps pulses, both on the present pump. With the detector's own edges the fractional pair leaves the edge late (pair_edge_error_ps above), while the pulse deck's charge has the other sign, so the pulse deck cannot stand in for the pump bench there. Both decks were run again at d443a25, with offset_en on its own driver in the last cases of the static deck and on frac everywhere else. The pulse deck then gave the same charges as the pump before offset_en to 0.0001 fC, and its earlier figures in this table came from an older pump.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -144,10 +146,13 @@ The static currents below come from the pump's own bench deck (`python3 benches/
 | Largest up and down difference, fractional mode, 0.14 to 0.52 V (%) (mismatch_frac_pct) | 0.101 | 0.220 | 0.030 |
 | Code 29 drawn out, 0.325 V (uA) (ioff_out29_ua) | 5.607 | 4.427 | 7.414 |
 | Code 29 pushed in, 0.325 V (uA) (ioff_in29_ua) | 1.933 | 1.523 | 2.558 |
-| Current into vctrl at rest, integer mode, code 0 (uA) (ioff_int0_ua) | 4.5e-06 | 7e-06 | -1.1e-06 |
-| The same with sinking code 30 at 0.14, 0.325 and 0.52 V (nA) (ileak_int_sink30_014_na, ileak_int_sink30_na, ileak_int_sink30_052_na) | 0.013, 0.0043, -0.06 | -0.0034, 0.007, -0.026 | 0.014, -0.001, -0.085 |
-| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.0065 | -0.0241 | 0.0060 |
-| The same in fractional mode (fC) (qnet_frac_fc) | 0.1790 | 0.2405 | 0.1745 |
+| Current into vctrl at rest, integer mode, code 0 (uA) (ioff_int0_ua) | 4.4e-06 | 7.2e-06 | -1.1e-06 |
+| The same with sinking code 30 at 0.14, 0.325 and 0.52 V (nA) (ileak_int_sink30_014_na, ileak_int_sink30_na, ileak_int_sink30_052_na) | 0.013, 0.0045, -0.059 | -0.0034, 0.0071, -0.026 | 0.014, -0.001, -0.085 |
+| Code 29 drawn out, integer mode with offset_en high, 0.325 V (uA) (ioff_hold_out29_ua) | 5.634 | 4.469 | 7.439 |
+| Code 29 pushed in, integer mode with offset_en high, 0.325 V (uA) (ioff_hold_in29_ua) | 1.933 | 1.523 | 2.558 |
+| Current into vctrl at rest, fractional mode with offset_en low, sinking code 30, at 0.14, 0.325 and 0.52 V (nA) (ileak_frac_off30_014_na, ileak_frac_off30_na, ileak_frac_off30_052_na) | -0.020, 0.0043, -0.059 | -0.63, 0.0047, 0.071 | 0.0004, -0.001, -0.085 |
+| Net charge of an equal 50 ps up and down pair, integer mode (fC) (qnet_int_fc) | -0.0076 | -0.0250 | 0.0046 |
+| The same in fractional mode (fC) (qnet_frac_fc) | 0.1511 | 0.2170 | 0.1466 |
 | Supply current at rest, integer mode (uA) (supply_int_ua) | 221.9 | 175.3 | 293.6 |
 | Supply current at rest, fractional mode (uA) (supply_frac_ua) | 221.8 | 175.2 | 293.4 |
 
@@ -253,17 +258,17 @@ The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns be
 
 ## Limits
 
-Equal up and down pulses in fractional mode put the zero-accumulator edge 1.67, 1.27 and 1.37 ps late at tt, ss and ff, on top of the codes' own edge errors. The worst channel, ratio 29, then sits 3.39, 3.54 and 3.07 ps late at tt, ss and ff, against the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The sinking step is 4.75 ps of edge, so the codes cannot take the shift without breaking the offset row for the codes alone. Either the shift must fall under about 0.4 ps at ss, or the sinking DAC needs a finer step. Six magnitude bits would halve the step, at the cost of a seventh offset line from the logic, a 32-fin slice in the pump and a wider case table.
+Equal up and down pulses in fractional mode put the zero-accumulator edge 1.84, 1.43 and 1.48 ps late at tt, ss and ff, on top of the codes' own edge errors. The worst channel, ratio 29, then sits 3.55, 3.71 and 3.18 ps late at tt, ss and ff, against the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The sinking step is 4.75 ps of edge, so the codes cannot take the shift without breaking the offset row for the codes alone. Either the shift must fall under about 0.4 ps at ss, or the sinking DAC needs a finer step. Six magnitude bits would halve the step, at the cost of a seventh offset line from the logic, a 32-fin slice in the pump and a wider case table.
 
 The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (2.14 ps at 0.665 V and 0 C and 2.45 ps with passives at 0.8, both at ss). Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
 
-At ss the sigma of the static error over 30 seeds is 3.66 ps, over the 2.8 ps of its budget (2.72 ps before the segments were parked, on other draws, since the added devices shift every later draw). The worst seed, 7.07 ps, and the mean plus 3 sigma, 11.13 ps, are inside the specification's 15 ps. Split runs at ss with mismatch in the pump alone and seeds 1 to 10 (`python3 benches/pump.py --corner ss --mismatch charge_pump --seeds 10`) gave a sigma of 1.98 ps on the present pump and 1.48 ps on the pump before the segments were parked, run through the same bench. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV). Every pulse moves the steered drains by that offset, and the 64-fin down gates and the 2 fF capacitor about double the load there, so they are the likely cause. It was not traced further.
+At ss the sigma of the static error over 30 seeds is 3.54 ps, over the 2.8 ps of its budget (3.66 ps before the preset switches and offset_en were added and 2.72 ps before the segments were parked, each on other draws, since added devices shift every later draw). The worst seed, 6.11 ps, and the mean plus 3 sigma, 10.99 ps, are inside the specification's 15 ps. Split runs at ss with mismatch in the pump alone and seeds 1 to 10 (`python3 benches/pump.py --corner ss --mismatch charge_pump --seeds 10`) gave a sigma of 1.98 ps on the present pump and 1.48 ps on the pump before the segments were parked, run through the same bench. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV). Every pulse moves the steered drains by that offset, and the 64-fin down gates and the 2 fF capacitor about double the load there, so they are the likely cause. It was not traced further.
 
-The bench took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff with the present pump (11.7, 11.5 and 13.1 minutes of wall time) on a machine with a load average of 8 to 11, against the 10 minutes aimed at. The 30 seeds take most of it, about 16 CPU s each. None of the five recorded attempts on the bench's time reached the aim.
+The bench took 7.1, 6.8 and 9.1 CPU minutes at tt, ss and ff with the present pump and filter (7.3, 7.0 and 9.2 minutes of wall time) on a machine with a load average of 5 to 8, within the 10 minutes aimed at. The 30 seeds take most of it, 10 to 14 CPU s each with the filter's leakage run. Under the load of a whole sign-off run the pump bench took up to 10.6 minutes at tt before, so only a clean-clone CI run can show whether the aim holds there.
 
-The wider switches raise the ripple at 125 MHz from about 1.8 to 6 to 8 uV, and the reference spur from -94.1 to -82.2 dBc at tt (present pump), still far under the stretch row. The push mirror's series switch was sized to drop like the 25-fin up switch. With the 35-fin up switch the pushing step of full scale now spreads 1.26 % over the window at ss (0.12 % before), which the code rule does not use, and the pushing codes stay within 0.8 ps at every corner.
+The wider switches raise the ripple at 125 MHz from about 1.8 to 6 to 8 uV, and the reference spur from -94.1 to -83.3 dBc at tt (present pump), still far under the stretch row. The push mirror's series switch was sized to drop like the 25-fin up switch. With the 35-fin up switch the pushing step of full scale now spreads 1.26 % over the window at ss (0.12 % before), which the code rule does not use, and the pushing codes stay within 0.8 ps at every corner.
 
-The down current sets the recovery after frac falls, 0.80, 0.80 and 0.85 ns at tt, ss and ff against 1 ns, because the matching amplifier must move bias_n by a few millivolts and the down gates inject charge into the steered drain. The same gates load the segment drains, so short fractional pulses carry 12 % less charge for each picosecond of phase error than the DC current gives at tt (71.3 against 81.5 uA). The mode change has not been run in the transistor loop with this pump, and the model does not take the recovery in.
+The down current sets the recovery after frac falls, 0.68, 0.68 and 0.76 ns at tt, ss and ff against 1 ns, because the matching amplifier must move bias_n by a few millivolts and the down gates inject charge into the steered drain. The same gates load the segment drains, so short fractional pulses carry 12 % less charge for each picosecond of phase error than the DC current gives at tt (71.3 against 81.5 uA). The mode change has not been run in the transistor loop with this pump, and the model does not take the recovery in.
 
 The parked segments draw their current in integer mode too, so the pump's supply current at rest is the same in both modes, 221.9 uA at tt with the reference and drivers, where integer mode drew 92.8 uA before.
 
