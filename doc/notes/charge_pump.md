@@ -256,11 +256,15 @@ On the old pump the fractional current was 3.89 times the integer current at tt 
 
 The seed runs were cut from 7.6 to 3.8 ns. The charge windows run from 0.1 ns before to 0.6 ns after the compared edge, where the pump's current had settled to within about 2 nA of its idle value, and the uncompared edges that clock the counters follow 0.5 ns apart. On seeds 1 to 3 at tt, on the pump of the third attempt above, this moved the static errors by 0.006, 0.115 and -0.015 ps against the 7.6 ns runs at the same operating-point setting (-0.621, -1.452 and -3.188 ps before), and took 12 to 13 CPU s a seed against 23 to 25 s, on a machine with a load average of about 10. The seeds also start at 10 Gohm on every node, because a failed operating point costs about 20 CPU s and most seeds at ff failed 1 Tohm and 100 Gohm. On seed 1 at tt, 10 Gohm in place of 1 Tohm moved the static error from -0.497 to -0.621 ps, and on seed 3 from -3.205 to -3.188 ps. The whole bench then took 11.0, 10.8 and 12.2 CPU minutes at tt, ss and ff (11.7, 11.5 and 13.1 minutes of wall time), with the 30 seeds at 513, 475 and 557 CPU s, the nominal run at 70 to 86 s, the ring gain at 20 to 56 s and the recovery runs at 28 to 30 s. The load average stayed between 8 and 11 on 8 cores. A DC measure of each seed would lose the detector's own pulse widths, and reusing the nominal operating point as a nodeset did not help (third attempt), so neither was tried again in that form. A nodeset of every node from the seed deck without mismatch, run for 2 ps, cut a converging operating point from 1.8 to 0.1 CPU s, but seed 1 at tt then failed at 10 Gohm, where it had converged without it, and seeds 2 and 3 at ff still failed every setting at reltol 1e-4, so it was not kept either. Leaving fb's uncompared edges without the skew, so that they coincide with ref's, saved about 6 % of a seed's time and moved seed 2 at tt by 0.087 ps, so it was not kept. This is the fifth recorded attempt on the bench's time.
 
+### Static decks with vtap floating
+
+Between presets the window monitor's buffer is off, so the static decks leave vtap floating on its wiring. The first form measured the filter's leakage with a second filter in the transient deck, its capacitor nodes held at the lock point. With it the nominal deck at ff found no operating point at 1 Tohm or 100 Gohm on every node, where it had converged at the first setting before, and the trouble was reported at the bias block's enable node. Without the second filter the nominal deck converged again, but the fractional deck at ff still failed every setting at reltol 1e-4, with the old filter as well, and converged once vtap was tied to a source. vtap now starts at the level where the filter alone leaves it and floats from there, and the filter's leakage comes from a run of the filter alone. Its operating point gave -0.67 mA out of vctrl for seed 6 at ss with 10 Gohm on every node, while the node voltages were right and the first steps of a transient gave -0.21 nA, so the leakage is read 20 ps into a transient, and a current above 1 uA stops the bench.
+
 ## Limits
 
 Equal up and down pulses in fractional mode put the zero-accumulator edge 1.84, 1.43 and 1.48 ps late at tt, ss and ff, on top of the codes' own edge errors. The worst channel, ratio 29, then sits 3.55, 3.71 and 3.18 ps late at tt, ss and ff, against the 2.5 ps that the switch's budget leaves for the pattern residue and the last pulse. The sinking step is 4.75 ps of edge, so the codes cannot take the shift without breaking the offset row for the codes alone. Either the shift must fall under about 0.4 ps at ss, or the sinking DAC needs a finer step. Six magnitude bits would halve the step, at the cost of a seventh offset line from the logic, a 32-fin slice in the pump and a wider case table.
 
-The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (2.14 ps at 0.665 V and 0 C and 2.45 ps with passives at 0.8, both at ss). Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
+The pushing DAC's partial codes carry 2 to 10 % more than their share of full scale, most near 0.45 V and at high current, because the push mirror then runs at a lower current density than at full scale. The code rule takes its step from the table's own codes, which keeps every code within the offset row at tt, ss and ff and at both crossings that were run (2.14 ps at 0.665 V and 0 C and 2.45 ps with passives at 0.8, both at ss). On the pump with offset_en, `signoff sim signoff/annex_tile.toml offsets --corner ss --at temp=0` gave 2.14 ps again at 0.665 V and 0 C, and 2.19 ps for the low-passives point, which that option also moves to 0 C. Switching each pushing cell at the mirror's output would keep one density, but a step at the up source's density would be a small fraction of one fin, so it was not tried.
 
 At ss the sigma of the static error over 30 seeds is 3.54 ps, over the 2.8 ps of its budget (3.66 ps before the preset switches and offset_en were added and 2.72 ps before the segments were parked, each on other draws, since added devices shift every later draw). The worst seed, 6.11 ps, and the mean plus 3 sigma, 10.99 ps, are inside the specification's 15 ps. Split runs at ss with mismatch in the pump alone and seeds 1 to 10 (`python3 benches/pump.py --corner ss --mismatch charge_pump --seeds 10`) gave a sigma of 1.98 ps on the present pump and 1.48 ps on the pump before the segments were parked, run through the same bench. A DC sample of the pump alone at tt gave a dump node offset of the same size as before (about 2.3 mV sigma over 10 seeds against 3.3 mV). Every pulse moves the steered drains by that offset, and the 64-fin down gates and the 2 fF capacitor about double the load there, so they are the likely cause. It was not traced further.
 
