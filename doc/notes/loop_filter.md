@@ -51,3 +51,5 @@ While vtap floats, the filter also takes whatever current the monitor's off buff
 ## Design notes
 
 The first preset switches were rvt transmission gates of 4 fins on each device, fed from the monitor's vpreset output through its 3.06 kohm source. From the per-fin resistance of rvt devices at ss (2.4 kohm for 10 fins at 0.40 V), each had about 6 kohm, a time constant of about 60 ns on C2, which could not preset the filter within the 20 ns that the logic allows. The switches were therefore sized for the buffer's 450 ohm path.
+
+The drift bench's model presets both capacitors from the monitor's ladder through one resistance, which it measures on the C1 switch. With the present switches it measures 1.60 kohm at tt, 0.665 V and 105 C, where the first switches gave 4.35 kohm, and its worst excursion rose from 5.22 to 5.68 % at tt, and to 5.59 and 5.84 % at ss and ff, against the 5 % row that it already missed (`signoff sim signoff/annex_tile.toml drift --corner X` at commit 9d589f2, model on measured ring curves, and at tt on the first switches). The cause was not traced. That model also takes the C2 switch to be as slow as the C1 switch, where it has 1/32 of its resistance, and it presets from the ladder and not from the buffer.
