@@ -49,14 +49,17 @@ REACH_BANDS = 3
 RAMP = 10e-6
 HOLD = 1e-6
 
-# preset buffer timing
+# preset through the buffer
 # The buffer's enable rises half a reference cycle after the filter's switches close, so the
-# deck starts its load at a window tap and raises preset_en at BUFFER_ENABLE. The load is C1 + C2.
+# deck starts both capacitors at a window tap and raises preset_en at BUFFER_ENABLE. At a 10 ps
+# step limit the deck stopped with a too-small step 53 ps in, at a kit inverter's inner node.
 BUFFER_ENABLE = 1e-9
 BUFFER_RUN = 60e-9
-BUFFER_LOAD_F = 8.76e-12
+BUFFER_STEP = 5e-12
 BUFFER_SETTLED = 0.5e-3
 PRESET_CODE = 16
+C1_F = 0.26e-12
+C2_F = 8.5e-12
 
 # what-if fixed delays of the band step after the preset closes, in reference cycles, against the
 # logic's delay from the band step
@@ -230,15 +233,27 @@ def effective_resistance(t, v, capacitance, start=0.0):
     return (t[inside[0]] - start) / capacitance
 
 
-def buffer_resistance(corner, name):
+def source_resistance(path_ohm, switch_ohm, c1, c2):
+    """Buffer's share of a preset path whose C2 node reaches 1/e of its step in PATH_OHM (C1 + C2).
+
+    The C1 switch is scaled to the C2 switch by C2/C1, so the two switches act as one of
+    SWITCH_OHM C2/(C1 + C2) into C1 + C2."""
+    share = path_ohm - switch_ohm * c2 / (c1 + c2)
+    if not share > 0:
+        raise DriftError(f"a preset path of {path_ohm:.0f} ohm leaves nothing for the buffer beside a "
+                         f"{switch_ohm:.0f} ohm switch")
+    return share
+
+
+def buffer_resistance(corner, name, switch_ohm):
     """Effective source resistance of the window monitor's preset buffer at code 16, from the
-    slower of two presets of C1 + C2 that start at the window taps"""
+    slower of two presets through the filter's own switches that start at the window taps"""
     vdd = corner.vdd
     vp = drift.VPRESET_FRACTION * vdd
     taps = [drift.HIGH_FRACTION * vdd, drift.LOW_FRACTION * vdd]
     codes = {f"tap{k}": (PRESET_CODE >> k) & 1 for k in range(5)}
     codes.update({f"track{k}": (PRESET_CODE >> k) & 1 for k in range(5)})
-    codes["sample"] = 0
+    codes.update(sample=0, preset=1, frac=1)
     tap_ports = " ".join(f"tap{k}" for k in reversed(range(5)))
     track_ports = " ".join(f"track{k}" for k in reversed(range(5)))
     lines = ["Preset buffer", "Vdd vdd 0 {vdd}", f"Vsense sense 0 {vp:.5f}"]
@@ -246,22 +261,25 @@ def buffer_resistance(corner, name):
     lines += [f"Venable_in enable_in 0 pwl(0 {{vdd}} {BUFFER_ENABLE:.3e} {{vdd}} {BUFFER_ENABLE + 20e-12:.3e} 0)",
               "Xenable_drive 0 vdd enable_in preset_en INVx1_ASAP7_75t_R", "Cw_preset_en preset_en 0 2f"]
 
-    # one monitor for each starting tap, each with its own ladder and load
+    # one monitor and filter for each starting tap
     for index in range(2):
         lines += [f"Xmon{index} sense sample {tap_ports} {track_ports} preset_en high{index} low{index} "
-                  f"follow{index} out{index} vdd 0 window_monitor",
-                  f"Cload{index} out{index} 0 {{{BUFFER_LOAD_F * 1e12:g}p*cscale}}"]
-    lines += [".ic " + " ".join(f"v(out{index})={tap:.5f}" for index, tap in enumerate(taps)),
+                  f"follow{index} vtap{index} vdd 0 window_monitor",
+                  f"Xfilter{index} vctrl{index} frac preset vtap{index} vdd 0 loop_filter",
+                  f"Cw_vtap{index} vtap{index} 0 2f", f"Cw_vctrl{index} vctrl{index} 0 2f"]
+    lines += [".ic " + " ".join(f"v(vctrl{index})={tap:.5f} v(xfilter{index}.nz)={tap:.5f}"
+                                for index, tap in enumerate(taps)),
               ".options method=trap",
-              f".tran 10p {BUFFER_RUN:.3e} 0 10p",
-              ".control", "set wr_singlescale", "run", "wrdata buffer.txt v(out0) v(out1)", ".endc", ".end"]
+              f".tran 1p {BUFFER_RUN:.3e} 0 {BUFFER_STEP:.0e}",
+              ".control", "set wr_singlescale", "run",
+              "wrdata buffer.txt v(xfilter0.nz) v(xfilter1.nz)", ".endc", ".end"]
     ngrun.run("\n".join(lines), corner, name)
     data = np.loadtxt(corner.workdir / "buffer.txt")
     if data.ndim != 2 or data.shape[1] != 3:
         raise DriftError(f"the buffer run wrote {data.shape} values, three columns expected")
-    load = BUFFER_LOAD_F * corner.cscale
-    resistances = [effective_resistance(data[:, 0], data[:, 1 + index], load) for index in range(2)]
-    return max(resistances), resistances
+    c1, c2 = C1_F * corner.cscale, C2_F * corner.cscale
+    paths = [effective_resistance(data[:, 0], data[:, 1 + index], c1 + c2) for index in range(2)]
+    return source_resistance(max(paths), switch_ohm, c1, c2), paths
 
 
 def loop_parameters(corner):
@@ -412,13 +430,13 @@ def main():
         # of the preset's charge, and the C1 switch is scaled to keep the same time constant.
         r_first, r_switch = switch_resistance(end, "preset_switch")
         cpu += ngrun.last_cpu_seconds
-        r_source, sides = buffer_resistance(end, "preset_buffer")
+        r_source, paths = buffer_resistance(end, "preset_buffer", r_switch)
         cpu += ngrun.last_cpu_seconds
         preset = {"r_switch_ohm": r_switch, "r_source_ohm": r_source}
-        say(BENCH, f"preset switches {r_first:.0f} ohm on C1 and {r_switch:.0f} ohm on C2, buffer {sides[0]:.0f} ohm "
-                   f"from the upper tap and "
-                   f"{sides[1]:.0f} ohm from the lower, from enable to 1/e of the step into "
-                   f"{BUFFER_LOAD_F * 1e12:.2f} pF, at {vdd} V, {temp:g} C")
+        say(BENCH, f"preset switches {r_first:.0f} ohm on C1 and {r_switch:.0f} ohm on C2; the preset through the "
+                   f"buffer takes C2 to 1/e of its step as {paths[0]:.0f} ohm would from the upper tap and "
+                   f"{paths[1]:.0f} ohm from the lower, which leaves {r_source:.0f} ohm to the buffer, at {vdd} V, "
+                   f"{temp:g} C")
 
         say(BENCH, f"ramp to {vdd} V, {temp:g} C over {RAMP * 1e6:.0f} us, then {HOLD * 1e6:.0f} us held, "
                    f"{len(RATIOS)} channels")

@@ -60,3 +60,11 @@ def test_a_preset_that_does_not_move_or_a_garbled_wave_fails():
     v[100] = np.nan
     with pytest.raises(bench.DriftError):
         bench.effective_resistance(t, v, LOAD)
+
+
+def test_the_switches_share_is_taken_from_the_path_in_proportion_to_c2():
+    c1, c2 = 0.26e-12, 8.5e-12
+    assert bench.source_resistance(450.0, 76.0, c1, c2) == pytest.approx(450.0 - 76.0 * 8.5 / 8.76)
+    assert bench.source_resistance(450.0, 76.0, 2 * c1, 2 * c2) == pytest.approx(450.0 - 76.0 * 8.5 / 8.76)
+    with pytest.raises(bench.DriftError):
+        bench.source_resistance(70.0, 76.0, c1, c2)
