@@ -379,7 +379,7 @@ def _loaded_ring(corner, controls, nsel=0):
     lines = [f"Vn1 nsel1 0 {vdd * nsel1}", f"Vn0 nsel0 0 {vdd * nsel0}", "Vmc mc 0 0",
              "Vgate gate_en 0 {vdd}",
              f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
-             "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
+             "Xdiv outp nsel1 nsel0 mc 0 div_out watch vdd 0 tspc_divider",
              "Xspine outp outn gate_en spine vdd 0 spine_driver",
              "Cspine spine 0 200f", "Cw1 outp 0 {2f*wire_load}", "Cw2 outn 0 {2f*wire_load}",
              "Cw3 div_out 0 {2f*wire_load}",

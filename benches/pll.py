@@ -351,7 +351,7 @@ class Loop:
             lines.append(f"Vs{k} seg{k} 0 {pwl([vdd if b > k else 0 for b, _ in points])}")
         lines += ["Vn1 nsel1 0 0", "Vn0 nsel0 0 0", "Vmc mc 0 0", "Vgate gate_en 0 {vdd}",
                   f"Xring vctrl {' '.join(SEGMENTS)} outp outn vdd 0 ring_vco",
-                  "Xdiv outp nsel1 nsel0 mc div_out vdd 0 tspc_divider",
+                  "Xdiv outp nsel1 nsel0 mc 0 div_out watch vdd 0 tspc_divider",
                   "Xspine outp outn gate_en spine vdd 0 spine_driver",
                   "Cspine spine 0 200f", "Cw1 outp 0 {2f*wire_load}", "Cw2 outn 0 {2f*wire_load}",
                   "Cw3 div_out 0 {2f*wire_load}",

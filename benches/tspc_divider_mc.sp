@@ -34,7 +34,8 @@ Clow low 0 2f
 * divide by 5, mc one cycle in four
 Xck5 0 vdd clk_n clk5 INVx1_ASAP7_75t_R
 Cck5 clk5 0 2f
-Xdiv5 clk5 low low mc5 div5 vdd 0 tspc_divider
+Xdiv5 clk5 low low mc5 low div5 watch5 vdd 0 tspc_divider
+Cwatch5 watch5 0 3f
 Cdiv5 div5 0 {2f*wire_load}
 Xload5a 0 vdd div5 load5a INVx1_ASAP7_75t_R
 Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
@@ -48,7 +49,8 @@ Cmc5 mc5 0 2f
 * divide by 7, mc one cycle in four
 Xck7 0 vdd clk_n clk7 INVx1_ASAP7_75t_R
 Cck7 clk7 0 2f
-Xdiv7 clk7 high low mc7 div7 vdd 0 tspc_divider
+Xdiv7 clk7 high low mc7 low div7 watch7 vdd 0 tspc_divider
+Cwatch7 watch7 0 3f
 Cdiv7 div7 0 {2f*wire_load}
 Xload7a 0 vdd div7 load7a INVx1_ASAP7_75t_R
 Xload7b 0 vdd div7 load7b INVx1_ASAP7_75t_R
@@ -62,7 +64,8 @@ Cmc7 mc7 0 2f
 * divide by 8, mc one cycle in four
 Xck8 0 vdd clk_n clk8 INVx1_ASAP7_75t_R
 Cck8 clk8 0 2f
-Xdiv8 clk8 high high mc8 div8 vdd 0 tspc_divider
+Xdiv8 clk8 high high mc8 low div8 watch8 vdd 0 tspc_divider
+Cwatch8 watch8 0 3f
 Cdiv8 div8 0 {2f*wire_load}
 Xload8a 0 vdd div8 load8a INVx1_ASAP7_75t_R
 Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R

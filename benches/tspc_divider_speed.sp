@@ -27,7 +27,8 @@ Clow low 0 2f
 * divide by 5
 Xck5 0 vdd clk_n clk5 INVx1_ASAP7_75t_R
 Cck5 clk5 0 2f
-Xdiv5 clk5 low low low div5 vdd 0 tspc_divider
+Xdiv5 clk5 low low low low div5 watch5 vdd 0 tspc_divider
+Cwatch5 watch5 0 3f
 Cdiv5 div5 0 {2f*wire_load}
 Xload5a 0 vdd div5 load5a INVx1_ASAP7_75t_R
 Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
@@ -35,7 +36,8 @@ Xload5b 0 vdd div5 load5b INVx1_ASAP7_75t_R
 * divide by 8
 Xck8 0 vdd clk_n clk8 INVx1_ASAP7_75t_R
 Cck8 clk8 0 2f
-Xdiv8 clk8 high high low div8 vdd 0 tspc_divider
+Xdiv8 clk8 high high low low div8 watch8 vdd 0 tspc_divider
+Cwatch8 watch8 0 3f
 Cdiv8 div8 0 {2f*wire_load}
 Xload8a 0 vdd div8 load8a INVx1_ASAP7_75t_R
 Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R
@@ -43,7 +45,8 @@ Xload8b 0 vdd div8 load8b INVx1_ASAP7_75t_R
 * divide by 5 with mc held high
 Xck5m 0 vdd clk_n clk5m INVx1_ASAP7_75t_R
 Cck5m clk5m 0 2f
-Xdiv5m clk5m low low high div5m vdd 0 tspc_divider
+Xdiv5m clk5m low low high low div5m watch5m vdd 0 tspc_divider
+Cwatch5m watch5m 0 3f
 Cdiv5m div5m 0 {2f*wire_load}
 Xload5ma 0 vdd div5m load5ma INVx1_ASAP7_75t_R
 Xload5mb 0 vdd div5m load5mb INVx1_ASAP7_75t_R
@@ -51,7 +54,8 @@ Xload5mb 0 vdd div5m load5mb INVx1_ASAP7_75t_R
 * divide by 8 with mc held high
 Xck8m 0 vdd clk_n clk8m INVx1_ASAP7_75t_R
 Cck8m clk8m 0 2f
-Xdiv8m clk8m high high high div8m vdd 0 tspc_divider
+Xdiv8m clk8m high high high low div8m watch8m vdd 0 tspc_divider
+Cwatch8m watch8m 0 3f
 Cdiv8m div8m 0 {2f*wire_load}
 Xload8ma 0 vdd div8m load8ma INVx1_ASAP7_75t_R
 Xload8mb 0 vdd div8m load8mb INVx1_ASAP7_75t_R

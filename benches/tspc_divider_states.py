@@ -2,6 +2,7 @@
 """Divider start from every counter state"""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -27,6 +28,9 @@ CHECKED = 2
 # The clock at the divider pins stays low for the first 100 ps so that every static node settles
 # around the held state before the first edge.
 FIRST_EDGE = 100e-12
+
+# The release deck counts clock cycles and times no edge finely, so its step limit is 4 ps.
+RELEASE_STEP = 4e-12
 
 
 def ratio(nsel, mc):
@@ -65,8 +69,8 @@ def first_rise(state, nsel, mc, limit=32):
     return None
 
 
-def initial_conditions(instance, state, vdd):
-    """.ic terms that put divider INSTANCE in STATE with its clock low.
+def initial_conditions(instance, state, vdd, nsel1=0):
+    """.ic terms that put divider INSTANCE in STATE with its clock low and its hold released.
 
     Each flop holds its tap on the dynamic output of its third stage. That node floats while the
     clock is low only if the precharged middle stage sits high, so every y node starts at vdd."""
@@ -85,6 +89,10 @@ def initial_conditions(instance, state, vdd):
     }
     for flop in range(1, FLOPS + 1):
         terms[f"y{flop}"] = 1
+
+    # hold path released
+    terms.update({"h1_n": 1, "h1": 0, "h2": 0, "hsel_n": 1, "hold_force": 0, "hold_force_n": 1,
+                  "nsel1_n": 1 - nsel1, "yh1": 1, "yh2": 1, "yh3": 1, "yhf": 1, "clk_aux": 0})
     terms["clk_n"] = 1
     terms["clk_buf"] = 0
     return [f"v({instance}.{node})={level(bit)}" for node, bit in terms.items()]
@@ -93,7 +101,7 @@ def initial_conditions(instance, state, vdd):
 def deck(nsel, mc, vdd, tstop, waves_file, states=STATES):
     """One divider for every state at one setting, each with its own clock inverter and loads"""
     period = 1 / CLOCK_HZ
-    select = {"nsel1": nsel >> 1, "nsel0": nsel & 1, "mc": mc}
+    select = {"nsel1": nsel >> 1, "nsel0": nsel & 1, "mc": mc, "hold": 0}
     lines = [f"Divider start states, nsel {nsel}, mc {mc}",
              ".options method=trap",
              "Vdd vdd 0 {vdd}",
@@ -112,12 +120,13 @@ def deck(nsel, mc, vdd, tstop, waves_file, states=STATES):
     for state in states:
         lines += [f"Xck{state} 0 vdd clk_src clk{state} INVx1_ASAP7_75t_R",
                   f"Cck{state} clk{state} 0 2f",
-                  f"Xdiv{state} clk{state} nsel1 nsel0 mc div{state} vdd 0 tspc_divider",
+                  f"Xdiv{state} clk{state} nsel1 nsel0 mc hold div{state} watch{state} vdd 0 tspc_divider",
+                  f"Cwatch{state} watch{state} 0 3f",
                   f"Cdiv{state} div{state} 0 {{2f*wire_load}}",
                   f"Xload{state}a 0 vdd div{state} load{state}a INVx1_ASAP7_75t_R",
                   f"Xload{state}b 0 vdd div{state} load{state}b INVx1_ASAP7_75t_R"]
         ics.append(f"v(clk{state})=0")
-        ics += initial_conditions(f"xdiv{state}", state, vdd)
+        ics += initial_conditions(f"xdiv{state}", state, vdd, nsel >> 1)
         outputs.append(f"v(div{state})")
 
     # held states need uic, since an operating point would overwrite them
@@ -190,13 +199,270 @@ def run_setting(corner, nsel, mc):
     return results
 
 
+# Release bench
+# Each divider is held for 20 ns, then released and held again three times more, each release at
+# its own phase of the clock. The three settings take phases a third of a quarter period apart, so
+# the twelve releases spread evenly over one clock period.
+RELEASE_BENCH = "divider_release"
+RELEASE_SETTINGS = [(0, 0), (3, 0), (0, 1)]
+RELEASE_PHASES = [0.05, 0.3, 0.55, 0.8]
+RELEASE_PHASE_STEP = 1 / 12
+FIRST_HOLD_CYCLES = 80
+RUN_IN_CYCLES = 6
+FOLLOWING = 2
+WATCH_RATIO = 8
+
+# The force engages within the retiming latency and one divider period of the hold's rise, so a
+# hold of N + 6 cycles reaches the held state; edges later than that before the release are errors.
+ENGAGE_CYCLES = 6
+
+
+def first_counted_tap(nsel):
+    """a, the first tap in the entry gate, which sets how long div_out stays high"""
+    return 3 if nsel >> 1 else 2
+
+
+def release_plan(nsel, mc, offset):
+    """Hold rise and fall times in clock periods from the first source edge, one pair a release"""
+    length = ratio(nsel, mc)
+    plan = []
+    rise = RUN_IN_CYCLES + 0.5
+    hold = FIRST_HOLD_CYCLES
+    for phase in RELEASE_PHASES:
+        fall = math.floor(rise + hold) + phase + offset
+        plan.append((rise, fall))
+        rise = math.ceil(fall + (FOLLOWING + 1) * length + 2) + 0.5
+        hold = length + ENGAGE_CYCLES + 1
+    return plan, math.ceil(plan[-1][1] + (FOLLOWING + 1) * length + 3)
+
+
+def hold_source(plan, period, edge=20e-12):
+    """Source at the hold driver's input, the inverse of the hold wanted at the pin"""
+    points = ["0 {vdd}"]
+    for rise, fall in plan:
+        for at, level in ((rise, "0"), (fall, "{vdd}")):
+            start = FIRST_EDGE + at * period - edge / 2
+            points += [f"{start:.6e} {'{vdd}' if level == '0' else '0'}", f"{start + edge:.6e} {level}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def release_deck(vdd, period, tstop, waves_file, settings=None):
+    """One divider for each release setting, each with its own clock and hold driver and loads"""
+    settings = RELEASE_SETTINGS if settings is None else settings
+    lines = ["Divider hold and release",
+             ".options method=trap",
+             "Vdd vdd 0 {vdd}",
+             f"Vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})"]
+    columns = []
+    for index, (nsel, mc) in enumerate(settings):
+        plan, _ = release_plan(nsel, mc, index * RELEASE_PHASE_STEP)
+        name = f"{index}"
+        levels = {f"nsel1_{name}": nsel >> 1, f"nsel0_{name}": nsel & 1, f"mc_{name}": mc}
+        lines += ngrun.driven_inputs(levels)
+        lines += [f"Vhold{name}_in hold{name}_in 0 {hold_source(plan, period)}",
+                  f"Xhold{name}_drive 0 vdd hold{name}_in hold{name} INVx1_ASAP7_75t_R",
+                  f"Chold{name} hold{name} 0 2f",
+                  f"Xck{name} 0 vdd clk_src clk{name} INVx1_ASAP7_75t_R",
+                  f"Cck{name} clk{name} 0 2f",
+                  f"Xdiv{name} clk{name} nsel1_{name} nsel0_{name} mc_{name} hold{name} div{name} "
+                  f"watch{name} vdd 0 tspc_divider",
+                  f"Cdiv{name} div{name} 0 {{2f*wire_load}}",
+                  f"Xload{name}a 0 vdd div{name} load{name}a INVx1_ASAP7_75t_R",
+                  f"Xload{name}b 0 vdd div{name} load{name}b INVx1_ASAP7_75t_R",
+                  f"Cwatch{name} watch{name} 0 {{2f*wire_load}}",
+                  f"Xload{name}w 0 vdd watch{name} load{name}w INVx1_ASAP7_75t_R"]
+        columns += [f"v(clk{name})", f"v(hold{name})", f"v(xdiv{name}.h1_n)", f"v(div{name})",
+                    f"v(watch{name})"]
+
+    # start from zero with uic, since dynamic nodes give no operating point
+    lines += [f".tran {RELEASE_STEP:.4g} {tstop:.4e} uic",
+              ".control", f"save {' '.join(columns)}",
+              "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {waves_file} {' '.join(columns)}", ".endc", ".end"]
+    return "\n".join(lines), columns
+
+
+def edge_count(clock_edges, at):
+    """Index of the last clock edge before AT, -1 if none"""
+    return int(np.searchsorted(clock_edges, at)) - 1
+
+
+def check_releases(clock_edges, hold_rises, hold_falls, taken_rises, out_rises, nsel, mc,
+                   following=FOLLOWING):
+    """One record a release and the count of wrong first edges and divisions.
+
+    A release is taken on the clock edge before the retiming flop's output rises; its first
+    output edge must be launched N clock edges later (N + 1 with mc high), and the FOLLOWING
+    periods must be N. Output edges launched after the hold has had time to engage and before
+    the release count as divisions the hold did not stop. A missing edge counts as an error."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    hold_rises = np.asarray(hold_rises, dtype=float)
+    hold_falls = np.asarray(hold_falls, dtype=float)
+    taken_rises = np.asarray(taken_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    for name, edges in (("clock", clock_edges), ("hold rise", hold_rises), ("hold fall", hold_falls),
+                        ("release take", taken_rises), ("output rise", out_rises)):
+        if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasureError(f"the {name} edges are not finite and rising")
+    if clock_edges.size < 3:
+        raise measure.MeasureError(f"the clock gave {clock_edges.size} rising edges")
+    if hold_falls.size == 0 or hold_rises.size != hold_falls.size or np.any(hold_rises >= hold_falls):
+        raise measure.MeasureError(f"{hold_rises.size} hold rises and {hold_falls.size} falls do not pair")
+    if np.any(hold_falls[:-1] >= hold_rises[1:]):
+        raise measure.MeasureError("a hold rises before the previous one falls")
+
+    length = ratio(nsel, mc)
+    period = float(np.median(np.diff(clock_edges)))
+    records = []
+    errors = 0
+    for index, (rise, fall) in enumerate(zip(hold_rises, hold_falls)):
+        end = hold_rises[index + 1] if index + 1 < hold_rises.size else np.inf
+        takes = taken_rises[(taken_rises > fall) & (taken_rises < end)]
+        if takes.size == 0:
+            raise measure.MeasureError(f"the release at {fall:.4e} s was not taken")
+        # The retiming flop's clock trails the clock pin, so a hold that falls just after a
+        # clock edge at the pin can still be taken on that edge.
+        taken = edge_count(clock_edges, takes[0])
+        before = edge_count(clock_edges, fall)
+        if before < 0:
+            raise measure.MeasureError(f"the release at {fall:.4e} s comes before the first clock edge")
+        record = {"fall": float(fall), "taken": taken, "latency": taken - before,
+                  "phase": float((fall - clock_edges[before]) / period)}
+
+        # edges the hold should have stopped
+        engaged = edge_count(clock_edges, rise) + length + ENGAGE_CYCLES
+        launches = [edge_count(clock_edges, edge) for edge in out_rises if rise < edge < end]
+        record["held_edges"] = sum(1 for edge in launches if engaged < edge <= taken)
+
+        # first edge and the following divisions
+        after = [edge for edge in launches if edge > taken][:following + 1]
+        record["first"] = after[0] - taken if after else None
+        record["divisions"] = [b - a for a, b in zip(after, after[1:])]
+        wrong = int(record["first"] != length)
+        wrong += sum(1 for d in record["divisions"] if d != length)
+        wrong += following - len(record["divisions"]) if after else following
+        wrong += record["held_edges"]
+        wrong += int(record["latency"] not in (0, 1))
+        record["errors"] = wrong
+        errors += wrong
+        records.append(record)
+    return records, errors
+
+
+def pulse_errors(clock_edges, out_rises, out_falls, nsel, mc):
+    """Output pulses that are not a whole high window of a cycles or whose low time is short"""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size < 3:
+        raise measure.MeasureError(f"the clock gave {clock_edges.size} rising edges")
+    period = float(np.median(np.diff(clock_edges)))
+    high = first_counted_tap(nsel)
+    low = ratio(nsel, mc) - high
+    edges = sorted([(t, 1) for t in out_rises] + [(t, 0) for t in out_falls])
+    errors = 0
+    for (t0, kind0), (t1, kind1) in zip(edges, edges[1:]):
+        if kind0 == kind1:
+            errors += 1
+        elif kind0 == 1 and abs((t1 - t0) / period - high) > 0.25:
+            errors += 1
+        elif kind0 == 0 and (t1 - t0) / period < low - 0.25:
+            errors += 1
+    return errors
+
+
+def watch_errors(clock_edges, watch_rises, ratio_=WATCH_RATIO):
+    """Watch periods that are not RATIO_ clock periods; fewer than three edges raise"""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    watch_rises = np.asarray(watch_rises, dtype=float)
+    if clock_edges.size < 3:
+        raise measure.MeasureError(f"the clock gave {clock_edges.size} rising edges")
+    if watch_rises.size < 3:
+        raise measure.MeasureError(f"the watch output gave {watch_rises.size} rising edges")
+    period = float(np.median(np.diff(clock_edges)))
+    lengths = np.diff(watch_rises) / period
+    return int(np.count_nonzero(np.abs(lengths - ratio_) > 0.25))
+
+
+def run_release(corner):
+    """Figures of the release deck at one corner"""
+    period = 1 / CLOCK_HZ
+    tstop = FIRST_EDGE + max(release_plan(nsel, mc, index * RELEASE_PHASE_STEP)[1]
+                             for index, (nsel, mc) in enumerate(RELEASE_SETTINGS)) * period
+    text, columns = release_deck(corner.vdd, period, tstop, f"{RELEASE_BENCH}.txt")
+    ngrun.run(text, corner, RELEASE_BENCH)
+    cpu = ngrun.last_cpu_seconds
+    t, waves = read_waves(corner.workdir / f"{RELEASE_BENCH}.txt", columns)
+    level = corner.vdd / 2
+    totals = {"first_edge_errors": 0, "division_errors": 0, "held_errors": 0, "take_errors": 0,
+              "pulse_errors": 0, "watch_errors": 0}
+    latencies = []
+    for index, (nsel, mc) in enumerate(RELEASE_SETTINGS):
+        name = f"{index}"
+
+        # clock edges from the supply's settling on
+        clock = measure.crossings(t, waves[f"v(clk{name})"], level)
+        clock = clock[clock > FIRST_EDGE / 2]
+        hold = waves[f"v(hold{name})"]
+        rises = measure.crossings(t, hold, level)
+        falls = measure.crossings(t, hold, level, rising=False)
+        falls = falls[falls > rises[0]] if rises.size else falls
+        taken = measure.crossings(t, waves[f"v(xdiv{name}.h1_n)"], level)
+        out = waves[f"v(div{name})"]
+        out_rises = measure.crossings(t, out, level)
+        out_falls = measure.crossings(t, out, level, rising=False)
+        out_rises, out_falls = out_rises[out_rises > clock[0]], out_falls[out_falls > clock[0]]
+        watch = measure.crossings(t, waves[f"v(watch{name})"], level)
+        watch = watch[watch > clock[0] + 2 * WATCH_RATIO / CLOCK_HZ]
+
+        records, _ = check_releases(clock, rises, falls, taken, out_rises, nsel, mc)
+        for record in records:
+            first = record["first"]
+            divisions = " ".join(str(d) for d in record["divisions"]) or "none"
+            say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: release at phase {record['phase']:.3f} taken "
+                               f"on clock edge {record['latency']} after it, first edge after "
+                               f"{first if first is not None else 'none'} clock cycles, then {divisions}; "
+                               f"{record['held_edges']} edges while held")
+            latencies.append(record["latency"])
+            length = ratio(nsel, mc)
+            totals["first_edge_errors"] += int(first != length)
+            late = int(record["latency"] not in (0, 1))
+            totals["division_errors"] += record["errors"] - int(first != length) - record["held_edges"] - late
+            totals["held_errors"] += record["held_edges"]
+            totals["take_errors"] += late
+        pulses = pulse_errors(clock, out_rises, out_falls, nsel, mc)
+        watches = watch_errors(clock, watch)
+        totals["pulse_errors"] += pulses
+        totals["watch_errors"] += watches
+        say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: {pulses} wrong output pulses, {watches} wrong "
+                           f"watch periods in {watch.size - 1}")
+    return totals, latencies, cpu
+
+
+def release_main(corner):
+    say(RELEASE_BENCH, f"at {corner.point()}")
+    say(RELEASE_BENCH, f"{len(RELEASE_SETTINGS)} dividers at {CLOCK_HZ / 1e9:.1f} GHz, each held "
+                       f"{FIRST_HOLD_CYCLES / CLOCK_HZ * 1e9:.0f} ns and released at "
+                       f"{len(RELEASE_PHASES)} phases")
+    totals, latencies, cpu = run_release(corner)
+    for name, value in totals.items():
+        print(f"{name} = {value}")
+    print(f"release_errors = {sum(totals.values())}")
+    print(f"release_latency_max = {max(latencies)}")
+    say(RELEASE_BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default=None,
+                        help="corner when run by hand; under signoff the corner comes from its environment")
     parser.add_argument("--settings", default=None,
                         help="nsel:mc pairs to run, such as 0:0,3:1; every setting when left out")
+    parser.add_argument("--release", action="store_true",
+                        help="run the hold and release deck in place of the start states")
     args = parser.parse_args()
-    corner = ngrun.Corner(args.corner)
+    corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
+    if args.release:
+        return release_main(corner)
     settings = SETTINGS
     if args.settings:
         try:
