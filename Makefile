@@ -156,10 +156,25 @@ divider-states:
 	ANNEX_RUN=$(BUILD)/divider_states-$(CORNER) $(PYTHON) benches/tspc_divider_states.py --corner $(CORNER) \
 	  $(if $(DIVIDER_SETTINGS),--settings $(DIVIDER_SETTINGS)) | tee $(BUILD)/divider_states_$(CORNER).txt
 
+# divider hold and release, twelve releases over three settings, with the watch output, at one corner
+divider-release:
+	@mkdir -p $(BUILD)
+	ANNEX_RUN=$(BUILD)/divider_release-$(CORNER) $(PYTHON) benches/tspc_divider_states.py --release \
+	  --corner $(CORNER) | tee $(BUILD)/divider_release_$(CORNER).txt
+
+# divider ratio, mc pattern, speed and top-speed decks at one corner, each log in its own file
+DIVIDER_DECKS := tspc_divider_tb tspc_divider_mc tspc_divider_speed tspc_divider_fmax
+divider-decks:
+	@mkdir -p $(BUILD)
+	set -e; for deck in $(DIVIDER_DECKS); do \
+	  ANNEX_RUN=$(BUILD)/$$deck-$(CORNER) $(PYTHON) benches/ngrun.py benches/$$deck.sp $(CORNER) \
+	    > $(BUILD)/$${deck}_$(CORNER).txt; \
+	  grep -E '^[a-z_0-9]+ = ' $(BUILD)/$${deck}_$(CORNER).txt; done
+
 # mode divider path skew and detector width difference over 30 mismatch seeds
 path-spread:
 	@mkdir -p $(BUILD)
 	ANNEX_RUN=$(BUILD)/path_spread-$(CORNER) $(PYTHON) benches/path_spread.py --corner $(CORNER) \
 	  | tee $(BUILD)/path_spread_$(CORNER).txt
 
-.PHONY: divider-states path-spread
+.PHONY: divider-states divider-release divider-decks path-spread

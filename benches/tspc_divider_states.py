@@ -29,8 +29,12 @@ CHECKED = 2
 # around the held state before the first edge.
 FIRST_EDGE = 100e-12
 
-# The release deck counts clock cycles and times no edge finely, so its step limit is 4 ps.
-RELEASE_STEP = 4e-12
+# The release deck ramps its supply from zero and starts its clock after the ramp. It counts clock
+# cycles and times no edge finely, so its step limit is 3 ps; at 4 ps the ff run stopped with a
+# time step too small in the first clock cycles.
+SUPPLY_RAMP = 200e-12
+RELEASE_FIRST_EDGE = 400e-12
+RELEASE_STEP = 3e-12
 
 
 def ratio(nsel, mc):
@@ -237,44 +241,45 @@ def release_plan(nsel, mc, offset):
 
 
 def hold_source(plan, period, edge=20e-12):
-    """Source at the hold driver's input, the inverse of the hold wanted at the pin"""
-    points = ["0 {vdd}"]
+    """Source at the hold driver's input, the inverse of the hold wanted at the pin, rising with
+    the supply"""
+    points = ["0 0", f"{SUPPLY_RAMP:.4e} {{vdd}}"]
     for rise, fall in plan:
         for at, level in ((rise, "0"), (fall, "{vdd}")):
-            start = FIRST_EDGE + at * period - edge / 2
+            start = RELEASE_FIRST_EDGE + at * period - edge / 2
             points += [f"{start:.6e} {'{vdd}' if level == '0' else '0'}", f"{start + edge:.6e} {level}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def release_deck(vdd, period, tstop, waves_file, settings=None):
-    """One divider for each release setting, each with its own clock and hold driver and loads"""
-    settings = RELEASE_SETTINGS if settings is None else settings
-    lines = ["Divider hold and release",
+def release_deck(vdd, period, waves_file, nsel, mc, offset):
+    """One divider with its own clock and hold driver and loads; the deck, its columns and length"""
+    plan, cycles = release_plan(nsel, mc, offset)
+    select = " ".join("high" if bit else "low" for bit in (nsel >> 1, nsel & 1, mc))
+
+    # supply, clock and select levels all start at zero and ramp together
+    lines = [f"Divider hold and release, nsel {nsel}, mc {mc}",
              ".options method=trap",
-             "Vdd vdd 0 {vdd}",
-             f"Vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})"]
-    columns = []
-    for index, (nsel, mc) in enumerate(settings):
-        plan, _ = release_plan(nsel, mc, index * RELEASE_PHASE_STEP)
-        name = f"{index}"
-        levels = {f"nsel1_{name}": nsel >> 1, f"nsel0_{name}": nsel & 1, f"mc_{name}": mc}
-        lines += ngrun.driven_inputs(levels)
-        lines += [f"Vhold{name}_in hold{name}_in 0 {hold_source(plan, period)}",
-                  f"Xhold{name}_drive 0 vdd hold{name}_in hold{name} INVx1_ASAP7_75t_R",
-                  f"Chold{name} hold{name} 0 2f",
-                  f"Xck{name} 0 vdd clk_src clk{name} INVx1_ASAP7_75t_R",
-                  f"Cck{name} clk{name} 0 2f",
-                  f"Xdiv{name} clk{name} nsel1_{name} nsel0_{name} mc_{name} hold{name} div{name} "
-                  f"watch{name} vdd 0 tspc_divider",
-                  f"Cdiv{name} div{name} 0 {{2f*wire_load}}",
-                  f"Xload{name}a 0 vdd div{name} load{name}a INVx1_ASAP7_75t_R",
-                  f"Xload{name}b 0 vdd div{name} load{name}b INVx1_ASAP7_75t_R",
-                  f"Cwatch{name} watch{name} 0 {{2f*wire_load}}",
-                  f"Xload{name}w 0 vdd watch{name} load{name}w INVx1_ASAP7_75t_R"]
-        columns += [f"v(clk{name})", f"v(hold{name})", f"v(xdiv{name}.h1_n)", f"v(div{name})",
-                    f"v(watch{name})"]
+             f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP:.4e} {{vdd}})",
+             f"Vclk clk_src 0 pulse(0 {{vdd}} {RELEASE_FIRST_EDGE - period / 2:.4e} 15p 15p "
+             f"{period / 2 - 15e-12:.4e} {period:.4e})",
+             "Xhigh 0 vdd 0 high INVx1_ASAP7_75t_R",
+             "Xlow 0 vdd vdd low INVx1_ASAP7_75t_R",
+             "Chigh high 0 2f",
+             "Clow low 0 2f",
+             f"Vhold_in hold_in 0 {hold_source(plan, period)}",
+             "Xhold_drive 0 vdd hold_in hold INVx1_ASAP7_75t_R",
+             "Chold hold 0 2f",
+             "Xck 0 vdd clk_src clk INVx1_ASAP7_75t_R",
+             "Cck clk 0 2f",
+             f"Xdiv clk {select} hold div watch vdd 0 tspc_divider",
+             "Cdiv div 0 {2f*wire_load}",
+             "Xloada 0 vdd div loada INVx1_ASAP7_75t_R",
+             "Xloadb 0 vdd div loadb INVx1_ASAP7_75t_R",
+             "Cwatch watch 0 {3f*wire_load}"]
+    columns = ["v(clk)", "v(hold)", "v(xdiv.h1_n)", "v(div)", "v(watch)"]
 
     # start from zero with uic, since dynamic nodes give no operating point
+    tstop = RELEASE_FIRST_EDGE + cycles * period
     lines += [f".tran {RELEASE_STEP:.4g} {tstop:.4e} uic",
               ".control", f"save {' '.join(columns)}",
               "set wr_singlescale", "set wr_vecnames", "run",
@@ -383,37 +388,39 @@ def watch_errors(clock_edges, watch_rises, ratio_=WATCH_RATIO):
 
 
 def run_release(corner):
-    """Figures of the release deck at one corner"""
+    """Figures of the release decks at one corner, one deck a setting"""
     period = 1 / CLOCK_HZ
-    tstop = FIRST_EDGE + max(release_plan(nsel, mc, index * RELEASE_PHASE_STEP)[1]
-                             for index, (nsel, mc) in enumerate(RELEASE_SETTINGS)) * period
-    text, columns = release_deck(corner.vdd, period, tstop, f"{RELEASE_BENCH}.txt")
-    ngrun.run(text, corner, RELEASE_BENCH)
-    cpu = ngrun.last_cpu_seconds
-    t, waves = read_waves(corner.workdir / f"{RELEASE_BENCH}.txt", columns)
     level = corner.vdd / 2
     totals = {"first_edge_errors": 0, "division_errors": 0, "held_errors": 0, "take_errors": 0,
               "pulse_errors": 0, "watch_errors": 0}
     latencies = []
+    cpu = 0.0
     for index, (nsel, mc) in enumerate(RELEASE_SETTINGS):
-        name = f"{index}"
+        name = f"{RELEASE_BENCH}_n{nsel}_m{mc}"
+        text, columns = release_deck(corner.vdd, period, f"{name}.txt", nsel, mc,
+                                     index * RELEASE_PHASE_STEP)
+        say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: divide by {ratio(nsel, mc)}")
+        ngrun.run(text, corner, name)
+        cpu += ngrun.last_cpu_seconds
+        t, waves = read_waves(corner.workdir / f"{name}.txt", columns)
 
-        # clock edges from the supply's settling on
-        clock = measure.crossings(t, waves[f"v(clk{name})"], level)
-        clock = clock[clock > FIRST_EDGE / 2]
-        hold = waves[f"v(hold{name})"]
-        rises = measure.crossings(t, hold, level)
-        falls = measure.crossings(t, hold, level, rising=False)
+        # clock edges from the first source edge on
+        clock = measure.crossings(t, waves["v(clk)"], level)
+        clock = clock[clock > RELEASE_FIRST_EDGE - period / 4]
+        rises = measure.crossings(t, waves["v(hold)"], level)
+        falls = measure.crossings(t, waves["v(hold)"], level, rising=False)
         falls = falls[falls > rises[0]] if rises.size else falls
-        taken = measure.crossings(t, waves[f"v(xdiv{name}.h1_n)"], level)
-        out = waves[f"v(div{name})"]
-        out_rises = measure.crossings(t, out, level)
-        out_falls = measure.crossings(t, out, level, rising=False)
+        taken = measure.crossings(t, waves["v(xdiv.h1_n)"], level)
+        out_rises = measure.crossings(t, waves["v(div)"], level)
+        out_falls = measure.crossings(t, waves["v(div)"], level, rising=False)
+        if clock.size < 3:
+            raise measure.MeasureError(f"the clock gave {clock.size} rising edges")
         out_rises, out_falls = out_rises[out_rises > clock[0]], out_falls[out_falls > clock[0]]
-        watch = measure.crossings(t, waves[f"v(watch{name})"], level)
-        watch = watch[watch > clock[0] + 2 * WATCH_RATIO / CLOCK_HZ]
+        watch = measure.crossings(t, waves["v(watch)"], level)
+        watch = watch[watch > clock[0] + 2 * WATCH_RATIO * period]
 
         records, _ = check_releases(clock, rises, falls, taken, out_rises, nsel, mc)
+        length = ratio(nsel, mc)
         for record in records:
             first = record["first"]
             divisions = " ".join(str(d) for d in record["divisions"]) or "none"
@@ -422,24 +429,24 @@ def run_release(corner):
                                f"{first if first is not None else 'none'} clock cycles, then {divisions}; "
                                f"{record['held_edges']} edges while held")
             latencies.append(record["latency"])
-            length = ratio(nsel, mc)
-            totals["first_edge_errors"] += int(first != length)
             late = int(record["latency"] not in (0, 1))
-            totals["division_errors"] += record["errors"] - int(first != length) - record["held_edges"] - late
+            totals["first_edge_errors"] += int(first != length)
             totals["held_errors"] += record["held_edges"]
             totals["take_errors"] += late
+            totals["division_errors"] += (record["errors"] - int(first != length) - record["held_edges"]
+                                          - late)
         pulses = pulse_errors(clock, out_rises, out_falls, nsel, mc)
         watches = watch_errors(clock, watch)
         totals["pulse_errors"] += pulses
         totals["watch_errors"] += watches
         say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: {pulses} wrong output pulses, {watches} wrong "
-                           f"watch periods in {watch.size - 1}")
+                           f"watch periods in {watch.size - 1}, {ngrun.last_cpu_seconds:.0f} CPU seconds")
     return totals, latencies, cpu
 
 
 def release_main(corner):
     say(RELEASE_BENCH, f"at {corner.point()}")
-    say(RELEASE_BENCH, f"{len(RELEASE_SETTINGS)} dividers at {CLOCK_HZ / 1e9:.1f} GHz, each held "
+    say(RELEASE_BENCH, f"{len(RELEASE_SETTINGS)} settings at {CLOCK_HZ / 1e9:.1f} GHz, each held "
                        f"{FIRST_HOLD_CYCLES / CLOCK_HZ * 1e9:.0f} ns and released at "
                        f"{len(RELEASE_PHASES)} phases")
     totals, latencies, cpu = run_release(corner)

@@ -191,7 +191,8 @@ def test_the_hold_source_is_the_inverse_of_the_hold():
     text = states.hold_source([(2.5, 10.25)], PERIOD)
     values = text[4:-1].split()
     levels = values[1::2]
-    assert levels == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert levels == ["0", "{vdd}", "{vdd}", "0", "0", "{vdd}"]
     times = [float(v) for v in values[0::2]]
-    assert times[2] == pytest.approx(states.FIRST_EDGE + 2.5 * PERIOD + 10e-12)
-    assert times[4] == pytest.approx(states.FIRST_EDGE + 10.25 * PERIOD + 10e-12)
+    assert times[1] == pytest.approx(states.SUPPLY_RAMP)
+    assert times[3] == pytest.approx(states.RELEASE_FIRST_EDGE + 2.5 * PERIOD + 10e-12)
+    assert times[5] == pytest.approx(states.RELEASE_FIRST_EDGE + 10.25 * PERIOD + 10e-12)

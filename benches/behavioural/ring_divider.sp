@@ -25,6 +25,8 @@ Nck1p clk_n outp vdd vdd pmos_lvt l=20n nfin=2
 Nck1n clk_n outp vss vss nmos_lvt l=20n nfin=2
 Nck2p clk_buf clk_n vdd vdd pmos_lvt l=20n nfin=6
 Nck2n clk_buf clk_n vss vss nmos_lvt l=20n nfin=6
+Nck3p clk_aux clk_n vdd vdd pmos_lvt l=20n nfin=3
+Nck3n clk_aux clk_n vss vss nmos_lvt l=20n nfin=3
 
 * divider control gates
 $control_gates

@@ -9,7 +9,30 @@ The divider is a shift register of six true single-phase clock flops on the osci
 | 2 | 3 | 4 | 5 | 7 or 8 |
 | 3 | 3 | 5 | 6 | 8 or 9 |
 
-The timing edge is the rising edge of clk, and div_out rises one flop delay after it whatever the ratio. The block holds 98 transistors.
+The timing edge is the rising edge of clk, and div_out rises one flop delay after it whatever the ratio. The block holds 185 transistors.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | oscillator clock, timing on its rising edge |
+| nsel1, nsel0 | in | N = 5 + nsel |
+| mc | in | N + 1 for the cycle when high, retimed inside as above |
+| hold | in | high stops the counter in its held state with div_out low; its release starts a full count |
+| div_out | out | divided clock, about 5 fF of load |
+| watch | out | clk divided by 8, never stopped by hold, about 3 fF of load |
+
+## Hold and release
+
+The logic raises hold in the reference domain, so hold is asynchronous to clk. Three flops retime it on a side branch of the clock buffer (clk_aux). The first samples the hold pin, the second retimes it again, and the third selects the first flop's output when nsel1 is low and the second's when nsel1 is high. A fourth flop on the counter's own clock buffer makes hold_force, which drives flop 2's input high.
+
+While hold_force is high, taps 2 to b stay high, so no pulse can enter and div_out stays low. This is the state of the counter a cycles after a rising edge. hold_force rises only on a clock edge that finds q2 high and div_out low, which happens exactly once in every period, so a pulse in progress always ends whole and the counter then stops. From the hold's rise the counter is held within N + 6 clock cycles.
+
+The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register: the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no clock cycles to be taken once it is sampled, and the first edge is exactly N cycles after that edge at every corner. The only uncertainty is where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls up to about 5 ps after a rising edge at the pin is still taken on that edge (phase 0.018 at tt and 0.013 at ss in the release bench), and one that falls later is taken on the next edge.
+
+hold must stay high for at least N + 6 cycles to reach the held state. A shorter hold can leave the counter free, and the first edge after it is then not a full count away.
+
+## Watch output
+
+Three toggle flops divide the buffered clock by 8 in ripple, each stage clocked by the inverted output of the one before, and a small inverter drives watch. The counter runs on clk_aux and shares nothing with the hold path, so watch keeps its period through every hold. Over the ring's range of 2.5 to 4.0 GHz it runs at 312 to 500 MHz. Its phase against div_out is arbitrary, since the counter has no reset.
 
 ## Results
 
