@@ -43,7 +43,7 @@ Nf1p10 div_out q1_n vdd vdd pmos_lvt l=20n nfin=4
 Nf1n11 div_out q1_n vss vss nmos_lvt l=20n nfin=3
 
 * shift flop 2, also forced to one by the hold
-* Shift flops use two fins throughout, since every stage has at least half a cycle at 5 GHz.
+* Shift flops use two fins, since every stage has at least half a cycle at 5 GHz. Flop 2's pull-up is three high, so it has three.
 * While hold_force is high the flop takes a one, so taps 2 to b fill and no pulse can enter.
 Nf2p0 f2_s0 hold_force vdd vdd pmos_lvt l=20n nfin=3
 Nf2p1 f2_s1 div_out f2_s0 vdd pmos_lvt l=20n nfin=3
