@@ -220,6 +220,9 @@ WATCH_RATIO = 8
 # hold of N + 6 cycles reaches the held state; edges later than that before the release are errors.
 ENGAGE_CYCLES = 6
 
+# Output edges take about 20 ps, so the glitch check skips 40 ps either side of each.
+GLITCH_GUARD = 40e-12
+
 
 def first_counted_tap(nsel):
     """a, the first tap in the entry gate, which sets how long div_out stays high"""
@@ -374,6 +377,29 @@ def pulse_errors(clock_edges, out_rises, out_falls, nsel, mc):
     return errors
 
 
+def glitch_errors(t, v, vdd, rises, falls, guard=GLITCH_GUARD):
+    """(stretches, highest low level, lowest high level): the stretches between output edges, and
+    after the last, in which the output leaves its rail's quarter of the supply, with GUARD either
+    side of each edge skipped"""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise measure.MeasureError("the output waveform is empty or not finite")
+    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls]) + [(t[-1] + guard, None)]
+    errors = 0
+    low_max, high_min = -np.inf, np.inf
+    for (t0, kind), (t1, _) in zip(edges, edges[1:]):
+        inside = v[(t > t0 + guard) & (t < t1 - guard)]
+        if inside.size == 0:
+            continue
+        if kind == 0:
+            low_max = max(low_max, float(inside.max()))
+            errors += int(inside.max() > vdd / 4)
+        elif kind == 1:
+            high_min = min(high_min, float(inside.min()))
+            errors += int(inside.min() < 3 * vdd / 4)
+    return errors, low_max, high_min
+
+
 def watch_errors(clock_edges, watch_rises, ratio_=WATCH_RATIO):
     """Watch periods that are not RATIO_ clock periods; fewer than three edges raise"""
     clock_edges = np.asarray(clock_edges, dtype=float)
@@ -392,8 +418,9 @@ def run_release(corner):
     period = 1 / CLOCK_HZ
     level = corner.vdd / 2
     totals = {"first_edge_errors": 0, "division_errors": 0, "held_errors": 0, "take_errors": 0,
-              "pulse_errors": 0, "watch_errors": 0}
+              "pulse_errors": 0, "glitch_errors": 0, "watch_errors": 0}
     latencies = []
+    levels = [-np.inf, np.inf]
     cpu = 0.0
     for index, (nsel, mc) in enumerate(RELEASE_SETTINGS):
         name = f"{RELEASE_BENCH}_n{nsel}_m{mc}"
@@ -436,12 +463,19 @@ def run_release(corner):
             totals["division_errors"] += (record["errors"] - int(first != length) - record["held_edges"]
                                           - late)
         pulses = pulse_errors(clock, out_rises, out_falls, nsel, mc)
+        late = t > clock[0]
+        glitches, low_max, high_min = glitch_errors(t[late], waves["v(div)"][late], corner.vdd,
+                                                    out_rises, out_falls)
+        levels[0] = max(levels[0], low_max)
+        levels[1] = min(levels[1], high_min)
         watches = watch_errors(clock, watch)
         totals["pulse_errors"] += pulses
+        totals["glitch_errors"] += glitches
         totals["watch_errors"] += watches
-        say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: {pulses} wrong output pulses, {watches} wrong "
-                           f"watch periods in {watch.size - 1}, {ngrun.last_cpu_seconds:.0f} CPU seconds")
-    return totals, latencies, cpu
+        say(RELEASE_BENCH, f"nsel {nsel}, mc {mc}: {pulses} wrong output pulses, {glitches} glitches, "
+                           f"{watches} wrong watch periods in {watch.size - 1}, "
+                           f"{ngrun.last_cpu_seconds:.0f} CPU seconds")
+    return totals, latencies, levels, cpu
 
 
 def release_main(corner):
@@ -449,11 +483,13 @@ def release_main(corner):
     say(RELEASE_BENCH, f"{len(RELEASE_SETTINGS)} settings at {CLOCK_HZ / 1e9:.1f} GHz, each held "
                        f"{FIRST_HOLD_CYCLES / CLOCK_HZ * 1e9:.0f} ns and released at "
                        f"{len(RELEASE_PHASES)} phases")
-    totals, latencies, cpu = run_release(corner)
+    totals, latencies, levels, cpu = run_release(corner)
     for name, value in totals.items():
         print(f"{name} = {value}")
     print(f"release_errors = {sum(totals.values())}")
     print(f"release_latency_max = {max(latencies)}")
+    print(f"div_low_max_mv = {levels[0] * 1e3:.1f}")
+    print(f"div_high_min_mv = {levels[1] * 1e3:.1f}")
     say(RELEASE_BENCH, f"{cpu:.0f} CPU seconds in ngspice at {corner.name}")
     return 0
 

@@ -196,3 +196,41 @@ def test_the_hold_source_is_the_inverse_of_the_hold():
     assert times[1] == pytest.approx(states.SUPPLY_RAMP)
     assert times[3] == pytest.approx(states.RELEASE_FIRST_EDGE + 2.5 * PERIOD + 10e-12)
     assert times[5] == pytest.approx(states.RELEASE_FIRST_EDGE + 10.25 * PERIOD + 10e-12)
+
+
+def square(t, rises, falls):
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        v[(t >= rise) & (t < fall)] = VDD
+    return v
+
+
+def test_clean_pulses_have_no_glitch():
+    t = np.arange(0, 5e-9, 1e-12)
+    rises, falls = [0.5e-9, 2.0e-9], [1.0e-9, 2.5e-9]
+    assert states.glitch_errors(t, square(t, rises, falls), VDD, rises, falls) == (0, 0.0, VDD)
+
+
+def test_a_bump_below_the_threshold_is_a_glitch_in_either_level():
+    t = np.arange(0, 5e-9, 1e-12)
+    rises, falls = [0.5e-9, 2.0e-9], [1.0e-9, 2.5e-9]
+    v = square(t, rises, falls)
+    v[(t > 1.5e-9) & (t < 1.52e-9)] = 0.3 * VDD
+    assert states.glitch_errors(t, v, VDD, rises, falls)[0] == 1
+    v = square(t, rises, falls)
+    v[(t > 0.7e-9) & (t < 0.72e-9)] = 0.6 * VDD
+    assert states.glitch_errors(t, v, VDD, rises, falls)[0] == 1
+    v = square(t, rises, falls)
+    v[(t > 4.0e-9) & (t < 4.02e-9)] = 0.3 * VDD
+    assert states.glitch_errors(t, v, VDD, rises, falls)[0] == 1
+    v[(t > 1.5e-9) & (t < 1.52e-9)] = 0.2 * VDD
+    errors, low_max, high_min = states.glitch_errors(t, v, VDD, rises, falls)
+    assert errors == 1 and low_max == pytest.approx(0.3 * VDD) and high_min == VDD
+
+
+def test_a_garbled_output_fails():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.zeros_like(t)
+    v[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        states.glitch_errors(t, v, VDD, [], [])
