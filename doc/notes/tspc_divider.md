@@ -9,7 +9,7 @@ The divider is a shift register of six true single-phase clock flops on the osci
 | 2 | 3 | 4 | 5 | 7 or 8 |
 | 3 | 3 | 5 | 6 | 8 or 9 |
 
-The timing edge is the rising edge of clk, and div_out rises one flop delay after it whatever the ratio. The block holds 185 transistors.
+The timing edge is the rising edge of clk, and div_out rises one flop delay after it whatever the ratio. The block holds 189 transistors.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -26,9 +26,11 @@ The logic raises hold in the reference domain, so hold is asynchronous to clk. T
 
 While hold_force is high, taps 2 to b stay high, so no pulse can enter and div_out stays low. This is the state of the counter a cycles after a rising edge. hold_force rises only on a clock edge that finds q2 high and div_out low, which happens exactly once in every period, so a pulse in progress always ends whole and the counter then stops. From the hold's rise the counter is held within N + 6 clock cycles.
 
-The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register: the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no clock cycles to be taken once it is sampled, and the first edge is exactly N cycles after that edge at every corner. The only uncertainty is where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls up to about 5 ps after a rising edge at the pin is still taken on that edge (phase 0.018 at tt and 0.013 at ss in the release bench), and one that falls later is taken on the next edge.
+The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register: the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no further clock cycles once it is sampled, and the first edge comes exactly N cycles after that edge at every corner. What remains uncertain is only where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls just after a rising edge at the pin is still taken on that edge. In the release bench a fall 4.5 ps after the pin's edge at tt (phase 0.018) and 3.0 ps after it at ss (phase 0.012) was taken on that edge, and every later phase on the next edge.
 
 hold must stay high for at least N + 6 cycles to reach the held state. A shorter hold can leave the counter free, and the first edge after it is then not a full count away.
+
+The hold and the watch counter add 91 transistors. The retiming flops and the watch counter load clk_n through their own 3-fin inverter, and only the force flop loads clk_buf, so the input inverter that the ring sees is unchanged. The clock to div_out delay grew from 35.3 to 39.3 ps at tt (ratio deck, see the results).
 
 ## Watch output
 
@@ -51,6 +53,41 @@ After the 200 ps supply ramp from zero, the second whole output period is right 
 With every wire load in the divider and the 2 fF on div_out doubled (the tspc_divider_tb deck with wire_load set to 2), the ss run at 4.0 GHz still gives every ratio right, and the clock to div_out delay grows from 47.4 to 60.3 ps. The tspc_divider_fmax deck set the same way still divides by 5 and by 9 at 15 GHz at ss.
 
 The ratios also hold at 2.5 and 5.0 GHz at every corner (bench tspc_divider_speed). At ss the divider still divides by 5 and by 9 at 15 GHz, the top of the sweep in bench tspc_divider_fmax.
+
+## Release bench
+
+The divider bench of the sign-off configuration (`python3 benches/tspc_divider_states.py --release`, or `make divider-release CORNER=tt` by hand) runs one deck for each of three settings: nsel 0 and nsel 3 with mc low, and nsel 0 with mc high. Each deck drives the divider at 4.0 GHz through a kit inverter, drives hold through another from a source, and loads div_out as the ratio decks do and watch with 3 fF. The supply ramps from zero in 200 ps and the clock starts at 400 ps. After 6 cycles the deck holds the divider for 20 ns, releases it, and then holds it for N + 7 cycles and releases it three more times. The four releases of a setting fall a quarter period apart, and the three settings are offset by a twelfth of a period, so the twelve releases cover one clock period evenly.
+
+For every release the script finds the clock edge that took it, from the rise of the first retiming flop's output (h1_n), and counts the clock edges to the first div_out rising edge and between the two edges after it. release_errors is the sum of these counts:
+
+| Count | Error when |
+|---|---|
+| first_edge_errors | the first edge is not launched N clock edges after the edge that took the release (N + 1 with mc high), or is missing |
+| division_errors | one of the two following periods is not N clock cycles, or is missing |
+| held_errors | div_out rises more than N + 6 cycles after hold rose and before the release is taken |
+| take_errors | the release is taken later than the first clock edge after hold falls |
+| pulse_errors | a high pulse is not a cycles long, or a low time is shorter than N - a cycles |
+| glitch_errors | between its edges div_out leaves the lower or upper quarter of the supply (40 ps either side of an edge skipped) |
+| watch_errors | a watch period after the first 16 cycles is not 8 clock cycles |
+
+The step limit is 3 ps. At 4 ps the ff deck stopped with a time step too small in its first clock cycles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| release_errors | 0 | 0 | 0 |
+| First edge after the release, clock cycles (nsel 0, nsel 3, nsel 0 with mc) | 5, 8, 6 | 5, 8, 6 | 5, 8, 6 |
+| Releases taken on the pin edge before the fall (phase of that fall) | 1 (0.018) | 1 (0.012) | 1 (0.021) |
+| Highest div_out while low (mV) | 18.8 | 19.0 | 22.3 |
+| Lowest div_out while high (mV) | 697.5 | 657.4 | 732.5 |
+| Watch periods checked, all 8 cycles | 72 | 71 | 71 |
+| CPU (s) | 163 | 155 | 153 |
+| Wall time (s) | 178 | 156 | 154 |
+
+These figures come from the schematic, in `signoff sim signoff/annex_tile.toml divider --corner tt` and the same at ss and ff, run at b526e12 on a machine with a load average of 6 to 7 on its 8 cores. The other eleven releases at each corner were taken on the first clock edge after hold fell. In a whole sign-off run, where more than 8 processes share the 8 cores, the bench will take longer than the 3 minutes a corner that was aimed at.
+
+## Hold force that dropped every other cycle
+
+The first force flop took only the selected hold, q2 and div_out, and rose on the edge that found q2 high and div_out low. Flop 2 takes the force one cycle later, so on the next edge q2 was still low, the condition failed and the force fell again. It toggled every cycle and the release came one cycle early (first edge after 4 cycles at nsel 0, tt). The force flop now also takes its own output, through hold_force_n, so it holds itself until the selected hold falls.
 
 ## Single-tap windows
 
