@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider start from every counter state"""
+"""Divider start from every counter state, and its hold and release"""
 
 import argparse
 import math

@@ -26,7 +26,7 @@ The logic raises hold in the reference domain, so hold is asynchronous to clk. T
 
 While hold_force is high, taps 2 to b stay high, so no pulse can enter and div_out stays low. This is the state of the counter a cycles after a rising edge. hold_force rises only on a clock edge that finds q2 high and div_out low, which happens exactly once in every period, so a pulse in progress always ends whole and the counter then stops. From the hold's rise the counter is held within N + 6 clock cycles.
 
-The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register: the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no further clock cycles once it is sampled, and the first edge comes exactly N cycles after that edge at every corner. What remains uncertain is only where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls just after a rising edge at the pin is still taken on that edge. In the release bench a fall 4.5 ps after the pin's edge at tt (phase 0.018) and 3.0 ps after it at ss (phase 0.012) was taken on that edge, and every later phase on the next edge.
+The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register, so the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no further clock cycles once it is sampled, and the first edge comes exactly N cycles after that edge at every corner. What remains uncertain is only where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls just after a rising edge at the pin is still taken on that edge. In the release bench a fall 4.5, 3.0 and 5.3 ps after the pin's edge at tt, ss and ff (phases 0.018, 0.012 and 0.021) was taken on that edge, and every later phase on the next edge.
 
 hold must stay high for at least N + 6 cycles to reach the held state. A shorter hold can leave the counter free, and the first edge after it is then not a full count away.
 
@@ -38,21 +38,23 @@ Three toggle flops divide the buffered clock by 8 in ripple, each stage clocked 
 
 ## Results
 
-These figures come from ngspice transient runs of the schematic at 4.0 GHz with a kit inverter on every input and two kit inverters plus 2 fF on div_out (benches tspc_divider_tb and tspc_divider_mc). In the mc runs a logic stand-in sets mc about 250 ps after every fourth div_out rising edge.
+These figures come from ngspice transient runs of the schematic at 4.0 GHz with a kit inverter on every input, hold tied low, two kit inverters plus 2 fF on div_out and 3 fF on watch (`make divider-decks CORNER=tt` and the same at ss and ff, decks tspc_divider_tb and tspc_divider_mc, at b526e12). In the mc runs a logic stand-in sets mc about 250 ps after every fourth div_out rising edge.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Ratio, nsel 0 to 3, mc low | 5, 6, 7, 8 | 5, 6, 7, 8 | 5, 6, 7, 8 |
 | Ratio, nsel 0 and 3, mc high | 6, 9 | 6, 9 | 6, 9 |
 | Average ratio, mc one cycle in four, nsel 0, 2, 3 | 5.25, 7.25, 8.25 | 5.25, 7.25, 8.25 | 5.25, 7.25, 8.25 |
-| Clock to div_out rising delay (ps) | 35.3 | 47.4 | 28.2 |
-| Delay change between mc high and low cycles (ps) | 0.04 or less | 0.01 or less | 0.02 or less |
+| Clock to div_out rising delay (ps) | 39.3 | 52.6 | 31.5 |
+| Delay change between mc high and low cycles (ps) | 0.03 or less | 0.02 or less | 0.01 or less |
+
+Before the hold was added (fa01757) the delay was 35.3, 47.4 and 28.2 ps. The new load on clk_n (the side branch's inverter) and on div_out (the force flop and flop 2's wider input) accounts for the 3 to 5 ps.
 
 After the 200 ps supply ramp from zero, the second whole output period is right in every setting at every corner. The first is right too, except at nsel 2 at tt and ss, where it is 5 cycles long.
 
-With every wire load in the divider and the 2 fF on div_out doubled (the tspc_divider_tb deck with wire_load set to 2), the ss run at 4.0 GHz still gives every ratio right, and the clock to div_out delay grows from 47.4 to 60.3 ps. The tspc_divider_fmax deck set the same way still divides by 5 and by 9 at 15 GHz at ss.
+With every wire load in the divider and the 2 fF on div_out doubled (a copy of the tspc_divider_tb deck with wire_load set to 2, by hand at b526e12), the ss run at 4.0 GHz still gives every ratio right, and the clock to div_out delay grows from 52.6 to 65.3 ps. The tspc_divider_fmax deck set the same way still divides by 5 and by 9 at 15 GHz at ss. Note that ANNEX_WIRE_LOAD does not reach these decks, since each sets wire_load itself.
 
-The ratios also hold at 2.5 and 5.0 GHz at every corner (bench tspc_divider_speed). At ss the divider still divides by 5 and by 9 at 15 GHz, the top of the sweep in bench tspc_divider_fmax.
+The ratios also hold at 2.5 and 5.0 GHz at every corner (deck tspc_divider_speed). The divider still divides by 5 and by 9 at 15 GHz, the top of the sweep in deck tspc_divider_fmax, at every corner.
 
 ## Release bench
 
@@ -84,6 +86,8 @@ The step limit is 3 ps. At 4 ps the ff deck stopped with a time step too small i
 | Wall time (s) | 178 | 156 | 154 |
 
 These figures come from the schematic, in `signoff sim signoff/annex_tile.toml divider --corner tt` and the same at ss and ff, run at b526e12 on a machine with a load average of 6 to 7 on its 8 cores. The other eleven releases at each corner were taken on the first clock edge after hold fell. In a whole sign-off run, where more than 8 processes share the 8 cores, the bench will take longer than the 3 minutes a corner that was aimed at.
+
+To see that the bench catches a release one cycle off, the select of the hold length was swapped by hand in a copy of the block (nsel1 low taking the second retiming flop and nsel1 high the first) and the bench run at tt: the first edges came after 6, 7 and 7 cycles in place of 5, 8 and 6, and release_errors was 12, one for each release. This check is not a planted fault in tests/faults and is not repeated by sign-off.
 
 ## Hold force that dropped every other cycle
 
