@@ -255,7 +255,7 @@ def hold_source(plan, period, edge=20e-12):
 
 
 def release_deck(vdd, period, waves_file, nsel, mc, offset):
-    """One divider with its own clock and hold driver and loads; the deck, its columns and length"""
+    """The deck of one divider with its own clock and hold driver and loads, and its columns"""
     plan, cycles = release_plan(nsel, mc, offset)
     select = " ".join("high" if bit else "low" for bit in (nsel >> 1, nsel & 1, mc))
 

@@ -93,13 +93,17 @@ To see that the bench catches a release one cycle off, the select of the hold le
 
 The first force flop took only the selected hold, q2 and div_out, and rose on the edge that found q2 high and div_out low. Flop 2 takes the force one cycle later, so on the next edge q2 was still low, the condition failed and the force fell again. It toggled every cycle and the release came one cycle early (first edge after 4 cycles at nsel 0, tt). The force flop now also takes its own output, through hold_force_n, so it holds itself until the selected hold falls.
 
+## Stand-ins
+
+The loop bench's two stand-ins carry the same ports. In the fitted ring and divider (benches/behavioural/ring_divider.sp) the hold is sampled on the oscillator's rising edge, and on the next falling edge at which the output is low it resets the counter, whose reset state gives its first rise one clock after the reset ends. A mask made of three more flops hides that first rise, so the first edge shown comes N clocks after the edge that took the release, as in the transistor block. The Verilator stand-in (benches/behavioural/tspc_divider.sp) has no reset, so its hold masks the output and then stops the model's clock with the count at zero. Both divide the oscillator by 8 for watch and never hold it. Each was checked by hand at tt in a small deck that is not kept, holding twice for about 5 and 4 ns at nsel 0 and 3 with mc low and nsel 0 with mc high, and gave its first edge N clocks (N + 1 with mc) after the edge that took each release, and a watch period of 8 clocks throughout.
+
 ## Single-tap windows
 
 The first tap plan made divide by 6 and divide by 8 with one tap each (a = b = 3 and a = b = 4). A window of one tap turns the register into a twisted-ring counter, and that counter has a second, parasitic cycle. With three flops, for example, the states 010 and 101 alternate and the output divides by 2 for ever. Since the divider has no reset, the plan was changed so that every window holds at least two adjacent taps. An earlier run that was not kept found that every start state of the six flops then settles to the selected period within ten clock cycles, for every nsel and mc.
 
 ## Start states
 
-The divider_states bench tests the fix with a script that is part of the project. You run it with `make divider-states CORNER=tt`, and you can name a subset of settings with DIVIDER_SETTINGS (such as 0:1,3:0). For one setting of nsel and mc the deck holds 64 dividers, one for each state of the six flops. The state is set by .ic on the output node of every flop and on the inverter after it, with every precharged middle node high and the clock low, so that the outputs hold until the first clock edge at 100 ps. The supply is at its full value from the start and the run uses uic. Each divider has its own INVx1 on the clock at 4.0 GHz and the loads of the ratio bench. A state passes when at most one output period is wrong and the two periods that follow are exactly N clock cycles. Output edges before the first clock edge are not counted, because a held high output dips and recovers while the loads settle. The bench prints the number of failing states, lists the periods of each one, and exits non-zero when a state fails or a run or a measurement fails.
+The divider_states bench tests the fix with a script that is part of the project. You run it with `make divider-states CORNER=tt`, and you can name a subset of settings with DIVIDER_SETTINGS (such as 0:1,3:0). For one setting of nsel and mc the deck holds 64 dividers, one for each state of the six flops. The state is set by .ic on the output node of every flop and on the inverter after it, with every precharged middle node high and the clock low, so that the outputs hold until the first clock edge at 100 ps. hold is held low by a kit inverter, and the hold path starts released. The supply is at its full value from the start and the run uses uic. Each divider has its own INVx1 on the clock at 4.0 GHz and the loads of the ratio bench. A state passes when at most one output period is wrong and the two periods that follow are exactly N clock cycles. Output edges before the first clock edge are not counted, because a held high output dips and recovers while the loads settle. The bench prints the number of failing states, lists the periods of each one, and exits non-zero when a state fails or a run or a measurement fails.
 
 | Corner | Settings run (nsel:mc) | States run | Failing states | Most wrong periods | CPU (s) |
 |---|---|---|---|---|---|
