@@ -28,7 +28,7 @@ While hold_force is high, taps 2 to b stay high, so no pulse can enter and div_o
 
 The release is taken on the first rising clk edge at which the first retiming flop samples hold low (edge 0). hold_force then falls after edge a, and the ones in taps 2 to b clear one place a cycle, so the first div_out rising edge is launched by edge a + b = N, or N + 1 with mc high. The retiming flops act as the first a places of the register, so the release behaves as a rising edge at edge 0 that div_out does not show. The release therefore takes no further clock cycles once it is sampled, and the first edge comes exactly N cycles after that edge at every corner. What remains uncertain is only where hold falls within the clock period. The retiming flops' clock trails the clk pin by the two inverters of the buffer, so a hold that falls just after a rising edge at the pin is still taken on that edge. In the release bench a fall 4.5, 3.0 and 5.3 ps after the pin's edge at tt, ss and ff (phases 0.018, 0.012 and 0.021) was taken on that edge, and every later phase on the next edge.
 
-hold must stay high for at least N + 6 cycles to reach the held state. A shorter hold can leave the counter free, and the first edge after it is then not a full count away.
+hold must stay high for at least N + 6 cycles to reach the held state. A shorter hold can leave the counter free, and the first edge after it is then not a full count away. nsel and mc may change while the divider is held, since taps beyond the new b clear and taps up to it fill on the next cycles, but no run has changed them during a hold.
 
 The hold and the watch counter add 91 transistors. The retiming flops and the watch counter load clk_n through their own 3-fin inverter, and only the force flop loads clk_buf, so the input inverter that the ring sees is unchanged. The clock to div_out delay grew from 35.3 to 39.3 ps at tt (ratio deck, see the results).
 
