@@ -87,6 +87,8 @@ The step limit is 3 ps. At 4 ps the ff deck stopped with a time step too small i
 
 These figures come from the schematic, in `signoff sim signoff/annex_tile.toml divider --corner tt` and the same at ss and ff, run at b526e12 on a machine with a load average of 6 to 7 on its 8 cores. The other eleven releases at each corner were taken on the first clock edge after hold fell. In a whole sign-off run, where more than 8 processes share the 8 cores, the bench will take longer than the 3 minutes a corner that was aimed at.
 
+The same script run by hand at 5.0 GHz at ss, with the first hold lengthened to 100 cycles so that it stays 20 ns (at 05061b2), also gave release_errors 0, so the hold keeps the divider's speed.
+
 To see that the bench catches a release one cycle off, the select of the hold length was swapped by hand in a copy of the block (nsel1 low taking the second retiming flop and nsel1 high the first) and the bench run at tt: the first edges came after 6, 7 and 7 cycles in place of 5, 8 and 6, and release_errors was 12, one for each release. This check is not a planted fault in tests/faults and is not repeated by sign-off.
 
 ## Hold force that dropped every other cycle
