@@ -29,6 +29,9 @@ CHECKED = 2
 # around the held state before the first edge.
 FIRST_EDGE = 100e-12
 
+# dividers on each select and hold driver of the start-state deck
+SELECT_GROUP = 8
+
 # The release deck ramps its supply from zero and starts its clock after the ramp. It counts clock
 # cycles and times no edge finely, so its step limit is 3 ps; at 4 ps the ff run stopped with a
 # time step too small in the first clock cycles.
@@ -111,20 +114,26 @@ def deck(nsel, mc, vdd, tstop, waves_file, states=STATES):
              "Vdd vdd 0 {vdd}",
              f"Vclk clk_src 0 pulse({{vdd}} 0 {FIRST_EDGE:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})"]
 
-    # select levels through kit inverters
+    # select levels through kit inverters, one set for each group of dividers
+    # One inverter for all 64 dividers let nsel1 and nsel0 start near 0.3 V at ss, as the gates
+    # they drive charged at uic, and flop 5 then took a one on the first clock edge.
     ics = []
+    groups = sorted({index // SELECT_GROUP for index in range(len(states))})
     for name, bit in select.items():
-        lines += [f"V{name}_in {name}_in 0 {vdd * (1 - bit):.6g}",
-                  f"X{name}_drive 0 vdd {name}_in {name} INVx1_ASAP7_75t_R",
-                  f"C{name} {name} 0 2f"]
-        ics.append(f"v({name})={vdd * bit:.6g}")
+        lines.append(f"V{name}_in {name}_in 0 {vdd * (1 - bit):.6g}")
+        for group in groups:
+            lines += [f"X{name}_drive{group} 0 vdd {name}_in {name}{group} INVx1_ASAP7_75t_R",
+                      f"C{name}{group} {name}{group} 0 2f"]
+            ics.append(f"v({name}{group})={vdd * bit:.6g}")
 
     # one divider per start state
     outputs = []
-    for state in states:
+    for index, state in enumerate(states):
+        group = index // SELECT_GROUP
+        pins = " ".join(f"{name}{group}" for name in select)
         lines += [f"Xck{state} 0 vdd clk_src clk{state} INVx1_ASAP7_75t_R",
                   f"Cck{state} clk{state} 0 2f",
-                  f"Xdiv{state} clk{state} nsel1 nsel0 mc hold div{state} watch{state} vdd 0 tspc_divider",
+                  f"Xdiv{state} clk{state} {pins} div{state} watch{state} vdd 0 tspc_divider",
                   f"Cwatch{state} watch{state} 0 3f",
                   f"Cdiv{state} div{state} 0 {{2f*wire_load}}",
                   f"Xload{state}a 0 vdd div{state} load{state}a INVx1_ASAP7_75t_R",
