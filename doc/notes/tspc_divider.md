@@ -105,7 +105,7 @@ The first tap plan made divide by 6 and divide by 8 with one tap each (a = b = 3
 
 ## Start states
 
-The divider_states bench tests the fix with a script that is part of the project. You run it with `make divider-states CORNER=tt`, and you can name a subset of settings with DIVIDER_SETTINGS (such as 0:1,3:0). For one setting of nsel and mc the deck holds 64 dividers, one for each state of the six flops. The state is set by .ic on the output node of every flop and on the inverter after it, with every precharged middle node high and the clock low, so that the outputs hold until the first clock edge at 100 ps. hold is held low by a kit inverter, and the hold path starts released. The supply is at its full value from the start and the run uses uic. Each divider has its own INVx1 on the clock at 4.0 GHz and the loads of the ratio bench. A state passes when at most one output period is wrong and the two periods that follow are exactly N clock cycles. Output edges before the first clock edge are not counted, because a held high output dips and recovers while the loads settle. The bench prints the number of failing states, lists the periods of each one, and exits non-zero when a state fails or a run or a measurement fails.
+The divider_states bench tests the fix with a script that is part of the project. You run it with `make divider-states CORNER=tt`, and you can name a subset of settings with DIVIDER_SETTINGS (such as 0:1,3:0). For one setting of nsel and mc the deck holds 64 dividers, one for each state of the six flops. The state is set by .ic on the output node of every flop and on the inverter after it, with every precharged middle node high and the clock low, so that the outputs hold until the first clock edge at 100 ps. hold is held low, and the hold path starts released. The supply is at its full value from the start and the run uses uic. Each divider has its own INVx1 on the clock at 4.0 GHz and the loads of the ratio bench, and each group of eight dividers has its own INVx1 on nsel1, nsel0, mc and hold. With one inverter on each line for all 64 dividers, nsel1 and nsel0 started near 0.3 V at ss as the gates they drive charged at uic, and were still 0.28 and 0.17 V at the first clock edge. Flop 5 then took a one on that edge in the four states with only tap 4 (and taps 5 or 6) set, whose first output edge came one cycle late. With the groups both lines are within 10 mV of ground at the first edge. A state passes when at most one output period is wrong and the two periods that follow are exactly N clock cycles. Output edges before the first clock edge are not counted, because a held high output dips and recovers while the loads settle. The bench prints the number of failing states, lists the periods of each one, and exits non-zero when a state fails or a run or a measurement fails.
 
 | Corner | Settings run (nsel:mc) | States run | Failing states | Most wrong periods | CPU (s) |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The divider_states bench tests the fix with a script that is part of the project
 
 These figures come from the schematic (ngspice transient runs of transistors, `make divider-states CORNER=tt DIVIDER_SETTINGS=0:1` and the same at ss and ff). The bench also checks that every divider starts where the divider's tap logic predicts, from the clock edge of its first output rising edge, so that a state which did not take cannot pass unseen. Every state held.
 
-Only one setting, divide by 6 with nsel 0 and mc 1, has been run, at each corner. It is one of the two ratios that the single-tap plan broke. The other seven settings have not been run at any corner. Each divider costs about 1.8 CPU seconds per simulated nanosecond at tt, and a whole corner of eight settings holds about 3760 divider-nanoseconds, so it would take about 1.9 hours of CPU (9.3 times the divide-by-6 run). The same tap logic, stepped from each of the 64 states in the bench's tests, passes at every setting within the length of the run, but that is a logic check and not a simulation of the circuit.
+Only one setting, divide by 6 with nsel 0 and mc 1, has been run, at each corner. It is one of the two ratios that the single-tap plan broke. The other seven settings have not been run at any corner. Each divider costs about 2.2 CPU seconds per simulated nanosecond at tt, and a whole corner of eight settings holds about 3760 divider-nanoseconds, so it would take about 2.3 hours of CPU (9.3 times the divide-by-6 run). The same tap logic, stepped from each of the 64 states in the bench's tests, passes at every setting within the length of the run, but that is a logic check and not a simulation of the circuit.
 
 ## Operating point
 
