@@ -109,11 +109,11 @@ The divider_states bench tests the fix with a script that is part of the project
 
 | Corner | Settings run (nsel:mc) | States run | Failing states | Most wrong periods | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 0:1 | 64 | 0 | 0 | 732 |
-| ss | 0:1 | 64 | 0 | 0 | 867 |
-| ff | 0:1 | 64 | 0 | 0 | 818 |
+| tt | 0:1 | 64 | 0 | 0 | 874 |
+| ss | 0:1 | 64 | 0 | 0 | 890 |
+| ff | 0:1 | 64 | 0 | 0 | 865 |
 
-These figures come from the schematic (ngspice transient runs of transistors, `make divider-states CORNER=tt DIVIDER_SETTINGS=0:1` and the same at ss and ff). The bench also checks that every divider starts where the divider's tap logic predicts, from the clock edge of its first output rising edge, so that a state which did not take cannot pass unseen. Every state held.
+These figures come from the schematic (ngspice transient runs of transistors, `make divider-states CORNER=tt DIVIDER_SETTINGS=0:1` and the same at ss and ff, at 3c2006d). The bench also checks that every divider starts where the divider's tap logic predicts, from the clock edge of its first output rising edge, so that a state which did not take cannot pass unseen. Every state held.
 
 Only one setting, divide by 6 with nsel 0 and mc 1, has been run, at each corner. It is one of the two ratios that the single-tap plan broke. The other seven settings have not been run at any corner. Each divider costs about 2.2 CPU seconds per simulated nanosecond at tt, and a whole corner of eight settings holds about 3760 divider-nanoseconds, so it would take about 2.3 hours of CPU (9.3 times the divide-by-6 run). The same tap logic, stepped from each of the 64 states in the bench's tests, passes at every setting within the length of the run, but that is a logic check and not a simulation of the circuit.
 
