@@ -529,18 +529,20 @@ def characterise_pump(corner, codes, noise_vctrl=None, name="pump"):
                   f"{HOLD_FALL:.4e} 0 {HOLD_FALL + 20e-12:.4e} {vdd})")
     lines += [f"Vffrac_in ffrac_in 0 dc {vdd} {frac_pulse}",
               "Xffrac_drive 0 vdd ffrac_in ffrac INVx1_ASAP7_75t_R", "Cffrac_wire ffrac 0 2f"]
-    # The monitor gives the preset level with its sample held low. Its input sits on a source of its
-    # own, so that the pump and filter currents measured here do not include it.
+    # The monitor's buffer feeds the filter's preset switches, enabled by the deck's own preset, with
+    # its sample held low and both codes at 16. Its input sits on a source of its own, so that the
+    # pump and filter currents measured here do not include it.
     lines += ngrun.driven_inputs({"sample": 0}, corner.vdd)
     lines += ["Xbias en icp_ref vdd 0 constant_gm_bias",
               f"Vmonitor_in monitor_in 0 {WINDOW_MIDDLE}",
-              "Xmon monitor_in sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
-              "Cw_icp icp_ref 0 2f", "Cw_vpreset vpreset 0 2f",
-              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f",
+              "Xmon monitor_in sample vdd 0 0 0 0 vdd 0 0 0 0 preset vctrl_high vctrl_low follow vtap "
+              "vdd 0 window_monitor",
+              "Cw_icp icp_ref 0 2f", "Cw_vtap vtap 0 2f",
+              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f", "Cw_follow follow 0 2f",
               "Xpump up upb dn dnb frac o5 o4 o3 o2 o1 o0 icp_ref vctrl vdd 0 charge_pump",
               f"Vctrl vctrl 0 dc {WINDOW_MIDDLE} ac 1",
               "Hsense sense 0 Vctrl 1",
-              "Xfilter fvctrl ffrac preset vpreset vdd 0 loop_filter",
+              "Xfilter fvctrl ffrac preset vtap vdd 0 loop_filter",
               f"Vfilter fvctrl 0 dc {WINDOW_MIDDLE} ac 1",
               f"Vzero xfilter.nz 0 dc {WINDOW_MIDDLE} ac 0"]
 

@@ -395,13 +395,14 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
              "Ven en 0 {vdd}",
              "Xbias en icp_ref vdd 0 constant_gm_bias",
              "Cw_icp_ref icp_ref 0 2f",
-             "Cw_vpreset vpreset 0 2f"]
+             "Cw_vtap vtap 0 2f"]
 
-    # preset level from the window monitor, its sample held low
+    # window monitor with its sample held low, both codes at 16 and its preset buffer parked
     lines += ["Vsample_in sample_in 0 {vdd}",
               "Xsample 0 vdd sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
-              "Xmon vctrl sample vpreset vctrl_high vctrl_low vdd 0 window_monitor",
-              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f"]
+              "Xmon vctrl sample vdd 0 0 0 0 vdd 0 0 0 0 low vctrl_high vctrl_low follow vtap vdd 0 "
+              "window_monitor",
+              "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f", "Cw_follow follow 0 2f"]
 
     # clocks, start and enable through kit inverters
     lines += [f"Vrefsrc refsrc 0 {clock_pwl(ref, T_REF_FRACTIONAL)}",
@@ -424,7 +425,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
               "Xfrac 0 vdd int_mode frac INVx1_ASAP7_75t_R",
               "Xpump up upb dn dnb frac low low low low low low icp_ref vpump vdd 0 charge_pump",
               "Vcharge vpump vctrl 0",
-              "Vleak vpreset filter_preset 0",
+              "Vleak vtap filter_preset 0",
               "Xfilter vctrl frac low filter_preset vdd 0 loop_filter"]
     for net in ("pfd_ref", "pfd_fb", "up", "upb", "dn", "dnb", "frac", "vctrl"):
         lines.append(f"Cw_{net} {net} 0 2f")

@@ -17,12 +17,13 @@ Cw_frac frac 0 2f
 Vidle_in idle_in 0 {vdd}
 
 * filter a from 120 mV above the preset level, filter b from 120 mV below
+* Both codes are 16 and the buffer follows preset.
 Xsample_a 0 vdd idle_in sample_a INVx1_ASAP7_75t_R
-Xmon_a vctrl_a sample_a vpreset_a high_a low_a vdd 0 window_monitor
-Xfilter_a vctrl_a frac preset vpreset_a vdd 0 loop_filter
+Xmon_a vctrl_a sample_a vdd 0 0 0 0 vdd 0 0 0 0 preset high_a low_a follow_a vtap_a vdd 0 window_monitor
+Xfilter_a vctrl_a frac preset vtap_a vdd 0 loop_filter
 Xsample_b 0 vdd idle_in sample_b INVx1_ASAP7_75t_R
-Xmon_b vctrl_b sample_b vpreset_b high_b low_b vdd 0 window_monitor
-Xfilter_b vctrl_b frac preset vpreset_b vdd 0 loop_filter
+Xmon_b vctrl_b sample_b vdd 0 0 0 0 vdd 0 0 0 0 preset high_b low_b follow_b vtap_b vdd 0 window_monitor
+Xfilter_b vctrl_b frac preset vtap_b vdd 0 loop_filter
 .ic v(vctrl_a)={preset_level+0.12} v(xfilter_a.nz)={preset_level+0.12}
 .ic v(vctrl_b)={preset_level-0.12} v(xfilter_b.nz)={preset_level-0.12}
 
@@ -33,14 +34,16 @@ Xhigh_b 0 vdd high_b high_b_b INVx1_ASAP7_75t_R
 Xlow_b 0 vdd low_b low_b_b INVx1_ASAP7_75t_R
 Cw1 sample_a 0 2f
 Cw2 sample_b 0 2f
-Cw3 vpreset_a 0 2f
-Cw4 vpreset_b 0 2f
+Cw3 vtap_a 0 2f
+Cw4 vtap_b 0 2f
 Cw5 vctrl_a 0 2f
 Cw6 vctrl_b 0 2f
 Cw7 high_a 0 2f
 Cw8 low_a 0 2f
 Cw9 high_b 0 2f
 Cw10 low_b 0 2f
+Cw11 follow_a 0 2f
+Cw12 follow_b 0 2f
 
 .options method=trap
 .control
@@ -52,9 +55,9 @@ echo "monitor: transient done"
 * preset level and time to within 5 mV on both capacitors
 let half = vdd_now/2
 meas tran t_start when v(preset)=$&half rise=1
-meas tran vpreset_v find v(vpreset_b) at=400n
+meas tran vtap_v find v(vtap_b) at=400n
 let ideal = vdd_now*13/28
-let vpreset_error_mv = (vpreset_v - ideal)*1e3
+let vtap_error_mv = (vtap_v - ideal)*1e3
 let above = ideal + 0.005
 let below = ideal - 0.005
 meas tran t_a when v(vctrl_a)=$&above fall=1
@@ -63,7 +66,7 @@ meas tran t_b when v(vctrl_b)=$&below rise=1
 meas tran t_b_nz when v(xfilter_b.nz)=$&below rise=1
 let preset_from_above_ns = (max(t_a, t_a_nz) - t_start)*1e9
 let preset_from_below_ns = (max(t_b, t_b_nz) - t_start)*1e9
-print vpreset_v vpreset_error_mv preset_from_above_ns preset_from_below_ns
+print vtap_v vtap_error_mv preset_from_above_ns preset_from_below_ns
 
 * error left after 32 reference cycles, and at the end of the shortest drift preset
 * A drift step holds the preset for 160 cycles of the sequencer's count and at least two more

@@ -20,13 +20,14 @@ Cw_hold hold 0 2f
 Vsample_in sample_in 0 pulse({vdd} 0 20n 20p 20p 3.98n 8n)
 
 * filter c at the preset level and filter d at the upper tap
+* Both codes are 16 and the buffer is parked with the preset off.
 Xsample_c 0 vdd sample_in sample_c INVx1_ASAP7_75t_R
 Vsense_c vctrl_c input_c 0
-Xmon_c input_c sample_c vpreset_c high_c low_c vmon 0 window_monitor
-Xfilter_c vctrl_c frac hold vpreset_c vdd 0 loop_filter
+Xmon_c input_c sample_c vmon 0 0 0 0 vmon 0 0 0 0 hold high_c low_c follow_c vtap_c vmon 0 window_monitor
+Xfilter_c vctrl_c frac hold vtap_c vdd 0 loop_filter
 Xsample_d 0 vdd sample_in sample_d INVx1_ASAP7_75t_R
-Xmon_d vctrl_d sample_d vpreset_d high_d low_d vmon 0 window_monitor
-Xfilter_d vctrl_d frac hold vpreset_d vdd 0 loop_filter
+Xmon_d vctrl_d sample_d vmon 0 0 0 0 vmon 0 0 0 0 hold high_d low_d follow_d vtap_d vmon 0 window_monitor
+Xfilter_d vctrl_d frac hold vtap_d vdd 0 loop_filter
 .ic v(vctrl_c)={preset_level} v(xfilter_c.nz)={preset_level}
 .ic v(vctrl_d)={upper_level} v(xfilter_d.nz)={upper_level}
 
@@ -37,14 +38,16 @@ Xhigh_d 0 vdd high_d high_d_b INVx1_ASAP7_75t_R
 Xlow_d 0 vdd low_d low_d_b INVx1_ASAP7_75t_R
 Cw1 sample_c 0 2f
 Cw2 sample_d 0 2f
-Cw3 vpreset_c 0 2f
-Cw4 vpreset_d 0 2f
+Cw3 vtap_c 0 2f
+Cw4 vtap_d 0 2f
 Cw5 vctrl_c 0 2f
 Cw6 vctrl_d 0 2f
 Cw7 high_c 0 2f
 Cw8 low_c 0 2f
 Cw9 high_d 0 2f
 Cw10 low_d 0 2f
+Cw11 follow_c 0 2f
+Cw12 follow_d 0 2f
 
 .options method=trap
 .control

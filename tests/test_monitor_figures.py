@@ -275,3 +275,108 @@ def test_groups_split_a_tap_by_seed_in_either_order():
                                        [("low", 4), ("low", 5), ("low", 7)], [("low", 30)]]
     assert monitor.groups(list(reversed(keys)), 3) == monitor.groups(keys, 3)
     assert monitor.groups([], 3) == []
+
+
+def test_tracking_taps_read_follow_at_their_codes():
+    assert monitor.TAPS["track15"] == pytest.approx(25 / 56)
+    assert monitor.TAPS["track16"] == pytest.approx(26 / 56)
+    assert monitor.TAPS["high"] == pytest.approx(17 / 28) and monitor.TAPS["low"] == pytest.approx(9 / 28)
+    text = monitor.deck({("track15", 2): 0.3125}, VDD)
+    assert ".meas tran d_track152 find v(follow_track152)" in text
+    assert "vdd 0 0 0 0 0 vdd vdd vdd vdd 0 high_track152" in text
+
+
+def test_tracking_search_asserts_above_like_the_upper_tap():
+    trip = monitor.TAPS["track15"] * VDD - 0.006
+    assert search("track15", trip, rule="high") == pytest.approx(trip, abs=0.2e-3)
+    with pytest.raises(monitor.MonitorError):
+        search("track16", monitor.TAPS["track16"] * VDD + 0.004, rule="low")
+
+
+def test_unknown_tap_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.narrow((0.40, 0.45), 0.42, 1, "track09")
+
+
+def test_code_nodes_put_tap4_first():
+    assert monitor.code_nodes(16) == "vdd 0 0 0 0"
+    assert monitor.code_nodes(9) == "0 vdd 0 0 vdd"
+    assert monitor.code_nodes(24) == "vdd vdd 0 0 0"
+    with pytest.raises(monitor.MonitorError):
+        monitor.code_nodes(32)
+
+
+def test_seed_nodes_copy_one_instance_to_every_seed():
+    nodes = {"vdd": 0.7, "xmon_track151.tlx1": 0.1, "vctrl_track151": 0.3}
+    copied = monitor.seed_nodes(nodes, "track151", {"track151", "track1512"})
+    assert copied == {"vdd": 0.7, "xmon_track151.tlx1": 0.1, "xmon_track1512.tlx1": 0.1,
+                      "vctrl_track151": 0.3, "vctrl_track1512": 0.3}
+    copied = monitor.seed_nodes({"vtap_vtap1": 0.42}, "vtap1", {"vtap1", "vtap30"})
+    assert copied == {"vtap_vtap1": 0.42, "vtap_vtap30": 0.42}
+    with pytest.raises(monitor.MonitorError):
+        monitor.seed_nodes({"xmon_high2.hx1": 0.1}, "high1", {"high1"})
+
+
+def test_vtap_errors_are_read_against_the_tap():
+    log = "v(vtap_vtap1) = 4.27500e-01\nv(vtap_vtap2) = 4.22000e-01\n"
+    errors = monitor.vtap_errors(log, [1, 2], 0.425)
+    assert errors[1] == pytest.approx(2.5) and errors[2] == pytest.approx(-3.0)
+    assert monitor.worst(errors) == (2, pytest.approx(-3.0))
+
+
+def test_missing_or_garbled_vtap_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.vtap_errors("v(vtap_vtap1) = 4.27500e-01\n", [1, 2], 0.425)
+    with pytest.raises(monitor.MonitorError):
+        monitor.vtap_errors("v(vtap_vtap1) = nan\n", [1], 0.425)
+    with pytest.raises(monitor.MonitorError):
+        monitor.vtap_errors("v(vtap_vtap1) = 0.4x\n", [1], 0.425)
+
+
+def preset_log(closed=2.21e-9, shift=0.0):
+    lines = [f"closed              =  {closed:.6e}"]
+    for start, end in monitor.PRESETS:
+        ideal = VDD * (10 + end) / 56
+        lines += [f"c1_p{start}to{end} = {ideal + 0.0004 + shift:.7e}",
+                  f"c2_p{start}to{end} = {ideal - 0.0009 - shift:.7e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_preset_errors_are_read_on_both_capacitors_against_the_new_tap():
+    errors = monitor.preset_errors(preset_log(), VDD)
+    assert errors[(8, 24, "c1")] == pytest.approx(0.4, abs=1e-4)
+    assert errors[(24, 8, "c2")] == pytest.approx(-0.9, abs=1e-4)
+    assert monitor.worst(errors)[1] == pytest.approx(-0.9, abs=1e-4)
+    errors = monitor.preset_errors(preset_log(shift=0.0011), VDD)
+    assert monitor.worst(errors)[1] == pytest.approx(-2.0, abs=1e-4)
+
+
+def test_preset_read_at_the_wrong_time_or_missing_is_refused():
+    with pytest.raises(monitor.MonitorError):
+        monitor.preset_errors(preset_log(closed=0.21e-9), VDD)
+    with pytest.raises(monitor.MonitorError):
+        monitor.preset_errors(preset_log().replace("c2_p24to8", "c3_p24to8"), VDD)
+
+
+def test_leak_currents_are_read_in_na_and_the_worst_is_by_magnitude():
+    lines = []
+    for code in monitor.VTAP_CODES:
+        for index, _ in enumerate(monitor.LEAK_LEVELS):
+            lines.append(f"i(vhold_leak{code}_{index}) = {1e-10 * (index - 1.2) * code / 8:.6e}")
+    leak = monitor.leak_currents("\n".join(lines))
+    assert leak[(24, 0.45)] == pytest.approx(0.24) and leak[(8, 0.2)] == pytest.approx(-0.12)
+    assert monitor.worst(leak) == ((24, 0.2), pytest.approx(-0.36))
+    with pytest.raises(monitor.MonitorError):
+        monitor.leak_currents("\n".join(lines[1:]))
+
+
+def test_buffer_decks_name_their_reads():
+    text = monitor.vtap_deck(24, VDD, [3], {"vtap_vtap3": 0.42})
+    assert "vdd vdd 0 0 0 vdd 0 0 0 0 vdd high_vtap3" in text
+    assert "print v(vtap_vtap3)" in text and ".nodeset v(vtap_vtap3)=0.42" in text
+    text = monitor.preset_deck(VDD)
+    assert "Xfilter_p8to24 vctrl_p8to24 frac preset vtap_p8to24 vdd 0 loop_filter" in text
+    assert "meas tran c2_p24to16 find v(xfilter_p24to16.nz) at=$&read" in text
+    assert "v(vctrl_p24to8)={vdd*34/56}" in text
+    text = monitor.leak_deck(VDD)
+    assert "Vhold_leak16_2 vtap_leak16_2 0 0.45" in text
