@@ -68,6 +68,8 @@ NEAR_STEPS = 5
 EDGE = 0.02e-9
 DECISION = 0.25e-9
 CONFIRM = 0.4e-9
+# The tracking comparator's clock trails sample by up to 0.48 ns at ss, so it is read later.
+TRACK_LAG = 0.5e-9
 # solver and step limit, tried in turn
 # KLU is three times faster on these decks, but twice stopped with a too-small time step at a kit
 # inverter's internal node where the default sparse solver ran. The kit inverter's parasitic network
@@ -171,14 +173,16 @@ def deck(levels, vdd, setting=SETTINGS[0], nodeset=None):
                   f"Cw_follow_{name} follow_{name} 0 2f",
                   f"Xload_{name} 0 vdd {output}_{name} {output}_b_{name} INVx1_ASAP7_75t_R",
                   f"Cw_{output}_b_{name} {output}_b_{name} 0 2f"]
-        lines += [f".meas tran d_{name} find v({output}_{name}) at={EDGE + DECISION:.4e}",
-                  f".meas tran c_{name} find v({output}_{name}) at={EDGE + CONFIRM:.4e}"]
+        lag = TRACK_LAG if output == "follow" else 0.0
+        lines += [f".meas tran d_{name} find v({output}_{name}) at={EDGE + DECISION + lag:.4e}",
+                  f".meas tran c_{name} find v({output}_{name}) at={EDGE + CONFIRM + lag:.4e}"]
 
     solver, tmax = setting
     if nodeset:
         lines += [f".nodeset v({node})={volts:.6g}" for node, volts in nodeset.items()]
+    lag = TRACK_LAG if any(OUTPUTS[tap] == "follow" for tap, _ in levels) else 0.0
     lines += [".options method=trap" + (" klu" if solver == "klu" else ""),
-              f".tran 1p {EDGE + CONFIRM + 0.02e-9:.4e} 0 {tmax}",
+              f".tran 1p {EDGE + CONFIRM + lag + 0.02e-9:.4e} 0 {tmax}",
               ".end"]
     return "\n".join(lines)
 

@@ -231,7 +231,8 @@ Ntm0_31d tm16_31 track4_b track_tap vdd pmos_lvt l=20n nfin=2
 Ctrack_tap track_tap vss {0.25p*cscale}
 
 * buffer enables
-* Amplifier n serves codes 16 and up and amplifier p codes below 16, and only the one in use is biased.
+* Neither input pair covers the window at 0.665 V, so two amplifiers share the output. Amplifier n
+* serves codes 16 and up and amplifier p codes below 16, and only the one in use is biased.
 Nen1 enn_b preset_en vdd vdd pmos_lvt l=20n nfin=1
 Nen2 enn_b tap4 vdd vdd pmos_lvt l=20n nfin=1
 Nen3 enn_b preset_en enn_mid vss nmos_lvt l=20n nfin=2
@@ -255,14 +256,16 @@ Nbn3 nbias enn_b vss vss nmos_lvt l=20n nfin=1
 
 * amplifier n, NMOS input pair for codes 16 to 24
 * An NMOS pair keeps its tail in saturation down to code 16 (0.309 V) at 0.665 V but not to code 8.
-* 192 fins at 200n keep the pair's share of the offset sigma under 1 mV.
-Nan1 nx1 vtap ntail vss nmos_lvt l=200n nfin=192
-Nan2 nx2 preset_tap ntail vss nmos_lvt l=200n nfin=192
+* 384 fins at 200 nm keep the pair's share of the offset sigma near 0.7 mV.
+Nan1 nx1 vtap ntail vss nmos_lvt l=200n nfin=384
+Nan2 nx2 preset_tap ntail vss nmos_lvt l=200n nfin=384
 Nan3 ntail nbias vss vss nmos_lvt l=40n nfin=16
-Nan4 nx1 nx1 vdd vdd pmos_lvt l=300n nfin=64
-Nan5 nx2 nx1 vdd vdd pmos_lvt l=300n nfin=64
+Nan4 nx1 nx1 vdd vdd pmos_lvt l=300n nfin=128
+Nan5 nx2 nx1 vdd vdd pmos_lvt l=300n nfin=128
+* The second stage's current is set so that nx2 rests at nx1's level, which leaves under 0.5 mV of
+* systematic error over the codes at every corner. Longer loads lost the pair's headroom at ss.
 Nan6 drive nx2 vdd vdd pmos_lvt l=20n nfin=80
-Nan7 drive nbias vss vss nmos_lvt l=40n nfin=72
+Nan7 drive nbias vss vss nmos_lvt l=40n nfin=40
 Ccn nx2 nzero {0.3p*cscale}
 Rzn nzero drive {0.3k*rscale}
 Nan8 nx2 enn vdd vdd pmos_lvt l=20n nfin=1
@@ -274,13 +277,14 @@ Nbp2 pbias pbias vdd vdd pmos_lvt l=40n nfin=2
 Nbp3 pbias enp vdd vdd pmos_lvt l=20n nfin=1
 
 * amplifier p, PMOS input pair for codes 8 to 15
-Nap1 px1 vtap ptail vdd pmos_lvt l=200n nfin=192
-Nap2 px2 preset_tap ptail vdd pmos_lvt l=200n nfin=192
+* A PMOS pair keeps its tail in saturation up to code 15 (0.297 V) at 0.665 V but not to code 24.
+Nap1 px1 vtap ptail vdd pmos_lvt l=200n nfin=384
+Nap2 px2 preset_tap ptail vdd pmos_lvt l=200n nfin=384
 Nap3 ptail pbias vdd vdd pmos_lvt l=40n nfin=16
-Nap4 px1 px1 vss vss nmos_lvt l=300n nfin=64
-Nap5 px2 px1 vss vss nmos_lvt l=300n nfin=64
+Nap4 px1 px1 vss vss nmos_lvt l=300n nfin=128
+Nap5 px2 px1 vss vss nmos_lvt l=300n nfin=128
 Nap6 drive px2 vss vss nmos_lvt l=20n nfin=80
-Nap7 drive pbias vdd vdd pmos_lvt l=40n nfin=72
+Nap7 drive pbias vdd vdd pmos_lvt l=40n nfin=40
 Ccp px2 pzero {0.3p*cscale}
 Rzp pzero drive {0.3k*rscale}
 Nap8 px2 enp_b vss vss nmos_lvt l=20n nfin=1
@@ -378,17 +382,33 @@ Nln12 lstate_n_foot lstate vss vss nmos_lvt l=20n nfin=2
 Nlp12 low lstate_n vdd vdd pmos_lvt l=20n nfin=2
 Nln13 low lstate_n vss vss nmos_lvt l=20n nfin=2
 
+* tracking clock delay
+* The tracking comparator fires 0.23 to 0.48 ns after the window comparators, once they have decided,
+* because its kickback on vctrl at the same edge shifted their thresholds by several mV.
+Ntd1 tdelay1 sample_p vdd vdd pmos_lvt l=60n nfin=1
+Ntd2 tdelay1 sample_p vss vss nmos_lvt l=60n nfin=1
+Ntd3 tdelay2 tdelay1 vdd vdd pmos_lvt l=60n nfin=1
+Ntd4 tdelay2 tdelay1 vss vss nmos_lvt l=60n nfin=1
+Ntd5 tdelay3 tdelay2 vdd vdd pmos_lvt l=60n nfin=1
+Ntd6 tdelay3 tdelay2 vss vss nmos_lvt l=60n nfin=1
+Ntd7 tdelay4 tdelay3 vdd vdd pmos_lvt l=60n nfin=1
+Ntd8 tdelay4 tdelay3 vss vss nmos_lvt l=60n nfin=1
+Ctd1 tdelay1 vss {3f*cscale}
+Ctd2 tdelay2 vss {3f*cscale}
+Ctd3 tdelay3 vss {3f*cscale}
+Ctd4 tdelay4 vss {3f*cscale}
+
 * tracking clocks
 * Only the comparator that suits the tracking code is clocked, the NMOS pair from code 16 up.
-Ntc1 tsample_p_b sample vdd vdd pmos_lvt l=20n nfin=1
+Ntc1 tsample_p_b tdelay4 vdd vdd pmos_lvt l=20n nfin=1
 Ntc2 tsample_p_b track4 vdd vdd pmos_lvt l=20n nfin=1
-Ntc3 tsample_p_b sample tsample_mid1 vss nmos_lvt l=20n nfin=2
+Ntc3 tsample_p_b tdelay4 tsample_mid1 vss nmos_lvt l=20n nfin=2
 Ntc4 tsample_mid1 track4 vss vss nmos_lvt l=20n nfin=2
 Ntc5 tsample_p tsample_p_b vdd vdd pmos_lvt l=20n nfin=2
 Ntc6 tsample_p tsample_p_b vss vss nmos_lvt l=20n nfin=2
-Ntc7 tsample_n sample vdd vdd pmos_lvt l=20n nfin=2
+Ntc7 tsample_n tdelay4 vdd vdd pmos_lvt l=20n nfin=2
 Ntc8 tsample_n track4_b vdd vdd pmos_lvt l=20n nfin=2
-Ntc9 tsample_n sample tsample_mid2 vss nmos_lvt l=20n nfin=4
+Ntc9 tsample_n tdelay4 tsample_mid2 vss nmos_lvt l=20n nfin=4
 Ntc10 tsample_mid2 track4_b vss vss nmos_lvt l=20n nfin=4
 
 * tracking comparator, NMOS-input StrongARM for codes 16 and up
@@ -611,4 +631,8 @@ Cw148 tsample_mid2 vss 0.15f
 Cw149 tsample_n vss 0.15f
 Cw150 tsample_p vss 0.15f
 Cw151 tsample_p_b vss 0.15f
+Cw152 tdelay1 vss 0.15f
+Cw153 tdelay2 vss 0.15f
+Cw154 tdelay3 vss 0.15f
+Cw155 tdelay4 vss 0.15f
 .ends
