@@ -68,8 +68,9 @@ NEAR_STEPS = 5
 EDGE = 0.02e-9
 DECISION = 0.25e-9
 CONFIRM = 0.4e-9
-# The tracking comparator's clock trails sample by up to 0.48 ns at ss, so it is read later.
-TRACK_LAG = 0.5e-9
+# The tracking comparator's clock trails sample by up to 0.48 ns at ss, and its PMOS pair resolves
+# slowly at code 15 there, so it is read 1 ns later.
+TRACK_LAG = 1.0e-9
 # solver and step limit, tried in turn
 # KLU is three times faster on these decks, but twice stopped with a too-small time step at a kit
 # inverter's internal node where the default sparse solver ran. The kit inverter's parasitic network
