@@ -64,10 +64,11 @@ GROUP = 3
 # over the full span.
 NEAR_SPAN = 0.005
 NEAR_STEPS = 5
-# The sample edge comes soon after the operating point, which is already settled.
+# The sample edge comes soon after the operating point, which is already settled. A seed within a
+# fraction of a millivolt of its trip point at ss was still resolving 0.25 ns after the edge.
 EDGE = 0.02e-9
-DECISION = 0.25e-9
-CONFIRM = 0.4e-9
+DECISION = 0.3e-9
+CONFIRM = 0.45e-9
 # The tracking comparator's clock trails sample by up to 0.48 ns at ss, and its PMOS pair resolves
 # slowly at code 15 there, so it is read 1 ns later.
 TRACK_LAG = 1.0e-9

@@ -385,8 +385,8 @@ Nln13 low lstate_n vss vss nmos_lvt l=20n nfin=2
 * tracking clock delay
 * The tracking comparator fires 0.23 to 0.48 ns after the window comparators, once they have decided,
 * because its kickback on vctrl at the same edge shifted their thresholds by several mV.
-Ntd1 tdelay1 sample_p vdd vdd pmos_lvt l=60n nfin=1
-Ntd2 tdelay1 sample_p vss vss nmos_lvt l=60n nfin=1
+Ntd1 tdelay1 sample vdd vdd pmos_lvt l=60n nfin=1
+Ntd2 tdelay1 sample vss vss nmos_lvt l=60n nfin=1
 Ntd3 tdelay2 tdelay1 vdd vdd pmos_lvt l=60n nfin=1
 Ntd4 tdelay2 tdelay1 vss vss nmos_lvt l=60n nfin=1
 Ntd5 tdelay3 tdelay2 vdd vdd pmos_lvt l=60n nfin=1
