@@ -28,7 +28,7 @@ ENDS = [(0.665, 105.0), (0.735, 0.0)]
 # stops two steps sooner, which leaves each trip point known within 0.63 mV against its 15 mV.
 PRESET_CODE = 16
 TRACK_CODES = (15, 16)
-TRACK_STEPS = 5
+TRACK_STEPS = 6
 WINDOW = ("high", "low")
 TAPS = {"high": 34 / 56, "low": 18 / 56}
 TAPS.update({f"track{code:02d}": (10 + code) / 56 for code in TRACK_CODES})
@@ -55,11 +55,13 @@ LEAK_LEVELS = (0.20, 0.325, 0.45)
 # operating point, so every decision starts from settled nodes as at 125 MHz. The seeds of a tap
 # are split into decks of three, which took about half the CPU time of one deck of 30, since every
 # monitor of a deck steps at the pace of the one that is resolving.
-SPAN = 0.020
-STEPS = 7
+# The span of +-40 mV holds a trip point beyond the 15 mV limit, so that such a seed gives a figure
+# that fails the row in place of stopping the bench, as one lower-tap seed at ss did at +-20 mV.
+SPAN = 0.040
+STEPS = 8
 GROUP = 3
 # At a range end the search starts from each seed's trip point at the corner's own point, moved with
-# the tap's ratio of the supply, and spans a quarter as much in two steps fewer on the same grid, so
+# the tap's ratio of the supply, and spans an eighth as much in three steps fewer on the same grid, so
 # each trip point is known as closely. A seed that ends at an edge of that span is searched again
 # over the full span.
 NEAR_SPAN = 0.005

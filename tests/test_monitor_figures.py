@@ -53,7 +53,7 @@ def test_swapped_output_sense_is_refused():
 
 
 def test_trip_point_beyond_the_span_is_refused():
-    trip = monitor.TAPS["high"] * VDD + 0.030
+    trip = monitor.TAPS["high"] * VDD + 0.045
     with pytest.raises(monitor.MonitorError):
         search("high", trip)
 
@@ -225,8 +225,8 @@ def test_near_span_is_centred_on_the_predicted_trip_point_on_the_full_grid():
 
 
 def test_near_span_stays_inside_the_full_span():
-    assert monitor.near_start("high", VDD, 19.0)[1] == pytest.approx(monitor.full_start("high", VDD)[1])
-    assert monitor.near_start("low", VDD, -30.0)[0] == pytest.approx(monitor.full_start("low", VDD)[0])
+    assert monitor.near_start("high", VDD, 39.0)[1] == pytest.approx(monitor.full_start("high", VDD)[1])
+    assert monitor.near_start("low", VDD, -50.0)[0] == pytest.approx(monitor.full_start("low", VDD)[0])
 
 
 def test_near_search_ends_in_the_full_search_bracket():
@@ -380,3 +380,8 @@ def test_buffer_decks_name_their_reads():
     assert "v(vctrl_p24to8)={vdd*34/56}" in text
     text = monitor.leak_deck(VDD)
     assert "Vhold_leak16_2 vtap_leak16_2 0 0.45" in text
+
+
+def test_a_trip_point_19_mv_beyond_the_tap_gives_a_figure():
+    trip = monitor.TAPS["low"] * VDD + 0.0195
+    assert search("low", trip) == pytest.approx(trip, abs=0.2e-3)

@@ -27,7 +27,7 @@ The preset buffer is a two-stage Miller amplifier in unity gain. Again no single
 
 The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) copies the cell once for each of 30 seeds, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30).
 
-Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.25 and 0.4 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take seven steps over ±20 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator five, within 0.63 mV. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once.
+Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.3 and 0.45 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take seven steps over ±20 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator five, within 0.63 mV. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once.
 
 The tracking comparator is searched at codes 15 and 16, where it changes from its PMOS to its NMOS pair and each pair has the least headroom, and only at the corner's own point. Each decision of a monitor now takes about 0.4 CPU seconds, four times as long as before the buffer and multiplexers, and codes 8 and 24 would double the bench. The window taps are searched at the corner's own supply and temperature, and at tt also at 0.665 V, 105 C and 0.735 V, 0 C around the trip points found at 0.70 V, as before.
 
@@ -55,8 +55,8 @@ RESULTS
 
 **Kit inverters and large decks.** Decks of 60 monitors twice stopped with a too-small time step at a kit inverter's internal node. The bench runs decks of three monitors, and a deck that stops on its time step is run again with the sparse solver and then at 3 and 2 ps. Kit inverters that held the static codes on shared nodes stopped a deck in the same way, so the codes are tied to the rails.
 
-**Tracking comparator's kickback.** With the tracking comparator clocked on the same edge as the window comparators, its kickback on vctrl moved the upper tap's mean error from -1.2 to +2.8 mV at tt and raised the lower tap's sigma from 5.0 to 7.1 mV (worst +19.5 mV), and a lower-tap trip point at 0.665 V, 105 C fell outside the search span. Its clock now trails sample by four slow inverters.
+**Tracking comparator's kickback.** With the tracking comparator clocked on the same edge as the window comparators, its kickback on vctrl moved the upper tap's mean error from -1.2 to +2.8 mV at tt and raised the lower tap's sigma from 5.0 to 7.1 mV (worst +19.5 mV), and a lower-tap trip point at 0.665 V, 105 C fell outside the search span. Its clock now trails sample by four slow inverters, driven from sample itself so that they do not slow the window comparators' clock.
 
-**Buffer gain and headroom.** The first buffer had 192-fin input pairs at 200 nm and 24-fin loads at 400 nm. The loads' gate voltage left the tail of the NMOS pair in triode near code 16 and the PMOS pair near code 8, and the error grew to 4 mV at the window's ends at 105 C. Loads of 64 fins at 300 nm restored the headroom, and setting the second stage's current so that the first stage's output rests at its diode's level brought the systematic error under 0.2 mV. Loads at 600 nm lost the headroom again (7 mV at code 8 at ss). With 192-fin pairs and 64-fin loads the worst of 30 seeds was 3.5 mV at tt, so the pairs and loads were doubled (2.6 mV at tt, `python3` on the bench's vtap decks).
+**Buffer gain and headroom.** The first buffer had input pairs of 48 fins at 400 nm, whose gate voltage left the NMOS pair's tail in triode at code 16. Pairs of 192 fins at 200 nm mended that, but their 24-fin loads at 400 nm took so much of the supply that the PMOS pair itself left saturation near code 8 at ss, and the error reached 4.4 mV at the window's ends at 105 C. Loads of 64 fins at 300 nm restored the headroom, and setting the second stage's current so that the first stage's output rests at its diode's level brought the systematic error under 0.2 mV. Loads at 600 nm lost the headroom again (7 mV at code 8 at ss). With 192-fin pairs and 64-fin loads the worst of 30 seeds was 3.5 mV at tt, so the pairs and loads were doubled, which gave 2.6 mV in the same decks run alone at tt.
 
 **Output gate at ss.** With 24-fin devices in the output gate, the gate's resistance at ss (about 0.6 kohm near code 24, where the NMOS half has little gate drive) let vtap overshoot by 25 mV and left 5 mV after 16 ns. The gate has 64 fins a device.
