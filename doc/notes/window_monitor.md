@@ -8,7 +8,7 @@ The tracking comparator follows vctrl against the tap that the track code select
 
 Two multiplexers of transmission gates select the preset tap and the tracking tap from the 5-bit codes. Codes below 8 select code 8 and codes above 24 select code 24.
 
-The preset buffer is a two-stage Miller amplifier in unity gain. Again no single input pair covers codes 8 to 24 at 0.665 V, so the cell holds two amplifiers with a common output, an NMOS-input one for codes 16 and up and a PMOS-input one below, and biases only the one that tap4 selects while preset_en is high. Each takes its bias from a resistor of its own, so the buffer draws no current while preset_en is low. The output reaches vtap through a transmission gate inside the feedback loop, which senses vtap itself. While preset_en is low the gate is off and the amplifiers' output is parked on the selected tap, which puts about 0.2 V of reverse gate bias on both devices of the gate for any vtap from 0.2 to 0.45 V and keeps vtap's leakage under 1 nA at 105 C. The input pairs have 384 fins at 200 nm and the mirror loads 128 fins at 300 nm, for an offset sigma near 1 mV. The second stage's quiescent current is set so that the first stage's output rests at the level of its mirror's diode, which leaves under 0.4 mV of systematic error over codes 8 to 24 at every corner.
+The preset buffer is a two-stage Miller amplifier in unity gain. Again no single input pair covers codes 8 to 24 at 0.665 V, so the cell holds two amplifiers with a common output, an NMOS-input one for codes 16 and up and a PMOS-input one below, and biases only the one that tap4 selects while preset_en is high. Each takes its bias from a resistor of its own, so the buffer draws no bias current while preset_en is low. The output reaches vtap through a transmission gate inside the feedback loop, which senses vtap itself. While preset_en is low the gate is off and the amplifiers' output is parked on the selected tap, which puts about 0.2 V of reverse gate bias on both devices of the gate for any vtap from 0.2 to 0.45 V and keeps vtap's leakage under 1 nA at 105 C. The input pairs have 384 fins at 200 nm and the mirror loads 128 fins at 300 nm, for an offset sigma near 1 mV. The second stage's quiescent current is set so that the first stage's output rests at the level of its mirror's diode, which leaves under 0.4 mV of systematic error over codes 8 to 24 at every corner.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -27,9 +27,9 @@ The preset buffer is a two-stage Miller amplifier in unity gain. Again no single
 
 The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) copies the cell once for each of 30 seeds, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30).
 
-Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.3 and 0.45 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take seven steps over ±20 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator five, within 0.63 mV. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once.
+Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.3 and 0.45 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take eight steps over ±40 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator six, within 0.63 mV. The span is wide enough that a seed beyond the 15 mV limit gives a figure rather than stopping the bench. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once.
 
-The tracking comparator is searched at codes 15 and 16, where it changes from its PMOS to its NMOS pair and each pair has the least headroom, and only at the corner's own point. Each decision of a monitor now takes about 0.4 CPU seconds, four times as long as before the buffer and multiplexers, and codes 8 and 24 would double the bench. The window taps are searched at the corner's own supply and temperature, and at tt also at 0.665 V, 105 C and 0.735 V, 0 C around the trip points found at 0.70 V, as before.
+The tracking comparator is searched at codes 15 and 16, where it changes from its PMOS to its NMOS pair and each pair has the least headroom, and only at the corner's own point. Each decision of a monitor now takes about 0.4 CPU seconds, four times as long as before the buffer and multiplexers, and codes 8 and 24 would double the bench. The window taps are searched at the corner's own supply and temperature, and at tt also at 0.665 V, 105 C and 0.735 V, 0 C around the trip points found at 0.70 V.
 
 The bench then reads the buffer in three ways.
 
@@ -43,7 +43,43 @@ threshold_error_mv is the worst window tap over every point, and track_error_mv 
 
 ## Results
 
-RESULTS
+Every figure below comes from the monitor bench on the schematic at commit 7b9d1cb, run with `signoff sim signoff/annex_tile.toml monitor --corner X`. The threshold rows give the mean and sigma of the 30 seeds and the worst seed, in mV against the tap's ratio of vdd.
+
+| Process | Supply, temperature | Upper tap | Lower tap | Tracking, code 15 | Tracking, code 16 |
+|---|---|---|---|---|---|
+| tt | 0.70 V, 25 C | +0.85, 4.20, +7.97 | -0.23, 7.13, +19.22 | -1.75, 4.84, -10.62 | -0.50, 3.92, -9.37 |
+| tt | 0.665 V, 105 C | +1.49, 4.64, +9.53 | -0.30, 9.07, +24.22 | not run | not run |
+| tt | 0.735 V, 0 C | +0.92, 4.17, +7.97 | -0.11, 6.83, +18.59 | not run | not run |
+| ss | 0.665 V, 105 C | +1.68, 4.53, +9.53 | -0.40, 8.86, +23.59 | -1.67, 6.43, -13.12 | +0.37, 4.11, +8.12 |
+| ff | 0.735 V, 0 C | +0.53, 4.14, -7.97 | +0.21, 6.71, +18.59 | -1.87, 4.71, -10.62 | -1.29, 3.99, -9.37 |
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| threshold_error_mv | 15 | 24.22 | 23.59 | 18.59 |
+| track_error_mv | 15 | 10.62 | 13.12 | 10.62 |
+| vtap_error_mv | 3 | 2.56 | 2.94 | 2.49 |
+| preset_settle_mv | 1 | 104.06 | 126.41 | 94.60 |
+| buffer_off_leak_na | 1 | 0.386 | 0.379 | 0.523 |
+| CPU seconds in ngspice | | 1490 | 921 | 1573 |
+| Wall time of the run | | 25.0 min | 15.5 min | 26.3 min |
+
+The vtap error at the three codes had a mean of -0.58, -0.20 and +0.10 mV and a sigma of 1.02, 0.93 and 0.92 mV at tt (-0.73, -0.21 and +0.21 mV, sigma 1.15, 0.95 and 0.94 mV at ss, and -0.53, -0.14 and +0.07 mV, sigma 0.99, 0.93 and 0.92 mV at ff).
+
+The lower tap misses its 15 mV at every corner. Its sigma grew from 5.0 to 7.1 mV at 0.70 V, 25 C against the previous cell, whose mismatch draws fell on different devices, since delvtrand is drawn in netlist order and the multiplexers and buffer now come first. Seeds 5 and 2 give +23.6 and +16.7 mV at ss. The same two seeds gave the same errors at ss with the tracking comparator's clocks tied off, and with the delay chain also taken off sample (a bisection of seeds 1, 2 and 5 alone), so neither the tracking comparator nor the extra load on sample causes them. The lower comparator's own devices have too much offset for 30 draws, and its pair or latch must be made larger. The upper tap's worst seed is within 10 mV.
+
+The preset misses by far with the present loop filter, whose preset switches of 4 rvt fins leave about 100 mV of a 200 mV step after 16 ns (a time constant near 23 ns on 8.76 pF). With the filter replaced by 250 ohm to each capacitor, a deck of the nominal cell run by hand (not the bench) left at most 0.31 mV at tt, 0.90 mV at ss and 0.21 mV at ff on either capacitor for presets from 8 to 24, 24 to 8, 24 to 16 and 8 to 16. In that deck the capacitors hung on vtap from the start, preset_en rose at 1 ns and the capacitors were read 18 ns later. The row waits for the filter's switches of 250 ohm or less.
+
+The buffer draws about 0.4 mA while preset_en is high, and the ladder still draws 57 uA at tt.
+
+The kickback and preset testbenches (benches/window_monitor_tb.sp and benches/window_monitor_preset.sp) instantiate the new ports with both codes at 16 and preset_en on the deck's own preset. `python3 benches/ngrun.py benches/window_monitor_tb.sp tt` (schematic, nominal devices) gave these figures, with the tracking comparator at code 16. The preset testbench was not run on this cell, and the figures that the earlier cell gave there no longer apply, since the preset now comes from the buffer.
+
+| Figure | tt |
+|---|---|
+| Peak kickback on vctrl with vctrl at vpreset, at the upper tap | 1.28 mV, 6.34 mV |
+| Mean input current on vctrl while sampling | 0.025 nA |
+| Supply power while sampling at 125 MHz, ladder included, buffer off | 41.8 uW |
+
+The kickback at the upper tap grew from the 2.56 mV of the earlier cell. The tracking comparator's NMOS pair at code 16, which fires there 0.3 ns after the window comparators, is the likely cause, but this was not checked.
 
 ## Design failures
 
