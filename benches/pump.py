@@ -396,12 +396,12 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
              "Ven en 0 {vdd}",
              "Xbias en icp_ref vdd 0 constant_gm_bias",
              "Cw_icp_ref icp_ref 0 2f",
-             "Cw_vtap vtap 0 2f"]
+             "Cw_monitor_vtap monitor_vtap 0 2f"]
 
     # window monitor with its sample held low, both codes at 16 and its preset buffer parked
     lines += ["Vsample_in sample_in 0 {vdd}",
               "Xsample 0 vdd sample_in sample INVx1_ASAP7_75t_R", "Cw_sample sample 0 2f",
-              "Xmon vctrl sample vdd 0 0 0 0 vdd 0 0 0 0 low vctrl_high vctrl_low follow vtap vdd 0 "
+              "Xmon vctrl sample vdd 0 0 0 0 vdd 0 0 0 0 low vctrl_high vctrl_low follow monitor_vtap vdd 0 "
               "window_monitor",
               "Cw_vctrl_high vctrl_high 0 2f", "Cw_vctrl_low vctrl_low 0 2f", "Cw_follow follow 0 2f"]
 
@@ -429,7 +429,7 @@ def static_deck(skews, lock_point=LOCK_POINT, full_period=False, setting=SETTING
               "Vcharge vpump vctrl 0",
               "Vtap_in vtap filter_vtap 0",
               "Xfilter vctrl frac low filter_vtap vdd 0 loop_filter"]
-    for net in ("pfd_ref", "pfd_fb", "up", "upb", "dn", "dnb", "frac", "vctrl"):
+    for net in ("pfd_ref", "pfd_fb", "up", "upb", "dn", "dnb", "frac", "vctrl", "vtap"):
         lines.append(f"Cw_{net} {net} 0 2f")
     # vtap starts where the filter alone leaves it, because at ff the fractional deck found no
     # operating point with vtap floating. It floats from then on.
