@@ -134,3 +134,20 @@ Each deck was also started from the rest point of the bias and pump, set by .ic 
 ## Preset through the monitor's buffer
 
 The filter is now preset through the window monitor's buffer, whose enable, preset_en, the logic raises and drops half a reference cycle after preset. The fractional deck's return and the drift deck check that preset_en makes exactly the edges of preset, each 0 to 0.75 of a reference cycle later, and a miss counts in missed_events. The fractional deck's preset is judged against the ladder's code 16, 26/56 of the corner's supply, because vpreset is no longer a node of the core. The bench also prints vctrl's distance from the buffer's output, vtap, when the preset ends.
+
+`signoff sim signoff/annex_tile.toml gate --corner tt` at commit 06534e6 (schematic with the co-simulated logic, two decks at a time) met every row it met before and missed vctrl_drift_mv as before.
+
+| Figure | tt, before (commit 5af195d) | tt, now |
+|---|---|---|
+| min_pulse_pct, and its case | 49.07, fractional_reference | 49.07, fractional_reference |
+| Integer stop, pfd_en after the last reference edge | 5.34 ns, 3 divider edges | 5.33 ns, 3 divider edges |
+| Integer stop, close_time_ns | 6.211 | 6.194 |
+| Integer stop, largest vctrl move | 246.7 mV | 233.1 mV |
+| Fractional stop, close_time_ns | 6.045 | 6.043 |
+| Fractional stop, largest vctrl move | 315.5 mV | 312.0 mV |
+| Preset length, and vctrl from vpreset at its end | 34.00 cycles, +3.05 mV (vpreset node) | 34.00 cycles, -0.09 mV (26/56 of vdd) |
+| missed_events | 0 | 0 |
+| CPU time of the simulations | 27.8 min | 39.3 min |
+| Wall time | 16.0 min | 22.0 min |
+
+The decks took 818 (fractional), 524 (drift), 457 (integer) and 402 CPU seconds (band), 30 to 60 % more than before, with 361 more devices in the core. The run's load average was 4 to 5 on 8 cores.

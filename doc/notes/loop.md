@@ -270,3 +270,25 @@ The settling run's parser matches the ring and divider stand-in's ports to the r
 ### Co-simulated port wider than 32 bits
 
 With the 13 new output bits added to the wrapper's one output vector, 43 bits wide, ngspice ran for five minutes without finishing 3 ns of a deck whose core held only capacitors, while the same deck with the former 30-bit vector and logic ran the 3 ns in 1.3 s. The Icarus co-simulation stalls on a port wider than 32 bits. The wrapper now gives the preset path a 13-bit port of its own beside the 30-bit one, and the deck ran the same 3 ns in 1.8 s with tap4, track4 and offset_en high and div_hold and preset_en low, as the logic holds them.
+
+### The drift bench's preset source
+
+The drift bench's model presets C1 and C2 from one source resistance through one switch resistance. The source is now the monitor's buffer, so the bench no longer takes the ladder's 3.1 kΩ. At each end of the drift it runs the monitor and the filter together, with the tap code at 16, both capacitors starting at a window tap, preset and frac high and preset_en raised 1 ns later, as the logic raises it. The time that C2's node takes to come within 1/e of its step, divided by C1 + C2, is the path's resistance. The switches' share, the C2 switch's resistance times C2/(C1 + C2), is taken off, and the rest is the buffer's. The model takes the C2 switch's resistance for both capacitors, because the C1 switch is sized to keep the same time constant and C2 carries nearly all the charge.
+
+The buffer's step is not first order. In a run at tt, 0.665 V and 105 C on the blocks of the branches then in progress, C2's node fell from the upper tap (0.404 V) to 0.258 V at 8 ns, 50 mV past vpreset, and was within 1 mV only after about 30 ns, so a single resistance stands for the step's first part only.
+
+### Runs after the merge
+
+`signoff sim signoff/annex_tile.toml loop --corner tt` at commit 06534e6, with the monitor's buffer, the filter's preset switches, the pump's offset enable and the divider's hold in the core, met the loop bench's six rows. The transistor run's figures come from every block as transistors, and the settling run's from the stand-in with the other blocks as transistors.
+
+| Figure | Run | tt, before (sign-off run of 8c706a4) | tt, now |
+|---|---|---|---|
+| switch_excess_ps | settling | 4.20 | 5.47 |
+| lock_error_ps | settling | 0.25 | 0.31 |
+| count_error | settling | 0 | 0 |
+| agreement_pct | settling and model | 6.26 | 7.51 |
+| min_pulse_pct | transistor | 48.8 | 48.75 |
+| first_correction_ps | transistor | | -51.2 |
+| Divider delay from the ring edge | transistor | 34.3 ps (f53a8ea) | 38.0 ps |
+
+The divider's hold adds 3.7 ps to its delay, which the stand-in takes. The bench's simulations took 1205 CPU seconds (345 in the transistor run and 629 in the settling run, against 203 and 374 at f53a8ea), and the bench took 18.8 minutes of wall time at a load average of 4 to 5 on 8 cores, where it took 11.5 minutes before. The core gained 361 devices: the window monitor went from 54 to 320 and the divider from 98 to 189, the filter and the pump two each. The growth in time was not split among the blocks.
