@@ -150,4 +150,4 @@ The filter is now preset through the window monitor's buffer, whose enable, pres
 | CPU time of the simulations | 27.8 min | 39.3 min |
 | Wall time | 16.0 min | 22.0 min |
 
-The decks took 818 (fractional), 524 (drift), 457 (integer) and 402 CPU seconds (band), 30 to 60 % more than before, with 361 more devices in the core. The run's load average was 4 to 5 on 8 cores.
+The decks took 818 (fractional), 524 (drift), 457 (integer) and 402 CPU seconds (band), 24 to 59 % more than before, with 361 more devices in the core. The run's load average was 4 to 5 on 8 cores.
