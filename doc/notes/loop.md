@@ -275,7 +275,17 @@ With the 13 new output bits added to the wrapper's one output vector, 43 bits wi
 
 The drift bench's model presets C1 and C2 from one source resistance through one switch resistance. The source is now the monitor's buffer, so the bench no longer takes the ladder's 3.1 kΩ. At each end of the drift it runs the monitor and the filter together, with the tap code at 16, both capacitors starting at a window tap, preset and frac high and preset_en raised 1 ns later, as the logic raises it. The time that C2's node takes to come within 1/e of its step, divided by C1 + C2, is the path's resistance. The switches' share, the C2 switch's resistance times C2/(C1 + C2), is taken off, and the rest is the buffer's. The model takes the C2 switch's resistance for both capacitors, because the C1 switch is sized to keep the same time constant and C2 carries nearly all the charge.
 
-The buffer's step is not first order. In a run at tt, 0.665 V and 105 C on the blocks of the branches then in progress, C2's node fell from the upper tap (0.404 V) to 0.258 V at 8 ns, 50 mV past vpreset, and was within 1 mV only after about 30 ns, so a single resistance stands for the step's first part only.
+The buffer's step is not first order. In the drift bench's run at tt (`signoff sim signoff/annex_tile.toml drift --corner tt` at commit 06534e6), at 0.665 V and 105 C, C2's node fell from the upper tap (0.404 V) to 0.255 V, 54 mV past vpreset, was 6.5 mV off at 16 ns and stayed within 1 mV only from 26.9 ns. At 0.735 V and 0 C it passed vpreset by 66 mV and was within 1 mV from 21.0 ns. A single resistance stands for the first part of that step only.
+
+| Figure, tt run | 0.665 V, 105 C | 0.735 V, 0 C |
+|---|---|---|
+| C1 switch, C2 switch | 1601 Ω, 50 Ω | 1280 Ω, 40 Ω |
+| Path from the upper tap, from the lower | 377 Ω, 540 Ω | 354 Ω, 499 Ω |
+| Buffer's share, to the model | 491 Ω | 460 Ω |
+| Worst excursion, and its channel | 6.90 %, ratio 21 | 8.62 %, ratio 20 |
+| Channels that held lock | 13 of 13 | 13 of 13 |
+
+excursion_pct rose from 5.22 % at tt in the sign-off run of 8c706a4, which took the ladder's 3.1 kΩ and one 4.35 kΩ switch on both capacitors, to 8.62 %. The preset now brings vctrl to vpreset within a few nanoseconds, where it took about 40 ns before, so the whole preset's frequency step is in place before the band steps 2S - 22 reference cycles (10 to 12 at tt) into the preset. The bench's what-if runs on ratio 20 at 0.735 V and 0 C gave -5.19 % with the band stepped as the preset starts and +8.63 % with it stepped 20 cycles in. The logic's delay was chosen for the ladder's preset, and it must be chosen again for the buffer's.
 
 ### Runs after the merge
 
