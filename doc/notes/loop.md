@@ -285,7 +285,7 @@ The buffer's step is not first order. In the drift bench's run at tt (`signoff s
 | Worst excursion, and its channel | 6.90 %, ratio 21 | 8.62 %, ratio 20 |
 | Channels that held lock | 13 of 13 | 13 of 13 |
 
-excursion_pct rose from 5.22 % at tt in the sign-off run of 8c706a4, which took the ladder's 3.1 kΩ and one 4.35 kΩ switch on both capacitors, to 8.62 %. The preset now brings vctrl to vpreset within a few nanoseconds, where it took about 40 ns before, so the whole preset's frequency step is in place before the band steps 2S - 22 reference cycles (10 to 12 at tt) into the preset. The bench's what-if runs on ratio 20 at 0.735 V and 0 C gave -5.19 % with the band stepped as the preset starts and +8.63 % with it stepped 20 cycles in. The logic's delay was chosen for the ladder's preset, and it must be chosen again for the buffer's.
+excursion_pct rose from 5.22 % at tt in the sign-off run of 8c706a4, which took the ladder's 3.1 kΩ and one 4.35 kΩ switch on both capacitors, to 8.62 %. The preset now brings vctrl to vpreset within a few nanoseconds, where its time constant was about 46 ns before, so the whole preset's frequency step is in place before the band steps 2S - 22 reference cycles (10 to 12 at tt) into the preset. The bench's what-if runs on ratio 20 at 0.735 V and 0 C gave -5.19 % with the band stepped as the preset starts and +8.63 % with it stepped 20 cycles in. The logic's delay was chosen for the ladder's preset, and it must be chosen again for the buffer's.
 
 ### Runs after the merge
 
@@ -302,3 +302,5 @@ excursion_pct rose from 5.22 % at tt in the sign-off run of 8c706a4, which took 
 | Divider delay from the ring edge | transistor | 34.3 ps (f53a8ea) | 38.0 ps |
 
 The divider's hold adds 3.7 ps to its delay, which the stand-in takes. The bench's simulations took 1205 CPU seconds (345 in the transistor run and 629 in the settling run, against 203 and 374 at f53a8ea), and the bench took 18.8 minutes of wall time at a load average of 4 to 5 on 8 cores, where it took 11.5 minutes before. The core gained 361 devices: the window monitor went from 54 to 320 and the divider from 98 to 189, the filter and the pump two each. The growth in time was not split among the blocks.
+
+The other benches of the merged design at tt, each by `signoff sim signoff/annex_tile.toml BENCH --corner tt` at commit 06534e6, met every row they met in the sign-off run of 8c706a4 (figures before in parentheses): margin gave pm_fractional_deg 59.76 (59.6) and pm_integer_deg 59.67 (59.5), the model bench jitter_ps 3.397 (3.41) and settle_ns 361 (361), which stays pending, and the power bench power_mw 1.277 (1.26, schematic), which now includes the divider's watch counter. The logic bench (commit 7f53792, the same RTL) gave failures 0, unknown_outputs 0 and drift_failures 4 (4).
