@@ -666,6 +666,69 @@ def pump_figures(curves, filter_values, noise, codes, lock):
     return pump, filt
 
 
+# pump through the mode change, for the model's request and switch
+
+# Each share is the mean over one interval after frac's edge of (I - before) / (after - before).
+RECOVERY_GRID = np.arange(0.0, 2.0e-9 + 1e-15, 50e-12)
+# the pump bench's middle recovery point, 0.325 V
+RECOVERY_POINT = 1
+
+
+def recovery_shape(t, current, edge, end, grid=RECOVERY_GRID, span=1e-9, guard=0.1e-9):
+    """Share of the change that CURRENT has made over each interval of GRID after EDGE.
+
+    The current before the edge is its mean over SPAN ahead of it, and after it the mean over the
+    last SPAN before END, less GUARD, which belongs to the next edge."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or t.size < 16 or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("a recovery needs rising times and one current for each")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(current))):
+        raise measure.MeasureError("a recovery current that is not finite")
+    grid = np.asarray(grid, dtype=float)
+    end -= guard
+    if not (t[0] + span <= edge and edge + grid[-1] <= end - span and end <= t[-1] + 1e-15):
+        raise measure.MeasureError("the recovery window does not fit between the edges and inside the run")
+
+    def mean(start, stop):
+        inside = (t >= start) & (t <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise measure.MeasureError("too few points to average a recovery interval")
+        return float(np.trapezoid(current[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+    before = mean(edge - span, edge)
+    after = mean(end - span, end)
+    if abs(after - before) < 0.1 * max(abs(after), abs(before)):
+        raise measure.MeasureError("the current does not change at the edge")
+    shares = [(mean(edge + a, edge + b) - before) / (after - before) for a, b in zip(grid[:-1], grid[1:])]
+    return shares, before, after
+
+
+def pump_dynamics(corner, name="model_pump"):
+    """The pump's recovery after frac rises and falls, and the charge slope of short fractional pulses"""
+    import pump as pump_bench
+
+    say(BENCH, f"pump: recovery through the mode change and fractional pulse pairs at {corner.name}")
+    ngrun.run(pump_bench.recovery_deck(), corner, f"{name}_recovery")
+    t, frac, up, down = pump_bench.read_recovery(corner.workdir / f"recovery{RECOVERY_POINT}.txt")
+    rises = measure.crossings(t, frac, corner.vdd / 2)
+    falls = measure.crossings(t, frac, corner.vdd / 2, rising=False)
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise measure.MeasureError("frac does not rise once and then fall once in the recovery run")
+    recovery = {"t_s": list(map(float, RECOVERY_GRID))}
+    for direction, edge, end in (("rise", rises[0], falls[0]), ("fall", falls[0], t[-1])):
+        shape = dict(recovery)
+        for side, current in (("up", up), ("dn", down)):
+            shape[side] = recovery_shape(t, current, edge, end)[0]
+            shape[f"{side}_1pct_s"] = pump_bench.recovery_time(t, current, edge, end)[0]
+        recovery[direction] = shape
+    del recovery["t_s"]
+
+    netlist = corner.netlist if corner.under_signoff else ngrun.own_netlist(pump_bench.static_deck(pump_bench.SKEWS))
+    _, slope, _ = pump_bench.run_static(corner, f"{name}_pair", netlist, 0.0, fractional=True)
+    return recovery, slope
+
+
 def check_offset_signs(offsets, codes):
     """Raise when a measured offset current does not have the sign that its code asks for"""
     for ratio, code in codes.items():
@@ -945,6 +1008,9 @@ def characterise(corner, scope="model"):
         delays, on_time = characterise_delays(corner, entry["vctrl_v"], entry["band"], CHANNEL_OF_LOOP)
         pump["on_time_s"] = on_time
         params["delays"] = delays
+        pump["recovery"], pump["frac_pulse_a"] = pump_dynamics(corner)
+        say(BENCH, f"pump: fractional pulse pairs carry {pump['frac_pulse_a'] * 1e6:.2f} uA a second of skew, "
+                   f"recovery to 1 % in {max(pump['recovery']['fall']['up_1pct_s'], pump['recovery']['fall']['dn_1pct_s']) * 1e9:.2f} ns after frac falls")
         ring["phase_noise"] = characterise_phase_noise(corner, ring["channels"])
     return params
 

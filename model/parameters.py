@@ -16,6 +16,7 @@ CHANNEL_NUMBERS = ("vctrl_v", "freq_hz", "kvco_hz_v", "kvco_low_hz_v", "kvco_hig
                    "f_low_hz", "f_high_hz")
 DELAY_KEYS = ("divider_s", "mode_divider_s", "detector_s")
 POSITIVE = {"filter": FILTER_KEYS, "pump": ("icp_int_a", "icp_frac_a")}
+RECOVERY_DIRECTIONS = ("rise", "fall")
 
 
 class ParameterError(ValueError):
@@ -83,6 +84,8 @@ def check(raw):
             raise ParameterError(f"pump.noise.{key} holds a value that is not positive")
     if pump["on_time_s"] < 0:
         raise ParameterError("pump.on_time_s is negative")
+    if "recovery" in section or "frac_pulse_a" in section:
+        pump.update(_pump_dynamics(section))
     p["pump"] = pump
 
     # ring
@@ -146,6 +149,29 @@ def check(raw):
     return p
 
 
+def _pump_dynamics(section):
+    """The pump's recovery shares after frac rises and falls, and its fractional pulse current"""
+    pulse = _number(section, "frac_pulse_a", "pump.")
+    if pulse <= 0:
+        raise ParameterError("pump.frac_pulse_a is not positive")
+    recovery = _section(section, "recovery", "pump.")
+    checked = {}
+    for direction in RECOVERY_DIRECTIONS:
+        where = f"pump.recovery.{direction}."
+        shape = _section(recovery, direction, "pump.recovery.")
+        times = _numbers(shape, "t_s", where)
+        _increasing(times, f"{where}t_s")
+        if times[0] != 0:
+            raise ParameterError(f"{where}t_s does not start at the edge")
+        entry = dict(shape, t_s=times)
+        for side in ("up", "dn"):
+            entry[side] = _numbers(shape, side, where, least=1)
+            if len(entry[side]) != len(times) - 1:
+                raise ParameterError(f"{where}{side} needs one share for each interval of t_s")
+        checked[direction] = entry
+    return {"recovery": checked, "frac_pulse_a": pulse}
+
+
 def _get(section, key, where):
     if key not in section:
         raise ParameterError(f"missing key {where}{key}")
@@ -168,10 +194,10 @@ def _number(section, key, where):
     return float(value)
 
 
-def _numbers(section, key, where):
+def _numbers(section, key, where, least=2):
     values = _get(section, key, where)
-    if not isinstance(values, list) or len(values) < 2:
-        raise ParameterError(f"{where}{key} is not a list of two or more numbers")
+    if not isinstance(values, list) or len(values) < least:
+        raise ParameterError(f"{where}{key} is not a list of {'two' if least == 2 else least} or more numbers")
     for value in values:
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ParameterError(f"{where}{key} holds {value!r}, not a finite number")

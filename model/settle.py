@@ -44,6 +44,80 @@ OFFSET_HELD_S = {1: 0.5e-9, 2: 1.0e-9, 3: 2.0e-9}
 def as_built(p):
     return {"pump_delay": 0.0, "offset_delay": None, "resistor_delay": p["filter"]["hold_s"]}
 
+
+# Request with a preset, as the logic will run it. The preset buffer is enabled on the return edge
+# and drives both capacitor nodes one reference cycle later for PRESET_S. The dividers are released
+# on the first rising reference edge after the preset, and the lock timer counts from there.
+PRESET_SOURCE_OHM = 450.0
+PRESET_S = 20e-9
+PRESET_LEAD_S = T_REF
+
+# Window monitor ladder: tap voltage vdd (10 + code) / 56 for codes 0 to 31
+TAP_BASE = 10
+TAP_DIVISIONS = 56
+TAP_CODES = range(32)
+SEARCH_CYCLES = 1024
+
+# Offset hold by k on reference edges after int_mode (on a falling edge). k = 2 drops the current on
+# the rising edge 1 ns later and k = 3 on the falling edge after that. k = 1 keeps half its code
+# until the rising edge, the charge of the whole code for 0.5 ns.
+OFFSET_HOLD_RULES = (None, "edges")
+
+SCHEME = {
+    "preset": False,
+    "tap": "search",
+    "source_ohm": PRESET_SOURCE_OHM,
+    "preset_s": PRESET_S,
+    "release_phase": 0.0,
+    "offset_hold": None,
+    "drift_v": 0.0,
+    "pump_dynamics": False,
+    "switch_charge": None,
+    "two_step": None,
+}
+
+
+def scheme_options(scheme):
+    """SCHEME filled in with the defaults, checked"""
+    unknown = set(scheme or {}) - set(SCHEME)
+    if unknown:
+        raise ValueError(f"unknown scheme options {sorted(unknown)}")
+    options = dict(SCHEME, **(scheme or {}))
+    if options["offset_hold"] not in OFFSET_HOLD_RULES:
+        raise ValueError(f"unknown offset hold {options['offset_hold']!r}")
+    if not 0.0 <= options["release_phase"] < 1.0:
+        raise ValueError("the release phase is a share of one oscillator period, from 0 up to 1")
+    if options["tap"] != "search" and not isinstance(options["tap"], (int, float)):
+        raise ValueError("the tap is 'search' or an error in volts from the lock point")
+    if options["source_ohm"] <= 0 or options["preset_s"] <= 0:
+        raise ValueError("the preset needs a positive source resistance and length")
+    return options
+
+
+def tap_voltage(p, code):
+    return p["vdd"] * (TAP_BASE + code) / TAP_DIVISIONS
+
+
+def tap_step(p):
+    return p["vdd"] / TAP_DIVISIONS
+
+
+def search_tap(p, ratio, curve=None, cycles=SEARCH_CYCLES):
+    """Tap code that the logic's search keeps, and the counts of clk_fb at every code.
+
+    The search counts divider edges over CYCLES reference cycles in fractional mode with the filter
+    preset to each tap and keeps the count nearest CYCLES, the lower code on a tie. A count is the
+    nearest whole number of edges, so one count is 1/CYCLES of the frequency."""
+    if curve is None:
+        curve = curves(p)[channel_band(p, ratio)]
+    counts = [round(float(curve(tap_voltage(p, code))) * cycles * T_REF * 4 / ratio) for code in TAP_CODES]
+    best = min(TAP_CODES, key=lambda code: (abs(counts[code] - cycles), code))
+    return best, counts
+
+# spans either side of the switch for its frequency error
+SWITCH_BEFORE_S = 20e-9
+SWITCH_AFTER_S = 300e-9
+
 # Gauss-Legendre nodes for the oscillator's phase, on panels of at most PANEL seconds
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
 PANEL = 0.25e-9
@@ -93,6 +167,8 @@ class Filter:
         self.total = c1 + c2
         self.charge = self.total * vctrl
         self.across = 0.0
+        # tap voltage and source resistance on each capacitor node while the preset drives them
+        self.drive = None
 
     @property
     def tau(self):
@@ -105,13 +181,40 @@ class Filter:
         # d_inf = tau (I1 / C1 - I2 / C2), I1 into vctrl and I2 into C2's node
         return self.tau * (current / self.c1 - into_c2 / self.c2)
 
+    def nodes(self):
+        v1 = self.vctrl()
+        return np.array([v1, v1 - self.across])
+
+    def driven(self, current, into_c2):
+        """Modes of the preset network: both nodes tied to the tap through the source resistance"""
+        vtap, rs = self.drive
+        g, gs = 1 / self.r, 1 / rs
+        a = np.array([[-(g + gs) / self.c1, g / self.c1], [g / self.c2, -(g + gs) / self.c2]])
+        b = np.array([(current + gs * vtap) / self.c1, (into_c2 + gs * vtap) / self.c2])
+        final = -np.linalg.solve(a, b)
+        rates, vectors = np.linalg.eig(a)
+        rates, vectors = rates.real, vectors.real
+        weights = np.linalg.solve(vectors, self.nodes() - final)
+        return final, rates, vectors * weights
+
     def vctrl_at(self, current, s, into_c2=0.0):
+        if self.drive is not None:
+            final, rates, modes = self.driven(current, into_c2)
+            s = np.asarray(s, dtype=float)
+            return final[0] + modes[0] @ np.exp(np.multiply.outer(rates, s))
+
         # d(s) = d_inf + (d0 - d_inf) exp(-s/tau), v1 = (Q + (I1 + I2) s + C2 d) / (C1 + C2)
         d_inf = self.settled_across(current, into_c2)
         across = d_inf + (self.across - d_inf) * np.exp(-np.asarray(s) / self.tau)
         return (self.charge + (current + into_c2) * np.asarray(s) + self.c2 * across) / self.total
 
     def advance(self, current, h, into_c2=0.0):
+        if self.drive is not None:
+            final, rates, modes = self.driven(current, into_c2)
+            v1, v2 = final + modes @ np.exp(rates * h)
+            self.charge = self.c1 * v1 + self.c2 * v2
+            self.across = v1 - v2
+            return
         d_inf = self.settled_across(current, into_c2)
         self.across = d_inf + (self.across - d_inf) * math.exp(-h / self.tau)
         self.charge += (current + into_c2) * h
@@ -121,8 +224,10 @@ def channel_band(p, ratio):
     return p["ring"]["channels"][str(ratio)]["band"]
 
 
-def curves(p):
-    return {int(band): TuningCurve(c["vctrl_v"], c["freq_hz"]) for band, c in p["ring"]["curves"].items()}
+def curves(p, drift_v=0.0):
+    """Each band's tuning curve, moved by DRIFT_V along vctrl (a drift after calibration)"""
+    return {int(band): TuningCurve(np.asarray(c["vctrl_v"]) + drift_v, c["freq_hz"])
+            for band, c in p["ring"]["curves"].items()}
 
 
 def accumulator_period(k):
@@ -170,7 +275,7 @@ def offset_kick_half_cycles(p, ratio_from, ratio_to):
 class Loop:
     """Event-driven loop: pump pulses, whole filter state, oscillator, divider and the logic's switch"""
 
-    def __init__(self, p, mode="hybrid", timer=125, switch=None, kick_node="vctrl"):
+    def __init__(self, p, mode="hybrid", timer=125, switch=None, kick_node="vctrl", scheme=None):
         if mode not in MODES:
             raise ValueError(f"unknown mode {mode!r}")
         if kick_node not in KICK_NODES:
@@ -184,7 +289,9 @@ class Loop:
         self.p = p
         self.mode = mode
         self.timer = timer
-        self.curves = curves(p)
+        self.scheme = scheme_options(scheme)
+        self.curves = curves(p, self.scheme["drift_v"])
+        self.calibration = curves(p) if self.scheme["drift_v"] else self.curves
         self.divider_delay = p["delays"]["divider_s"]
         self.on_time = p["pump"]["on_time_s"]
         self.pump_delay = switch["pump_delay"]
@@ -204,6 +311,17 @@ class Loop:
         self.kick = 0.0
         self.kick_until = -math.inf
         self.kick_node = kick_node
+        self.icp_up = self.icp_dn = 0.0
+        self.pump_token = 0
+        self.pulse_share = 1.0
+        self.recovery = None
+        if self.scheme["pump_dynamics"]:
+            pump = p["pump"]
+            if "recovery" not in pump or "frac_pulse_a" not in pump:
+                raise ModelError("the parameter file holds no pump recovery or fractional pulse current")
+            self.pulse_share = pump["frac_pulse_a"] / pump["icp_frac_a"]
+            self.recovery = pump["recovery"]
+        self.detector_enabled = True
 
         # divider
         self.ratio = None
@@ -224,6 +342,15 @@ class Loop:
         self.ref_quarter = self.fb_quarter = 0
         self.request = None
         self.request_ready = math.inf
+        self.timer_running = True
+        self.started = False
+
+        # preset and divider hold
+        self.held = False
+        self.hold_from = self.hold_cycles = 0.0
+        self.release_after = None
+        self.presets = []
+        self.releases = []
 
         # records
         self.div_edges = []
@@ -253,9 +380,32 @@ class Loop:
         self.set_offset(integer)
         self.set_resistor(integer)
 
-    def set_pump(self, integer):
+    def set_pump(self, integer, current=None):
+        """Pump current of the mode, or CURRENT, reached along the measured recovery when it is modelled"""
         pump = self.p["pump"]
-        self.icp = pump["icp_int_a"] if integer else pump["icp_frac_a"]
+        if current is None:
+            current = pump["icp_int_a"] if integer else pump["icp_frac_a"] * self.pulse_share
+        self.icp = current
+        self.pump_token += 1
+        if self.recovery is None or not self.started:
+            self.icp_up = self.icp_dn = current
+            return
+        shape = self.recovery["fall" if integer else "rise"]
+        old_up, old_dn, token = self.icp_up, self.icp_dn, self.pump_token
+
+        def share(up_share, dn_share):
+            def change(_):
+                if self.pump_token == token:
+                    self.icp_up = old_up + up_share * (current - old_up)
+                    self.icp_dn = old_dn + dn_share * (current - old_dn)
+            return change
+
+        points = list(zip(shape["t_s"], shape["up"], shape["dn"])) + [(shape["t_s"][-1], 1.0, 1.0)]
+        for index, (delay, up_share, dn_share) in enumerate(points):
+            if index == 0:
+                share(up_share, dn_share)(True)
+            else:
+                self.actions.append((self.t + delay, share(up_share, dn_share)))
 
     def set_offset(self, integer):
         pump = self.p["pump"]
@@ -275,14 +425,58 @@ class Loop:
         offset_delay = self.pump_delay if self.offset_delay is None else self.offset_delay
         if isinstance(offset_delay, dict):
             offset_delay = offset_delay.get(self.k, 0.0)
-        for delay, change in ((self.pump_delay, self.set_pump), (offset_delay, self.set_offset),
-                              (self.resistor_delay, self.set_resistor)):
+        changes = [(self.pump_delay, self.set_pump), (self.resistor_delay, self.set_resistor)]
+        if self.scheme["offset_hold"] == "edges":
+            self.hold_offset()
+        else:
+            changes.append((offset_delay, self.set_offset))
+        two_step = self.scheme["two_step"]
+        if two_step:
+            changes = self.bandwidth_steps(two_step, changes)
+        for delay, change in changes:
             if delay > 0:
                 self.actions.append((self.t + delay, change))
             else:
                 change(True)
+        charge = (self.scheme["switch_charge"] or {}).get(self.k, 0.0)
+        if charge:
+            self.filter.charge += charge
+            self.filter.across += charge / self.filter.c1
         self.ref_quarter = self.fb_quarter = 0
         self.switches.append(self.t)
+
+    def hold_offset(self):
+        """Drop the offset current on reference edges by k, from int_mode on a falling edge"""
+        leak = self.p["pump"]["leak_int_a"]
+
+        def drop(_):
+            self.steady = leak
+
+        if self.k == 1:
+            self.steady /= 2
+        if self.k in (1, 2):
+            self.actions.append((self.t + T_REF / 2, drop))
+        elif self.k == 3:
+            self.actions.append((self.t + T_REF, drop))
+        else:
+            drop(True)
+
+    def bandwidth_steps(self, two_step, changes):
+        """Pump and resistor to a middle setting at the switch and to integer mode LENGTH_S later"""
+        lf, pump = self.p["filter"], self.p["pump"]
+        middle_pump = two_step["pump_share"] * pump["icp_frac_a"] * self.pulse_share
+        middle_r = two_step["r_share"] * lf["r_int_ohm"]
+
+        def pump_middle(_):
+            self.set_pump(True, middle_pump)
+
+        def resistor_middle(_):
+            self.filter.r = middle_r
+
+        kept = [(delay, change) for delay, change in changes if change not in (self.set_pump, self.set_resistor)]
+        return kept + [(self.pump_delay, pump_middle), (self.resistor_delay, resistor_middle),
+                       (two_step["length_s"], self.set_pump),
+                       (max(two_step["length_s"], self.resistor_delay), self.set_resistor)]
 
     @staticmethod
     def ref_rise(index):
@@ -322,11 +516,12 @@ class Loop:
         if complete <= self.t:
             raise ModelError("the start error leaves no time before the first divider edge")
         self.cycles_left = self.phase(self.current(), complete - self.t)[0]
+        self.started = True
 
     # pump current and oscillator phase
     def current(self):
         """Currents into vctrl and into C2's node, constant until the next event"""
-        pump = (self.icp if self.up else 0.0) - (self.icp if self.dn else 0.0)
+        pump = (self.icp_up if self.up else 0.0) - (self.icp_dn if self.dn else 0.0)
         kick = self.kick if self.t < self.kick_until else 0.0
         if self.kick_node == "c2":
             return pump + self.steady, kick
@@ -359,6 +554,8 @@ class Loop:
             self.watch(v, f)
             self.filter.advance(current[0], h, current[1])
             self.cycles_left -= cycles
+            if self.held:
+                self.hold_cycles += cycles
             self.t = t_next
             return False
 
@@ -396,6 +593,8 @@ class Loop:
         time, accumulator, cycles = self.pending.pop(0)
         self.div_edges.append((time, cycles))
         self.last_edge_acc = accumulator
+        if not self.detector_enabled:
+            return
         if self.int_mode:
             self.fb_quarter += 1
             if (self.fb_quarter - 1) % 4 != 0:
@@ -419,8 +618,14 @@ class Loop:
     # reference edges and the logic
     def reference_rise(self):
         self.next_rise += 1
+        if self.release_after is not None and self.t >= self.release_after - 1e-15:
+            self.release()
+            return
         self.reference_acc = (self.reference_acc + self.k) % 4
-        self.timer_count += 1
+        if not self.detector_enabled:
+            return
+        if self.timer_running:
+            self.timer_count += 1
         if not self.timer_done and self.timer_count >= self.timer_length() and self.mode != "fractional":
             self.timer_done = True
         if self.int_mode:
@@ -456,6 +661,8 @@ class Loop:
         self.timer_count = 0
         self.timer_done = self.mode == "integer"
         self.returns.append(self.t)
+        if self.scheme["preset"]:
+            self.begin_preset()
         if kick:
             # The offset kick replaces the channel's code, so only the difference is added.
             if self.kick_node == "offset":
@@ -463,6 +670,58 @@ class Loop:
             else:
                 self.kick = math.copysign(self.p["pump"]["icp_frac_a"], kick)
             self.kick_until = self.t + abs(kick) * T_REF / 2
+
+    # preset and release
+    def preset_voltage(self):
+        """Tap voltage of the requested channel: the search's tap plus the tracked drift, or a set error"""
+        band = self.band_target
+        lock = self.curves[band].vctrl_at(self.ratio * F_REF / 4)
+        tap = self.scheme["tap"]
+        if tap != "search":
+            return lock + tap, lock
+        code, _ = search_tap(self.p, self.ratio, self.calibration[band])
+        tracked = round(self.scheme["drift_v"] / tap_step(self.p))
+        return tap_voltage(self.p, code + tracked), lock
+
+    def begin_preset(self):
+        """Hold the dividers and the detector, then drive both capacitors to the tap"""
+        self.detector_reset()
+        self.detector_enabled = False
+        self.steady = 0.0
+        self.hold_from = self.cycles_total + (self.count_length or 0) - self.cycles_left
+        self.hold_cycles = 0.0
+        self.held = True
+        self.cycles_left = math.inf
+        self.timer_running = False
+        vtap, lock = self.preset_voltage()
+        drive = (vtap, self.scheme["source_ohm"])
+        start = self.t + PRESET_LEAD_S
+        end = start + self.scheme["preset_s"]
+
+        def connect(_):
+            self.filter.drive = drive
+
+        def disconnect(_):
+            self.filter.drive = None
+
+        self.actions += [(start, connect), (end, disconnect)]
+        self.release_after = end
+        self.presets.append({"vtap_v": vtap, "lock_v": lock, "start_s": start, "end_s": end})
+
+    def release(self):
+        """Start a full count on this reference edge, the ring's phase RELEASE_PHASE into its period"""
+        self.release_after = None
+        self.held = False
+        phase = self.scheme["release_phase"]
+        self.cycles_total = self.hold_from + self.hold_cycles - phase
+        self.accumulator = self.reference_acc = 0
+        self.count_length = self.n
+        self.cycles_left = self.n - phase
+        self.detector_enabled = True
+        self.steady = self.p["pump"]["offset_a"][str(self.ratio)]
+        self.timer_running = True
+        self.timer_count = 0
+        self.releases.append(self.t)
 
     # run
     def run(self, stop):
@@ -527,9 +786,9 @@ class Loop:
 
 
 def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=None, kick_node="vctrl",
-         kick_rule="nominal"):
+         kick_rule="nominal", scheme=None):
     """One channel request from a locked loop, settling measured from the request"""
-    loop = Loop(p, mode, timer, switch, kick_node)
+    loop = Loop(p, mode, timer, switch, kick_node, scheme)
     loop.start_locked(ratio_from, integer=mode != "fractional")
 
     # Place the request so that the logic is ready just after a return edge has passed, the longest wait.
@@ -557,7 +816,14 @@ def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=No
               "peak_average_hz": float(np.max(average[ends > request])),
               "first_integer_error_ps": None, "integer_tail_ns": None, "switch_ns": None,
               "switch_c1_minus_c2_mv": None, "switch_equalised_ppm": None,
-              "kick_half_cycles": kick, "vctrl_min_v": loop.vctrl_range[0], "vctrl_max_v": loop.vctrl_range[1]}
+              "kick_half_cycles": kick, "vctrl_min_v": loop.vctrl_range[0], "vctrl_max_v": loop.vctrl_range[1],
+              "release_ns": None, "preset_error_mv": None, "switch_error_ppm": None, "pre_switch_ppm": None,
+              "switch_signed_ppm": None}
+    if loop.presets:
+        preset = loop.presets[-1]
+        result["preset_error_mv"] = (preset["vtap_v"] - preset["lock_v"]) * 1e3
+    if loop.releases:
+        result["release_ns"] = (loop.releases[-1] - request) * 1e9
     switches = [(t, state) for t, state in zip(loop.switches, loop.switch_states) if t > request]
     if switches:
         switch, state = switches[0]
@@ -568,7 +834,25 @@ def step(p, ratio_from, ratio_to, timer, prestep=False, mode="hybrid", switch=No
         result["switch_equalised_ppm"] = state["equalised_ppm"]
         result["first_integer_error_ps"] = float(after[0]) * 1e12 if after.size else None
         result["integer_tail_ns"] = max(0.0, settle - (switch - request)) * 1e9
+        result["pre_switch_ppm"], result["switch_error_ppm"], result["switch_signed_ppm"] = switch_errors(
+            ends, average, target, switch, accumulator_period(ratio_to % 4))
     return result
+
+
+def switch_errors(ends, average, target_hz, switch, period, before=SWITCH_BEFORE_S, after=SWITCH_AFTER_S):
+    """Largest period-averaged error in ppm over BEFORE ahead of the switch, and after it.
+
+    The windows after the switch start after its first integer comparison, one reference cycle on,
+    and end within AFTER. A window across the switch holds an incomplete fractional pattern."""
+    signed = (np.asarray(average) / target_hz - 1) * 1e6
+    ends = np.asarray(ends)
+    ahead = np.abs(signed[(ends > switch - before) & (ends <= switch)])
+    first = switch + (period + 1) * T_REF
+    behind = signed[(ends > first) & (ends <= switch + after)]
+    if ahead.size == 0 or behind.size == 0:
+        raise ModelError("no averaging window on one side of the switch")
+    largest = behind[np.argmax(np.abs(behind))]
+    return float(ahead.max()), float(abs(largest)), float(largest)
 
 
 def best_switch(p, ratio_from, ratio_to, timers, **options):
@@ -617,11 +901,11 @@ def one_channel_steps():
 
 
 def sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, switch=None, kick_node="vctrl",
-          kick_rule="nominal"):
+          kick_rule="nominal", scheme=None):
     """Every one-channel step up and down (or the given STEPS), and the worst settling time"""
     results = []
     for ratio_from, ratio_to in steps or one_channel_steps():
-        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode, switch, kick_node, kick_rule))
+        results.append(step(p, ratio_from, ratio_to, timer, prestep, mode, switch, kick_node, kick_rule, scheme))
         if progress:
             progress(results[-1])
     return {"settle_ns": max(result["settle_ns"] for result in results), "steps": results}
