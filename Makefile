@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all setup loop loop-whole loop-substitute loop-k3 ring ring-tables tuning test check swaps compare wireload wireload-table flow layout-plot clean
+.PHONY: all setup loop loop-whole loop-substitute loop-k3 ring ring-tables tuning test check swaps compare scheme wireload wireload-table flow layout-plot clean
 
 # main job: the whole loop run at the typical corner, its figures and its plot
 all: setup loop
@@ -114,6 +114,13 @@ MODEL_PARAMETERS ?= tests/cases/model_nominal.json
 compare:
 	@mkdir -p $(BUILD)
 	$(PYTHON) -m model.compare $(MODEL_PARAMETERS) | tee $(BUILD)/compare.txt
+
+# settling schemes of the request on the three corners' parameter files from `make model`
+SCHEME_FILES ?= $(foreach corner,tt ss ff,$(BUILD)/model-$(corner)/parameters_$(corner).json)
+SCHEME_JOBS ?= 2
+scheme:
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m model.scheme $(SCHEME_FILES) --jobs $(SCHEME_JOBS) | tee $(BUILD)/scheme.txt
 
 # doubled wire loads in the ring, the divider and the loads between them
 # Each bench runs at tt and at the corner of its tightest row in the sign-off run before the ring

@@ -1,6 +1,7 @@
 """Settling schemes of the request"""
 
 import argparse
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
@@ -16,6 +17,8 @@ FINE_REACH = 8
 # Release phases over one oscillator period, and preset errors in taps for the spread runs
 PHASES = (0.0, 0.25, 0.5, 0.75)
 TAP_SPREAD = (-0.5, -0.25, 0.0, 0.25, 0.5)
+# common drift after calibration in taps, which the tracking tap follows to the nearest whole tap
+DRIFTS = (2.4, -2.4)
 
 PRESET = {"preset": True, "offset_hold": "edges"}
 
@@ -37,6 +40,7 @@ QUIET = {
     "two-step-80": ("fractional current and R/2 for 80 ns", {"two_step": {"pump_share": 1.0, "r_share": 0.5,
                                                                           "length_s": 80e-9}}, None),
     "charge-by-k": ("charge at the switch coded by k", {"switch_charge": "by-k"}, None),
+    "offset-nulled": ("offsets that put each zero-accumulator edge on time", {"offsets": "nulled"}, None),
 }
 
 
@@ -55,6 +59,17 @@ class Runner:
     def __init__(self, p, name, phases=PHASES, path=None):
         self.p, self.name, self.phases, self.path = p, name, tuple(phases), path
         self.cache = {}
+        self.nulled_p = None
+
+    def nulled(self):
+        """The file with each channel's offset current moved to put its zero-accumulator edge on time"""
+        if self.nulled_p is None:
+            nulled = dict(self.p, pump=dict(self.p["pump"], offset_a=dict(self.p["pump"]["offset_a"])))
+            for ratio in range(20, 33):
+                if ratio % 4:
+                    nulled["pump"]["offset_a"][str(ratio)] = settle.null_offset(self.p, ratio)
+            self.nulled_p = nulled
+        return self.nulled_p
 
     def options(self, key, extra=None, switch=None, kick=None, taps=None, phases=None):
         scheme = dict(SCHEMES[key][1], **(extra or {}))
@@ -73,6 +88,10 @@ class Runner:
         cache_key = (key, tag, timer, taps, phases)
         if cache_key in self.cache:
             return self.cache[cache_key]
+        extra = dict(extra or {})
+        p = self.nulled() if extra.pop("offsets", None) == "nulled" else self.p
+        if "drift_taps" in extra:
+            extra["drift_v"] = extra.pop("drift_taps") * settle.tap_step(p)
         scheme, switch, kick, phases, taps = self.options(key, extra, switch, kick, taps, phases)
         results = []
         for tap in taps:
@@ -83,7 +102,7 @@ class Runner:
                 if options.get("switch_charge") == "by-k":
                     options["switch_charge"] = self.charges(timer)
                 node, rule = kick if kick else ("vctrl", "nominal")
-                sweep = settle.sweep(self.p, timer, bool(kick), switch=switch, kick_node=node, kick_rule=rule,
+                sweep = settle.sweep(p, timer, bool(kick), switch=switch, kick_node=node, kick_rule=rule,
                                      scheme=options)
                 for result in sweep["steps"]:
                     results.append(dict(result, phase=phase, tap=tap))
@@ -231,12 +250,17 @@ def main():
     parser.add_argument("--quiet", nargs="*", default=list(QUIET), help="quiet-switch measures to run")
     parser.add_argument("--no-spread", action="store_true", help="leave out the preset error spread")
     parser.add_argument("--no-fallback", action="store_true", help="leave out the kick into C2")
+    parser.add_argument("--drifts", type=float, nargs="*", default=list(DRIFTS), help="common drifts in taps")
+    parser.add_argument("--at-timer-only", action="store_true", help="no TIMER sweeps, only the runs at --timer")
+    parser.add_argument("--sweep-quiet", nargs="*", default=[], help="quiet-switch measures to sweep over TIMER")
     parser.add_argument("--jobs", type=int, default=1, help="processes at once")
     args = parser.parse_args()
+    if args.at_timer_only and args.timer is None:
+        parser.error("--at-timer-only needs --timer")
     global POOL
     if args.jobs > 1:
         POOL = ProcessPoolExecutor(args.jobs)
-    unknown = set(args.quiet) - set(QUIET)
+    unknown = (set(args.quiet) | set(args.sweep_quiet)) - set(QUIET)
     if unknown:
         parser.error(f"unknown quiet-switch measures {sorted(unknown)}")
     try:
@@ -251,8 +275,9 @@ def main():
 
         # preset scheme over TIMER
         label = SCHEMES["preset"][0]
-        chosen, best, _ = sweep_timer(runners, "preset", label, args.timers)
-        summary(label, chosen, best)
+        if not args.at_timer_only:
+            chosen, best = sweep_timer(runners, "preset", label, args.timers)
+            summary(label, chosen, best)
         timer = args.timer or (chosen or best)[0]
         report(runners, "preset", label, timer)
 
@@ -260,25 +285,49 @@ def main():
         if not args.no_spread:
             spread = f"{label}, preset error over +-half a tap"
             report(runners, "preset", spread, timer, "spread", taps=TAP_SPREAD)
+        for drift in args.drifts:
+            for runner in runners:
+                say(f"{runner.name}: drift of {drift:+.1f} taps ({drift * settle.tap_step(runner.p) * 1e3:+.1f} mV), "
+                    f"tracked as {round(drift):+d}")
+            extra = {"drift_v": None, "drift_taps": drift}
+            report(runners, "preset", f"{label}, drift of {drift:+.1f} taps", timer, f"drift{drift:+.1f}",
+                   extra=extra)
         for name in args.quiet:
             what, extra, switch = QUIET[name]
             report(runners, "preset", f"{label}, {what}", timer, name, extra=extra, switch=switch)
+            if name == "offset-nulled":
+                for runner in runners:
+                    nulled = runner.nulled()["pump"]["offset_a"]
+                    print(f"{runner.name}: nulling offset less the file's, uA, by ratio " + ", ".join(
+                        f"{r}: {(nulled[str(r)] - runner.p['pump']['offset_a'][str(r)]) * 1e6:+.2f}"
+                        for r in range(20, 33) if r % 4), flush=True)
             if name == "charge-by-k":
                 for runner in runners:
                     charges = runner.charges(timer)
                     print(f"{runner.name}: switch charge by k " + ", ".join(
                         f"{k}: {charges[k] * 1e15:+.2f} fC" for k in range(4)), flush=True)
         report(runners, "preset", f"{label}, release at phase 0 only", timer, "phase-0", phases=(0.0,))
+        for name in args.sweep_quiet:
+            what, extra, switch = QUIET[name]
+            chosen, best = sweep_timer(runners, "preset", f"{label}, {what}", args.timers, name, extra=extra,
+                                       switch=switch)
+            summary(f"{label}, {what}", chosen, best)
+            report(runners, "preset", f"{label}, {what}", (chosen or best)[0], name, extra=extra, switch=switch)
 
         # fallback
-        if not args.no_fallback:
+        if not args.no_fallback and not args.at_timer_only:
             label = SCHEMES["fallback"][0]
-            chosen, best, _ = sweep_timer(runners, "fallback", label, args.timers)
+            chosen, best = sweep_timer(runners, "fallback", label, args.timers)
             summary(label, chosen, best)
             report(runners, "fallback", label, (chosen or best)[0])
     except (parameters.ParameterError, settle.ModelError, ValueError, OSError) as exc:
         print(f"scheme: failed: {exc}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        if POOL is not None:
+            POOL.shutdown()
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    say(f"CPU time {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.1f} minutes for {len(args.files)} files")
 
 
 def summary(label, chosen, best):

@@ -114,6 +114,11 @@ def search_tap(p, ratio, curve=None, cycles=SEARCH_CYCLES):
     best = min(TAP_CODES, key=lambda code: (abs(counts[code] - cycles), code))
     return best, counts
 
+# The pump bench measures the fractional pulse current over pair skews of +-8 ps, where the current is
+# still building up. The model takes it for that long at the start of an unmatched pulse and the DC
+# current after it, because the DC sweeps hold for long pulses.
+SHORT_PULSE_S = 8e-12
+
 # spans either side of the switch for its frequency error
 SWITCH_BEFORE_S = 20e-9
 SWITCH_AFTER_S = 300e-9
@@ -312,6 +317,8 @@ class Loop:
         self.kick_until = -math.inf
         self.kick_node = kick_node
         self.icp_up = self.icp_dn = 0.0
+        self.pump_fractional = False
+        self.short_until = -math.inf
         self.pump_token = 0
         self.pulse_share = 1.0
         self.recovery = None
@@ -384,7 +391,8 @@ class Loop:
         """Pump current of the mode, or CURRENT, reached along the measured recovery when it is modelled"""
         pump = self.p["pump"]
         if current is None:
-            current = pump["icp_int_a"] if integer else pump["icp_frac_a"] * self.pulse_share
+            current = pump["icp_int_a"] if integer else pump["icp_frac_a"]
+        self.pump_fractional = current >= pump["icp_frac_a"]
         self.icp = current
         self.pump_token += 1
         if self.recovery is None or not self.started:
@@ -464,7 +472,7 @@ class Loop:
     def bandwidth_steps(self, two_step, changes):
         """Pump and resistor to a middle setting at the switch and to integer mode LENGTH_S later"""
         lf, pump = self.p["filter"], self.p["pump"]
-        middle_pump = two_step["pump_share"] * pump["icp_frac_a"] * self.pulse_share
+        middle_pump = two_step["pump_share"] * pump["icp_frac_a"]
         middle_r = two_step["r_share"] * lf["r_int_ohm"]
 
         def pump_middle(_):
@@ -522,6 +530,8 @@ class Loop:
     def current(self):
         """Currents into vctrl and into C2's node, constant until the next event"""
         pump = (self.icp_up if self.up else 0.0) - (self.icp_dn if self.dn else 0.0)
+        if self.pump_fractional and self.up != self.dn and self.t < self.short_until:
+            pump *= self.pulse_share
         kick = self.kick if self.t < self.kick_until else 0.0
         if self.kick_node == "c2":
             return pump + self.steady, kick
@@ -604,6 +614,8 @@ class Loop:
 
     # detector
     def detector(self, side):
+        if not (self.up or self.dn):
+            self.short_until = self.t + SHORT_PULSE_S
         if side == "up":
             self.up = True
         else:
@@ -729,6 +741,7 @@ class Loop:
             events = [(self.pending[0][0] if self.pending else math.inf, 0),
                       (self.reset_at, 1),
                       (self.kick_until if self.kick_until > self.t else math.inf, 2),
+                      (self.short_until if self.short_until > self.t and self.pulse_share != 1.0 else math.inf, 2),
                       (self.ref_rise(self.next_rise), 3),
                       (self.ref_fall(self.next_fall), 4),
                       (min(a[0] for a in self.actions) if self.actions else math.inf, 5)]

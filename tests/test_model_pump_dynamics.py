@@ -105,13 +105,12 @@ def test_switch_takes_the_pump_along_its_recovery():
     loop = settle.Loop(q, "hybrid", 10, scheme={"pump_dynamics": True})
     loop.start_locked(22, integer=False)
     pump = q["pump"]
-    # fractional pulses carry the pulse current, not the DC one
-    assert loop.icp_up == pytest.approx(70e-6)
+    frac = pump["icp_frac_a"]
     loop.t = 21e-9
     loop.switch_to_integer()
     # half of the up change and a quarter of the down change at once, the rest 0.1 ns later
-    assert loop.icp_up == pytest.approx(70e-6 + 0.5 * (pump["icp_int_a"] - 70e-6))
-    assert loop.icp_dn == pytest.approx(70e-6 + 0.25 * (pump["icp_int_a"] - 70e-6))
+    assert loop.icp_up == pytest.approx(frac + 0.5 * (pump["icp_int_a"] - frac))
+    assert loop.icp_dn == pytest.approx(frac + 0.25 * (pump["icp_int_a"] - frac))
     pending = [t for t, change in loop.actions if abs(t - 21.1e-9) < 1e-15]
     assert len(pending) == 1
     for t, change in sorted(loop.actions, key=lambda a: a[0]):
@@ -129,3 +128,26 @@ def test_without_dynamics_the_pump_changes_at_once():
     loop.t = 21e-9
     loop.switch_to_integer()
     assert loop.icp_up == loop.icp_dn == p["pump"]["icp_int_a"]
+
+
+@pytest.mark.parametrize("side, sign", [("up", 1), ("dn", -1)])
+def test_short_fractional_pulse_carries_the_pulse_current_for_8_ps(side, sign):
+    p = parameters.load(NOMINAL)
+    q = with_dynamics(p, pulse=60e-6)
+    loop = settle.Loop(q, "fractional", scheme={"pump_dynamics": True})
+    loop.start_locked(22, integer=False)
+    loop.steady = 0.0
+    loop.detector_reset()
+    loop.pending = []
+    loop.cycles_left = 100.0
+    loop.next_rise = loop.next_fall = 6
+    start = loop.t = 10e-9 + 0.3e-9
+    loop.detector(side)
+    frac = p["pump"]["icp_frac_a"]
+    assert loop.current()[0] == pytest.approx(sign * 60e-6)
+    charge = loop.filter.charge
+    loop.run(start + 20e-12)
+    # 8 ps at the pulse current, then 12 ps at the DC current
+    assert loop.filter.charge - charge == pytest.approx(sign * (60e-6 * 8e-12 + frac * 12e-12), rel=1e-6)
+    loop.detector("dn" if side == "up" else "up")
+    assert loop.current()[0] == pytest.approx(0.0)

@@ -292,3 +292,35 @@ def test_unknown_scheme_option_is_refused(p):
 def test_pump_dynamics_need_the_files_figures(p):
     with pytest.raises(settle.ModelError):
         settle.Loop(p, scheme={"pump_dynamics": True})
+
+
+def fake_sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None, switch=None, kick_node="vctrl",
+               kick_rule="nominal", scheme=None):
+    """Every step settles 2 ns a TIMER cycle after 40 ns and leaves 50 ppm at the switch"""
+    results = []
+    for ratio_from, ratio_to in settle.one_channel_steps():
+        results.append({"from": ratio_from, "to": ratio_to, "settle_ns": 40.0 + 2.0 * timer, "switch_ns": 2.0 * timer,
+                        "first_integer_error_ps": 1.0, "switch_error_ppm": 50.0, "pre_switch_ppm": 20.0,
+                        "switch_signed_ppm": -50.0})
+    return {"settle_ns": max(r["settle_ns"] for r in results), "steps": results}
+
+
+def test_scheme_entry_runs_through_with_a_known_surface(monkeypatch, capsys):
+    monkeypatch.setattr(settle, "sweep", fake_sweep)
+    monkeypatch.setattr(settle, "null_offset", lambda p, ratio: p["pump"]["offset_a"][str(ratio)])
+    monkeypatch.setattr(sys, "argv", ["scheme", str(NOMINAL), "--timers", "100", "110", "120",
+                                      "--sweep-quiet", "two-step-40", "--drifts", "1.4"])
+    scheme.main()
+    out = capsys.readouterr().out
+    # 40 + 2 TIMER is within 280 ns up to 120, and 300 ns at TIMER + 10 up to 120
+    assert "chosen_timer (preset, offset held by k) = 92" in out
+    assert "switch error by k (ppm, after the switch; before it) 0: 50; 20" in out
+    assert "drift of +1.4 taps" in out
+    assert "chosen_timer (offset held by k, RC-timed kick into C2) = 92" in out
+
+
+def test_scheme_entry_fails_on_a_missing_file(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["scheme", "/nonexistent/parameters.json"])
+    with pytest.raises(SystemExit) as stop:
+        scheme.main()
+    assert stop.value.code == 1

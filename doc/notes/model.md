@@ -30,6 +30,8 @@ tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21
 | `settle.agreement_pct(model, transistors, k, fractional_count)` | the largest difference of the period-averaged errors, in % of the largest transistor error |
 | `settle.zero_edge_error(p, ratio)` | the zero-accumulator edge's error in fractional steady state |
 | `settle.null_offset(p, ratio)` | the offset current that puts that edge on time |
+| `settle.search_tap(p, ratio)` | the tap code that the logic's tap search keeps, and its count at every code |
+| `scheme.Runner(p, name).worst(key, timer)` | the worst of the 24 steps over the release phases for a settling scheme |
 
 Mode is "hybrid", "integer" (the ordinary narrow loop from the request) or "fractional" (never switches).
 
