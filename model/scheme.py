@@ -41,7 +41,16 @@ QUIET = {
                                                                           "length_s": 80e-9}}, None),
     "charge-by-k": ("charge at the switch coded by k", {"switch_charge": "by-k"}, None),
     "offset-nulled": ("offsets that put each zero-accumulator edge on time", {"offsets": "nulled"}, None),
+    "nulled-charge": ("nulled offsets and a charge at the switch coded by k",
+                      {"offsets": "nulled", "switch_charge": "by-k"}, None),
+    "nulled-charge-c2": ("nulled offsets and a charge into C2 at the switch coded by k",
+                         {"offsets": "nulled", "switch_charge": "by-k", "switch_charge_node": "c2"}, None),
 }
+
+
+# measures run unless others are named
+QUIET_DEFAULT = ("r-at-switch", "r-hold-2x", "offset-on-int-mode", "two-step-80", "charge-by-k", "offset-nulled",
+                 "nulled-charge-c2")
 
 
 def say(message):
@@ -89,7 +98,8 @@ class Runner:
         if cache_key in self.cache:
             return self.cache[cache_key]
         extra = dict(extra or {})
-        p = self.nulled() if extra.pop("offsets", None) == "nulled" else self.p
+        nulled = extra.pop("offsets", None) == "nulled"
+        p = self.nulled() if nulled else self.p
         if "drift_taps" in extra:
             extra["drift_v"] = extra.pop("drift_taps") * settle.tap_step(p)
         scheme, switch, kick, phases, taps = self.options(key, extra, switch, kick, taps, phases)
@@ -100,7 +110,7 @@ class Runner:
                 if tap != "search":
                     options["tap"] = tap * settle.tap_step(self.p)
                 if options.get("switch_charge") == "by-k":
-                    options["switch_charge"] = self.charges(timer)
+                    options["switch_charge"] = self.charges(timer, nulled)
                 node, rule = kick if kick else ("vctrl", "nominal")
                 sweep = settle.sweep(p, timer, bool(kick), switch=switch, kick_node=node, kick_rule=rule,
                                      scheme=options)
@@ -110,14 +120,18 @@ class Runner:
         self.cache[cache_key] = (worst, results)
         return worst, results
 
-    def charges(self, timer):
-        """Charge by k that brings the mean switch error of the preset scheme to zero"""
-        _, results = self.worst("preset", timer)
+    def charges(self, timer, nulled=False):
+        """Charge by k on vctrl at int_mode that brings the mean frequency error of C1 and C2, once
+        they share their charge, to zero on the preset scheme at TIMER"""
+        if nulled:
+            _, results = self.worst("preset", timer, "offset-nulled", extra=QUIET["offset-nulled"][1])
+        else:
+            _, results = self.worst("preset", timer)
         lf = self.p["filter"]
         total = lf["c1_f"] + lf["c2_f"]
         charges = {}
         for k in range(4):
-            errors = [r["switch_signed_ppm"] for r in results if r["to"] % 4 == k]
+            errors = [r["switch_equalised_ppm"] for r in results if r["to"] % 4 == k]
             kvco = [self.p["ring"]["channels"][str(r["to"])]["kvco_hz_v"] / self.p["ring"]["channels"][str(r["to"])]["freq_hz"]
                     for r in results if r["to"] % 4 == k]
             mean = sum(errors) / len(errors) * 1e-6
@@ -247,7 +261,7 @@ def main():
     parser.add_argument("--timers", type=int, nargs="+", default=list(COARSE), help="coarse TIMER grid")
     parser.add_argument("--timer", type=int, default=None, help="TIMER of the quiet-switch and spread runs, "
                         "else the one chosen for the preset scheme")
-    parser.add_argument("--quiet", nargs="*", default=list(QUIET), help="quiet-switch measures to run")
+    parser.add_argument("--quiet", nargs="*", default=list(QUIET_DEFAULT), help="quiet-switch measures to run")
     parser.add_argument("--no-spread", action="store_true", help="leave out the preset error spread")
     parser.add_argument("--no-fallback", action="store_true", help="leave out the kick into C2")
     parser.add_argument("--drifts", type=float, nargs="*", default=list(DRIFTS), help="common drifts in taps")
@@ -301,9 +315,9 @@ def main():
                     print(f"{runner.name}: nulling offset less the file's, uA, by ratio " + ", ".join(
                         f"{r}: {(nulled[str(r)] - runner.p['pump']['offset_a'][str(r)]) * 1e6:+.2f}"
                         for r in range(20, 33) if r % 4), flush=True)
-            if name == "charge-by-k":
+            if name in ("charge-by-k", "nulled-charge", "nulled-charge-c2"):
                 for runner in runners:
-                    charges = runner.charges(timer)
+                    charges = runner.charges(timer, name != "charge-by-k")
                     print(f"{runner.name}: switch charge by k " + ", ".join(
                         f"{k}: {charges[k] * 1e15:+.2f} fC" for k in range(4)), flush=True)
         report(runners, "preset", f"{label}, release at phase 0 only", timer, "phase-0", phases=(0.0,))

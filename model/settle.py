@@ -73,6 +73,7 @@ SCHEME = {
     "drift_v": 0.0,
     "pump_dynamics": False,
     "switch_charge": None,
+    "switch_charge_node": "vctrl",
     "two_step": None,
 }
 
@@ -83,6 +84,8 @@ def scheme_options(scheme):
     if unknown:
         raise ValueError(f"unknown scheme options {sorted(unknown)}")
     options = dict(SCHEME, **(scheme or {}))
+    if options["switch_charge_node"] not in ("vctrl", "c2"):
+        raise ValueError(f"unknown switch charge node {options['switch_charge_node']!r}")
     if options["offset_hold"] not in OFFSET_HOLD_RULES:
         raise ValueError(f"unknown offset hold {options['offset_hold']!r}")
     if not 0.0 <= options["release_phase"] < 1.0:
@@ -446,10 +449,14 @@ class Loop:
                 self.actions.append((self.t + delay, change))
             else:
                 change(True)
+        # A charge into vctrl lifts C1 alone at first, and one into C2's node (a what-if) lifts C2.
         charge = (self.scheme["switch_charge"] or {}).get(self.k, 0.0)
         if charge:
             self.filter.charge += charge
-            self.filter.across += charge / self.filter.c1
+            if self.scheme["switch_charge_node"] == "c2":
+                self.filter.across -= charge / self.filter.c2
+            else:
+                self.filter.across += charge / self.filter.c1
         self.ref_quarter = self.fb_quarter = 0
         self.switches.append(self.t)
 

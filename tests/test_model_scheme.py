@@ -301,7 +301,7 @@ def fake_sweep(p, timer, prestep=False, mode="hybrid", progress=None, steps=None
     for ratio_from, ratio_to in settle.one_channel_steps():
         results.append({"from": ratio_from, "to": ratio_to, "settle_ns": 40.0 + 2.0 * timer, "switch_ns": 2.0 * timer,
                         "first_integer_error_ps": 1.0, "switch_error_ppm": 50.0, "pre_switch_ppm": 20.0,
-                        "switch_signed_ppm": -50.0})
+                        "switch_signed_ppm": -50.0, "switch_equalised_ppm": 30.0})
     return {"settle_ns": max(r["settle_ns"] for r in results), "steps": results}
 
 

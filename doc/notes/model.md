@@ -411,3 +411,34 @@ The whole sign-off run of e1594ae stopped the model bench at its 20-minute limit
 ## Model bench run time
 
 The model bench spends most of its time in the characteriser's two kick runs, one for each jitter carrier, and in its ring sweeps. The kick runs now take 200 steps to a carrier cycle (1.6 and 1.5 ps) in place of 1 ps, and the curve sweeps 50 steps to a cycle of their fastest point in two decks split by speed in place of 2 ps, as the characteriser's note describes under Run time. `signoff sim signoff/annex_tile.toml model --corner tt` (schematic) then took 389 CPU seconds and 388 s of wall time, on a machine with a load average of about 8 on its 8 cores, against 822 CPU seconds and 1012 s before at a load of about 10. It gave jitter_ps = 3.414 against 3.390 (3.125 GHz, where the ring's share was 3.142 ps against 3.120 ps), settle_ns = 361 as before and settle_prestep_ns = 377 against 369, from the same bands. At ss the bench took 415 CPU seconds against 562 and gave jitter_ps = 4.027 against 4.038, settle_ns = 745 against 737 and settle_prestep_ns = 753 as before, from the same bands. The ff corner was not run again.
+
+## Settling with a calibrated preset
+
+This section decides the settling scheme of a channel request in the model, on each corner's own parameter file, before the logic is switched over to it. Every figure in it is a model figure.
+
+### The request as modelled
+
+With `scheme={"preset": True, "offset_hold": "edges"}`, `settle.step` runs a request as the logic will run it. The return to fractional mode happens on the same falling reference edge as before. On that edge frac rises, N, k and the band are loaded, both dividers and the detector are held, and the offset current is off. One reference cycle later the preset drives C1 and C2 to the channel's tap for 20 ns, each capacitor node through 450 Ω, and the filter is solved exactly for that network. The band steps one segment a reference cycle and the ring runs on at vctrl. The dividers are released on the first rising reference edge after the preset, 23 ns after the return edge. On that edge both accumulators start at zero, offset_en rises and the lock timer starts counting. The first divider edge comes N oscillator cycles after the release, less the release phase, which is the share of an oscillator period that the ring has already run at the release. The detector first compares the next reference edge.
+
+| Setting | Value in the model |
+|---|---|
+| Preset tap | the tap that the search keeps (below), plus the tracked drift, or a set error from the lock point |
+| Source resistance | 450 Ω on each capacitor node (`source_ohm`) |
+| Release phase | 0, 0.25, 0.5 and 0.75 of an oscillator period in the sweeps |
+| Offset hold (`offset_hold="edges"`) | k = 2 drops the current on the rising edge 1 ns after int_mode, k = 3 on the falling edge after that, and k = 1 carries half its current until the rising edge |
+| Tracked drift (`drift_v`) | every band's curve moved along vctrl, and the tap moved by the drift rounded to whole taps |
+| Pump (`pump_dynamics`) | the measured recovery after frac changes, and the pair current for the first 8 ps of every unmatched fractional pulse |
+
+The tap search counts divider edges over 1024 reference cycles in fractional mode with the filter at each tap, vdd·(10 + code)/56, and keeps the count nearest 1024, the lower code on a tie. One count is 0.1 % of the frequency and neighbouring taps are 7 to 10 counts apart on these files, so the search keeps the nearest tap everywhere and leaves at most 5.5, 5.7 and 6.6 mV at tt, ss and ff, within half a tap (6.25, 5.94 and 6.56 mV). A curve that is too flat to tell taps apart leaves more, which the known-answer tests show.
+
+The pump bench measures short fractional pulses over pair skews of ±8 ps, so the model takes the pair current for the first 8 ps of an unmatched pulse and the DC current after it. Applied to whole pulses, the pair current moved the zero-accumulator edges of the k = 1 and 2 channels from about 10 ps early to about 9 ps late at tt, far from the 3 ps by which the loop bench's transistor edges trail the model's twin, so it was not used that way. The recovery is taken at 0.325 V as the share of the change that each of the up and down currents has made in every 50 ps after frac's edge.
+
+### Parameter files
+
+The files come from `signoff sim signoff/annex_tile.toml model --corner X` at commit fa01757 (schematic block benches), whose settle_ns was 361, 745 and 373 ns at tt, ss and ff with TIMER 110 as built. The pump deck that this change adds to the characteriser (`characterise.pump_dynamics`, the pump bench's recovery and fractional pair decks) was then run alone at each corner on the same circuits, and its figures were added to the files. It takes 31 CPU seconds at tt.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Fractional pair current against the DC current | 71.7 and 81.5 µA | 59.4 and 64.8 µA | 94.4 and 107.6 µA |
+| Recovery to 1 % at 0.325 V after frac rises, up and down | 0.17 and 0.37 ns | 0.22 and 0.44 ns | 0.14 and 0.34 ns |
+| Recovery to 1 % at 0.325 V after frac falls, up and down | 0.13 and 0.58 ns | 0.18 and 0.20 ns | 0.11 and 0.53 ns |
