@@ -267,8 +267,12 @@ def main():
     parser.add_argument("--drifts", type=float, nargs="*", default=list(DRIFTS), help="common drifts in taps")
     parser.add_argument("--at-timer-only", action="store_true", help="no TIMER sweeps, only the runs at --timer")
     parser.add_argument("--sweep-quiet", nargs="*", default=[], help="quiet-switch measures to sweep over TIMER")
+    parser.add_argument("--phases", type=float, nargs="+", default=list(PHASES),
+                        help="release phases in shares of an oscillator period")
     parser.add_argument("--jobs", type=int, default=1, help="processes at once")
     args = parser.parse_args()
+    if not all(0 <= phase < 1 for phase in args.phases):
+        parser.error("a release phase is a share of one oscillator period, from 0 up to 1")
     if args.at_timer_only and args.timer is None:
         parser.error("--at-timer-only needs --timer")
     global POOL
@@ -285,7 +289,7 @@ def main():
             if not dynamics(p):
                 say(f"{name}: the file holds no pump recovery, so the pump changes current at once")
             tap_table(p, name)
-            runners.append(Runner(p, name, path=path))
+            runners.append(Runner(p, name, args.phases, path))
 
         # preset scheme over TIMER
         label = SCHEMES["preset"][0]

@@ -8,6 +8,8 @@ You load a file with `model.parameters.load(path)`. It checks every key of the f
 
 All values are SI and are taken as they are at the corner, so the filter's resistors and capacitors already carry rscale and cscale.
 
+The pump section may also hold the pump's mode change, which the model entry now measures: `frac_pulse_a`, the charge slope of equal fractional pulse pairs, and `recovery`, the share of its change that each of the up and down currents has made in each interval `t_s` after frac rises and after it falls. The loader checks both when either is present, and a run with `pump_dynamics` fails on a file without them.
+
 tests/cases/model_nominal.json holds the plan's nominal values (Icp 20 µA, R 21.6 kΩ, C1 0.26 pF, C2 8.5 pF, Kvco/f 0.6 per volt, bands 7.5 % apart, offsets 4·Icp·c/(4N+k)). They are typed into tests/cases/model_nominal.py, which writes the file. Its switch hold of 4.7 ns is typed in from the filter testbench's figure at tt. Its pump noise, leakage and ring phase noise are round estimates for the tests and are not measurements, so the jitter that it gives is no design figure.
 
 ## Functions
@@ -442,3 +444,61 @@ The files come from `signoff sim signoff/annex_tile.toml model --corner X` at co
 | Fractional pair current against the DC current | 71.7 and 81.5 µA | 59.4 and 64.8 µA | 94.4 and 107.6 µA |
 | Recovery to 1 % at 0.325 V after frac rises, up and down | 0.17 and 0.37 ns | 0.22 and 0.44 ns | 0.14 and 0.34 ns |
 | Recovery to 1 % at 0.325 V after frac falls, up and down | 0.13 and 0.58 ns | 0.18 and 0.20 ns | 0.11 and 0.53 ns |
+
+### Results
+
+`make scheme` runs `python3 -m model.scheme` on the three files. It prints the taps that the search keeps, sweeps TIMER from 60 to 160 in steps of 10 and then in steps of 2 within 8 of the best, and takes the worst of the 24 one-channel steps at each of the four release phases. It keeps the TIMER whose worst step is within 280 ns at every corner and within 300 ns at TIMER ±10, and it then runs the same steps with the preset error spread over ±half a tap, with a common drift of ±2.4 taps (tracked as 2), and with each quiet-switch measure at that TIMER and ±10. The figures below come from its run at commit db2575b on the three files, which took RUNCPU.
+
+No TIMER meets that rule. The preset with the offset held by k is best at TIMER 98, within 280 ns at every corner, but at TIMER 88 the slow corner has not finished acquiring and needs 381 ns, and at TIMER 108 the switch leaves the frequency outside 100 ppm long enough for 292.8 ns at tt and ss. Above TIMER 98 the worst step grows by 2 ns a TIMER cycle at every corner, because the loop is inside 100 ppm before the switch and the switch takes it out again for some tens of nanoseconds.
+
+The sweep of the preset with the offset held by k gives these worst steps (ns).
+
+| TIMER | 80 | 90 | 94 | 96 | 98 | 100 | 102 | 104 | 108 | 110 | 120 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 321.0 | 257.0 | 260.8 | 268.8 | 268.8 | 276.8 | 276.8 | 284.8 | 292.8 | 292.8 | 316.8 |
+| ss | 429.0 | 369.0 | 345.0 | 325.0 | 273.0 | 277.0 | 273.0 | 281.0 | 292.8 | 292.8 | 321.0 |
+| ff | 233.0 | 253.0 | 261.0 | 265.0 | 269.0 | 273.0 | 277.0 | 281.0 | 289.0 | 293.0 | 313.0 |
+
+The other schemes and measures were run at TIMER 98 and ±10.
+
+| Worst step, ns, at tt, ss and ff | TIMER 88 | TIMER 98 | TIMER 108 |
+|---|---|---|---|
+| Preset, offset held by k, the search's taps | 253.0, 381.0, 249.0 | 268.8, 273.0, 269.0 | 292.8, 292.8, 289.0 |
+| The same, preset error over ±half a tap | 253.0, 473.0, 249.0 | 268.8, 405.0, 269.0 | 292.8, 300.8, 289.0 |
+| The same, drift of +2.4 taps after calibration | 277.0, 477.0, 249.0 | 268.8, 409.0, 269.0 | 292.8, 333.0, 289.0 |
+| The same, drift of -2.4 taps | 253.0, 413.0, 249.0 | 268.8, 353.0, 269.0 | 292.8, 297.0, 289.0 |
+| R returns on int_mode, not after the filter's hold | 299.3, 389.0, 297.0 | 315.3, 325.2, 313.0 | 337.0, 347.3, 337.0 |
+| R returns after twice the filter's hold | 281.0, 381.0, 273.0 | 292.8, 313.0, 289.0 | 315.1, 321.0, 313.0 |
+| Offset stops on int_mode (no hold) | 307.1, 381.0, 345.0 | 321.0, 321.0, 365.0 | 337.0, 337.0, 385.0 |
+| Fractional current and R/2 for 80 ns after the switch | 289.0, 309.0, 273.0 | 285.0, 309.0, 293.0 | 289.0, 317.0, 313.0 |
+| Charge at the switch by k, into vctrl | 345.0, 389.0, 369.0 | 341.0, 321.0, 389.0 | 353.0, 337.0, 409.0 |
+| Offsets that put each zero-accumulator edge on time | 275.3, 381.0, 281.0 | 291.3, 301.0, 297.0 | 313.0, 321.0, 321.0 |
+| Those offsets and a charge into C2's node by k | CHARGEC2 |
+| Release at phase 0 alone | 252.8, 243.0, 249.0 | 268.8, 257.0, 269.0 | 292.8, 292.8, 289.0 |
+| Fallback: offset held by k, RC-timed kick into C2, no preset | FALLBACK |
+
+The switch's frequency error below is the largest period-averaged error in the 300 ns after the switch, leaving out the windows that still hold part of the fractional pattern, for the steps into each k at TIMER 98. Before the switch the same steps are within 46, 98 and 5 ppm at tt, ss and ff.
+
+| k | Preset, offset held by k: ppm (first integer error) at tt, ss and ff | With the nulling offsets |
+|---|---|---|
+| 0 | 70 (0.5 ps), 220 (2.3 ps), 2 (0.0 ps) | 70, 220, 2 |
+| 1 | 692 (13.1 ps), 724 (11.4 ps), 654 (10.6 ps) | 547 (2.3 ps), 642 (2.1 ps), 529 (4.4 ps) |
+| 2 | 410 (9.7 ps), 435 (4.2 ps), 524 (13.8 ps) | 436 (1.6 ps), 453 (3.1 ps), 568 (0.6 ps) |
+| 3 | 370 (21.4 ps), 165 (16.2 ps), 738 (24.9 ps) | 749 (0.6 ps), 365 (3.6 ps), 879 (0.5 ps) |
+
+### What the switch leaves
+
+The table's codes leave the zero-accumulator edge 10 to 25 ps from the reference edge in the model for k = 1, 2 and 3, which is what the first integer comparison sees. Offsets that null that edge bring the first integer error within 4.4 ps, but the switch still leaves 365 to 879 ppm, so the phase step is not the largest part. In the steps traced at tt, the error after the switch is a tail of 350 to 730 ppm that peaks 20 to 30 ns after the switch and decays over about 60 ns. Its sign follows the difference of C1 and C2 at the switch (8 to 13 mV in the traced steps), whose sharing through R moves the oscillator's phase over the first integer period, and the frequency that the charge of both capacitors gives once the fractional pulses stop, which differs from the channel by up to 917 ppm at tt because the fractional loop locks the average of a frequency that its pulses swing by several percent.
+
+None of the measures studied quiets the switch to 100 ppm.
+
+1. The offset hold by k against the resistor's hold. Returning R on int_mode makes the switch much worse (up to 4407 ppm). Twice the filter's hold lowers the error by 8 to 54 % at tt and ff and for k = 1 at ss, raises it for k = 3 at ss (366 against 165 ppm), and settles later at every corner. Stopping the offset on int_mode, as built, moves the error between the k values and settles later at every corner. The hold by k stays.
+2. A charge at the switch coded by k. The charge that removes the mean shared-charge error of each k is up to 9.2 fC. Put on vctrl through the pump, it moves the zero-accumulator edge and the first integer error, and every corner settles later. Put into C2's node with the nulling offsets, it leaves CHARGEC2PPM, because the shared-charge error differs between the channels of one k by more than its mean.
+3. The bandwidth in two steps (the fractional current with R/2 for 80 ns after the switch, which keeps the integer loop's zero and pole ratios at twice its crossover) makes the worst step flatter in TIMER at tt (289.0, 285.0 and 289.0 ns) but not within 280 ns, and slower at ss.
+4. A release finer than one oscillator period helps acquisition at ss, not the switch. With the release at phase 0 alone TIMER 98 gives 268.8, 257.0 and 269.0 ns, with 252.8, 243.0 and 249.0 ns at TIMER 88 and 292.8, 292.8 and 289.0 ns at TIMER 108, which meets the rule in the model. PHASEFINE
+
+Nulling offsets call for more source than the pump's pushing range at every corner (ratio 23 needs 2.58, 1.78 and 3.63 µA against full scale pushing of 2.05, 1.63 and 2.70 µA at tt, ss and ff). A charge into C2's node needs a pump leg or a switch to the filter's nz node, the two-step bandwidth needs an R/2 position in loop_filter and separate controls for the pump's current and the resistor, and a release timed to the ring's phase needs a circuit that selects it. None of these is in the plan. The offset hold by k, the resistor's hold and the preset itself need only the circuits that the plan lists.
+
+### Choice
+
+CHOICE
