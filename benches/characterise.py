@@ -1009,7 +1009,7 @@ def characterise(corner, scope="model"):
         pump["on_time_s"] = on_time
         params["delays"] = delays
         pump["recovery"], pump["frac_pulse_a"] = pump_dynamics(corner)
-        say(BENCH, f"pump: fractional pulse pairs carry {pump['frac_pulse_a'] * 1e6:.2f} uA a second of skew, "
+        say(BENCH, f"pump: fractional pair current {pump['frac_pulse_a'] * 1e6:.2f} uA, "
                    f"recovery to 1 % in {max(pump['recovery']['fall']['up_1pct_s'], pump['recovery']['fall']['dn_1pct_s']) * 1e9:.2f} ns after frac falls")
         ring["phase_noise"] = characterise_phase_noise(corner, ring["channels"])
     return params

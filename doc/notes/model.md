@@ -437,7 +437,7 @@ The pump bench measures short fractional pulses over pair skews of ±8 ps, so th
 
 ### Parameter files
 
-The files come from `signoff sim signoff/annex_tile.toml model --corner X` at commit fa01757 (schematic block benches), whose settle_ns was 361, 745 and 373 ns at tt, ss and ff with TIMER 110 as built. The pump deck that this change adds to the characteriser (`characterise.pump_dynamics`, the pump bench's recovery and fractional pair decks) was then run alone at each corner on the same circuits, and its figures were added to the files. It takes 31 CPU seconds at tt.
+The files come from `signoff sim signoff/annex_tile.toml model --corner X` at commit fa01757 (schematic block benches), whose settle_ns was 361, 745 and 373 ns at tt, ss and ff with TIMER 110 as built. The pump deck that this change adds to the characteriser (`characterise.pump_dynamics`, the pump bench's recovery and fractional pair decks) was then run alone at each corner on the same circuits, and its figures were added to the files. It takes 31 CPU seconds at tt. The model entry with the deck in it (`signoff sim signoff/annex_tile.toml model --corner tt` at commit 9d75ab7) wrote the same pump figures at tt, gave settle_ns = 361 and jitter_ps = 3.414 as before, and took 408 CPU seconds against 373. It was not run at ss and ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -447,7 +447,7 @@ The files come from `signoff sim signoff/annex_tile.toml model --corner X` at co
 
 ### Results
 
-`make scheme` runs `python3 -m model.scheme` on the three files. It prints the taps that the search keeps, sweeps TIMER from 60 to 160 in steps of 10 and then in steps of 2 within 8 of the best, and takes the worst of the 24 one-channel steps at each of the four release phases. It keeps the TIMER whose worst step is within 280 ns at every corner and within 300 ns at TIMER ±10, and it then runs the same steps with the preset error spread over ±half a tap, with a common drift of ±2.4 taps (tracked as 2), and with each quiet-switch measure at that TIMER and ±10. The figures below come from its run at commit db2575b on the three files, which took RUNCPU.
+`make scheme` runs `python3 -m model.scheme` on the three files. It prints the taps that the search keeps, sweeps TIMER from 60 to 160 in steps of 10 and then in steps of 2 within 8 of the best, and takes the worst of the 24 one-channel steps at each of the four release phases. It keeps the TIMER whose worst step is within 280 ns at every corner and within 300 ns at TIMER ±10, and it then runs the same steps with the preset error spread over ±half a tap, with a common drift of ±2.4 taps (tracked as 2), and with each quiet-switch measure at that TIMER and ±10. The figures below come from its run at commit db2575b on the three files, which took 66.4 CPU minutes on two processes, 22 a corner, over the 20 minutes aimed at. You can leave measures out with `--quiet`, `--drifts` and `--no-spread`.
 
 No TIMER meets that rule. The preset with the offset held by k is best at TIMER 98, within 280 ns at every corner, but at TIMER 88 the slow corner has not finished acquiring and needs 381 ns, and at TIMER 108 the switch leaves the frequency outside 100 ppm long enough for 292.8 ns at tt and ss. Above TIMER 98 the worst step grows by 2 ns a TIMER cycle at every corner, because the loop is inside 100 ppm before the switch and the switch takes it out again for some tens of nanoseconds.
 
@@ -473,9 +473,10 @@ The other schemes and measures were run at TIMER 98 and ±10.
 | Fractional current and R/2 for 80 ns after the switch | 289.0, 309.0, 273.0 | 285.0, 309.0, 293.0 | 289.0, 317.0, 313.0 |
 | Charge at the switch by k, into vctrl | 345.0, 389.0, 369.0 | 341.0, 321.0, 389.0 | 353.0, 337.0, 409.0 |
 | Offsets that put each zero-accumulator edge on time | 275.3, 381.0, 281.0 | 291.3, 301.0, 297.0 | 313.0, 321.0, 321.0 |
-| Those offsets and a charge into C2's node by k | CHARGEC2 |
+| Those offsets and a charge into C2's node by k | 353.0, 397.0, 385.0 | 357.0, 321.0, 405.0 | 369.0, 321.0, 425.0 |
 | Release at phase 0 alone | 252.8, 243.0, 249.0 | 268.8, 257.0, 269.0 | 292.8, 292.8, 289.0 |
-| Fallback: offset held by k, RC-timed kick into C2, no preset | FALLBACK |
+
+The fallback, the offset held by k with the RC-timed kick into C2 and no preset, was swept over TIMER in the same way. It is best at TIMER 122 with 292.8, 305.0 and 293.0 ns, and gives 276.8, 389.0 and 273.0 ns at TIMER 112 and 316.8, 326.9 and 313.0 ns at TIMER 132, because the slow corner still acquires from the whole step.
 
 The switch's frequency error below is the largest period-averaged error in the 300 ns after the switch, leaving out the windows that still hold part of the fractional pattern, for the steps into each k at TIMER 98. Before the switch the same steps are within 46, 98 and 5 ppm at tt, ss and ff.
 
@@ -488,17 +489,17 @@ The switch's frequency error below is the largest period-averaged error in the 3
 
 ### What the switch leaves
 
-The table's codes leave the zero-accumulator edge 10 to 25 ps from the reference edge in the model for k = 1, 2 and 3, which is what the first integer comparison sees. Offsets that null that edge bring the first integer error within 4.4 ps, but the switch still leaves 365 to 879 ppm, so the phase step is not the largest part. In the steps traced at tt, the error after the switch is a tail of 350 to 730 ppm that peaks 20 to 30 ns after the switch and decays over about 60 ns. Its sign follows the difference of C1 and C2 at the switch (8 to 13 mV in the traced steps), whose sharing through R moves the oscillator's phase over the first integer period, and the frequency that the charge of both capacitors gives once the fractional pulses stop, which differs from the channel by up to 917 ppm at tt because the fractional loop locks the average of a frequency that its pulses swing by several percent.
+The table's codes leave the zero-accumulator edge 4 to 25 ps from the reference edge in the model for k = 1, 2 and 3, which is what the first integer comparison sees. Offsets that null that edge bring the first integer error within 4.4 ps, but the switch still leaves 365 to 879 ppm, so the phase step is not the largest part. In the steps traced at tt, the error after the switch is a tail of 350 to 730 ppm that peaks 20 to 30 ns after the switch and decays over about 60 ns. Its sign follows the frequency that the charge of C1 and C2 gives once they share it (+144, +298 and -917 ppm for the steps into 21, 22 and 23), which differs from the channel because the fractional loop locks the average of a frequency that its pulses swing by several percent. C1 and C2 are also 8 to 13 mV apart at the switch, and their sharing through R moves the oscillator's phase over the first integer period.
 
 None of the measures studied quiets the switch to 100 ppm.
 
-1. The offset hold by k against the resistor's hold. Returning R on int_mode makes the switch much worse (up to 4407 ppm). Twice the filter's hold lowers the error by 8 to 54 % at tt and ff and for k = 1 at ss, raises it for k = 3 at ss (366 against 165 ppm), and settles later at every corner. Stopping the offset on int_mode, as built, moves the error between the k values and settles later at every corner. The hold by k stays.
-2. A charge at the switch coded by k. The charge that removes the mean shared-charge error of each k is up to 9.2 fC. Put on vctrl through the pump, it moves the zero-accumulator edge and the first integer error, and every corner settles later. Put into C2's node with the nulling offsets, it leaves CHARGEC2PPM, because the shared-charge error differs between the channels of one k by more than its mean.
+1. The offset hold by k against the resistor's hold. Returning R on int_mode makes the switch much worse (up to 4407 ppm). Twice the filter's hold lowers the error for k = 1 to 3 by 12 to 54 % at tt and ff and by 8 % for k = 1 at ss, raises it for k = 3 at ss (366 against 165 ppm), and settles later at every corner. Stopping the offset on int_mode, as built, moves the error between the k values and settles later at every corner. The hold by k stays.
+2. A charge at the switch coded by k. The charge that removes the mean shared-charge error of each k is up to 9.2 fC. Put on vctrl through the pump, it moves the zero-accumulator edge and the first integer error, and every corner settles later. Put into C2's node with the nulling offsets, it leaves 478 to 1297 ppm for k = 1 to 3, because the shared-charge error differs between the channels of one k by more than its mean. A charge for each channel was not run.
 3. The bandwidth in two steps (the fractional current with R/2 for 80 ns after the switch, which keeps the integer loop's zero and pole ratios at twice its crossover) makes the worst step flatter in TIMER at tt (289.0, 285.0 and 289.0 ns) but not within 280 ns, and slower at ss.
-4. A release finer than one oscillator period helps acquisition at ss, not the switch. With the release at phase 0 alone TIMER 98 gives 268.8, 257.0 and 269.0 ns, with 252.8, 243.0 and 249.0 ns at TIMER 88 and 292.8, 292.8 and 289.0 ns at TIMER 108, which meets the rule in the model. PHASEFINE
+4. A release finer than one oscillator period helps acquisition at ss, not the switch. With the release at phase 0 alone TIMER 98 gives 268.8, 257.0 and 269.0 ns, with 252.8, 243.0 and 249.0 ns at TIMER 88 and 292.8, 292.8 and 289.0 ns at TIMER 108, which meets the rule in the model. A release within a sixth of an oscillator period of the reference edge (phases 0, 1/12 and 1/6), as waiting for the nearest of the ring's six phases would leave it, gives 252.8, 245.0 and 249.0 ns at TIMER 88, 268.8, 257.0 and 269.0 ns at TIMER 98 and 292.8, 292.8 and 289.0 ns at TIMER 108, which also meets it (`python3 -m model.scheme FILES --at-timer-only --timer 98 --phases 0 0.0833 0.1667 --drifts --quiet` at commit 9d75ab7). With the preset error spread over ±half a tap it does not, because ss then needs 393.0, 325.0 and 300.8 ns at TIMER 88, 98 and 108.
 
 Nulling offsets call for more source than the pump's pushing range at every corner (ratio 23 needs 2.58, 1.78 and 3.63 µA against full scale pushing of 2.05, 1.63 and 2.70 µA at tt, ss and ff). A charge into C2's node needs a pump leg or a switch to the filter's nz node, the two-step bandwidth needs an R/2 position in loop_filter and separate controls for the pump's current and the resistor, and a release timed to the ring's phase needs a circuit that selects it. None of these is in the plan. The offset hold by k, the resistor's hold and the preset itself need only the circuits that the plan lists.
 
 ### Choice
 
-CHOICE
+The scheme to build is the preset with the offset held by k at TIMER 98, which settles within 280 ns at every corner in the model but not within 300 ns at TIMER 88 or 108, so no scheme meets the rule and the settling row stays open until the switch is quiet, or the release follows the ring's phase and the tap error is held well inside half a tap. It is better than the fallback kick into C2, whose best is 292.8, 305.0 and 293.0 ns at TIMER 122.
