@@ -52,14 +52,14 @@ LEAK_LEVELS = (0.20, 0.325, 0.45)
 
 # search
 # Each step runs every seed at its own input level, and one rising edge of sample after the
-# operating point, so every decision starts from settled nodes as at 125 MHz. The seeds of a tap
-# are split into decks of three, which took about half the CPU time of one deck of 30, since every
-# monitor of a deck steps at the pace of the one that is resolving.
+# operating point, so every decision starts from settled nodes as at 125 MHz. Each seed runs in a
+# deck of its own, since every monitor of a deck steps at the pace of the one that is resolving. A
+# deck of one took 0.50 CPU seconds at tt where a deck of three took 1.74.
 # The span of +-40 mV holds a trip point beyond the 15 mV limit, so that such a seed gives a figure
 # that fails the row in place of stopping the bench, as one lower-tap seed at ss did at +-20 mV.
 SPAN = 0.040
 STEPS = 8
-GROUP = 3
+GROUP = 1
 # At a range end the search starts from each seed's trip point at the corner's own point, moved with
 # the tap's ratio of the supply, and spans an eighth as much in three steps fewer on the same grid, so
 # each trip point is known as closely. A seed that ends at an edge of that span is searched again
@@ -510,9 +510,8 @@ def main():
         say(BENCH, f"{tap} tap: operating point of {len(one)} nodes in "
                    f"{ngrun.last_cpu_seconds:.1f} CPU seconds")
 
-    def search(vdd, temp, starts, steps, setting, label):
-        """Halve every bracket of STARTS once a step; the final brackets, the CPU seconds and the
-        setting in use"""
+    def search(vdd, temp, starts, steps, label):
+        """Halve every bracket of STARTS once a step; the final brackets and the CPU seconds"""
         brackets = dict(starts)
         seconds = 0.0
         for step in range(steps):
@@ -526,13 +525,11 @@ def main():
                     name = f"monitor_{vdd:g}v_{temp:g}c_{label}{tap}{step}_{index}"
                     cells = base + "\n" + "\n".join(copies[seed] for seed in seeds)
                     start_nodes = instance_nodes(guess, {f"{tap}{seed}" for seed in seeds})
-                    # Start from the setting that the last deck needed, since the next deck at
-                    # this point stops where it did.
-                    log, spent, setting = run_step(corner, name, levels, vdd, cells, setting, start_nodes)
+                    log, spent, _ = run_step(corner, name, levels, vdd, cells, 0, start_nodes)
                     seconds += spent
                     for key, beyond in decisions(log, levels, vdd).items():
                         brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
-        return brackets, seconds, setting
+        return brackets, seconds
 
     first = None
     for vdd, temp in points(corner):
@@ -543,13 +540,13 @@ def main():
             if first is None:
                 say(BENCH, f"{STEPS} search steps at {label}, {corner.name} process")
                 start = {key: full_start(key[0], vdd) for key in keys}
-                brackets, seconds, setting = search(vdd, temp, start, STEPS, 0, "")
+                brackets, seconds = search(vdd, temp, start, STEPS, "")
                 cpu += seconds
             else:
                 say(BENCH, f"{NEAR_STEPS} search steps at {label} around the trip points at {first[0]:g} V, "
                            f"{first[1]:g} C, {corner.name} process")
                 start = {key: near_start(key[0], vdd, errors[key + first]) for key in keys}
-                brackets, seconds, setting = search(vdd, temp, start, NEAR_STEPS, 0, "")
+                brackets, seconds = search(vdd, temp, start, NEAR_STEPS, "")
                 cpu += seconds
 
                 # search again over the full span where the near span missed
@@ -559,7 +556,7 @@ def main():
                                f"{STEPS} search steps over the full span: "
                                + ", ".join(f"{tap} tap seed {seed}" for tap, seed in wide))
                     again = {key: full_start(key[0], vdd) for key in wide}
-                    found, seconds, setting = search(vdd, temp, again, STEPS, setting, "wide_")
+                    found, seconds = search(vdd, temp, again, STEPS, "wide_")
                     cpu += seconds
                     brackets.update(found)
                     start.update(again)

@@ -346,31 +346,35 @@ Nhn12 high hstate_n vss vss nmos_lvt l=20n nfin=2
 
 * lower comparator, PMOS-input StrongARM
 * The lower tap sits near 0.225 V, where a PMOS pair has headroom at 0.665 V.
-* 32 fins at 100 nm, as in the upper pair
-Nlp1 lx1 vctrl ltail vdd pmos_lvt l=100n nfin=32
+* With the upper comparator's sizes the offset sigma was 7.1 mV. A one-sigma shift of each device
+* alone at tt put most of it in the pair and in the latch's PMOS pair. The pair has four times the
+* fins and the latch's pairs four times the width at the same length, so the latch is no slower.
+Nlp1 lx1 vctrl ltail vdd pmos_lvt l=100n nfin=128
 * matched to Nlp1
-Nlp2 lx2 rung18 ltail vdd pmos_lvt l=100n nfin=32
+Nlp2 lx2 rung18 ltail vdd pmos_lvt l=100n nfin=128
 * tail
-Nlp3 ltail sample_n vdd vdd pmos_lvt l=20n nfin=4
-* 6 fins at 60 nm keep the latch's share of the offset near 2 mV
-Nlp4 lout_p lout_n lx1 vdd pmos_lvt l=60n nfin=6
-Nlp5 lout_n lout_p lx2 vdd pmos_lvt l=60n nfin=6
-Nln1 lout_p lout_n vss vss nmos_lvt l=60n nfin=6
-Nln2 lout_n lout_p vss vss nmos_lvt l=60n nfin=6
+Nlp3 ltail sample_n vdd vdd pmos_lvt l=20n nfin=8
+Nlp4 lout_p lout_n lx1 vdd pmos_lvt l=60n nfin=24
+Nlp5 lout_n lout_p lx2 vdd pmos_lvt l=60n nfin=24
+Nln1 lout_p lout_n vss vss nmos_lvt l=60n nfin=24
+Nln2 lout_n lout_p vss vss nmos_lvt l=60n nfin=24
 * reset
-Nln3 lout_p sample_n vss vss nmos_lvt l=20n nfin=2
-Nln4 lout_n sample_n vss vss nmos_lvt l=20n nfin=2
+Nln3 lout_p sample_n vss vss nmos_lvt l=20n nfin=4
+Nln4 lout_n sample_n vss vss nmos_lvt l=20n nfin=4
 * reset of the pair's drains
-Nln5 lx1 sample_n vss vss nmos_lvt l=20n nfin=1
-Nln6 lx2 sample_n vss vss nmos_lvt l=20n nfin=1
+Nln5 lx1 sample_n vss vss nmos_lvt l=20n nfin=2
+Nln6 lx2 sample_n vss vss nmos_lvt l=20n nfin=2
 
 * lower result latch
 * Equal inverters isolate the StrongARM outputs as above. Both rest high during reset, so a NAND latch
 * holds the result.
-Nlp6 lset_n lout_p vdd vdd pmos_lvt l=20n nfin=1
-Nln7 lset_n lout_p vss vss nmos_lvt l=20n nfin=1
-Nlp7 lclear_n lout_n vdd vdd pmos_lvt l=20n nfin=1
-Nln8 lclear_n lout_n vss vss nmos_lvt l=20n nfin=1
+* The inverters' own threshold spread set the worst seeds, likely because they start to switch on
+* the outputs' common rise before the latch splits them. They have 60 nm devices for a spread of a
+* few mV, and twice the PMOS width to raise their threshold.
+Nlp6 lset_n lout_p vdd vdd pmos_lvt l=60n nfin=16
+Nln7 lset_n lout_p vss vss nmos_lvt l=60n nfin=8
+Nlp7 lclear_n lout_n vdd vdd pmos_lvt l=60n nfin=16
+Nln8 lclear_n lout_n vss vss nmos_lvt l=60n nfin=8
 Nlp8 lstate lset_n vdd vdd pmos_lvt l=20n nfin=1
 Nlp9 lstate lstate_n vdd vdd pmos_lvt l=20n nfin=1
 Nln9 lstate lset_n lstate_foot vss nmos_lvt l=20n nfin=2
