@@ -23,8 +23,8 @@ ENDS = [(0.665, 105.0), (0.735, 0.0)]
 # A tap code c sits at (10 + c)/56 of vdd. The window comparators read the fixed taps of codes 24
 # and 8 (17/28 and 9/28 of vdd). The tracking comparator is searched on both sides of code 16, where
 # it changes from its PMOS to its NMOS pair and each pair has the least headroom, at the corner's own
-# point only: each decision of a monitor takes about 0.4 CPU seconds, four times as long as before
-# the buffer and multiplexers, and the codes at the window taps would double the time. Its search
+# point only: each of its decisions takes about 1 CPU second at ss, twice a window decision, since it
+# is read 1 ns later, and the codes at the window taps would double the time. Its search
 # stops two steps sooner, which leaves each trip point known within 0.63 mV against its 15 mV.
 PRESET_CODE = 16
 TRACK_CODES = (15, 16)
