@@ -67,7 +67,7 @@ The runs shared the machine at a load average of about 6 on its 8 cores. The sam
 
 The lower tap now meets its limit at every corner with a sigma of 2.9 to 3.8 mV.
 
-The tracking comparator misses at every corner, because its mean error moved by -5 mV at tt and -9 mV at ff. The window comparators fire first, and the lower comparator's larger pair kicks vctrl harder, which has not recovered through the source when the tracking comparator samples 0.23 to 0.48 ns later. The shift is largest at ff, where the tracking clock's delay is shortest. The same 30 seeds at code 15 at ss, searched with the earlier lower comparator in the bench's own decks (a script run by hand, not the bench), gave -1.67, 6.43 and -13.12 mV, the figures of the earlier cell, so the change comes from the lower comparator alone. A longer tracking delay or a lower comparator that kicks vctrl less would be needed, and neither has been tried.
+The tracking comparator misses at every corner, because its mean error moved by -5 mV at tt and -9 mV at ff. The window comparators fire first, and the lower comparator's larger pair kicks vctrl harder, which has not recovered through the source when the tracking comparator samples 0.23 to 0.48 ns later. The shift is largest at ff, where the tracking clock's delay is shortest. The same 30 seeds at code 15 at ss, searched with the earlier lower comparator in the bench's own decks (a script run by hand, not the bench), gave -1.67, 6.43 and -13.12 mV, the figures of the earlier cell, so the change comes from the lower comparator alone. With the delay chain's four capacitors doubled to 6 fF, the same script at code 15 gave a mean of -2.71 and -6.62 mV and a worst seed of -11.87 and -15.62 mV at tt and ff, so a longer tracking delay helps but twice the present one is not enough at ff. That change is not in the cell, and a lower comparator that kicks vctrl less has not been tried.
 
 The vtap error at the three codes had a mean of -0.58, -0.20 and +0.10 mV and a sigma of 1.02, 0.93 and 0.92 mV at tt (-0.73, -0.21 and +0.21 mV, sigma 1.15, 0.95 and 0.94 mV at ss, and -0.53, -0.14 and +0.07 mV, sigma 0.99, 0.93 and 0.92 mV at ff).
 
