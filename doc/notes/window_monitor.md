@@ -71,8 +71,6 @@ The tracking comparator misses at every corner, because its mean error moved by 
 
 The vtap error at the three codes had a mean of -0.58, -0.20 and +0.10 mV and a sigma of 1.02, 0.93 and 0.92 mV at tt (-0.73, -0.21 and +0.21 mV, sigma 1.15, 0.95 and 0.94 mV at ss, and -0.53, -0.14 and +0.07 mV, sigma 0.99, 0.93 and 0.92 mV at ff).
 
-The lower tap misses its 15 mV at every corner. Its sigma grew from 5.0 to 7.1 mV at 0.70 V, 25 C against the previous cell, whose mismatch draws fell on different devices, since delvtrand is drawn in netlist order and the multiplexers and buffer now come first. Seeds 5 and 2 give +23.6 and +16.7 mV at ss. The same two seeds gave the same errors at ss with the tracking comparator's clocks tied off, and with the delay chain also taken off sample (a bisection of seeds 1, 2 and 5 alone), so neither the tracking comparator nor the extra load on sample causes them. The lower comparator's own devices have too much offset for 30 draws, and its pair or latch must be made larger. The upper tap's worst seed is within 10 mV.
-
 The preset now runs through the loop filter's faster preset switches. It meets its limit at ff (0.34 mV) but leaves 2.51 mV at tt and 14.14 mV at ss after 16 ns, worst from code 24 to 8 at tt and from 24 to 16 at ss, where the error is the same on C1 and C2. This was not looked into further.
 
 The buffer draws about 0.4 mA while preset_en is high, and the ladder still draws 57 uA at tt.
