@@ -63,7 +63,7 @@ Every figure below comes from the monitor bench on the schematic at commit b6be5
 | CPU seconds in ngspice | | 976 | 642 | 997 |
 | Wall time of the run | | 16.6 min | 10.9 min | 16.8 min |
 
-The runs shared the machine at a load average of about 6 on its 8 cores. The same bench at commit 7b9d1cb, with decks of three seeds, took 1490, 921 and 1573 CPU seconds. At ff 167 decks stopped on a too-small time step at the sample inverter's internal node and were run again, most of them twice, so ff took as long as tt with fewer decisions.
+The runs shared the machine at a load average of about 6 on its 8 cores. The same bench at commit 7b9d1cb, with decks of three seeds, took 1490, 921 and 1573 CPU seconds. At ff 167 runs of a deck stopped on a too-small time step and were run again with the next solver setting, so ff took as long as tt with fewer decisions.
 
 The lower tap now meets its limit at every corner with a sigma of 2.9 to 3.8 mV.
 
