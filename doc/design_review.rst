@@ -677,8 +677,11 @@ Findings on the first complete design
 -------------------------------------
 
 The fixes of DR23 to DR27 and DR34 are made in this stage of work, and the last column names the
-test that covers each. DR28 to DR33 follow from the third revision of the plan, which presets the filter before the switch, and
-belong to the next stage. They are open, and their covering tests are not built.
+test that covers each. DR28 to DR33 follow from the third revision of the plan, which presets the filter before the switch.
+Their analog half (the monitor's tap multiplexers, preset buffer and tracking comparator, the
+filter's preset switches to vtap, the pump's offset_en and the divider's hold and watch output) and
+the model's choice of scheme are built. The logic holds the new inputs at fixed values and does not
+yet run the preset sequence, so each of these rows stays open.
 
 .. list-table::
    :header-rows: 1
@@ -738,9 +741,12 @@ belong to the next stage. They are open, and their covering tests are not built.
        the offset current by k, and quiet the switch so that it leaves the frequency within 100
        ppm. The model decides on the three corners' own parameter files, with 20 ns of margin and
        TIMER ±10 cycles.
-     - Open, not built (pending: annex_tile:spec:settling). The planned tests are the model's
-       settle_ns at every corner, the monitor bench's tap figures and a transistor request run at
-       tt as a recorded make target.
+     - Open (pending: annex_tile:spec:settling, annex_tile:spec:monitor_preset_settle). ``make
+       scheme`` (python3 -m model.scheme) runs the schemes on the three corners' parameter files;
+       the preset with the offset held by k is best at TIMER 98 (268.8, 273.0 and 269.0 ns at tt, ss
+       and ff, model) but misses 300 ns at TIMER 88 and 108 (doc/notes/model.md). Bench monitor,
+       rows monitor_vtap (met) and monitor_preset_settle (missed). The logic's preset sequence and
+       the transistor request run are not built.
    * - DR29
      - Calibrated at 0.735 V and 0 C, a ring that drifts 5 % slow moves the running lock point
        83 mV, inside the window, so nothing trips and no tap moves. A request then presets 5 to
@@ -749,15 +755,18 @@ belong to the next stage. They are open, and their covering tests are not built.
      - A third comparator follows vctrl against a tap that the logic moves one step at a time while
        locked. Its change since the channel first locked is the common drift, which is added at
        every preset.
-     - Open, not built. The planned tests are the model's drift case, which drifts without a trip
-       and then requests each neighbour, and a logic bench case.
+     - Open (pending: annex_tile:spec:monitor_track). The tracking comparator is built; bench
+       monitor, row monitor_track, misses 15 mV at every corner. The model's preset adds a tracked
+       common drift (tests/test_model_scheme.py). The logic's tracking and its case are not
+       built.
    * - DR30
      - A reference that stops during a preset freezes the clk_ref domain with the dividers held, so
        clk_fb stops, the three-edge watch never counts, and the gate stays open.
      - breaks loss of reference
      - The watch runs on a clock that the hold does not stop.
-     - Open, not built. The planned test is a gate bench deck that loses the reference in the
-       middle of a preset, on transistors with the co-simulated logic.
+     - Open. The divider's watch output, the oscillator clock divided by 8, keeps running through
+       a hold (bench divider, row divider_release). The logic does not yet take it, and the gate
+       bench's mid-preset deck is not built.
    * - DR31
      - The k = 1 offset hold of 0.5 ns has no timing source. clk_ref gives 1 and 2 ns, a delay chain
        spreads 1.5 to 2 times over the corners, and a ring count rounds by up to 190 ps. Every
@@ -765,8 +774,10 @@ belong to the next stage. They are open, and their covering tests are not built.
      - breaks the switch budget
      - The offset enable and code change only on reference edges, and k = 1 carries half its code
        from int_mode to the rising edge.
-     - Open, not built. The planned tests are the model with the logic's edges and the loop runs at
-       every corner.
+     - Open. The pump's offset cells follow offset_en (bench pump, rows offset_edge_error and
+       pump_recovery), and the model holds the offset by k on reference edges
+       (tests/test_model_scheme.py). The logic drives offset_en from frac until it runs the
+       hold.
    * - DR32
      - A count over 256 reference cycles has a 0.39 % step, so two neighbouring taps can tie and
        the kept tap can be 0.75 % off. The ring also runs free through the hold, so the first
@@ -774,15 +785,17 @@ belong to the next stage. They are open, and their covering tests are not built.
      - risks settling at ss
      - Count each candidate tap over 1024 cycles. The model's sweep takes the tap error from the
        search and the release phase over one oscillator period.
-     - Open, not built. The planned tests are the model's settle_ns and a logic bench case of the
-       tap search.
+     - Open. The model's tap search counts over 1024 cycles and its schemes take the release phase
+       over one oscillator period (``make scheme``, tests/test_model_scheme.py). The divider's
+       release gives its first edge exactly N cycles later (bench divider, row divider_release).
+       The logic's tap search and its case are not built.
    * - DR33
      - The hold leaves about ten reference edges with no divider edge, so a running lock difference
        that no request restarts passes ±1 on every request and gates the tile.
      - risks gating on every request
      - A request stops the difference, and the next lock restarts it.
      - Open, not built. The planned tests are the logic bench's request cases and the gate bench's
-       request deck.
+       request deck; the divider is never held until the logic runs the preset sequence.
    * - DR34
      - A clean-clone run of main at 7091168 took 125 minutes against the 120 minutes of a landing.
        The pump bench's ff run did not finish within its 41 minutes, the timer-edge fault's copy of
