@@ -118,7 +118,7 @@ The monitor is watched while the sequencer detects or holds lock in integer mode
 
 T is the tap's distance from vpreset in counts, 18 - band/4 (18 at band 0, 15 at band 15). It stays within a count of the hot ring tables, where Kvco/f is lowest (14.3 counts at band 15 and 17.6 at band 0 for tt at 0.665 V and 105 C). While the running channel's residue is the one that the search measured, a trip whose estimate is under 5 counts (2 %, about 30 mV) is refused and changes nothing but the refused flag, because comparator offset on a lock point that already lay near the tap gives the same trip. Once an accepted trip has moved the table, every residue is a prediction, and a trip is always taken, with an estimate of the wrong sign counted as no drift. Refusing it would leave that channel beyond the tap until loss of lock.
 
-An accepted trip raises preset with the pump stopped, so that the pump cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, and the sequencer holds the filter at vpreset for 160 reference cycles (DRIFT_PRESET_CYCLES) in place of the 32 of start-up, because the ladder and the preset switches need about 160 ns at tt to bring C2 within 5 mV of vpreset. The band steps one segment 2S - 22 reference cycles after preset rises (at least 2, S being the entry's band step in counts, see Drift step timing), when vctrl has covered about half of its way to vpreset, so that neither the band step nor the preset alone moves the output by a whole band. The channel is then acquired again in fractional mode with the gate open. locked falls, lol does not.
+An accepted trip raises preset with the pump stopped, so that the pump cannot fight the preset. int_mode then falls by the rule of the return to fractional mode, and the sequencer holds the filter at vpreset for 160 reference cycles (DRIFT_PRESET_CYCLES) in place of the 32 of start-up, because the ladder and the earlier preset switches needed about 160 ns at tt to bring C2 within 5 mV of vpreset. The preset now goes through the monitor's buffer, which is far faster, so this length and the band step's delay below must be chosen again (pending: drift_excursion). The band steps one segment 2S - 22 reference cycles after preset rises (at least 2, S being the entry's band step in counts, see Drift step timing), when vctrl has covered about half of its way to vpreset, so that neither the band step nor the preset alone moves the output by a whole band. The channel is then acquired again in fractional mode with the gate open. locked falls, lol does not.
 
 The trip is registered, the table moves one reference cycle after it, and the running channel's band step starts one cycle after that, so that no cycle holds both the table lookup and the sequencer's decision. A request, a slip or a lost reference in the cycle of the trip cancels it. In the cycle of the step it cancels the step, and the table keeps its move.
 

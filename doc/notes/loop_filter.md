@@ -2,7 +2,7 @@
 
 The filter holds C1 (0.26 pF) on vctrl and the zero resistor R (21.6 kohm) in series with C2 (8.5 pF), all scaled by cscale and rscale. In fractional mode a transmission gate puts R2 (6.9 kohm) across R, which brings the zero resistor to 5.4 kohm with the gate's own resistance. After frac falls the gate stays closed for about 4 ns, timed by Rh and Ch, so that C1 and C2 share the charge of the last fractional pulse before R returns.
 
-On a channel request the logic raises frac, holds the dividers and raises preset for 20 ns. The window monitor's buffer then drives vtap to the channel's calibrated tap, and two switches connect vtap to vctrl and to C2's node. Between presets the buffer is off and its output is high impedance, so vtap floats.
+On a channel request the logic is to raise frac, hold the dividers and raise preset for 20 ns; until it runs that sequence, preset is raised only at start-up, after a lost reference and on a drift step, with the tap held at code 16 (vpreset). The window monitor's buffer then drives vtap to the channel's calibrated tap, and two switches connect vtap to vctrl and to C2's node. Between presets the buffer is off and its output is high impedance, so vtap floats.
 
 | Port | Direction | Use |
 |---|---|---|

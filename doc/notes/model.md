@@ -502,4 +502,4 @@ Nulling offsets call for more source than the pump's pushing range at every corn
 
 ### Choice
 
-The scheme to build is the preset with the offset held by k at TIMER 98, which settles within 280 ns at every corner in the model but not within 300 ns at TIMER 88 or 108, so no scheme meets the rule and the settling row stays open until the switch is quiet, or the release follows the ring's phase and the tap error is held well inside half a tap. It is better than the fallback kick into C2, whose best is 292.8, 305.0 and 293.0 ns at TIMER 122.
+The scheme to build is the preset with the offset held by k at TIMER 98, which settles within 280 ns at every corner in the model (268.8, 273.0 and 269.0 ns) and within 300 ns at TIMER 108 (292.8 ns), but not at TIMER 88 (381.0 ns at ss), nor at TIMER 98 with a preset error of half a tap (405.0 ns at ss), so no scheme meets the rule and the settling row stays open until the switch is quiet, or the release follows the ring's phase and the tap error is held well inside half a tap. It is better than the fallback kick into C2, whose best is 292.8, 305.0 and 293.0 ns at TIMER 122.
