@@ -119,7 +119,9 @@ def ring_points(corner, points, name, slow=False, fastest_hz=characterise.FASTES
     seconds = 0.0
     fixed = step
     for attempt in range(2):
-        steps = characterise.sweep_steps(fastest_hz) if fixed is None else [fixed]
+        # A fixed limit gets one finer retry, because at ff the vpreset sweep once stopped at 3 ps
+        # with a too-small step at the ring's mirror node.
+        steps = characterise.sweep_steps(fastest_hz) if fixed is None else [fixed, fixed * 2 / 3]
         step = steps[0]
         before = characterise.cpu_seconds()
         try:
