@@ -9,15 +9,14 @@ cores for its first 20 minutes.
 Whole sign-off run
 ------------------
 
-``bash .ci/run`` ran on a clean clone of 8c706a4 with an empty HOME and CI=true, on 8 cores. It took
-35.9 minutes of wall time and 236 CPU minutes (13953 s user and 220 s system), the package installs
-and the 539 known-answer tests included, and it ended SIGNOFF OPEN with exit 0. The spec stage took
-1807 s. Every row that failed there is on the pending list (settling, logic_drift, drift_excursion
-and gate_vctrl_drift). The faults stage ran the four planted faults side by side in 287 s, and each
-was caught: flow_units by setup_slack (-1065.5 ps, the flow stopped after synthesis), timer_edge by
-logic_bench (16 failed checks), ring_band_bits by band_overlap (-77.36 % at ss) and pump_leg by
-margin_fractional (44.22 deg at tt). The whole transistor loop runs below shared the machine with
-this run for its first 3 minutes.
+``bash .ci/run`` ran on a clean clone of e066cf8 with an empty HOME and CI=true, on 8 cores, once
+the preset path's blocks (the monitor's buffer, multiplexers and tracking comparator, the filter's
+preset switches, the pump's offset enable and the divider's hold and watch output) were in the core.
+The spec stage took 3318 s and ended ERROR: the drift bench's ff run stopped in its vpreset ring
+sweep with a too-small time step at 3 ps, so drift_lock and drift_excursion had no ff figure. The
+sweep now gets one finer retry (bd1b411), as the bench's other sweeps have; ``signoff sim
+signoff/annex_tile.toml drift --corner ff`` then ran through (drift_lock 1, excursion 7.08 %). The
+whole run was not repeated on the final main. The run took 65.3 minutes of wall time and 405 CPU minutes (24026 s user and 250 s system), the package installs and the known-answer tests included, and ended SIGNOFF FAIL with exit 2 on that one error; every failed row of the spec stage is on the pending list. The four planted faults ran side by side in 545 s, and each was caught.
 
 Each bench's wall time in that run is the time from its first file to its last line of output. A
 bench started late waited for a worker.
@@ -32,88 +31,97 @@ bench started late waited for a worker.
      - ff
    * - gate, decks two at a time
      - 0 min
-     - 20.3 min
-     - 20.1 min
-     - 21.5 min
+     - 31.9 min
+     - 31.4 min
+     - 32.8 min
    * - flow, no corner, two threads
      - 0 min
-     - 22.9 min
+     - 23.1 min
      -
      -
    * - loop, two-run substitute
      - 0 min
-     - 18.2 min
-     - 17.0 min
-     - 18.9 min
+     - 28.7 min
+     - 27.1 min
+     - 30.1 min
    * - model
-     - 0 to 17 min
-     - 9.6 min
-     - 8.9 min
-     - 8.3 min
+     - 0 to 23 min
+     - 16.1 min
+     - 12.2 min
+     - 13.7 min
    * - pump, 30 seeds
-     - 18 to 19 min
-     - 7.8 min
-     - 7.4 min
-     - 9.3 min
+     - 27 to 29 min
+     - 11.9 min
+     - 10.9 min
+     - 18.3 min
    * - ring, window ends
-     - 20 to 21 min
+     - 30 to 31 min
      - 0.7 min
      - 0.6 min
-     - 0.8 min
+     - 0.7 min
    * - margin
-     - 21 to 22 min
-     - 2.4 min
-     - 2.1 min
-     - 3.1 min
+     - 31 to 32 min
+     - 5.2 min
+     - 2.7 min
+     - 6.3 min
    * - spine, 30 seeds
-     - 23 to 24 min
+     - 33 to 35 min
+     - 2.3 min
+     - 2.3 min
      - 2.5 min
-     - 2.4 min
-     - 2.6 min
    * - power (tt row only)
-     - 25 min
-     - 4.8 min
+     - 37 min
+     - 5.8 min
      -
      -
    * - logic, no corner
-     - 25 min
-     - 1.9 min
+     - 37 min
+     - 2.2 min
      -
      -
    * - monitor, 30 seeds
-     - 26 min
-     - 1.5 min
-     - 0.7 min
-     - 1.0 min
+     - 37 to 38 min
+     - 16.9 min
+     - 11.1 min
+     - 16.9 min
    * - drift
-     - 26 to 27 min
-     - 2.7 min
-     - 2.1 min
-     - 2.8 min
+     - 39 min
+     - 9.6 min
+     - 4.7 min
+     - 0.2 min, stopped
    * - offsets, two crossings at ss
-     - 27 min
+     - 40 min
      -
      - 0.1 and 0.1 min
      -
+   * - divider, release
+     - 40 to 42 min
+     - 2.6 min
+     - 2.5 min
+     - 2.5 min
 
-The spec stage is bound by its first eight workers: the gate bench's three corners, the flow and
-the loop's three corners start together, and the gate and flow end about 21 to 23 minutes in. The
-gate bench took 13.8 minutes at tt when run alone (``signoff sim``), so most of its time in the whole
-run is the wait for a core. The same run of be39b1e, before the loop bench counted its oscillator
-cycles between feedback edges, took 36.1 minutes and 235 CPU minutes and ended SIGNOFF FAIL, because
-the transistor run at tt and ss counted 20 cycles between two reference edges (doc/notes/loop.md).
-The run of e1594ae before these changes took 88.0 minutes and 527 CPU minutes.
+The gate bench's three corners, the flow and the loop's three corners still start together and bind
+the first half of the stage, and each took about half as long again as in the run of 8c706a4, since
+the preset path added 361 devices to the core. The monitor bench then binds the end: its rows come
+after the locked rows, so it starts 37 minutes in, and it takes 11 to 17 minutes a corner. The run
+misses the 60 minutes of wall time aimed at, and the gate, loop and monitor benches the 25 minutes a
+bench may take (pending: bench-gate-time, bench-loop-time, bench-monitor-time). The cheapest cuts are
+the monitor's tracking decks and its reruns at ff, and the gate bench's bias start-up below.
+
+The run of 8c706a4, before the preset path, took 35.9 minutes of wall time and 236 CPU minutes and
+ended SIGNOFF OPEN, with the spec stage in 1807 s and the four faults side by side in 287 s. The run
+of e1594ae before the CI cuts took 88.0 minutes and 527 CPU minutes.
 
 On a 2-core machine
 -------------------
 
-236 CPU minutes on 2 cores is about 118 minutes of wall time before any wait, against the 120 minutes
-of a landing, so such a machine would not land this run reliably. The next cut is the gate bench, the
-largest share (about 26 CPU minutes a corner, 78 in all). Every deck spends 28 ns on the bias
-start-up before its first reference edge, and the fractional deck runs the logic's whole 34-cycle
-preset, so a deck that starts from a bias solved once and saved would save about a third of it.
-The loop bench (about 17 CPU minutes a corner) and the flow (about 26 CPU minutes at two threads)
-come next.
+405 CPU minutes on 2 cores is about 200 minutes of wall time before any wait, against the 120 minutes
+of a landing, so such a machine cannot land this run; the run of 8c706a4, at 236 CPU minutes, came to
+about 118. The gate bench is the largest share (about 42 CPU minutes a corner in this run). Every deck
+spends 28 ns on the bias start-up before its first reference edge, and the fractional deck runs the
+logic's whole 34-cycle preset, so a deck that starts from a bias solved once and saved would save
+about a third of it. The loop bench (about 22 CPU minutes a corner), the monitor bench (11 to 17) and
+the flow (about 26 CPU minutes at two threads) come next.
 
 Whole loop run
 --------------

@@ -303,4 +303,6 @@ excursion_pct rose from 5.22 % at tt in the sign-off run of 8c706a4, which took 
 
 The divider's hold adds 3.7 ps to its delay, which the stand-in takes. The bench's simulations took 1205 CPU seconds (345 in the transistor run and 629 in the settling run, against 203 and 374 at f53a8ea), and the bench took 18.8 minutes of wall time at a load average of 4 to 5 on 8 cores, where it took 11.5 minutes before. The core gained 361 devices: the window monitor went from 54 to 320 and the divider from 98 to 189, the filter and the pump two each. The growth in time was not split among the blocks.
 
+In the clean-clone CI run of e066cf8, after the monitor's lower window comparator was enlarged for its offset, switch_excess_ps was 9.34, 4.76 and 5.84 ps at tt, ss and ff against its 10 ps, where the run at 06534e6 gave 5.47 ps at tt. The larger comparator kicks vctrl harder at every sample, which also moved the tracking comparator's threshold (doc/notes/window_monitor.md); that this is what moved the switch excess is likely but was not checked. The row is met with 0.66 ps to spare at tt.
+
 The other benches of the merged design at tt, each by `signoff sim signoff/annex_tile.toml BENCH --corner tt` at commit 06534e6, met every row they met in the sign-off run of 8c706a4 (figures before in parentheses): margin gave pm_fractional_deg 59.76 (59.6) and pm_integer_deg 59.67 (59.5), the model bench jitter_ps 3.397 (3.41) and settle_ns 361 (361), which stays pending, and the power bench power_mw 1.277 (1.26, schematic), which now includes the divider's watch counter. The logic bench (commit 7f53792, the same RTL) gave failures 0, unknown_outputs 0 and drift_failures 4 (4).
