@@ -71,7 +71,7 @@ The tracking comparator misses at every corner, because its mean error moved by 
 
 The vtap error at the three codes had a mean of -0.58, -0.20 and +0.10 mV and a sigma of 1.02, 0.93 and 0.92 mV at tt (-0.73, -0.21 and +0.21 mV, sigma 1.15, 0.95 and 0.94 mV at ss, and -0.53, -0.14 and +0.07 mV, sigma 0.99, 0.93 and 0.92 mV at ff).
 
-The preset now runs through the loop filter's faster preset switches. It meets its limit at ff (0.34 mV) but leaves 2.51 mV at tt and 14.14 mV at ss after 16 ns, worst from code 24 to 8 at tt and from 24 to 16 at ss, where the error is the same on C1 and C2. This was not looked into further.
+The preset now runs through the loop filter's faster preset switches. It meets its limit at ff (0.34 mV) but leaves 2.51 mV at tt and 14.14 mV at ss after 16 ns, worst from code 24 to 8 at tt and from 24 to 16 at ss, where the error is the same on C1 and C2. The cause is the buffer's step response: in the drift bench's preset deck at tt (commit 06534e6) C2's node ran 54 to 66 mV past the tap and came within 1 mV only after 21 to 27 ns, so the buffer's compensation for 8.76 pF behind switches of under 80 ohm is short of margin. With the filter's earlier 4-fin switches the same figure was about 100 mV (commit 7b9d1cb), the first attempt. The fix, a compensation that settles without ringing into that load, has not been made. The bench raises preset_en 2 ns before preset, as the preset sequence will; the logic as it stands raises it half a reference cycle after.
 
 The buffer draws about 0.4 mA while preset_en is high, and the ladder still draws 57 uA at tt.
 
