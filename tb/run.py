@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 RTL = ROOT / "rtl" / "annex_tile_ctrl.sv"
 CASES = ["ss_channels", "ff_events", "cal_fail", "direct_start", "drift_hot", "drift_cold", "ss_near_tap",
-         "search_stop", "held_request", "divider_stop", "channel_write", "preset_path"]
+         "search_stop", "held_request", "divider_stop", "channel_write", "preset_path", "reference_return"]
 DRIFT_CASES = ["drift_hot", "drift_cold", "ss_near_tap"]
 
 

@@ -37,7 +37,8 @@ SEQ_SEARCH_COUNT, SEQ_ACQUIRE, SEQ_LOCKING = 4, 6, 8
 # misses its locks ends on a bound rather than on each lock's time-out.
 BUDGETS = {"ss_channels": 45000, "ff_events": 50000, "cal_fail": 22000, "direct_start": 1000,
            "drift_hot": 128000, "drift_cold": 128000, "ss_near_tap": 28000, "search_stop": 24000,
-           "held_request": 24000, "divider_stop": 26000, "channel_write": 25000, "preset_path": 24000}
+           "held_request": 24000, "divider_stop": 26000, "channel_write": 25000, "preset_path": 24000,
+           "reference_return": 30000}
 
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4
@@ -775,6 +776,53 @@ async def stop_and_restore(bench, label):
     return int_mode
 
 
+async def stop_on_phase(bench, phase, label, stop=20e-9, relock_cycles=10000):
+    """Stop the reference for STOP after the divider edge that leaves the accumulator at PHASE
+
+    Returns the accumulator value that the stop held. lor must clear, the gate open and the loop lock
+    within RELOCK_CYCLES reference cycles of the return.
+    """
+    checks = bench.checks
+    dut = bench.dut
+    ctrl = dut.ctrl
+    stops_before = len(bench.pump_stops)
+
+    # stop after the chosen divider edge
+    while True:
+        await RisingEdge(dut.clk_fb)
+        await ReadOnly()
+        if int(ctrl.accumulator.value) == phase:
+            break
+    bench.stop_reference()
+    await FallingEdge(dut.clk_ref)
+    await Timer(round((stop - T_REF / 2) * 1e12), "ps")
+    held = (int(ctrl.accumulator.value), int(ctrl.mc.value))
+    stop_record = bench.pump_stops[stops_before] if len(bench.pump_stops) > stops_before else None
+    checks.check(f"{label}: lor set", bench.bit(BIT_LOR) == 1, f"accumulator {held[0]} and mc {held[1]} held")
+    checks.check(f"{label}: pfd_en and the gate dropped within three divider edges of the last reference edge",
+                 stop_record is not None and stop_record["fb_edges"] <= 3 and bench.bit(BIT_GATE) == 0,
+                 f"{stop_record['fb_edges']} divider edges" if stop_record else "pfd_en never fell")
+
+    # return, then wait for lock with lor cleared and the gate open
+    bench.restart_reference(T_REF / 2)
+    returned = now()
+    preset = await bench.wait_for(BIT_PRESET, 1, 64)
+    checks.check(f"{label}: preset on the returning reference", preset)
+    back = False
+    while now() - returned < relock_cycles * T_REF:
+        if bench.bit(BIT_LOCKED) and bench.bit(BIT_GATE) and not bench.bit(BIT_LOR):
+            back = True
+            break
+        await bench.cycles(8)
+    status = await bench.read(ADDR_STATUS)
+    if not checks.check(f"{label}: lor cleared, gate open and locked within {relock_cycles * T_REF * 1e6:.0f} us "
+                        "of the return", back,
+                        f"after {(now() - returned) * 1e6:.2f} us, status {status:#06x}"):
+        raise CaseStop(f"{label}: no relock")
+    await lock_channel(bench, None, f"{label}, relocked")
+    return held[0]
+
+
 @cocotb.test()
 async def ff_events(dut):
     """Cold start at ff, every step, a stopped reference in both modes and a steady 1 % error"""
@@ -1176,4 +1224,25 @@ async def preset_path(dut):
     checks.check("preset_en takes preset on every falling edge, through the start-up preset",
                  watch.preset_misses == 0 and watch.preset_rises >= 1,
                  f"{watch.preset_misses} falling edges off, {watch.preset_rises} rises")
+    bench.finish()
+
+
+@cocotb.test()
+async def reference_return(dut):
+    """Channel 3 at tt, the reference stopped for 20 ns on each of the four accumulator phases"""
+    checks = Checks("reference_return", BUDGETS["reference_return"])
+    bench = Bench(dut, ring("tt_0v700_25c"), checks)
+    held = []
+    try:
+        if await cold_start(bench, "reference_return"):
+            # Ratio 23 runs its band at vpreset 1.18 times the reference through a divider held at N.
+            await lock_channel(bench, 3, "channel 3")
+            for phase in range(4):
+                print(f"logic: reference_return: stop after the divider edge to accumulator {phase}", flush=True)
+                held.append(await stop_on_phase(bench, phase, f"stop at accumulator {phase}"))
+        bench.check_lor("reference_return", 4)
+        bench.check_switch_edges("reference_return")
+    except CaseStop as stop:
+        checks.stopped(stop)
+    checks.check("the stops held every accumulator phase", sorted(held) == [0, 1, 2, 3], f"held {held}")
     bench.finish()
