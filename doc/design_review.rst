@@ -597,6 +597,12 @@ a bench or to the simulator settings alone are left out.
      - Bench drift, row drift_excursion (pending: annex_tile:spec:drift_excursion). Bench gate, case
        drift_step, at tt, ss and ff with the band step inside the preset (rows gate_pulse and
        gate_events). tests/test_drift_figures.py reads the logic's constants.
+   * - logic-9
+     - After a 20 ns stop holding mc low, ratio 23's preset divider ran 1.18 times the reference, so
+       lor never cleared.
+     - breaks loss of reference
+     - Only two quiet edges in a row restart the clear count.
+     - Bench logic, case reference_return.
    * - model-1
      - The planned pre-step through R/4 lifts vctrl about 0.43 V above C2 while it flows, and slows
        the worst step in the model.

@@ -933,9 +933,11 @@ module annex_tile_ctrl (
   // loss of reference
   // Two divider edges in a row that see no new reference count set lor while the pump runs. Near
   // lock no two divider periods in a row miss a reference edge, so two quiet edges need a divider
-  // 1.5 times faster than the reference. A reference count that moves on eight edges in a row
-  // clears it. The open-loop ring in the band search can run 2.6 times faster than the reference,
-  // so there eight quiet edges in a row set lor, and eight moves with no such gap clear it.
+  // 1.5 times faster than the reference. Eight edges that see the count move clear it, unless two
+  // quiet edges in a row come between them. Single quiet edges are allowed because the returning
+  // loop runs its preset band through a divider held at N, up to 1.2 times faster than the
+  // reference. The open-loop ring in the band search can run 2.6 times faster than the reference,
+  // so there eight quiet edges in a row set lor and restart the count of moves.
   logic       pump_enable, search_enable;
   logic [1:0] watch_sync, search_sync;
   logic [2:0] ref_gray_meta, ref_gray_seen;
@@ -1002,7 +1004,7 @@ module annex_tile_ctrl (
       end else if (ref_moved) begin
         if (active_edges == 3'd7) lor_fb <= 1'b0;
         else                      active_edges <= active_edges + 3'd1;
-      end else if (!search_sync[1] || search_quiet)
+      end else if (search_sync[1] ? search_quiet : quiet_edges != 3'd0)
         active_edges <= 3'd0;
     end
 

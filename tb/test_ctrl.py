@@ -38,7 +38,7 @@ SEQ_SEARCH_COUNT, SEQ_ACQUIRE, SEQ_LOCKING = 4, 6, 8
 BUDGETS = {"ss_channels": 45000, "ff_events": 50000, "cal_fail": 22000, "direct_start": 1000,
            "drift_hot": 128000, "drift_cold": 128000, "ss_near_tap": 28000, "search_stop": 24000,
            "held_request": 24000, "divider_stop": 26000, "channel_write": 25000, "preset_path": 24000,
-           "reference_return": 30000}
+           "reference_return": 26000}
 
 # control word of the harness
 BIT_LOL, BIT_LOR, BIT_CAL_FAIL, BIT_LOCKED, BIT_GATE = 0, 1, 2, 3, 4

@@ -133,11 +133,11 @@ Drift is not followed in fractional-only mode, with the band override enabled, o
 
 ## Loss of reference
 
-The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples on both divider edges. Each sample is used half a divider period after it is taken, which is the synchroniser's resolution time. The watch runs while the sequencer runs the pump and while it searches the bands. The open-loop ring in the band search can run up to 2.6 times faster than the reference (band 15 at ff divided by 5), so there the watch asks for eight quiet divider edges in a row, not two, and lor clears after eight divider edges that see the reference count move with no such gap between them. When four samples in a row on alternate edges hold the same count, there has been no reference edge for one and a half divider periods, and lor_early drops pfd_en and gate_en on that falling divider edge. lor follows on the next rising edge, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped. A running reference leaves one and a half divider periods without an edge only to a divider 1.5 times faster than the reference. The rising-edge watch of two quiet edges stays in place behind the early one.
+The reference domain keeps a 3-bit Gray count of its edges, which the feedback domain samples on both divider edges. Each sample is used half a divider period after it is taken, which is the synchroniser's resolution time. The watch runs while the sequencer runs the pump and while it searches the bands. The open-loop ring in the band search can run up to 2.6 times faster than the reference (band 15 at ff divided by 5), so there the watch asks for eight quiet divider edges in a row, not two. When four samples in a row on alternate edges hold the same count, there has been no reference edge for one and a half divider periods, and lor_early drops pfd_en and gate_en on that falling divider edge. lor follows on the next rising edge, and the accumulator and mc hold. The band, nsel and offset code are frozen because their clock has stopped. A running reference leaves one and a half divider periods without an edge only to a divider 1.5 times faster than the reference. The rising-edge watch of two quiet edges stays in place behind the early one.
 
 pfd_en falls on the falling edge after the second or third rising divider edge from the last reference edge, 5.1 ns later in the behavioural loop at ff.
 
-When the reference returns, the reference domain sees lor after two edges, stops the pump, presets the filter, returns to fractional mode and acquires the same channel from vpreset after 32 preset cycles. lor clears after eight divider edges in a row that see the reference count move.
+When the reference returns, the reference domain sees lor after two edges, stops the pump, presets the filter, returns to fractional mode and acquires the same channel from vpreset after 32 preset cycles. lor clears after eight divider edges that see the reference count move, and the count starts again at a gap that would set lor, two quiet divider edges in a row (eight in the band search). A single quiet edge between moves must be allowed. While lor is high the accumulator and mc hold, and the acquisition's reload clears mc, so the divider divides by N while the filter is preset. The preset band of a channel with k = 3 then runs the divider about 1.2 times faster than the reference, and a divider faster than 8/7 of the reference never gives eight moves in a row. A running reference gives two quiet edges in a row only to a divider twice as fast as itself.
 
 A reference that stops during the band search freezes the sequencer with the count open. When it returns, lor reaches the sequencer two edges later and the divider count a cycle after that, because the count is decoded into its own flops. The sequencer therefore loads the interrupted channel again, with its trial band reset, before it can use a count that holds the stop's divider edges, and it keeps reloading until lor clears. Channels already searched keep their entries. A stop shorter than eight divider periods of the search is not seen, and it adds its divider edges to the running count.
 
@@ -179,6 +179,7 @@ A failing case must end quickly, because the sign-off run gives the bench a hard
 | held_request | cold start on the ff ring, then chan_req held high for 100 reference cycles (200 ns) for channel 3 and again for channel 4 | one acquisition each, lock within 100 ppm, every switch and return edge |
 | divider_stop | cold start on the ff ring, a request for channel 2, and the divider stopped once lock detection has started, until lol rises | lol within 64 cycles, gate closed and lock not declared, preset for the band search, relock on channel 2 with lol cleared |
 | channel_write | cold start on the ss ring, channel 6, then CHANNEL written with 16, 13, 0x0106 and 0x8000, each after channel 6 was locked again, and finally 12 | each write refused and flagged with lock, gate and channel kept and no acquisition, then 12 accepted and the flag cleared |
+| reference_return | cold start on the tt ring at 0.70 V and 25 C, channel 3 (ratio 23) locked, and the reference stopped for 20 ns after the divider edge to each of the four accumulator values in turn | lor set, pfd_en and the gate down within three divider edges, preset on the return, lor cleared with the gate open and lock within 20 µs of the return, relock within 100 ppm, every accumulator value held once, lor only where the reference stops |
 
 The reset test (tb/reset_test.sv) holds rst_n low while both clocks run, then checks every output bit and the register read at all 16 addresses for X or Z.
 
@@ -308,6 +309,14 @@ A CHANNEL write of 16 was taken as channel 0, because only bits 3:0 were compare
 ### The faulted bench past its limit
 
 In a clean-clone sign-off run the copy of this bench with the lock-timer fault ran past its 9 minutes. With the fault a request's lock fails, and the cases went on to their later steps, each of which waited up to 3000 cycles for lock (120 steps in each drift case alone). The cases now stop at their first missed lock and within a budget of cycles, as described under Testbench.
+
+### lor held after a return on ratio 23
+
+With channel 3 (ratio 23, N = 5, k = 3) locked on the tt ring table at 0.70 V and 25 C, a 20 ns reference stop that held the accumulator at the value whose mc is low left lor high for good. The sequencer cycled between preset and acquisition with pfd_en and the gate low until reset. While lor is high the accumulator and mc hold and the acquisition's reload clears mc, so the divider divided by N. Band 7 runs at 2.954 GHz at vpreset, so the divider ran at 591 MHz, 1.18 times the reference, and the clear rule of eight moves in a row needs a divider slower than 8/7 of the reference. Stops that held mc high divided by N + 1 and cleared. ff_events stops the reference only on channels 5 and 6, whose dividers run at most 1.08 times the reference after the return, so the bench did not see it.
+
+A single quiet edge between moves no longer restarts the count, and two in a row do (eight in the band search), as described under Loss of reference. Before the change the case reference_return missed its relock 20 µs after its third stop (STATUS 0x1204, preset with lor high). With it every stop relocks 0.56 to 0.58 µs after the return (`python3 tb/run.py cases --case reference_return`).
+
+A sweep by hand, a cocotb module outside the project that calls the bench's stop_on_phase, stopped the reference for 20 ns on every channel after each accumulator value that its k reaches, once in lock and once 40 cycles into a request from the next channel. It ran on the five ring tables in tests/cases/ and on five tables that the ring bench's band sweep made by hand at crossings A to D of the datasheet and at ff, 0.735 V and 105 C, which are not in the project. With the change all 680 stops relocked with lor cleared and the gate open, 0.56 to 0.58 µs after the return, and lor rose only at the stops. Without it the sweep missed channels 3 and 7 at crossing B and at ff, 0.735 V and 105 C, and passed on the ff table at 0.735 V and 0 C. The lock stops alone missed channel 3 on the tt table at 0.70 V and 25 C. The logic before the change was not swept on the other tables.
 
 ## Open points
 
