@@ -28,7 +28,7 @@ Two clocks run the logic. clk_ref, the 500 MHz reference, runs the sequencer, th
 
 The bias has no enable here, because the core ties the bias cell's enable high.
 
-The preset path outputs keep the loop as it ran before the window monitor had its buffer and the pump its offset enable. Both taps stay on vpreset's code, so every preset, the drift preset included, goes through the buffer to vpreset. The dividers are never held, and follow is not read. offset_en is the inverse of int_mode, which the core also inverts into frac, so the offset current follows frac as before. It is one flop through an inverter and cannot glitch. preset is the OR of two flops on the rising clk_ref edge, and it could glitch if one fell as the other rose. preset_en is therefore a flop of its own that takes preset on the falling edge, once it has settled. The buffer turns on half a reference cycle after the filter's switches close and turns off half a cycle after they open, so the switches never leave the filter on a driven output that is turning off. The constant outputs come from tie cells in the routed netlist, and the flow's constraints give the new outputs the clk_ref output delay of the other controls and treat follow as a false path, like vctrl_high. The routed flow on this logic (`python3 flow/run.py --cores 1` by hand on the RTL and constraints of commit 4ee32ee) gave 0 routing violations, 30.9 ps of setup slack and 23.3 ps of hold slack, against 58.0 and 26.4 ps in the sign-off run of 8c706a4. The worst setup path runs from ref_gray_meta to active_edges in the clk_fb domain, where the new outputs have no path. The drop of 27 ps was not traced further. The sequencer waits 32 reference cycles for the bias to start before it presets the filter.
+The preset path outputs keep the loop as it ran before the window monitor had its buffer and the pump its offset enable. Both taps stay on vpreset's code, so every preset, the drift preset included, goes through the buffer to vpreset. The dividers are never held, and follow is not read. offset_en is the inverse of int_mode, which the core also inverts into frac, so the offset current follows frac as before. It is one flop through an inverter and cannot glitch. preset is the OR of two flops on the rising clk_ref edge, and it could glitch if one fell as the other rose. preset_en is therefore a flop of its own that takes preset on the falling edge, once it has settled. The buffer turns on half a reference cycle after the filter's switches close and turns off half a cycle after they open, so the switches never leave the filter on a driven output that is turning off. The constant outputs come from tie cells in the routed netlist, and the flow's constraints give the new outputs the clk_ref output delay of the other controls and treat follow as a false path, like vctrl_high. The routed flow on this logic (`python3 flow/run.py --cores 2` by hand on the RTL and constraints of commit f3a6052, with the present rule that clears lor) gave 0 routing violations, 40.0 ps of setup slack (slow corner) and 21.3 ps of hold slack (fast corner). The worst setup path runs from ref_gray_meta to active_edges in the clk_fb domain, the count that clears lor. The sequencer waits 32 reference cycles for the bias to start before it presets the filter.
 
 ## Registers
 
