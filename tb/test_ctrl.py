@@ -776,6 +776,13 @@ async def stop_and_restore(bench, label):
     return int_mode
 
 
+async def divider_edges_to_fall(bench, signal):
+    """Rising divider edges from the last rising reference edge to the next fall of SIGNAL"""
+    await FallingEdge(signal)
+    last_ref = bench.ref_rises[-1] if bench.ref_rises else 0.0
+    return len(bench.fb_rises) - bisect_left(bench.fb_rises, last_ref)
+
+
 async def stop_on_phase(bench, phase, label, stop=20e-9, relock_cycles=10000):
     """Stop the reference for STOP after the divider edge that leaves the accumulator at PHASE
 
@@ -794,14 +801,19 @@ async def stop_on_phase(bench, phase, label, stop=20e-9, relock_cycles=10000):
         if int(ctrl.accumulator.value) == phase:
             break
     bench.stop_reference()
+    gate_fall = cocotb.start_soon(divider_edges_to_fall(bench, ctrl.gate_en))
     await FallingEdge(dut.clk_ref)
     await Timer(round((stop - T_REF / 2) * 1e12), "ps")
     held = (int(ctrl.accumulator.value), int(ctrl.mc.value))
     stop_record = bench.pump_stops[stops_before] if len(bench.pump_stops) > stops_before else None
+    gate_edges = gate_fall.result() if gate_fall.done() else None
+    gate_fall.cancel()
     checks.check(f"{label}: lor set", bench.bit(BIT_LOR) == 1, f"accumulator {held[0]} and mc {held[1]} held")
     checks.check(f"{label}: pfd_en and the gate dropped within three divider edges of the last reference edge",
-                 stop_record is not None and stop_record["fb_edges"] <= 3 and bench.bit(BIT_GATE) == 0,
-                 f"{stop_record['fb_edges']} divider edges" if stop_record else "pfd_en never fell")
+                 stop_record is not None and stop_record["fb_edges"] <= 3 and gate_edges is not None
+                 and gate_edges <= 3,
+                 f"pfd_en after {stop_record['fb_edges'] if stop_record else 'no'} divider edges, gate_en after "
+                 f"{'no' if gate_edges is None else gate_edges}")
 
     # return, then wait for lock with lor cleared and the gate open
     bench.restart_reference(T_REF / 2)
