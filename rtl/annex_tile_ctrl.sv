@@ -935,7 +935,7 @@ module annex_tile_ctrl (
   // lock no two divider periods in a row miss a reference edge, so two quiet edges need a divider
   // 1.5 times faster than the reference. Eight edges that see the count move clear it, unless two
   // quiet edges in a row come between them. Single quiet edges are allowed because the returning
-  // loop runs its preset band through a divider held at N, up to 1.2 times faster than the
+  // loop runs its preset band through a divider held at N, about 1.2 times faster than the
   // reference. The open-loop ring in the band search can run 2.6 times faster than the reference,
   // so there eight quiet edges in a row set lor and restart the count of moves.
   logic       pump_enable, search_enable;
