@@ -9,14 +9,27 @@ cores for its first 20 minutes.
 Whole sign-off run
 ------------------
 
-``bash .ci/run`` ran on a clean clone of e066cf8 with an empty HOME and CI=true, on 8 cores, once
-the preset path's blocks (the monitor's buffer, multiplexers and tracking comparator, the filter's
-preset switches, the pump's offset enable and the divider's hold and watch output) were in the core.
-The spec stage took 3318 s and ended ERROR: the drift bench's ff run stopped in its vpreset ring
-sweep with a too-small time step at 3 ps, so drift_lock and drift_excursion had no ff figure. The
-sweep now gets one finer retry (bd1b411), as the bench's other sweeps have; ``signoff sim
-signoff/annex_tile.toml drift --corner ff`` then ran through (drift_lock 1, excursion 7.08 %). The
-whole run was not repeated on the final main. The run took 65.3 minutes of wall time and 405 CPU minutes (24026 s user and 250 s system), the package installs and the known-answer tests included, and ended SIGNOFF FAIL with exit 2 on that one error; every failed row of the spec stage is on the pending list. The four planted faults ran side by side in 545 s, and each was caught.
+``bash .ci/run`` ran on a clean clone of 2cc33f7 with an empty HOME and CI=true, on 8 cores, once
+the logic's rule that clears lor had changed. The run took 92.0 minutes of wall time and 350 CPU
+minutes (21002 s user and 139 s system) and ended SIGNOFF FAIL with exit 2. The spec stage took
+4759 s and ended ERROR, because ten bench runs were stopped at their minutes with no figure: the
+gate bench at tt, ss and ff (44 minutes), the loop bench at tt, ss and ff (38), the flow (32), the
+margin bench at tt and ff (9) and the pump bench at ff (26). Every other failed row of the stage is
+on the pending list. The faults stage took 715 s. timer_edge and ring_band_bits were caught, and
+flow_units and pump_leg could not be judged, because their rows had no figure without the fault.
+
+The same work ran slower on this machine than in the runs below. ``signoff sim`` of the loop bench at
+tt, alone beside the gate bench and the flow at a load of 4 to 5, took 26.2 minutes against 18.8
+minutes at 06534e6, and the gate bench at tt 29.8 minutes against 22.0, each with the figures of the
+run of e066cf8 (switch_excess_ps 9.342, min_pulse_pct 49.06, close_time_ns 6.192). The flow alone took
+17.5 minutes and gave 0 violations, 40.0 ps of setup slack and 21.3 ps of hold slack. In the whole run
+the first half keeps about 13 processes on 8 cores, and there the gate and loop benches took about
+half as long again as alone in the run of e066cf8, which at this machine's speed is past their
+minutes (pending: ci-run-time).
+
+The run of e066cf8 on a clean clone took 65.3 minutes of wall time and 405 CPU minutes and ended
+SIGNOFF FAIL on one error, the drift bench's ff run, which stopped on a time step (fixed at bd1b411).
+The table below is from that run, the last whole run in which every bench ran through.
 
 Each bench's wall time in that run is the time from its first file to its last line of output. A
 bench started late waited for a worker.
