@@ -794,12 +794,15 @@ async def stop_on_phase(bench, phase, label, stop=20e-9, relock_cycles=10000):
     ctrl = dut.ctrl
     stops_before = len(bench.pump_stops)
 
-    # stop after the chosen divider edge
-    while True:
+    # stop after the chosen divider edge, which a channel's k reaches within four edges
+    for _ in range(16):
         await RisingEdge(dut.clk_fb)
         await ReadOnly()
         if int(ctrl.accumulator.value) == phase:
             break
+    else:
+        checks.check(f"{label}: accumulator reached", False, "not within 16 divider edges")
+        raise CaseStop(f"{label}: the accumulator never held {phase}")
     bench.stop_reference()
     gate_fall = cocotb.start_soon(divider_edges_to_fall(bench, ctrl.gate_en))
     await FallingEdge(dut.clk_ref)
