@@ -823,12 +823,9 @@ async def stop_on_phase(bench, phase, label, stop=20e-9, relock_cycles=10000):
     returned = now()
     preset = await bench.wait_for(BIT_PRESET, 1, 64)
     checks.check(f"{label}: preset on the returning reference", preset)
-    back = False
-    while now() - returned < relock_cycles * T_REF:
-        if bench.bit(BIT_LOCKED) and bench.bit(BIT_GATE) and not bench.bit(BIT_LOR):
-            back = True
-            break
-        await bench.cycles(8)
+    # The sequencer locks only with the pump running, so lor has cleared by then.
+    locked = await bench.wait_for(BIT_LOCKED, 1, relock_cycles - round((now() - returned) / T_REF))
+    back = locked and bench.bit(BIT_GATE) == 1 and bench.bit(BIT_LOR) == 0
     status = await bench.read(ADDR_STATUS)
     if not checks.check(f"{label}: lor cleared, gate open and locked within {relock_cycles * T_REF * 1e6:.0f} us "
                         "of the return", back,
@@ -1250,7 +1247,7 @@ async def reference_return(dut):
     held = []
     try:
         if await cold_start(bench, "reference_return"):
-            # Ratio 23 runs its band at vpreset 1.18 times the reference through a divider held at N.
+            # Ratio 23's band at vpreset runs a divider held at N 1.18 times faster than the reference.
             await lock_channel(bench, 3, "channel 3")
             for phase in range(4):
                 print(f"logic: reference_return: stop after the divider edge to accumulator {phase}", flush=True)
