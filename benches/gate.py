@@ -276,7 +276,7 @@ def decks(band, new_band, new_channel):
 def reference_schedule(ref_first, deck):
     """Stops of a deck's reference, as (time of the alter, first rising edge after it); the first
     places the reference, and a gap stops it after its last edge and brings it back on the grid"""
-    schedule = [(pll.PLACE_STOP, ref_first)]
+    schedule = [(pll.REST_PLACE_STOP, ref_first)]
     if deck.gap:
         stop, restore = deck.gap
         if not 0 < stop < restore <= deck.end:
@@ -565,11 +565,12 @@ def deck_session(loop, deck, band, vlock, acc):
     wave_name = f"{name}.txt"
 
     # The reference starts once its place is known, so the deck is run in one session that stops
-    # to alter it. The transient's own end lies past any first edge.
-    bound = pll.SETTLE + (deck.end + 3) * T_REF
+    # to alter it. The transient's own end lies past any first edge, also one that the first stop
+    # moved by its eight extra periods at most.
+    bound = loop.settle + (deck.end + 3 + 8) * T_REF
     forced = "pwl(0 {vdd} 1 {vdd})" if deck.forced_high else None
-    text = loop.deck(band, vlock, None, bound, plusargs_of(deck, band, acc), forced_high=forced,
-                     extra_saves=SAVES)
+    args = plusargs_of(deck, band, acc)
+    text = loop.deck(band, vlock, None, bound, args, forced_high=forced, extra_saves=SAVES)
     text, count = re.subn(r"^Vrefsrc refsrc 0 0$", f"Vrefsrc refsrc 0 {pll.reference_pulse(vdd, 2 * bound)}",
                           text, flags=re.M)
     if count != 1:
@@ -577,10 +578,11 @@ def deck_session(loop, deck, band, vlock, acc):
     session = pll.Session(loop.corner, name, text, loop.netlist())
     try:
         # place the first reference edge two cycles ahead of the divider's zero-accumulator edge
-        session.run_until(pll.PLACE_STOP, first=True)
-        wave = session.waveforms(wave_name)
+        wave = loop.first_stop(session, wave_name)
+        loop.check_rest(wave, args)
         div = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
-        zero, count = pll.next_zero_edge(div, pll.pattern_period(pll.K_FRAC), pll.SETTLE)
+        earliest = session.reached + 25e-12 + 2 * T_REF
+        zero, count = pll.next_zero_edge(div, pll.pattern_period(pll.K_FRAC), max(loop.settle, earliest))
         ref_first = zero + START_ERROR - 2 * T_REF
         say(BENCH, f"{deck.name}: divider edge {count} predicted at {zero * 1e9:.3f} ns, first reference "
                    f"edge {ref_first * 1e9:.3f} ns")

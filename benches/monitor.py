@@ -2,8 +2,12 @@
 """Window monitor thresholds under mismatch"""
 
 import argparse
+import copy
+import os
 import re
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -481,10 +485,23 @@ def leak_currents(log):
     return {key: values[name] * 1e9 for key, name in names.items()}
 
 
+def worker_corner(corner, index):
+    """A copy of CORNER, with its present header, that runs in a folder of its own"""
+    own = copy.copy(corner)
+    own.workdir = corner.workdir / f"worker{index}"
+    own.workdir.mkdir(parents=True, exist_ok=True)
+    return own
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=None)
     args = parser.parse_args()
+    # The search decks run on ANNEX_JOBS workers at once (1 when it is not set).
+    jobs_text = os.environ.get("ANNEX_JOBS", "1")
+    if not jobs_text.isdigit() or int(jobs_text) < 1:
+        parser.error(f"ANNEX_JOBS must be a positive whole number, not {jobs_text!r}")
+    jobs = int(jobs_text)
     corner = ngrun.Corner(args.corner) if args.corner else ngrun.Corner()
     base = corner.netlist if corner.under_signoff else ngrun.own_netlist(f"{CELL} {FILTER}")
     copies = {}
@@ -511,10 +528,15 @@ def main():
                    f"{ngrun.last_cpu_seconds:.1f} CPU seconds")
 
     def search(vdd, temp, starts, steps, label):
-        """Halve every bracket of STARTS once a step; the final brackets and the CPU seconds"""
+        """Halve every bracket of STARTS once a step; the final brackets and the CPU seconds
+
+        The decks of one step are independent, so they run on JOBS workers, each in a folder of its
+        own (every run writes its cells.spice there); each deck is one ngspice thread."""
         brackets = dict(starts)
-        seconds = 0.0
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        workers = [worker_corner(corner, index) for index in range(jobs)]
         for step in range(steps):
+            runs = []
             for tap in TAPS:
                 if tap not in WINDOW and step >= TRACK_STEPS:
                     continue
@@ -525,10 +547,23 @@ def main():
                     name = f"monitor_{vdd:g}v_{temp:g}c_{label}{tap}{step}_{index}"
                     cells = base + "\n" + "\n".join(copies[seed] for seed in seeds)
                     start_nodes = instance_nodes(guess, {f"{tap}{seed}" for seed in seeds})
-                    log, spent, _ = run_step(corner, name, levels, vdd, cells, 0, start_nodes)
-                    seconds += spent
-                    for key, beyond in decisions(log, levels, vdd).items():
-                        brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
+                    runs.append((tap, name, levels, cells, start_nodes))
+
+            def one(slot):
+                worker = workers[slot % jobs]
+                results = []
+                for tap, name, levels, cells, start_nodes in runs[slot::jobs]:
+                    log, _, _ = run_step(worker, name, levels, vdd, cells, 0, start_nodes)
+                    results.append((tap, levels, decisions(log, levels, vdd)))
+                return results
+
+            with ThreadPoolExecutor(max_workers=jobs) as pool:
+                for results in pool.map(one, range(jobs)):
+                    for tap, levels, found in results:
+                        for key, beyond in found.items():
+                            brackets[key] = narrow(brackets[key], levels[key], beyond, tap)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         return brackets, seconds
 
     first = None

@@ -37,8 +37,22 @@ START_ERROR = 50e-12
 STEPS = [3e-12, 2e-12]
 
 # The decks start from zero (uic), because the latches and the ring's bank leave the operating point
-# without a solution; the bias starts within 19 ns at every corner.
+# without a solution; the bias starts within 19 ns at every corner. The settling run keeps that start.
 SETTLE = 28e-9
+# The transistor decks start the bias, the pump and the window monitor at their rest point, from a
+# run of those three blocks alone (Loop.rest_point), and the ring, the divider and the logic from
+# zero. The ring runs and the divider counts within about 1 ns, and the reference is placed from
+# a whole pattern of divider edges and one more (next_zero_edge), six edges by 12.8 ns at tt (the
+# run goes on by whole reference periods until it has them), so the first reference edge can come
+# about 13 ns in. The supply and the enable get an initial condition too:
+# a supply that steps up at the first time point drags the bias's gates through their capacitors
+# to vdd, and the beta multiplier then drops to its zero-current state and needs its start-up kick
+# again.
+REST_PLACE_STOP = 12.8e-9
+REST_SPAN = 40e-9
+REST_BLOCKS = {"Xbias": "constant_gm_bias", "Xpump": "charge_pump", "Xmon": "window_monitor"}
+# The pump's bias_n in the deck, once the reference is placed, must lie this close to the rest point.
+REST_TOLERANCE = 5e-3
 TIMER = 32
 INTEGER_CYCLES = 16
 
@@ -71,6 +85,7 @@ TRANSISTOR_CYCLES = 10
 # edge by what the first two showed of the reference path's delay. The detector compares from the
 # third edge on, so the first two edges only set the logic's reference-side state.
 PLACE_STOP = SETTLE - 2 * T_REF
+REST_SETTLE = REST_PLACE_STOP + 2 * T_REF
 CORRECT_AFTER = 1.3e-9
 CORRECTION_RANGE = (-0.6e-9, 0.25e-9)
 # The offset current starts about 1.1 ns after the second edge and delays the divider edge by 5 to
@@ -117,6 +132,9 @@ class Loop:
         self.tvco = 1 / (CHANNEL * F_REF / 4)
         self.steps = SETTLING_STEPS if stand_in else STEPS
         self.step_limit = self.steps[0]
+        self.settle = SETTLE if stand_in else REST_SETTLE
+        self.place_stop = self.settle - 2 * T_REF
+        self.rest = {}
         self._compile()
         if stand_in:
             (self.work / STATE_FILE).write_text(divider_states())
@@ -175,14 +193,14 @@ class Loop:
     def _placed(self, band, vlock, args, slice_ns, name, cycles):
         vdd = self.corner.vdd
         period = pattern_period(K_FRAC)
-        bound = SETTLE + 2 * period * T_REF + (args["timer"] + 6 + 4 * INTEGER_CYCLES) * T_REF
+        bound = self.settle + 2 * period * T_REF + (args["timer"] + 6 + 4 * INTEGER_CYCLES) * T_REF
         saves = ("v(refsrc)", "v(xcore.xosc.q1_n)" if self.stand_in else "v(xcore.xdiv.q1_n)")
         text = self.deck(band, vlock, None, bound, args, extra_saves=saves)
         # A pulse source altered during the run appears to keep the next breakpoint of its former
         # timing, and the settling run's longer steps stopped at the moved edge with "timestep too
         # small". Its idle source therefore sets a breakpoint every 50 ps from the stop.
         if self.stand_in:
-            idle = f"pulse(0 0 {PLACE_STOP:.6e} 30p 30p 20p 100p)"
+            idle = f"pulse(0 0 {self.place_stop:.6e} 30p 30p 20p 100p)"
         else:
             idle = reference_pulse(vdd, 2 * bound)
         text, count = re.subn(r"^Vrefsrc refsrc 0 0$", f"Vrefsrc refsrc 0 {idle}", text, flags=re.M)
@@ -191,12 +209,12 @@ class Loop:
         session = Session(self.corner, name, text, self.netlist())
         try:
             # place the third reference edge on the predicted zero-accumulator edge
-            session.run_until(PLACE_STOP, first=True)
-            wave = session.waveforms(f"{name}_place.txt")
+            wave = self.first_stop(session, f"{name}_place.txt")
+            self.check_rest(wave, args)
             stopped = wave["time"][-1]
             div = measure.crossings(wave["time"], wave["v(div_out)"], vdd / 2)
             earliest = stopped + (0.25e-9 if self.stand_in else 25e-12) - START_ERROR + 2 * T_REF
-            zero, count = next_zero_edge(div, period, max(SETTLE, earliest))
+            zero, count = next_zero_edge(div, period, max(self.settle, earliest))
             ref_first = zero + START_ERROR - 2 * T_REF
             if self.lead is not None:
                 ref_first += self.lead
@@ -288,6 +306,92 @@ class Loop:
         session.command(f"alter @vrefsrc[pulse] = [ {pulse_vector(vdd, ref_first)} ]")
         self.measured_lead = ref_first - placed
         return ref_first
+
+    # rest point of the slow blocks
+    def rest_point(self, vlock, int_mode):
+        """Node voltages of the bias, the pump and the window monitor at rest, from a run of those
+        three blocks alone, as {node: volts} with the core's instance names; cached by
+        (vlock, int_mode)"""
+        key = (round(vlock, 6), bool(int_mode))
+        if key in self.rest:
+            return self.rest[key]
+        vdd = self.corner.vdd
+        netlist = self.netlist()
+        core = (ROOT / "circuits/pll_core.sp").read_text()
+        # The pump and its offset legs take the mode that the logic holds before the reference
+        # starts (offset_en is the inverse of int_mode), with every offset bit low and the detector
+        # idle. The monitor holds the logic's reset code, 16, on its taps, with sample and preset_en
+        # low. Its comparator outputs are left open, as the logic's inverters load them only lightly.
+        frac = 0.0 if int_mode else vdd
+        nets = {"en": "vdd", "vdd": "vdd", "vss": "0", "icp_ref": "icp_ref", "vctrl": "vctrl",
+                "up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "frac": "frac", "offset_en": "frac",
+                "sample": "0", "preset_en": "0", "high": "open_high", "low": "open_low",
+                "follow": "open_follow", "vtap": "vtap"}
+        for bit in range(6):
+            nets[f"offset{bit}"] = "0"
+        for bit in range(5):
+            nets[f"tap{bit}"] = nets[f"track{bit}"] = "vdd" if bit == 4 else "0"
+        lines = ["Rest point of the bias, the pump and the window monitor",
+                 "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vlock:.4f}", f"Vfrac frac 0 {frac:g}",
+                 "Cw1 icp_ref 0 2f", "Cw2 vtap 0 2f"]
+        for instance, cell in REST_BLOCKS.items():
+            if not re.search(rf"^{instance}\b[^\n]*(\n\+[^\n]*)*\s{cell}\s*$", core, re.M):
+                raise SimError(f"pll_core has no instance {instance} of {cell}")
+            ports = subckt_ports(netlist, cell)
+            unknown = [port for port in ports if port not in nets]
+            if unknown:
+                raise SimError(f"no rest level for the {cell} ports {', '.join(unknown)}")
+            lines.append(f"{instance} {' '.join(nets[port] for port in ports)} {cell}")
+        lines += [".options method=trap", ".save v(icp_ref)",
+                  f".tran 10p {REST_SPAN + 1e-9:.4e} 0 50p uic",
+                  ".control", "run", ".endc", ".end"]
+        session = Session(self.corner, "rest", "\n".join(lines), netlist)
+        try:
+            session.run_until(REST_SPAN, first=True)
+            session.command("wrnodev rest_nodes.txt")
+        finally:
+            session.close()
+        values = {}
+        for line in (self.work / "rest_nodes.txt").read_text().splitlines():
+            match = re.match(r"\.ic v\((\S+)\) = (\S+)$", line)
+            if match and match.group(1).startswith(tuple(f"{name.lower()}." for name in REST_BLOCKS)):
+                values[match.group(1)] = float(match.group(2))
+        if not values or not all(math.isfinite(value) for value in values.values()):
+            raise SimError("the rest-point run gave no finite node voltages")
+        if "xpump.bias_n" not in values:
+            raise SimError("the rest-point run has no node xpump.bias_n")
+        say("loop", f"rest point of the bias, pump and monitor: {len(values)} nodes, "
+                    f"pump bias_n {values['xpump.bias_n']:.4f} V")
+        self.rest[key] = values
+        return values
+
+    def first_stop(self, session, wave_name):
+        """Run the session to the place stop, and on by whole reference periods until the divider
+        has made the edges that next_zero_edge needs (at most eight periods more); the waveforms"""
+        period = pattern_period(K_FRAC)
+        session.run_until(self.place_stop, first=True)
+        while True:
+            wave = session.waveforms(wave_name)
+            div = measure.crossings(wave["time"], wave["v(div_out)"], self.corner.vdd / 2)
+            if div.size >= period + 2 or session.reached >= self.place_stop + 8 * T_REF:
+                return wave
+            session.run_until(session.reached + T_REF)
+
+    def check_rest(self, wave, args):
+        """Refuse a deck whose pump bias, where the reference is placed, has left the rest point"""
+        if self.stand_in:
+            return
+        rest = self.rest_point(self.rest_vlock, self.rest_integer(args))["xpump.bias_n"]
+        now = float(wave["v(xcore.xpump.bias_n)"][-1])
+        say("loop", f"pump bias_n {now:.4f} V at {wave['time'][-1] * 1e9:.1f} ns, rest point {rest:.4f} V")
+        if abs(now - rest) > REST_TOLERANCE:
+            raise SimError(f"the pump's bias_n is {now:.4f} V when the reference is placed, "
+                           f"{abs(now - rest) * 1e3:.1f} mV from its rest point")
+
+    @staticmethod
+    def rest_integer(args):
+        """Whether the logic holds int_mode high before the reference starts: only integer-only mode"""
+        return args.get("mode", 0) == 1
 
     # lock point of the ring
     def lock_point(self):
@@ -441,6 +545,11 @@ class Loop:
                   "follow watch vdd 0 pll_core",
                   "Cspine spine 0 200f",
                   f".ic v(vctrl)={vlock:.4f} v(xcore.xfilter.nz)={vlock:.4f} v(xcore.outp)=0 v(xcore.outn)={vdd}"]
+        if not self.stand_in:
+            self.rest_vlock = vlock
+            rest = self.rest_point(vlock, self.rest_integer(plusargs))
+            lines.append(f".ic v(vdd)={vdd} v(en)={vdd}")
+            lines += [f".ic v(xcore.{node})={value:.6g}" for node, value in rest.items()]
 
         step = self.step_limit if self.stand_in else min(self.tvco / 50, self.step_limit)
         saves = ("v(ref) v(xcore.pfd_ref) v(xcore.pfd_fb) v(xcore.outp) v(spine) v(vctrl) v(int_mode) v(div_out)"
@@ -570,10 +679,11 @@ def pattern_period(k_frac):
 def next_zero_edge(div_edges, period, after):
     """Time and count (from 1) of the first zero-accumulator divider edge after AFTER, predicted
     from the last whole pattern of DIV_EDGES when it lies beyond them; edges 1, 1 + PERIOD, ...
-    are the zero-accumulator edges"""
+    are the zero-accumulator edges. The first edge comes while the ring is still starting, so the
+    last whole pattern must lie after it: PERIOD + 2 edges at least."""
     edges = np.asarray(div_edges, dtype=float)
-    if edges.size < 2 * period + 1 or np.any(np.diff(edges) <= 0):
-        raise measure.MeasureError(f"{edges.size} divider edges, {2 * period + 1} or more increasing ones needed")
+    if edges.size < period + 2 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{edges.size} divider edges, {period + 2} or more increasing ones needed")
     last = edges.size
     span = edges[-1] - edges[-1 - period]
     count = 1

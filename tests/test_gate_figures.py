@@ -154,7 +154,7 @@ def test_largest_move_outside_the_waveform_raises():
 def test_the_reference_stops_after_its_last_edge_and_returns_on_the_grid():
     deck = gate.Deck("integer", gate.MODE_INTEGER, look=10, end=12, gap=(4, 9))
     schedule = gate.reference_schedule(30e-9, deck)
-    assert schedule[0] == (pll.PLACE_STOP, 30e-9)
+    assert schedule[0] == (pll.REST_PLACE_STOP, 30e-9)
     assert schedule[1][0] == pytest.approx(30e-9 + 3.75 * pll.T_REF)
     assert schedule[1][1] == pytest.approx(30e-9 + 9 * pll.T_REF)
     assert len(gate.reference_schedule(30e-9, gate.Deck("band", gate.MODE_INTEGER, look=10, end=12))) == 1

@@ -46,7 +46,11 @@ def test_every_edge_counts_without_a_fraction():
 
 def test_too_few_or_unordered_edges_fail():
     with pytest.raises(measure.MeasureError):
-        pll.next_zero_edge(pattern_edges(8), 4, 0.0)
+        pll.next_zero_edge(pattern_edges(5), 4, 0.0)
+    # a whole pattern after the first edge is enough
+    at, count = pll.next_zero_edge(pattern_edges(6), 4, pattern_edges(6)[-1])
+    assert count == 9
+    assert at == pytest.approx(pattern_edges(9)[8], abs=1e-15)
     edges = pattern_edges(12)
     edges[3], edges[4] = edges[4], edges[3]
     with pytest.raises(measure.MeasureError):

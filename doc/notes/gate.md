@@ -2,7 +2,7 @@
 
 The gate bench (`python3 benches/gate.py`, the `gate` entry under signoff) runs the whole core on transistors with the co-simulated logic, and checks the spine through every event that opens or closes the gate or moves the ring under an open gate. It finds the lock point of channel 21 (2.625 GHz) as the loop entry does, and then runs four decks, each started near lock through the DIRECT register in the mode that it tests.
 
-Each deck is one ngspice session. The session stops at 24 ns, while the bias is still starting and before any reference edge, and reads the divider's edges. It then places the first reference edge two cycles ahead of the divider's predicted zero-accumulator edge (about 28 ns in), as the loop run does. A deck that stops the reference is stopped again a quarter cycle before the first missing edge, and the reference pulse is moved to the edge on which it returns, so a returning reference keeps its old phase. From a few cycles before its last event the session looks every two cycles for the events that its checks read, and it ends 1.5 cycles after the last of them (four cycles after a band step, so that a second step would still be seen). A deck that has not seen them by its last allowed cycle ends there, and the checks count what is missing.
+Each deck is one ngspice session, which starts the bias, the pump and the window monitor at their rest point (below) and the ring, the divider and the logic from zero. The session stops at 12.8 ns, before any reference edge, goes on by whole reference periods until the divider has made a whole pattern of edges and one more, and reads them. It then places the first reference edge two cycles ahead of the first zero-accumulator edge that it can still reach (17.0 ns at tt, so the first reference edge comes 13.0 ns in), as the loop run does. A deck that stops the reference is stopped again a quarter cycle before the first missing edge, and the reference pulse is moved to the edge on which it returns, so a returning reference keeps its old phase. From a few cycles before its last event the session looks every two cycles for the events that its checks read, and it ends 1.5 cycles after the last of them (four cycles after a band step, so that a second step would still be seen). A deck that has not seen them by its last allowed cycle ends there, and the checks count what is missing.
 
 | Deck | Mode at the start | Events, in reference cycles from the first edge | Ends |
 |---|---|---|---|
@@ -111,7 +111,7 @@ The bench used to run an open-loop start of the whole core to place the referenc
 - The drift deck preloads the filter, so the trip comes near edge 7 instead of edge 35.
 - Every deck ends 1.5 to 4 cycles after the last event that its checks read.
 
-Every deck still starts from zero and spends 28 ns on the bias start before its first reference edge, which is now 23 to 44 % of its span. The lock point's band sweep runs in two halves side by side.
+Every deck then still started from zero and spent 28 ns on the bias start before its first reference edge, 23 to 44 % of its span (see Start from the rest point). The lock point's band sweep runs in two halves side by side.
 
 | Deck | Span before | Span now | CPU at tt | CPU at ss | CPU at ff |
 |---|---|---|---|---|---|
@@ -127,9 +127,21 @@ The three runs took two decks at a time on a machine that other work kept at a l
 
 The start is the same as before. The first reference edge still comes two cycles ahead of the divider's first zero-accumulator edge after 28 ns, now predicted from the deck's own divider edges up to 24 ns, where it used to be read from a separate open-loop run. The largest vctrl move comes within about 1.5 ns of the first unmatched divider edge, and pfd_en falls about 5.2 ns after the last reference edge, so a 10 ns stop gives the same vctrl_drift_mv and close_time_ns as the longer stops did (within 30 mV and 0.05 ns of the third attempt's figures at each corner). What the shorter stop changes is the state in which the reference returns. After 10 ns without a reference in integer mode, vctrl was still 114, 94 and 101 mV below its value at the last edge at tt, ss and ff, where the 26 ns stop had let C1 and C2 share the charge back to within 25 to 41 mV. The preset starts from there, and it still held 34 cycles and ended within 6.1 mV of vpreset. The case windows now end 1.5 to 4 cycles after the last event, so min_pulse_pct covers fewer pulses after each event than before, and a fault in the spine more than four cycles after a band step would not be seen. The drift trip comes from the preloaded filter, so the seven samples before it are not run on transistors.
 
-## Start from the bias's rest point, not kept
+## Start from the rest point
 
-Each deck was also started from the rest point of the bias and pump, set by .ic from the node voltages of a run of those two blocks alone, to bring the first reference edge to about 12 ns. The bias collapsed within 1 ns, also in a deck of the two blocks alone, because ngspice takes no initial condition on the transistor model's internal nodes. They start at zero, the beta multiplier leaves its operating point, and it needs its start-up kick again (about 10 ns, then 15 ns to settle). The decks therefore keep the bias start.
+Every deck used to start from zero and spend 28 ns on the bias start before its first reference edge. The bias, the pump and the window monitor now start at their rest point. Before each deck a run of those three blocks alone (40 ns from zero, about 8 CPU seconds) holds the pump in the mode that the logic holds before the reference starts, with every offset bit low and the detector idle, and the monitor on the logic's reset code 16 with sample and preset_en low, and writes its 260 node voltages. The deck takes them as initial conditions, with the supply and the enable. When the reference is placed, the deck reads the pump's bias_n and stops the bench if it lies more than 5 mV from the rest point (0.2 mV at tt).
+
+A first attempt took initial conditions for the bias and pump nodes only, and the bias collapsed within 1 ns. This note put that down to the transistor model's internal nodes, which take no initial condition. The cause was the supply: under uic the supply node starts at 0 V and steps to vdd at the first time point, and the capacitors from the bias's gates to vdd (Ccomp among them) lift pgate past vdd, so the mirror turns off and the beta multiplier drops to its zero-current state. With an initial condition on vdd and en as well, the bias held its rest point within 0.1 mV from the first nanosecond in a loop deck at tt, against the bias 28 ns into a start from zero. The time steps are the same with the bias on or off (2941 and 2940 time points, 10043 and 10033 Newton iterations in the first 8 ns of that deck from zero and from the rest point), so the 16 ns that each deck no longer runs are an eighth (fractional) to a quarter (band) of its time points.
+
+`signoff sim signoff/annex_tile.toml gate --corner tt` and `... loop --corner tt` (schematic with the co-simulated logic) gave these figures with the start from zero (commit cc8ba6c) and from the rest point. The loop bench's settling run keeps its start from zero, but takes the reference's lead from the transistor run, whose stops 2 and 3 now move the third edge by -27.6 and +4.9 ps (-27.6 and +5.6 before), so its figures move a little too. CPU seconds are not compared: the runs shared the machine with different other work, and on this machine a deck's CPU time grows with the load.
+
+| Figure, tt | From zero | From the rest point |
+|---|---|---|
+| Gate: first reference edge | 29.0 ns | 13.0 ns |
+| Gate: min_pulse_pct | 49.06 | 49.07 |
+| Gate: close_time_ns, vctrl_drift_mv, missed_events | 6.192, 312, 0 | 6.189, 312, 0 |
+| Loop: start_error_ps (settling run), first_correction_ps (transistor run) | 48.06, -51.89 | 47.31, -51.53 |
+| Loop: switch_excess_ps, lock_error_ps, agreement_pct | 9.342, 0.454, 6.228 | 9.486, 0.528, 6.263 |
 
 ## Preset through the monitor's buffer
 

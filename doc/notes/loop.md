@@ -36,8 +36,11 @@ With the transistor ring, the lock-point sweep and the loop deck found no operat
 stepping, source stepping and the transient operating point all failed at tt. The ring's bank nodes
 float behind their off switches, and the TSPC divider's dynamic nodes float while its clock is
 stopped. ngspice's option limits (itl1=1000 with 200 gmin and source steps) got the ring alone through
-but not the ring with the divider. Every loop deck now starts from zero with uic, the way a supply
-ramp would, and the reference starts 28 ns later, after the bias has come up (19 ns at ss).
+but not the ring with the divider. Every loop deck starts from zero with uic, the way a supply
+ramp would. The settling run's reference starts 28 ns later, after the bias has come up (19 ns at
+ss). The transistor run starts the bias, the pump and the window monitor at their rest point, as
+the gate bench's decks do (see the gate bench's note, Start from the rest point), and its reference
+starts about 13 ns in.
 
 ## Stand-in divider with the transistor mode divider
 
@@ -146,7 +149,7 @@ The loop entry no longer runs a separate open-loop start. The whole deck runs in
 
 | Stop | Time | What is read | What is changed |
 |---|---|---|---|
-| 1 | 24 ns, two reference periods before SETTLE | Divider edges so far | The reference is placed so that its third edge falls 50 ps after the first zero-accumulator divider edge after 28 ns, predicted a whole pattern ahead |
+| 1 | 24 ns in the settling run, 12.8 ns in the transistor run, or later by whole reference periods until the divider has made a whole pattern of edges and one more | Divider edges so far | The reference is placed so that its third edge falls 50 ps after the first zero-accumulator divider edge after 28 ns (16.8 ns in the transistor run) that it can still reach, predicted a whole pattern ahead |
 | 2 | 1.3 ns after the second reference edge | Reference path delay (refsrc to pfd_ref) and feedback path delay (div_out to pfd_fb) | The third edge is moved so that the error at the detector's inputs is 50 ps |
 | 3 | 20 ps before the predicted divider edge | Ring edges | The third edge is moved by the divider edge's own move, timed from the ring edge that clocks it |
 

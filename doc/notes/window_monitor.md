@@ -27,7 +27,7 @@ The preset buffer is a two-stage Miller amplifier in unity gain. Again no single
 
 The monitor bench (`python3 benches/monitor.py --corner X`, or `signoff sim signoff/annex_tile.toml monitor --corner X`) copies the cell once for each of 30 seeds, every copy carrying delvtrand on all of its transistors (σ = 30 mV / sqrt(nfin · L / 20 nm), seeds 1 to 30).
 
-Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Each seed is run in a deck of its own, since every monitor in a deck steps at the pace of the one that is resolving (a deck of one seed took 0.50 CPU seconds at tt, a deck of three 1.74). A deck that stops on its time step is run again with the next solver setting, and the next deck starts again from the first. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.3 and 0.45 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take eight steps over ±40 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator six, within 0.63 mV. The span is wide enough that a seed beyond the 15 mV limit gives a figure rather than stopping the bench. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once.
+Each comparator's trip point is found by bisection. Each copy's vctrl comes from its own source through 1 kohm onto 0.26 pF, and its sample from its own kit inverter. Each seed is run in a deck of its own, since every monitor in a deck steps at the pace of the one that is resolving (a deck of one seed took 0.50 CPU seconds at tt, a deck of three 1.74). A deck that stops on its time step is run again with the next solver setting, and the next deck starts again from the first. Static codes are tied to the rails, as tie cells would hold them. The deck rises sample once after the operating point and reads the result twice, 0.3 and 0.45 ns after the edge, and 1 ns later for follow. A result that is not a full logic level, or that changes between the two readings, stops the bench, and so does a trip point at either end of its span. The window taps take eight steps over ±40 mV, which leaves each trip point known within 0.16 mV, and the tracking comparator six, within 0.63 mV. The span is wide enough that a seed beyond the 15 mV limit gives a figure rather than stopping the bench. Every search deck starts its operating point from the node voltages of the first seed's copy at the tap, solved once. The decks of one search step do not depend on each other, so `ANNEX_JOBS` of them run at once, each worker in a folder of its own (three under signoff). At tt that took the bench from 33.6 to 10.3 minutes of wall time with the same figures (`signoff sim signoff/annex_tile.toml monitor --corner tt`, beside the gate and loop benches).
 
 The tracking comparator is searched at codes 15 and 16, where it changes from its PMOS to its NMOS pair and each pair has the least headroom, and only at the corner's own point. A window decision takes about 0.45 CPU seconds and a tracking decision about 0.97 (ss, in the run below), since the tracking deck runs 1 ns longer, and codes 8 and 24 would double the bench. The window taps are searched at the corner's own supply and temperature, and at tt also at 0.665 V, 105 C and 0.735 V, 0 C around the trip points found at 0.70 V.
 
