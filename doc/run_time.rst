@@ -3,36 +3,29 @@ Run time
 
 Every simulation is one ngspice thread, and signoff starts the bench and corner runs in the order in
 which the locked rows name the benches, on as many workers as the machine has cores. The gate bench
-runs two decks at a time and the flow two threads, so a whole run keeps more than 8 processes on 8
-cores for its first 20 minutes.
+runs two decks at a time, the flow two threads and the monitor bench's search three decks at a time,
+so a whole run keeps more than 8 processes on 8 cores for its first 45 minutes.
 
 Whole sign-off run
 ------------------
 
-``bash .ci/run`` ran on a clean clone of 2cc33f7 with an empty HOME and CI=true, on 8 cores, once
-the logic's rule that clears lor had changed. The run took 92.0 minutes of wall time and 350 CPU
-minutes (21002 s user and 139 s system) and ended SIGNOFF FAIL with exit 2. The spec stage took
-4759 s and ended ERROR, because ten bench runs were stopped at their minutes with no figure: the
-gate bench at tt, ss and ff (44 minutes), the loop bench at tt, ss and ff (38), the flow (32), the
-margin bench at tt and ff (9) and the pump bench at ff (26). Every other failed row of the stage is
-on the pending list. The faults stage took 715 s. timer_edge and ring_band_bits were caught, and
-flow_units and pump_leg could not be judged, because their rows had no figure without the fault.
+``bash .ci/run`` ran on a clean clone of f3bc365 with an empty HOME and CI=true, on 8 cores. It took
+82.6 minutes of wall time and 556 CPU minutes (33136 s user and 247 s system) and ended SIGNOFF OPEN
+with exit 0: every row that failed is on the pending list. The spec stage took 4268 s, and the
+faults stage 614 s, in which all four faults were caught. The run misses the 60 minutes of wall time
+and the 300 CPU minutes aimed at (pending: ci-run-time).
 
-The same work ran slower on this machine than in the runs below. ``signoff sim`` of the loop bench at
-tt, alone beside the gate bench and the flow at a load of 4 to 5, took 26.2 minutes against 18.8
-minutes at 06534e6, and the gate bench at tt 29.8 minutes against 22.0, each with the figures of the
-run of e066cf8 (switch_excess_ps 9.342, min_pulse_pct 49.06, close_time_ns 6.192). The flow alone took
-17.5 minutes and gave 0 violations, 40.0 ps of setup slack and 21.3 ps of hold slack. In the whole run
-the first half keeps about 13 processes on 8 cores, and there the gate and loop benches took about
-half as long again as alone in the run of e066cf8, which at this machine's speed is past their
-minutes (pending: ci-run-time).
+This machine runs the same benches about 1.35 to 1.4 times as long as the machine of the runs of
+e066cf8 and 8c706a4 below. The clean clone of 2cc33f7 on it took 92.0 minutes and ended SIGNOFF
+FAIL, because ten bench runs stopped at their minutes with no figure (the gate and loop benches at
+every corner, the flow, the margin bench at tt and ff, the pump bench at ff). Since then the gate
+bench's decks and the loop bench's transistor run start the bias, the pump and the window monitor at
+their rest point, 16 ns of the whole core less a deck; the monitor bench runs its search on three
+workers; and the minutes of those benches and of the model, pump, margin, drift and power benches are
+set for this machine (signoff/annex_tile.toml gives each basis).
 
-The run of e066cf8 on a clean clone took 65.3 minutes of wall time and 405 CPU minutes and ended
-SIGNOFF FAIL on one error, the drift bench's ff run, which stopped on a time step (fixed at bd1b411).
-The table below is from that run, the last whole run in which every bench ran through.
-
-Each bench's wall time in that run is the time from its first file to its last line of output. A
-bench started late waited for a worker.
+Each bench's wall time below is the time from its first file to its last line of output. A bench
+started late waited for a worker.
 
 .. list-table::
    :header-rows: 1
@@ -42,99 +35,118 @@ bench started late waited for a worker.
      - tt
      - ss
      - ff
+     - Minutes allowed
    * - gate, decks two at a time
      - 0 min
-     - 31.9 min
-     - 31.4 min
-     - 32.8 min
+     - 44.7 min
+     - 42.9 min
+     - 43.0 min
+     - 60
    * - flow, no corner, two threads
      - 0 min
-     - 23.1 min
+     - 36.4 min
      -
      -
+     - 45
    * - loop, two-run substitute
      - 0 min
-     - 28.7 min
-     - 27.1 min
-     - 30.1 min
+     - 42.0 min
+     - 40.4 min
+     - 42.5 min
+     - 60
    * - model
-     - 0 to 23 min
-     - 16.1 min
-     - 12.2 min
-     - 13.7 min
+     - 0 to 36 min
+     - 25.5 min
+     - 15.0 min
+     - 17.2 min
+     - 45
    * - pump, 30 seeds
-     - 27 to 29 min
-     - 11.9 min
-     - 10.9 min
-     - 18.3 min
+     - 40 to 42 min
+     - 18.8 min
+     - 16.6 min
+     - 29.2 min
+     - 40
    * - ring, window ends
-     - 30 to 31 min
+     - 42 to 43 min
      - 0.7 min
      - 0.6 min
      - 0.7 min
+     - 4
    * - margin
-     - 31 to 32 min
-     - 5.2 min
-     - 2.7 min
-     - 6.3 min
+     - 43 to 44 min
+     - 5.9 min
+     - 2.9 min
+     - 7.5 min
+     - 18
    * - spine, 30 seeds
-     - 33 to 35 min
-     - 2.3 min
-     - 2.3 min
-     - 2.5 min
+     - 45 to 47 min
+     - 2.4 min
+     - 2.4 min
+     - 2.7 min
+     - 10
    * - power (tt row only)
-     - 37 min
-     - 5.8 min
+     - 49 min
+     - 12.3 min
      -
      -
+     - 18
    * - logic, no corner
-     - 37 min
-     - 2.2 min
-     -
-     -
-   * - monitor, 30 seeds
-     - 37 to 38 min
-     - 16.9 min
-     - 11.1 min
-     - 16.9 min
-   * - drift
-     - 39 min
-     - 9.6 min
-     - 4.7 min
-     - 0.2 min, stopped
-   * - offsets, two crossings at ss
-     - 40 min
-     -
-     - 0.1 and 0.1 min
-     -
-   * - divider, release
-     - 40 to 42 min
+     - 49 min
      - 2.6 min
-     - 2.5 min
-     - 2.5 min
+     -
+     -
+     - 8
+   * - monitor, 30 seeds, three workers
+     - 50 to 52 min
+     - 13.1 min
+     - 9.8 min
+     - 13.5 min
+     - 40
+   * - drift
+     - 54 to 59 min
+     - 16.4 min
+     - 8.1 min
+     - 9.2 min
+     - 30
+   * - offsets, two crossings at ss
+     - 61 min
+     -
+     - 0.2 and 0.2 min
+     -
+     - 5
+   * - divider, release
+     - 61 to 63 min
+     - 3.4 min
+     - 3.4 min
+     - 3.1 min
+     - 9
 
-The gate bench's three corners, the flow and the loop's three corners still start together and bind
-the first half of the stage, and each took about half as long again as in the run of 8c706a4, since
-the preset path added 361 devices to the core. The monitor bench then binds the end: its rows come
-after the locked rows, so it starts 37 minutes in, and it takes 11 to 17 minutes a corner. The run
-misses the 60 minutes of wall time aimed at, and the gate, loop and monitor benches the 25 minutes a
-bench may take (pending: bench-gate-time, bench-loop-time, bench-monitor-time). The cheapest cuts are
-the monitor's tracking decks and its reruns at ff, and the gate bench's bias start-up below.
+The gate bench's three corners, the flow and the loop's three corners start together and bind the
+first 45 minutes: the gate bench took 54 to 57 CPU minutes a corner (3434, 3217 and 3261 s) and the
+loop bench 31 to 34 (2054, 1834 and 1932 s). The gate and loop benches still take more than the 25
+minutes a bench may take (pending: bench-gate-time, bench-loop-time). The monitor bench, which took
+11 to 17 minutes a corner on one worker in the run of e066cf8 on the faster machine, took 10 to 14
+on three. The pump bench at ff came within 11 minutes of its allowance, the power bench within 6.
 
-The run of 8c706a4, before the preset path, took 35.9 minutes of wall time and 236 CPU minutes and
-ended SIGNOFF OPEN, with the spec stage in 1807 s and the four faults side by side in 287 s. The run
-of e1594ae before the CI cuts took 88.0 minutes and 527 CPU minutes.
+The run of e066cf8 on a clean clone, on the faster machine, took 65.3 minutes of wall time and 405
+CPU minutes and ended SIGNOFF FAIL on one error, the drift bench's ff run, which stopped on a time step
+(fixed at bd1b411). The run of 8c706a4, before the preset path added 361 devices to the core, took
+35.9 minutes of wall time and 236 CPU minutes and ended SIGNOFF OPEN. The run of e1594ae before the CI
+cuts took 88.0 minutes and 527 CPU minutes.
+
+CPU seconds on this machine grow with its load, so the CPU times of runs made beside different other
+work are not compared here. A deck's simulated span and ngspice's count of time points are: a gate
+deck from the rest point runs 16 ns of the whole core less than before, an eighth (fractional) to a
+quarter (band) of its time points.
 
 On a 2-core machine
 -------------------
 
-405 CPU minutes on 2 cores is about 200 minutes of wall time before any wait, against the 120 minutes
-of a landing, so such a machine cannot land this run; the run of 8c706a4, at 236 CPU minutes, came to
-about 118. The gate bench is the largest share (about 42 CPU minutes a corner in this run). Every deck
-spends 28 ns on the bias start-up before its first reference edge, and the fractional deck runs the
-logic's whole 34-cycle preset, so a deck that starts from a bias solved once and saved would save
-about a third of it. The loop bench (about 22 CPU minutes a corner), the monitor bench (11 to 17) and
-the flow (about 26 CPU minutes at two threads) come next.
+556 CPU minutes on 2 cores is about 280 minutes of wall time before any wait, against the 120 minutes
+of a landing, so such a machine cannot land this run. The gate bench is the largest share (about 55
+CPU minutes a corner), then the loop bench (about 32, of which the stand-in settling run is about
+half), the model and monitor benches and the flow (about 29 CPU minutes at two threads, 21.5 of them
+in detailed routing).
 
 Whole loop run
 --------------
